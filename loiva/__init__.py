@@ -1,0 +1,1 @@
+"""Loiva measurement code"""

@@ -1,0 +1,205 @@
+"""Waveform measurements"""
+
+import numpy as np
+from scipy.interpolate import CubicSpline
+
+POINTS_PER_CYCLE = 64
+
+
+def crossings(t, v, level=0.0, edge="both"):
+    """Times (s) at which v passes level, linearly interpolated.
+
+    edge is "rise", "fall" or "both". A sample exactly at level counts as above it.
+    """
+    t, v = _trace(t, v)
+    level = _finite(level, "level")
+    if edge not in ("both", "rise", "fall"):
+        raise ValueError(f"edge must be 'both', 'rise' or 'fall', not {edge!r}")
+    above = v >= level
+    change = above[1:] != above[:-1]
+    if edge == "rise":
+        change &= above[1:]
+    elif edge == "fall":
+        change &= ~above[1:]
+    index = np.flatnonzero(change)
+    fraction = (level - v[index]) / (v[index + 1] - v[index])
+    return t[index] + fraction * (t[index + 1] - t[index])
+
+
+def frequency(t, v, start, stop):
+    """Frequency (Hz) from the zero crossings of v in [start, stop] (s), over whole cycles."""
+    t, v = _trace(t, v)
+    start, stop = _check_window(t, start, stop)
+    times = crossings(t, v)
+    times = times[(times >= start) & (times <= stop)]
+    if len(times) < 4:
+        raise ValueError(f"{len(times)} zero crossings in the window, at least 4 needed")
+    cycles = (len(times) - 1) // 2
+    return cycles / (times[2 * cycles] - times[0])
+
+
+def pulse_centres(t, pulse, level, start, stop):
+    """Midpoints (s) of each rising crossing of level in [start, stop] and the falling one after it.
+
+    A pulse whose falling crossing lies past stop is left out.
+    """
+    t, pulse = _trace(t, pulse)
+    start, stop = _check_window(t, start, stop)
+    rises = crossings(t, pulse, level, "rise")
+    falls = crossings(t, pulse, level, "fall")
+    rises = rises[(rises >= start) & (rises <= stop)]
+    following = np.searchsorted(falls, rises, side="right")
+    complete = following < len(falls)
+    rises = rises[complete]
+    ends = falls[following[complete]]
+    inside = ends <= stop
+    if not np.any(inside):
+        raise ValueError(f"no complete pulse across level {level} in the window")
+    return (rises[inside] + ends[inside]) / 2
+
+
+def phase_deg(t, vdiff, centres, f0):
+    """Oscillator phase (degrees, in [-90, 90)) against each pulse centre.
+
+    The phase is 360 f0 (t_zc - t_c) for the zero crossing of vdiff, either polarity,
+    nearest to the centre; positive when the crossing comes after the centre.
+    """
+    t, vdiff = _trace(t, vdiff)
+    centres = _centres(centres)
+    f0 = _positive(f0, "f0")
+    times = crossings(t, vdiff)
+    after = np.searchsorted(times, centres)
+    if np.any(after == 0) or np.any(after == len(times)):
+        raise ValueError("a pulse centre lacks a zero crossing of vdiff on one side")
+    offset = np.where(
+        times[after] - centres <= centres - times[after - 1],
+        times[after] - centres,
+        times[after - 1] - centres,
+    )
+    if np.any(np.abs(offset) > 0.5 / f0):
+        raise ValueError("no zero crossing of vdiff within half a cycle of a pulse centre")
+    phase = 360.0 * f0 * offset
+    return (phase + 90.0) % 180.0 - 90.0
+
+
+def phase_pp_deg(t, vdiff, centres, f0):
+    """Peak-to-peak phase (degrees) over the pulses, unwrapped in 180 degree steps so a slip shows."""
+    phase = phase_deg(t, vdiff, centres, f0)
+    if len(phase) < 2:
+        raise ValueError("peak-to-peak phase needs at least 2 pulse centres")
+    unwrapped = np.unwrap(phase, period=180.0)
+    return float(unwrapped.max() - unwrapped.min())
+
+
+def spur_dbc(t, v, start, fref=250e6, cycles=10, n_harmonic=24):
+    """Larger reference sideband against the carrier (dBc).
+
+    v is resampled over exactly `cycles` reference periods from start (s) and transformed
+    with a rectangular window, so the carrier lies on bin cycles * n_harmonic and the
+    sidebands cycles bins either side.
+    """
+    t, v = _trace(t, v)
+    fref = _positive(fref, "fref")
+    cycles = _count(cycles, "cycles", 1)
+    n_harmonic = _count(n_harmonic, "n_harmonic", 2)
+    span = cycles / fref
+    start, _ = _check_window(t, start, float(start) + span)
+    spectrum = np.abs(np.fft.rfft(_resample(t, v, start, span, cycles * n_harmonic)))
+    carrier = cycles * n_harmonic
+    strongest = int(np.argmax(spectrum[1:])) + 1
+    if strongest != carrier:
+        raise ValueError(
+            f"strongest line at {strongest * fref / cycles:.6g} Hz, "
+            f"not at the carrier {n_harmonic * fref:.6g} Hz"
+        )
+    sideband = max(spectrum[carrier - cycles], spectrum[carrier + cycles])
+    return float(20.0 * np.log10(max(sideband, np.finfo(float).tiny) / spectrum[carrier]))
+
+
+def power_mw(t, currents, vdd, start, stop):
+    """Supply power (mW) averaged over [start, stop] (s).
+
+    currents are source currents as ngspice reports them (A, negative when the source
+    delivers power); power is -vdd times their sum. Integration is trapezoidal on the
+    time points, with the window ends interpolated.
+    """
+    t = _time(t)
+    if len(currents) == 0:
+        raise ValueError("no supply current given")
+    total = sum(_trace(t, current)[1] for current in currents)
+    vdd = _positive(vdd, "vdd")
+    start, stop = _check_window(t, start, stop)
+    inside = (t > start) & (t < stop)
+    points = np.concatenate(([start], t[inside], [stop]))
+    values = np.concatenate(([np.interp(start, t, total)], total[inside], [np.interp(stop, t, total)]))
+    charge = np.trapezoid(values, points)
+    return float(-vdd * charge / (stop - start) * 1e3)
+
+
+def _resample(t, v, start, span, cycles):
+    points = cycles * POINTS_PER_CYCLE
+    grid = start + np.arange(points) * (span / points)
+    first = max(int(np.searchsorted(t, start)) - 2, 0)
+    last = min(int(np.searchsorted(t, start + span)) + 2, len(t))
+    return CubicSpline(t[first:last], v[first:last])(grid)
+
+
+def _trace(t, v):
+    t = _time(t)
+    v = np.asarray(v, dtype=float)
+    if v.shape != t.shape:
+        raise ValueError(f"signal has shape {v.shape}, time has {t.shape}")
+    if not np.all(np.isfinite(v)):
+        raise ValueError("signal holds a non-finite value")
+    return t, v
+
+
+def _time(t):
+    t = np.asarray(t, dtype=float)
+    if t.ndim != 1 or len(t) < 2:
+        raise ValueError("time must be a 1-D array of at least 2 points")
+    if not np.all(np.isfinite(t)):
+        raise ValueError("time holds a non-finite value")
+    if np.any(np.diff(t) <= 0):
+        raise ValueError("time does not rise strictly")
+    return t
+
+
+def _check_window(t, start, stop):
+    start = _finite(start, "start")
+    stop = _finite(stop, "stop")
+    if not stop > start:
+        raise ValueError(f"empty window: start {start!r}, stop {stop!r}")
+    slack = 1e-9 * (t[-1] - t[0])
+    if start < t[0] - slack or stop > t[-1] + slack:
+        raise ValueError(f"window {start!r} to {stop!r} leaves the data ({t[0]!r} to {t[-1]!r})")
+    return start, stop
+
+
+def _centres(centres):
+    centres = np.asarray(centres, dtype=float)
+    if centres.ndim != 1 or len(centres) == 0:
+        raise ValueError("centres must be a non-empty 1-D array")
+    if not np.all(np.isfinite(centres)):
+        raise ValueError("centres hold a non-finite value")
+    return centres
+
+
+def _finite(value, name):
+    value = float(value)
+    if not np.isfinite(value):
+        raise ValueError(f"{name} is not finite")
+    return value
+
+
+def _positive(value, name):
+    value = _finite(value, name)
+    if value <= 0:
+        raise ValueError(f"{name} must be positive, not {value!r}")
+    return value
+
+
+def _count(value, name, least):
+    if int(value) != value or value < least:
+        raise ValueError(f"{name} must be a whole number of at least {least}, not {value!r}")
+    return int(value)
