@@ -4,7 +4,7 @@ RTL       := rtl/loiva_logic.sv rtl/loiva_track.sv rtl/loiva_sigma_delta.sv
 COSIM_DIR := build/cosim
 COSIM_LIB := $(COSIM_DIR)/loiva_cosim.so
 
-.PHONY: cosim test-rtl clean
+.PHONY: deps cosim loop test test-rtl clean
 
 cosim: $(COSIM_LIB)
 
@@ -18,6 +18,21 @@ $(COSIM_LIB): rtl/loiva_cosim.sv $(RTL)
 		|| { tail -n 30 vlnggen.log; exit 1; }
 	test -f $(COSIM_DIR)/.so || { tail -n 30 $(COSIM_DIR)/vlnggen.log; exit 1; }
 	mv $(COSIM_DIR)/.so $@
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+deps:
+	python3 -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest
+
+loop: deps cosim
+	signoff sim signoff/loiva.toml loop --corner tt
+
+# every configuration runs whole; the pending list is printed last
+test: deps cosim
+	python3 -m pytest -v tests
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@echo "signoff/pending:"
+	@cat signoff/pending
 
 test-rtl:
 	python3 -m pytest -v tests/test_rtl.py

@@ -30,6 +30,7 @@ ain [ clk rstn samp quad track_en vdd vss vdd vss vss vdd vss vdd vdd vss vdd vs
 + d_preset_dac1 d_preset_dac0 d_preset_trim6 d_preset_trim5 d_preset_trim4 d_preset_trim3
 + d_preset_trim2 d_preset_trim1 d_preset_trim0 d_preset_en4 d_preset_en3 d_preset_en2 d_preset_en1
 + d_preset_en0 ] to_digital
+* One threshold, since the two-state Verilator shim drops unknown inputs.
 .model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 
 * logic
@@ -51,6 +52,7 @@ aout [ d_band3 d_band2 d_band1 d_band0 d_dac7 d_dac6 d_dac5 d_dac4 d_dac3 d_dac2
 + a_trim5 a_trim4 a_trim3 a_trim2 a_trim1 a_trim0 a_tspc_en a_samp_en a_inj_en a_osc_en a_bias_en
 + a_integ7 a_integ6 a_integ5 a_integ4 a_integ3 a_integ2 a_integ1 a_integ0 ] to_analog
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=20p t_fall=20p
+* kit buffers on every output
 xb_band3 band3 a_band3 vdd vss sg13g2_buf_1
 xb_band2 band2 a_band2 vdd vss sg13g2_buf_1
 xb_band1 band1 a_band1 vdd vss sg13g2_buf_1
@@ -83,38 +85,38 @@ xb_integ3 integ3 a_integ3 vdd vss sg13g2_buf_1
 xb_integ2 integ2 a_integ2 vdd vss sg13g2_buf_1
 xb_integ1 integ1 a_integ1 vdd vss sg13g2_buf_1
 xb_integ0 integ0 a_integ0 vdd vss sg13g2_buf_1
-c_band3 band3 0 2f $ next stage input
-c_band2 band2 0 2f $ next stage input
-c_band1 band1 0 2f $ next stage input
-c_band0 band0 0 2f $ next stage input
-c_dac7 dac7 0 2f $ next stage input
-c_dac6 dac6 0 2f $ next stage input
-c_dac5 dac5 0 2f $ next stage input
-c_dac4 dac4 0 2f $ next stage input
-c_dac3 dac3 0 2f $ next stage input
-c_dac2 dac2 0 2f $ next stage input
-c_dac1 dac1 0 2f $ next stage input
-c_dac0 dac0 0 2f $ next stage input
-c_trim6 trim6 0 2f $ next stage input
-c_trim5 trim5 0 2f $ next stage input
-c_trim4 trim4 0 2f $ next stage input
-c_trim3 trim3 0 2f $ next stage input
-c_trim2 trim2 0 2f $ next stage input
-c_trim1 trim1 0 2f $ next stage input
-c_trim0 trim0 0 2f $ next stage input
-c_tspc_en tspc_en 0 2f $ next stage input
-c_samp_en samp_en 0 2f $ next stage input
-c_inj_en inj_en 0 2f $ next stage input
-c_osc_en osc_en 0 2f $ next stage input
-c_bias_en bias_en 0 2f $ next stage input
-c_integ7 integ7 0 2f $ next stage input
-c_integ6 integ6 0 2f $ next stage input
-c_integ5 integ5 0 2f $ next stage input
-c_integ4 integ4 0 2f $ next stage input
-c_integ3 integ3 0 2f $ next stage input
-c_integ2 integ2 0 2f $ next stage input
-c_integ1 integ1 0 2f $ next stage input
-c_integ0 integ0 0 2f $ next stage input
+c_band3 band3 0 2f $ about one kit inverter input
+c_band2 band2 0 2f $ about one kit inverter input
+c_band1 band1 0 2f $ about one kit inverter input
+c_band0 band0 0 2f $ about one kit inverter input
+c_dac7 dac7 0 2f $ about one kit inverter input
+c_dac6 dac6 0 2f $ about one kit inverter input
+c_dac5 dac5 0 2f $ about one kit inverter input
+c_dac4 dac4 0 2f $ about one kit inverter input
+c_dac3 dac3 0 2f $ about one kit inverter input
+c_dac2 dac2 0 2f $ about one kit inverter input
+c_dac1 dac1 0 2f $ about one kit inverter input
+c_dac0 dac0 0 2f $ about one kit inverter input
+c_trim6 trim6 0 2f $ about one kit inverter input
+c_trim5 trim5 0 2f $ about one kit inverter input
+c_trim4 trim4 0 2f $ about one kit inverter input
+c_trim3 trim3 0 2f $ about one kit inverter input
+c_trim2 trim2 0 2f $ about one kit inverter input
+c_trim1 trim1 0 2f $ about one kit inverter input
+c_trim0 trim0 0 2f $ about one kit inverter input
+c_tspc_en tspc_en 0 2f $ about one kit inverter input
+c_samp_en samp_en 0 2f $ about one kit inverter input
+c_inj_en inj_en 0 2f $ about one kit inverter input
+c_osc_en osc_en 0 2f $ about one kit inverter input
+c_bias_en bias_en 0 2f $ about one kit inverter input
+c_integ7 integ7 0 2f $ about one kit inverter input
+c_integ6 integ6 0 2f $ about one kit inverter input
+c_integ5 integ5 0 2f $ about one kit inverter input
+c_integ4 integ4 0 2f $ about one kit inverter input
+c_integ3 integ3 0 2f $ about one kit inverter input
+c_integ2 integ2 0 2f $ about one kit inverter input
+c_integ1 integ1 0 2f $ about one kit inverter input
+c_integ0 integ0 0 2f $ about one kit inverter input
 
 .control
 set num_threads=1

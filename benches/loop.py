@@ -7,6 +7,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
@@ -27,6 +29,7 @@ PROBE_REF = 7e-9
 TRACK_DELAY = 40e-9
 BAND_GUESS = 7
 FRACTION_BITS = 11
+OBSERVED_BITS = 8
 
 
 class Environment:
@@ -37,14 +40,21 @@ class Environment:
             self.folder = Path(os.environ["SIGNOFF_DIR"])
             self.vdd = float(os.environ["SIGNOFF_VDD"])
             self.corner = os.environ.get("SIGNOFF_CORNER", "tt")
+            self.settled = {}
         except (KeyError, ValueError) as error:
             sys.exit(f"loop: signoff environment incomplete ({error})")
         for path in (self.header, self.netlist):
             if not path.is_file():
                 sys.exit(f"loop: missing {path}")
 
+    def vtune(self, code):
+        if code not in self.settled:
+            self.settled[code] = vtune_at(self, code)
+        return self.settled[code]
+
 
 def deck(env, label, band, code, stop, ref_start, track_start, saves):
+    vtune = env.vtune(code)
     """One transient of the whole top level with the logic in d_cosim."""
     lines = [
         f"* Loiva loop {label}",
@@ -77,8 +87,9 @@ def deck(env, label, band, code, stop, ref_start, track_start, saves):
         "",
         *cosim_lines(band=band, dac=code, trim=0, enables=dict(bias_en=1, osc_en=1, inj_en=1, samp_en=1, tspc_en=0)),
         "",
-        "* start-up kick",
-        ".ic v(xtop.outp)=0.62 v(xtop.outn)=0.58",
+        "* start-up kick, and the DAC's slow pole at its settled value",
+        "* since d_cosim drives every output low until its first time step",
+        f".ic v(xtop.outp)=0.62 v(xtop.outn)=0.58 v(xtop.vtune)={vtune:.6f}",
         "",
         f".tran {MAX_STEP:.6e} {stop:.6e} 0 {MAX_STEP:.6e}",
         ".control",
@@ -165,16 +176,48 @@ class Search:
         return codes[best], values[best], lsb
 
 
-def integrator(result, time):
-    """Integrator value in DAC LSBs at one time, from its observed bits."""
-    index = min(len(result["time"]) - 1, int(measure.np.searchsorted(result["time"], time)))
+def integrator_low_byte(result, time):
+    """The integrator's low byte at one time; d_cosim passes only that much of it."""
+    index = min(len(result["time"]) - 1, int(np.searchsorted(result["time"], time)))
     total = 0
-    for bit in range(FRACTION_BITS + 8):
-        name = f"v(integ{bit})"
-        if name not in result:
-            sys.exit(f"loop: integrator bit {bit} not saved")
-        total += (result[name][index] > 0.5) << bit
-    return total / 2 ** FRACTION_BITS
+    for bit in range(OBSERVED_BITS):
+        total += int(result[f"v(integ{bit})"][index] > 0.5) << bit
+    return total
+
+
+def integrator_move(result, start, stop):
+    """Movement in DAC codes; it steps one count a clock, so the low byte unwraps."""
+    counts = integrator_low_byte(result, stop) - integrator_low_byte(result, start)
+    counts = (counts + 128) % 256 - 128
+    return counts / 2 ** FRACTION_BITS
+
+
+def vtune_at(env, code):
+    """Settled vtune at one DAC code, from an operating point of the bias and DAC."""
+    levels = " ".join("vdd" if (code >> bit) & 1 else "0" for bit in range(8))
+    text = "\n".join([
+        f"* Loiva vdac at code {code}",
+        f'.include "{env.header}"',
+        f'.include "{env.netlist}"',
+        "vdd vdd 0 {vdd}",
+        "iref vdd iref 20u",
+        "xbias iref vdd vbn vbp vdd 0 loiva_bias",
+        f"xvdac {levels} vtune vbp vdd 0 loiva_vdac",
+        ".control",
+        "set num_threads=1",
+        "op",
+        "print v(vtune)",
+        ".endc",
+        ".end",
+    ]) + "\n"
+    label = f"vdac_c{code}"
+    (env.folder / f"{label}.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", f"{label}.sp"], cwd=env.folder, capture_output=True, text=True)
+    (env.folder / f"{label}.log").write_text(done.stdout + done.stderr)
+    found = re.search(r"^v\(vtune\) = (\S+)", done.stdout, re.M)
+    if done.returncode != 0 or not found:
+        sys.exit(f"loop: no vtune from {label}")
+    return float(found[1])
 
 
 def main():
@@ -225,7 +268,7 @@ def main():
     spur = measure.spur_dbc(time, vdiff, read_start, F_REF, READ_CYCLES, HARMONIC)
     power = measure.power_mw(time, [result["i(vdd)"]], env.vdd, read_start, read_stop)
     locked = measure.frequency(time, vdiff, read_start, read_stop)
-    moved = integrator(result, stop) - integrator(result, ref_start + TRACK_DELAY + 20e-9)
+    moved = integrator_move(result, ref_start + TRACK_DELAY + 20e-9, stop)
     quad = int(result["v(quad)"][-1] > env.vdd / 2)
 
     print(f"band = {band}")

@@ -55,25 +55,25 @@ cextp outp 0 {cextract}
 cextn outn 0 {cextract}
 
 * start-up kick
-.ic v(outp)=0.65 v(outn)=0.55
+.ic v(outp)=0.55 v(outn)=0.45
 
 .control
 set num_threads=1
 save outp outn vtail#branch
 tran 0.5p 8n 0 0.8p
 
-* period over 20 cycles after start-up
+* period over 16 cycles after start-up
 let vd = v(outp)-v(outn)
 let tfirst = -1
 let tlast = -1
 meas tran tfirst when vd=0 rise=1 td=4n
-meas tran tlast when vd=0 rise=21 td=4n
+meas tran tlast when vd=0 rise=17 td=4n
 meas tran vdmax max vd from=4n to=8n
 meas tran vdmin min vd from=4n to=8n
 meas tran vcm avg v(outp) from=4n to=8n
 meas tran itail avg vtail#branch from=4n to=8n
 if tfirst > 0 and tlast > tfirst
-  let freq_ghz = 20/(tlast-tfirst)/1e9
+  let freq_ghz = 16/(tlast-tfirst)/1e9
   let amp_mv = (vdmax-vdmin)/2*1000
   let cm_mv = vcm*1000
   let tail_ma = itail*1000

@@ -58,22 +58,28 @@ xsampler inp inn clk t0 t1 t2 t3 t4 t5 t6 q vdd 0 loiva_sampler
 xload qload q vdrv 0 sg13g2_inv_1
 cwire q 0 5f
 
-.tran 1p {e17+3n}
-.meas tran search_end find v(search) at={e15-2n}
-.meas tran delay_rise trig v(clk) val={vdd/2} rise=16 targ v(q) val={vdd/2} rise=1 td={e16}
-.meas tran delay_fall trig v(clk) val={vdd/2} rise=17 targ v(q) val={vdd/2} fall=1 td={e17}
-.meas tran kick_rise integ i(vkickp) from={e16} to={e16+300p}
-.meas tran kick_fall integ i(vkickp) from={e17} to={e17+300p}
-.meas tran kick_reset integ i(vkickp) from={e16+period/2-50p} to={e16+period/2+250p}
-.meas tran charge integ i(vsup) from={e16-1n} to={e17-1n}
+.param tstop={e17+3n} tsearch={e15-2n} halfvdd={vdd/2}
+.csparam tstop={tstop} tsearch={tsearch} halfvdd={halfvdd} e16={e16} e17={e17} period={period} supply={vdd}
 
 .control
 set num_threads=1
-run
-let supply = v(vdd)[0]
+tran 20p $&tstop
+meas tran search_end find v(search) at=$&tsearch
+let reset16 = e16+period/2-50p
+let reset16end = reset16+300p
+let e16end = e16+300p
+let e17end = e17+300p
+let settle16 = e16-1n
+let settle17 = e17-1n
+meas tran delay_rise trig v(clk) val=$&halfvdd rise=16 targ v(q) val=$&halfvdd rise=1 td=$&e16
+meas tran delay_fall trig v(clk) val=$&halfvdd rise=17 targ v(q) val=$&halfvdd fall=1 td=$&e17
+meas tran kick_rise integ i(vkickp) from=$&e16 to=$&e16end
+meas tran kick_fall integ i(vkickp) from=$&e17 to=$&e17end
+meas tran kick_reset integ i(vkickp) from=$&reset16 to=$&reset16end
+meas tran supply_charge integ i(vsup) from=$&settle16 to=$&settle17
 let offset = 1000*search_end
 let offset_abs = abs(offset)
-let energy = -1e15*charge*supply
+let energy = -1e15*supply_charge*supply
 let delay = 1e12*max(delay_rise, delay_fall)
 let kick = 1e15*max(abs(kick_rise), abs(kick_fall))
 let kickr = 1e15*abs(kick_reset)

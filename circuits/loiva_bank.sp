@@ -3,37 +3,37 @@
 .subckt loiva_bank outp outn b0 b1 b2 b3 vdd vss
 
 * fixed capacitance
-xcfixa outp outn cap_cmim w=11.8u l=11.8u $ band placement, half
-xcfixb outn outp cap_cmim w=11.8u l=11.8u $ band placement, half
+xcfixa outp outn cap_cmim w=9.17u l=9.17u $ band placement, half
+xcfixb outn outp cap_cmim w=9.17u l=9.17u $ band placement, half
 
 * bit 0
-xc0p outp bit0p cap_cmim w=4.7u l=4.7u $ 33 fF, about 64 MHz a step
-xc0n outn bit0n cap_cmim w=4.7u l=4.7u $ 33 fF, about 64 MHz a step
-xs0 bit0p b0 bit0n vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ bit Q near 20
+xc0p outp bit0p cap_cmim w=4.9u l=4.9u $ 33 fF, about 64 MHz a step
+xc0n outn bit0n cap_cmim w=4.9u l=4.9u $ 33 fF, about 64 MHz a step
+xs0 bit0p b0 bit0n vss sg13_lv_nmos w=16u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u l=0.13u $ bit Q near 20
 xi0 bias0 b0 vdd vss sg13g2_inv_1
 xr0p bit0p bias0 vss rhigh w=0.5u l=8u $ 22 kOhm, far above the tank resistance
 xr0n bit0n bias0 vss rhigh w=0.5u l=8u $ 22 kOhm, far above the tank resistance
 
 * bit 1
-xc1p outp bit1p cap_cmim w=6.65u l=6.65u $ 2 units
-xc1n outn bit1n cap_cmim w=6.65u l=6.65u $ 2 units
-xs1 bit1p b1 bit1n vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ 2 units
+xc1p outp bit1p cap_cmim w=6.93u l=6.93u $ 2 units
+xc1n outn bit1n cap_cmim w=6.93u l=6.93u $ 2 units
+xs1 bit1p b1 bit1n vss sg13_lv_nmos w=32u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u l=0.13u $ 2 units
 xi1 bias1 b1 vdd vss sg13g2_inv_1
 xr1p bit1p bias1 vss rhigh w=0.5u l=8u $ 22 kOhm
 xr1n bit1n bias1 vss rhigh w=0.5u l=8u $ 22 kOhm
 
 * bit 2
-xc2p outp bit2p cap_cmim w=9.4u l=9.4u $ 4 units
-xc2n outn bit2n cap_cmim w=9.4u l=9.4u $ 4 units
-xs2 bit2p b2 bit2n vss sg13_lv_nmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u $ 4 units
+xc2p outp bit2p cap_cmim w=9.8u l=9.8u $ 4 units
+xc2n outn bit2n cap_cmim w=9.8u l=9.8u $ 4 units
+xs2 bit2p b2 bit2n vss sg13_lv_nmos w=64u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u l=0.13u $ 4 units
 xi2 bias2 b2 vdd vss sg13g2_inv_1
 xr2p bit2p bias2 vss rhigh w=0.5u l=8u $ 22 kOhm
 xr2n bit2n bias2 vss rhigh w=0.5u l=8u $ 22 kOhm
 
 * bit 3
-xc3p outp bit3p cap_cmim w=13.3u l=13.3u $ 8 units
-xc3n outn bit3n cap_cmim w=13.3u l=13.3u $ 8 units
-xs3 bit3p b3 bit3n vss sg13_lv_nmos w=64u l=0.13u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u $ 8 units
+xc3p outp bit3p cap_cmim w=13.86u l=13.86u $ 8 units
+xc3n outn bit3n cap_cmim w=13.86u l=13.86u $ 8 units
+xs3 bit3p b3 bit3n vss sg13_lv_nmos w=128u ng=32 as=25.52p ad=24.32p ps=148.76u pd=140.16u l=0.13u $ 8 units
 xi3 bias3 b3 vdd vss sg13g2_inv_1
 xr3p bit3p bias3 vss rhigh w=0.5u l=8u $ 22 kOhm
 xr3n bit3n bias3 vss rhigh w=0.5u l=8u $ 22 kOhm

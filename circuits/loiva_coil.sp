@@ -6,9 +6,9 @@
 
 * series branches
 lplus tp tpi 0.5n $ half of 1.0 nH differential
-rplus tpi ct 1.885 tc1=3.9e-3 $ Q = 10 at 6.0 GHz
+rplus tpi ct 1.885 tc1=2e-3 $ Q = 10 at 6.0 GHz
 lminus tn tni 0.5n $ half of 1.0 nH differential
-rminus tni ct 1.885 tc1=3.9e-3 $ Q = 10 at 6.0 GHz
+rminus tni ct 1.885 tc1=2e-3 $ Q = 10 at 6.0 GHz
 
 * oxide and substrate
 coxplus tp tps 30f $ winding over oxide

@@ -1,5 +1,6 @@
 """Loiva logic RTL checks."""
 
+import os
 import re
 import shutil
 import subprocess
@@ -77,3 +78,38 @@ def test_cosim_wrapper_lint():
                              "loiva_cosim"] + sources, capture_output=True, text=True,
                             timeout=600)
     assert result.returncode == 0, result.stdout + result.stderr
+
+
+def test_cosim_smoke(tmp_path):
+    # Builds the d_cosim library and runs benches/cosim_smoke.sp, about a minute.
+    result = subprocess.run(["make", "-C", str(ROOT), "cosim"], capture_output=True, text=True,
+                            timeout=600)
+    assert result.returncode == 0, result.stdout + result.stderr
+    spiceinit = Path("/opt/pdk/ihp-sg13g2/libs.tech/ngspice/.spiceinit")
+    shutil.copy(spiceinit, tmp_path / ".spiceinit")
+    environment = dict(os.environ, PDK_ROOT="/opt/pdk", PDK="ihp-sg13g2")
+    environment.pop("SPICE_USERINIT_DIR", None)
+    result = subprocess.run([tool("ngspice"), "-b", str(ROOT / "benches" / "cosim_smoke.sp")],
+                            cwd=tmp_path, env=environment, capture_output=True, text=True,
+                            timeout=600)
+    output = result.stdout + result.stderr
+    figures = dict(re.findall(r"^(\w+) = (\S+)$", output, re.M))
+    for name, value in figures.items():
+        print(f"  cosim_smoke: {name} = {value}")
+    assert result.returncode == 0, output[-3000:]
+    expected = {
+        "dac_before_clock": 90,
+        "band_read": 10,
+        "trim_read": 69,
+        "enables_read": 23,
+        "steps_down_samp1_quad0": 12,
+        "steps_down_samp0_quad1": 12,
+        "steps_up_samp1_quad1": 12,
+        "steps_up_samp0_quad0": 13,
+        "step_errors": 0,
+        "dac_low": 89,
+        "dac_high": 90,
+    }
+    for name, value in expected.items():
+        assert name in figures, f"{name} missing"
+        assert float(figures[name]) == value, f"{name} = {figures[name]}"

@@ -1,0 +1,69 @@
+Design review
+=============
+
+The plan was reviewed against the specification before design work, by reading and arithmetic, and a second reading added C1 to C3. Each row gives the failing case, its severity, the fix, and the test or run that covers it. A row whose cover is not built yet says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The shorting injector makes the lock characteristic repeat every half cycle, so a slip swaps the lock point and inverts the centre sampler's sign. Past the lock range the sign alternates in short runs, the balance test declares lock and the integrator sees zero mean.
+     - serious
+     - A quadrature sampler reads the tank about 40 ps after the centre one. The error is e = samp XOR quad, the sign of the detuning at either lock point, and a quad flip is a slip.
+     - ``loop`` prints ``quad_final`` and the integrator's correction, whose sign comes from e. The RTL tests check e at both lock points. The loss-of-lock case on the model is pending (comes with the model and detectors).
+   * - R2
+     - CENTRE took a clean reversal of samp at the lock centre for a lock edge, so the midpoint could land near −0.5 fL and the in-lock trim would keep it there.
+     - serious
+     - An edge is a quad flip only. Sweeps go outward from the start code.
+     - Pending, comes with the sequencer and its logic bench (start residuals of ±1 and ±2 MHz at fL of 5 and 8 MHz).
+   * - R3
+     - Powering down div2 after band search removes its input capacitance from the tank, which moves the frequency by more than the lock range leaves.
+     - serious
+     - div2 has no enable and runs in every state. Only the TSPC stages power down.
+     - ``loop`` runs with the TSPC stages off and div2 on, and its free-running code search uses the same state. The TSPC enable step in the osc bench is pending.
+   * - R4
+     - The sampler clock taken at the NAND edge samples 38 degrees before the pulse centre, beyond the trim range, and the pulse half-width moves with corners.
+     - serious
+     - The centre sampler is clocked from the delay line's middle tap through a replica of the injector driver.
+     - ``pulsegen_timing`` measures the sclk edge against the pulse centre. The null against the phase response at both temperature ends is pending (lock bench).
+   * - R5
+     - With a 60 to 70 MHz band step and about 50 MHz of drift, a DAC span of 110 to 150 MHz runs out during a ramp from either temperature end, and CENTRE has no exit at a DAC end.
+     - serious
+     - Span at least the band step plus twice the drift in every band (185 MHz at 6.0 GHz). The integrator saturates, a DAC end held for 1024 samples raises lol, and CENTRE has a cycle limit.
+     - The RTL tests check saturation at both ends. The dac_span row (osc bench) and the ramps on the model are pending.
+   * - R6
+     - Reading the spur needs 200 steps a cycle, so a long closed-loop run at that step passes the CPU budget, and a 90 degree start sits on the unstable point.
+     - serious
+     - Start at 60 degrees, settle 0.4 µs, read 10 reference cycles. Preset the tracking code 2 LSB off so the run shows a correction of the right sign.
+     - ``loop`` at each corner. Its CPU time is recorded in doc/cpu_time.md.
+   * - R7
+     - The spur estimate ignored the centring error that the plan itself allowed, which is up to 2 MHz at fL = 8 MHz.
+     - minor
+     - The centring budget is tightened to 0.16 fL by mid-tap clocking, sigma-delta dither and the in-lock trim.
+     - ``loop`` reads the spur with the preset code 2 LSB off centre.
+   * - R8
+     - A ±0.5 LSB bang-bang limit cycle adds about 0.66 ps of deterministic phase wander inside the jitter band, unseen by the random-jitter estimate.
+     - minor
+     - First-order sigma-delta of the fraction bits into the vdac pole, with an integrator step of 2^-11 LSB.
+     - The RTL tests check the sigma-delta average. The phase wander on the model is pending.
+   * - C1
+     - The StrongARM weighs its input over a window after the clock edge, which the replica driver does not match. Its drift over temperature moves the sampled null by a few ps after the in-lock trim.
+     - serious
+     - Pending. The lock bench is to measure the centre sampler's null against the phase response at both temperature ends, including the aperture delay, before the fix (matched sampling switches and hold capacitors) is decided.
+     - Pending, comes with the lock bench.
+   * - C2
+     - With a quad delay under 21 ps or over 62 ps, quad names the lock point up to only one lock edge, and CENTRE finds a wrong midpoint.
+     - serious
+     - The quad delay must lie between 25 and 58 ps at every corner.
+     - ``pulsegen_timing`` measures the qclk delay at tt, ss and ff. Its pass to the model comes with the model.
+   * - C3
+     - Changing the time step from 50 to 200 steps a cycle raises the simulated LC frequency by about 7.4 MHz, more than the lock range leaves, so the loop slips during the spur reading.
+     - serious
+     - Code search, settling and spur reading all use the same maximum step of 200 a cycle.
+     - ``loop`` (one maximum step for every transient it runs).

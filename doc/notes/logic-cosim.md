@@ -1,0 +1,58 @@
+# Logic in d_cosim
+
+The loop and model decks run the logic as a Verilator library inside ngspice's d_cosim code model. `make cosim` builds it from rtl/ into build/cosim/loiva_cosim.so with ngspice's own vlnggen script, and benches/cosim_smoke.sp checks it against kit cells.
+
+## Instance
+
+d_cosim opens its library relative to the working directory, so a deck in benches/ changes to its own folder first (`cd $inputdir` in .control, before the first analysis).
+
+```
+.model logic_model d_cosim simulation="../build/cosim/loiva_cosim.so" delay=100p
+alogic [ clk rstn samp quad track_en band3 band2 band1 band0 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0
++ trim6 trim5 trim4 trim3 trim2 trim1 trim0 en4 en3 en2 en1 en0 ]
++ [ band3 band2 band1 band0 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 trim6 trim5 trim4 trim3 trim2
++ trim1 trim0 tspc_en samp_en inj_en osc_en bias_en integ7 integ6 integ5 integ4 integ3 integ2
++ integ1 integ0 ] logic_model
+```
+
+The input nodes name the digital side of adc_bridges (the presets) and the output nodes the digital side of dac_bridges, with whatever prefix the deck uses. The first node of each list is the most significant bit of the vector.
+
+## Bit map
+
+| Input vector | Bits | Output vector | Bits |
+|---|---|---|---|
+| clk | 28 | band | 31:28 |
+| rstn | 27 | dac | 27:20 |
+| samp | 26 | trim | 19:13 |
+| quad | 25 | tspc_en | 12 |
+| track_en | 24 | samp_en | 11 |
+| preset_band | 23:20 | inj_en | 10 |
+| preset_dac | 19:12 | osc_en | 9 |
+| preset_trim | 11:5 | bias_en | 8 |
+| preset_en, {tspc, samp, inj, osc, bias} | 4:0 | integ, bits 7:0 | 7:0 |
+
+## Bridges
+
+The smoke bench uses adc_bridge with in_low = in_high = vdd/2 and 10 ps rise and fall delays, d_cosim with delay = 100 ps (about a kit flip-flop's clock to Q), and dac_bridge from 0 to vdd with 20 ps edges and 1 fF input load. Each dac_bridge output drives a sg13g2_buf_1, and the clock reaches its adc_bridge through a sg13g2_inv_1.
+
+## Outputs are zero at the operating point
+
+What failed: the smoke bench read dac = 0 at t = 0 although the preset mux is combinational, and every other output was 0 as well. The preset code reached the buffered DAC bit 156 ps later.
+
+Cause: d_cosim sets all outputs to ZERO when it loads the library. At time zero it hands the inputs to the shim but does not evaluate the model, and the first evaluation comes at the first accepted time step, after which the outputs appear one `delay` later. So the enables are also low at the operating point.
+
+Fix: none inside the logic. A loop deck has to start its analog state from the preset by other means, for instance an .ic on vtune at the value a short vdac run gives for the preset code, and it should expect every enable to rise about 0.15 ns into the run.
+
+## Vectors hold 32 bits at most
+
+What failed: a 40-bit output vector with bits 39 and 0 set came out in ngspice with bits 32, 31 and 0 set.
+
+Cause: ngspice's verilator_shim.cpp tests and sets bits with `1 << i` on an int, so bits above 31 alias.
+
+Fix: both vectors stay at or below 32 bits. The 19-bit integrator does not fit beside the 24 code and enable bits, so only its low byte leaves the wrapper. The integrator moves by one step a clock, so readings one clock apart differ by one and the low byte unwraps without doubt into the correction and its sign. The whole integrator is checked in the Icarus benches.
+
+## Other limits of the shim
+
+The shim keeps the last output values in one static array, so two d_cosim instances of the same library in one deck would disturb each other. A deck holds one logic instance.
+
+vlnggen names its library after the first `.v` source it is given. With `.sv` sources it writes a file called `.so` and an object folder `_obj_dir`, and the Makefile renames the library. It also refuses to run where an old inputs.h lies, so the target starts from an empty build/cosim.
