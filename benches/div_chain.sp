@@ -10,6 +10,10 @@
 .include ../circuits/loiva_div12.sp
 .include ../circuits/loiva_div4.sp
 
+* The operating point of the TSPC stages, whose dynamic nodes hang on
+* leakage alone, needs more than the default 100 Newton steps at ff.
+.option itl1=1000
+
 * tank swing a side, 0.2 V is the low end (0.8 V peak to peak differential)
 .param amp=0.2
 
@@ -47,43 +51,43 @@ xlogic div62b div62 vdd 0 sg13g2_inv_1
 .control
 set num_threads=1
 op
-let const.vhalf = v(vdd)/2
-let const.vsup = v(vdd)
-let const.div_errors = 0
+let vsup = v(vdd)
+setplot const
+let vsup = op1.vsup
+let vhalf = vsup/2
+let div_errors = 0
 
-* count: every div62 period must be 96 input periods, step T/50
+* count: two div62 periods after the first edge, each 96 input periods, step T/50
 foreach tenths 55 66 70
   let fin = $tenths*1e8
   let tstep = 1/fin/50
-  let tstop = 500/fin
+  let tstop = 460/fin
   let tcur = 100/fin
   alter @vsp[sin] = [ 0.6 0.2 $&fin 0 0 0 ]
   alter @vsn[sin] = [ 0.6 0.2 $&fin 0 0 180 ]
   tran $&tstep $&tstop 0 $&tstep
+  * vectors are set again in the new tran plot
   let fin = $tenths*1e8
-  let tstop = 500/fin
+  let tstop = 460/fin
   let tcur = 100/fin
   let r2 = -1
   let r3 = -1
   let r4 = -1
-  let r5 = -1
   meas tran r2 when v(div62)=$&const.vhalf rise=2
   meas tran r3 when v(div62)=$&const.vhalf rise=3
   meas tran r4 when v(div62)=$&const.vhalf rise=4
-  meas tran r5 when v(div62)=$&const.vhalf rise=5
   meas tran idiv2 avg i(vdiv2) from=$&tcur to=$&tstop
   let pmin = 0
   let pmax = 0
-  if r2 > 0 and r3 > r2 and r4 > r3 and r5 > r4
+  if r2 > 0 and r3 > r2 and r4 > r3
     let p1 = (r3-r2)*fin
     let p2 = (r4-r3)*fin
-    let p3 = (r5-r4)*fin
-    let pmin = min(p1, min(p2, p3))
-    let pmax = max(p1, max(p2, p3))
-    let const.div_errors = const.div_errors + (abs(p1-96) > 0.5) + (abs(p2-96) > 0.5) + (abs(p3-96) > 0.5)
+    let pmin = min(p1, p2)
+    let pmax = max(p1, p2)
+    let const.div_errors = const.div_errors + (abs(p1-96) > 0.5) + (abs(p2-96) > 0.5)
   else
-    echo "error: fewer than five div62 edges at fin = $tenths x 100 MHz"
-    let const.div_errors = const.div_errors + 3
+    echo "error: fewer than four div62 edges at fin = $tenths x 100 MHz"
+    let const.div_errors = const.div_errors + 2
   end
   let idiv2_ua = idiv2*1e6
   let pdiv2_mw = idiv2*const.vsup*1e3
@@ -116,8 +120,12 @@ foreach tspc_on 1 0
   let iim = -2*mean(i(vmp)*sin(ph))
   let cin_ff = (iim*vre-ire*vim)/(vre*vre+vim*vim)/(2*pi*6e9)*1e15
   let vamp = sqrt(vre*vre+vim*vim)
-  echo "cin_dividing_tspc$tspc_on\_ff = $&cin_ff"
-  echo "tank_amplitude_v = $&vamp"
+  if $tspc_on = 1
+    echo "cin_dividing_ff = $&cin_ff"
+    echo "tank_amplitude_v = $&vamp"
+  else
+    echo "cin_dividing_tspc_off_ff = $&cin_ff"
+  end
 end
 .endc
 

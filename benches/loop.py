@@ -19,16 +19,19 @@ F_REF = 250e6
 HARMONIC = 24
 F_TARGET = HARMONIC * F_REF
 MAX_STEP = 1 / (F_TARGET * 200)
-SETTLE = 0.4e-6
+SETTLE = 0.12e-6
 READ_CYCLES = 10
 PRESET_OFFSET = 2
 START_PHASE = 60.0
-SEARCH_STOP = 7e-9
-SEARCH_FROM = 3.5e-9
-PROBE_REF = 7e-9
+SEARCH_STOP = 4.5e-9
+SEARCH_FROM = 2.0e-9
+PROBE_REF = 4.5e-9
 TRACK_DELAY = 40e-9
 BAND_GUESS = 7
 FRACTION_BITS = 11
+KICK = 5e-3
+LEAST_SWING = 0.2
+ENABLES = dict(bias_en=1, osc_en=1, inj_en=1, samp_en=1, tspc_en=0)
 OBSERVED_BITS = 8
 
 
@@ -47,15 +50,33 @@ class Environment:
             if not path.is_file():
                 sys.exit(f"loop: missing {path}")
 
-    def vtune(self, code):
-        if code not in self.settled:
-            self.settled[code] = vtune_at(self, code)
-        return self.settled[code]
+    def operating_point(self, band, code):
+        """Node voltages inside the top level with the logic's outputs at their presets."""
+        key = (band, code)
+        if key not in self.settled:
+            label = f"op_b{band}_c{code}"
+            path = self.folder / f"{label}.sp"
+            path.write_text(deck(self, label, band, code, 0, 1.0, 1.0, [], logic=False))
+            done = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, capture_output=True, text=True)
+            (self.folder / f"{label}.log").write_text(done.stdout + done.stderr)
+            found = dict(re.findall(r"^(xtop\.[\w.]+) = (\S+)$", done.stdout, re.M))
+            if done.returncode != 0 or "xtop.outp" not in found or "xtop.vtune" not in found:
+                sys.exit(f"loop: no operating point in {label}.log")
+            self.settled[key] = {node: float(volts) for node, volts in found.items()}
+        return self.settled[key]
 
 
-def deck(env, label, band, code, stop, ref_start, track_start, saves):
-    vtune = env.vtune(code)
-    """One transient of the whole top level with the logic in d_cosim."""
+def logic_levels(band, code):
+    """The logic's outputs as DC sources at their preset levels."""
+    levels = {f"band{bit}": (band >> bit) & 1 for bit in range(4)}
+    levels |= {f"dac{bit}": (code >> bit) & 1 for bit in range(8)}
+    levels |= {f"trim{bit}": 0 for bit in range(7)}
+    levels |= ENABLES
+    return [f"vlogic_{name} {name} 0 {{{'vdd' if level else 0}}}" for name, level in levels.items()]
+
+
+def deck(env, label, band, code, stop, ref_start, track_start, saves, logic=True):
+    """One run of the whole top level, with the logic in d_cosim or, for the operating point, at its presets."""
     lines = [
         f"* Loiva loop {label}",
         f'.include "{env.header}"',
@@ -85,11 +106,24 @@ def deck(env, label, band, code, stop, ref_start, track_start, saves):
         "cckp ckp 0 100f",
         "cckn ckn 0 100f",
         "",
-        *cosim_lines(band=band, dac=code, trim=0, enables=dict(bias_en=1, osc_en=1, inj_en=1, samp_en=1, tspc_en=0)),
+        *(cosim_lines(band=band, dac=code, trim=0, enables=ENABLES) if logic else logic_levels(band, code)),
         "",
-        "* start-up kick, and the DAC's slow pole at its settled value",
-        "* since d_cosim drives every output low until its first time step",
-        f".ic v(xtop.outp)=0.62 v(xtop.outn)=0.58 v(xtop.vtune)={vtune:.6f}",
+    ]
+    if not logic:
+        lines += [".control", "set num_threads=1", "op", "print all", ".endc", ".end"]
+        return "\n".join(lines) + "\n"
+
+    # d_cosim drives every output low until its first time step, so the run starts from the operating point
+    # found with the logic at its presets, and the slow bias and DAC nodes need no settling time
+    lines.append("* settled start, with a small kick on the tank")
+    # Nodes inside the coil and inside kit devices (a MIM's series node, a resistor's thermal node) are left to the
+    # operating point, since holding them against the kicked tank would drive amperes through milliohms.
+    for node, volts in env.operating_point(band, code).items():
+        if node.startswith("xtop.xcoil.") or node.rsplit(".", 1)[-1] in ("1", "dt"):
+            continue
+        volts += {"xtop.outp": KICK, "xtop.outn": -KICK}.get(node, 0.0)
+        lines.append(f".ic v({node})={volts:.9g}")
+    lines += [
         "",
         f".tran {MAX_STEP:.6e} {stop:.6e} 0 {MAX_STEP:.6e}",
         ".control",
@@ -146,6 +180,9 @@ class Search:
             result, seconds, points = simulate(self.env, label, text)
             self.cpu += seconds
             self.steps += points
+            swing = measure.amplitude(result["time"], differential(result), SEARCH_FROM, SEARCH_STOP)
+            if swing < LEAST_SWING:
+                sys.exit(f"loop: the oscillator is not running in band {band} at code {code} ({swing:.3f} V)")
             self.runs[key] = measure.frequency(result["time"], differential(result), SEARCH_FROM, SEARCH_STOP)
             print(f"band {band} code {code}: {self.runs[key] / 1e6:.2f} MHz", flush=True)
         return self.runs[key]
@@ -159,10 +196,13 @@ class Search:
         return band, step
 
     def code(self, band):
-        """Secant steps on the DAC code, from both halves of the range."""
-        codes = [64, 192]
-        values = [self.frequency(band, code) for code in codes]
-        for _ in range(4):
+        """Secant steps on the DAC code from mid-code toward the target."""
+        codes = [128]
+        values = [self.frequency(band, 128)]
+        codes.append(192 if values[0] < F_TARGET else 64)
+        values.append(self.frequency(band, codes[-1]))
+        slope = 0.0
+        for _ in range(3):
             slope = (values[-1] - values[-2]) / (codes[-1] - codes[-2])
             if slope <= 0:
                 sys.exit(f"loop: the DAC does not raise the frequency in band {band}")
@@ -171,9 +211,10 @@ class Search:
                 break
             codes.append(guess)
             values.append(self.frequency(band, guess))
+            if abs(values[-1] - F_TARGET) < slope / 2:
+                break
         best = min(range(len(codes)), key=lambda index: abs(values[index] - F_TARGET))
-        lsb = abs(values[1] - values[0]) / abs(codes[1] - codes[0])
-        return codes[best], values[best], lsb
+        return codes[best], values[best], slope
 
 
 def integrator_low_byte(result, time):
@@ -190,34 +231,6 @@ def integrator_move(result, start, stop):
     counts = integrator_low_byte(result, stop) - integrator_low_byte(result, start)
     counts = (counts + 128) % 256 - 128
     return counts / 2 ** FRACTION_BITS
-
-
-def vtune_at(env, code):
-    """Settled vtune at one DAC code, from an operating point of the bias and DAC."""
-    levels = " ".join("vdd" if (code >> bit) & 1 else "0" for bit in range(8))
-    text = "\n".join([
-        f"* Loiva vdac at code {code}",
-        f'.include "{env.header}"',
-        f'.include "{env.netlist}"',
-        "vdd vdd 0 {vdd}",
-        "iref vdd iref 20u",
-        "xbias iref vdd vbn vbp vdd 0 loiva_bias",
-        f"xvdac {levels} vtune vbp vdd 0 loiva_vdac",
-        ".control",
-        "set num_threads=1",
-        "op",
-        "print v(vtune)",
-        ".endc",
-        ".end",
-    ]) + "\n"
-    label = f"vdac_c{code}"
-    (env.folder / f"{label}.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", f"{label}.sp"], cwd=env.folder, capture_output=True, text=True)
-    (env.folder / f"{label}.log").write_text(done.stdout + done.stderr)
-    found = re.search(r"^v\(vtune\) = (\S+)", done.stdout, re.M)
-    if done.returncode != 0 or not found:
-        sys.exit(f"loop: no vtune from {label}")
-    return float(found[1])
 
 
 def main():
@@ -244,7 +257,7 @@ def main():
     zeros = measure.crossings(result["time"], differential(result), 0.0)
     zeros = zeros[(zeros > SEARCH_FROM) & (zeros < PROBE_REF)]
     target = [zero + period * START_PHASE / 360 - delay for zero in zeros]
-    target = [time for time in target if SEARCH_FROM + 1e-9 < time < PROBE_REF]
+    target = [time for time in target if SEARCH_FROM < time < PROBE_REF]
     if not target:
         sys.exit("loop: no reference start found before the probe edge")
     ref_start = target[-1]

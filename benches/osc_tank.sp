@@ -14,7 +14,7 @@
 * band code, tuning voltage, extraction allowance a side
 .param band=7
 .param vtune=0.6
-.param cextract=1a
+.param cextract=0
 
 * band bits
 .param bit0={band-2*floor(band/2)}
@@ -34,9 +34,10 @@ vb3 b3 0 {bit3*vdd}
 iref vbp 0 20u
 xmbias vbp vbp vdd vdd sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
-* tuning voltage through the DAC output pole
+* tuning voltage across the DAC pole capacitor
+* The series resistance is far below the DAC's own, so the varactor charge moved at start-up settles within the run.
 vdac dac 0 {vtune}
-rdac dac vtune 10k
+rdac dac vtune 100
 cdac vtune 0 16p
 
 * tank
@@ -66,11 +67,16 @@ tran 0.5p 8n 0 0.8p
 let vd = v(outp)-v(outn)
 let tfirst = -1
 let tlast = -1
+let vdmax = 0
+let vdmin = 0
+let vcm = 0
+let itail = 0
 meas tran tfirst when vd=0 rise=1 td=4n
 meas tran tlast when vd=0 rise=17 td=4n
 meas tran vdmax max vd from=4n to=8n
 meas tran vdmin min vd from=4n to=8n
-meas tran vcm avg v(outp) from=4n to=8n
+let vc = (v(outp)+v(outn))/2
+meas tran vcm avg vc from=4n to=8n
 meas tran itail avg vtail#branch from=4n to=8n
 if tfirst > 0 and tlast > tfirst
   let freq_ghz = 16/(tlast-tfirst)/1e9

@@ -47,7 +47,7 @@ iprobe 0 vtune dc 0 ac 1
 
 .control
 set num_threads=1
-let vdd_val = 1.2
+let vdd_val = @vsupply[dc]
 let codes = vector(18)
 compose codes values 0 1 2 15 16 17 31 32 63 64 127 128 191 192 239 240 254 255
 let nc = length(codes)
@@ -65,7 +65,9 @@ while k < nc
   end
   op
   let vt[k] = v(vtune)
-  echo vtune_$&codes[k] = $&v(vtune)
+  let code = codes[k]
+  let vnow = v(vtune)
+  echo "vtune_$&code = $&vnow"
   let k = k + 1
 end
 let lsb_mv = (vt[17] - vt[0]) / 255 * 1000
@@ -78,6 +80,39 @@ let dnl_191 = (vt[13] - vt[12]) / lsb_mv * 1000 - 1
 let dnl_239 = (vt[15] - vt[14]) / lsb_mv * 1000 - 1
 let dnl_254 = (vt[17] - vt[16]) / lsb_mv * 1000 - 1
 print lsb_mv dnl_0 dnl_15 dnl_31 dnl_63 dnl_127 dnl_191 dnl_239 dnl_254
+
+* output pole and noise at codes 0, 128 and 255
+option sparse
+foreach code 0 128 255
+  let c = $code
+  let b = 0
+  while b < 8
+    let half = floor(c / 2)
+    let level = (c - 2 * half) * vdd_val
+    alter vb$&b dc = $&level
+    let c = half
+    let b = b + 1
+  end
+  destroy all
+  ac dec 50 1k 100meg
+  meas ac zmid find vm(vtune) at=50k
+  let zcorner = zmid / sqrt(2)
+  meas ac fcorner when vm(vtune)=zcorner fall=last
+  let pole_mhz = fcorner / 1e6
+  echo "pole_mhz_$code = $&pole_mhz"
+  destroy all
+  noise v(vtune) iprobe dec 20 1k 100meg
+  setplot noise1
+  let f1m = frequency[60]
+  let n1m = onoise_spectrum[60] * 1e9
+  echo "noise_at_hz = $&f1m"
+  echo "noise_1mhz_nv_$code = $&n1m"
+  destroy all
+  noise v(vtune) iprobe dec 20 10k 100meg
+  setplot noise2
+  let n10k = onoise_total * 1e6
+  echo "noise_10k_100meg_uv_$code = $&n10k"
+end
 .endc
 
 .end

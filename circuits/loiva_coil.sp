@@ -1,7 +1,8 @@
 * Loiva tank coil
 
 * The kit has no inductor model, so this pi model of ideal elements stands in for the drawn coil.
-* The series resistors carry the temperature coefficient of aluminium top metal.
+* The series resistors carry 2e-3/K, about half the DC coefficient of aluminium, because skin effect
+* makes the loss follow the square root of resistivity at 6 GHz.
 .subckt loiva_coil tp tn ct vss
 
 * series branches

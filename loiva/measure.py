@@ -38,6 +38,24 @@ def frequency(t, v, start, stop):
     return cycles / (times[2 * cycles] - times[0])
 
 
+def amplitude(t, v, start, stop, parts=2):
+    """Smallest peak amplitude (half of max - min) of v over the equal parts of [start, stop] (s).
+
+    A dying or still-growing oscillation shows as a small value in one part.
+    """
+    t, v = _trace(t, v)
+    start, stop = _check_window(t, start, stop)
+    _count(parts, "parts", 1)
+    edges = np.linspace(start, stop, parts + 1)
+    swings = []
+    for low, high in zip(edges[:-1], edges[1:]):
+        inside = (t >= low) & (t <= high)
+        if np.count_nonzero(inside) < 2:
+            raise ValueError(f"fewer than 2 points between {low} and {high}")
+        swings.append((v[inside].max() - v[inside].min()) / 2)
+    return min(swings)
+
+
 def pulse_centres(t, pulse, level, start, stop):
     """Midpoints (s) of each rising crossing of level in [start, stop] and the falling one after it.
 

@@ -7,6 +7,7 @@ import pytest
 from scipy.special import jv
 
 from loiva.measure import (
+    amplitude,
     crossings,
     frequency,
     phase_deg,
@@ -113,6 +114,31 @@ def test_crossings_refuse(say):
     with pytest.raises(ValueError, match="rise strictly"):
         crossings([0.0, 2.0, 1.0], t)
     say("crossings refuse a bad edge, unequal lengths, nan and falling time")
+
+
+# amplitude
+
+
+@pytest.mark.parametrize("growing", [True, False])
+def test_amplitude_smallest_part(say, growing):
+    t = np.linspace(0, 4e-9, 40001)
+    envelope = np.where(t < 2e-9, 0.2, 0.5) if growing else np.where(t < 2e-9, 0.5, 0.2)
+    v = 0.6 + envelope * np.sin(2 * np.pi * F0 * t)
+    assert amplitude(t, v, 0.0, 4e-9) == pytest.approx(0.2, rel=1e-3)
+    assert amplitude(t, v, 0.0, 4e-9, parts=1) == pytest.approx(0.5, rel=1e-3)
+    say(f"amplitude takes the smaller half of a {'growing' if growing else 'dying'} sine: 0.2 V")
+
+
+def test_amplitude_refuse(say):
+    t = np.linspace(0, 1e-9, 11)
+    v = np.sin(2 * np.pi * F0 * t)
+    with pytest.raises(ValueError, match="fewer than 2 points"):
+        amplitude(t, v, 0.0, 1e-9, parts=20)
+    with pytest.raises(ValueError, match="leaves the data"):
+        amplitude(t, v, 0.0, 2e-9)
+    with pytest.raises(ValueError):
+        amplitude(t, v, 0.0, 1e-9, parts=0)
+    say("amplitude refuses a part with one point, a window past the data and no parts")
 
 
 # frequency
