@@ -14,9 +14,6 @@
 * leakage alone, needs more than the default 100 Newton steps at ff.
 .option itl1=1000
 
-* tank swing a side, 0.2 V is the low end (0.8 V peak to peak differential)
-.param amp=0.2
-
 * supplies, div2 on its own meter
 vsupply vdd 0 {vdd}
 vdiv2 vdd vdd_div2 0
@@ -27,9 +24,10 @@ iref vdd vbn 20u
 xref vbn vbn 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xw_vbn vbn 0 cparasitic c=20f
 
-* tank stand-in: sine sources through 100 ohm with 50 fF at each tank node
-vsp sp 0 sin(0.6 {amp} 6e9 0 0 0) ac 0.5
-vsn sn 0 sin(0.6 {amp} 6e9 0 0 180) ac 0.5 180
+* tank stand-in: sine sources through 100 ohm with 50 fF at each tank node,
+* 0.2 V a side, the low end of the tank swing (0.8 V peak to peak differential)
+vsp sp 0 sin(0.6 0.2 6e9 0 0 0) ac 0.5
+vsn sn 0 sin(0.6 0.2 6e9 0 0 180) ac 0.5 180
 rsp sp outp 100
 rsn sn outn 100
 csp outp 0 50f
@@ -79,12 +77,12 @@ foreach tenths 55 66 70
   meas tran idiv2 avg i(vdiv2) from=$&tcur to=$&tstop
   let pmin = 0
   let pmax = 0
-  if r2 > 0 and r3 > r2 and r4 > r3
+  if r2 gt 0 and r3 gt r2 and r4 gt r3
     let p1 = (r3-r2)*fin
     let p2 = (r4-r3)*fin
     let pmin = min(p1, p2)
     let pmax = max(p1, p2)
-    let const.div_errors = const.div_errors + (abs(p1-96) > 0.5) + (abs(p2-96) > 0.5)
+    let const.div_errors = const.div_errors + (abs(p1-96) gt 0.5) + (abs(p2-96) gt 0.5)
   else
     echo "error: fewer than four div62 edges at fin = $tenths x 100 MHz"
     let const.div_errors = const.div_errors + 2

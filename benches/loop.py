@@ -19,18 +19,20 @@ F_REF = 250e6
 HARMONIC = 24
 F_TARGET = HARMONIC * F_REF
 MAX_STEP = 1 / (F_TARGET * 200)
-SETTLE = 0.12e-6
+SETTLE = 50e-9
 READ_CYCLES = 10
 PRESET_OFFSET = 2
 START_PHASE = 60.0
-SEARCH_STOP = 4.5e-9
+SEARCH_STOP = 3.5e-9
 SEARCH_FROM = 2.0e-9
-PROBE_REF = 4.5e-9
-TRACK_DELAY = 40e-9
-BAND_GUESS = 7
+PROBE_REF = 3.5e-9
+TRACK_DELAY = 20e-9
+BAND_GUESS = 9
 FRACTION_BITS = 11
 KICK = 5e-3
 LEAST_SWING = 0.2
+SEARCH_STEPS = 4
+CODE_TOLERANCE = 0.3e6
 ENABLES = dict(bias_en=1, osc_en=1, inj_en=1, samp_en=1, tspc_en=0)
 OBSERVED_BITS = 8
 
@@ -87,10 +89,11 @@ def deck(env, label, band, code, stop, ref_start, track_start, saves, logic=True
         "vdd vdd 0 {vdd}",
         "iref vdd iref 20u",
         "",
-        "* reference through 50 ohm and the SoC driver",
+        "* reference through 50 ohm and the SoC driver, on a supply of its own",
         f"vref ref_source 0 pulse(0 {{vdd}} {ref_start:.6e} 30p 30p {1 / F_REF / 2 - 30e-12:.6e} {1 / F_REF:.6e})",
         "rref ref_source ref_in 50",
-        "xref_driver ref ref_in vdd 0 sg13g2_buf_2",
+        "vdd_soc vdd_soc 0 {vdd}",
+        "xref_driver ref ref_in vdd_soc 0 sg13g2_buf_2",
         "",
         "* reset release",
         "vrstn rstn_source 0 pwl(0 0 1n 0 1.03n {vdd})",
@@ -196,25 +199,35 @@ class Search:
         return band, step
 
     def code(self, band):
-        """Secant steps on the DAC code from mid-code toward the target."""
-        codes = [128]
-        values = [self.frequency(band, 128)]
-        codes.append(192 if values[0] < F_TARGET else 64)
-        values.append(self.frequency(band, codes[-1]))
-        slope = 0.0
-        for _ in range(3):
-            slope = (values[-1] - values[-2]) / (codes[-1] - codes[-2])
-            if slope <= 0:
-                sys.exit(f"loop: the DAC does not raise the frequency in band {band}")
-            guess = min(255, max(0, round(codes[-1] + (F_TARGET - values[-1]) / slope)))
-            if guess in codes:
+        """Bracketed search of the DAC code nearest the target; the tuning curve is S-shaped, so
+        interpolation is kept inside the bracket and falls back to halving it."""
+        known = {128: self.frequency(band, 128)}
+        side = 192 if known[128] < F_TARGET else 64
+        known[side] = self.frequency(band, side)
+        low = max((code for code in known if known[code] < F_TARGET), default=None)
+        high = min((code for code in known if known[code] >= F_TARGET), default=None)
+        if low is None:
+            low = 0
+            known[0] = self.frequency(band, 0)
+        if high is None:
+            high = 255
+            known[255] = self.frequency(band, 255)
+        if not known[low] < F_TARGET <= known[high]:
+            best = min(known, key=lambda code: abs(known[code] - F_TARGET))
+            return best, known[best], abs(known[high] - known[low]) / max(1, abs(high - low))
+        for _ in range(SEARCH_STEPS):
+            if high - low <= 1 or min(abs(known[low] - F_TARGET), abs(known[high] - F_TARGET)) < CODE_TOLERANCE:
                 break
-            codes.append(guess)
-            values.append(self.frequency(band, guess))
-            if abs(values[-1] - F_TARGET) < slope / 2:
-                break
-        best = min(range(len(codes)), key=lambda index: abs(values[index] - F_TARGET))
-        return codes[best], values[best], slope
+            guess = round(low + (F_TARGET - known[low]) * (high - low) / (known[high] - known[low]))
+            if not low < guess < high:
+                guess = (low + high) // 2
+            known[guess] = self.frequency(band, guess)
+            if known[guess] < F_TARGET:
+                low = guess
+            else:
+                high = guess
+        best = low if abs(known[low] - F_TARGET) <= abs(known[high] - F_TARGET) else high
+        return best, known[best], (known[high] - known[low]) / max(1, high - low)
 
 
 def integrator_low_byte(result, time):
@@ -238,6 +251,13 @@ def main():
     search = Search(env)
     band, band_step = search.band()
     centre, centre_frequency, lsb = search.code(band)
+
+    # a band whose DAC end falls short of the target gives way to its neighbour
+    if centre in (0, 255) and abs(centre_frequency - F_TARGET) > lsb:
+        band += 1 if centre_frequency > F_TARGET else -1
+        if not 0 <= band <= 15:
+            sys.exit("loop: no band reaches 24 x fref")
+        centre, centre_frequency, lsb = search.code(band)
     preset = min(255, centre + PRESET_OFFSET)
     print(f"centre band {band} code {centre} at {centre_frequency / 1e6:.2f} MHz, {lsb / 1e6:.3f} MHz a code", flush=True)
 
@@ -266,7 +286,7 @@ def main():
     read_start = ref_start + SETTLE
     stop = read_start + READ_CYCLES / F_REF + 0.2e-9
     saves = ["v(xtop.outp)", "v(xtop.outn)", "v(xtop.pulse)", "i(vdd)", "v(samp)", "v(quad)"]
-    saves += [f"v(integ{bit})" for bit in range(FRACTION_BITS + 8)]
+    saves += [f"v(integ{bit})" for bit in range(OBSERVED_BITS)]
     label = "loop"
     text = deck(env, label, band, preset, stop, ref_start, ref_start + TRACK_DELAY, saves)
     result, seconds, points = simulate(env, label, text)

@@ -82,6 +82,8 @@ let dnl_254 = (vt[17] - vt[16]) / lsb_mv * 1000 - 1
 print lsb_mv dnl_0 dnl_15 dnl_31 dnl_63 dnl_127 dnl_191 dnl_239 dnl_254
 
 * output pole and noise at codes 0, 128 and 255
+* The output impedance has a shelf below the 50 kHz corner of the unit gate
+* filter, so the pole is read against the plateau at 200 kHz.
 option sparse
 foreach code 0 128 255
   let c = $code
@@ -95,7 +97,7 @@ foreach code 0 128 255
   end
   destroy all
   ac dec 50 1k 100meg
-  meas ac zmid find vm(vtune) at=50k
+  meas ac zmid find vm(vtune) at=200k
   let zcorner = zmid / sqrt(2)
   meas ac fcorner when vm(vtune)=zcorner fall=last
   let pole_mhz = fcorner / 1e6

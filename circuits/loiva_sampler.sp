@@ -1,25 +1,77 @@
-* StrongARM sampler
+* Double-tail sampler with offset trim
 .subckt loiva_sampler inp inn clk t0 t1 t2 t3 t4 t5 t6 q vdd vss
-xclockn clock_bar clk vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; clock inverter
-xclockp clock_bar clk vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u ; clock inverter
-xtail tail clock_bar vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; tail switch
-xinputp drain_p inp tail vdd sg13_lv_pmos w=4u l=0.2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; input pair
-xinputn drain_n inn tail vdd sg13_lv_pmos w=4u l=0.2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; input pair
-xcrossp1 regen_p regen_n drain_p vdd sg13_lv_pmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u ; latch pmos
-xcrossp2 regen_n regen_p drain_n vdd sg13_lv_pmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u ; latch pmos
-xcrossn1 regen_p regen_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; latch nmos
-xcrossn2 regen_n regen_p vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; latch nmos
-xresetp regen_p clock_bar vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; reset
-xresetn regen_n clock_bar vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; reset
-xresetdp drain_p clock_bar vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; reset
-xresetdn drain_n clock_bar vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; reset
-xtrim0 drain_n t0 drain_n vss sg13_lv_nmos w=0.15u l=0.3u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; trim
-xtrim1 drain_n t1 drain_n vss sg13_lv_nmos w=0.3u l=0.3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; trim
-xtrim2 drain_n t2 drain_n vss sg13_lv_nmos w=0.6u l=0.3u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; trim
-xtrim3 drain_n t3 drain_n vss sg13_lv_nmos w=1.2u l=0.3u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u ; trim
-xtrim4 drain_n t4 drain_n vss sg13_lv_nmos w=2.4u l=0.3u ng=2 as=0.816p ad=0.456p ps=6.16u pd=3.16u ; trim
-xtrim5 drain_n t5 drain_n vss sg13_lv_nmos w=4.8u l=0.3u ng=4 as=1.272p ad=0.912p ps=9.32u pd=6.32u ; trim
-xtrim6 drain_p t6 drain_p vss sg13_lv_nmos w=9.6u l=0.3u ng=8 as=2.184p ad=1.824p ps=15.64u pd=12.64u ; trim
-xlatchp q regen_p q_bar vdd vss sg13g2_nor2_1
-xlatchn q_bar regen_n q vdd vss sg13g2_nor2_1
+* q goes high when v(inp) > v(inn) at the rising edge of clk. A positive trim
+* code raises that threshold. Everything resets while clk is low.
+
+* clock
+xclockn clock_bar clk vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; 40 ps to the tail gate, clk pin 14 fF in all
+xclockp clock_bar clk vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u ; twice the nmos for the reset edge
+
+* first stage
+xtail tail clock_bar vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; 0.05 V drop at 270 uA with the trim pair
+xinputp drain_p inp tail vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; 90 uA at 0.6 V common mode, 3.5 mV pair sigma
+xinputn drain_n inn tail vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; matches xinputp
+xresetp drain_p clock_bar vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; clears 20 fF in 100 ps
+xresetn drain_n clock_bar vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; matches xresetp
+
+* trim pair
+* A second PMOS pair shares the first stage and its drains. Its gates sit near
+* the tank common mode, apart by a fixed fraction of the trim DAC output, so a
+* trim step is a voltage at the input rather than a ratio of device sizes.
+xtrimp drain_p trim_sign trim_tail vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; same as the input pair, so a step follows its gain
+xtrimn drain_n trim_code trim_tail vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; matches xtrimp
+xtrimtail tail trim_tail vss rppd w=1u l=1.25u ; 390 ohm, shares the pair current so its ends stay symmetric
+
+* latch
+xpullp latch_p drain_p vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; holds latch_p until drain_p passes 0.5 V
+xpulln latch_n drain_n vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; matches xpullp
+xlatchpp latch_p latch_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; restores the high side
+xlatchpn latch_n latch_p vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; matches xlatchpp
+xlatchnp latch_p latch_n latch_tail vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u ; 35 ps regeneration time constant
+xlatchnn latch_n latch_p latch_tail vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u ; matches xlatchnp
+xlatchtail latch_tail clk vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u ; 1.5 latch nmos, within the clk pin budget
+
+* trim DAC
+* t0..t5 drive an R-2R ladder into trim_code and t6 drives trim_sign through R,
+* so trim_code - trim_sign is 1.2 V x code / 64 in two's complement. Both nodes
+* are pulled toward the tank common mode through 0.1 R, which scales that
+* difference by 0.09 and centres the trim pair.
+xend ladder0 vss vss rhigh w=0.5u l=147.2u ; 2R, 478 kohm
+xleg0 t0 ladder0 vss rhigh w=0.5u l=147.2u ; 2R
+xrung0 ladder0 ladder1 vss rhigh w=0.5u l=73.6u ; R, 239 kohm
+xleg1 t1 ladder1 vss rhigh w=0.5u l=147.2u ; 2R
+xrung1 ladder1 ladder2 vss rhigh w=0.5u l=73.6u ; R
+xleg2 t2 ladder2 vss rhigh w=0.5u l=147.2u ; 2R
+xrung2 ladder2 ladder3 vss rhigh w=0.5u l=73.6u ; R
+xleg3 t3 ladder3 vss rhigh w=0.5u l=147.2u ; 2R
+xrung3 ladder3 ladder4 vss rhigh w=0.5u l=73.6u ; R
+xleg4 t4 ladder4 vss rhigh w=0.5u l=147.2u ; 2R
+xrung4 ladder4 trim_code vss rhigh w=0.5u l=73.6u ; R
+xleg5 t5 trim_code vss rhigh w=0.5u l=147.2u ; 2R
+xsign t6 trim_sign vss rhigh w=0.5u l=73.6u ; R, same source resistance as the ladder
+xcentrep trim_code common vss rhigh w=0.5u l=7.3u ; 0.1 R
+xcentren trim_sign common vss rhigh w=0.5u l=7.3u ; 0.1 R
+xsensep inp common vss rhigh w=0.5u l=5u ; 15 kohm, 30 kohm across the tank
+xsensen inn common vss rhigh w=0.5u l=5u ; matches xsensep
+xhold common vss cap_cmim w=5u l=5u ; 38 fF, filters the 12 GHz common mode
+* The trim pair kicks both DAC nodes by the same charge at each edge. Large
+* equal capacitors keep the two bumps equal; with 96 fF each the ladder's own
+* capacitance left a 1 mV offset that changed with the code.
+xsteadyp trim_code vss cap_cmim w=16u l=16u ; 384 fF
+xsteadyn trim_sign vss cap_cmim w=16u l=16u ; 384 fF
+
+* kickback
+* clock_bar falls as the first stage starts and rises as it resets, opposite
+* to the charge the input pair pulls through its gates, so a small capacitor
+* from each input cancels most of the common-mode kick.
+xneutp inp clock_bar cap_cmim w=1.5u l=1.5u ; 3.4 fF, centres the kick between ss and ff
+xneutn inn clock_bar cap_cmim w=1.5u l=1.5u ; 3.4 fF
+
+* hold
+* The inverters give both latch nodes the same load whatever q holds; an SR
+* latch on the latch nodes themselves moved the threshold with its state.
+xbufferp decide_p latch_p vdd vss sg13g2_inv_1
+xbuffern decide_n latch_n vdd vss sg13g2_inv_1
+xholdp q decide_p q_bar vdd vss sg13g2_nor2_2
+xholdn q_bar decide_n q vdd vss sg13g2_nor2_2
 .ends loiva_sampler

@@ -10,3 +10,5 @@ This is not fixed. You can fix it in either of two ways:
 - Give loiva_var a vdd port, couple each gate to the tank through a MIM capacitor and bias it near vdd through rhigh. By the same threshold argument the step then sits near a vtune of 0.6 V and the 0.15 to 1.05 V range can stay. This variant has not been simulated.
 
 Until then the logic and the model must use the measured f(code) curve, which is steep at the low codes and flat at the high ones. A band search with the DAC at mid code reads the top of the band, not its middle.
+
+Fix: the tuning DAC now spans 0 to 0.5 V (the pedestal source was removed and the load resistor shortened to 3.2 kOhm, with the pole capacitance raised to 41 pF to keep the pole near 1.2 MHz). The capacitance step now lies mid-range. The varactor was not halved, so the DAC step is about 1.8 to 2.4 MHz a code near mid-range at typical (closed-loop code search), well above the plan's 0.73 MHz. Halving the varactor and restoring the fixed capacitance comes with the oscillator bench.
