@@ -27,7 +27,7 @@ SEARCH_STOP = 3.5e-9
 SEARCH_FROM = 2.0e-9
 PROBE_REF = 3.5e-9
 TRACK_DELAY = 20e-9
-BAND_GUESS = 9
+BAND_GUESS = 7
 FRACTION_BITS = 11
 KICK = 5e-3
 LEAST_SWING = 0.2
@@ -294,7 +294,7 @@ def main():
     vdiff = differential(result)
     read_stop = read_start + READ_CYCLES / F_REF
 
-    all_centres = measure.pulse_centres(time, result["v(xtop.pulse)"], env.vdd / 2, ref_start, stop)
+    all_centres = measure.pulse_centres(time, result["v(xtop.pulse)"], env.vdd / 2, ref_start, time[-1])
     start_phase = measure.phase_deg(time, vdiff, all_centres[:1], free)[0]
     centres = measure.pulse_centres(time, result["v(xtop.pulse)"], env.vdd / 2, read_start, read_stop)
     phase_pp = measure.phase_pp_deg(time, vdiff, centres, F_TARGET)

@@ -11,7 +11,8 @@
 * approximation: after each decision an integrator steps the differential
 * input down when q is high and up when it is low, halving the step every
 * cycle. Three more decisions then sit 2 mV either side of the result for the
-* delay, kickback and energy figures.
+* delay, kickback and energy figures. Kickback is the charge through an input
+* pin in the nanosecond after each clock edge, and in its first 300 ps.
 .param vcm=0.6 period=16n first=1n step1=128m ncycles=14 over=2m
 .param decay={0.693147/period} wopen={first+2n} wclose={first+3n}
 .param area={(exp(-decay*wopen)-exp(-decay*wclose))/decay}
@@ -61,7 +62,7 @@ xsampler inp inn clk t0 t1 t2 t3 t4 t5 t6 q vdd 0 loiva_sampler
 xload qload q drive 0 sg13g2_inv_1
 cwire q 0 5f
 
-.param tstop={e17+period/2+1n} tsearch={e15-2n} halfvdd={vdd/2}
+.param tstop={e17+period/2+1.5n} tsearch={e15-2n} halfvdd={vdd/2}
 .csparam tstop={tstop} tsearch={tsearch} halfvdd={halfvdd} e16={e16} e17={e17}
 .csparam period={period} supply={vdd} rise16={ncycles+2} rise17={ncycles+3}
 
@@ -69,11 +70,13 @@ cwire q 0 5f
 set num_threads=1
 tran 20p $&tstop
 let reset16 = e16+period/2-50p
-let reset16end = reset16+300p
+let reset16end = reset16+1n
 let reset17 = e17+period/2-50p
-let reset17end = reset17+300p
-let e16end = e16+300p
-let e17end = e17+300p
+let reset17end = reset17+1n
+let e16end = e16+1n
+let e17end = e17+1n
+let e16early = e16+300p
+let e17early = e17+300p
 let settle16 = e16-0.5n
 let settle17 = e17-0.5n
 let search_end = -1e3
@@ -88,9 +91,11 @@ meas tran kickp16 integ i(vkickp) from=$&e16 to=$&e16end
 meas tran kickn16 integ i(vkickn) from=$&e16 to=$&e16end
 meas tran kickp17 integ i(vkickp) from=$&e17 to=$&e17end
 meas tran kickn17 integ i(vkickn) from=$&e17 to=$&e17end
+meas tran earlyp16 integ i(vkickp) from=$&e16 to=$&e16early
+meas tran earlyp17 integ i(vkickp) from=$&e17 to=$&e17early
 meas tran resetp16 integ i(vkickp) from=$&reset16 to=$&reset16end
 meas tran resetp17 integ i(vkickp) from=$&reset17 to=$&reset17end
-meas tran charge_clk integ i(vclk) from=$&settle16 to=$&e16end
+meas tran charge_clk integ i(vclk) from=$&settle16 to=$&e16early
 meas tran supply_charge integ i(vsup) from=$&settle16 to=$&settle17
 if search_end < -1e2
   echo "sampler_offset: search measure failed"
@@ -112,6 +117,7 @@ let offset = 1000*search_end
 let offset_abs = abs(offset)
 let delay = 1e12*max(delay_rise, delay_fall)
 let kick = 1e15*max(max(abs(kickp16), abs(kickn16)), max(abs(kickp17), abs(kickn17)))
+let kick_early = 1e15*max(abs(earlyp16), abs(earlyp17))
 let kick_reset = 1e15*max(abs(resetp16), abs(resetp17))
 let kick_diff = 0.5e15*max(abs(kickp16-kickn16), abs(kickp17-kickn17))
 let clk_cap = 1e15*charge_clk/supply
@@ -120,6 +126,7 @@ echo "offset_mv = $&offset_abs"
 echo "offset_signed_mv = $&offset"
 echo "delay_ps = $&delay"
 echo "kickback_fc = $&kick"
+echo "kickback_early_fc = $&kick_early"
 echo "kickback_reset_fc = $&kick_reset"
 echo "kickback_diff_fc = $&kick_diff"
 echo "clk_cap_ff = $&clk_cap"

@@ -31,11 +31,11 @@ xdrivenq pulse stop vss vss sg13_lv_nmos w=30u l=0.13u ng=6 as=7.2p ad=5.7p ps=4
 * centre tap
 * A copy of the start inverter with a weaker pull-down falls half a pulse width after start_n, at every corner.
 xcentrep centre_n refd vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ as the start inverter
-xcentren centre_n refd vss vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ about half of the start pull-down
+xcentren centre_n refd vss vss sg13_lv_nmos w=15u l=0.13u ng=5 as=3.3p ad=3.3p ps=20.2u pd=20.2u $ about half of the start pull-down
 
 * quadrature delay
-xquadap quad_a centre_n vdd vdd sg13_lv_pmos w=26u l=0.13u ng=13 as=5.24p ad=5.24p ps=33.24u pd=33.24u $ with the next stage, 38 ps
-xquadan quad_a centre_n vss vss sg13_lv_nmos w=13u l=0.13u ng=13 as=2.62p ad=2.62p ps=19.24u pd=19.24u $ resets between samples
+xquadap quad_a centre_n vdd vdd sg13_lv_pmos w=24u l=0.13u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u $ with the next stage, 39 ps
+xquadan quad_a centre_n vss vss sg13_lv_nmos w=12u l=0.13u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u $ resets between samples
 xquadbp quad_n quad_a vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ as the start inverter
 xquadbn quad_n quad_a vss vss sg13_lv_nmos w=30u l=0.13u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u $ as the start inverter
 

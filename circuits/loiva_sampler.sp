@@ -4,13 +4,13 @@
 * code raises that threshold. Everything resets while clk is low.
 
 * clock
-xclockn clock_bar clk vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; 40 ps to the tail gate, clk pin 14 fF in all
-xclockp clock_bar clk vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u ; twice the nmos for the reset edge
+xclockn clock_bar clk vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u ; also sinks the latch, clock_bar stays under 0.2 V
+xclockp clock_bar clk vdd vdd sg13_lv_pmos w=4.5u l=0.13u ng=3 as=1.08p ad=1.08p ps=7.44u pd=7.44u ; reset edge, clk pin 13 fF in all
 
 * first stage
-xtail tail clock_bar vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; 0.05 V drop at 270 uA with the trim pair
-xinputp drain_p inp tail vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; 90 uA at 0.6 V common mode, 3.5 mV pair sigma
-xinputn drain_n inn tail vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; matches xinputp
+xtail tail clock_bar vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; 0.06 V drop with both pairs conducting
+xinputp drain_p inp tail vdd sg13_lv_pmos w=8u l=0.18u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; 2.6 mV pair sigma, longer than minimum against length spread
+xinputn drain_n inn tail vdd sg13_lv_pmos w=8u l=0.18u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; matches xinputp
 xresetp drain_p clock_bar vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; clears 20 fF in 100 ps
 xresetn drain_n clock_bar vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; matches xresetp
 
@@ -18,18 +18,19 @@ xresetn drain_n clock_bar vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0
 * A second PMOS pair shares the first stage and its drains. Its gates sit near
 * the tank common mode, apart by a fixed fraction of the trim DAC output, so a
 * trim step is a voltage at the input rather than a ratio of device sizes.
-xtrimp drain_p trim_sign trim_tail vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; same as the input pair, so a step follows its gain
-xtrimn drain_n trim_code trim_tail vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; matches xtrimp
+xtrimp drain_p trim_sign trim_tail vdd sg13_lv_pmos w=12u l=0.26u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u ; its mismatch counts 1.3 times at the input, 1.8 mV pair sigma
+xtrimn drain_n trim_code trim_tail vdd sg13_lv_pmos w=12u l=0.26u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u ; matches xtrimp
 xtrimtail tail trim_tail vss rppd w=1u l=1.25u ; 390 ohm, shares the pair current so its ends stay symmetric
 
 * latch
-xpullp latch_p drain_p vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; holds latch_p until drain_p passes 0.5 V
-xpulln latch_n drain_n vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; matches xpullp
+* The latch nmos sources sit on clock_bar, so the latch starts with the first
+* stage and not a clock inverter earlier, when mismatch alone would decide it.
+xpullp latch_p drain_p vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; holds latch_p high until drain_p passes 0.5 V
+xpulln latch_n drain_n vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; matches xpullp
 xlatchpp latch_p latch_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; restores the high side
 xlatchpn latch_n latch_p vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; matches xlatchpp
-xlatchnp latch_p latch_n latch_tail vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u ; 35 ps regeneration time constant
-xlatchnn latch_n latch_p latch_tail vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u ; matches xlatchnp
-xlatchtail latch_tail clk vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u ; 1.5 latch nmos, within the clk pin budget
+xlatchnp latch_p latch_n clock_bar vss sg13_lv_nmos w=2u l=0.26u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u ; 0.52 um2 against latch mismatch, 7.6 mV pair sigma
+xlatchnn latch_n latch_p clock_bar vss sg13_lv_nmos w=2u l=0.26u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u ; matches xlatchnp
 
 * trim DAC
 * t0..t5 drive an R-2R ladder into trim_code and t6 drives trim_sign through R,
@@ -61,11 +62,13 @@ xsteadyp trim_code vss cap_cmim w=16u l=16u ; 384 fF
 xsteadyn trim_sign vss cap_cmim w=16u l=16u ; 384 fF
 
 * kickback
-* clock_bar falls as the first stage starts and rises as it resets, opposite
-* to the charge the input pair pulls through its gates, so a small capacitor
-* from each input cancels most of the common-mode kick.
-xneutp inp clock_bar cap_cmim w=1.5u l=1.5u ; 3.4 fF, centres the kick between ss and ff
-xneutn inn clock_bar cap_cmim w=1.5u l=1.5u ; 3.4 fF
+* As the first stage starts, its tail and drains rise and pull charge out of
+* the inputs through the gates of the input pair. A PMOS from each input to
+* clock_bar loses its channel on the same edge and returns the opposite
+* charge, and it follows the input pair over the corners better than a fixed
+* capacitor did.
+xdummyp clock_bar inp clock_bar vdd sg13_lv_pmos w=6u l=0.18u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; three quarters of an input device
+xdummyn clock_bar inn clock_bar vdd sg13_lv_pmos w=6u l=0.18u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; matches xdummyp
 
 * hold
 * The inverters give both latch nodes the same load whatever q holds; an SR

@@ -42,7 +42,10 @@ xpulsegen ref rstn inj_en_b samp_en_b pulse sclk qclk clk62 vdd vss loiva_pulseg
 xinj outp outn pulse vss loiva_inj
 
 * samplers, centre with trim and quadrature untrimmed
-xsamp outp outn sclk trim0_b trim1_b trim2_b trim3_b trim4_b trim5_b trim6_b samp vdd vss loiva_sampler
+* The centre sampler reads outn - outp. At either lock point of a fast oscillator the tank crosses zero
+* before the pulse centre, so samp then differs from quad and e = samp XOR quad is 1, which steps the
+* tracking code down.
+xsamp outn outp sclk trim0_b trim1_b trim2_b trim3_b trim4_b trim5_b trim6_b samp vdd vss loiva_sampler
 xquad outp outn qclk vss vss vss vss vss vss vss quad vdd vss loiva_sampler
 
 * band-search divider
