@@ -40,7 +40,7 @@ The plan was reviewed against the specification before design work, by reading a
    * - R6
      - Reading the spur needs 200 steps a cycle, so a long closed-loop run at that step passes the CPU budget, and a 90 degree start sits on the unstable point.
      - serious
-     - Start at 60 degrees, settle 0.4 µs, read 10 reference cycles. Preset the tracking code 2 LSB off so the run shows a correction of the right sign.
+     - Start at 60 degrees, settle, then read 10 reference cycles. Preset the tracking code 2 LSB off so the run shows a correction of the right sign. The measured rate of 50 to 68 time points a second made 0.4 µs of settling unaffordable, and the phase settles within about five pulses at tt and ff, so the bench settles for 50 ns.
      - ``loop`` at each corner. Its CPU time is recorded in doc/cpu_time.md.
    * - R7
      - The spur estimate ignored the centring error that the plan itself allowed, which is up to 2 MHz at fL = 8 MHz.
@@ -55,13 +55,13 @@ The plan was reviewed against the specification before design work, by reading a
    * - C1
      - The StrongARM weighs its input over a window after the clock edge, which the replica driver does not match. Its drift over temperature moves the sampled null by a few ps after the in-lock trim.
      - serious
-     - Pending. The lock bench is to measure the centre sampler's null against the phase response at both temperature ends, including the aperture delay, before the fix (matched sampling switches and hold capacitors) is decided.
+     - Not made yet. The lock bench is to measure the centre sampler's null against the phase response at both temperature ends, including the aperture delay, before the fix (matched sampling switches and hold capacitors) is decided.
      - Pending, comes with the lock bench.
    * - C2
      - With a quad delay under 21 ps or over 62 ps, quad names the lock point up to only one lock edge, and CENTRE finds a wrong midpoint.
      - serious
-     - The quad delay must lie between 25 and 58 ps at every corner.
-     - ``pulsegen_timing`` measures the qclk delay at tt, ss and ff. Its pass to the model comes with the model.
+     - The quad delay must lie between 25 and 58 ps at every corner. The pulse generator gives 27 ps at ff and 51 ps at ss.
+     - ``pulsegen_timing`` measures the qclk delay at tt, ss and ff. Its measurement in the lock bench and its pass to the model are pending.
    * - C3
      - Changing the time step from 50 to 200 steps a cycle raises the simulated LC frequency by about 7.4 MHz, more than the lock range leaves, so the loop slips during the spur reading.
      - serious

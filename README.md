@@ -16,18 +16,17 @@ Loiva is a 6.0 GHz injection-locked LC clock multiplier for the transmit clock o
 
 ## Results
 
-Every figure below names the run that made it and its source. Schematic means transistor-level SPICE with junction areas and estimated wire loads, and no layout.
+Every figure below names the run that made it and its source. Schematic means transistor-level SPICE with junction areas and estimated wire loads, and no layout. The loop figures come from the `loop` bench of `signoff run signoff/loiva.toml`, which finds the band and tuning code with short free-running runs at the corner, presets the tracking code 2 codes above the centre code, starts 60 degrees from a lock point, settles for 50 ns and reads 10 reference cycles, all at 200 time steps a 6 GHz cycle.
 
-| Row | Limit | Figure | Run | Source |
-|---|---|---|---|---|
-| lock_typical, phase against pulses | ≤ 20 deg pp | pending | `loop` at tt | schematic |
-| spur at 250 MHz | ≤ −40 dBc | pending | `loop` at tt | schematic |
-| power in lock | ≤ 30 mW | pending | `loop` at tt | schematic |
-| lock_corners | ≤ 20 deg pp | pending | `loop` at ss and ff | schematic |
-| pulling beat, 3-4-5 case | 79.6 to 80.4 kHz | 80.00 kHz | `pulling` | synthetic |
-| pulling comb step | 9.44 to 9.64 dB | 9.54 dB | `pulling` | synthetic |
+| Row | Limit | tt | ss | ff | Source |
+|---|---|---|---|---|---|
+| lock_typical (tt), lock_corners: phase against the pulses | ≤ 20 deg pp | 6.2 deg | 34.9 deg, slips | 7.8 deg | schematic, `loop` |
+| spur at 250 MHz | ≤ −40 dBc | −32.2 dBc | not locked | −31.4 dBc | schematic, `loop`, not met |
+| power in lock, tracking on | ≤ 30 mW at tt | 10.1 mW | 7.1 mW | 12.7 mW | schematic, `loop` |
+| pulling beat, 3-4-5 case | 79.6 to 80.4 kHz | 80.00 kHz | | | synthetic, `pulling` |
+| pulling comb step | 9.44 to 9.64 dB | 9.54 dB | | | synthetic, `pulling` |
 
-Rows not listed here are not met yet. They stand in signoff/pending with their reasons.
+lock_typical and power are met. lock_corners is not met at ss, where the oscillator slips, and the spur row is not met at tt or ff. The preset lands 4.3 to 4.9 MHz from the centre, since a DAC code is about three times the planned 0.73 MHz, which at ss is the edge of the lock range, and the pulse that the samplers read every fourth reference cycle sits about 5 degrees from the other three (doc/notes/loop-spur.md). In the same runs the tracking integrator moved one count down at tt, as it must for a preset above the centre, but came back to its start at ff, so the correction's sign is shown at tt only (doc/notes/loop-tracking-sign.md). Every other row of the specification is not built yet. The jitter and noise figures will be estimates from simulated sensitivities and device noise, since ngspice has no periodic noise analysis. All open rows stand in signoff/pending with their reasons, and doc/datasheet.md gives the block figures.
 
 ## Running it
 
@@ -38,7 +37,7 @@ Two commands do all the set-up on a fresh machine and run the work.
 | Command | What it does |
 |---|---|
 | `make loop` | builds the logic for d_cosim and runs the closed loop on transistors at the typical corner, printing its figures |
-| `make test` | what CI runs: installs the Python packages, builds everything from source, runs pytest and `signoff run` on each configuration in signoff/, and prints signoff/pending |
+| `make test` | what CI runs: installs the Python packages, builds everything from source, runs pytest and `signoff run` on each configuration in signoff/, and prints signoff/pending. It takes about 55 minutes on 8 cores, since each corner of the closed loop is a single-thread ngspice run of about 35 minutes (doc/cpu_time.md) |
 
 ## Repository
 

@@ -27,13 +27,13 @@ The logic (rtl/) runs on clk62. Its error sign is e = samp XOR quad, and e = 1 s
 
 | Row | Limit | tt | ss | ff | Run | Source |
 |---|---|---|---|---|---|---|
-| lock_typical and lock_corners | ≤ 20 deg pp | pending | pending | pending | `loop` | schematic |
-| spur | ≤ −40 dBc | pending | pending | pending | `loop` | schematic |
-| power | ≤ 30 mW at tt | pending | | | `loop` | schematic |
+| lock_typical (tt) and lock_corners | ≤ 20 deg pp | 6.2 deg | 34.9 deg, slips | 7.8 deg | `loop` | schematic |
+| spur | ≤ −40 dBc | −32.2 dBc | not locked | −31.4 dBc | `loop` | schematic |
+| power, in lock with tracking on | ≤ 30 mW at tt | 10.1 mW | 7.1 mW | 12.7 mW | `loop` | schematic |
 | pulling_beat | 79.6 to 80.4 kHz | 80.00 kHz | | | `pulling` | synthetic |
 | pulling_comb | 9.44 to 9.64 dB | 9.54 dB | | | `pulling` | synthetic |
 
-Every other row of the specification is not built yet and stands in signoff/pending.
+The loop figures come from the `loop` bench of `signoff run signoff/loiva.toml`. lock_corners at ss and the spur row are not met, and stand in signoff/pending with their reasons. Every other row of the specification is not built yet and stands there too.
 
 ## Blocks
 
@@ -44,7 +44,7 @@ The figures below come from each block's own bench, run by hand at each corner. 
 | coil, osc, bank, var | 27 | 16 bands from 5.55 to 6.86 GHz at tt with vtune from 0.15 to 1.05 V, tail 2.0 mA, 0.47 V peak differential swing at mid-band | `osc_tank.sp` |
 | vdac, bias | 80, 10 | vtune 0 to 0.50 V over codes 0 to 255 at tt, pole near 1.2 MHz | `vdac_transfer.sp`, `bias_check.sp` |
 | pulsegen, inj | 38, 1 | pulse 34 ps (ff) to 61 ps (ss), sclk within 1.2 ps of the pulse centre, qclk 27 ps (ff) to 51 ps (ss) after sclk | `pulsegen_timing.sp` |
-| sampler | 28 | PMOS-input StrongARM with SR latch and 7-bit capacitive trim | `sampler_offset.sp`, `sampler_trim.sp` |
+| sampler | 29 | double-tail comparator with PMOS inputs and an SR latch, 7-bit trim through a second input pair, offset 0.13 mV at tt without mismatch, trim range ±81 mV at tt (±72 mV at ff), decision 451 ps at tt | `sampler_offset.sp`, `sampler_trim.sp` |
 | div2, div12, div4 | 26, 41, 21 | exactly 96 input periods at 5.5, 6.6 and 7.0 GHz at tt, ss and ff, div2 1.5 mW at tt, 5.3 fF a side on the tank | `div_chain.sp` |
 | buf | 19 | 1.04 V swing into 100 fF at tt, 5.2 mW; at ss the swing is only 0.31 V | `buf_drive.sp` |
 
@@ -54,3 +54,4 @@ The tank figures were taken with a bench voltage on vtune over the DAC's former 
 
 - The output buffer does not reach a CMOS swing at ss (1.14 V, 125 °C). A lighter clock load or a CML clock to the serializer is needed there.
 - The varactor is twice the size the DAC range now needs, which makes the DAC step about three times the plan's 0.73 MHz.
+- The sampler's trim range is about ±80 mV, not the planned ±120 mV, and its decision takes 451 ps at tt and 657 ps at ss.

@@ -1,0 +1,7 @@
+# Reference spur in the closed loop
+
+What failed: the closed loop in CI read -32.2 dBc at tt and -31.4 dBc at ff at 250 MHz offset, against the -40 dBc limit, and at ss it did not lock (34.9 degrees peak to peak, 6002.7 MHz). The phase against the pulses repeats every four pulses, with one pulse in four about 5 degrees away from the other three.
+
+Cause: the run presets the tracking code 2 codes above the centre code. With the varactor sized for the DAC's former 0.15 to 1.05 V range, a code is 1.9 to 2.5 MHz near mid-range, so the preset leaves 4.3 to 4.9 MHz of detuning, and the phase correction at each pulse is a sawtooth of about 20 log(4.6 MHz / 250 MHz) = -35 dBc by itself. At ss the same preset sits at the edge of the injector's lock range, so the oscillator slips. The four-pulse pattern comes from the samplers, which fire at every fourth pulse and disturb the tank.
+
+Fix: not made yet, so the row stays pending. Halving the varactor brings a code near the plan's 0.73 MHz, and the lock bench is to measure the samplers' disturbance of the tank.
