@@ -57,43 +57,43 @@ xdiv4 div250 tspc_en_b div62 vdd vss loiva_div4
 xbuf outp outn vbn ckp ckn vdd vss loiva_buf
 
 * estimated wire loads
-xw_outp outp vss cparasitic c=10f
-xw_outn outn vss cparasitic c=10f
-xw_ct ct vss cparasitic c=5f
-xw_vtune vtune vss cparasitic c=10f
-xw_vbn vbn vss cparasitic c=20f
-xw_vbp vbp vss cparasitic c=20f
-xw_pulse pulse vss cparasitic c=5f
-xw_sclk sclk vss cparasitic c=5f
-xw_qclk qclk vss cparasitic c=5f
-xw_clk62 clk62 vss cparasitic c=10f
-xw_samp samp vss cparasitic c=10f
-xw_quad quad vss cparasitic c=10f
-xw_div3g div3g vss cparasitic c=5f
-xw_div250 div250 vss cparasitic c=5f
-xw_div62 div62 vss cparasitic c=10f
-xw_band0_b band0_b vss cparasitic c=5f
-xw_band1_b band1_b vss cparasitic c=5f
-xw_band2_b band2_b vss cparasitic c=5f
-xw_band3_b band3_b vss cparasitic c=5f
-xw_dac0_b dac0_b vss cparasitic c=5f
-xw_dac1_b dac1_b vss cparasitic c=5f
-xw_dac2_b dac2_b vss cparasitic c=5f
-xw_dac3_b dac3_b vss cparasitic c=5f
-xw_dac4_b dac4_b vss cparasitic c=5f
-xw_dac5_b dac5_b vss cparasitic c=5f
-xw_dac6_b dac6_b vss cparasitic c=5f
-xw_dac7_b dac7_b vss cparasitic c=5f
-xw_trim0_b trim0_b vss cparasitic c=5f
-xw_trim1_b trim1_b vss cparasitic c=5f
-xw_trim2_b trim2_b vss cparasitic c=5f
-xw_trim3_b trim3_b vss cparasitic c=5f
-xw_trim4_b trim4_b vss cparasitic c=5f
-xw_trim5_b trim5_b vss cparasitic c=5f
-xw_trim6_b trim6_b vss cparasitic c=5f
-xw_bias_en_b bias_en_b vss cparasitic c=5f
-xw_osc_en_b osc_en_b vss cparasitic c=5f
-xw_inj_en_b inj_en_b vss cparasitic c=5f
-xw_samp_en_b samp_en_b vss cparasitic c=5f
-xw_tspc_en_b tspc_en_b vss cparasitic c=5f
+xw_outp outp vss cparasitic c=10f $ tank bus to five loads
+xw_outn outn vss cparasitic c=10f $ tank bus to five loads
+xw_ct ct vss cparasitic c=5f $ short centre-tap feed
+xw_vtune vtune vss cparasitic c=10f $ DAC to varactor run
+xw_vbn vbn vss cparasitic c=20f $ bias line across the block
+xw_vbp vbp vss cparasitic c=20f $ bias line across the block
+xw_pulse pulse vss cparasitic c=5f $ driver beside the injector
+xw_sclk sclk vss cparasitic c=5f $ driver beside the samplers
+xw_qclk qclk vss cparasitic c=5f $ driver beside the samplers
+xw_clk62 clk62 vss cparasitic c=10f $ route to the logic
+xw_samp samp vss cparasitic c=10f $ route to the logic
+xw_quad quad vss cparasitic c=10f $ route to the logic
+xw_div3g div3g vss cparasitic c=5f $ divider chain abutted
+xw_div250 div250 vss cparasitic c=5f $ divider chain abutted
+xw_div62 div62 vss cparasitic c=10f $ route to the logic
+xw_band0_b band0_b vss cparasitic c=5f $ logic buffer to its block
+xw_band1_b band1_b vss cparasitic c=5f $ logic buffer to its block
+xw_band2_b band2_b vss cparasitic c=5f $ logic buffer to its block
+xw_band3_b band3_b vss cparasitic c=5f $ logic buffer to its block
+xw_dac0_b dac0_b vss cparasitic c=5f $ logic buffer to its block
+xw_dac1_b dac1_b vss cparasitic c=5f $ logic buffer to its block
+xw_dac2_b dac2_b vss cparasitic c=5f $ logic buffer to its block
+xw_dac3_b dac3_b vss cparasitic c=5f $ logic buffer to its block
+xw_dac4_b dac4_b vss cparasitic c=5f $ logic buffer to its block
+xw_dac5_b dac5_b vss cparasitic c=5f $ logic buffer to its block
+xw_dac6_b dac6_b vss cparasitic c=5f $ logic buffer to its block
+xw_dac7_b dac7_b vss cparasitic c=5f $ logic buffer to its block
+xw_trim0_b trim0_b vss cparasitic c=5f $ logic buffer to its block
+xw_trim1_b trim1_b vss cparasitic c=5f $ logic buffer to its block
+xw_trim2_b trim2_b vss cparasitic c=5f $ logic buffer to its block
+xw_trim3_b trim3_b vss cparasitic c=5f $ logic buffer to its block
+xw_trim4_b trim4_b vss cparasitic c=5f $ logic buffer to its block
+xw_trim5_b trim5_b vss cparasitic c=5f $ logic buffer to its block
+xw_trim6_b trim6_b vss cparasitic c=5f $ logic buffer to its block
+xw_bias_en_b bias_en_b vss cparasitic c=5f $ logic buffer to its block
+xw_osc_en_b osc_en_b vss cparasitic c=5f $ logic buffer to its block
+xw_inj_en_b inj_en_b vss cparasitic c=5f $ logic buffer to its block
+xw_samp_en_b samp_en_b vss cparasitic c=5f $ logic buffer to its block
+xw_tspc_en_b tspc_en_b vss cparasitic c=5f $ logic buffer to its block
 .ends loiva_top
