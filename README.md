@@ -37,7 +37,7 @@ Two commands do all the set-up on a fresh machine and run the work.
 | Command | What it does |
 |---|---|
 | `make loop` | builds the logic for d_cosim and runs the closed loop on transistors at the typical corner, printing its figures |
-| `make test` | what CI runs: installs the Python packages, builds everything from source, runs pytest and `signoff run` on each configuration in signoff/, and prints signoff/pending. It takes about 55 minutes on 8 cores, since each corner of the closed loop is a single-thread ngspice run of about 35 minutes (doc/cpu_time.md) |
+| `make test` | what CI runs: installs the Python packages, builds everything from source, runs pytest and `signoff run` on each configuration in signoff/, and prints signoff/pending. It takes about 55 minutes on 8 cores, since each corner of the closed loop is a single-thread bench of about 50 minutes (doc/cpu_time.md) |
 
 ## Repository
 
