@@ -1,23 +1,23 @@
 # Loiva build and checks
 
-RTL       := rtl/loiva_logic.sv rtl/loiva_track.sv rtl/loiva_sigma_delta.sv
-COSIM_DIR := build/cosim
-COSIM_LIB := $(COSIM_DIR)/loiva_cosim.so
+RTL := rtl/loiva_logic.sv rtl/loiva_sequencer.sv rtl/loiva_edge_counter.sv rtl/loiva_trim_search.sv \
+       rtl/loiva_lock_detect.sv rtl/loiva_track.sv rtl/loiva_sigma_delta.sv
+COSIM := build/cosim/loiva_cosim.so build/cosim/loiva_cosim_sequence.so
 
 .PHONY: deps cosim loop test test-rtl clean
 
-cosim: $(COSIM_LIB)
+cosim: $(COSIM)
 
-# vlnggen names its library after a .v source, so with .sv sources it writes
-# ".so", which is renamed here. It refuses to run beside a stale inputs.h.
-$(COSIM_LIB): rtl/loiva_cosim.sv $(RTL)
-	rm -rf $(COSIM_DIR)
-	mkdir -p $(COSIM_DIR)
-	cd $(COSIM_DIR) && ngspice vlnggen -- -Wall --top-module loiva_cosim \
+# vlnggen names its library after a .v source, so with .sv sources it writes ".so".
+# Each library is built in a folder of its own, since vlnggen refuses to run beside an old inputs.h.
+build/cosim/%.so: rtl/%.sv $(RTL)
+	rm -rf build/cosim/$*.build
+	mkdir -p build/cosim/$*.build
+	cd build/cosim/$*.build && ngspice vlnggen -- -Wall --top-module $* \
 		$(addprefix $(CURDIR)/,$^) > vlnggen.log 2>&1 \
 		|| { tail -n 30 vlnggen.log; exit 1; }
-	test -f $(COSIM_DIR)/.so || { tail -n 30 $(COSIM_DIR)/vlnggen.log; exit 1; }
-	mv $(COSIM_DIR)/.so $@
+	test -f build/cosim/$*.build/.so || { tail -n 30 build/cosim/$*.build/vlnggen.log; exit 1; }
+	mv build/cosim/$*.build/.so $@
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 

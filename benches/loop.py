@@ -1,9 +1,8 @@
 #!/usr/bin/env python3
-# Closed-loop run on transistors
+# Closed loop on transistors, started in lock
 
+import argparse
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -12,29 +11,36 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from loiva import measure, waves  # noqa: E402
+from loiva import measure, top, waves  # noqa: E402
 from loiva.logic import cosim_lines  # noqa: E402
 
 F_REF = 250e6
 HARMONIC = 24
 F_TARGET = HARMONIC * F_REF
-MAX_STEP = 1 / (F_TARGET * 200)
-SETTLE = 50e-9
-READ_CYCLES = 10
-PRESET_OFFSET = 2
-START_PHASE = 60.0
-SEARCH_STOP = 3.5e-9
-SEARCH_FROM = 2.0e-9
-PROBE_REF = 3.5e-9
-TRACK_DELAY = 20e-9
-BAND_GUESS = 7
-FRACTION_BITS = 11
-KICK = 5e-3
-LEAST_SWING = 0.2
-SEARCH_STEPS = 4
-CODE_TOLERANCE = 0.3e6
+STEPS_PER_CYCLE = 100
+MAX_STEP = 1 / (F_TARGET * STEPS_PER_CYCLE)
+T_REF = 1 / F_REF
+T_CARRIER = 1 / F_TARGET
+READ_CYCLES = 12
+ENTRY_PULSES = 2
+RISE = 30e-12
+RESET_AFTER = 1.0e-9
+EARLIEST_CENTRE = 0.25e-9
+TANK_STOP = 40e-9
+TANK_WINDOW = 2e-9
+TANK_KICK = 0.03
+PULSE_STOP = 0.8e-9
 ENABLES = dict(bias_en=1, osc_en=1, inj_en=1, samp_en=1, tspc_en=0)
+TANK_DROP = ("loiva_pulsegen", "loiva_div12", "loiva_div4", "loiva_div2", "loiva_buf", "loiva_sampler", "loiva_vdac",
+             "sg13g2_*")
+PULSE_KEEP = ("loiva_pulsegen", "loiva_inj", "loiva_sampler", top.WIRE_LOAD)
+STEP_DEG = 30.0
+STEP_BEFORE = 2
+STEP_AFTER_DEFAULT = 8
+STEP_FLOOR = 1.0
+PHASE_INTERVAL = (1e-9, 3e-9)
 OBSERVED_BITS = 8
+FRACTION_BITS = 11
 
 
 class Environment:
@@ -45,283 +51,529 @@ class Environment:
             self.folder = Path(os.environ["SIGNOFF_DIR"])
             self.vdd = float(os.environ["SIGNOFF_VDD"])
             self.corner = os.environ.get("SIGNOFF_CORNER", "tt")
-            self.settled = {}
         except (KeyError, ValueError) as error:
             sys.exit(f"loop: signoff environment incomplete ({error})")
         for path in (self.header, self.netlist):
             if not path.is_file():
                 sys.exit(f"loop: missing {path}")
+        self.cpu = {}
+        self.points = {}
 
-    def operating_point(self, band, code):
-        """Node voltages inside the top level with the logic's outputs at their presets."""
-        key = (band, code)
-        if key not in self.settled:
-            label = f"op_b{band}_c{code}"
-            path = self.folder / f"{label}.sp"
-            path.write_text(deck(self, label, band, code, 0, 1.0, 1.0, [], logic=False))
-            done = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, capture_output=True, text=True)
-            (self.folder / f"{label}.log").write_text(done.stdout + done.stderr)
-            found = dict(re.findall(r"^(xtop\.[\w.]+) = (\S+)$", done.stdout, re.M))
-            if done.returncode != 0 or "xtop.outp" not in found or "xtop.vtune" not in found:
-                sys.exit(f"loop: no operating point in {label}.log")
-            self.settled[key] = {node: float(volts) for node, volts in found.items()}
-        return self.settled[key]
+    def simulate(self, label, text, transient=True):
+        try:
+            log = top.run(self.folder, label, text)
+            if transient:
+                self.cpu[label], self.points[label] = top.statistics(log, label)
+        except RuntimeError as error:
+            sys.exit(f"loop: {error}")
+        return log
 
 
-def logic_levels(band, code):
-    """The logic's outputs as DC sources at their preset levels."""
-    levels = {f"band{bit}": (band >> bit) & 1 for bit in range(4)}
-    levels |= {f"dac{bit}": (code >> bit) & 1 for bit in range(8)}
-    levels |= {f"trim{bit}": 0 for bit in range(7)}
+class Start:
+    """Codes, trim and phase the transistor run starts from."""
+
+    def __init__(self, band, code, trim, phase_deg, source):
+        self.band = band
+        self.code = code
+        self.trim = trim
+        self.phase_deg = phase_deg
+        self.source = source
+
+
+def logic_levels(start):
+    levels = {f"band{bit}": (start.band >> bit) & 1 for bit in range(4)}
+    levels |= {f"dac{bit}": (start.code >> bit) & 1 for bit in range(8)}
+    levels |= {f"trim{bit}": ((start.trim & 0x7F) >> bit) & 1 for bit in range(7)}
     levels |= ENABLES
     return [f"vlogic_{name} {name} 0 {{{'vdd' if level else 0}}}" for name, level in levels.items()]
 
 
-def deck(env, label, band, code, stop, ref_start, track_start, saves, logic=True):
-    """One run of the whole top level, with the logic in d_cosim or, for the operating point, at its presets."""
-    lines = [
-        f"* Loiva loop {label}",
+def reference_source(edges):
+    """PWL reference with 30 ps edges, low before the first rising edge; edges are rising-edge start times."""
+    points = [(0.0, 0)]
+    for edge in edges:
+        points += [(edge, 0), (edge + RISE, 1), (edge + T_REF / 2, 1), (edge + T_REF / 2 + RISE, 0)]
+    text = " ".join(f"{time:.9e} {'{vdd}' if high else 0}" for time, high in points)
+    return f"vref ref_source 0 pwl({text})"
+
+
+def bench_lines(env, cell, ports, edges, reset, track, logic):
+    """Supplies, reference, reset, tracking enable and the top level with its output loads."""
+    return [
         f'.include "{env.header}"',
         f'.include "{env.netlist}"',
-        f'.include "{ROOT}/circuits/loiva_top.sp"',
+        cell,
         "",
         "* supply and 20 uA reference current",
         "vdd vdd 0 {vdd}",
         "iref vdd iref 20u",
         "",
         "* reference through 50 ohm and the SoC driver, on a supply of its own",
-        f"vref ref_source 0 pulse(0 {{vdd}} {ref_start:.6e} 30p 30p {1 / F_REF / 2 - 30e-12:.6e} {1 / F_REF:.6e})",
+        reference_source(edges),
         "rref ref_source ref_in 50",
         "vdd_soc vdd_soc 0 {vdd}",
         "xref_driver ref ref_in vdd_soc 0 sg13g2_buf_2",
         "",
-        "* reset release",
-        "vrstn rstn_source 0 pwl(0 0 1n 0 1.03n {vdd})",
+        "* reset release and tracking enable",
+        f"vrstn rstn_source 0 pwl(0 0 {reset:.9e} 0 {reset + RISE:.9e} {{vdd}})",
         "rrstn rstn_source rstn 50",
-        "",
-        "* tracking enable, a logic input",
-        f"vtrack track_en 0 pwl(0 0 {track_start:.6e} 0 {track_start + 30e-12:.6e} {{vdd}})",
+        f"vtrack track_en 0 pwl(0 0 {track:.9e} 0 {track + RISE:.9e} {{vdd}})",
         "",
         "* top level, outputs loaded by the next stage",
-        "xtop ref iref rstn band0 band1 band2 band3 dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 "
-        "trim0 trim1 trim2 trim3 trim4 trim5 trim6 bias_en osc_en inj_en samp_en tspc_en "
-        "ckp ckn samp quad clk62 div62 vdd 0 loiva_top",
+        f"xtop {' '.join(ports)}",
         "cckp ckp 0 100f",
         "cckn ckn 0 100f",
         "",
-        *(cosim_lines(band=band, dac=code, trim=0, enables=ENABLES) if logic else logic_levels(band, code)),
+        *logic,
         "",
     ]
-    if not logic:
-        lines += [".control", "set num_threads=1", "op", "print all", ".endc", ".end"]
-        return "\n".join(lines) + "\n"
 
-    # d_cosim drives every output low until its first time step, so the run starts from the operating point
-    # found with the logic at its presets, and the slow bias and DAC nodes need no settling time
-    lines.append("* settled start, with a small kick on the tank")
-    # Nodes inside the coil and inside kit devices (a MIM's series node, a resistor's thermal node) are left to the
-    # operating point, since holding them against the kicked tank would drive amperes through milliohms.
-    for node, volts in env.operating_point(band, code).items():
-        if node.startswith("xtop.xcoil.") or node.rsplit(".", 1)[-1] in ("1", "dt"):
-            continue
-        volts += {"xtop.outp": KICK, "xtop.outn": -KICK}.get(node, 0.0)
-        lines.append(f".ic v({node})={volts:.9g}")
-    lines += [
-        "",
-        f".tran {MAX_STEP:.6e} {stop:.6e} 0 {MAX_STEP:.6e}",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "run",
+
+class Part:
+    """A piece of the top level run alone, its cut nodes held at their operating point through a resistor."""
+
+    def __init__(self, netlist, drop, ports_of):
+        self.text, self.cut, self.held = netlist.part(drop, ports_of)
+        self.kept = set(netlist.kept)
+        self.nets = {node for element in netlist.elements if element.name in self.kept for node in element.nodes}
+        self.ports = [("0" if port == "vss" else port) for port in netlist.ports]
+
+    def instance(self):
+        return self.ports + [f"part_{node}" for node in self.cut] + ["loiva_top_part"]
+
+    def name(self, node):
+        """The name of an operating-point node in this part's deck, or None where the part lacks it."""
+        if not node.startswith("xtop."):
+            return node
+        inner = node[len("xtop."):]
+        head = inner.split(".", 1)[0]
+        if "." in inner:
+            return node if head in self.kept else None
+        if inner in self.cut:
+            return f"part_{inner}"
+        return node if inner in self.nets else None
+
+    def holds(self, op):
+        lines = ["* nodes that the missing blocks drive, held at their operating point"]
+        for node in self.held:
+            lines.append(f"rhold_{node} part_{node} hold_{node} {top.HOLD_OHMS:g}")
+            lines.append(f"vhold_{node} hold_{node} 0 {op[f'xtop.{node}']:.9g}")
+            lines.append(f".ic v(hold_{node})={op[f'xtop.{node}']:.9g}")
+        # A port that nothing in the part uses would float behind its bench source.
+        for port in self.ports:
+            if port not in self.nets and port not in ("0", "vdd"):
+                lines.append(f"rfloat_{port} {port} float_{port} {top.HOLD_OHMS:g}")
+                lines.append(f"vfloat_{port} float_{port} 0 {op[port]:.9g}")
+        return lines
+
+
+def node_values(values):
+    return {name: value for name, value in values.items() if "#" not in name and "[" not in name}
+
+
+def initial_lines(values):
+    return [f".ic v({node})={value:.9g}" for node, value in sorted(values.items())]
+
+
+def inductors(values):
+    """Inductor currents from an operating point's branch currents."""
+    return {name[:-len("#branch")]: value for name, value in values.items()
+            if name.startswith("l.") and name.endswith("#branch")}
+
+
+def control(stop, saves, label, start=0.0, raw=False):
+    lines = [
+        f"tran {MAX_STEP:.6e} {stop:.9e} {start:.9e} {MAX_STEP:.6e}",
         "rusage totiter traniter tranpoints trancuriters time",
-        f"wrdata {label}.txt {' '.join(saves)}",
-        ".endc",
-        ".end",
     ]
-    return "\n".join(lines) + "\n"
+    if raw:
+        lines += ["set filetype=ascii", f"write {label}.raw"]
+    else:
+        lines += ["set wr_singlescale", "set wr_vecnames", f"wrdata {label}.txt {' '.join(saves)}"]
+    return [".control", "set num_threads=1", *lines, ".endc", ".end"]
 
 
-def simulate(env, label, text):
-    """Run one deck in the bench's folder; any ngspice error stops the bench."""
-    path = env.folder / f"{label}.sp"
-    path.write_text(text)
-    print(f"running {label}", flush=True)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=env.folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (env.folder / f"{label}.log").write_text(log)
-    bad = [line for line in log.splitlines()
-           if re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|can't find|could not find", line)]
-    if done.returncode != 0 or bad:
-        sys.exit(f"loop: ngspice failed in {label}: {bad[:3] or done.returncode}")
-    result = waves.read_wrdata(env.folder / f"{label}.txt")
-    seconds = re.search(r"Total analysis time \(seconds\) = (\S+)", log)
-    points = re.search(r"Transient timepoints = (\S+)", log)
-    if not seconds or not points:
-        sys.exit(f"loop: no run statistics in {label}.log")
-    return result, float(seconds[1]), int(points[1])
+def quiet_state(data, windings, vdiff):
+    """Every vector at the instant when the larger of the coil's winding voltages is smallest.
+
+    A forced operating point shorts each winding, so the whole deck starts cleanly only where the windings
+    carry no voltage. The instant is searched on a 0.1 ps grid over the last full carrier cycle of the
+    window. Returns the state, the instant, the residual winding voltage and the first zero crossing of
+    vdiff after the instant.
+    """
+    time = data["time"]
+    crossings = measure.crossings(time, vdiff)
+    if len(crossings) < 4:
+        sys.exit("loop: the tank deck's window holds too few zero crossings")
+    grid = np.arange(crossings[-3], crossings[-1], 0.1e-12)
+    voltage = np.zeros_like(grid)
+    for outer, inner in windings:
+        voltage = np.maximum(voltage, np.abs(np.interp(grid, time, data[outer] - data[inner])))
+    moment = float(grid[int(np.argmin(voltage))])
+    state = {name: float(np.interp(moment, time, values)) for name, values in data.items() if name != "time"}
+    following = crossings[crossings > moment]
+    return state, moment, float(voltage.min()), float(following[0])
 
 
-def differential(result):
-    return result["v(xtop.outp)"] - result["v(xtop.outn)"]
-
-
-class Search:
-    """Free-running runs that find the band and DAC code nearest 24 x fref."""
-
+class Decks:
     def __init__(self, env):
         self.env = env
-        self.cpu = 0.0
-        self.steps = 0
-        self.runs = {}
+        self.netlist = top.Netlist()
+        self.top_ports = [("0" if port == "vss" else port) for port in self.netlist.ports] + ["loiva_top"]
+        cells = env.netlist.read_text()
+        self.ports_of = lambda cell: top.cell_ports(cells, cell)
+        injector = self.netlist.instances("loiva_inj")
+        samplers = self.netlist.instances("loiva_sampler")
+        if len(injector) != 1 or len(samplers) != 2:
+            sys.exit(f"loop: expected one injector and two samplers in loiva_top, found {len(injector)} and {len(samplers)}")
+        self.pulse = "xtop." + top.pins(injector[0], top.cell_ports(cells, "loiva_inj"))["pulse"]
+        sampler_ports = top.cell_ports(cells, "loiva_sampler")
+        trims = [port for port in sampler_ports if port.startswith("t") and port[1:].isdigit()]
+        centre = [element for element in samplers
+                  if any(top.pins(element, sampler_ports)[pin] not in top.GROUND for pin in trims)]
+        if len(centre) != 1:
+            sys.exit("loop: cannot tell the centre sampler from the quadrature one")
+        self.centre = centre[0].name
+        self.centre_clock = "xtop." + top.pins(centre[0], sampler_ports)["clk"]
+        coil = self.netlist.instances("loiva_coil")
+        if len(coil) != 1:
+            sys.exit("loop: expected one coil in loiva_top")
+        self.coil = coil[0].name
+        coil_pins = top.pins(coil[0], self.ports_of("loiva_coil"))
+        self.tank_p, self.tank_n = coil_pins["tp"], coil_pins["tn"]
 
-    def frequency(self, band, code):
-        key = (band, code)
-        if key not in self.runs:
-            label = f"free_b{band}_c{code}"
-            text = deck(self.env, label, band, code, SEARCH_STOP, 1.0, 1.0, ["v(xtop.outp)", "v(xtop.outn)"])
-            result, seconds, points = simulate(self.env, label, text)
-            self.cpu += seconds
-            self.steps += points
-            swing = measure.amplitude(result["time"], differential(result), SEARCH_FROM, SEARCH_STOP)
-            if swing < LEAST_SWING:
-                sys.exit(f"loop: the oscillator is not running in band {band} at code {code} ({swing:.3f} V)")
-            self.runs[key] = measure.frequency(result["time"], differential(result), SEARCH_FROM, SEARCH_STOP)
-            print(f"band {band} code {code}: {self.runs[key] / 1e6:.2f} MHz", flush=True)
-        return self.runs[key]
+        # windings as (pin end, inner end) in the whole deck's names
+        self.windings = []
+        for line in top.cell_lines(cells, "loiva_coil"):
+            words = line.split()
+            if words[0].lower().startswith("l"):
+                ends = [f"xtop.{coil_pins[node]}" if node in coil_pins else f"xtop.{self.coil}.{node}"
+                        for node in words[1:3]]
+                if ends[1] in (f"xtop.{net}" for net in coil_pins.values()):
+                    ends.reverse()
+                    sign = -1.0
+                else:
+                    sign = 1.0
+                self.windings.append((f"l.xtop.{self.coil}.{words[0].lower()}", sign, *ends))
+        if len(self.windings) != 2:
+            sys.exit(f"loop: expected two coil windings, found {len(self.windings)}")
 
-    def band(self):
-        low, high = self.frequency(BAND_GUESS, 128), self.frequency(BAND_GUESS + 1, 128)
-        step = low - high
-        if step <= 0:
-            sys.exit("loop: a higher band code did not lower the frequency")
-        band = min(15, max(0, BAND_GUESS + round((low - F_TARGET) / step)))
-        return band, step
+    def operating_point(self, start):
+        """Every node of the whole deck with the logic's outputs held at their presets."""
+        lines = [f"* Loiva top level operating point, band {start.band} code {start.code}"]
+        lines += bench_lines(self.env, f'.include "{top.TOP}"', self.top_ports, [1.0], 1.0, 1.0, logic_levels(start))
+        lines += [".option itl1=1000", ".control", "set num_threads=1", "op", "print all", ".endc", ".end"]
+        log = self.env.simulate("op", "\n".join(lines) + "\n", transient=False)
+        try:
+            return top.operating_point(log, "op")
+        except RuntimeError as error:
+            sys.exit(f"loop: {error}")
 
-    def code(self, band):
-        """Bracketed search of the DAC code nearest the target; the tuning curve is S-shaped, so
-        interpolation is kept inside the bracket and falls back to halving it."""
-        known = {128: self.frequency(band, 128)}
-        side = 192 if known[128] < F_TARGET else 64
-        known[side] = self.frequency(band, side)
-        low = max((code for code in known if known[code] < F_TARGET), default=None)
-        high = min((code for code in known if known[code] >= F_TARGET), default=None)
-        if low is None:
-            low = 0
-            known[0] = self.frequency(band, 0)
-        if high is None:
-            high = 255
-            known[255] = self.frequency(band, 255)
-        if not known[low] < F_TARGET <= known[high]:
-            best = min(known, key=lambda code: abs(known[code] - F_TARGET))
-            return best, known[best], abs(known[high] - known[low]) / max(1, abs(high - low))
-        for _ in range(SEARCH_STEPS):
-            if high - low <= 1 or min(abs(known[low] - F_TARGET), abs(known[high] - F_TARGET)) < CODE_TOLERANCE:
-                break
-            guess = round(low + (F_TARGET - known[low]) * (high - low) / (known[high] - known[low]))
-            if not low < guess < high:
-                guess = (low + high) // 2
-            known[guess] = self.frequency(band, guess)
-            if known[guess] < F_TARGET:
-                low = guess
-            else:
-                high = guess
-        best = low if abs(known[low] - F_TARGET) <= abs(known[high] - F_TARGET) else high
-        return best, known[best], (known[high] - known[low]) / max(1, high - low)
+    def tank(self, start, op):
+        """The tank and the input devices of its loads, kicked and run until the slow nodes settle.
+
+        Returns every node at the tank deck's last differential zero crossing under its name in the whole
+        deck, the tank's free-running frequency, its differential swing and the drift of the slow nodes.
+        """
+        part = Part(self.netlist, TANK_DROP, self.ports_of)
+        plus, minus = part.name(f"xtop.{self.tank_p}"), part.name(f"xtop.{self.tank_n}")
+        values = {}
+        for node, value in node_values(op).items():
+            name = part.name(node)
+            # Both ends of a coil winding held apart would drive amperes through it in the forced operating point.
+            if name and not name.startswith(f"xtop.{self.coil}."):
+                values[name] = value + {plus: TANK_KICK, minus: -TANK_KICK}.get(name, 0.0)
+        label = "tank"
+        lines = [f"* Loiva tank deck, band {start.band} code {start.code}"]
+        lines += bench_lines(self.env, part.text, part.instance(), [1.0], 1.0, 1.0, logic_levels(start))
+        lines += part.holds(op)
+        lines += ["", "* operating point, tank kicked apart", *initial_lines(values), ""]
+        lines += control(TANK_STOP, [], label, start=TANK_STOP - TANK_WINDOW, raw=True)
+        self.env.simulate(label, "\n".join(lines) + "\n")
+        try:
+            data = waves.read_raw(self.env.folder / f"{label}.raw", ["time", f"v({plus})", f"v({minus})"])
+        except ValueError as error:
+            sys.exit(f"loop: {error}")
+        time = data["time"]
+        vdiff = data[f"v({plus})"] - data[f"v({minus})"]
+        half = time[0] + (time[-1] - time[0]) / 2
+        try:
+            free = measure.frequency(time, vdiff, time[0], time[-1])
+            swing = measure.amplitude(time, vdiff, time[0], time[-1])
+            early = measure.frequency(time, vdiff, time[0], half)
+            late = measure.frequency(time, vdiff, half, time[-1])
+        except ValueError as error:
+            sys.exit(f"loop: tank deck ({error})")
+        windings = [(f"v({part.name(outer)})", f"v({part.name(inner)})") for _, _, outer, inner in self.windings]
+        raw, moment, residual, crossing = quiet_state(data, windings, vdiff)
+        state = {}
+        for name, value in raw.items():
+            if not name.startswith("v(") or "#" in name:
+                continue
+            node = name[2:-1]
+            if node.startswith("part_"):
+                node = f"xtop.{node[len('part_'):]}"
+            elif node.startswith(("hold_", "float_")):
+                continue
+            state[node] = value
+        # current from the pin end to the inner end of each winding
+        currents = {}
+        for inductor, sign, _, _ in self.windings:
+            if f"i({inductor})" not in raw:
+                sys.exit(f"loop: the tank deck saved no current of {inductor}")
+            currents[inductor] = sign * raw[f"i({inductor})"]
+        return dict(state=state, currents=currents, crossing=crossing - moment, residual=residual, free=free,
+                    swing=swing, drift=late - early)
+
+    def pulse_delay(self, start, op):
+        """Delay from the first reference edge to the first pulse centre."""
+        part = Part(self.netlist, [element.cell for element in self.netlist.elements
+                                   if not any(element.cell == keep for keep in PULSE_KEEP)], self.ports_of)
+        values = {part.name(node): value for node, value in node_values(op).items()}
+        values = {node: value for node, value in values.items() if node}
+        first = 0.3e-9
+        edges = [first]
+        label = "pulse"
+        saves = [f"v({self.pulse})", "v(ref)"]
+        lines = [f"* Loiva pulse generator deck, band {start.band} code {start.code}"]
+        lines += bench_lines(self.env, part.text, part.instance(), edges, first + RESET_AFTER, 1.0,
+                             logic_levels(start))
+        lines += part.holds(op)
+        lines += ["", "* operating point", *initial_lines(values), ""]
+        lines += control(first + PULSE_STOP, saves, label)
+        self.env.simulate(label, "\n".join(lines) + "\n")
+        result = waves.read_wrdata(self.env.folder / f"{label}.txt", ["time", *saves])
+        time = result["time"]
+        try:
+            centres = measure.pulse_centres(time, result[f"v({self.pulse})"], self.env.vdd / 2, first, time[-1])
+        except ValueError as error:
+            sys.exit(f"loop: no pulse in the pulse deck ({error})")
+        if len(centres) != 1:
+            sys.exit(f"loop: the pulse deck gave {len(centres)} pulses, not one")
+        return centres[0] - first
+
+    def whole(self, label, start, op, tank, delay, stop_pulses, step_at=None, step_deg=0.0):
+        """The whole top level with the logic in d_cosim, started from the tank deck's state.
+
+        The first pulse centre lands where the tank's zero crossing sits start.phase_deg later. From pulse
+        step_at on, the reference edges come step_deg of a 6 GHz cycle later.
+        """
+        # The whole deck's loads hold the tank near 24 x fref, well below the tank deck's own frequency.
+        half = 0.5 / F_TARGET
+        lead = start.phase_deg / 360 / F_TARGET
+        crossing = 0
+        while tank["crossing"] + crossing * half - lead - delay < EARLIEST_CENTRE:
+            crossing += 1
+        first = tank["crossing"] + crossing * half - lead - delay
+        edges = [first + index * T_REF for index in range(stop_pulses + 1)]
+        if step_at is not None:
+            edges = [edge + (step_deg / 360 / F_TARGET if index >= step_at else 0.0) for index, edge in enumerate(edges)]
+        centres = [edge + delay for edge in edges]
+        stop = centres[stop_pulses] + T_CARRIER / 4 + 50e-12
+        reset = first + RESET_AFTER
+        # The preset logic loads its code at the first two clk62 edges after reset and tracks from the third.
+        track = reset
+        values = {node: value for node, value in node_values(op).items()}
+        values.update(tank["state"])
+        # The winding ends on the tank are left free, and the forced operating point sets them through the
+        # winding from its inner end, which carries the winding current of the tank deck's quiet instant.
+        for _, _, outer, _ in self.windings:
+            values.pop(outer, None)
+        # The MIM's series node sits 55 mOhm from its top plate, so it follows the plate.
+        values = {node: value for node, value in values.items() if not node.endswith(".1")}
+        # The logic's bridges drive the DAC lines, and they hold their outputs low in the operating point.
+        for bit in range(8):
+            values.pop(f"dac{bit}", None)
+        saves = [f"v(xtop.{self.tank_p})", f"v(xtop.{self.tank_n})", f"v({self.pulse})", "i(vdd)", "v(samp)",
+                 "v(quad)", "v(clk62)", "v(ckp)", "v(ckn)", f"v({self.centre_clock})", "v(track_en)"]
+        saves += [f"v(integ{bit})" for bit in range(OBSERVED_BITS)] + [f"v(dac{bit})" for bit in range(8)]
+        lines = [f"* Loiva whole top level {label}, band {start.band} code {start.code} trim {start.trim}"]
+        lines += bench_lines(self.env, f'.include "{top.TOP}"', self.top_ports, edges, reset, track,
+                             logic(start))
+        lines += ["", "* tank deck state at its quiet instant, the rest at the operating point",
+                  *initial_lines(values), ""]
+        # A forced operating point carries no current in a winding whose pin end is free, so a source across
+        # each winding circulates the tank deck's current through it and stops at the first time step.
+        lines.append("* winding currents of the tank deck state")
+        for index, (inductor, _, outer, inner) in enumerate(self.windings):
+            current = tank["currents"][inductor]
+            lines.append(f"iwinding{index} {inner} {outer} pwl(0 {current:.9g} 1f 0)")
+        lines.append("")
+        lines += control(stop, saves, label)
+        self.env.simulate(label, "\n".join(lines) + "\n")
+        try:
+            result = waves.read_wrdata(self.env.folder / f"{label}.txt", ["time", *saves])
+        except ValueError as error:
+            sys.exit(f"loop: {error}")
+        return dict(result=result, edges=edges, centres=centres, track=track, reset=reset, stop=stop)
+
+
+def logic(start):
+    """The logic in d_cosim driving the DAC; band, trim and enables held by the bench at the same presets.
+
+    d_cosim holds its outputs low until its first evaluation, about 0.1 ns into the run. The band and
+    enable lines would carry that glitch into the bank and the tail and throw the tank off its start
+    phase, so the logic's copies of those presets go to observation nets. The preset wrapper passes
+    them through unchanged.
+    """
+    lines = cosim_lines(band=start.band, dac=start.code, trim=start.trim, enables=ENABLES)
+    held = [f"band{bit}" for bit in range(4)] + [f"trim{bit}" for bit in range(7)] + list(ENABLES)
+    output = False
+    for index, line in enumerate(lines):
+        if line.startswith("alogic_out"):
+            output = True
+        elif not line.startswith("+"):
+            output = False
+        if output:
+            lines[index] = " ".join(f"logic_{word}" if word in held else word for word in line.split())
+    sources = [line for line in logic_levels(start) if not line.split()[1].startswith("dac")]
+    return lines + ["", "* presets that the logic passes through", *sources]
+
+
+def differential(result, decks):
+    return result[f"v(xtop.{decks.tank_p})"] - result[f"v(xtop.{decks.tank_n})"]
 
 
 def integrator_low_byte(result, time):
-    """The integrator's low byte at one time; d_cosim passes only that much of it."""
     index = min(len(result["time"]) - 1, int(np.searchsorted(result["time"], time)))
-    total = 0
-    for bit in range(OBSERVED_BITS):
-        total += int(result[f"v(integ{bit})"][index] > 0.5) << bit
-    return total
+    return sum(int(result[f"v(integ{bit})"][index] > 0.5) << bit for bit in range(OBSERVED_BITS))
 
 
-def integrator_move(result, start, stop):
-    """Movement in DAC codes; it steps one count a clock, so the low byte unwraps."""
-    counts = integrator_low_byte(result, stop) - integrator_low_byte(result, start)
-    counts = (counts + 128) % 256 - 128
-    return counts / 2 ** FRACTION_BITS
+def dac_code(result, time, vdd):
+    index = min(len(result["time"]) - 1, int(np.searchsorted(result["time"], time)))
+    return sum(int(result[f"v(dac{bit})"][index] > vdd / 2) << bit for bit in range(8))
+
+
+def read_loop(env, decks, run, start):
+    """Figures of the 12 read cycles; a run that is not locked gives no phase or spur figure."""
+    result = run["result"]
+    time = result["time"]
+    vdiff = differential(result, decks)
+    level = env.vdd / 2
+    try:
+        centres = measure.pulse_centres(time, result[f"v({decks.pulse})"], level, 0.0, time[-1])
+    except ValueError as error:
+        sys.exit(f"loop: no pulses in the run ({error})")
+    if len(centres) < ENTRY_PULSES + READ_CYCLES + 1:
+        sys.exit(f"loop: {len(centres)} pulses in the run, {ENTRY_PULSES + READ_CYCLES + 1} needed")
+    read = centres[ENTRY_PULSES:ENTRY_PULSES + READ_CYCLES]
+    window = (centres[ENTRY_PULSES] + T_CARRIER / 4, centres[ENTRY_PULSES + READ_CYCLES] + T_CARRIER / 4)
+    figures = {}
+    failures = []
+
+    # count, then the locked figures
+    count = measure.cycle_count(time, vdiff, window)
+    figures["count"] = count
+    figures["entry_ns"] = window[0] * 1e9
+    figures["start_phase_deg"] = measure.phase_deg(time, vdiff, centres[:1], F_TARGET)[0]
+    phases = measure.phase_deg(time, vdiff, read, F_TARGET)
+    if count != READ_CYCLES * HARMONIC:
+        failures.append(f"{count} oscillator cycles in {READ_CYCLES} reference cycles, not {READ_CYCLES * HARMONIC}")
+    else:
+        figures["phase_pp_deg"] = measure.phase_pp_deg(time, vdiff, read, F_TARGET)
+        figures["phase_mean_deg"] = float(np.mean(np.unwrap(phases, period=180.0)))
+        offsets = [F_REF / 4, F_REF / 2, 3 * F_REF / 4, F_REF]
+        sidebands = measure.sidebands_dbc(time, vdiff, window[0], offsets, F_REF, READ_CYCLES, HARMONIC)
+        figures["spur_dbc"] = sidebands[-1]
+        figures["subharmonic_dbc"] = max(sidebands[:-1])
+        for offset, value in zip(("62", "125", "187"), sidebands[:-1]):
+            figures[f"sideband_{offset}_dbc"] = value
+    figures["power_mw"] = measure.power_mw(time, [result["i(vdd)"]], env.vdd, *window)
+    figures["ckp_duty_pct"] = measure.duty_cycle_pct(time, result["v(ckp)"], level, *window)
+
+    # decisions
+    clocks = measure.crossings(time, result[f"v({decks.centre_clock})"], level, "rise")
+    clocks = clocks[(clocks >= window[0]) & (clocks < window[1])]
+    if len(clocks) != READ_CYCLES // 4:
+        failures.append(f"{len(clocks)} centre sampler decisions in the read cycles, not {READ_CYCLES // 4}")
+    if len(clocks):
+        settled = clocks + T_REF / 2
+        samp = measure.values_at(time, result["v(samp)"], settled) > level
+        quad = measure.values_at(time, result["v(quad)"], settled) > level
+        error = samp ^ quad
+        for index, (moment, high) in enumerate(zip(clocks, error)):
+            print(f"decision {index}: {moment * 1e9:.3f} ns, samp {int(samp[index])} quad {int(quad[index])}, "
+                  f"{'down' if high else 'up'}", flush=True)
+        figures["decisions"] = len(clocks)
+        figures["decisions_up"] = int(np.count_nonzero(~error))
+        figures["decisions_down"] = int(np.count_nonzero(error))
+
+    # logic
+    moved = (integrator_low_byte(result, window[1]) - integrator_low_byte(result, window[0])) % 256
+    figures["track_move_counts"] = (moved + 128) % 256 - 128
+    figures["dac_code_end"] = dac_code(result, window[1], env.vdd)
+    return figures, failures
+
+
+def read_step(env, decks, run, step_at):
+    """Phase between pulses before and after the reference step, and the transistors' time constant."""
+    result = run["result"]
+    time = result["time"]
+    vdiff = differential(result, decks)
+    try:
+        centres = measure.pulse_centres(time, result[f"v({decks.pulse})"], env.vdd / 2, 0.0, time[-1])
+    except ValueError as error:
+        sys.exit(f"loop: no pulses in the run ({error})")
+    if len(centres) < len(run["centres"]) - 1:
+        sys.exit(f"loop: {len(centres)} pulses in the step run, {len(run['centres']) - 1} expected")
+    centres = centres[ENTRY_PULSES:len(run["centres"]) - 1]
+    phases = measure.interval_phase_deg(time, vdiff, centres, F_TARGET, *PHASE_INTERVAL)
+    before = step_at - ENTRY_PULSES
+    settled = float(np.mean(phases[:before]))
+    errors = np.unwrap(phases[before:] - settled, period=180.0)
+    for index, (moment, error) in enumerate(zip(centres[before:], errors)):
+        print(f"after step pulse {index}: {moment * 1e9:.3f} ns, phase error {error:+.2f} deg", flush=True)
+    tau = measure.decay_time_constant(centres[before:], errors, STEP_FLOOR)
+    return dict(settled=settled, first=float(errors[0]), tau=tau, count=len(errors))
 
 
 def main():
+    parser = argparse.ArgumentParser(description="Closed loop on transistors, started in lock")
+    parser.add_argument("mode", choices=("loop", "step"))
+    parser.add_argument("--start", nargs=4, type=float, metavar=("BAND", "CODE", "TRIM", "PHASE"),
+                        help="settled state to start from in place of the model's")
+    arguments = parser.parse_args()
     env = Environment()
-    search = Search(env)
-    band, band_step = search.band()
-    centre, centre_frequency, lsb = search.code(band)
+    decks = Decks(env)
+    if arguments.start:
+        band, code, trim, phase = arguments.start
+        settled = Start(int(band), int(code), int(trim), phase, "given")
+    else:
+        sys.exit("loop: the model's settled state is not available")
+    preset = Start(settled.band, settled.code + 1, settled.trim, settled.phase_deg, settled.source)
+    print(f"start: band {preset.band}, code {preset.code} (settled {settled.code} + 1), trim {preset.trim}, "
+          f"phase {preset.phase_deg:.2f} deg, from the {settled.source} state", flush=True)
 
-    # a band whose DAC end falls short of the target gives way to its neighbour
-    if centre in (0, 255) and abs(centre_frequency - F_TARGET) > lsb:
-        band += 1 if centre_frequency > F_TARGET else -1
-        if not 0 <= band <= 15:
-            sys.exit("loop: no band reaches 24 x fref")
-        centre, centre_frequency, lsb = search.code(band)
-    preset = min(255, centre + PRESET_OFFSET)
-    print(f"centre band {band} code {centre} at {centre_frequency / 1e6:.2f} MHz, {lsb / 1e6:.3f} MHz a code", flush=True)
+    op = decks.operating_point(preset)
+    tank = decks.tank(preset, op)
+    delay = decks.pulse_delay(preset, op)
+    print(f"tank deck: {tank['free'] / 1e6:.3f} MHz free-running, {tank['swing']:.3f} V swing, "
+          f"{tank['drift'] / 1e6:.3f} MHz drift over its window; pulse delay {delay * 1e12:.1f} ps", flush=True)
 
-    # probe the phase of the free-running oscillator and the pulse delay
-    label = "probe"
-    text = deck(env, label, band, preset, PROBE_REF + 0.6e-9, PROBE_REF, 1.0,
-                ["v(xtop.outp)", "v(xtop.outn)", "v(xtop.pulse)"])
-    result, seconds, points = simulate(env, label, text)
-    search.cpu += seconds
-    search.steps += points
-    free = measure.frequency(result["time"], differential(result), SEARCH_FROM, PROBE_REF)
-    period = 1 / free
-    centres = measure.pulse_centres(result["time"], result["v(xtop.pulse)"], env.vdd / 2, PROBE_REF, PROBE_REF + 0.6e-9)
-    if len(centres) != 1:
-        sys.exit(f"loop: expected one pulse in the probe run, found {len(centres)}")
-    delay = centres[0] - PROBE_REF
-    zeros = measure.crossings(result["time"], differential(result), 0.0)
-    zeros = zeros[(zeros > SEARCH_FROM) & (zeros < PROBE_REF)]
-    target = [zero + period * START_PHASE / 360 - delay for zero in zeros]
-    target = [time for time in target if SEARCH_FROM < time < PROBE_REF]
-    if not target:
-        sys.exit("loop: no reference start found before the probe edge")
-    ref_start = target[-1]
-
-    # closed loop
-    read_start = ref_start + SETTLE
-    stop = read_start + READ_CYCLES / F_REF + 0.2e-9
-    saves = ["v(xtop.outp)", "v(xtop.outn)", "v(xtop.pulse)", "i(vdd)", "v(samp)", "v(quad)"]
-    saves += [f"v(integ{bit})" for bit in range(OBSERVED_BITS)]
-    label = "loop"
-    text = deck(env, label, band, preset, stop, ref_start, ref_start + TRACK_DELAY, saves)
-    result, seconds, points = simulate(env, label, text)
-    time = result["time"]
-    vdiff = differential(result)
-    read_stop = read_start + READ_CYCLES / F_REF
-
-    all_centres = measure.pulse_centres(time, result["v(xtop.pulse)"], env.vdd / 2, ref_start, time[-1])
-    start_phase = measure.phase_deg(time, vdiff, all_centres[:1], free)[0]
-    centres = measure.pulse_centres(time, result["v(xtop.pulse)"], env.vdd / 2, read_start, read_stop)
-    phase_pp = measure.phase_pp_deg(time, vdiff, centres, F_TARGET)
-    spur = measure.spur_dbc(time, vdiff, read_start, F_REF, READ_CYCLES, HARMONIC)
-    power = measure.power_mw(time, [result["i(vdd)"]], env.vdd, read_start, read_stop)
-    locked = measure.frequency(time, vdiff, read_start, read_stop)
-    moved = integrator_move(result, ref_start + TRACK_DELAY + 20e-9, stop)
-    quad = int(result["v(quad)"][-1] > env.vdd / 2)
-
-    print(f"band = {band}")
-    print(f"centre_code = {centre}")
-    print(f"preset_code = {preset}")
-    print(f"lsb_mhz = {lsb / 1e6:.4f}")
-    print(f"band_step_mhz = {band_step / 1e6:.2f}")
-    print(f"free_mhz = {free / 1e6:.3f}")
-    print(f"start_phase_deg = {start_phase:.1f}")
-    print(f"locked_mhz = {locked / 1e6:.3f}")
-    print(f"phase_pp_deg = {phase_pp:.3f}")
-    print(f"spur_dbc = {spur:.2f}")
-    print(f"power_mw = {power:.3f}")
-    print(f"track_move_lsb = {moved:.5f}")
-    print(f"track_correction_lsb = {-moved:.5f}")
-    print(f"quad_final = {quad}")
-    print(f"cpu_s = {seconds:.0f}")
-    print(f"steps = {points}")
-    print(f"search_cpu_s = {search.cpu:.0f}")
-    print(f"search_steps = {search.steps}")
+    if arguments.mode == "loop":
+        run = decks.whole(arguments.mode, preset, op, tank, delay, ENTRY_PULSES + READ_CYCLES)
+        figures, failures = read_loop(env, decks, run, preset)
+    else:
+        step_at = ENTRY_PULSES + STEP_BEFORE
+        after = STEP_AFTER_DEFAULT
+        run = decks.whole(arguments.mode, preset, op, tank, delay, step_at + after + 1, step_at, STEP_DEG)
+        step = read_step(env, decks, run, step_at)
+        figures = dict(transistor_tau_ns=step["tau"] * 1e9, transistor_first_deg=step["first"],
+                       settled_phase_deg=step["settled"], samples=step["count"])
+        failures = ["the model's side of the step is not available"]
+    figures["tank_free_mhz"] = tank["free"] / 1e6
+    figures["tank_drift_mhz"] = tank["drift"] / 1e6
+    figures["pulse_delay_ps"] = delay * 1e12
+    figures["cpu_s"] = env.cpu[arguments.mode]
+    figures["points"] = env.points[arguments.mode]
+    figures["setup_cpu_s"] = sum(seconds for label, seconds in env.cpu.items() if label != arguments.mode)
+    figures["setup_points"] = sum(points for label, points in env.points.items() if label != arguments.mode)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    if failures:
+        for failure in failures:
+            print(f"loop: {failure}", file=sys.stderr)
+        sys.exit(1)
 
 
 if __name__ == "__main__":

@@ -1,10 +1,17 @@
 * Loiva injector
 
-.subckt loiva_inj outp outn pulse vss
+.subckt loiva_inj outp outn pulse pulse_b vss
 
 * switch across the tank
-* The tank sits near 0.43 V, so the 1.0 V pulse gives only about 0.15 V of overdrive and the switch must be wide.
+* The tank sits near 0.45 V, so the pulse gives the switch little overdrive and it must be wide.
 * An odd finger count puts the same diffusion on both tank nodes.
-xswitch outp pulse outn vss sg13_lv_nmos w=100u l=0.13u ng=25 as=19.6p ad=19.6p ps=113.8u pd=113.8u $ 5 MHz lock range at ss, 125 fF gate
+xswitch outp pulse outn vss sg13_lv_nmos w=130u l=0.13u ng=25 as=25.48p ad=25.48p ps=145u pd=145u $ REASON
+
+* dummies
+* Each pulse also loads the tank with the switch's channel and kicks its common mode, which alone
+* retards the phase at every pulse. A channel on each tank node that vanishes while the switch
+* conducts cancels most of both.
+xdummyp outp pulse_b outp vss sg13_lv_nmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u $ DREASON
+xdummyn outn pulse_b outn vss sg13_lv_nmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u $ DREASON
 
 .ends loiva_inj

@@ -1,57 +1,64 @@
 * Loiva pulse generator
 
-.subckt loiva_pulsegen ref rstn inj_en samp_en pulse sclk qclk clk62 vdd vss
+.subckt loiva_pulsegen ref rstn inj_en samp_en pulse pulse_b trkc trkq dclk clk62 vdd vss
 
 * reference input
-xrefbuf refn ref vdd vss sg13g2_inv_8
-xedgep refd refn vdd vdd sg13_lv_pmos w=36u l=0.13u ng=9 as=7.44p ad=7.44p ps=43.72u pd=43.72u $ drives three branches, about 150 fF
-xedgen refd refn vss vss sg13_lv_nmos w=18u l=0.13u ng=6 as=4.32p ad=3.42p ps=26.88u pd=20.28u $ only the rising edge is timed
+xrefbuf refn ref vdd vss sg13g2_inv_16
+xedgep refd refn vdd vdd sg13_lv_pmos w=79.2u l=0.13u ng=20 as=16.24p ad=15.05p ps=95.32u pd=86.8u $ drives three branches
+xedgen refd refn vss vss sg13_lv_nmos w=39.6u l=0.13u ng=10 as=8.712p ad=7.524p ps=51.92u pd=43.4u $ only the rising edge is timed
 
 * pulse start
-xstartp start_n refd vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ resets between pulses
-xstartn start_n refd vss vss sg13_lv_nmos w=30u l=0.13u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u $ 15 ps fall into the driver's 110 fF
+xstartp start_n refd vdd vdd sg13_lv_pmos w=35.2u l=0.13u ng=9 as=7.275p ad=7.275p ps=42.83u pd=42.83u $ resets between pulses
+xstartn start_n refd vss vss sg13_lv_nmos w=66u l=0.13u ng=16 as=13.78p ad=12.54p ps=80.93u pd=72.08u $ fast fall into the driver
 
 * pulse stop, the delay line
-* The load capacitor on stop_n sets the pulse width, 44 ps at typical.
-xstopp stop_n refd vdd vdd sg13_lv_pmos w=18u l=0.13u ng=6 as=4.32p ad=3.42p ps=26.88u pd=20.28u $ resets between pulses
-xstopn stop_n refd vss vss sg13_lv_nmos w=18u l=0.13u ng=6 as=4.32p ad=3.42p ps=26.88u pd=20.28u $ slower than the start inverter
-xstopload vss stop_n vss vss sg13_lv_nmos w=24u l=0.13u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u $ 30 fF, trims the width
-xgatenb stop stop_n gate_stack vss sg13_lv_nmos w=20u l=0.13u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u $ holds stop low through the pulse
-xgatene gate_stack inj_en vss vss sg13_lv_nmos w=20u l=0.13u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u $ same as the stacked device
-xgatepb stop stop_n vdd vdd sg13_lv_pmos w=36u l=0.13u ng=9 as=7.44p ad=7.44p ps=43.72u pd=43.72u $ 20 ps rise ends the pulse
-xgatepe stop inj_en vdd vdd sg13_lv_pmos w=36u l=0.13u ng=9 as=7.44p ad=7.44p ps=43.72u pd=43.72u $ inj_en low holds stop high
+* The load on stop_n sets the pulse width.
+xstopp stop_n refd vdd vdd sg13_lv_pmos w=39.6u l=0.13u ng=10 as=8.712p ad=7.524p ps=51.92u pd=43.4u $ resets between pulses
+xstopn stop_n refd vss vss sg13_lv_nmos w=39.6u l=0.13u ng=10 as=8.712p ad=7.524p ps=51.92u pd=43.4u $ slower than the start inverter
+xstopload vss stop_n vss vss sg13_lv_nmos w=53u l=0.13u ng=13 as=10.68p ad=10.68p ps=62.32u pd=62.32u $ trims the width
+xgatenb stop stop_n gate_stack vss sg13_lv_nmos w=44u l=0.13u ng=11 as=8.96p ad=8.96p ps=52.48u pd=52.48u $ holds stop low through the pulse
+xgatene gate_stack inj_en vss vss sg13_lv_nmos w=44u l=0.13u ng=11 as=8.96p ad=8.96p ps=52.48u pd=52.48u $ same as the stacked device
+xgatepb stop stop_n vdd vdd sg13_lv_pmos w=79.2u l=0.13u ng=20 as=16.24p ad=15.05p ps=95.32u pd=86.8u $ fast rise ends the pulse
+xgatepe stop inj_en vdd vdd sg13_lv_pmos w=79.2u l=0.13u ng=20 as=16.24p ad=15.05p ps=95.32u pd=86.8u $ inj_en low holds stop high
 
 * injector driver
-* A NOR of the two edges drives the injector gate, so the narrow pulse exists on this node alone.
-xdrivepq drive_stack stop vdd vdd sg13_lv_pmos w=84u l=0.13u ng=21 as=16.56p ad=16.56p ps=96.28u pd=96.28u $ series pair lifts 125 fF in 15 ps
-xdriveps pulse start_n drive_stack vdd sg13_lv_pmos w=84u l=0.13u ng=21 as=16.56p ad=16.56p ps=96.28u pd=96.28u $ same as its series partner
+xdrivepq drive_stack stop vdd vdd sg13_lv_pmos w=184.8u l=0.13u ng=46 as=36.32p ad=35.11p ps=210.9u pd=202.3u $ series pair lifts the injector gate
+xdriveps pulse start_n drive_stack vdd sg13_lv_pmos w=184.8u l=0.13u ng=46 as=36.32p ad=35.11p ps=210.9u pd=202.3u $ same as its series partner
 xdrivens pulse start_n vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ holds pulse low between edges
-xdrivenq pulse stop vss vss sg13_lv_nmos w=30u l=0.13u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u $ 18 ps fall ends the pulse
+xdrivenq pulse stop vss vss sg13_lv_nmos w=66u l=0.13u ng=16 as=13.78p ad=12.54p ps=80.93u pd=72.08u $ fast fall ends the pulse
+
+* complementary drive of the injector's dummies
+xcompp pulse_b pulse vdd vdd sg13_lv_pmos w=56u l=0.13u ng=14 as=11.84p ad=10.64p ps=69.92u pd=61.32u $ dummy gates, about 80 fF
+xcompn pulse_b pulse vss vss sg13_lv_nmos w=56u l=0.13u ng=14 as=11.84p ad=10.64p ps=69.92u pd=61.32u $ falls about 10 ps after pulse rises
 
 * centre tap
-* A copy of the start inverter with a weaker pull-down falls half a pulse width after start_n, at every corner.
-xcentrep centre_n refd vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ as the start inverter
-xcentren centre_n refd vss vss sg13_lv_nmos w=15u l=0.13u ng=5 as=3.3p ad=3.3p ps=20.2u pd=20.2u $ about half of the start pull-down
+xcentrep centre_n refd vdd vdd sg13_lv_pmos w=35.2u l=0.13u ng=9 as=7.275p ad=7.275p ps=42.83u pd=42.83u $ as the start inverter
+xcentren centre_n refd vss vss sg13_lv_nmos w=33u l=0.13u ng=8 as=7.508p ad=6.27p ps=44.89u pd=36.04u $ about half of the start pull-down
 
 * quadrature delay
-xquadap quad_a centre_n vdd vdd sg13_lv_pmos w=24u l=0.13u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u $ with the next stage, 39 ps
-xquadan quad_a centre_n vss vss sg13_lv_nmos w=12u l=0.13u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u $ resets between samples
-xquadbp quad_n quad_a vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ as the start inverter
-xquadbn quad_n quad_a vss vss sg13_lv_nmos w=30u l=0.13u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u $ as the start inverter
+xquadap quad_a centre_n vdd vdd sg13_lv_pmos w=52.8u l=0.13u ng=13 as=10.64p ad=10.64p ps=62.1u pd=62.1u $ with the next stage, about 39 ps
+xquadan quad_a centre_n vss vss sg13_lv_nmos w=26.4u l=0.13u ng=7 as=5.582p ad=5.582p ps=33.13u pd=33.13u $ resets between pulses
+xquadbp quad_n quad_a vdd vdd sg13_lv_pmos w=35.2u l=0.13u ng=9 as=7.275p ad=7.275p ps=42.83u pd=42.83u $ as the start inverter
+xquadbn quad_n quad_a vss vss sg13_lv_nmos w=66u l=0.13u ng=16 as=13.78p ad=12.54p ps=80.93u pd=72.08u $ as the start inverter
 
-* centre sampler clock, a replica of the injector driver
-xsclkpq sclk_stack select_n vdd vdd sg13_lv_pmos w=84u l=0.13u ng=21 as=16.56p ad=16.56p ps=96.28u pd=96.28u $ replica
-xsclkps sclk centre_n sclk_stack vdd sg13_lv_pmos w=84u l=0.13u ng=21 as=16.56p ad=16.56p ps=96.28u pd=96.28u $ replica
-xsclkns sclk centre_n vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ replica
-xsclknq sclk select_n vss vss sg13_lv_nmos w=30u l=0.13u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u $ replica
-xsclkload vss sclk vss vss sg13_lv_nmos w=64u l=0.13u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u $ with the sampler's 15 fF, the injector gate
+* centre hold, a replica of the injector driver
+* hold_c rises with the pulse centre and falls at the falling reference edge, at every pulse.
+xcpq c_stack refn vdd vdd sg13_lv_pmos w=92.4u l=0.13u ng=23 as=18.16p ad=18.16p ps=105.5u pd=105.5u $ half-size replica of the injector driver
+xcps hold_c centre_n c_stack vdd sg13_lv_pmos w=92.4u l=0.13u ng=23 as=18.16p ad=18.16p ps=105.5u pd=105.5u $ replica
+xcns hold_c centre_n vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ replica
+xcnq hold_c refn vss vss sg13_lv_nmos w=33u l=0.13u ng=8 as=7.508p ad=6.27p ps=44.89u pd=36.04u $ ends the hold at the falling reference edge
+xcload vss hold_c vss vss sg13_lv_nmos w=49u l=0.13u ng=12 as=10.54p ad=9.31p ps=62.33u pd=53.56u $ half the injector gate, less the last stage
+xtrkcn trkc hold_c vss vss sg13_lv_nmos w=12u l=0.13u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u $ fast fall opens the centre switches
+xtrkcp trkc hold_c vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ track again before the next pulse
 
-* quadrature sampler clock, the same replica
-xqclkpq qclk_stack select_n vdd vdd sg13_lv_pmos w=84u l=0.13u ng=21 as=16.56p ad=16.56p ps=96.28u pd=96.28u $ replica
-xqclkps qclk quad_n qclk_stack vdd sg13_lv_pmos w=84u l=0.13u ng=21 as=16.56p ad=16.56p ps=96.28u pd=96.28u $ replica
-xqclkns qclk quad_n vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ replica
-xqclknq qclk select_n vss vss sg13_lv_nmos w=30u l=0.13u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u $ replica
-xqclkload vss qclk vss vss sg13_lv_nmos w=64u l=0.13u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u $ with the sampler's 15 fF, the injector gate
+* quadrature hold, the same replica
+xqpq q_stack refn vdd vdd sg13_lv_pmos w=92.4u l=0.13u ng=23 as=18.16p ad=18.16p ps=105.5u pd=105.5u $ half-size replica of the injector driver
+xqps hold_q quad_n q_stack vdd sg13_lv_pmos w=92.4u l=0.13u ng=23 as=18.16p ad=18.16p ps=105.5u pd=105.5u $ replica
+xqns hold_q quad_n vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ replica
+xqnq hold_q refn vss vss sg13_lv_nmos w=33u l=0.13u ng=8 as=7.508p ad=6.27p ps=44.89u pd=36.04u $ ends the hold at the falling reference edge
+xqload vss hold_q vss vss sg13_lv_nmos w=49u l=0.13u ng=12 as=10.54p ad=9.31p ps=62.33u pd=53.56u $ half the injector gate, less the last stage and the clock gate
+xtrkqn trkq hold_q vss vss sg13_lv_nmos w=12u l=0.13u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u $ fast fall opens the quadrature switches
+xtrkqp trkq hold_q vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ track again before the next pulse
 
 * divide by four
 * The Johnson counter changes state on falling reference edges, 2 ns away from every pulse. Its four
@@ -60,10 +67,12 @@ xcount1 q1 q1_n refn q2_n rstn vdd vss sg13g2_dfrbp_1
 xcount2 q2 q2_n refn q1 rstn vdd vss sg13g2_dfrbp_1
 
 * sampling select
-* select_n is low from the falling reference edge before every fourth pulse to the one after it.
-xselect select_a q1 q2_n samp_en vdd vss sg13g2_nand3_1
-xselectb select_b select_a vdd vss sg13g2_inv_1
-xselectc select_n select_b vdd vss sg13g2_inv_8
+* select is high from the falling reference edge before every fourth pulse to the one after it.
+xselect select_n q1 q2_n samp_en vdd vss sg13g2_nand3_1
+xselectb select select_n vdd vss sg13g2_inv_1
+
+* comparator clock, after the quadrature hold
+xdclk dclk hold_q select vdd vss sg13g2_and2_2
 
 * logic clock
 * clk62 rises 6 ns after each sampling edge and 10 ns before the next.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work, by reading and arithmetic, and a second reading added C1 to C3. Each row gives the failing case, its severity, the fix, and the test or run that covers it. A row whose cover is not built yet says so.
+The plan was reviewed against the specification before design work, by reading and arithmetic, and a second reading added C1 to C3. The first closed loop on transistors was then reviewed (S1 to S7), and so was the plan's revision after it (T1 to T5). Each row gives the failing case, its severity, the fix, and the test or run that covers it. A row whose cover is not built yet says so.
 
 .. list-table::
    :header-rows: 1
@@ -67,3 +67,63 @@ The plan was reviewed against the specification before design work, by reading a
      - serious
      - Code search, settling and spur reading all use the same maximum step of 200 a cycle.
      - ``loop`` (one maximum step for every transient it runs).
+   * - S1
+     - The samplers decided at their comparator's aperture, about 133 ps after the clock, near the tank's peak. Both samplers then named the lock point instead of the detuning, and the integrator saw no correction.
+     - serious
+     - A track-and-hold front end before each StrongARM. The sampling instant is the opening of the front end's switch, timed by a replica of the injector driver. C1 is closed by this change.
+     - ``lock`` (hold instants against the phase-response zero at both temperature ends), ``loop`` (held voltage at each decision).
+   * - S2
+     - The sampler clocks were gated by the divide-by-four select, so the samplers loaded and kicked the tank at one pulse in four, a pattern at 62.5 MHz.
+     - serious
+     - The front ends toggle at every pulse and only the comparators decide at every fourth. The loop reads 12 reference cycles.
+     - ``loop`` prints the largest sideband at 62.5, 125 and 187.5 MHz (row subharmonic, at most −40 dBc).
+   * - S3
+     - A DAC code moved the oscillator 1.8 to 2.5 MHz, up to half the lock range at ss, because the DAC range sat on the varactor's steep step.
+     - serious
+     - The varactor is sized for the span and its capacitance step is spread over the DAC range. The largest code step is held to 1.0 MHz.
+     - ``osc`` at every corner (row code_step).
+   * - S4
+     - The output buffer gave 0.31 V of swing at ss into 100 fF.
+     - serious
+     - The buffer was redesigned for full swing at the slow corner.
+     - ``buf`` at every corner (rows buf_swing and buf_duty).
+   * - S5
+     - The transistor loop could show neither tracking nor a settled spur, it printed a spur from a run that slipped, and CI took 55 minutes on 8 cores.
+     - serious
+     - The loop settles on the model fitted at the corner, and the transistor deck starts in lock from the settled state, 1 LSB above it, for 12 reference cycles. A run whose count is not 288 gives no phase or spur figure and fails.
+     - ``loop`` and ``step`` at every corner, and doc/cpu_time.md.
+   * - S6
+     - The lock range at ss was about 5 MHz against the ±4 MHz rows.
+     - moderate
+     - The injector is sized for at least 6 MHz each way at every corner.
+     - ``lock`` at every corner (rows lock_up and lock_down).
+   * - S7
+     - Each pulse pushed the phase even at the lock centre, so the lock range was lopsided and missed −4 MHz at ss.
+     - serious
+     - The push was traced and the hold instant is aimed at the zero of the phase response, not at the pulse centre.
+     - ``lock`` at every corner (range each way and the centre's skew).
+   * - T1
+     - Hold capacitors switched on and off the tank would make a 250 MHz spur that centring cannot remove.
+     - serious
+     - A dummy switch onto an equal capacitor is closed while the main switch holds, so the tank sees one load, and the front ends toggle in every state after BIAS.
+     - ``osc`` with the front ends toggling (rows th_sideband and th_shift).
+   * - T2
+     - A continuous Adler model with the pull taken from the lock range decays faster than the pulses do, so its step response differs by 28 % or more.
+     - serious
+     - The model's pull is fitted so that its phase change over one reference period equals the per-pulse response of the lock bench.
+     - The fit's known-answer test (K = 0.2 decays 0.6 a period) and ``step`` at every corner (row model_agreement).
+   * - T3
+     - The switch opens at its own threshold crossing, which moves with the tank common mode and the threshold, not at the gate's mid-swing.
+     - serious
+     - The hold instant is timed at the switch's threshold crossing, with a fast last stage and a switch whose RC is under 1 ps.
+     - ``lock`` (row hold_drift at most 1 ps from −40 to 125 °C, and the static skew inside the trim range).
+   * - T4
+     - The revised CPU table did not add up at the loaded CI rate of 51 time points a second.
+     - serious
+     - 100 steps a cycle in loop and step, an entry of under 10 ns from a settled tank, three time constants for the step, and lighter mismatch benches.
+     - doc/cpu_time.md, from the CI run.
+   * - T5
+     - A 1 LSB start offset is smaller than the transistor deck's own frequency errors from the time step and from a bare operating point.
+     - moderate
+     - The model's tank table stays in the simulator's own frame at the bench's step, and the whole deck starts its slow nodes from a settled, oscillating tank-deck run. Each decision's held voltage is compared with the model's.
+     - ``loop`` at every corner (row held_error, at most 10 mV).

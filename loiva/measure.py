@@ -134,6 +134,146 @@ def spur_dbc(t, v, start, fref=250e6, cycles=10, n_harmonic=24):
     return float(20.0 * np.log10(max(sideband, np.finfo(float).tiny) / spectrum[carrier]))
 
 
+def sidebands_dbc(t, v, start, offsets, fref=250e6, cycles=12, n_harmonic=24):
+    """Larger of the two sidebands at each offset (Hz) from the carrier, against the carrier (dBc).
+
+    The window is `cycles` reference periods from start (s), rectangular, so every offset must be a whole
+    number of bins (fref / cycles): with 12 cycles, 62.5, 125, 187.5 and 250 MHz are 3, 6, 9 and 12 bins.
+    """
+    t, v = _trace(t, v)
+    fref = _positive(fref, "fref")
+    cycles = _count(cycles, "cycles", 1)
+    n_harmonic = _count(n_harmonic, "n_harmonic", 2)
+    if len(offsets) == 0:
+        raise ValueError("no sideband offset given")
+    bins = []
+    for offset in offsets:
+        exact = _positive(offset, "offset") * cycles / fref
+        if abs(exact - round(exact)) > 1e-6 or round(exact) >= cycles * n_harmonic:
+            raise ValueError(f"offset {offset!r} Hz is not a whole bin of {fref / cycles!r} Hz below the carrier")
+        bins.append(int(round(exact)))
+    span = cycles / fref
+    start, _ = _check_window(t, start, float(start) + span)
+    spectrum = np.abs(np.fft.rfft(_resample(t, v, start, span, cycles * n_harmonic)))
+    carrier = cycles * n_harmonic
+    strongest = int(np.argmax(spectrum[1:])) + 1
+    if strongest != carrier:
+        raise ValueError(
+            f"strongest line at {strongest * fref / cycles:.6g} Hz, "
+            f"not at the carrier {n_harmonic * fref:.6g} Hz"
+        )
+    tiny = np.finfo(float).tiny
+    return [float(20.0 * np.log10(max(spectrum[carrier - b], spectrum[carrier + b], tiny) / spectrum[carrier]))
+            for b in bins]
+
+
+def cycle_count(t, vdiff, anchors):
+    """Oscillator cycles between the first and last anchor time (s), counted in half cycles.
+
+    Every zero crossing of vdiff, either polarity, is half a cycle, so a slip to the other lock point shows
+    as a count ending in .5. Anchors should sit between crossings (a quarter cycle from the pulse centres).
+    """
+    t, vdiff = _trace(t, vdiff)
+    anchors = _centres(anchors)
+    if len(anchors) != 2 or not anchors[1] > anchors[0]:
+        raise ValueError("cycle_count needs a first and a later last anchor")
+    _check_window(t, anchors[0], anchors[1])
+    times = crossings(t, vdiff)
+    halves = np.count_nonzero((times > anchors[0]) & (times <= anchors[1]))
+    return halves / 2
+
+
+def duty_cycle_pct(t, v, level, start, stop):
+    """High time of v over level as a percentage of its whole cycles from the first rising crossing in [start, stop]."""
+    t, v = _trace(t, v)
+    level = _finite(level, "level")
+    start, stop = _check_window(t, start, stop)
+    rises = crossings(t, v, level, "rise")
+    falls = crossings(t, v, level, "fall")
+    rises = rises[(rises >= start) & (rises <= stop)]
+    if len(rises) < 2:
+        raise ValueError(f"{len(rises)} rising crossings of {level} in the window, at least 2 needed")
+    high = 0.0
+    for first, last in zip(rises[:-1], rises[1:]):
+        fall = falls[(falls > first) & (falls < last)]
+        if len(fall) != 1:
+            raise ValueError(f"{len(fall)} falling crossings between rising crossings at {first!r} and {last!r}")
+        high += fall[0] - first
+    return float(100.0 * high / (rises[-1] - rises[0]))
+
+
+def values_at(t, v, times):
+    """v at each time (s), linearly interpolated."""
+    t, v = _trace(t, v)
+    times = _centres(times)
+    if np.any(times < t[0]) or np.any(times > t[-1]):
+        raise ValueError("a time lies outside the data")
+    return np.interp(times, t, v)
+
+
+def largest_error(measured, predicted):
+    """Largest |measured - predicted|, element by element, for arrays of equal length."""
+    measured = _centres(measured)
+    predicted = _centres(predicted)
+    if measured.shape != predicted.shape:
+        raise ValueError(f"{len(measured)} measured values against {len(predicted)} predicted")
+    return float(np.max(np.abs(measured - predicted)))
+
+
+def decay_time_constant(times, errors, floor):
+    """Time constant (s) of an exponential decay, fitted to log |error| over the samples before |error| < floor.
+
+    The errors must keep one sign and shrink: a sample that overshoots or grows fails, since a settling
+    that rings has no single time constant.
+    """
+    times = _centres(times)
+    errors = _centres(errors)
+    if times.shape != errors.shape:
+        raise ValueError("times and errors differ in length")
+    floor = _positive(floor, "floor")
+    if np.any(np.diff(times) <= 0):
+        raise ValueError("times do not rise")
+    above = np.abs(errors) >= floor
+    count = int(np.argmin(above)) if not np.all(above) else len(errors)
+    if count < 2:
+        raise ValueError(f"only {count} samples above the floor {floor!r}")
+    errors = errors[:count]
+    times = times[:count]
+    if np.any(np.sign(errors) != np.sign(errors[0])):
+        raise ValueError("the error changes sign, so the settling rings")
+    if np.any(np.diff(np.abs(errors)) >= 0):
+        raise ValueError("the error does not shrink at every sample")
+    slope = np.polyfit(times, np.log(np.abs(errors)), 1)[0]
+    return float(-1.0 / slope)
+
+
+def interval_phase_deg(t, vdiff, centres, f0, start, stop):
+    """Mean phase (degrees, in [-90, 90)) of the zero crossings of vdiff from centre + start to centre + stop (s).
+
+    Each crossing's phase is 360 f0 (t_zc - t_c) folded to half a cycle, as in phase_deg, and the crossings of
+    one interval are averaged on the half-cycle circle. A window between pulses reads the phase away from the
+    injector's own pull.
+    """
+    t, vdiff = _trace(t, vdiff)
+    centres = _centres(centres)
+    f0 = _positive(f0, "f0")
+    start = _finite(start, "start")
+    stop = _finite(stop, "stop")
+    if not stop > start:
+        raise ValueError("the interval must end after it starts")
+    _check_window(t, centres.min() + start, centres.max() + stop)
+    times = crossings(t, vdiff)
+    phases = []
+    for centre in centres:
+        inside = times[(times >= centre + start) & (times <= centre + stop)]
+        if len(inside) < 2:
+            raise ValueError(f"{len(inside)} zero crossings in the interval after {centre!r}")
+        angle = 2 * np.pi * f0 * (inside - centre) * 2
+        mean = np.angle(np.mean(np.exp(1j * angle))) / 2
+        phases.append(np.degrees(mean))
+    return (np.asarray(phases) + 90.0) % 180.0 - 90.0
+
+
 def power_mw(t, currents, vdd, start, stop):
     """Supply power (mW) averaged over [start, stop] (s).
 

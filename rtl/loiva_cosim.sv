@@ -22,32 +22,62 @@ module loiva_cosim (
 );
 
     logic [18:0] integ;
+    logic [2:0]  state;
+    logic        lock;
+    logic        lol;
+    logic        lol_cause;
+    logic        steady;
+    logic        fail;
 
+    // Forced codes only: the sequencer stays idle, so its lengths are never read.
     loiva_logic logic_core (
-        .clk         (inputs[28]),
-        .rstn        (inputs[27]),
-        .samp        (inputs[26]),
-        .quad        (inputs[25]),
-        .track_en    (inputs[24]),
-        .preset_band (inputs[23:20]),
-        .preset_dac  (inputs[19:12]),
-        .preset_trim (inputs[11:5]),
-        .preset_en   (inputs[4:0]),
-        .band        (outputs[31:28]),
-        .dac         (outputs[27:20]),
-        .trim        (outputs[19:13]),
-        .tspc_en     (outputs[12]),
-        .samp_en     (outputs[11]),
-        .inj_en      (outputs[10]),
-        .osc_en      (outputs[9]),
-        .bias_en     (outputs[8]),
-        .integ       (integ)
+        .clk            (inputs[28]),
+        .rstn           (inputs[27]),
+        .samp           (inputs[26]),
+        .quad           (inputs[25]),
+        .div62          (1'b0),
+        .run            (1'b0),
+        .skip_search    (1'b0),
+        .lol_clear      (1'b0),
+        .bias_cycles    (16'd0),
+        .trim_samples   (8'd0),
+        .settle_cycles  (12'd0),
+        .count_window   (16'd0),
+        .band_tolerance (8'd0),
+        .fail_tolerance (8'd0),
+        .inject_cycles  (12'd0),
+        .step_cycles    (12'd0),
+        .centre_limit   (20'd0),
+        .lock_samples   (8'd0),
+        .lock_windows   (5'd0),
+        .lock_balance   (8'd0),
+        .end_hold       (12'd0),
+        .track_en       (inputs[24]),
+        .preset_band    (inputs[23:20]),
+        .preset_dac     (inputs[19:12]),
+        .preset_trim    (inputs[11:5]),
+        .preset_en      (inputs[4:0]),
+        .band           (outputs[31:28]),
+        .dac            (outputs[27:20]),
+        .trim           (outputs[19:13]),
+        .tspc_en        (outputs[12]),
+        .samp_en        (outputs[11]),
+        .inj_en         (outputs[10]),
+        .osc_en         (outputs[9]),
+        .bias_en        (outputs[8]),
+        .integ          (integ),
+        .state          (state),
+        .lock           (lock),
+        .lol            (lol),
+        .lol_cause      (lol_cause),
+        .steady         (steady),
+        .fail           (fail)
     );
 
     assign outputs[7:0] = integ[7:0];
 
-    // integrator bits without a d_cosim output
+    // outputs without a d_cosim bit
     logic unused;
-    assign unused = ^integ[18:8];
+    assign unused = ^{integ[18:8], state, lock, lol, lol_cause, steady, fail};
 
 endmodule

@@ -9,17 +9,25 @@ from scipy.special import jv
 from loiva.measure import (
     amplitude,
     crossings,
+    cycle_count,
+    decay_time_constant,
+    duty_cycle_pct,
     frequency,
+    interval_phase_deg,
+    largest_error,
     phase_deg,
     phase_pp_deg,
     power_mw,
     pulse_centres,
+    sidebands_dbc,
     spur_dbc,
+    values_at,
 )
-from loiva.waves import read_wrdata
+from loiva.waves import read_raw, read_wrdata
 
 CASES = Path(__file__).parent / "cases"
 SAMPLE = CASES / "measure_wrdata_rc.txt"
+RAW = CASES / "waves_raw_lc.raw"
 F0 = 6e9
 FREF = 250e6
 
@@ -88,6 +96,46 @@ def test_read_missing(tmp_path, say):
     with pytest.raises(ValueError, match="missing vectors"):
         read_wrdata(SAMPLE, ["v(out)", "v(nothere)"])
     say("wrdata missing file and missing vector refused")
+
+
+# ascii raw reader
+
+
+def test_read_raw_sample(say):
+    waves = read_raw(RAW, ["time", "v(a)", "i(l.xc.l1)", "v(xc.m)"])
+    assert list(waves) == ["time", "v(a)", "i(l.xc.l1)", "v(xc.m)"]
+    assert len(waves["time"]) == 17
+    assert waves["time"][0] == pytest.approx(1.05872e-11, rel=1e-9)
+    assert waves["time"][-1] == pytest.approx(2e-11, rel=1e-12)
+    # the winding current through its 0.1 ohm resistor gives the inner node
+    assert np.allclose(waves["v(xc.m)"], 0.1 * waves["i(l.xc.l1)"], rtol=1e-9)
+    say("raw sample read, 4 vectors of 17 points, inner node matches the winding current")
+
+
+@pytest.mark.parametrize(
+    "name, change, words",
+    [
+        ("no values", lambda text: text.split("Values:")[0], "not an ascii raw"),
+        ("short data", lambda text: text[: text.rindex("\n 16")], "numbers, expected"),
+        ("word", lambda text: text.replace("9.915824922134551e-03", "abc", 1), "non-number"),
+        ("count", lambda text: text.replace("No. Variables: 4", "No. Variables: 5"), "count"),
+        ("order", lambda text: text.replace("\n 1\t", "\n 7\t", 1), "out of order"),
+    ],
+)
+def test_read_raw_garbled(tmp_path, say, name, change, words):
+    path = tmp_path / "garbled.raw"
+    path.write_text(change(RAW.read_text()))
+    with pytest.raises(ValueError, match=words):
+        read_raw(path)
+    say(f"raw {name} refused")
+
+
+def test_read_raw_missing(tmp_path, say):
+    with pytest.raises(ValueError, match="cannot read"):
+        read_raw(tmp_path / "absent.raw")
+    with pytest.raises(ValueError, match="missing vectors"):
+        read_raw(RAW, ["v(nothere)"])
+    say("raw missing file and missing vector refused")
 
 
 # crossings
@@ -322,6 +370,217 @@ def test_spur_refuse(say):
     with pytest.raises(ValueError, match="whole number"):
         spur_dbc(t, v, 3.3e-9, cycles=2.5)
     say("spur refuses a window past the data, a missing carrier and a fractional cycle count")
+
+
+# sidebands over 12 cycles
+
+
+def sideband_trace(levels, phase_step=0.0):
+    """Carrier at 24 x fref with a sideband pair of each given amplitude at each offset."""
+    t = jittered_time(60e-9, 1 / F0 / 150, seed=5)
+    v = np.cos(2 * np.pi * F0 * t) + 0.1
+    for offset, (upper, lower) in levels.items():
+        v += upper * np.cos(2 * np.pi * (F0 + offset) * t + 0.4) + lower * np.cos(2 * np.pi * (F0 - offset) * t + 2.0)
+    return t, v
+
+
+@pytest.mark.parametrize("upper, lower", [(1e-2, 3e-3), (3e-3, 1e-2)])
+def test_sideband_62_5(say, upper, lower):
+    t, v = sideband_trace({62.5e6: (upper, lower)})
+    measured = sidebands_dbc(t, v, 2.1e-9, [62.5e6, 125e6, 187.5e6, 250e6])
+    assert measured[0] == pytest.approx(-40.0, abs=0.02)
+    assert all(value < -100 for value in measured[1:])
+    say(f"sideband at 62.5 MHz, {upper:g} above and {lower:g} below: {measured[0]:.3f} dBc, others under -100")
+
+
+def test_sidebands_each_offset(say):
+    levels = {62.5e6: (1e-3, 0), 125e6: (0, 3.16e-3), 187.5e6: (2e-2, 0), 250e6: (0, 1e-2)}
+    t, v = sideband_trace(levels)
+    measured = sidebands_dbc(t, v, 5.0e-9, list(levels))
+    assert measured == pytest.approx([-60.0, -50.0, -33.98, -40.0], abs=0.03)
+    say(f"sidebands at 62.5, 125, 187.5 and 250 MHz: {', '.join(f'{value:.2f}' for value in measured)} dBc")
+
+
+def test_sidebands_refuse(say):
+    t, v = sideband_trace({62.5e6: (1e-2, 0)})
+    with pytest.raises(ValueError, match="whole bin"):
+        sidebands_dbc(t, v, 2.1e-9, [50e6])
+    with pytest.raises(ValueError, match="whole bin"):
+        sidebands_dbc(t, v, 2.1e-9, [62.5e6], cycles=10)
+    with pytest.raises(ValueError, match="no sideband"):
+        sidebands_dbc(t, v, 2.1e-9, [])
+    with pytest.raises(ValueError, match="leaves the data"):
+        sidebands_dbc(t, v, 15e-9, [62.5e6])
+    with pytest.raises(ValueError, match="not at the carrier"):
+        sidebands_dbc(t, v, 2.1e-9, [62.5e6], n_harmonic=12)
+    say("sidebands refuse an offset off the bins, 10 cycles at 62.5 MHz, no offset, a short trace, no carrier")
+
+
+# cycle count
+
+
+def locked_trace(slip_at=None, slip=1.0, cycles=14):
+    """Tank at 24 x fref locked to pulses at every reference period; a slip adds `slip` cycles over one period."""
+    t = np.arange(0, cycles / FREF, 1 / F0 / 100)
+    phase = 2 * np.pi * F0 * t
+    if slip_at is not None:
+        ramp = np.clip((t - slip_at) * FREF, 0, 1)
+        phase -= 2 * np.pi * slip * ramp
+    centres = np.arange(1, cycles) / FREF
+    return t, np.sin(phase), centres
+
+
+def test_cycle_count_locked(say):
+    t, v, centres = locked_trace()
+    anchors = [centres[0] + 0.25 / F0, centres[12] + 0.25 / F0]
+    assert cycle_count(t, v, anchors) == 288
+    say("12 locked reference cycles count 288")
+
+
+@pytest.mark.parametrize("slip, expected", [(1.0, 287), (-1.0, 289), (0.5, 287.5)])
+def test_cycle_count_slip(say, slip, expected):
+    t, v, centres = locked_trace(slip_at=6 / FREF, slip=slip)
+    anchors = [centres[0] + 0.25 / F0, centres[12] + 0.25 / F0]
+    assert cycle_count(t, v, anchors) == expected
+    say(f"a slip of {slip:+g} cycle counts {expected}")
+
+
+def test_cycle_count_refuse(say):
+    t, v, centres = locked_trace()
+    with pytest.raises(ValueError, match="first and a later"):
+        cycle_count(t, v, [centres[3], centres[1]])
+    with pytest.raises(ValueError, match="first and a later"):
+        cycle_count(t, v, [centres[1]])
+    with pytest.raises(ValueError, match="leaves the data"):
+        cycle_count(t, v, [centres[1], 1e-6])
+    say("count refuses reversed or single anchors and a window past the data")
+
+
+# duty cycle
+
+
+@pytest.mark.parametrize("duty", [0.47, 0.53])
+def test_duty_cycle(say, duty):
+    t = np.arange(0, 3e-9, 0.5e-12)
+    v = np.where((t * F0) % 1 < duty, 1.2, 0.0)
+    measured = duty_cycle_pct(t, v, 0.6, 0.1e-9, 2.9e-9)
+    assert measured == pytest.approx(100 * duty, abs=0.1)
+    say(f"duty cycle of {100 * duty:.0f} % measured {measured:.2f} %")
+
+
+def test_duty_cycle_refuse(say):
+    t = np.arange(0, 3e-9, 0.5e-12)
+    with pytest.raises(ValueError, match="rising crossings"):
+        duty_cycle_pct(t, np.full_like(t, 1.2), 0.6, 0.1e-9, 2.9e-9)
+    with pytest.raises(ValueError, match="non-finite"):
+        duty_cycle_pct(t, np.where(t > 1e-9, np.nan, 0.0), 0.6, 0.1e-9, 2.9e-9)
+    say("duty cycle refuses a flat line and a nan")
+
+
+# held voltage against prediction
+
+
+def test_values_at(say):
+    t = np.array([0.0, 1.0, 2.0])
+    assert np.allclose(values_at(t, np.array([0.0, 2.0, 0.0]), [0.25, 1.5]), [0.5, 1.0])
+    with pytest.raises(ValueError, match="outside"):
+        values_at(t, np.zeros(3), [2.5])
+    say("values at interpolate and refuse a time past the data")
+
+
+@pytest.mark.parametrize(
+    "measured, expected",
+    [
+        ([0.021, 0.020, 0.035], 15e-3),
+        ([0.035, 0.020, 0.021], 15e-3),
+        ([0.021, 0.005, 0.020], 15e-3),
+        ([0.005, 0.021, 0.020], 15e-3),
+    ],
+)
+def test_largest_error_either_sign(say, measured, expected):
+    assert largest_error(measured, [0.020, 0.020, 0.020]) == pytest.approx(expected, abs=1e-12)
+    say(f"held {measured} against 20 mV: largest error {1e3 * expected:.0f} mV")
+
+
+def test_largest_error_refuse(say):
+    with pytest.raises(ValueError, match="against"):
+        largest_error([0.02, 0.02], [0.02])
+    with pytest.raises(ValueError, match="non-empty"):
+        largest_error([], [])
+    with pytest.raises(ValueError, match="non-finite"):
+        largest_error([np.nan], [0.0])
+    say("largest error refuses unequal lengths, empty input and nan")
+
+
+# decay time constant
+
+
+@pytest.mark.parametrize("tau, sign", [(4e-9, 1), (12e-9, -1)])
+def test_decay_time_constant(say, tau, sign):
+    times = np.arange(8) / FREF
+    errors = sign * 30.0 * np.exp(-times / tau)
+    measured = decay_time_constant(times, errors, 0.3)
+    assert measured == pytest.approx(tau, rel=1e-6)
+    say(f"decay of {tau * 1e9:.0f} ns from {sign * 30:+.0f} deg measured {measured * 1e9:.4f} ns")
+
+
+def test_decay_time_constant_per_pulse(say):
+    # a per-pulse correction with K = 0.2 leaves 0.6 of the error each period
+    times = np.arange(6) / FREF
+    errors = 30.0 * 0.6 ** np.arange(6)
+    measured = decay_time_constant(times, errors, 0.3)
+    assert measured == pytest.approx(-1 / FREF / np.log(0.6), rel=1e-6)
+    say(f"0.6 a period gives {measured * 1e9:.3f} ns")
+
+
+def test_decay_time_constant_refuse(say):
+    times = np.arange(5) / FREF
+    with pytest.raises(ValueError, match="rings"):
+        decay_time_constant(times, [30.0, -10.0, 3.0, -1.0, 0.3], 0.1)
+    with pytest.raises(ValueError, match="shrink"):
+        decay_time_constant(times, [30.0, 31.0, 20.0, 10.0, 5.0], 0.1)
+    with pytest.raises(ValueError, match="only 1"):
+        decay_time_constant(times, [30.0, 0.01, 0.01, 0.01, 0.01], 0.1)
+    with pytest.raises(ValueError, match="differ"):
+        decay_time_constant(times, [30.0, 20.0], 0.1)
+    with pytest.raises(ValueError, match="non-finite"):
+        decay_time_constant(times, [30.0, np.nan, 3.0, 1.0, 0.3], 0.1)
+    say("decay refuses ringing, growth, one sample above the floor, unequal lengths and nan")
+
+
+# phase between pulses
+
+
+@pytest.mark.parametrize("phase", [-30.0, 12.0, 80.0])
+def test_interval_phase(say, phase):
+    t = jittered_time(20e-9, 1 / F0 / 120, seed=7)
+    v = np.sin(2 * np.pi * F0 * (t - phase / 360 / F0))
+    centres = np.array([4e-9, 8e-9, 12e-9])
+    measured = interval_phase_deg(t, v, centres, F0, 1e-9, 3e-9)
+    assert measured == pytest.approx([phase] * 3, abs=0.05)
+    say(f"phase {phase:+.0f} deg between pulses measured {measured[0]:+.3f} deg")
+
+
+def test_interval_phase_ramp(say):
+    # 2 MHz fast: the phase ramps 1.44 deg a ns, and the mean over 1 to 3 ns is the value at 2 ns
+    t = jittered_time(12e-9, 1 / F0 / 120, seed=8)
+    v = np.sin(2 * np.pi * (F0 + 2e6) * t)
+    measured = interval_phase_deg(t, v, np.array([4e-9]), F0, 1e-9, 3e-9)
+    expected = -360 * 2e6 * 6e-9
+    assert measured[0] == pytest.approx(expected, abs=0.05)
+    say(f"ramping phase read at the interval's middle: {measured[0]:.3f} deg, expected {expected:.3f}")
+
+
+def test_interval_phase_refuse(say):
+    t = np.arange(0, 10e-9, 1 / F0 / 100)
+    v = np.sin(2 * np.pi * F0 * t)
+    with pytest.raises(ValueError, match="leaves the data"):
+        interval_phase_deg(t, v, np.array([9e-9]), F0, 1e-9, 3e-9)
+    with pytest.raises(ValueError, match="zero crossings in the interval"):
+        interval_phase_deg(t, np.where(t > 4e-9, 1.0, v), np.array([4e-9]), F0, 1e-9, 3e-9)
+    with pytest.raises(ValueError, match="must end after"):
+        interval_phase_deg(t, v, np.array([4e-9]), F0, 3e-9, 1e-9)
+    say("interval phase refuses a window past the data, a flat trace and a reversed interval")
 
 
 # power

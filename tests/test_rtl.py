@@ -11,7 +11,15 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
 BENCHES = ROOT / "tests" / "rtl"
-SOURCES = ["loiva_logic.sv", "loiva_track.sv", "loiva_sigma_delta.sv"]
+SOURCES = ["loiva_logic.sv", "loiva_sequencer.sv", "loiva_edge_counter.sv", "loiva_trim_search.sv",
+           "loiva_lock_detect.sv", "loiva_track.sv", "loiva_sigma_delta.sv"]
+UNIT_BENCHES = {
+    "tb_loiva_logic": SOURCES,
+    "tb_loiva_sigma_delta": ["loiva_sigma_delta.sv"],
+    "tb_loiva_edge_counter": ["loiva_edge_counter.sv"],
+    "tb_loiva_trim_search": ["loiva_trim_search.sv"],
+    "tb_loiva_lock_detect": ["loiva_lock_detect.sv"],
+}
 
 
 def tool(name):
@@ -21,63 +29,110 @@ def tool(name):
     return path
 
 
-def run_bench(bench, rtl_dir, work):
+def run_bench(bench, rtl_dir, work, sources, extra=()):
     """Compile one testbench with Icarus and run it, returning (code, output)."""
     image = work / f"{bench}.vvp"
-    compile_cmd = [tool("iverilog"), "-g2012", "-Wall", "-Wno-timescale", "-o", str(image),
-                   str(BENCHES / f"{bench}.sv")] + [str(rtl_dir / name) for name in SOURCES]
+    compile_cmd = [tool("iverilog"), "-g2012", "-Wall", "-Wno-timescale", "-s", bench, "-o", str(image),
+                   str(BENCHES / f"{bench}.sv")] + [str(BENCHES / name) for name in extra] \
+        + [str(rtl_dir / name) for name in sources]
     result = subprocess.run(compile_cmd, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     result = subprocess.run([tool("vvp"), "-n", str(image)], capture_output=True, text=True,
-                            timeout=600)
+                            timeout=900)
     output = result.stdout + result.stderr
     for line in output.splitlines():
         print(f"  {bench}: {line}")
     return result.returncode, output
 
 
-@pytest.mark.parametrize("bench", ["tb_loiva_logic", "tb_loiva_sigma_delta"])
+def mutant(tmp_path, name, old, new):
+    """A copy of rtl/ with one slip in one file."""
+    folder = tmp_path / "rtl"
+    folder.mkdir()
+    for source in SOURCES:
+        shutil.copy(RTL / source, folder / source)
+    text = (folder / name).read_text()
+    assert text.count(old) == 1, f"{old!r} is not unique in {name}"
+    (folder / name).write_text(text.replace(old, new))
+    return folder
+
+
+@pytest.mark.parametrize("bench", sorted(UNIT_BENCHES))
 def test_bench_passes(bench, tmp_path):
-    code, output = run_bench(bench, RTL, tmp_path)
+    code, output = run_bench(bench, RTL, tmp_path, UNIT_BENCHES[bench])
     assert code == 0, output
     assert f"PASS {bench}" in output
     assert "FAIL" not in output
 
 
+def test_start_up_on_behavioural_loop(tmp_path):
+    # About two minutes: eight start-ups on a discrete-time loop in SystemVerilog.
+    code, output = run_bench("tb_loiva_sequence", RTL, tmp_path, SOURCES, ["model_oscillator.sv"])
+    assert code == 0, output
+    assert "PASS tb_loiva_sequence" in output
+
+
+def test_reset_leaves_no_unknown_output(tmp_path):
+    code, output = run_bench("tb_loiva_reset", RTL, tmp_path, SOURCES)
+    assert code == 0, output
+    found = re.search(r"^unknown_outputs = (\d+)$", output, re.M)
+    assert found, "no unknown_outputs line"
+    assert int(found[1]) == 0
+    visited = re.search(r"^states_visited = (\d+)$", output, re.M)
+    assert visited and int(visited[1]) >= 6
+
+
+def test_reset_test_sees_a_missing_reset(tmp_path):
+    folder = mutant(tmp_path, "loiva_sequencer.sv", "            code           <= 8'd128;\n", "")
+    code, output = run_bench("tb_loiva_reset", folder, tmp_path, SOURCES)
+    found = re.search(r"^unknown_outputs = (\d+)$", output, re.M)
+    assert found and int(found[1]) > 0
+
+
 def test_swapped_direction_fails(tmp_path):
-    # The logic bench must catch an integrator that steps the wrong way.
-    mutant = tmp_path / "rtl"
-    mutant.mkdir()
-    for name in SOURCES:
-        shutil.copy(RTL / name, mutant / name)
-    track = mutant / "loiva_track.sv"
-    text = track.read_text()
-    assert text.count("end else if (error) begin") == 1
-    track.write_text(text.replace("end else if (error) begin", "end else if (!error) begin"))
-    code, output = run_bench("tb_loiva_logic", mutant, tmp_path)
+    folder = mutant(tmp_path, "loiva_track.sv", "end else if (error) begin", "end else if (!error) begin")
+    code, output = run_bench("tb_loiva_logic", folder, tmp_path, SOURCES)
+    assert code != 0
+    assert "PASS" not in output
+
+
+def test_binary_crossing_fails(tmp_path):
+    # The count must come through the Gray register, never the binary one.
+    folder = mutant(tmp_path, "loiva_edge_counter.sv", "gray_meta <= divider_gray;", "gray_meta <= divider_binary;")
+    code, output = run_bench("tb_loiva_edge_counter", folder, tmp_path, ["loiva_edge_counter.sv"])
+    assert code != 0
+    assert "PASS" not in output
+
+
+def test_majority_polarity_fails(tmp_path):
+    folder = mutant(tmp_path, "loiva_trim_search.sv", "assign decided  = majority ?", "assign decided  = !majority ?")
+    code, output = run_bench("tb_loiva_trim_search", folder, tmp_path, ["loiva_trim_search.sv"])
     assert code != 0
     assert "PASS" not in output
 
 
 def test_yosys_synthesis():
-    script = ("read_slang " + " ".join(f"rtl/{name}" for name in SOURCES)
+    script = ("read_slang --top loiva_logic " + " ".join(f"rtl/{name}" for name in SOURCES)
               + "; synth -top loiva_logic; stat")
     result = subprocess.run([tool("yosys"), "-p", script], cwd=ROOT, capture_output=True,
                             text=True, timeout=600)
     assert result.returncode == 0, result.stdout[-3000:] + result.stderr
     stat = result.stdout[result.stdout.rfind("=== loiva_logic ==="):]
     flops = sum(int(count) for count in re.findall(r"^\s+(\d+)\s+\$_DFF\w*", stat, re.M))
+    latches = re.findall(r"^\s+(\d+)\s+\$_DLATCH\w*", stat, re.M)
     print(f"  yosys: {flops} flip-flops")
-    # integrator 19, sigma-delta 11 + 8, samp and quad 2
-    assert flops == 40
+    assert not latches, "latches inferred"
+    # sequencer 153, edge counter 145, trim search 47, detectors 44, integrator 19, sigma-delta 19,
+    # decisions 2, load delay 2
+    assert flops == 431
 
 
 def test_cosim_wrapper_lint():
-    sources = [str(RTL / "loiva_cosim.sv")] + [str(RTL / name) for name in SOURCES]
-    result = subprocess.run([tool("verilator"), "--lint-only", "-Wall", "--top-module",
-                             "loiva_cosim"] + sources, capture_output=True, text=True,
-                            timeout=600)
-    assert result.returncode == 0, result.stdout + result.stderr
+    for top in ("loiva_cosim", "loiva_cosim_sequence"):
+        sources = [str(RTL / f"{top}.sv")] + [str(RTL / name) for name in SOURCES]
+        result = subprocess.run([tool("verilator"), "--lint-only", "-Wall", "--top-module", top] + sources,
+                                capture_output=True, text=True, timeout=600)
+        assert result.returncode == 0, result.stdout + result.stderr
 
 
 def test_cosim_smoke(tmp_path):

@@ -18,10 +18,32 @@ module tb_loiva_logic;
     logic [6:0]  trim;
     logic        bias_en, osc_en, inj_en, samp_en, tspc_en;
     logic [18:0] integ;
+    logic [2:0]  state;
+    logic        lock, lol, lol_cause, steady, fail;
 
     int failures = 0;
 
-    loiva_logic dut (.*);
+    // forced codes, sequencer idle
+    loiva_logic dut (
+        .div62          (1'b0),
+        .run            (1'b0),
+        .skip_search    (1'b0),
+        .lol_clear      (1'b0),
+        .bias_cycles    (16'd0),
+        .trim_samples   (8'd0),
+        .settle_cycles  (12'd0),
+        .count_window   (16'd0),
+        .band_tolerance (8'd0),
+        .fail_tolerance (8'd0),
+        .inject_cycles  (12'd0),
+        .step_cycles    (12'd0),
+        .centre_limit   (20'd0),
+        .lock_samples   (8'd0),
+        .lock_windows   (5'd0),
+        .lock_balance   (8'd0),
+        .end_hold       (12'd0),
+        .*
+    );
 
     task automatic check(input bit condition, input string what);
         if (!condition) begin
@@ -133,13 +155,31 @@ module tb_loiva_logic;
         // asynchronous reset
         #3 rstn = 1'b0;
         #1 check(integ == 19'd0, "reset clears the integrator without a clock");
-        check(dac == 8'd0, "dac after reset while tracking");
+        check(dac == 8'd255, "dac shows the preset in reset while tracking");
+        check(state == 3'd0 && !lock && !lol && !fail, "sequencer idle");
         track_en = 1'b0;
         #1 check(dac == 8'd255, "dac follows the preset in reset");
         rstn = 1'b1;
         ticks(1);
         check(integ == {8'd255, 11'd0}, "load after reset");
         $display("reset: integ %0d", integ);
+
+        // tracking enabled through reset starts from the preset
+        preset_dac = 8'd77;
+        samp = 1'b1;
+        quad = 1'b0;
+        track_en = 1'b1;
+        #3 rstn = 1'b0;
+        #1 rstn = 1'b1;
+        check(dac == 8'd77, $sformatf("dac %0d after reset with tracking on", dac));
+        ticks(1);
+        check(integ == {8'd77, 11'd0} && dac == 8'd77, $sformatf("first edge loads: integ %0d dac %0d", integ, dac));
+        ticks(1);
+        check(integ == {8'd77, 11'd0} && dac == 8'd77, $sformatf("second edge loads: integ %0d dac %0d", integ, dac));
+        ticks(1);
+        check(integ == {8'd77, 11'd0} - 19'd1, $sformatf("third edge steps down: integ %0d", integ));
+        check(dac == 8'd77, $sformatf("dac %0d on the third edge", dac));
+        $display("tracking from reset: integ %0d dac %0d", integ, dac);
 
         if (failures == 0) $display("PASS tb_loiva_logic");
         else $fatal(1, "FAIL tb_loiva_logic: %0d checks", failures);

@@ -1,0 +1,285 @@
+#!/usr/bin/env python3
+# Oscillator band, tuning and divider bench
+
+import csv
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from loiva import tank, waves  # noqa: E402
+
+TEMPERATURE_ENDS = (-40.0, 125.0)
+TARGET = (5.85e9, 6.15e9)
+BANDS = 16
+KICK = 0.02
+SETTLE_STOP = 5e-9
+SETTLE_AGAIN = 3e-9
+RUN_STOP = 1.2e-9
+MEASURE_FROM = 0.5e-9
+STATE_WINDOW = 0.3e-9
+MIDDLE_CODE = 128
+TABLE_CODES = (0, MIDDLE_CODE, 255)
+CURVE_CODES = (0, 64, MIDDLE_CODE, 192, 255)
+TSPC_RISE = 1.2e-9
+TSPC_SETTLE = 1e-9
+DIVIDER_STOP = 28e-9
+
+
+class Environment:
+    def __init__(self):
+        try:
+            self.header = Path(os.environ["SIGNOFF_HEADER"])
+            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.temp = float(os.environ["SIGNOFF_TEMP"])
+        except (KeyError, ValueError) as error:
+            sys.exit(f"osc: signoff environment incomplete ({error})")
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                sys.exit(f"osc: missing {path}")
+
+
+def label_of(temp):
+    return f"m{-temp:g}" if temp < 0 else f"{temp:g}"
+
+
+class Sweep:
+    """Short runs at one temperature, each started from the settled state of the run before it."""
+
+    def __init__(self, env, deck, temp, transfer, tspc=False, name=None):
+        self.env, self.deck, self.temp, self.transfer, self.tspc = env, deck, temp, transfer, tspc
+        self.name = name or f"t{label_of(temp)}"
+        self.pairs = tank.coil_pairs(deck.text)
+        self.ops = {}
+        self.states = {}
+        self.last = None
+        self.cpu = 0.0
+        self.points = 0
+        self.runs = 0
+
+    def case(self, band, code, tspc_en=0):
+        return (band, round(float(self.transfer[code]), 6), tspc_en)
+
+    def prepare(self, cases):
+        """Operating points of every case not yet known, in one deck."""
+        cases = [case for case in dict.fromkeys(cases) if case not in self.ops]
+        if not cases:
+            return
+        label = f"{self.name}_op{len(self.ops)}"
+        print(f"running {label} ({len(cases)} operating points)", flush=True)
+        log, seconds = tank.run(self.env.folder, label, self.deck.operating_points(label, self.temp, cases, self.tspc))
+        self.cpu += seconds
+        for case, point in zip(cases, tank.parse_operating_points(log, len(cases))):
+            self.ops[case] = point
+
+    def transient(self, label, case, start_from, stop, saves=("outp", "outn"), tspc_rise=None):
+        """One run from a stored (state, operating point) pair; returns its waveforms and stores its own end state."""
+        state, reference = start_from
+        self.prepare([case])
+        ic = tank.shifted(state, reference, self.ops[case], self.pairs)
+        nodes = tank.state_nodes(self.ops[case])
+        text = self.deck.transient(label, self.temp, case, stop, 0.0, ic, list(saves), self.tspc,
+                                   state_after=stop - STATE_WINDOW, nodes=nodes, tspc_rise=tspc_rise)
+        log, seconds = tank.run(self.env.folder, label, text)
+        self.cpu += seconds
+        self.points += tank.time_points(log)
+        self.runs += 1
+        self.states[case] = (tank.parse_state(log), self.ops[case])
+        self.last = self.states[case]
+        return waves.read_wrdata(self.env.folder / f"{label}.txt")
+
+    def settle(self, case, start_from=None):
+        """A longer first run, from a kicked operating point or from another temperature's settled state."""
+        self.prepare([case])
+        if start_from is None:
+            # kick both ends of each coil half, so the coil starts with about its running current
+            start = dict(self.ops[case])
+            for (outer, inner), sign in zip(self.pairs, (1, -1)):
+                start[outer] += sign * KICK
+                start[inner] += sign * KICK
+            start_from = (start, self.ops[case])
+            stop = SETTLE_STOP
+        else:
+            stop = SETTLE_AGAIN
+        print(f"running {self.name}_settle", flush=True)
+        result = self.transient(f"{self.name}_settle", case, start_from, stop)
+        frequency, swing = tank.tank_frequency(result, stop - 1e-9, stop)
+        print(f"settled at {frequency / 1e6:.2f} MHz, {swing * 1e3:.0f} mV", flush=True)
+
+    def frequency(self, band, code, start_from=None):
+        case = self.case(band, code)
+        label = f"{self.name}_b{band}_c{code}"
+        result = self.transient(label, case, start_from or self.last, RUN_STOP)
+        frequency, swing = tank.tank_frequency(result, MEASURE_FROM, RUN_STOP)
+        print(f"{label}: {frequency / 1e6:.2f} MHz, {swing * 1e3:.0f} mV", flush=True)
+        return frequency
+
+
+def snake(bands, codes):
+    """Band and code order in which every run changes one of them."""
+    order = []
+    for index, band in enumerate(bands):
+        order += [(band, code) for code in (codes if index % 2 == 0 else codes[::-1])]
+    return order
+
+
+def sweep_bands(sweep, codes):
+    """Frequency at the given codes in every band, in a snake."""
+    sweep.prepare([sweep.case(band, code) for band in range(BANDS) for code in codes])
+    return {(band, code): sweep.frequency(band, code) for band, code in snake(range(BANDS), codes)}
+
+
+def transfer_at(env, deck, temp, codes=None):
+    """vtune at every code, or at the given codes with the others left unknown."""
+    label = f"transfer_t{label_of(temp)}"
+    print(f"running {label}", flush=True)
+    log, seconds = tank.run(env.folder, label, deck.transfer(label, temp, codes=codes))
+    found = tank.parse_transfer(log, codes)
+    if codes is None:
+        return found, seconds
+    transfer = np.full(tank.CODES, np.nan)
+    transfer[list(codes)] = found
+    return transfer, seconds
+
+
+def main():
+    env = Environment()
+    deck = tank.Deck(env.header, env.netlist, env.vdd)
+    corner_temp = env.temp
+    others = [temp for temp in TEMPERATURE_ENDS if temp != corner_temp]
+    cpu = 0.0
+    low_code, high_code = 0, tank.CODES - 1
+
+    # DAC transfer at every temperature
+    transfers = {}
+    for temp in [corner_temp, *others]:
+        transfers[temp], seconds = transfer_at(env, deck, temp, None if temp == corner_temp else TABLE_CODES)
+        cpu += seconds
+    if transfers[corner_temp][high_code] <= transfers[corner_temp][low_code]:
+        raise ValueError("vtune does not rise with the DAC code")
+
+    # bands at both DAC ends and mid-code at the corner's temperature
+    sweep = Sweep(env, deck, corner_temp, transfers[corner_temp])
+    sweep.settle(sweep.case(0, low_code))
+    table = sweep_bands(sweep, TABLE_CODES)
+    low = np.array([table[(band, low_code)] for band in range(BANDS)])
+    high = np.array([table[(band, high_code)] for band in range(BANDS)])
+    span, overlap, step = tank.band_table(low, high)
+
+    # tuning curves of the bands that reach the target range
+    reaching = [band for band in range(BANDS) if high[band] >= TARGET[0] and low[band] <= TARGET[1]]
+    if not reaching:
+        raise ValueError("no band reaches the target range")
+    curves = {}
+    code_steps = {}
+    extra = [code for code in CURVE_CODES if code not in TABLE_CODES]
+    sweep.prepare([sweep.case(band, code) for band in reaching for code in extra])
+    for band in reaching:
+        found = {code: table[(band, code)] for code in TABLE_CODES}
+        start = sweep.states[sweep.case(band, low_code)]
+        for index, code in enumerate(extra):
+            found[code] = sweep.frequency(band, code, start if index == 0 else None)
+        codes = sorted(found)
+        curve = tank.code_curve(transfers[corner_temp][codes], [found[code] for code in codes], transfers[corner_temp])
+        curves[band] = {code: found[code] for code in codes}
+        code_steps[band] = tank.largest_step(curve)
+
+    # drift at mid-code to the other temperature ends
+    middle = {corner_temp: np.array([table[(band, MIDDLE_CODE)] for band in range(BANDS)])}
+    sweeps = [sweep]
+    for temp in others:
+        other = Sweep(env, deck, temp, transfers[temp])
+        other.settle(other.case(0, MIDDLE_CODE), start_from=sweep.states[sweep.case(0, MIDDLE_CODE)])
+        found = sweep_bands(other, (MIDDLE_CODE,))
+        middle[temp] = np.array([found[(band, MIDDLE_CODE)] for band in range(BANDS)])
+        sweeps.append(other)
+    stack = np.array(list(middle.values()))
+    drift = stack.max(axis=0) - stack.min(axis=0)
+    margin = tank.span_margins(span, step, drift)
+
+    # TSPC enable step and divider ratio at the lowest and highest frequency
+    divided = Sweep(env, deck, corner_temp, transfers[corner_temp], tspc=True, name="tspc")
+    tspc_steps = []
+    counts = []
+    for band, code in ((BANDS - 1, low_code), (0, high_code)):
+        off = divided.case(band, code, 0)
+        label = f"tspc_b{band}_c{code}"
+        print(f"running {label}", flush=True)
+        result = divided.transient(label, off, sweep.states[sweep.case(band, code)], TSPC_RISE + DIVIDER_STOP,
+                                   saves=("outp", "outn", "div62"), tspc_rise=TSPC_RISE)
+        frequency_off, _ = tank.tank_frequency(result, MEASURE_FROM, TSPC_RISE)
+        frequency_on, _ = tank.tank_frequency(result, TSPC_RISE + TSPC_SETTLE, TSPC_RISE + DIVIDER_STOP)
+        found = tank.periods_per_edge(result["time"], result["v(outp)"] - result["v(outn)"], result["v(div62)"],
+                                      env.vdd / 2)
+        print(f"band {band} code {code}: TSPC off {frequency_off / 1e6:.2f} MHz, on {frequency_on / 1e6:.2f} MHz, "
+              f"divided periods {', '.join(f'{count:.2f}' for count in found)}", flush=True)
+        tspc_steps.append(frequency_on - frequency_off)
+        counts += found
+
+    # figures
+    worst_band = max(code_steps, key=lambda band: code_steps[band][0])
+    print(f"f_low_ghz = {low[-1] / 1e9:.5f}")
+    print(f"f_high_ghz = {high[0] / 1e9:.5f}")
+    print(f"overlap_min_mhz = {overlap.min() / 1e6:.2f}")
+    print(f"span_margin_mhz = {margin.min() / 1e6:.2f}")
+    print(f"div_errors = {tank.divider_errors(counts)}")
+    print(f"code_step_mhz = {code_steps[worst_band][0] / 1e6:.4f}")
+    print(f"code_step_band = {worst_band}")
+    print(f"code_step_code = {code_steps[worst_band][1]}")
+    print(f"tspc_step_mhz = {max(tspc_steps, key=abs) / 1e6:.3f}")
+    print(f"span_min_mhz = {span.min() / 1e6:.2f}")
+    print(f"band_step_max_mhz = {step.max() / 1e6:.2f}")
+    print(f"drift_max_mhz = {drift.max() / 1e6:.2f}")
+    print(f"divided_periods = {len(counts)}")
+    print(f"vtune_low_mv = {transfers[corner_temp][low_code] * 1e3:.2f}")
+    print(f"vtune_high_mv = {transfers[corner_temp][high_code] * 1e3:.2f}")
+
+    # per-band table and tuning curves
+    rows = []
+    for band in range(BANDS):
+        row = {"band": band, "low_mhz": low[band] / 1e6, "high_mhz": high[band] / 1e6, "span_mhz": span[band] / 1e6,
+               "drift_mhz": drift[band] / 1e6, "margin_mhz": margin[band] / 1e6}
+        row["step_mhz"] = step[min(band, BANDS - 2)] / 1e6
+        row["overlap_mhz"] = overlap[band] / 1e6 if band < BANDS - 1 else float("nan")
+        for temp in middle:
+            row[f"middle_t{label_of(temp)}_mhz"] = middle[temp][band] / 1e6
+        if band in code_steps:
+            row["code_step_mhz"] = code_steps[band][0] / 1e6
+        rows.append(row)
+        for name, value in row.items():
+            if name != "band" and np.isfinite(value):
+                print(f"band{band}_{name} = {value:.3f}")
+    for band, curve in curves.items():
+        for code, frequency in curve.items():
+            print(f"curve_b{band}_c{code}_mhz = {frequency / 1e6:.3f}")
+    names = sorted({name for row in rows for name in row}, key=lambda name: (name != "band", name))
+    with open(env.folder / "osc_bands.csv", "w", newline="") as handle:
+        writer = csv.DictWriter(handle, names)
+        writer.writeheader()
+        writer.writerows(rows)
+    with open(env.folder / "osc_curves.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["band", "code", "vtune_mv", "frequency_mhz"])
+        for band, curve in curves.items():
+            for code, frequency in curve.items():
+                writer.writerow([band, code, f"{transfers[corner_temp][code] * 1e3:.3f}", f"{frequency / 1e6:.3f}"])
+
+    # run statistics
+    for each in [sweep, *sweeps[1:], divided]:
+        cpu += each.cpu
+    print(f"runs = {sum(each.runs for each in [*sweeps, divided])}")
+    print(f"time_points = {sum(each.points for each in [*sweeps, divided])}")
+    print(f"cpu_s = {cpu:.0f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (tank.SimulationError, ValueError) as error:
+        sys.exit(f"osc: {error}")

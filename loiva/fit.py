@@ -1,0 +1,175 @@
+"""Per-pulse injection map and its continuous-time model"""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+HARMONICS = (2, 4, 6, 8, 10)
+FLOW_STEPS = 256
+LEAST_PHASES = 8
+RATE_SPAN = (0.0, 0.3, 0.6, 0.9)
+SLOPE_LIMIT = 0.95
+
+
+def basis(theta, harmonics=HARMONICS):
+    """Columns 1, sin(k theta), cos(k theta) for each even harmonic k; the map repeats every half cycle."""
+    theta = np.asarray(theta, dtype=float)
+    columns = [np.ones_like(theta)]
+    for k in harmonics:
+        columns += [np.sin(k * theta), np.cos(k * theta)]
+    return np.stack(columns, axis=-1)
+
+
+def series(coefficients, theta):
+    return basis(theta, HARMONICS[:(len(coefficients) - 1) // 2]) @ np.asarray(coefficients)
+
+
+def slope(coefficients, theta):
+    """d/dtheta of a series."""
+    coefficients = np.asarray(coefficients)
+    theta = np.asarray(theta, dtype=float)
+    total = np.zeros_like(theta)
+    for index, k in enumerate(HARMONICS[:(len(coefficients) - 1) // 2]):
+        total += k * (coefficients[1 + 2 * index] * np.cos(k * theta) - coefficients[2 + 2 * index] * np.sin(k * theta))
+    return total
+
+
+@dataclass
+class PulseMap:
+    """theta_next = theta + detune * period - correction(theta), phases in radians of the tank."""
+
+    coefficients: np.ndarray
+    period: float
+    residual: float
+
+    def correction(self, theta):
+        return series(self.coefficients, theta)
+
+    def step(self, theta, detune):
+        return theta + detune * self.period - self.correction(theta)
+
+    def range_up(self):
+        """Largest positive detuning, rad/s, that still has a fixed point."""
+        return float(np.max(self.correction(_grid()))) / self.period
+
+    def range_down(self):
+        """Largest negative detuning magnitude, rad/s, that still has a fixed point."""
+        return float(-np.min(self.correction(_grid()))) / self.period
+
+    def lock_point(self, detune):
+        """Stable fixed point nearest zero, or None outside the lock range."""
+        theta = _grid(4096) - np.pi / 2
+        error = detune * self.period - self.correction(theta)
+        stable = slope(self.coefficients, theta) > 0
+        found = [theta[i] - error[i] * (theta[i + 1] - theta[i]) / (error[i + 1] - error[i])
+                 for i in range(len(theta) - 1)
+                 if error[i] * error[i + 1] <= 0 and error[i] != error[i + 1] and stable[i] and stable[i + 1]]
+        return min(found, key=abs) if found else None
+
+
+def _grid(count=2048):
+    return np.linspace(0.0, np.pi, count, endpoint=False)
+
+
+def fit_map(theta, correction, period, harmonics=3):
+    """Least-squares series for the per-pulse correction measured at a set of phases."""
+    theta = np.asarray(theta, dtype=float)
+    correction = np.asarray(correction, dtype=float)
+    if theta.shape != correction.shape or theta.ndim != 1:
+        raise ValueError("phases and corrections must be one-dimensional and of equal length")
+    if not (np.all(np.isfinite(theta)) and np.all(np.isfinite(correction))):
+        raise ValueError("phases or corrections hold a value that is not finite")
+    if not period > 0:
+        raise ValueError(f"reference period {period} is not positive")
+    folded = np.unique(np.round(np.mod(theta, np.pi), 9))
+    if len(folded) < max(LEAST_PHASES, 2 * harmonics + 2):
+        raise ValueError(f"{len(folded)} distinct phases are too few for {harmonics} harmonics")
+    gaps = np.diff(np.concatenate([folded, [folded[0] + np.pi]]))
+    if gaps.max() > np.pi / 4:
+        raise ValueError(f"the phases leave a gap of {np.degrees(gaps.max()):.0f} degrees of the half cycle")
+    matrix = basis(theta, HARMONICS[:harmonics])
+    coefficients, *_ = np.linalg.lstsq(matrix, correction, rcond=None)
+    residual = float(np.sqrt(np.mean((matrix @ coefficients - correction) ** 2)))
+    return PulseMap(coefficients, float(period), residual)
+
+
+@dataclass
+class Model:
+    """d theta / dt = rate(theta) * (detune - pull(theta)), pull = correction / period.
+
+    The pull alone sets the lock points and the lock range exactly as the pulses do. The rate factor makes
+    the phase change over one reference period match the pulses, which settle as 1 - g' a period where a
+    plain continuous pull would settle as exp(-g').
+    """
+
+    pulse_map: PulseMap
+    rate: np.ndarray
+    residual: float
+
+    @property
+    def period(self):
+        return self.pulse_map.period
+
+    def pull(self, theta):
+        return self.pulse_map.correction(theta) / self.period
+
+    def velocity(self, theta, detune):
+        return series(self.rate, theta) * (detune - self.pull(theta))
+
+    def flow(self, theta, detune, duration=None, steps=FLOW_STEPS):
+        """Phase after `duration` (one period by default), fourth-order Runge-Kutta."""
+        duration = self.period if duration is None else duration
+        theta = np.array(theta, dtype=float)
+        step = duration / steps
+        for _ in range(steps):
+            k1 = self.velocity(theta, detune)
+            k2 = self.velocity(theta + 0.5 * step * k1, detune)
+            k3 = self.velocity(theta + 0.5 * step * k2, detune)
+            k4 = self.velocity(theta + step * k3, detune)
+            theta = theta + step * (k1 + 2 * k2 + 2 * k3 + k4) / 6
+        return theta
+
+    def parameters(self):
+        """Instance parameters of model/loiva_adler.va: pull in rad/ns, rate dimensionless."""
+        names = ["c0"] + [f"{kind}{k}" for k in HARMONICS for kind in ("s", "c")]
+        pull = np.zeros(len(names))
+        rate = np.zeros(len(names))
+        pull[:len(self.pulse_map.coefficients)] = self.pulse_map.coefficients / (self.period * 1e9)
+        rate[:len(self.rate)] = self.rate
+        values = {f"pull_{name}": float(value) for name, value in zip(names, pull)}
+        values |= {f"rate_{name}": float(value) for name, value in zip(names, rate)}
+        return values
+
+
+def fit_model(pulse_map, harmonics=5):
+    """Rate factor that gives the pulses' settling at every fixed point of the map.
+
+    At a fixed point the map multiplies a small error by 1 - g' a period and the model by exp(-r g'),
+    so r = -ln(1 - g') / g' there. Every phase of the half cycle is a fixed point at some detuning, so
+    this holds across the lock range, and the series is its least-squares fit. The residual printed is
+    the one-period flow against the map over the stable half of each lock range.
+    """
+    theta = _grid(256)
+    gradient = np.clip(slope(pulse_map.coefficients, theta), -SLOPE_LIMIT, SLOPE_LIMIT)
+    small = np.abs(gradient) < 1e-9
+    local = np.where(small, 1.0, -np.log1p(-gradient) / np.where(small, 1.0, gradient))
+    rate, *_ = np.linalg.lstsq(basis(theta, HARMONICS[:harmonics]), local, rcond=None)
+    model = Model(pulse_map, rate, 0.0)
+
+    # one-period flow against the map near the stable fixed points
+    errors = []
+    for share in RATE_SPAN:
+        for sign in (1, -1):
+            detune = sign * share * (pulse_map.range_up() if sign > 0 else pulse_map.range_down())
+            lock = pulse_map.lock_point(detune)
+            if lock is None:
+                continue
+            phases = lock + np.radians(np.linspace(-30, 30, 13))
+            errors.append(model.flow(phases, detune) - pulse_map.step(phases, detune))
+    model.residual = float(np.sqrt(np.mean(np.concatenate(errors) ** 2)))
+    return model
+
+
+def decay_per_period(step_function, lock, kick=1e-3):
+    """Share of a small phase error left one reference period after a kick from a lock point."""
+    return float((step_function(lock + kick) - lock) / kick)

@@ -1,0 +1,519 @@
+"""Tank decks and tank measurements"""
+
+import math
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from loiva import measure, waves
+
+ROOT = Path(__file__).resolve().parent.parent
+TOP = ROOT / "circuits" / "loiva_top.sp"
+F_NOMINAL = 6.0e9
+STEPS_PER_CYCLE = 100
+MAX_STEP = 1 / (F_NOMINAL * STEPS_PER_CYCLE)
+CODES = 256
+DIVIDE = 96
+BUFFER_LOAD = "100f"
+TUNE_RESISTANCE = 100
+TUNE_CAPACITANCE = "20p"
+TANK_COMMON_MODE = 0.45
+ENABLE_EDGE = 50e-12
+SAMPLER_TRACK = 0
+TSPC_CELLS = ("loiva_div12", "loiva_div4")
+
+
+class SimulationError(RuntimeError):
+    """An ngspice run that failed or left a result that can't be read."""
+
+
+# netlist reading
+
+def subckt_ports(text, name):
+    """Port names of subcircuit name in a SPICE text, continuation lines joined."""
+    joined = re.sub(r"\n\+", " ", text)
+    found = re.search(rf"^\s*\.subckt\s+{re.escape(name)}\s+([^\n]*)$", joined, re.M | re.I)
+    if not found:
+        raise ValueError(f"no subcircuit {name}")
+    ports = [word for word in found[1].split() if "=" not in word]
+    if not ports:
+        raise ValueError(f"subcircuit {name} has no ports")
+    return [port.lower() for port in ports]
+
+
+def instance(label, name, ports, connect):
+    """One instance line, every port named in connect; an unknown port is an error."""
+    missing = [port for port in ports if port not in connect]
+    if missing:
+        raise ValueError(f"{label}: no connection for ports {missing} of {name}")
+    return f"{label} {' '.join(connect[port] for port in ports)} {name}"
+
+
+def wire_loads(top_text, nets):
+    """The estimated wire loads of loiva_top on the nets a deck has."""
+    lines = []
+    for line in top_text.splitlines():
+        words = line.split("$")[0].split()
+        if len(words) >= 4 and words[3].lower() == "cparasitic" and words[1] in nets:
+            if words[2].lower() != "vss":
+                raise ValueError(f"wire load not to vss: {line}")
+            lines.append(" ".join([words[0], words[1], "0", *words[3:]]))
+    return lines
+
+
+def inductors(text, name):
+    """(node, node) pairs of the inductors inside subcircuit name."""
+    joined = re.sub(r"\n\+", " ", text)
+    body = re.search(rf"^\s*\.subckt\s+{re.escape(name)}\b.*?^\s*\.ends", joined, re.M | re.I | re.S)
+    if not body:
+        raise ValueError(f"no subcircuit {name}")
+    return [tuple(line.split()[1:3]) for line in body[0].splitlines() if re.match(r"\s*l\w*\s", line, re.I)]
+
+
+# deck
+
+def band_bits(band):
+    if not 0 <= band < 16:
+        raise ValueError(f"band {band} is not 0 to 15")
+    return [(band >> bit) & 1 for bit in range(4)]
+
+
+def code_bits(code):
+    if not 0 <= code < CODES:
+        raise ValueError(f"code {code} is not 0 to 255")
+    return [(code >> bit) & 1 for bit in range(8)]
+
+
+class Deck:
+    """Tank deck: coil, core, bank, varactor, vdac and bias, with every tank load of loiva_top."""
+
+    def __init__(self, header, netlist, vdd, top=TOP):
+        self.header = Path(header)
+        self.netlist = Path(netlist)
+        self.vdd = float(vdd)
+        self.text = self.netlist.read_text()
+        self.top = Path(top).read_text()
+        self.ports = {}
+
+    def port_list(self, name):
+        if name not in self.ports:
+            self.ports[name] = subckt_ports(self.text, name)
+        return self.ports[name]
+
+    def sampler(self, label, inp, inn, q):
+        connect = {"inp": inp, "inn": inn, "trk": "trk", "clk": "0", "q": q, "vdd": "vdd", "vss": "0"}
+        connect |= {f"t{bit}": "0" for bit in range(7)}
+        return instance(label, "loiva_sampler", self.port_list("loiva_sampler"), connect)
+
+    def injector(self):
+        """The injector held off: its pulse low and, where it has one, the complement high."""
+        connect = {"outp": "outp", "outn": "outn", "pulse": "0", "pulse_b": "vdd", "vss": "0"}
+        return instance("xinj", "loiva_inj", self.port_list("loiva_inj"), connect)
+
+    def body(self, tspc):
+        """Circuit lines; tspc adds the TSPC stages and the logic input on div62."""
+        lines = [
+            "* supply, reference current and enables",
+            "vdd vdd 0 {vdd}",
+            "iref vdd iref 20u",
+            "vbias_en bias_en 0 {vdd}",
+            "vosc_en osc_en 0 {vdd}",
+            "vtspc_en tspc_en 0 {tspc_en}",
+            "vtrk trk 0 {trk}",
+            "",
+            "* band bits as logic levels",
+            *(f"vband{bit} band{bit}_b 0 {{band{bit}}}" for bit in range(4)),
+            "",
+            "* tuning voltage at the DAC's output for the code, with its pole capacitance",
+            "vtune tune_source 0 {vtune}",
+            f"rtune tune_source vtune {TUNE_RESISTANCE}",
+            f"ctune vtune 0 {TUNE_CAPACITANCE}",
+            "",
+            "* bias and tank",
+            "xbias iref bias_en vbn vbp vdd 0 loiva_bias",
+            "xcoil outp outn ct 0 loiva_coil",
+            "xosc outp outn ct vbp osc_en vdd 0 loiva_osc",
+            "xbank outp outn band0_b band1_b band2_b band3_b vdd 0 loiva_bank",
+            "xvar outp outn vtune 0 loiva_var",
+            "",
+            "* tank loads, injector held off",
+            self.injector(),
+            self.sampler("xsamp", "outn", "outp", "samp"),
+            self.sampler("xquad", "outp", "outn", "quad"),
+            "xdiv2 outp outn vbn div3g vdd 0 loiva_div2",
+            "xbuf outp outn vbn ckp ckn vdd 0 loiva_buf",
+            f"cckp ckp 0 {BUFFER_LOAD}",
+            f"cckn ckn 0 {BUFFER_LOAD}",
+        ]
+        nets = {"outp", "outn", "ct", "vtune", "vbn", "vbp", "div3g", "samp", "quad", "trk"}
+        nets |= {f"band{bit}_b" for bit in range(4)}
+        if tspc:
+            lines += [
+                "xdiv12 div3g tspc_en div250 vdd 0 loiva_div12",
+                "xdiv4 div250 tspc_en div62 vdd 0 loiva_div4",
+                "xlogic div62_b div62 vdd 0 sg13g2_inv_1",
+            ]
+            nets |= {"div250", "div62"}
+        lines += ["", "* estimated wire loads", *wire_loads(self.top, nets)]
+        return lines
+
+    def parameters(self, band, vtune, tspc_en=0):
+        values = {f"band{bit}": level * self.vdd for bit, level in enumerate(band_bits(band))}
+        values |= {"vtune": vtune, "tspc_en": tspc_en * self.vdd, "trk": SAMPLER_TRACK * self.vdd}
+        return values
+
+    def lines(self, title, temp, tspc):
+        head = [f"* Loiva tank {title}", f'.include "{self.header}"', f'.include "{self.netlist}"']
+        if temp is not None:
+            head.append(f".temp {temp:g}")
+        if tspc:
+            # The TSPC storage nodes hang on leakage alone, so their operating point needs more Newton steps.
+            head.append(".option itl1=1000")
+        return head + [""] + self.body(tspc)
+
+    def transfer(self, title, temp, load=True, codes=None):
+        """Deck that prints the tuning DAC's output at every code, or at the given codes, with the varactor on a
+        quiet tank as its load."""
+        lines = [f"* Loiva tuning DAC {title}", f'.include "{self.header}"', f'.include "{self.netlist}"']
+        if temp is not None:
+            lines.append(f".temp {temp:g}")
+        lines += [
+            "",
+            "* supply and reference current",
+            "vdd vdd 0 {vdd}",
+            "iref vdd iref 20u",
+            "vbias_en bias_en 0 {vdd}",
+            "",
+            "* code bits as logic levels of a swept code",
+            "* The sweep runs on half codes, so that floor() never meets a rounding edge.",
+            "vcode code 0 0",
+            *(f"bdac{bit} dac{bit}_b 0 v = {{vdd}} * (floor(v(code) / {2 ** bit}) - 2 * floor(v(code) / {2 ** (bit + 1)}))"
+              for bit in range(8)),
+            "",
+            "* bias and DAC",
+            "xbias iref bias_en vbn vbp vdd 0 loiva_bias",
+            "xvdac " + " ".join(f"dac{bit}_b" for bit in range(8)) + " vtune vbp vdd 0 loiva_vdac",
+            *wire_loads(self.top, {"vtune", "vbn", "vbp"}),
+        ]
+        if load:
+            lines += ["", "* varactor load on the tank common mode", f"vtank tank 0 {TANK_COMMON_MODE}",
+                      "xvar tank tank vtune 0 loiva_var"]
+        lines += [
+            "",
+            ".control",
+            "set num_threads=1",
+            *([f"dc vcode 0.5 {CODES - 0.5} 1", "print v(vtune)"] if codes is None else
+              [line for code in codes for line in (f"dc vcode {code + 0.5} {code + 0.5} 1", "print v(vtune)")]),
+            ".endc",
+            ".end",
+        ]
+        return "\n".join(lines) + "\n"
+
+    def operating_points(self, title, temp, cases, tspc=False):
+        """Deck that prints every node voltage for each (band, vtune, tspc_en) case.
+
+        The sources are altered between the cases, so each operating point starts from the one before it.
+        """
+        lines = self.lines(title, temp, tspc)
+        lines += ["", *(f".param {name}={value:.6g}" for name, value in self.parameters(*cases[0]).items())]
+        lines += ["", ".control", "set num_threads=1"]
+        sources = {f"band{bit}": f"vband{bit}" for bit in range(4)} | {"vtune": "vtune", "tspc_en": "vtspc_en",
+                                                                       "trk": "vtrk"}
+        for index, case in enumerate(cases):
+            for name, value in self.parameters(*case).items():
+                lines.append(f"alter {sources[name]} dc = {value:.6g}")
+            lines += ["op", f"echo case {index}", "print all", "destroy all"]
+        lines += [".endc", ".end"]
+        return "\n".join(lines) + "\n"
+
+    def transient(self, title, temp, case, stop, start, ic, saves, tspc=False, state_after=None, nodes=(),
+                  tspc_rise=None):
+        """Deck of one transient from the node voltages ic; prints the state at the last rising zero of the tank
+        after state_after and writes saves from start. tspc_rise turns the TSPC stages on at that time."""
+        lines = self.lines(title, temp, tspc)
+        if tspc_rise is not None:
+            edge = f"pwl(0 0 {tspc_rise:.6e} 0 {tspc_rise + ENABLE_EDGE:.6e} {{vdd}})"
+            lines = [f"vtspc_en tspc_en 0 {edge}" if line.startswith("vtspc_en ") else line for line in lines]
+        lines += ["", *(f".param {name}={value:.6g}" for name, value in self.parameters(*case).items())]
+        lines += ["", "* settled state"]
+        lines += [f".ic v({node})={volts:.9g}" for node, volts in ic.items()]
+        lines += [
+            "",
+            ".control",
+            "set num_threads=1",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            "save " + " ".join(sorted(set(saves) | set(nodes) | {"outp", "outn"})),
+            f"tran {MAX_STEP:.6e} {stop:.6e} {start:.6e} {MAX_STEP:.6e}",
+            "rusage time tranpoints",
+            f"wrdata {title}.txt " + " ".join(f"v({name})" for name in saves),
+        ]
+        if state_after is not None:
+            lines += [
+                "let vd = v(outp) - v(outn)",
+                "let zero = -1",
+                f"meas tran zero when vd=0 rise=last from={state_after:.6e}",
+                "if zero > 0",
+                "echo state_time = $&zero",
+                *(f"meas tran node find v({node}) at=$&zero\necho state {node} = $&node" for node in nodes),
+                "end",
+            ]
+        lines += [".endc", ".end"]
+        return "\n".join(lines) + "\n"
+
+
+# running
+
+ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|can't find|could not find"
+                   r"|no such vector|failed", re.M)
+
+
+def run(folder, label, text):
+    """Run a deck in folder; returns its log and CPU seconds. Any ngspice error raises."""
+    folder = Path(folder)
+    path = folder / f"{label}.sp"
+    path.write_text(text)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{label}.log").write_text(log)
+    bad = [line.strip() for line in log.splitlines() if ERROR.search(line)]
+    if done.returncode != 0 or bad:
+        raise SimulationError(f"{label}: ngspice failed: {bad[:3] or done.returncode}")
+    seconds = re.findall(r"Total analysis time \(seconds\) = (\S+)", log)
+    return log, sum(float(value) for value in seconds)
+
+
+def parse_operating_points(log, count):
+    """Node voltages of each case printed by an operating_points deck."""
+    parts = re.split(r"^case (\d+)$", log, flags=re.M)
+    cases = {}
+    for index in range(1, len(parts), 2):
+        number = int(parts[index])
+        found = re.findall(r"^([\w.#]+) = (\S+)$", parts[index + 1], re.M)
+        cases[number] = {name.lower(): float(value) for name, value in found
+                         if "#" not in name and not name.endswith("#branch") and not name.startswith("n.")}
+    if sorted(cases) != list(range(count)) or any(len(nodes) < 10 for nodes in cases.values()):
+        raise SimulationError(f"operating points: expected {count} cases, read {sorted(cases)}")
+    return [cases[index] for index in range(count)]
+
+
+def parse_transfer(log, codes=None):
+    """vtune (V) at every code, or at the given codes, from a transfer deck's printed sweeps."""
+    found = {}
+    for _, sweep, volts in re.findall(r"^(\d+)\s+(\S+)\s+(\S+)\s*$", log, re.M):
+        try:
+            code = float(sweep) - 0.5
+            found[int(round(code))] = float(volts)
+        except ValueError:
+            continue
+        if abs(code - round(code)) > 1e-6:
+            raise SimulationError(f"DAC transfer: a sweep point at {sweep} is not a half code")
+    codes = list(range(CODES)) if codes is None else list(codes)
+    missing = [code for code in codes if code not in found]
+    if missing or len(found) != len(codes):
+        raise SimulationError(f"DAC transfer: read codes {sorted(found)[:8]}..., expected {len(codes)} codes")
+    return np.array([found[code] for code in codes])
+
+
+def time_points(log):
+    """Accepted time points of the transients in a log."""
+    found = re.findall(r"Transient timepoints = (\d+)", log)
+    if not found:
+        raise SimulationError("no time point count in the log")
+    return sum(int(value) for value in found)
+
+
+def parse_state(log):
+    """Node voltages printed at the snapshot instant of a transient deck."""
+    found = dict(re.findall(r"^state ([\w.]+) = (\S+)$", log, re.M))
+    when = re.search(r"^state_time = (\S+)$", log, re.M)
+    if not when or not found:
+        raise SimulationError("no settled state in the log")
+    return {node: float(volts) for node, volts in found.items()}
+
+
+def state_nodes(operating_point):
+    """Nodes that carry a state: every circuit node but the supply and the sources' own nodes."""
+    return sorted(node for node in operating_point if node not in ("vdd", "0"))
+
+
+def shifted(state, reference, target, coil_pairs):
+    """The settled state moved to another case: each node keeps its swing and takes the new case's DC.
+
+    The operating point that ngspice finds with the .ic values shorts each inductor, and the run starts with the
+    current that this gives. So the tank-side node of each inductor takes its inner node's voltage and the inner
+    node is left free, which gives the inductor the current that its series resistor carried at the snapshot.
+    The snapshot is taken at a zero crossing of the tank, where the coil's differential voltage is small.
+    """
+    moved = {node: volts + target[node] - reference[node] for node, volts in state.items()
+             if node in reference and node in target}
+    if len(moved) < len(state) * 0.9:
+        raise ValueError("settled state and operating points name different nodes")
+    moved |= {node: volts for node, volts in target.items() if node not in moved and node in state_nodes(target)}
+    for outer, inner in coil_pairs:
+        if outer not in moved or inner not in moved:
+            raise ValueError(f"inductor nodes {outer}, {inner} missing from the state")
+        moved[outer] = moved.pop(inner)
+    return moved
+
+
+# measurements
+
+def trap_corrected(frequency, step):
+    """Frequency (Hz) before the trapezoidal rule's lowering, which maps w to (2/h) atan(w h / 2)."""
+    if step <= 0 or frequency <= 0 or frequency * step >= 0.25:
+        raise ValueError("frequency and step must be positive, with at least 4 steps a cycle")
+    return math.tan(math.pi * frequency * step) / (math.pi * step)
+
+
+def tank_frequency(result, start, stop, step=MAX_STEP):
+    """Trap-corrected oscillator frequency (Hz) and smallest amplitude (V) of v(outp) - v(outn)."""
+    time = result["time"]
+    vd = result["v(outp)"] - result["v(outn)"]
+    swing = measure.amplitude(time, vd, start, stop)
+    if swing < 0.1:
+        raise ValueError(f"the oscillator is not running ({swing:.3f} V)")
+    return trap_corrected(measure.frequency(time, vd, start, stop), step), swing
+
+
+def periods_per_edge(time, fast, slow, level):
+    """Cycles of fast between successive rising edges of slow (fractional), one entry a slow period."""
+    edges = measure.crossings(time, slow, level, "rise")
+    if len(edges) < 2:
+        raise ValueError(f"{len(edges)} rising edges of the divided clock, at least 2 needed")
+    rises = measure.crossings(time, fast, 0.0, "rise")
+    counts = []
+    for first, last in zip(edges[:-1], edges[1:]):
+        inside = rises[(rises >= first) & (rises < last)]
+        if len(inside) < 2:
+            raise ValueError("no oscillator edges between two divided edges")
+        period = np.mean(np.diff(inside))
+        counts.append((last - first) / period)
+    return counts
+
+
+def divider_errors(counts, ratio=DIVIDE):
+    """Divided periods that are not exactly ratio input periods."""
+    if not counts:
+        raise ValueError("no divided periods")
+    return sum(1 for count in counts if abs(count - ratio) > 0.5)
+
+
+def band_table(low, high):
+    """Per-band figures from the frequencies at the DAC's low and high ends (Hz, band 0 first).
+
+    Band 0 is the highest band. Returns the span of each band, the overlap of each band with the next one down,
+    and the step from each band to the next one down at equal code.
+    """
+    low, high = np.asarray(low, float), np.asarray(high, float)
+    if low.shape != high.shape or low.ndim != 1 or len(low) < 2:
+        raise ValueError("low and high must be equal lists of at least two bands")
+    if np.any(high <= low):
+        raise ValueError(f"the DAC span is not positive in bands {list(np.flatnonzero(high <= low))}")
+    span = high - low
+    overlap = high[1:] - low[:-1]
+    step = np.maximum(low[:-1] - low[1:], high[:-1] - high[1:])
+    if np.any(step <= 0):
+        raise ValueError("a higher band code did not lower the frequency")
+    return span, overlap, step
+
+
+def span_margins(span, step, drift):
+    """DAC span less the step to the next band and the drift, band by band (the last band has no next)."""
+    span, step, drift = (np.asarray(value, float) for value in (span, step, drift))
+    if not len(span) == len(drift) == len(step) + 1:
+        raise ValueError("span and drift need one entry a band, step one fewer")
+    margin = span.copy()
+    margin[:-1] -= step
+    margin[-1] -= step[-1]
+    return margin - drift
+
+
+def code_curve(tune_points, frequencies, tune_codes):
+    """Frequency at every code from a few (vtune, frequency) points and the DAC's vtune at every code."""
+    tune_points, frequencies, tune_codes = (np.asarray(value, float) for value in (tune_points, frequencies, tune_codes))
+    order = np.argsort(tune_points)
+    tune_points, frequencies = tune_points[order], frequencies[order]
+    if len(tune_points) < 4 or np.any(np.diff(tune_points) <= 0):
+        raise ValueError("at least four distinct tuning points needed")
+    if tune_codes.min() < tune_points[0] - 1e-6 or tune_codes.max() > tune_points[-1] + 1e-6:
+        raise ValueError("the DAC range runs outside the tuning points")
+    from scipy.interpolate import PchipInterpolator
+    return PchipInterpolator(tune_points, frequencies)(tune_codes)
+
+
+def largest_step(curve):
+    """Largest frequency step between adjacent codes and the code below it."""
+    curve = np.asarray(curve, float)
+    if len(curve) < 2 or not np.all(np.isfinite(curve)):
+        raise ValueError("a curve of at least two finite points needed")
+    steps = np.abs(np.diff(curve))
+    index = int(np.argmax(steps))
+    return float(steps[index]), index
+
+
+def coil_pairs(deck_text, connect=("outp", "outn", "ct", "0"), label="xcoil", name="loiva_coil"):
+    """(tank-side node, inner node) of each coil inductor, in the deck's node names."""
+    ports = subckt_ports(deck_text, name)
+    mapping = dict(zip(ports, connect))
+    pairs = []
+    for first, second in inductors(deck_text, name):
+        first, second = first.lower(), second.lower()
+        if first in mapping and second not in mapping:
+            pairs.append((mapping[first], f"{label}.{second}"))
+        elif second in mapping and first not in mapping:
+            pairs.append((mapping[second], f"{label}.{first}"))
+        else:
+            raise ValueError(f"inductor between {first} and {second} has no single port end")
+    if not pairs:
+        raise ValueError(f"{name} has no inductor")
+    return pairs
+
+
+def nonlinearity(transfer):
+    """Differential and integral nonlinearity (LSB) of a DAC transfer, the LSB being the end-point average."""
+    transfer = np.asarray(transfer, float)
+    if transfer.ndim != 1 or len(transfer) < 3 or not np.all(np.isfinite(transfer)):
+        raise ValueError("a transfer of at least three finite codes needed")
+    lsb = (transfer[-1] - transfer[0]) / (len(transfer) - 1)
+    if lsb <= 0:
+        raise ValueError("the DAC output does not rise from the first code to the last")
+    steps = np.diff(transfer) / lsb
+    line = transfer[0] + lsb * np.arange(len(transfer))
+    return steps - 1, (transfer - line) / lsb, lsb
+
+
+def phase_sideband_dbc(time, vd, start, stop, offset):
+    """Phase-modulation sideband at offset (Hz) from a free-running carrier, against the carrier (dBc), and the
+    carrier frequency (Hz).
+
+    Every zero crossing of vd is half a cycle. The phase left after a straight-line fit is read at offset over
+    the whole offset periods in [start, stop], and a peak phase deviation b gives a sideband of b / 2.
+    """
+    zeros = measure.crossings(time, vd)
+    zeros = zeros[(zeros >= start) & (zeros <= stop)]
+    periods = int((stop - start) * offset)
+    if periods < 1:
+        raise ValueError("the window holds no whole period of the offset")
+    zeros = zeros[zeros < start + periods / offset]
+    if len(zeros) < 8 * periods:
+        raise ValueError(f"{len(zeros)} zero crossings are too few to read the phase at {offset:g} Hz")
+    phase = np.pi * np.arange(len(zeros))
+    slope, intercept = np.polyfit(zeros, phase, 1)
+    rest = phase - (slope * zeros + intercept)
+    weights = np.gradient(zeros)
+    component = np.sum(rest * weights * np.exp(-2j * np.pi * offset * zeros)) / np.sum(weights)
+    deviation = 2 * abs(component)
+    return 20 * math.log10(max(deviation / 2, 1e-12)), slope / (2 * np.pi)
+
+
+def toggle_figures(idle, toggling, start, stop, offset=250e6):
+    """Sideband (dBc) at offset and frequency shift (Hz) of a tank whose sampler front ends toggle, against the
+    same tank idle. idle and toggling are waveform dicts with v(outp) and v(outn)."""
+    figures = []
+    for result in (idle, toggling):
+        vd = result["v(outp)"] - result["v(outn)"]
+        figures.append(phase_sideband_dbc(result["time"], vd, start, stop, offset))
+    return figures[1][0], figures[1][1] - figures[0][1]

@@ -1,0 +1,124 @@
+"""Top-level deck tests"""
+
+import pytest
+
+from loiva import top
+
+TOP = """* small top
+.subckt loiva_top ref a vdd vss
+xdrive ref mid vdd vss loiva_drive $ a driver
+xload mid a
++ vdd vss loiva_load
+xbuffer a_b a vdd vss sg13g2_buf_1
+xw_mid mid vss cparasitic c=5f $ wire
+.ends loiva_top
+"""
+
+CELLS = """* cells
+.subckt loiva_drive in out vdd vss
+.ends
+.subckt loiva_load inp o vdd vss
+.ends
+.subckt sg13g2_buf_1 X A VDD VSS
+.ends
+"""
+
+
+@pytest.fixture
+def say(capsys):
+    def report(text):
+        with capsys.disabled():
+            print(f"  top: {text}")
+
+    return report
+
+
+@pytest.fixture
+def netlist(tmp_path):
+    path = tmp_path / "loiva_top.sp"
+    path.write_text(TOP)
+    return top.Netlist(path)
+
+
+def ports_of(cell):
+    return top.cell_ports(CELLS, cell)
+
+
+def test_netlist_elements(netlist, say):
+    assert netlist.ports == ["ref", "a", "vdd", "vss"]
+    assert [element.name for element in netlist.elements] == ["xdrive", "xload", "xbuffer", "xw_mid"]
+    assert netlist.elements[1].nodes == ["mid", "a", "vdd", "vss"]
+    assert netlist.elements[3].cell == "cparasitic"
+    say("loiva_top read with a continuation line, comments and a parameter")
+
+
+def test_part_cuts_and_holds(netlist, say):
+    text, cut, held = netlist.part(["loiva_drive"], ports_of)
+    assert cut == ["mid"]
+    assert held == ["mid"]
+    assert text.splitlines()[0] == ".subckt loiva_top_part ref a vdd vss mid"
+    assert "xdrive" not in text and "xload" in text
+    # a dropped element whose pin on the cut node is an input holds nothing
+    text, cut, held = netlist.part(["loiva_load", "sg13g2_*"], ports_of)
+    assert cut == ["mid"]
+    assert held == []
+    say("a dropped driver's net is held, a dropped load's input net is not")
+
+
+def test_part_refuse(netlist, say):
+    with pytest.raises(ValueError, match="keep some"):
+        netlist.part(["loiva_drive", "loiva_load", "sg13g2_*", "cparasitic"], ports_of)
+    with pytest.raises(ValueError, match="keep some"):
+        netlist.part(["loiva_none"], ports_of)
+    with pytest.raises(ValueError, match="ports"):
+        netlist.part(["loiva_drive"], lambda cell: ["in", "out"])
+    say("a part that keeps or drops nothing, and a port count that does not match, are refused")
+
+
+@pytest.mark.parametrize(
+    "name, text, words",
+    [
+        ("no top", "* x\n.subckt other a\n.ends\n", "one .subckt loiva_top"),
+        ("no ends", "* x\n.subckt loiva_top a\nx1 a b cell\n", "no .ends"),
+        ("empty", "* x\n.subckt loiva_top a\n.ends\n", "empty"),
+    ],
+)
+def test_netlist_garbled(tmp_path, say, name, text, words):
+    path = tmp_path / "garbled.sp"
+    path.write_text(text)
+    with pytest.raises(ValueError, match=words):
+        top.Netlist(path)
+    say(f"loiva_top {name} refused")
+
+
+def test_cell_text(say):
+    assert top.cell_ports(CELLS, "sg13g2_buf_1") == ["X", "A", "VDD", "VSS"]
+    assert top.cell_lines("* c\n.subckt coil a b\nl1 a m 1n\nr1 m b 1\n.ends\n", "coil") == ["l1 a m 1n", "r1 m b 1"]
+    with pytest.raises(ValueError, match="no .subckt"):
+        top.cell_ports(CELLS, "loiva_none")
+    with pytest.raises(ValueError, match="no complete"):
+        top.cell_lines("* c\n.subckt coil a b\nl1 a m 1n\n", "coil")
+    say("cell ports and body read, a missing or unterminated cell refused")
+
+
+def test_operating_point(say):
+    log = "xtop.outp = 4.5e-01\nvdd = 1.2\nl.xtop.xcoil.lplus#branch = -1e-3\nnoise = abc\n"
+    values = top.operating_point(log, "op")
+    assert values == {"xtop.outp": 0.45, "vdd": 1.2, "l.xtop.xcoil.lplus#branch": -1e-3}
+    with pytest.raises(RuntimeError, match="no operating point"):
+        top.operating_point("vdd = 1.2\n", "op")
+    say("operating point read, a log without the top level's nodes refused")
+
+
+def test_statistics(say):
+    log = "Total analysis time (seconds) = 12.5\nTransient timepoints = 4321\n"
+    assert top.statistics(log, "run") == (12.5, 4321)
+    with pytest.raises(RuntimeError, match="no run statistics"):
+        top.statistics("Total analysis time (seconds) = 12.5\n", "run")
+    say("run statistics read, a log without them refused")
+
+
+def test_run_failure(tmp_path, say):
+    with pytest.raises(RuntimeError, match="ngspice failed"):
+        top.run(tmp_path, "broken", "* broken deck\nr1 a 0\n.end\n")
+    say("a deck that ngspice rejects raises")
