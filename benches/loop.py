@@ -37,9 +37,19 @@ PULSE_KEEP = ("loiva_pulsegen", "loiva_inj", "loiva_sampler", top.WIRE_LOAD)
 STEP_DEG = 30.0
 STEP_BEFORE = 2
 STEP_AFTER_DEFAULT = 8
+STEP_AFTER_LEAST = 4
 STEP_FLOOR = 1.0
 PHASE_INTERVAL = (1e-9, 3e-9)
+HOLD_NODES = ("hold_p", "hold_n")
 OBSERVED_BITS = 8
+PRESET_OFFSET = 2
+START_ERROR_DEG = 60.0
+MODEL_SETTLE = 150e-6
+MODEL_AVERAGE = 20e-6
+MODEL_HOLD = 2e-6
+MODEL_STEP_READ = 60e-9
+MODEL_SAMPLE = 0.1e-9
+MODEL_CODE_TIE = 2e6
 FRACTION_BITS = 11
 
 
@@ -51,6 +61,7 @@ class Environment:
             self.folder = Path(os.environ["SIGNOFF_DIR"])
             self.vdd = float(os.environ["SIGNOFF_VDD"])
             self.corner = os.environ.get("SIGNOFF_CORNER", "tt")
+            self.temperature = float(os.environ.get("SIGNOFF_TEMP", "27"))
         except (KeyError, ValueError) as error:
             sys.exit(f"loop: signoff environment incomplete ({error})")
         for path in (self.header, self.netlist):
@@ -72,12 +83,14 @@ class Environment:
 class Start:
     """Codes, trim and phase the transistor run starts from."""
 
-    def __init__(self, band, code, trim, phase_deg, source):
+    def __init__(self, band, code, trim, phase_deg, source, held=None, tau=None):
         self.band = band
         self.code = code
         self.trim = trim
         self.phase_deg = phase_deg
         self.source = source
+        self.held = held
+        self.tau = tau
 
 
 def logic_levels(start):
@@ -235,6 +248,10 @@ class Decks:
             sys.exit("loop: cannot tell the centre sampler from the quadrature one")
         self.centre = centre[0].name
         self.centre_clock = "xtop." + top.pins(centre[0], sampler_ports)["clk"]
+        sampler_nets = {word for line in top.cell_lines(cells, "loiva_sampler") for word in line.split()}
+        self.hold = None
+        if set(HOLD_NODES) <= sampler_nets:
+            self.hold = [f"xtop.{self.centre}.{node}" for node in HOLD_NODES]
         coil = self.netlist.instances("loiva_coil")
         if len(coil) != 1:
             sys.exit("loop: expected one coil in loiva_top")
@@ -251,10 +268,7 @@ class Decks:
                         for node in words[1:3]]
                 if ends[1] in (f"xtop.{net}" for net in coil_pins.values()):
                     ends.reverse()
-                    sign = -1.0
-                else:
-                    sign = 1.0
-                self.windings.append((f"l.xtop.{self.coil}.{words[0].lower()}", sign, *ends))
+                self.windings.append((f"l.xtop.{self.coil}.{words[0].lower()}", *ends))
         if len(self.windings) != 2:
             sys.exit(f"loop: expected two coil windings, found {len(self.windings)}")
 
@@ -304,7 +318,7 @@ class Decks:
             late = measure.frequency(time, vdiff, half, time[-1])
         except ValueError as error:
             sys.exit(f"loop: tank deck ({error})")
-        windings = [(f"v({part.name(outer)})", f"v({part.name(inner)})") for _, _, outer, inner in self.windings]
+        windings = [(f"v({part.name(outer)})", f"v({part.name(inner)})") for _, outer, inner in self.windings]
         raw, moment, residual, crossing = quiet_state(data, windings, vdiff)
         state = {}
         for name, value in raw.items():
@@ -316,14 +330,8 @@ class Decks:
             elif node.startswith(("hold_", "float_")):
                 continue
             state[node] = value
-        # current from the pin end to the inner end of each winding
-        currents = {}
-        for inductor, sign, _, _ in self.windings:
-            if f"i({inductor})" not in raw:
-                sys.exit(f"loop: the tank deck saved no current of {inductor}")
-            currents[inductor] = sign * raw[f"i({inductor})"]
-        return dict(state=state, currents=currents, crossing=crossing - moment, residual=residual, free=free,
-                    swing=swing, drift=late - early)
+        return dict(state=state, crossing=crossing - moment, residual=residual, free=free, swing=swing,
+                    drift=late - early)
 
     def pulse_delay(self, start, op):
         """Delay from the first reference edge to the first pulse centre."""
@@ -375,10 +383,10 @@ class Decks:
         track = reset
         values = {node: value for node, value in node_values(op).items()}
         values.update(tank["state"])
-        # The winding ends on the tank are left free, and the forced operating point sets them through the
-        # winding from its inner end, which carries the winding current of the tank deck's quiet instant.
-        for _, _, outer, _ in self.windings:
-            values.pop(outer, None)
+        # A forced operating point shorts each winding. Holding its tank end at the inner end's voltage and
+        # leaving the inner end free drives the tank deck's winding current through the series resistor.
+        for _, outer, inner in self.windings:
+            values[outer] = values.pop(inner)
         # The MIM's series node sits 55 mOhm from its top plate, so it follows the plate.
         values = {node: value for node, value in values.items() if not node.endswith(".1")}
         # The logic's bridges drive the DAC lines, and they hold their outputs low in the operating point.
@@ -387,18 +395,12 @@ class Decks:
         saves = [f"v(xtop.{self.tank_p})", f"v(xtop.{self.tank_n})", f"v({self.pulse})", "i(vdd)", "v(samp)",
                  "v(quad)", "v(clk62)", "v(ckp)", "v(ckn)", f"v({self.centre_clock})", "v(track_en)"]
         saves += [f"v(integ{bit})" for bit in range(OBSERVED_BITS)] + [f"v(dac{bit})" for bit in range(8)]
+        saves += [f"v({node})" for node in self.hold or []]
         lines = [f"* Loiva whole top level {label}, band {start.band} code {start.code} trim {start.trim}"]
         lines += bench_lines(self.env, f'.include "{top.TOP}"', self.top_ports, edges, reset, track,
                              logic(start))
         lines += ["", "* tank deck state at its quiet instant, the rest at the operating point",
                   *initial_lines(values), ""]
-        # A forced operating point carries no current in a winding whose pin end is free, so a source across
-        # each winding circulates the tank deck's current through it and stops at the first time step.
-        lines.append("* winding currents of the tank deck state")
-        for index, (inductor, _, outer, inner) in enumerate(self.windings):
-            current = tank["currents"][inductor]
-            lines.append(f"iwinding{index} {inner} {outer} pwl(0 {current:.9g} 1f 0)")
-        lines.append("")
         lines += control(stop, saves, label)
         self.env.simulate(label, "\n".join(lines) + "\n")
         try:
@@ -444,7 +446,7 @@ def dac_code(result, time, vdd):
     return sum(int(result[f"v(dac{bit})"][index] > vdd / 2) << bit for bit in range(8))
 
 
-def read_loop(env, decks, run, start):
+def read_loop(env, decks, run, predicted_held=None):
     """Figures of the 12 read cycles; a run that is not locked gives no phase or spur figure."""
     result = run["result"]
     time = result["time"]
@@ -494,6 +496,14 @@ def read_loop(env, decks, run, start):
         for index, (moment, high) in enumerate(zip(clocks, error)):
             print(f"decision {index}: {moment * 1e9:.3f} ns, samp {int(samp[index])} quad {int(quad[index])}, "
                   f"{'down' if high else 'up'}", flush=True)
+        if decks.hold:
+            held = (measure.values_at(time, result[f"v({decks.hold[0]})"], clocks)
+                    - measure.values_at(time, result[f"v({decks.hold[1]})"], clocks))
+            for index, value in enumerate(held):
+                print(f"decision {index}: held {value * 1e3:+.2f} mV", flush=True)
+            figures["held_mean_mv"] = float(np.mean(held)) * 1e3
+            if predicted_held is not None:
+                figures["held_error_mv"] = measure.largest_error(held, np.full(len(held), predicted_held)) * 1e3
         figures["decisions"] = len(clocks)
         figures["decisions_up"] = int(np.count_nonzero(~error))
         figures["decisions_down"] = int(np.count_nonzero(error))
@@ -527,19 +537,81 @@ def read_step(env, decks, run, step_at):
     return dict(settled=settled, first=float(errors[0]), tau=tau, count=len(errors))
 
 
+def centre_code(parameters, temperature):
+    """Band and code whose free-running detuning is smallest, preferring a code nearer mid-range."""
+    best = None
+    for band in range(16):
+        detunes = np.array([parameters.detune(band, code, temperature) for code in range(256)])
+        code = int(np.argmin(np.abs(detunes)))
+        key = (round(abs(detunes[code]) / MODEL_CODE_TIE), abs(code - 128))
+        if best is None or key < best[0]:
+            best = (key, band, code)
+    return best[1], best[2]
+
+
+def model_settle(parameters, folder, temperature):
+    """Settle the model from codes 2 LSB off with a 60 degree phase error, then hold the code 1 LSB above.
+
+    Returns the settled start with the phase and the held voltage that the model predicts at code + 1,
+    and the model's time constant for the 30 degree reference step.
+    """
+    from loiva import model
+
+    band, guess = centre_code(parameters, temperature)
+    preset = min(255, guess + PRESET_OFFSET)
+    settle = model.Stimulus(stop=MODEL_SETTLE, logic=model.Preset(band=band, dac=preset, trim=0, track_start=0.1e-6),
+                            temperature=[(0.0, temperature)], start_phase=np.radians(START_ERROR_DEG))
+    result = model.run(parameters, settle, folder, "model_settle")
+    tail = result.waves["time"] >= MODEL_SETTLE - MODEL_AVERAGE
+    code = int(round(float(np.mean(result.waves["v(code)"][tail]))))
+    print(f"model: band {band}, preset {preset}, settled code {code}, "
+          f"theta {np.degrees(np.mean(result.waves['v(phase)'][tail])):.2f} deg", flush=True)
+
+    # hold the code 1 LSB above the settled one, then step the reference
+    step_time = MODEL_HOLD
+    hold = model.Stimulus(stop=MODEL_HOLD + MODEL_STEP_READ, logic=model.Preset(band=band, dac=code + 1, trim=0),
+                          temperature=[(0.0, temperature)], sample=MODEL_SAMPLE,
+                          start_phase=float(np.mean(result.waves["v(phase)"][tail])),
+                          reference_phase=[(0.0, 0.0), (step_time, 0.0), (step_time + 1e-12, -np.radians(STEP_DEG))])
+    held = model.run(parameters, hold, folder, "model_step")
+    theta = held.at("v(phase)", step_time - PHASE_INTERVAL[1])
+    predicted = held.at("v(held_centre)", step_time - PHASE_INTERVAL[1])
+    samples = step_time + np.arange(1, MODEL_STEP_READ / T_REF) * T_REF + sum(PHASE_INTERVAL) / 2 - T_REF
+    errors = np.degrees(np.array([held.at("v(phase)", moment) for moment in samples]) - theta)
+    tau = measure.decay_time_constant(samples, errors, STEP_FLOOR)
+    phase = (-np.degrees(theta) + 90.0) % 180.0 - 90.0
+    return Start(band, code, 0, phase, "model", held=predicted, tau=tau)
+
+
 def main():
     parser = argparse.ArgumentParser(description="Closed loop on transistors, started in lock")
     parser.add_argument("mode", choices=("loop", "step"))
     parser.add_argument("--start", nargs=4, type=float, metavar=("BAND", "CODE", "TRIM", "PHASE"),
-                        help="settled state to start from in place of the model's")
+                        help="settled state to start from in place of the model's, for runs by hand")
+    parser.add_argument("--model-case", type=Path, help="model parameter set in place of the corner's fit")
     arguments = parser.parse_args()
     env = Environment()
     decks = Decks(env)
+    settled = None
     if arguments.start:
         band, code, trim, phase = arguments.start
         settled = Start(int(band), int(code), int(trim), phase, "given")
-    else:
-        sys.exit("loop: the model's settled state is not available")
+    parameters = None
+    if arguments.model_case:
+        from loiva import model
+        parameters = model.load_case(arguments.model_case)
+    if parameters is not None:
+        try:
+            modelled = model_settle(parameters, env.folder, env.temperature)
+        except (RuntimeError, ValueError) as error:
+            sys.exit(f"loop: model settle failed ({error})")
+        print(f"model: settled band {modelled.band} code {modelled.code}, phase {modelled.phase_deg:.2f} deg, "
+              f"held {modelled.held * 1e3:.2f} mV at code + 1, step time constant {modelled.tau * 1e9:.3f} ns",
+              flush=True)
+        settled = settled or modelled
+        settled.held, settled.tau = modelled.held, modelled.tau
+    if settled is None:
+        sys.exit("loop: no settled state, since the model is not fitted at this corner yet")
     preset = Start(settled.band, settled.code + 1, settled.trim, settled.phase_deg, settled.source)
     print(f"start: band {preset.band}, code {preset.code} (settled {settled.code} + 1), trim {preset.trim}, "
           f"phase {preset.phase_deg:.2f} deg, from the {settled.source} state", flush=True)
@@ -552,15 +624,22 @@ def main():
 
     if arguments.mode == "loop":
         run = decks.whole(arguments.mode, preset, op, tank, delay, ENTRY_PULSES + READ_CYCLES)
-        figures, failures = read_loop(env, decks, run, preset)
+        figures, failures = read_loop(env, decks, run, settled.held)
     else:
         step_at = ENTRY_PULSES + STEP_BEFORE
         after = STEP_AFTER_DEFAULT
+        if settled.tau is not None:
+            after = max(STEP_AFTER_LEAST, int(np.ceil(3 * settled.tau / T_REF)) + 1)
         run = decks.whole(arguments.mode, preset, op, tank, delay, step_at + after + 1, step_at, STEP_DEG)
         step = read_step(env, decks, run, step_at)
         figures = dict(transistor_tau_ns=step["tau"] * 1e9, transistor_first_deg=step["first"],
                        settled_phase_deg=step["settled"], samples=step["count"])
-        failures = ["the model's side of the step is not available"]
+        failures = []
+        if settled.tau is None:
+            failures.append("the model's side of the step is not available")
+        else:
+            figures["model_tau_ns"] = settled.tau * 1e9
+            figures["error_pct"] = 100 * abs(settled.tau - step["tau"]) / step["tau"]
     figures["tank_free_mhz"] = tank["free"] / 1e6
     figures["tank_drift_mhz"] = tank["drift"] / 1e6
     figures["pulse_delay_ps"] = delay * 1e12

@@ -11,23 +11,23 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from loiva import tank, waves  # noqa: E402
+from loiva import measure, tank, waves  # noqa: E402
 
 TEMPERATURE_ENDS = (-40.0, 125.0)
 TARGET = (5.85e9, 6.15e9)
 BANDS = 16
 KICK = 0.02
-SETTLE_STOP = 5e-9
-SETTLE_AGAIN = 3e-9
+SETTLE_STOP = 10e-9
+SETTLE_AGAIN = 5e-9
 RUN_STOP = 1.2e-9
 MEASURE_FROM = 0.5e-9
 STATE_WINDOW = 0.3e-9
-MIDDLE_CODE = 128
-TABLE_CODES = (0, MIDDLE_CODE, 255)
-CURVE_CODES = (0, 64, MIDDLE_CODE, 192, 255)
+DRIFT_CODE = 0
+TABLE_CODES = (0, 255)
+CURVE_CODES = (0, 64, 128, 192, 255)
 TSPC_RISE = 1.2e-9
 TSPC_SETTLE = 1e-9
-DIVIDER_STOP = 28e-9
+DIVIDER_STOP = 30e-9
 
 
 class Environment:
@@ -129,10 +129,20 @@ def snake(bands, codes):
     return order
 
 
-def sweep_bands(sweep, codes):
-    """Frequency at the given codes in every band, in a snake."""
-    sweep.prepare([sweep.case(band, code) for band in range(BANDS) for code in codes])
-    return {(band, code): sweep.frequency(band, code) for band, code in snake(range(BANDS), codes)}
+def band_chains(sweep, bands, codes):
+    """An upward chain over codes in each band, which starts from the first code of the band before.
+
+    The amplitude rises with the code and falls with the band. A run that must lose amplitude settles far more
+    slowly than one that gains it, so every run but the first of a band is a step up in code.
+    """
+    sweep.prepare([sweep.case(band, code) for band in bands for code in codes])
+    found = {}
+    for band in bands:
+        before = sweep.case(band - 1, codes[0]) if band > 0 else None
+        start = sweep.states.get(before, sweep.last)
+        for index, code in enumerate(codes):
+            found[(band, code)] = sweep.frequency(band, code, start if index == 0 else None)
+    return found
 
 
 def transfer_at(env, deck, temp, codes=None):
@@ -167,7 +177,7 @@ def main():
     # bands at both DAC ends and mid-code at the corner's temperature
     sweep = Sweep(env, deck, corner_temp, transfers[corner_temp])
     sweep.settle(sweep.case(0, low_code))
-    table = sweep_bands(sweep, TABLE_CODES)
+    table = band_chains(sweep, range(BANDS), TABLE_CODES)
     low = np.array([table[(band, low_code)] for band in range(BANDS)])
     high = np.array([table[(band, high_code)] for band in range(BANDS)])
     span, overlap, step = tank.band_table(low, high)
@@ -178,28 +188,28 @@ def main():
         raise ValueError("no band reaches the target range")
     curves = {}
     code_steps = {}
-    extra = [code for code in CURVE_CODES if code not in TABLE_CODES]
-    sweep.prepare([sweep.case(band, code) for band in reaching for code in extra])
+    chained = [code for code in CURVE_CODES if code != low_code]
+    sweep.prepare([sweep.case(band, code) for band in reaching for code in chained])
     for band in reaching:
-        found = {code: table[(band, code)] for code in TABLE_CODES}
+        found = {low_code: table[(band, low_code)]}
         start = sweep.states[sweep.case(band, low_code)]
-        for index, code in enumerate(extra):
+        for index, code in enumerate(chained):
             found[code] = sweep.frequency(band, code, start if index == 0 else None)
         codes = sorted(found)
         curve = tank.code_curve(transfers[corner_temp][codes], [found[code] for code in codes], transfers[corner_temp])
         curves[band] = {code: found[code] for code in codes}
         code_steps[band] = tank.largest_step(curve)
 
-    # drift at mid-code to the other temperature ends
-    middle = {corner_temp: np.array([table[(band, MIDDLE_CODE)] for band in range(BANDS)])}
+    # drift at the low DAC end to the other temperature ends
+    at_drift_code = {corner_temp: np.array([table[(band, DRIFT_CODE)] for band in range(BANDS)])}
     sweeps = [sweep]
     for temp in others:
         other = Sweep(env, deck, temp, transfers[temp])
-        other.settle(other.case(0, MIDDLE_CODE), start_from=sweep.states[sweep.case(0, MIDDLE_CODE)])
-        found = sweep_bands(other, (MIDDLE_CODE,))
-        middle[temp] = np.array([found[(band, MIDDLE_CODE)] for band in range(BANDS)])
+        other.settle(other.case(0, DRIFT_CODE), start_from=sweep.states[sweep.case(0, DRIFT_CODE)])
+        found = band_chains(other, range(BANDS), (DRIFT_CODE,))
+        at_drift_code[temp] = np.array([found[(band, DRIFT_CODE)] for band in range(BANDS)])
         sweeps.append(other)
-    stack = np.array(list(middle.values()))
+    stack = np.array(list(at_drift_code.values()))
     drift = stack.max(axis=0) - stack.min(axis=0)
     margin = tank.span_margins(span, step, drift)
 
@@ -215,8 +225,13 @@ def main():
                                    saves=("outp", "outn", "div62"), tspc_rise=TSPC_RISE)
         frequency_off, _ = tank.tank_frequency(result, MEASURE_FROM, TSPC_RISE)
         frequency_on, _ = tank.tank_frequency(result, TSPC_RISE + TSPC_SETTLE, TSPC_RISE + DIVIDER_STOP)
+        # The first divided edge after the enable comes from the stages' reset state, not from a count.
+        first = measure.crossings(result["time"], result["v(div62)"], env.vdd / 2)
+        first = first[first > TSPC_RISE]
+        if not len(first):
+            raise ValueError(f"no divided edge in {label}")
         found = tank.periods_per_edge(result["time"], result["v(outp)"] - result["v(outn)"], result["v(div62)"],
-                                      env.vdd / 2)
+                                      env.vdd / 2, after=first[0])
         print(f"band {band} code {code}: TSPC off {frequency_off / 1e6:.2f} MHz, on {frequency_on / 1e6:.2f} MHz, "
               f"divided periods {', '.join(f'{count:.2f}' for count in found)}", flush=True)
         tspc_steps.append(frequency_on - frequency_off)
@@ -247,8 +262,8 @@ def main():
                "drift_mhz": drift[band] / 1e6, "margin_mhz": margin[band] / 1e6}
         row["step_mhz"] = step[min(band, BANDS - 2)] / 1e6
         row["overlap_mhz"] = overlap[band] / 1e6 if band < BANDS - 1 else float("nan")
-        for temp in middle:
-            row[f"middle_t{label_of(temp)}_mhz"] = middle[temp][band] / 1e6
+        for temp in at_drift_code:
+            row[f"drift_code_t{label_of(temp)}_mhz"] = at_drift_code[temp][band] / 1e6
         if band in code_steps:
             row["code_step_mhz"] = code_steps[band][0] / 1e6
         rows.append(row)

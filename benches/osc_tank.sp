@@ -13,7 +13,7 @@
 
 * band code, tuning voltage, extraction allowance a side
 .param band=7
-.param vtune=0.6
+.param vtune=0.25
 .param cextract=0
 
 * band bits

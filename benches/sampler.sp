@@ -44,8 +44,8 @@ rtrack track0 trk 50
 xwiretrk trk 0 cparasitic c=5f
 
 * comparator clock 150 ps after the hold for 1 ns, reset 250 ps before the track
-* The reset returns the charge that the decision coupled into the hold nodes. Reset after the track
-* would leave it on the coupling capacitors, where it decays over 20 ns and biases later decisions.
+* The reset returns the charge that the decision coupled into the hold nodes. A reset after the
+* track would leave it on the coupling nodes for a few nanoseconds and bias the next decision.
 vclock clock0 0 pulse(0 {vdd} {first+110p} 20p 20p 1n {period})
 xclock1 clock1 clock0 drive 0 sg13g2_inv_4
 xclock2 clk clock1 drive 0 sg13g2_inv_4

@@ -1,69 +1,70 @@
 * Loiva output clock buffer
 .subckt loiva_buf inp inn vbn ckp ckn vdd vss
 
+* vbn is not connected inside: both gain stages bias themselves through their feedback resistors
+
 * input coupling, top plate on the tank
-xcap_in_p inp cml_gate_p cap_cmim w=4.1u l=4.1u $ 25 fF, tank sees about 7 fF a side
-xcap_in_n inn cml_gate_n cap_cmim w=4.1u l=4.1u $ 25 fF, tank sees about 7 fF a side
+xcap_in_p inp gain1_gate_p cap_cmim w=5.16u l=5.16u $ 40 fF, the tank sees about 9 fF a side
+xcap_in_n inn gain1_gate_n cap_cmim w=5.16u l=5.16u $ 40 fF, the tank sees about 9 fF a side
 
-* gate bias near 1.0 V
-xres_bias_top vdd cml_bias vss rhigh w=0.5u l=7u $ 21 kohm, about 10 uA in the divider
-xres_bias_bottom cml_bias vss vss rhigh w=0.5u l=35u $ 104 kohm, sets 0.83 vdd
-xres_gate_p cml_gate_p cml_bias vss rhigh w=0.5u l=20u $ 60 kohm, high-pass near 80 MHz
-xres_gate_n cml_gate_n cml_bias vss rhigh w=0.5u l=20u $ 60 kohm, high-pass near 80 MHz
+* first gain stage, gate biased at its own drain
+xres_gain1_fb_p gain1_gate_p gain1_out_n vss rhigh w=0.5u l=20u $ 60 kohm, high-pass near 0.2 GHz with the stage's gain
+xres_gain1_fb_n gain1_gate_n gain1_out_p vss rhigh w=0.5u l=20u $ 60 kohm, high-pass near 0.2 GHz with the stage's gain
+xgain1_p gain1_out_n gain1_gate_p vss vss sg13_lv_nmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u $ about 0.33 mA at 0.7 V, small gate on the tank
+xgain1_n gain1_out_p gain1_gate_n vss vss sg13_lv_nmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u $ about 0.33 mA at 0.7 V, small gate on the tank
+xres_gain1_load_p vdd gain1_out_p vss rppd w=1u l=5.5u $ 1.5 kohm
+xres_gain1_load_n vdd gain1_out_n vss rppd w=1u l=5.5u $ 1.5 kohm
 
-* CML stage
-xcml_p cml_out_p cml_gate_p cml_tail vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ small gate keeps the tank load low
-xcml_n cml_out_n cml_gate_n cml_tail vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ small gate keeps the tank load low
-xcml_tail cml_tail vbn vss vss sg13_lv_nmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u $ 20 units, about 0.49 mA since wide fingers mirror high
-xres_load_p vdd cml_out_p vss rppd w=1u l=4.37u $ 1.2 kohm, 0.6 V when fully switched
-xres_load_n vdd cml_out_n vss rppd w=1u l=4.37u $ 1.2 kohm, 0.6 V when fully switched
-
-* first gain stage
-xcap_amp1_p cml_out_p amp1_gate_p cap_cmim w=6.32u l=6.32u $ 60 fF
-xcap_amp1_n cml_out_n amp1_gate_n cap_cmim w=6.32u l=6.32u $ 60 fF
-xres_amp1_fb_p amp1_gate_p amp1_out_p vss rhigh w=0.5u l=20u $ 60 kohm, gate biased at its own drain
-xres_amp1_fb_n amp1_gate_n amp1_out_n vss rhigh w=0.5u l=20u $ 60 kohm, gate biased at its own drain
-xamp1_p amp1_out_p amp1_gate_p vss vss sg13_lv_nmos w=10u l=0.13u ng=4 as=2.65p ad=1.9p ps=17.12u pd=11.52u $ about 0.3 mA at 0.62 V
-xamp1_n amp1_out_n amp1_gate_n vss vss sg13_lv_nmos w=10u l=0.13u ng=4 as=2.65p ad=1.9p ps=17.12u pd=11.52u $ about 0.3 mA at 0.62 V
-xres_amp1_load_p vdd amp1_out_p vss rppd w=1u l=7.47u $ 2 kohm
-xres_amp1_load_n vdd amp1_out_n vss rppd w=1u l=7.47u $ 2 kohm
-
-* second gain stage
-xcap_amp2_p amp1_out_p amp2_gate_p cap_cmim w=5.77u l=5.77u $ 50 fF
-xcap_amp2_n amp1_out_n amp2_gate_n cap_cmim w=5.77u l=5.77u $ 50 fF
-xres_amp2_fb_p amp2_gate_p amp2_out_p vss rhigh w=0.5u l=20u $ 60 kohm, gate biased at its own drain
-xres_amp2_fb_n amp2_gate_n amp2_out_n vss rhigh w=0.5u l=20u $ 60 kohm, gate biased at its own drain
-xamp2_p amp2_out_p amp2_gate_p vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u $ about 0.35 mA at 0.7 V
-xamp2_n amp2_out_n amp2_gate_n vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u $ about 0.35 mA at 0.7 V
-xres_amp2_load_p vdd amp2_out_p vss rppd w=1u l=5.15u $ 1.4 kohm
-xres_amp2_load_n vdd amp2_out_n vss rppd w=1u l=5.15u $ 1.4 kohm
+* second gain stage, at the first stage's bias point
+xgain2_p gain2_out_p gain1_out_n vss vss sg13_lv_nmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u $ same density as the first stage, so its drain sits near 0.64 V
+xgain2_n gain2_out_n gain1_out_p vss vss sg13_lv_nmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u $ same density as the first stage, so its drain sits near 0.64 V
+xres_gain2_load_p vdd gain2_out_p vss rppd w=1u l=5.5u $ 1.5 kohm, 0.85 V peak to peak at ss
+xres_gain2_load_n vdd gain2_out_n vss rppd w=1u l=5.5u $ 1.5 kohm, 0.85 V peak to peak at ss
 
 * self-biased inverter
-xcap_inv1_p amp2_out_p inv1_in_p cap_cmim w=8.16u l=8.16u $ 100 fF
-xcap_inv1_n amp2_out_n inv1_in_n cap_cmim w=8.16u l=8.16u $ 100 fF
-xres_inv1_fb_p inv1_in_p inv1_out_p vss rhigh w=0.5u l=8u $ 24 kohm, input sits at the trip point
-xres_inv1_fb_n inv1_in_n inv1_out_n vss rhigh w=0.5u l=8u $ 24 kohm, input sits at the trip point
-xinv1_nmos_p inv1_out_p inv1_in_p vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ fanout 2 into the predriver
-xinv1_pmos_p inv1_out_p inv1_in_p vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ twice the NMOS for equal edges
-xinv1_nmos_n inv1_out_n inv1_in_n vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ fanout 2 into the predriver
-xinv1_pmos_n inv1_out_n inv1_in_n vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ twice the NMOS for equal edges
+xcap_inv1_p gain2_out_p inv1_in_p cap_cmim w=8.17u l=8.17u $ 100 fF, ten times the gate
+xcap_inv1_n gain2_out_n inv1_in_n cap_cmim w=8.17u l=8.17u $ 100 fF, ten times the gate
+xres_inv1_fb_p inv1_in_p inv1_out_p vss rhigh w=0.5u l=10u $ 33 kohm, input sits at the trip point
+xres_inv1_fb_n inv1_in_n inv1_out_n vss rhigh w=0.5u l=10u $ 33 kohm, input sits at the trip point
+xinv1_nmos_p inv1_out_p inv1_in_p vss vss sg13_lv_nmos w=2.5u l=0.13u ng=2 as=0.85p ad=0.475p ps=6.36u pd=3.26u $ fanout 1, regains the swing at ss
+xinv1_pmos_p inv1_out_p inv1_in_p vdd vdd sg13_lv_pmos w=3.75u l=0.13u ng=2 as=1.275p ad=0.7125p ps=8.86u pd=4.51u $ 1.5 times the NMOS puts the trip point at half the supply
+xinv1_nmos_n inv1_out_n inv1_in_n vss vss sg13_lv_nmos w=2.5u l=0.13u ng=2 as=0.85p ad=0.475p ps=6.36u pd=3.26u $ fanout 1, regains the swing at ss
+xinv1_pmos_n inv1_out_n inv1_in_n vdd vdd sg13_lv_pmos w=3.75u l=0.13u ng=2 as=1.275p ad=0.7125p ps=8.86u pd=4.51u $ 1.5 times the NMOS puts the trip point at half the supply
+
+* inverter chain
+xinv2_nmos_p inv2_out_p inv1_out_p vss vss sg13_lv_nmos w=2.5u l=0.13u ng=2 as=0.85p ad=0.475p ps=6.36u pd=3.26u $ fanout 1.6
+xinv2_pmos_p inv2_out_p inv1_out_p vdd vdd sg13_lv_pmos w=3.75u l=0.13u ng=2 as=1.275p ad=0.7125p ps=8.86u pd=4.51u $ 1.5 times the NMOS
+xinv2_nmos_n inv2_out_n inv1_out_n vss vss sg13_lv_nmos w=2.5u l=0.13u ng=2 as=0.85p ad=0.475p ps=6.36u pd=3.26u $ fanout 1.6
+xinv2_pmos_n inv2_out_n inv1_out_n vdd vdd sg13_lv_pmos w=3.75u l=0.13u ng=2 as=1.275p ad=0.7125p ps=8.86u pd=4.51u $ 1.5 times the NMOS
+xinv3_nmos_p inv3_out_p inv2_out_p vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ drives the second coupling capacitor
+xinv3_pmos_p inv3_out_p inv2_out_p vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u $ 1.5 times the NMOS
+xinv3_nmos_n inv3_out_n inv2_out_n vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ drives the second coupling capacitor
+xinv3_pmos_n inv3_out_n inv2_out_n vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u $ 1.5 times the NMOS
+
+* second self-biased inverter
+* At ss each inverter of the chain only sustains about 80 % of the supply, and a long DC-coupled chain turns
+* small rise and fall differences into a growing offset. Recentring here stops that before the last two stages.
+xcap_inv4_p inv3_out_p inv4_in_p cap_cmim w=11.78u l=11.78u $ 208 fF, eight times the gate
+xcap_inv4_n inv3_out_n inv4_in_n cap_cmim w=11.78u l=11.78u $ 208 fF, eight times the gate
+xres_inv4_fb_p inv4_in_p inv4_out_p vss rhigh w=0.5u l=4.41u $ 15 kohm, time constant about 2 ns
+xres_inv4_fb_n inv4_in_n inv4_out_n vss rhigh w=0.5u l=4.41u $ 15 kohm, time constant about 2 ns
+xinv4_nmos_p inv4_out_p inv4_in_p vss vss sg13_lv_nmos w=6.5u l=0.13u ng=4 as=1.723p ad=1.235p ps=11.87u pd=8.02u $ fanout 1.5
+xinv4_pmos_p inv4_out_p inv4_in_p vdd vdd sg13_lv_pmos w=9.75u l=0.13u ng=4 as=2.584p ad=1.853p ps=16.74u pd=11.27u $ 1.5 times the NMOS
+xinv4_nmos_n inv4_out_n inv4_in_n vss vss sg13_lv_nmos w=6.5u l=0.13u ng=4 as=1.723p ad=1.235p ps=11.87u pd=8.02u $ fanout 1.5
+xinv4_pmos_n inv4_out_n inv4_in_n vdd vdd sg13_lv_pmos w=9.75u l=0.13u ng=4 as=2.584p ad=1.853p ps=16.74u pd=11.27u $ 1.5 times the NMOS
 
 * predriver
-xinv2_nmos_p drive_p inv1_out_p vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u $ fanout 1.7 into the output stage
-xinv2_pmos_p drive_p inv1_out_p vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u $ twice the NMOS for equal edges
-xinv2_nmos_n drive_n inv1_out_n vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u $ fanout 1.7 into the output stage
-xinv2_pmos_n drive_n inv1_out_n vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u $ twice the NMOS for equal edges
+xinv5_nmos_p drive_p inv4_out_p vss vss sg13_lv_nmos w=10u l=0.13u ng=4 as=2.65p ad=1.9p ps=17.12u pd=11.52u $ fanout 1.6 into the output stage
+xinv5_pmos_p drive_p inv4_out_p vdd vdd sg13_lv_pmos w=15u l=0.13u ng=4 as=3.975p ad=2.85p ps=24.62u pd=16.52u $ 1.5 times the NMOS
+xinv5_nmos_n drive_n inv4_out_n vss vss sg13_lv_nmos w=10u l=0.13u ng=4 as=2.65p ad=1.9p ps=17.12u pd=11.52u $ fanout 1.6 into the output stage
+xinv5_pmos_n drive_n inv4_out_n vdd vdd sg13_lv_pmos w=15u l=0.13u ng=4 as=3.975p ad=2.85p ps=24.62u pd=16.52u $ 1.5 times the NMOS
 
 * output stage
-* The output inverter is AC coupled with its input biased from its own output, so the
-* average of ckp and ckn is held at the trip point and the duty cycle stays near 50 %.
-xcap_out_p drive_p out_gate_p cap_cmim w=12.9u l=12.9u $ 250 fF, five times the gate
-xcap_out_n drive_n out_gate_n cap_cmim w=12.9u l=12.9u $ 250 fF, five times the gate
-xres_out_fb_p out_gate_p ckp vss rhigh w=0.5u l=8u $ 24 kohm, settles in a few ns
-xres_out_fb_n out_gate_n ckn vss rhigh w=0.5u l=8u $ 24 kohm, settles in a few ns
-xout_nmos_p ckp out_gate_p vss vss sg13_lv_nmos w=10u l=0.13u ng=4 as=2.65p ad=1.9p ps=17.12u pd=11.52u $ 40 ps edges into 100 fF at tt
-xout_pmos_p ckp out_gate_p vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ twice the NMOS for equal edges
-xout_nmos_n ckn out_gate_n vss vss sg13_lv_nmos w=10u l=0.13u ng=4 as=2.65p ad=1.9p ps=17.12u pd=11.52u $ 40 ps edges into 100 fF at tt
-xout_pmos_n ckn out_gate_n vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ twice the NMOS for equal edges
+* The PMOS is 1.4 times the NMOS, not 1.5. With 1.5 the duty cycle ran from 49.9 % at tt to 54 % at ss and
+* -40 C, and the lower ratio moves every corner down by 1 to 3 %, into 47 to 53 %.
+xout_nmos_p ckp drive_p vss vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u $ 92 % swing into 100 fF at ss
+xout_pmos_p ckp drive_p vdd vdd sg13_lv_pmos w=22.4u l=0.13u ng=8 as=5.096p ad=4.256p ps=31.64u pd=25.44u $ 1.4 times the NMOS
+xout_nmos_n ckn drive_n vss vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u $ 92 % swing into 100 fF at ss
+xout_pmos_n ckn drive_n vdd vdd sg13_lv_pmos w=22.4u l=0.13u ng=8 as=5.096p ad=4.256p ps=31.64u pd=25.44u $ 1.4 times the NMOS
 
 .ends loiva_buf

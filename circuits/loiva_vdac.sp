@@ -1,9 +1,9 @@
 * Loiva tuning DAC
 
 * Segmented 8-bit DAC: d7..d4 switch up to 15 segments of 16 LSB, d3..d0 four
-* binary sources, all PMOS units of w=8u l=2u. vtune runs from 0 to 0.5 V, so the
-* units keep more than 0.6 V of headroom. The varactor's 25 kOhm tap divider is part
-* of the load. The units mirror a local diode
+* binary sources, all PMOS units of w=8u l=2u, into the varactor's 3.2 kOhm tap
+* divider, which is the whole load. vtune runs from 0 to 0.5 V, so the units keep
+* more than 0.6 V of headroom. The units mirror a local diode
 * through a 100 kOhm filter, which keeps the flicker noise of the reference chain
 * and of vbp out of vtune above about 50 kHz. A larger filter lowers the noise
 * further but lengthens the settling of the unit gates after a large code step.
@@ -87,8 +87,7 @@ xsegment15 segment15 pgate vdd vdd sg13_lv_pmos w=128u l=2u ng=16 as=26.72p ad=2
 xselect15 group3 lower3_n segment15 vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 8.8 uA
 xgroup3 vtune upper3_n group3 vdd sg13_lv_pmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u $ four segments
 
-* load and output pole
-xload vtune vss vss rppd w=2u l=28.1u $ 3.67 kOhm, 3.2 kOhm with the varactor's divider, 0.5 V at code 255
+* output pole with the varactor's divider
 xpole1 vtune vss cap_cmim w=68u l=68u $ 6.9 pF
 xpole2 vtune vss cap_cmim w=68u l=68u $ 6.9 pF
 xpole3 vtune vss cap_cmim w=68u l=68u $ 6.9 pF

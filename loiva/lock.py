@@ -1,13 +1,39 @@
 """Injection-lock measurements: per-pulse phase map, lock range and hold instants"""
 
+import re
+import subprocess
+from pathlib import Path
+
 import numpy as np
 
+from loiva import waves
 from loiva.measure import crossings
+from loiva.tank import (BUFFER_LOAD, TUNE_CAPACITANCE, TUNE_RESISTANCE, band_bits, instance, subckt_ports,
+                        wire_loads)
 
+ROOT = Path(__file__).resolve().parent.parent
+TOP = ROOT / "circuits" / "loiva_top.sp"
 F_REF = 250e6
+HARMONIC = 24
+F_NOMINAL = HARMONIC * F_REF
+STEPS_PER_CYCLE = 100
+MAX_STEP = 1 / (F_NOMINAL * STEPS_PER_CYCLE)
 HARMONICS = 3
 GRID = 3600
+FIRST_PULSE = 3.0e-9
+RESET_RELEASE = 0.5e-9
+HOLD_READ = 70e-12
+WALK = 17 / 12
+KICK = 5e-3
+ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|can't find|could not find",
+                   re.M)
 
+
+class SimulationError(RuntimeError):
+    """An ngspice run that failed or left a result that can't be read."""
+
+
+# per-pulse map
 
 def _trace(time, values, name):
     time = np.asarray(time, dtype=float)
@@ -38,26 +64,29 @@ def pulse_edges(time, pulse, level, start=None):
     return np.array(pairs)
 
 
-def per_pulse_map(time, injected, reference, edges, settle=1.0e-9):
+def per_pulse_map(time, injected, reference, edges, reference_time=None):
     """Phase at each pulse and the phase that the pulse takes away.
 
     injected and reference are the differential voltages of two identical tanks, of which only
-    the first is pulsed. edges holds the (rise, fall) times of each pulse. theta (rad) is the
-    phase of the injected tank at the pulse centre, counted from its last rising zero crossing
-    before the pulse, and g (rad) is the phase that the injected tank loses against the
-    reference from before this pulse to before the next, so that theta_next = theta + dw T - g.
-    Every pulse but the last gives one point. Returns (theta, g, period).
+    the first is pulsed; reference_time is the reference's own time axis where it comes from a
+    run of its own. edges holds the (rise, fall) times of each pulse. theta (rad) is the phase of
+    the injected tank at the pulse centre, counted from its last rising zero crossing before the
+    pulse, and g (rad) is the phase that the injected tank loses against the reference from
+    before this pulse to before the next, so that theta_next = theta + dw T - g. Every pulse but
+    the last gives one point. Returns (theta, g, period).
     """
     time, injected = _trace(time, injected, "injected tank")
-    _, reference = _trace(time, reference, "reference tank")
+    if reference_time is None:
+        reference_time = time
+    reference_time, reference = _trace(reference_time, reference, "reference tank")
     edges = np.asarray(edges, dtype=float)
     if edges.ndim != 2 or edges.shape[1] != 2 or len(edges) < 3:
         raise ValueError("need the edges of at least 3 pulses")
     if np.any(edges[:, 1] <= edges[:, 0]) or np.any(np.diff(edges[:, 0]) <= 0):
         raise ValueError("pulse edges out of order")
     own = crossings(time, injected, 0.0, "rise")
-    other = crossings(time, reference, 0.0, "rise")
-    quiet = other[(other > edges[0, 0] - settle) & (other < edges[-1, 1])]
+    other = crossings(reference_time, reference, 0.0, "rise")
+    quiet = other[(other > edges[0, 0] - 1e-9) & (other < edges[-1, 1])]
     if len(quiet) < 10:
         raise ValueError("reference tank has too few zero crossings under the pulses")
     period = (quiet[-1] - quiet[0]) / (len(quiet) - 1)
@@ -73,10 +102,11 @@ def per_pulse_map(time, injected, reference, edges, settle=1.0e-9):
             raise ValueError(f"injected tank has no zero crossing before the pulse at {rise:.4e} s")
         last = before[-1]
         partner = other[np.argmin(np.abs(other - last))]
+        if abs(partner - last) > period:
+            raise ValueError(f"reference tank has no zero crossing near {last:.4e} s")
         lags.append(last - partner)
         cycles = ((rise + fall) / 2 - last) / period
         phases.append(2 * np.pi * (cycles - np.floor(cycles)))
-    lags = np.array(lags)
     shifts = np.diff(lags)
     shifts -= period * np.round(shifts / period)
     return np.array(phases[:-1]), 2 * np.pi * shifts / period, period
@@ -93,12 +123,12 @@ def fit_map(theta, g, harmonics=HARMONICS):
         raise ValueError("theta and g must be equal-length vectors")
     if not (np.all(np.isfinite(theta)) and np.all(np.isfinite(g))):
         raise ValueError("non-finite phase or step")
-    if len(theta) < 2 * harmonics + 3:
+    if len(theta) < 2 * harmonics + 2:
         raise ValueError(f"{len(theta)} points cannot fit {harmonics} harmonics")
     basis = _basis(theta, harmonics)
-    coefficients, *_ = np.linalg.lstsq(basis, g, rcond=None)
     if np.linalg.matrix_rank(basis) < basis.shape[1]:
         raise ValueError("the phases do not spread over the cycle")
+    coefficients, *_ = np.linalg.lstsq(basis, g, rcond=None)
     residual = float(np.sqrt(np.mean((basis @ coefficients - g) ** 2)))
     return coefficients, residual
 
@@ -122,7 +152,9 @@ def lock_range(coefficients, f_ref=F_REF):
 
     A free-running oscillator dw above the injection holds lock where g(theta) = dw T with
     0 < g' < 2, so the range up is the largest g and the range down the smallest, each over
-    2 pi T. theta_mid (rad, in -pi/2 to pi/2) is the stable lock point at the middle of the range.
+    2 pi T. theta_mid (rad, in -pi/2 to pi/2) is the stable lock point at the middle of the range,
+    and push (rad) is g there, the phase each pulse takes at that lock point.
+    Returns (up, down, theta_mid, push).
     """
     grid = np.linspace(-np.pi / 2, np.pi / 2, GRID, endpoint=False)
     values = evaluate(coefficients, grid)
@@ -132,22 +164,21 @@ def lock_range(coefficients, f_ref=F_REF):
     if top <= 0 or bottom >= 0:
         raise ValueError("the map does not hold lock at zero detuning")
     middle = (top + bottom) / 2
-    stable = (slope > 0) & (slope < 2)
-    cross = np.flatnonzero(stable & (np.sign(values - middle) != np.sign(np.roll(values, -1) - middle)))
+    following = np.roll(values, -1)
+    cross = np.flatnonzero((values - middle <= 0) & (following - middle > 0) & (slope > 0) & (slope < 2))
     if len(cross) == 0:
         raise ValueError("no stable lock point at the middle of the range")
     index = cross[np.argmin(np.abs(grid[cross]))]
-    step = grid[1] - grid[0]
-    low, high = values[index] - middle, values[(index + 1) % GRID] - middle
-    theta_mid = grid[index] + step * low / (low - high)
-    return top * f_ref / (2 * np.pi), -bottom * f_ref / (2 * np.pi), float(theta_mid)
+    low, high = values[index] - middle, following[index] - middle
+    theta_mid = grid[index] + (grid[1] - grid[0]) * low / (low - high)
+    return top * f_ref / (2 * np.pi), -bottom * f_ref / (2 * np.pi), float(theta_mid), middle
 
 
 def held_phase(theta, held):
     """First-harmonic fit of a held voltage against the tank phase at the pulse centre.
 
-    Returns (amplitude, phase, offset) of held = offset + amplitude sin(theta + phase),
-    so phase (rad) is how far after the pulse centre the front end holds.
+    Returns (amplitude, phase, offset) of held = offset + amplitude sin(theta + phase), so
+    phase (rad) is how far after the pulse centre the front end holds.
     """
     theta = np.asarray(theta, dtype=float)
     held = np.asarray(held, dtype=float)
@@ -156,8 +187,175 @@ def held_phase(theta, held):
     if not (np.all(np.isfinite(theta)) and np.all(np.isfinite(held))):
         raise ValueError("non-finite phase or held voltage")
     basis = np.column_stack([np.ones_like(theta), np.sin(theta), np.cos(theta)])
+    if np.linalg.matrix_rank(basis) < 3:
+        raise ValueError("the phases do not spread over the cycle")
     (offset, sine, cosine), *_ = np.linalg.lstsq(basis, held, rcond=None)
     amplitude = float(np.hypot(sine, cosine))
     if amplitude == 0:
         raise ValueError("held voltage does not follow the tank")
     return amplitude, float(np.arctan2(cosine, sine)), float(offset)
+
+
+def hold_skew(theta_mid, fit, tank_amplitude):
+    """Where a front end holds against the phase-response zero.
+
+    fit is held_phase's result. Returns (skew in rad of the tank cycle, the held voltage at the
+    lock point in the middle of the range referred to the tank through the front end's gain).
+    """
+    amplitude, phase, offset = fit
+    if tank_amplitude <= 0:
+        raise ValueError("tank amplitude must be positive")
+    skew = float(np.angle(np.exp(1j * (theta_mid + phase))))
+    held = offset + amplitude * np.sin(theta_mid + phase)
+    return skew, held * tank_amplitude / amplitude
+
+
+def reference_period(f_tank, walk=WALK):
+    """Reference period (s) that walks the pulses through the tank phase by walk x pi a pulse.
+
+    With walk = 17/12 each pulse lands 5 pi / 12 further on in the half cycle of the map, far from
+    any lock, and twelve pulses visit twelve different phases.
+    """
+    if f_tank <= 0:
+        raise ValueError("tank frequency must be positive")
+    return HARMONIC / f_tank * (1 + walk / (2 * HARMONIC))
+
+
+def read_held(time, plus, minus, edges, delay=HOLD_READ):
+    """Held differential voltage plus - minus, read delay after each pulse centre."""
+    time, plus = _trace(time, plus, "held plus")
+    _, minus = _trace(time, minus, "held minus")
+    instants = np.asarray(edges, dtype=float).mean(axis=1) + delay
+    if instants[-1] > time[-1]:
+        raise ValueError("trace ends before the last held value")
+    return np.interp(instants, time, plus - minus)
+
+
+# decks
+
+class MapDeck:
+    """Decks of the lock bench: a pulsed tank with its real loads, and the same tank left alone."""
+
+    def __init__(self, header, netlist, vdd, top=TOP):
+        self.header = Path(header)
+        self.netlist = Path(netlist)
+        self.vdd = float(vdd)
+        self.text = self.netlist.read_text()
+        self.top = Path(top).read_text()
+
+    def ports(self, name):
+        return subckt_ports(self.text, name)
+
+    def sampler(self, label, inp, inn, trk, clk, q):
+        connect = {"inp": inp, "inn": inn, "trk": trk, "clk": clk, "q": q, "vdd": "vdd", "vss": "0"}
+        connect |= {f"t{bit}": "0" for bit in range(7)}
+        return instance(label, "loiva_sampler", self.ports("loiva_sampler"), connect)
+
+    def lines(self, title, temp, band, vtune, tref, stop, pulsed):
+        bits = band_bits(band)
+        lines = [f"* Loiva lock {title}", f'.include "{self.header}"', f'.include "{self.netlist}"']
+        if temp is not None:
+            lines.append(f".temp {temp:g}")
+        lines += [
+            "",
+            "* supply, reference current and enables",
+            "vdd vdd 0 {vdd}",
+            "iref vdd iref 20u",
+            "venable enable 0 {vdd}",
+            "",
+            "* band bits and tuning voltage at the DAC's output, with its pole capacitance",
+            *(f"vband{bit} band{bit}_b 0 {level * self.vdd:.4g}" for bit, level in enumerate(bits)),
+            f"vtune tune_source 0 {vtune:.4g}",
+            f"rtune tune_source vtune {TUNE_RESISTANCE}",
+            f"ctune vtune 0 {TUNE_CAPACITANCE}",
+            "",
+            "* bias and tank",
+            "xbias iref enable vbn vbp vdd 0 loiva_bias",
+            "xcoil outp outn ct 0 loiva_coil",
+            "xosc outp outn ct vbp enable vdd 0 loiva_osc",
+            "xbank outp outn band0_b band1_b band2_b band3_b vdd 0 loiva_bank",
+            "xvar outp outn vtune 0 loiva_var",
+            "",
+            "* tank loads",
+            "xdiv2 outp outn vbn div3g vdd 0 loiva_div2",
+            "xbuf outp outn vbn ckp ckn vdd 0 loiva_buf",
+            f"cckp ckp 0 {BUFFER_LOAD}",
+            f"cckn ckn 0 {BUFFER_LOAD}",
+            "",
+            "* reference through 50 ohm and the SoC driver, on a supply of its own",
+            f"vref ref_source 0 pulse(0 {{vdd}} {FIRST_PULSE - 0.2e-9:.6e} 30p 30p {tref / 2 - 30e-12:.6e} "
+            f"{tref:.6e})",
+            "rref ref_source ref_in 50",
+            "vdd_soc vdd_soc 0 {vdd}",
+            "xref_driver ref ref_in vdd_soc 0 sg13g2_buf_2",
+            "",
+        ]
+        nets = {"outp", "outn", "ct", "vtune", "vbn", "vbp", "div3g", "samp", "quad"}
+        nets |= {f"band{bit}_b" for bit in range(4)}
+        if pulsed:
+            # The reset is released before the first pulse; the kit's flip-flops need it held that long.
+            connect = {"ref": "ref", "rstn": "rstn", "inj_en": "enable", "samp_en": "enable", "pulse": "pulse",
+                       "pulse_b": "pulse_b", "trkc": "trkc", "trkq": "trkq", "dclk": "dclk", "clk62": "clk62",
+                       "vdd": "vdd", "vss": "0"}
+            injector = {"outp": "outp", "outn": "outn", "pulse": "pulse", "pulse_b": "pulse_b", "vss": "0"}
+            lines += [
+                "* pulse generator, injector and both samplers",
+                f"vrstn rstn_source 0 pwl(0 0 {RESET_RELEASE:.3e} 0 {RESET_RELEASE + 30e-12:.3e} {{vdd}})",
+                "rrstn rstn_source rstn 50",
+                instance("xpulsegen", "loiva_pulsegen", self.ports("loiva_pulsegen"), connect),
+                instance("xinj", "loiva_inj", self.ports("loiva_inj"), injector),
+                self.sampler("xsamp", "outn", "outp", "trkc", "dclk", "samp"),
+                self.sampler("xquad", "outp", "outn", "trkq", "dclk", "quad"),
+                "xlogic clk62_b clk62 vdd 0 sg13g2_inv_1",
+            ]
+            nets |= {"pulse", "pulse_b", "trkc", "trkq", "dclk", "clk62"}
+        else:
+            injector = {"outp": "outp", "outn": "outn", "pulse": "0", "pulse_b": "vdd", "vss": "0"}
+            lines += [
+                "* injector held off, samplers holding",
+                "cref ref 0 20f",
+                instance("xinj", "loiva_inj", self.ports("loiva_inj"), injector),
+                self.sampler("xsamp", "outn", "outp", "0", "0", "samp"),
+                self.sampler("xquad", "outp", "outn", "0", "0", "quad"),
+            ]
+        lines += ["", "* estimated wire loads", *wire_loads(self.top, nets)]
+        lines += [
+            "",
+            "* start-up kick, the same in both decks",
+            f"ikick outn outp pulse(0 {KICK} 10p 10p 10p 20p 1)",
+            "",
+            ".control",
+            "set num_threads=1",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            f"tran {MAX_STEP:.6e} {stop:.6e} 0 {MAX_STEP:.6e}",
+            "rusage time tranpoints",
+        ]
+        saves = ["v(outp)", "v(outn)"]
+        if pulsed:
+            saves += ["v(pulse)", "v(trkc)", "v(trkq)", "v(dclk)", "v(xsamp.hold_p)", "v(xsamp.hold_n)",
+                      "v(xquad.hold_p)", "v(xquad.hold_n)"]
+        lines += [f"wrdata {title}.txt {' '.join(saves)}", ".endc", ".end"]
+        return "\n".join(lines) + "\n"
+
+
+def run(folder, label, text):
+    """Run one deck in folder; returns (waves, seconds, points). Any ngspice error raises."""
+    folder = Path(folder)
+    path = folder / f"{label}.sp"
+    path.write_text(text)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{label}.log").write_text(log)
+    bad = ERROR.findall(log)
+    if done.returncode != 0 or bad:
+        raise SimulationError(f"{label}: ngspice failed ({bad[:3] or done.returncode})")
+    seconds = re.search(r"Total analysis time \(seconds\) = (\S+)", log)
+    points = re.search(r"Transient timepoints = (\S+)", log)
+    if not seconds or not points:
+        raise SimulationError(f"{label}: no run statistics in the log")
+    try:
+        result = waves.read_wrdata(folder / f"{label}.txt")
+    except ValueError as error:
+        raise SimulationError(str(error)) from error
+    return result, float(seconds[1]), int(points[1])

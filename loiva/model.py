@@ -165,6 +165,11 @@ class Stimulus:
     temperature in C; reference_phase in rad of the tank (a phase step of the reference);
     frequency_offset in Hz added to the tank (a detuning step); start_phase is theta at t = 0.
     The run writes its waves every sample seconds after linear interpolation.
+
+    With the sequencer, two stimuli start where lock first rises: ramp = (from C, to C, duration s) moves the
+    temperature linearly, and kick = (delay s, step Hz) steps the tank's frequency that long after lock.
+    The node since holds the time from lock in ms, and ramp_on goes high at lock. stop_after_lock (s) ends the
+    run that long after lock, and stop then only bounds it.
     """
 
     stop: float
@@ -179,6 +184,9 @@ class Stimulus:
     measures: list = field(default_factory=list)
     optional_measures: list = field(default_factory=list)
     decisions: bool = False
+    ramp: tuple = None
+    kick: tuple = None
+    stop_after_lock: float = None
 
 
 @dataclass
@@ -260,6 +268,8 @@ def deck_text(parameters, stimulus, label, saves):
     target_mhz = HARMONIC * fref / 1e6
     low, high = tank.temperatures
     temperature = s.temperature or [(0.0, low)]
+    if s.ramp is not None and s.temperature is not None:
+        raise ValueError("give either a temperature list or a ramp from lock")
     samplers = p.samplers
 
     lines = [f"* Loiva model {label}", ""]
@@ -344,15 +354,38 @@ def deck_text(parameters, stimulus, label, saves):
     lines += ["+ )", f"rpole target vtune {resistance:g}",
               f"cpole vtune 0 {1 / (2 * np.pi * resistance * p.vdac.pole):.6g}", ""]
 
+    # stimuli that start at lock
+    kick = "0"
+    if s.ramp is not None or s.kick is not None or s.stop_after_lock is not None:
+        if not sequence:
+            raise ValueError("ramp and kick start at lock, which only the sequencer reports")
+        lines += [
+            "* time since lock first rose, in ms",
+            "alatch_lock hi d_lock lo lo d_locked d_locked_n latch",
+            "alocked [d_locked] [ramp_on] level_out",
+            "bsince 0 since i = 1e-3*v(ramp_on)",
+            "csince since 0 1e-6",
+            "rsince since 0 1e12",
+        ]
+        if s.ramp is not None:
+            begin, end, duration = s.ramp
+            temperature = None
+            lines.append(f"btemperature temperature 0 v = {begin:g} + {end - begin:g}*min(v(since)/{duration * 1e3:.9g}, 1)")
+        if s.kick is not None:
+            delay, step = s.kick
+            kick = f"{step / 1e6:.9g}*min(max((v(since) - {delay * 1e3:.9g})/1e-4, 0), 1)"
+        lines.append("")
+
     # tank
     keys = np.concatenate([band_ * KEY_PITCH + tank.vtune for band_ in range(16)])
     lines += [
         "* free-running tank: band and vtune tables at both temperature ends, detuning in MHz",
-        f"vtemperature temperature 0 pwl({_pwl(temperature)})",
+        *([f"vtemperature temperature 0 pwl({_pwl(temperature)})"] if temperature is not None else []),
+        f"bkick kick 0 v = {kick}",
         f"voffset offset 0 pwl({_pwl(s.frequency_offset, 1e-6)})",
         f"bkey key 0 v = {KEY_PITCH:g}*floor(v(band) + 0.5) + v(vtune)",
         "bdetune detune 0 v = (1 - v(share))*v(cold) + v(share)*v(hot)"
-        f" + {tank.tspc_shift / 1e6:.9g}*v(tspc_en) + v(offset) - {target_mhz:.9g}",
+        f" + {tank.tspc_shift / 1e6:.9g}*v(tspc_en) + v(offset) + v(kick) - {target_mhz:.9g}",
         f"bshare share 0 v = (v(temperature) - {low:g}) / {high - low:g}",
     ]
     lines += ["bcold cold 0 v = pwl(v(key)"]
@@ -401,7 +434,10 @@ def deck_text(parameters, stimulus, label, saves):
     if sequence:
         lines += [
             "* band-search divider: a phase accumulator at the oscillator's own frequency over 96",
-            "adivider frequency d_div62_free divider",
+            "* d_osc finds its edges by exact time equality, so a control that moves by rounding between",
+            "* Newton iterations makes it miss them and stall; the control is held on a 100 Hz grid.",
+            "bdivider_control divider_control 0 v = floor(v(frequency)*1e4 + 0.5)*1e-4",
+            "adivider divider_control d_div62_free divider",
             f".model divider d_osc(cntl_array=[-1000 1000] freq_array=[{(target_mhz - 1000) * 1e6 / DIVIDER:.9g}"
             f" {(target_mhz + 1000) * 1e6 / DIVIDER:.9g}]",
             "+ duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12)",
@@ -427,6 +463,7 @@ def deck_text(parameters, stimulus, label, saves):
         f"pre_osdi {OSDI}",
         "set num_threads=1",
         "save " + " ".join(sorted(set(saves) | set(_measured(s.measures + s.optional_measures)))),
+        *([f"stop when v(since) > {s.stop_after_lock * 1e3:.9g}"] if s.stop_after_lock is not None else []),
         "run",
         "rusage totiter traniter tranpoints time",
     ]
@@ -450,6 +487,7 @@ def _measured(lines):
 SAVES = ["v(phase)", "v(detune)", "v(frequency)", "v(vtune)", "v(code)", "v(temperature)", "v(held_centre)",
 ]
 SEQUENCE_SAVES = ["v(band)", "v(trim)", "v(state)", "v(lock)", "v(lol)", "v(fail)"]
+TRIGGER_SAVES = ["v(ramp_on)", "v(since)"]
 
 
 def build_osdi():
@@ -468,7 +506,8 @@ def run(parameters, stimulus, folder, label, saves=None):
     build_osdi()
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    saves = list(saves or SAVES + (SEQUENCE_SAVES if isinstance(stimulus.logic, Sequence) else []))
+    saves = list(saves or SAVES + (SEQUENCE_SAVES if isinstance(stimulus.logic, Sequence) else [])
+                 + (TRIGGER_SAVES if stimulus.ramp or stimulus.kick or stimulus.stop_after_lock else []))
     deck = folder / f"{label}.sp"
     deck.write_text(deck_text(parameters, stimulus, label, saves))
     print(f"model: running {label} to {stimulus.stop * 1e6:.3g} us", flush=True)

@@ -205,7 +205,8 @@ class Deck:
             ".control",
             "set num_threads=1",
             *([f"dc vcode 0.5 {CODES - 0.5} 1", "print v(vtune)"] if codes is None else
-              [line for code in codes for line in (f"dc vcode {code + 0.5} {code + 0.5} 1", "print v(vtune)")]),
+              [line for code in codes for line in (f"dc vcode {code + 0.5} {code + 0.5} 1", "let tune = v(vtune)",
+                                                   f"echo transfer {code} $&tune")]),
             ".endc",
             ".end",
         ]
@@ -302,6 +303,12 @@ def parse_operating_points(log, count):
 def parse_transfer(log, codes=None):
     """vtune (V) at every code, or at the given codes, from a transfer deck's printed sweeps."""
     found = {}
+    if codes is not None:
+        found = {int(code): float(volts) for code, volts in re.findall(r"^transfer (\d+) (\S+)$", log, re.M)}
+        missing = [code for code in codes if code not in found]
+        if missing or len(found) != len(codes):
+            raise SimulationError(f"DAC transfer: codes {missing} missing")
+        return np.array([found[code] for code in codes])
     for _, sweep, volts in re.findall(r"^(\d+)\s+(\S+)\s+(\S+)\s*$", log, re.M):
         try:
             code = float(sweep) - 0.5
@@ -310,7 +317,7 @@ def parse_transfer(log, codes=None):
             continue
         if abs(code - round(code)) > 1e-6:
             raise SimulationError(f"DAC transfer: a sweep point at {sweep} is not a half code")
-    codes = list(range(CODES)) if codes is None else list(codes)
+    codes = list(range(CODES))
     missing = [code for code in codes if code not in found]
     if missing or len(found) != len(codes):
         raise SimulationError(f"DAC transfer: read codes {sorted(found)[:8]}..., expected {len(codes)} codes")
@@ -378,19 +385,21 @@ def tank_frequency(result, start, stop, step=MAX_STEP):
     return trap_corrected(measure.frequency(time, vd, start, stop), step), swing
 
 
-def periods_per_edge(time, fast, slow, level):
-    """Cycles of fast between successive rising edges of slow (fractional), one entry a slow period."""
-    edges = measure.crossings(time, slow, level, "rise")
-    if len(edges) < 2:
-        raise ValueError(f"{len(edges)} rising edges of the divided clock, at least 2 needed")
+def periods_per_edge(time, fast, slow, level, after=0.0):
+    """Cycles of fast in each period of slow, from rising edge to rising edge and from falling edge to falling
+    edge, counting only edges of slow after the given time (s)."""
     rises = measure.crossings(time, fast, 0.0, "rise")
     counts = []
-    for first, last in zip(edges[:-1], edges[1:]):
-        inside = rises[(rises >= first) & (rises < last)]
-        if len(inside) < 2:
-            raise ValueError("no oscillator edges between two divided edges")
-        period = np.mean(np.diff(inside))
-        counts.append((last - first) / period)
+    for edge in ("rise", "fall"):
+        edges = measure.crossings(time, slow, level, edge)
+        edges = edges[edges > after]
+        for first, last in zip(edges[:-1], edges[1:]):
+            inside = rises[(rises >= first) & (rises < last)]
+            if len(inside) < 2:
+                raise ValueError("no oscillator edges between two divided edges")
+            counts.append((last - first) / np.mean(np.diff(inside)))
+    if not counts:
+        raise ValueError("no whole period of the divided clock")
     return counts
 
 

@@ -1,24 +1,9 @@
 // Loiva sequencer for d_cosim
 
-// One vector each way, as in loiva_cosim. The lengths are parameters, so a
-// bench that needs short states builds its own library with -G overrides;
-// SkipSearch starts CENTRE from StartBand and StartCode after the trim.
-//
-// inputs    bits   outputs   bits
-// clk       5      band      31:28
-// rstn      4      dac       27:20
-// samp      3      trim      19:13
-// quad      2      tspc_en   12
-// div62     1      samp_en   11
-// lol_clear 0      inj_en    10
-//                  osc_en    9
-//                  bias_en   8
-//                  lock      7
-//                  lol       6
-//                  fail      5
-//                  state     4:2
-//                  steady    1
-//                  lol_cause 0
+// One vector each way, as in loiva_cosim, so the first node of each d_cosim
+// list is the top bit below. The lengths are parameters, so a bench that
+// needs short states builds its own library with -G overrides; SkipSearch
+// starts CENTRE from StartBand and StartCode after the trim.
 
 module loiva_cosim_sequence #(
     parameter int BiasCycles    = 256,

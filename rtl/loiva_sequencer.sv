@@ -94,16 +94,20 @@ module loiva_sequencer (
     logic [8:0]         middle_sum;
     logic [7:0]         middle_code;
     logic               middle_half;
+    logic               better;
+    logic [17:0]        least_error;
 
     // count against the window, which is the count at exactly 24 x fref
-    assign difference = $signed({1'b0, count_value}) - $signed({3'b0, count_window});
-    assign magnitude  = difference[18] ? 18'(-difference) : difference[17:0];
+    assign difference  = $signed({1'b0, count_value}) - $signed({3'b0, count_window});
+    assign magnitude   = difference[18] ? 18'(-difference) : difference[17:0];
 
     // A higher band lowers the frequency and a higher code raises it.
-    assign bank_kept  = difference[18] ? (band & ~band_bit) : band;
-    assign code_kept  = (difference > 0) ? (code & ~code_bit) : code;
+    assign bank_kept   = difference[18] ? (band & ~band_bit) : band;
+    assign code_kept   = (difference > 0) ? (code & ~code_bit) : code;
     assign middle_sum  = {1'b0, upper_code} + {1'b0, code};
     assign middle_code = 8'(middle_sum >> 1);
+    assign better      = magnitude < best_error;
+    assign least_error = better ? magnitude : best_error;
 
     assign fail   = state == Fail;
     assign track  = state == Track;
@@ -234,7 +238,8 @@ module loiva_sequencer (
                                     end
                                 end
 
-                                // Two bands bracket the target at mid-code; the nearer one has its code nearer mid-span.
+                                // Of the two bands that bracket the target at mid-code, the nearer
+                                // one has its code nearer mid-span.
                                 SearchNeighbour: begin
                                     search        <= SearchCode;
                                     code          <= 8'd128;
@@ -250,7 +255,7 @@ module loiva_sequencer (
 
                                 // DAC search, keeping the best code seen
                                 default: begin
-                                    if (magnitude < best_error) begin
+                                    if (better) begin
                                         best_error <= magnitude;
                                         best_band  <= band;
                                         best_code  <= code;
@@ -258,24 +263,18 @@ module loiva_sequencer (
                                     if (code_bit != 8'd1) begin
                                         code_bit <= code_bit >> 1;
                                         code     <= code_kept | (code_bit >> 1);
-                                    end else if (other_pending
-                                                 && (magnitude < best_error ? magnitude : best_error)
-                                                    > {10'd0, band_tolerance}) begin
+                                    end else if (other_pending && least_error > {10'd0, band_tolerance}) begin
                                         other_pending <= 1'b0;
                                         band          <= other_band;
                                         code          <= 8'd128;
                                         code_bit      <= 8'd128;
                                     end else begin
                                         // finish on the best code of either band
-                                        if (magnitude < best_error) begin
-                                            band <= band;
-                                            code <= code;
-                                        end else begin
+                                        if (!better) begin
                                             band <= best_band;
                                             code <= best_code;
                                         end
-                                        if ((magnitude < best_error ? magnitude : best_error)
-                                            > {10'd0, fail_tolerance}) begin
+                                        if (least_error > {10'd0, fail_tolerance}) begin
                                             state <= Fail;
                                         end else begin
                                             state   <= Inject;

@@ -136,7 +136,14 @@ def test_divider_flags_a_wrong_ratio():
     assert tank.divider_errors([96.0, 95.0, 97.0]) == 2
 
 
-def test_divider_fails_without_two_edges():
+def test_divider_skips_edges_before_the_start():
+    time, fast, slow = divided(96)
+    counts = tank.periods_per_edge(time, fast, slow, 0.6, after=20e-9)
+    assert len(counts) >= 1 and tank.divider_errors(counts) == 0
+    assert len(counts) < len(tank.periods_per_edge(time, fast, slow, 0.6))
+
+
+def test_divider_fails_without_a_whole_period():
     with pytest.raises(ValueError):
         tank.periods_per_edge(*divided(96, stop=10e-9), 0.6)
     with pytest.raises(ValueError):

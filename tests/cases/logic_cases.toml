@@ -68,6 +68,13 @@ lock_range_mhz = 14.0
 residual_mhz = -1.0
 stop_us = 190.0
 
+# the whole chain from reset: trim, band search, CENTRE and TRACK
+[[case]]
+name = "search_to_lock"
+expect = "lock"
+lock_range_mhz = 8.0
+stop_us = 520.0
+
 # The reference phase moves half a tank cycle while CENTRE waits at the midpoint of the first case.
 [[case]]
 name = "other_lock_point"

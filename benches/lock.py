@@ -1,0 +1,154 @@
+#!/usr/bin/env python3
+# Injection lock: per-pulse map, lock range and hold instants
+
+import os
+import sys
+import time as clock
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from loiva import lock  # noqa: E402
+from loiva.measure import amplitude, frequency  # noqa: E402
+
+BAND_GUESS = 7
+BAND_STEP = 65e6
+VTUNE = 0.25
+PROBE_STOP = 2.5e-9
+PROBE_FROM = 1.5e-9
+MAP_PULSES = 13
+END_PULSES = 8
+ENDS = (-40.0, 125.0)
+
+
+def environment():
+    try:
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        temp = float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError) as error:
+        sys.exit(f"lock: signoff environment incomplete ({error})")
+    for path in (header, netlist):
+        if not path.is_file():
+            sys.exit(f"lock: missing {path}")
+    return header, netlist, folder, vdd, temp
+
+
+def simulate(folder, label, text, tally):
+    print(f"running {label}", flush=True)
+    try:
+        result, seconds, points = lock.run(folder, label, text)
+    except lock.SimulationError as error:
+        sys.exit(f"lock: {error}")
+    tally.append((seconds, points))
+    return result
+
+
+def tank_frequency(deck, folder, temp, band, tally):
+    """Free-running frequency of the quiet tank in band at the bench's tuning voltage."""
+    label = f"probe_{temp:+.0f}_b{band}"
+    text = deck.lines(label, temp, band, VTUNE, 4e-9, PROBE_STOP, pulsed=False)
+    result = simulate(folder, label, text, tally)
+    vd = result["v(outp)"] - result["v(outn)"]
+    return frequency(result["time"], vd, PROBE_FROM, PROBE_STOP)
+
+
+def measure_map(deck, folder, vdd, temp, pulses, tally):
+    """Per-pulse map and held voltages at one temperature, nearest band to 6.0 GHz."""
+    band = BAND_GUESS
+    first = tank_frequency(deck, folder, temp, band, tally)
+    band = min(15, max(0, band + round((first - lock.F_NOMINAL) / BAND_STEP)))
+    f_tank = first if band == BAND_GUESS else tank_frequency(deck, folder, temp, band, tally)
+    tref = lock.reference_period(f_tank)
+    stop = lock.FIRST_PULSE + (pulses + 0.3) * tref
+
+    tag = f"{temp:+.0f}"
+    reference = simulate(folder, f"quiet_{tag}", deck.lines(f"quiet_{tag}", temp, band, VTUNE, tref, stop,
+                                                            pulsed=False), tally)
+    pulsed = simulate(folder, f"pulsed_{tag}", deck.lines(f"pulsed_{tag}", temp, band, VTUNE, tref, stop,
+                                                          pulsed=True), tally)
+    time = pulsed["time"]
+    vd = pulsed["v(outp)"] - pulsed["v(outn)"]
+    reference_vd = reference["v(outp)"] - reference["v(outn)"]
+    edges = lock.pulse_edges(time, pulsed["v(pulse)"], vdd / 2, lock.FIRST_PULSE - 0.3e-9)
+    if len(edges) < pulses:
+        sys.exit(f"lock: {len(edges)} pulses at {tag} C, {pulses} expected")
+    edges = edges[:pulses]
+    theta, g, period = lock.per_pulse_map(time, vd, reference_vd, edges, reference_time=reference["time"])
+    harmonics = lock.HARMONICS if len(theta) >= 2 * lock.HARMONICS + 4 else 2
+    coefficients, residual = lock.fit_map(theta, g, harmonics)
+    up, down, theta_mid, push = lock.lock_range(coefficients)
+
+    # held voltages in the frame of outp - outn; the centre sampler reads outn - outp
+    tank = amplitude(reference["time"], reference_vd, lock.FIRST_PULSE, stop)
+    centre = -lock.read_held(time, pulsed["v(xsamp.hold_p)"], pulsed["v(xsamp.hold_n)"], edges[:-1])
+    quad = lock.read_held(time, pulsed["v(xquad.hold_p)"], pulsed["v(xquad.hold_n)"], edges[:-1])
+    centre_fit = lock.held_phase(theta, centre)
+    quad_fit = lock.held_phase(theta, quad)
+    skew, skew_volts = lock.hold_skew(theta_mid, centre_fit, tank)
+
+    omega = 2 * np.pi / period
+    table = folder / f"map_{tag}.csv"
+    rows = ["theta_rad,g_rad,centre_held_v,quad_held_v"]
+    rows += [f"{a:.6f},{b:.6f},{c:.6f},{d:.6f}" for a, b, c, d in zip(theta, g, centre, quad)]
+    table.write_text("\n".join(rows) + "\n")
+    widths = (edges[:, 1] - edges[:, 0]) * 1e12
+    return dict(temp=temp, band=band, f_tank=f_tank, tref=tref, period=period, coefficients=coefficients,
+                residual=residual, up=up, down=down, theta_mid=theta_mid, push=push, tank=tank,
+                zero_ps=-theta_mid / omega * 1e12, centre_ps=-centre_fit[1] / omega * 1e12,
+                quad_ps=-quad_fit[1] / omega * 1e12, skew_ps=skew / omega * 1e12, skew_mv=skew_volts * 1e3,
+                quad_delay_ps=(centre_fit[1] - quad_fit[1]) / omega * 1e12, gain=centre_fit[0] / tank,
+                width_ps=float(np.mean(widths)), points=len(theta))
+
+
+def report(result, main):
+    tag = f"{result['temp']:+.0f}C"
+    print(f"map at {tag}: band {result['band']}, tank {result['f_tank'] / 1e9:.4f} GHz, "
+          f"{result['points']} pulses, pulse {result['width_ps']:.1f} ps, fit residual {result['residual']:.4f} rad")
+    names = ["c"] + [f"{kind}{m}" for m in range(1, (len(result["coefficients"]) - 1) // 2 + 1) for kind in "ab"]
+    print("map coefficients (rad): " + ", ".join(f"{name} {value:+.4f}"
+                                                 for name, value in zip(names, result["coefficients"])))
+    if main:
+        print(f"range_up_mhz = {result['up'] / 1e6:.3f}")
+        print(f"range_down_mhz = {result['down'] / 1e6:.3f}")
+        print(f"push_rad = {result['push']:.4f}")
+        print(f"map_amplitude_rad = {np.hypot(*result['coefficients'][1:3]):.4f}")
+        print(f"zero_ps = {result['zero_ps']:.2f}")
+        print(f"tank_v = {result['tank']:.4f}")
+    print(f"hold_centre_ps = {result['centre_ps']:.2f}")
+    print(f"hold_quad_ps = {result['quad_ps']:.2f}")
+    print(f"skew_ps = {result['skew_ps']:.2f}")
+    print(f"skew_mv = {abs(result['skew_mv']):.1f}")
+    print(f"quad_delay_ps = {result['quad_delay_ps']:.2f}")
+
+
+def main():
+    header, netlist, folder, vdd, temp = environment()
+    deck = lock.MapDeck(header, netlist, vdd)
+    tally = []
+    began = clock.process_time()
+
+    # map at the corner, then the temperature ends the corner does not sit at
+    results = [measure_map(deck, folder, vdd, temp, MAP_PULSES, tally)]
+    for end in ENDS:
+        if abs(end - temp) > 1:
+            results.append(measure_map(deck, folder, vdd, end, END_PULSES, tally))
+    for index, result in enumerate(results):
+        report(result, index == 0)
+
+    by_temp = {round(result["temp"]): result for result in results}
+    cold, hot = by_temp[round(ENDS[0])], by_temp[round(ENDS[1])]
+    print(f"hold_drift_ps = {abs(hot['skew_ps'] - cold['skew_ps']):.2f}")
+    seconds = sum(seconds for seconds, _ in tally)
+    points = sum(points for _, points in tally)
+    print(f"steps = {points}")
+    print(f"cpu_s = {seconds + clock.process_time() - began:.0f}")
+
+
+if __name__ == "__main__":
+    main()

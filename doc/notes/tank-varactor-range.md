@@ -11,4 +11,4 @@ This is not fixed. You can fix it in either of two ways:
 
 Until then the logic and the model must use the measured f(code) curve, which is steep at the low codes and flat at the high ones. A band search with the DAC at mid code reads the top of the band, not its middle.
 
-Fix: the tuning DAC now spans 0 to 0.5 V (the pedestal source was removed and the load resistor shortened to 3.2 kOhm, with the pole capacitance raised to 41 pF to keep the pole near 1.2 MHz). The capacitance step now lies mid-range. The varactor was not halved, so the DAC step is about 1.8 to 2.4 MHz a code near mid-range at typical (closed-loop code search), well above the plan's 0.73 MHz. Halving the varactor and restoring the fixed capacitance comes with the oscillator bench.
+Fix: the tuning DAC now spans 0 to 0.5 V (the pedestal source was removed), and the varactor sits on a tap at a third of vtune, sized for the span alone. doc/notes/tank-code-step.md gives the code step that this leaves.
