@@ -44,13 +44,13 @@ HOLD_NODES = ("hold_p", "hold_n")
 OBSERVED_BITS = 8
 PRESET_OFFSET = 2
 START_ERROR_DEG = 60.0
-MODEL_SETTLE = 150e-6
+MODEL_SETTLE = 300e-6
+MODEL_SETTLED_CODES = 0.25
 MODEL_AVERAGE = 20e-6
-MODEL_HOLD = 2e-6
+MODEL_HOLD = 1e-6
 MODEL_STEP_READ = 60e-9
 MODEL_SAMPLE = 0.1e-9
 MODEL_CODE_TIE = 2e6
-FRACTION_BITS = 11
 
 
 class Environment:
@@ -188,12 +188,6 @@ def initial_lines(values):
     return [f".ic v({node})={value:.9g}" for node, value in sorted(values.items())]
 
 
-def inductors(values):
-    """Inductor currents from an operating point's branch currents."""
-    return {name[:-len("#branch")]: value for name, value in values.items()
-            if name.startswith("l.") and name.endswith("#branch")}
-
-
 def control(stop, saves, label, start=0.0, raw=False):
     lines = [
         f"tran {MAX_STEP:.6e} {stop:.9e} {start:.9e} {MAX_STEP:.6e}",
@@ -229,9 +223,10 @@ def quiet_state(data, windings, vdiff):
 
 
 class Decks:
-    def __init__(self, env):
+    def __init__(self, env, top_path=top.TOP):
         self.env = env
-        self.netlist = top.Netlist()
+        self.top_path = Path(top_path)
+        self.netlist = top.Netlist(self.top_path)
         self.top_ports = [("0" if port == "vss" else port) for port in self.netlist.ports] + ["loiva_top"]
         cells = env.netlist.read_text()
         self.ports_of = lambda cell: top.cell_ports(cells, cell)
@@ -275,7 +270,7 @@ class Decks:
     def operating_point(self, start):
         """Every node of the whole deck with the logic's outputs held at their presets."""
         lines = [f"* Loiva top level operating point, band {start.band} code {start.code}"]
-        lines += bench_lines(self.env, f'.include "{top.TOP}"', self.top_ports, [1.0], 1.0, 1.0, logic_levels(start))
+        lines += bench_lines(self.env, f'.include "{self.top_path}"', self.top_ports, [1.0], 1.0, 1.0, logic_levels(start))
         lines += [".option itl1=1000", ".control", "set num_threads=1", "op", "print all", ".endc", ".end"]
         log = self.env.simulate("op", "\n".join(lines) + "\n", transient=False)
         try:
@@ -397,7 +392,7 @@ class Decks:
         saves += [f"v(integ{bit})" for bit in range(OBSERVED_BITS)] + [f"v(dac{bit})" for bit in range(8)]
         saves += [f"v({node})" for node in self.hold or []]
         lines = [f"* Loiva whole top level {label}, band {start.band} code {start.code} trim {start.trim}"]
-        lines += bench_lines(self.env, f'.include "{top.TOP}"', self.top_ports, edges, reset, track,
+        lines += bench_lines(self.env, f'.include "{self.top_path}"', self.top_ports, edges, reset, track,
                              logic(start))
         lines += ["", "* tank deck state at its quiet instant, the rest at the operating point",
                   *initial_lines(values), ""]
@@ -533,15 +528,18 @@ def read_step(env, decks, run, step_at):
     errors = np.unwrap(phases[before:] - settled, period=180.0)
     for index, (moment, error) in enumerate(zip(centres[before:], errors)):
         print(f"after step pulse {index}: {moment * 1e9:.3f} ns, phase error {error:+.2f} deg", flush=True)
-    tau = measure.decay_time_constant(centres[before:], errors, STEP_FLOOR)
+    tau = measure.decay_time_constant(centres[before:], errors, max(STEP_FLOOR, abs(errors[0]) * np.exp(-3)))
     return dict(settled=settled, first=float(errors[0]), tau=tau, count=len(errors))
 
 
 def centre_code(parameters, temperature):
-    """Band and code whose free-running detuning is smallest, preferring a code nearer mid-range."""
+    """Band and code whose free-running detuning is nearest the middle of the lock range, preferring a code
+    nearer mid-range."""
+    up, down = parameters.lock_range()
+    middle = (up - down) / 2
     best = None
     for band in range(16):
-        detunes = np.array([parameters.detune(band, code, temperature) for code in range(256)])
+        detunes = np.array([parameters.detune(band, code, temperature) for code in range(256)]) - middle
         code = int(np.argmin(np.abs(detunes)))
         key = (round(abs(detunes[code]) / MODEL_CODE_TIE), abs(code - 128))
         if best is None or key < best[0]:
@@ -549,7 +547,7 @@ def centre_code(parameters, temperature):
     return best[1], best[2]
 
 
-def model_settle(parameters, folder, temperature):
+def model_settle(parameters, folder, temperature, cpu=None):
     """Settle the model from codes 2 LSB off with a 60 degree phase error, then hold the code 1 LSB above.
 
     Returns the settled start with the phase and the held voltage that the model predicts at code + 1,
@@ -562,25 +560,52 @@ def model_settle(parameters, folder, temperature):
     settle = model.Stimulus(stop=MODEL_SETTLE, logic=model.Preset(band=band, dac=preset, trim=0, track_start=0.1e-6),
                             temperature=[(0.0, temperature)], start_phase=np.radians(START_ERROR_DEG))
     result = model.run(parameters, settle, folder, "model_settle")
-    tail = result.waves["time"] >= MODEL_SETTLE - MODEL_AVERAGE
-    code = int(round(float(np.mean(result.waves["v(code)"][tail]))))
+    if cpu is not None:
+        cpu["model_settle"] = result.seconds
+    time = result.waves["time"]
+    tail = time >= MODEL_SETTLE - MODEL_AVERAGE
+    before = (time >= MODEL_SETTLE - 2 * MODEL_AVERAGE) & ~tail
+    level = float(np.mean(result.waves["v(code)"][tail]))
+    if abs(level - float(np.mean(result.waves["v(code)"][before]))) > MODEL_SETTLED_CODES:
+        raise RuntimeError(f"the model's code still moves at the end of its settle run ({level:.2f})")
+    code = int(round(level))
     print(f"model: band {band}, preset {preset}, settled code {code}, "
           f"theta {np.degrees(np.mean(result.waves['v(phase)'][tail])):.2f} deg", flush=True)
 
     # hold the code 1 LSB above the settled one, then step the reference
     step_time = MODEL_HOLD
     hold = model.Stimulus(stop=MODEL_HOLD + MODEL_STEP_READ, logic=model.Preset(band=band, dac=code + 1, trim=0),
-                          temperature=[(0.0, temperature)], sample=MODEL_SAMPLE,
+                          temperature=[(0.0, temperature)], sample=MODEL_SAMPLE, max_step=MODEL_SAMPLE,
                           start_phase=float(np.mean(result.waves["v(phase)"][tail])),
                           reference_phase=[(0.0, 0.0), (step_time, 0.0), (step_time + 1e-12, -np.radians(STEP_DEG))])
     held = model.run(parameters, hold, folder, "model_step")
+    if cpu is not None:
+        cpu["model_step"] = held.seconds
     theta = held.at("v(phase)", step_time - PHASE_INTERVAL[1])
     predicted = held.at("v(held_centre)", step_time - PHASE_INTERVAL[1])
     samples = step_time + np.arange(1, MODEL_STEP_READ / T_REF) * T_REF + sum(PHASE_INTERVAL) / 2 - T_REF
     errors = np.degrees(np.array([held.at("v(phase)", moment) for moment in samples]) - theta)
-    tau = measure.decay_time_constant(samples, errors, STEP_FLOOR)
+    tau = measure.decay_time_constant(samples, errors, max(STEP_FLOOR, abs(errors[0]) * np.exp(-3)))
     phase = (-np.degrees(theta) + 90.0) % 180.0 - 90.0
     return Start(band, code, 0, phase, "model", held=predicted, tau=tau)
+
+
+def corner_parameters(env):
+    """Model parameters from the block decks at this corner, as the model bench measures them."""
+    import importlib.util
+
+    path = ROOT / "benches" / "model.py"
+    spec = importlib.util.spec_from_file_location("model_bench", path)
+    bench = importlib.util.module_from_spec(spec)
+    sys.path.insert(0, str(path.parent))
+    try:
+        spec.loader.exec_module(bench)
+        model_env = bench.Environment()
+        parameters = bench.measured(model_env)
+    except (AttributeError, ImportError, RuntimeError, ValueError) as error:
+        sys.exit(f"loop: the model's fit at this corner failed ({error!r})")
+    env.cpu["model_fit"] = model_env.cpu
+    return parameters
 
 
 def main():
@@ -589,9 +614,10 @@ def main():
     parser.add_argument("--start", nargs=4, type=float, metavar=("BAND", "CODE", "TRIM", "PHASE"),
                         help="settled state to start from in place of the model's, for runs by hand")
     parser.add_argument("--model-case", type=Path, help="model parameter set in place of the corner's fit")
+    parser.add_argument("--top", type=Path, default=top.TOP, help="top-level netlist, for runs by hand")
     arguments = parser.parse_args()
     env = Environment()
-    decks = Decks(env)
+    decks = Decks(env, arguments.top)
     settled = None
     if arguments.start:
         band, code, trim, phase = arguments.start
@@ -600,9 +626,11 @@ def main():
     if arguments.model_case:
         from loiva import model
         parameters = model.load_case(arguments.model_case)
+    elif not arguments.start:
+        parameters = corner_parameters(env)
     if parameters is not None:
         try:
-            modelled = model_settle(parameters, env.folder, env.temperature)
+            modelled = model_settle(parameters, env.folder, env.temperature, env.cpu)
         except (RuntimeError, ValueError) as error:
             sys.exit(f"loop: model settle failed ({error})")
         print(f"model: settled band {modelled.band} code {modelled.code}, phase {modelled.phase_deg:.2f} deg, "
@@ -645,8 +673,10 @@ def main():
     figures["pulse_delay_ps"] = delay * 1e12
     figures["cpu_s"] = env.cpu[arguments.mode]
     figures["points"] = env.points[arguments.mode]
-    figures["setup_cpu_s"] = sum(seconds for label, seconds in env.cpu.items() if label != arguments.mode)
+    figures["setup_cpu_s"] = sum(seconds for label, seconds in env.cpu.items()
+                                 if label != arguments.mode and not label.startswith("model"))
     figures["setup_points"] = sum(points for label, points in env.points.items() if label != arguments.mode)
+    figures["model_cpu_s"] = sum(seconds for label, seconds in env.cpu.items() if label.startswith("model"))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     if failures:

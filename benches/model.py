@@ -11,10 +11,13 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from loiva import model  # noqa: E402
+sys.path.insert(0, str(ROOT / "benches"))
+
+import osc  # noqa: E402
+from loiva import fit, lock, measure, model, tank, waves  # noqa: E402
 
 TEMPERATURE_ENDS = (-40.0, 125.0)
-MAX_STEP = 8e-9
+MAX_STEP = 16e-9
 SAMPLE = 100e-9
 RAMP = 10e-3
 RAMP_STOP = 12.2e-3
@@ -24,7 +27,17 @@ PAST_RANGE = 1.2
 LOSS_WAIT = 10e-6
 BAND_TOLERANCE = 2e6
 MIDDLE_CODE = 128
+TIE_CODES = 4
 SEGMENT = 1e-3
+CURVE_BANDS = 2
+BAND_POINTS = (0, 5, 10, 15)
+CURVE_CODES = (0, 64, 128, 192, 255)
+WALK = 133e6
+FIRST_EDGE = 0.5e-9
+PULSES = 14
+VDAC_POLE = 1e6
+HELD_SHARE = 0.5
+TRIM_STEP = 2e-3
 
 
 # Environment
@@ -59,9 +72,9 @@ def run(env, parameters, stimulus, label):
 
 
 # Worst code placement
-def chosen(parameters, temperature, shift):
-    """Band and code that band search keeps: the code nearest 24 x fref in each band that reaches it within
-    the band tolerance, and of those the one nearest mid-span."""
+def candidates(parameters, temperature, shift):
+    """(distance from mid-code, band, code) of each band whose nearest code reaches 24 x fref within the band
+    tolerance, nearest mid-code first; band search keeps the first."""
     codes = np.arange(256)
     found = []
     for band in range(16):
@@ -69,26 +82,33 @@ def chosen(parameters, temperature, shift):
         code = int(np.argmin(np.abs(detune)))
         if abs(detune[code]) <= BAND_TOLERANCE:
             found.append((abs(code - MIDDLE_CODE), band, code))
-    return min(found)[1:] if found else None
+    return sorted(found)
 
 
 def worst_shift(parameters, start, end):
     """Tank shift (Hz) that leaves the code as far toward the end that the drift drives it as band search allows.
 
-    The shift stands for a spread of the tank's centre frequency; it moves every band alike.
+    The shift stands for a spread of the tank's centre frequency and moves every band alike. A placement
+    counts only where its band is nearer mid-code than any other by a few codes, since band search judges
+    the bands by their counts at mid-code and can take either of two that nearly tie.
     """
-    band, code = chosen(parameters, start, 0.0)
+    found = candidates(parameters, start, 0.0)
+    if not found:
+        raise ValueError(f"no band reaches 24 x fref at {start:g} C")
+    _, band, code = found[0]
     drift = parameters.detune(band, code, end) - parameters.detune(band, code, start)
     toward = -np.sign(drift)
-    step = abs(parameters.detune(max(band - 1, 0), MIDDLE_CODE, start) - parameters.detune(band, MIDDLE_CODE, start))
+    step = abs(parameters.detune(max(band - 1, 0), MIDDLE_CODE, start) - parameters.detune(min(band + 1, 15), MIDDLE_CODE, start))
     best = None
-    for shift in np.linspace(-step, step, 161):
-        pick = chosen(parameters, start, shift)
-        if pick is None:
+    for shift in np.linspace(-step, step, 241):
+        found = candidates(parameters, start, shift)
+        if not found or (len(found) > 1 and found[1][0] - found[0][0] < TIE_CODES):
             continue
-        score = toward * (pick[1] - MIDDLE_CODE)
+        score = toward * (found[0][2] - MIDDLE_CODE)
         if best is None or score > best[0]:
-            best = (score, shift, pick)
+            best = (score, shift, found[0][1:])
+    if best is None:
+        raise ValueError("no tank shift gives a clear band choice")
     return best[1], best[2], toward
 
 
@@ -167,23 +187,167 @@ def loss_of_lock(env, parameters, temperature, sign, label):
     time = waves["time"]
     locked = time[np.argmax(waves["v(ramp_on)"] > 0.5)]
     step = locked + SETTLE
-    after = window(result, step + 0.2e-6, step + 0.4e-6)
-    reached = float(np.mean(waves["v(detune)"][after]) * 1e6 / (up if sign > 0 else down))
+    before_step = int(np.searchsorted(time, step)) - 1
+    reached = float((waves["v(detune)"][before_step] * 1e6 + target - middle) / (up if sign > 0 else down))
     flagged = (time > step) & (waves["v(lol)"] > 0.5)
     before = window(result, locked, step)
     if np.any(waves["v(lol)"][before] > 0.5):
         sys.exit(f"model: {label} raised loss of lock before the step")
     delay = (time[np.argmax(flagged)] - step) if flagged.any() else None
     return {"lock_us": locked * 1e6, "reached": abs(reached), "delay_us": None if delay is None else delay * 1e6,
-            "band": float(waves["v(band)"][np.argmax(time >= step)]), "code": float(waves["v(code)"][np.argmax(time >= step)]),
-            "trim": float(waves["v(trim)"][np.argmax(time >= step)])}
+            "band": float(waves["v(band)"][before_step]), "code": float(waves["v(code)"][before_step]),
+            "trim": float(waves["v(trim)"][before_step])}
 
 
 # Block fits
+def tank_table(env, deck, temp, transfer):
+    """Frequencies over band and tuning voltage at one temperature, in the simulator's frame at the tank bench's step.
+
+    A few bands are run at mid-code and 1 / f^2, which is linear in the bank's capacitance, is fitted over the band
+    code for band search. The bands nearest 24 x fref are run over the whole curve, and the others take the shape of
+    the nearest of them, scaled as f cubed. The vtune axis is the corner temperature's DAC output at each code,
+    so the DAC's own drift is carried in the table.
+    """
+    sweep = osc.Sweep(env, deck, temp, transfer, name=f"model_t{osc.label_of(temp)}")
+    sweep.settle(sweep.case(BAND_POINTS[1], MIDDLE_CODE))
+    points = osc.band_chains(sweep, BAND_POINTS, (MIDDLE_CODE,))
+    bands = np.arange(16)
+    inverse = np.polyfit(BAND_POINTS, [points[(band, MIDDLE_CODE)] ** -2 for band in BAND_POINTS], 2)
+    middle = np.polyval(inverse, bands) ** -0.5
+    target = model.HARMONIC * model.F_REF
+    near = sorted(int(band) for band in sorted(bands, key=lambda band: abs(middle[band] - target))[:CURVE_BANDS])
+    curves = osc.band_chains(sweep, near, CURVE_CODES)
+    env.cpu += sweep.cpu
+    for band in near:
+        middle[band] = curves[(band, MIDDLE_CODE)]
+    rows = np.zeros((16, len(CURVE_CODES)))
+    for band in bands:
+        nearest = min(near, key=lambda other: abs(other - band))
+        shape = np.array([curves[(nearest, code)] for code in CURVE_CODES])
+        rows[band] = middle[band] + (shape - curves[(nearest, MIDDLE_CODE)]) * (middle[band] / curves[(nearest, MIDDLE_CODE)]) ** 3
+    print(f"model: tank at {temp:g} C, bands {BAND_POINTS} at mid-code, curves of bands {near}", flush=True)
+
+    # back to the simulator's own frame, which the loop decks share at this step
+    step = tank.MAX_STEP
+    return np.arctan(np.pi * rows * step) / (np.pi * step), sweep
+
+
+def pulsed_deck(deck, sweep, case, label, period, stop, injected):
+    """Tank deck with the pulse generator running and the front ends toggling; the injector is driven by the
+    pulse, or held off for the unpulsed reference."""
+    ic = tank.shifted(*sweep.states[case], sweep.ops[case], sweep.pairs)
+    text = deck.transient(label, sweep.temp, case, stop, 0.0, ic, ["outp", "outn", "pulse"])
+    pulsegen = tank.instance("xpulsegen", "loiva_pulsegen", deck.port_list("loiva_pulsegen"),
+                             {"ref": "ref", "rstn": "vdd", "inj_en": "vdd", "samp_en": "vdd", "pulse": "pulse",
+                              "pulse_b": "pulse_b", "trkc": "trkc", "trkq": "trkq", "dclk": "dclk", "clk62": "clk62",
+                              "vdd": "vdd", "vss": "0"})
+    injector = tank.instance("xinj", "loiva_inj", deck.port_list("loiva_inj"),
+                             {"outp": "outp", "outn": "outn", "pulse": "pulse", "pulse_b": "pulse_b", "vss": "0"})
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0] == "xinj" and injected:
+            line = injector
+        elif words and words[0] in ("xsamp", "xquad"):
+            line = " ".join({"trk": "trkc" if words[0] == "xsamp" else "trkq"}.get(word, word) for word in words)
+        elif words and words[0] == "vtrk":
+            continue
+        elif line.strip() == ".control":
+            lines += [
+                "* reference through 50 ohm with real edges, and the pulse generator",
+                f"vref ref_source 0 pulse(0 {{vdd}} {FIRST_EDGE:.6e} 30p 30p {period / 2 - 30e-12:.6e} {period:.6e})",
+                "rref ref_source ref 50",
+                pulsegen,
+                *tank.wire_loads(deck.top, {"pulse", "pulse_b", "dclk", "clk62"}),
+                "",
+            ]
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def per_pulse(env, deck, sweep, band, code, free):
+    """Per-pulse map from one run of the tank with the pulse generator and injector, the reference detuned so that
+    the pulses walk over the half cycle, against the same deck with the injector held off."""
+    case = sweep.case(band, code)
+    sweep.prepare([case])
+    period = 1 / ((free + WALK) / model.HARMONIC)
+
+    # unpulsed tank with the front ends toggling, over two reference periods
+    label = "model_unpulsed"
+    stop = FIRST_EDGE + 2.2 * period
+    log, seconds = tank.run(env.folder, label, pulsed_deck(deck, sweep, case, label, period, stop, False))
+    env.cpu += seconds
+    result = waves.read_wrdata(env.folder / f"{label}.txt")
+    toggling = measure.frequency(result["time"], result["v(outp)"] - result["v(outn)"], FIRST_EDGE + 0.2e-9, stop)
+
+    # pulsed tank
+    label = "model_pulses"
+    stop = FIRST_EDGE + PULSES * period + 0.3e-9
+    log, seconds = tank.run(env.folder, label, pulsed_deck(deck, sweep, case, label, period, stop, True))
+    env.cpu += seconds
+    result = waves.read_wrdata(env.folder / f"{label}.txt")
+    time = result["time"]
+    injected = result["v(outp)"] - result["v(outn)"]
+
+    # The unpulsed tank runs at the held-off deck's frequency, anchored at the last zero before the first pulse.
+    edges = lock.pulse_edges(time, result["v(pulse)"], env.vdd / 2)
+    zeros = measure.crossings(time, injected, 0.0, "rise")
+    anchor = zeros[zeros < edges[0][0]][-1]
+    reference = np.sin(2 * np.pi * toggling * (time - anchor))
+    theta, correction, _ = lock.per_pulse_map(time, injected, reference, edges)
+    swing = measure.amplitude(time, injected, 0.2e-9, edges[0][0])
+    return theta, correction, swing, toggling
+
+
 def measured(env):
-    """Model parameters from the block benches at this corner."""
-    from benches_fit import measure_parameters  # noqa: F401
-    return measure_parameters(env)
+    """Model parameters from short decks of the blocks at this corner."""
+    deck = tank.Deck(env.header, env.netlist, env.vdd)
+    transfers = {}
+    for temp in {env.temp, *TEMPERATURE_ENDS}:
+        transfers[temp], seconds = osc.transfer_at(env, deck, temp)
+        env.cpu += seconds
+    corner = transfers[env.temp]
+    vtune_axis = corner[list(CURVE_CODES)]
+    tables = {}
+    sweeps = {}
+    for temp in TEMPERATURE_ENDS:
+        tables[temp], sweeps[temp] = tank_table(env, deck, temp, transfers[temp])
+    tank_model = model.Tank(vtune_axis, tables[TEMPERATURE_ENDS[0]], tables[TEMPERATURE_ENDS[1]], TEMPERATURE_ENDS)
+
+    # per-pulse map at the corner temperature, in the band and code nearest 24 x fref
+    sweep = sweeps.get(env.temp) or osc.Sweep(env, deck, env.temp, corner, name="model_corner")
+    if env.temp not in sweeps:
+        sweep.settle(sweep.case(BAND_POINTS[1], MIDDLE_CODE))
+    vdac = model.Vdac(corner, VDAC_POLE)
+    share = (env.temp - TEMPERATURE_ENDS[0]) / (TEMPERATURE_ENDS[1] - TEMPERATURE_ENDS[0])
+    table = tables[TEMPERATURE_ENDS[0]] * (1 - share) + tables[TEMPERATURE_ENDS[1]] * share
+    target = model.HARMONIC * model.F_REF
+    band, index = np.unravel_index(np.argmin(np.abs(table - target)), table.shape)
+    code = CURVE_CODES[index]
+    free = sweep.frequency(int(band), code)
+    env.cpu += 0.0
+    step = tank.MAX_STEP
+    free = np.arctan(np.pi * free * step) / (np.pi * step)
+    theta, correction, swing, toggling = per_pulse(env, deck, sweep, int(band), code, free)
+
+    # The front ends toggle in every state after bias, so their shift of the tank joins the table.
+    shift = toggling - free
+    tank_model.cold += shift
+    tank_model.hot += shift
+    print(f"model: front ends toggling move the tank {shift / 1e6:+.2f} MHz from idle", flush=True)
+    print(f"front_end_shift_mhz = {shift / 1e6:.3f}")
+    pulse_map = fit.fit_map(theta, correction, 1 / model.F_REF)
+    adler = fit.fit_model(pulse_map)
+    middle = pulse_map.lock_point((pulse_map.range_up() - pulse_map.range_down()) / 2)
+    print(f"model: per-pulse map from {len(theta)} pulses in band {band} code {code}, "
+          f"{swing * 1e3:.0f} mV of tank swing, lock point at the middle of the range {np.degrees(middle):.1f} deg",
+          flush=True)
+
+    # The hold instants are not measured here: the centre front end holds at the phase-response zero and the
+    # quad front end a quarter cycle later, and the held swing is the front end's share of the tank's.
+    samplers = model.Samplers(amplitude=HELD_SHARE * swing, centre_phase=-middle, quad_phase=np.pi / 2 - middle,
+                              trim_step=TRIM_STEP)
+    return model.Parameters(tank=tank_model, vdac=vdac, samplers=samplers, adler=adler, label=env.corner)
 
 
 def main():

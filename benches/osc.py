@@ -25,9 +25,14 @@ STATE_WINDOW = 0.3e-9
 DRIFT_CODE = 0
 TABLE_CODES = (0, 255)
 CURVE_CODES = (0, 64, 128, 192, 255)
-TSPC_RISE = 1.2e-9
-TSPC_SETTLE = 1e-9
-DIVIDER_STOP = 30e-9
+TSPC_RISE = 8e-9
+TSPC_WINDOW = 2e-9
+TSPC_SETTLE = 0.5e-9
+DIVIDER_STOP = 34e-9
+TOGGLE_CODE = 128
+TOGGLE_START = 8.2e-9
+TOGGLE_SETTLE = 4e-9
+TOGGLE_PERIODS = 3
 
 
 class Environment:
@@ -52,8 +57,9 @@ def label_of(temp):
 class Sweep:
     """Short runs at one temperature, each started from the settled state of the run before it."""
 
-    def __init__(self, env, deck, temp, transfer, tspc=False, name=None):
+    def __init__(self, env, deck, temp, transfer, tspc=False, name=None, toggle=None):
         self.env, self.deck, self.temp, self.transfer, self.tspc = env, deck, temp, transfer, tspc
+        self.toggle = toggle
         self.name = name or f"t{label_of(temp)}"
         self.pairs = tank.coil_pairs(deck.text)
         self.ops = {}
@@ -73,7 +79,8 @@ class Sweep:
             return
         label = f"{self.name}_op{len(self.ops)}"
         print(f"running {label} ({len(cases)} operating points)", flush=True)
-        log, seconds = tank.run(self.env.folder, label, self.deck.operating_points(label, self.temp, cases, self.tspc))
+        log, seconds = tank.run(self.env.folder, label,
+                                self.deck.operating_points(label, self.temp, cases, self.tspc, self.toggle))
         self.cpu += seconds
         for case, point in zip(cases, tank.parse_operating_points(log, len(cases))):
             self.ops[case] = point
@@ -85,7 +92,8 @@ class Sweep:
         ic = tank.shifted(state, reference, self.ops[case], self.pairs)
         nodes = tank.state_nodes(self.ops[case])
         text = self.deck.transient(label, self.temp, case, stop, 0.0, ic, list(saves), self.tspc,
-                                   state_after=stop - STATE_WINDOW, nodes=nodes, tspc_rise=tspc_rise)
+                                   state_after=stop - STATE_WINDOW, nodes=nodes, tspc_rise=tspc_rise,
+                                   toggle=self.toggle)
         log, seconds = tank.run(self.env.folder, label, text)
         self.cpu += seconds
         self.points += tank.time_points(log)
@@ -174,7 +182,7 @@ def main():
     if transfers[corner_temp][high_code] <= transfers[corner_temp][low_code]:
         raise ValueError("vtune does not rise with the DAC code")
 
-    # bands at both DAC ends and mid-code at the corner's temperature
+    # bands at both DAC ends at the corner's temperature
     sweep = Sweep(env, deck, corner_temp, transfers[corner_temp])
     sweep.settle(sweep.case(0, low_code))
     table = band_chains(sweep, range(BANDS), TABLE_CODES)
@@ -217,25 +225,43 @@ def main():
     divided = Sweep(env, deck, corner_temp, transfers[corner_temp], tspc=True, name="tspc")
     tspc_steps = []
     counts = []
+    div_errors = 0
     for band, code in ((BANDS - 1, low_code), (0, high_code)):
         off = divided.case(band, code, 0)
         label = f"tspc_b{band}_c{code}"
         print(f"running {label}", flush=True)
         result = divided.transient(label, off, sweep.states[sweep.case(band, code)], TSPC_RISE + DIVIDER_STOP,
-                                   saves=("outp", "outn", "div62"), tspc_rise=TSPC_RISE)
-        frequency_off, _ = tank.tank_frequency(result, MEASURE_FROM, TSPC_RISE)
-        frequency_on, _ = tank.tank_frequency(result, TSPC_RISE + TSPC_SETTLE, TSPC_RISE + DIVIDER_STOP)
+                                   saves=("outp", "outn", "div3g", "div250", "div62"), tspc_rise=TSPC_RISE)
+        # The run settles for TSPC_RISE first, since the loads' coupling nodes drift after every restart.
+        frequency_off = tank.tank_frequency(result, TSPC_RISE - TSPC_WINDOW, TSPC_RISE)[0]
+        frequency_on = tank.tank_frequency(result, TSPC_RISE + TSPC_SETTLE, TSPC_RISE + TSPC_SETTLE + TSPC_WINDOW)[0]
         # The first divided edge after the enable comes from the stages' reset state, not from a count.
         first = measure.crossings(result["time"], result["v(div62)"], env.vdd / 2)
         first = first[first > TSPC_RISE]
-        if not len(first):
-            raise ValueError(f"no divided edge in {label}")
-        found = tank.periods_per_edge(result["time"], result["v(outp)"] - result["v(outn)"], result["v(div62)"],
+        found = []
+        if len(first):
+            found = tank.half_periods(result["time"], result["v(outp)"] - result["v(outn)"], result["v(div62)"],
                                       env.vdd / 2, after=first[0])
         print(f"band {band} code {code}: TSPC off {frequency_off / 1e6:.2f} MHz, on {frequency_on / 1e6:.2f} MHz, "
-              f"divided periods {', '.join(f'{count:.2f}' for count in found)}", flush=True)
+              f"divided half periods {', '.join(f'{count:.2f}' for count in found) or 'none'}", flush=True)
         tspc_steps.append(frequency_on - frequency_off)
+        div_errors += tank.divider_errors(found)
         counts += found
+
+    # sampler front ends toggling against idle, near 6.0 GHz
+    frontend = None
+    if "trk" in deck.port_list("loiva_sampler"):
+        band = min(curves, key=lambda band: abs(curves[band][TOGGLE_CODE] - tank.F_NOMINAL))
+        toggled = Sweep(env, deck, corner_temp, transfers[corner_temp], name="frontend", toggle=TOGGLE_START)
+        label = f"frontend_b{band}_c{TOGGLE_CODE}"
+        print(f"running {label}", flush=True)
+        stop = TOGGLE_START + TOGGLE_SETTLE + TOGGLE_PERIODS / tank.F_REF
+        result = toggled.transient(label, toggled.case(band, TOGGLE_CODE), sweep.states[sweep.case(band, TOGGLE_CODE)],
+                                   stop)
+        frontend = tank.toggle_figures(result, TOGGLE_START, TOGGLE_SETTLE, TOGGLE_PERIODS)
+        print(f"band {band} code {TOGGLE_CODE}: front ends toggling {frontend[0]:.1f} dBc, "
+              f"{frontend[1] / 1e6:.3f} MHz from idle", flush=True)
+        sweeps.append(toggled)
 
     # figures
     worst_band = max(code_steps, key=lambda band: code_steps[band][0])
@@ -243,15 +269,18 @@ def main():
     print(f"f_high_ghz = {high[0] / 1e9:.5f}")
     print(f"overlap_min_mhz = {overlap.min() / 1e6:.2f}")
     print(f"span_margin_mhz = {margin.min() / 1e6:.2f}")
-    print(f"div_errors = {tank.divider_errors(counts)}")
+    print(f"div_errors = {div_errors}")
     print(f"code_step_mhz = {code_steps[worst_band][0] / 1e6:.4f}")
     print(f"code_step_band = {worst_band}")
     print(f"code_step_code = {code_steps[worst_band][1]}")
     print(f"tspc_step_mhz = {max(tspc_steps, key=abs) / 1e6:.3f}")
+    if frontend is not None:
+        print(f"frontend_sideband_dbc = {frontend[0]:.2f}")
+        print(f"frontend_shift_mhz = {frontend[1] / 1e6:.4f}")
     print(f"span_min_mhz = {span.min() / 1e6:.2f}")
     print(f"band_step_max_mhz = {step.max() / 1e6:.2f}")
     print(f"drift_max_mhz = {drift.max() / 1e6:.2f}")
-    print(f"divided_periods = {len(counts)}")
+    print(f"divided_half_periods = {len(counts)}")
     print(f"vtune_low_mv = {transfers[corner_temp][low_code] * 1e3:.2f}")
     print(f"vtune_high_mv = {transfers[corner_temp][high_code] * 1e3:.2f}")
 

@@ -8,11 +8,12 @@
 * search settings
 * Each offset is a successive approximation at 400 MHz: after every decision an integrator steps
 * the tank differential down when q is high and up when it is low, halving the step each period.
-* The first decision only settles the latch from its operating point and is not used.
+* The first decision only settles the latch from its operating point and is not used. Each step is
+* made around a zero of the cosine below, so the coupling capacitors see no step of the mean.
 .param vcm=0.43 period=2.5n first=1n step1=64m ncycles=11
-.param decay={0.693147/period} wopen={first+period+1.45n} wclose={first+period+1.75n}
+.param decay={0.693147/period} wopen={first+period+1.725n} wclose={first+period+2.025n}
 .param area={(exp(-decay*wopen)-exp(-decay*wclose))/decay}
-.param istep={step1*1p/area} tfreeze={first+(ncycles-1)*period+1.8n}
+.param istep={step1*1p/area} tfreeze={first+(ncycles-1)*period+2.1n}
 .param tsearch={tfreeze+0.1n} tread={first+1.3n} tstep={first+1.4n}
 
 * supplies

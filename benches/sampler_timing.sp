@@ -9,10 +9,10 @@
 * The hold instant is found from a 6 GHz tank whose zero crossing is placed at two trial times
 * around the hold. The offset searches are those of the sampler bench.
 .param vcm=0.43 amplitude=0.35 fosc=6e9 sine=0 zero=1n
-.param period=2.5n first=1n step1=128m ncycles=11 probe=0
-.param decay={0.693147/period} wopen={first+period+1.45n} wclose={first+period+1.75n}
+.param period=2.5n first=1n step1=100m ncycles=11 probe=0
+.param decay={0.693147/period} wopen={first+period+1.725n} wclose={first+period+2.025n}
 .param area={(exp(-decay*wopen)-exp(-decay*wclose))/decay}
-.param istep={step1*1p/area} tfreeze={first+(ncycles-1)*period+1.8n}
+.param istep={step1*1p/area} tfreeze={first+(ncycles-1)*period+2.1n}
 .param tsearch={tfreeze+0.1n} tsine={first+0.14n}
 
 * supplies

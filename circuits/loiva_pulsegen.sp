@@ -33,7 +33,7 @@ xcompn pulse_b pulse vss vss sg13_lv_nmos w=56u l=0.13u ng=14 as=11.84p ad=10.64
 
 * centre tap
 xcentrep centre_n refd vdd vdd sg13_lv_pmos w=35.2u l=0.13u ng=9 as=7.275p ad=7.275p ps=42.83u pd=42.83u $ as the start inverter
-xcentren centre_n refd vss vss sg13_lv_nmos w=66u l=0.13u ng=16 as=13.78p ad=12.54p ps=80.93u pd=72.08u $ falls with start_n
+xcentren centre_n refd vss vss sg13_lv_nmos w=33u l=0.13u ng=8 as=7.508p ad=6.27p ps=44.89u pd=36.04u $ falls with start_n
 
 * quadrature delay
 xquadap quad_a centre_n vdd vdd sg13_lv_pmos w=52.8u l=0.13u ng=13 as=10.64p ad=10.64p ps=62.1u pd=62.1u $ with the next stage, about 39 ps
@@ -42,33 +42,21 @@ xquadbp quad_n quad_a vdd vdd sg13_lv_pmos w=35.2u l=0.13u ng=9 as=7.275p ad=7.2
 xquadbn quad_n quad_a vss vss sg13_lv_nmos w=66u l=0.13u ng=16 as=13.78p ad=12.54p ps=80.93u pd=72.08u $ as the start inverter
 
 * centre hold, a replica of the injector driver
-* hold_c rises with the pulse centre and falls at the falling reference edge, at every pulse.
-xcpq c_stack refn vdd vdd sg13_lv_pmos w=92.4u l=0.13u ng=23 as=18.16p ad=18.16p ps=105.5u pd=105.5u $ half-size replica of the injector driver
-xcps hold_c centre_n c_stack vdd sg13_lv_pmos w=92.4u l=0.13u ng=23 as=18.16p ad=18.16p ps=105.5u pd=105.5u $ replica
+* hold_c rises with the pulse centre and falls after the falling reference edge, at every pulse.
+xcp hold_c centre_n vdd vdd sg13_lv_pmos w=80u l=0.13u ng=20 as=16.4p ad=15.2p ps=96.2u pd=87.6u $ the driver's pull-up
 xcns hold_c centre_n vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ replica
-xcnq hold_c refn c_release vss sg13_lv_nmos w=66u l=0.13u ng=16 as=13.78p ad=12.54p ps=80.93u pd=72.08u $ ends the hold after the falling reference edge
-xcnl c_release refn_late vss vss sg13_lv_nmos w=66u l=0.13u ng=16 as=13.78p ad=12.54p ps=80.93u pd=72.08u $ stacked, so that it lets go before the next pulse
-xcload vss hold_c vss vss sg13_lv_nmos w=59u l=0.13u ng=15 as=11.8p ad=11.8p ps=68.93u pd=68.93u $ half the injector gate, less the last stage
-xsharpcan sharp_c_a hold_c vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ light, so the edge sharpens
-xsharpcap sharp_c_a hold_c vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ light, so the edge sharpens
-xsharpcbn sharp_c_b sharp_c_a vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ tapered
-xsharpcbp sharp_c_b sharp_c_a vdd vdd sg13_lv_pmos w=20u l=0.13u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u $ tapered
-xtrkcn trkc sharp_c_b vss vss sg13_lv_nmos w=36u l=0.13u ng=9 as=7.44p ad=7.44p ps=43.72u pd=43.72u $ fall of 150 mV/ps or more opens the centre switches
-xtrkcp trkc sharp_c_b vdd vdd sg13_lv_pmos w=12u l=0.13u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u $ track again before the next pulse
+xcnq hold_c refn c_release vss sg13_lv_nmos w=12u l=0.13u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u $ ends the hold after the falling reference edge
+xcnl c_release refn_late vss vss sg13_lv_nmos w=12u l=0.13u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u $ stacked, so that it lets go before the next pulse
+xtrkcn trkc hold_c vss vss sg13_lv_nmos w=60u l=0.13u ng=15 as=12p ad=12p ps=70u pd=70u $ fall of 150 mV/ps or more opens the centre switches
+xtrkcp trkc hold_c vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ track again before the next pulse
 
 * quadrature hold, the same replica
-xqpq q_stack refn vdd vdd sg13_lv_pmos w=92.4u l=0.13u ng=23 as=18.16p ad=18.16p ps=105.5u pd=105.5u $ half-size replica of the injector driver
-xqps hold_q quad_n q_stack vdd sg13_lv_pmos w=92.4u l=0.13u ng=23 as=18.16p ad=18.16p ps=105.5u pd=105.5u $ replica
+xqp hold_q quad_n vdd vdd sg13_lv_pmos w=80u l=0.13u ng=20 as=16.4p ad=15.2p ps=96.2u pd=87.6u $ the driver's pull-up
 xqns hold_q quad_n vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ replica
-xqnq hold_q refn q_release vss sg13_lv_nmos w=66u l=0.13u ng=16 as=13.78p ad=12.54p ps=80.93u pd=72.08u $ ends the hold after the falling reference edge
-xqnl q_release refn_late vss vss sg13_lv_nmos w=66u l=0.13u ng=16 as=13.78p ad=12.54p ps=80.93u pd=72.08u $ stacked, so that it lets go before the next pulse
-xqload vss hold_q vss vss sg13_lv_nmos w=59u l=0.13u ng=15 as=11.8p ad=11.8p ps=68.93u pd=68.93u $ half the injector gate, less the last stage and the clock gate
-xsharpqan sharp_q_a hold_q vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as the centre stages
-xsharpqap sharp_q_a hold_q vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ as the centre stages
-xsharpqbn sharp_q_b sharp_q_a vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ as the centre stages
-xsharpqbp sharp_q_b sharp_q_a vdd vdd sg13_lv_pmos w=20u l=0.13u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u $ as the centre stages
-xtrkqn trkq sharp_q_b vss vss sg13_lv_nmos w=36u l=0.13u ng=9 as=7.44p ad=7.44p ps=43.72u pd=43.72u $ as the centre stage
-xtrkqp trkq sharp_q_b vdd vdd sg13_lv_pmos w=12u l=0.13u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u $ as the centre stage
+xqnq hold_q refn q_release vss sg13_lv_nmos w=12u l=0.13u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u $ ends the hold after the falling reference edge
+xqnl q_release refn_late vss vss sg13_lv_nmos w=12u l=0.13u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u $ stacked, so that it lets go before the next pulse
+xtrkqn trkq hold_q vss vss sg13_lv_nmos w=60u l=0.13u ng=15 as=12p ad=12p ps=70u pd=70u $ as the centre stage
+xtrkqp trkq hold_q vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as the centre stage
 
 * divide by four
 * The Johnson counter changes state on falling reference edges, 2 ns away from every pulse. Its four

@@ -4,7 +4,7 @@
 * coupling from the tank
 * The tank common mode (0.43 to 0.52 V) leaves a switch at its source almost no overdrive, about
 * 10 kohm um at ss. The coupling capacitors let the switches work at the lower bias level instead.
-xcouplep couple_p inp cap_cmim w=6u l=6u ; 55 fF, passes about 0.6 of the tank swing
+xcouplep couple_p inp cap_cmim w=6u l=6u ; 55 fF, passes about 0.7 of the tank swing
 xcouplen couple_n inn cap_cmim w=6u l=6u ; matches xcouplep
 * The bias resistors are low on purpose. Each hold leaves a little switch charge on the coupling
 * node, and its mismatch sets a differential level of charge x rate x resistance, 4 mV at 500 kohm.
@@ -28,8 +28,8 @@ xreturnn hold_n trk_bar cap_cmim w=1.14u l=1.14u ; matches xreturnp
 xdrive trk_bar trk vdd vss sg13g2_inv_4
 xdummyp dummy_p trk_bar couple_p vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u ; equal to xtrackp
 xdummyn dummy_n trk_bar couple_n vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u ; equal to xtrackn
-xloadp dummy_p vss cap_cmim w=1.75u l=1.75u ; stands for the return capacitors and the switch diffusion
-xloadn dummy_n vss cap_cmim w=1.75u l=1.75u ; matches xloadp
+xloadp dummy_p vss cap_cmim w=1.8u l=1.8u ; stands for the return capacitors and the switch diffusion
+xloadn dummy_n vss cap_cmim w=1.8u l=1.8u ; matches xloadp
 
 * The comparator gate is a nonlinear capacitor. With a capacitor alone in its place the hold state
 * loaded a 0.35 V tank 1.2 fF less than the track state, so a copy of the input device is added.
@@ -64,6 +64,10 @@ xcrossp out_p out_n drain_p vdd sg13_lv_pmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p
 xcrossn out_n out_p drain_n vdd sg13_lv_pmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u ; matches xcrossp
 xlatchp out_p out_n vss vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u ; regeneration
 xlatchn out_n out_p vss vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u ; matches xlatchp
+* The capacitors lengthen the integration on the input drains before the cross-coupled pairs
+* turn on, which halves the share of the latch devices in the offset for about 60 ps more delay.
+xintegp drain_p vss cap_cmim w=2u l=2u ; 6 fF
+xintegn drain_n vss cap_cmim w=2u l=2u ; matches xintegp
 xresetp drain_p clock_bar vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; clears the node while clk is low
 xresetn drain_n clock_bar vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; matches xresetp
 xclearp out_p clock_bar vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; clears the node while clk is low

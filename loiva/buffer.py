@@ -7,6 +7,16 @@ from loiva.measure import crossings
 POINTS_PER_CYCLE = 200
 
 
+def frequency(t, v, start, cycles):
+    """Frequency (Hz) of v from its first cycles + 1 rising zero crossings at or after start."""
+    t, v = _trace(t, v)
+    rises = crossings(t, v, 0.0, "rise")
+    rises = rises[rises >= start]
+    if len(rises) < cycles + 1:
+        raise ValueError(f"{len(rises)} rising zero crossings after {start:.4e} s, {cycles + 1} needed")
+    return float(cycles / (rises[cycles] - rises[0]))
+
+
 def swing(t, v, vdd, start, period, cycles):
     """Smallest swing (V) of v over whole cycles from start.
 
@@ -27,17 +37,18 @@ def swing(t, v, vdd, start, period, cycles):
 def duty(t, v, level, start, period, cycles):
     """Mean fraction of the period that v spends above level, over whole cycles from start.
 
-    Every cycle must hold exactly one rising crossing, and the falling crossing after it must come
-    within one period, so a glitch, a stuck output or a period that is not the expected one fails.
+    An output that never crosses level in the window is stuck, and reads 0 or 1. Otherwise the cycles run
+    from the first rising crossing after start, each rising crossing must follow the one before it by one
+    period within 10 %, and the falling crossing after it must come within one period, so a glitch or a
+    period that is not the expected one fails.
     """
     t, v = _trace(t, v)
     bounds = _cycles(t, start, period, cycles)
-    rises = crossings(t, v, level, "rise")
+    inside = (t >= bounds[0]) & (t <= bounds[-1])
+    if np.all(v[inside] >= level) or np.all(v[inside] < level):
+        return float(np.all(v[inside] >= level))
+    rises = _periodic(crossings(t, v, level, "rise"), start, period, cycles, f"rising crossings of {level:.4g} V")
     falls = crossings(t, v, level, "fall")
-    rises = rises[(rises >= bounds[0]) & (rises < bounds[-1])]
-    counts = np.histogram(rises, bounds)[0]
-    if len(counts) != cycles or np.any(counts != 1):
-        raise ValueError(f"{len(rises)} rising crossings of {level:.4g} V in {cycles} cycles, one a cycle needed")
     following = np.searchsorted(falls, rises, side="right")
     if following[-1] >= len(falls):
         raise ValueError("the last rising crossing has no falling crossing after it")
@@ -54,12 +65,9 @@ def delay(t, vin, vout, start, period, cycles):
     """
     t, vin = _trace(t, vin)
     _, vout = _trace(t, vout)
-    bounds = _cycles(t, start, period, cycles)
-    inputs = crossings(t, vin, 0.0, "rise")
+    _cycles(t, start, period, cycles)
+    inputs = _periodic(crossings(t, vin, 0.0, "rise"), start, period, cycles, "rising input crossings")
     outputs = crossings(t, vout, 0.0, "rise")
-    inputs = inputs[(inputs >= bounds[0]) & (inputs < bounds[-1])]
-    if len(inputs) != cycles:
-        raise ValueError(f"{len(inputs)} rising input crossings in {cycles} cycles")
     following = np.searchsorted(outputs, inputs, side="right")
     if following[-1] >= len(outputs):
         raise ValueError("the last input crossing has no output crossing after it")
@@ -116,8 +124,23 @@ def figures(waves, vdd, frequency, start, cycles):
     for side, node in (("inp", "inp"), ("inn", "inn")):
         load = capacitance(t, waves[f"v({node})"], waves[f"i(vsense_{side[-1]})"], frequency, start, cycles)
         result[f"cin_{side}_ff"] = 1e15 * load
-    result["tank_vpk"] = (tank.max() - tank.min()) / 2
+    bounds = _cycles(t, start, period, cycles)
+    inside = (t >= bounds[0]) & (t <= bounds[-1])
+    result["tank_vpk"] = (tank[inside].max() - tank[inside].min()) / 2
+    result["tank_cm_v"] = float(np.mean((waves["v(inp)"] + waves["v(inn)"])[inside]) / 2)
     return result
+
+
+def _periodic(times, start, period, cycles, what):
+    """The first cycles crossings at or after start, each one period after the last within 10 %."""
+    times = times[times >= start]
+    if len(times) < cycles:
+        raise ValueError(f"{len(times)} {what} after {start:.4e} s, {cycles} needed")
+    times = times[:cycles]
+    spacing = np.diff(times)
+    if np.any(np.abs(spacing - period) > 0.1 * period):
+        raise ValueError(f"{what} spaced {spacing.min():.4e} to {spacing.max():.4e} s, not one period")
+    return times
 
 
 def _cycles(t, start, period, cycles):

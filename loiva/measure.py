@@ -220,11 +220,12 @@ def largest_error(measured, predicted):
     return float(np.max(np.abs(measured - predicted)))
 
 
-def decay_time_constant(times, errors, floor):
-    """Time constant (s) of an exponential decay, fitted to log |error| over the samples before |error| < floor.
+def decay_time_constant(times, errors, floor, least=3):
+    """Time constant (s) of an exponential decay, fitted to log |error|.
 
-    The errors must keep one sign and shrink: a sample that overshoots or grows fails, since a settling
-    that rings has no single time constant.
+    The fit takes the samples from the first up to the first one under floor or of the other sign, so a
+    disturbance after the settling does not bend it. It needs at least `least` samples, and each must be
+    smaller than the one before: a settling that overshoots at once or grows has no single time constant.
     """
     times = _centres(times)
     errors = _centres(errors)
@@ -233,14 +234,12 @@ def decay_time_constant(times, errors, floor):
     floor = _positive(floor, "floor")
     if np.any(np.diff(times) <= 0):
         raise ValueError("times do not rise")
-    above = np.abs(errors) >= floor
-    count = int(np.argmin(above)) if not np.all(above) else len(errors)
-    if count < 2:
-        raise ValueError(f"only {count} samples above the floor {floor!r}")
+    usable = (np.abs(errors) >= floor) & (np.sign(errors) == np.sign(errors[0]))
+    count = int(np.argmin(usable)) if not np.all(usable) else len(errors)
+    if count < least:
+        raise ValueError(f"only {count} samples of one sign above the floor {floor!r}, {least} needed")
     errors = errors[:count]
     times = times[:count]
-    if np.any(np.sign(errors) != np.sign(errors[0])):
-        raise ValueError("the error changes sign, so the settling rings")
     if np.any(np.diff(np.abs(errors)) >= 0):
         raise ValueError("the error does not shrink at every sample")
     slope = np.polyfit(times, np.log(np.abs(errors)), 1)[0]

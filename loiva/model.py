@@ -33,7 +33,6 @@ F_REF = 250e6
 HARMONIC = 24
 DIVIDER = 96
 KEY_PITCH = 10.0
-STATES = ("idle", "bias", "trim", "band", "inject", "centre", "track", "fail")
 BAD_LOG = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|"
                      r"can't find|could not find|doAnalyses: TRAN")
 
@@ -216,15 +215,6 @@ def _wrap(words, first, width=10):
     lines = [first]
     for start in range(0, len(words), width):
         lines.append("+ " + " ".join(words[start:start + width]))
-    return lines
-
-
-def _table_lines(name, keys, values):
-    pairs = [f"{key:.6g}, {value:.9g}" for key, value in zip(keys, values)]
-    lines = [f"+ {name} = pwl(v(key)"]
-    for start in range(0, len(pairs), 6):
-        lines.append("+ , " + ", ".join(pairs[start:start + 6]))
-    lines.append("+ )")
     return lines
 
 

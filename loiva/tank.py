@@ -21,6 +21,9 @@ TUNE_RESISTANCE = 100
 TUNE_CAPACITANCE = "20p"
 TANK_COMMON_MODE = 0.45
 ENABLE_EDGE = 50e-12
+F_REF = 250e6
+EDGE = 30e-12
+TRACK_TIME = 2.6e-9
 SAMPLER_TRACK = 0
 TSPC_CELLS = ("loiva_div12", "loiva_div4")
 
@@ -112,8 +115,9 @@ class Deck:
         connect = {"outp": "outp", "outn": "outn", "pulse": "0", "pulse_b": "vdd", "vss": "0"}
         return instance("xinj", "loiva_inj", self.port_list("loiva_inj"), connect)
 
-    def body(self, tspc):
-        """Circuit lines; tspc adds the TSPC stages and the logic input on div62."""
+    def body(self, tspc, toggle=None):
+        """Circuit lines; tspc adds the TSPC stages and the logic input on div62, toggle (s) drives both
+        front ends' trk from that time through a kit inverter at the reference rate."""
         lines = [
             "* supply, reference current and enables",
             "vdd vdd 0 {vdd}",
@@ -121,7 +125,11 @@ class Deck:
             "vbias_en bias_en 0 {vdd}",
             "vosc_en osc_en 0 {vdd}",
             "vtspc_en tspc_en 0 {tspc_en}",
-            "vtrk trk 0 {trk}",
+            *(["vtrk trk 0 {trk}"] if toggle is None else [
+                "* front-end drive, track then hold at every reference period",
+                f"vtrk trk_drive 0 pulse({{vdd}} 0 {toggle:.6e} {EDGE:.3e} {EDGE:.3e} {TRACK_TIME:.3e} {1 / F_REF:.6e})",
+                "xtrk_driver trk trk_drive vdd 0 sg13g2_inv_4",
+            ]),
             "",
             "* band bits as logic levels",
             *(f"vband{bit} band{bit}_b 0 {{band{bit}}}" for bit in range(4)),
@@ -164,14 +172,14 @@ class Deck:
         values |= {"vtune": vtune, "tspc_en": tspc_en * self.vdd, "trk": SAMPLER_TRACK * self.vdd}
         return values
 
-    def lines(self, title, temp, tspc):
+    def lines(self, title, temp, tspc, toggle=None):
         head = [f"* Loiva tank {title}", f'.include "{self.header}"', f'.include "{self.netlist}"']
         if temp is not None:
             head.append(f".temp {temp:g}")
         if tspc:
             # The TSPC storage nodes hang on leakage alone, so their operating point needs more Newton steps.
             head.append(".option itl1=1000")
-        return head + [""] + self.body(tspc)
+        return head + [""] + self.body(tspc, toggle)
 
     def transfer(self, title, temp, load=True, codes=None):
         """Deck that prints the tuning DAC's output at every code, or at the given codes, with the varactor on a
@@ -212,28 +220,30 @@ class Deck:
         ]
         return "\n".join(lines) + "\n"
 
-    def operating_points(self, title, temp, cases, tspc=False):
+    def operating_points(self, title, temp, cases, tspc=False, toggle=None):
         """Deck that prints every node voltage for each (band, vtune, tspc_en) case.
 
         The sources are altered between the cases, so each operating point starts from the one before it.
         """
-        lines = self.lines(title, temp, tspc)
+        lines = self.lines(title, temp, tspc, toggle)
         lines += ["", *(f".param {name}={value:.6g}" for name, value in self.parameters(*cases[0]).items())]
         lines += ["", ".control", "set num_threads=1"]
-        sources = {f"band{bit}": f"vband{bit}" for bit in range(4)} | {"vtune": "vtune", "tspc_en": "vtspc_en",
-                                                                       "trk": "vtrk"}
+        sources = {f"band{bit}": f"vband{bit}" for bit in range(4)} | {"vtune": "vtune", "tspc_en": "vtspc_en"}
+        if toggle is None:
+            sources["trk"] = "vtrk"
         for index, case in enumerate(cases):
             for name, value in self.parameters(*case).items():
-                lines.append(f"alter {sources[name]} dc = {value:.6g}")
+                if name in sources:
+                    lines.append(f"alter {sources[name]} dc = {value:.6g}")
             lines += ["op", f"echo case {index}", "print all", "destroy all"]
         lines += [".endc", ".end"]
         return "\n".join(lines) + "\n"
 
     def transient(self, title, temp, case, stop, start, ic, saves, tspc=False, state_after=None, nodes=(),
-                  tspc_rise=None):
+                  tspc_rise=None, toggle=None):
         """Deck of one transient from the node voltages ic; prints the state at the last rising zero of the tank
         after state_after and writes saves from start. tspc_rise turns the TSPC stages on at that time."""
-        lines = self.lines(title, temp, tspc)
+        lines = self.lines(title, temp, tspc, toggle)
         if tspc_rise is not None:
             edge = f"pwl(0 0 {tspc_rise:.6e} 0 {tspc_rise + ENABLE_EDGE:.6e} {{vdd}})"
             lines = [f"vtspc_en tspc_en 0 {edge}" if line.startswith("vtspc_en ") else line for line in lines]
@@ -385,29 +395,28 @@ def tank_frequency(result, start, stop, step=MAX_STEP):
     return trap_corrected(measure.frequency(time, vd, start, stop), step), swing
 
 
-def periods_per_edge(time, fast, slow, level, after=0.0):
-    """Cycles of fast in each period of slow, from rising edge to rising edge and from falling edge to falling
-    edge, counting only edges of slow after the given time (s)."""
+def half_periods(time, fast, slow, level, after=0.0):
+    """Cycles of fast between successive edges of slow (either polarity) after the given time (s)."""
     rises = measure.crossings(time, fast, 0.0, "rise")
+    edges = measure.crossings(time, slow, level)
+    edges = edges[edges > after]
     counts = []
-    for edge in ("rise", "fall"):
-        edges = measure.crossings(time, slow, level, edge)
-        edges = edges[edges > after]
-        for first, last in zip(edges[:-1], edges[1:]):
-            inside = rises[(rises >= first) & (rises < last)]
-            if len(inside) < 2:
-                raise ValueError("no oscillator edges between two divided edges")
-            counts.append((last - first) / np.mean(np.diff(inside)))
-    if not counts:
-        raise ValueError("no whole period of the divided clock")
+    for first, last in zip(edges[:-1], edges[1:]):
+        inside = rises[(rises >= first) & (rises < last)]
+        if len(inside) < 2:
+            raise ValueError("no oscillator edges between two divided edges")
+        counts.append((last - first) / np.mean(np.diff(inside)))
     return counts
 
 
-def divider_errors(counts, ratio=DIVIDE):
-    """Divided periods that are not exactly ratio input periods."""
-    if not counts:
-        raise ValueError("no divided periods")
-    return sum(1 for count in counts if abs(count - ratio) > 0.5)
+def divider_errors(halves, ratio=DIVIDE):
+    """Divided half periods that are not half the ratio within two input cycles, and pairs of successive halves
+    that are not exactly the ratio; fewer than two halves count as one error."""
+    if len(halves) < 2:
+        return 1
+    wrong = sum(1 for half in halves if abs(half - ratio / 2) > 2)
+    wrong += sum(1 for first, second in zip(halves[:-1], halves[1:]) if abs(first + second - ratio) > 0.5)
+    return wrong
 
 
 def band_table(low, high):
@@ -498,9 +507,11 @@ def phase_sideband_dbc(time, vd, start, stop, offset):
     """Phase-modulation sideband at offset (Hz) from a free-running carrier, against the carrier (dBc), and the
     carrier frequency (Hz).
 
-    Every zero crossing of vd is half a cycle. The phase left after a straight-line fit is read at offset over
-    the whole offset periods in [start, stop], and a peak phase deviation b gives a sideband of b / 2.
+    Every zero crossing of vd is half a cycle. A straight line and a sine at offset are fitted together to the
+    phase over the whole offset periods in [start, stop], and a peak phase deviation b gives a sideband of b / 2.
     """
+    if start < time[0] or stop > time[-1]:
+        raise ValueError(f"window {start!r} to {stop!r} leaves the data")
     zeros = measure.crossings(time, vd)
     zeros = zeros[(zeros >= start) & (zeros <= stop)]
     periods = int((stop - start) * offset)
@@ -510,19 +521,25 @@ def phase_sideband_dbc(time, vd, start, stop, offset):
     if len(zeros) < 8 * periods:
         raise ValueError(f"{len(zeros)} zero crossings are too few to read the phase at {offset:g} Hz")
     phase = np.pi * np.arange(len(zeros))
-    slope, intercept = np.polyfit(zeros, phase, 1)
-    rest = phase - (slope * zeros + intercept)
-    weights = np.gradient(zeros)
-    component = np.sum(rest * weights * np.exp(-2j * np.pi * offset * zeros)) / np.sum(weights)
-    deviation = 2 * abs(component)
+    angle = 2 * np.pi * offset * zeros
+    basis = np.column_stack([np.ones_like(zeros), zeros - zeros[0], np.sin(angle), np.cos(angle)])
+    (_, slope, sine, cosine), *_ = np.linalg.lstsq(basis, phase, rcond=None)
+    deviation = math.hypot(sine, cosine)
     return 20 * math.log10(max(deviation / 2, 1e-12)), slope / (2 * np.pi)
 
 
-def toggle_figures(idle, toggling, start, stop, offset=250e6):
-    """Sideband (dBc) at offset and frequency shift (Hz) of a tank whose sampler front ends toggle, against the
-    same tank idle. idle and toggling are waveform dicts with v(outp) and v(outn)."""
-    figures = []
-    for result in (idle, toggling):
-        vd = result["v(outp)"] - result["v(outn)"]
-        figures.append(phase_sideband_dbc(result["time"], vd, start, stop, offset))
-    return figures[1][0], figures[1][1] - figures[0][1]
+def toggle_figures(result, toggle, settle, periods=3, offset=F_REF):
+    """Sideband (dBc) at offset and frequency shift (Hz) of a tank whose sampler front ends start toggling at
+    toggle (s), against the same tank idle over the offset period before it.
+
+    The toggling window holds whole offset periods from toggle + settle.
+    """
+    time = result["time"]
+    vd = result["v(outp)"] - result["v(outn)"]
+    window = 1 / offset
+    if toggle - window < time[0]:
+        raise ValueError("the run holds less than an offset period before the toggling starts")
+    idle = tank_frequency(result, toggle - window, toggle)[0]
+    start = toggle + settle
+    sideband, carrier = phase_sideband_dbc(time, vd, start, start + periods * window, offset)
+    return sideband, trap_corrected(carrier, MAX_STEP) - idle

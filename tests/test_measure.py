@@ -533,19 +533,29 @@ def test_decay_time_constant_per_pulse(say):
     say(f"0.6 a period gives {measured * 1e9:.3f} ns")
 
 
+def test_decay_time_constant_stops(say):
+    # a disturbance of the other sign after the settling, or samples under the floor, are left out
+    times = np.arange(7) / FREF
+    errors = np.array([-20.0, -10.0, -5.0, -2.5, 3.0, 4.0, 2.0])
+    assert decay_time_constant(times, errors, 1.0) == pytest.approx(-1 / FREF / np.log(0.5), rel=1e-6)
+    errors = np.array([20.0, 10.0, 5.0, 2.5, 0.5, 0.9, 0.2])
+    assert decay_time_constant(times, errors, 1.0) == pytest.approx(-1 / FREF / np.log(0.5), rel=1e-6)
+    say("decay stops at a sign change or the floor")
+
+
 def test_decay_time_constant_refuse(say):
     times = np.arange(5) / FREF
-    with pytest.raises(ValueError, match="rings"):
+    with pytest.raises(ValueError, match="only 1"):
         decay_time_constant(times, [30.0, -10.0, 3.0, -1.0, 0.3], 0.1)
     with pytest.raises(ValueError, match="shrink"):
         decay_time_constant(times, [30.0, 31.0, 20.0, 10.0, 5.0], 0.1)
-    with pytest.raises(ValueError, match="only 1"):
-        decay_time_constant(times, [30.0, 0.01, 0.01, 0.01, 0.01], 0.1)
+    with pytest.raises(ValueError, match="only 2"):
+        decay_time_constant(times, [30.0, 10.0, 0.01, 0.01, 0.01], 0.1)
     with pytest.raises(ValueError, match="differ"):
         decay_time_constant(times, [30.0, 20.0], 0.1)
     with pytest.raises(ValueError, match="non-finite"):
         decay_time_constant(times, [30.0, np.nan, 3.0, 1.0, 0.3], 0.1)
-    say("decay refuses ringing, growth, one sample above the floor, unequal lengths and nan")
+    say("decay refuses an overshoot at once, growth, two samples above the floor, unequal lengths and nan")
 
 
 # phase between pulses

@@ -124,30 +124,26 @@ def divided(ratio, stop=50e-9):
 
 
 def test_divider_counts_96_periods():
-    counts = tank.periods_per_edge(*divided(96), 0.6)
-    assert len(counts) >= 2
-    assert counts == pytest.approx([96.0] * len(counts), abs=0.05)
-    assert tank.divider_errors(counts) == 0
+    halves = tank.half_periods(*divided(96), 0.6)
+    assert len(halves) >= 4
+    assert halves == pytest.approx([48.0] * len(halves), abs=0.05)
+    assert tank.divider_errors(halves) == 0
 
 
-def test_divider_flags_a_wrong_ratio():
-    counts = tank.periods_per_edge(*divided(48), 0.6)
-    assert tank.divider_errors(counts) == len(counts)
-    assert tank.divider_errors([96.0, 95.0, 97.0]) == 2
+def test_divider_flags_a_wrong_ratio_in_either_order():
+    halves = tank.half_periods(*divided(48), 0.6)
+    assert tank.divider_errors(halves) == 2 * len(halves) - 1
+    assert tank.divider_errors([48.0, 47.0, 48.0]) == 2
+    assert tank.divider_errors([47.0, 48.0, 48.0]) == 1
+    assert tank.divider_errors([47.6, 48.4]) == 0
 
 
-def test_divider_skips_edges_before_the_start():
+def test_divider_skips_edges_before_the_start_and_counts_too_few_halves():
     time, fast, slow = divided(96)
-    counts = tank.periods_per_edge(time, fast, slow, 0.6, after=20e-9)
-    assert len(counts) >= 1 and tank.divider_errors(counts) == 0
-    assert len(counts) < len(tank.periods_per_edge(time, fast, slow, 0.6))
-
-
-def test_divider_fails_without_a_whole_period():
-    with pytest.raises(ValueError):
-        tank.periods_per_edge(*divided(96, stop=10e-9), 0.6)
-    with pytest.raises(ValueError):
-        tank.divider_errors([])
+    late = tank.half_periods(time, fast, slow, 0.6, after=30e-9)
+    assert len(late) < len(tank.half_periods(time, fast, slow, 0.6))
+    assert tank.divider_errors([]) == 1
+    assert tank.divider_errors([48.0]) == 1
 
 
 # DAC nonlinearity
@@ -248,17 +244,25 @@ def test_phase_sideband_of_a_known_modulation(say):
     time = np.arange(0.0, 40e-9, 1 / (F0 * 60))
     deviation = 0.02
     vd = np.sin(2 * np.pi * F0 * time + deviation * np.sin(2 * np.pi * 250e6 * time))
-    dbc, carrier = tank.phase_sideband_dbc(time, vd, 0.0, 40e-9, 250e6)
+    dbc, carrier = tank.phase_sideband_dbc(time, vd, 0.0, 39.9e-9, 250e6)
     say(f"peak deviation {deviation} rad: {dbc:.2f} dBc")
     assert dbc == pytest.approx(20 * math.log10(deviation / 2), abs=0.1)
-    assert carrier == pytest.approx(F0, rel=1e-5)
+    assert carrier == pytest.approx(F0, rel=1e-6)
 
 
-def test_toggle_figures_read_the_shift_and_fail_on_a_short_window():
-    idle = sine(6.0e9, stop=8e-9)
-    toggling = sine(6.0002e9, stop=8e-9)
-    sideband, shift = tank.toggle_figures(idle, toggling, 0.0, 8e-9)
-    assert shift == pytest.approx(0.2e6, abs=0.02e6)
-    assert sideband < -80
+def test_toggle_figures_read_the_shift_and_the_sideband(say):
+    time = np.arange(0.0, 30e-9, 1 / (F0 * 60))
+    toggle = 10e-9
+    after = time >= toggle
+    phase = 2 * np.pi * F0 * time
+    phase[after] += 2 * np.pi * 0.4e6 * (time[after] - toggle) + 0.01 * np.sin(2 * np.pi * 250e6 * time[after])
+    vd = 0.4 * np.sin(phase)
+    result = {"time": time, "v(outp)": 0.45 + vd / 2, "v(outn)": 0.45 - vd / 2}
+    sideband, shift = tank.toggle_figures(result, toggle, 4e-9)
+    say(f"toggling: {sideband:.2f} dBc, {shift / 1e6:.3f} MHz")
+    assert shift == pytest.approx(tank.trap_corrected(F0 + 0.4e6, tank.MAX_STEP) - tank.trap_corrected(F0, tank.MAX_STEP), rel=0.05)
+    assert sideband == pytest.approx(20 * math.log10(0.01 / 2), abs=0.3)
     with pytest.raises(ValueError):
-        tank.toggle_figures(idle, toggling, 0.0, 2e-9)
+        tank.toggle_figures(result, 3e-9, 4e-9)
+    with pytest.raises(ValueError):
+        tank.toggle_figures(result, toggle, 12e-9)

@@ -1,0 +1,115 @@
+"""Tests of the behavioural model deck"""
+
+import numpy as np
+import pytest
+
+from loiva import fit, model
+
+PERIOD = 4e-9
+PHASES = np.linspace(0.0, np.pi, 24, endpoint=False)
+
+
+def parameters(detune_hz, strength=0.2):
+    """A flat tank detuned by detune_hz in every band, code and temperature, and a K sin 2 theta map."""
+    vtune = np.linspace(0.0, 0.5, 5)
+    table = np.full((16, len(vtune)), model.HARMONIC * model.F_REF + detune_hz)
+    pulse_map = fit.fit_map(PHASES, strength * np.sin(2 * PHASES), PERIOD)
+    return model.Parameters(tank=model.Tank(vtune, table, table), vdac=model.Vdac(np.linspace(0.0, 0.5, 256)),
+                            samplers=model.Samplers(), adler=fit.fit_model(pulse_map))
+
+
+def settle(tmp_path, detune_hz, start_phase, strength=0.2):
+    print(f"running the model at {detune_hz / 1e6:g} MHz from {start_phase:g} rad")
+    stimulus = model.Stimulus(stop=60e-9, logic=model.Preset(band=8, dac=128), max_step=0.05e-9, sample=0.1e-9,
+                              start_phase=start_phase)
+    return model.run(parameters(detune_hz, strength), stimulus, tmp_path, "settle")
+
+
+# settling a reference period
+def test_phase_error_decays_as_the_pulses(tmp_path):
+    result = settle(tmp_path, 0.0, 0.2)
+    ratio = result.at("v(phase)", 24.5e-9) / result.at("v(phase)", 20.5e-9)
+    assert ratio == pytest.approx(0.6, abs=0.02)
+
+
+def test_twice_the_strength_decays_faster(tmp_path):
+    result = settle(tmp_path, 0.0, 0.2, strength=0.4)
+    ratio = result.at("v(phase)", 12.5e-9) / result.at("v(phase)", 8.5e-9)
+    assert ratio == pytest.approx(0.2, abs=0.03)
+
+
+# lock point
+def test_fast_tank_locks_ahead_of_the_pulse(tmp_path):
+    pulse_map = parameters(0.0).adler.pulse_map
+    detune = 0.5 * pulse_map.range_up() / (2 * np.pi)
+    result = settle(tmp_path, detune, 0.0)
+    assert result.at("v(phase)", 59e-9) == pytest.approx(0.5 * np.arcsin(0.5), abs=2e-3)
+    assert result.at("v(detune)", 59e-9) == pytest.approx(detune / 1e6, rel=1e-6)
+
+
+def test_slow_tank_locks_behind_the_pulse(tmp_path):
+    pulse_map = parameters(0.0).adler.pulse_map
+    result = settle(tmp_path, -0.5 * pulse_map.range_down() / (2 * np.pi), 0.0)
+    assert result.at("v(phase)", 59e-9) == pytest.approx(-0.5 * np.arcsin(0.5), abs=2e-3)
+
+
+# bad input
+def test_tank_table_of_the_wrong_shape_fails():
+    with pytest.raises(ValueError):
+        model.Tank(np.linspace(0, 0.5, 5), np.zeros((15, 5)), np.zeros((15, 5)))
+
+
+def test_vdac_table_of_the_wrong_length_fails():
+    with pytest.raises(ValueError):
+        model.Vdac(np.zeros(255))
+
+
+def test_parameter_set_without_a_map_fails(tmp_path):
+    path = tmp_path / "model_broken.toml"
+    path.write_text("[tank]\nvtune = [0.0, 0.5]\n")
+    with pytest.raises(ValueError):
+        model.load_case(path)
+
+
+def test_development_sets_load():
+    for corner in ("tt", "ss", "ff"):
+        print(f"loading model_{corner}.toml")
+        loaded = model.load_case(f"tests/cases/model_{corner}.toml")
+        up, down = loaded.lock_range()
+        assert 4e6 < up < 20e6 and 4e6 < down < 20e6
+
+
+# bench figures
+def bench():
+    import importlib.util
+    from pathlib import Path
+
+    path = Path(__file__).resolve().parent.parent / "benches" / "model.py"
+    spec = importlib.util.spec_from_file_location("model_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_slips_count_half_cycle_moves_of_either_sign():
+    counted = bench().slips
+    steady = 0.1 + 0.02 * np.sin(np.linspace(0, 20, 200))
+    assert counted(steady, 0.1) == 0
+    assert counted(np.concatenate([steady, steady + np.pi]), 0.1) == 1
+    assert counted(np.concatenate([steady, steady - np.pi, steady - 2 * np.pi]), 0.1) == 2
+    assert counted(np.concatenate([steady, steady + np.pi, steady]), 0.1) == 2
+
+
+def test_rises_count_flag_edges():
+    assert bench().rises(np.array([0, 0, 1, 1, 0, 1, 0.0])) == 2
+    assert bench().rises(np.zeros(5)) == 0
+
+
+def test_worst_placement_follows_the_drift_both_ways():
+    module = bench()
+    parameters = model.load_case("tests/cases/model_tt.toml")
+    _, (_, rising_code), rising = module.worst_shift(parameters, -40.0, 125.0)
+    _, (_, falling_code), falling = module.worst_shift(parameters, 125.0, -40.0)
+    assert rising == -falling
+    assert rising * (rising_code - 128) > 20
+    assert falling * (falling_code - 128) > 20

@@ -4,4 +4,4 @@ With only the first inverter biased at its own threshold and the rest of the cha
 
 Two remedies failed. A weak cross-coupled inverter pair between the two paths either latched and stopped toggling, or formed a relaxation oscillator with the feedback resistor of the first inverter. A resistor from the output back to the first inverter input (three inversions) made a duty-cycle loop whose DC gain and delay set it ringing near 550 MHz with 300 kohm, and with 1 Mohm it was still correcting 60 ns after the start.
 
-The output stage is now AC coupled through 250 fF and biased from its own output through 24 kohm. That holds the average of ckp and ckn at the inverter threshold, close to half the supply, so the duty cycle is 50.5 % at tt and 51 % at ff, and the crossing sits within 15 mV of the threshold. The stage has one inversion inside the loop, so it cannot oscillate, and it settles within 20 ns at every corner.
+In the present buffer the inverters have a PMOS 1.5 times the NMOS, which puts their trip point within 0.7 % of half the supply at tt, ss, ff and both crossings, and two of them are AC coupled and biased at their own threshold (the first and the fourth). Weak cross-coupled inverters (a quarter of the main ones) at the third and fifth stages were tried again. They held the chain centred but cost 7 % of the swing at ss and moved the duty cycle at ss and -40 °C by only 1 %, so they were left out.

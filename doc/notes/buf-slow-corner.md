@@ -1,5 +1,15 @@
 # buf swing at ss
 
-At ss (1.14 V, 125 C) and 6.2 GHz the outputs swing only 0.31 V around 0.57 V, against 1.04 V at tt and 1.30 V at ff. The duty cycle stays at 50.5 % and the two outputs stay complementary. A larger tank swing (1.2 V peak to peak) or 6.0 GHz changes the ss swing by less than 0.05 V, so the loss sits in the inverters, not in the gain ahead of them. At ss a fanout-of-3 inverter takes 61 ps and its edges take 53 ps, which leaves no margin in the 80 ps half period. The output stage alone, driven by a 1.4 V peak-to-peak sine, reaches about 1.1 V into 100 fF, but every inverter with a fanout above 1 shrinks the signal at ss, so the chain from the gain stages to a 100 fF load cannot regain the swing.
+The first buffer swung only 0.31 V at ss (1.14 V, 125 °C), against 1.04 V at tt. Its chain lost amplitude at every inverter with a fanout above 1, because an inverter of this kit is barely fast enough for 6 GHz at ss. A fanout-of-1 inverter takes 32 ps there and a fanout-of-2 one 53 ps, with 20 to 80 % edges of 23 ps and 47 ps, against a half period of 83 ps. A DC-coupled chain of such stages also turns small rise and fall differences into a growing offset, so at ss the signal ended up stuck near one rail.
 
-This is not fixed. A full swing at ss would need a fanout near 1 all the way to the load, or a common-source predriver with a resistor load driving the 45 fF output gate directly. A rough estimate from the stage runs puts either at 7 to 10 mW at tt, against 5.2 mW now. A lighter clock load at the serializer, or a CML clock carried to it, would avoid the problem.
+The buf bench (tank stand-in at 0.45 V peak differential, 100 fF a side) gave these figures on the way to the present design. Swing is the worst cycle's, with overshoot past a rail not counted.
+
+| Attempt | Change | ss swing | tt power |
+|---|---|---|---|
+| 1 | first buffer | 29 % | 5.2 mW |
+| 2 | CML stage, self-biased inverter, DC-coupled chain at a fanout of 1.7 | stuck | stuck at tt too |
+| 3 | two NMOS common-source stages, chain 2.5 to 20 µm at a fanout of 1.6, output AC coupled | 87 % | 8.4 mW |
+| 4 | as 3, recentred only at the fourth inverter, output DC coupled | 97 % | 8.6 mW |
+| 5 | as 4, gain stages at 0.33 mA, chain 2.5 to 16 µm | 93 % | 7.6 mW |
+
+The fix has three parts. Two NMOS common-source stages with resistor loads give 0.85 V peak to peak a side at ss, since an NMOS stage has about four times the gain-bandwidth of an inverter for the same load. The first inverter after them has a fanout of 1, so it regains the swing. The chain then tapers at a fanout of 1.5 to 1.6 to a 16 µm output stage, with a second AC-coupled, self-biased inverter at the fourth stage to recentre it. Each coupling capacitor costs about 10 % of the swing through the divider it forms with the next gate, so the output stage is driven DC coupled (attempt 3 against 4).

@@ -7,3 +7,5 @@ A variant with an inverter on t6, feeding t6_bar into the ladder as an offset-bi
 The divider ratio is 0.09, chosen so that the largest step stays below 2.4 mV at ss. That limits the range to ±72 mV at ff, ±81 mV at typical and ±90 mV at ss instead of the planned ±120 mV.
 
 With mismatch the step across the major carry is no longer one small step. The change of trim-pair current between codes 0 and -1 changes how much of the latch and trim-pair mismatch reaches the input, and over six seeds the step from -1 to 0 ranged from -4.5 mV to +7.3 mV. All six trim searches still ended within 1.1 mV, but a sample whose offset falls inside a large positive carry step would be left with up to that step, which exceeds the 3 mV limit. Complementary trim lines, or a trim-pair tail with real headroom, would remove the common-mode jump.
+
+The track-and-hold sampler that replaced this cell drives its trim pair from two complementary ladders, one fed with the offset-binary code and one with its complement, so the sum of the two gate voltages stays fixed through the major carry.
