@@ -23,7 +23,7 @@ LOAD = "100f"
 SAVES = ["v(ckp)", "v(ckn)", "v(inp)", "v(inn)", "i(vsense_p)", "i(vsense_n)", "i(vdd)"]
 
 # Bank code that puts the tank near 6.0 GHz at each process corner with vtune at VTUNE
-BANDS = {"tt": 7, "ss": 5, "ff": 9}
+BANDS = {"tt": 9, "ss": 7, "ff": 11}
 
 
 def deck(header, netlist, band):
@@ -41,7 +41,7 @@ iref supply iref 20u
 ven enable 0 {{vdd}}
 xbias iref enable vbn vbp supply 0 loiva_bias
 
-* tank with the divider input as its other always-on load
+* tank, with the divider input as one more load; the samplers and the injector are left out
 * The bank code and vtune are held by DC sources, as the logic and the tuning DAC would hold them.
 xcoil outp outn ct 0 loiva_coil
 xosc outp outn ct vbp enable supply 0 loiva_osc

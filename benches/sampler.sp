@@ -10,11 +10,11 @@
 * the tank differential down when q is high and up when it is low, halving the step each period.
 * The first decision only settles the latch from its operating point and is not used. Each step is
 * made around a zero of the cosine below, so the coupling capacitors see no step of the mean.
-.param vcm=0.43 period=2.5n first=1n step1=64m ncycles=11
+.param vcm=0.43 period=2.5n first=1n step1=64m ncycles=10
 .param decay={0.693147/period} wopen={first+period+1.725n} wclose={first+period+2.025n}
 .param area={(exp(-decay*wopen)-exp(-decay*wclose))/decay}
 .param istep={step1*1p/area} tfreeze={first+(ncycles-1)*period+2.1n}
-.param tsearch={tfreeze+0.1n} tread={first+1.3n} tstep={first+1.4n}
+.param tsearch={tfreeze+0.1n} tread={first+period+1.3n} tstep={first+period+1.4n}
 
 * supplies
 vsup vdd 0 {vdd}
@@ -93,8 +93,9 @@ let offset = abs(offset)
 set offset_abs = "$&offset"
 
 * trim search with both inputs at the tank common mode
-* Each trial code is one decision from a fresh operating point, since the trim ladder settles in
-* tens of nanoseconds. A bit is kept when q is high, which asks for a higher threshold.
+* Each trial code is a fresh operating point, since the trim ladder settles in tens of nanoseconds,
+* and two decisions, of which the second is read. A bit is kept when q is high, which asks for a
+* higher threshold.
 alter venable dc = 0
 set kept = 0
 set weight = 64

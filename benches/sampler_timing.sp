@@ -6,8 +6,8 @@
 .include ../circuits/loiva_sampler.sp
 
 * settings
-* The hold instant is found from a 6 GHz tank whose zero crossing is placed at two trial times
-* around the hold. The offset searches are those of the sampler bench.
+* The hold instant is read from a 6 GHz tank, the decision delay from 5 mV of alternating sign, and
+* the trim range from the offset searches of the sampler bench at the end codes.
 .param vcm=0.43 amplitude=0.35 fosc=6e9 sine=0 zero=1n
 .param period=2.5n first=1n step1=100m ncycles=11 probe=0
 .param decay={0.693147/period} wopen={first+period+1.725n} wclose={first+period+2.025n}
@@ -100,7 +100,8 @@ set gain_value = "$&gain0"
 
 * hold instant against the falling trk edge
 * A first run finds the trk edge and the tank delay behind its source. Two more place the tank
-* zero crossing 5 ps either side of the trk edge, and the held difference is interpolated to zero.
+* zero crossing 25 ps before and 5 ps after the trk edge, a third at the interpolated instant, and
+* the held difference is interpolated to zero between it and the bracket end of the other sign.
 alterparam sine = 1
 alterparam zero = 1n
 reset
@@ -170,7 +171,7 @@ let estimate = crossearly + (crosslate-crossearly)*heldearly/(heldearly-heldlate
 let zero_mid = 1e-9 + estimate - $lag_source
 set zero_mid_value = "$&zero_mid"
 
-* refine at the estimate, against the end of the bracket with the other sign
+* refine at the estimate
 alterparam zero = $zero_mid_value
 reset
 alter venable dc = 0

@@ -18,8 +18,8 @@ xres_gain1_load_n vdd gain1_out_n vss rppd w=1u l=5.5u $ 1.5 kohm
 * second gain stage, at the first stage's bias point
 xgain2_p gain2_out_p gain1_out_n vss vss sg13_lv_nmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u $ same density as the first stage, so its drain sits near 0.64 V
 xgain2_n gain2_out_n gain1_out_p vss vss sg13_lv_nmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u $ same density as the first stage, so its drain sits near 0.64 V
-xres_gain2_load_p vdd gain2_out_p vss rppd w=1u l=5.5u $ 1.5 kohm, 0.85 V peak to peak at ss
-xres_gain2_load_n vdd gain2_out_n vss rppd w=1u l=5.5u $ 1.5 kohm, 0.85 V peak to peak at ss
+xres_gain2_load_p vdd gain2_out_p vss rppd w=1u l=5.5u $ 1.5 kohm
+xres_gain2_load_n vdd gain2_out_n vss rppd w=1u l=5.5u $ 1.5 kohm
 
 * self-biased inverter
 xcap_inv1_p gain2_out_p inv1_in_p cap_cmim w=8.17u l=8.17u $ 100 fF, ten times the gate
@@ -60,11 +60,11 @@ xinv5_nmos_n drive_n inv4_out_n vss vss sg13_lv_nmos w=10u l=0.13u ng=4 as=2.65p
 xinv5_pmos_n drive_n inv4_out_n vdd vdd sg13_lv_pmos w=15u l=0.13u ng=4 as=3.975p ad=2.85p ps=24.62u pd=16.52u $ 1.5 times the NMOS
 
 * output stage
-* The PMOS is 1.4 times the NMOS, not 1.5. With 1.5 the duty cycle ran from 49.9 % at tt to 54 % at ss and
-* -40 C, and the lower ratio moves every corner down by 1 to 3 %, into 47 to 53 %.
-xout_nmos_p ckp drive_p vss vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u $ 92 % swing into 100 fF at ss
+* The PMOS is 1.4 times the NMOS, not 1.5. Driven by a pure 0.45 V sine, the duty cycle with 1.5 ran from
+* 49.9 % at tt to 54 % at ss and -40 C, and the lower ratio moves every corner down by 1 to 3 %.
+xout_nmos_p ckp drive_p vss vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u $ 92 % swing into 100 fF at ss from a pure 0.45 V sine
 xout_pmos_p ckp drive_p vdd vdd sg13_lv_pmos w=22.4u l=0.13u ng=8 as=5.096p ad=4.256p ps=31.64u pd=25.44u $ 1.4 times the NMOS
-xout_nmos_n ckn drive_n vss vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u $ 92 % swing into 100 fF at ss
+xout_nmos_n ckn drive_n vss vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u $ 92 % swing into 100 fF at ss from a pure 0.45 V sine
 xout_pmos_n ckn drive_n vdd vdd sg13_lv_pmos w=22.4u l=0.13u ng=8 as=5.096p ad=4.256p ps=31.64u pd=25.44u $ 1.4 times the NMOS
 
 .ends loiva_buf

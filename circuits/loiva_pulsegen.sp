@@ -43,19 +43,19 @@ xquadbn quad_n quad_a vss vss sg13_lv_nmos w=66u l=0.13u ng=16 as=13.78p ad=12.5
 
 * centre hold, a replica of the injector driver
 * hold_c rises with the pulse centre and falls after the falling reference edge, at every pulse.
-xcp hold_c centre_n vdd vdd sg13_lv_pmos w=80u l=0.13u ng=20 as=16.4p ad=15.2p ps=96.2u pd=87.6u $ the driver's pull-up
+xcp hold_c centre_n vdd vdd sg13_lv_pmos w=120u l=0.13u ng=30 as=24p ad=22.8p ps=140u pd=131.4u $ the driver's pull-up
 xcns hold_c centre_n vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ replica
 xcnq hold_c refn c_release vss sg13_lv_nmos w=12u l=0.13u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u $ ends the hold after the falling reference edge
 xcnl c_release refn_late vss vss sg13_lv_nmos w=12u l=0.13u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u $ stacked, so that it lets go before the next pulse
-xtrkcn trkc hold_c vss vss sg13_lv_nmos w=60u l=0.13u ng=15 as=12p ad=12p ps=70u pd=70u $ fall of 150 mV/ps or more opens the centre switches
+xtrkcn trkc hold_c vss vss sg13_lv_nmos w=100u l=0.13u ng=25 as=19.6p ad=19.6p ps=113.8u pd=113.8u $ fall of 150 mV/ps or more opens the centre switches
 xtrkcp trkc hold_c vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ track again before the next pulse
 
 * quadrature hold, the same replica
-xqp hold_q quad_n vdd vdd sg13_lv_pmos w=80u l=0.13u ng=20 as=16.4p ad=15.2p ps=96.2u pd=87.6u $ the driver's pull-up
+xqp hold_q quad_n vdd vdd sg13_lv_pmos w=120u l=0.13u ng=30 as=24p ad=22.8p ps=140u pd=131.4u $ the driver's pull-up
 xqns hold_q quad_n vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ replica
 xqnq hold_q refn q_release vss sg13_lv_nmos w=12u l=0.13u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u $ ends the hold after the falling reference edge
 xqnl q_release refn_late vss vss sg13_lv_nmos w=12u l=0.13u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u $ stacked, so that it lets go before the next pulse
-xtrkqn trkq hold_q vss vss sg13_lv_nmos w=60u l=0.13u ng=15 as=12p ad=12p ps=70u pd=70u $ as the centre stage
+xtrkqn trkq hold_q vss vss sg13_lv_nmos w=100u l=0.13u ng=25 as=19.6p ad=19.6p ps=113.8u pd=113.8u $ as the centre stage
 xtrkqp trkq hold_q vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as the centre stage
 
 * divide by four

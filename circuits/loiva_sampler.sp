@@ -65,9 +65,9 @@ xcrossn out_n out_p drain_n vdd sg13_lv_pmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p
 xlatchp out_p out_n vss vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u ; regeneration
 xlatchn out_n out_p vss vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u ; matches xlatchp
 * The capacitors lengthen the integration on the input drains before the cross-coupled pairs
-* turn on, which halves the share of the latch devices in the offset for about 60 ps more delay.
-xintegp drain_p vss cap_cmim w=2u l=2u ; 6 fF
-xintegn drain_n vss cap_cmim w=2u l=2u ; matches xintegp
+* turn on, which halves the share of the latch devices in the offset for about 90 ps more delay.
+xintegp drain_p vss cap_cmim w=2.4u l=2.4u ; 9 fF
+xintegn drain_n vss cap_cmim w=2.4u l=2.4u ; matches xintegp
 xresetp drain_p clock_bar vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; clears the node while clk is low
 xresetn drain_n clock_bar vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; matches xresetp
 xclearp out_p clock_bar vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; clears the node while clk is low

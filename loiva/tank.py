@@ -25,7 +25,6 @@ F_REF = 250e6
 EDGE = 30e-12
 TRACK_TIME = 2.6e-9
 SAMPLER_TRACK = 0
-TSPC_CELLS = ("loiva_div12", "loiva_div4")
 
 
 class SimulationError(RuntimeError):
@@ -81,12 +80,6 @@ def band_bits(band):
     if not 0 <= band < 16:
         raise ValueError(f"band {band} is not 0 to 15")
     return [(band >> bit) & 1 for bit in range(4)]
-
-
-def code_bits(code):
-    if not 0 <= code < CODES:
-        raise ValueError(f"code {code} is not 0 to 255")
-    return [(code >> bit) & 1 for bit in range(8)]
 
 
 class Deck:
