@@ -31,6 +31,8 @@ TANK_WINDOW = 2e-9
 TANK_KICK = 0.03
 PULSE_STOP = 0.8e-9
 ENABLES = dict(bias_en=1, osc_en=1, inj_en=1, samp_en=1, tspc_en=0)
+# The tank deck keeps the core blocks only, which runs about four times faster than with every tank load.
+# The loads' coupled inputs start from their operating point and settle within the entry.
 TANK_DROP = ("loiva_pulsegen", "loiva_div12", "loiva_div4", "loiva_div2", "loiva_buf", "loiva_sampler", "loiva_vdac",
              "sg13g2_*")
 PULSE_KEEP = ("loiva_pulsegen", "loiva_inj", "loiva_sampler", top.WIRE_LOAD)
@@ -279,10 +281,11 @@ class Decks:
             sys.exit(f"loop: {error}")
 
     def tank(self, start, op):
-        """The tank and the input devices of its loads, kicked and run until the slow nodes settle.
+        """Oscillator, coil, bank, varactor, bias and injector, kicked and run until the slow nodes settle.
 
-        Returns every node at the tank deck's last differential zero crossing under its name in the whole
-        deck, the tank's free-running frequency, its differential swing and the drift of the slow nodes.
+        Returns every node at the tank deck's quiet instant under its name in the whole deck, the time to
+        the next zero crossing, the tank's free-running frequency and swing, and its frequency drift over
+        the window.
         """
         part = Part(self.netlist, TANK_DROP, self.ports_of)
         plus, minus = part.name(f"xtop.{self.tank_p}"), part.name(f"xtop.{self.tank_n}")
@@ -521,7 +524,11 @@ def read_step(env, decks, run, step_at):
         sys.exit(f"loop: no pulses in the run ({error})")
     if len(centres) < len(run["centres"]) - 1:
         sys.exit(f"loop: {len(centres)} pulses in the step run, {len(run['centres']) - 1} expected")
-    centres = centres[ENTRY_PULSES:len(run["centres"]) - 1]
+    centres = centres[ENTRY_PULSES:len(run["centres"])]
+    count = measure.cycle_count(time, vdiff, [centres[0] + T_CARRIER / 4, centres[-1] + T_CARRIER / 4])
+    if count != (len(centres) - 1) * HARMONIC:
+        raise ValueError(f"{count} oscillator cycles in {len(centres) - 1} reference cycles, so the run slipped")
+    centres = centres[:-1]
     phases = measure.interval_phase_deg(time, vdiff, centres, F_TARGET, *PHASE_INTERVAL)
     before = step_at - ENTRY_PULSES
     settled = float(np.mean(phases[:before]))
@@ -615,6 +622,7 @@ def main():
                         help="settled state to start from in place of the model's, for runs by hand")
     parser.add_argument("--model-case", type=Path, help="model parameter set in place of the corner's fit")
     parser.add_argument("--top", type=Path, default=top.TOP, help="top-level netlist, for runs by hand")
+    parser.add_argument("--fit", action="store_true", help="fit the model at the corner even with --start")
     arguments = parser.parse_args()
     env = Environment()
     decks = Decks(env, arguments.top)
@@ -626,7 +634,7 @@ def main():
     if arguments.model_case:
         from loiva import model
         parameters = model.load_case(arguments.model_case)
-    elif not arguments.start:
+    elif arguments.fit or not arguments.start:
         parameters = corner_parameters(env)
     if parameters is not None:
         try:
@@ -652,14 +660,20 @@ def main():
 
     if arguments.mode == "loop":
         run = decks.whole(arguments.mode, preset, op, tank, delay, ENTRY_PULSES + READ_CYCLES)
-        figures, failures = read_loop(env, decks, run, settled.held)
+        try:
+            figures, failures = read_loop(env, decks, run, settled.held)
+        except ValueError as error:
+            sys.exit(f"loop: the run's figures cannot be read ({error})")
     else:
         step_at = ENTRY_PULSES + STEP_BEFORE
         after = STEP_AFTER_DEFAULT
         if settled.tau is not None:
             after = max(STEP_AFTER_LEAST, int(np.ceil(3 * settled.tau / T_REF)) + 1)
         run = decks.whole(arguments.mode, preset, op, tank, delay, step_at + after + 1, step_at, STEP_DEG)
-        step = read_step(env, decks, run, step_at)
+        try:
+            step = read_step(env, decks, run, step_at)
+        except ValueError as error:
+            sys.exit(f"loop: the step response cannot be read ({error})")
         figures = dict(transistor_tau_ns=step["tau"] * 1e9, transistor_first_deg=step["first"],
                        settled_phase_deg=step["settled"], samples=step["count"])
         failures = []
@@ -670,6 +684,7 @@ def main():
             figures["error_pct"] = 100 * abs(settled.tau - step["tau"]) / step["tau"]
     figures["tank_free_mhz"] = tank["free"] / 1e6
     figures["tank_drift_mhz"] = tank["drift"] / 1e6
+    figures["start_residual_mv"] = tank["residual"] * 1e3
     figures["pulse_delay_ps"] = delay * 1e12
     figures["cpu_s"] = env.cpu[arguments.mode]
     figures["points"] = env.points[arguments.mode]

@@ -30,7 +30,7 @@ MIDDLE_CODE = 128
 TIE_CODES = 4
 SEGMENT = 1e-3
 CURVE_BANDS = 2
-BAND_POINTS = (0, 5, 10, 15)
+BAND_POINTS = (15, 10, 5, 0)
 CURVE_CODES = (0, 64, 128, 192, 255)
 WALK = 133e6
 FIRST_EDGE = 0.5e-9
@@ -185,6 +185,9 @@ def loss_of_lock(env, parameters, temperature, sign, label):
     result = run(env, parameters, stimulus, label)
     waves = result.waves
     time = waves["time"]
+    if not np.any(waves["v(ramp_on)"] > 0.5):
+        print(f"{label}: the cold start never locked", flush=True)
+        return {"lock_us": None, "reached": 0.0, "delay_us": None, "band": 0, "code": 0, "trim": 0}
     locked = time[np.argmax(waves["v(ramp_on)"] > 0.5)]
     step = locked + SETTLE
     before_step = int(np.searchsorted(time, step)) - 1
@@ -209,7 +212,8 @@ def tank_table(env, deck, temp, transfer):
     so the DAC's own drift is carried in the table.
     """
     sweep = osc.Sweep(env, deck, temp, transfer, name=f"model_t{osc.label_of(temp)}")
-    sweep.settle(sweep.case(BAND_POINTS[1], MIDDLE_CODE))
+    # down the bank, so that every run gains amplitude and settles quickly
+    sweep.settle(sweep.case(BAND_POINTS[0], MIDDLE_CODE))
     points = osc.band_chains(sweep, BAND_POINTS, (MIDDLE_CODE,))
     bands = np.arange(16)
     inverse = np.polyfit(BAND_POINTS, [points[(band, MIDDLE_CODE)] ** -2 for band in BAND_POINTS], 2)
@@ -278,7 +282,8 @@ def per_pulse(env, deck, sweep, band, code, free):
     log, seconds = tank.run(env.folder, label, pulsed_deck(deck, sweep, case, label, period, stop, False))
     env.cpu += seconds
     result = waves.read_wrdata(env.folder / f"{label}.txt")
-    toggling = measure.frequency(result["time"], result["v(outp)"] - result["v(outn)"], FIRST_EDGE + 0.2e-9, stop)
+    toggling = measure.frequency(result["time"], result["v(outp)"] - result["v(outn)"], FIRST_EDGE + 0.2e-9,
+                                 result["time"][-1])
 
     # pulsed tank
     label = "model_pulses"
@@ -373,6 +378,8 @@ def main():
     for sign, name in ((1, "up"), (-1, "down")):
         losses[name] = loss_of_lock(env, parameters, env.temp, sign, f"loss_{name}")
         found = losses[name]
+        if found["lock_us"] is None:
+            continue
         flag = "none" if found["delay_us"] is None else f"{found['delay_us']:.3f} us"
         print(f"loss_{name}: locked at {found['lock_us']:.1f} us in band {found['band']:.0f} code {found['code']:.1f} "
               f"trim {found['trim']:.0f}; stepped to {found['reached']:.2f} of the range; flag after {flag}", flush=True)
@@ -392,7 +399,8 @@ def main():
     print("model: every figure below comes from the behavioural model", flush=True)
     print(f"lock_up_mhz = {up / 1e6:.3f}")
     print(f"lock_down_mhz = {down / 1e6:.3f}")
-    print(f"cold_start_us = {losses['up']['lock_us']:.1f}")
+    if losses["up"]["lock_us"] is not None:
+        print(f"cold_start_us = {losses['up']['lock_us']:.1f}")
     print(f"drift_detune_max = {max(found['detune_max'] for found in ramps.values()):.4f}")
     print(f"drift_slips = {sum(found['slips'] for found in ramps.values())}")
     print(f"drift_spur_max_dbc = {max(max(found['spur']) for found in ramps.values()):.1f}")

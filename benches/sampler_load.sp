@@ -108,6 +108,11 @@ end
 
 * frequency from a line through the crossings, and the 250 MHz part of what is left
 let n = found
+let last = times[n-1]
+if last lt tend - 0.5e-9
+  echo "error: the run ended before the read window"
+  quit 1
+end
 let index = vector(n)
 let t = times[0,n-1]
 let mean_index = mean(index)

@@ -1,17 +1,34 @@
 * Loiva output clock buffer
 .subckt loiva_buf inp inn vbn ckp ckn vdd vss
 
-* vbn is not connected inside: both gain stages bias themselves through their feedback resistors
-
 * input coupling, top plate on the tank
-xcap_in_p inp gain1_gate_p cap_cmim w=5.16u l=5.16u $ 40 fF, the tank sees about 9 fF a side
-xcap_in_n inn gain1_gate_n cap_cmim w=5.16u l=5.16u $ 40 fF, the tank sees about 9 fF a side
+xcap_in_p inp pair_gate_p cap_cmim w=5.16u l=5.16u $ 40 fF, the tank sees about 12 fF a side
+xcap_in_n inn pair_gate_n cap_cmim w=5.16u l=5.16u $ 40 fF, the tank sees about 12 fF a side
+
+* pair gate bias
+xres_bias_top vdd pair_bias vss rhigh w=0.5u l=6u $ 18 kohm, with 51 kohm sets the gates near 0.74 of the supply
+xres_bias_bottom pair_bias vss vss rhigh w=0.5u l=17u $ 51 kohm, 17 uA through the divider
+xres_pair_gate_p pair_gate_p pair_bias vss rhigh w=0.5u l=6.7u $ 20 kohm, settles the gate within a few ns of start-up
+xres_pair_gate_n pair_gate_n pair_bias vss rhigh w=0.5u l=6.7u $ 20 kohm, settles the gate within a few ns of start-up
+
+* input pair
+* Each side of the tank carries a common-mode second harmonic of 15 to 25 % of its swing, which moves the
+* crossings of a single-ended stage and so the duty cycle. The tailed pair passes only the difference.
+xpair_p pair_out_n pair_gate_p tail vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u $ 8 um for a low overdrive, so the tail keeps 0.16 V at ss
+xpair_n pair_out_p pair_gate_n tail vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u $ 8 um for a low overdrive, so the tail keeps 0.16 V at ss
+xtail tail vbn vss vss sg13_lv_nmos w=60u l=0.5u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u $ 30 units of the bias diode, 0.6 mA
+xres_pair_load_p vdd pair_out_p vss rppd w=1u l=5.5u $ 1.5 kohm, gain 1.8 at 6 GHz at ss
+xres_pair_load_n vdd pair_out_n vss rppd w=1u l=5.5u $ 1.5 kohm, gain 1.8 at 6 GHz at ss
+
+* coupling into the first gain stage
+xcap_gain1_p pair_out_p gain1_gate_p cap_cmim w=8.16u l=8.16u $ 100 fF, ten times the gate
+xcap_gain1_n pair_out_n gain1_gate_n cap_cmim w=8.16u l=8.16u $ 100 fF, ten times the gate
 
 * first gain stage, gate biased at its own drain
-xres_gain1_fb_p gain1_gate_p gain1_out_n vss rhigh w=0.5u l=20u $ 60 kohm, high-pass near 0.2 GHz with the stage's gain
-xres_gain1_fb_n gain1_gate_n gain1_out_p vss rhigh w=0.5u l=20u $ 60 kohm, high-pass near 0.2 GHz with the stage's gain
-xgain1_p gain1_out_n gain1_gate_p vss vss sg13_lv_nmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u $ about 0.33 mA at 0.7 V, small gate on the tank
-xgain1_n gain1_out_p gain1_gate_n vss vss sg13_lv_nmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u $ about 0.33 mA at 0.7 V, small gate on the tank
+xres_gain1_fb_p gain1_gate_p gain1_out_n vss rhigh w=0.5u l=6.7u $ 20 kohm, high-pass near 0.1 GHz with the stage's gain
+xres_gain1_fb_n gain1_gate_n gain1_out_p vss rhigh w=0.5u l=6.7u $ 20 kohm, high-pass near 0.1 GHz with the stage's gain
+xgain1_p gain1_out_n gain1_gate_p vss vss sg13_lv_nmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u $ about 0.33 mA at 0.7 V
+xgain1_n gain1_out_p gain1_gate_n vss vss sg13_lv_nmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u $ about 0.33 mA at 0.7 V
 xres_gain1_load_p vdd gain1_out_p vss rppd w=1u l=5.5u $ 1.5 kohm
 xres_gain1_load_n vdd gain1_out_n vss rppd w=1u l=5.5u $ 1.5 kohm
 

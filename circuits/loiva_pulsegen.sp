@@ -33,7 +33,7 @@ xcompn pulse_b pulse vss vss sg13_lv_nmos w=56u l=0.13u ng=14 as=11.84p ad=10.64
 
 * centre tap
 xcentrep centre_n refd vdd vdd sg13_lv_pmos w=35.2u l=0.13u ng=9 as=7.275p ad=7.275p ps=42.83u pd=42.83u $ as the start inverter
-xcentren centre_n refd vss vss sg13_lv_nmos w=33u l=0.13u ng=8 as=7.508p ad=6.27p ps=44.89u pd=36.04u $ falls with start_n
+xcentren centre_n refd vss vss sg13_lv_nmos w=22u l=0.13u ng=6 as=5.28p ad=4.18p ps=32.21u pd=24.28u $ falls with start_n
 
 * quadrature delay
 xquadap quad_a centre_n vdd vdd sg13_lv_pmos w=52.8u l=0.13u ng=13 as=10.64p ad=10.64p ps=62.1u pd=62.1u $ with the next stage, about 39 ps
@@ -43,20 +43,20 @@ xquadbn quad_n quad_a vss vss sg13_lv_nmos w=66u l=0.13u ng=16 as=13.78p ad=12.5
 
 * centre hold, a replica of the injector driver
 * hold_c rises with the pulse centre and falls after the falling reference edge, at every pulse.
-xcp hold_c centre_n vdd vdd sg13_lv_pmos w=120u l=0.13u ng=30 as=24p ad=22.8p ps=140u pd=131.4u $ the driver's pull-up
+xcp hold_c centre_n vdd vdd sg13_lv_pmos w=140u l=0.13u ng=35 as=27.2p ad=27.2p ps=157.6u pd=157.6u $ the driver's pull-up
 xcns hold_c centre_n vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ replica
 xcnq hold_c refn c_release vss sg13_lv_nmos w=12u l=0.13u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u $ ends the hold after the falling reference edge
 xcnl c_release refn_late vss vss sg13_lv_nmos w=12u l=0.13u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u $ stacked, so that it lets go before the next pulse
-xtrkcn trkc hold_c vss vss sg13_lv_nmos w=100u l=0.13u ng=25 as=19.6p ad=19.6p ps=113.8u pd=113.8u $ fall of 150 mV/ps or more opens the centre switches
-xtrkcp trkc hold_c vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ track again before the next pulse
+xtrkcn trkc hold_c vss vss sg13_lv_nmos w=48u l=0.13u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u $ fall of 150 mV/ps or more opens the centre switches
+xtrkcp trkc hold_c vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ track again before the next pulse
 
 * quadrature hold, the same replica
-xqp hold_q quad_n vdd vdd sg13_lv_pmos w=120u l=0.13u ng=30 as=24p ad=22.8p ps=140u pd=131.4u $ the driver's pull-up
+xqp hold_q quad_n vdd vdd sg13_lv_pmos w=140u l=0.13u ng=35 as=27.2p ad=27.2p ps=157.6u pd=157.6u $ the driver's pull-up
 xqns hold_q quad_n vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ replica
 xqnq hold_q refn q_release vss sg13_lv_nmos w=12u l=0.13u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u $ ends the hold after the falling reference edge
 xqnl q_release refn_late vss vss sg13_lv_nmos w=12u l=0.13u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u $ stacked, so that it lets go before the next pulse
-xtrkqn trkq hold_q vss vss sg13_lv_nmos w=100u l=0.13u ng=25 as=19.6p ad=19.6p ps=113.8u pd=113.8u $ as the centre stage
-xtrkqp trkq hold_q vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as the centre stage
+xtrkqn trkq hold_q vss vss sg13_lv_nmos w=48u l=0.13u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u $ as the centre stage
+xtrkqp trkq hold_q vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ as the centre stage
 
 * divide by four
 * The Johnson counter changes state on falling reference edges, 2 ns away from every pulse. Its four

@@ -28,13 +28,15 @@ xreturnn hold_n trk_bar cap_cmim w=1.14u l=1.14u ; matches xreturnp
 xdrive trk_bar trk vdd vss sg13g2_inv_4
 xdummyp dummy_p trk_bar couple_p vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u ; equal to xtrackp
 xdummyn dummy_n trk_bar couple_n vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u ; equal to xtrackn
-xloadp dummy_p vss cap_cmim w=1.8u l=1.8u ; stands for the return capacitors and the switch diffusion
-xloadn dummy_n vss cap_cmim w=1.8u l=1.8u ; matches xloadp
+xloadp dummy_p vss cap_cmim w=1.7u l=1.7u ; stands for the return capacitors and the switch diffusion
+xloadn dummy_n vss cap_cmim w=1.7u l=1.7u ; matches xloadp
 
 * The comparator gate is a nonlinear capacitor. With a capacitor alone in its place the hold state
 * loaded a 0.35 V tank 1.2 fF less than the track state, so a copy of the input device is added.
-xreplicap vss dummy_p replica_p vdd sg13_lv_pmos w=2.4u l=0.25u ng=2 as=0.816p ad=0.456p ps=6.16u pd=3.16u ; gate like xinputp in reset
-xreplican vss dummy_n replica_n vdd sg13_lv_pmos w=2.4u l=0.25u ng=2 as=0.816p ad=0.456p ps=6.16u pd=3.16u ; matches xreplicap
+* The copies share one source node as the input pair shares its tail. Separate floating sources
+* stopped a tank transient with a time step too small.
+xreplicap vss dummy_p replica_tail vdd sg13_lv_pmos w=2.4u l=0.25u ng=2 as=0.816p ad=0.456p ps=6.16u pd=3.16u ; gate like xinputp in reset
+xreplican vss dummy_n replica_tail vdd sg13_lv_pmos w=2.4u l=0.25u ng=2 as=0.816p ad=0.456p ps=6.16u pd=3.16u ; matches xreplicap
 
 * bias level
 * The follower puts the bias one switch threshold below a fixed fraction of the supply, so the

@@ -38,15 +38,15 @@ xvar outp outn vtune vss loiva_var
 xvdac dac0_b dac1_b dac2_b dac3_b dac4_b dac5_b dac6_b dac7_b vtune vbp vdd vss loiva_vdac
 
 * injection
-xpulsegen ref rstn inj_en_b samp_en_b pulse sclk qclk clk62 vdd vss loiva_pulsegen
-xinj outp outn pulse vss loiva_inj
+xpulsegen ref rstn inj_en_b samp_en_b pulse pulse_b trkc trkq dclk clk62 vdd vss loiva_pulsegen
+xinj outp outn pulse pulse_b vss loiva_inj
 
 * samplers, centre with trim and quadrature untrimmed
 * The centre sampler reads outn - outp. At either lock point of a fast oscillator the tank crosses zero
 * before the pulse centre, so samp then differs from quad and e = samp XOR quad is 1, which steps the
 * tracking code down.
-xsamp outn outp sclk trim0_b trim1_b trim2_b trim3_b trim4_b trim5_b trim6_b samp vdd vss loiva_sampler
-xquad outp outn qclk vss vss vss vss vss vss vss quad vdd vss loiva_sampler
+xsamp outn outp trkc dclk trim0_b trim1_b trim2_b trim3_b trim4_b trim5_b trim6_b samp vdd vss loiva_sampler
+xquad outp outn trkq dclk vss vss vss vss vss vss vss quad vdd vss loiva_sampler
 
 * band-search divider
 xdiv2 outp outn vbn div3g vdd vss loiva_div2
@@ -64,8 +64,10 @@ xw_vtune vtune vss cparasitic c=10f $ DAC to varactor run
 xw_vbn vbn vss cparasitic c=20f $ bias line across the block
 xw_vbp vbp vss cparasitic c=20f $ bias line across the block
 xw_pulse pulse vss cparasitic c=5f $ driver beside the injector
-xw_sclk sclk vss cparasitic c=5f $ driver beside the samplers
-xw_qclk qclk vss cparasitic c=5f $ driver beside the samplers
+xw_pulse_b pulse_b vss cparasitic c=5f $ driver beside the injector
+xw_trkc trkc vss cparasitic c=5f $ driver beside the samplers
+xw_trkq trkq vss cparasitic c=5f $ driver beside the samplers
+xw_dclk dclk vss cparasitic c=10f $ to both samplers
 xw_clk62 clk62 vss cparasitic c=10f $ route to the logic
 xw_samp samp vss cparasitic c=10f $ route to the logic
 xw_quad quad vss cparasitic c=10f $ route to the logic

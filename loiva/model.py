@@ -1,17 +1,4 @@
-"""Behavioural loop model: deck writer, runner and results
-
-The model is an Adler phase equation in Verilog-A (model/loiva_adler.va, built by OpenVAF) with the
-samplers, tuning DAC, band-search divider and clocks in XSPICE and the logic in d_cosim. theta is the
-tank phase at the pulse centre, counted from a rising zero crossing of outp - outn, and a fast
-oscillator drifts to positive theta. Phases are in radians of the 6 GHz tank.
-
-Typical use:
-
-    parameters = Parameters(tank=..., vdac=..., samplers=..., adler=fit.fit_model(pulse_map))
-    stimulus = Stimulus(stop=20e-6, logic=Preset(band=9, dac=131, trim=-15, track_start=0.1e-6))
-    result = run(parameters, stimulus, folder, "settle")
-    result.measures["lock_time"], result.waves["v(phase)"]
-"""
+"""Behavioural loop model decks"""
 
 import re
 import subprocess
@@ -119,6 +106,13 @@ class Samplers:
 
 @dataclass
 class Parameters:
+    """Everything the model deck takes from the block benches.
+
+    theta, the state of the Adler model, is the tank phase at the pulse centre counted from a rising zero
+    crossing of outp - outn, in radians of the tank, as loiva/lock.py counts it, so a fast tank drifts to
+    positive theta.
+    """
+
     tank: Tank
     vdac: Vdac
     samplers: Samplers

@@ -2,6 +2,7 @@
 
 import math
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -275,18 +276,19 @@ ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\
 
 
 def run(folder, label, text):
-    """Run a deck in folder; returns its log and CPU seconds. Any ngspice error raises."""
+    """Run a deck in folder; returns its log and the CPU seconds of ngspice. Any ngspice error raises."""
     folder = Path(folder)
     path = folder / f"{label}.sp"
     path.write_text(text)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
     log = done.stdout + done.stderr
     (folder / f"{label}.log").write_text(log)
     bad = [line.strip() for line in log.splitlines() if ERROR.search(line)]
     if done.returncode != 0 or bad:
         raise SimulationError(f"{label}: ngspice failed: {bad[:3] or done.returncode}")
-    seconds = re.findall(r"Total analysis time \(seconds\) = (\S+)", log)
-    return log, sum(float(value) for value in seconds)
+    return log, (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 
 
 def parse_operating_points(log, count):

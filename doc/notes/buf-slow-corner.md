@@ -14,4 +14,4 @@ A stand-in for the tank (an LC tank of Q 10 at 6.0 GHz, driven to 0.45 V peak di
 
 The fix has three parts. Two NMOS common-source stages with resistor loads give 0.85 V peak to peak a side at ss, since an NMOS stage has about four times the gain-bandwidth of an inverter for the same load. The first inverter after them has a fanout of 1, so it regains the swing. The chain then tapers at a fanout of 1.5 to 1.6 to a 16 µm output stage, with a second AC-coupled, self-biased inverter at the fourth stage to recentre it. Each coupling capacitor costs about 10 % of the swing through the divider it forms with the next gate, so the output stage is driven DC coupled (attempt 3 against 4).
 
-On the real tank the buffer still misses both rows at ss, because the tank swings less there and carries a common-mode second harmonic (buf-real-tank.md).
+On the real tank these two stages alone missed both rows at ss, because the tank swings less there and carries a common-mode second harmonic. A tailed pair ahead of them now meets both (buf-real-tank.md).

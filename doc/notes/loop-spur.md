@@ -5,3 +5,5 @@ What failed: the closed loop in CI read -32.2 dBc at tt and -31.4 dBc at ff at 2
 Cause: the run presets the tracking code 2 codes above the centre code. With the varactor sized for the DAC's former 0.15 to 1.05 V range, a code is 1.9 to 2.5 MHz near mid-range, so the preset leaves 4.3 to 4.9 MHz of detuning, and the phase correction at each pulse is a sawtooth of about 20 log(4.6 MHz / 250 MHz) = -35 dBc by itself. At ss the same preset sits at the edge of the injector's lock range, so the oscillator slips. The four-pulse pattern comes from the samplers, which fire at every fourth pulse and disturb the tank.
 
 Fix: not made yet, so the row stays pending. Halving the varactor brings a code near the plan's 0.73 MHz, and the lock bench is to measure the samplers' disturbance of the tank.
+
+Attempt 2: the split bench (model settle, then 12 read cycles on transistors started in lock with the code 1 LSB above the settled one) at tt, on an interim cut of the blocks with the first samplers and a start code set by hand, read -36.8 dBc at 250 MHz and -35.4 dBc at 62.5 MHz. The phase against the pulses still stepped by about 5 degrees at every fourth pulse, where the first samplers decide, and it had not reached its periodic state within the 8.6 ns entry. The track-and-hold samplers, which load the tank equally at every pulse, are meant to remove that pattern.
