@@ -1,0 +1,120 @@
+"""Tests of the injection-lock measurements"""
+
+import numpy as np
+import pytest
+
+from loiva import lock
+
+F_TANK = 6.0e9
+T_REF = 4.1e-9
+STEP = 1 / (F_TANK * 200)
+
+
+def synthetic(map_of_theta, pulses=14, first=1.0e-9, width=40e-12):
+    """Two tanks at F_TANK; the first loses map_of_theta(theta) of phase at each pulse centre."""
+    time = np.arange(0, first + (pulses + 0.5) * T_REF, STEP)
+    centres = first + np.arange(pulses) * T_REF
+    phase = 2 * np.pi * F_TANK * time
+    lost = np.zeros_like(time)
+    thetas, steps = [], []
+    total = 0.0
+    for centre in centres:
+        theta = (2 * np.pi * F_TANK * centre - total) % (2 * np.pi)
+        step = map_of_theta(theta)
+        thetas.append(theta)
+        steps.append(step)
+        total += step
+        lost[time >= centre] = total
+    edges = np.column_stack([centres - width / 2, centres + width / 2])
+    return time, np.sin(phase - lost), np.sin(phase), edges, np.array(thetas), np.array(steps)
+
+
+def test_map_recovers_known_steps():
+    time, injected, reference, edges, thetas, steps = synthetic(lambda t: 0.3 * np.sin(2 * t) + 0.05)
+    theta, g, period = lock.per_pulse_map(time, injected, reference, edges)
+    assert period == pytest.approx(1 / F_TANK, rel=1e-6)
+    assert np.allclose(np.angle(np.exp(1j * (theta - thetas[:-1]))), 0, atol=2e-3)
+    assert np.allclose(g, steps[:-1], atol=2e-3)
+
+
+def test_map_sign_is_a_lag():
+    time, injected, reference, edges, _, _ = synthetic(lambda t: 0.1)
+    _, g, _ = lock.per_pulse_map(time, injected, reference, edges)
+    assert np.all(g > 0.099) and np.all(g < 0.101)
+
+
+def test_range_of_a_pure_map():
+    coefficients = [0.0, 0.2, 0.0]
+    up, down, theta_mid, push = lock.lock_range(coefficients)
+    expected = 0.2 * 250e6 / (2 * np.pi)
+    assert up == pytest.approx(expected, rel=1e-3)
+    assert down == pytest.approx(expected, rel=1e-3)
+    assert theta_mid == pytest.approx(0.0, abs=2e-3)
+    assert push == pytest.approx(0.0, abs=1e-4)
+
+
+@pytest.mark.parametrize("offset", [0.05, -0.05])
+def test_range_with_a_push_in_both_orders(offset):
+    up, down, theta_mid, push = lock.lock_range([offset, 0.2, 0.0])
+    scale = 250e6 / (2 * np.pi)
+    assert up == pytest.approx((0.2 + offset) * scale, rel=1e-3)
+    assert down == pytest.approx((0.2 - offset) * scale, rel=1e-3)
+    assert push == pytest.approx(offset, abs=1e-4)
+    assert theta_mid == pytest.approx(0.0, abs=2e-3)
+
+
+def test_middle_lock_point_follows_the_cosine_term():
+    # g = 0.2 sin(2 theta + 0.4) is zero with a positive slope at theta = -0.2
+    coefficients = [0.0, 0.2 * np.cos(0.4), 0.2 * np.sin(0.4)]
+    _, _, theta_mid, _ = lock.lock_range(coefficients)
+    assert theta_mid == pytest.approx(-0.2, abs=2e-3)
+
+
+def test_fit_recovers_coefficients():
+    theta = np.linspace(0, np.pi, 13, endpoint=False)
+    g = 0.03 + 0.25 * np.sin(2 * theta) - 0.1 * np.cos(2 * theta) + 0.02 * np.sin(4 * theta)
+    coefficients, residual = lock.fit_map(theta, g, harmonics=2)
+    assert np.allclose(coefficients, [0.03, 0.25, -0.1, 0.02, 0.0], atol=1e-9)
+    assert residual < 1e-9
+
+
+def test_held_phase_and_skew():
+    theta = np.linspace(0, 2 * np.pi, 12, endpoint=False)
+    held = 0.01 + 0.3 * np.sin(theta + 0.2)
+    fit = lock.held_phase(theta, held)
+    assert fit == pytest.approx((0.3, 0.2, 0.01), abs=1e-9)
+    skew, volts = lock.hold_skew(-0.15, fit, 0.5)
+    assert skew == pytest.approx(0.05, abs=1e-9)
+    assert volts == pytest.approx((0.01 + 0.3 * np.sin(0.05)) * 0.5 / 0.3, abs=1e-9)
+
+
+def test_reference_period_walks_five_twelfths():
+    tref = lock.reference_period(F_TANK)
+    walk = (2 * np.pi * F_TANK * tref) % np.pi
+    assert walk == pytest.approx(5 * np.pi / 12, abs=1e-9)
+
+
+def test_map_without_lock_fails():
+    with pytest.raises(ValueError):
+        lock.lock_range([0.3, 0.1, 0.0])
+
+
+def test_garbled_traces_fail():
+    time, injected, reference, edges, _, _ = synthetic(lambda t: 0.1, pulses=4)
+    with pytest.raises(ValueError):
+        lock.per_pulse_map(time[::-1], injected, reference, edges)
+    bad = injected.copy()
+    bad[100] = np.nan
+    with pytest.raises(ValueError):
+        lock.per_pulse_map(time, bad, reference, edges)
+    with pytest.raises(ValueError):
+        lock.per_pulse_map(time, injected, reference, edges[:2])
+    with pytest.raises(ValueError):
+        lock.pulse_edges(time, np.zeros_like(time), 0.6)
+    with pytest.raises(ValueError):
+        lock.fit_map(np.zeros(9), np.zeros(9), harmonics=2)
+
+
+def test_failed_run_raises(tmp_path):
+    with pytest.raises(lock.SimulationError):
+        lock.run(tmp_path, "broken", "* broken deck\nq1 a b c nomodel\n.end\n")

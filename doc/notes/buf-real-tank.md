@@ -12,7 +12,7 @@ The real tank differs from the stand-in in two ways. Its amplitude at ss is 0.31
 
 ## Attempts
 
-Attempts 1 to 4 ran against a stand-in that carries the real tank's amplitude and second harmonic at ss. Attempts 5 to 7 ran on the real tank (schematic, buf bench) at ss.
+Attempts 1 to 4 ran against a stand-in that carries the real tank's amplitude and second harmonic at ss. Attempts 5 to 11 ran on the real tank (schematic, buf bench) at ss.
 
 | Attempt | Change | Result at ss |
 |---|---|---|
@@ -25,8 +25,10 @@ Attempts 1 to 4 ran against a stand-in that carries the real tank's amplitude an
 | 7 | as 6, gate and feedback resistors of the new stages cut from 60 to 20 kohm | 90.8 %, 48.5 to 50.5 % |
 | 8 | as 7 with 1.5 kohm pair loads (the present buffer) | 91.7 %, 47.9 to 49.5 % |
 | 9 | as 8 with weak cross-coupled inverters (1.5 µm NMOS) at the fourth stage | 89.1 %, 47.6 to 49.3 % |
+| 10 | as 8 with an 18 µm output stage | 93.6 %, 49.7 to 51.5 %, but 53.5 % at ss and -40 °C |
+| 11 | as 10 with the output PMOS 1.3 times the NMOS | 91.5 %, 47.0 to 48.7 % |
 
-The tailed pair in attempt 5 cut the second harmonic from 15 % of the swing at its gates to 5 % at its drains, but gave too little gain. In attempt 6 the two outputs settled apart by up to 0.1 V after the start and came together only after 20 ns, because the new coupling capacitors and 60 kohm resistors made a time constant of about 6 ns. With 20 kohm resistors the chain settles within 12 ns, before the bench reads it. Attempt 9 held ckp and ckn no closer together and cost 2.6 % of the swing, so the chain stays without cross-coupling.
+The tailed pair in attempt 5 cut the second harmonic from 15 % of the swing at its gates to 5 % at its drains, but gave too little gain. In attempt 6 the two sides of the chain settled about 0.1 V apart after the start and came together only after 20 ns, because the new coupling capacitors and 60 kohm resistors made a time constant of about 6 ns. With 20 kohm resistors the chain settles within 12 ns, before the bench reads it. Attempt 9 held ckp and ckn no closer together and cost 2.6 % of the swing, so the chain stays without cross-coupling. Attempts 10 and 11 looked for more swing margin at ss. A larger output stage moves the duty cycle at both slow corners the same way, and a weaker PMOS gives the swing back, so the 16 µm stage stays.
 
 ## Present buffer
 
