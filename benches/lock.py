@@ -100,9 +100,9 @@ def measure_map(deck, folder, vdd, temp, pulses, tally):
     widths = (edges[:, 1] - edges[:, 0]) * 1e12
     return dict(temp=temp, band=band, f_tank=f_tank, tref=tref, period=period, coefficients=coefficients,
                 residual=residual, up=up, down=down, theta_mid=theta_mid, push=push, tank=tank,
-                zero_ps=-theta_mid / omega * 1e12, centre_ps=-centre_fit[1] / omega * 1e12,
-                quad_ps=-quad_fit[1] / omega * 1e12, skew_ps=skew / omega * 1e12, skew_mv=skew_volts * 1e3,
-                quad_delay_ps=(centre_fit[1] - quad_fit[1]) / omega * 1e12, gain=centre_fit[0] / tank,
+                zero_ps=-theta_mid / omega * 1e12, centre_ps=centre_fit[1] / omega * 1e12,
+                quad_ps=quad_fit[1] / omega * 1e12, skew_ps=skew / omega * 1e12, skew_mv=skew_volts * 1e3,
+                quad_delay_ps=(quad_fit[1] - centre_fit[1]) / omega * 1e12, gain=centre_fit[0] / tank,
                 width_ps=float(np.mean(widths)), points=len(theta))
 
 

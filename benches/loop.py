@@ -625,7 +625,10 @@ def main():
     parser.add_argument("--fit", action="store_true", help="fit the model at the corner even with --start")
     arguments = parser.parse_args()
     env = Environment()
-    decks = Decks(env, arguments.top)
+    try:
+        decks = Decks(env, arguments.top)
+    except ValueError as error:
+        sys.exit(f"loop: the top level does not match its cells ({error})")
     settled = None
     if arguments.start:
         band, code, trim, phase = arguments.start

@@ -339,7 +339,7 @@ def measured(env):
     shift = toggling - free
     tank_model.cold += shift
     tank_model.hot += shift
-    print(f"model: front ends toggling move the tank {shift / 1e6:+.2f} MHz from idle", flush=True)
+    print(f"model: front ends toggling move the tank {shift / 1e6:+.2f} MHz from idle (schematic, tank deck)", flush=True)
     print(f"front_end_shift_mhz = {shift / 1e6:.3f}")
     pulse_map = fit.fit_map(theta, correction, 1 / model.F_REF)
     adler = fit.fit_model(pulse_map)
@@ -396,7 +396,7 @@ def main():
             print(f"spur_{name}_ms{index + 1}_dbc = {spur:.1f}")
 
     # figures, all from the model
-    print("model: every figure below comes from the behavioural model", flush=True)
+    print("model: every figure below comes from the behavioural model fitted at this corner", flush=True)
     print(f"lock_up_mhz = {up / 1e6:.3f}")
     print(f"lock_down_mhz = {down / 1e6:.3f}")
     if losses["up"]["lock_us"] is not None:

@@ -5,7 +5,7 @@
 * switch across the tank
 * The tank sits near 0.45 V, so the pulse gives the switch little overdrive and it must be wide.
 * An odd finger count puts the same diffusion on both tank nodes.
-xswitch outp pulse outn vss sg13_lv_nmos w=130u l=0.13u ng=25 as=25.48p ad=25.48p ps=145u pd=145u $ about 8 MHz each way at typical with the dummies, 160 fF gate
+xswitch outp pulse outn vss sg13_lv_nmos w=130u l=0.13u ng=25 as=25.48p ad=25.48p ps=145u pd=145u $ 17 MHz up and 4.8 MHz down at typical on the lock bench, 160 fF gate
 
 * dummies
 * Each pulse also loads the tank with the switch's channel and kicks its common mode, which alone

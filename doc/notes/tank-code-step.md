@@ -11,6 +11,6 @@ Fix: the varactor now sits on a tap at a third of vtune, so the DAC range covers
 | first loop | 4 x 24 um a side on vtune | about 370 MHz | 1.8 to 2.5 MHz (loop code search) |
 | 1 | 3 x 20 um a side on a 25 kOhm tap at 0.4, 6 um a side on vtune | 221 MHz (band 8, 5.89 GHz) | about 1.0 MHz at 5.9 GHz, 1.14 MHz scaled to 6.15 GHz |
 | 2 | as 1 with the tap at a third and 4 um on vtune | 155 to 189 MHz over the bands | 0.71 to 0.92 MHz, read through the slow tap |
-| 3 | 3 x 22 um a side on a 3.2 kOhm tap at a third | about 158 MHz (tt), 145 MHz (ss), 135 MHz (ff) | 0.775 MHz (tt), 0.79 MHz (ss), 0.731 MHz (ff) |
+| 3 | 3 x 22 um a side on a 3.2 kOhm tap at a third | about 158 MHz (tt), 145 MHz (ss), 135 MHz (ff) | 0.80 MHz (tt), 0.79 MHz (ss), 0.73 MHz (ff) |
 
-Attempt 3 is the design. The code step is read in every band that reaches 5.85 to 6.15 GHz from five tuning points and the DAC's own transfer, so its worst lies at a carry of the DAC (DNL about 0.1 LSB), code 127 at tt and ff and code 191 at ss, where the slope is highest. The span is below the 185 MHz design target, and the smallest span margin (step to the next band plus drift from −40 to 125 C) is 30 MHz at tt, 14 MHz at ss and 34 MHz at ff. A larger varactor would raise both the span and the code step in proportion.
+Attempt 3 is the design. The code step is read in every band that reaches 5.85 to 6.15 GHz from five tuning points and the DAC's own transfer, so its worst lies at a carry of the DAC (DNL about 0.1 LSB), code 127 at tt and ff and code 191 at ss, where the slope is highest. The span is below the 185 MHz design target, and the smallest span margin (step to the next band plus drift from −40 to 125 C) is 35 MHz at tt, 14 MHz at ss and 34 MHz at ff. A larger varactor would raise both the span and the code step in proportion.
