@@ -4,7 +4,7 @@ RTL := rtl/loiva_logic.sv rtl/loiva_sequencer.sv rtl/loiva_edge_counter.sv rtl/l
        rtl/loiva_lock_detect.sv rtl/loiva_track.sv rtl/loiva_sigma_delta.sv
 COSIM := build/cosim/loiva_cosim.so build/cosim/loiva_cosim_sequence.so
 
-.PHONY: deps cosim loop test test-rtl clean
+.PHONY: deps cosim model loop test test-rtl clean
 
 cosim: $(COSIM)
 
@@ -19,16 +19,24 @@ build/cosim/%.so: rtl/%.sv $(RTL)
 	test -f build/cosim/$*.build/.so || { tail -n 30 build/cosim/$*.build/vlnggen.log; exit 1; }
 	mv build/cosim/$*.build/.so $@
 
+OSDI := build/model/loiva_adler.osdi
+
+model: $(OSDI)
+
+$(OSDI): model/loiva_adler.va
+	mkdir -p $(@D)
+	openvaf $< -o $@
+
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 deps:
 	python3 -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest
 
-loop: deps cosim
+loop: deps cosim model
 	signoff sim signoff/loiva.toml loop --corner tt
 
 # every configuration runs whole; the pending list is printed last
-test: deps cosim
+test: deps cosim model
 	python3 -m pytest -v tests
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "signoff/pending:"
