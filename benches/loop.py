@@ -53,6 +53,8 @@ MODEL_HOLD = 1e-6
 MODEL_STEP_READ = 60e-9
 MODEL_SAMPLE = 0.1e-9
 MODEL_CODE_TIE = 2e6
+PROBE_LEAD = 3.0e-9
+PROBE_FROM = 0.5e-9
 
 
 class Environment:
@@ -615,6 +617,41 @@ def corner_parameters(env):
     return parameters
 
 
+
+def probe_frequency(decks, start, op, tank, delay):
+    """Free-running frequency of the whole deck at the start code, before its first pulse."""
+    global EARLIEST_CENTRE
+    earliest = EARLIEST_CENTRE
+    EARLIEST_CENTRE = PROBE_LEAD
+    try:
+        run = decks.whole("probe", start, op, tank, delay, 0)
+    finally:
+        EARLIEST_CENTRE = earliest
+    result = run["result"]
+    vdiff = differential(result, decks)
+    try:
+        return measure.frequency(result["time"], vdiff, PROBE_FROM, run["edges"][0])
+    except ValueError as error:
+        sys.exit(f"loop: the probe's frequency cannot be read ({error})")
+
+
+def recentre(decks, parameters, temperature, settled, preset, op, tank, delay):
+    """Move the start code by the whole deck's offset from the model's tank table.
+
+    The model's table comes from the tank decks, and the whole deck runs some MHz away from them, which
+    is more than the lock range leaves. The whole deck's free-running frequency at the start code gives
+    the offset, and the code is moved so that the whole deck's detuning equals the model's settled one.
+    """
+    measured = probe_frequency(decks, preset, op, tank, delay) - F_TARGET
+    offset = measured - parameters.detune(preset.band, preset.code, temperature)
+    wanted = parameters.detune(settled.band, settled.code, temperature)
+    detunes = np.array([parameters.detune(settled.band, code, temperature) for code in range(255)]) + offset
+    code = int(np.argmin(np.abs(detunes - wanted)))
+    print(f"probe: whole deck {measured / 1e6:+.3f} MHz from 24 x fref at code {preset.code}, "
+          f"{offset / 1e6:+.3f} MHz from the model's table; settled code {settled.code} moves to {code}", flush=True)
+    return Start(settled.band, code, settled.trim, settled.phase_deg, settled.source, settled.held, settled.tau), offset
+
+
 def main():
     parser = argparse.ArgumentParser(description="Closed loop on transistors, started in lock")
     parser.add_argument("mode", choices=("loop", "step"))
@@ -658,6 +695,15 @@ def main():
     op = decks.operating_point(preset)
     tank = decks.tank(preset, op)
     delay = decks.pulse_delay(preset, op)
+    offset = None
+    if parameters is not None and not arguments.start:
+        settled, offset = recentre(decks, parameters, env.temperature, settled, preset, op, tank, delay)
+        if settled.code + 1 != preset.code:
+            preset = Start(settled.band, settled.code + 1, settled.trim, settled.phase_deg, settled.source)
+            print(f"start: band {preset.band}, code {preset.code} (recentred {settled.code} + 1)", flush=True)
+            op = decks.operating_point(preset)
+            tank = decks.tank(preset, op)
+            delay = decks.pulse_delay(preset, op)
     print(f"tank deck: {tank['free'] / 1e6:.3f} MHz free-running, {tank['swing']:.3f} V swing, "
           f"{tank['drift'] / 1e6:.3f} MHz drift over its window; pulse delay {delay * 1e12:.1f} ps", flush=True)
 
@@ -685,6 +731,8 @@ def main():
         else:
             figures["model_tau_ns"] = settled.tau * 1e9
             figures["error_pct"] = 100 * abs(settled.tau - step["tau"]) / step["tau"]
+    if offset is not None:
+        figures["model_offset_mhz"] = offset / 1e6
     figures["tank_free_mhz"] = tank["free"] / 1e6
     figures["tank_drift_mhz"] = tank["drift"] / 1e6
     figures["start_residual_mv"] = tank["residual"] * 1e3
