@@ -16,27 +16,27 @@ The plan was reviewed against the specification before design work, by reading a
      - The shorting injector makes the lock characteristic repeat every half cycle, so a slip swaps the lock point and inverts the centre sampler's sign. Past the lock range the sign alternates in short runs, the balance test declares lock and the integrator sees zero mean.
      - serious
      - A quadrature sampler reads the tank about 40 ps after the centre one. The error is e = samp XOR quad, the sign of the detuning at either lock point, and a quad flip is a slip.
-     - ``loop`` prints ``quad_final`` and the integrator's correction, whose sign comes from e. The RTL tests check e at both lock points. The loss-of-lock case on the model is pending (comes with the model and detectors).
+     - ``logic`` locks at the other zero crossing and raises lol on a slip, and the RTL tests check e at both lock points. ``model`` raises lol within 2 µs of a detuning 20 % past the lock range.
    * - R2
      - CENTRE took a clean reversal of samp at the lock centre for a lock edge, so the midpoint could land near −0.5 fL and the in-lock trim would keep it there.
      - serious
      - An edge is a quad flip only. Sweeps go outward from the start code.
-     - Pending, comes with the sequencer and its logic bench (start residuals of ±1 and ±2 MHz at fL of 5 and 8 MHz).
+     - ``logic`` from band-search residuals of ±1 and ±2 MHz at fL of 6 and 14 MHz, final detuning within 0.1 fL and trim off its end codes. The planted fault tests/faults/logic-centre-edge-on-samp.patch is caught there.
    * - R3
      - Powering down div2 after band search removes its input capacitance from the tank, which moves the frequency by more than the lock range leaves.
      - serious
      - div2 has no enable and runs in every state. Only the TSPC stages power down.
-     - ``loop`` runs with the TSPC stages off and div2 on, and its free-running code search uses the same state. The TSPC enable step in the osc bench is pending.
+     - div2 has no enable. ``osc`` prints the frequency step when the TSPC enable toggles (row tspc_step).
    * - R4
      - The sampler clock taken at the NAND edge samples 38 degrees before the pulse centre, beyond the trim range, and the pulse half-width moves with corners.
      - serious
      - The centre sampler is clocked from the delay line's middle tap through a replica of the injector driver.
-     - ``pulsegen_timing`` measures the sclk edge against the pulse centre. The null against the phase response at both temperature ends is pending (lock bench).
+     - ``lock`` prints the centre hold instant against the phase-response zero at both temperature ends (rows hold_drift and hold_skew).
    * - R5
      - With a 60 to 70 MHz band step and about 50 MHz of drift, a DAC span of 110 to 150 MHz runs out during a ramp from either temperature end, and CENTRE has no exit at a DAC end.
      - serious
      - Span at least the band step plus twice the drift in every band (185 MHz at 6.0 GHz). The integrator saturates, a DAC end held for 1024 samples raises lol, and CENTRE has a cycle limit.
-     - The RTL tests check saturation at both ends. The dac_span row (osc bench) and the ramps on the model are pending.
+     - ``osc`` judges dac_span band by band, ``model`` ramps from both temperature ends with the code placed worst, and ``logic`` forces a DAC end in TRACK and in CENTRE.
    * - R6
      - Reading the spur needs 200 steps a cycle, so a long closed-loop run at that step passes the CPU budget, and a 90 degree start sits on the unstable point.
      - serious
@@ -51,17 +51,17 @@ The plan was reviewed against the specification before design work, by reading a
      - A ±0.5 LSB bang-bang limit cycle adds about 0.66 ps of deterministic phase wander inside the jitter band, unseen by the random-jitter estimate.
      - minor
      - First-order sigma-delta of the fraction bits into the vdac pole, with an integrator step of 2^-11 LSB.
-     - The RTL tests check the sigma-delta average. The phase wander on the model is pending.
+     - The RTL tests check the sigma-delta average. The phase wander on the model is not run yet.
    * - C1
      - The StrongARM weighs its input over a window after the clock edge, which the replica driver does not match. Its drift over temperature moves the sampled null by a few ps after the in-lock trim.
      - serious
-     - Not made yet. The lock bench is to measure the centre sampler's null against the phase response at both temperature ends, including the aperture delay, before the fix (matched sampling switches and hold capacitors) is decided.
-     - Pending, comes with the lock bench.
+     - Closed by the track-and-hold front end (S1). The comparator decides on a held voltage, so its aperture no longer sets the sampling instant.
+     - ``lock`` prints the hold instants against the phase-response zero at both temperature ends, and ``sampler_timing`` the hold instant against the track clock.
    * - C2
      - With a quad delay under 21 ps or over 62 ps, quad names the lock point up to only one lock edge, and CENTRE finds a wrong midpoint.
      - serious
      - The quad delay must lie between 25 and 58 ps at every corner. The pulse generator gives 27 ps at ff and 51 ps at ss.
-     - ``pulsegen_timing`` measures the qclk delay at tt, ss and ff. Its measurement in the lock bench and its pass to the model are pending.
+     - ``lock`` prints the quad delay at the corner and both temperature ends (row quad_delay).
    * - C3
      - Changing the time step from 50 to 200 steps a cycle raises the simulated LC frequency by about 7.4 MHz, more than the lock range leaves, so the loop slips during the spur reading.
      - serious

@@ -1,6 +1,6 @@
 # Loiva
 
-Loiva is a 6.0 GHz injection-locked LC clock multiplier for the transmit clock of a 12 Gb/s half-rate serial-link transmitter, on IHP SG13G2 1.2 V CMOS. A 250 MHz reference is turned into a narrow pulse at every rising edge, and the pulse shorts the tank of an NMOS cross-coupled LC oscillator through an NMOS injector, so the oscillator locks to the 24th harmonic. At every fourth pulse a centre StrongARM sampler reads the sign of the tank voltage at the pulse centre, and a quadrature sampler reads it about 40 ps later. Their exclusive-OR is the sign of the oscillator's free-running detuning at either lock point, and a digital integrator steers the varactor DAC until that sign averages to zero. This holds the oscillator at the middle of its lock range, where the injection suppression corner is widest.
+Loiva is a 6.0 GHz injection-locked LC clock multiplier for the transmit clock of a 12 Gb/s half-rate serial-link transmitter, on IHP SG13G2 1.2 V CMOS. A 250 MHz reference is turned into a narrow pulse at every rising edge, and the pulse shorts the tank of an NMOS cross-coupled LC oscillator through an NMOS injector, so the oscillator locks to the 24th harmonic. At every pulse a track-and-hold front end opens at the middle of the lock range and holds the tank voltage, and a second one holds it about 45 ps later. At every fourth pulse a StrongARM decides on each held voltage. The exclusive-OR of the two decisions is the sign of the oscillator's free-running detuning at either lock point, and a digital integrator steers the varactor DAC until that sign averages to zero. This holds the oscillator at the middle of its lock range, where the injection suppression corner is widest. A sequencer in the logic trims the centre sampler, searches the band with injection off, finds both lock edges and centres the code before tracking.
 
 ```
  ref 250 MHz --> pulsegen --pulse--> inj ==+                    +--> buf --> ckp/ckn 6.0 GHz
@@ -16,17 +16,25 @@ Loiva is a 6.0 GHz injection-locked LC clock multiplier for the transmit clock o
 
 ## Results
 
-Every figure below names the run that made it and its source. Schematic means transistor-level SPICE with junction areas and estimated wire loads, and no layout. The loop figures come from the `loop` bench of `signoff run signoff/loiva.toml`, which finds the band and tuning code with short free-running runs at the corner, presets the tracking code 2 codes above the centre code, starts 60 degrees from a lock point, settles for 50 ns and reads 10 reference cycles, all at 200 time steps a 6 GHz cycle.
+Every figure below names the bench that made it and its source. Schematic means transistor-level SPICE with junction areas and estimated wire loads, and no layout. Model means the behavioural loop fitted to short transistor decks at the same corner. doc/datasheet.md gives every row, the blocks and the power.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| lock_typical (tt), lock_corners: phase against the pulses | ≤ 20 deg pp | 6.2 deg | 34.9 deg, slips | 7.8 deg | schematic, `loop` |
-| spur at 250 MHz | ≤ −40 dBc | −32.2 dBc | not locked | −31.4 dBc | schematic, `loop`, not met |
-| power in lock, tracking on | ≤ 30 mW at tt | 10.1 mW | 7.1 mW | 12.7 mW | schematic, `loop` |
-| pulling beat, 3-4-5 case | 79.6 to 80.4 kHz | 80.00 kHz | | | synthetic, `pulling` |
-| pulling comb step | 9.44 to 9.64 dB | 9.54 dB | | | synthetic, `pulling` |
+| band_low, band_high | ≤ 5.85, ≥ 6.15 GHz | 5.300, 6.403 | 5.160, 6.243 | 5.461, 6.497 | schematic, `osc` |
+| band_overlap, dac_span | ≥ 1, ≥ 0 MHz | 69.7, 34.8 | 41.5, 13.7 | 84.6, 33.6 | schematic, `osc` |
+| divider | 0 errors | 0 | 1 | 0 | schematic, `osc` |
+| lock_up, lock_down | ≥ 4 MHz | 17.2, 4.75 | | | schematic, `lock` |
+| sampler_offset, sampler_trimmed | ≤ 30, ≤ 3 mV | 25.7, 1.75 | | | schematic, `sampler`, 20 samples |
+| dac_dnl | ≤ 0.5 LSB | 0.21 | | | schematic, `vdac`, 20 samples |
+| lock_typical, lock_corners | ≤ 20 deg pp | see the datasheet | | | schematic, `loop` |
+| spur | ≤ −40 dBc | −23.5 (hand start) | | | schematic, `loop` |
+| power | ≤ 30 mW at tt | 14.0 (hand start) | | | schematic, `loop` |
+| drift_centre, drift_slips | ≤ 0.3, 0 | 14.8, 2 | 73.1, 26684 | 9.91, 2 | model, `model` |
+| loss_of_lock | ≤ 2 µs | 0.2 | 0.5 | 0.2 | model, `model` |
+| pulling beat, comb step | 79.6 to 80.4 kHz, 9.44 to 9.64 dB | 80.00, 9.54 | | | synthetic, `pulling` |
+| logic_bench, logic_reset | 0, 0 | 0, 0 | | | RTL, `logic` |
 
-lock_typical and power are met. lock_corners is not met at ss, where the oscillator slips, and the spur row is not met at tt or ff. The preset lands 4.3 to 4.9 MHz from the centre, since a DAC code is about three times the planned 0.73 MHz, which at ss is the edge of the lock range, and the pulse that the samplers read every fourth reference cycle sits about 5 degrees from the other three (doc/notes/loop-spur.md). In the same runs the tracking integrator moved one count down at tt, as it must for a preset above the centre, but came back to its start at ff, so the correction's sign is shown at tt only (doc/notes/loop-tracking-sign.md). Every other row of the specification is not built yet. The jitter and noise figures will be estimates from simulated sensitivities and device noise, since ngspice has no periodic noise analysis. All open rows stand in signoff/pending with their reasons, and doc/datasheet.md gives the block figures.
+The oscillator's coverage, the DAC's resolution and the sampler's matching are met at every corner. The lock range is lopsided, because each pulse still pushes the phase by about 0.16 rad at the middle of the range, and that push also sets the spur. On the model the DAC span is too short for a full temperature ramp from −40 °C. jitter, bring-up and the logic's flow are not built yet. Every open row stands in signoff/pending with its figure and cause.
 
 ## Running it
 
@@ -36,8 +44,8 @@ Two commands do all the set-up on a fresh machine and run the work.
 
 | Command | What it does |
 |---|---|
-| `make loop` | builds the logic for d_cosim and runs the closed loop on transistors at the typical corner, printing its figures |
-| `make test` | what CI runs: installs the Python packages, builds everything from source, runs pytest and `signoff run` on each configuration in signoff/, and prints signoff/pending. It takes about 55 minutes on 8 cores, since each corner of the closed loop is a single-thread bench of about 50 minutes (doc/cpu_time.md) |
+| `make loop` | builds the logic for d_cosim and the model, and runs the `loop` bench at the typical corner, printing its figures |
+| `make test` | what CI runs: installs the Python packages, builds everything from source, runs pytest and `signoff run` on each configuration in signoff/, and prints signoff/pending (doc/cpu_time.md gives its CPU time) |
 
 ## Repository
 
@@ -46,6 +54,7 @@ Two commands do all the set-up on a fresh machine and run the work.
 | circuits/ | one SPICE subcircuit a block, loiva_top joining them |
 | benches/ | ngspice decks and Python command benches |
 | rtl/ | SystemVerilog logic, one module a file |
+| model/ | Verilog-A Adler oscillator of the behavioural loop |
 | loiva/ | Python measurements |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests, with inputs in tests/cases/ |

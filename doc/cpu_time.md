@@ -1,17 +1,21 @@
-# CPU time of the closed loop
+# CPU time of the benches
 
-The closed-loop runs use trapezoidal integration with a maximum step of 1/200 of a 6 GHz cycle (0.83 ps) in every transient, code search included, so that the simulated oscillator frequency does not jump when the step changes. Each ngspice run is one thread. The figures below are ngspice's own accepted time points and analysis seconds (rusage), from the loop bench run by `signoff sim signoff/loiva.toml loop` at each corner on this machine.
+Each ngspice run is one thread with trapezoidal integration and one maximum time step for every transient of a bench. The figures below are the CPU seconds that each bench reported from its own ngspice runs (rusage), from `signoff sim signoff/loiva.toml BENCH --corner CORNER` runs of this revision on an 8-core machine shared with other runs. The target is the plan's budget at the loaded CI rate of 51 time points a second for the whole top level.
 
-| Corner | Loop run, time points | Loop run, CPU s | Code search and probe, time points | Code search and probe, CPU s |
-|---|---|---|---|---|
-| tt | 112,497 | 2,187 | 38,887 | 796 |
-| ss | 112,392 | 2,170 | 38,889 | 781 |
-| ff | 112,570 | 2,148 | 34,639 | 748 |
+| Bench | Target a corner | tt | ss | ff | Over target |
+|---|---|---|---|---|---|
+| osc | 6 min | 1,330 s | 1,087 s | 1,192 s | yes, about 3.5 times |
+| lock | 8 min | 1,595 s | not run | not run | yes, about 3.3 times |
+| sampler (20 samples at tt) | 7.5 min | 338 to 470 s | | | near |
+| vdac (20 samples at tt) | 7.5 min | about 420 s | | | no |
+| sampler_timing | none set | 59 s | 70 s | 61 s | |
+| buf | 1 min | 48 s | 44 s | 51 s | no |
+| model | 8 min | 910 s | 817 s | 1,014 s | yes, about 2 times |
+| loop, model fit and settle | | about 780 s | | | |
+| loop, whole deck (34,000 time points) | 14 min in all | 600 to 760 s | | | yes with the fit, about 2 times |
+| step | 12 min | about the same as loop | | | yes, about 2.3 times |
+| logic (no corner) | 10 min with reset, bring-up and pulling | 120 s | | | no |
 
-These come from the CI run of `signoff run signoff/loiva.toml` on a clean clone, with the three corners running together on 8 cores. An earlier run of the same bench on a lighter machine load took 1,646 to 1,671 s for the loop run.
+Four benches run over their targets, and each is a design failure with a note. The osc bench loads the tank with every load as its whole subcircuit, which runs at 100 to 145 time points a second against 640 for the bare tank (doc/notes/tank-bench-cpu.md). The lock bench runs the tank with its full loads for three maps (doc/notes/lock-bench-time.md). The model bench spends most of its time on the tank and pulse decks at both temperature ends, and only about 170 s on the model runs (doc/notes/model-bench-cpu.md). The loop and step benches each repeat the model bench's fit at the corner, about 13 minutes, before their own whole-deck run of about 13 minutes (doc/notes/loop-cpu-time.md).
 
-The whole top level holds about 500 MOSFETs, and ngspice takes about 3 Newton iterations and 15 ms a time point, which is about 50 to 68 time points a second, depending on the machine's load. The plan assumed 1,000 a second. At the measured rate, the plan's 0.4 µs of settling at 200 steps a cycle (0.53 M time points) would take about 2.2 hours a corner, and even at 50 steps a cycle (0.17 M) about 41 minutes, which also detunes the oscillator when the step changes.
-
-The loop bench therefore settles for 50 ns after the first pulse and then reads 10 reference cycles, about 93 ns in all. From a 60 degree start the phase settles within about five pulses at tt and ff, so the settled window is well clear of the start. At ss the oscillator does not lock (doc/notes/loop-spur.md). A corner takes about 50 minutes in all, over the 30 minutes that the specification allows a single closed-loop run. The split into a settling run on the behavioural oscillator and ten reference cycles on transistors comes with the behavioural model.
-
-The CI run starts the three corners of the loop bench together. On 8 cores the whole CI run takes about 55 minutes of wall time. On 2 cores two corners run at a time, which is about 105 minutes, close to CI's 120-minute limit, so the split run is needed before the project moves to a smaller machine.
+Added up, the benches take about 390 CPU minutes for the three corners, against the plan's 200. On 8 cores that is about 55 to 65 minutes of wall time, inside CI's 120. On a 2-core machine it would take about 200 minutes, so a lighter fit in loop and step, a bare tank with the loads' input devices in osc and lock, and fewer maps at the temperature ends are needed before the project moves to a smaller machine.

@@ -2,7 +2,9 @@
 
 Loiva multiplies a 250 MHz reference by 24 to give a 6.0 GHz differential CMOS clock. You feed it the reference, a 20 µA bias current and a 1.2 V supply, and it locks an LC oscillator to the 24th harmonic by injecting a narrow pulse at every reference edge. The tracking loop keeps the oscillator in the middle of its lock range, so the injection corner stays at its widest over temperature.
 
-Every figure here names the run that made it and its source. A schematic figure comes from transistor-level SPICE with junction areas and estimated wire loads, and no layout. No figure comes from an extracted layout yet. Random jitter and phase noise are estimates from simulated sensitivities and device noise, and none is given yet.
+Every figure here names the bench that made it and its source. A schematic figure comes from transistor-level SPICE with junction areas and estimated wire loads, and no layout. A model figure comes from the behavioural loop (model/, loiva/model.py) fitted to short transistor decks at the same corner. No figure comes from an extracted layout yet. Random jitter and phase noise will be estimates from simulated sensitivities and device noise, and none is given yet.
+
+The figures were read from `signoff sim signoff/loiva.toml BENCH --corner CORNER` runs of each bench on this revision, except where a row says that a run was made by hand with a chosen start.
 
 ## Ports
 
@@ -25,33 +27,86 @@ The logic (rtl/) runs on clk62. Its error sign is e = samp XOR quad, and e = 1 s
 
 ## Specification rows
 
-| Row | Limit | tt | ss | ff | Run | Source |
+| Row | Limit | tt | ss | ff | Bench | Source |
 |---|---|---|---|---|---|---|
-| lock_typical (tt) and lock_corners | ≤ 20 deg pp | 6.2 deg | 34.9 deg, slips | 7.8 deg | `loop` | schematic |
-| spur | ≤ −40 dBc | −32.2 dBc | not locked | −31.4 dBc | `loop` | schematic |
-| power, in lock with tracking on | ≤ 30 mW at tt | 10.1 mW | 7.1 mW | 12.7 mW | `loop` | schematic |
-| pulling_beat | 79.6 to 80.4 kHz | 80.00 kHz | | | `pulling` | synthetic |
-| pulling_comb | 9.44 to 9.64 dB | 9.54 dB | | | `pulling` | synthetic |
+| band_low | ≤ 5.85 GHz | 5.300 | 5.160 | 5.461 | `osc` | schematic |
+| band_high | ≥ 6.15 GHz | 6.403 | 6.243 | 6.497 | `osc` | schematic |
+| band_overlap | ≥ 1 MHz | 69.7 | 41.5 | 84.6 | `osc` | schematic |
+| dac_span | ≥ 0 MHz | 34.8 | 13.7 | 33.6 | `osc` | schematic |
+| divider | 0 errors | 0 | 1, not met | 0 | `osc` | schematic |
+| lock_up | ≥ 4 MHz | 17.2 | | | `lock` | schematic |
+| lock_down | ≥ 4 MHz | 4.75 | | | `lock` | schematic |
+| sampler_offset | ≤ 30 mV | 25.7 (worst of 20) | | | `sampler` | schematic, mismatch |
+| sampler_trimmed | ≤ 3 mV | 1.75 (worst of 20) | | | `sampler` | schematic, mismatch |
+| dac_dnl | ≤ 0.5 LSB | 0.21 (worst of 20) | | | `vdac` | schematic, mismatch |
+| lock_typical, lock_corners | ≤ 20 deg pp | see below | | | `loop` | schematic |
+| spur | ≤ −40 dBc | −23.5, hand start, not met | | | `loop` | schematic |
+| power | ≤ 30 mW at tt | 14.0, hand start | | | `loop` | schematic |
+| jitter | ≤ 1.5 ps | not built | | | `budget` | estimate |
+| drift_centre | ≤ 0.3 | 14.8, not met | 73.1, not met | 9.91, not met | `model` | model |
+| drift_slips | 0 | 2, not met | 26684, not met | 2, not met | `model` | model |
+| loss_of_lock | ≤ 2 µs | 0.2 | 0.5 | 0.2 | `model` | model |
+| model_agreement | ≤ 20 % | no figure | | | `step` | model and schematic |
+| pulling_beat | 79.6 to 80.4 kHz | 80.00 | | | `pulling` | synthetic |
+| pulling_comb | 9.44 to 9.64 dB | 9.54 | | | `pulling` | synthetic |
+| logic_bench | 0 failures | 0 of 10 cases | | | `logic` | RTL and model |
+| logic_reset | 0 unknown outputs | 0 | | | `logic` | RTL in Icarus |
+| bringup, flow_violations, slack_slow, slack_fast | | not built | | | | |
 
-The loop figures come from the `loop` bench of `signoff run signoff/loiva.toml`. lock_corners at ss and the spur row are not met, and stand in signoff/pending with their reasons. Every other row of the specification is not built yet and stands there too.
+The closed loop on transistors is split as the specification allows. The `loop` bench fits the model at the corner, settles it from codes 2 LSB off centre with a 60 degree phase error, measures the whole deck's own free-running frequency at the start code to correct the model's code, and then starts the whole transistor deck in lock with the tracking code 1 LSB above the settled one. It reads 12 reference cycles at 100 time steps a 6 GHz cycle. A run whose oscillator count is not 288 has slipped and gives no phase or spur figure. A hand run at tt from band 3, code 91 gave 288 cycles, 22.9 deg pp still settling from its start, −23.5 dBc of spur, −36.2 dBc at 62.5 MHz, 14.0 mW, and three decisions that all stepped down.
+
+## Rows of the project's own
+
+These rows come from the design review and gate like the specification's.
+
+| Row | Limit | tt | ss | ff | Bench | Source |
+|---|---|---|---|---|---|---|
+| code_step | ≤ 1.0 MHz | 0.80 | 0.79 | 0.73 | `osc` | schematic |
+| tspc_step | within ±2 MHz | −0.82 | −0.53 | −1.12 | `osc` | schematic |
+| frontend_sideband | ≤ −50 dBc | −59.0 | −54.2 | −48.5, not met | `osc` | schematic |
+| frontend_shift | within ±0.2 MHz | −1.71, not met | +1.47, not met | −2.09, not met | `osc` | schematic |
+| quad_delay | 25 to 58 ps | 43.2 to 46.9 | | | `lock` | schematic |
+| hold_drift | ≤ 1 ps | 6.3, not met | | | `lock` | schematic |
+| hold_skew | ≤ 90 mV | 180 at −40 °C, not met | | | `lock` | schematic |
+| sampler_rc | ≤ 1 ps | 4.4, not met | 6.5, not met | 3.5, not met | `sampler_timing` | schematic |
+| sampler_decision | ≤ 900 ps | 592 | 838 | 419 | `sampler_timing` | schematic |
+| sampler_trim_down, sampler_trim_up | ≥ 100 mV | ±150 | ±129 | ±153 | `sampler_timing` | schematic |
+| sampler_trim_step | ≤ 2.5 mV | 2.4 | 2.0 | 2.4 | `sampler_timing` | schematic |
+| buf_swing | ≥ 90 % | 100 | 91.7 | 100 | `buf` | schematic |
+| buf_duty_low, buf_duty_high | 47 to 53 % | 48.7 | 47.9 to 49.5 | 49.4 | `buf` | schematic |
+| held_error | ≤ 10 mV | about 210, hand start, not met | | | `loop` | schematic and model |
+| subharmonic | ≤ −40 dBc | −36.2, hand start, not met | | | `loop` | schematic |
+| decision_sign | 0 decisions up | 0, hand start | | | `loop` | schematic |
+
+Every unmet row stands in signoff/pending with its cause, and the design notes in doc/notes/ record the attempts.
 
 ## Blocks
 
-The figures below come from each block's own bench, run by hand at each corner. None of these benches is part of the sign-off configuration yet.
-
-| Block | MOSFETs | Figures | Bench |
+| Block | Design | Figures | Bench |
 |---|---|---|---|
-| coil, osc, bank, var | 27 | 16 bands from 5.55 to 6.86 GHz at tt with vtune from 0.15 to 1.05 V, tail 2.0 mA, 0.47 V peak differential swing at mid-band | `osc_tank.sp` |
-| vdac, bias | 80, 10 | vtune 0 to 0.50 V over codes 0 to 255 at tt, pole near 1.2 MHz | `vdac_transfer.sp`, `bias_check.sp` |
-| pulsegen, inj | 38, 1 | pulse 34 ps (ff) to 61 ps (ss), sclk within 1.2 ps of the pulse centre, qclk 27 ps (ff) to 51 ps (ss) after sclk | `pulsegen_timing.sp` |
-| sampler | 29 | double-tail comparator with PMOS inputs and an SR latch, 7-bit trim through a second input pair, offset 0.13 mV at tt without mismatch, trim range ±81 mV at tt (±72 mV at ff), decision 451 ps at tt | `sampler_offset.sp`, `sampler_trim.sp` |
-| div2, div12, div4 | 26, 41, 21 | exactly 96 input periods at 5.5, 6.6 and 7.0 GHz at tt, ss and ff, div2 1.5 mW at tt, 5.3 fF a side on the tank | `div_chain.sp` |
-| buf | 19 | 1.04 V swing into 100 fF at tt, 5.2 mW; at ss the swing is only 0.31 V | `buf_drive.sp` |
+| coil, osc, bank | 1.0 nH pi model with Q 10, NMOS cross-coupled pair with a 2.0 mA PMOS tail, 4-bit MIM bank | 16 bands from 5.30 to 6.40 GHz at tt, about 70 MHz a band step | `osc` |
+| var, vdac | inversion-mode varactors on a tap at one third of vtune, 8-bit current-steering DAC with a pole near 1.2 MHz | span 135 to 158 MHz at 6.0 GHz, largest code step 0.80 MHz, drift from −40 to 125 °C up to 61 MHz | `osc`, `vdac` |
+| pulsegen, inj | delay line and NOR driver, 38 ps pulse at tt, 130 µm NMOS injector with complementary dummy channels driven by the inverted pulse | lock range +17.2 / −4.75 MHz at tt, phase push +0.157 rad a pulse at the middle of the range | `lock`, `pulsegen_timing.sp` |
+| sampler | track-and-hold front end, AC-coupled onto a 0.29 V bias, with a dummy switch for a constant tank load, StrongARM with PMOS input and an SR latch, 7-bit trim | hold instant 6.2 ps before the track clock's mid-swing at tt, 13 fF a side on the tank | `sampler`, `sampler_timing` |
+| div2, div12, div4 | CML divide-by-two, TSPC divide-by-12 and divide-by-4 | 96 oscillator periods a div62 period except band 15 at ss | `osc` |
+| buf | tailed NMOS input pair, two self-biased gain stages, AC-coupled inverter chain | full swing and 47.9 to 49.5 % duty at ss into 100 fF a side, 8.3 mW at tt | `buf` |
+| logic | sequencer (BIAS, TRIM, BAND, INJECT, CENTRE, TRACK, FAIL), lock detector, sticky loss of lock, integrator and sigma-delta | 431 flip-flops after synthesis, 10 model cases passed | `logic` |
 
-The tank figures were taken with a bench voltage on vtune over the DAC's former range. The DAC now spans 0 to 0.5 V, where the varactor's capacitance step lies, and the closed-loop code search finds about 1.8 to 2.5 MHz a code near mid-range.
+## Power
+
+| Block | tt, mW | Source |
+|---|---|---|
+| output buffer into 2 × 100 fF | 8.3 | `buf`, schematic |
+| pulse generator and injector driver | 1.6 | `pulsegen_timing.sp`, schematic |
+| whole design in lock, tracking on | 14.0 | `loop`, hand start, schematic |
+
+The buffer draws 3.3 mW more than the plan allowed, because full swing at ss into 100 fF needs a 16 µm output stage and a tailed input pair.
 
 ## Open items
 
-- The output buffer does not reach a CMOS swing at ss (1.14 V, 125 °C). A lighter clock load or a CML clock to the serializer is needed there.
-- The varactor is twice the size the DAC range now needs, which makes the DAC step about three times the plan's 0.73 MHz.
-- The sampler's trim range is about ±80 mV, not the planned ±120 mV, and its decision takes 451 ps at tt and 657 ps at ss.
+- The lock range is lopsided, because each pulse still pushes the phase by about 0.16 rad at the middle of the range. This sets the spur near −24 dBc, misses −4 MHz at ss and ff, and makes the centre's held voltage disagree with the model's.
+- The centre front end holds within 1 ps of one instant over temperature, but the phase-response zero moves about 7 ps, so hold_drift and hold_skew are not met.
+- The DAC span is short of the band step plus twice the temperature drift, so a ramp from −40 °C drives the DAC to its end on the model.
+- The front ends' coupling nodes move with the tank amplitude, so the tank does not see one constant load.
+- div2 divides by three in the lowest band at ss.
+- The closed loop's start from the model has not been shown to hold lock at ss or ff.
