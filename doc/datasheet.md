@@ -29,13 +29,13 @@ The logic (rtl/) runs on clk62. Its error sign is e = samp XOR quad, and e = 1 s
 
 | Row | Limit | tt | ss | ff | Bench | Source |
 |---|---|---|---|---|---|---|
-| band_low | ≤ 5.85 GHz | 5.300 | 5.160 | 5.461 | `osc` | schematic |
-| band_high | ≥ 6.15 GHz | 6.403 | 6.243 | 6.497 | `osc` | schematic |
-| band_overlap | ≥ 1 MHz | 69.7 | 41.5 | 84.6 | `osc` | schematic |
-| dac_span | ≥ 0 MHz | 34.8 | 13.7 | 33.6 | `osc` | schematic |
+| band_low | ≤ 5.85 GHz | 5.300 | 5.161 | 5.456 | `osc` | schematic |
+| band_high | ≥ 6.15 GHz | 6.403 | 6.245 | 6.491 | `osc` | schematic |
+| band_overlap | ≥ 1 MHz | 69.7 | 41.6 | 84.6 | `osc` | schematic |
+| dac_span | ≥ 0 MHz | 34.8 | 14.4 | 34.3 | `osc` | schematic |
 | divider | 0 errors | 0 | 1, not met | 0 | `osc` | schematic |
-| lock_up | ≥ 4 MHz | 17.2 | | | `lock` | schematic |
-| lock_down | ≥ 4 MHz | 4.75 | | | `lock` | schematic |
+| lock_up | ≥ 4 MHz | 17.2 | not measured | 31.5 | `lock` | schematic |
+| lock_down | ≥ 4 MHz | 4.75 | not measured | 8.6 | `lock` | schematic |
 | sampler_offset | ≤ 30 mV | 25.7 (worst of 20) | | | `sampler` | schematic, mismatch |
 | sampler_trimmed | ≤ 3 mV | 1.75 (worst of 20) | | | `sampler` | schematic, mismatch |
 | dac_dnl | ≤ 0.5 LSB | 0.21 (worst of 20) | | | `vdac` | schematic, mismatch |
@@ -61,13 +61,13 @@ These rows come from the design review and gate like the specification's.
 
 | Row | Limit | tt | ss | ff | Bench | Source |
 |---|---|---|---|---|---|---|
-| code_step | ≤ 1.0 MHz | 0.80 | 0.79 | 0.73 | `osc` | schematic |
-| tspc_step | within ±2 MHz | −0.82 | −0.53 | −1.12 | `osc` | schematic |
-| frontend_sideband | ≤ −50 dBc | −59.0 | −54.2 | −48.5, not met | `osc` | schematic |
-| frontend_shift | within ±0.2 MHz | −1.71, not met | +1.47, not met | −2.09, not met | `osc` | schematic |
-| quad_delay | 25 to 58 ps | 43.2 to 46.9 | | | `lock` | schematic |
-| hold_drift | ≤ 1 ps | 6.3, not met | | | `lock` | schematic |
-| hold_skew | ≤ 90 mV | 180 at −40 °C, not met | | | `lock` | schematic |
+| code_step | ≤ 1.0 MHz | 0.80 | 0.79 | 0.74 | `osc` | schematic |
+| tspc_step | within ±2 MHz | −0.82 | −0.51 | −1.16 | `osc` | schematic |
+| frontend_sideband | ≤ −50 dBc | −59.0 | −52.1 | −51.9 | `osc` | schematic |
+| frontend_shift | within ±0.2 MHz | −1.71, not met | +0.56, not met | −3.10, not met | `osc` | schematic |
+| quad_delay | 25 to 58 ps | 43.2 to 46.9 | not measured | 38.1 to 45.2 | `lock` | schematic |
+| hold_drift | ≤ 1 ps | 6.3, not met | not measured | 4.4, not met | `lock` | schematic |
+| hold_skew | ≤ 90 mV | 180 at −40 °C, not met | not measured | 67 | `lock` | schematic |
 | sampler_rc | ≤ 1 ps | 4.4, not met | 6.5, not met | 3.5, not met | `sampler_timing` | schematic |
 | sampler_decision | ≤ 900 ps | 592 | 838 | 419 | `sampler_timing` | schematic |
 | sampler_trim_down, sampler_trim_up | ≥ 100 mV | ±150 | ±129 | ±153 | `sampler_timing` | schematic |
@@ -108,5 +108,6 @@ The buffer draws 3.3 mW more than the plan allowed, because full swing at ss int
 - The centre front end holds within 1 ps of one instant over temperature, but the phase-response zero moves about 7 ps, so hold_drift and hold_skew are not met.
 - The DAC span is short of the band step plus twice the temperature drift, so a ramp from −40 °C drives the DAC to its end on the model.
 - The front ends' coupling nodes move with the tank amplitude, so the tank does not see one constant load.
+- The lock bench stops at ss before it prints, because its amplitude window ends just past the last point that wrdata wrote (doc/notes/lock-wrdata-window.md).
 - div2 divides by three in the lowest band at ss.
 - The closed loop's start from the model has not been shown to hold lock at ss or ff.
