@@ -20,10 +20,10 @@ Every figure below names the bench that made it and its source. Schematic means 
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| band_low, band_high | ≤ 5.85, ≥ 6.15 GHz | 5.300, 6.403 | 5.160, 6.243 | 5.461, 6.497 | schematic, `osc` |
-| band_overlap, dac_span | ≥ 1, ≥ 0 MHz | 69.7, 34.8 | 41.5, 13.7 | 84.6, 33.6 | schematic, `osc` |
+| band_low, band_high | ≤ 5.85, ≥ 6.15 GHz | 5.300, 6.403 | 5.161, 6.245 | 5.456, 6.491 | schematic, `osc` |
+| band_overlap, dac_span | ≥ 1, ≥ 0 MHz | 69.7, 34.8 | 41.6, 14.4 | 84.6, 34.3 | schematic, `osc` |
 | divider | 0 errors | 0 | 1 | 0 | schematic, `osc` |
-| lock_up, lock_down | ≥ 4 MHz | 17.2, 4.75 | | | schematic, `lock` |
+| lock_up, lock_down | ≥ 4 MHz | 17.2, 4.75 | not measured | 31.5, 8.6 | schematic, `lock` |
 | sampler_offset, sampler_trimmed | ≤ 30, ≤ 3 mV | 25.7, 1.75 | | | schematic, `sampler`, 20 samples |
 | dac_dnl | ≤ 0.5 LSB | 0.21 | | | schematic, `vdac`, 20 samples |
 | lock_typical, lock_corners | ≤ 20 deg pp | see the datasheet | | | schematic, `loop` |
