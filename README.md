@@ -16,7 +16,7 @@ Loiva is a 6.0 GHz injection-locked LC clock multiplier for the transmit clock o
 
 ## Results
 
-Every figure below names the bench that made it and its source. Schematic means transistor-level SPICE with junction areas and estimated wire loads, and no layout. Model means the behavioural loop fitted to short transistor decks at the same corner. doc/datasheet.md gives every row, the blocks and the power.
+Every figure below names the bench that made it and its source, from a clean-clone run of `make test` on this revision (the lock bench's tt figures, the sampler, vdac and buffer figures as listed in the datasheet). Schematic means transistor-level SPICE with junction areas and estimated wire loads, and no layout. Model means the behavioural loop fitted to short transistor decks at the same corner. doc/datasheet.md gives every row, the blocks and the power.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -26,11 +26,11 @@ Every figure below names the bench that made it and its source. Schematic means 
 | lock_up, lock_down | ≥ 4 MHz | 17.2, 4.75 | not measured | 31.5, 8.6 | schematic, `lock` |
 | sampler_offset, sampler_trimmed | ≤ 30, ≤ 3 mV | 25.7, 1.75 | | | schematic, `sampler`, 20 samples |
 | dac_dnl | ≤ 0.5 LSB | 0.21 | | | schematic, `vdac`, 20 samples |
-| lock_typical, lock_corners | ≤ 20 deg pp | see the datasheet | | | schematic, `loop` |
-| spur | ≤ −40 dBc | −23.5 (hand start) | | | schematic, `loop` |
-| power | ≤ 30 mW at tt | 14.0 (hand start) | | | schematic, `loop` |
-| drift_centre, drift_slips | ≤ 0.3, 0 | 14.8, 2 | 73.1, 26684 | 9.91, 2 | model, `model` |
-| loss_of_lock | ≤ 2 µs | 0.2 | 0.5 | 0.2 | model, `model` |
+| lock_typical, lock_corners | ≤ 20 deg pp | 15.5 | 12.1 | 29.3 | schematic, `loop` |
+| spur | ≤ −40 dBc | −36.4 | −35.9 | −29.6 | schematic, `loop` |
+| power | ≤ 30 mW at tt | 14.3 | 10.7 | 17.0 | schematic, `loop` |
+| drift_centre, drift_slips | ≤ 0.3, 0 | 24.6, 4 | 70.7, 30969 | 9.91, 2 | model, `model` |
+| loss_of_lock | ≤ 2 µs | 0.2 | 0.3 | 0.2 | model, `model` |
 | pulling beat, comb step | 79.6 to 80.4 kHz, 9.44 to 9.64 dB | 80.00, 9.54 | | | synthetic, `pulling` |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | | | RTL, `logic` |
 

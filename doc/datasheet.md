@@ -39,13 +39,13 @@ The logic (rtl/) runs on clk62. Its error sign is e = samp XOR quad, and e = 1 s
 | sampler_offset | ≤ 30 mV | 25.7 (worst of 20) | | | `sampler` | schematic, mismatch |
 | sampler_trimmed | ≤ 3 mV | 1.75 (worst of 20) | | | `sampler` | schematic, mismatch |
 | dac_dnl | ≤ 0.5 LSB | 0.21 (worst of 20) | | | `vdac` | schematic, mismatch |
-| lock_typical, lock_corners | ≤ 20 deg pp | see below | | | `loop` | schematic |
-| spur | ≤ −40 dBc | −23.5, hand start, not met | | | `loop` | schematic |
-| power | ≤ 30 mW at tt | 14.0, hand start | | | `loop` | schematic |
+| lock_typical, lock_corners | ≤ 20 deg pp | 15.5 | 12.1 | 29.3, not met | `loop` | schematic |
+| spur | ≤ −40 dBc | −36.4, not met | −35.9, not met | −29.6, not met | `loop` | schematic |
+| power | ≤ 30 mW at tt | 14.3 | 10.7 | 17.0 | `loop` | schematic |
 | jitter | ≤ 1.5 ps | not built | | | `budget` | estimate |
-| drift_centre | ≤ 0.3 | 14.8, not met | 73.1, not met | 9.91, not met | `model` | model |
-| drift_slips | 0 | 2, not met | 26684, not met | 2, not met | `model` | model |
-| loss_of_lock | ≤ 2 µs | 0.2 | 0.5 | 0.2 | `model` | model |
+| drift_centre | ≤ 0.3 | 24.6, not met | 70.7, not met | 9.91, not met | `model` | model |
+| drift_slips | 0 | 4, not met | 30969, not met | 2, not met | `model` | model |
+| loss_of_lock | ≤ 2 µs | 0.2 | 0.3 | 0.2 | `model` | model |
 | model_agreement | ≤ 20 % | no figure | | | `step` | model and schematic |
 | pulling_beat | 79.6 to 80.4 kHz | 80.00 | | | `pulling` | synthetic |
 | pulling_comb | 9.44 to 9.64 dB | 9.54 | | | `pulling` | synthetic |
@@ -53,7 +53,7 @@ The logic (rtl/) runs on clk62. Its error sign is e = samp XOR quad, and e = 1 s
 | logic_reset | 0 unknown outputs | 0 | | | `logic` | RTL in Icarus |
 | bringup, flow_violations, slack_slow, slack_fast | | not built | | | | |
 
-The closed loop on transistors is split as the specification allows. The `loop` bench fits the model at the corner, settles it from codes 2 LSB off centre with a 60 degree phase error, measures the whole deck's own free-running frequency at the start code to correct the model's code, and then starts the whole transistor deck in lock with the tracking code 1 LSB above the settled one. It reads 12 reference cycles at 100 time steps a 6 GHz cycle. A run whose oscillator count is not 288 has slipped and gives no phase or spur figure. A hand run at tt from band 3, code 91 gave 288 cycles, 22.9 deg pp still settling from its start, −23.5 dBc of spur, −36.2 dBc at 62.5 MHz, 14.0 mW, and three decisions that all stepped down.
+The closed loop on transistors is split as the specification allows. The `loop` bench fits the model at the corner, settles it from codes 2 LSB off centre with a 60 degree phase error, measures the whole deck's own free-running frequency at the start code, moves the code by the whole deck's offset from the model's table (−50 MHz at tt, −31 at ss, −58 at ff), and then starts the whole transistor deck in lock with the tracking code 1 LSB above the settled one. It reads 12 reference cycles at 100 time steps a 6 GHz cycle after an entry of two pulses. A run whose oscillator count is not 288 has slipped and gives no phase or spur figure. Every corner counted 288 cycles. The decisions stepped the code up rather than down at every corner, which shows that the centre sampler's null does not sit at the model's centre (held_error, decision_sign).
 
 ## Rows of the project's own
 
@@ -74,9 +74,9 @@ These rows come from the design review and gate like the specification's.
 | sampler_trim_step | ≤ 2.5 mV | 2.4 | 2.0 | 2.4 | `sampler_timing` | schematic |
 | buf_swing | ≥ 90 % | 100 | 91.7 | 100 | `buf` | schematic |
 | buf_duty_low, buf_duty_high | 47 to 53 % | 48.7 | 47.9 to 49.5 | 49.4 | `buf` | schematic |
-| held_error | ≤ 10 mV | about 210, hand start, not met | | | `loop` | schematic and model |
-| subharmonic | ≤ −40 dBc | −36.2, hand start, not met | | | `loop` | schematic |
-| decision_sign | 0 decisions up | 0, hand start | | | `loop` | schematic |
+| held_error | ≤ 10 mV | 163, not met | 121, not met | 130, not met | `loop` | schematic and model |
+| subharmonic | ≤ −40 dBc | −36.5, not met | −40.3 | −32.6, not met | `loop` | schematic |
+| decision_sign | 0 decisions up | 3, not met | 3, not met | 1, not met | `loop` | schematic |
 
 Every unmet row stands in signoff/pending with its cause, and the design notes in doc/notes/ record the attempts.
 
@@ -98,7 +98,7 @@ Every unmet row stands in signoff/pending with its cause, and the design notes i
 |---|---|---|
 | output buffer into 2 × 100 fF | 8.3 | `buf`, schematic |
 | pulse generator and injector driver | 1.6 | `pulsegen_timing.sp`, schematic |
-| whole design in lock, tracking on | 14.0 | `loop`, hand start, schematic |
+| whole design in lock, tracking on | 14.3 | `loop`, schematic |
 
 The buffer draws 3.3 mW more than the plan allowed, because full swing at ss into 100 fF needs a 16 µm output stage and a tailed input pair.
 
@@ -110,4 +110,4 @@ The buffer draws 3.3 mW more than the plan allowed, because full swing at ss int
 - The front ends' coupling nodes move with the tank amplitude, so the tank does not see one constant load.
 - The lock bench stops at ss before it prints, because its amplitude window ends just past the last point that wrdata wrote (doc/notes/lock-wrdata-window.md).
 - div2 divides by three in the lowest band at ss.
-- The closed loop's start from the model has not been shown to hold lock at ss or ff.
+- The whole deck runs 31 to 58 MHz below the model's tank table, which comes from the tank decks, and the cause is not found.
