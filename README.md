@@ -16,7 +16,7 @@ Loiva is a 6.0 GHz injection-locked LC clock multiplier for the transmit clock o
 
 ## Results
 
-Every figure below names the bench that made it and its source, from a clean-clone run of `make test` on this revision (the lock bench's tt figures, the sampler, vdac and buffer figures as listed in the datasheet). Schematic means transistor-level SPICE with junction areas and estimated wire loads, and no layout. Model means the behavioural loop fitted to short transistor decks at the same corner. doc/datasheet.md gives every row, the blocks and the power.
+Every figure below names the bench that made it and its source, from a clean-clone run of `make test` on this revision. Schematic means transistor-level SPICE with junction areas and estimated wire loads, and no layout. Model means the behavioural loop fitted to short transistor decks at the same corner. doc/datasheet.md gives every row, the blocks and the power.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
