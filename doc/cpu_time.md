@@ -20,4 +20,4 @@ The whole deck ran at 34 to 38 time points a second in this run, against the pla
 
 Five benches run over their targets, and each is a design failure with a note. The osc bench loads the tank with every load as its whole subcircuit, which runs at 100 to 145 time points a second against 640 for the bare tank (doc/notes/tank-bench-cpu.md). The lock bench runs the tank with its full loads for three maps (doc/notes/lock-bench-time.md). The model bench spends most of its time on the tank and pulse decks at both temperature ends, and only about 170 s on the model runs (doc/notes/model-bench-cpu.md). The loop and step benches each repeat the model bench's fit at the corner before their own whole-deck run (doc/notes/loop-cpu-time.md). The vdac bench's DC sweep of 256 codes takes about 35 s a sample.
 
-Added up, the benches take about 700 CPU minutes for the three corners, against the plan's 200. The clean-clone run took about 100 minutes of wall time on 8 cores, inside CI's 120 but with little margin, and a 2-core machine could not finish it. A lighter fit in loop and step (the corner temperature and the bands near 24 x fref only), a bare tank with the loads' input devices in osc and lock, and fewer maps at the temperature ends are needed first.
+Added up, the benches take about 700 CPU minutes for the three corners, against the plan's 200. The clean-clone run had been at work for 65 minutes, with the step bench still running at ss and ff, when this page was written, and it is expected to take about 100 minutes of wall time on 8 cores. That is inside CI's 120 with little margin, and a 2-core machine could not finish it. A lighter fit in loop and step (the corner temperature and the bands near 24 x fref only), a bare tank with the loads' input devices in osc and lock, and fewer maps at the temperature ends are needed first.
