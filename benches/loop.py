@@ -360,7 +360,7 @@ class Decks:
             sys.exit(f"loop: the pulse deck gave {len(centres)} pulses, not one")
         return centres[0] - first
 
-    def whole(self, label, start, op, tank, delay, stop_pulses, step_at=None, step_deg=0.0):
+    def whole(self, label, start, op, tank, delay, stop_pulses, step_at=None, step_deg=0.0, earliest=EARLIEST_CENTRE):
         """The whole top level with the logic in d_cosim, started from the tank deck's state.
 
         The first pulse centre lands where the tank's zero crossing sits start.phase_deg later. From pulse
@@ -370,7 +370,7 @@ class Decks:
         half = 0.5 / F_TARGET
         lead = start.phase_deg / 360 / F_TARGET
         crossing = 0
-        while tank["crossing"] + crossing * half - lead - delay < EARLIEST_CENTRE:
+        while tank["crossing"] + crossing * half - lead - delay < earliest:
             crossing += 1
         first = tank["crossing"] + crossing * half - lead - delay
         edges = [first + index * T_REF for index in range(stop_pulses + 1)]
@@ -620,13 +620,7 @@ def corner_parameters(env):
 
 def probe_frequency(decks, start, op, tank, delay):
     """Free-running frequency of the whole deck at the start code, before its first pulse."""
-    global EARLIEST_CENTRE
-    earliest = EARLIEST_CENTRE
-    EARLIEST_CENTRE = PROBE_LEAD
-    try:
-        run = decks.whole("probe", start, op, tank, delay, 0)
-    finally:
-        EARLIEST_CENTRE = earliest
+    run = decks.whole("probe", start, op, tank, delay, 0, earliest=PROBE_LEAD)
     result = run["result"]
     vdiff = differential(result, decks)
     try:
