@@ -62,10 +62,8 @@ module loiva_sequencer (
     localparam logic [1:0] SearchCode      = 2'd2;
 
     // centre phases
-    localparam logic [2:0] CentreStart  = 3'd0;
-    localparam logic [2:0] CentreUp     = 3'd1;
-    localparam logic [2:0] CentreReturn = 3'd2;
-    localparam logic [2:0] CentreDown   = 3'd3;
+    localparam logic [2:0] CentreSettle = 3'd0;
+    localparam logic [2:0] CentreSweep  = 3'd1;
     localparam logic [2:0] CentreMiddle = 3'd4;
     localparam logic [2:0] CentreTrim   = 3'd5;
 
@@ -82,6 +80,7 @@ module loiva_sequencer (
     logic [7:0]  best_code;
     logic [17:0] best_error;
     logic [2:0]  centre_phase;
+    logic        centre_down;
     logic [7:0]  start_code;
     logic [7:0]  upper_code;
     logic [19:0] centre_count;
@@ -94,6 +93,8 @@ module loiva_sequencer (
     logic [8:0]         middle_sum;
     logic [7:0]         middle_code;
     logic               middle_half;
+    logic               code_at_end;
+    logic [7:0]         code_next;
     logic               better;
     logic [17:0]        least_error;
 
@@ -106,6 +107,8 @@ module loiva_sequencer (
     assign code_kept   = (difference > 0) ? (code & ~code_bit) : code;
     assign middle_sum  = {1'b0, upper_code} + {1'b0, code};
     assign middle_code = 8'(middle_sum >> 1);
+    assign code_at_end = centre_down ? code == 8'd0 : code == 8'd255;
+    assign code_next   = centre_down ? code - 8'd1 : code + 8'd1;
     assign better      = magnitude < best_error;
     assign least_error = better ? magnitude : best_error;
 
@@ -133,7 +136,8 @@ module loiva_sequencer (
             best_band      <= '0;
             best_code      <= '0;
             best_error     <= '1;
-            centre_phase   <= CentreStart;
+            centre_phase   <= CentreSettle;
+            centre_down    <= 1'b0;
             start_code     <= '0;
             upper_code     <= '0;
             centre_count   <= '0;
@@ -292,7 +296,8 @@ module loiva_sequencer (
                     Inject: begin
                         if (timer == '0) begin
                             state          <= Centre;
-                            centre_phase   <= CentreStart;
+                            centre_phase   <= CentreSettle;
+                            centre_down    <= 1'b0;
                             centre_count   <= '0;
                             start_code     <= code;
                             quad_reference <= quad;
@@ -310,53 +315,36 @@ module loiva_sequencer (
                         end else begin
                             case (centre_phase)
 
-                                CentreStart: begin
+                                // lock at the start code, at either lock point, then step outward
+                                CentreSettle: begin
                                     quad_reference <= quad;
                                     if (timer == '0) begin
-                                        centre_phase <= CentreUp;
+                                        centre_phase <= CentreSweep;
                                         timer        <= {4'd0, step_cycles};
-                                        if (code != 8'd255) code <= code + 8'd1;
+                                        if (!code_at_end) code <= code_next;
                                     end else begin
                                         timer <= timer - 16'd1;
                                     end
                                 end
 
-                                CentreUp: begin
+                                // up to the upper edge, back to the start code, down to the lower edge
+                                CentreSweep: begin
                                     if (quad != quad_reference) begin
-                                        centre_phase <= CentreReturn;
-                                        upper_code   <= code;
-                                        code         <= start_code;
-                                        timer        <= {4'd0, step_cycles};
+                                        if (centre_down) begin
+                                            centre_phase <= CentreMiddle;
+                                            code         <= middle_code;
+                                            middle_half  <= middle_sum[0];
+                                        end else begin
+                                            centre_phase <= CentreSettle;
+                                            centre_down  <= 1'b1;
+                                            upper_code   <= code;
+                                            code         <= start_code;
+                                            timer        <= {4'd0, step_cycles};
+                                        end
                                     end else if (timer == '0) begin
                                         // an end code with no slip leaves no edge to find
                                         timer <= {4'd0, step_cycles};
-                                        if (code != 8'd255) code <= code + 8'd1;
-                                        else state <= Fail;
-                                    end else begin
-                                        timer <= timer - 16'd1;
-                                    end
-                                end
-
-                                // relock at the start code, at either lock point
-                                CentreReturn: begin
-                                    quad_reference <= quad;
-                                    if (timer == '0) begin
-                                        centre_phase <= CentreDown;
-                                        timer        <= {4'd0, step_cycles};
-                                        if (code != 8'd0) code <= code - 8'd1;
-                                    end else begin
-                                        timer <= timer - 16'd1;
-                                    end
-                                end
-
-                                CentreDown: begin
-                                    if (quad != quad_reference) begin
-                                        centre_phase <= CentreMiddle;
-                                        code         <= middle_code;
-                                        middle_half  <= middle_sum[0];
-                                    end else if (timer == '0) begin
-                                        timer <= {4'd0, step_cycles};
-                                        if (code != 8'd0) code <= code - 8'd1;
+                                        if (!code_at_end) code <= code_next;
                                         else state <= Fail;
                                     end else begin
                                         timer <= timer - 16'd1;

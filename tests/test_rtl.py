@@ -122,9 +122,9 @@ def test_yosys_synthesis():
     latches = re.findall(r"^\s+(\d+)\s+\$_DLATCH\w*", stat, re.M)
     print(f"  yosys: {flops} flip-flops")
     assert not latches, "latches inferred"
-    # sequencer 153, edge counter 145, trim search 47, detectors 44, integrator 19, sigma-delta 19,
+    # sequencer 152, edge counter 145, trim search 47, detectors 44, integrator 19, sigma-delta 19,
     # decisions 2, load delay 2
-    assert flops == 431
+    assert flops == 430
 
 
 def test_cosim_wrapper_lint():
