@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from loiva import lock  # noqa: E402
-from loiva.measure import amplitude, frequency  # noqa: E402
+from loiva.measure import frequency  # noqa: E402
 
 BAND_GUESS = 7
 BAND_STEP = 65e6
@@ -22,6 +22,8 @@ PROBE_FROM = 1.5e-9
 MAP_PULSES = 13
 END_PULSES = 8
 ENDS = (-40.0, 125.0)
+LAST_EDGE = 0.45e-9
+QUIET_MARGIN = 0.015
 
 
 def environment():
@@ -49,27 +51,50 @@ def simulate(folder, label, text, tally):
     return result
 
 
-def tank_frequency(deck, folder, temp, band, tally):
-    """Free-running frequency of the quiet tank in band at the bench's tuning voltage."""
-    label = f"probe_{temp:+.0f}_b{band}"
-    text = deck.lines(label, temp, band, VTUNE, 4e-9, PROBE_STOP, pulsed=False)
-    result = simulate(folder, label, text, tally)
+def resting(deck, folder, temp, tally):
+    """Node voltages of the quiet deck's operating point, which hold the resting samplers' cut nets."""
+    label = f"rest_{temp:+.0f}"
+    print(f"running {label}", flush=True)
+    try:
+        held, seconds = lock.operating_point(folder, label, deck.operating_point(label, temp, BAND_GUESS, VTUNE))
+    except lock.SimulationError as error:
+        sys.exit(f"lock: {error}")
+    tally.append((seconds, 0))
+    return held
+
+
+def map_stop(tref, pulses):
+    """End of a map run: just past the fall of its last pulse, which only marks the last step."""
+    return lock.FIRST_PULSE + (pulses - 1) * tref + LAST_EDGE
+
+
+def tank_frequency(result):
+    """Free-running frequency of a quiet tank over the probe's window."""
     vd = result["v(outp)"] - result["v(outn)"]
     return frequency(result["time"], vd, PROBE_FROM, PROBE_STOP)
 
 
 def measure_map(deck, folder, vdd, temp, pulses, tally):
     """Per-pulse map and held voltages at one temperature, nearest band to 6.0 GHz."""
-    band = BAND_GUESS
-    first = tank_frequency(deck, folder, temp, band, tally)
-    band = min(15, max(0, band + round((first - lock.F_NOMINAL) / BAND_STEP)))
-    f_tank = first if band == BAND_GUESS else tank_frequency(deck, folder, temp, band, tally)
-    tref = lock.reference_period(f_tank)
-    stop = lock.FIRST_PULSE + (pulses + 0.3) * tref
+    held = resting(deck, folder, temp, tally)
+    label = f"probe_{temp:+.0f}_b{BAND_GUESS}"
+    first = tank_frequency(simulate(folder, label, deck.lines(label, temp, BAND_GUESS, VTUNE, 4e-9, PROBE_STOP,
+                                                              pulsed=False, held=held), tally))
+    band = min(15, max(0, BAND_GUESS + round((first - lock.F_NOMINAL) / BAND_STEP)))
 
+    # The quiet deck starts as the probe does, so its own first nanoseconds give the tank frequency.
     tag = f"{temp:+.0f}"
-    reference = simulate(folder, f"quiet_{tag}", deck.lines(f"quiet_{tag}", temp, band, VTUNE, tref, stop,
-                                                            pulsed=False), tally)
+    guess = lock.reference_period(first - (band - BAND_GUESS) * BAND_STEP)
+    quiet_stop = map_stop(guess, pulses) + QUIET_MARGIN * (pulses - 1) * guess
+    reference = simulate(folder, f"quiet_{tag}", deck.lines(f"quiet_{tag}", temp, band, VTUNE, guess, quiet_stop,
+                                                            pulsed=False, held=held), tally)
+    f_tank = tank_frequency(reference)
+    tref = lock.reference_period(f_tank)
+    stop = map_stop(tref, pulses)
+    if stop > reference["time"][-1]:
+        # quiet deck again, long enough for the map
+        reference = simulate(folder, f"quiet_{tag}_again", deck.lines(f"quiet_{tag}_again", temp, band, VTUNE, tref,
+                                                                      stop, pulsed=False, held=held), tally)
     pulsed = simulate(folder, f"pulsed_{tag}", deck.lines(f"pulsed_{tag}", temp, band, VTUNE, tref, stop,
                                                           pulsed=True), tally)
     time = pulsed["time"]
@@ -85,7 +110,7 @@ def measure_map(deck, folder, vdd, temp, pulses, tally):
     up, down, theta_mid, push = lock.lock_range(coefficients)
 
     # held voltages in the frame of outp - outn; the centre sampler reads outn - outp
-    tank = amplitude(reference["time"], reference_vd, lock.FIRST_PULSE, stop)
+    tank = lock.tank_amplitude(reference["time"], reference_vd, lock.FIRST_PULSE, stop)
     centre = -lock.read_held(time, pulsed["v(xsamp.hold_p)"], pulsed["v(xsamp.hold_n)"], edges[:-1])
     quad = lock.read_held(time, pulsed["v(xquad.hold_p)"], pulsed["v(xquad.hold_n)"], edges[:-1])
     centre_fit = lock.held_phase(theta, centre)

@@ -11,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from loiva import measure, tank, waves  # noqa: E402
+from loiva import tank, waves  # noqa: E402
 
 TEMPERATURE_ENDS = (-40.0, 125.0)
 TARGET = (5.85e9, 6.15e9)
@@ -25,10 +25,12 @@ STATE_WINDOW = 0.3e-9
 DRIFT_CODE = 0
 TABLE_CODES = (0, 255)
 CURVE_CODES = (0, 64, 128, 192, 255)
-TSPC_RISE = 8e-9
+SPAN_GUESS = 1.2
+FIRST_SPAN = 250e6
+TSPC_RISE = 0.5e-9
 TSPC_WINDOW = 2e-9
 TSPC_SETTLE = 0.5e-9
-DIVIDER_STOP = 34e-9
+DIVIDER_MARGIN = 0.8e-9
 TOGGLE_CODE = 128
 TOGGLE_START = 8.2e-9
 TOGGLE_SETTLE = 4e-9
@@ -68,6 +70,18 @@ class Sweep:
         self.cpu = 0.0
         self.points = 0
         self.runs = 0
+        if deck.reduced and temp not in deck.ties:
+            self.hold()
+
+    def hold(self):
+        """Cut-net voltages of the reduced loads, from an operating point of the whole deck at the DAC's low end."""
+        whole = tank.Deck(self.deck.header, self.deck.netlist, self.deck.vdd)
+        label = f"{self.name}_whole_op"
+        print(f"running {label}", flush=True)
+        log, seconds = tank.run(self.env.folder, label,
+                                whole.operating_points(label, self.temp, [self.case(0, 0)]))
+        self.cpu += seconds
+        self.deck.hold(self.temp, tank.parse_operating_points(log, 1)[0])
 
     def case(self, band, code, tspc_en=0):
         return (band, round(float(self.transfer[code]), 6), tspc_en)
@@ -85,7 +99,7 @@ class Sweep:
         for case, point in zip(cases, tank.parse_operating_points(log, len(cases))):
             self.ops[case] = point
 
-    def transient(self, label, case, start_from, stop, saves=("outp", "outn"), tspc_rise=None):
+    def transient(self, label, case, start_from, stop, saves=("outp", "outn"), tspc_rise=None, tspc_fall=None):
         """One run from a stored (state, operating point) pair; returns its waveforms and stores its own end state."""
         state, reference = start_from
         self.prepare([case])
@@ -93,7 +107,7 @@ class Sweep:
         nodes = tank.state_nodes(self.ops[case])
         text = self.deck.transient(label, self.temp, case, stop, 0.0, ic, list(saves), self.tspc,
                                    state_after=stop - STATE_WINDOW, nodes=nodes, tspc_rise=tspc_rise,
-                                   toggle=self.toggle)
+                                   toggle=self.toggle, tspc_fall=tspc_fall)
         log, seconds = tank.run(self.env.folder, label, text)
         self.cpu += seconds
         self.points += tank.time_points(log)
@@ -166,9 +180,18 @@ def transfer_at(env, deck, temp, codes=None):
     return transfer, seconds
 
 
+def up_chains(sweep, table, bands, codes):
+    """In each band an upward chain over codes, started from the band's first code."""
+    sweep.prepare([sweep.case(band, code) for band in bands for code in codes[1:]])
+    for band in bands:
+        start = sweep.states[sweep.case(band, codes[0])]
+        for index, code in enumerate(codes[1:]):
+            table[(band, code)] = sweep.frequency(band, code, start if index == 0 else None)
+
+
 def main():
     env = Environment()
-    deck = tank.Deck(env.header, env.netlist, env.vdd)
+    deck = tank.Deck(env.header, env.netlist, env.vdd, reduced=True)
     corner_temp = env.temp
     others = [temp for temp in TEMPERATURE_ENDS if temp != corner_temp]
     cpu = 0.0
@@ -182,11 +205,20 @@ def main():
     if transfers[corner_temp][high_code] <= transfers[corner_temp][low_code]:
         raise ValueError("vtune does not rise with the DAC code")
 
-    # bands at both DAC ends at the corner's temperature
+    # bands at the DAC's low end at the corner's temperature
     sweep = Sweep(env, deck, corner_temp, transfers[corner_temp])
     sweep.settle(sweep.case(0, low_code))
-    table = band_chains(sweep, range(BANDS), TABLE_CODES)
+    table = band_chains(sweep, range(BANDS), (low_code,))
     low = np.array([table[(band, low_code)] for band in range(BANDS)])
+
+    # Each band then runs up its DAC span, over the whole tuning curve where its span may reach the target range.
+    curve_bands = []
+    sweep.prepare([sweep.case(band, code) for band in range(BANDS) for code in CURVE_CODES[1:]])
+    for band in range(BANDS):
+        guess = FIRST_SPAN if band == 0 else SPAN_GUESS * (table[(band - 1, high_code)] - low[band - 1])
+        if low[band] <= TARGET[1] and low[band] + guess >= TARGET[0]:
+            curve_bands.append(band)
+        up_chains(sweep, table, [band], CURVE_CODES if band in curve_bands else TABLE_CODES)
     high = np.array([table[(band, high_code)] for band in range(BANDS)])
     span, overlap, step = tank.band_table(low, high)
 
@@ -194,18 +226,17 @@ def main():
     reaching = [band for band in range(BANDS) if high[band] >= TARGET[0] and low[band] <= TARGET[1]]
     if not reaching:
         raise ValueError("no band reaches the target range")
+    missed = [band for band in reaching if band not in curve_bands]
+    if missed:
+        print(f"bands {missed} reach the target range beyond their guessed span", flush=True)
+        up_chains(sweep, table, missed, CURVE_CODES)
     curves = {}
     code_steps = {}
-    chained = [code for code in CURVE_CODES if code != low_code]
-    sweep.prepare([sweep.case(band, code) for band in reaching for code in chained])
     for band in reaching:
-        found = {low_code: table[(band, low_code)]}
-        start = sweep.states[sweep.case(band, low_code)]
-        for index, code in enumerate(chained):
-            found[code] = sweep.frequency(band, code, start if index == 0 else None)
+        found = {code: table[(band, code)] for code in CURVE_CODES}
         codes = sorted(found)
         curve = tank.code_curve(transfers[corner_temp][codes], [found[code] for code in codes], transfers[corner_temp])
-        curves[band] = {code: found[code] for code in codes}
+        curves[band] = found
         code_steps[band] = tank.largest_step(curve)
 
     # drift at the low DAC end to the other temperature ends
@@ -221,32 +252,33 @@ def main():
     drift = stack.max(axis=0) - stack.min(axis=0)
     margin = tank.span_margins(span, step, drift)
 
-    # TSPC enable step and divider ratio at the lowest and highest frequency
+    # divider ratio at the lowest and highest frequency, and the TSPC step at both
     divided = Sweep(env, deck, corner_temp, transfers[corner_temp], tspc=True, name="tspc")
     tspc_steps = []
-    counts = []
+    checked = 0
     div_errors = 0
     for band, code in ((BANDS - 1, low_code), (0, high_code)):
         off = divided.case(band, code, 0)
         label = f"tspc_b{band}_c{code}"
         print(f"running {label}", flush=True)
-        result = divided.transient(label, off, sweep.states[sweep.case(band, code)], TSPC_RISE + DIVIDER_STOP,
-                                   saves=("outp", "outn", "div3g", "div250", "div62"), tspc_rise=TSPC_RISE)
-        # The run settles for TSPC_RISE first, since the loads' coupling nodes drift after every restart.
-        frequency_off = tank.tank_frequency(result, TSPC_RISE - TSPC_WINDOW, TSPC_RISE)[0]
-        frequency_on = tank.tank_frequency(result, TSPC_RISE + TSPC_SETTLE, TSPC_RISE + TSPC_SETTLE + TSPC_WINDOW)[0]
-        # The first divided edge after the enable comes from the stages' reset state, not from a count.
-        first = measure.crossings(result["time"], result["v(div62)"], env.vdd / 2)
-        first = first[first > TSPC_RISE]
-        found = []
-        if len(first):
-            found = tank.half_periods(result["time"], result["v(outp)"] - result["v(outn)"], result["v(div62)"],
-                                      env.vdd / 2, after=first[0])
-        print(f"band {band} code {code}: TSPC off {frequency_off / 1e6:.2f} MHz, on {frequency_on / 1e6:.2f} MHz, "
-              f"divided half periods {', '.join(f'{count:.2f}' for count in found) or 'none'}", flush=True)
+        # The stages run for two output half periods after the edge that their reset state gives, and the
+        # loads' coupling nodes settle meanwhile, so the step is read where the stages turn off again.
+        fall = TSPC_RISE + tank.DIVIDE / table[(band, code)] + DIVIDER_MARGIN
+        stop = fall + TSPC_SETTLE + TSPC_WINDOW
+        result = divided.transient(label, off, sweep.states[sweep.case(band, code)], stop,
+                                   saves=("outp", "outn", "div3g", "div250", "div62"), tspc_rise=TSPC_RISE,
+                                   tspc_fall=fall)
+        frequency_on = tank.tank_frequency(result, fall - TSPC_WINDOW, fall)[0]
+        # The deck prints its stop time rounded, so the window ends at the last point.
+        frequency_off = tank.tank_frequency(result, fall + TSPC_SETTLE, result["time"][-1])[0]
+        periods, counts = tank.chain_counts(result["time"], result["v(outp)"] - result["v(outn)"],
+                                            result["v(div250)"], result["v(div62)"], env.vdd / 2, TSPC_RISE, fall)
+        print(f"band {band} code {code}: TSPC on {frequency_on / 1e6:.2f} MHz, off {frequency_off / 1e6:.2f} MHz, "
+              f"div250 periods {', '.join(f'{period:.2f}' for period in periods) or 'none'}, "
+              f"div250 rises a div62 half period {', '.join(map(str, counts)) or 'none'}", flush=True)
         tspc_steps.append(frequency_on - frequency_off)
-        div_errors += tank.divider_errors(found)
-        counts += found
+        div_errors += tank.divider_errors(periods, counts)
+        checked += len(periods) + len(counts)
 
     # sampler front ends toggling against idle, near 6.0 GHz
     frontend = None
@@ -280,7 +312,7 @@ def main():
     print(f"span_min_mhz = {span.min() / 1e6:.2f}")
     print(f"band_step_max_mhz = {step.max() / 1e6:.2f}")
     print(f"drift_max_mhz = {drift.max() / 1e6:.2f}")
-    print(f"divided_half_periods = {len(counts)}")
+    print(f"divider_counts = {checked}")
     print(f"vtune_low_mv = {transfers[corner_temp][low_code] * 1e3:.2f}")
     print(f"vtune_high_mv = {transfers[corner_temp][high_code] * 1e3:.2f}")
 

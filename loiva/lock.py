@@ -7,9 +7,9 @@ from pathlib import Path
 import numpy as np
 
 from loiva import waves
-from loiva.measure import crossings
-from loiva.tank import (BUFFER_LOAD, TUNE_CAPACITANCE, TUNE_RESISTANCE, band_bits, instance, subckt_ports,
-                        wire_loads)
+from loiva.measure import amplitude, crossings
+from loiva.tank import (BUFFER_LOAD, TUNE_CAPACITANCE, TUNE_RESISTANCE, band_bits, instance, reduced_subckt,
+                        subckt_bodies, subckt_ports, wire_loads)
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "circuits" / "loiva_top.sp"
@@ -25,6 +25,8 @@ RESET_RELEASE = 0.5e-9
 HOLD_READ = 70e-12
 WALK = 17 / 12
 KICK = 5e-3
+SAMPLERS = ("xsamp", "xquad")
+STAGE = "_input"
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|can't find|could not find",
                    re.M)
 
@@ -221,6 +223,18 @@ def reference_period(f_tank, walk=WALK):
     return HARMONIC / f_tank * (1 + walk / (2 * HARMONIC))
 
 
+def tank_amplitude(time, vd, start, stop, tolerance=MAX_STEP):
+    """Smallest peak amplitude of vd over the two halves of start to stop (s).
+
+    A deck writes its stop time with seven significant digits, so its run can end a few 1e-14 s
+    before stop; a trace that ends within tolerance of stop is read to its last point.
+    """
+    time, vd = _trace(time, vd, "tank")
+    if stop - time[-1] > tolerance:
+        raise ValueError(f"trace ends at {time[-1]:.6e} s, before the window's stop at {stop:.6e} s")
+    return amplitude(time, vd, start, min(stop, time[-1]))
+
+
 def read_held(time, plus, minus, edges, delay=HOLD_READ):
     """Held differential voltage plus - minus, read delay after each pulse centre."""
     time, plus = _trace(time, plus, "held plus")
@@ -234,7 +248,11 @@ def read_held(time, plus, minus, edges, delay=HOLD_READ):
 # decks
 
 class MapDeck:
-    """Decks of the lock bench: a pulsed tank with its real loads, and the same tank left alone."""
+    """Decks of the lock bench: a pulsed tank with its real loads, and the same tank left alone.
+
+    In the quiet deck both samplers hold and their comparators rest, so a quiet deck given held
+    voltages carries only each sampler's input stage, its cut nets held at those voltages.
+    """
 
     def __init__(self, header, netlist, vdd, top=TOP):
         self.header = Path(header)
@@ -242,16 +260,33 @@ class MapDeck:
         self.vdd = float(vdd)
         self.text = self.netlist.read_text()
         self.top = Path(top).read_text()
+        self.stage, self.stage_ports, self.cut = reduced_subckt(subckt_bodies(self.text), "loiva_sampler",
+                                                                ("inp", "inn"), 0, STAGE)
 
     def ports(self, name):
         return subckt_ports(self.text, name)
 
-    def sampler(self, label, inp, inn, trk, clk, q):
+    def sampler(self, label, inp, inn, trk, clk, q, held=None):
         connect = {"inp": inp, "inn": inn, "trk": trk, "clk": clk, "q": q, "vdd": "vdd", "vss": "0"}
         connect |= {f"t{bit}": "0" for bit in range(7)}
-        return instance(label, "loiva_sampler", self.ports("loiva_sampler"), connect)
+        if held is None:
+            return instance(label, "loiva_sampler", self.ports("loiva_sampler"), connect)
+        missing = [net for net in self.cut if f"{label}.{net}" not in held]
+        if missing:
+            raise ValueError(f"{label}: no held voltage for {missing}")
+        ties = " ".join(f"tie_{net}={held[f'{label}.{net}']:.9g}" for net in self.cut)
+        return f"{instance(label, 'loiva_sampler' + STAGE, self.stage_ports, connect)} {ties}".rstrip()
 
-    def lines(self, title, temp, band, vtune, tref, stop, pulsed):
+    def operating_point(self, title, temp, band, vtune):
+        """Deck that prints every node voltage of the quiet deck at its operating point."""
+        body = self.lines(title, temp, band, vtune, 4e-9, 1e-9, pulsed=False).split("\n.control\n")[0]
+        return body + "\n.control\nset num_threads=1\nop\nprint all\nrusage time\n.endc\n.end\n"
+
+    def lines(self, title, temp, band, vtune, tref, stop, pulsed, held=None):
+        """Deck text; a quiet deck given held (name -> V, as operating_point prints them) has the
+        samplers' input stages in place of the whole samplers."""
+        if pulsed and held is not None:
+            raise ValueError("the pulsed deck keeps its whole samplers")
         bits = band_bits(band)
         lines = [f"* Loiva lock {title}", f'.include "{self.header}"', f'.include "{self.netlist}"']
         if temp is not None:
@@ -315,10 +350,14 @@ class MapDeck:
                 "* injector held off, samplers holding",
                 "cref ref 0 20f",
                 instance("xinj", "loiva_inj", self.ports("loiva_inj"), injector),
-                self.sampler("xsamp", "outn", "outp", "0", "0", "samp"),
-                self.sampler("xquad", "outp", "outn", "0", "0", "quad"),
+                self.sampler("xsamp", "outn", "outp", "0", "0", "samp", held),
+                self.sampler("xquad", "outp", "outn", "0", "0", "quad", held),
             ]
+            if held is not None:
+                nets -= {"samp", "quad"}
         lines += ["", "* estimated wire loads", *wire_loads(self.top, nets)]
+        if held is not None:
+            lines += ["", "* sampler input stage, the comparator's resting nets held", self.stage]
         lines += [
             "",
             "* start-up kick, the same in both decks",
@@ -337,6 +376,38 @@ class MapDeck:
                       "v(xquad.hold_p)", "v(xquad.hold_n)"]
         lines += [f"wrdata {title}.txt {' '.join(saves)}", ".endc", ".end"]
         return "\n".join(lines) + "\n"
+
+
+def parse_operating_point(log, labels=SAMPLERS):
+    """Node voltages (name -> V) that an operating_point deck printed; each label must have some."""
+    found = re.findall(r"^([\w.]+) = (\S+)\s*$", log, re.M)
+    volts = {}
+    for name, value in found:
+        try:
+            volts[name.lower()] = float(value)
+        except ValueError as error:
+            raise SimulationError(f"operating point: unreadable value {value!r} of {name}") from error
+    missing = [label for label in labels if not any(name.startswith(f"{label}.") for name in volts)]
+    if missing:
+        raise SimulationError(f"operating point: no node voltages of {missing}")
+    return volts
+
+
+def operating_point(folder, label, text):
+    """Run an operating_point deck in folder; returns (name -> V, seconds). Any ngspice error raises."""
+    folder = Path(folder)
+    path = folder / f"{label}.sp"
+    path.write_text(text)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{label}.log").write_text(log)
+    bad = ERROR.findall(log)
+    if done.returncode != 0 or bad:
+        raise SimulationError(f"{label}: ngspice failed ({bad[:3] or done.returncode})")
+    seconds = re.search(r"Total analysis time \(seconds\) = (\S+)", log)
+    if not seconds:
+        raise SimulationError(f"{label}: no run statistics in the log")
+    return parse_operating_point(log), float(seconds[1])
 
 
 def run(folder, label, text):

@@ -26,6 +26,10 @@ F_REF = 250e6
 EDGE = 30e-12
 TRACK_TIME = 2.6e-9
 SAMPLER_TRACK = 0
+LOADS = {"xsamp": "loiva_sampler", "xquad": "loiva_sampler", "xdiv2": "loiva_div2", "xbuf": "loiva_buf"}
+LOAD_INPUTS = {"loiva_sampler": ("inp", "inn"), "loiva_div2": ("inp", "inn"), "loiva_buf": ("inp", "inn")}
+LOAD_DEPTH = {"loiva_sampler": 0, "loiva_div2": 1, "loiva_buf": 1}
+STAGE = "_input"
 
 
 class SimulationError(RuntimeError):
@@ -75,6 +79,134 @@ def inductors(text, name):
     return [tuple(line.split()[1:3]) for line in body[0].splitlines() if re.match(r"\s*l\w*\s", line, re.I)]
 
 
+# reduced loads
+
+MOSFET = re.compile(r"sg13_(lv|hv)_[np]mos$")
+RAILS = {"vdd", "vss", "0"}
+
+
+def subckt_bodies(text):
+    """Ports and device lines of every subcircuit in a SPICE text, comments dropped; the first definition of a
+    name wins."""
+    bodies = {}
+    current = None
+    for line in re.sub(r"\n\+", " ", text).splitlines():
+        line = re.split(r"[;$]", line)[0].strip()
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        key = words[0].lower()
+        if key == ".subckt":
+            name = words[1].lower()
+            current = None if name in bodies else name
+            if current:
+                bodies[name] = ([word.lower() for word in words[2:] if "=" not in word], [])
+        elif key == ".ends":
+            current = None
+        elif current and not key.startswith("."):
+            bodies[current][1].append(line)
+    return bodies
+
+
+def terminals(line, bodies, roles_of=None):
+    """(label, nets, roles) of one device line. A role is gate for a MOSFET gate or a cell pin that reaches only
+    gates inside the cell, and channel for every other terminal."""
+    words = [word for word in line.split() if "=" not in word]
+    label = words[0].lower()
+    if label[0] in "rcl":
+        if len(words) < 4:
+            raise ValueError(f"device line too short: {line}")
+        return label, [word.lower() for word in words[1:3]], ["channel", "channel"]
+    if label[0] != "x" or len(words) < 3:
+        raise ValueError(f"device of an unknown kind: {line}")
+    model = words[-1].lower()
+    nets = [word.lower() for word in words[1:-1]]
+    if MOSFET.match(model):
+        if len(nets) != 4:
+            raise ValueError(f"MOSFET without four terminals: {line}")
+        return label, nets, ["channel", "gate", "channel", "channel"]
+    if model in bodies:
+        roles = (roles_of or pin_roles)(bodies, model)
+        if len(roles) != len(nets):
+            raise ValueError(f"{label}: {len(nets)} nets for the {len(roles)} ports of {model}")
+        return label, nets, roles
+    return label, nets, ["channel"] * len(nets)
+
+
+def pin_roles(bodies, name, seen=()):
+    """Role of each port of subcircuit name: gate where every device terminal on it inside is a gate."""
+    if name in seen:
+        raise ValueError(f"subcircuit {name} contains itself")
+    ports, lines = bodies[name]
+    inner = [terminals(line, bodies, lambda bodies, model: pin_roles(bodies, model, (*seen, name))) for line in lines]
+    return ["channel" if any(role == "channel" and net == port for _, nets, roles in inner
+                             for net, role in zip(nets, roles)) else "gate" for port in ports]
+
+
+def input_stage(bodies, name, inputs, depth=1):
+    """Devices of subcircuit name that load its inputs, and the nets where the rest of it was cut off.
+
+    From the inputs every device that shares a channel or passive path with a kept net is kept, up to the gates
+    of the next devices; those gated devices are kept too. depth repeats this beyond the gated devices' channels.
+    A net that a kept cell drives is held by that cell, so the gates on it alone keep no device. Nets of kept
+    devices that also reach dropped devices, and that no kept cell drives, are returned as cut nets, which a deck
+    holds at their operating point. Ports other than the inputs and the supplies are never crossed.
+    """
+    if name not in bodies:
+        raise ValueError(f"no subcircuit {name}")
+    ports, lines = bodies[name]
+    if not inputs or any(net not in ports for net in inputs):
+        raise ValueError(f"inputs {inputs} are not ports of {name}")
+    devices = [terminals(line, bodies) for line in lines]
+    cells = {index for index, line in enumerate(lines)
+             if [word for word in line.split() if "=" not in word][-1].lower() in bodies}
+    stop = (set(ports) - set(inputs)) | RAILS
+    region = set(inputs)
+    kept = set()
+    frontier = list(inputs)
+    for level in range(depth + 1):
+        queue = list(frontier)
+        while queue:
+            net = queue.pop()
+            for index, (_, nets, roles) in enumerate(devices):
+                if not any(each == net and role == "channel" for each, role in zip(nets, roles)):
+                    continue
+                kept.add(index)
+                for other, role in zip(nets, roles):
+                    if role == "channel" and other not in region and other not in stop:
+                        region.add(other)
+                        queue.append(other)
+        driven = {net for index in kept & cells for net, role in zip(*devices[index][1:]) if role == "channel"}
+        gated = [index for index, (_, nets, roles) in enumerate(devices) if index not in kept
+                 and any(role == "gate" and net in region - driven for net, role in zip(nets, roles))]
+        kept.update(gated)
+        frontier = []
+        if level < depth:
+            for index in gated:
+                for net, role in zip(*devices[index][1:]):
+                    if role == "channel" and net not in region and net not in stop:
+                        region.add(net)
+                        frontier.append(net)
+    used = {net for index in kept for net in devices[index][1]}
+    dropped = {net for index, device in enumerate(devices) if index not in kept for net in device[1]}
+    driven = {net for index in kept & cells for net, role in zip(*devices[index][1:]) if role == "channel"}
+    cut = sorted((used & dropped) - set(ports) - RAILS - driven)
+    return [lines[index] for index in sorted(kept)], cut
+
+
+def reduced_subckt(bodies, name, inputs, depth=1, suffix="_input"):
+    """Subcircuit text of the input stage of name, with each cut net held by a source at a parameter tie_NET,
+    and its port list (the ports that its devices use, in the original order)."""
+    kept, cut = input_stage(bodies, name, inputs, depth)
+    ports = bodies[name][0]
+    used = {net for line in kept for net in terminals(line, bodies)[1]}
+    ports = [port for port in ports if port in used]
+    lines = [f".subckt {name}{suffix} {' '.join(ports)} " + " ".join(f"tie_{net}=0" for net in cut), *kept]
+    lines += [f"vtie_{net} {net} 0 {{tie_{net}}}" for net in cut]
+    lines.append(f".ends {name}{suffix}")
+    return "\n".join(lines), ports, cut
+
+
 # deck
 
 def band_bits(band):
@@ -84,34 +216,74 @@ def band_bits(band):
 
 
 class Deck:
-    """Tank deck: coil, core, bank, varactor, vdac and bias, with every tank load of loiva_top."""
+    """Tank deck: coil, core, bank, varactor, vdac and bias, with every tank load of loiva_top, whole or, with
+    reduced, as its input stage."""
 
-    def __init__(self, header, netlist, vdd, top=TOP):
+    def __init__(self, header, netlist, vdd, top=TOP, reduced=False):
         self.header = Path(header)
         self.netlist = Path(netlist)
         self.vdd = float(vdd)
         self.text = self.netlist.read_text()
         self.top = Path(top).read_text()
         self.ports = {}
+        self.reduced = reduced
+        self.stages = {}
+        self.ties = {}
+
+    def stage(self, name):
+        """Input stage of load block name: its subcircuit text, ports and cut nets."""
+        if name not in self.stages:
+            self.stages[name] = reduced_subckt(subckt_bodies(self.text), name, LOAD_INPUTS[name], LOAD_DEPTH[name])
+        return self.stages[name]
+
+    def reduced_loads(self, tspc):
+        """Load instances that a reduced deck replaces by their input stages. The TSPC stages hang on div2's
+        output, so a deck with them keeps div2 whole."""
+        if not self.reduced:
+            return {}
+        return {label: name for label, name in LOADS.items() if not (tspc and name == "loiva_div2")}
+
+    def hold(self, temp, operating_point):
+        """Cut-net voltages of every reduced load at temp, from an operating point of the whole deck."""
+        found = {}
+        for label, name in LOADS.items():
+            nets = self.stage(name)[2]
+            missing = [net for net in nets if f"{label}.{net}" not in operating_point]
+            if missing:
+                raise ValueError(f"operating point lacks {label} nets {missing}")
+            found[label] = {net: operating_point[f"{label}.{net}"] for net in nets}
+        self.ties[temp] = found
+
+    def load(self, label, connect, reduced, temp):
+        """Instance line of one tank load, whole or as its input stage with its cut nets held."""
+        name = LOADS[label]
+        if label not in reduced:
+            return instance(label, name, self.port_list(name), connect)
+        if temp not in self.ties:
+            raise ValueError(f"no cut-net voltages of the reduced loads at {temp} C")
+        _, ports, _ = self.stage(name)
+        held = " ".join(f"tie_{net}={volts:.9g}" for net, volts in self.ties[temp][label].items())
+        return f"{instance(label, name + STAGE, ports, connect)} {held}".rstrip()
 
     def port_list(self, name):
         if name not in self.ports:
             self.ports[name] = subckt_ports(self.text, name)
         return self.ports[name]
 
-    def sampler(self, label, inp, inn, q):
+    def sampler(self, label, inp, inn, q, reduced=(), temp=None):
         connect = {"inp": inp, "inn": inn, "trk": "trk", "clk": "0", "q": q, "vdd": "vdd", "vss": "0"}
         connect |= {f"t{bit}": "0" for bit in range(7)}
-        return instance(label, "loiva_sampler", self.port_list("loiva_sampler"), connect)
+        return self.load(label, connect, reduced, temp)
 
     def injector(self):
         """The injector held off: its pulse low and, where it has one, the complement high."""
         connect = {"outp": "outp", "outn": "outn", "pulse": "0", "pulse_b": "vdd", "vss": "0"}
         return instance("xinj", "loiva_inj", self.port_list("loiva_inj"), connect)
 
-    def body(self, tspc, toggle=None):
+    def body(self, tspc, toggle=None, temp=None):
         """Circuit lines; tspc adds the TSPC stages and the logic input on div62, toggle (s) drives both
         front ends' trk from that time through a kit inverter at the reference rate."""
+        reduced = self.reduced_loads(tspc)
         lines = [
             "* supply, reference current and enables",
             "vdd vdd 0 {vdd}",
@@ -141,15 +313,20 @@ class Deck:
             "xvar outp outn vtune 0 loiva_var",
             "",
             "* tank loads, injector held off",
+            *(["* Loads marked input stage keep the devices that reach the tank, their cut nets held at the",
+               "* whole deck's operating point."] if reduced else []),
             self.injector(),
-            self.sampler("xsamp", "outn", "outp", "samp"),
-            self.sampler("xquad", "outp", "outn", "quad"),
-            "xdiv2 outp outn vbn div3g vdd 0 loiva_div2",
-            "xbuf outp outn vbn ckp ckn vdd 0 loiva_buf",
-            f"cckp ckp 0 {BUFFER_LOAD}",
-            f"cckn ckn 0 {BUFFER_LOAD}",
+            self.sampler("xsamp", "outn", "outp", "samp", reduced, temp),
+            self.sampler("xquad", "outp", "outn", "quad", reduced, temp),
+            self.load("xdiv2", {"inp": "outp", "inn": "outn", "vbn": "vbn", "o": "div3g", "vdd": "vdd", "vss": "0"},
+                      reduced, temp),
+            self.load("xbuf", {"inp": "outp", "inn": "outn", "vbn": "vbn", "ckp": "ckp", "ckn": "ckn", "vdd": "vdd",
+                               "vss": "0"}, reduced, temp),
         ]
-        nets = {"outp", "outn", "ct", "vtune", "vbn", "vbp", "div3g", "samp", "quad", "trk"}
+        # an output that a reduced load no longer drives gets no load of its own
+        driven = {word for line in lines if line.startswith("x") for word in line.split()[1:]}
+        lines += [f"c{net} {net} 0 {BUFFER_LOAD}" for net in ("ckp", "ckn") if net in driven]
+        nets = {"outp", "outn", "ct", "vtune", "vbn", "vbp", "div3g", "samp", "quad", "trk"} & (driven | {"trk"})
         nets |= {f"band{bit}_b" for bit in range(4)}
         if tspc:
             lines += [
@@ -159,6 +336,9 @@ class Deck:
             ]
             nets |= {"div250", "div62"}
         lines += ["", "* estimated wire loads", *wire_loads(self.top, nets)]
+        if reduced:
+            lines += ["", "* input stages of the reduced loads"]
+            lines += [self.stage(name)[0] for name in dict.fromkeys(reduced.values())]
         return lines
 
     def parameters(self, band, vtune, tspc_en=0):
@@ -173,7 +353,7 @@ class Deck:
         if tspc:
             # The TSPC storage nodes hang on leakage alone, so their operating point needs more Newton steps.
             head.append(".option itl1=1000")
-        return head + [""] + self.body(tspc, toggle)
+        return head + [""] + self.body(tspc, toggle, temp)
 
     def transfer(self, title, temp, load=True, codes=None):
         """Deck that prints the tuning DAC's output at every code, or at the given codes, with the varactor on a
@@ -234,12 +414,18 @@ class Deck:
         return "\n".join(lines) + "\n"
 
     def transient(self, title, temp, case, stop, start, ic, saves, tspc=False, state_after=None, nodes=(),
-                  tspc_rise=None, toggle=None):
+                  tspc_rise=None, toggle=None, tspc_fall=None):
         """Deck of one transient from the node voltages ic; prints the state at the last rising zero of the tank
-        after state_after and writes saves from start. tspc_rise turns the TSPC stages on at that time."""
+        after state_after and writes saves from start. tspc_rise turns the TSPC stages on at that time, and
+        tspc_fall off again."""
         lines = self.lines(title, temp, tspc, toggle)
         if tspc_rise is not None:
-            edge = f"pwl(0 0 {tspc_rise:.6e} 0 {tspc_rise + ENABLE_EDGE:.6e} {{vdd}})"
+            edge = f"pwl(0 0 {tspc_rise:.6e} 0 {tspc_rise + ENABLE_EDGE:.6e} {{vdd}}"
+            if tspc_fall is not None:
+                if tspc_fall <= tspc_rise + ENABLE_EDGE:
+                    raise ValueError("the TSPC enable falls before it has risen")
+                edge += f" {tspc_fall:.6e} {{vdd}} {tspc_fall + ENABLE_EDGE:.6e} 0"
+            edge += ")"
             lines = [f"vtspc_en tspc_en 0 {edge}" if line.startswith("vtspc_en ") else line for line in lines]
         lines += ["", *(f".param {name}={value:.6g}" for name, value in self.parameters(*case).items())]
         lines += ["", "* settled state"]
@@ -390,28 +576,44 @@ def tank_frequency(result, start, stop, step=MAX_STEP):
     return trap_corrected(measure.frequency(time, vd, start, stop), step), swing
 
 
-def half_periods(time, fast, slow, level, after=0.0):
-    """Cycles of fast between successive edges of slow (either polarity) after the given time (s)."""
+def chain_counts(time, fast, middle, slow, level, start, stop):
+    """Cycles of fast in each whole period of middle, and rising edges of middle in each interval between
+    successive edges of slow, between start and stop (s).
+
+    middle is the divider chain's output before its last stage and slow the chain's output, both starting from
+    their reset state at start. The first edge of slow comes from that state and the first periods of middle
+    can be short, so the periods of middle (between successive edges of one polarity) are counted from the
+    second edge of slow on.
+    """
+    window = (time >= start) & (time <= stop)
+    time, fast, middle, slow = time[window], fast[window], middle[window], slow[window]
+    slow_edges = measure.crossings(time, slow, level)
+    middle_rises = measure.crossings(time, middle, level, "rise")
+    counts = [int(np.count_nonzero((middle_rises > first) & (middle_rises <= last)))
+              for first, last in zip(slow_edges[:-1], slow_edges[1:])]
+    periods = []
+    if len(slow_edges) < 2:
+        return periods, counts
     rises = measure.crossings(time, fast, 0.0, "rise")
-    edges = measure.crossings(time, slow, level)
-    edges = edges[edges > after]
-    counts = []
-    for first, last in zip(edges[:-1], edges[1:]):
-        inside = rises[(rises >= first) & (rises < last)]
-        if len(inside) < 2:
-            raise ValueError("no oscillator edges between two divided edges")
-        counts.append((last - first) / np.mean(np.diff(inside)))
-    return counts
+    for edge in ("rise", "fall"):
+        edges = measure.crossings(time, middle, level, edge)
+        edges = edges[edges > slow_edges[1]]
+        for first, last in zip(edges[:-1], edges[1:]):
+            inside = rises[(rises >= first) & (rises < last)]
+            if len(inside) < 2:
+                raise ValueError("no oscillator edges between two divided edges")
+            periods.append((last - first) / np.mean(np.diff(inside)))
+    return periods, counts
 
 
-def divider_errors(halves, ratio=DIVIDE):
-    """Divided half periods that are not half the ratio within two input cycles, and pairs of successive halves
-    that are not exactly the ratio; fewer than two halves count as one error."""
-    if len(halves) < 2:
-        return 1
-    wrong = sum(1 for half in halves if abs(half - ratio / 2) > 2)
-    wrong += sum(1 for first, second in zip(halves[:-1], halves[1:]) if abs(first + second - ratio) > 0.5)
-    return wrong
+def divider_errors(periods, counts, ratio=DIVIDE, last_stage=4):
+    """Periods before the last stage that are not ratio / last_stage input cycles within half a cycle, and
+    intervals between output edges that do not hold last_stage / 2 of them; fewer than two of either count as
+    one error each."""
+    errors = sum(1 for period in periods if abs(period - ratio / last_stage) > 0.5)
+    errors += sum(1 for count in counts if count != last_stage // 2)
+    errors += (len(periods) < 2) + (len(counts) < 2)
+    return errors
 
 
 def band_table(low, high):

@@ -118,3 +118,83 @@ def test_garbled_traces_fail():
 def test_failed_run_raises(tmp_path):
     with pytest.raises(lock.SimulationError):
         lock.run(tmp_path, "broken", "* broken deck\nq1 a b c nomodel\n.end\n")
+
+
+def test_tank_amplitude_reads_to_a_short_last_point():
+    # the run ends 4e-15 s before the stop asked for, as a stop written with seven digits does
+    stop = 5.722670405304578e-08
+    time = np.append(np.arange(0, 5.7226e-08, STEP), 5.72267e-08)
+    vd = 0.41 * np.sin(2 * np.pi * F_TANK * time)
+    assert lock.tank_amplitude(time, vd, 3e-9, stop) == pytest.approx(0.41, rel=2e-3)
+
+
+def test_tank_amplitude_takes_the_smaller_half():
+    time = np.arange(0, 20e-9, STEP)
+    wave = np.sin(2 * np.pi * F_TANK * time)
+    for early, late in ((0.4, 0.2), (0.2, 0.4)):
+        vd = np.where(time < 11.5e-9, early, late) * wave
+        assert lock.tank_amplitude(time, vd, 3e-9, 20e-9) == pytest.approx(0.2, rel=2e-3)
+
+
+def test_tank_amplitude_of_a_short_trace_fails():
+    time = np.arange(0, 20e-9, STEP)
+    vd = 0.4 * np.sin(2 * np.pi * F_TANK * time)
+    with pytest.raises(ValueError):
+        lock.tank_amplitude(time, vd, 3e-9, 21e-9)
+    with pytest.raises(ValueError):
+        lock.tank_amplitude(time[:2], vd[:2], 0, 1e-12)
+
+
+SAMPLER_NETLIST = """* small sampler and injector
+.subckt loiva_sampler inp inn trk clk t0 t1 t2 t3 t4 t5 t6 q vdd vss
+xcouplep couple_p inp cap_cmim w=6u l=6u
+xcouplen couple_n inn cap_cmim w=6u l=6u
+xtrackp hold_p trk couple_p vss sg13_lv_nmos w=3u l=0.13u
+xtrackn hold_n trk couple_n vss sg13_lv_nmos w=3u l=0.13u
+xinputp drain_p hold_p tail vdd sg13_lv_pmos w=2u l=0.25u
+xinputn drain_n hold_n tail vdd sg13_lv_pmos w=2u l=0.25u
+xlatch q drain_p drain_n vdd vss sg13g2_nand2_1
+.ends loiva_sampler
+.subckt loiva_inj outp outn pulse pulse_b vss
+xswitch outp pulse outn vss sg13_lv_nmos w=130u l=0.13u
+.ends loiva_inj
+"""
+
+
+def small_deck(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(SAMPLER_NETLIST)
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    return lock.MapDeck(header, netlist, 1.2)
+
+
+def test_quiet_deck_holds_the_cut_nets(tmp_path):
+    deck = small_deck(tmp_path)
+    assert deck.cut == ["drain_n", "drain_p"]
+    held = {"xsamp.drain_n": 0.11, "xsamp.drain_p": 0.12, "xquad.drain_n": 0.21, "xquad.drain_p": 0.22}
+    text = deck.lines("quiet", 27, 4, 0.25, 4.1e-9, 10e-9, pulsed=False, held=held)
+    assert "xsamp outn outp 0 vdd 0 loiva_sampler_input tie_drain_n=0.11 tie_drain_p=0.12" in text
+    assert "xquad outp outn 0 vdd 0 loiva_sampler_input tie_drain_n=0.21 tie_drain_p=0.22" in text
+    assert ".subckt loiva_sampler_input" in text and "xlatch" not in text
+    whole = deck.lines("quiet", 27, 4, 0.25, 4.1e-9, 10e-9, pulsed=False)
+    assert "loiva_sampler_input" not in whole and "loiva_sampler\n" in whole
+
+
+def test_quiet_deck_without_a_held_voltage_fails(tmp_path):
+    deck = small_deck(tmp_path)
+    with pytest.raises(ValueError):
+        deck.lines("quiet", 27, 4, 0.25, 4.1e-9, 10e-9, pulsed=False, held={"xsamp.drain_n": 0.1})
+    with pytest.raises(ValueError):
+        deck.lines("pulsed", 27, 4, 0.25, 4.1e-9, 10e-9, pulsed=True, held={})
+
+
+def test_operating_point_parse():
+    log = "Doing analysis at TEMP = 27\nxsamp.tail = 3.676071e-01\nxquad.tail = 3.5e-01 \noutp = 0.5\n"
+    volts = lock.parse_operating_point(log)
+    assert volts["xsamp.tail"] == pytest.approx(0.3676071)
+    assert volts["xquad.tail"] == pytest.approx(0.35)
+    with pytest.raises(lock.SimulationError):
+        lock.parse_operating_point("xsamp.tail = 0.36\n")
+    with pytest.raises(lock.SimulationError):
+        lock.parse_operating_point("xsamp.tail = 0.36\nxquad.tail = high\n")

@@ -116,34 +116,50 @@ def test_code_curve_follows_a_straight_tuning_line():
 
 # divider ratio
 
-def divided(ratio, stop=50e-9):
+def chain(middle_ratio=24, per_half=2, stop=40e-9, start=1e-9, short_first=False):
+    """Tank sine, the chain's output before its last stage and the chain's output, from their reset at start."""
     time = np.arange(0.0, stop, 1 / (F0 * 50))
     fast = np.sin(2 * np.pi * F0 * time)
-    slow = 0.6 + 0.6 * np.sign(np.sin(2 * np.pi * F0 / ratio * time + 0.3))
-    return time, fast, slow
+    period = middle_ratio / F0
+    rises = start + 2.6e-9 + period * np.arange(int(stop / period) + 2)
+    if short_first:
+        rises = np.concatenate(([start + 1.0e-9], rises[1:]))
+    middle = np.zeros_like(time)
+    for rise in rises:
+        middle[(time >= rise) & (time < rise + period / 3)] = 1.2
+    edges = np.concatenate(([start + 0.27e-9], rises[per_half - 1::per_half] + 0.3e-9))
+    slow = 1.2 * (np.searchsorted(edges, time, side="right") % 2)
+    return time, fast, middle, slow
 
 
-def test_divider_counts_96_periods():
-    halves = tank.half_periods(*divided(96), 0.6)
-    assert len(halves) >= 4
-    assert halves == pytest.approx([48.0] * len(halves), abs=0.05)
-    assert tank.divider_errors(halves) == 0
+def test_divider_chain_counts_24_cycles_and_two_rises_a_half():
+    periods, counts = tank.chain_counts(*chain(), 0.6, 1e-9, 40e-9)
+    assert len(periods) >= 4 and len(counts) >= 3
+    assert periods == pytest.approx([24.0] * len(periods), abs=0.05)
+    assert counts == [2] * len(counts)
+    assert tank.divider_errors(periods, counts) == 0
 
 
-def test_divider_flags_a_wrong_ratio_in_either_order():
-    halves = tank.half_periods(*divided(48), 0.6)
-    assert tank.divider_errors(halves) == 2 * len(halves) - 1
-    assert tank.divider_errors([48.0, 47.0, 48.0]) == 2
-    assert tank.divider_errors([47.0, 48.0, 48.0]) == 1
-    assert tank.divider_errors([47.6, 48.4]) == 0
+def test_divider_flags_a_wrong_ratio_in_either_stage_and_order():
+    periods, counts = tank.chain_counts(*chain(middle_ratio=36), 0.6, 1e-9, 40e-9)
+    assert tank.divider_errors(periods, counts) == len(periods)
+    periods, counts = tank.chain_counts(*chain(per_half=3), 0.6, 1e-9, 40e-9)
+    assert counts[0] == 3 and tank.divider_errors(periods, counts) == len(counts)
+    assert tank.divider_errors([24.0, 23.4], [2, 2]) == 1
+    assert tank.divider_errors([23.4, 24.0], [2, 2]) == 1
+    assert tank.divider_errors([24.0, 24.0], [3, 2]) == 1
+    assert tank.divider_errors([24.0, 24.0], [2, 1]) == 1
+    assert tank.divider_errors([24.4, 23.6], [2, 2]) == 0
 
 
-def test_divider_skips_edges_before_the_start_and_counts_too_few_halves():
-    time, fast, slow = divided(96)
-    late = tank.half_periods(time, fast, slow, 0.6, after=30e-9)
-    assert len(late) < len(tank.half_periods(time, fast, slow, 0.6))
-    assert tank.divider_errors([]) == 1
-    assert tank.divider_errors([48.0]) == 1
+def test_divider_skips_the_reset_period_and_counts_too_few():
+    periods, counts = tank.chain_counts(*chain(short_first=True), 0.6, 1e-9, 40e-9)
+    assert tank.divider_errors(periods, counts) == 0
+    periods, counts = tank.chain_counts(*chain(), 0.6, 1e-9, 9e-9)
+    assert len(counts) < 2 and tank.divider_errors(periods, counts) >= 1
+    time, fast, middle, slow = chain()
+    periods, counts = tank.chain_counts(time, fast, middle, np.zeros_like(slow), 0.6, 1e-9, 40e-9)
+    assert (periods, counts) == ([], []) and tank.divider_errors(periods, counts) == 2
 
 
 # DAC nonlinearity
@@ -266,3 +282,108 @@ def test_toggle_figures_read_the_shift_and_the_sideband(say):
         tank.toggle_figures(result, 3e-9, 4e-9)
     with pytest.raises(ValueError):
         tank.toggle_figures(result, toggle, 12e-9)
+
+
+# reduced loads
+
+LOADS = """* a load with two stages behind its input
+.subckt cell_inv y a vdd vss
+xn y a vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2u pd=2u
+xp y a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2u pd=2u
+.ends cell_inv
+.subckt load inp bias clk out vdd vss
+xcp inp gate cap_cmim w=5u l=5u ; coupling
+xrp gate bias vss rhigh w=0.5u l=5u $ bias
+xkick gate clock_bar cap_cmim w=1u l=1u
+xclock clock_bar clk vdd vss cell_inv
+xreset reset clock_bar vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2u pd=2u
+xhold vdd reset vss rppd w=1u l=5u
+xinput drain gate tail vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4u pd=4u
+xtail tail bias vss vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1p ad=1p ps=6u pd=6u
+xload vdd drain vss rppd w=1u l=5u
+xnext second drain vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2u pd=2u
++ m=1
+xsecond vdd second vss rppd w=1u l=5u
+xinv out second vdd vss cell_inv
+.ends load
+"""
+
+
+def test_pin_roles_of_a_cell():
+    bodies = tank.subckt_bodies(LOADS)
+    assert tank.pin_roles(bodies, "cell_inv") == ["channel", "gate", "channel", "channel"]
+
+
+def test_input_stage_keeps_the_devices_up_to_the_next_gates():
+    bodies = tank.subckt_bodies(LOADS)
+    kept, cut = tank.input_stage(bodies, "load", ("inp",), depth=0)
+    assert [line.split()[0] for line in kept] == ["xcp", "xrp", "xkick", "xclock", "xinput"]
+    assert cut == ["drain", "tail"]
+    kept, cut = tank.input_stage(bodies, "load", ("inp",), depth=1)
+    assert [line.split()[0] for line in kept] == ["xcp", "xrp", "xkick", "xclock", "xinput", "xtail", "xload", "xnext"]
+    assert cut == ["second"]
+
+
+def test_reduced_subckt_holds_its_cut_nets():
+    text, ports, cut = tank.reduced_subckt(tank.subckt_bodies(LOADS), "load", ("inp",), depth=0)
+    lines = text.splitlines()
+    assert lines[0] == ".subckt load_input inp bias clk vdd vss tie_drain=0 tie_tail=0"
+    assert ports == ["inp", "bias", "clk", "vdd", "vss"] and cut == ["drain", "tail"]
+    assert "vtie_drain drain 0 {tie_drain}" in lines and lines[-1] == ".ends load_input"
+
+
+def test_input_stage_fails_on_a_bad_port_or_device():
+    bodies = tank.subckt_bodies(LOADS)
+    with pytest.raises(ValueError):
+        tank.input_stage(bodies, "load", ("nowhere",))
+    with pytest.raises(ValueError):
+        tank.input_stage(bodies, "missing", ("inp",))
+    with pytest.raises(ValueError):
+        tank.input_stage(tank.subckt_bodies(LOADS.replace("xload vdd", "qload vdd")), "load", ("inp",))
+    with pytest.raises(ValueError):
+        tank.input_stage(tank.subckt_bodies(LOADS.replace("xtail tail bias vss vss", "xtail tail bias vss")),
+                         "load", ("inp",))
+
+
+CELLS = """* stand-ins for the kit cells that the loads use
+.subckt sg13g2_inv_1 Y A VDD VSS
+XN0 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
+XP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
+.ends sg13g2_inv_1
+.subckt sg13g2_inv_2 Y A VDD VSS
+XN0 Y A VSS VSS sg13_lv_nmos w=1.48u l=0.13u ng=2
+XP0 Y A VDD VDD sg13_lv_pmos w=2.24u l=0.13u ng=2
+.ends sg13g2_inv_2
+.subckt sg13g2_inv_4 Y A VDD VSS
+XN0 Y A VSS VSS sg13_lv_nmos w=2.96u l=0.13u ng=4
+XP0 Y A VDD VDD sg13_lv_pmos w=4.48u l=0.13u ng=4
+.ends sg13g2_inv_4
+.subckt sg13g2_nand2_1 Y A B VDD VSS
+XP1 Y B VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
+XP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
+XN1 net1 B VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
+XN0 Y A net1 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
+.ends sg13g2_nand2_1
+"""
+
+
+def test_reduced_deck_of_the_project_loads(tmp_path):
+    circuits = Path(__file__).resolve().parent.parent / "circuits"
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(CELLS + "".join((circuits / f"loiva_{name}.sp").read_text() + "\n"
+                                       for name in ("sampler", "buf", "div2", "inj")))
+    deck = tank.Deck(tmp_path / "header.spice", netlist, 1.2, reduced=True)
+    with pytest.raises(ValueError):
+        deck.lines("tank", 27, False)
+    with pytest.raises(ValueError):
+        deck.hold(27, {})
+    point = {f"{label}.{net}": 0.5 for label, name in tank.LOADS.items() for net in deck.stage(name)[2]}
+    deck.hold(27, point)
+    lines = deck.lines("tank", 27, False)
+    loads = {line.split()[0]: line for line in lines if line.split()[:1] in (["xsamp"], ["xquad"], ["xdiv2"], ["xbuf"])}
+    assert all(" loiva_" in line and "_input" in line for line in loads.values())
+    assert "tie_" in loads["xsamp"] and loads["xsamp"].split()[1:3] == ["outn", "outp"]
+    assert not any(line.startswith(("cckp", "xw_samp", "xw_quad")) for line in lines)
+    assert sum(line.startswith(".subckt loiva_sampler_input") for line in lines) == 1
+    whole = deck.lines("tank", 27, True)
+    assert "xdiv2 outp outn vbn div3g vdd 0 loiva_div2" in whole

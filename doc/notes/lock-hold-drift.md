@@ -9,3 +9,5 @@ On the lock bench at the typical process and supply, the centre front end holds 
 | 125 °C | 0.8 ps | −1.5 ps | −2.3 ps | −31 mV | +0.151 rad | 19.4 / 7.4 MHz |
 
 The zero moves with the push, which grows as the tank gets colder and its swing larger (0.48 V against 0.33 V at 125 °C). A hold that tracks the pulse can't follow it, so the push has to go first (inj-phase-push.md, lock-push-bench.md).
+
+The ends' figures carry a fit error of their own. At a temperature end the bench fits two harmonics to 7 steps, while the corner's map fits three to 12. On the clean-clone run's ff waves at −40 °C the two fits put the zero 6.5 ps apart, and on its tt waves at 27 °C 1.5 ps apart. The 6.3 ps drift at tt stands above that error, but the 0.07 ps that ss gives (lock-slow-corner.md) does not show that ss meets the row, since its −40 °C zero comes from the shorter fit.

@@ -1,0 +1,16 @@
+# Lock range and quadrature delay at the slow corner
+
+The lock bench gave its first figures at ss once its amplitude window was fixed (lock-wrdata-window.md). They come from the schematic, and the clean-clone run's ss waves, read with the same code, give the same values.
+
+| Figure | ss, 125 °C | ss, −40 °C | Limit |
+|---|---|---|---|
+| Lock range up | 8.55 MHz | | at least 4 MHz |
+| Lock range down | 3.51 MHz | | at least 4 MHz |
+| Push at the middle of the range | +0.063 rad | | |
+| Quadrature delay | 58.06 ps | 54.89 ps | 25 to 58 ps |
+| Hold skew, tank-referred | 74.0 mV | 89.4 mV | at most 90 mV |
+| Hold drift | 0.07 ps | | at most 1 ps |
+
+The range down misses by 0.5 MHz, and the quadrature delay passes its limit by 0.06 ps at 125 °C. At ss and 125 °C the map's first harmonic is 0.149 rad against 0.261 at typical, so the whole range shrinks from 22.0 to 12.1 MHz. The pulse is 52.7 ps wide there against 38.1 ps at typical, with a tank swing of 0.32 V against 0.41 V. Which of the slower switch, the wider pulse and the smaller swing costs the most has not been measured. The quadrature front end holds 58.3 ps after the pulse centre at 125 °C, against 43 to 45 ps at typical, while the centre front end moves by 2 ps. The difference is the pair of inverters that delays the quadrature drive in the pulse generator, and they slow down at ss and 125 °C.
+
+No circuit was changed in this revision, so both rows stay open at ss.
