@@ -459,6 +459,13 @@ class Deck:
 
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|can't find|could not find"
                    r"|no such vector|failed", re.M)
+# ngspice goes on to source stepping when gmin stepping fails; only an abort after that is a failure.
+STEPPING = re.compile(r"^\s*Warning: (Dynamic|True) gmin stepping failed\s*$")
+
+
+def failures(log):
+    """Lines of an ngspice log that mark a failed run."""
+    return [line.strip() for line in log.splitlines() if ERROR.search(line) and not STEPPING.match(line)]
 
 
 def run(folder, label, text):
@@ -471,7 +478,7 @@ def run(folder, label, text):
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     log = done.stdout + done.stderr
     (folder / f"{label}.log").write_text(log)
-    bad = [line.strip() for line in log.splitlines() if ERROR.search(line)]
+    bad = failures(log)
     if done.returncode != 0 or bad:
         raise SimulationError(f"{label}: ngspice failed: {bad[:3] or done.returncode}")
     return log, (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)

@@ -387,3 +387,16 @@ def test_reduced_deck_of_the_project_loads(tmp_path):
     assert sum(line.startswith(".subckt loiva_sampler_input") for line in lines) == 1
     whole = deck.lines("tank", 27, True)
     assert "xdiv2 outp outn vbn div3g vdd 0 loiva_div2" in whole
+
+
+def test_failures_pass_gmin_stepping_then_converged_op():
+    log = ("Warning: Dynamic gmin stepping failed\n Warning: True gmin stepping failed\n"
+           "No. of Data Rows : 1\ncase 0\nct = 5.0e-01\n")
+    assert tank.failures(log) == []
+
+
+def test_failures_keep_aborts_and_source_stepping():
+    log = ("Warning: Dynamic gmin stepping failed\nWarning: source stepping failed\n"
+           "op simulation(s) aborted\n")
+    assert tank.failures(log) == ["Warning: source stepping failed", "op simulation(s) aborted"]
+    assert tank.failures("Error: no such vector v(outp)\n") == ["Error: no such vector v(outp)"]
