@@ -153,6 +153,8 @@ class Part:
         self.text, self.cut, self.held = netlist.part(drop, ports_of)
         self.kept = set(netlist.kept)
         self.nets = {node for element in netlist.elements if element.name in self.kept for node in element.nodes}
+        self.wired = {node for element in netlist.elements
+                      if element.name in self.kept and element.cell != top.WIRE_LOAD for node in element.nodes}
         self.ports = [("0" if port == "vss" else port) for port in netlist.ports]
 
     def instance(self):
@@ -170,15 +172,29 @@ class Part:
             return f"part_{inner}"
         return node if inner in self.nets else None
 
-    def holds(self, op):
+    def holds(self, op, sources=None):
+        """Each cut node through a resistor to a source at its operating point, or at sources[node] where
+        top.hold_sources has raised it by the part's DC load on the node."""
+        sources = sources or {}
         lines = ["* nodes that the missing blocks drive, held at their operating point"]
         for node in self.held:
+            volts = sources.get(node, op[f"xtop.{node}"])
             lines.append(f"rhold_{node} part_{node} hold_{node} {top.HOLD_OHMS:g}")
-            lines.append(f"vhold_{node} hold_{node} 0 {op[f'xtop.{node}']:.9g}")
-            lines.append(f".ic v(hold_{node})={op[f'xtop.{node}']:.9g}")
+            lines.append(f"vhold_{node} hold_{node} 0 {volts:.9g}")
+            lines.append(f".ic v(hold_{node})={volts:.9g}")
         # A port that nothing in the part uses would float behind its bench source.
         for port in self.ports:
             if port not in self.nets and port not in ("0", "vdd"):
+                lines.append(f"rfloat_{port} {port} float_{port} {top.HOLD_OHMS:g}")
+                lines.append(f"vfloat_{port} float_{port} 0 {op[port]:.9g}")
+        return lines
+
+    def stiff_holds(self, op):
+        lines = ["* nodes that the missing blocks drive, on stiff sources at their operating point"]
+        lines += [f"vhold_{node} part_{node} 0 {op[f'xtop.{node}']:.9g}" for node in self.held]
+        # A port on a wire load alone has no DC path in an operating point.
+        for port in self.ports:
+            if port not in self.wired and port not in ("0", "vdd"):
                 lines.append(f"rfloat_{port} {port} float_{port} {top.HOLD_OHMS:g}")
                 lines.append(f"vfloat_{port} float_{port} 0 {op[port]:.9g}")
         return lines
@@ -291,6 +307,7 @@ class Decks:
         """
         part = Part(self.netlist, TANK_DROP, self.ports_of)
         plus, minus = part.name(f"xtop.{self.tank_p}"), part.name(f"xtop.{self.tank_n}")
+        sources = self.hold_sources(part, start, op, "tank_op")
         values = {}
         for node, value in node_values(op).items():
             name = part.name(node)
@@ -300,7 +317,7 @@ class Decks:
         label = "tank"
         lines = [f"* Loiva tank deck, band {start.band} code {start.code}"]
         lines += bench_lines(self.env, part.text, part.instance(), [1.0], 1.0, 1.0, logic_levels(start))
-        lines += part.holds(op)
+        lines += part.holds(op, sources)
         lines += ["", "* operating point, tank kicked apart", *initial_lines(values), ""]
         lines += control(TANK_STOP, [], label, start=TANK_STOP - TANK_WINDOW, raw=True)
         self.env.simulate(label, "\n".join(lines) + "\n")
@@ -332,6 +349,24 @@ class Decks:
             state[node] = value
         return dict(state=state, crossing=crossing - moment, residual=residual, free=free, swing=swing,
                     drift=late - early)
+
+    def hold_sources(self, part, start, op, label):
+        """Hold sources that keep the part's cut nodes at the whole deck's operating point.
+
+        The tuning DAC is a current source into the varactor's 3.2 kOhm divider. Held through the plain
+        resistor at its operating-point voltage, vtune would sit at three quarters of its level, and the
+        whole deck, which starts from the tank deck's state, would keep that error for the DAC's 130 ns pole.
+        """
+        lines = [f"* Loiva {label}, band {start.band} code {start.code}"]
+        lines += bench_lines(self.env, part.text, part.instance(), [1.0], 1.0, 1.0, logic_levels(start))
+        lines += part.stiff_holds(op)
+        lines += [".option itl1=1000", ".control", "set num_threads=1", "op", "print all", ".endc", ".end"]
+        log = self.env.simulate(label, "\n".join(lines) + "\n", transient=False)
+        try:
+            values = top.operating_point(log, label)
+            return top.hold_sources(values, part.held, {node: op[f"xtop.{node}"] for node in part.held})
+        except RuntimeError as error:
+            sys.exit(f"loop: {error}")
 
     def pulse_delay(self, start, op):
         """Delay from the first reference edge to the first pulse centre."""

@@ -147,6 +147,21 @@ def operating_point(log, label):
     return values
 
 
+def hold_sources(values, nodes, volts, ohms=HOLD_OHMS):
+    """Source voltages that hold each cut node at volts[node] through ohms against the part's DC load there.
+
+    values is the part's operating point with every cut node on a stiff source vhold_NODE, whose branch
+    current is negative where the part draws current from the node.
+    """
+    sources = {}
+    for node in nodes:
+        key = f"vhold_{node}#branch"
+        if key not in values:
+            raise RuntimeError(f"no current of vhold_{node} in the part's operating point")
+        sources[node] = volts[node] - ohms * values[key]
+    return sources
+
+
 def snapshot(path):
     """Node voltages and inductor currents at the last point of an ascii raw file."""
     data = waves.read_raw(path)

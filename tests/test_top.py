@@ -110,6 +110,19 @@ def test_operating_point(say):
     say("operating point read, a log without the top level's nodes refused")
 
 
+def test_hold_sources(say):
+    # a 3.2 kOhm divider at 0.439 V draws 137 uA, so a 1 kOhm hold needs a 0.576 V source
+    values = {"vhold_vtune#branch": -0.439 / 3200, "vhold_pulse_b#branch": 2e-6}
+    sources = top.hold_sources(values, ["vtune", "pulse_b"], {"vtune": 0.439, "pulse_b": 1.2}, 1e3)
+    assert sources["vtune"] == pytest.approx(0.576188, abs=1e-6)
+    assert sources["vtune"] * 3200 / (3200 + 1e3) == pytest.approx(0.439, abs=1e-9)
+    # a node that pushes current into its hold gets a lower source
+    assert sources["pulse_b"] == pytest.approx(1.198, abs=1e-9)
+    with pytest.raises(RuntimeError, match="no current of vhold_vbp"):
+        top.hold_sources(values, ["vtune", "vbp"], {"vtune": 0.439, "vbp": 0.63})
+    say("hold sources raised by a drawn current, lowered by a pushed one, a missing current refused")
+
+
 def test_statistics(say):
     log = "Total analysis time (seconds) = 12.5\nTransient timepoints = 4321\n"
     assert top.statistics(log, "run") == (12.5, 4321)

@@ -6,4 +6,4 @@ Cause: two things. The model's settle run of 150 us was still slewing when it en
 
 Attempt 1: settle of 150 us from 2 codes above the table's zero-detuning code: count 286, not locked.
 
-Fix so far: the settle now runs 300 us from 2 codes above the code at the middle of the fitted lock range, and the bench stops with an error when the model's code still moves over its last 20 us. The 31 MHz difference between the tank deck and the whole deck is open. An earlier cut of the blocks showed a difference of the other sign (loop-start-code.md).
+Fix so far: the settle now runs 300 us from 2 codes above the code at the middle of the fitted lock range, and the bench stops with an error when the model's code still moves over its last 20 us. The difference between the tank deck and the whole deck has two causes, now found (loop-deck-offset.md). The loop bench's own tank deck held vtune through 1 kOhm against the varactor's divider, so the whole deck started with vtune a quarter low, which the bench now corrects. The model's tank decks drive the band bits from ideal sources, while loiva_top drives them through kit buffers that lower the tank by about 27 MHz at tt.
