@@ -68,3 +68,7 @@ The quad delay at ss moved from 57.6 to 58.5 ps in these runs, against a 58 ps l
 At ff the pulse takes 29 % of the tank amplitude and the common mode rises 28 mV after it (at typical 15 % and 10 mV, at ss 5 % and 2 mV). The lag of the recovery that follows, +0.126 rad at ff with or without the change, is most of the remaining push. It comes from the tank's amplitude-to-phase conversion, and the injector can reduce it only by taking less energy from the tank, for example with a narrower pulse at ff. The varactor tap on an ideal source gave the same recovery lag, so it is not the tap.
 
 The hold instants, the reference spur and the lock bench itself have not been run with the change. The committed lock bench reads the push against a quiet deck whose front ends hold, which adds about 0.03 rad at typical that belongs to the front ends' load, not to the injector.
+
+## Bench runs with the change
+
+The change was run in sign-off benches together with the smaller bank of tank-span-drift.md, in a private configuration. The lock bench gave +11.06 / −9.91 MHz at typical (quad delay 44.5 to 47.5 ps) and +4.53 / −7.03 MHz at ss (quad delay 55.0 to 58.4 ps), so the range is balanced at typical and lock_down is met at ss. The loop bench at typical stopped before its transistor run: the model's per-pulse map in band 7 at code 64 left a phase gap of 117 degrees (model-map-walk.md). The change is therefore not in the design yet. It enters once the model fit's walk covers the half cycle for any case, with the lock, model and loop benches run at every corner.

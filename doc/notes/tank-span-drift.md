@@ -65,3 +65,18 @@ With the two temperatures swapped, both sides hold 81 MHz or more. In the plan's
 The largest code step is read, as the osc bench reads it, in the highest band that reaches 6.15 GHz at the corner's temperature. At ss that is band 1 (its code 0 at 6131.9 MHz, band 0's at 6186.1 MHz), and its worst step lies at the carry to code 192, where the hot curve is steepest. Read from nine tuning points instead of five, it is 0.932 MHz. At tt band 3 starts at 6163.8 MHz, so the figure there is an upper bound for band 4. The lowest band at ff (−40 °C) starts at 5781.5 MHz, and the highest at ss (125 °C) ends at 6382.3 MHz, so the bank still covers 5.85 to 6.15 GHz with more room at the top than before. In band 15 at ss the swing rose from 175 to 241 mV, since the band now sits at 5.50 GHz, where the coil's Q is higher, and the bank switches are smaller.
 
 These are hand-deck figures. The osc and model benches have not been run with the change. The lock bench's band guess and step (BAND_GUESS 7, BAND_STEP 65 MHz) and the buffer bench's band for 6.0 GHz at each corner assume the old bank and would move with it. The divider now sees up to 6.38 GHz at ss and 6.55 GHz at ff in band 0, which the osc bench's divider check reads.
+
+## Bench runs with the change
+
+With the change (and the pulse generator's hold device of inj-phase-push.md), the osc bench in a private configuration gave every row it met before, met again:
+
+| Row | tt | ss | ff |
+|---|---|---|---|
+| band_low | 5.651 GHz | 5.505 GHz | 5.802 GHz |
+| band_high | 6.497 GHz | 6.382 GHz | 6.560 GHz |
+| band_overlap | 92.6 MHz | 98.1 MHz | 81.2 MHz |
+| dac_span | 55.5 MHz | 62.7 MHz | 39.6 MHz |
+| code_step | 0.748 MHz | 0.896 MHz | 0.597 MHz |
+| divider errors | 0 | 1 | 0 |
+
+The loop bench at typical stopped in the model's fit, whose per-pulse map in band 7 at code 64 left a phase gap of 117 degrees (model-map-walk.md), so the model and loop benches cannot judge the change yet and it is not in the design. It enters once that walk covers the half cycle for any case.
