@@ -79,4 +79,4 @@ With the change (and the pulse generator's hold device of inj-phase-push.md), th
 | code_step | 0.748 MHz | 0.896 MHz | 0.597 MHz |
 | divider errors | 0 | 1 | 0 |
 
-The loop bench at typical stopped in the model's fit, whose per-pulse map in band 7 at code 64 left a phase gap of 117 degrees (model-map-walk.md), so the model and loop benches cannot judge the change yet and it is not in the design. It enters once that walk covers the half cycle for any case.
+The model bench at ss, whose fit did cover the half cycle, gave drift_centre 0.034 and drift_slips 0 (both met, against 70.7 and 30969 with the committed tank) and loss_of_lock 0.3 µs. The loop bench at typical stopped in the model's fit, whose per-pulse map in band 7 at code 64 left a phase gap of 117 degrees (model-map-walk.md), so the model and loop benches cannot judge the change at every corner yet and it is not in the design. It enters once that walk covers the half cycle for any case.
