@@ -393,8 +393,8 @@ def parse_operating_point(log, labels=SAMPLERS):
     return volts
 
 
-def operating_point(folder, label, text):
-    """Run an operating_point deck in folder; returns (name -> V, seconds). Any ngspice error raises."""
+def _ngspice(folder, label, text):
+    """Run one deck in folder; returns its log and analysis seconds. Any ngspice error raises."""
     folder = Path(folder)
     path = folder / f"{label}.sp"
     path.write_text(text)
@@ -407,26 +407,23 @@ def operating_point(folder, label, text):
     seconds = re.search(r"Total analysis time \(seconds\) = (\S+)", log)
     if not seconds:
         raise SimulationError(f"{label}: no run statistics in the log")
-    return parse_operating_point(log), float(seconds[1])
+    return log, float(seconds[1])
+
+
+def operating_point(folder, label, text):
+    """Run an operating_point deck in folder; returns (name -> V, seconds). Any ngspice error raises."""
+    log, seconds = _ngspice(folder, label, text)
+    return parse_operating_point(log), seconds
 
 
 def run(folder, label, text):
     """Run one deck in folder; returns (waves, seconds, points). Any ngspice error raises."""
-    folder = Path(folder)
-    path = folder / f"{label}.sp"
-    path.write_text(text)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{label}.log").write_text(log)
-    bad = ERROR.findall(log)
-    if done.returncode != 0 or bad:
-        raise SimulationError(f"{label}: ngspice failed ({bad[:3] or done.returncode})")
-    seconds = re.search(r"Total analysis time \(seconds\) = (\S+)", log)
+    log, seconds = _ngspice(folder, label, text)
     points = re.search(r"Transient timepoints = (\S+)", log)
-    if not seconds or not points:
+    if not points:
         raise SimulationError(f"{label}: no run statistics in the log")
     try:
-        result = waves.read_wrdata(folder / f"{label}.txt")
+        result = waves.read_wrdata(Path(folder) / f"{label}.txt")
     except ValueError as error:
         raise SimulationError(str(error)) from error
-    return result, float(seconds[1]), int(points[1])
+    return result, seconds, int(points[1])
