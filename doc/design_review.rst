@@ -106,7 +106,7 @@ The plan was reviewed against the specification before design work, by reading a
      - Hold capacitors switched on and off the tank would make a 250 MHz spur that centring cannot remove.
      - serious
      - A dummy switch onto an equal capacitor is closed while the main switch holds, so the tank sees one load, and the front ends toggle in every state after BIAS.
-     - ``osc`` with the front ends toggling (rows th_sideband and th_shift).
+     - ``osc`` with the front ends toggling (rows frontend_sideband and frontend_shift).
    * - T2
      - A continuous Adler model with the pull taken from the lock range decays faster than the pulses do, so its step response differs by 28 % or more.
      - serious

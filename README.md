@@ -21,20 +21,20 @@ Every figure below names the bench that made it and its source, from a clean-clo
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
 | band_low, band_high | ≤ 5.85, ≥ 6.15 GHz | 5.300, 6.403 | 5.161, 6.245 | 5.456, 6.491 | schematic, `osc` |
-| band_overlap, dac_span | ≥ 1, ≥ 0 MHz | 69.7, 34.8 | 41.6, 14.4 | 84.6, 34.3 | schematic, `osc` |
-| divider | 0 errors | 0 | 1 | 0 | schematic, `osc` |
-| lock_up, lock_down | ≥ 4 MHz | 17.2, 4.75 | not measured | 31.5, 8.6 | schematic, `lock` |
+| band_overlap, dac_span | ≥ 1, ≥ 0 MHz | 69.7, 39.4 | 41.6, 14.3 | 84.6, 34.2 | schematic, `osc` |
+| divider | 0 errors | 0 | 2 | 0 | schematic, `osc` |
+| lock_up, lock_down | ≥ 4 MHz | 17.2, 4.75 | 8.55, 3.51 | 31.5, 8.6 | schematic, `lock` |
 | sampler_offset, sampler_trimmed | ≤ 30, ≤ 3 mV | 25.7, 1.75 | | | schematic, `sampler`, 20 samples |
 | dac_dnl | ≤ 0.5 LSB | 0.21 | | | schematic, `vdac`, 20 samples |
-| lock_typical, lock_corners | ≤ 20 deg pp | 15.5 | 12.1 | 29.3 | schematic, `loop` |
-| spur | ≤ −40 dBc | −36.4 | −35.9 | −29.6 | schematic, `loop` |
-| power | ≤ 30 mW at tt | 14.3 | 10.7 | 17.0 | schematic, `loop` |
+| lock_typical, lock_corners | ≤ 20 deg pp | 1.11 | 1.76 | 2.03 | schematic, `loop` |
+| spur | ≤ −40 dBc | −33.0 | −36.7 | −23.8 | schematic, `loop` |
+| power | ≤ 30 mW at tt | 14.3 | 10.6 | 17.0 | schematic, `loop` |
 | drift_centre, drift_slips | ≤ 0.3, 0 | 24.6, 4 | 70.7, 30969 | 9.91, 2 | model, `model` |
 | loss_of_lock | ≤ 2 µs | 0.2 | 0.3 | 0.2 | model, `model` |
 | pulling beat, comb step | 79.6 to 80.4 kHz, 9.44 to 9.64 dB | 80.00, 9.54 | | | synthetic, `pulling` |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | | | RTL, `logic` |
 
-The oscillator's coverage, the DAC's resolution and the sampler's matching are met at every corner. The lock range is lopsided, because each pulse still pushes the phase by about 0.16 rad at the middle of the range, and that push also sets the spur. On the model the DAC span is too short for a full temperature ramp from −40 °C. jitter, bring-up and the logic's flow are not built yet. Every open row stands in signoff/pending with its figure and cause.
+The oscillator's coverage, the DAC's resolution and the sampler's matching are met at every corner, and the loop on transistors holds its phase within 2.1 degrees peak to peak at every corner, with every sampler decision stepping the code the right way. The lock range is lopsided, because each pulse still pushes the phase by about 0.16 rad at the middle of the range at tt, and that push also sets the spur. On the model the DAC span is too short for a full temperature ramp from −40 °C. A stiffer hold of the injector's switch gate and a smaller bank step with a temperature-shaped varactor tap answer both in the lock, osc and model benches (doc/notes/inj-phase-push.md, doc/notes/tank-span-drift.md), and wait on the model fit's per-pulse walk, which left a gap with them at tt. jitter, bring-up and the logic's flow are not built yet. Every open row stands in signoff/pending with its figure and cause.
 
 ## Running it
 

@@ -1,23 +1,25 @@
 # CPU time of the benches
 
-Each ngspice run is one thread with trapezoidal integration and one maximum time step for every transient of a bench. The figures below are the CPU seconds that each bench reported from its own ngspice runs (rusage), from a clean-clone run of `make test` on an 8-core machine, with every bench of the three corners sharing the cores. The target is the plan's budget at the loaded CI rate of 51 time points a second for the whole top level.
+Each ngspice run is one thread with trapezoidal integration and one maximum time step for every transient of a bench. The figures below are the CPU seconds that each bench reported from its own ngspice runs (rusage), from a clean-clone run of `make test` on an 8-core machine, with every bench of the three corners sharing the cores. The sampler decks report no CPU, so their wall time stands in. The target is the plan's budget at the loaded CI rate of 51 time points a second for the whole top level.
 
 | Bench | Target a corner | tt | ss | ff | Over target |
 |---|---|---|---|---|---|
-| osc | 6 min | 1,787 s | 1,515 s | 1,678 s | yes, about 4.6 times |
-| lock | 8 min | 2,513 s | stopped | 1,789 s | yes, about 4.5 times |
-| sampler (20 samples at tt) | 7.5 min | 338 to 470 s | | | near |
-| vdac (20 samples at tt) | 7.5 min | 31 to 45 s a sample, about 730 s | | | yes, about 1.6 times |
-| buf | 1 min | 44 to 51 s | | | no |
-| model | 8 min | 1,281 s | 1,298 s | 1,324 s | yes, about 2.7 times |
-| loop, model fit and settle | | 1,107 s | 1,099 s | 1,064 s | |
-| loop, whole deck (34,000 to 38,000 time points) | | 954 s | 1,010 s | 1,012 s | |
-| loop in all | 14 min | 2,186 s | 2,235 s | 2,199 s | yes, about 2.6 times |
-| step | 12 min | about as loop | | | yes |
-| logic (no corner) | 10 min with reset, bring-up and pulling | 165 s | | | no |
+| osc | 6 min | 638 s | 559 s | 589 s | yes, about 1.7 times |
+| lock | 8 min | 1,600 s | 1,180 s | 1,175 s | yes, 2.4 to 3.3 times |
+| sampler (20 samples at tt) | 7.5 min | about 23 s a sample wall, 460 s | | | no |
+| sampler_timing | | about 90 s wall | about 90 s wall | about 85 s wall | |
+| vdac (20 samples at tt) | 7.5 min | 27 to 46 s a sample, 745 s | | | yes, about 1.7 times |
+| buf | 1 min | under 1 min | | | no |
+| model | 8 min | 1,249 s | 1,268 s | 1,383 s | yes, about 2.7 times |
+| loop, model fit and settle | | 1,071 s | 1,064 s | 1,012 s | |
+| loop, tank deck and probe | | 114 s | 117 s | 117 s | |
+| loop, whole deck (34,000 to 38,000 time points) | | 1,019 s | 983 s | 1,101 s | |
+| loop in all | 14 min | 2,204 s | 2,164 s | 2,230 s | yes, about 2.6 times |
+| step | 12 min | about as loop | | | yes, about 3 times |
+| logic (no corner) | 10 min with reset, bring-up and pulling | 171 s | | | no |
 
-The whole deck ran at 34 to 38 time points a second in this run, against the plan's 51, because 8 benches shared 8 cores with the run's other work.
+The osc and lock benches load the tank with each load's input stage, derived in code from the circuit files, with the nets that the stage leaves out held at the whole deck's operating point. That deck runs at about 250 time points a second against 117 for the whole loads, and reads the tank within 0.03 MHz of them (doc/notes/tank-bench-cpu.md). The osc bench also reads the divider over two div62 half periods instead of two 42 ns runs. Together these took osc from about 1,650 to about 600 CPU seconds a corner and lock from 2,150 to 1,300 (doc/notes/lock-bench-time.md).
 
-Five benches run over their targets, and each is a design failure with a note. The osc bench loads the tank with every load as its whole subcircuit, which runs at 100 to 145 time points a second against 640 for the bare tank (doc/notes/tank-bench-cpu.md). The lock bench runs the tank with its full loads for three maps (doc/notes/lock-bench-time.md). The model bench spends most of its time on the tank and pulse decks at both temperature ends, and only about 170 s on the model runs (doc/notes/model-bench-cpu.md). The loop and step benches each repeat the model bench's fit at the corner before their own whole-deck run (doc/notes/loop-cpu-time.md). The vdac bench's DC sweep of 256 codes takes about 35 s a sample.
+Five benches still run over their targets, and each is a design failure with a note. In osc the rest is about 90 short runs with 0.9 s of start-up each, the TSPC runs with whole dividers and the DAC's DC sweep. In lock the pulsed decks take 71 % of the time, and the corner's map alone needs about 32,000 points, more than 8 minutes buy. The model, loop and step benches each fit the model at the corner, and in that fit the per-pulse pair of runs takes about 660 s (doc/notes/model-bench-cpu.md, doc/notes/loop-cpu-time.md). A lighter fit at the corner temperature alone was tried and left out, because the map's phase walk then failed to cover the half cycle in one case (doc/notes/model-map-walk.md). The vdac bench's DC sweep of 256 codes falls back to gmin stepping at 71 codes (doc/notes/vdac-sweep-time.md).
 
-Added up, the benches take about 700 CPU minutes for the three corners, against the plan's 200. The clean-clone run had been at work for 65 minutes, with the step bench still running at ss and ff, when this page was written, and it is expected to take about 100 minutes of wall time on 8 cores. That is inside CI's 120 with little margin, and a 2-core machine could not finish it. A lighter fit in loop and step (the corner temperature and the bands near 24 x fref only), a bare tank with the loads' input devices in osc and lock, and fewer maps at the temperature ends are needed first.
+Added up, the benches take about 420 CPU minutes for the three corners, against the plan's 200 and the 700 of the run before these changes. On 8 cores the clean-clone run of `make test` took about 85 minutes of wall time, inside CI's 120. A 2-core machine would need about 210 minutes, so it cannot finish CI until the per-pulse fit and the lock maps are cut further.

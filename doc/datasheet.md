@@ -32,16 +32,16 @@ The logic (rtl/) runs on clk62. Its error sign is e = samp XOR quad, and e = 1 s
 | band_low | ≤ 5.85 GHz | 5.300 | 5.161 | 5.456 | `osc` | schematic |
 | band_high | ≥ 6.15 GHz | 6.403 | 6.245 | 6.491 | `osc` | schematic |
 | band_overlap | ≥ 1 MHz | 69.7 | 41.6 | 84.6 | `osc` | schematic |
-| dac_span | ≥ 0 MHz | 34.8 | 14.4 | 34.3 | `osc` | schematic |
-| divider | 0 errors | 0 | 1, not met | 0 | `osc` | schematic |
-| lock_up | ≥ 4 MHz | 17.2 | not measured | 31.5 | `lock` | schematic |
-| lock_down | ≥ 4 MHz | 4.75 | not measured | 8.6 | `lock` | schematic |
+| dac_span | ≥ 0 MHz | 39.4 | 14.3 | 34.2 | `osc` | schematic |
+| divider | 0 errors | 0 | 2, not met | 0 | `osc` | schematic |
+| lock_up | ≥ 4 MHz | 17.2 | 8.55 | 31.5 | `lock` | schematic |
+| lock_down | ≥ 4 MHz | 4.75 | 3.51, not met | 8.6 | `lock` | schematic |
 | sampler_offset | ≤ 30 mV | 25.7 (worst of 20) | | | `sampler` | schematic, mismatch |
 | sampler_trimmed | ≤ 3 mV | 1.75 (worst of 20) | | | `sampler` | schematic, mismatch |
 | dac_dnl | ≤ 0.5 LSB | 0.21 (worst of 20) | | | `vdac` | schematic, mismatch |
-| lock_typical, lock_corners | ≤ 20 deg pp | 15.5 | 12.1 | 29.3, not met | `loop` | schematic |
-| spur | ≤ −40 dBc | −36.4, not met | −35.9, not met | −29.6, not met | `loop` | schematic |
-| power | ≤ 30 mW at tt | 14.3 | 10.7 | 17.0 | `loop` | schematic |
+| lock_typical, lock_corners | ≤ 20 deg pp | 1.11 | 1.76 | 2.03 | `loop` | schematic |
+| spur | ≤ −40 dBc | −33.0, not met | −36.7, not met | −23.8, not met | `loop` | schematic |
+| power | ≤ 30 mW at tt | 14.3 | 10.6 | 17.0 | `loop` | schematic |
 | jitter | ≤ 1.5 ps | not built | | | `budget` | estimate |
 | drift_centre | ≤ 0.3 | 24.6, not met | 70.7, not met | 9.91, not met | `model` | model |
 | drift_slips | 0 | 4, not met | 30969, not met | 2, not met | `model` | model |
@@ -53,7 +53,7 @@ The logic (rtl/) runs on clk62. Its error sign is e = samp XOR quad, and e = 1 s
 | logic_reset | 0 unknown outputs | 0 | | | `logic` | RTL in Icarus |
 | bringup, flow_violations, slack_slow, slack_fast | | not built | | | | |
 
-The closed loop on transistors is split as the specification allows. The `loop` bench fits the model at the corner, settles it from codes 2 LSB off centre with a 60 degree phase error, measures the whole deck's own free-running frequency at the start code, moves the code by the whole deck's offset from the model's table (−50 MHz at tt, −31 at ss, −58 at ff), and then starts the whole transistor deck in lock with the tracking code 1 LSB above the settled one. It reads 12 reference cycles at 100 time steps a 6 GHz cycle after an entry of two pulses. A run whose oscillator count is not 288 has slipped and gives no phase or spur figure. Every corner counted 288 cycles. The decisions stepped the code up rather than down at every corner, which shows that the centre sampler's null does not sit at the model's centre (held_error, decision_sign).
+The closed loop on transistors is split as the specification allows. The `loop` bench fits the model at the corner, settles it from codes 2 LSB off centre with a 60 degree phase error, measures the whole deck's own free-running frequency at the start code, moves the code by the whole deck's offset from the model's table (−28.6 MHz at tt, −9.7 at ss, −33.7 at ff), and then starts the whole transistor deck in lock with the tracking code 1 LSB above the settled one. Its tank deck holds the nodes of the blocks it leaves out at the whole deck's operating point, so vtune starts at its true level. It reads 12 reference cycles at 100 time steps a 6 GHz cycle after an entry of two pulses. A run whose oscillator count is not 288 has slipped and gives no phase or spur figure. Every corner counted 288 cycles, and every decision stepped the code down. Most of the remaining offset is the load of the band bits' kit buffers, which the model's tank decks leave out (doc/notes/loop-deck-offset.md).
 
 ## Rows of the project's own
 
@@ -62,21 +62,21 @@ These rows come from the design review and gate like the specification's.
 | Row | Limit | tt | ss | ff | Bench | Source |
 |---|---|---|---|---|---|---|
 | code_step | ≤ 1.0 MHz | 0.80 | 0.79 | 0.74 | `osc` | schematic |
-| tspc_step | within ±2 MHz | −0.82 | −0.51 | −1.16 | `osc` | schematic |
-| frontend_sideband | ≤ −50 dBc | −59.0 | −52.1 | −51.9 | `osc` | schematic |
-| frontend_shift | within ±0.2 MHz | −1.71, not met | +0.56, not met | −3.10, not met | `osc` | schematic |
-| quad_delay | 25 to 58 ps | 43.2 to 46.9 | not measured | 38.1 to 45.2 | `lock` | schematic |
-| hold_drift | ≤ 1 ps | 6.3, not met | not measured | 4.4, not met | `lock` | schematic |
-| hold_skew | ≤ 90 mV | 180 at −40 °C, not met | not measured | 67 | `lock` | schematic |
+| tspc_step | within ±2 MHz | +0.07 | +0.09 | +0.05 | `osc` | schematic |
+| frontend_sideband | ≤ −50 dBc | −58.8 | −51.9 | −51.4 | `osc` | schematic |
+| frontend_shift | within ±0.2 MHz | −1.56, not met | +0.57, not met | −2.89, not met | `osc` | schematic |
+| quad_delay | 25 to 58 ps | 43.2 to 46.9 | 54.9 to 58.1, not met | 38.1 to 45.2 | `lock` | schematic |
+| hold_drift | ≤ 1 ps | 6.3, not met | 0.07 (end fit uncertain by ps) | 4.4, not met | `lock` | schematic |
+| hold_skew | ≤ 90 mV | 180 at −40 °C, not met | 89 | 67 | `lock` | schematic |
 | sampler_rc | ≤ 1 ps | 4.4, not met | 6.5, not met | 3.5, not met | `sampler_timing` | schematic |
 | sampler_decision | ≤ 900 ps | 592 | 838 | 419 | `sampler_timing` | schematic |
 | sampler_trim_down, sampler_trim_up | ≥ 100 mV | ±150 | ±129 | ±153 | `sampler_timing` | schematic |
 | sampler_trim_step | ≤ 2.5 mV | 2.4 | 2.0 | 2.4 | `sampler_timing` | schematic |
 | buf_swing | ≥ 90 % | 100 | 91.7 | 100 | `buf` | schematic |
 | buf_duty_low, buf_duty_high | 47 to 53 % | 48.7 | 47.9 to 49.5 | 49.4 | `buf` | schematic |
-| held_error | ≤ 10 mV | 163, not met | 121, not met | 130, not met | `loop` | schematic and model |
-| subharmonic | ≤ −40 dBc | −36.5, not met | −40.3 | −32.6, not met | `loop` | schematic |
-| decision_sign | 0 decisions up | 3, not met | 3, not met | 1, not met | `loop` | schematic |
+| held_error | ≤ 10 mV | 58.0, not met | 21.1, not met | 167, not met | `loop` | schematic and model |
+| subharmonic | ≤ −40 dBc | −61.0 | −56.4 | −60.3 | `loop` | schematic |
+| decision_sign | 0 decisions up | 0 of 3 | 0 of 3 | 0 of 3 | `loop` | schematic |
 
 Every unmet row stands in signoff/pending with its cause, and the design notes in doc/notes/ record the attempts.
 
@@ -90,7 +90,7 @@ Every unmet row stands in signoff/pending with its cause, and the design notes i
 | sampler | track-and-hold front end, AC-coupled onto a 0.29 V bias, with a dummy switch for a constant tank load, StrongARM with PMOS input and an SR latch, 7-bit trim | hold instant 6.2 ps before the track clock's mid-swing at tt, 13 fF a side on the tank | `sampler`, `sampler_timing` |
 | div2, div12, div4 | CML divide-by-two, TSPC divide-by-12 and divide-by-4 | 96 oscillator periods a div62 period except band 15 at ss | `osc` |
 | buf | tailed NMOS input pair, two self-biased gain stages, AC-coupled inverter chain | full swing and 47.9 to 49.5 % duty at ss into 100 fF a side, 8.3 mW at tt | `buf` |
-| logic | sequencer (BIAS, TRIM, BAND, INJECT, CENTRE, TRACK, FAIL), lock detector, sticky loss of lock, integrator and sigma-delta | 431 flip-flops after synthesis, 10 model cases passed | `logic` |
+| logic | sequencer (BIAS, TRIM, BAND, INJECT, CENTRE, TRACK, FAIL), lock detector, sticky loss of lock, integrator and sigma-delta | 430 flip-flops after synthesis, 10 model cases passed | `logic` |
 
 ## Power
 
@@ -104,10 +104,9 @@ The buffer draws 3.3 mW more than the plan allowed, because full swing at ss int
 
 ## Open items
 
-- The lock range is lopsided, because each pulse still pushes the phase by about 0.16 rad at the middle of the range. This sets the spur near −24 dBc, misses −4 MHz at ss and ff, and makes the centre's held voltage disagree with the model's.
+- Each pulse pushes the phase by about 0.16 rad at the middle of the lock range at tt, so the range is lopsided and lock_down misses at ss. Most of the push comes from the injector's switch gate, which a 3 µm device holds through the second half of the reference period (doc/notes/inj-phase-push.md). A 40 µm hold device balances the range (+11.1 / −9.9 MHz at tt, +4.5 / −7.0 MHz at ss in the lock bench) and is not in the design yet: with it and the smaller bank below, the model fit's per-pulse walk left a gap in the loop bench at tt (doc/notes/model-map-walk.md).
 - The centre front end holds within 1 ps of one instant over temperature, but the phase-response zero moves about 7 ps, so hold_drift and hold_skew are not met.
-- The DAC span is short of the band step plus twice the temperature drift, so a ramp from −40 °C drives the DAC to its end on the model.
+- The DAC span is short of the band step plus twice the temperature drift, so a ramp from −40 °C drives the DAC to its end on the model. A smaller bank step with a temperature-shaped varactor tap meets both drift rows on the model at ss (doc/notes/tank-span-drift.md) and waits on the same walk.
 - The front ends' coupling nodes move with the tank amplitude, so the tank does not see one constant load.
-- The lock bench stops at ss before it prints, because its amplitude window ends just past the last point that wrdata wrote (doc/notes/lock-wrdata-window.md).
 - div2 divides by three in the lowest band at ss.
-- The whole deck runs 31 to 58 MHz below the model's tank table, which comes from the tank decks, and the cause is not found.
+- The tank decks that build the model's table drive the band bits from ideal sources, while loiva_top drives them through kit buffers, which lowers the tank by about 27 MHz (doc/notes/loop-deck-offset.md). The loop bench measures the whole deck's own offset and moves the code by it.
