@@ -7,3 +7,5 @@ Cause: the start code lies near the edge of the lock range (a loop run at code 9
 Attempt 1: on an earlier cut of the blocks (first samplers), at code 134, the transistors gave 6.1 ns from the first five cycles, before the every-fourth-pulse kick of those samplers bent the response. No model was fitted for that cut.
 
 Fix: not made. The run must start at the settled code that the model gives, which needs the tank deck and the whole deck to agree (loop-model-start.md).
+
+Attempt 2: with the loop bench's tank deck holding the left-out nodes at the whole deck's operating point (loop-deck-offset.md), the start sits near the lock point and the phase error after the step shrinks at every sample at every corner. In the clean-clone run the transistors gave 7.51 ns at tt against the model's 6.96 ns (7.3 %), 18.7 ns at ss against 13.4 ns (28.3 %) and 4.56 ns at ff against 8.59 ns (88.3 %). At ff the model's pull is too weak by about half; its per-pulse map there visits few phases (model-map-walk.md), so the fitted pull is poorly conditioned.
