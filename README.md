@@ -31,6 +31,7 @@ Every figure below names the bench that made it and its source, from a clean-clo
 | power | ≤ 30 mW at tt | 14.3 | 10.6 | 17.0 | schematic, `loop` |
 | drift_centre, drift_slips | ≤ 0.3, 0 | 24.6, 4 | 70.7, 30969 | 9.91, 2 | model, `model` |
 | loss_of_lock | ≤ 2 µs | 0.2 | 0.3 | 0.2 | model, `model` |
+| model_agreement | ≤ 20 % | 7.3 | 28.3 | 88.3 | model and schematic, `step` |
 | pulling beat, comb step | 79.6 to 80.4 kHz, 9.44 to 9.64 dB | 80.00, 9.54 | | | synthetic, `pulling` |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | | | RTL, `logic` |
 

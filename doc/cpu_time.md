@@ -15,11 +15,11 @@ Each ngspice run is one thread with trapezoidal integration and one maximum time
 | loop, tank deck and probe | | 114 s | 117 s | 117 s | |
 | loop, whole deck (34,000 to 38,000 time points) | | 1,019 s | 983 s | 1,101 s | |
 | loop in all | 14 min | 2,204 s | 2,164 s | 2,230 s | yes, about 2.6 times |
-| step | 12 min | about as loop | | | yes, about 3 times |
+| step in all (fit, tank deck, whole deck) | 12 min | 2,034 s | 2,358 s | 2,095 s | yes, about 3 times |
 | logic (no corner) | 10 min with reset, bring-up and pulling | 171 s | | | no |
 
 The osc and lock benches load the tank with each load's input stage, derived in code from the circuit files, with the nets that the stage leaves out held at the whole deck's operating point. That deck runs at about 250 time points a second against 117 for the whole loads, and reads the tank within 0.03 MHz of them (doc/notes/tank-bench-cpu.md). The osc bench also reads the divider over two div62 half periods instead of two 42 ns runs. Together these took osc from about 1,650 to about 600 CPU seconds a corner and lock from 2,150 to 1,300 (doc/notes/lock-bench-time.md).
 
 Five benches still run over their targets, and each is a design failure with a note. In osc the rest is about 90 short runs with 0.9 s of start-up each, the TSPC runs with whole dividers and the DAC's DC sweep. In lock the pulsed decks take 71 % of the time, and the corner's map alone needs about 32,000 points, more than 8 minutes buy. The model, loop and step benches each fit the model at the corner, and in that fit the per-pulse pair of runs takes about 660 s (doc/notes/model-bench-cpu.md, doc/notes/loop-cpu-time.md). A lighter fit at the corner temperature alone was tried and left out, because the map's phase walk then failed to cover the half cycle in one case (doc/notes/model-map-walk.md). The vdac bench's DC sweep of 256 codes falls back to gmin stepping at 71 codes (doc/notes/vdac-sweep-time.md).
 
-Added up, the benches take about 420 CPU minutes for the three corners, against the plan's 200 and the 700 of the run before these changes. On 8 cores the clean-clone run of `make test` took about 85 minutes of wall time, inside CI's 120. A 2-core machine would need about 210 minutes, so it cannot finish CI until the per-pulse fit and the lock maps are cut further.
+Added up, the benches take about 420 CPU minutes for the three corners, against the plan's 200 and the 700 of the run before these changes. On 8 cores the clean-clone run of `.ci/run` took 77 minutes of wall time (4,626 s), inside CI's 120. A 2-core machine would need about 210 minutes, so it cannot finish CI until the per-pulse fit and the lock maps are cut further.

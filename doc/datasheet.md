@@ -46,7 +46,7 @@ The logic (rtl/) runs on clk62. Its error sign is e = samp XOR quad, and e = 1 s
 | drift_centre | ≤ 0.3 | 24.6, not met | 70.7, not met | 9.91, not met | `model` | model |
 | drift_slips | 0 | 4, not met | 30969, not met | 2, not met | `model` | model |
 | loss_of_lock | ≤ 2 µs | 0.2 | 0.3 | 0.2 | `model` | model |
-| model_agreement | ≤ 20 % | no figure | | | `step` | model and schematic |
+| model_agreement | ≤ 20 % | 7.3 | 28.3, not met | 88.3, not met | `step` | model and schematic |
 | pulling_beat | 79.6 to 80.4 kHz | 80.00 | | | `pulling` | synthetic |
 | pulling_comb | 9.44 to 9.64 dB | 9.54 | | | `pulling` | synthetic |
 | logic_bench | 0 failures | 0 of 10 cases | | | `logic` | RTL and model |
