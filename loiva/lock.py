@@ -8,8 +8,8 @@ import numpy as np
 
 from loiva import waves
 from loiva.measure import amplitude, crossings
-from loiva.tank import (BUFFER_LOAD, TUNE_CAPACITANCE, TUNE_RESISTANCE, band_bits, instance, reduced_subckt,
-                        subckt_bodies, subckt_ports, wire_loads)
+from loiva.tank import (BUFFER_LOAD, LOAD_DEPTH, LOAD_INPUTS, STAGE, TUNE_CAPACITANCE, TUNE_RESISTANCE, band_bits,
+                        instance, reduced_subckt, subckt_bodies, subckt_ports, wire_loads)
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "circuits" / "loiva_top.sp"
@@ -26,7 +26,6 @@ HOLD_READ = 70e-12
 WALK = 17 / 12
 KICK = 5e-3
 SAMPLERS = ("xsamp", "xquad")
-STAGE = "_input"
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|can't find|could not find",
                    re.M)
 
@@ -261,7 +260,8 @@ class MapDeck:
         self.text = self.netlist.read_text()
         self.top = Path(top).read_text()
         self.stage, self.stage_ports, self.cut = reduced_subckt(subckt_bodies(self.text), "loiva_sampler",
-                                                                ("inp", "inn"), 0, STAGE)
+                                                                LOAD_INPUTS["loiva_sampler"],
+                                                                LOAD_DEPTH["loiva_sampler"])
 
     def ports(self, name):
         return subckt_ports(self.text, name)

@@ -194,7 +194,7 @@ def input_stage(bodies, name, inputs, depth=1):
     return [lines[index] for index in sorted(kept)], cut
 
 
-def reduced_subckt(bodies, name, inputs, depth=1, suffix="_input"):
+def reduced_subckt(bodies, name, inputs, depth=1, suffix=STAGE):
     """Subcircuit text of the input stage of name, with each cut net held by a source at a parameter tie_NET,
     and its port list (the ports that its devices use, in the original order)."""
     kept, cut = input_stage(bodies, name, inputs, depth)
