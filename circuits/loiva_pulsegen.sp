@@ -24,7 +24,7 @@ xgatepe stop inj_en vdd vdd sg13_lv_pmos w=79.2u l=0.13u ng=20 as=16.24p ad=15.0
 * injector driver
 xdrivepq drive_stack stop vdd vdd sg13_lv_pmos w=184.8u l=0.13u ng=46 as=36.32p ad=35.11p ps=210.9u pd=202.3u $ series pair lifts the switch and the dummy inverter, about 260 fF
 xdriveps pulse start_n drive_stack vdd sg13_lv_pmos w=184.8u l=0.13u ng=46 as=36.32p ad=35.11p ps=210.9u pd=202.3u $ same as its series partner
-xdrivens pulse start_n vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ holds pulse low between edges
+xdrivehold pulse refn vss vss sg13_lv_nmos w=40u l=0.13u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u $ holds the switch's gate through the second half of the period against the tank's common mode; refn falls one stage before start_n, so it never fights the pull-up
 xdrivenq pulse stop vss vss sg13_lv_nmos w=66u l=0.13u ng=16 as=13.78p ad=12.54p ps=80.93u pd=72.08u $ fast fall ends the pulse
 
 * complementary drive of the injector's dummies
