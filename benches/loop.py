@@ -635,7 +635,8 @@ def model_settle(parameters, folder, temperature, cpu=None):
 
 
 def corner_parameters(env):
-    """Model parameters from the block decks at this corner, as the model bench measures them."""
+    """Model parameters from the block decks at this corner, as the model bench measures them, with the tank
+    fitted at the corner's temperature alone, since this bench settles there and runs no drift ramp."""
     import importlib.util
 
     path = ROOT / "benches" / "model.py"
@@ -645,7 +646,7 @@ def corner_parameters(env):
     try:
         spec.loader.exec_module(bench)
         model_env = bench.Environment()
-        parameters = bench.measured(model_env)
+        parameters = bench.measured(model_env, corner_only=True)
     except (AttributeError, ImportError, RuntimeError, ValueError) as error:
         sys.exit(f"loop: the model's fit at this corner failed ({error!r})")
     env.cpu["model_fit"] = model_env.cpu
