@@ -13,3 +13,25 @@ Fix: the bench runs the same deck with the injector held off over two reference 
 reference frequency from it, so the map holds every effect of the pulse and nothing of the front ends.
 The front ends' shift of the tank (-4.2 MHz at tt) joins the model's tank table, since they toggle in
 every state after bias. At tt the map then gives +24.0 / -3.8 MHz.
+
+## Drift after the restart
+
+What was seen: in the fit at 27 C alone at tt (run fit_fitreduced_tt_1, band 8 code 128, schematic with the
+tank loads as their input stages), the unpulsed run read 5,989.46 MHz. Read in 1 ns windows the same run fell
+from 5,998.7 to 5,986.7 MHz over its 9 ns, and the model bench's run at tt fell from 5,992.3 to 5,985.4 MHz. The
+first pulse of the pulsed run came 0.5 ns after the restart, and its point lay 0.10 rad off the fitted map. The
+map read +15.54 / -6.40 MHz, and the same points against 5,987.0 MHz read +13.04 / -8.88 MHz.
+
+Cause: the loads' coupling nodes settle over a few ns after each restart (tank-load-settling.md), and the
+reference frequency was averaged over that drift while most pulses came after it.
+
+Fix: each pulsed run now toggles the front ends for three reference periods with the pulse generator's inj_en
+low, reads the tank's frequency over the last two of them, and pulses from the fourth edge on. The short
+unpulsed run remains, read from its second period on, to set the first walk's period. In the same case the map
+then read +11.97 / -8.43 MHz (run fit_fitreduced_tt), against +11.06 / -9.91 MHz in the lock bench. Each pulsed
+run is 12 ns longer, about 30 s of CPU at tt.
+
+The tank's shift that the fit adds to the table is the quiet tank against the case's reading in the table or in
+the corner's own sweep. That reading comes from a 1.2 ns run, which lies several MHz above the settled tank, so
+the shift printed as front_end_shift_mhz (-14.5 MHz at tt, -8.3 at ss, -18.2 at ff in these runs) holds that
+restart offset as well as the front ends' load, and it is no measure of the front ends alone.
