@@ -37,9 +37,9 @@ xcentrep centre_n refd vdd vdd sg13_lv_pmos w=35.2u l=0.13u ng=9 as=7.275p ad=7.
 xcentren centre_n refd vss vss sg13_lv_nmos w=22u l=0.13u ng=6 as=5.28p ad=4.18p ps=32.21u pd=24.28u $ a third of the start pull-down, so trkc falls just after the pulse centre
 
 * quadrature delay
-xquadap quad_a centre_n vdd vdd sg13_lv_pmos w=52.8u l=0.13u ng=13 as=10.64p ad=10.64p ps=62.1u pd=62.1u $ with the next stage, about 39 ps
+xquadap quad_a centre_n vdd vdd sg13_lv_pmos w=52.8u l=0.13u ng=13 as=10.64p ad=10.64p ps=62.1u pd=62.1u $ with the next stage, 47 ps at typical
 xquadan quad_a centre_n vss vss sg13_lv_nmos w=26.4u l=0.13u ng=7 as=5.582p ad=5.582p ps=33.13u pd=33.13u $ resets between pulses
-xquadbp quad_n quad_a vdd vdd sg13_lv_pmos w=35.2u l=0.13u ng=9 as=7.275p ad=7.275p ps=42.83u pd=42.83u $ as the start inverter
+xquadbp quad_n quad_a vdd vdd sg13_lv_pmos w=17.6u l=0.13u ng=4 as=4.664p ad=3.344p ps=28.52u pd=19.12u $ only resets, so half the start inverter's; its lighter gate on quad_a brings the quad hold 5 ps sooner at ss
 xquadbn quad_n quad_a vss vss sg13_lv_nmos w=66u l=0.13u ng=16 as=13.78p ad=12.54p ps=80.93u pd=72.08u $ as the start inverter
 
 * centre hold
