@@ -34,4 +34,4 @@ The bench now idles the case for 36 ns from the tuning curve's state and reads t
 
 In blocks_osc3 the idle run changed by −0.022, −0.016 and −0.005 MHz over its last reference period (tt, ss, ff), and the restart lifted the tank by 3.0, 2.2 and 3.3 MHz. The typical shift agrees within 0.1 MHz with the hand run, which had no restart.
 
-So the front ends' toggling does raise the free-running frequency by 0.7 to 1.1 MHz, and frontend_shift misses at every corner by that much, not by the restart's drift. The sideband stays below −50 dBc at every corner, with 1.4 dB to spare at ss.
+So the front ends' toggling does raise the free-running frequency by 0.7 to 1.1 MHz, and frontend_shift misses at every corner by that much, not by the restart's drift. Two hand runs of blocks_osc3_tt's idle deck from its start state, one with both front ends holding and one with both tracking throughout, settled 1.16 MHz apart at 36 ns (5986.88 and 5988.04 MHz). The front ends track for 2.6 ns of each 4.08 ns period, and 0.64 of 1.16 MHz is 0.74 MHz, close to the bench's +0.80 MHz. So the shift is a static difference: the front ends load the tank less while they track than while they hold. The dummy load of sampler-dummy-load.md was balanced in band 7 with vtune at 0.6 V under the bank of that time, and it no longer balances the two states at this tank's swing and common mode. The sideband stays below −50 dBc at every corner, with 1.4 dB to spare at ss.

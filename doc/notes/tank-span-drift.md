@@ -80,3 +80,9 @@ With the change (and the pulse generator's hold device of inj-phase-push.md), th
 | divider errors | 0 | 1 | 0 |
 
 The model bench at ss, whose fit did cover the half cycle, gave drift_centre 0.034 and drift_slips 0 (both met, against 70.7 and 30969 with the committed tank) and loss_of_lock 0.3 µs. The loop bench at typical stopped in the model's fit, whose per-pulse map in band 7 at code 64 left a phase gap of 117 degrees (model-map-walk.md), so the model and loop benches cannot judge the change at every corner yet and it is not in the design. It enters once that walk covers the half cycle for any case.
+
+## Bench bands with the change
+
+The lock bench's band guess (8) and step (50 MHz) found band 8 at typical (band 7 at 125 °C), band 5 at ss and band 10 at ff, with the quiet tank within 31 MHz of 6.0 GHz, less than a band step (private runs blocks_lock_tt, blocks_lock_ss and blocks_lock_ff).
+
+The buffer bench runs its tank without the samplers and the injector, so the same band runs well above the osc bench's. With bands 14, 11 and 15 it ran at 6.080, 6.070 and 6.187 GHz (blocks_buf_tt, blocks_buf_ss, blocks_buf_ff). Bands 15 and 12 put it at 6.037 GHz at typical and 6.019 GHz at ss (blocks_buf2_tt, blocks_buf2_ss), so the bench now uses 15, 12 and 15. At ff band 15 is the lowest band. The swing and duty rows hardly moved: at ss the swing read 91.4 % against 90.6 % and the lower duty cycle 47.89 % against 47.91 %, and at typical the swing stayed at 100 % and the lower duty cycle went from 48.65 to 48.67 %.
