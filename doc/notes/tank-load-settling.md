@@ -4,7 +4,7 @@ What was seen: in a run of the osc bench at typical that started from the table'
 
 Cause: several load nodes behind coupling capacitors sit at a DC level that the tank swing itself sets. The sampler front ends' coupling nodes (50 kOhm bias, about 55 fF) moved by about 0.3 V between two snapshots, and the input bias nodes of div2 and of the output buffer by about 5 mV. Their level follows the oscillation amplitude, which changes with band, code and temperature, so every short run inherits part of the previous case's level, and the loads' capacitance on the tank lags with it.
 
-What the bench does about it: the first run of each temperature settles for 10 ns (5 ns at a further temperature), runs within a band step up in code, where the amplitude rises and settles faster. The TSPC run reads its step where the stages turn off again, 16 to 19 ns after its restart. The bands' end frequencies of a short run can still lie a few MHz from their fully settled values, which moves the absolute band edges but cancels largely from spans, steps and drift, and the tuning curves, read along one upward chain, keep their slope. A faster settling of the sampler's coupling nodes would remove most of this.
+What the bench does about it: the first run of each temperature settles for 10 ns (5 ns at a further temperature), runs within a band step up in code, where the amplitude rises and settles faster. The TSPC run reads its step where the stages turn off again, 26 to 31 ns after its restart since div2 runs in first (div-slow-low-band.md). The bands' end frequencies of a short run can still lie a few MHz from their fully settled values, which moves the absolute band edges but cancels largely from spans, steps and drift, and the tuning curves, read along one upward chain, keep their slope. A faster settling of the sampler's coupling nodes would remove most of this.
 
 ## Front-end run
 
