@@ -123,7 +123,7 @@ def walk(correction, start, rotation, pulses, offset=0.0):
 
 
 def walk_offset(theta, correction, rotation):
-    """Mean phase step (rad) of a run beyond its planned walk, from its own points in pulse order."""
+    """Median phase step (rad) of a run beyond its planned walk, from its own points in pulse order."""
     theta = np.asarray(theta, dtype=float)
     correction = np.asarray(correction, dtype=float)
     if len(theta) < 2:
@@ -184,8 +184,10 @@ def cover(run, walks=WALKS, report=print):
         theta = np.concatenate([theta, found_theta])
         correction = np.concatenate([correction, found_correction])
         gap = float(largest_gap(theta))
+        planned = "" if start is None else f" (planned {np.degrees(start):.1f})"
         report(f"walk {index + 1}: rotation {rotation:.3f} of the half cycle, first phase "
-               f"{np.degrees(found_theta[0]):.1f} deg, {len(found_theta)} points, largest gap {np.degrees(gap):.1f} deg")
+               f"{np.degrees(found_theta[0]):.1f} deg{planned}, {len(found_theta)} points, largest gap "
+               f"{np.degrees(gap):.1f} deg")
         if gap <= GAP_LIMIT:
             return theta, correction, index + 1
         offset = walk_offset(found_theta, found_correction, rotation)

@@ -49,5 +49,15 @@ Each of these covered the half cycle with its first run, on the schematic with t
 | fit_model_ff | ff, model bench | band 12 code 192 | 25.1 deg | +22.78 / -13.66 MHz |
 
 The lock bench read +11.06 / -9.91 MHz at tt and +4.53 / -7.03 MHz at ss with the same circuits, and hand runs
-at ff read +22.9 / -13.2 MHz (inj-phase-push.md). The runs at ss and ff did not need a further walk, so the
-planned runs have not yet met a case in the benches.
+at ff read +22.9 / -13.2 MHz (inj-phase-push.md).
+
+Two runs of the fit at 27 C alone at tt forced other first walks in the same case. With the old walk of 0.064 of
+the half cycle (run fit_fitforced_tt) the first run stopped at a lock point and left a gap of 147.5 degrees. The
+planned second run (rotation 0.850, first phase 81.6 degrees) brought the merged gap to 25.1 degrees, and the map
+read +11.87 / -8.83 MHz. A slow walk of 0.15 (run fit_fitslow_tt) covered the half cycle in one run with a gap of
+39.0 degrees and read +11.90 / -8.89 MHz. The map's first harmonic came out at 0.245, 0.248 and 0.245 rad with
+the golden, forced and slow walks, so the size of the walk does not change the map's shape that the step response depends on.
+
+With every gap under 26 degrees the step bench still missed model_agreement at ss (116 %, transistors 7.15 ns,
+model 15.45 ns, run fit_step_ss) and ff (81.6 %, 5.14 against 9.33 ns, run fit_step_ff), so the gaps were not
+the cause of those misses.
