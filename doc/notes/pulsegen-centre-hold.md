@@ -57,3 +57,5 @@ An NMOS of 44 µm with its gate on hold_c and its other terminals on vss was run
 The figures in brackets are those of the blocks_quad_lock runs. The bench moves the hold about twice as far as the hand decks at tt, and the delay is larger at −40 °C than at 125 °C at every corner. At tt that happens to follow the zero, so tt now meets both hold_skew and hold_drift. At ss it doesn't, so hold_drift grows from 0.29 to 1.77 ps and misses. At ff and −40 °C the hold moves 2.97 ps and hold_skew misses by 2.6 mV. The gate load was not adopted.
 
 A smaller gate load would bring ff back within 90 mV but would still leave ss with most of the added drift. The next candidate is a weaker centre tap pull-down. Its delay should follow the gate delay that sets the pulse width, and the pulse is wider at 125 °C than at −40 °C at every corner (39.8 against 35.4 ps at tt). It moves the quadrature hold as well, so quad_delay stays near its present value. Its lock bench runs with a 20 µm pull-down are centre_tap_lock_tt, centre_tap_lock_ss and centre_tap_lock_ff.
+
+With the pull-down at 20 µm the centre hold moved 3.99 ps at ss and 125 °C and 4.00 ps at −40 °C (run centre_tap_lock_ss). hold_skew read 39.9 and 74.5 mV, hold_drift 0.72 ps and quad_delay 50.41 to 54.59 ps. At ff the hold moved 2.25 ps at −40 °C and 2.72 ps at 125 °C (run centre_tap_lock_ff), but the map at 125 °C put the zero 5.2 ps earlier than before, so hold_skew read 75.4 and 130.6 mV and hold_drift 4.78 ps. That 125 °C map comes from the shorter fit of 7 pulses, whose error at ff is several picoseconds (lock-hold-drift.md).
