@@ -53,8 +53,8 @@ MODEL_HOLD = 1e-6
 MODEL_STEP_READ = 60e-9
 MODEL_SAMPLE = 0.1e-9
 MODEL_CODE_TIE = 2e6
-PROBE_LEAD = 3.0e-9
-PROBE_FROM = 0.5e-9
+PROBE_LEAD = 7.0e-9
+PROBE_FROM = 3.0e-9
 
 
 class Environment:
@@ -183,18 +183,19 @@ class Part:
             lines.append(f"vhold_{node} hold_{node} 0 {volts:.9g}")
             lines.append(f".ic v(hold_{node})={volts:.9g}")
         # A port that nothing in the part uses would float behind its bench source.
-        for port in self.ports:
-            if port not in self.nets and port not in ("0", "vdd"):
-                lines.append(f"rfloat_{port} {port} float_{port} {top.HOLD_OHMS:g}")
-                lines.append(f"vfloat_{port} float_{port} 0 {op[port]:.9g}")
-        return lines
+        return lines + self.floating(op, self.nets)
 
     def stiff_holds(self, op):
         lines = ["* nodes that the missing blocks drive, on stiff sources at their operating point"]
         lines += [f"vhold_{node} part_{node} 0 {op[f'xtop.{node}']:.9g}" for node in self.held]
         # A port on a wire load alone has no DC path in an operating point.
+        return lines + self.floating(op, self.wired)
+
+    def floating(self, op, used):
+        """Each port outside used, through a resistor to a source at its operating point."""
+        lines = []
         for port in self.ports:
-            if port not in self.wired and port not in ("0", "vdd"):
+            if port not in used and port not in ("0", "vdd"):
                 lines.append(f"rfloat_{port} {port} float_{port} {top.HOLD_OHMS:g}")
                 lines.append(f"vfloat_{port} float_{port} 0 {op[port]:.9g}")
         return lines
