@@ -40,7 +40,7 @@ The last part was the surprise. From the falling reference edge on, the pulsed t
 
 ## Fix: hold the pulse node between pulses
 
-The pulse node's small pull-down now takes its gate from refn, the reference input's inverter, instead of start_n, and it is 40 µm wide. refn is high through the whole second half of the reference period and falls one stage before start_n, so the hold lets go before the driver's pull-up turns on and the two never fight. Its drain adds about 20 fF to the pulse node, which narrows the pulse by 1.0 to 2.3 ps.
+In the change, the pulse node's small pull-down takes its gate from refn, the reference input's inverter, instead of start_n, and it is 40 µm wide. refn is high through the whole second half of the reference period and falls one stage before start_n, so the hold lets go before the driver's pull-up turns on and the two never fight. Its drain adds about 20 fF to the pulse node, which narrows the pulse by 1.0 to 2.3 ps.
 
 | Attempt (typical) | Pulse | Push | Up / down | Lag after the falling edge |
 |---|---|---|---|---|
@@ -72,3 +72,7 @@ The hold instants, the reference spur and the lock bench itself have not been ru
 ## Bench runs with the change
 
 The change was run in sign-off benches together with the smaller bank of tank-span-drift.md, in a private configuration. The lock bench gave +11.06 / −9.91 MHz at typical (quad delay 44.5 to 47.5 ps) and +4.53 / −7.03 MHz at ss (quad delay 55.0 to 58.4 ps), so the range is balanced at typical and lock_down is met at ss. The loop bench at typical stopped before its transistor run: the model's per-pulse map in band 7 at code 64 left a phase gap of 117 degrees (model-map-walk.md). The change is therefore not in the design yet. It enters once the model fit's walk covers the half cycle for any case, with the lock, model and loop benches run at every corner.
+
+## Status
+
+These runs used the smaller bank, the varactor tap and the pulse node hold of tank-span-drift.md and inj-phase-push.md. That change, with the bank of tank-span-drift.md, is kept on branch tank-span-hold and is not in the design, because with it every decision of the loop bench stepped up at every corner (loop-decision-sign.md). The committed design and benches are those signed off before it.

@@ -29,3 +29,7 @@ With the pulse generator's hold device on refn and the bank at 0.65 of its forme
 | Hold drift | 0.18 ps | | at most 1 ps |
 
 The range is now wider below than above, and lock_down is met. The centre front end holds 7.4 and 7.5 ps before the phase-response zero at the two temperature ends. At −40 °C the tank swing is larger, so the same skew reads 129.9 mV at the tank, and hold_skew now misses at ss as it does at tt. The quadrature delay is shortened in pulsegen-quad-delay.md.
+
+## Status
+
+These runs used the smaller bank, the varactor tap and the pulse node hold of tank-span-drift.md and inj-phase-push.md. That change, with the quadrature pull-up of pulsegen-quad-delay.md, is kept on branch tank-span-hold and is not in the design, because with it every decision of the loop bench stepped up at every corner (loop-decision-sign.md). The committed design and benches are those signed off before it.

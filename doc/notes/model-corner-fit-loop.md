@@ -14,3 +14,7 @@ range. Either the probe's offset does not hold at the start code, or the model's
 above 24 x fref, is not the whole deck's, whose lock bench range (+11.06 / -9.91 MHz) centres at 0.6 MHz.
 
 Fix: none yet. The bench ran at tt only.
+
+## Status
+
+These runs used the smaller bank, the varactor tap and the pulse node hold of tank-span-drift.md and inj-phase-push.md. That change, with the fit at the corner's temperature of this note, is kept on branch tank-span-hold and is not in the design, because with it every decision of the loop bench stepped up at every corner (loop-decision-sign.md). The committed design and benches are those signed off before it.

@@ -17,3 +17,7 @@ Cause: not found. The fitted map at ff is steep but monotonic over its stable ha
 should give. The logic's path from the comparators to the code at this corner is the next place to look.
 
 Fix: none yet. drift_centre and drift_slips stay failed at ff.
+
+## Status
+
+These runs used the smaller bank, the varactor tap and the pulse node hold of tank-span-drift.md and inj-phase-push.md. That change, with the model fit that this run used, is kept on branch tank-span-hold and is not in the design, because with it every decision of the loop bench stepped up at every corner (loop-decision-sign.md). The committed design and benches are those signed off before it.

@@ -61,3 +61,7 @@ the golden, forced and slow walks, so the size of the walk does not change the m
 With every gap under 26 degrees the step bench still missed model_agreement at ss (116 %, transistors 7.15 ns,
 model 15.45 ns, run fit_step_ss) and ff (81.6 %, 5.14 against 9.33 ns, run fit_step_ff), so the gaps were not
 the cause of those misses.
+
+## Status
+
+These runs used the smaller bank, the varactor tap and the pulse node hold of tank-span-drift.md and inj-phase-push.md. That change, with the walk of this note, is kept on branch tank-span-hold and is not in the design, because with it every decision of the loop bench stepped up at every corner (loop-decision-sign.md). The committed design and benches are those signed off before it.

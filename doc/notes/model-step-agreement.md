@@ -24,3 +24,7 @@ code). In the clean-clone run, with the earlier pulse generator and bank, tt agr
 
 Fix: none yet. A per-pulse run in the step bench's own case, and a run of the whole deck with a small phase step
 read for its settling a period, would tell which of these sets the slope.
+
+## Status
+
+These runs used the smaller bank, the varactor tap and the pulse node hold of tank-span-drift.md and inj-phase-push.md. That change, with the model fit that these step runs used, is kept on branch tank-span-hold and is not in the design, because with it every decision of the loop bench stepped up at every corner (loop-decision-sign.md). The committed design and benches are those signed off before it.

@@ -59,3 +59,7 @@ The figures in brackets are those of the blocks_quad_lock runs. The bench moves 
 A smaller gate load would bring ff back within 90 mV but would still leave ss with most of the added drift. The next candidate is a weaker centre tap pull-down. Its delay should follow the gate delay that sets the pulse width, and the pulse is wider at 125 °C than at −40 °C at every corner (39.8 against 35.4 ps at tt). It moves the quadrature hold as well, so quad_delay stays near its present value. Its lock bench runs with a 20 µm pull-down are centre_tap_lock_tt, centre_tap_lock_ss and centre_tap_lock_ff.
 
 With the pull-down at 20 µm the centre hold moved 3.99 ps at ss and 125 °C and 4.00 ps at −40 °C (run centre_tap_lock_ss). hold_skew read 39.9 and 74.5 mV, hold_drift 0.72 ps and quad_delay 50.41 to 54.59 ps. At ff the hold moved 2.25 ps at −40 °C and 2.72 ps at 125 °C (run centre_tap_lock_ff), but the map at 125 °C put the zero 5.2 ps earlier than before, so hold_skew read 75.4 and 130.6 mV and hold_drift 4.78 ps. That 125 °C map comes from the shorter fit of 7 pulses, whose error at ff is several picoseconds (lock-hold-drift.md).
+
+## Status
+
+These runs used the smaller bank, the varactor tap and the pulse node hold of tank-span-drift.md and inj-phase-push.md. That change, with the lock bench runs that this note starts from, is kept on branch tank-span-hold and is not in the design, because with it every decision of the loop bench stepped up at every corner (loop-decision-sign.md). The committed design and benches are those signed off before it.

@@ -8,7 +8,7 @@ The quadrature drive is two inverters behind the centre tap's node centre_n. The
 
 ## Fix
 
-The second stage's pull-up is now 17.6 µm. The centre branch and the load on centre_n don't change, so the centre front end holds where it did.
+On branch tank-span-hold the second stage's pull-up is 17.6 µm. The centre branch and the load on centre_n don't change, so the centre front end holds where it did.
 
 Hand decks of the pulse generator, the injector and both samplers, with the tank as a 6.0 GHz sine of 0.15 V a side through 30 Ω, gave the spacing of the two front ends' falling gate edges (schematic, 5 pulses, 100 steps a cycle):
 
@@ -39,3 +39,7 @@ The other rows of the lock bench moved by little. The figures in brackets come f
 | ff | 25.674 / 12.230 MHz (25.607 / 12.262) | 25.2 and 37.9 mV (26.0 and 36.6) | 1.22 ps (1.10) |
 
 The centre front end's hold skew misses at −40 °C at ss and at tt with or without the change (lock-slow-corner.md). The quadrature branch does not set it.
+
+## Status
+
+These runs used the smaller bank, the varactor tap and the pulse node hold of tank-span-drift.md and inj-phase-push.md. That change, with the quadrature pull-up of this note, is kept on branch tank-span-hold and is not in the design, because with it every decision of the loop bench stepped up at every corner (loop-decision-sign.md). The committed design and benches are those signed off before it.

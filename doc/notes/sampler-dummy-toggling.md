@@ -44,3 +44,7 @@ The osc bench with a 4 µm dummy switch and a 1.23 µm capacitor (build/dev/dumm
 The sampler_timing bench at tt read the same figures with this dummy as with the old one (dummy_sampler_tt against dummy_sampler_base_tt): sampler_rc 4.431 ps in both, which misses its 1 ps limit either way, hold_delay_ps −6.200 against −6.197, and decision 591.5 against 592.5 ps.
 
 So none of the sizes tried has met frontend_shift and frontend_sideband at every corner. A smaller capacitor, which ff needs for its shift, costs sideband at ss, where 0.13 dB is left. The dummy stays at 3 µm and 1.7 µm. A remedy has to shrink the forward phase jump at the track-to-hold edge, which none of these sizes removed.
+
+## Status
+
+These runs used the smaller bank, the varactor tap and the pulse node hold of tank-span-drift.md and inj-phase-push.md. That change, with the osc bench that this note's runs used, is kept on branch tank-span-hold and is not in the design, because with it every decision of the loop bench stepped up at every corner (loop-decision-sign.md). The committed design and benches are those signed off before it.

@@ -43,7 +43,7 @@ A loaded hand deck of the committed design gives, at tt, band 4, an up side of 2
 
 ## Result
 
-Attempt 4 is the proposed change to loiva_var and loiva_bank, and it is not yet in circuits/. The varactor's tap divider keeps its 3.2 kOhm at 27 °C, but 750 Ohm of its 1.07 kOhm lower leg is rsil, so the tap's range at the DAC's top code grows from 149 mV at −40 °C to 197 mV at 125 °C at tt (143 to 184 mV at ff, 152 to 206 mV at ss), where it fell by 3 to 7 % before. The varactor's instances are 21 um instead of 22 um. The bank's binary capacitors and switches are scaled to 0.65 of their area and width, so a band step near 6.0 GHz is 40 to 55 MHz, and the bands near 6.0 GHz are now 5 to 12 instead of 2 to 8.
+Attempt 4 is the proposed change to loiva_var and loiva_bank, and it is not in circuits/. The varactor's tap divider keeps its 3.2 kOhm at 27 °C, but 750 Ohm of its 1.07 kOhm lower leg is rsil, so the tap's range at the DAC's top code grows from 149 mV at −40 °C to 197 mV at 125 °C at tt (143 to 184 mV at ff, 152 to 206 mV at ss), where it fell by 3 to 7 % before. The varactor's instances are 21 um instead of 22 um. The bank's binary capacitors and switches are scaled to 0.65 of their area and width, so a band step near 6.0 GHz is 40 to 55 MHz, and the bands near 6.0 GHz are now 5 to 12 instead of 2 to 8.
 
 Hand decks with every load of the osc bench (schematic) give, in the band near 6.0 GHz and the band below it:
 
@@ -86,3 +86,7 @@ The model bench at ss, whose fit did cover the half cycle, gave drift_centre 0.0
 The lock bench's band guess (8) and step (50 MHz) found band 8 at typical (band 7 at 125 °C), band 5 at ss and band 10 at ff, with the quiet tank within 31 MHz of 6.0 GHz, less than a band step (private runs blocks_lock_tt, blocks_lock_ss and blocks_lock_ff).
 
 The buffer bench runs its tank without the samplers and the injector, so the same band runs well above the osc bench's. With bands 14, 11 and 15 it ran at 6.080, 6.070 and 6.187 GHz (blocks_buf_tt, blocks_buf_ss, blocks_buf_ff). Bands 15 and 12 put it at 6.037 GHz at typical and 6.019 GHz at ss (blocks_buf2_tt, blocks_buf2_ss), so the bench now uses 15, 12 and 15. At ff band 15 is the lowest band. The swing and duty rows hardly moved: at ss the swing read 91.4 % against 90.6 % and the lower duty cycle 47.89 % against 47.91 %, and at typical the swing stayed at 100 % and the lower duty cycle went from 48.65 to 48.67 %.
+
+## Status
+
+These runs used the smaller bank, the varactor tap and the pulse node hold of tank-span-drift.md and inj-phase-push.md. That change, with the bench bands that go with it, is kept on branch tank-span-hold and is not in the design, because with it every decision of the loop bench stepped up at every corner (loop-decision-sign.md). The committed design and benches are those signed off before it.
