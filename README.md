@@ -35,7 +35,7 @@ Every figure below names the bench that made it and its source, from a clean-clo
 | pulling beat, comb step | 79.6 to 80.4 kHz, 9.44 to 9.64 dB | 80.00, 9.54 | | | synthetic, `pulling` |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | | | RTL, `logic` |
 
-The oscillator's coverage, the DAC's resolution and the sampler's matching are met at every corner, and the loop on transistors holds its phase within 2.1 degrees peak to peak at every corner, with every sampler decision stepping the code the right way. The lock range is lopsided, because each pulse still pushes the phase by about 0.16 rad at the middle of the range at tt, and that push also sets the spur. On the model the DAC span is too short for a full temperature ramp from −40 °C. A stiffer hold of the injector's switch gate and a smaller bank step with a temperature-shaped varactor tap answer both in the lock, osc and model benches (doc/notes/inj-phase-push.md, doc/notes/tank-span-drift.md), and wait on the model fit's per-pulse walk, which left a gap with them at tt. jitter, bring-up and the logic's flow are not built yet. Every open row stands in signoff/pending with its figure and cause.
+The oscillator's coverage, the DAC's resolution and the sampler's matching are met at every corner, and the loop on transistors holds its phase within 2.1 degrees peak to peak at every corner, with every sampler decision stepping the code the right way. The lock range is lopsided, because each pulse still pushes the phase by about 0.16 rad at the middle of the range at tt, and that push also sets the spur. On the model the DAC span is too short for a full temperature ramp from −40 °C. A stiffer hold of the injector's switch gate and a smaller bank step with a temperature-shaped varactor tap answer both in the lock, osc and model benches (doc/notes/inj-phase-push.md, doc/notes/tank-span-drift.md), and wait on the loop bench, whose decisions with them all stepped the code up (doc/notes/loop-decision-sign.md). jitter, bring-up and the logic's flow are not built yet. Every open row stands in signoff/pending with its figure and cause.
 
 ## Running it
 

@@ -22,4 +22,6 @@ The osc and lock benches load the tank with each load's input stage, derived in 
 
 Five benches still run over their targets, and each is a design failure with a note. In osc the rest is about 90 short runs with 0.9 s of start-up each, the TSPC runs with whole dividers and the DAC's DC sweep. In lock the pulsed decks take 71 % of the time, and the corner's map alone needs about 32,000 points, more than 8 minutes buy. The model, loop and step benches each fit the model at the corner, and in that fit the per-pulse pair of runs takes about 660 s (doc/notes/model-bench-cpu.md, doc/notes/loop-cpu-time.md). A lighter fit at the corner temperature alone was tried and left out, because the map's phase walk then failed to cover the half cycle in one case (doc/notes/model-map-walk.md). The vdac bench's DC sweep of 256 codes falls back to gmin stepping at 71 codes (doc/notes/vdac-sweep-time.md).
 
+A lighter model fit was built and run on branch tank-span-hold, together with the smaller bank, and is not in the design, because with that bank every decision of the loop bench stepped up (doc/notes/loop-decision-sign.md). Its tank table and per-pulse decks use the tank loads as their input stages, and its walk covers the half cycle in one pulsed run in most cases. The model bench took 520, 468 and 480 CPU seconds at tt, ss and ff with it (fit 407, 361 and 370 s, private runs fit_model_tt, fit_model_ss and fit_model_ff), and the fit at the corner's temperature alone, which the loop and step benches would use, took 293 s at tt (fit_fitreduced_tt). The same fit with whole loads took 520 s and gave the same lock range within 0.01 MHz (doc/notes/model-bench-cpu.md). With it the loop bench would take about 1,250 CPU seconds a corner, of which the whole-deck run is 880 to 980 s, so the whole-deck run alone would then hold the loop bench over its 14-minute target.
+
 Added up, the benches take about 420 CPU minutes for the three corners, against the plan's 200 and the 700 of the run before these changes. On 8 cores the clean-clone run of `.ci/run` took 77 minutes of wall time (4,626 s), inside CI's 120. A 2-core machine would need about 210 minutes, so it cannot finish CI until the per-pulse fit and the lock maps are cut further.

@@ -104,9 +104,9 @@ The buffer draws 3.3 mW more than the plan allowed, because full swing at ss int
 
 ## Open items
 
-- Each pulse pushes the phase by about 0.16 rad at the middle of the lock range at tt, so the range is lopsided and lock_down misses at ss. Most of the push comes from the injector's switch gate, which a 3 µm device holds through the second half of the reference period (doc/notes/inj-phase-push.md). A 40 µm hold device balances the range (+11.1 / −9.9 MHz at tt, +4.5 / −7.0 MHz at ss in the lock bench) and is not in the design yet: with it and the smaller bank below, the model fit's per-pulse walk left a gap in the loop bench at tt (doc/notes/model-map-walk.md).
+- Each pulse pushes the phase by about 0.16 rad at the middle of the lock range at tt, so the range is lopsided and lock_down misses at ss. Most of the push comes from the injector's switch gate, which a 3 µm device holds through the second half of the reference period (doc/notes/inj-phase-push.md). A 40 µm hold device balances the range (+11.1 / −9.9 MHz at tt, +4.5 / −7.0 MHz at ss in the lock bench) and is not in the design yet. With it and the smaller bank below, every loop decision stepped the tracking code up at every corner, while the centre and quad samplers agreed at each decision, and the cause is not found (doc/notes/loop-decision-sign.md).
 - The centre front end holds within 1 ps of one instant over temperature, but the phase-response zero moves about 7 ps, so hold_drift and hold_skew are not met.
-- The DAC span is short of the band step plus twice the temperature drift, so a ramp from −40 °C drives the DAC to its end on the model. A smaller bank step with a temperature-shaped varactor tap meets both drift rows on the model at ss (doc/notes/tank-span-drift.md) and waits on the same walk.
+- The DAC span is short of the band step plus twice the temperature drift, so a ramp from −40 °C drives the DAC to its end on the model. A smaller bank step with a temperature-shaped varactor tap meets both drift rows on the model at tt and ss (0.018 and 0.073, no slips) and misses them at ff (doc/notes/tank-span-drift.md, doc/notes/model-ff-rising-ramp.md), and waits on the same loop decisions.
 - The front ends' coupling nodes move with the tank amplitude, so the tank does not see one constant load.
 - div2 divides by three in the lowest band at ss.
 - The tank decks that build the model's table drive the band bits from ideal sources, while loiva_top drives them through kit buffers, which lowers the tank by about 27 MHz (doc/notes/loop-deck-offset.md). The loop bench measures the whole deck's own offset and moves the code by it.
