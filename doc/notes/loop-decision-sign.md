@@ -24,6 +24,8 @@ The probe reads the whole deck's free-running frequency between 0.5 ns and the f
 
 Not found. In every run the centre and quad decisions agree (e = samp XOR quad = 0), while the tracking code sits 1 LSB above the model's centre. Two things are known to move the transistor run's centre away from the model's. The centre front end holds 6.7 to 7.8 ps before the phase-response zero at tt and ss (98 mV at 27 °C at tt on the lock bench), which the model leaves out and which the in-lock trim, held at 0 in this bench, would null. And the start is placed by the whole deck's offset from the model's table, which the probe reads a few MHz differently depending on its window, against a lock range of about ±10 MHz and a code step of 0.75 MHz. A centre hold 3 ps later (pulsegen-centre-hold.md) moved the held mean by 18 mV and left the decisions as they were.
 
+In lead_v1_loop_tt the centre's held voltage had the sign that the model predicts at code + 1 (+34.9 mV against +11.75 mV), and the quad decision was 1. The model's quad input is A cos(theta - middle), which is positive at the model's lock point, so the next step is to read the model's own samp and quad at code + 1 and compare them with the transistor run's, decision by decision, before the start placement is changed.
+
 ## What was done
 
 The change is kept on branch tank-span-hold, and the design, its benches and the model fit stay as they were signed off, so decision_sign stays met. The change enters once the loop bench's start carries the trim that the in-lock trim search would give, or the model carries the measured hold instant, and the decisions step down at every corner.
