@@ -7,12 +7,12 @@ The change also carried the model fit's new walk, its quiet-window reference, it
 | Run | Corner | Start code (settled + 1, moved by the probe) | Held mean | Decisions | held_error | spur |
 |---|---|---|---|---|---|---|
 | fit_loop_tt | tt | 153, moved to 170 | −92.0 mV | samp 0, quad 0, all up | 110.0 mV | −38.3 dBc |
-| lead_centre_loop_tt, centre hold 3 ps later | tt | 153, moved to 170 | −73.6 mV | samp 0, quad 0, all up | 91.2 mV | −37.1 dBc |
-| lead_v2_loop_ss | ss | 134, moved to 135 | −98.4 mV | samp 0, quad 0, all up | 119.2 mV | −34.2 dBc |
-| lead_v2_loop_ff | ff | 161, moved to 194 | −66.7 mV | samp 0, quad 0, all up | 81.8 mV | −39.9 dBc |
-| lead_v1_loop_tt, probe after the start transient | tt | 153, moved to 174 | +34.9 mV | samp 1, quad 1, all up | 26.8 mV | −37.4 dBc |
-| lead_v1_loop_ss, the same | ss | 134, moved to 138 | −48.1 mV | samp 0, quad 0, all up | 63.9 mV | −39.7 dBc |
-| lead_v1_loop_ff, the same | ff | 161, moved to 199 | −7.2 mV | samp 0, quad 0, all up | 20.5 mV | −35.1 dBc |
+| centre_late_loop_tt, centre hold 3 ps later | tt | 153, moved to 170 | −73.6 mV | samp 0, quad 0, all up | 91.2 mV | −37.1 dBc |
+| probe_early_loop_ss | ss | 134, moved to 135 | −98.4 mV | samp 0, quad 0, all up | 119.2 mV | −34.2 dBc |
+| probe_early_loop_ff | ff | 161, moved to 194 | −66.7 mV | samp 0, quad 0, all up | 81.8 mV | −39.9 dBc |
+| probe_late_loop_tt, probe after the start transient | tt | 153, moved to 174 | +34.9 mV | samp 1, quad 1, all up | 26.8 mV | −37.4 dBc |
+| probe_late_loop_ss, the same | ss | 134, moved to 138 | −48.1 mV | samp 0, quad 0, all up | 63.9 mV | −39.7 dBc |
+| probe_late_loop_ff, the same | ff | 161, moved to 199 | −7.2 mV | samp 0, quad 0, all up | 20.5 mV | −35.1 dBc |
 
 Each run counted 288 oscillator periods, and lock_typical read 7.5, 7.4, 13.9, 5.2, 3.6, 6.9 and 2.8 degrees peak to peak in the order of the table. The subharmonic read −43.7 dBc at tt on the first two runs and −37.3 to −54.5 dBc on the others.
 
@@ -24,7 +24,7 @@ The probe reads the whole deck's free-running frequency between 0.5 ns and the f
 
 Not found. In every run the centre and quad decisions agree (e = samp XOR quad = 0), while the tracking code sits 1 LSB above the model's centre. Two things are known to move the transistor run's centre away from the model's. The centre front end holds 6.7 to 7.8 ps before the phase-response zero at tt and ss (98 mV at 27 °C at tt on the lock bench), which the model leaves out and which the in-lock trim, held at 0 in this bench, would null. And the start is placed by the whole deck's offset from the model's table, which the probe reads a few MHz differently depending on its window, against a lock range of about ±10 MHz and a code step of 0.75 MHz. A centre hold 3 ps later (pulsegen-centre-hold.md) moved the held mean by 18 mV and left the decisions as they were.
 
-In lead_v1_loop_tt the centre's held voltage had the sign that the model predicts at code + 1 (+34.9 mV against +11.75 mV), and the quad decision was 1. The model's quad input is A cos(theta - middle), which is positive at the model's lock point, so the next step is to read the model's own samp and quad at code + 1 and compare them with the transistor run's, decision by decision, before the start placement is changed.
+In probe_late_loop_tt the centre's held voltage had the sign that the model predicts at code + 1 (+34.9 mV against +11.75 mV), and the quad decision was 1. The model's quad input is A cos(theta - middle), which is positive at the model's lock point, so the next step is to read the model's own samp and quad at code + 1 and compare them with the transistor run's, decision by decision, before the start placement is changed.
 
 ## What was done
 
