@@ -24,4 +24,4 @@ Five benches still run over their targets, and each is a design failure with a n
 
 A lighter model fit was built and run on branch tank-span-hold, together with the smaller bank, and is not in the design, because with that bank every decision of the loop bench stepped up (doc/notes/loop-decision-sign.md). Its tank table and per-pulse decks use the tank loads as their input stages, and its walk covers the half cycle in one pulsed run in most cases. The model bench took 520, 468 and 480 CPU seconds at tt, ss and ff with it (fit 407, 361 and 370 s, private runs fit_model_tt, fit_model_ss and fit_model_ff), and the fit at the corner's temperature alone, which the loop and step benches would use, took 293 s at tt (fit_fitreduced_tt). The same fit with whole loads took 520 s and gave the same lock range within 0.01 MHz (doc/notes/model-bench-cpu.md). With it the loop bench would take about 1,250 CPU seconds a corner, of which the whole-deck run is 880 to 980 s, so the whole-deck run alone would then hold the loop bench over its 14-minute target.
 
-Added up, the benches took about 300 CPU minutes for the three corners in this run, against the plan's 200. The same design took about 420 in the run before, on a machine shared with other simulations, so these figures move with the load by a third. On 8 cores the clean-clone run of `.ci/run` took 58 minutes of wall time (3,471 s), inside CI's 120. A 2-core machine would need about 150 minutes, so it cannot finish CI until the model fit, the lock maps and the whole-deck runs are cut further.
+Added up, the benches took about 300 CPU minutes for the three corners in this run, against the plan's 200. The same design took about 420 in the clean-clone run before it, so a bench's CPU figure moves by up to a third from run to run with the machine's load. On 8 cores the clean-clone run of `.ci/run` took 58 minutes of wall time (3,471 s), inside CI's 120. A 2-core machine would need about 150 minutes, so it cannot finish CI until the model fit, the lock maps and the whole-deck runs are cut further.
