@@ -23,7 +23,7 @@ LOAD = "100f"
 SAVES = ["v(ckp)", "v(ckn)", "v(inp)", "v(inn)", "i(vsense_p)", "i(vsense_n)", "i(vdd)"]
 
 # Bank code that puts the tank near 6.0 GHz at each process corner with vtune at VTUNE
-BANDS = {"tt": 9, "ss": 7, "ff": 11}
+BANDS = {"tt": 15, "ss": 12, "ff": 15}
 
 
 def deck(header, netlist, band):

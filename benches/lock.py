@@ -14,8 +14,8 @@ sys.path.insert(0, str(ROOT))
 from loiva import lock  # noqa: E402
 from loiva.measure import frequency  # noqa: E402
 
-BAND_GUESS = 7
-BAND_STEP = 65e6
+BAND_GUESS = 8
+BAND_STEP = 50e6
 VTUNE = 0.25
 PROBE_STOP = 2.5e-9
 PROBE_FROM = 1.5e-9

@@ -53,8 +53,8 @@ MODEL_HOLD = 1e-6
 MODEL_STEP_READ = 60e-9
 MODEL_SAMPLE = 0.1e-9
 MODEL_CODE_TIE = 2e6
-PROBE_LEAD = 3.0e-9
-PROBE_FROM = 0.5e-9
+PROBE_LEAD = 7.0e-9
+PROBE_FROM = 3.0e-9
 
 
 class Environment:
@@ -636,7 +636,8 @@ def model_settle(parameters, folder, temperature, cpu=None):
 
 
 def corner_parameters(env):
-    """Model parameters from the block decks at this corner, as the model bench measures them."""
+    """Model parameters from the block decks at this corner, as the model bench measures them, with the tank
+    fitted at the corner's temperature alone, since this bench settles there and runs no drift ramp."""
     import importlib.util
 
     path = ROOT / "benches" / "model.py"
@@ -646,7 +647,7 @@ def corner_parameters(env):
     try:
         spec.loader.exec_module(bench)
         model_env = bench.Environment()
-        parameters = bench.measured(model_env)
+        parameters = bench.measured(model_env, corner_only=True)
     except (AttributeError, ImportError, RuntimeError, ValueError) as error:
         sys.exit(f"loop: the model's fit at this corner failed ({error!r})")
     env.cpu["model_fit"] = model_env.cpu

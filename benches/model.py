@@ -32,9 +32,10 @@ SEGMENT = 1e-3
 CURVE_BANDS = 2
 BAND_POINTS = (15, 10, 5, 0)
 CURVE_CODES = (0, 64, 128, 192, 255)
-WALK = 133e6
 FIRST_EDGE = 0.5e-9
 PULSES = 14
+QUIET_PERIODS = 3
+ENABLE_EDGE = 50e-12
 VDAC_POLE = 1e6
 HELD_SHARE = 0.5
 TRIM_STEP = 2e-3
@@ -221,7 +222,6 @@ def tank_table(env, deck, temp, transfer):
     target = model.HARMONIC * model.F_REF
     near = sorted(int(band) for band in sorted(bands, key=lambda band: abs(middle[band] - target))[:CURVE_BANDS])
     curves = osc.band_chains(sweep, near, CURVE_CODES)
-    env.cpu += sweep.cpu
     for band in near:
         middle[band] = curves[(band, MIDDLE_CODE)]
     rows = np.zeros((16, len(CURVE_CODES)))
@@ -232,21 +232,30 @@ def tank_table(env, deck, temp, transfer):
     print(f"model: tank at {temp:g} C, bands {BAND_POINTS} at mid-code, curves of bands {near}", flush=True)
 
     # back to the simulator's own frame, which the loop decks share at this step
+    readings = {**points, **curves}
+    return simulator_frame(rows), sweep, {case: simulator_frame(value) for case, value in readings.items()}
+
+
+def simulator_frame(frequency):
+    """Frequency as the trapezoidal rule at the tank bench's step runs it."""
     step = tank.MAX_STEP
-    return np.arctan(np.pi * rows * step) / (np.pi * step), sweep
+    return np.arctan(np.pi * np.asarray(frequency) * step) / (np.pi * step)
 
 
-def pulsed_deck(deck, sweep, case, label, period, stop, injected):
+def pulsed_deck(deck, sweep, case, label, period, stop, injected, first_edge=FIRST_EDGE, inject_from=None):
     """Tank deck with the pulse generator running and the front ends toggling; the injector is driven by the
-    pulse, or held off for the unpulsed reference."""
+    pulse, or held off for the unpulsed reference. inject_from (s) holds the pulse generator's inj_en low until
+    then."""
     ic = tank.shifted(*sweep.states[case], sweep.ops[case], sweep.pairs)
     text = deck.transient(label, sweep.temp, case, stop, 0.0, ic, ["outp", "outn", "pulse"])
     pulsegen = tank.instance("xpulsegen", "loiva_pulsegen", deck.port_list("loiva_pulsegen"),
-                             {"ref": "ref", "rstn": "vdd", "inj_en": "vdd", "samp_en": "vdd", "pulse": "pulse",
-                              "pulse_b": "pulse_b", "trkc": "trkc", "trkq": "trkq", "dclk": "dclk", "clk62": "clk62",
-                              "vdd": "vdd", "vss": "0"})
+                             {"ref": "ref", "rstn": "vdd", "inj_en": "vdd" if inject_from is None else "inj_en",
+                              "samp_en": "vdd", "pulse": "pulse", "pulse_b": "pulse_b", "trkc": "trkc",
+                              "trkq": "trkq", "dclk": "dclk", "clk62": "clk62", "vdd": "vdd", "vss": "0"})
     injector = tank.instance("xinj", "loiva_inj", deck.port_list("loiva_inj"),
                              {"outp": "outp", "outn": "outn", "pulse": "pulse", "pulse_b": "pulse_b", "vss": "0"})
+    enable = [] if inject_from is None else [
+        f"vinj_en inj_en 0 pwl(0 0 {inject_from:.6e} 0 {inject_from + ENABLE_EDGE:.6e} {{vdd}})"]
     lines = []
     for line in text.splitlines():
         words = line.split()
@@ -259,8 +268,9 @@ def pulsed_deck(deck, sweep, case, label, period, stop, injected):
         elif line.strip() == ".control":
             lines += [
                 "* reference through 50 ohm with real edges, and the pulse generator",
-                f"vref ref_source 0 pulse(0 {{vdd}} {FIRST_EDGE:.6e} 30p 30p {period / 2 - 30e-12:.6e} {period:.6e})",
+                f"vref ref_source 0 pulse(0 {{vdd}} {first_edge:.6e} 30p 30p {period / 2 - 30e-12:.6e} {period:.6e})",
                 "rref ref_source ref 50",
+                *enable,
                 pulsegen,
                 *tank.wire_loads(deck.top, {"pulse", "pulse_b", "dclk", "clk62"}),
                 "",
@@ -270,70 +280,119 @@ def pulsed_deck(deck, sweep, case, label, period, stop, injected):
 
 
 def per_pulse(env, deck, sweep, band, code, free):
-    """Per-pulse map from one run of the tank with the pulse generator and injector, the reference detuned so that
-    the pulses walk over the half cycle, against the same deck with the injector held off."""
+    """Per-pulse map from pulsed runs of the tank with the pulse generator and injector. Each run's reference walks
+    the tank's phase over the half cycle, and further runs fill the gaps that the first one leaves
+    (loiva/fit.py cover).
+
+    The front ends toggle from the first reference edge, and the injector starts only after QUIET_PERIODS, since
+    the loads' coupling nodes take a few ns to settle after the restart and the tank drifts meanwhile. The phase
+    that each pulse takes is read against the tank's own frequency over the last two quiet periods.
+    """
     case = sweep.case(band, code)
     sweep.prepare([case])
-    period = 1 / ((free + WALK) / model.HARMONIC)
 
-    # unpulsed tank with the front ends toggling, over two reference periods
+    # a short quiet run for the first walk's period, the front ends toggling
+    period = (model.HARMONIC - fit.GOLDEN_SHARE / 2) / free
     label = "model_unpulsed"
     stop = FIRST_EDGE + 2.2 * period
     log, seconds = tank.run(env.folder, label, pulsed_deck(deck, sweep, case, label, period, stop, False))
     env.cpu += seconds
     result = waves.read_wrdata(env.folder / f"{label}.txt")
-    toggling = measure.frequency(result["time"], result["v(outp)"] - result["v(outn)"], FIRST_EDGE + 0.2e-9,
+    estimate = measure.frequency(result["time"], result["v(outp)"] - result["v(outn)"], FIRST_EDGE + period,
                                  result["time"][-1])
+    runs = []
 
-    # pulsed tank
-    label = "model_pulses"
-    stop = FIRST_EDGE + PULSES * period + 0.3e-9
-    log, seconds = tank.run(env.folder, label, pulsed_deck(deck, sweep, case, label, period, stop, True))
-    env.cpu += seconds
-    result = waves.read_wrdata(env.folder / f"{label}.txt")
-    time = result["time"]
-    injected = result["v(outp)"] - result["v(outn)"]
+    def pulsed(start, rotation):
+        """One pulsed run; start, the first pulse's phase, is set by delaying the reference from the first run's."""
+        period = (model.HARMONIC - rotation / 2) / estimate
+        delay = 0.0
+        if start is not None:
+            first = runs[0]
+            lead = 2 * np.pi * first["toggling"] * QUIET_PERIODS * (period - first["period"])
+            delay = np.mod(start - first["theta"][0] - lead, np.pi) / (2 * np.pi * first["toggling"])
+        label = f"model_pulses{len(runs) + 1}"
+        print(f"running {label}", flush=True)
+        edge = FIRST_EDGE + delay
+        inject_from = edge + (QUIET_PERIODS - 0.25) * period
+        stop = edge + (QUIET_PERIODS + PULSES) * period + 0.3e-9
+        text = pulsed_deck(deck, sweep, case, label, period, stop, True, edge, inject_from)
+        log, seconds = tank.run(env.folder, label, text)
+        env.cpu += seconds
+        result = waves.read_wrdata(env.folder / f"{label}.txt")
+        time = result["time"]
+        injected = result["v(outp)"] - result["v(outn)"]
+        edges = lock.pulse_edges(time, result["v(pulse)"], env.vdd / 2, start=inject_from)
+        if len(edges) < PULSES or edges[0][0] > inject_from + period:
+            raise ValueError(f"{label}: {len(edges)} pulses after the injector's enable, {PULSES} expected")
+        toggling = measure.frequency(time, injected, edge + (QUIET_PERIODS - 2) * period, edge + QUIET_PERIODS * period)
 
-    # The unpulsed tank runs at the held-off deck's frequency, anchored at the last zero before the first pulse.
-    edges = lock.pulse_edges(time, result["v(pulse)"], env.vdd / 2)
-    zeros = measure.crossings(time, injected, 0.0, "rise")
-    anchor = zeros[zeros < edges[0][0]][-1]
-    reference = np.sin(2 * np.pi * toggling * (time - anchor))
-    theta, correction, _ = lock.per_pulse_map(time, injected, reference, edges)
-    swing = measure.amplitude(time, injected, 0.2e-9, edges[0][0])
-    return theta, correction, swing, toggling
+        # The quiet tank runs at the toggling frequency, anchored at the last zero before the first pulse.
+        zeros = measure.crossings(time, injected, 0.0, "rise")
+        anchor = zeros[zeros < edges[0][0]][-1]
+        reference = np.sin(2 * np.pi * toggling * (time - anchor))
+        theta, correction, _ = lock.per_pulse_map(time, injected, reference, edges)
+        swing = measure.amplitude(time, injected, edge + (QUIET_PERIODS - 2) * period, edges[0][0])
+        runs.append(dict(theta=theta, swing=swing, toggling=toggling, period=period))
+        print(f"{label}: {seconds:.0f} s, {tank.time_points(log)} time points, quiet tank {toggling / 1e6:.3f} MHz "
+              f"({estimate / 1e6:.3f} MHz in the short run)", flush=True)
+        return theta, correction
+
+    theta, correction, walks = fit.cover(pulsed, report=lambda line: print(f"model: {line}", flush=True))
+    print(f"map_walks = {walks}")
+    print(f"quiet_mhz = {runs[0]['toggling'] / 1e6:.3f}")
+    return theta, correction, runs[0]["swing"], runs[0]["toggling"]
 
 
-def measured(env):
-    """Model parameters from short decks of the blocks at this corner."""
-    deck = tank.Deck(env.header, env.netlist, env.vdd)
+def measured(env, corner_only=False, reduced=True):
+    """Model parameters from short decks of the blocks at this corner.
+
+    corner_only fits the tank at the corner's temperature alone, with no temperature slope, for benches that
+    settle at that temperature and run no drift ramp. reduced puts the tank loads in as their input stages.
+    """
+    deck = tank.Deck(env.header, env.netlist, env.vdd, reduced=reduced)
+    temps = [env.temp] if corner_only else sorted({env.temp, *TEMPERATURE_ENDS})
     transfers = {}
-    for temp in {env.temp, *TEMPERATURE_ENDS}:
+    for temp in temps:
         transfers[temp], seconds = osc.transfer_at(env, deck, temp)
         env.cpu += seconds
     corner = transfers[env.temp]
     vtune_axis = corner[list(CURVE_CODES)]
     tables = {}
     sweeps = {}
-    for temp in TEMPERATURE_ENDS:
-        tables[temp], sweeps[temp] = tank_table(env, deck, temp, transfers[temp])
-    tank_model = model.Tank(vtune_axis, tables[TEMPERATURE_ENDS[0]], tables[TEMPERATURE_ENDS[1]], TEMPERATURE_ENDS)
+    readings = {}
+    for temp in [env.temp] if corner_only else TEMPERATURE_ENDS:
+        tables[temp], sweeps[temp], readings[temp] = tank_table(env, deck, temp, transfers[temp])
+    if corner_only:
+        table = tables[env.temp]
+        tank_model = model.Tank(vtune_axis, table, table.copy(), TEMPERATURE_ENDS)
+    else:
+        tank_model = model.Tank(vtune_axis, tables[TEMPERATURE_ENDS[0]], tables[TEMPERATURE_ENDS[1]], TEMPERATURE_ENDS)
+        share = (env.temp - TEMPERATURE_ENDS[0]) / (TEMPERATURE_ENDS[1] - TEMPERATURE_ENDS[0])
+        table = tables[TEMPERATURE_ENDS[0]] * (1 - share) + tables[TEMPERATURE_ENDS[1]] * share
 
     # per-pulse map at the corner temperature, in the band and code nearest 24 x fref
-    sweep = sweeps.get(env.temp) or osc.Sweep(env, deck, env.temp, corner, name="model_corner")
-    if env.temp not in sweeps:
+    sweep = sweeps.get(env.temp)
+    if sweep is None:
+        sweep = osc.Sweep(env, deck, env.temp, corner, name="model_corner")
         sweep.settle(sweep.case(BAND_POINTS[1], MIDDLE_CODE))
+        sweeps[env.temp] = sweep
     vdac = model.Vdac(corner, VDAC_POLE)
-    share = (env.temp - TEMPERATURE_ENDS[0]) / (TEMPERATURE_ENDS[1] - TEMPERATURE_ENDS[0])
-    table = tables[TEMPERATURE_ENDS[0]] * (1 - share) + tables[TEMPERATURE_ENDS[1]] * share
     target = model.HARMONIC * model.F_REF
     band, index = np.unravel_index(np.argmin(np.abs(table - target)), table.shape)
     code = CURVE_CODES[index]
-    free = sweep.frequency(int(band), code)
-    env.cpu += 0.0
-    step = tank.MAX_STEP
-    free = np.arctan(np.pi * free * step) / (np.pi * step)
+    # A case that the corner's own table ran keeps that run's reading and state. A second run after the table's
+    # last case would start from a code far above it and read several MHz high before the loads settle.
+    free = readings.get(env.temp, {}).get((int(band), code))
+    if free is None:
+        free = float(simulator_frame(sweep.frequency(int(band), code)))
+    print(f"model: per-pulse case band {band} code {code}, {free / 1e6:.2f} MHz idle in the simulator's frame, "
+          f"{table[band, index] / 1e6:.2f} MHz in the table", flush=True)
+    print(f"case_band = {band}")
+    print(f"case_code = {code}")
+    print(f"case_table_mhz = {table[band, index] / 1e6:.3f}")
+    print(f"case_idle_mhz = {free / 1e6:.3f}")
     theta, correction, swing, toggling = per_pulse(env, deck, sweep, int(band), code, free)
+    env.cpu += sum(each.cpu for each in sweeps.values())
 
     # The front ends toggle in every state after bias, so their shift of the tank joins the table.
     shift = toggling - free
@@ -347,6 +406,7 @@ def measured(env):
     print(f"model: per-pulse map from {len(theta)} pulses in band {band} code {code}, "
           f"{swing * 1e3:.0f} mV of tank swing, lock point at the middle of the range {np.degrees(middle):.1f} deg",
           flush=True)
+    print("map coefficients (rad): " + ", ".join(f"{value:+.4f}" for value in pulse_map.coefficients), flush=True)
 
     # The hold instants are not measured here: the centre front end holds at the phase-response zero and the
     # quad front end a quarter cycle later, and the held swing is the front end's share of the tank's.
@@ -367,6 +427,7 @@ def main():
         parameters = model.load_case(arguments.case)
     else:
         parameters = measured(env)
+    fit_cpu = env.cpu
     up, down = parameters.lock_range()
     print(f"model: lock range +{up / 1e6:.2f} / -{down / 1e6:.2f} MHz, pull fit residual "
           f"{parameters.adler.pulse_map.residual * 1e3:.2f} mrad, rate fit residual {parameters.adler.residual * 1e3:.2f} mrad",
@@ -410,6 +471,7 @@ def main():
         print(f"lol_us = {LOSS_WAIT * 1e6:.1f}")
     else:
         print(f"lol_us = {max(delays):.3f}")
+    print(f"fit_cpu_s = {fit_cpu:.1f}")
     print(f"model_cpu_s = {env.cpu:.1f}")
 
 

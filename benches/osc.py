@@ -27,14 +27,18 @@ TABLE_CODES = (0, 255)
 CURVE_CODES = (0, 64, 128, 192, 255)
 SPAN_GUESS = 1.2
 FIRST_SPAN = 250e6
-TSPC_RISE = 0.5e-9
+DIVIDER_RUN_IN = 48
+DIVIDER_FIRST = 24
 TSPC_WINDOW = 2e-9
 TSPC_SETTLE = 0.5e-9
 DIVIDER_MARGIN = 0.8e-9
 TOGGLE_CODE = 128
-TOGGLE_START = 8.2e-9
-TOGGLE_SETTLE = 4e-9
-TOGGLE_PERIODS = 3
+IDLE_STOP = 36e-9
+TOGGLE_START = 4.2e-9
+TOGGLE_WALK = 5 / 12
+TOGGLE_SETTLE = 3
+TOGGLE_PERIODS = 12
+TOGGLE_MARGIN = 0.1e-9
 
 
 class Environment:
@@ -50,6 +54,37 @@ class Environment:
         for path in (self.header, self.netlist):
             if not path.is_file():
                 sys.exit(f"osc: missing {path}")
+
+
+class ToggleDeck(tank.Deck):
+    """Tank deck whose front ends toggle at a period of their own instead of the reference period."""
+
+    def __init__(self, *args, **kwargs):
+        super().__init__(*args, **kwargs)
+        self.toggle_period = None
+
+    def body(self, tspc, toggle=None, temp=None):
+        lines = super().body(tspc, toggle, temp)
+        if toggle is None or self.toggle_period is None:
+            return lines
+        drive = [index for index, line in enumerate(lines) if line.startswith("vtrk trk_drive 0 pulse(")]
+        if len(drive) != 1:
+            raise ValueError("the deck has no single front-end drive to retime")
+        words = lines[drive[0]].rstrip(")").split(" ")
+        lines[drive[0]] = " ".join(words[:-1] + [f"{self.toggle_period:.6e})"])
+        return lines
+
+
+def toggle_period(f_tank, walk=TOGGLE_WALK):
+    """Toggling period (s) that walks the front ends' edges through the tank cycle by walk of a cycle a period.
+
+    A load switched near 24 x f_tank pulls the free-running tank by an amount that depends on the tank phase at
+    the switching edges. Twelve periods at a walk of 5/12 visit twelve evenly spaced phases, so their mean
+    frequency holds the load's mean effect alone.
+    """
+    if f_tank <= 0 or not 0 < walk < 1:
+        raise ValueError("the tank frequency must be positive and the walk a fraction of a cycle")
+    return (round(tank.F_NOMINAL / tank.F_REF) + walk) / f_tank
 
 
 def label_of(temp):
@@ -191,7 +226,7 @@ def up_chains(sweep, table, bands, codes):
 
 def main():
     env = Environment()
-    deck = tank.Deck(env.header, env.netlist, env.vdd, reduced=True)
+    deck = ToggleDeck(env.header, env.netlist, env.vdd, reduced=True)
     corner_temp = env.temp
     others = [temp for temp in TEMPERATURE_ENDS if temp != corner_temp]
     cpu = 0.0
@@ -261,18 +296,22 @@ def main():
         off = divided.case(band, code, 0)
         label = f"tspc_b{band}_c{code}"
         print(f"running {label}", flush=True)
-        # The stages run for two output half periods after the edge that their reset state gives, and the
-        # loads' coupling nodes settle meanwhile, so the step is read where the stages turn off again.
-        fall = TSPC_RISE + tank.DIVIDE / table[(band, code)] + DIVIDER_MARGIN
+        # div2 starts from its balanced operating point, which no band search meets, so the TSPC stages wait
+        # for it to divide cleanly; at ss in band 15 that took 26 oscillator periods. div12 then holds whatever
+        # state its dynamic nodes drifted to, and its first edge after the enable can take up to a div250
+        # period, so the stages run that long and two output half periods more.
+        # The loads' coupling nodes settle meanwhile, so the step is read where the stages turn off again.
+        rise = DIVIDER_RUN_IN / table[(band, code)]
+        fall = rise + (DIVIDER_FIRST + tank.DIVIDE) / table[(band, code)] + DIVIDER_MARGIN
         stop = fall + TSPC_SETTLE + TSPC_WINDOW
         result = divided.transient(label, off, sweep.states[sweep.case(band, code)], stop,
-                                   saves=("outp", "outn", "div3g", "div250", "div62"), tspc_rise=TSPC_RISE,
+                                   saves=("outp", "outn", "div3g", "div250", "div62"), tspc_rise=rise,
                                    tspc_fall=fall)
         frequency_on = tank.tank_frequency(result, fall - TSPC_WINDOW, fall)[0]
         # The deck prints its stop time rounded, so the window ends at the last point.
         frequency_off = tank.tank_frequency(result, fall + TSPC_SETTLE, result["time"][-1])[0]
         periods, counts = tank.chain_counts(result["time"], result["v(outp)"] - result["v(outn)"],
-                                            result["v(div250)"], result["v(div62)"], env.vdd / 2, TSPC_RISE, fall)
+                                            result["v(div250)"], result["v(div62)"], env.vdd / 2, rise, fall)
         print(f"band {band} code {code}: TSPC on {frequency_on / 1e6:.2f} MHz, off {frequency_off / 1e6:.2f} MHz, "
               f"div250 periods {', '.join(f'{period:.2f}' for period in periods) or 'none'}, "
               f"div250 rises a div62 half period {', '.join(map(str, counts)) or 'none'}", flush=True)
@@ -281,19 +320,39 @@ def main():
         checked += len(periods) + len(counts)
 
     # sampler front ends toggling against idle, near 6.0 GHz
+    # The loads' coupling nodes settle over several nanoseconds after a restart from another case, so the tank
+    # first idles in the case until they hold, and the toggling run starts from that settled state.
     frontend = None
     if "trk" in deck.port_list("loiva_sampler"):
         band = min(curves, key=lambda band: abs(curves[band][TOGGLE_CODE] - tank.F_NOMINAL))
+        idle = Sweep(env, deck, corner_temp, transfers[corner_temp], name="frontend_idle")
+        case = idle.case(band, TOGGLE_CODE)
+        label = f"frontend_idle_b{band}_c{TOGGLE_CODE}"
+        print(f"running {label}", flush=True)
+        result = idle.transient(label, case, sweep.states[sweep.case(band, TOGGLE_CODE)], IDLE_STOP)
+        window = 1 / tank.F_REF
+        settled = tank.tank_frequency(result, IDLE_STOP - window, IDLE_STOP)[0]
+        earlier = tank.tank_frequency(result, IDLE_STOP - 2 * window, IDLE_STOP - window)[0]
+        period = toggle_period(settled)
+        deck.toggle_period = period
         toggled = Sweep(env, deck, corner_temp, transfers[corner_temp], name="frontend", toggle=TOGGLE_START)
         label = f"frontend_b{band}_c{TOGGLE_CODE}"
         print(f"running {label}", flush=True)
-        stop = TOGGLE_START + TOGGLE_SETTLE + TOGGLE_PERIODS / tank.F_REF
-        result = toggled.transient(label, toggled.case(band, TOGGLE_CODE), sweep.states[sweep.case(band, TOGGLE_CODE)],
-                                   stop)
-        frontend = tank.toggle_figures(result, TOGGLE_START, TOGGLE_SETTLE, TOGGLE_PERIODS)
-        print(f"band {band} code {TOGGLE_CODE}: front ends toggling {frontend[0]:.1f} dBc, "
+        stop = TOGGLE_START + (TOGGLE_SETTLE + TOGGLE_PERIODS) * period + TOGGLE_MARGIN
+        result = toggled.transient(label, case, idle.states[case], stop)
+        deck.toggle_period = None
+        # A restart lifts the tank by a few MHz for a few nanoseconds, so the shift is taken against the idle
+        # run's settled frequency and the toggling is read after its restart has died away.
+        start = TOGGLE_START + TOGGLE_SETTLE * period
+        sideband, carrier = tank.phase_sideband_dbc(result["time"], result["v(outp)"] - result["v(outn)"], start,
+                                                    start + TOGGLE_PERIODS * period, 1 / period)
+        restart = tank.tank_frequency(result, TOGGLE_START - period, TOGGLE_START)[0]
+        frontend = (sideband, tank.trap_corrected(carrier, tank.MAX_STEP) - settled, settled - earlier,
+                    restart - settled)
+        print(f"band {band} code {TOGGLE_CODE}: idle {earlier / 1e6:.3f} then {settled / 1e6:.3f} MHz, "
+              f"front ends toggling every {period * 1e12:.1f} ps {frontend[0]:.1f} dBc, "
               f"{frontend[1] / 1e6:.3f} MHz from idle", flush=True)
-        sweeps.append(toggled)
+        sweeps += [idle, toggled]
 
     # figures
     worst_band = max(code_steps, key=lambda band: code_steps[band][0])
@@ -309,6 +368,8 @@ def main():
     if frontend is not None:
         print(f"frontend_sideband_dbc = {frontend[0]:.2f}")
         print(f"frontend_shift_mhz = {frontend[1] / 1e6:.4f}")
+        print(f"frontend_idle_drift_mhz = {frontend[2] / 1e6:.4f}")
+        print(f"frontend_restart_mhz = {frontend[3] / 1e6:.4f}")
     print(f"span_min_mhz = {span.min() / 1e6:.2f}")
     print(f"band_step_max_mhz = {step.max() / 1e6:.2f}")
     print(f"drift_max_mhz = {drift.max() / 1e6:.2f}")

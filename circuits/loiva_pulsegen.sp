@@ -24,7 +24,7 @@ xgatepe stop inj_en vdd vdd sg13_lv_pmos w=79.2u l=0.13u ng=20 as=16.24p ad=15.0
 * injector driver
 xdrivepq drive_stack stop vdd vdd sg13_lv_pmos w=184.8u l=0.13u ng=46 as=36.32p ad=35.11p ps=210.9u pd=202.3u $ series pair lifts the switch and the dummy inverter, about 260 fF
 xdriveps pulse start_n drive_stack vdd sg13_lv_pmos w=184.8u l=0.13u ng=46 as=36.32p ad=35.11p ps=210.9u pd=202.3u $ same as its series partner
-xdrivens pulse start_n vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ holds pulse low between edges
+xdrivehold pulse refn vss vss sg13_lv_nmos w=40u l=0.13u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u $ holds the switch's gate through the second half of the period against the tank's common mode; refn falls one stage before start_n, so it never fights the pull-up
 xdrivenq pulse stop vss vss sg13_lv_nmos w=66u l=0.13u ng=16 as=13.78p ad=12.54p ps=80.93u pd=72.08u $ fast fall ends the pulse
 
 * complementary drive of the injector's dummies
@@ -37,9 +37,9 @@ xcentrep centre_n refd vdd vdd sg13_lv_pmos w=35.2u l=0.13u ng=9 as=7.275p ad=7.
 xcentren centre_n refd vss vss sg13_lv_nmos w=22u l=0.13u ng=6 as=5.28p ad=4.18p ps=32.21u pd=24.28u $ a third of the start pull-down, so trkc falls just after the pulse centre
 
 * quadrature delay
-xquadap quad_a centre_n vdd vdd sg13_lv_pmos w=52.8u l=0.13u ng=13 as=10.64p ad=10.64p ps=62.1u pd=62.1u $ with the next stage, about 39 ps
+xquadap quad_a centre_n vdd vdd sg13_lv_pmos w=52.8u l=0.13u ng=13 as=10.64p ad=10.64p ps=62.1u pd=62.1u $ with the next stage, 47 ps at typical
 xquadan quad_a centre_n vss vss sg13_lv_nmos w=26.4u l=0.13u ng=7 as=5.582p ad=5.582p ps=33.13u pd=33.13u $ resets between pulses
-xquadbp quad_n quad_a vdd vdd sg13_lv_pmos w=35.2u l=0.13u ng=9 as=7.275p ad=7.275p ps=42.83u pd=42.83u $ as the start inverter
+xquadbp quad_n quad_a vdd vdd sg13_lv_pmos w=17.6u l=0.13u ng=4 as=4.664p ad=3.344p ps=28.52u pd=19.12u $ only resets, so half the start inverter's; its lighter gate on quad_a brings the quad hold 5 ps sooner at ss
 xquadbn quad_n quad_a vss vss sg13_lv_nmos w=66u l=0.13u ng=16 as=13.78p ad=12.54p ps=80.93u pd=72.08u $ as the start inverter
 
 * centre hold

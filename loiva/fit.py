@@ -9,6 +9,14 @@ FLOW_STEPS = 256
 LEAST_PHASES = 8
 RATE_SPAN = (0.0, 0.3, 0.6, 0.9)
 SLOPE_LIMIT = 0.95
+GAP_LIMIT = np.pi / 4
+GOLDEN_SHARE = (3 - np.sqrt(5)) / 2
+WALKS = 3
+PLAN_STARTS = 36
+PLAN_ROTATIONS = np.arange(0.05, 0.96, 0.01)
+PLAN_SCALES = (0.7, 1.0, 1.3)
+PLAN_OFFSETS = (-0.1, 0.0, 0.1)
+CLUSTER = np.radians(5.0)
 
 
 def basis(theta, harmonics=HARMONICS):
@@ -84,13 +92,108 @@ def fit_map(theta, correction, period, harmonics=3):
     folded = np.unique(np.round(np.mod(theta, np.pi), 9))
     if len(folded) < max(LEAST_PHASES, 2 * harmonics + 2):
         raise ValueError(f"{len(folded)} distinct phases are too few for {harmonics} harmonics")
-    gaps = np.diff(np.concatenate([folded, [folded[0] + np.pi]]))
-    if gaps.max() > np.pi / 4:
-        raise ValueError(f"the phases leave a gap of {np.degrees(gaps.max()):.0f} degrees of the half cycle")
+    gap = largest_gap(folded)
+    if gap > GAP_LIMIT:
+        raise ValueError(f"the phases leave a gap of {np.degrees(gap):.0f} degrees of the half cycle")
     matrix = basis(theta, HARMONICS[:harmonics])
     coefficients, *_ = np.linalg.lstsq(matrix, correction, rcond=None)
     residual = float(np.sqrt(np.mean((matrix @ coefficients - correction) ** 2)))
     return PulseMap(coefficients, float(period), residual)
+
+
+def largest_gap(theta):
+    """Widest gap (rad) between phases folded onto the half cycle, for each column of a 2-D array."""
+    folded = np.sort(np.mod(np.asarray(theta, dtype=float), np.pi), axis=0)
+    if folded.shape[0] == 0:
+        return np.full(folded.shape[1:], np.pi) if folded.ndim > 1 else np.pi
+    gaps = np.diff(np.concatenate([folded, folded[:1] + np.pi]), axis=0)
+    return gaps.max(axis=0)
+
+
+# walk of the per-pulse run
+def walk(correction, start, rotation, pulses, offset=0.0):
+    """Phases at which pulses land, every pulse but the last, for a reference whose period walks the phase back
+    by rotation of the half cycle; start, rotation and offset broadcast."""
+    theta = np.asarray(start, dtype=float) + 0.0 * np.asarray(rotation) + 0.0 * np.asarray(offset)
+    found = []
+    for _ in range(pulses - 1):
+        found.append(theta)
+        theta = theta - np.pi * np.asarray(rotation) + offset - correction(theta)
+    return np.array(found)
+
+
+def walk_offset(theta, correction, rotation):
+    """Median phase step (rad) of a run beyond its planned walk, from its own points in pulse order."""
+    theta = np.asarray(theta, dtype=float)
+    correction = np.asarray(correction, dtype=float)
+    if len(theta) < 2:
+        return 0.0
+    steps = np.diff(theta) + correction[:-1] + np.pi * rotation
+    steps = np.mod(steps + np.pi / 2, np.pi) - np.pi / 2
+    return float(np.median(steps))
+
+
+def rough_map(theta, correction):
+    """A series with as many harmonics as the distinct phases allow, for planning the next walk only."""
+    folded = np.sort(np.mod(theta, np.pi))
+    distinct = 1 + int(np.count_nonzero(np.diff(folded) > CLUSTER))
+    harmonics = min(3, max(0, (distinct - 1) // 2))
+    coefficients, *_ = np.linalg.lstsq(basis(theta, HARMONICS[:harmonics]), correction, rcond=None)
+    return coefficients
+
+
+def plan_walk(theta, correction, pulses, offset=0.0):
+    """(first phase, rotation) of a further run whose points fill the widest gaps of the points so far.
+
+    The next run's first phase is set exactly by delaying the reference, and its later points follow a rough map
+    of the points so far, which is least trustworthy in the gaps. Each choice is judged by its worst merged gap
+    with that map scaled and shifted, so that a plan that only works on the rough map is not taken.
+    """
+    theta = np.asarray(theta, dtype=float)
+    correction = np.asarray(correction, dtype=float)
+    coefficients = rough_map(theta, correction)
+    starts = np.linspace(0.0, np.pi, PLAN_STARTS, endpoint=False)[:, None]
+    rotations = PLAN_ROTATIONS[None, :]
+    worst = np.zeros((PLAN_STARTS, len(PLAN_ROTATIONS)))
+    for scale in PLAN_SCALES:
+        for shift in PLAN_OFFSETS:
+            points = walk(lambda phase: scale * series(coefficients, phase), starts, rotations, pulses,
+                          offset + shift)
+            known = np.broadcast_to(theta[:, None, None], (len(theta), *worst.shape))
+            worst = np.maximum(worst, largest_gap(np.concatenate([known, points])))
+    index = np.unravel_index(np.argmin(worst), worst.shape)
+    return float(starts[index[0], 0]), float(PLAN_ROTATIONS[index[1]]), float(worst[index])
+
+
+def cover(run, walks=WALKS, report=print):
+    """Per-pulse points over the half cycle from at most walks pulsed runs, merged.
+
+    run(start, rotation) makes one pulsed run and returns its phases and corrections in pulse order; start is the
+    first pulse's phase (None for the run's own) and rotation the share of the half cycle that the reference walks
+    the phase back each period. The first run walks by the golden share, far from every low-order locking tongue,
+    and each further run is planned to fill the gaps that the runs before it left. A gap over GAP_LIMIT after the
+    last run raises ValueError.
+    """
+    theta = np.zeros(0)
+    correction = np.zeros(0)
+    start, rotation = None, GOLDEN_SHARE
+    for index in range(walks):
+        found_theta, found_correction = (np.asarray(values, dtype=float) for values in run(start, rotation))
+        if found_theta.shape != found_correction.shape or found_theta.ndim != 1 or len(found_theta) < 2:
+            raise ValueError(f"walk {index + 1} gave no usable points")
+        theta = np.concatenate([theta, found_theta])
+        correction = np.concatenate([correction, found_correction])
+        gap = float(largest_gap(theta))
+        planned = "" if start is None else f" (planned {np.degrees(start):.1f})"
+        report(f"walk {index + 1}: rotation {rotation:.3f} of the half cycle, first phase "
+               f"{np.degrees(found_theta[0]):.1f} deg{planned}, {len(found_theta)} points, largest gap "
+               f"{np.degrees(gap):.1f} deg")
+        if gap <= GAP_LIMIT:
+            return theta, correction, index + 1
+        offset = walk_offset(found_theta, found_correction, rotation)
+        start, rotation, _ = plan_walk(theta, correction, len(found_theta) + 1, offset)
+    raise ValueError(f"{walks} walks leave a gap of {np.degrees(gap):.0f} degrees of the half cycle, "
+                     f"over the fit's {np.degrees(GAP_LIMIT):.0f}")
 
 
 @dataclass

@@ -89,3 +89,86 @@ def test_outside_the_range_there_is_no_lock_point():
 def test_bad_maps_fail(theta, correction, period):
     with pytest.raises(ValueError):
         fit.fit_map(theta, correction, period)
+
+
+# walk of the per-pulse runs
+TANK_ERROR = 2 * np.pi * 3e6 * PERIOD
+TT_LIKE = (0.015, 0.26, 0.0, 0.03, 0.5)
+FF_LIKE = (0.12, 0.45, -0.2, 0.10, 0.3)
+STRONG = (0.12, 0.55, 0.0, 0.15, 1.0)
+
+
+def synthetic(shape, scale):
+    mean, first, first_phase, second, second_phase = shape
+    return lambda theta: scale * (mean + first * np.sin(2 * theta + first_phase) + second * np.sin(4 * theta + second_phase))
+
+
+def pulsed_runs(correction, start, offset, pulses=14):
+    """Stand-in for the bench's pulsed runs: the first pulse at start unless a run asks for another phase."""
+    calls = []
+
+    def run(first, rotation):
+        calls.append(rotation)
+        theta = fit.walk(correction, start if first is None else first, rotation, pulses, offset)
+        return theta, correction(theta)
+    return run, calls
+
+
+def test_walk_steps_back_by_the_rotation_less_the_correction():
+    theta = fit.walk(lambda phase: 0.1 + 0 * phase, 1.0, 0.25, 4, 0.02)
+    assert np.allclose(np.diff(theta), -np.pi * 0.25 + 0.02 - 0.1)
+    assert theta[0] == 1.0 and len(theta) == 3
+
+
+def test_walk_offset_is_read_back_with_its_sign():
+    correction = synthetic(TT_LIKE, 1.0)
+    theta = fit.walk(correction, 0.4, 0.3, 10, -0.05)
+    assert fit.walk_offset(theta, correction(theta), 0.3) == pytest.approx(-0.05, abs=1e-9)
+
+
+def test_largest_gap_of_known_phases():
+    assert np.degrees(fit.largest_gap(np.radians([0.0, 30.0, 100.0]))) == pytest.approx(80.0)
+    assert np.degrees(fit.largest_gap(np.radians([170.0, 190.0, 260.0]))) == pytest.approx(90.0)
+
+
+def test_first_walk_clears_the_lock_range_that_stalled_the_old_walk():
+    # the committed circuits' map at tt holds the old 0.2 rad walk at a fixed point
+    correction = synthetic(TT_LIKE, 1.0)
+    stalled = fit.walk(correction, 1.0, 0.2 / np.pi, 14)
+    assert fit.largest_gap(stalled) > np.pi / 2
+    run, calls = pulsed_runs(correction, 1.0, 0.0)
+    theta, _, walks = fit.cover(run, report=lambda line: None)
+    assert walks == 1 and calls == [fit.GOLDEN_SHARE]
+    assert fit.largest_gap(theta) <= fit.GAP_LIMIT
+
+
+@pytest.mark.parametrize("shape", [TT_LIKE, FF_LIKE, STRONG], ids=["tt", "ff", "strong"])
+def test_every_gap_under_the_limit_over_map_and_tank_spread(shape):
+    print(f"covering {shape} scaled 0.8 to 1.2, tank 3 MHz either way")
+    for scale in (0.8, 1.0, 1.2):
+        correction = synthetic(shape, scale)
+        for offset in (-TANK_ERROR, 0.0, TANK_ERROR):
+            for start in np.linspace(0.0, np.pi, 4, endpoint=False):
+                run, calls = pulsed_runs(correction, start, offset)
+                theta, corrections, walks = fit.cover(run, report=lambda line: None)
+                assert len(calls) == walks <= fit.WALKS
+                assert fit.largest_gap(theta) <= fit.GAP_LIMIT
+                assert np.allclose(corrections, correction(theta))
+
+
+def test_a_tank_held_at_one_phase_fails_loudly():
+    # pulses that pin the phase near 0.3 rad whatever the reference does
+    calls = []
+
+    def run(first, rotation):
+        calls.append(rotation)
+        theta = 0.3 + 0.05 * np.sin(np.arange(13.0))
+        return theta, np.full(13, 0.1)
+    with pytest.raises(ValueError, match="gap"):
+        fit.cover(run, report=lambda line: None)
+    assert len(calls) == fit.WALKS
+
+
+def test_a_run_without_points_fails():
+    with pytest.raises(ValueError):
+        fit.cover(lambda start, rotation: (np.zeros(1), np.zeros(1)), report=lambda line: None)
