@@ -11,7 +11,7 @@ With the bank at 0.65 of its former step, band 15 at ss sits at 5.505 GHz with 2
 - div62's edges came at 0.83, 10.16 and 18.80 ns, and the count window closed at 18.74 ns, so the run held one interval between div62 edges where the bench needs two.
 - The run before the TSPC run carries div2 as its input stage only, so div2's latches start from their balanced operating point (div-balanced-start.md). At ss in band 15 div2 took 26 oscillator periods, to 4.8 ns, to divide cleanly, with periods of 2.8, 2.9, 1.8 and 3.2 cycles before that, and every later edge of the chain came that much later. From 4.8 ns on it divided by 2 in every period, and the div250 periods read 24.01 and 24.03 cycles.
 
-No band search meets div2 in that state, since div2 runs whenever the oscillator does. The osc bench on branch tank-span-hold lets div2 run for 48 oscillator periods before it enables the TSPC stages.
+No band search meets div2 in that state, since div2 runs whenever the oscillator does. The osc bench of commit 464e76f and later lets div2 run for 48 oscillator periods before it enables the TSPC stages.
 
 A first run with that change alone (blocks_osc2_ss and blocks_osc2_tt) read 0 errors at ss and 2 at tt. With the enable low, div12's dynamic nodes had drifted, and its output moved at 2.52, 4.49 and 7.59 ns, before the enable at 8.49 ns. div62's first edge then came 1.24 ns after the enable instead of about 0.3 ns, and its third edge would have come about 0.7 ns after the window closed. Its window also holds one div250 period (24 oscillator periods) for the first edge, so it ends 24 + 96 oscillator periods and 0.8 ns after the enable.
 
@@ -27,4 +27,4 @@ In blocks_osc3 every run read 3 or 4 div250 periods of 23.98 to 24.02 oscillator
 
 ## Status
 
-These runs used the smaller bank, the varactor tap and the pulse node hold of tank-span-drift.md and inj-phase-push.md. That change, with the osc bench's divider window of this note, is kept on branch tank-span-hold and is not in the design, because with it every decision of the loop bench stepped up at every corner (loop-decision-sign.md). The committed design and benches are those signed off before it.
+These runs used the smaller bank, the varactor tap and the pulse node hold of tank-span-drift.md and inj-phase-push.md. That change, with the osc bench's divider window of this note, entered the design in commit 464e76f on main, was taken out in ce63654 because with it every decision of the loop bench stepped up at every corner (loop-decision-sign.md), and was brought back in c558bbf.

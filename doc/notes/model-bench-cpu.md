@@ -35,11 +35,11 @@ the reference frequency by 0.5 to 2.8 MHz, which moves both ends of the lock ran
 The reference frequency also moves with the tank deck's history: the same pair of runs started after another
 chain of tank runs at tt gave a reference 2.5 MHz higher and a range of +20.1 / -1.6 MHz against
 +17.4 / -3.6 MHz (loop-cpu-time.md). Both ends of the measured range were uncertain by that much. The
-reference is read, on the branch, from each pulsed run's own quiet periods after the restart's drift (model-map-reference.md).
+reference is read, since commit 2928389, from each pulsed run's own quiet periods after the restart's drift (model-map-reference.md).
 
 ## Tank loads as their input stages
 
-On the branch, the tank table, the corner's sweep and the per-pulse runs use the tank deck with reduced loads, as the osc
+Since commit 2928389, the tank table, the corner's sweep and the per-pulse runs use the tank deck with reduced loads, as the osc
 bench does (tank-bench-cpu.md). Each sampler, div2 and the buffer load the tank as their input stage, and the nets
 where they were cut are held at an operating point of the whole deck at each temperature. The pulse generator and
 the injector stay whole. You can compare the two with the fit at 27 C alone at tt, which runs the same cases in the
@@ -82,9 +82,9 @@ machine with six to eight other simulations running, schematic, one ngspice thre
 
 The fit before is that of the loop bench in the clean-clone run (loop-cpu-time.md), which ran the model bench's
 fit. Each fit after needed one pulsed run, of 219 / 204 / 221 s at tt / ss / ff. A case that needs a second or
-third walk adds about as much again for each. The bench on the branch meets its target of 8 CPU minutes at ss and ff and
+third walk adds about as much again for each. The bench of commit 2928389 meets its target of 8 CPU minutes at ss and ff and
 misses it by 40 s at tt.
 
 ## Status
 
-These runs used the smaller bank, the varactor tap and the pulse node hold of tank-span-drift.md and inj-phase-push.md. That change, with the model fit's walk, reference and reduced loads of this note, is kept on branch tank-span-hold and is not in the design, because with it every decision of the loop bench stepped up at every corner (loop-decision-sign.md). The committed design and benches are those signed off before it.
+These runs used the smaller bank, the varactor tap and the pulse node hold of tank-span-drift.md and inj-phase-push.md. That change, with the model fit's walk, reference and reduced loads of this note, entered the design in commit 464e76f on main, was taken out in ce63654 because with it every decision of the loop bench stepped up at every corner (loop-decision-sign.md), and was brought back in c558bbf.

@@ -25,7 +25,7 @@ map read +15.54 / -6.40 MHz, and the same points against 5,987.0 MHz read +13.04
 Cause: the loads' coupling nodes settle over a few ns after each restart (tank-load-settling.md), and the
 reference frequency was averaged over that drift while most pulses came after it.
 
-Fix, on branch tank-span-hold: each pulsed run toggles the front ends for three reference periods with the pulse generator's inj_en
+Fix (commit 2928389 on main): each pulsed run toggles the front ends for three reference periods with the pulse generator's inj_en
 low, reads the tank's frequency over the last two of them, and pulses from the fourth edge on. The short
 unpulsed run remains, read from its second period on, to set the first walk's period. In the same case the map
 then read +11.97 / -8.43 MHz (run fit_fitreduced_tt), against +11.06 / -9.91 MHz in the lock bench. Each pulsed
@@ -38,4 +38,4 @@ restart offset as well as the front ends' load, and it is no measure of the fron
 
 ## Status
 
-These runs used the smaller bank, the varactor tap and the pulse node hold of tank-span-drift.md and inj-phase-push.md. That change, with the quiet-window reference of this note, is kept on branch tank-span-hold and is not in the design, because with it every decision of the loop bench stepped up at every corner (loop-decision-sign.md). The committed design and benches are those signed off before it.
+These runs used the smaller bank, the varactor tap and the pulse node hold of tank-span-drift.md and inj-phase-push.md. That change, with the quiet-window reference of this note, entered the design in commit 464e76f on main, was taken out in ce63654 because with it every decision of the loop bench stepped up at every corner (loop-decision-sign.md), and was brought back in c558bbf.

@@ -8,7 +8,7 @@ The quadrature drive is two inverters behind the centre tap's node centre_n. The
 
 ## Fix
 
-On branch tank-span-hold the second stage's pull-up is 17.6 µm. The centre branch and the load on centre_n don't change, so the centre front end holds where it did.
+Since commit 6c28b58 on main the second stage's pull-up is 17.6 µm. The centre branch and the load on centre_n don't change, so the centre front end holds where it did.
 
 Hand decks of the pulse generator, the injector and both samplers, with the tank as a 6.0 GHz sine of 0.15 V a side through 30 Ω, gave the spacing of the two front ends' falling gate edges (schematic, 5 pulses, 100 steps a cycle):
 
@@ -42,4 +42,4 @@ The centre front end's hold skew misses at −40 °C at ss and at tt with or wit
 
 ## Status
 
-These runs used the smaller bank, the varactor tap and the pulse node hold of tank-span-drift.md and inj-phase-push.md. That change, with the quadrature pull-up of this note, is kept on branch tank-span-hold and is not in the design, because with it every decision of the loop bench stepped up at every corner (loop-decision-sign.md). The committed design and benches are those signed off before it.
+These runs used the smaller bank, the varactor tap and the pulse node hold of tank-span-drift.md and inj-phase-push.md. That change, with the quadrature pull-up of this note, entered the design in commit 464e76f on main, was taken out in ce63654 because with it every decision of the loop bench stepped up at every corner (loop-decision-sign.md), and was brought back in c558bbf.

@@ -23,7 +23,7 @@ Toggling at a period of (24 + 5/12) tank cycles moves the edges 5/12 of a cycle 
 
 A restart in the same case from its own settled state lifts the tank by about 4 MHz, which dies away with a time constant of about 1.8 ns. In blocks_osc2_ss the toggling run read 6001.0, 5999.3, 5998.3 and 5997.7 MHz over its first four nanoseconds, against 5996.93 MHz at the end of the idle run it started from. That run read the shift against its own first 4 ns and gave −1.11 MHz at ss and −2.36 MHz at typical (blocks_osc2_tt), where the settled idle gives +1.03 and +0.64 MHz.
 
-The osc bench on branch tank-span-hold idles the case for 36 ns from the tuning curve's state and reads the settled frequency over its last reference period. A second run starts from that state, idles 4.2 ns while the restart dies away, and toggles at the walking period. The shift is the mean over 12 periods after 3 skipped ones, against the settled idle frequency, and the sideband is read over the same 12 periods. The bench also prints the idle run's change over its last two reference periods (frontend_idle_drift_mhz) and the restart's lift (frontend_restart_mhz).
+The osc bench of commit 464e76f and later idles the case for 36 ns from the tuning curve's state and reads the settled frequency over its last reference period. A second run starts from that state, idles 4.2 ns while the restart dies away, and toggles at the walking period. The shift is the mean over 12 periods after 3 skipped ones, against the settled idle frequency, and the sideband is read over the same 12 periods. The bench also prints the idle run's change over its last two reference periods (frontend_idle_drift_mhz) and the restart's lift (frontend_restart_mhz).
 
 | Run | tt | ss | ff |
 |---|---|---|---|
@@ -38,4 +38,4 @@ So the front ends' toggling does raise the free-running frequency by 0.7 to 1.1 
 
 ## Status
 
-These runs used the smaller bank, the varactor tap and the pulse node hold of tank-span-drift.md and inj-phase-push.md. That change, with the osc bench's front-end run of this note, is kept on branch tank-span-hold and is not in the design, because with it every decision of the loop bench stepped up at every corner (loop-decision-sign.md). The committed design and benches are those signed off before it.
+These runs used the smaller bank, the varactor tap and the pulse node hold of tank-span-drift.md and inj-phase-push.md. That change, with the osc bench's front-end run of this note, entered the design in commit 464e76f on main, was taken out in ce63654 because with it every decision of the loop bench stepped up at every corner (loop-decision-sign.md), and was brought back in c558bbf.
