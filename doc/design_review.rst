@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work, by reading and arithmetic, and a second reading added C1 to C3. The first closed loop on transistors was then reviewed (S1 to S7), and so was the plan's revision after it (T1 to T5). Each row gives the failing case, its severity, the fix, and the test or run that covers it. A row whose cover is not built yet says so.
+The plan was reviewed against the specification before design work, by reading and arithmetic, and a second reading added C1 to C3. The first closed loop on transistors was then reviewed (S1 to S7), and so was the plan's revision after it (T1 to T5). The loop at every corner was reviewed next (U1 to U5), and the revision that answered it (V1 to V5). Each row gives the failing case, its severity, the fix, and the test or run that covers it. A row whose cover is not built yet says so.
 
 .. list-table::
    :header-rows: 1
@@ -90,7 +90,7 @@ The plan was reviewed against the specification before design work, by reading a
    * - S5
      - The transistor loop could show neither tracking nor a settled spur, it printed a spur from a run that slipped, and CI took 55 minutes on 8 cores.
      - serious
-     - The loop settles on the model fitted at the corner, and the transistor deck starts in lock from the settled state, 1 LSB above it, for 12 reference cycles. A run whose count is not 288 gives no phase or spur figure and fails.
+     - The loop settles on the model fitted at the corner, and the transistor deck starts in lock from the settled state, half an LSB above it (V3), for 12 reference cycles. A run whose count is not 288 gives no phase or spur figure and fails.
      - ``loop`` and ``step`` at every corner, and doc/cpu_time.md.
    * - S6
      - The lock range at ss was about 5 MHz against the ±4 MHz rows.
@@ -127,3 +127,53 @@ The plan was reviewed against the specification before design work, by reading a
      - moderate
      - The model's tank table stays in the simulator's own frame at the bench's step, and the whole deck starts its slow nodes from a settled, oscillating tank-deck run. Each decision's held voltage is compared with the model's.
      - ``loop`` at every corner (row held_error, at most 10 mV).
+   * - U1
+     - Each pulse pushes the phase at the middle of the lock range (0.157 rad at tt), so the 250 MHz spur is about −32 dBc, the range is lopsided and the phase-response zero moves about 7 ps over temperature.
+     - serious
+     - The pulse node is held from refn between pulses (0.015, −0.031 and 0.168 rad at tt, ss and ff on the lock bench). An injection-strength trim brings ff under 0.03 rad (V1).
+     - ``lock`` prints the push at the corner (push_rad) and the range each way (rows lock_up and lock_down). The push row itself comes with the strength trim, which is not built yet. ``loop`` reads the spur.
+   * - U2
+     - The DAC span was judged on the drift at code 0, where it is smallest, so dac_span read +14 to +39 MHz while the model's ramp drove the DAC to its end at every corner.
+     - serious
+     - The bank step is 0.65 of the first cut, the varactor tap's lower leg is mostly rsil and the sections are 21 µm. dac_span is the smaller placement side less half the step to the next band, from codes 0, 128 and 255 at both temperature ends.
+     - ``osc`` (row dac_span, with a known-answer test of its arithmetic), ``model`` (rows drift_centre and drift_slips).
+   * - U3
+     - No model row saw the detector's drift, and the loop's decision check read three decisions 1 LSB above the centre with the trim at 0, so it judged the hold skew rather than the detector.
+     - serious
+     - The loop's model carries the measured hold instants at the corner and ends its settle with the in-lock trim search. The transistor run starts with that trim, half an LSB above the settled code. The lock bench reads the detector 2 LSB either side of its centre with the trim that nulls it.
+     - ``lock`` (row detector_wrong at the corner and both temperature ends), ``loop`` (rows decision_sign and held_error). The model bench's drift rows on the measured detector are not built yet.
+   * - U4
+     - The model's tank table and the whole transistor deck described different tanks, 28.6, 9.7 and 33.7 MHz apart at tt, ss and ff, mostly because the table's decks drove the band bits from ideal sources while the kit buffers on the bank's switch gates rode the tank.
+     - serious
+     - Each bank switch gate sits behind a local RC of a kit resistor and a MIM. The tank decks, and so the model's table, drive the bits through loiva_top's own buffers and wire loads.
+     - ``osc`` (row bit_driver), ``loop`` (row table_offset). The map's slope from small steps at the lock point is not built yet (row model_agreement).
+   * - U5
+     - The sampler's coupling node follows the tank amplitude (55 fF onto 50 kΩ) and settles over 2 to 5 ns, so frontend_shift misses and short runs start off.
+     - moderate
+     - A stiffer bias or a buffer, with its cost to the tank's Q, and a bootstrapped track gate.
+     - Not built yet. ``osc`` (row frontend_shift) and ``sampler_timing`` (row sampler_rc) will cover it.
+   * - V1
+     - A replica-biased rail for the injector driver has no headroom at ss (Vcm + Vth is 0.95 to 1.0 V of 1.14 V) and cannot hold the strength over temperature.
+     - serious
+     - The driver stays on vdd. The switch and its dummies come in slices with their own last stages and enables, and the sequencer drops slices until the lock range that CENTRE measures falls in a window.
+     - Not built yet. ``lock`` (push and range with the trimmed strength) and ``logic`` (the strength trim's cases) will cover it.
+   * - V2
+     - The in-lock trim cancels a time skew with a voltage, which holds at one amplitude only, so a trim found cold leaves 0.47 of the half range at 125 °C at tt.
+     - serious
+     - A skew above about 1 ps is trimmed in time on the hold clock, searched in lock, and the voltage trim keeps the comparator's offset.
+     - ``lock`` prints the detector's zero at both temperature ends in units of the half range (detector_zero_end). Its row and the time trim are not built yet.
+   * - V3
+     - The spur budget left out the front ends' 250 MHz share, and the loop read its cycles a whole LSB off centre.
+     - serious
+     - Push at most 0.03 rad, the front ends' share at most −50 dBc and 0.5 MHz of detuning, −40.1 dBc in phase. The transistor run starts half an LSB above the settled code.
+     - ``loop`` (row spur), ``osc`` (row frontend_sideband).
+   * - V4
+     - Folding the phase step into the loop's run would hold CI's critical path near 50 minutes.
+     - serious
+     - Loop and step stay two benches. The step bench's transistor run starts in lock with the reference advanced 30°, so its entry is the step. The detector check uses the map runs' own held voltages.
+     - doc/cpu_time.md, from the CI run.
+   * - V5
+     - The end-temperature hold instants carry the end maps' fit error (6.5 ps between a two- and a three-harmonic fit at ff, −40 °C).
+     - serious
+     - An end's hold instant enters the model only when two fits of its map agree on the zero within 0.5 ps, and the bench prints the spread.
+     - Not built yet. ``lock`` and the model's tests will cover it.
