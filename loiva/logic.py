@@ -21,11 +21,13 @@ def wrap(words, first, width=12):
     return lines
 
 
-def cosim_lines(band, dac, trim, enables, clock="clk62", reset="rstn", samp="samp", quad="quad",
+def cosim_lines(band, dac, trim, enables, half=False, clock="clk62", reset="rstn", samp="samp", quad="quad",
                 track="track_en", ground="0", library=LIBRARY):
     """Bridges and the d_cosim instance of the logic; the first node of a vector is its top bit.
 
     band, dac and trim are the preset codes (trim in two's complement), enables maps each enable to 0 or 1.
+    half presets the integrator's fraction at one half, so that the sigma-delta dithers the DAC between dac and
+    dac + 1 from the second clock edge on.
     The outputs land on the top level's inputs band0.., dac0.., trim0.., the enables, and integ0..7 for observation.
     """
     library = Path(library)
@@ -36,7 +38,10 @@ def cosim_lines(band, dac, trim, enables, clock="clk62", reset="rstn", samp="sam
     trim_code = trim & 0x7F if -64 <= trim < 64 else None
     if trim_code is None:
         raise ValueError(f"trim = {trim} is outside -64..63")
-    presets = bits(band, 4, "band") + bits(dac, 8, "dac") + bits(trim_code, 7, "trim") + [int(enables[name]) for name in ENABLES]
+    if half not in (False, True):
+        raise ValueError(f"half = {half!r} is not True or False")
+    presets = bits(band, 4, "band") + bits(dac, 8, "dac") + bits(trim_code, 7, "trim") \
+        + [int(enables[name]) for name in ENABLES] + [int(half)]
     analog_in = [clock, reset, samp, quad, track] + ["vdd" if bit else ground for bit in presets]
     digital_in = ["d_clk", "d_rstn", "d_samp", "d_quad", "d_track"] + [f"d_preset{index}" for index in range(len(presets))]
     names = [f"band{bit}" for bit in reversed(range(4))] + [f"dac{bit}" for bit in reversed(range(8))] \

@@ -133,12 +133,16 @@ class Parameters:
 # Stimulus
 @dataclass
 class Preset:
-    """Preset wrapper (rtl/loiva_cosim.sv): fixed band, code, trim and enables, tracking from track_start."""
+    """Preset wrapper (rtl/loiva_cosim.sv): fixed band, code, trim and enables, tracking from track_start.
+
+    half starts the integrator half a code above dac, so that the sigma-delta dithers between dac and dac + 1.
+    """
 
     band: int
     dac: int
     trim: int = 0
     track_start: float = None
+    half: bool = False
     enables: dict = field(default_factory=lambda: dict(tspc_en=0, samp_en=1, inj_en=1, osc_en=1, bias_en=1))
     library: Path = PRESET_LIBRARY
 
@@ -228,7 +232,8 @@ def logic_lines(logic):
             raise ValueError(f"preset out of range: band {logic.band} dac {logic.dac} trim {logic.trim}")
         order = ("tspc_en", "samp_en", "inj_en", "osc_en", "bias_en")
         inputs = ["d_clk62", "d_rstn", "d_samp", "d_quad", "d_track"] + _bits(logic.band, 4) + _bits(logic.dac, 8) \
-            + _bits(logic.trim & 0x7F, 7) + ["hi" if logic.enables[name] else "lo" for name in order]
+            + _bits(logic.trim & 0x7F, 7) + ["hi" if logic.enables[name] else "lo" for name in order] \
+            + ["hi" if logic.half else "lo"]
         outputs = [f"d_{name}" for name in codes] + [f"d_integ{bit}" for bit in reversed(range(8))]
     elif isinstance(logic, Sequence):
         inputs = ["d_clk62", "d_rstn", "d_samp", "d_quad", "d_div62", "d_lol_clear"]
@@ -437,8 +442,11 @@ def deck_text(parameters, stimulus, label, saves):
     # nodes are set here and the codes arrive one logic delay into the run.
     if not sequence:
         running = logic.enables["osc_en"] and logic.enables["bias_en"]
+        vtune = p.vdac.vtune[logic.dac]
+        if logic.half:
+            vtune = (vtune + p.vdac.vtune[min(logic.dac + 1, 255)]) / 2
         lines += ["* settled start at the preset code",
-                  f".ic v(vtune)={p.vdac.vtune[logic.dac]:.9g} v(amplitude)={1 if running else 0}", ""]
+                  f".ic v(vtune)={vtune:.9g} v(amplitude)={1 if running else 0}", ""]
 
     # analysis
     lines += [

@@ -6,35 +6,52 @@
 // In the d_cosim instance the first node is the most significant bit.
 //
 // inputs   bits   outputs  bits
-// clk      28     band     31:28
-// rstn     27     dac      27:20
-// samp     26     trim     19:13
-// quad     25     tspc_en  12
-// track_en 24     samp_en  11
-// band     23:20  inj_en   10
-// dac      19:12  osc_en   9
-// trim     11:5   bias_en  8
-// enables  4:0    integ    7:0 (bits 7:0 of the integrator)
+// clk      29     band     31:28
+// rstn     28     dac      27:20
+// samp     27     trim     19:13
+// quad     26     tspc_en  12
+// track_en 25     samp_en  11
+// band     24:21  inj_en   10
+// dac      20:13  osc_en   9
+// trim     12:6   bias_en  8
+// enables  5:1    integ    7:0 (bits 7:0 of the integrator)
+// half     0
+//
+// The shim fills the vector from its top bit and leaves bits with no node at
+// zero, so an instance with the 29 nodes of the wrapper before half runs with
+// half low.
 
 module loiva_cosim (
-    input  logic [28:0] inputs,
+    input  logic [29:0] inputs,
     output logic [31:0] outputs
 );
 
+    logic        clk;
+    logic        rstn;
+    logic        half;
     logic [18:0] integ;
+    logic [7:0]  logic_dac;
     logic [2:0]  state;
     logic        lock;
     logic        lol;
     logic        lol_cause;
     logic        steady;
     logic        fail;
+    logic [19:0] raised_sum;
+    logic [18:0] raised;
+    logic [7:0]  half_code;
+    logic [1:0]  primed;
+
+    assign clk  = inputs[29];
+    assign rstn = inputs[28];
+    assign half = inputs[0];
 
     // Forced codes only: the sequencer stays idle, so its lengths are never read.
     loiva_logic logic_core (
-        .clk            (inputs[28]),
-        .rstn           (inputs[27]),
-        .samp           (inputs[26]),
-        .quad           (inputs[25]),
+        .clk            (clk),
+        .rstn           (rstn),
+        .samp           (inputs[27]),
+        .quad           (inputs[26]),
         .div62          (1'b0),
         .run            (1'b0),
         .skip_search    (1'b0),
@@ -52,13 +69,13 @@ module loiva_cosim (
         .lock_windows   (5'd0),
         .lock_balance   (8'd0),
         .end_hold       (12'd0),
-        .track_en       (inputs[24]),
-        .preset_band    (inputs[23:20]),
-        .preset_dac     (inputs[19:12]),
-        .preset_trim    (inputs[11:5]),
-        .preset_en      (inputs[4:0]),
+        .track_en       (inputs[25]),
+        .preset_band    (inputs[24:21]),
+        .preset_dac     (inputs[20:13]),
+        .preset_trim    (inputs[12:6]),
+        .preset_en      (inputs[5:1]),
         .band           (outputs[31:28]),
-        .dac            (outputs[27:20]),
+        .dac            (logic_dac),
         .trim           (outputs[19:13]),
         .tspc_en        (outputs[12]),
         .samp_en        (outputs[11]),
@@ -74,7 +91,29 @@ module loiva_cosim (
         .fail           (fail)
     );
 
-    assign outputs[7:0] = integ[7:0];
+    // Half a code above the integrator
+    // The logic presets its fraction only from the sequencer, so with half the
+    // wrapper adds half a code to the integrator ahead of a sigma-delta of its
+    // own, which dithers the DAC between the code and the code above.
+    assign raised_sum = {1'b0, integ} + {9'b0, half, 10'b0};
+    assign raised     = raised_sum[19] ? '1 : raised_sum[18:0];
+
+    loiva_sigma_delta half_sigma_delta (
+        .clk   (clk),
+        .rstn  (rstn),
+        .value (raised),
+        .code  (half_code)
+    );
+
+    // The integrator loads the preset on the first edge and the sigma-delta
+    // reads it on the second, so the preset code stands until then.
+    always_ff @(posedge clk or negedge rstn) begin
+        if (!rstn) primed <= '0;
+        else primed <= {primed[0], 1'b1};
+    end
+
+    assign outputs[27:20] = (half && primed[1]) ? half_code : logic_dac;
+    assign outputs[7:0]   = integ[7:0];
 
     // outputs without a d_cosim bit
     logic unused;

@@ -38,6 +38,21 @@ def test_twice_the_strength_decays_faster(tmp_path):
     assert ratio == pytest.approx(0.2, abs=0.03)
 
 
+# preset half a code above
+def test_half_dithers_the_code_between_two_codes(tmp_path):
+    codes = {}
+    for half in (False, True):
+        stimulus = model.Stimulus(stop=200e-9, logic=model.Preset(band=8, dac=128, half=half), max_step=0.5e-9,
+                                  sample=0.5e-9)
+        result = model.run(parameters(0.0), stimulus, tmp_path, f"half_{int(half)}")
+        time = result.waves["time"]
+        # eight clocks of 16 ns after the preset has loaded
+        codes[half] = result.waves["v(code)"][(time >= 64e-9) & (time < 192e-9)]
+    assert np.mean(codes[False]) == pytest.approx(128.0, abs=0.01)
+    assert np.mean(codes[True]) == pytest.approx(128.5, abs=0.05)
+    assert set(np.round(codes[True])) == {128.0, 129.0}
+
+
 # lock point
 def test_fast_tank_locks_ahead_of_the_pulse(tmp_path):
     pulse_map = parameters(0.0).adler.pulse_map

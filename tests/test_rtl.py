@@ -19,6 +19,7 @@ UNIT_BENCHES = {
     "tb_loiva_edge_counter": ["loiva_edge_counter.sv"],
     "tb_loiva_trim_search": ["loiva_trim_search.sv"],
     "tb_loiva_lock_detect": ["loiva_lock_detect.sv"],
+    "tb_loiva_cosim": ["loiva_cosim.sv", *SOURCES],
 }
 
 
@@ -49,7 +50,7 @@ def mutant(tmp_path, name, old, new):
     """A copy of rtl/ with one slip in one file."""
     folder = tmp_path / "rtl"
     folder.mkdir()
-    for source in SOURCES:
+    for source in [*SOURCES, "loiva_cosim.sv"]:
         shutil.copy(RTL / source, folder / source)
     text = (folder / name).read_text()
     assert text.count(old) == 1, f"{old!r} is not unique in {name}"
@@ -111,6 +112,20 @@ def test_majority_polarity_fails(tmp_path):
     assert "PASS" not in output
 
 
+def test_half_without_effect_fails(tmp_path):
+    folder = mutant(tmp_path, "loiva_cosim.sv", "(half && primed[1]) ? half_code : logic_dac", "logic_dac")
+    code, output = run_bench("tb_loiva_cosim", folder, tmp_path, UNIT_BENCHES["tb_loiva_cosim"])
+    assert code != 0
+    assert "PASS" not in output
+
+
+def test_quarter_for_half_fails(tmp_path):
+    folder = mutant(tmp_path, "loiva_cosim.sv", "{9'b0, half, 10'b0}", "{10'b0, half, 9'b0}")
+    code, output = run_bench("tb_loiva_cosim", folder, tmp_path, UNIT_BENCHES["tb_loiva_cosim"])
+    assert code != 0
+    assert "PASS" not in output
+
+
 def test_yosys_synthesis():
     script = ("read_slang --top loiva_logic " + " ".join(f"rtl/{name}" for name in SOURCES)
               + "; synth -top loiva_logic; stat")
@@ -168,3 +183,44 @@ def test_cosim_smoke(tmp_path):
     for name, value in expected.items():
         assert name in figures, f"{name} missing"
         assert float(figures[name]) == value, f"{name} = {figures[name]}"
+
+
+def wrapper_inputs():
+    """Width of the preset wrapper's input vector."""
+    found = re.search(r"input\s+logic\s+\[(\d+):0\]\s+inputs", (RTL / "loiva_cosim.sv").read_text())
+    assert found, "no input vector in loiva_cosim.sv"
+    return int(found[1]) + 1
+
+
+def instance_nodes(lines, name):
+    """Nodes of the first vector of the instance line that starts with name."""
+    text = " ".join(line.lstrip("+ ") if line.startswith("+") else f"\n{line}" for line in lines)
+    found = re.search(rf"^{name} \[ ([^\]]*) \]", text, re.M)
+    assert found, f"no {name} instance"
+    return found[1].split()
+
+
+def test_cosim_lines_put_half_in_the_last_bit(tmp_path):
+    from loiva.logic import ENABLES, cosim_lines
+
+    library = tmp_path / "loiva_cosim.so"
+    library.write_text("")
+    enables = {name: 1 for name in ENABLES}
+    for half, level in ((True, "vdd"), (False, "0")):
+        nodes = instance_nodes(cosim_lines(8, 100, -3, enables, half=half, library=library), "alogic_in")
+        assert len(nodes) == wrapper_inputs() <= 32
+        assert nodes[-1] == level
+        assert nodes[5:17] == ["vdd", "0", "0", "0", "0", "vdd", "vdd", "0", "0", "vdd", "0", "0"]
+    with pytest.raises(ValueError):
+        cosim_lines(8, 100, -3, enables, half="yes", library=library)
+
+
+def test_model_preset_puts_half_in_the_last_bit(tmp_path):
+    from loiva import model
+
+    library = tmp_path / "loiva_cosim.so"
+    library.write_text("")
+    for half, level in ((True, "hi"), (False, "lo")):
+        nodes = instance_nodes(model.logic_lines(model.Preset(band=8, dac=100, half=half, library=library)), "alogic")
+        assert len(nodes) == wrapper_inputs()
+        assert nodes[-1] == level
