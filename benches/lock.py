@@ -24,6 +24,7 @@ END_PULSES = 8
 ENDS = (-40.0, 125.0)
 LAST_EDGE = 0.45e-9
 QUIET_MARGIN = 0.015
+DETECTOR_CODES = 2
 
 
 def environment():
@@ -128,7 +129,7 @@ def measure_map(deck, folder, vdd, temp, pulses, tally):
                 zero_ps=-theta_mid / omega * 1e12, centre_ps=centre_fit[1] / omega * 1e12,
                 quad_ps=quad_fit[1] / omega * 1e12, skew_ps=skew / omega * 1e12, skew_mv=skew_volts * 1e3,
                 quad_delay_ps=(quad_fit[1] - centre_fit[1]) / omega * 1e12, gain=centre_fit[0] / tank,
-                width_ps=float(np.mean(widths)), points=len(theta))
+                width_ps=float(np.mean(widths)), points=len(theta), centre_fit=centre_fit, quad_fit=quad_fit)
 
 
 def report(result, main):
@@ -152,6 +153,39 @@ def report(result, main):
     print(f"quad_delay_ps = {result['quad_delay_ps']:.2f}")
 
 
+def detector(results):
+    """Decisions 2 codes either side of the lock centre at each temperature, with the corner's trim.
+
+    Returns the count of wrong decisions, the detector's zero at each temperature end placed (half
+    lock ranges) and the reasons that the others can't be placed.
+    """
+    corner = results[0]
+    null = lock.centre_null(corner["coefficients"], corner["centre_fit"])
+    print(f"detector trim at {corner['temp']:+.0f}C nulls {null * 1e3:+.2f} mV of centre held voltage")
+    wrong = 0
+    for result in results:
+        tag = f"{result['temp']:+.0f}C"
+        centre, half = lock.lock_centre(result["coefficients"])
+        for side in lock.detector_sides(result["coefficients"], result["centre_fit"], result["quad_fit"], null,
+                                        DETECTOR_CODES, lock.CODE_STEP):
+            name = "fast" if side["side"] > 0 else "slow"
+            verdict = "right" if side["wrong"] == 0 else f"wrong ({side['wrong']})"
+            print(f"detector at {tag}, {DETECTOR_CODES} LSB {name}: detuning {side['detuning'] / 1e6:+.3f} MHz "
+                  f"(centre {centre / 1e6:+.3f}, half range {half / 1e6:.3f}), theta {side['theta']:+.4f} rad, "
+                  f"centre held {side['centre'] * 1e3:+.2f} mV after trim, quad held {side['quad'] * 1e3:+.2f} mV, "
+                  f"samp {side['samp']} quad {side['quad_bit']} e {side['e']}: {verdict}")
+            wrong += side["wrong"]
+    by_temp = {round(result["temp"]): result for result in results}
+    zeros, failures = {}, []
+    for end, name in zip(ENDS, ("cold", "hot")):
+        result = by_temp[round(end)]
+        try:
+            zeros[name] = lock.detector_zero(result["coefficients"], result["centre_fit"], null)
+        except ValueError as error:
+            failures.append(f"{result['temp']:+.0f}C: {error}")
+    return wrong, zeros, failures
+
+
 def main():
     header, netlist, folder, vdd, temp = environment()
     deck = lock.MapDeck(header, netlist, vdd)
@@ -169,10 +203,22 @@ def main():
     by_temp = {round(result["temp"]): result for result in results}
     cold, hot = by_temp[round(ENDS[0])], by_temp[round(ENDS[1])]
     print(f"hold_drift_ps = {abs(hot['skew_ps'] - cold['skew_ps']):.2f}")
+    try:
+        wrong, zeros, failures = detector(results)
+    except ValueError as error:
+        wrong, zeros, failures = None, {}, [f"detector check: {error}"]
+    if wrong is not None:
+        print(f"detector_wrong = {wrong}")
+    for name, zero in zeros.items():
+        print(f"detector_zero_end_{name} = {zero:.4f}")
+    if not failures:
+        print(f"detector_zero_end = {abs(lock.largest(list(zeros.values()))):.4f}")
     seconds = sum(seconds for seconds, _ in tally)
     points = sum(points for _, points in tally)
     print(f"steps = {points}")
     print(f"cpu_s = {seconds + clock.process_time() - began:.0f}")
+    if failures:
+        sys.exit("lock: " + "; ".join(failures))
 
 
 if __name__ == "__main__":

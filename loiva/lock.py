@@ -25,6 +25,8 @@ RESET_RELEASE = 0.5e-9
 HOLD_READ = 70e-12
 WALK = 17 / 12
 KICK = 5e-3
+# The plan's tuning DAC code step near 6.0 GHz: about 190 MHz over 255 codes.
+CODE_STEP = 0.75e6
 SAMPLERS = ("xsamp", "xquad")
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|can't find|could not find",
                    re.M)
@@ -209,6 +211,187 @@ def hold_skew(theta_mid, fit, tank_amplitude):
     skew = float(np.angle(np.exp(1j * (theta_mid + phase))))
     held = offset + amplitude * np.sin(theta_mid + phase)
     return skew, held * tank_amplitude / amplitude
+
+
+# detector sign at either side of the lock centre
+
+def _checked_map(coefficients):
+    coefficients = np.asarray(coefficients, dtype=float)
+    if coefficients.ndim != 1 or len(coefficients) < 3 or len(coefficients) % 2 == 0:
+        raise ValueError("map coefficients must be c, a_1, b_1, ... as fit_map gives them")
+    if not np.all(np.isfinite(coefficients)):
+        raise ValueError("non-finite map coefficient")
+    return coefficients
+
+
+def _checked_fit(fit, name):
+    try:
+        amplitude, phase, offset = (float(value) for value in fit)
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"{name}: needs (amplitude, phase, offset) as held_phase gives them") from error
+    if not (np.isfinite(amplitude) and np.isfinite(phase) and np.isfinite(offset)) or amplitude <= 0:
+        raise ValueError(f"{name}: garbled held-voltage fit {fit}")
+    return amplitude, phase, offset
+
+
+def held_at(fit, theta):
+    """Held voltage at tank phase theta (rad) from held_phase's fit."""
+    amplitude, phase, offset = _checked_fit(fit, "held curve")
+    return offset + amplitude * np.sin(np.asarray(theta, dtype=float) + phase)
+
+
+def _slope(coefficients, theta):
+    harmonics = (len(coefficients) - 1) // 2
+    total = 0.0
+    for m in range(1, harmonics + 1):
+        sine, cosine = coefficients[2 * m - 1], coefficients[2 * m]
+        total = total + 2 * m * (sine * np.cos(2 * m * theta) - cosine * np.sin(2 * m * theta))
+    return total
+
+
+def _bisect(function, low, high, count=80):
+    """Root of function between low and high, where it changes sign."""
+    below = function(low)
+    if below == 0:
+        return low
+    for _ in range(count):
+        middle = (low + high) / 2
+        value = function(middle)
+        if value == 0:
+            return middle
+        if (value > 0) == (below > 0):
+            low, below = middle, value
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def lock_branch(coefficients):
+    """Phases (rad) that bound the rising branch of the map through the middle of the lock range.
+
+    Along it g rises from its smallest to its largest value, so each detuning inside the range has
+    one lock point there. Returns (low, high, theta_mid).
+    """
+    coefficients = _checked_map(coefficients)
+    _, _, theta_mid, _ = lock_range(coefficients)
+    step = np.pi / GRID
+    offsets = np.arange(1, GRID // 2 + 1) * step
+    above = theta_mid + offsets
+    below = theta_mid - offsets
+    falling_above = np.flatnonzero(_slope(coefficients, above) <= 0)
+    falling_below = np.flatnonzero(_slope(coefficients, below) <= 0)
+    high = above[falling_above[0]] if len(falling_above) else above[-1]
+    low = below[falling_below[0]] if len(falling_below) else below[-1]
+    return float(low), float(high), theta_mid
+
+
+def lock_point(coefficients, detuning, f_ref=F_REF):
+    """Stable lock phase (rad) of a tank that free-runs detuning (Hz) above 24 x fref.
+
+    In steady state each pulse takes back the phase that the detuning adds over one reference
+    period, g(theta) = 2 pi detuning / f_ref, on the rising branch through the middle of the range.
+    """
+    coefficients = _checked_map(coefficients)
+    if not np.isfinite(detuning) or not f_ref > 0:
+        raise ValueError("detuning and reference frequency must be finite, the frequency positive")
+    low, high, _ = lock_branch(coefficients)
+    target = 2 * np.pi * detuning / f_ref
+    bottom, top = evaluate(coefficients, low)[0], evaluate(coefficients, high)[0]
+    if not bottom < target < top:
+        raise ValueError(f"detuning {detuning / 1e6:+.3f} MHz lies outside the lock range")
+    return float(_bisect(lambda theta: evaluate(coefficients, theta)[0] - target, low, high))
+
+
+def lock_centre(coefficients, f_ref=F_REF):
+    """Detuning (Hz) at the middle of the lock range and half the range (Hz)."""
+    up, down, _, _ = lock_range(_checked_map(coefficients), f_ref)
+    return (up - down) / 2, (up + down) / 2
+
+
+def centre_null(coefficients, centre_fit):
+    """Centre held voltage at the middle of the lock range, which the trim at that temperature nulls."""
+    _, _, theta_mid, _ = lock_range(_checked_map(coefficients))
+    return float(held_at(centre_fit, theta_mid))
+
+
+def decisions(centre, quad):
+    """Comparator decisions from held voltages in the frame of outp - outn, as read_held's callers keep them.
+
+    The centre sampler reads outn - outp and the quad sampler outp - outn, as wired in loiva_top, and
+    each gives 1 when its input is positive. Returns (samp, quad, e) with e = samp XOR quad.
+    """
+    if not (np.isfinite(centre) and np.isfinite(quad)):
+        raise ValueError("non-finite held voltage")
+    samp = int(-centre > 0)
+    quadrature = int(quad > 0)
+    return samp, quadrature, samp ^ quadrature
+
+
+def right_decisions(side):
+    """Decisions (samp, quad, e) that a tank faster (side +1) or slower (side -1) than the lock centre must give.
+
+    At the lock point by the rising zero crossing of outp - outn, which lock_range picks, a fast tank
+    sits past the zero at the centre hold (samp 0) and near its positive peak at the quad hold (quad 1).
+    """
+    if side not in (1, -1):
+        raise ValueError("side must be +1 (fast) or -1 (slow)")
+    return (0, 1, 1) if side > 0 else (1, 1, 0)
+
+
+def detector_sides(coefficients, centre_fit, quad_fit, null, codes=2, code_step=None, f_ref=F_REF):
+    """Decisions codes x code_step either side of the lock centre, the centre held voltage less null.
+
+    Returns one dict a side, slow first: side, detuning (Hz, against 24 x fref), theta (rad), centre
+    and quad (held V, centre less null), samp, quad_bit, e and wrong (the count of samp and quad
+    decisions of the wrong sign, 0 to 2).
+    """
+    code_step = CODE_STEP if code_step is None else code_step
+    if not (np.isfinite(null) and code_step > 0 and codes > 0):
+        raise ValueError("null must be finite, codes and code step positive")
+    centre_detuning, _ = lock_centre(coefficients, f_ref)
+    sides = []
+    for side in (-1, 1):
+        detuning = centre_detuning + side * codes * code_step
+        theta = lock_point(coefficients, detuning, f_ref)
+        centre = float(held_at(centre_fit, theta)) - null
+        quad = float(held_at(quad_fit, theta))
+        samp, quad_bit, error = decisions(centre, quad)
+        right_samp, right_quad, _ = right_decisions(side)
+        wrong = int(samp != right_samp or centre == 0) + int(quad_bit != right_quad or quad == 0)
+        sides.append(dict(side=side, detuning=detuning, theta=theta, centre=centre, quad=quad, samp=samp,
+                          quad_bit=quad_bit, e=error, wrong=wrong))
+    return sides
+
+
+def detector_zero(coefficients, centre_fit, null, f_ref=F_REF):
+    """Where the trimmed centre held voltage crosses zero, against the lock centre, in half lock ranges.
+
+    The zero is the one on the map's rising branch nearest the middle of the range; positive means a
+    detuning above the lock centre. A held curve with no zero inside the lock range raises.
+    """
+    coefficients = _checked_map(coefficients)
+    _checked_fit(centre_fit, "centre held curve")
+    if not np.isfinite(null):
+        raise ValueError("non-finite null")
+    low, high, theta_mid = lock_branch(coefficients)
+    grid = np.linspace(low, high, GRID + 1)
+    values = held_at(centre_fit, grid) - null
+    changes = np.flatnonzero(np.sign(values[:-1]) != np.sign(values[1:]))
+    if len(changes) == 0:
+        raise ValueError("the trimmed centre held voltage has no zero inside the lock range")
+    index = changes[np.argmin(np.abs(grid[changes] - theta_mid))]
+    theta = _bisect(lambda angle: float(held_at(centre_fit, angle)) - null, grid[index], grid[index + 1])
+    centre_detuning, half = lock_centre(coefficients, f_ref)
+    detuning = evaluate(coefficients, theta)[0] * f_ref / (2 * np.pi)
+    return float((detuning - centre_detuning) / half)
+
+
+def largest(values):
+    """The value of largest magnitude, with its sign."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or len(values) == 0 or not np.all(np.isfinite(values)):
+        raise ValueError("need finite values to pick the largest")
+    return float(values[np.argmax(np.abs(values))])
 
 
 def reference_period(f_tank, walk=WALK):

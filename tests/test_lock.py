@@ -198,3 +198,140 @@ def test_operating_point_parse():
         lock.parse_operating_point("xsamp.tail = 0.36\n")
     with pytest.raises(lock.SimulationError):
         lock.parse_operating_point("xsamp.tail = 0.36\nxquad.tail = high\n")
+
+
+# detector sign either side of the lock centre
+
+SCALE = 250e6 / (2 * np.pi)
+# g = 0.05 + 0.25 sin 2 theta: lock centre 0.05 SCALE above 24 x fref, half range 0.25 SCALE
+MAP = [0.05, 0.25, 0.0]
+# 2 codes of 0.75 MHz take 2 pi 1.5 MHz / 250 MHz a period, so sin 2 theta = +-0.0377 / 0.25
+THETA_TWO_CODES = 0.5 * np.arcsin(2 * np.pi * 1.5e6 / 250e6 / 0.25)
+CENTRE = (0.3, -0.05, 0.01)
+QUAD = (0.4, 1.6, 0.0)
+
+
+def test_lock_point_of_a_known_map_in_both_directions():
+    centre, half = lock.lock_centre(MAP)
+    assert centre == pytest.approx(0.05 * SCALE, rel=1e-3)
+    assert half == pytest.approx(0.25 * SCALE, rel=1e-3)
+    assert lock.lock_point(MAP, centre + 1.5e6) == pytest.approx(THETA_TWO_CODES, abs=1e-4)
+    assert lock.lock_point(MAP, centre - 1.5e6) == pytest.approx(-THETA_TWO_CODES, abs=1e-4)
+
+
+def test_lock_point_outside_the_range_fails():
+    with pytest.raises(ValueError):
+        lock.lock_point(MAP, 0.31 * SCALE)
+    with pytest.raises(ValueError):
+        lock.lock_point(MAP, -0.21 * SCALE)
+    with pytest.raises(ValueError):
+        lock.lock_point(MAP, np.nan)
+
+
+def test_decisions_follow_the_wiring():
+    # fast tank: outp - outn positive at both holds, so the centre sampler (outn - outp) gives 0
+    assert lock.decisions(0.01, 0.3) == (0, 1, 1)
+    assert lock.decisions(-0.01, 0.3) == (1, 1, 0)
+    assert lock.decisions(0.01, -0.3) == (0, 0, 0)
+    assert lock.right_decisions(1) == (0, 1, 1)
+    assert lock.right_decisions(-1) == (1, 1, 0)
+    with pytest.raises(ValueError):
+        lock.right_decisions(0)
+    with pytest.raises(ValueError):
+        lock.decisions(np.nan, 0.3)
+
+
+def test_trimmed_detector_at_the_corner_is_right_both_ways():
+    null = lock.centre_null(MAP, CENTRE)
+    assert null == pytest.approx(0.01 + 0.3 * np.sin(-0.05), abs=1e-6)
+    slow, fast = lock.detector_sides(MAP, CENTRE, QUAD, null)
+    assert (slow["side"], fast["side"]) == (-1, 1)
+    assert fast["detuning"] - slow["detuning"] == pytest.approx(3.0e6)
+    assert fast["theta"] == pytest.approx(THETA_TWO_CODES, abs=1e-4)
+    expected = 0.3 * (np.sin(THETA_TWO_CODES - 0.05) - np.sin(-0.05))
+    assert fast["centre"] == pytest.approx(expected, abs=1e-6)
+    assert (fast["samp"], fast["quad_bit"], fast["e"], fast["wrong"]) == (0, 1, 1, 0)
+    assert (slow["samp"], slow["quad_bit"], slow["e"], slow["wrong"]) == (1, 1, 0, 0)
+
+
+def test_drifted_hold_is_wrong_on_the_fast_side_only():
+    # the end holds 0.1 rad earlier than the corner, whose null it keeps
+    null = lock.centre_null(MAP, CENTRE)
+    slow, fast = lock.detector_sides(MAP, (0.3, -0.15, 0.01), QUAD, null)
+    assert (fast["samp"], fast["e"], fast["wrong"]) == (1, 0, 1)
+    assert (slow["samp"], slow["e"], slow["wrong"]) == (1, 0, 0)
+
+
+def test_swapped_polarity_is_caught():
+    # the centre held voltage read without the sampler's inversion
+    inverted = (0.3, -0.05 + np.pi, -0.01)
+    null = lock.centre_null(MAP, inverted)
+    assert sum(side["wrong"] for side in lock.detector_sides(MAP, inverted, QUAD, null)) == 2
+    # the quad read the other way round
+    null = lock.centre_null(MAP, CENTRE)
+    flipped = (0.4, 1.6 + np.pi, 0.0)
+    sides = lock.detector_sides(MAP, CENTRE, flipped, null)
+    assert [side["wrong"] for side in sides] == [1, 1]
+    assert [side["e"] for side in sides] == [1, 0]
+
+
+def test_swapped_detuning_sign_is_caught():
+    null = lock.centre_null(MAP, CENTRE)
+    slow, fast = lock.detector_sides(MAP, CENTRE, QUAD, null)
+    assert slow["theta"] < fast["theta"]
+    assert slow["detuning"] < lock.lock_centre(MAP)[0] < fast["detuning"]
+    # held curves taken against -theta, as a fast tank put before the zero would give: the quad near
+    # its peak keeps its sign, the centre decision turns on both sides
+    mirrored_centre = (0.3, np.pi + 0.05, 0.01)
+    mirrored_quad = (0.4, np.pi - 1.6, 0.0)
+    sides = lock.detector_sides(MAP, mirrored_centre, mirrored_quad, lock.centre_null(MAP, mirrored_centre))
+    assert [side["wrong"] for side in sides] == [1, 1]
+    assert [side["samp"] for side in sides] == [0, 1]
+
+
+def test_detector_zero_of_a_known_skew():
+    # the end's hold is 0.1 rad earlier: held(theta) = null at theta = 0.1, g(0.1) = 0.05 + 0.25 sin 0.2
+    null = lock.centre_null(MAP, CENTRE)
+    zero = lock.detector_zero(MAP, (0.3, -0.15, 0.01), null)
+    assert zero == pytest.approx(np.sin(0.2), abs=1e-4)
+    assert lock.detector_zero(MAP, (0.3, 0.05, 0.01), null) == pytest.approx(-np.sin(0.2), abs=1e-4)
+    assert lock.detector_zero(MAP, CENTRE, null) == pytest.approx(0.0, abs=1e-4)
+
+
+def test_detector_without_a_zero_fails():
+    null = lock.centre_null(MAP, CENTRE)
+    with pytest.raises(ValueError):
+        lock.detector_zero(MAP, (0.3, -0.05, 0.5), null)
+    # a zero that lies beyond the lock range
+    with pytest.raises(ValueError):
+        lock.detector_zero(MAP, (0.3, -0.05 - 1.2, 0.01), null)
+
+
+def test_detector_with_garbled_inputs_fails():
+    null = lock.centre_null(MAP, CENTRE)
+    with pytest.raises(ValueError):
+        lock.detector_sides([], CENTRE, QUAD, null)
+    with pytest.raises(ValueError):
+        lock.detector_sides([0.05, np.nan, 0.0], CENTRE, QUAD, null)
+    with pytest.raises(ValueError):
+        lock.detector_sides(MAP, (0.3, np.nan, 0.01), QUAD, null)
+    with pytest.raises(ValueError):
+        lock.detector_sides(MAP, CENTRE, (0.4, 1.6), null)
+    with pytest.raises(ValueError):
+        lock.detector_sides(MAP, CENTRE, QUAD, np.nan)
+    with pytest.raises(ValueError):
+        lock.detector_zero(MAP, (-0.3, -0.05, 0.01), null)
+    with pytest.raises(ValueError):
+        lock.centre_null([0.05, 0.25], CENTRE)
+
+
+@pytest.mark.parametrize("values", [(0.12, -0.3), (-0.3, 0.12)])
+def test_largest_picks_the_larger_magnitude_in_both_orders(values):
+    assert lock.largest(values) == pytest.approx(-0.3)
+
+
+def test_largest_of_nothing_fails():
+    with pytest.raises(ValueError):
+        lock.largest([])
+    with pytest.raises(ValueError):
+        lock.largest([0.1, np.nan])
