@@ -39,14 +39,18 @@ The oscillator's coverage, the DAC's resolution and the sampler's matching are m
 
 ## Running it
 
-The project needs the machine's sign-off command `signoff`, which judges every row of the specification. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs the machine's sign-off command `signoff`, which judges every row of the specification. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, and it exits 0. SIGNOFF FAIL exits 1.
 
 Two commands do all the set-up on a fresh machine and run the work.
 
-| Command | What it does |
-|---|---|
-| `make loop` | builds the logic for d_cosim and the model, and runs the `loop` bench at the typical corner, printing its figures |
-| `make test` | what CI runs: installs the Python packages, builds everything from source, runs pytest and `signoff run` on each configuration in signoff/, and prints signoff/pending (doc/cpu_time.md gives its CPU time) |
+| Command | What it does | Time |
+|---|---|---|
+| `make loop` | builds the logic for d_cosim and the model, and runs the `loop` bench at the typical corner | about 20 minutes on one core |
+| `make test` | what CI runs: installs the Python packages, builds everything from source, runs pytest and `signoff run` on each configuration in signoff/, and prints signoff/pending | 40 to 70 minutes on 8 cores (doc/cpu_time.md) |
+
+A bench prints nothing on the terminal until it ends. While it runs, its own output grows in build/signoff/loiva/spec/BENCH/CORNER/command.log (for `make loop`, build/signoff/loiva/spec/loop/tt/command.log), beside the decks and logs of its ngspice runs. When it ends, `signoff sim` prints every figure and each row's verdict.
+
+`signoff sim` exits 1 whenever a row misses, pending or not, so `make loop` ends in make's "Error 1" after a complete run while the spur row misses. That is the row's verdict, not a broken build: read the figures above it, and signoff/pending for the rows that are known to miss. A bench that fails to run prints its own error and leaves no figures.
 
 ## Repository
 
