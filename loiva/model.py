@@ -130,6 +130,40 @@ class Parameters:
         return frequency + (self.tank.tspc_shift if tspc else 0.0) - HARMONIC * self.reference
 
 
+# Centre sampler in lock
+TRIM_LOW = -64
+TRIM_BITS = 7
+
+
+def _between(pair, share):
+    return pair[0] + share * (pair[1] - pair[0])
+
+
+def centre_decision(parameters, theta, temperature, trim):
+    """The centre sampler's decision, as bdecide_centre makes it with the tank running: 1 where
+    -A sin(theta + centre_phase) + centre_offset - trim_step trim > 0, so a positive trim raises its threshold."""
+    if not (np.isfinite(theta) and np.isfinite(temperature)):
+        raise ValueError(f"theta {theta} and temperature {temperature} must be finite")
+    samplers = parameters.samplers
+    low, high = parameters.tank.temperatures
+    share = (temperature - low) / (high - low)
+    held = _between(samplers.amplitude, share) * np.sin(theta + _between(samplers.centre_phase, share))
+    return bool(-held + _between(samplers.centre_offset, share) - samplers.trim_step * trim > 0)
+
+
+def in_lock_trim(parameters, theta, temperature):
+    """Trim code (-64..63) that the in-lock search (rtl/loiva_trim_search.sv) reaches with the tank phase at the
+    pulse held at theta (rad): a successive approximation from the top bit of the offset-binary code, each trial
+    bit kept where the centre decision is 1. It ends on the highest code whose decision is still 1, the code
+    below the decision's change of sign, or on an end code when the change lies beyond the range."""
+    code = 0
+    for bit in reversed(range(TRIM_BITS)):
+        trial = code | (1 << bit)
+        if centre_decision(parameters, theta, temperature, trial + TRIM_LOW):
+            code = trial
+    return code + TRIM_LOW
+
+
 # Stimulus
 @dataclass
 class Preset:

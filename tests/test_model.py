@@ -68,6 +68,68 @@ def test_slow_tank_locks_behind_the_pulse(tmp_path):
     assert result.at("v(phase)", 59e-9) == pytest.approx(-0.5 * np.arcsin(0.5), abs=2e-3)
 
 
+# in-lock trim
+def skewed(held, offset=0.0, amplitude=0.4):
+    """parameters(0) whose centre sampler holds held (V) at theta = 0, on a 2 mV trim step."""
+    found = parameters(0.0)
+    found.samplers = model.Samplers(amplitude=amplitude, centre_phase=float(np.arcsin(held / amplitude)),
+                                    centre_offset=offset, trim_step=2e-3)
+    return found
+
+
+def test_in_lock_trim_cancels_a_known_skew():
+    # -19 mV - 2 mV x trim stays positive up to trim -10
+    assert model.in_lock_trim(skewed(19e-3), 0.0, 27.0) == -10
+    assert model.in_lock_trim(skewed(-19e-3), 0.0, 27.0) == 9
+
+
+def test_in_lock_trim_follows_phase_and_offset():
+    found = skewed(0.0)
+    found.samplers.centre_phase = (-0.05, -0.05)
+    # 0.4 sin(0.12 - 0.05) = 27.94 mV
+    assert model.in_lock_trim(found, 0.12, 27.0) == -14
+    assert model.in_lock_trim(skewed(19e-3, offset=10e-3), 0.0, 27.0) == -5
+
+
+def test_in_lock_trim_interpolates_over_temperature_both_ways():
+    found = skewed(0.0)
+    # 0.4 sin(0.045) = 17.99 mV half way, 0.4 sin(0.09) = 35.95 mV at one end, nothing at the other
+    for ends, cold, hot in (((0.0, 0.09), -1, -18), ((0.09, 0.0), -18, -1)):
+        found.samplers.centre_phase = ends
+        assert model.in_lock_trim(found, 0.0, 42.5) == -9
+        assert model.in_lock_trim(found, 0.0, -40.0) == cold
+        assert model.in_lock_trim(found, 0.0, 125.0) == hot
+
+
+def test_in_lock_trim_clips_at_the_end_codes():
+    assert model.in_lock_trim(skewed(0.3), 0.0, 27.0) == -64
+    assert model.in_lock_trim(skewed(-0.3), 0.0, 27.0) == 63
+
+
+def test_in_lock_trim_refuses_a_missing_phase():
+    with pytest.raises(ValueError):
+        model.in_lock_trim(skewed(19e-3), float("nan"), 27.0)
+    with pytest.raises(ValueError):
+        model.in_lock_trim(skewed(19e-3), 0.0, float("nan"))
+    with pytest.raises(TypeError):
+        model.in_lock_trim(skewed(19e-3), None, 27.0)
+
+
+def test_in_lock_trim_matches_the_deck_decision(tmp_path):
+    # In lock at zero detuning the phase sits at 0, where the centre holds 19 mV.
+    found = skewed(19e-3)
+    trim = model.in_lock_trim(found, 0.0, -40.0)
+    decided = {}
+    for code in (trim, trim + 1):
+        stimulus = model.Stimulus(stop=100e-9, logic=model.Preset(band=8, dac=128, trim=code), max_step=0.1e-9,
+                                  sample=0.1e-9, decisions=True)
+        result = model.run(found, stimulus, tmp_path, f"trim_{code + 64}", saves=model.SAVES + ["v(samp)", "v(trim)"])
+        assert result.at("v(trim)", 90e-9) == code
+        assert abs(result.at("v(phase)", 90e-9)) < 1e-3
+        decided[code] = result.at("v(samp)", 90e-9)
+    assert decided == {trim: 1.0, trim + 1: 0.0}
+
+
 # bad input
 def test_tank_table_of_the_wrong_shape_fails():
     with pytest.raises(ValueError):
