@@ -22,7 +22,6 @@ SETTLE_AGAIN = 5e-9
 RUN_STOP = 1.2e-9
 MEASURE_FROM = 0.5e-9
 STATE_WINDOW = 0.3e-9
-DRIFT_CODE = 0
 TABLE_CODES = (0, 255)
 CURVE_CODES = (0, 64, 128, 192, 255)
 SPAN_GUESS = 1.2
@@ -33,6 +32,7 @@ TSPC_WINDOW = 2e-9
 TSPC_SETTLE = 0.5e-9
 DIVIDER_MARGIN = 0.8e-9
 TOGGLE_CODE = 128
+BIT_DRIVER_CODE = 128
 IDLE_STOP = 36e-9
 TOGGLE_START = 4.2e-9
 TOGGLE_WALK = 5 / 12
@@ -110,7 +110,7 @@ class Sweep:
 
     def hold(self):
         """Cut-net voltages of the reduced loads, from an operating point of the whole deck at the DAC's low end."""
-        whole = tank.Deck(self.deck.header, self.deck.netlist, self.deck.vdd)
+        whole = tank.Deck(self.deck.header, self.deck.netlist, self.deck.vdd, ideal_bits=self.deck.ideal_bits)
         label = f"{self.name}_whole_op"
         print(f"running {label}", flush=True)
         log, seconds = tank.run(self.env.folder, label,
@@ -235,7 +235,7 @@ def main():
     # DAC transfer at every temperature
     transfers = {}
     for temp in [corner_temp, *others]:
-        transfers[temp], seconds = transfer_at(env, deck, temp, None if temp == corner_temp else TABLE_CODES)
+        transfers[temp], seconds = transfer_at(env, deck, temp, None if temp == corner_temp else tank.PLACEMENT_CODES)
         cpu += seconds
     if transfers[corner_temp][high_code] <= transfers[corner_temp][low_code]:
         raise ValueError("vtune does not rise with the DAC code")
@@ -274,18 +274,35 @@ def main():
         curves[band] = found
         code_steps[band] = tank.largest_step(curve)
 
-    # drift at the low DAC end to the other temperature ends
-    at_drift_code = {corner_temp: np.array([table[(band, DRIFT_CODE)] for band in range(BANDS)])}
-    sweeps = [sweep]
-    for temp in others:
+    # band bits driven as in loiva_top against ideal bit sources, in the band nearest 6.0 GHz at mid-code
+    # Both runs start from one settled state of the driven deck, so their restart transients match.
+    bit_band = min(curves, key=lambda band: abs(curves[band][BIT_DRIVER_CODE] - tank.F_NOMINAL))
+    ideal_deck = tank.Deck(env.header, env.netlist, env.vdd, reduced=True, ideal_bits=True)
+    ideal_deck.ties = deck.ties
+    ideal = Sweep(env, ideal_deck, corner_temp, transfers[corner_temp], name="ideal_bits")
+    sweeps = [sweep, ideal]
+    bit_case = sweep.case(bit_band, BIT_DRIVER_CODE)
+    bit_start = sweep.states[bit_case]
+    driven_frequency = sweep.frequency(bit_band, BIT_DRIVER_CODE, bit_start)
+    ideal_frequency = ideal.frequency(bit_band, BIT_DRIVER_CODE, bit_start)
+    bit_driver = driven_frequency - ideal_frequency
+    print(f"band {bit_band} code {BIT_DRIVER_CODE}: bits through loiva_top's drivers {driven_frequency / 1e6:.3f} MHz, "
+          f"from ideal sources {ideal_frequency / 1e6:.3f} MHz", flush=True)
+
+    # placement: codes 0, 128 and 255 at both temperature ends in the bands that reach the target range
+    placed = {}
+    for temp in TEMPERATURE_ENDS:
+        if temp == corner_temp:
+            placed[temp] = {band: {code: table[(band, code)] for code in tank.PLACEMENT_CODES} for band in reaching}
+            continue
         other = Sweep(env, deck, temp, transfers[temp])
-        other.settle(other.case(0, DRIFT_CODE), start_from=sweep.states[sweep.case(0, DRIFT_CODE)])
-        found = band_chains(other, range(BANDS), (DRIFT_CODE,))
-        at_drift_code[temp] = np.array([found[(band, DRIFT_CODE)] for band in range(BANDS)])
+        first = sweep.case(reaching[0], low_code)
+        other.settle(other.case(reaching[0], low_code), start_from=sweep.states[first])
+        found = band_chains(other, reaching, tank.PLACEMENT_CODES)
+        placed[temp] = {band: {code: found[(band, code)] for code in tank.PLACEMENT_CODES} for band in reaching}
         sweeps.append(other)
-    stack = np.array(list(at_drift_code.values()))
-    drift = stack.max(axis=0) - stack.min(axis=0)
-    margin = tank.span_margins(span, step, drift)
+    sides, worst_placed = tank.span_margins(
+        {band: {temp: placed[temp][band] for temp in TEMPERATURE_ENDS} for band in reaching}, step)
 
     # divider ratio at the lowest and highest frequency, and the TSPC step at both
     divided = Sweep(env, deck, corner_temp, transfers[corner_temp], tspc=True, name="tspc")
@@ -359,12 +376,18 @@ def main():
     print(f"f_low_ghz = {low[-1] / 1e9:.5f}")
     print(f"f_high_ghz = {high[0] / 1e9:.5f}")
     print(f"overlap_min_mhz = {overlap.min() / 1e6:.2f}")
-    print(f"span_margin_mhz = {margin.min() / 1e6:.2f}")
+    print(f"span_margin_mhz = {sides[worst_placed][2] / 1e6:.2f}")
+    print(f"span_side_low_mhz = {sides[worst_placed][0] / 1e6:.2f}")
+    print(f"span_side_high_mhz = {sides[worst_placed][1] / 1e6:.2f}")
+    print(f"span_band = {worst_placed}")
+    print(f"span_half_step_mhz = {tank.step_to_next(step, worst_placed) / 2e6:.2f}")
     print(f"div_errors = {div_errors}")
     print(f"code_step_mhz = {code_steps[worst_band][0] / 1e6:.4f}")
     print(f"code_step_band = {worst_band}")
     print(f"code_step_code = {code_steps[worst_band][1]}")
     print(f"tspc_step_mhz = {max(tspc_steps, key=abs) / 1e6:.3f}")
+    print(f"bit_driver_mhz = {bit_driver / 1e6:.3f}")
+    print(f"bit_driver_band = {bit_band}")
     if frontend is not None:
         print(f"frontend_sideband_dbc = {frontend[0]:.2f}")
         print(f"frontend_shift_mhz = {frontend[1] / 1e6:.4f}")
@@ -372,7 +395,9 @@ def main():
         print(f"frontend_restart_mhz = {frontend[3] / 1e6:.4f}")
     print(f"span_min_mhz = {span.min() / 1e6:.2f}")
     print(f"band_step_max_mhz = {step.max() / 1e6:.2f}")
-    print(f"drift_max_mhz = {drift.max() / 1e6:.2f}")
+    drift = {band: [placed[TEMPERATURE_ENDS[0]][band][code] - placed[TEMPERATURE_ENDS[1]][band][code]
+                    for code in tank.PLACEMENT_CODES] for band in reaching}
+    print(f"drift_max_mhz = {max(max(values) for values in drift.values()) / 1e6:.2f}")
     print(f"divider_counts = {checked}")
     print(f"vtune_low_mv = {transfers[corner_temp][low_code] * 1e3:.2f}")
     print(f"vtune_high_mv = {transfers[corner_temp][high_code] * 1e3:.2f}")
@@ -380,12 +405,16 @@ def main():
     # per-band table and tuning curves
     rows = []
     for band in range(BANDS):
-        row = {"band": band, "low_mhz": low[band] / 1e6, "high_mhz": high[band] / 1e6, "span_mhz": span[band] / 1e6,
-               "drift_mhz": drift[band] / 1e6, "margin_mhz": margin[band] / 1e6}
+        row = {"band": band, "low_mhz": low[band] / 1e6, "high_mhz": high[band] / 1e6, "span_mhz": span[band] / 1e6}
         row["step_mhz"] = step[min(band, BANDS - 2)] / 1e6
         row["overlap_mhz"] = overlap[band] / 1e6 if band < BANDS - 1 else float("nan")
-        for temp in at_drift_code:
-            row[f"drift_code_t{label_of(temp)}_mhz"] = at_drift_code[temp][band] / 1e6
+        if band in sides:
+            row["side_low_mhz"], row["side_high_mhz"], row["margin_mhz"] = (value / 1e6 for value in sides[band])
+            for temp in TEMPERATURE_ENDS:
+                for code in tank.PLACEMENT_CODES:
+                    row[f"t{label_of(temp)}_c{code}_mhz"] = placed[temp][band][code] / 1e6
+            for code, value in zip(tank.PLACEMENT_CODES, drift[band]):
+                row[f"drift_c{code}_mhz"] = value / 1e6
         if band in code_steps:
             row["code_step_mhz"] = code_steps[band][0] / 1e6
         rows.append(row)

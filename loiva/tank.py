@@ -16,6 +16,7 @@ F_NOMINAL = 6.0e9
 STEPS_PER_CYCLE = 100
 MAX_STEP = 1 / (F_NOMINAL * STEPS_PER_CYCLE)
 CODES = 256
+PLACEMENT_CODES = (0, 128, 255)
 DIVIDE = 96
 BUFFER_LOAD = "100f"
 TUNE_RESISTANCE = 100
@@ -68,6 +69,32 @@ def wire_loads(top_text, nets):
                 raise ValueError(f"wire load not to vss: {line}")
             lines.append(" ".join([words[0], words[1], "0", *words[3:]]))
     return lines
+
+
+def band_drivers(top_text, bits=4):
+    """Instance lines of loiva_top that drive the bank's bit lines band{bit}_b from the logic's band{bit}, with
+    vss as the deck's ground. Each bit line must have one driver, a cell between band{bit}, band{bit}_b and the
+    supplies."""
+    bodies = subckt_bodies(top_text)
+    if "loiva_top" not in bodies:
+        raise ValueError("no subcircuit loiva_top")
+    drivers = []
+    for bit in range(bits):
+        line_net, logic_net = f"band{bit}_b", f"band{bit}"
+        found = []
+        for line in bodies["loiva_top"][1]:
+            words = line.split()
+            nets = [word.lower() for word in words[1:] if "=" not in word][:-1]
+            model = [word for word in words[1:] if "=" not in word][-1].lower()
+            if line_net in nets and model not in ("cparasitic", "loiva_bank"):
+                found.append((words, nets))
+        if len(found) != 1:
+            raise ValueError(f"{line_net}: {len(found)} drivers in loiva_top, expected one")
+        words, nets = found[0]
+        if sorted(nets) != sorted([line_net, logic_net, "vdd", "vss"]):
+            raise ValueError(f"{line_net}: the driver {words[0]} is not between {logic_net} and {line_net}")
+        drivers.append(" ".join("0" if word.lower() == "vss" else word for word in words))
+    return drivers
 
 
 def inductors(text, name):
@@ -217,9 +244,10 @@ def band_bits(band):
 
 class Deck:
     """Tank deck: coil, core, bank, varactor, vdac and bias, with every tank load of loiva_top, whole or, with
-    reduced, as its input stage."""
+    reduced, as its input stage. The band bits reach the bank through loiva_top's own drivers and wire loads, or,
+    with ideal_bits, from ideal sources on the bit lines."""
 
-    def __init__(self, header, netlist, vdd, top=TOP, reduced=False):
+    def __init__(self, header, netlist, vdd, top=TOP, reduced=False, ideal_bits=False):
         self.header = Path(header)
         self.netlist = Path(netlist)
         self.vdd = float(vdd)
@@ -227,6 +255,7 @@ class Deck:
         self.top = Path(top).read_text()
         self.ports = {}
         self.reduced = reduced
+        self.ideal_bits = ideal_bits
         self.stages = {}
         self.ties = {}
 
@@ -280,6 +309,14 @@ class Deck:
         connect = {"outp": "outp", "outn": "outn", "pulse": "0", "pulse_b": "vdd", "vss": "0"}
         return instance("xinj", "loiva_inj", self.port_list("loiva_inj"), connect)
 
+    def band_lines(self):
+        """Band bits as logic levels, through loiva_top's drivers or, with ideal_bits, straight on the bit lines."""
+        if self.ideal_bits:
+            return ["* band bits from ideal sources on the bit lines",
+                    *(f"vband{bit} band{bit}_b 0 {{band{bit}}}" for bit in range(4))]
+        return ["* band bits from the logic through loiva_top's drivers",
+                *(f"vband{bit} band{bit} 0 {{band{bit}}}" for bit in range(4)), *band_drivers(self.top)]
+
     def body(self, tspc, toggle=None, temp=None):
         """Circuit lines; tspc adds the TSPC stages and the logic input on div62, toggle (s) drives both
         front ends' trk from that time through a kit inverter at the reference rate."""
@@ -297,8 +334,7 @@ class Deck:
                 "xtrk_driver trk trk_drive vdd 0 sg13g2_inv_4",
             ]),
             "",
-            "* band bits as logic levels",
-            *(f"vband{bit} band{bit}_b 0 {{band{bit}}}" for bit in range(4)),
+            *self.band_lines(),
             "",
             "* tuning voltage at the DAC's output for the code, with its pole capacitance",
             "vtune tune_source 0 {vtune}",
@@ -642,15 +678,58 @@ def band_table(low, high):
     return span, overlap, step
 
 
-def span_margins(span, step, drift):
-    """DAC span less the step to the next band and the drift, band by band (the last band has no next)."""
-    span, step, drift = (np.asarray(value, float) for value in (span, step, drift))
-    if not len(span) == len(drift) == len(step) + 1:
-        raise ValueError("span and drift need one entry a band, step one fewer")
-    margin = span.copy()
-    margin[:-1] -= step
-    margin[-1] -= step[-1]
-    return margin - drift
+def placement_sides(ends, codes=PLACEMENT_CODES):
+    """Both placement sides of one band (Hz), low and high, from its frequencies at the DAC's low, middle and high
+    codes at the two temperature ends: ends is {temperature: {code: frequency}}.
+
+    Band search leaves the code up to half a band step either side of mid-code, and tracking then follows the
+    drift from either temperature end to the other. The high side is f(high, hot) - f(middle, cold) and the low
+    side f(middle, hot) - f(low, cold); where the tank runs faster hot, the same with the temperatures swapped.
+    Each side is the smaller of its two orders, which is the swapped one wherever the drift changes sign.
+    """
+    if len(ends) != 2:
+        raise ValueError(f"placement needs two temperature ends, got {sorted(ends)}")
+    low_code, middle_code, high_code = codes
+    tables = []
+    for temp in sorted(ends, key=float):
+        table = ends[temp]
+        missing = [code for code in codes if code not in table]
+        if missing:
+            raise ValueError(f"no frequency at codes {missing} at {temp} C")
+        values = {code: float(table[code]) for code in codes}
+        if not all(math.isfinite(value) and value > 0 for value in values.values()):
+            raise ValueError(f"frequencies at {temp} C are not all finite and positive: {values}")
+        if not values[low_code] < values[middle_code] < values[high_code]:
+            raise ValueError(f"frequencies at {temp} C do not rise with the code: {values}")
+        tables.append(values)
+    cold, hot = tables
+    high = min(hot[high_code] - cold[middle_code], cold[high_code] - hot[middle_code])
+    low = min(hot[middle_code] - cold[low_code], cold[middle_code] - hot[low_code])
+    return low, high
+
+
+def step_to_next(step, band):
+    """Step (Hz) from band to the next band down, from band_table's steps; the last band takes the step above it."""
+    step = np.asarray(step, float)
+    if step.ndim != 1 or len(step) < 1 or not 0 <= band <= len(step):
+        raise ValueError(f"no step for band {band} among {len(step)} steps")
+    value = float(step[min(band, len(step) - 1)])
+    if not math.isfinite(value) or value <= 0:
+        raise ValueError(f"step {value} of band {band} is not positive")
+    return value
+
+
+def span_margins(bands, step):
+    """Placement sides and margin of each band: bands is {band: {temperature: {code: frequency}}} and step
+    band_table's steps. The margin is the smaller side less half the step to the next band. Returns
+    {band: (low side, high side, margin)} and the band of the smallest margin."""
+    if not bands:
+        raise ValueError("no band to place")
+    found = {}
+    for band, ends in bands.items():
+        low, high = placement_sides(ends)
+        found[band] = (low, high, min(low, high) - step_to_next(step, band) / 2)
+    return found, min(found, key=lambda band: found[band][2])
 
 
 def code_curve(tune_points, frequencies, tune_codes):

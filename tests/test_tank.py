@@ -82,11 +82,62 @@ def test_band_table_rejects_swapped_bands_and_ends():
         tank.band_table([6100e6], [6300e6])
 
 
-def test_span_margins_band_by_band():
-    margin = tank.span_margins([200e6, 190e6, 180e6], [70e6, 60e6], [50e6, 55e6, 40e6])
-    assert margin == pytest.approx([80e6, 75e6, 80e6])
+# placement sides
+# The drift (cold minus hot) is +50, +10 and -50 MHz at codes 0, 128 and 255: it changes sign, and the high side
+# is smaller only with the temperatures swapped (70 MHz against 110 in the plain order).
+TURNING = {0: 5900e6, 128: 6000e6, 255: 6060e6}, {0: 5850e6, 128: 5990e6, 255: 6110e6}
+# The drift is +40, +45 and +55 MHz, and the low side is the smaller: 35 MHz against 55.
+FALLING = {0: 5950e6, 128: 6030e6, 255: 6140e6}, {0: 5910e6, 128: 5985e6, 255: 6085e6}
+
+
+def test_placement_sides_of_known_tables(say):
+    cold, hot = TURNING
+    low, high = tank.placement_sides({-40.0: cold, 125.0: hot})
+    say(f"drift changing sign: low side {low / 1e6:.1f} MHz, high side {high / 1e6:.1f} MHz")
+    assert (low, high) == (pytest.approx(90e6), pytest.approx(70e6))
+    cold, hot = FALLING
+    assert tank.placement_sides({-40.0: cold, 125.0: hot}) == (pytest.approx(35e6), pytest.approx(55e6))
+
+
+def test_placement_sides_in_either_order_of_temperature():
+    for cold, hot in (TURNING, FALLING):
+        plain = tank.placement_sides({-40.0: cold, 125.0: hot})
+        assert tank.placement_sides({125.0: hot, -40.0: cold}) == plain
+        # a tank that runs faster hot: the same tables with the temperatures exchanged
+        assert tank.placement_sides({125.0: cold, -40.0: hot}) == plain
+
+
+def test_span_margins_take_half_the_step_to_the_next_band():
+    step = np.full(15, 100e6)
+    step[4], step[5], step[6] = 80e6, 50e6, 30e6
+    sides, worst = tank.span_margins({5: dict(zip((-40.0, 125.0), TURNING)),
+                                      6: dict(zip((125.0, -40.0), FALLING[::-1]))}, step)
+    assert sides[5] == (pytest.approx(90e6), pytest.approx(70e6), pytest.approx(45e6))
+    assert sides[6] == (pytest.approx(35e6), pytest.approx(55e6), pytest.approx(20e6))
+    assert worst == 6
+    assert tank.step_to_next(step, 14) == 100e6 and tank.step_to_next(step, 15) == 100e6
+
+
+def test_placement_fails_on_a_missing_or_garbled_table():
+    cold, hot = TURNING
     with pytest.raises(ValueError):
-        tank.span_margins([200e6, 190e6], [70e6, 60e6], [50e6, 55e6])
+        tank.placement_sides({-40.0: cold})
+    with pytest.raises(ValueError):
+        tank.placement_sides({-40.0: cold, 125.0: {0: 5850e6, 255: 6110e6}})
+    with pytest.raises(ValueError):
+        tank.placement_sides({-40.0: cold, 125.0: {**hot, 128: float("nan")}})
+    with pytest.raises(ValueError):
+        tank.placement_sides({-40.0: cold, 125.0: {**hot, 128: "5990 MHz"}})
+    with pytest.raises(ValueError):
+        tank.placement_sides({-40.0: cold, 125.0: {0: 6110e6, 128: 5990e6, 255: 5850e6}})
+    with pytest.raises(ValueError):
+        tank.placement_sides({-40.0: cold, 27.0: hot, 125.0: hot})
+    with pytest.raises(ValueError):
+        tank.span_margins({}, np.full(15, 50e6))
+    with pytest.raises(ValueError):
+        tank.span_margins({5: {-40.0: cold, 125.0: hot}}, np.full(15, -50e6))
+    with pytest.raises(ValueError):
+        tank.step_to_next(np.full(15, 50e6), 16)
 
 
 # code step
@@ -387,6 +438,52 @@ def test_reduced_deck_of_the_project_loads(tmp_path):
     assert sum(line.startswith(".subckt loiva_sampler_input") for line in lines) == 1
     whole = deck.lines("tank", 27, True)
     assert "xdiv2 outp outn vbn div3g vdd 0 loiva_div2" in whole
+
+
+# band-bit drivers
+
+def test_band_drivers_come_from_loiva_top():
+    drivers = tank.band_drivers(tank.TOP.read_text())
+    assert drivers == [f"xb_band{bit} band{bit}_b band{bit} vdd 0 sg13g2_buf_1" for bit in range(4)]
+
+
+TOP = """.subckt loiva_top band0 band1 vdd vss
+xb_band0 band0_b band0 vdd vss sg13g2_buf_1
+xb_band1 band1_b band1 vdd vss sg13g2_buf_2
+xbank outp outn band0_b band1_b vdd vss loiva_bank
+xw_band0_b band0_b vss cparasitic c=5f $ logic buffer to its block
+.ends loiva_top
+"""
+
+
+def test_band_drivers_fail_on_a_missing_doubled_or_miswired_driver():
+    assert tank.band_drivers(TOP, bits=2)[1] == "xb_band1 band1_b band1 vdd 0 sg13g2_buf_2"
+    with pytest.raises(ValueError):
+        tank.band_drivers(TOP.replace("xb_band1 band1_b band1 vdd vss sg13g2_buf_2\n", ""), bits=2)
+    with pytest.raises(ValueError):
+        tank.band_drivers(TOP.replace("xbank", "xb_extra band1_b band1 vdd vss sg13g2_buf_1\nxbank"), bits=2)
+    with pytest.raises(ValueError):
+        tank.band_drivers(TOP.replace("band1_b band1 vdd", "band1_b band0 vdd"), bits=2)
+    with pytest.raises(ValueError):
+        tank.band_drivers(TOP.replace("loiva_top", "loiva_other"), bits=2)
+
+
+def test_deck_drives_the_bits_as_loiva_top_or_from_ideal_sources(tmp_path):
+    circuits = Path(__file__).resolve().parent.parent / "circuits"
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(CELLS + "".join((circuits / f"loiva_{name}.sp").read_text() + "\n"
+                                       for name in ("sampler", "buf", "div2", "inj")))
+    driven = tank.Deck(tmp_path / "header.spice", netlist, 1.2).body(False)
+    ideal = tank.Deck(tmp_path / "header.spice", netlist, 1.2, ideal_bits=True).body(False)
+    for bit in range(4):
+        assert f"vband{bit} band{bit} 0 {{band{bit}}}" in driven
+        assert f"xb_band{bit} band{bit}_b band{bit} vdd 0 sg13g2_buf_1" in driven
+        assert f"xw_band{bit}_b band{bit}_b 0 cparasitic c=5f" in driven
+        assert f"vband{bit} band{bit}_b 0 {{band{bit}}}" in ideal
+    assert not any(line.startswith("xb_band") for line in ideal)
+    only_driven = [line for line in driven if line not in ideal]
+    only_ideal = [line for line in ideal if line not in driven]
+    assert len(only_driven) == 9 and len(only_ideal) == 5
 
 
 def test_failures_pass_gmin_stepping_then_converged_op():
