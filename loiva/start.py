@@ -84,6 +84,19 @@ def detune(parameters, band, code, temperature, half=False):
     return parameters.tank.frequency(band, vtune, temperature) - model.HARMONIC * parameters.reference
 
 
+def transistor_held(parameters, held_centre, temperature):
+    """The model's centre held voltage as the transistor deck reads it: hold_p - hold_n of the centre sampler,
+    whose input is outn - outp, with the front end's held offset.
+
+    The model's held_centre is in the frame of outp - outn without the offset, and its centre comparator
+    decides on -held_centre + centre_offset - trim_step trim, so the first two terms are the held voltage.
+    """
+    low, high = parameters.tank.temperatures
+    share = (temperature - low) / (high - low)
+    offsets = parameters.samplers.centre_offset
+    return -held_centre + offsets[0] + share * (offsets[1] - offsets[0])
+
+
 def centre_code(parameters, temperature):
     """Band and code whose free-running detuning is nearest the middle of the lock range, preferring a code
     nearer mid-range."""
@@ -158,7 +171,10 @@ def model_settle(parameters, folder, temperature, step_deg, interval, cpu=None):
     if cpu is not None:
         cpu["model_step"] = held.seconds
     theta = held.at("v(phase)", step_time - interval[1])
-    predicted = held.at("v(held_centre)", step_time - interval[1])
+    predicted = transistor_held(parameters, held.at("v(held_centre)", step_time - interval[1]), temperature)
+    margin = predicted - parameters.samplers.trim_step * trim
+    print(f"model: centre held {predicted * 1e3:+.2f} mV as hold_p - hold_n at {code} + 1/2, comparator input "
+          f"{margin * 1e3:+.2f} mV with trim {trim}, negative stepping down", flush=True)
     samples = step_time + np.arange(0, MODEL_STEP_READ / readout.T_REF - 1) * readout.T_REF + sum(interval) / 2
     phases = np.degrees(np.array([held.at("v(phase)", moment) for moment in samples]))
     errors = phases - np.degrees(theta)
@@ -187,10 +203,13 @@ def recentre(decks, parameters, temperature, start, op, tank, delay):
         - readout.F_TARGET
     offset = measured - detune(parameters, start.band, start.code, temperature, start.half)
     code = recentred_code(parameters, start.band, start.code, offset, temperature, start.half)
+    left = detune(parameters, start.band, code, temperature, start.half) + offset \
+        - detune(parameters, start.band, start.code, temperature, start.half)
     print("probe: " + ", ".join(f"{value / 1e6:.3f}" for value in periods) + " MHz over its reference periods, "
           "front ends toggling, injector off", flush=True)
     print(f"probe: whole deck {measured / 1e6:+.3f} MHz from 24 x fref at code {start.label()}, "
-          f"{offset / 1e6:+.3f} MHz from the model's table; code {start.code} moves to {code}", flush=True)
+          f"{offset / 1e6:+.3f} MHz from the model's table; code {start.code} moves to {code}, where the whole deck "
+          f"lies {left / 1e6:+.3f} MHz from the model's detuning at {start.label()}", flush=True)
     moved = Start(start.band, code, start.trim, start.phase_deg, start.source, start.half, start.held, start.tau,
                   start.relock)
     return moved, offset, periods

@@ -84,3 +84,16 @@ def test_quiet_state(say):
                           [("v(a)", "v(b)")], vdiff[:200])
     say(f"quiet instant with {residual * 1e3:.1f} mV left on the windings, in the last carrier cycle; "
         "a window of too few crossings refused")
+
+
+# held voltage
+def test_transistor_held(say):
+    parameters = SimpleNamespace(tank=SimpleNamespace(temperatures=(-40.0, 125.0)),
+                                 samplers=model.Samplers(centre_offset=(-2e-3, -4e-3)))
+    # -40.9 mV in the frame of outp - outn reads +40.9 mV on the centre sampler, less its offset at 27 C
+    offset = -2e-3 - 2e-3 * 67 / 165
+    assert start.transistor_held(parameters, -40.9e-3, 27.0) == pytest.approx(40.9e-3 + offset, abs=1e-12)
+    assert start.transistor_held(parameters, 10e-3, -40.0) == pytest.approx(-12e-3, abs=1e-12)
+    with pytest.raises(TypeError):
+        start.transistor_held(parameters, None, 27.0)
+    say("the model's held voltage turned to the centre sampler's outn - outp, its offset taken at the temperature")
