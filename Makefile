@@ -4,7 +4,7 @@ RTL := rtl/loiva_logic.sv rtl/loiva_sequencer.sv rtl/loiva_edge_counter.sv rtl/l
        rtl/loiva_lock_detect.sv rtl/loiva_track.sv rtl/loiva_sigma_delta.sv
 COSIM := build/cosim/loiva_cosim.so build/cosim/loiva_cosim_sequence.so
 
-.PHONY: deps cosim model loop test test-rtl clean
+.PHONY: deps cosim model loop test test-rtl clean layout layout-plot
 
 cosim: $(COSIM)
 
@@ -26,6 +26,19 @@ model: $(OSDI)
 $(OSDI): model/loiva_adler.va
 	mkdir -p $(@D)
 	openvaf $< -o $@
+
+KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+GDS := build/layout/loiva_core.gds
+
+layout: $(GDS)
+
+$(GDS): layout/loiva_core.py
+	mkdir -p $(@D)
+	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -rd output=$@ -r layout/loiva_core.py
+
+# the committed picture of the drawn core
+layout-plot: $(GDS)
+	python3 layout/plot.py $(GDS) doc/layout.png
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
