@@ -97,7 +97,7 @@ class Sheet:
 
 
 class Mos:
-    """A kit nmos or pmos PCell with its own wiring: every diffusion stripe on widened Metal1, source and drain
+    """A kit nmos or pmos PCell with its own wiring: source and drain
     stripes tied by Metal2 straps across the device, and a poly bar over the gate ends with a Metal1 and a Metal2
     bar on it. Even stripes are the source."""
 
@@ -117,10 +117,6 @@ class Mos:
         self.left, self.right = self.stripes[0] - 0.105, self.stripes[-1] + 0.105
         self.bottom, self.top = y, y + f
 
-        # widened stripes
-        for centre in self.stripes:
-            sheet.rect("M1", centre - 0.105, y, centre + 0.105, y + f)
-
         # source and drain straps
         self.straps = {}
         for parity, (low, high) in enumerate((source, drain)):
@@ -128,6 +124,8 @@ class Mos:
             sheet.rect("M2", self.left, y1, self.right, y2)
             for index, centre in enumerate(self.stripes):
                 if index % 2 == parity:
+                    # Metal1 is widened for Via1 only under its own strap.
+                    sheet.rect("M1", centre - 0.105, y1, centre + 0.105, y2)
                     sheet.cuts("Via1", 0.19, 0.22, centre - 0.095, y1 + 0.05, centre + 0.095, y2 - 0.05)
             self.straps["sd"[parity]] = (y1, y2)
 
@@ -177,7 +175,7 @@ def draw_osc(layout):
     for index, role in enumerate("ABBA"):
         x = snap(-total / 2 + index * (width + INSTANCE_GAP))
         halves.append((role, Mos(sheet, "nmos", PAIR_WIDTH, 0.13, PAIR_FINGERS, x, 0.0,
-                                 source=(0.524, 0.98), drain=(0.02, 0.476))))
+                                 source=(0.8, 0.98), drain=(0.02, 0.2))))
     pair_left, pair_right = halves[0][1].left, halves[-1][1].right
     source = halves[0][1].straps["s"]
 
@@ -186,19 +184,19 @@ def draw_osc(layout):
     sheet.rect("M2", pair_left - 1.6, source[0], pair_right + 1.6, source[1])
     for side in (-1, 1):
         edge = pair_right + 0.6 if side > 0 else pair_left - 0.6 - tie
-        sheet.ptap(edge, -0.5, edge + tie, 5.5)
+        sheet.ptap(edge, -5.5, edge + tie, 9.3)
         sheet.cuts("Via1", 0.19, 0.29, edge + 0.05, source[0] + 0.05, edge + tie - 0.05, source[1] - 0.05)
-    sheet.ptap(pair_left - 0.6 - tie, -6.2, pair_right + 0.6 + tie, -5.2)
+    sheet.ptap(pair_left - 0.6 - tie, -7.2, pair_right + 0.6 + tie, -6.2)
     sheet.ptap(pair_left - 0.6 - tie, 10.0, pair_right + 0.6 + tie, 11.0)
-    sheet.rect("M1", pair_left - 0.6 - tie, -6.2, pair_left - 0.6, 11.0)
-    sheet.rect("M1", pair_right + 0.6, -6.2, pair_right + 0.6 + tie, 11.0)
+    sheet.rect("M1", pair_left - 0.6 - tie, -7.2, pair_left - 0.6, 11.0)
+    sheet.rect("M1", pair_right + 0.6, -7.2, pair_right + 0.6 + tie, 11.0)
 
     # tank buses on Metal4
     # Drains go down to two buses below the row and gates up to two above it. Each tank node takes the near
     # bus on one side and the far bus on the other, so outp and outn have equal lengths, and they close on
     # mirrored side straps: outp on the left, outn on the right.
     bus = 1.0
-    levels = {"low_near": -2.0, "low_far": -3.5, "high_near": 6.5, "high_far": 8.0}
+    levels = {"low_near": -2.5, "low_far": -5.0, "high_near": 6.5, "high_far": 9.0}
     owner = {"low_near": "outn", "low_far": "outp", "high_near": "outp", "high_far": "outn"}
     side = pair_right + 3.0
     for level, y in levels.items():
@@ -215,7 +213,7 @@ def draw_osc(layout):
     # risers from drains and gates
     for role, device in halves:
         centre = snap((device.left + device.right) / 2)
-        x1, x2 = centre - 1.0, centre + 1.0
+        x1, x2 = centre - 0.6, centre + 0.6
         drain_level = "low_far" if role == "A" else "low_near"
         gate_level = "high_far" if role == "A" else "high_near"
         y1, y2 = device.straps["d"]
@@ -471,7 +469,7 @@ def draw_bank(layout):
     for bit, (side, width, fingers, _) in enumerate(BITS):
         pitch_width = 0.3 + fingers * 0.51
         switch = Mos(sheet, "nmos", width, 0.13, fingers, snap(-pitch_width / 2), snap(base + 10.0),
-                     source=(0.03, 0.45), drain=(0.55, 0.97))
+                     source=(0.03, 0.2), drain=(0.8, 0.97))
         half = max(switch.right, centre) + 0.3
         rows.append((bit, switch, half, base))
         s1, s2 = switch.straps["s"]
