@@ -39,6 +39,9 @@ ENABLE_EDGE = 50e-12
 VDAC_POLE = 1e6
 HELD_SHARE = 0.5
 TRIM_STEP = 2e-3
+# Each front end's instance and the sign that takes its held voltage to the frame of outp - outn: the centre
+# front end reads outn - outp, as wired in loiva_top.
+FRONT_ENDS = {"centre": ("xsamp", -1.0), "quad": ("xquad", 1.0)}
 
 
 # Environment
@@ -242,12 +245,16 @@ def simulator_frame(frequency):
     return np.arctan(np.pi * np.asarray(frequency) * step) / (np.pi * step)
 
 
-def pulsed_deck(deck, sweep, case, label, period, stop, injected, first_edge=FIRST_EDGE, inject_from=None):
+def pulsed_deck(deck, sweep, case, label, period, stop, injected, first_edge=FIRST_EDGE, inject_from=None,
+                holds=False):
     """Tank deck with the pulse generator running and the front ends toggling; the injector is driven by the
     pulse, or held off for the unpulsed reference. inject_from (s) holds the pulse generator's inj_en low until
-    then."""
+    then. holds saves the front ends' hold nodes."""
     ic = tank.shifted(*sweep.states[case], sweep.ops[case], sweep.pairs)
-    text = deck.transient(label, sweep.temp, case, stop, 0.0, ic, ["outp", "outn", "pulse"])
+    saves = ["outp", "outn", "pulse"]
+    if holds:
+        saves += [f"{instance}.{node}" for instance, _ in FRONT_ENDS.values() for node in ("hold_p", "hold_n")]
+    text = deck.transient(label, sweep.temp, case, stop, 0.0, ic, saves)
     pulsegen = tank.instance("xpulsegen", "loiva_pulsegen", deck.port_list("loiva_pulsegen"),
                              {"ref": "ref", "rstn": "vdd", "inj_en": "vdd" if inject_from is None else "inj_en",
                               "samp_en": "vdd", "pulse": "pulse", "pulse_b": "pulse_b", "trkc": "trkc",
@@ -315,7 +322,7 @@ def per_pulse(env, deck, sweep, band, code, free):
         edge = FIRST_EDGE + delay
         inject_from = edge + (QUIET_PERIODS - 0.25) * period
         stop = edge + (QUIET_PERIODS + PULSES) * period + 0.3e-9
-        text = pulsed_deck(deck, sweep, case, label, period, stop, True, edge, inject_from)
+        text = pulsed_deck(deck, sweep, case, label, period, stop, True, edge, inject_from, holds=True)
         log, seconds = tank.run(env.folder, label, text)
         env.cpu += seconds
         result = waves.read_wrdata(env.folder / f"{label}.txt")
@@ -332,7 +339,8 @@ def per_pulse(env, deck, sweep, band, code, free):
         reference = np.sin(2 * np.pi * toggling * (time - anchor))
         theta, correction, _ = lock.per_pulse_map(time, injected, reference, edges)
         swing = measure.amplitude(time, injected, edge + (QUIET_PERIODS - 2) * period, edges[0][0])
-        runs.append(dict(theta=theta, swing=swing, toggling=toggling, period=period))
+        held = {name: held_at(result, name, edges[:len(theta)]) for name in FRONT_ENDS}
+        runs.append(dict(theta=theta, swing=swing, toggling=toggling, period=period, held=held))
         print(f"{label}: {seconds:.0f} s, {tank.time_points(log)} time points, quiet tank {toggling / 1e6:.3f} MHz "
               f"({estimate / 1e6:.3f} MHz in the short run)", flush=True)
         return theta, correction
@@ -340,7 +348,64 @@ def per_pulse(env, deck, sweep, band, code, free):
     theta, correction, walks = fit.cover(pulsed, report=lambda line: print(f"model: {line}", flush=True))
     print(f"map_walks = {walks}")
     print(f"quiet_mhz = {runs[0]['toggling'] / 1e6:.3f}")
-    return theta, correction, runs[0]["swing"], runs[0]["toggling"]
+    held = {name: np.concatenate([run["held"][name] for run in runs]) for name in FRONT_ENDS}
+    if any(len(values) != len(theta) for values in held.values()):
+        raise ValueError("the held voltages do not pair with the map's pulses")
+    return theta, correction, runs[0]["swing"], runs[0]["toggling"], held
+
+
+def held_at(result, name, edges):
+    """Held voltage of the front end name at each pulse, read as the lock bench reads it, in the frame of
+    outp - outn."""
+    label, sign = FRONT_ENDS[name]
+    return sign * lock.read_held(result["time"], result[f"v({label}.hold_p)"], result[f"v({label}.hold_n)"], edges)
+
+
+def hold_instants(theta, held, middle, frequency):
+    """Where the front ends hold, from their held voltages against theta.
+
+    The centre's held voltage is fitted with its first and third harmonics (loiva/fit.py fit_held), and the model
+    takes the sine that meets it and its slope at the lock point in the middle of the range, where the loop
+    decides; the quad front end only names the lock point, so its first harmonic (loiva/lock.py held_phase)
+    serves. Each hold instant is after the pulse centre (rad and s). The centre's first harmonic, as the lock
+    bench fits it, is returned for comparison.
+    """
+    if middle is None or not np.isfinite(middle) or not frequency > 0:
+        raise ValueError(f"no lock point ({middle}) or tank frequency ({frequency}) for the hold instants")
+    omega = 2 * np.pi * frequency
+    first = {name: lock.held_phase(theta, held[name]) for name in FRONT_ENDS}
+    first_residuals = {name: float(np.sqrt(np.mean((held[name] - first[name][2]
+                                                     - first[name][0] * np.sin(np.asarray(theta) + first[name][1])) ** 2)))
+                       for name in FRONT_ENDS}
+    centre = fit.fit_held(theta, held["centre"])
+    amplitude, phase = centre.sine_at(middle)
+    phase = float(np.angle(np.exp(1j * phase)))
+    return dict(
+        first=first,
+        first_residuals=first_residuals,
+        centre_fit=centre,
+        amplitude=amplitude,
+        centre_phase=phase,
+        quad_phase=first["quad"][1],
+        centre_offset=centre.offset,
+        quad_offset=first["quad"][2],
+        centre_s=phase / omega,
+        quad_s=first["quad"][1] / omega,
+        zero_s=-middle / omega,
+        skew_s=float(np.angle(np.exp(1j * (middle + phase)))) / omega,
+        skew_v=centre.odd(middle),
+        first_centre_s=first["centre"][1] / omega,
+        first_skew_v=first["centre"][0] * np.sin(middle + first["centre"][1]),
+    )
+
+
+def measured_samplers(holds):
+    """Samplers that hold where the front ends were measured to (hold_instants). The model's held voltages are in
+    the frame of outp - outn, and the centre comparator reads outn - outp, so the centre's held offset enters its
+    decision with the opposite sign."""
+    return model.Samplers(amplitude=holds["amplitude"], centre_phase=holds["centre_phase"],
+                          quad_phase=holds["quad_phase"], centre_offset=-holds["centre_offset"],
+                          quad_offset=holds["quad_offset"], trim_step=TRIM_STEP)
 
 
 def measured(env, corner_only=False, reduced=True):
@@ -391,7 +456,7 @@ def measured(env, corner_only=False, reduced=True):
     print(f"case_code = {code}")
     print(f"case_table_mhz = {table[band, index] / 1e6:.3f}")
     print(f"case_idle_mhz = {free / 1e6:.3f}")
-    theta, correction, swing, toggling = per_pulse(env, deck, sweep, int(band), code, free)
+    theta, correction, swing, toggling, held = per_pulse(env, deck, sweep, int(band), code, free)
     env.cpu += sum(each.cpu for each in sweeps.values())
 
     # The front ends toggle in every state after bias, so their shift of the tank joins the table.
@@ -408,10 +473,39 @@ def measured(env, corner_only=False, reduced=True):
           flush=True)
     print("map coefficients (rad): " + ", ".join(f"{value:+.4f}" for value in pulse_map.coefficients), flush=True)
 
-    # The hold instants are not measured here: the centre front end holds at the phase-response zero and the
-    # quad front end a quarter cycle later, and the held swing is the front end's share of the tank's.
-    samplers = model.Samplers(amplitude=HELD_SHARE * swing, centre_phase=-middle, quad_phase=np.pi / 2 - middle,
-                              trim_step=TRIM_STEP)
+    # hold instants of both front ends at the corner's temperature
+    holds = hold_instants(theta, held, middle, toggling)
+    centre = holds["centre_fit"]
+    amplitudes = [np.hypot(*centre.coefficients[1 + 2 * index:3 + 2 * index]) for index in range(len(centre.harmonics))]
+    print(f"model: centre front end's held voltage in the frame of outp - outn: offset {centre.offset * 1e3:+.2f} mV, "
+          + ", ".join(f"harmonic {k} {amplitude * 1e3:.1f} mV" for k, amplitude in zip(centre.harmonics, amplitudes))
+          + f", fit residual {centre.residual * 1e3:.2f} mV rms (schematic, tank deck)", flush=True)
+    for name, (amplitude, phase, offset) in holds["first"].items():
+        print(f"model: {name} front end's first harmonic {amplitude * 1e3:.1f} mV sin(theta {np.degrees(phase):+.2f} deg) "
+              f"{offset * 1e3:+.2f} mV, fit residual {holds['first_residuals'][name] * 1e3:.2f} mV rms", flush=True)
+    print(f"model: the centre holds as {holds['amplitude'] * 1e3:.1f} mV sin(theta {np.degrees(holds['centre_phase']):+.2f} deg)"
+          f" at the middle of the range, {np.degrees(middle):.2f} deg", flush=True)
+    print(f"model_hold_centre_ps = {holds['centre_s'] * 1e12:.2f}")
+    print(f"model_hold_quad_ps = {holds['quad_s'] * 1e12:.2f}")
+    print(f"model_hold_zero_ps = {holds['zero_s'] * 1e12:.2f}")
+    print(f"model_hold_skew_ps = {holds['skew_s'] * 1e12:.2f}")
+    print(f"model_hold_skew_mv = {holds['skew_v'] * 1e3:.1f}")
+    print(f"model_hold_gain = {holds['amplitude'] / swing:.3f}")
+    print(f"model_hold_centre_offset_mv = {holds['centre_offset'] * 1e3:.2f}")
+    print(f"model_hold_quad_offset_mv = {holds['quad_offset'] * 1e3:.2f}")
+    print(f"model_hold_residual_mv = {centre.residual * 1e3:.2f}")
+    print(f"model_hold_first_harmonic_centre_ps = {holds['first_centre_s'] * 1e12:.2f}")
+    print(f"model_hold_first_harmonic_skew_mv = {holds['first_skew_v'] * 1e3:.1f}")
+
+    if corner_only:
+        print("model: the samplers take the measured hold instants", flush=True)
+        samplers = measured_samplers(holds)
+    else:
+        # The drift ramps run on holds at the phase-response zero and the quad a quarter cycle later, with the
+        # held swing the front end's share of the tank's, until hold instants are measured at both ends.
+        print("model: the samplers hold at the phase-response zero, not at the measured instants", flush=True)
+        samplers = model.Samplers(amplitude=HELD_SHARE * swing, centre_phase=-middle, quad_phase=np.pi / 2 - middle,
+                                  trim_step=TRIM_STEP)
     return model.Parameters(tank=tank_model, vdac=vdac, samplers=samplers, adler=adler, label=env.corner)
 
 

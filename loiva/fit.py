@@ -276,3 +276,67 @@ def fit_model(pulse_map, harmonics=5):
 def decay_per_period(step_function, lock, kick=1e-3):
     """Share of a small phase error left one reference period after a kick from a lock point."""
     return float((step_function(lock + kick) - lock) / kick)
+
+
+# held voltage of a front end
+HELD_HARMONICS = (1, 3)
+
+
+@dataclass
+class HeldFit:
+    """held = offset + sum over odd k of a_k sin k theta + b_k cos k theta, theta the tank phase at the pulse centre.
+
+    A front end holds while the pulse shorts the tank, which flattens the held voltage near the tank's peaks and
+    steepens it near its zeros, so the first harmonic alone misses the held voltage near a lock point. Odd
+    harmonics keep the sign change between the two lock points a half cycle apart.
+    """
+
+    coefficients: np.ndarray
+    harmonics: tuple
+    residual: float
+
+    @property
+    def offset(self):
+        return float(self.coefficients[0])
+
+    def odd(self, theta):
+        """The held voltage less its offset."""
+        return float(held_basis(theta, self.harmonics)[1:] @ self.coefficients[1:])
+
+    def slope(self, theta):
+        total = 0.0
+        for index, k in enumerate(self.harmonics):
+            sine, cosine = self.coefficients[1 + 2 * index:3 + 2 * index]
+            total += k * (sine * np.cos(k * theta) - cosine * np.sin(k * theta))
+        return float(total)
+
+    def sine_at(self, theta):
+        """(amplitude, phase) of the sine A sin(theta + phase) that meets the odd part and its slope at theta."""
+        value, slope = self.odd(theta), self.slope(theta)
+        return float(np.hypot(value, slope)), float(np.arctan2(value, slope) - theta)
+
+
+def held_basis(theta, harmonics=HELD_HARMONICS):
+    theta = np.asarray(theta, dtype=float)
+    columns = [np.ones_like(theta)]
+    for k in harmonics:
+        columns += [np.sin(k * theta), np.cos(k * theta)]
+    return np.stack(columns, axis=-1)
+
+
+def fit_held(theta, held, harmonics=HELD_HARMONICS):
+    """Least-squares HeldFit of held voltages at the tank phases theta (rad)."""
+    theta = np.asarray(theta, dtype=float)
+    held = np.asarray(held, dtype=float)
+    if theta.ndim != 1 or theta.shape != held.shape:
+        raise ValueError("phases and held voltages must be one-dimensional and of equal length")
+    if not (np.all(np.isfinite(theta)) and np.all(np.isfinite(held))):
+        raise ValueError("phases or held voltages hold a value that is not finite")
+    if any(k % 2 == 0 for k in harmonics):
+        raise ValueError(f"harmonics {harmonics} must be odd")
+    matrix = held_basis(theta, harmonics)
+    if len(theta) < matrix.shape[1] + 2 or np.linalg.matrix_rank(matrix) < matrix.shape[1]:
+        raise ValueError(f"{len(theta)} held voltages do not spread over the cycle enough for harmonics {harmonics}")
+    coefficients, *_ = np.linalg.lstsq(matrix, held, rcond=None)
+    residual = float(np.sqrt(np.mean((matrix @ coefficients - held) ** 2)))
+    return HeldFit(coefficients, tuple(harmonics), residual)

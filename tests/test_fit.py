@@ -172,3 +172,46 @@ def test_a_tank_held_at_one_phase_fails_loudly():
 def test_a_run_without_points_fails():
     with pytest.raises(ValueError):
         fit.cover(lambda start, rotation: (np.zeros(1), np.zeros(1)), report=lambda line: None)
+
+
+# held voltage
+HELD_PHASES = np.linspace(0.0, 2 * np.pi, 14, endpoint=False) + 0.1
+
+
+def test_held_fit_recovers_a_flattened_sine():
+    held = 4e-3 + 0.28 * np.sin(HELD_PHASES - 0.01) + 0.012 * np.sin(3 * HELD_PHASES + 0.5)
+    found = fit.fit_held(HELD_PHASES, held)
+    assert found.offset == pytest.approx(4e-3)
+    assert found.residual == pytest.approx(0.0, abs=1e-12)
+    middle = np.radians(-10.5)
+    expected = 0.28 * np.sin(middle - 0.01) + 0.012 * np.sin(3 * middle + 0.5)
+    assert found.odd(middle) == pytest.approx(expected)
+    assert found.slope(middle) == pytest.approx(0.28 * np.cos(middle - 0.01) + 0.036 * np.cos(3 * middle + 0.5))
+    amplitude, phase = found.sine_at(middle)
+    assert amplitude * np.sin(middle + phase) == pytest.approx(expected)
+    assert amplitude * np.cos(middle + phase) == pytest.approx(found.slope(middle))
+
+
+def test_held_fit_of_a_plain_sine_gives_its_phase_at_any_point():
+    found = fit.fit_held(HELD_PHASES, 0.25 * np.sin(HELD_PHASES + 0.3))
+    for theta in (-1.0, 0.2, 2.5):
+        amplitude, phase = found.sine_at(theta)
+        assert amplitude == pytest.approx(0.25)
+        assert np.angle(np.exp(1j * (phase - 0.3))) == pytest.approx(0.0, abs=1e-9)
+    # the other sign holds half a cycle away
+    amplitude, phase = fit.fit_held(HELD_PHASES, -0.25 * np.sin(HELD_PHASES + 0.3)).sine_at(0.2)
+    assert np.angle(np.exp(1j * (phase - 0.3 - np.pi))) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_held_fit_refuses_bad_input():
+    held = np.sin(HELD_PHASES)
+    with pytest.raises(ValueError):
+        fit.fit_held(HELD_PHASES[:-1], held)
+    with pytest.raises(ValueError):
+        fit.fit_held(HELD_PHASES, np.where(HELD_PHASES > 3, np.nan, held))
+    with pytest.raises(ValueError):
+        fit.fit_held(HELD_PHASES[:6], held[:6])
+    with pytest.raises(ValueError):
+        fit.fit_held(np.full(14, 0.3), held)
+    with pytest.raises(ValueError):
+        fit.fit_held(HELD_PHASES, held, harmonics=(1, 2))

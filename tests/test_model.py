@@ -190,3 +190,94 @@ def test_worst_placement_follows_the_drift_both_ways():
     assert rising == -falling
     assert rising * (rising_code - 128) > 20
     assert falling * (falling_code - 128) > 20
+
+
+# measured hold instants
+FRONT_END_TIME = np.linspace(0.0, 10e-9, 10001)
+FRONT_END_EDGES = np.array([[1.0e-9, 1.03e-9], [5.0e-9, 5.03e-9]])
+
+
+def front_end_result(plus, minus):
+    """A run whose hold nodes sit at fixed levels."""
+    found = {"time": FRONT_END_TIME}
+    for label in ("xsamp", "xquad"):
+        found[f"v({label}.hold_p)"] = np.full_like(FRONT_END_TIME, plus)
+        found[f"v({label}.hold_n)"] = np.full_like(FRONT_END_TIME, minus)
+    return found
+
+
+def test_held_at_turns_the_centre_into_the_tank_frame():
+    result = front_end_result(0.53, 0.50)
+    assert bench().held_at(result, "centre", FRONT_END_EDGES) == pytest.approx([-0.03, -0.03])
+    assert bench().held_at(result, "quad", FRONT_END_EDGES) == pytest.approx([0.03, 0.03])
+    with pytest.raises(KeyError):
+        bench().held_at(result, "middle", FRONT_END_EDGES)
+
+
+def synthetic_holds(centre_phase=-0.3, middle=0.2, offset=5e-3):
+    theta = np.linspace(-np.pi / 2, np.pi / 2, 13)
+    held = {"centre": offset + 0.2 * np.sin(theta + centre_phase), "quad": 0.25 * np.sin(theta + 1.2)}
+    return bench().hold_instants(theta, held, middle, 6e9)
+
+
+def test_hold_instants_of_a_known_front_end():
+    holds = synthetic_holds()
+    omega = 2 * np.pi * 6e9
+    assert holds["amplitude"] == pytest.approx(0.2)
+    assert holds["centre_s"] == pytest.approx(-0.3 / omega)
+    assert holds["quad_s"] == pytest.approx(1.2 / omega)
+    assert holds["zero_s"] == pytest.approx(-0.2 / omega)
+    assert holds["skew_s"] == pytest.approx(-0.1 / omega)
+    assert holds["skew_v"] == pytest.approx(0.2 * np.sin(-0.1))
+    assert holds["centre_offset"] == pytest.approx(5e-3)
+    assert holds["centre_fit"].residual == pytest.approx(0.0, abs=1e-9)
+    assert holds["first_centre_s"] == pytest.approx(-0.3 / omega)
+    # a hold after the zero reads the other sign
+    later = synthetic_holds(centre_phase=-0.1)
+    assert later["skew_s"] == pytest.approx(0.1 / omega)
+    assert later["skew_v"] == pytest.approx(0.2 * np.sin(0.1))
+
+
+def test_hold_instants_meet_a_flattened_front_end_at_the_lock_point():
+    theta = np.linspace(-np.pi / 2, 3 * np.pi / 2, 14, endpoint=False)
+    # a third harmonic as the centre front end's at tt
+    held = {"centre": 0.28 * np.sin(theta - 0.01) + 0.015 * np.sin(3 * theta - 0.78), "quad": 0.25 * np.sin(theta + 1.2)}
+    middle = np.radians(-10.5)
+    holds = bench().hold_instants(theta, held, middle, 6e9)
+    value = 0.28 * np.sin(middle - 0.01) + 0.015 * np.sin(3 * middle - 0.78)
+    slope = 0.28 * np.cos(middle - 0.01) + 0.045 * np.cos(3 * middle - 0.78)
+    assert holds["skew_v"] == pytest.approx(value)
+    assert holds["amplitude"] * np.sin(middle + holds["centre_phase"]) == pytest.approx(value)
+    assert holds["amplitude"] * np.cos(middle + holds["centre_phase"]) == pytest.approx(slope)
+    # the first harmonic alone reads 0.28 sin(middle - 0.01), 14.6 mV short of the held voltage here
+    assert holds["first_skew_v"] == pytest.approx(0.28 * np.sin(middle - 0.01), abs=1e-6)
+    assert holds["skew_v"] - holds["first_skew_v"] == pytest.approx(-14.6e-3, abs=0.1e-3)
+
+
+def test_hold_instants_refuse_a_missing_input():
+    theta = np.linspace(-np.pi / 2, np.pi / 2, 13)
+    held = {"centre": np.sin(theta), "quad": np.cos(theta)}
+    with pytest.raises(ValueError):
+        bench().hold_instants(theta, held, None, 6e9)
+    with pytest.raises(ValueError):
+        bench().hold_instants(theta, held, 0.1, float("nan"))
+    with pytest.raises(KeyError):
+        bench().hold_instants(theta, {"centre": held["centre"]}, 0.1, 6e9)
+    with pytest.raises(ValueError):
+        bench().hold_instants(theta, {"centre": held["centre"][:-1], "quad": held["quad"]}, 0.1, 6e9)
+
+
+def test_measured_samplers_decide_as_the_front_ends():
+    module = bench()
+    holds = synthetic_holds()
+    found = parameters(0.0)
+    found.samplers = module.measured_samplers(holds)
+    theta = np.linspace(-1.0, 1.0, 9)
+    samplers = found.samplers
+    modelled = samplers.amplitude[0] * np.sin(theta + samplers.centre_phase[0])
+    # the model's held voltage leaves the offset to the comparator, which reads hold_p - hold_n = -held
+    assert modelled + holds["centre_offset"] == pytest.approx(5e-3 + 0.2 * np.sin(theta - 0.3))
+    assert -modelled + samplers.centre_offset[0] == pytest.approx(-(5e-3 + 0.2 * np.sin(theta - 0.3)))
+    # At the middle of the range the centre holds 5 - 19.97 mV, so its comparator sees +14.97 mV, positive up to
+    # trim 7.
+    assert model.in_lock_trim(found, 0.2, 27.0) == 7
