@@ -24,6 +24,8 @@ The quad front end holds 41.84 ps after the pulse centre (261.9 mV, residual 4.1
 
 The lock bench's skew figures and its detector check from the map runs' held voltages use the first harmonic too, so at tt they read the held voltage at the middle of the range about 13 mV short.
 
+The model bench at tt with this change (run model) and without it (run model_before, the same circuits) printed the same map, lock range, cold start, ramps, spurs and loss-of-lock figures line for line; only the hold figures were added. The per-pulse run with the hold nodes saved took 200 s against 167 s for the same 41,211 time points, on a machine shared with other runs.
+
 ## Status
 
 The end temperatures' hold instants are not in the model yet: the corner fit runs at the corner's temperature only, and the full fit keeps its holds at the zero until the drift rows take the measured ones.
