@@ -22,14 +22,14 @@ vtrack track_en 0 pwl(0 0 50n 0 50.1n {vdd})
 vsamp samp 0 pwl(0 {vdd} 226n {vdd} 226.2n 0 418n 0 418.2n {vdd} 610n {vdd} 610.2n 0)
 vquad quad 0 pwl(0 0 226n 0 226.2n {vdd} 610n {vdd} 610.2n 0)
 
-* presets: band 10, dac 90, trim 69, enables 10111
+* presets: band 10, dac 90, trim 69, enables 10111, no half code
 ain [ clk rstn samp quad track_en vdd vss vdd vss vss vdd vss vdd vdd vss vdd vss vdd vss vss vss
-+ vdd vss vdd vdd vss vdd vdd vdd ]
++ vdd vss vdd vdd vss vdd vdd vdd vss ]
 + [ d_clk d_rstn d_samp d_quad d_track_en d_preset_band3 d_preset_band2 d_preset_band1
 + d_preset_band0 d_preset_dac7 d_preset_dac6 d_preset_dac5 d_preset_dac4 d_preset_dac3 d_preset_dac2
 + d_preset_dac1 d_preset_dac0 d_preset_trim6 d_preset_trim5 d_preset_trim4 d_preset_trim3
 + d_preset_trim2 d_preset_trim1 d_preset_trim0 d_preset_en4 d_preset_en3 d_preset_en2 d_preset_en1
-+ d_preset_en0 ] to_digital
++ d_preset_en0 d_preset_half ] to_digital
 * One threshold, since the two-state Verilator shim drops unknown inputs.
 .model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 
@@ -38,7 +38,7 @@ alogic [ d_clk d_rstn d_samp d_quad d_track_en d_preset_band3 d_preset_band2 d_p
 + d_preset_band0 d_preset_dac7 d_preset_dac6 d_preset_dac5 d_preset_dac4 d_preset_dac3 d_preset_dac2
 + d_preset_dac1 d_preset_dac0 d_preset_trim6 d_preset_trim5 d_preset_trim4 d_preset_trim3
 + d_preset_trim2 d_preset_trim1 d_preset_trim0 d_preset_en4 d_preset_en3 d_preset_en2 d_preset_en1
-+ d_preset_en0 ]
++ d_preset_en0 d_preset_half ]
 + [ d_band3 d_band2 d_band1 d_band0 d_dac7 d_dac6 d_dac5 d_dac4 d_dac3 d_dac2 d_dac1 d_dac0 d_trim6
 + d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_tspc_en d_samp_en d_inj_en d_osc_en d_bias_en
 + d_integ7 d_integ6 d_integ5 d_integ4 d_integ3 d_integ2 d_integ1 d_integ0 ] logic_model
