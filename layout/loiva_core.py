@@ -254,7 +254,7 @@ def draw_tail(sheet, top):
         width = 0.3 + ng * pitch
         for side in (-1, 1):
             # each row is mirrored about x = 0
-            x = snap(CENTRE_GAP + 0.0) if side > 0 else snap(-CENTRE_GAP - width)
+            x = snap(CENTRE_GAP) if side > 0 else snap(-CENTRE_GAP - width)
             devices.append((role, side, Mos(sheet, "pmos", w, l, ng, x, y, source=(0.03, 0.47), drain=(0.53, 0.97))))
         f = devices[-1][2].finger
         y = snap(y + f + 0.48 + 2.4)
@@ -286,14 +286,14 @@ def draw_tail(sheet, top):
     # centre trunks: ct on the left of x = 0, tail gate on the right
     ct = (-1.6, -0.6)
     tail = (0.6, 1.6)
-    tail_top = None
     for role, side, device in devices:
         s1, s2 = device.straps["s"]
         d1, d2 = device.straps["d"]
         g1, g2 = device.gate
         outward = (-outer - 0.5, device.left) if side < 0 else (device.right, outer + 0.5)
-        sheet.rect("M2", *(outward[0], s1, outward[1], s2))
-        strap_via2(sheet, s1, s2, *(( -outer - 0.5, -outer + 0.5) if side < 0 else (outer - 0.5, outer + 0.5)))
+        supply = (-outer - 0.5, -outer + 0.5) if side < 0 else (outer - 0.5, outer + 0.5)
+        sheet.rect("M2", outward[0], s1, outward[1], s2)
+        strap_via2(sheet, s1, s2, *supply)
         if role == "tail":
             inward = (device.right, ct[1]) if side < 0 else (ct[0], device.left)
             sheet.rect("M2", inward[0], d1, inward[1], d2)
@@ -301,7 +301,7 @@ def draw_tail(sheet, top):
             gate_net = tail
         else:
             sheet.rect("M2", outward[0], d1, outward[1], d2)
-            strap_via2(sheet, d1, d2, *((-outer - 0.5, -outer + 0.5) if side < 0 else (outer - 0.5, outer + 0.5)))
+            strap_via2(sheet, d1, d2, *supply)
             gate_net = ct if role == "ct_filter" else tail
         inward = (device.gate_span[1], tail[1]) if side < 0 else (ct[0], device.gate_span[0])
         sheet.rect("M2", inward[0], g1, inward[1], g2)
