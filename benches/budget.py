@@ -1,0 +1,447 @@
+#!/usr/bin/env python3
+# Noise budget bench: ISF from charge kicks, device noise from .noise, injection shaping and jitter
+
+import csv
+import importlib.util
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import osc  # noqa: E402
+from loiva import budget, fit, measure, tank  # noqa: E402
+
+MIDDLE_CODE = 128
+KICKS = 32
+KICK_SPACING = 10
+KICK_LEAD = 4
+KICK_SHARE = 0.01
+READ_CYCLES = 2
+BIAS_POINTS = 12
+LOW_BAND = (1e4, 1e8)
+LOW_POINTS_PER_DECADE = 2
+CARRIER = budget.F_CARRIER
+RESULTS = "budget_spectra.csv"
+# The differential ISF's power lies in its first harmonic and the common-mode ISF's in its second, so each mode's
+# white noise is read where it mixes down from.
+WHITE_AT = {"diff": CARRIER, "common": 2 * CARRIER}
+# Sources by the deck's top-level instance; rtune and the vtune source stand in for the DAC's output in the tank
+# deck, so the DAC's own deck gives the tuning noise.
+GROUPS = {
+    "tank": ("xcoil", "xosc.xm1", "xosc.xm2", "xbank", "xvar", "xinj", "xsamp", "xquad", "xdiv2", "xbuf",
+             "xb_band"),
+    "tail": ("xosc.xm3", "xosc.xm4", "xosc.xm5", "xosc.xm6", "xosc.xm7", "xbias"),
+    "standin": ("rtune",),
+}
+ESTIMATE = ("every jitter and phase-noise figure of this bench is an estimate from simulated sensitivities (ISF "
+            "from charge kicks) and device noise (.noise at the cycle's bias points), not a noisy simulation")
+
+
+class Environment:
+    def __init__(self):
+        try:
+            self.header = Path(os.environ["SIGNOFF_HEADER"])
+            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.temp = float(os.environ["SIGNOFF_TEMP"])
+            self.corner = os.environ.get("SIGNOFF_CORNER", "tt")
+        except (KeyError, ValueError) as error:
+            sys.exit(f"budget: signoff environment incomplete ({error})")
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                sys.exit(f"budget: missing {path}")
+        self.cpu = {}
+
+
+class KickDeck(tank.Deck):
+    """Tank deck with charge kicks: each kick a trapezoid of current, differential (into outp, out of outn) or
+    common mode (into both), given as (time, kind) with kind "d" or "c"."""
+
+    def __init__(self, *args, **kwargs):
+        super().__init__(*args, **kwargs)
+        self.kicks = None
+        self.current = 0.0
+
+    def body(self, tspc, toggle=None, temp=None):
+        lines = super().body(tspc, toggle, temp)
+        if not self.kicks:
+            return lines
+        edge = tank.MAX_STEP
+        waves = {}
+        for time, kind in self.kicks:
+            waves.setdefault(kind, []).extend([(time - edge, 0.0), (time, self.current), (time + edge, self.current),
+                                               (time + 2 * edge, 0.0)])
+        lines += ["", "* charge kicks, each a trapezoid of current two steps long"]
+        for kind, points in sorted(waves.items()):
+            wave = "pwl(0 0 " + " ".join(f"{time:.9e} {value:.6e}" for time, value in points) + ")"
+            if kind == "d":
+                lines.append(f"ikick_d outn outp {wave}")
+            elif kind == "c":
+                lines += [f"ikick_cp 0 outp {wave}", f"ikick_cn 0 outn {wave}"]
+            else:
+                raise ValueError(f"kick kind {kind!r} is neither d nor c")
+        return lines
+
+
+# model fit at the corner, as the loop bench takes it
+
+def corner_parameters(env):
+    path = ROOT / "benches" / "model.py"
+    spec = importlib.util.spec_from_file_location("model_bench", path)
+    bench = importlib.util.module_from_spec(spec)
+    try:
+        spec.loader.exec_module(bench)
+        model_env = bench.Environment()
+        parameters = bench.measured(model_env, corner_only=True)
+    except (AttributeError, ImportError, RuntimeError, ValueError) as error:
+        sys.exit(f"budget: the model's fit at this corner failed ({error!r})")
+    env.cpu["model_fit"] = model_env.cpu
+    return parameters
+
+
+def lock_corner(parameters):
+    """Suppression corner (Hz) at the middle of the lock range from the fitted per-pulse map's decay a period."""
+    pulse_map = parameters.adler.pulse_map
+    detune = (pulse_map.range_up() - pulse_map.range_down()) / 2
+    lock = pulse_map.lock_point(detune)
+    if lock is None:
+        raise ValueError("the fitted map has no lock point at the middle of its range")
+    decay = fit.decay_per_period(lambda theta: pulse_map.step(theta, detune), lock)
+    return budget.corner_from_decay(decay, pulse_map.period), decay
+
+
+def case_band(parameters):
+    """Band nearest 24 x fref at mid-code in the model's tank table, and the tuning gain (Hz/V) there."""
+    table = parameters.tank.cold
+    axis = parameters.tank.vtune
+    vtune = float(parameters.vdac.vtune[MIDDLE_CODE])
+    at_middle = np.array([np.interp(vtune, axis, row) for row in table])
+    band = int(np.argmin(np.abs(at_middle - CARRIER)))
+    slopes = np.gradient(table[band], axis)
+    gain = float(np.interp(vtune, axis, slopes))
+    if not gain > 0:
+        raise ValueError(f"the tank table's tuning gain in band {band} is not positive ({gain})")
+    return band, gain, vtune
+
+
+# kicks
+
+def kick_plan(start, period):
+    """Kick instants (s) and kinds: differential and common-mode kicks alternate, each kind at evenly spaced
+    phases of the cycle taken in a scrambled order."""
+    each = KICKS // 2
+    order = [(index * 7) % each for index in range(each)]
+    plan = []
+    for index in range(KICKS):
+        kind = "d" if index % 2 == 0 else "c"
+        share = (order[index // 2] + (0.5 if kind == "c" else 0.0)) / each
+        plan.append((start + (index * KICK_SPACING + share) * period, kind))
+    return plan
+
+
+def isf_from_kicks(env, sweep, case, start_state):
+    """Unkicked and kicked runs from one settled state; returns the quiet run, both ISFs (rad/C), the kicks'
+    charge and the tank's charge swing."""
+    deck = sweep.deck
+    estimate_stop = (KICK_LEAD + KICKS * KICK_SPACING + 2) / CARRIER
+
+    # unkicked run
+    print("running budget_quiet", flush=True)
+    quiet = sweep.transient("budget_quiet", case, start_state, estimate_stop)
+    frequency = measure.frequency(quiet["time"], quiet["v(outp)"] - quiet["v(outn)"], 0.5e-9, quiet["time"][-1])
+    amplitude = measure.amplitude(quiet["time"], quiet["v(outp)"] - quiet["v(outn)"], 0.5e-9, quiet["time"][-1])
+    period = 1 / frequency
+    inductance = sum(coil_inductances(deck.text))
+    q_max = budget.charge_swing(inductance, tank.trap_corrected(frequency, tank.MAX_STEP), amplitude)
+    charge = KICK_SHARE * q_max
+    plan = kick_plan(KICK_LEAD * period, period)
+    if plan[-1][0] + 2 * period > quiet["time"][-1]:
+        raise ValueError("the quiet run is too short for the kicks")
+
+    # kicked run
+    deck.kicks = plan
+    deck.current = charge / (2 * tank.MAX_STEP)
+    print(f"running budget_kicks ({KICKS} kicks of {charge * 1e15:.2f} fC)", flush=True)
+    try:
+        kicked = sweep.transient("budget_kicks", case, start_state, estimate_stop)
+    finally:
+        deck.kicks = None
+
+    # phase steps against the unkicked run
+    vd_quiet = quiet["v(outp)"] - quiet["v(outn)"]
+    vd_kicked = kicked["v(outp)"] - kicked["v(outn)"]
+    times, difference = budget.phase_difference(kicked["time"], vd_kicked, quiet["time"], vd_quiet)
+    # each trapezoid's charge is centred half a step after its nominal instant
+    centres = np.array([time + 0.5 * tank.MAX_STEP for time, _ in plan])
+    steps = budget.kick_steps(times, difference, centres, READ_CYCLES * period)
+    phases = budget.kick_phases(centres, quiet["time"], vd_quiet)
+    kinds = np.array([kind for _, kind in plan])
+    isf = {kind: budget.fit_isf(phases[kinds == kind], steps[kinds == kind], charge) for kind in ("d", "c")}
+    rows = [(kind, phase, step / charge) for kind, phase, step in zip(kinds, phases, steps)]
+    return quiet, isf, charge, q_max, amplitude, frequency, rows
+
+
+def coil_inductances(text):
+    """Inductances (H) inside loiva_coil."""
+    joined = re.sub(r"\n\+", " ", text)
+    body = re.search(r"^\s*\.subckt\s+loiva_coil\b.*?^\s*\.ends", joined, re.M | re.I | re.S)
+    if not body:
+        raise ValueError("no subcircuit loiva_coil")
+    values = []
+    for line in body[0].splitlines():
+        words = line.split("$")[0].split()
+        if words and words[0].lower().startswith("l"):
+            values.append(spice_number(words[3]))
+    if not values:
+        raise ValueError("loiva_coil has no inductor")
+    return values
+
+
+def spice_number(word):
+    found = re.match(r"^([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[fpnumk])?", word.lower())
+    if not found:
+        raise ValueError(f"not a number: {word}")
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, None: 1.0}
+    return float(found[1]) * scale[found[2]]
+
+
+# device noise at the cycle's bias points
+
+def bias_points(quiet, frequency, count=BIAS_POINTS):
+    """(phase, v(outp), v(outn)) at count evenly spaced phases of the last whole cycle of the quiet run."""
+    time = quiet["time"]
+    vd = quiet["v(outp)"] - quiet["v(outn)"]
+    rises = measure.crossings(time, vd, 0.0, "rise")
+    start, stop = rises[-2], rises[-1]
+    points = []
+    for index in range(count):
+        instant = start + index * (stop - start) / count
+        points.append((2 * np.pi * index / count, float(np.interp(instant, time, quiet["v(outp)"])),
+                       float(np.interp(instant, time, quiet["v(outn)"]))))
+    return points
+
+
+def noise_deck(deck, temp, case, points, label):
+    """Tank deck with outp and outn held at each bias point: .noise of the differential and common-mode
+    short-circuit currents into the held nodes, over the offsets and where each mode's white noise mixes down
+    from (WHITE_AT). KLU stays off, since it breaks .noise."""
+    lines = deck.lines(label, temp, False)
+    lines = [line for line in lines if not line.startswith(".option klu")]
+    lines += ["", ".option sparse"]
+    lines += [f".param {name}={value:.6g}" for name, value in deck.parameters(*case).items()]
+    lines += [
+        "",
+        "* tank nodes held at the bias point; the sources take the short-circuit noise currents",
+        f"vholdp outp 0 dc {points[0][1]:.9g}",
+        f"vholdn outn 0 dc {points[0][2]:.9g}",
+        "bdiff ndiff 0 v = 0.5 * (i(vholdp) - i(vholdn))",
+        "bcommon ncommon 0 v = 0.5 * (i(vholdp) + i(vholdn))",
+        "vnoise_in noise_in 0 dc 0 ac 1",
+        "cnoise_in noise_in 0 1f",
+        "",
+        ".control",
+        "set num_threads=1",
+        "set filetype=ascii",
+    ]
+    for index, (_, outp, outn) in enumerate(points):
+        lines += [f"alter vholdp dc = {outp:.9g}", f"alter vholdn dc = {outn:.9g}"]
+        for mode in ("diff", "common"):
+            lines += [
+                f"noise v(n{mode}) vnoise_in dec {LOW_POINTS_PER_DECADE} {LOW_BAND[0]:.6g} {LOW_BAND[1]:.6g} 1",
+                "setplot noise1", f"write {label}_{index}_{mode}_low.raw", "destroy all",
+                f"noise v(n{mode}) vnoise_in lin 1 {WHITE_AT[mode]:.6g} {WHITE_AT[mode]:.6g} 1",
+                "setplot noise1", f"write {label}_{index}_{mode}_carrier.raw", "destroy all",
+            ]
+        lines.append(f"echo bias point {index} done")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def group_of(device):
+    for group, prefixes in GROUPS.items():
+        for prefix in prefixes:
+            if device == prefix or device.startswith(prefix + ".") or (prefix.endswith("band") and device.startswith(prefix)):
+                return group
+    return None
+
+
+def tank_noise(env, sweep, case, points, isf):
+    """Phase drive (rad^2/s) of each group: the white part at the carrier and the slow part at each offset of the
+    low band, from the bias points' short-circuit currents weighted by the ISF there."""
+    label = "budget_noise"
+    print(f"running {label} ({len(points)} bias points)", flush=True)
+    log, seconds = tank.run(env.folder, label, noise_deck(sweep.deck, sweep.temp, case, points, label))
+    env.cpu[label] = seconds
+    done = re.findall(r"^bias point (\d+) done$", log, re.M)
+    if len(done) != len(points):
+        raise tank.SimulationError(f"{label}: {len(done)} of {len(points)} bias points ran")
+    phases = np.array([point[0] for point in points])
+    gamma = {kind: isf[kind](phases) for kind in ("d", "c")}
+    readings = {}
+    for band in ("low", "carrier"):
+        for mode in ("diff", "common"):
+            per_point = [budget.device_totals(budget.read_noise(env.folder / f"{label}_{index}_{mode}_{band}.raw"))
+                         for index in range(len(points))]
+            readings[(band, mode)] = per_point
+    frequencies = budget.read_noise(env.folder / f"{label}_0_diff_low.raw")["frequency"]
+    devices = sorted(readings[("carrier", "diff")][0])
+    unknown = [device for device in devices if group_of(device) is None]
+    if unknown:
+        raise ValueError(f"noise sources in no group: {unknown[:8]}")
+    drives = {}
+    for group in GROUPS:
+        members = [device for device in devices if group_of(device) == group]
+        if not members:
+            raise ValueError(f"no noise source in group {group}")
+
+        def matrix(band, mode, column=0):
+            return np.array([[point[device][column] for device in members] for point in readings[(band, mode)]])
+
+        white = budget.white_drive(gamma["d"], gamma["c"], matrix("carrier", "diff"), matrix("carrier", "common"))
+        slow = np.array([budget.slow_drive(gamma["d"], gamma["c"], matrix("low", "diff", column),
+                                           matrix("low", "common", column)).sum()
+                         for column in range(len(frequencies))])
+        drives[group] = (float(white.sum()), slow)
+        largest = members[int(np.argmax(white))]
+        # current densities at the tank, the cycle's rms over the bias points
+        density = {(band, mode): math.sqrt(np.mean(np.sum(matrix(band, mode) ** 2, axis=1)))
+                   for band in ("carrier", "low") for mode in ("diff", "common")}
+        print(f"budget: {group} noise from {len(members)} sources: differential {density[('carrier', 'diff')] * 1e12:.3f} "
+              f"pA/rtHz at {WHITE_AT['diff'] / 1e9:g} GHz and {density[('low', 'diff')] * 1e12:.3f} pA/rtHz at "
+              f"{frequencies[0]:.0f} Hz, common mode {density[('carrier', 'common')] * 1e12:.3f} pA/rtHz at "
+              f"{WHITE_AT['common'] / 1e9:g} GHz and {density[('low', 'common')] * 1e12:.3f} pA/rtHz at "
+              f"{frequencies[0]:.0f} Hz; white drive {white.sum():.4g} rad^2/s (largest {largest}), slow drive at "
+              f"{frequencies[0]:.0f} Hz {slow[0]:.4g} rad^2/s", flush=True)
+        if group != "standin":
+            print(f"noise_{group}_diff_pa_rthz = {density[('carrier', 'diff')] * 1e12:.4f}")
+            print(f"noise_{group}_common_pa_rthz = {density[('carrier', 'common')] * 1e12:.4f}")
+    return frequencies, drives
+
+
+# tuning DAC noise
+
+def vdac_noise(env, deck, temp, label="budget_vdac"):
+    """Output noise density (V^2/Hz) of the tuning DAC at mid-code over the low band."""
+    text = deck.transfer(label, temp, codes=[MIDDLE_CODE])
+    head = text[:text.index(".control")]
+    if "vcode code 0 0\n" not in head:
+        raise ValueError("the DAC deck has no code source to set")
+    head = head.replace("vcode code 0 0\n", f"vcode code 0 {MIDDLE_CODE + 0.5}\n")
+    lines = [head, ".option sparse", "vnoise_in noise_in 0 dc 0 ac 1", "cnoise_in noise_in 0 1f", ".control",
+             "set num_threads=1", "set filetype=ascii",
+             f"noise v(vtune) vnoise_in dec {2 * LOW_POINTS_PER_DECADE} {LOW_BAND[0]:.6g} {LOW_BAND[1]:.6g} 1",
+             "setplot noise1", f"write {label}.raw", ".endc", ".end"]
+    print(f"running {label}", flush=True)
+    log, seconds = tank.run(env.folder, label, "\n".join(lines) + "\n")
+    env.cpu[label] = seconds
+    vectors = budget.read_noise(env.folder / f"{label}.raw")
+    return vectors["frequency"], vectors["onoise_spectrum"] ** 2
+
+
+# budget
+
+def main():
+    env = Environment()
+    print(f"budget: {ESTIMATE} (schematic, tank deck and model fit at {env.corner})", flush=True)
+
+    # corner from the per-pulse map of the model fit
+    parameters = corner_parameters(env)
+    corner, decay = lock_corner(parameters)
+    band, gain, vtune = case_band(parameters)
+    print(f"budget: per-pulse map decays to {decay:.4f} of a phase error a reference period at the middle of the "
+          f"range, fc = {corner / 1e6:.3f} MHz; band {band} at code {MIDDLE_CODE}, vtune {vtune * 1e3:.1f} mV, "
+          f"tuning gain {gain / 1e6:.1f} MHz/V", flush=True)
+
+    # settled tank, injection off
+    deck = KickDeck(env.header, env.netlist, env.vdd, reduced=True)
+    sweep = osc.Sweep(env, deck, env.temp, parameters.vdac.vtune, name="budget")
+    case = sweep.case(band, MIDDLE_CODE)
+    sweep.settle(case)
+    start_state = sweep.states[case]
+
+    # ISF from charge kicks
+    quiet, isf, charge, q_max, amplitude, frequency, rows = isf_from_kicks(env, sweep, case, start_state)
+    for kind, name in (("d", "differential"), ("c", "common-mode")):
+        each = isf[kind]
+        print(f"budget: {name} ISF Gamma_rms {each.rms * q_max:.4f}, Gamma_dc {each.dc * q_max:+.4f}, harmonics "
+              + ", ".join(f"{math.hypot(*each.coefficients[1 + 2 * k:3 + 2 * k]) * q_max:.4f}" for k in range(budget.ISF_HARMONICS))
+              + f", fit residual {each.residual * q_max:.4f} (q_max {q_max * 1e12:.4f} pC)", flush=True)
+
+    # device noise at the bias points
+    points = bias_points(quiet, frequency)
+    frequencies, drives = tank_noise(env, sweep, case, points, isf)
+    tune_frequencies, tune_density = vdac_noise(env, deck, env.temp)
+    env.cpu["tank_runs"] = sweep.cpu
+
+    # phase noise by source, shaped, on one offset grid
+    grid = budget.offset_grid()
+    own = budget.own_shaping(grid, corner)
+    followed = budget.followed_shaping(grid, corner)
+    spectra = {}
+    free = {}
+    for group in ("tank", "tail"):
+        white, slow = drives[group]
+        drive = white + budget.on_grid(frequencies, slow, grid)
+        free[group] = budget.free_running(drive, grid)
+        spectra[group] = free[group] * own
+    free["vdac"] = budget.tuning_phase(gain, budget.on_grid(tune_frequencies, tune_density, grid), grid)
+    spectra["vdac"] = free["vdac"] * own
+    spectra["reference"] = budget.reference_phase(grid) * followed
+    total = sum(spectra.values())
+
+    # figures
+    figures = {name: budget.jitter(grid, spectrum) for name, spectrum in spectra.items()}
+    figures["total"] = budget.jitter(grid, total)
+    print("budget: the pulse generator and injector driver's own noise is not in this estimate", flush=True)
+    print(f"budget: jitter 10 kHz to 100 MHz {figures['total'] * 1e15:.1f} fs rms (estimate, schematic)", flush=True)
+    print(f"jitter_ps = {figures['total'] * 1e12:.5f}")
+    for name in ("tank", "tail", "vdac", "reference"):
+        print(f"jitter_{name}_ps = {figures[name] * 1e12:.5f}")
+    print(f"fc_mhz = {corner / 1e6:.4f}")
+    print(f"decay_per_period = {decay:.5f}")
+    print(f"gamma_rms = {isf['d'].rms * q_max:.4f}")
+    print(f"gamma_dc = {isf['d'].dc * q_max:.5f}")
+    print(f"gamma_common_rms = {isf['c'].rms * q_max:.4f}")
+    print(f"gamma_common_dc = {isf['c'].dc * q_max:.5f}")
+    print(f"charge_swing_pc = {q_max * 1e12:.4f}")
+    print(f"kick_charge_fc = {charge * 1e15:.4f}")
+    print(f"tank_swing_mv = {amplitude * 1e3:.1f}")
+    print(f"tuning_gain_mhz_per_v = {gain / 1e6:.2f}")
+    for offset in (1e5, 1e6, 1e7):
+        index = int(np.argmin(np.abs(grid - offset)))
+        print(f"phase_noise_{offset / 1e6:g}mhz_dbc = {budget.ssb_dbc(total[index]):.2f}")
+    print(f"cpu_s = {sum(env.cpu.values()):.0f}")
+
+    # results for the plot
+    with open(env.folder / RESULTS, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow([f"# Loiva phase noise by source at {env.corner}, an estimate from ISF kicks and .noise "
+                         f"(schematic); fc {corner / 1e6:.3f} MHz; jitter {figures['total'] * 1e15:.1f} fs rms"])
+        names = ["tank", "tail", "vdac", "reference"]
+        writer.writerow(["offset_hz", *(f"{name}_dbc" for name in names), "total_dbc",
+                         *(f"{name}_free_dbc" for name in ("tank", "tail", "vdac"))])
+        for index, offset in enumerate(grid[::10]):
+            at = index * 10
+            writer.writerow([f"{offset:.6e}", *(f"{budget.ssb_dbc(spectra[name][at]):.3f}" for name in names),
+                             f"{budget.ssb_dbc(total[at]):.3f}",
+                             *(f"{budget.ssb_dbc(free[name][at]):.3f}" for name in ("tank", "tail", "vdac"))])
+    with open(env.folder / "budget_isf.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["kind", "phase_rad", "gamma"])
+        for kind, phase, value in rows:
+            writer.writerow([kind, f"{phase:.5f}", f"{value * q_max:.5f}"])
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (tank.SimulationError, ValueError) as error:
+        sys.exit(f"budget: {error}")
