@@ -49,7 +49,7 @@ loop: deps cosim model
 	signoff sim signoff/loiva.toml loop --corner tt
 
 # every configuration runs whole; the pending list is printed last
-test: deps cosim model
+test: deps cosim model layout
 	python3 -m pytest -v tests
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "signoff/pending:"
