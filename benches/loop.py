@@ -150,6 +150,9 @@ def main():
         except ValueError as error:
             sys.exit(f"loop: the run's figures cannot be read ({error})")
     else:
+        # The run has no settled pulses before the step, two time constants leave 4 degrees of 30 in its last
+        # pulses, and the model's settled phase lies a few degrees from the transistors', so the relock's time
+        # constant comes from the changes between successive pulses, which need no settled phase.
         samples = step_samples(start.tau)
         try:
             run = decks.whole(arguments.mode, start, op, tank, delay, samples, step_deg=STEP_DEG)

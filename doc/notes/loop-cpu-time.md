@@ -21,3 +21,16 @@ That run also carried the loop bench's other changes of the same day (loop-deck-
 Attempt 2: the same with the two bands nearest 24 x fref over five codes, as the model bench has them, so that at ss and ff the sweep and the map would be the clean-clone run's. At tt the per-pulse case became band 3 code 0, whose map is steep (+20 MHz up), and the points of the 14 pulses repeated every five pulses within a few degrees, leaving a gap of 46 degrees, so the fit stopped and the bench failed.
 
 Neither attempt was taken. Which case the map runs on decides whether its walk covers the half cycle (model-map-walk.md), attempt 1 was not run at ss or ff, and attempt 2 fails at tt. The loop and step benches keep the model bench's fit, and the corner-only fit was taken out again until the walk holds for any case. With it the fit would take about 14 minutes a corner, of which the per-pulse pair is about 11, so even then the loop bench stays over its target. The tank loads as their input stages in the per-pulse deck are the step that remains.
+
+## The lighter step and the corner fit at tt
+
+With the model fitted at the corner's temperature alone (benches/model.py measured(env, corner_only=True)), the probe read over three reference periods with the front ends toggling, and the step bench entered with the step and read over two of the model's time constants (commit cd6549d), both benches met their targets at tt. Runs run_loop and run_step, one ngspice thread each, started together on an 8-core machine that ran two other benches meanwhile; circuits of 8c19307.
+
+| CPU at tt | loop (run_loop) | step (run_step) |
+|---|---|---|
+| model fit, settle and step run (model_cpu_s) | 235.5 s | 235.9 s |
+| operating points, tank, pulse and probe decks (setup_cpu_s) | 115.5 s, 32,383 time points | 117.1 s, 32,383 time points |
+| whole-deck run (cpu_s) | 409.3 s, 34,242 time points | 172.1 s, 14,942 time points |
+| in all | 760 s, 12.7 min (target 14) | 525 s, 8.8 min (target 12) |
+
+The whole-deck runs ran at 84 and 87 time points a second. In a loaded CI run at 51 points a second the loop's whole-deck run would take about 670 s and, with the rest as here, the loop bench about 1,020 s, over its target again.

@@ -28,4 +28,20 @@ In probe_late_loop_tt the centre's held voltage had the sign that the model pred
 
 ## What was done
 
-The change is kept on branch tank-span-hold, and the design, its benches and the model fit stay as they were signed off, so decision_sign stays met. The change enters once the loop bench's start carries the trim that the in-lock trim search would give, or the model carries the measured hold instant, and the decisions step down at every corner.
+The change entered the design in commit 464e76f on main and was kept aside in ce63654, its revert, which put the design, its benches and the model fit back as they were signed off, so that decision_sign stayed met; c558bbf brought the change back. It was to stay in once the loop bench's start carried the trim that the in-lock search would give, or the model carried the measured hold instant, and the decisions stepped down at every corner.
+
+## With the in-lock trim and half an LSB
+
+The loop bench now starts with the trim that the model's in-lock search reaches at the middle of the lock range (loiva/model.py in_lock_trim), on a model whose samplers hold at the measured instants (c053fc6), and with the integrator half an LSB above the settled code (commits cd6549d and 8f88ae4). The probe reads the whole deck with the front ends toggling and the injector off, after the restart. At tt, on the circuits of 8c19307 (run_loop, schematic for the transistor part, model for the start):
+
+| Figure | Value |
+|---|---|
+| model's settled code, trim (model) | 155.12, 29 |
+| start code after recentring | 153 + 1/2, table_offset +1.07 MHz, the whole deck 0.22 MHz below the model's detuning at 155 + 1/2 |
+| model's centre held voltage at 155 + 1/2, as hold_p − hold_n (model) | +52.74 mV, comparator input −5.26 mV with trim 29 |
+| centre held voltage at the three decisions (schematic) | +41.65, +46.91, +46.41 mV |
+| decisions (schematic) | samp 0, quad 1 at all three: every one steps down |
+| decision_sign | 0 up, met |
+| held_error | 11.09 mV, missed by 1.09 mV (loop-held-error.md) |
+
+So with the trim the decisions step down at tt. The quad decision is 1, as the model's quad held voltage, 261.9 mV sin(θ + 90.13°), gives at its lock point, and the centre decision turned to 0 because the trim of 29 raises its threshold by about 58 mV at the nominal 2 mV a code, more than the 45 mV that the centre front end holds. The same run before the model's holds took the third harmonic (smoke_loop_tt, trim 22 from the first harmonic, threshold about 44 mV) held the same voltages, +41.70 to +46.97 mV, and stepped up at all three decisions: the model's comparator input there was −5.7 mV, and half an LSB moves the model's held voltage by about 7 mV, so the decisions rest on a margin smaller than the 10 mV that held_error allows. The other corners were not run.

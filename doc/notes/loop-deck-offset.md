@@ -52,3 +52,7 @@ At tt the decisions now step down and the read cycles are quiet, while the held 
 A second tt run used a copy of the tank decks with the band bits through sg13g2_buf_1 and a 1 Ohm vtune source, and a model table measured at 27 C alone. The model then settled in band 3 at code 87, and the probe read the whole deck 9.3 MHz above the table at code 88. The run locked (2.7 degrees peak to peak, decisions 0 up and 3 down, held_error 53.7 mV, spur -32.7 dBc, subharmonic -53.4 dBc).
 
 That remaining 9.3 MHz is mostly the front ends. The probe ends before the first reference edge, so the front ends are still, while the table carries their toggling shift (-11.4 MHz in that run, -2.65 MHz in the clean-clone run). Compared like for like, the whole deck lies 2.1 MHz below the table. The recentring therefore moves the code by the toggling shift too much, and it must compare the probe with the table less that shift. The toggling shift itself is read while the loads still settle from the state of the sweep (about 10 MHz over the first 3 ns of the unpulsed deck), so its value is uncertain by several MHz.
+
+## Like for like, after the restart
+
+The probe now runs the whole deck at the start code and placement with the reference running, the injector's enable low and the front ends toggling, which is the state of the model's table (its idle tank table plus the toggling shift read in the per-pulse runs' quiet periods), and it reads the frequency over the third reference period, after the restart has died away (commit cd6549d). At tt (run_loop, schematic, circuits of 8c19307) its three periods read 6006.204, 6003.121 and 6003.141 MHz at code 155 + 1/2: the first period carries the restart's lift of 3.1 MHz, and the second and third agree within 0.02 MHz. Against the model's table at the same code (model) the whole deck lies +1.07 MHz away, and table_offset, the row of the project's own within ±2 MHz, is met. The recentring moved the start from 155 + 1/2 to 153 + 1/2, which leaves the whole deck 0.22 MHz below the model's detuning at 155 + 1/2.
