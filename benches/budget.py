@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import osc  # noqa: E402
-from loiva import budget, fit, measure, tank  # noqa: E402
+from loiva import budget, fit, measure, tank, waves  # noqa: E402
 
 MIDDLE_CODE = 128
 KICKS = 32
@@ -40,6 +40,22 @@ GROUPS = {
     "tail": ("xosc.xm3", "xosc.xm4", "xosc.xm5", "xosc.xm6", "xosc.xm7", "xbias"),
     "standin": ("rtune",),
 }
+PULSE_NODES = ("xpulsegen.refn", "xpulsegen.refd", "xpulsegen.start_n", "xpulsegen.stop_n", "xpulsegen.stop", "pulse")
+PULSE_PERIOD = 1 / budget.F_REF
+PULSE_FIRST = 0.5e-9
+PULSE_LEAD = 2
+# The pulse decks hold no LC, so their step need not match the tank decks'.
+PULSE_STEP = 3e-12
+PULSE_KICK = 3e-15
+PULSE_OFFSETS = 3
+PULSE_PATTERN = 4
+PULSE_REPEAT = 5e-15
+PULSE_MARGIN = 0.25
+PULSE_SEARCH = 0.4e-9
+PULSE_WHITE_AT = 1e9
+# each timed node and the pulse edge whose time it sets
+PULSE_EDGES = (("xpulsegen.refn", "rise"), ("xpulsegen.refd", "rise"), ("xpulsegen.start_n", "rise"),
+               ("xpulsegen.stop_n", "fall"), ("xpulsegen.stop", "fall"), ("pulse", "rise"), ("pulse", "fall"))
 ESTIMATE = ("every jitter and phase-noise figure of this bench is an estimate from simulated sensitivities (ISF "
             "from charge kicks) and device noise (.noise at the cycle's bias points), not a noisy simulation")
 
@@ -326,6 +342,170 @@ def tank_noise(env, sweep, case, points, isf):
     return frequencies, drives
 
 
+# pulse generator and injector driver timing
+
+def pulse_deck(deck, temp, title, stop, kicks=(), holds=None, outputs=None):
+    """Pulse generator driving the injector and both front ends, the tank nodes held at the tank's common mode,
+    the reference through 50 ohm with real edges. kicks are (node, time) charge kicks. holds, one (reference
+    volts, node volts) pair an instant, turn the deck into .noise of the short-circuit current into the node
+    PULSE_NODES[output] at each instant, with every timed node held, in place of a transient."""
+    connect = {"ref": "ref", "rstn": "vdd", "inj_en": "vdd", "samp_en": "vdd", "pulse": "pulse", "pulse_b": "pulse_b",
+               "trkc": "trkc", "trkq": "trkq", "dclk": "dclk", "clk62": "clk62", "vdd": "vdd", "vss": "0"}
+    lines = [f"* Loiva pulse generator {title}", f'.include "{deck.header}"', f'.include "{deck.netlist}"',
+             f".temp {temp:g}", "", "vdd vdd 0 {vdd}"]
+    if holds is None:
+        lines += [f"vref ref_source 0 pulse(0 {{vdd}} {PULSE_FIRST:.6e} {tank.EDGE:.3e} {tank.EDGE:.3e} "
+                  f"{PULSE_PERIOD / 2 - tank.EDGE:.6e} {PULSE_PERIOD:.6e})", "rref ref_source ref 50"]
+    else:
+        # ref itself is held, so the source resistor's noise, which the reference floor carries, stays out
+        lines.append(f"vref ref 0 dc {holds[0][0]:.9g}")
+    lines += [
+        tank.instance("xpulsegen", "loiva_pulsegen", deck.port_list("loiva_pulsegen"), connect),
+        tank.instance("xinj", "loiva_inj", deck.port_list("loiva_inj"),
+                      {"outp": "outp", "outn": "outn", "pulse": "pulse", "pulse_b": "pulse_b", "vss": "0"}),
+        "* The tank nodes sit at the tank's common mode; its swing is left out.",
+        f"vtankp outp 0 {tank.TANK_COMMON_MODE}",
+        f"vtankn outn 0 {tank.TANK_COMMON_MODE}",
+    ]
+    for label, (inp, inn, trk, out) in {"xsamp": ("outn", "outp", "trkc", "samp"),
+                                        "xquad": ("outp", "outn", "trkq", "quad")}.items():
+        sampler = {"inp": inp, "inn": inn, "trk": trk, "clk": "dclk", "q": out, "vdd": "vdd", "vss": "0"}
+        sampler |= {f"t{bit}": "0" for bit in range(7)}
+        lines.append(tank.instance(label, "loiva_sampler", deck.port_list("loiva_sampler"), sampler))
+    lines += tank.wire_loads(deck.top, {"pulse", "pulse_b", "trkc", "trkq", "dclk", "clk62", "samp", "quad"})
+
+    # noise at held instants
+    if holds is not None:
+        if outputs is None or len(outputs) != len(holds):
+            raise ValueError("each held instant needs its output node")
+        lines += ["", ".option sparse", "* every timed node held at one instant; each source takes its node's noise"]
+        lines += [f"vhold{index} {node} 0 dc {volts:.9g}" for index, (node, volts) in
+                  enumerate(zip(PULSE_NODES, holds[0][1]))]
+        lines += [f"hout{index} nout{index} 0 vhold{index} 1" for index in range(len(PULSE_NODES))]
+        lines += ["vnoise_in noise_in 0 dc 0 ac 1", "cnoise_in noise_in 0 1f", "", ".control", "set num_threads=1"]
+        for point, ((reference, volts), output) in enumerate(zip(holds, outputs)):
+            lines.append(f"alter vref dc = {reference:.9g}")
+            lines += [f"alter vhold{index} dc = {value:.9g}" for index, value in enumerate(volts)]
+            lines += [f"noise v(nout{output}) vnoise_in lin 1 {PULSE_WHITE_AT:.6g} {PULSE_WHITE_AT:.6g}",
+                      "let density = onoise_spectrum", f"echo point {point} density = $&density", "destroy all"]
+        lines += [".endc", ".end"]
+        return "\n".join(lines) + "\n"
+
+    # transient with kicks
+    edge = PULSE_STEP
+    current = PULSE_KICK / (2 * edge)
+    for index, (node, time) in enumerate(kicks):
+        lines.append(f"ikick{index} 0 {node} pwl(0 0 {time - edge:.9e} 0 {time:.9e} {current:.6e} "
+                     f"{time + edge:.9e} {current:.6e} {time + 2 * edge:.9e} 0)")
+    saves = ["ref", *PULSE_NODES]
+    lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(saves),
+              f"tran {PULSE_STEP:.6e} {stop:.6e} 0 {PULSE_STEP:.6e}", "rusage time tranpoints",
+              f"wrdata {title}.txt " + " ".join(f"v({name})" for name in saves), ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def transitions(quiet, vdd, start):
+    """The timed transitions of the first pulse from start: (node, 10 % instant, 90 % instant) of each node's
+    swing through the supply's middle nearest the pulse edge that it times (PULSE_EDGES)."""
+    time = quiet["time"]
+    edges = {}
+    for kind in ("rise", "fall"):
+        found = measure.crossings(time, quiet["v(pulse)"], vdd / 2, kind)
+        found = found[found >= start]
+        if not len(found):
+            raise ValueError(f"no pulse {kind} after {start:.4e} s")
+        edges[kind] = found[0]
+    if edges["fall"] <= edges["rise"]:
+        raise ValueError("the pulse falls before it rises")
+    found = []
+    for node, kind in PULSE_EDGES:
+        wave = quiet[f"v({node})"]
+        anchor = edges[kind]
+        middles = measure.crossings(time, wave, vdd / 2)
+        middles = middles[np.abs(middles - anchor) < PULSE_SEARCH]
+        if not len(middles):
+            raise ValueError(f"{node} does not switch near the pulse {kind} at {anchor:.4e} s")
+        middle = middles[np.argmin(np.abs(middles - anchor))]
+        # 10 % and 90 % of the node's own swing around the transition; the pulse does not reach the supply
+        near = np.abs(time - middle) < PULSE_SEARCH
+        low, high = float(np.min(wave[near])), float(np.max(wave[near]))
+        ends = []
+        for share in (0.1, 0.9):
+            each = measure.crossings(time, wave, low + share * (high - low))
+            each = each[np.abs(each - middle) < PULSE_SEARCH]
+            if not len(each):
+                raise ValueError(f"{node} does not reach {share:.0%} of its swing near {middle:.4e} s")
+            ends.append(each[np.argmin(np.abs(each - middle))])
+        found.append((node, min(ends), max(ends)))
+    return found
+
+
+def pulse_timing(env, deck, temp, vdd):
+    """Variance (s^2) of the pulse centre from the timed nodes' white noise, at the pulse generator's bias points:
+    the centre's shift per unit charge from kicks, one a reference period, read against an unkicked run, and
+    each node's short-circuit noise current at the kick's instant from .noise with every timed node held there."""
+    start = PULSE_FIRST + PULSE_LEAD * PULSE_PERIOD
+
+    # unkicked run over two cycles of the divide by four, whose load on the reference repeats every fourth pulse
+    label = "budget_pulse_quiet"
+    print(f"running {label}", flush=True)
+    stop = start + (2 * PULSE_PATTERN + 0.5) * PULSE_PERIOD
+    env.cpu[label] = tank.run(env.folder, label, pulse_deck(deck, temp, label, stop))[1]
+    quiet = waves.read_wrdata(env.folder / f"{label}.txt")
+    reference = budget.pulse_centres(quiet["time"], quiet["v(pulse)"], vdd / 2, start - PULSE_PERIOD / 4)
+    if len(reference) < 2 * PULSE_PATTERN:
+        raise ValueError(f"{len(reference)} pulses in the unkicked run, {2 * PULSE_PATTERN} expected")
+    repeat = reference[PULSE_PATTERN:2 * PULSE_PATTERN] - reference[:PULSE_PATTERN] - PULSE_PATTERN * PULSE_PERIOD
+    if np.max(np.abs(repeat)) > PULSE_REPEAT:
+        raise ValueError(f"the unkicked pulses do not repeat every {PULSE_PATTERN} periods "
+                         f"({np.max(np.abs(repeat)) * 1e15:.1f} fs)")
+    found = transitions(quiet, vdd, start - PULSE_PERIOD / 4)
+    plan = []
+    for index, (node, low, high) in enumerate(found):
+        margin = PULSE_MARGIN * (high - low)
+        plan += [(index, node, time) for time in np.linspace(low - margin, high + margin, PULSE_OFFSETS)]
+    kicks = [(node, time + period * PULSE_PERIOD) for period, (_, node, time) in enumerate(plan)]
+
+    # kicked run, one kick a period, against the unkicked pulse of the same divider state
+    label = "budget_pulse_kicks"
+    print(f"running {label} ({len(kicks)} kicks of {PULSE_KICK * 1e15:.1f} fC)", flush=True)
+    stop = start + (len(plan) + 0.5) * PULSE_PERIOD
+    env.cpu[label] = tank.run(env.folder, label, pulse_deck(deck, temp, label, stop, kicks))[1]
+    result = waves.read_wrdata(env.folder / f"{label}.txt")
+    kicked = budget.pulse_centres(result["time"], result["v(pulse)"], vdd / 2, start - PULSE_PERIOD / 4)
+    if len(kicked) < len(plan):
+        raise ValueError(f"{len(kicked)} pulses in the kicked run, {len(plan)} expected")
+    periods = np.arange(len(plan))
+    unkicked = reference[periods % PULSE_PATTERN] + (periods - periods % PULSE_PATTERN) * PULSE_PERIOD
+    sensitivity = (kicked[:len(plan)] - unkicked) / PULSE_KICK
+
+    # noise at every kick instant, all timed nodes held at their unkicked values
+    holds = [(float(np.interp(time, quiet["time"], quiet["v(ref)"])),
+              [float(np.interp(time, quiet["time"], quiet[f"v({node})"])) for node in PULSE_NODES])
+             for _, _, time in plan]
+    outputs = [PULSE_NODES.index(node) for _, node, _ in plan]
+    label = "budget_pulse_noise"
+    print(f"running {label} ({len(holds)} instants)", flush=True)
+    log, seconds = tank.run(env.folder, label, pulse_deck(deck, temp, label, 0, holds=holds, outputs=outputs))
+    env.cpu[label] = seconds
+    read = {int(point): float(value) for point, value in re.findall(r"^point (\d+) density = (\S+)$", log, re.M)}
+    if sorted(read) != list(range(len(holds))):
+        raise tank.SimulationError(f"{label}: densities of {len(read)} of {len(holds)} instants")
+    density = np.array([read[index] ** 2 for index in range(len(holds))])
+
+    # variance of the centre, transition by transition
+    variance = 0.0
+    for index, (node, low, high) in enumerate(found):
+        chosen = [row for row, entry in enumerate(plan) if entry[0] == index]
+        part = budget.timing_variance([plan[row][2] for row in chosen], sensitivity[chosen], density[chosen])
+        variance += part
+        largest = float(np.max(np.abs(sensitivity[chosen]))) * PULSE_KICK
+        print(f"budget: pulse centre from {node} over {(high - low) * 1e12:.1f} ps: {math.sqrt(part) * 1e15:.2f} fs rms, "
+              f"largest shift {largest * 1e12:.3f} ps a kick, noise up to "
+              f"{math.sqrt(density[chosen].max()) * 1e12:.2f} pA/rtHz", flush=True)
+    return variance
+
+
 # tuning DAC noise
 
 def vdac_noise(env, deck, temp, label="budget_vdac"):
@@ -380,6 +560,9 @@ def main():
     frequencies, drives = tank_noise(env, sweep, case, points, isf)
     tune_frequencies, tune_density = vdac_noise(env, deck, env.temp)
     env.cpu["tank_runs"] = sweep.cpu
+    timing = pulse_timing(env, deck, env.temp, env.vdd)
+    print(f"budget: pulse centre {math.sqrt(timing) * 1e15:.2f} fs rms a pulse from the pulse generator and injector "
+          f"driver's white noise", flush=True)
 
     # phase noise by source, shaped, on one offset grid
     grid = budget.offset_grid()
@@ -394,17 +577,20 @@ def main():
         spectra[group] = free[group] * own
     free["vdac"] = budget.tuning_phase(gain, budget.on_grid(tune_frequencies, tune_density, grid), grid)
     spectra["vdac"] = free["vdac"] * own
+    spectra["pulsegen"] = budget.sampled_timing_phase(timing, budget.F_REF, grid) * followed
     spectra["reference"] = budget.reference_phase(grid) * followed
     total = sum(spectra.values())
 
     # figures
     figures = {name: budget.jitter(grid, spectrum) for name, spectrum in spectra.items()}
     figures["total"] = budget.jitter(grid, total)
-    print("budget: the pulse generator and injector driver's own noise is not in this estimate", flush=True)
+    print("budget: the pulse generator's flicker noise and the tank's swing at the injector are not in this estimate",
+          flush=True)
     print(f"budget: jitter 10 kHz to 100 MHz {figures['total'] * 1e15:.1f} fs rms (estimate, schematic)", flush=True)
     print(f"jitter_ps = {figures['total'] * 1e12:.5f}")
-    for name in ("tank", "tail", "vdac", "reference"):
+    for name in ("tank", "tail", "vdac", "pulsegen", "reference"):
         print(f"jitter_{name}_ps = {figures[name] * 1e12:.5f}")
+    print(f"pulse_centre_fs = {math.sqrt(timing) * 1e15:.3f}")
     print(f"fc_mhz = {corner / 1e6:.4f}")
     print(f"decay_per_period = {decay:.5f}")
     print(f"gamma_rms = {isf['d'].rms * q_max:.4f}")
@@ -425,7 +611,7 @@ def main():
         writer = csv.writer(handle)
         writer.writerow([f"# Loiva phase noise by source at {env.corner}, an estimate from ISF kicks and .noise "
                          f"(schematic); fc {corner / 1e6:.3f} MHz; jitter {figures['total'] * 1e15:.1f} fs rms"])
-        names = ["tank", "tail", "vdac", "reference"]
+        names = ["tank", "tail", "vdac", "pulsegen", "reference"]
         writer.writerow(["offset_hz", *(f"{name}_dbc" for name in names), "total_dbc",
                          *(f"{name}_free_dbc" for name in ("tank", "tail", "vdac"))])
         for index, offset in enumerate(grid[::10]):

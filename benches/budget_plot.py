@@ -10,7 +10,8 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = {"tank": "tank and pair, high-passed", "tail": "tail and bias, high-passed",
-           "vdac": "vdac and vtune, high-passed", "reference": "reference floor x 24, followed"}
+           "vdac": "vdac and vtune, high-passed", "pulsegen": "pulse generator and driver, followed",
+           "reference": "reference floor x 24, followed"}
 
 
 def read_results(path):

@@ -239,6 +239,48 @@ def tuning_phase(gain, density, offsets):
     return gain ** 2 * density / offsets ** 2
 
 
+# pulse timing
+
+def pulse_centres(time, pulse, level, start=None):
+    """Centre (s) of each whole pulse, the mean of its rising and falling crossings of level, from start on."""
+    rises = measure.crossings(time, pulse, level, "rise")
+    falls = measure.crossings(time, pulse, level, "fall")
+    if start is not None:
+        rises = rises[rises >= start]
+    centres = []
+    for rise in rises:
+        after = falls[falls > rise]
+        if len(after):
+            centres.append((rise + after[0]) / 2)
+    if not centres:
+        raise ValueError("no whole pulse")
+    return np.array(centres)
+
+
+def timing_variance(offsets, sensitivity, density):
+    """Variance (s^2) of an edge's time from one node: the integral over the kick instants of h^2 S / 2, where h
+    (s/C) is the edge's shift per unit charge kicked into the node and S (A^2/Hz) the node's one-sided white
+    noise current density at that instant."""
+    offsets, sensitivity, density = (np.asarray(value, float) for value in (offsets, sensitivity, density))
+    if not (offsets.shape == sensitivity.shape == density.shape) or offsets.ndim != 1 or len(offsets) < 2:
+        raise ValueError("offsets, sensitivities and densities must pair, at least two of each")
+    if np.any(np.diff(offsets) <= 0) or np.any(density < 0):
+        raise ValueError("offsets must rise and densities must not be negative")
+    if not (np.all(np.isfinite(sensitivity)) and np.all(np.isfinite(density))):
+        raise ValueError("sensitivities and densities must be finite")
+    values = sensitivity ** 2 * density / 2
+    return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(offsets)))
+
+
+def sampled_timing_phase(variance, rate, offsets, carrier=F_CARRIER):
+    """Phase spectrum (rad^2/Hz) at the carrier of a white timing error of variance (s^2) taken once a period
+    at rate (Hz): one-sided 2 sigma^2 / rate below rate / 2, times (2 pi carrier)^2."""
+    offsets = np.asarray(offsets, float)
+    if not (variance >= 0 and rate > 0) or np.any(offsets >= rate / 2):
+        raise ValueError("variance must not be negative, and offsets must lie below half the rate")
+    return np.full(offsets.shape, (2 * np.pi * carrier) ** 2 * 2 * variance / rate)
+
+
 # injection shaping
 
 def own_shaping(offsets, corner):

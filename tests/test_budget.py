@@ -229,3 +229,25 @@ def test_garbled_or_missing_rawfile_fails(tmp_path):
         budget.read_noise(path)
     with pytest.raises(ValueError):
         budget.device_totals({"frequency": np.ones(2), "onoise_spectrum": np.ones(2)})
+
+
+def test_pulse_centres():
+    time = np.arange(0, 10e-9, 1e-12)
+    pulse = np.where(np.mod(time - 1e-9, 4e-9) < 40e-12, 1.2, 0.0)
+    centres = budget.pulse_centres(time, pulse, 0.6)
+    assert np.allclose(centres, [1.0195e-9, 5.0195e-9, 9.0195e-9], atol=2e-12)
+    with pytest.raises(ValueError):
+        budget.pulse_centres(time, np.zeros_like(time), 0.6)
+
+
+def test_timing_variance_and_its_phase():
+    # h 1e3 s/C over 20 ps at 1e-22 A^2/Hz: 1e6 * 1e-22 / 2 * 20e-12 = 1e-27 s^2
+    offsets = np.linspace(0, 20e-12, 5)
+    variance = budget.timing_variance(offsets, np.full(5, 1e3), np.full(5, 1e-22))
+    assert variance == pytest.approx(1e-27)
+    spectrum = budget.sampled_timing_phase(variance, 250e6, np.array([1e6]), carrier=6e9)
+    assert spectrum[0] == pytest.approx((2 * np.pi * 6e9) ** 2 * 2e-27 / 250e6)
+    with pytest.raises(ValueError):
+        budget.timing_variance(offsets[::-1], np.ones(5), np.ones(5))
+    with pytest.raises(ValueError):
+        budget.sampled_timing_phase(variance, 250e6, np.array([2e8]))
