@@ -91,12 +91,12 @@ class KickDeck(tank.Deck):
         if not self.kicks:
             return lines
         edge = tank.MAX_STEP
-        waves = {}
+        shapes = {}
         for time, kind in self.kicks:
-            waves.setdefault(kind, []).extend([(time - edge, 0.0), (time, self.current), (time + edge, self.current),
+            shapes.setdefault(kind, []).extend([(time - edge, 0.0), (time, self.current), (time + edge, self.current),
                                                (time + 2 * edge, 0.0)])
         lines += ["", "* charge kicks, each a trapezoid of current two steps long"]
-        for kind, points in sorted(waves.items()):
+        for kind, points in sorted(shapes.items()):
             wave = "pwl(0 0 " + " ".join(f"{time:.9e} {value:.6e}" for time, value in points) + ")"
             if kind == "d":
                 lines.append(f"ikick_d outn outp {wave}")

@@ -251,3 +251,63 @@ def test_timing_variance_and_its_phase():
         budget.timing_variance(offsets[::-1], np.ones(5), np.ones(5))
     with pytest.raises(ValueError):
         budget.sampled_timing_phase(variance, 250e6, np.array([2e8]))
+
+
+def bench():
+    import importlib.util
+    from pathlib import Path
+    path = Path(__file__).resolve().parent.parent / "benches" / "budget.py"
+    spec = importlib.util.spec_from_file_location("budget_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_corner_from_the_fitted_map():
+    from types import SimpleNamespace
+
+    from loiva import fit
+    # correction 0.2 sin 2 theta: slope 0.4 at the lock point, so 0.6 of an error is left each period
+    period = 4e-9
+    pulse_map = fit.PulseMap(np.array([0.0, 0.2, 0.0]), period, 0.0)
+    parameters = SimpleNamespace(adler=SimpleNamespace(pulse_map=pulse_map))
+    corner, decay = bench().lock_corner(parameters)
+    assert decay == pytest.approx(0.6, abs=1e-3)
+    assert corner == pytest.approx(-math.log(0.6) / (2 * math.pi * period), rel=2e-3)
+
+
+def test_kick_plan_covers_the_cycle():
+    module = bench()
+    period = 1 / 6e9
+    plan = module.kick_plan(4 * period, period)
+    assert len(plan) == module.KICKS
+    assert [kind for _, kind in plan[:4]] == ["d", "c", "d", "c"]
+    times = np.array([time for time, _ in plan])
+    assert np.all(np.diff(times) > (module.KICK_SPACING - 1) * period)
+    for kind in ("d", "c"):
+        shares = np.sort(np.mod(times[[each == kind for _, each in plan]] / period, 1))
+        assert np.allclose(np.diff(shares), 1 / (module.KICKS // 2), atol=1e-9)
+
+
+def test_coil_inductance_and_numbers():
+    from pathlib import Path
+    module = bench()
+    text = (Path(__file__).resolve().parent.parent / "circuits" / "loiva_coil.sp").read_text()
+    assert sum(module.coil_inductances(text)) == pytest.approx(1e-9)
+    assert module.spice_number("2meg") == pytest.approx(2e6)
+    assert module.spice_number("0.5n") == pytest.approx(5e-10)
+    with pytest.raises(ValueError):
+        module.spice_number("n5")
+    with pytest.raises(ValueError):
+        module.coil_inductances("* no coil\n")
+
+
+def test_noise_groups():
+    module = bench()
+    assert module.group_of("xosc.xm1") == "tank"
+    assert module.group_of("xosc.xm3") == "tail"
+    assert module.group_of("xb_band2.xn0") == "tank"
+    assert module.group_of("xbias.xdiop") == "tail"
+    assert module.group_of("rtune") == "standin"
+    assert module.group_of("xosc.xm10") is None
+    assert module.group_of("xpulsegen.xedgep") is None
