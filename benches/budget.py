@@ -559,6 +559,9 @@ def main():
     points = bias_points(quiet, frequency)
     frequencies, drives = tank_noise(env, sweep, case, points, isf)
     tune_frequencies, tune_density = vdac_noise(env, deck, env.temp)
+    for offset in (1e4, 1e6):
+        level = math.sqrt(float(budget.on_grid(tune_frequencies, tune_density, np.array([offset]))[0]))
+        print(f"noise_vdac_{offset / 1e6:g}mhz_nv_rthz = {level * 1e9:.3f}")
     env.cpu["tank_runs"] = sweep.cpu
     timing = pulse_timing(env, deck, env.temp, env.vdd)
     print(f"budget: pulse centre {math.sqrt(timing) * 1e15:.2f} fs rms a pulse from the pulse generator and injector "
