@@ -559,9 +559,9 @@ def main():
     points = bias_points(quiet, frequency)
     frequencies, drives = tank_noise(env, sweep, case, points, isf)
     tune_frequencies, tune_density = vdac_noise(env, deck, env.temp)
-    for offset in (1e4, 1e6):
+    for offset, name in ((1e4, "10khz"), (1e6, "1mhz")):
         level = math.sqrt(float(budget.on_grid(tune_frequencies, tune_density, np.array([offset]))[0]))
-        print(f"noise_vdac_{offset / 1e6:g}mhz_nv_rthz = {level * 1e9:.3f}")
+        print(f"noise_vdac_{name}_nv_rthz = {level * 1e9:.3f}")
     env.cpu["tank_runs"] = sweep.cpu
     timing = pulse_timing(env, deck, env.temp, env.vdd)
     print(f"budget: pulse centre {math.sqrt(timing) * 1e15:.2f} fs rms a pulse from the pulse generator and injector "
@@ -604,9 +604,9 @@ def main():
     print(f"kick_charge_fc = {charge * 1e15:.4f}")
     print(f"tank_swing_mv = {amplitude * 1e3:.1f}")
     print(f"tuning_gain_mhz_per_v = {gain / 1e6:.2f}")
-    for offset in (1e5, 1e6, 1e7):
+    for offset, name in ((1e5, "100khz"), (1e6, "1mhz"), (1e7, "10mhz")):
         index = int(np.argmin(np.abs(grid - offset)))
-        print(f"phase_noise_{offset / 1e6:g}mhz_dbc = {budget.ssb_dbc(total[index]):.2f}")
+        print(f"phase_noise_{name}_dbc = {budget.ssb_dbc(total[index]):.2f}")
     print(f"cpu_s = {sum(env.cpu.values()):.0f}")
 
     # results for the plot
