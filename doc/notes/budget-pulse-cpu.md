@@ -22,7 +22,8 @@ noise reached refn through the input inverter and counted twice, once here and o
 The noise deck now holds ref itself; refn's largest density fell from 16.4 to 15.3 pA/rtHz in a hand run at
 one instant.
 
-Figures (schematic, tt, run build/run_budget_clean from a copy of commit 3c30486): the term's two transients took
-119 s of the bench's 432 s (82 s for the kicked run's 32,084 time points, 37 s for the unkicked run); the pulse centre moves 25.8 fs rms a pulse, 20.1 fs of it from refn and 12.9 fs from refd.
+Figures (schematic, tt, run build/run_budget_clean from a copy of commit b1ad90d): the term's two transients
+took 118 s of the bench's 430 s (81 s for the kicked run's 32,084 time points, 37 s for the unkicked run's
+14,308); the pulse centre moves 25.8 fs rms a pulse, 20.1 fs of it from refn and 12.9 fs from refd.
 As a white timing error once a reference period, followed below fc = 17.2 MHz, that is 11.3 fs of the 159.2
 fs estimate.

@@ -21,6 +21,6 @@ from twice the carrier; read there, the tail's white drive is 156 rad^2/s and th
 leads it. The differential white noise is read at the carrier, where the differential ISF's first harmonic
 lies.
 
-Figures (schematic, tt, run build/run_budget_clean from a copy of commit 3c30486): tail 9.2 pA/rtHz common mode
+Figures (schematic, tt, run build/run_budget_clean from a copy of commit b1ad90d): tail 9.2 pA/rtHz common mode
 at 12 GHz and 2.5 nA/rtHz at 10 kHz; it adds 16.5 fs of the 159.2 fs estimate, the tank and pair 57.4 fs. The
 tail's flicker enters through the common-mode ISF's dc term, 0.015, and leads the tail's share below 1 MHz.
