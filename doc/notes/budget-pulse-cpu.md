@@ -19,8 +19,8 @@ the step is 3 ps (the pulse decks hold no LC, so their step need not match the t
 
 A second fault of the first form: ref was held through the bench's 50 ohm source resistor, so that resistor's
 noise reached refn through the input inverter and counted twice, once here and once in the reference floor.
-The noise deck now holds ref itself; refn's largest density fell from 16.4 to 15.3 pA/rtHz in a hand run at
-one instant.
+The noise deck now holds ref itself; with the same kicks, refn's share of the pulse centre fell from 21.75 to
+20.13 fs rms and its largest density from 16.34 to 16.28 pA/rtHz.
 
 Figures (schematic, tt, run build/run_budget_clean from a copy of commit b1ad90d): the term's two transients
 took 118 s of the bench's 430 s (81 s for the kicked run's 32,084 time points, 37 s for the unkicked run's
