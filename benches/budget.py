@@ -2,7 +2,6 @@
 # Noise budget bench: ISF from charge kicks, device noise from .noise, injection shaping and jitter
 
 import csv
-import importlib.util
 import math
 import os
 import re
@@ -16,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import osc  # noqa: E402
-from loiva import budget, fit, measure, tank, waves  # noqa: E402
+from loiva import budget, corner, fit, measure, tank, waves  # noqa: E402
 
 MIDDLE_CODE = 128
 KICKS = 32
@@ -110,17 +109,10 @@ class KickDeck(tank.Deck):
 # model fit at the corner, as the loop bench takes it
 
 def corner_parameters(env):
-    path = ROOT / "benches" / "model.py"
-    spec = importlib.util.spec_from_file_location("model_bench", path)
-    bench = importlib.util.module_from_spec(spec)
     try:
-        spec.loader.exec_module(bench)
-        model_env = bench.Environment()
-        parameters = bench.measured(model_env, corner_only=True)
-    except (AttributeError, ImportError, RuntimeError, ValueError) as error:
-        sys.exit(f"budget: the model's fit at this corner failed ({error!r})")
-    env.cpu["model_fit"] = model_env.cpu
-    return parameters
+        return corner.corner_parameters(env.cpu)
+    except RuntimeError as error:
+        sys.exit(f"budget: {error}")
 
 
 def lock_corner(parameters):

@@ -11,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from loiva import readout, top  # noqa: E402
+from loiva import corner, readout, top  # noqa: E402
 from loiva.start import Start, model_settle, recentre  # noqa: E402
 from loiva.whole import DeckError, Decks  # noqa: E402
 
@@ -50,22 +50,10 @@ class Environment:
 
 
 def corner_parameters(env):
-    """Model parameters from the block decks at this corner, as the model bench measures them, with the tank
-    fitted at the corner's temperature alone, since this bench settles there and runs no drift ramp."""
-    import importlib.util
-
-    path = ROOT / "benches" / "model.py"
-    spec = importlib.util.spec_from_file_location("model_bench", path)
-    bench = importlib.util.module_from_spec(spec)
-    sys.path.insert(0, str(path.parent))
     try:
-        spec.loader.exec_module(bench)
-        model_env = bench.Environment()
-        parameters = bench.measured(model_env, corner_only=True)
-    except (AttributeError, ImportError, RuntimeError, ValueError) as error:
-        sys.exit(f"loop: the model's fit at this corner failed ({error!r})")
-    env.cpu["model_fit"] = model_env.cpu
-    return parameters
+        return corner.corner_parameters(env.cpu)
+    except RuntimeError as error:
+        sys.exit(f"loop: {error}")
 
 
 def step_samples(tau):
