@@ -4,6 +4,7 @@
 import importlib.util
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -19,6 +20,9 @@ osc = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(osc)
 
 TARGET = (5.85e9, 6.15e9)
+# The coil stays a pi model, and the varactor, DAC, bias and the tank's loads stay outside the drawn core.
+UNDRAWN = ("loiva_coil", "loiva_var", "loiva_vdac", "loiva_bias", "loiva_inj", "loiva_div2", "loiva_sampler",
+           "loiva_buf")
 BANDS = 16
 DAC_ENDS = (0, tank.CODES - 1)
 
@@ -52,9 +56,21 @@ def cover_figures(low, high, target=TARGET):
     return float(margin), float(overlap.min())
 
 
+def with_undrawn(netlist, folder, blocks=UNDRAWN):
+    """The drawn cells' netlist followed by the schematics of the blocks outside the drawn core, as one file."""
+    text = netlist.read_text()
+    for block in blocks:
+        if re.search(rf"^\s*\.subckt\s+{block}\b", text, re.M | re.I):
+            raise ValueError(f"{block} is in the drawn cells' netlist already")
+        text += "\n" + (ROOT / "circuits" / f"{block}.sp").read_text()
+    path = folder / "cells_with_undrawn.spice"
+    path.write_text(text)
+    return path
+
+
 def main():
     env = Environment()
-    deck = tank.Deck(env.header, env.netlist, env.vdd, reduced=True)
+    deck = tank.Deck(env.header, with_undrawn(env.netlist, env.folder), env.vdd, reduced=True)
     low_code, high_code = DAC_ENDS
 
     # tuning voltage at both DAC ends

@@ -68,3 +68,26 @@ def test_incomplete_environment_exits(monkeypatch):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(SystemExit):
         cover.Environment()
+
+
+def test_undrawn_blocks_follow_the_drawn_cells(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt loiva_osc outp outn ct vbp osc_en vdd vss\n.ends loiva_osc\n")
+    path = cover.with_undrawn(netlist, tmp_path, ("loiva_coil", "loiva_var"))
+    text = path.read_text()
+    assert text.index(".subckt loiva_osc") < text.index(".subckt loiva_coil") < text.index(".subckt loiva_var")
+    print("  cover: the coil and varactor schematics follow the drawn cells")
+
+
+def test_undrawn_block_already_drawn_is_refused(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".SUBCKT loiva_coil tp tn ct vss\n.ends\n")
+    with pytest.raises(ValueError):
+        cover.with_undrawn(netlist, tmp_path, ("loiva_coil",))
+
+
+def test_undrawn_block_without_a_file_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("")
+    with pytest.raises(FileNotFoundError):
+        cover.with_undrawn(netlist, tmp_path, ("loiva_nothing",))
