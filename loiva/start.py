@@ -53,21 +53,23 @@ def quiet_state(data, windings, vdiff):
     """Every vector at the instant when the larger of the coil's winding voltages is smallest.
 
     A forced operating point shorts each winding, so the whole deck starts cleanly only where the windings
-    carry no voltage. The instant is searched on a 0.1 ps grid over the last full carrier cycle of the
-    window. Returns the state, the instant, the residual winding voltage and the first zero crossing of
-    vdiff after the instant.
+    carry no voltage. The instant is searched on a 0.1 ps grid over the window's last full carrier cycle
+    that ends at a rising crossing. Returns the state, the instant, the residual winding voltage and the
+    first rising zero crossing of vdiff after the instant.
     """
     time = data["time"]
     crossings = measure.crossings(time, vdiff)
-    if len(crossings) < 4:
+    # The model counts its phase from a rising crossing, and the trim holds at that lock point only.
+    rising = measure.crossings(time, vdiff, 0.0, "rise")
+    if len(crossings) < 4 or len(rising) < 2:
         raise ValueError("the tank deck's window holds too few zero crossings")
-    grid = np.arange(crossings[-3], crossings[-1], 0.1e-12)
+    grid = np.arange(rising[-2], rising[-1], 0.1e-12)
     voltage = np.zeros_like(grid)
     for outer, inner in windings:
         voltage = np.maximum(voltage, np.abs(np.interp(grid, time, data[outer] - data[inner])))
     moment = float(grid[int(np.argmin(voltage))])
     state = {name: float(np.interp(moment, time, values)) for name, values in data.items() if name != "time"}
-    following = crossings[crossings > moment]
+    following = rising[rising > moment]
     return state, moment, float(voltage.min()), float(following[0])
 
 
@@ -179,7 +181,8 @@ def model_settle(parameters, folder, temperature, step_deg, interval, cpu=None):
     phases = np.degrees(np.array([held.at("v(phase)", moment) for moment in samples]))
     errors = phases - np.degrees(theta)
     tau = measure.decay_time_constant(samples, errors, max(PREDICTION_FLOOR, abs(errors[0]) * np.exp(-3)))
-    phase = (-np.degrees(theta) + 90.0) % 180.0 - 90.0
+    # Both lock points stay apart: the other one inverts samp, and the in-lock trim suits this one alone.
+    phase = (-np.degrees(theta) + 180.0) % 360.0 - 180.0
     # the transistors' sign of phase: a zero crossing after the pulse centre is positive
     relock = (samples - step_time, (-phases + 90.0) % 180.0 - 90.0)
     return Start(band, code, trim, phase, "model", half=True, held=predicted, tau=tau, relock=relock)

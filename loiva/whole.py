@@ -164,16 +164,15 @@ def control(stop, saves, label, start=0.0, raw=False):
 def first_edge(crossing, phase_deg, delay, earliest):
     """First reference edge that puts a pulse centre where a tank zero crossing comes phase_deg later.
 
-    crossing is the tank deck's first zero crossing after its quiet instant and delay the reference edge
-    to pulse centre delay. The crossings repeat every half carrier cycle, and the first centre lands no
-    earlier than earliest.
+    crossing is the tank deck's first rising zero crossing after its quiet instant and delay the reference
+    edge to pulse centre delay. Whole carrier cycles keep the rising crossing, so the run starts at the
+    model's lock point and not at the other one, and the first centre lands no earlier than earliest.
     """
-    half = T_CARRIER / 2
     lead = phase_deg / 360 / F_TARGET
     count = 0
-    while crossing + count * half - lead - delay < earliest:
+    while crossing + count * T_CARRIER - lead - delay < earliest:
         count += 1
-    return crossing + count * half - lead - delay
+    return crossing + count * T_CARRIER - lead - delay
 
 
 def half_point(low, high, nodes):

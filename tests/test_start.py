@@ -77,7 +77,9 @@ def test_quiet_state(say):
     assert residual < 0.2 * 0.16
     assert abs(np.cos(2 * np.pi * F_CARRIER * moment)) < 0.16
     assert state["v(p)"] == pytest.approx(0.3 * np.sin(2 * np.pi * F_CARRIER * moment), abs=1e-6)
-    assert moment < crossing <= moment + 1 / (2 * F_CARRIER)
+    assert moment < crossing <= moment + 1 / F_CARRIER
+    # a rising crossing of vdiff, the one the model counts its phase from
+    assert np.cos(2 * np.pi * F_CARRIER * crossing) > 0.99
     assert moment >= time[-1] - 1 / F_CARRIER - 1 / (2 * F_CARRIER)
     with pytest.raises(ValueError, match="too few"):
         start.quiet_state({"time": time[:200], "v(a)": data["v(a)"][:200], "v(b)": data["v(b)"][:200]},

@@ -73,15 +73,21 @@ def test_reference_source(say):
 
 
 def test_first_edge(say):
-    # crossings at 0.1 ns + k / 12 ns; a 30 degree lead moves the edge 13.9 ps earlier
+    # rising crossings at 0.1 ns + k / 6 ns; a 30 degree lead moves the edge 13.9 ps earlier
     edge = whole.first_edge(0.1e-9, 0.0, 0.05e-9, 0.25e-9)
-    assert edge == pytest.approx(0.1e-9 + 3 / 12e9 - 0.05e-9, abs=1e-15)
+    assert edge == pytest.approx(0.1e-9 + 2 / 6e9 - 0.05e-9, abs=1e-15)
     edge = whole.first_edge(0.1e-9, 30.0, 0.05e-9, 0.25e-9)
-    assert edge == pytest.approx(0.1e-9 + 3 / 12e9 - 30 / 360 / 6e9 - 0.05e-9, abs=1e-15)
+    assert edge == pytest.approx(0.1e-9 + 2 / 6e9 - 30 / 360 / 6e9 - 0.05e-9, abs=1e-15)
     # the crossing then comes 30 degrees after the pulse centre
     centre = edge + 0.05e-9
-    assert 360 * 6e9 * (0.1e-9 + 3 / 12e9 - centre) == pytest.approx(30.0, abs=1e-6)
-    say("first edge puts the tank's crossing 30 degrees after the pulse centre, not before")
+    assert 360 * 6e9 * (0.1e-9 + 2 / 6e9 - centre) == pytest.approx(30.0, abs=1e-6)
+    # whole cycles only: half a cycle later would meet the earliest centre at the falling crossing
+    edge = whole.first_edge(0.1e-9, 0.0, 0.05e-9, 0.12e-9)
+    assert edge == pytest.approx(0.1e-9 + 1 / 6e9 - 0.05e-9, abs=1e-15)
+    # a lock point past the falling crossing: the centre 170 degrees after the rising crossing
+    edge = whole.first_edge(0.1e-9, -170.0, 0.05e-9, 0.25e-9)
+    assert 360 * 6e9 * (edge + 0.05e-9 - 0.1e-9) % 360 == pytest.approx(170.0, abs=1e-6)
+    say("first edge puts the tank's rising crossing 30 degrees after the pulse centre, whole cycles only")
 
 
 def test_half_point(say):
