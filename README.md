@@ -16,26 +16,28 @@ Loiva is a 6.0 GHz injection-locked LC clock multiplier for the transmit clock o
 
 ## Results
 
-Every figure below names the bench that made it and its source, from a clean-clone run of `make test` on this revision. Schematic means transistor-level SPICE with junction areas and estimated wire loads, and no layout. Model means the behavioural loop fitted to short transistor decks at the same corner. doc/datasheet.md gives every row, the blocks and the power.
+Every figure below names the bench that made it and its source. Unless a row says otherwise it comes from a clean-clone run of `make test` on commit 5a2fb81, and the loop and step figures from their runs after the lock-point fix (doc/notes/loop-lock-point.md). Schematic means transistor-level SPICE with junction areas and estimated wire loads, and no layout. Extracted means the drawn oscillator core and bank with the rest of the tank as schematics. Model means the behavioural loop fitted to short transistor decks at the same corner. doc/datasheet.md gives every row, the blocks, the noise, the layout and the power.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| band_low, band_high | ≤ 5.85, ≥ 6.15 GHz | 5.300, 6.403 | 5.161, 6.245 | 5.456, 6.491 | schematic, `osc` |
-| band_overlap, dac_span | ≥ 1, ≥ 0 MHz | 69.7, 39.4 | 41.6, 14.3 | 84.6, 34.2 | schematic, `osc` |
-| divider | 0 errors | 0 | 2 | 0 | schematic, `osc` |
-| lock_up, lock_down | ≥ 4 MHz | 17.2, 4.75 | 8.55, 3.51 | 31.5, 8.6 | schematic, `lock` |
-| sampler_offset, sampler_trimmed | ≤ 30, ≤ 3 mV | 25.7, 1.75 | | | schematic, `sampler`, 20 samples |
-| dac_dnl | ≤ 0.5 LSB | 0.21 | | | schematic, `vdac`, 20 samples |
-| lock_typical, lock_corners | ≤ 20 deg pp | 1.11 | 1.76 | 2.03 | schematic, `loop` |
-| spur | ≤ −40 dBc | −33.0 | −36.7 | −23.8 | schematic, `loop` |
-| power | ≤ 30 mW at tt | 14.3 | 10.6 | 17.0 | schematic, `loop` |
-| drift_centre, drift_slips | ≤ 0.3, 0 | 24.6, 4 | 70.7, 30969 | 9.91, 2 | model, `model` |
-| loss_of_lock | ≤ 2 µs | 0.2 | 0.3 | 0.2 | model, `model` |
-| model_agreement | ≤ 20 % | 7.3 | 28.3 | 88.3 | model and schematic, `step` |
+| band_low, band_high | ≤ 5.85, ≥ 6.15 GHz | 5.649, 6.498 | 5.505, 6.382 | 5.798, 6.562 | schematic, `osc` |
+| band_overlap, dac_span | ≥ 1, ≥ 0 MHz | 94.5, 9.94 | 99.3, 6.32 | 83.5, 8.55 | schematic, `osc` |
+| band_cover, band_overlap of the drawn core | ≥ 0, ≥ 1 MHz | 10.4, 92.1 | −107.5, 95.0 | 96.4, 83.5 | extracted, `cover` |
+| divider | 0 errors | 0 | 0 | 0 | schematic, `osc` |
+| lock_up, lock_down | ≥ 4 MHz | 10.96, 10.34 | 4.38, 7.11 | 25.11, 13.12 | schematic, `lock` |
+| sampler_offset, sampler_trimmed | ≤ 30, ≤ 3 mV | 25.7, 1.75 | | | schematic, `sampler`, 20 samples at tt |
+| dac_dnl | ≤ 0.5 LSB | 0.21 | | | schematic, `vdac`, 20 samples at tt |
+| lock_typical, lock_corners | ≤ 20 deg pp | 2.41 | 4.27 | 3.03 | schematic, `loop` |
+| spur | ≤ −40 dBc | −35.5 | −39.2 | −32.7 | schematic, `loop` |
+| power | ≤ 30 mW at tt | 14.3 | 10.5 | 16.9 | schematic, `loop` |
+| jitter | ≤ 1.5 ps | 0.159 | 0.177 | 0.155 | estimate on the schematic, `budget` |
+| drift_centre, drift_slips | ≤ 0.3, 0 | 0.031, 0 | 0.031, 0 | 0.016, 0 | model, `model` |
+| loss_of_lock | ≤ 2 µs | 0.2 | 0.2 | 0.2 | model, `model` |
+| model_agreement | ≤ 20 % | 4.3 | no figure | 25.1 | model and schematic, `step`, clean-clone run |
 | pulling beat, comb step | 79.6 to 80.4 kHz, 9.44 to 9.64 dB | 80.00, 9.54 | | | synthetic, `pulling` |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | | | RTL, `logic` |
 
-The oscillator's coverage, the DAC's resolution and the sampler's matching are met at every corner, and the loop on transistors holds its phase within 2.1 degrees peak to peak at every corner, with every sampler decision stepping the code the right way. The lock range is lopsided, because each pulse still pushes the phase by about 0.16 rad at the middle of the range at tt, and that push also sets the spur. On the model the DAC span is too short for a full temperature ramp from −40 °C. A stiffer hold of the injector's switch gate and a smaller bank step with a temperature-shaped varactor tap answer both in the lock, osc and model benches (doc/notes/inj-phase-push.md, doc/notes/tank-span-drift.md), and wait on the loop bench, whose decisions with them all stepped the code up (doc/notes/loop-decision-sign.md). jitter, bring-up and the logic's flow are not built yet. Every open row stands in signoff/pending with its figure and cause.
+The oscillator's coverage on the schematic, the DAC's resolution and span and the lock range are met at every corner, and the sampler's matching at typical. The loop on transistors holds its phase within 4.3 degrees peak to peak at every corner, and every sampler decision steps the code down from half an LSB above the settled code, with the trim that the model's in-lock search finds. On the model the drift rows are met at every corner. The jitter estimate is about 0.16 to 0.18 ps. The spur misses at every corner, because the per-pulse push at the middle of the lock range is not yet trimmed, and the centre hold's distance from the phase-response zero still moves with temperature. The drawn core passes DRC and LVS, and its coverage misses at ss on the extracted cells, which are not yet in the whole design's benches. The logic's flow and the bring-up routine are not built yet. Every open row stands in signoff/pending with its figure and cause.
 
 ## Running it
 
@@ -45,8 +47,8 @@ Two commands do all the set-up on a fresh machine and run the work.
 
 | Command | What it does | Time |
 |---|---|---|
-| `make loop` | builds the logic for d_cosim and the model, and runs the `loop` bench at the typical corner | about 20 minutes on one core |
-| `make test` | what CI runs: installs the Python packages, builds everything from source, runs pytest and `signoff run` on each configuration in signoff/, and prints signoff/pending | 40 to 70 minutes on 8 cores (doc/cpu_time.md) |
+| `make loop` | builds the logic for d_cosim and the model, and runs the `loop` bench at the typical corner | about 17 minutes on one core |
+| `make test` | what CI runs: installs the Python packages, builds the logic, the model and the drawn core from source, runs pytest and `signoff run` on each configuration in signoff/, and prints signoff/pending | about 46 minutes on 8 cores (doc/cpu_time.md) |
 
 A bench prints nothing on the terminal until it ends. While it runs, its own output grows in build/signoff/loiva/spec/BENCH/CORNER/command.log (for `make loop`, build/signoff/loiva/spec/loop/tt/command.log), beside the decks and logs of its ngspice runs. When it ends, `signoff sim` prints every figure and each row's verdict.
 
@@ -57,10 +59,11 @@ A bench prints nothing on the terminal until it ends. While it runs, its own out
 | Folder | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit a block, loiva_top joining them |
+| layout/ | the script that draws the oscillator core and bank from the kit's PCells, and its picture script |
 | benches/ | ngspice decks and Python command benches |
 | rtl/ | SystemVerilog logic, one module a file |
 | model/ | Verilog-A Adler oscillator of the behavioural loop |
-| loiva/ | Python measurements |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
+| loiva/ | Python measurements, the deck writing of the benches and the noise budget |
+| signoff/ | sign-off configurations (loiva.toml for the whole design, core.toml for the drawn core), the locked limits and the pending list |
 | tests/ | pytest tests, with inputs in tests/cases/ |
-| doc/ | datasheet, design review table and design notes |
+| doc/ | datasheet, design review table, CPU record, design notes and the generated plots |
