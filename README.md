@@ -33,7 +33,7 @@ Every figure below names the bench that made it and its source. Unless a row say
 | jitter | ≤ 1.5 ps | 0.159 | 0.177 | 0.155 | estimate on the schematic, `budget` |
 | drift_centre, drift_slips | ≤ 0.3, 0 | 0.031, 0 | 0.031, 0 | 0.016, 0 | model, `model` |
 | loss_of_lock | ≤ 2 µs | 0.2 | 0.2 | 0.2 | model, `model` |
-| model_agreement | ≤ 20 % | 4.3 | no figure | 25.1 | model and schematic, `step`, clean-clone run |
+| model_agreement | ≤ 20 % | 4.4 | no figure | 25.2 | model and schematic, `step` |
 | pulling beat, comb step | 79.6 to 80.4 kHz, 9.44 to 9.64 dB | 80.00, 9.54 | | | synthetic, `pulling` |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | | | RTL, `logic` |
 

@@ -11,7 +11,7 @@ Each ngspice run is one thread with trapezoidal integration and one maximum time
 | loop, tank deck and probe | | 153 s | 158 s | 159 s | |
 | loop, whole deck (34,000 to 38,000 time points) | | 600 s | 607 s | 690 s | |
 | loop in all | 14 min | 1,038 s | 1,044 s | 1,170 s | no at tt and ss, by 10 s at ff |
-| step in all (fit, tank deck, whole deck) | 12 min | 782 s | see below | 798 s | no |
+| step in all (fit, tank deck, whole deck) | 12 min | 782 s | see below | 798 s | no (749 and 814 s after the fix) |
 | budget | 8 min | 714 s | 739 s | 750 s | yes, about 1.5 times |
 | cover (drawn core, extracted) | | 228 s | 219 s | 224 s | |
 | vdac (20 samples at tt) | 7.5 min with sampler | 10 to 23 s a sample, about 400 s | | | |

@@ -48,14 +48,14 @@ The logic (rtl/) runs on clk62. Its error sign is e = samp XOR quad, and e = 1 s
 | drift_centre | ≤ 0.3 | 0.031 | 0.031 | 0.016 | `model` | model |
 | drift_slips | 0 | 0 | 0 | 0 | `model` | model |
 | loss_of_lock | ≤ 2 µs | 0.2 | 0.2 | 0.2 | `model` | model |
-| model_agreement | ≤ 20 % | 4.3 | no figure, not met | 25.1, not met | `step` | model and schematic |
+| model_agreement | ≤ 20 % | 4.4 | no figure, not met | 25.2, not met | `step` | model and schematic |
 | pulling_beat | 79.6 to 80.4 kHz | 80.00 | | | `pulling` | synthetic |
 | pulling_comb | 9.44 to 9.64 dB | 9.54 | | | `pulling` | synthetic |
 | logic_bench | 0 failures | 0 | | | `logic` | RTL and model |
 | logic_reset | 0 unknown outputs | 0 | | | `logic` | RTL in Icarus |
 | bringup, flow_violations, slack_slow, slack_fast | | not built | | | | |
 
-The matching rows are judged over 20 fixed-seed mismatch samples at the typical corner only, as the limits define them. The band rows of the whole design are judged on the schematic, and the drawn core's coverage on the extracted cells: the drawn tank runs its top band 338 MHz below the schematic at tt, and the coverage at ss misses on the drawn core (see Layout). The model_agreement figure at tt and ff comes from the clean-clone run, before the lock-point fix. At ss the step bench's relock did not shrink at every pulse, so it gives no time constant.
+The matching rows are judged over 20 fixed-seed mismatch samples at the typical corner only, as the limits define them. The band rows of the whole design are judged on the schematic, and the drawn core's coverage on the extracted cells: the drawn tank runs its top band 338 MHz below the schematic at tt, and the coverage at ss misses on the drawn core (see Layout). At ss the step bench's relock does not shrink at every pulse, so it gives no time constant, in the clean-clone run and after the fix alike.
 
 The closed loop on transistors is split as the specification allows. The `loop` bench fits the model at the corner's temperature: the tank table from a cut of loiva_top with its own band-bit drivers, the per-pulse map, and both front ends' hold instants measured in the same pulsed runs. It settles the model from codes 2 LSB off centre with a 60 degree phase error and ends with the in-lock trim search on the model's centre sampler. It measures the whole deck's free-running frequency at the start code, with the front ends toggling and the injector off, after the restart transient (table_offset), and moves the code by that offset. The whole transistor deck then starts in lock at the model's lock point, with that trim, and with the integrator half an LSB above the settled code, so the sigma-delta dithers between the code and the one above. It reads 12 reference cycles at 100 time steps a 6 GHz cycle after an entry of two pulses. A run whose oscillator count is not 288 has slipped and gives no phase or spur figure. Every corner counted 288 cycles, and every decision stepped the code down. The `step` bench starts the same way with the reference advanced 30 degrees from its first pulse and compares the relock's time constant on transistors and on the model over the same pulses.
 
