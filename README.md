@@ -16,7 +16,7 @@ Loiva is a 6.0 GHz injection-locked LC clock multiplier for the transmit clock o
 
 ## Results
 
-Every figure below names the bench that made it and its source. Unless a row says otherwise it comes from a clean-clone run of `make test` on commit 5a2fb81, and the loop and step figures from their runs after the lock-point fix (doc/notes/loop-lock-point.md). Schematic means transistor-level SPICE with junction areas and estimated wire loads, and no layout. Extracted means the drawn oscillator core and bank with the rest of the tank as schematics. Model means the behavioural loop fitted to short transistor decks at the same corner. doc/datasheet.md gives every row, the blocks, the noise, the layout and the power.
+Every figure below names the bench that made it and its source. They come from a clean-clone run of `make test` on commit 7e494bb, which ended SIGNOFF OPEN on both configurations. Schematic means transistor-level SPICE with junction areas and estimated wire loads, and no layout. Extracted means the drawn oscillator core and bank with the rest of the tank as schematics. Model means the behavioural loop fitted to short transistor decks at the same corner. doc/datasheet.md gives every row, the blocks, the noise, the layout and the power.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -31,7 +31,7 @@ Every figure below names the bench that made it and its source. Unless a row say
 | spur | ≤ −40 dBc | −35.5 | −39.2 | −32.7 | schematic, `loop` |
 | power | ≤ 30 mW at tt | 14.3 | 10.5 | 16.9 | schematic, `loop` |
 | jitter | ≤ 1.5 ps | 0.159 | 0.177 | 0.155 | estimate on the schematic, `budget` |
-| drift_centre, drift_slips | ≤ 0.3, 0 | 0.031, 0 | 0.031, 0 | 0.016, 0 | model, `model` |
+| drift_centre, drift_slips | ≤ 0.3, 0 | 0.031, 0 | 0.031, 0 | 0.015, 0 | model, `model` |
 | loss_of_lock | ≤ 2 µs | 0.2 | 0.2 | 0.2 | model, `model` |
 | model_agreement | ≤ 20 % | 4.4 | no figure | 25.2 | model and schematic, `step` |
 | pulling beat, comb step | 79.6 to 80.4 kHz, 9.44 to 9.64 dB | 80.00, 9.54 | | | synthetic, `pulling` |
@@ -48,7 +48,7 @@ Two commands do all the set-up on a fresh machine and run the work.
 | Command | What it does | Time |
 |---|---|---|
 | `make loop` | builds the logic for d_cosim and the model, and runs the `loop` bench at the typical corner | about 17 minutes on one core |
-| `make test` | what CI runs: installs the Python packages, builds the logic, the model and the drawn core from source, runs pytest and `signoff run` on each configuration in signoff/, and prints signoff/pending | about 46 minutes on 8 cores (doc/cpu_time.md) |
+| `make test` | what CI runs: installs the Python packages, builds the logic, the model and the drawn core from source, runs pytest and `signoff run` on each configuration in signoff/, and prints signoff/pending | 38 to 46 minutes on 8 cores (doc/cpu_time.md) |
 
 A bench prints nothing on the terminal until it ends. While it runs, its own output grows in build/signoff/loiva/spec/BENCH/CORNER/command.log (for `make loop`, build/signoff/loiva/spec/loop/tt/command.log), beside the decks and logs of its ngspice runs. When it ends, `signoff sim` prints every figure and each row's verdict.
 

@@ -19,4 +19,6 @@ Each ngspice run is one thread with trapezoidal integration and one maximum time
 
 The step bench at ss stopped in the clean-clone run before it printed its CPU, because its relock did not shrink at every pulse. The loop and step benches now fit the model at the corner's temperature alone and start the step bench's transistor run with the step itself, so both meet their targets at tt and ss. The osc bench runs 134 short decks at tt, 28 of them for the two placement sides of dac_span (doc/notes/tank-span-sides.md). The lock bench's pulsed decks need about 107,000 to 148,000 time points. The budget bench spends about 120 s on the pulse generator's sensitivity (doc/notes/budget-pulse-cpu.md). Each of these is a design failure with a note.
 
-Added up, the benches took about 255 CPU minutes for the three corners, against the plan's 200. On 8 cores that is 46 minutes of wall time, inside CI's 120. A 2-core machine would need about 130 minutes, so it cannot finish CI until the osc, lock and budget benches are cut further.
+A second clean-clone run, on commit 7e494bb after the lock-point fix, took 38 minutes of wall time and reported less CPU for the same benches: osc 523 to 583 s, lock 605 to 811 s, model 321 to 376 s, loop 751 to 786 s, step 451 and 477 s (tt and ff), budget 509 to 521 s a corner. A bench's CPU figure moves by up to a third from run to run with the machine's load.
+
+Added up, the first run's benches took about 255 CPU minutes for the three corners, against the plan's 200. On 8 cores that is 46 minutes of wall time, inside CI's 120. A 2-core machine would need about 130 minutes, so it cannot finish CI until the osc, lock and budget benches are cut further.

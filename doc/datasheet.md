@@ -4,7 +4,7 @@ Loiva multiplies a 250 MHz reference by 24 to give a 6.0 GHz differential CMOS c
 
 Every figure here names the bench that made it and its source. A schematic figure comes from transistor-level SPICE with junction areas and estimated wire loads, and no layout. An extracted figure comes from the drawn oscillator core and bank (layout/loiva_core.py), extracted by the sign-off command, with the rest of the tank as schematics. A model figure comes from the behavioural loop (model/, loiva/model.py) fitted to short transistor decks at the same corner. Jitter and phase noise are estimates from simulated sensitivities (the ISF from charge kicks) and device noise (.noise at the cycle's bias points), and never come from a noisy simulation.
 
-Unless a row says otherwise, the figures come from a clean-clone run of `make test` on commit 5a2fb81 (46 minutes of wall time on 8 cores), which ran every bench at every corner. The loop and step benches' figures come from their runs after the lock-point fix that followed it (doc/notes/loop-lock-point.md), and the vdac bench's from its run after the DAC sweep was turned to run downward (doc/notes/vdac-dc-branch.md).
+The figures come from a clean-clone run of `make test` on commit 7e494bb (38 minutes of wall time on 8 cores), which ran every bench at every corner and ended SIGNOFF OPEN on both configurations, with every failing row on the pending list.
 
 ## Ports
 
@@ -45,7 +45,7 @@ The logic (rtl/) runs on clk62. Its error sign is e = samp XOR quad, and e = 1 s
 | spur | ≤ −40 dBc | −35.5, not met | −39.2, not met | −32.7, not met | `loop` | schematic |
 | power | ≤ 30 mW at tt | 14.3 | 10.5 | 16.9 | `loop` | schematic |
 | jitter, 10 kHz to 100 MHz | ≤ 1.5 ps (stretch 1.0) | 0.159 | 0.177 | 0.155 | `budget` | estimate on the schematic |
-| drift_centre | ≤ 0.3 | 0.031 | 0.031 | 0.016 | `model` | model |
+| drift_centre | ≤ 0.3 | 0.031 | 0.031 | 0.015 | `model` | model |
 | drift_slips | 0 | 0 | 0 | 0 | `model` | model |
 | loss_of_lock | ≤ 2 µs | 0.2 | 0.2 | 0.2 | `model` | model |
 | model_agreement | ≤ 20 % | 4.4 | no figure, not met | 25.2, not met | `step` | model and schematic |
