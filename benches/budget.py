@@ -3,7 +3,6 @@
 
 import csv
 import math
-import os
 import re
 import sys
 from pathlib import Path
@@ -15,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import osc  # noqa: E402
-from loiva import budget, corner, fit, measure, tank, waves  # noqa: E402
+from loiva import budget, corner, environment, fit, measure, tank, waves  # noqa: E402
 
 MIDDLE_CODE = 128
 KICKS = 32
@@ -59,20 +58,11 @@ ESTIMATE = ("every jitter and phase-noise figure of this bench is an estimate fr
             "from charge kicks) and device noise (.noise at the cycle's bias points), not a noisy simulation")
 
 
-class Environment:
+class Environment(environment.Environment):
+    bench = "budget"
+
     def __init__(self):
-        try:
-            self.header = Path(os.environ["SIGNOFF_HEADER"])
-            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
-            self.folder = Path(os.environ["SIGNOFF_DIR"])
-            self.vdd = float(os.environ["SIGNOFF_VDD"])
-            self.temp = float(os.environ["SIGNOFF_TEMP"])
-            self.corner = os.environ.get("SIGNOFF_CORNER", "tt")
-        except (KeyError, ValueError) as error:
-            sys.exit(f"budget: signoff environment incomplete ({error})")
-        for path in (self.header, self.netlist):
-            if not path.is_file():
-                sys.exit(f"budget: missing {path}")
+        super().__init__()
         self.cpu = {}
 
 

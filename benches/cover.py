@@ -3,7 +3,6 @@
 
 import importlib.util
 import math
-import os
 import re
 import sys
 from pathlib import Path
@@ -13,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from loiva import tank  # noqa: E402
+from loiva import environment, tank  # noqa: E402
 
 SPEC = importlib.util.spec_from_file_location("osc_bench", ROOT / "benches" / "osc.py")
 osc = importlib.util.module_from_spec(SPEC)
@@ -27,19 +26,8 @@ BANDS = 16
 DAC_ENDS = (0, tank.CODES - 1)
 
 
-class Environment:
-    def __init__(self):
-        try:
-            self.header = Path(os.environ["SIGNOFF_HEADER"])
-            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
-            self.folder = Path(os.environ["SIGNOFF_DIR"])
-            self.vdd = float(os.environ["SIGNOFF_VDD"])
-            self.temp = float(os.environ["SIGNOFF_TEMP"])
-        except (KeyError, ValueError) as error:
-            sys.exit(f"cover: signoff environment incomplete ({error})")
-        for path in (self.header, self.netlist):
-            if not path.is_file():
-                sys.exit(f"cover: missing {path}")
+class Environment(environment.Environment):
+    bench = "cover"
 
 
 def cover_figures(low, high, target=TARGET):

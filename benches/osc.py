@@ -2,7 +2,6 @@
 # Oscillator band, tuning and divider bench
 
 import csv
-import os
 import sys
 from pathlib import Path
 
@@ -11,7 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from loiva import tank, waves  # noqa: E402
+from loiva import environment, tank, waves  # noqa: E402
 
 TEMPERATURE_ENDS = (-40.0, 125.0)
 TARGET = (5.85e9, 6.15e9)
@@ -41,19 +40,8 @@ TOGGLE_PERIODS = 12
 TOGGLE_MARGIN = 0.1e-9
 
 
-class Environment:
-    def __init__(self):
-        try:
-            self.header = Path(os.environ["SIGNOFF_HEADER"])
-            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
-            self.folder = Path(os.environ["SIGNOFF_DIR"])
-            self.vdd = float(os.environ["SIGNOFF_VDD"])
-            self.temp = float(os.environ["SIGNOFF_TEMP"])
-        except (KeyError, ValueError) as error:
-            sys.exit(f"osc: signoff environment incomplete ({error})")
-        for path in (self.header, self.netlist):
-            if not path.is_file():
-                sys.exit(f"osc: missing {path}")
+class Environment(environment.Environment):
+    bench = "osc"
 
 
 class ToggleDeck(tank.Deck):

@@ -1,0 +1,28 @@
+"""Sign-off environment of a command bench"""
+
+import os
+import sys
+from pathlib import Path
+
+
+class Environment:
+    """Header, cell netlist, run folder, supply, temperature and corner that signoff hands a command bench.
+
+    An incomplete environment or a missing file ends the bench with a message under its name.
+    """
+
+    bench = "bench"
+
+    def __init__(self):
+        try:
+            self.header = Path(os.environ["SIGNOFF_HEADER"])
+            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.temp = float(os.environ["SIGNOFF_TEMP"])
+            self.corner = os.environ.get("SIGNOFF_CORNER", "tt")
+        except (KeyError, ValueError) as error:
+            sys.exit(f"{self.bench}: signoff environment incomplete ({error})")
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                sys.exit(f"{self.bench}: missing {path}")
