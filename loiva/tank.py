@@ -422,8 +422,8 @@ class Deck:
             "",
             ".control",
             "set num_threads=1",
-            # The sweep runs down from the top code. Swept up, two mismatch samples left the DAC's solution
-            # at about 1 V from code 14 or 148 on, which no current of the DAC can give.
+            # The sweep runs down from the top code. Swept up, two mismatch samples left the physical solution,
+            # one of them for about 1 V from code 14 on, which no current of the DAC can give.
             *([f"dc vcode {CODES - 0.5} 0.5 -1", "print v(vtune)"] if codes is None else
               [line for code in codes for line in (f"dc vcode {code + 0.5} {code + 0.5} 1", "let tune = v(vtune)",
                                                    f"echo transfer {code} $&tune")]),
