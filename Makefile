@@ -4,7 +4,7 @@ RTL := rtl/loiva_logic.sv rtl/loiva_sequencer.sv rtl/loiva_edge_counter.sv rtl/l
        rtl/loiva_lock_detect.sv rtl/loiva_track.sv rtl/loiva_sigma_delta.sv
 COSIM := build/cosim/loiva_cosim.so build/cosim/loiva_cosim_sequence.so
 
-.PHONY: deps cosim model loop test test-rtl clean layout layout-plot
+.PHONY: deps cosim model loop test test-rtl clean layout layout-plot extract
 
 cosim: $(COSIM)
 
@@ -36,6 +36,18 @@ $(GDS): layout/loiva_core.py
 	mkdir -p $(@D)
 	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -rd output=$@ -r layout/loiva_core.py
 
+# Magic's extraction of the drawn cells, then one device a multi-finger transistor; the configurations simulate
+# build/layout/CELL.spice
+DRAWN := loiva_osc loiva_bank
+EXTRACTED := $(addprefix build/layout/,$(addsuffix .spice,$(DRAWN)))
+
+extract: $(EXTRACTED)
+
+$(EXTRACTED) &: $(GDS) layout/merge_fingers.py circuits/loiva_osc.sp circuits/loiva_bank.sp
+	signoff extract signoff/core.toml -D extracted= $(DRAWN)
+	for cell in $(DRAWN); do python3 layout/merge_fingers.py build/extracted/$$cell.spice build/layout/$$cell.spice \
+		|| exit 1; done
+
 # the committed picture of the drawn core
 layout-plot: $(GDS)
 	python3 layout/plot.py $(GDS) doc/layout.png
@@ -49,7 +61,7 @@ loop: deps cosim model
 	signoff sim signoff/loiva.toml loop --corner tt
 
 # every configuration runs whole; the pending list is printed last
-test: deps cosim model layout
+test: deps cosim model layout extract
 	python3 -m pytest -v tests
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "signoff/pending:"

@@ -512,7 +512,7 @@ def vdac_noise(env, deck, temp, label="budget_vdac"):
 
 def main():
     env = Environment()
-    print(f"budget: {ESTIMATE} (schematic, tank deck and model fit at {env.corner})", flush=True)
+    print(f"budget: {ESTIMATE} ({env.source}, tank deck and model fit at {env.corner})", flush=True)
 
     # corner from the per-pulse map of the model fit
     parameters = corner_parameters(env)
@@ -571,7 +571,7 @@ def main():
     figures["total"] = budget.jitter(grid, total)
     print("budget: the pulse generator's flicker noise and the tank's swing at the injector are not in this estimate",
           flush=True)
-    print(f"budget: jitter 10 kHz to 100 MHz {figures['total'] * 1e15:.1f} fs rms (estimate, schematic)", flush=True)
+    print(f"budget: jitter 10 kHz to 100 MHz {figures['total'] * 1e15:.1f} fs rms (estimate, {env.source})", flush=True)
     print(f"jitter_ps = {figures['total'] * 1e12:.5f}")
     for name in ("tank", "tail", "vdac", "pulsegen", "reference"):
         print(f"jitter_{name}_ps = {figures[name] * 1e12:.5f}")
@@ -595,7 +595,7 @@ def main():
     with open(env.folder / RESULTS, "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow([f"# Loiva phase noise by source at {env.corner}, an estimate from ISF kicks and .noise "
-                         f"(schematic); fc {corner / 1e6:.3f} MHz; jitter {figures['total'] * 1e15:.1f} fs rms"])
+                         f"({env.source}); fc {corner / 1e6:.3f} MHz; jitter {figures['total'] * 1e15:.1f} fs rms"])
         names = ["tank", "tail", "vdac", "pulsegen", "reference"]
         writer.writerow(["offset_hz", *(f"{name}_dbc" for name in names), "total_dbc",
                          *(f"{name}_free_dbc" for name in ("tank", "tail", "vdac"))])

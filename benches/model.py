@@ -29,6 +29,8 @@ BAND_TOLERANCE = 2e6
 MIDDLE_CODE = 128
 TIE_CODES = 4
 SEGMENT = 1e-3
+WANDER = 100e-6
+MULTIPLY = 24
 CURVE_BANDS = 2
 BAND_POINTS = (15, 10, 5, 0)
 CURVE_CODES = (0, 64, 128, 192, 255)
@@ -175,6 +177,10 @@ def ramp(env, parameters, start, end, label):
         worst = np.max(np.abs(waves["v(detune)"][part])) * 1e6
         segments.append(20 * np.log10(max(worst, 1.0) / parameters.reference))
     figures["spur"] = segments
+
+    # tracking dither: the worst 100 us of phase wander along the ramp, each window's drift taken off
+    figures["wander_s"] = measure.wander_pp_s(time, waves["v(phase)"], began, done, MULTIPLY * parameters.reference,
+                                              window=WANDER)
     return figures
 
 
@@ -559,6 +565,9 @@ def main():
     print(f"drift_detune_max = {max(found['detune_max'] for found in ramps.values()):.4f}")
     print(f"drift_slips = {sum(found['slips'] for found in ramps.values())}")
     print(f"drift_spur_max_dbc = {max(max(found['spur']) for found in ramps.values()):.1f}")
+    print("model: tracking dither is deterministic, the worst 100 us of phase wander in TRACK along both ramps, "
+          "sampled every 100 ns, apart from the random jitter estimate", flush=True)
+    print(f"dither_pp_ps = {max(found['wander_s'] for found in ramps.values()) * 1e12:.4f}")
     delays = [found["delay_us"] for found in losses.values()]
     if any(delay is None for delay in delays):
         print(f"model: no loss-of-lock flag within {LOSS_WAIT * 1e6:.0f} us of a step", flush=True)

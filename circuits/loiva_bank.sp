@@ -8,8 +8,8 @@
 
 * fixed capacitance
 * Two plates of opposite orientation keep the bottom-plate parasitic symmetric.
-xcfixa outp outn cap_cmim w=9.0u l=9.0u $ band placement, 121 fF
-xcfixb outn outp cap_cmim w=9.0u l=9.0u $ band placement, 121 fF
+xcfixa outp outn cap_cmim w=9.4u l=9.4u $ band placement, 133 fF, centred on the extracted core
+xcfixb outn outp cap_cmim w=9.4u l=9.4u $ band placement, 133 fF, centred on the extracted core
 
 * bit 0
 xc0p outp bit0p cap_cmim w=3.95u l=3.95u $ 23 fF, about 45 MHz a step at 6 GHz, under half the DAC span with the drift

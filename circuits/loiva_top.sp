@@ -56,10 +56,10 @@ xdiv4 div250 tspc_en_b div62 vdd vss loiva_div4
 * output buffer
 xbuf outp outn vbn ckp ckn vdd vss loiva_buf
 
-* estimated wire loads
-xw_outp outp vss cparasitic c=10f $ tank bus to five loads
-xw_outn outn vss cparasitic c=10f $ tank bus to five loads
-xw_ct ct vss cparasitic c=5f $ short centre-tap feed
+* estimated wire loads, each for wiring outside the drawn core (loiva_osc and loiva_bank carry their own)
+xw_outp outp vss cparasitic c=10f $ tank bus from the drawn core to the coil, varactor and five loads
+xw_outn outn vss cparasitic c=10f $ tank bus from the drawn core to the coil, varactor and five loads
+xw_ct ct vss cparasitic c=5f $ centre-tap feed from the coil to the drawn core
 xw_vtune vtune vss cparasitic c=10f $ DAC to varactor run
 xw_vbn vbn vss cparasitic c=20f $ bias line across the block
 xw_vbp vbp vss cparasitic c=20f $ bias line across the block

@@ -345,7 +345,7 @@ BITS = [  # MIM side (um), switch width (um), fingers, gate MIM side (um)
     (7.9, 41.6, 16, 18.3),
     (11.17, 83.2, 32, 25.8),
 ]
-FIXED = 9.0
+FIXED = 9.4
 SWITCH_FINGER = 2.6
 BIAS_LENGTH = 8.0
 GATE_LENGTH = 34.0

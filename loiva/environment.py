@@ -1,6 +1,7 @@
 """Sign-off environment of a command bench"""
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -26,3 +27,18 @@ class Environment:
         for path in (self.header, self.netlist):
             if not path.is_file():
                 sys.exit(f"{self.bench}: missing {path}")
+
+    @property
+    def source(self):
+        """What the bench simulates of the oscillator core: 'extracted core' or 'schematic'."""
+        return core_source(self.netlist.read_text())
+
+
+def core_source(text):
+    """'extracted core' when the netlist's oscillator core is the drawn core's extraction, 'schematic' when it is
+    the schematic; a netlist without the oscillator core fails."""
+    found = re.search(r"^\.subckt\s+loiva_osc\b", text, re.M | re.I)
+    if not found:
+        raise ValueError("the netlist has no loiva_osc")
+    before = text[:found.start()].rstrip().splitlines()[-2:]
+    return "extracted core" if any(re.match(r"\*\s*loiva_osc, extracted", line, re.I) for line in before) else "schematic"

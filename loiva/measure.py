@@ -293,6 +293,30 @@ def power_mw(t, currents, vdd, start, stop):
     return float(-vdd * charge / (stop - start) * 1e3)
 
 
+def wander_pp_s(t, phase, start, stop, f0, window=100e-6, least=20):
+    """Largest peak-to-peak phase wander (s) of a sampled tank phase (rad) over whole windows in [start, stop].
+
+    Each window's straight-line trend (a slow drift) is taken off first, so what is left is the dither that the
+    tracking loop adds on top of the drift. A window with fewer than least samples fails.
+    """
+    t, phase = _trace(t, phase)
+    start, stop = _check_window(t, start, stop)
+    f0 = _positive(f0, "f0")
+    window = _positive(window, "window")
+    count = int(np.floor((stop - start) / window + 1e-9))
+    if count < 1:
+        raise ValueError(f"the span {stop - start!r} s holds no whole window of {window!r} s")
+    worst = 0.0
+    for index in range(count):
+        low = start + index * window
+        inside = (t >= low) & (t < low + window)
+        if np.count_nonzero(inside) < least:
+            raise ValueError(f"fewer than {least} samples between {low!r} and {low + window!r}")
+        trend = np.polyval(np.polyfit(t[inside] - low, phase[inside], 1), t[inside] - low)
+        worst = max(worst, float(np.ptp(phase[inside] - trend)))
+    return worst / (2 * np.pi * f0)
+
+
 def _resample(t, v, start, span, cycles):
     points = cycles * POINTS_PER_CYCLE
     grid = start + np.arange(points) * (span / points)

@@ -34,3 +34,16 @@ def test_environment_read(monkeypatch, tmp_path):
     with pytest.raises(SystemExit, match="probe: signoff environment incomplete"):
         Bench()
     print("  environment: a missing file, a garbled and a missing variable refused")
+
+
+SCHEMATIC = "* loiva_bank\n.subckt loiva_bank a\n.ends\n* Loiva oscillator core\n\n.subckt loiva_osc outp outn\n.ends\n"
+EXTRACTED = "* loiva_osc, extracted by the project\n* loiva_osc\n.subckt loiva_osc outp outn\n.ends\n"
+
+
+def test_core_source():
+    assert environment.core_source(SCHEMATIC) == "schematic"
+    assert environment.core_source(EXTRACTED) == "extracted core"
+    assert environment.core_source(EXTRACTED + SCHEMATIC.replace("loiva_osc", "loiva_var")) == "extracted core"
+    with pytest.raises(ValueError, match="no loiva_osc"):
+        environment.core_source(SCHEMATIC.replace("loiva_osc", "loiva_var"))
+    print("  environment: the oscillator core read as schematic or extracted; a netlist without it refused")

@@ -22,6 +22,7 @@ from loiva.measure import (
     sidebands_dbc,
     spur_dbc,
     values_at,
+    wander_pp_s,
 )
 from loiva.waves import read_raw, read_wrdata
 
@@ -632,3 +633,32 @@ def test_power_refuse(say):
     with pytest.raises(ValueError, match="non-finite"):
         power_mw(t, [np.where(t > 0.5e-9, np.nan, current)], 1.2, 0.1e-9, 0.5e-9)
     say("power refuses an empty window, one past the data, no current, a short current, vdd 0, nan")
+
+
+# phase wander
+
+
+@pytest.mark.parametrize("order", [(2e-3, 5e-3), (5e-3, 2e-3)])
+def test_wander_worst_window_after_drift(say, order):
+    t = np.arange(0, 200e-6, 100e-9)
+    amplitude_rad = np.where(t < 100e-6, order[0], order[1])
+    phase = 0.3 + 40.0 * t + amplitude_rad * np.sin(2 * np.pi * 1e6 * t)
+    expected = 2 * max(order) / (2 * np.pi * F0)
+    assert wander_pp_s(t, phase, 0.0, 200e-6, F0) == pytest.approx(expected, rel=0.02)
+    one = wander_pp_s(t, phase, 0.0, 100e-6, F0)
+    assert one == pytest.approx(2 * order[0] / (2 * np.pi * F0), rel=0.02)
+    say(f"wander: the worst of two windows after a drift is taken off, {expected * 1e15:.1f} fs, in either order")
+
+
+def test_wander_refuse(say):
+    t = np.arange(0, 100e-6, 10e-6)
+    phase = np.zeros_like(t)
+    with pytest.raises(ValueError, match="fewer than"):
+        wander_pp_s(t, phase, 0.0, 90e-6, F0, window=45e-6)
+    with pytest.raises(ValueError, match="no whole window"):
+        wander_pp_s(t, phase, 0.0, 50e-6, F0)
+    with pytest.raises(ValueError, match="non-finite"):
+        wander_pp_s(t, np.where(t > 50e-6, np.nan, 0.0), 0.0, 90e-6, F0, window=90e-6, least=2)
+    with pytest.raises(ValueError, match="f0"):
+        wander_pp_s(t, phase, 0.0, 90e-6, 0.0, window=90e-6, least=2)
+    say("wander refuses a thin window, a span under one window, a missing sample and no frequency")
