@@ -12,8 +12,8 @@ xcfixa outp outn cap_cmim w=9.4u l=9.4u $ band placement, 133 fF, centred on the
 xcfixb outn outp cap_cmim w=9.4u l=9.4u $ band placement, 133 fF, centred on the extracted core
 
 * bit 0
-xc0p outp bit0p cap_cmim w=3.95u l=3.95u $ 23 fF, about 45 MHz a step at 6 GHz, under half the DAC span with the drift
-xc0n outn bit0n cap_cmim w=3.95u l=3.95u $ 23 fF, about 45 MHz a step at 6 GHz, under half the DAC span with the drift
+xc0p outp bit0p cap_cmim w=4.05u l=4.05u $ 25 fF, about 40 MHz a step at 6 GHz, under half the DAC span with the drift; a twentieth over the unit, since the drawn bank's bit 0 stepped about 5 % small
+xc0n outn bit0n cap_cmim w=4.05u l=4.05u $ 25 fF, about 40 MHz a step at 6 GHz, under half the DAC span with the drift; a twentieth over the unit, since the drawn bank's bit 0 stepped about 5 % small
 xs0 bit0p gate0 bit0n vss sg13_lv_nmos w=10.4u l=0.13u ng=4 as=2.756p ad=1.976p ps=17.72u pd=11.92u $ 63 Ohm, bit Q near 35
 xg0r b0 gate0 vss rhigh w=0.5u l=34u $ 100 kOhm, keeps the bit line's driver off the gate
 xg0c gate0 vss cap_cmim w=9.1u l=9.1u $ 124 fF, 7.5 x the on gate: 8 mV pp of tank ripple, tau 14 ns

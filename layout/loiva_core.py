@@ -340,7 +340,7 @@ def draw_tail(sheet, top):
 # capacitor bank
 
 BITS = [  # MIM side (um), switch width (um), fingers, gate MIM side (um)
-    (3.95, 10.4, 4, 9.1),
+    (4.05, 10.4, 4, 9.1),
     (5.59, 20.8, 8, 12.9),
     (7.9, 41.6, 16, 18.3),
     (11.17, 83.2, 32, 25.8),

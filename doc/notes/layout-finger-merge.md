@@ -15,3 +15,15 @@ Cover bench on the merged netlist, fixed MIMs 9.0 um (build/run_mcover_tt, \_ss,
 | ff, −40 C | 5858.2 MHz | 6585.9 MHz | −8.18 | 87.11 |
 
 The extracted core now sits 7.6 MHz above the schematic at the top and 41.7 MHz above it at the bottom at tt (the schematic's devices keep pre_layout=1). The bands cover with 222 MHz to spare at the top at ss and miss by 8 MHz at the bottom at ff, so the placement must come down by about 115 MHz: the fixed MIMs grow to 9.4 um (about 133 fF each, 7.4 um² more), from the 17.5 and 13.3 MHz a um² of doc/notes/layout-band-cover.md.
+
+## Runs at 9.4 um
+
+Cover bench, extracted core with merged fingers, fixed MIMs 9.4 um (build/run_m94cover_tt, \_ss, \_ff): margin 222.69, 85.57 and 82.26 MHz at tt, ss and ff, overlap at least 84.71 MHz. The osc bench of the whole design on the same cells at ff (build/run_xosc_ff) met every band row, with dac_span at +0.16 MHz: band 7's step to band 8 was 44.2 MHz against 37.8 to 40.3 MHz for its neighbours. Every step where bit 0 turns off and a higher bit turns on was 2 to 6 MHz larger than the steps where bit 0 alone turns on (42.5, 43.6 and 44.2 MHz at bands 1, 3 and 7, against 38.3 to 40.3 MHz), so the drawn bank's bit 0 switches about 5 % less capacitance than a unit. Its cause in the drawing was not isolated. Fix: bit 0's MIMs grow from 3.95 to 4.05 um.
+
+| Run (bit 0 at 4.05 um) | Corner | margin_mhz | overlap_min_mhz | dac_span | band_step_max | code_step |
+|---|---|---|---|---|---|---|
+| build/run_b0cover_tt | tt | 222.42 | 92.90 | | | |
+| build/run_b0cover_ss, build/run_b0osc_ss | ss | 85.30 | 96.79 | 1.21 MHz (band 8) | 53.58 MHz (band 0) | 0.871 MHz |
+| build/run_b0cover_ff, build/run_b0osc_ff | ff | 84.67 | 82.95 | 1.08 MHz (band 8) | 42.99 MHz | 0.612 MHz |
+
+dac_span is met with about 1 MHz to spare at ss and ff, against 6.3 to 9.9 MHz on the schematics with 9.0 um MIMs. Its low side is the short one (21 to 23 MHz against 42 to 49 MHz high): below code 128 the varactor moves the tank about 70 MHz and above it about 95 MHz, less the drift of about 50 MHz over temperature on each side, and the larger fixed MIMs shrink both. Balancing the two sides needs the vdac's code 128 to sit nearer the middle of the varactor's frequency range; that is not done.
