@@ -1,6 +1,7 @@
 """Crossing report"""
 
 import argparse
+import os
 import re
 import sys
 import tomllib
@@ -119,18 +120,22 @@ def read_corners(path, names):
 
 
 def read_source(path):
-    """Commit and tree status recorded at the start of the runs."""
+    """Commit and tree status at the start of the runs, and the commit and changed sources at their end."""
     if not Path(path).is_file():
         raise ReportError(f"{path}: missing")
-    commit, status = None, []
+    source = {"commit": None, "status": [], "end": None, "changed": []}
     for line in Path(path).read_text().splitlines():
-        if line.startswith("commit "):
-            commit = line.split()[1]
-        elif line.startswith("status "):
-            status.append(line[len("status "):])
-    if not commit or not re.fullmatch(r"[0-9a-f]{40}", commit):
-        raise ReportError(f"{path}: no commit")
-    return commit, status
+        key, _, value = line.partition(" ")
+        if key not in source or not value:
+            raise ReportError(f"{path}: unread line {line!r}")
+        if isinstance(source[key], list):
+            source[key].append(value)
+        else:
+            source[key] = value
+    for key in ("commit", "end"):
+        if not source[key] or not re.fullmatch(r"[0-9a-f]{40}", source[key]):
+            raise ReportError(f"{path}: no {key} commit")
+    return source
 
 
 def describe(corner):
@@ -138,7 +143,7 @@ def describe(corner):
     return f"{corner['process']} transistors, {corner['vdd']:.2f} V, {corner['temp']} C, passives {passives}"
 
 
-def render(corners, runs, commit, status):
+def render(corners, runs, source, notes):
     lines = [
         "# Block benches at the crossings",
         "",
@@ -152,13 +157,18 @@ def render(corners, runs, commit, status):
         "with `make crossings`, which writes this page. Each row is judged against the limit of its "
         "[[spec]] row, as signoff printed it in the run's spec/table.md.",
         "",
-        f"The runs were made on commit {commit}.",
+        f"The runs started on commit {source['commit']} and ended on {source['end']}.",
     ]
-    if status:
-        lines.append("The tree's circuits, benches and loiva folders had these changes: "
-                     + ", ".join(f"`{entry}`" for entry in status) + ".")
+    if source["status"]:
+        lines.append("At the start, the sources that the benches read had these changes against it: "
+                     + ", ".join(f"`{entry}`" for entry in source["status"]) + ".")
     else:
-        lines.append("The tree's circuits, benches and loiva folders were clean.")
+        lines.append("At the start, the sources that the benches read were clean.")
+    if source["changed"]:
+        lines.append("At the end, these sources differed from the start commit: "
+                     + ", ".join(f"`{entry}`" for entry in source["changed"]) + ".")
+    else:
+        lines.append("At the end, none of them differed from the start commit.")
     misses = []
     for corner in corners:
         lines += ["", f"## {corner['name']}", "", describe(corner) + ".", "",
@@ -173,6 +183,8 @@ def render(corners, runs, commit, status):
                 lines += ["", f"The {run.bench} bench stopped at {run.crossing}: {stop}"]
     lines += ["", "## Misses and stops", ""]
     lines += misses if misses else ["Every row was met at every crossing."]
+    if notes:
+        lines += ["", "What was seen at the misses is in " + ", ".join(notes) + "."]
     return "\n".join(lines) + "\n"
 
 
@@ -183,11 +195,12 @@ def main(argv=None):
     parser.add_argument("--corners", default="crossings/corners.toml", help="their [[corner]] entries")
     parser.add_argument("--benches", nargs="+", required=True)
     parser.add_argument("--source", required=True, help="commit and status recorded at the start")
+    parser.add_argument("--notes", type=Path, default=Path("doc/notes"), help="folder of the crossings-*.md notes")
     parser.add_argument("--out", type=Path, required=True)
     args = parser.parse_args(argv)
     try:
         corners = read_corners(args.corners, args.crossings)
-        commit, status = read_source(args.source)
+        source = read_source(args.source)
         runs = {}
         for corner in corners:
             print(f"reading {corner['name']}")
@@ -195,7 +208,8 @@ def main(argv=None):
     except ReportError as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 1
-    args.out.write_text(render(corners, runs, commit, status))
+    notes = [f"[{path.stem}]({os.path.relpath(path, args.out.parent)})" for path in sorted(args.notes.glob("crossings-*.md"))]
+    args.out.write_text(render(corners, runs, source, notes))
     print(f"wrote {args.out}")
     return 0
 

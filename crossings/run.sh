@@ -6,12 +6,14 @@
 
 set -u
 CROSSINGS="ss_cold ff_hot_low ss_bcs ff_wcs"
+SOURCES="circuits benches loiva layout"
 
 # record the tree that runs
 mkdir -p build
+start=$(git rev-parse HEAD)
 {
-  echo "commit $(git rev-parse HEAD)"
-  git status --short circuits benches loiva | sed 's/^/status /'
+  echo "commit $start"
+  git status --short $SOURCES | sed 's/^/status /'
 } > build/run_cross_source.txt
 
 # list the runs, longest benches first
@@ -29,6 +31,12 @@ mkdir -p build
   echo "exit $?" >> "build/run_cross_$1_$2.log"
   echo "done $1 at $2"
 '
+
+# record what moved under the runs
+{
+  echo "end $(git rev-parse HEAD)"
+  git diff --name-only "$start" -- $SOURCES | sed 's/^/changed /'
+} >> build/run_cross_source.txt
 
 # write the report
 python3 crossings/report.py --source build/run_cross_source.txt --crossings $CROSSINGS \

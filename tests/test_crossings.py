@@ -15,9 +15,10 @@ report = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(report)
 
 
-def run_report(root, out, benches=("buf", "lock"), crossings=("cold", "hot")):
+def run_report(root, out, benches=("buf", "lock"), crossings=("cold", "hot"), notes=None):
     return report.main([str(root), "--corners", str(CASES / "corners.toml"), "--crossings", *crossings,
-                        "--benches", *benches, "--source", str(CASES / "source.txt"), "--out", str(out)])
+                        "--benches", *benches, "--source", str(root / "source.txt"), "--out", str(out),
+                        "--notes", str(notes or root / "no_notes")])
 
 
 @pytest.fixture
@@ -62,7 +63,8 @@ def test_stopped_bench(tmp_path):
     assert run_report(CASES, out) == 0
     text = out.read_text()
     assert "The lock bench stopped at cold: the command of bench lock exited with 1: lock: no lock" in text
-    assert "commit 0123456789abcdef0123456789abcdef01234567" in text
+    assert "started on commit 0123456789abcdef0123456789abcdef01234567 and ended on 89abcdef" in text
+    assert "`?? benches/extra.py`" in text and "`circuits/loiva_buf.sp`" in text
     assert text.index("## cold") < text.index("## hot")
 
 
@@ -130,3 +132,28 @@ def test_exit_zero_with_miss(runs):
     log.write_text(log.read_text().replace("exit 1", "exit 0"))
     with pytest.raises(report.ReportError, match="exit 0"):
         report.read_run(runs, "buf", "hot")
+
+
+def test_notes(runs, tmp_path):
+    # link the crossing notes from the report's folder
+    notes = tmp_path / "doc" / "notes"
+    notes.mkdir(parents=True)
+    (notes / "crossings-lock.md").write_text("# Lock at the crossings\n")
+    (notes / "other.md").write_text("# Other\n")
+    out = tmp_path / "doc" / "crossings.md"
+    assert run_report(runs, out, notes=notes) == 0
+    text = out.read_text()
+    assert "[crossings-lock](notes/crossings-lock.md)" in text and "other" not in text
+
+
+@pytest.mark.parametrize("old, new", [
+    ("end 89abcdef0123456789abcdef0123456789abcdef\n", ""),
+    ("commit 0123", "commit 0x23"),
+    ("changed circuits", "chnged circuits"),
+])
+def test_garbled_source(runs, tmp_path, old, new):
+    source = runs / "source.txt"
+    source.write_text(source.read_text().replace(old, new))
+    out = tmp_path / "crossings.md"
+    assert run_report(runs, out) == 1
+    assert not out.exists()
