@@ -17,6 +17,7 @@ CASES = ROOT / "tests" / "cases" / "logic_cases.toml"
 RESET_BENCH = ROOT / "tests" / "rtl" / "tb_loiva_reset.sv"
 SOURCES = ["loiva_logic.sv", "loiva_sequencer.sv", "loiva_edge_counter.sv", "loiva_trim_search.sv",
            "loiva_lock_detect.sv", "loiva_track.sv", "loiva_sigma_delta.sv"]
+RESET_SOURCES = ["loiva_control.sv", "loiva_apb.sv", *SOURCES]
 WRAPPER = "loiva_cosim_sequence"
 CLOCK = 16e-9
 SAMPLE = 0.1e-6
@@ -43,7 +44,7 @@ def cpu_seconds():
 def reset_test(folder):
     """Icarus run of the reset testbench; returns the number of outputs seen unknown."""
     image = folder / "tb_loiva_reset.vvp"
-    sources = [str(ROOT / "rtl" / name) for name in SOURCES]
+    sources = [str(ROOT / "rtl" / name) for name in RESET_SOURCES]
     done = subprocess.run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", "tb_loiva_reset", "-o", str(image),
                            str(RESET_BENCH)] + sources, capture_output=True, text=True)
     if done.returncode != 0:

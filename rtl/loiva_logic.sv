@@ -46,7 +46,10 @@ module loiva_logic (
     output logic        lol,
     output logic        lol_cause,
     output logic        steady,
-    output logic        fail
+    output logic        fail,
+    output logic [2:0]  fail_cause,
+    output logic [17:0] count,       // last window's div62 edges
+    output logic [17:0] search_error
 );
 
     logic        samp_q;
@@ -126,7 +129,9 @@ module loiva_logic (
         .track          (sequence_track),
         .fail           (fail),
         .lol            (lol),
-        .lol_cause      (lol_cause)
+        .lol_cause      (lol_cause),
+        .fail_cause     (fail_cause),
+        .search_error   (search_error)
     );
 
     loiva_edge_counter #(.Width(18)) edge_counter (
@@ -206,6 +211,8 @@ module loiva_logic (
     assign band = run ? sequence_band : preset_band;
     assign trim = run ? search_trim : preset_trim;
     assign {tspc_en, samp_en, inj_en, osc_en, bias_en} = run ? sequence_enables : preset_en;
+
+    assign count = count_value;
 
     // busy flags are for the register block
     logic unused;

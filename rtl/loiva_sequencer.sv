@@ -44,7 +44,9 @@ module loiva_sequencer (
     output logic        track,
     output logic        fail,
     output logic        lol,
-    output logic        lol_cause    // 1: DAC end, 0: slip
+    output logic        lol_cause,   // 1: DAC end, 0: slip
+    output logic [2:0]  fail_cause,  // 1: band, 2: centre limit, 3: DAC end in CENTRE, 4: trim end
+    output logic [17:0] search_error // least |count - window| of the last band search
 );
 
     localparam logic [2:0] Idle   = 3'd0;
@@ -66,6 +68,12 @@ module loiva_sequencer (
     localparam logic [2:0] CentreSweep  = 3'd1;
     localparam logic [2:0] CentreMiddle = 3'd4;
     localparam logic [2:0] CentreTrim   = 3'd5;
+
+    // fail causes
+    localparam logic [2:0] FailBand   = 3'd1;
+    localparam logic [2:0] FailLimit  = 3'd2;
+    localparam logic [2:0] FailDacEnd = 3'd3;
+    localparam logic [2:0] FailTrim   = 3'd4;
 
     logic [15:0] timer;
     logic        counting;
@@ -112,7 +120,8 @@ module loiva_sequencer (
     assign better      = magnitude < best_error;
     assign least_error = better ? magnitude : best_error;
 
-    assign fail   = state == Fail;
+    assign fail         = state == Fail;
+    assign search_error = best_error;
     assign track  = state == Track;
     assign detect = (state == Track)
                  || (state == Centre && (centre_phase == CentreMiddle || centre_phase == CentreTrim));
@@ -150,14 +159,16 @@ module loiva_sequencer (
             trim_start     <= 1'b0;
             lol            <= 1'b0;
             lol_cause      <= 1'b0;
+            fail_cause     <= '0;
         end else begin
             count_start <= 1'b0;
             trim_start  <= 1'b0;
             if (lol_clear) lol <= 1'b0;
 
             if (!run) begin
-                state   <= Idle;
-                enables <= '0;
+                state      <= Idle;
+                enables    <= '0;
+                fail_cause <= '0;
             end else begin
                 case (state)
 
@@ -279,7 +290,8 @@ module loiva_sequencer (
                                             code <= best_code;
                                         end
                                         if (least_error > {10'd0, fail_tolerance}) begin
-                                            state <= Fail;
+                                            state      <= Fail;
+                                            fail_cause <= FailBand;
                                         end else begin
                                             state   <= Inject;
                                             enables <= 5'b01111;
@@ -311,7 +323,8 @@ module loiva_sequencer (
                     Centre: begin
                         centre_count <= centre_count + 20'd1;
                         if (centre_count >= centre_limit) begin
-                            state <= Fail;
+                            state      <= Fail;
+                            fail_cause <= FailLimit;
                         end else begin
                             case (centre_phase)
 
@@ -344,8 +357,12 @@ module loiva_sequencer (
                                     end else if (timer == '0) begin
                                         // an end code with no slip leaves no edge to find
                                         timer <= {4'd0, step_cycles};
-                                        if (!code_at_end) code <= code_next;
-                                        else state <= Fail;
+                                        if (!code_at_end) begin
+                                            code <= code_next;
+                                        end else begin
+                                            state      <= Fail;
+                                            fail_cause <= FailDacEnd;
+                                        end
                                     end else begin
                                         timer <= timer - 16'd1;
                                     end
@@ -361,8 +378,12 @@ module loiva_sequencer (
 
                                 default: begin
                                     if (trim_done) begin
-                                        if (trim_end_code) state <= Fail;
-                                        else state <= Track;
+                                        if (trim_end_code) begin
+                                            state      <= Fail;
+                                            fail_cause <= FailTrim;
+                                        end else begin
+                                            state <= Track;
+                                        end
                                     end
                                 end
 

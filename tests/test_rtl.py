@@ -13,6 +13,7 @@ RTL = ROOT / "rtl"
 BENCHES = ROOT / "tests" / "rtl"
 SOURCES = ["loiva_logic.sv", "loiva_sequencer.sv", "loiva_edge_counter.sv", "loiva_trim_search.sv",
            "loiva_lock_detect.sv", "loiva_track.sv", "loiva_sigma_delta.sv"]
+CONTROL = ["loiva_control.sv", "loiva_apb.sv", *SOURCES]
 UNIT_BENCHES = {
     "tb_loiva_logic": SOURCES,
     "tb_loiva_sigma_delta": ["loiva_sigma_delta.sv"],
@@ -20,6 +21,7 @@ UNIT_BENCHES = {
     "tb_loiva_trim_search": ["loiva_trim_search.sv"],
     "tb_loiva_lock_detect": ["loiva_lock_detect.sv"],
     "tb_loiva_cosim": ["loiva_cosim.sv", *SOURCES],
+    "tb_loiva_apb": ["loiva_apb.sv"],
 }
 
 
@@ -50,7 +52,7 @@ def mutant(tmp_path, name, old, new):
     """A copy of rtl/ with one slip in one file."""
     folder = tmp_path / "rtl"
     folder.mkdir()
-    for source in [*SOURCES, "loiva_cosim.sv"]:
+    for source in [*CONTROL, "loiva_cosim.sv"]:
         shutil.copy(RTL / source, folder / source)
     text = (folder / name).read_text()
     assert text.count(old) == 1, f"{old!r} is not unique in {name}"
@@ -74,7 +76,7 @@ def test_start_up_on_behavioural_loop(tmp_path):
 
 
 def test_reset_leaves_no_unknown_output(tmp_path):
-    code, output = run_bench("tb_loiva_reset", RTL, tmp_path, SOURCES)
+    code, output = run_bench("tb_loiva_reset", RTL, tmp_path, CONTROL)
     assert code == 0, output
     found = re.search(r"^unknown_outputs = (\d+)$", output, re.M)
     assert found, "no unknown_outputs line"
@@ -85,7 +87,7 @@ def test_reset_leaves_no_unknown_output(tmp_path):
 
 def test_reset_test_sees_a_missing_reset(tmp_path):
     folder = mutant(tmp_path, "loiva_sequencer.sv", "            code           <= 8'd128;\n", "")
-    code, output = run_bench("tb_loiva_reset", folder, tmp_path, SOURCES)
+    code, output = run_bench("tb_loiva_reset", folder, tmp_path, CONTROL)
     found = re.search(r"^unknown_outputs = (\d+)$", output, re.M)
     assert found and int(found[1]) > 0
 
@@ -137,14 +139,14 @@ def test_yosys_synthesis():
     latches = re.findall(r"^\s+(\d+)\s+\$_DLATCH\w*", stat, re.M)
     print(f"  yosys: {flops} flip-flops")
     assert not latches, "latches inferred"
-    # sequencer 152, edge counter 145, trim search 47, detectors 44, integrator 19, sigma-delta 19,
-    # decisions 2, load delay 2
-    assert flops == 430
+    # sequencer 155 (3 of them the fail cause), edge counter 145, trim search 47, detectors 44,
+    # integrator 19, sigma-delta 19, decisions 2, load delay 2
+    assert flops == 433
 
 
 def test_cosim_wrapper_lint():
-    for top in ("loiva_cosim", "loiva_cosim_sequence"):
-        sources = [str(RTL / f"{top}.sv")] + [str(RTL / name) for name in SOURCES]
+    for top, names in (("loiva_cosim", SOURCES), ("loiva_cosim_sequence", SOURCES), ("loiva_cosim_bringup", CONTROL)):
+        sources = [str(RTL / f"{top}.sv")] + [str(RTL / name) for name in names]
         result = subprocess.run([tool("verilator"), "--lint-only", "-Wall", "--top-module", top] + sources,
                                 capture_output=True, text=True, timeout=600)
         assert result.returncode == 0, result.stdout + result.stderr
@@ -224,3 +226,42 @@ def test_model_preset_puts_half_in_the_last_bit(tmp_path):
         nodes = instance_nodes(model.logic_lines(model.Preset(band=8, dac=100, half=half, library=library)), "alogic")
         assert len(nodes) == wrapper_inputs()
         assert nodes[-1] == level
+
+
+def test_reset_test_sees_an_unreset_holding_register(tmp_path):
+    # An INTEG_FRAC read before any INTEG_INT read would return the register's power-up value.
+    folder = mutant(tmp_path, "loiva_apb.sv", "            fraction_held   <= '0;\n", "")
+    code, output = run_bench("tb_loiva_reset", folder, tmp_path, CONTROL)
+    found = re.search(r"^unknown prdata", output, re.M)
+    assert found, "prdata never seen unknown"
+
+
+@pytest.mark.parametrize("old, new", [
+    ("assign lol_clear = read && paddr == Status;", "assign lol_clear = read;"),
+    ("assign lol_clear = read && paddr == Status;", "assign lol_clear = access && paddr == Status;"),
+    ("            preset_dac     <= 8'd128;", "            preset_dac     <= 8'd0;"),
+    ("assign pslverr = access && !mapped;", "assign pslverr = 1'b0;"),
+    ("ForceTrim:       preset_trim          <= pwdata[6:0];", "ForceTrim:       preset_trim          <= pwdata[7:1];"),
+    ("if (paddr == IntegInteger) fraction_held <= integ[10:0];", "fraction_held <= integ[10:0];"),
+    ("assign prdata = read ? read_data : '0;", "assign prdata = read_data;"),
+])
+def test_register_slip_fails(tmp_path, old, new):
+    folder = mutant(tmp_path, "loiva_apb.sv", old, new)
+    code, output = run_bench("tb_loiva_apb", folder, tmp_path, ["loiva_apb.sv"])
+    assert code != 0
+    assert "PASS" not in output
+
+
+def test_control_synthesis():
+    # loiva_control is the top of the stock flow.
+    names = " ".join(f"rtl/{name}" for name in CONTROL)
+    script = f"read_slang --top loiva_control {names}; synth -top loiva_control; stat"
+    result = subprocess.run([tool("yosys"), "-p", script], cwd=ROOT, capture_output=True, text=True, timeout=600)
+    assert result.returncode == 0, result.stdout[-3000:] + result.stderr
+    stat = result.stdout[result.stdout.rfind("=== loiva_control ==="):]
+    flops = sum(int(count) for count in re.findall(r"^\s+(\d+)\s+\$_DFF\w*", stat, re.M))
+    latches = re.findall(r"^\s+(\d+)\s+\$_DLATCH\w*", stat, re.M)
+    print(f"  yosys: {flops} flip-flops")
+    assert not latches, "latches inferred"
+    # logic 433, control and lengths 172, held fraction and count 13
+    assert flops == 618

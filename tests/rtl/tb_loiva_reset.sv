@@ -7,122 +7,197 @@ module tb_loiva_reset;
     logic        clk = 1'b0;
     logic        rstn;
     logic        samp, quad, div62;
-    logic        run, skip_search, lol_clear, track_en;
-    logic [15:0] bias_cycles, count_window;
-    logic [7:0]  trim_samples, band_tolerance, fail_tolerance, lock_samples, lock_balance;
-    logic [11:0] settle_cycles, inject_cycles, step_cycles, end_hold;
-    logic [19:0] centre_limit;
-    logic [4:0]  lock_windows;
-    logic [3:0]  preset_band;
-    logic [7:0]  preset_dac;
-    logic [6:0]  preset_trim;
-    logic [4:0]  preset_en;
+    logic        psel, penable, pwrite;
+    logic [5:0]  paddr;
+    logic [15:0] pwdata;
 
+    logic [15:0] prdata;
+    logic        pready, pslverr;
     logic [3:0]  band;
     logic [7:0]  dac;
     logic [6:0]  trim;
     logic        bias_en, osc_en, inj_en, samp_en, tspc_en;
-    logic [18:0] integ;
     logic [2:0]  state;
     logic        lock, lol, lol_cause, steady, fail;
 
-    localparam int Outputs = 11;
+    localparam int Outputs = 18;
     localparam int Seed = 20261220;
 
-    string names[Outputs] = '{"band", "dac", "trim", "enables", "integ", "state", "lock", "lol", "lol_cause",
-                              "steady", "fail"};
+    // register addresses
+    localparam logic [5:0] Control         = 6'h00;
+    localparam logic [5:0] Force           = 6'h02;
+    localparam logic [5:0] ForceTrim       = 6'h04;
+    localparam logic [5:0] BiasCycles      = 6'h08;
+    localparam logic [5:0] TrimSamples     = 6'h0a;
+    localparam logic [5:0] SettleCycles    = 6'h0c;
+    localparam logic [5:0] CountWindow     = 6'h0e;
+    localparam logic [5:0] Tolerance       = 6'h10;
+    localparam logic [5:0] InjectCycles    = 6'h12;
+    localparam logic [5:0] StepCycles      = 6'h14;
+    localparam logic [5:0] CentreLimitLow  = 6'h16;
+    localparam logic [5:0] CentreLimitHigh = 6'h18;
+    localparam logic [5:0] LockWindow      = 6'h1a;
+    localparam logic [5:0] LockBalance     = 6'h1c;
+    localparam logic [5:0] EndHold         = 6'h1e;
+
+    string names[Outputs] = '{"band", "dac", "trim", "enables", "state", "lock", "lol", "lol_cause", "steady",
+                              "fail", "prdata", "pready", "pslverr", "integ", "fail_cause", "count",
+                              "search_error", "lol_clear"};
     bit    unknown[Outputs];
     int    checks = 0;
+    int    reads = 0;
+    int    errors_seen = 0;
     int    seed = Seed;
     bit    visited[8];
 
-    loiva_logic dut (.*);
+    // bus phase of the random reads: 0 idle, 1 setup, 2 access
+    int    phase = 0;
+
+    loiva_control dut (.*);
 
     always #8 clk = !clk;
-
-    function automatic bit has_unknown(input logic [18:0] value);
-        return $isunknown(value);
-    endfunction
 
     // note every output that holds an x or z bit
     task automatic look(input string when);
         logic [18:0] values[Outputs];
-        values = '{19'(band), 19'(dac), 19'(trim), 19'({tspc_en, samp_en, inj_en, osc_en, bias_en}), integ,
-                   19'(state), 19'(lock), 19'(lol), 19'(lol_cause), 19'(steady), 19'(fail)};
+        values = '{19'(band), 19'(dac), 19'(trim), 19'({tspc_en, samp_en, inj_en, osc_en, bias_en}), 19'(state),
+                   19'(lock), 19'(lol), 19'(lol_cause), 19'(steady), 19'(fail), 19'(prdata), 19'(pready),
+                   19'(pslverr), dut.logic_core.integ, 19'(dut.logic_core.fail_cause), 19'(dut.logic_core.count),
+                   19'(dut.logic_core.search_error), 19'(dut.lol_clear)};
         checks++;
         for (int index = 0; index < Outputs; index++) begin
-            if (has_unknown(values[index]) && !unknown[index]) begin
+            if ($isunknown(values[index]) && !unknown[index]) begin
                 unknown[index] = 1'b1;
                 $display("unknown %s = %b %s", names[index], values[index], when);
             end
         end
     endtask
 
-    // Unknown pins and lengths. The forced codes pass straight to the outputs while run is low,
-    // so they stay unknown only while the sequencer runs.
-    task automatic unknown_inputs(input bit forced);
-        {samp, quad, div62, lol_clear, track_en} = 'x;
-        {bias_cycles, count_window, trim_samples, band_tolerance, fail_tolerance, lock_samples} = 'x;
-        {lock_balance, settle_cycles, inject_cycles, step_cycles, end_hold, centre_limit, lock_windows} = 'x;
-        if (!forced) {preset_band, preset_dac, preset_trim, preset_en, skip_search} = 'x;
+    // An APB master holds psel low in reset; every other pin is unknown.
+    task automatic unknown_inputs();
+        {samp, quad, div62} = 'x;
+        {pwrite, paddr, pwdata} = 'x;
+        psel    = 1'b0;
+        penable = 1'b0;
     endtask
 
-    // Register values are known after reset (they come from the register block); pins are random.
-    task automatic random_registers(input bit short);
-        preset_band    = 4'($urandom(seed));
-        preset_dac     = 8'($urandom(seed));
-        preset_trim    = 7'($urandom(seed));
-        preset_en      = 5'($urandom(seed));
-        skip_search    = 1'($urandom(seed));
-        bias_cycles    = short ? 16'($urandom(seed) % 8) : 16'd256;
-        trim_samples   = short ? 8'($urandom(seed) % 16) : 8'd64;
-        settle_cycles  = short ? 12'($urandom(seed) % 4) : 12'd32;
-        count_window   = short ? 16'($urandom(seed) % 64) : 16'd6144;
-        band_tolerance = 8'($urandom(seed) % 8);
-        fail_tolerance = 8'($urandom(seed) % 64);
-        inject_cycles  = short ? 12'($urandom(seed) % 8) : 12'd64;
-        step_cycles    = short ? 12'($urandom(seed) % 16) : 12'd128;
-        centre_limit   = short ? 20'($urandom(seed) % 4096) : 20'd65536;
-        lock_samples   = short ? 8'($urandom(seed) % 32) : 8'd64;
-        lock_windows   = 5'($urandom(seed));
-        lock_balance   = 8'($urandom(seed) % 32);
-        end_hold       = short ? 12'($urandom(seed) % 64) : 12'd1024;
+    task automatic write_register(input logic [5:0] address, input logic [15:0] value);
+        @(negedge clk);
+        psel    = 1'b1;
+        penable = 1'b0;
+        pwrite  = 1'b1;
+        paddr   = address;
+        pwdata  = value;
+        @(negedge clk);
+        penable = 1'b1;
+        @(negedge clk);
+        psel    = 1'b0;
+        penable = 1'b0;
+    endtask
+
+    // Read every address once, from the top, so that each held word of a pair is read before the word
+    // that loads it; read data and error are looked at in the access phase.
+    task automatic read_every_address(input string when);
+        for (int address = 63; address >= 0; address--) begin
+            @(negedge clk);
+            psel    = 1'b1;
+            penable = 1'b0;
+            pwrite  = 1'b0;
+            paddr   = 6'(address);
+            @(negedge clk);
+            penable = 1'b1;
+            #1 look($sformatf("reading %h %s", address, when));
+            @(negedge clk);
+            psel    = 1'b0;
+            penable = 1'b0;
+        end
+    endtask
+
+    // Short lengths visit every state; the reset values keep the sequencer in its first states.
+    task automatic random_registers(input bit short, input bit run_level);
+        write_register(Force, 16'($urandom(seed)));
+        write_register(ForceTrim, 16'($urandom(seed)));
+        if (short) begin
+            write_register(BiasCycles, 16'($urandom(seed) % 8));
+            write_register(TrimSamples, 16'($urandom(seed) % 16));
+            write_register(SettleCycles, 16'($urandom(seed) % 4));
+            write_register(CountWindow, 16'($urandom(seed) % 64));
+            write_register(Tolerance, {8'($urandom(seed) % 64), 8'($urandom(seed) % 8)});
+            write_register(InjectCycles, 16'($urandom(seed) % 8));
+            write_register(StepCycles, 16'($urandom(seed) % 16));
+            write_register(CentreLimitLow, 16'($urandom(seed) % 4096));
+            write_register(CentreLimitHigh, 16'd0);
+            write_register(LockWindow, {3'd0, 5'($urandom(seed) % 2), 8'($urandom(seed) % 32)});
+            write_register(LockBalance, 16'($urandom(seed) % 32));
+            write_register(EndHold, 16'($urandom(seed) % 64));
+        end else begin
+            write_register(LockWindow, {3'd0, 5'($urandom(seed)), 8'd64});
+        end
+        write_register(Control, {3'd0, 5'($urandom(seed)), 5'd0, 1'($urandom(seed)), 1'($urandom(seed)), run_level});
     endtask
 
     task automatic random_pins();
-        samp      = 1'($urandom(seed));
-        quad      = 1'($urandom(seed));
-        div62     = 1'($urandom(seed));
-        lol_clear = ($urandom(seed) % 64) == 0;
-        track_en  = 1'($urandom(seed));
+        samp  = 1'($urandom(seed));
+        quad  = 1'($urandom(seed));
+        div62 = 1'($urandom(seed));
     endtask
 
-    // reset with unknown inputs, then run on random pins
+    // a read of a random address, mapped or not, now and then
+    task automatic random_bus();
+        case (phase)
+            0: begin
+                if ($urandom(seed) % 4 == 0) begin
+                    psel    = 1'b1;
+                    penable = 1'b0;
+                    pwrite  = 1'b0;
+                    paddr   = 6'($urandom(seed));
+                    pwdata  = 'x;
+                    phase   = 1;
+                end
+            end
+            1: begin
+                penable = 1'b1;
+                phase   = 2;
+            end
+            default: begin
+                reads++;
+                errors_seen += pslverr === 1'b1;
+                psel    = 1'b0;
+                penable = 1'b0;
+                phase   = 0;
+            end
+        endcase
+    endtask
+
+    // reset with unknown inputs, program the registers, then run on random pins and reads
     task automatic trial(input bit run_level, input bit short, input int cycles);
-        if (!run_level) random_registers(short);
-        unknown_inputs(!run_level);
-        run = run_level;
+        unknown_inputs();
+        phase = 0;
         #3 rstn = 1'b0;
         repeat (3) @(posedge clk);
         #1 look($sformatf("in reset, run %0d", run_level));
-        random_registers(short);
         random_pins();
-        #1 look($sformatf("in reset with known registers, run %0d", run_level));
         @(negedge clk) rstn = 1'b1;
+        #1 look("after reset, registers at their reset values");
+        read_every_address("after reset");
+        random_registers(short, run_level);
         for (int i = 0; i < cycles; i++) begin
             @(negedge clk);
-            look($sformatf("%0d cycles after reset, run %0d, state %0d", i, run_level, state));
+            look($sformatf("%0d cycles after programming, run %0d, state %0d", i, run_level, state));
             if (!$isunknown(state)) visited[state] = 1'b1;
             random_pins();
+            random_bus();
             #4 div62 = 1'($urandom(seed));
         end
+        @(negedge clk);
+        psel    = 1'b0;
+        penable = 1'b0;
     endtask
 
     initial begin
         int count;
-        run = 1'b1;
         rstn = 1'bx;
-        unknown_inputs(1'b0);
+        unknown_inputs();
         #5;
         trial(1'b1, 1'b1, 20000);
         trial(1'b1, 1'b0, 5000);
@@ -132,6 +207,9 @@ module tb_loiva_reset;
         count = 0;
         foreach (visited[index]) count += visited[index];
         $display("states_visited = %0d", count);
+        foreach (visited[index]) if (!visited[index]) $display("state %0d not visited", index);
+        $display("reads = %0d", reads);
+        $display("unmapped_reads = %0d", errors_seen);
         count = 0;
         foreach (unknown[index]) count += unknown[index];
         $display("checks = %0d", checks);
