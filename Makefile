@@ -19,6 +19,30 @@ build/cosim/%.so: rtl/%.sv $(RTL)
 	test -f build/cosim/$*.build/.so || { tail -n 30 build/cosim/$*.build/vlnggen.log; exit 1; }
 	mv build/cosim/$*.build/.so $@
 
+# Bring-up library: the routine in firmware/ is the APB master inside loiva_control's d_cosim wrapper
+CONTROL_RTL := rtl/loiva_control.sv rtl/loiva_apb.sv $(RTL)
+FIRMWARE := firmware/bringup.c firmware/bringup_cosim.c
+BRINGUP := build/cosim/loiva_cosim_bringup.so
+BRINGUP_BUILD := build/cosim/loiva_cosim_bringup.build
+
+cosim: $(BRINGUP)
+
+# Verilator links the routine's objects into its own executable, but vlnggen's library leaves them
+# out and loads with an undefined symbol, so the library is linked again with them.
+$(BRINGUP): rtl/loiva_cosim_bringup.sv $(CONTROL_RTL) $(FIRMWARE) firmware/bringup.h
+	rm -rf $(BRINGUP_BUILD)
+	mkdir -p $(BRINGUP_BUILD)
+	for source in $(FIRMWARE); do cc -std=c11 -O2 -Wall -Wextra -Werror -fpic -c $$source \
+		-o $(BRINGUP_BUILD)/$$(basename $$source .c).o || exit 1; done
+	cd $(BRINGUP_BUILD) && ngspice vlnggen -- -Wall --top-module loiva_cosim_bringup \
+		$(addprefix $(CURDIR)/,rtl/loiva_cosim_bringup.sv $(CONTROL_RTL)) \
+		$(CURDIR)/$(BRINGUP_BUILD)/bringup.o $(CURDIR)/$(BRINGUP_BUILD)/bringup_cosim.o > vlnggen.log 2>&1 \
+		|| { tail -n 30 vlnggen.log; exit 1; }
+	test -f $(BRINGUP_BUILD)/.so || { tail -n 30 $(BRINGUP_BUILD)/vlnggen.log; exit 1; }
+	cd $(BRINGUP_BUILD) && g++ --shared _obj_dir/verilator_shim.o _obj_dir/verilated.o _obj_dir/verilated_dpi.o \
+		_obj_dir/verilated_threads.o bringup.o bringup_cosim.o _obj_dir/Vlng__ALL.a -pthread \
+		-Wl,--no-undefined -o $(CURDIR)/$@
+
 OSDI := build/model/loiva_adler.osdi
 
 model: $(OSDI)

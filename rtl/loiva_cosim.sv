@@ -37,6 +37,9 @@ module loiva_cosim (
     logic        lol_cause;
     logic        steady;
     logic        fail;
+    logic [2:0]  fail_cause;
+    logic [17:0] count;
+    logic [17:0] search_error;
     logic [19:0] raised_sum;
     logic [18:0] raised;
     logic [7:0]  half_code;
@@ -88,7 +91,10 @@ module loiva_cosim (
         .lol            (lol),
         .lol_cause      (lol_cause),
         .steady         (steady),
-        .fail           (fail)
+        .fail           (fail),
+        .fail_cause     (fail_cause),
+        .count          (count),
+        .search_error   (search_error)
     );
 
     // Half a code above the integrator
@@ -117,6 +123,6 @@ module loiva_cosim (
 
     // outputs without a d_cosim bit
     logic unused;
-    assign unused = ^{integ[18:8], state, lock, lol, lol_cause, steady, fail};
+    assign unused = ^{integ[18:8], state, lock, lol, lol_cause, steady, fail, fail_cause, count, search_error};
 
 endmodule

@@ -28,6 +28,9 @@ module loiva_cosim_sequence #(
 );
 
     logic [18:0] integ;
+    logic [2:0]  fail_cause;
+    logic [17:0] count;
+    logic [17:0] search_error;
 
     loiva_logic logic_core (
         .clk            (inputs[5]),
@@ -70,11 +73,14 @@ module loiva_cosim_sequence #(
         .lol            (outputs[6]),
         .lol_cause      (outputs[0]),
         .steady         (outputs[1]),
-        .fail           (outputs[5])
+        .fail           (outputs[5]),
+        .fail_cause     (fail_cause),
+        .count          (count),
+        .search_error   (search_error)
     );
 
-    // the integrator reaches the deck through dac alone
+    // the integrator reaches the deck through dac alone, and the register block's inputs stay inside
     logic unused;
-    assign unused = ^integ;
+    assign unused = ^{integ, fail_cause, count, search_error};
 
 endmodule

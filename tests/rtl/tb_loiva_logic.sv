@@ -42,6 +42,9 @@ module tb_loiva_logic;
         .lock_windows   (5'd0),
         .lock_balance   (8'd0),
         .end_hold       (12'd0),
+        .fail_cause     (),
+        .count          (),
+        .search_error   (),
         .*
     );
 
