@@ -33,11 +33,14 @@ WHITE_AT = {"diff": CARRIER, "common": 2 * CARRIER}
 # Sources by the deck's top-level instance; rtune and the vtune source stand in for the DAC's output in the tank
 # deck, so the DAC's own deck gives the tuning noise.
 GROUPS = {
-    "tank": ("xcoil", "xosc.xm1", "xosc.xm2", "xbank", "xvar", "xinj", "xsamp", "xquad", "xdiv2", "xbuf",
-             "xb_band"),
-    "tail": ("xosc.xm3", "xosc.xm4", "xosc.xm5", "xosc.xm6", "xosc.xm7", "xbias"),
+    "tank": ("xcoil", "xbank", "xvar", "xinj", "xsamp", "xquad", "xdiv2", "xbuf", "xb_band"),
+    "tail": ("xbias",),
     "standin": ("rtune",),
 }
+# The oscillator core's devices go by their terminals, so schematic and extracted names both place: a device
+# with a terminal on a tank node is the pair, any other is the tail, its filters and the enable.
+CORE = "xosc"
+CORE_TANK = ("outp", "outn")
 PULSE_NODES = ("xpulsegen.refn", "xpulsegen.refd", "xpulsegen.start_n", "xpulsegen.stop_n", "xpulsegen.stop", "pulse")
 PULSE_PERIOD = 1 / budget.F_REF
 PULSE_FIRST = 0.5e-9
@@ -263,7 +266,32 @@ def noise_deck(deck, temp, case, points, label):
     return "\n".join(lines) + "\n"
 
 
-def group_of(device):
+def core_groups(text):
+    """Group of each device of loiva_osc in a netlist: 'tank' where a terminal is on outp or outn, else 'tail'."""
+    found = re.search(r"^\.subckt\s+loiva_osc\b[^\n]*\n(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not found:
+        raise ValueError("the netlist has no loiva_osc")
+    groups = {}
+    for line in found.group(1).splitlines():
+        words = line.split()
+        if not words or words[0][0] not in "XxMm":
+            continue
+        if len(words) < 5:
+            raise ValueError(f"loiva_osc: a device without its terminals: {line.strip()}")
+        terminals = [word.lower() for word in words[1:4]]
+        groups[f"{CORE}.{words[0].lower()}"] = "tank" if set(terminals) & set(CORE_TANK) else "tail"
+    if "tank" not in groups.values() or "tail" not in groups.values():
+        raise ValueError("loiva_osc: no pair or no tail device found")
+    return groups
+
+
+def group_of(device, core=None):
+    """Group of a noise source; core is core_groups() of the netlist, for the devices of the oscillator core."""
+    if device.startswith(CORE + "."):
+        if core is None:
+            return None
+        name = ".".join(device.split(".")[:2])
+        return core.get(name)
     for group, prefixes in GROUPS.items():
         for prefix in prefixes:
             if device == prefix or device.startswith(prefix + ".") or (prefix.endswith("band") and device.startswith(prefix)):
@@ -291,12 +319,13 @@ def tank_noise(env, sweep, case, points, isf):
             readings[(band, mode)] = per_point
     frequencies = budget.read_noise(env.folder / f"{label}_0_diff_low.raw")["frequency"]
     devices = sorted(readings[("carrier", "diff")][0])
-    unknown = [device for device in devices if group_of(device) is None]
+    core = core_groups(env.netlist.read_text())
+    unknown = [device for device in devices if group_of(device, core) is None]
     if unknown:
         raise ValueError(f"noise sources in no group: {unknown[:8]}")
     drives = {}
     for group in GROUPS:
-        members = [device for device in devices if group_of(device) == group]
+        members = [device for device in devices if group_of(device, core) == group]
         if not members:
             raise ValueError(f"no noise source in group {group}")
 

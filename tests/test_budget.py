@@ -1,6 +1,7 @@
 """Noise budget arithmetic on known answers"""
 
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -302,12 +303,34 @@ def test_coil_inductance_and_numbers():
         module.coil_inductances("* no coil\n")
 
 
+EXTRACTED_CORE = """* loiva_osc, extracted by the project
+.subckt loiva_osc outp outn ct vbp osc_en vdd vss
+X0 vss outn outp vss sg13_lv_nmos w=120u l=0.13u ng=24
+X3 vdd tailgate ct vdd sg13_lv_pmos w=600u l=0.5u ng=100
+X2 vdd ct vdd vdd sg13_lv_pmos w=80u l=2u ng=16
+Cw9 outn outp 6.3e-15
+.ends
+"""
+
+
 def test_noise_groups():
     module = bench()
-    assert module.group_of("xosc.xm1") == "tank"
-    assert module.group_of("xosc.xm3") == "tail"
+    schematic = module.core_groups((Path(__file__).resolve().parent.parent / "circuits" / "loiva_osc.sp").read_text())
+    assert module.group_of("xosc.xm1", schematic) == "tank"
+    assert module.group_of("xosc.xm2", schematic) == "tank"
+    assert module.group_of("xosc.xm3", schematic) == "tail"
+    assert module.group_of("xosc.xm7", schematic) == "tail"
+    assert module.group_of("xosc.xm1") is None
+    extracted = module.core_groups(EXTRACTED_CORE)
+    assert extracted == {"xosc.x0": "tank", "xosc.x3": "tail", "xosc.x2": "tail"}
+    assert module.group_of("xosc.x0.nmos", extracted) == "tank"
+    with pytest.raises(ValueError, match="no loiva_osc"):
+        module.core_groups("* nothing\n")
+    with pytest.raises(ValueError, match="no pair or no tail"):
+        module.core_groups(EXTRACTED_CORE.replace("X3 vdd tailgate ct", "X3 outp tailgate ct").replace(
+            "X2 vdd ct vdd", "X2 outn ct vdd"))
     assert module.group_of("xb_band2.xn0") == "tank"
     assert module.group_of("xbias.xdiop") == "tail"
     assert module.group_of("rtune") == "standin"
-    assert module.group_of("xosc.xm10") is None
+    assert module.group_of("xosc.xm10", schematic) is None
     assert module.group_of("xpulsegen.xedgep") is None
