@@ -12,6 +12,7 @@ HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status
 STATUS = re.compile(r"(met|missed|not measured)(?: on the [a-z ]+)?(?: \(stretch\))?")
 ROW_LINE = re.compile(r"row (\w+), (.+?): (.*)")
 EXIT_LINE = re.compile(r"exit (\d+)")
+FIGURE = re.compile(r"\w+=\S+")
 
 
 class ReportError(Exception):
@@ -73,8 +74,14 @@ def read_table(path):
     return rows
 
 
+def figures_line(text):
+    """True for a bench's list of printed figures (name=value, ..., and N more)."""
+    text = re.sub(r" and \d+ more$", "", text)
+    return all(FIGURE.fullmatch(item) for item in text.split(", "))
+
+
 def read_log(path, bench, crossing):
-    """Row lines, stop lines and exit code of a run's log."""
+    """Row lines, stop lines and exit code of a run's log; a bench's figure list is not a stop."""
     if not path.is_file():
         raise ReportError(f"{path}: missing")
     rows, stops, exit_code = [], [], None
@@ -82,7 +89,9 @@ def read_log(path, bench, crossing):
         if found := ROW_LINE.fullmatch(line):
             rows.append(found.groups())
         elif line.startswith(f"{bench} {crossing}: "):
-            stops.append(line[len(bench) + len(crossing) + 3:])
+            text = line[len(bench) + len(crossing) + 3:]
+            if not figures_line(text):
+                stops.append(text)
         elif found := EXIT_LINE.fullmatch(line):
             exit_code = int(found.group(1))
     if exit_code is None:
@@ -176,8 +185,13 @@ def render(corners, runs, source, notes):
         for run in runs[corner["name"]]:
             for row in run.rows:
                 lines.append(f"| {run.bench} | {row.name} | {row.limit} | {row.figure} | {row.unit} | {row.status} |")
-                if row.verdict != "met":
+                if row.verdict == "missed":
                     misses.append(f"- {run.bench} at {run.crossing}, {row.name}: {row.printed}")
+            unmeasured = [row for row in run.rows if row.verdict == "not measured"]
+            if unmeasured:
+                reason = "; ".join(run.stops) or unmeasured[0].printed
+                misses.append(f"- {run.bench} at {run.crossing}, {', '.join(row.name for row in unmeasured)} "
+                              f"not measured: {reason}")
         for run in runs[corner["name"]]:
             for stop in run.stops:
                 lines += ["", f"The {run.bench} bench stopped at {run.crossing}: {stop}"]

@@ -63,9 +63,18 @@ def test_stopped_bench(tmp_path):
     assert run_report(CASES, out) == 0
     text = out.read_text()
     assert "The lock bench stopped at cold: the command of bench lock exited with 1: lock: no lock" in text
+    assert "- lock at cold, lock_up, lock_down not measured: the command of bench lock exited with 1" in text
+    assert "lock bench stopped at hot" not in text and "buf bench stopped" not in text
     assert "started on commit 0123456789abcdef0123456789abcdef01234567 and ended on 89abcdef" in text
     assert "`?? benches/extra.py`" in text and "`circuits/loiva_buf.sp`" in text
     assert text.index("## cold") < text.index("## hot")
+
+
+def test_figures_line():
+    # a bench's figure list is no stop, an error line is
+    assert report.figures_line("range_up_mhz=11.209, held_mv=-0.15..0.23 and 4 more")
+    assert not report.figures_line("the command of bench lock exited with 1: lock: no lock")
+    assert report.read_run(CASES, "lock", "hot").stops == []
 
 
 def test_crossing_order(tmp_path):
