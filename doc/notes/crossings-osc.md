@@ -1,6 +1,6 @@
 # Oscillator bench at the crossings
 
-The osc bench ran once at each crossing of crossings/corners.toml (runs build/run_cross_osc_CROSSING from crossings/run.sh, the recipe of make crossings, on commit d08986c). It stopped at ss_cold and missed two rows of its own at ff_hot_low and ss_bcs besides frontend_shift, which is missed at every locked corner and stands in signoff/pending. No circuit was changed for these runs.
+The osc bench ran once at each crossing of crossings/corners.toml (runs build/run_cross_osc_CROSSING from crossings/run.sh, the recipe of make crossings, on commit d08986c). It stopped at ss_cold, missed the divider row at ff_hot_low and ss_bcs and dac_span at ss_bcs, and missed frontend_shift at the three crossings it finished, a row that is missed at every locked corner and stands in signoff/pending. No circuit was changed for these runs.
 
 | Crossing | band_low | band_high | dac_span | divider | frontend_shift |
 |---|---|---|---|---|---|
