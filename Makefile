@@ -4,7 +4,7 @@ RTL := rtl/loiva_logic.sv rtl/loiva_sequencer.sv rtl/loiva_edge_counter.sv rtl/l
        rtl/loiva_lock_detect.sv rtl/loiva_track.sv rtl/loiva_sigma_delta.sv
 COSIM := build/cosim/loiva_cosim.so build/cosim/loiva_cosim_sequence.so
 
-.PHONY: deps cosim model loop test test-rtl clean layout layout-plot extract
+.PHONY: deps cosim model loop test test-rtl clean layout layout-plot extract crossings
 
 cosim: $(COSIM)
 
@@ -75,6 +75,10 @@ $(EXTRACTED) &: $(GDS) layout/merge_fingers.py circuits/loiva_osc.sp circuits/lo
 # the committed picture of the drawn core
 layout-plot: $(GDS)
 	python3 layout/plot.py $(GDS) doc/layout.png
+
+# block benches at the crossings of the specification's ranges, outside CI; writes doc/crossings.md
+crossings: deps layout extract
+	sh crossings/run.sh
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
