@@ -276,7 +276,7 @@ def main():
     logs = out / "logs" / PLATFORM / NICKNAME / "base"
     try:
         top = flow_top()
-        print(f"top = {top}", flush=True)
+        print(f"top: {top}", flush=True)
         report_count = drc_report_count(read(reports / "5_route_drc.rpt"))
         log_count = route_log_count(read(logs / "5_2_route.log"))
         if report_count != log_count:

@@ -5,7 +5,7 @@ FLOW_DIR := $(abspath $(dir $(DESIGN_CONFIG)))
 LOIVA_ROOT := $(abspath $(FLOW_DIR)/..)
 
 # top and its sources: switching the top is this one line
-FLOW_TOP := loiva_logic
+FLOW_TOP := loiva_control
 
 LOGIC_SOURCES := loiva_logic loiva_sequencer loiva_edge_counter loiva_trim_search loiva_lock_detect \
                  loiva_track loiva_sigma_delta
