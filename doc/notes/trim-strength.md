@@ -2,7 +2,7 @@
 
 The injector is four equal slices, and the logic drives their enables inj_slices[3:0] as a thermometer from slice 0, which is on whenever inj_en is. All four are on at reset, while RUN is low with the reset FORCE.SLICES, and in BIAS, TRIM, BAND (also after a loss of lock) and INJECT. In CENTRE, once both lock edges are found, rtl/loiva_sequencer.sv takes the lock range as the upper edge code minus the lower edge code. While it is above window_top and slice 1 is on, the highest slice that is on drops, and both edges are found again from the midpoint of the last two, after a settle of step_cycles at that code. Then the code is centred as before. A range below window_bottom with all four slices on is kept and raises narrow (STATUS.NARROW), which is not a failure. A drop that lands below the window is kept without the flag. The window is 16 to 24 codes at reset (WINDOW), about 12 to 18 MHz at 0.76 MHz a code at tt. The register fields are in doc/registers.md.
 
-Each re-measurement is one more pair of sweeps, about 2 µs a code at the reset step_cycles. In the logic bench runs below, CENTRE took 59 µs with no drop (5 MHz each way), 133 µs with one drop (10 MHz) and 214 µs with two (14 MHz).
+Each re-measurement is one more pair of sweeps, about 2 µs a code at the reset step_cycles. On the behavioural model (benches/logic.py, read from the state wave of each case), CENTRE took 59 µs with no drop (strength_below_window, 5 MHz each way), 133 µs with one drop (strength_above_window, 10 MHz) and 214 µs with two (residual_fl14_plus2, 14 MHz).
 
 ## d_cosim wrappers
 
