@@ -46,7 +46,7 @@ export CTS_CLUSTER_SIZE     = 8
 export CTS_CLUSTER_DIAMETER = 50
 export CTS_BUF_DISTANCE     = 100
 
-# routing: tracks on the cells' grid and a lighter layer adjustment, both written by run_flow.sh
+# routing: tracks on the cells' grid, and layer adjustments of 0.3 (0.8 on Metal2), both written by run_flow.sh
 export MAKE_TRACKS   = $(WORK_HOME)/make_tracks.tcl
 export FASTROUTE_TCL = $(WORK_HOME)/fastroute.tcl
 

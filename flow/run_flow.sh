@@ -24,9 +24,11 @@ mkdir -p "$out"
   echo "make_tracks TopMetal2 -x_offset 2.0 -x_pitch 4.0 -y_offset 2.0 -y_pitch 4.0"
 } > "$out/make_tracks.tcl"
 
-# global routing: layer adjustment 0.3 (the platform's is 0.05)
+# global routing: layer adjustment 0.3 (the platform's is 0.05), and 0.8 on Metal2, which the cells'
+# pin landings crowd: the detailed router's first pass then leaves half the violations
 cat > "$out/fastroute.tcl" <<'TCL'
 set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.3
+set_global_routing_layer_adjustment Metal2 0.8
 set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)
 TCL
 
