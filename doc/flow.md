@@ -4,7 +4,7 @@ Loiva's control logic, loiva_control (the APB register block loiva_apb and loiva
 
 ## Running it
 
-    make flow                      # flow/run_flow.sh build/flow: synthesis to the final report, about 7 minutes on 2 cores
+    make flow                      # flow/run_flow.sh build/flow: synthesis to the final report, about 4 minutes on 2 cores
     python3 benches/flow.py        # the flow bench on build/flow; signoff runs it as the bench "flow"
 
 flow/run_flow.sh empties build/flow, writes the two Tcl files that the settings below name, and runs `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk WORK_HOME=build/flow finish`, so every log, report and result lies under build/flow and nothing is written into $FLOW_HOME. The stages are the flow's own: yosys (read_slang) synthesis, floorplan with the platform's power grid, global placement, resizing, detailed placement, clock tree, global route with timing and antenna repair, detailed route, fill, and the final report with OpenRCX's SPEF. Then the script reads the final design once more at the typical Liberty for its power report (6_power_typ.rpt), and writes:
@@ -27,7 +27,7 @@ The top and its sources are named once, at the head of flow/config.mk (FLOW_TOP,
 | SETUP_SLACK_MARGIN, HOLD_SLACK_MARGIN | 0.3, 0.2 ns | margin for the bench's 5 % derate, which the flow doesn't apply |
 | CTS_CLUSTER_SIZE, CTS_CLUSTER_DIAMETER, CTS_BUF_DISTANCE | 8, 50 um, 100 um | Liberty's fanout limit of 8 binds the tree's leaves too; buffers along the root |
 | MAKE_TRACKS | 0.48 um in x, 0.42 um in y, Metal1 to Metal5 | the platform's tracks miss the cells' grid |
-| FASTROUTE_TCL | layer adjustment 0.3 | the platform's 0.05 over-fills the global routes |
+| FASTROUTE_TCL | layer adjustment 0.3, on Metal2 0.8 | the platform's 0.05 over-fills the global routes; Metal2 is left to the cells' pin landings, which halved the detailed router's first-pass violations and its CPU (doc/notes/flow-route-time.md) |
 | FILL_CELLS | sg13g2_fill_1, sg13g2_fill_2 | no decap cells, which break rule M1.b |
 | OR_SEED | 1 | the flow's only seed |
 | NUM_CORES | nproc, at most 2 | |
@@ -62,20 +62,20 @@ Any report missing, a section not found or a number not parsed makes the bench p
 
 ## Figures
 
-From flow/run_flow.sh on loiva_control (RTL of 5087c63, configuration and SDC of 932ec7f; build/flow/sources.txt), then `python3 benches/flow.py` and `signoff sim` of the bench:
+From flow/run_flow.sh on loiva_control (RTL of 5087c63, unchanged at ddb64cc; script, configuration and SDC of 0c5f8d4; build/flow/sources.txt), then `python3 benches/flow.py` and `signoff sim` of the bench alone:
 
 | Figure | Value |
 |---|---|
 | violations (DRC, antenna, unrouted) | 0 (0, 0, 0) |
-| slack_slow_ns (setup, hold) | 0.371 (0.666, 0.371) |
-| slack_fast_ns (setup, hold) | 0.165 (2.579, 0.165) |
-| power_mw at typical | 4.98 (registers 2.22, clock tree 2.51) |
-| cells, area | 5,052 cells (618 registers, 205 clock buffers and 56 clock inverters, 726 repair buffers), 83,009 um² |
+| slack_slow_ns (setup, hold) | 0.360 (0.705, 0.360) |
+| slack_fast_ns (setup, hold) | 0.161 (2.590, 0.161) |
+| power_mw at typical | 4.96 (registers 2.22, clock tree 2.50) |
+| cells, area | 5,053 cells (618 registers, 205 clock buffers and 56 clock inverters, 726 repair buffers, one antenna diode), 83,014 um² |
 | die, core | 208,274 um² (about 456 um square), 176,626 um², 47 % used |
-| flow CPU, wall | 733 CPU s on 2 threads (flow_time.txt; the detailed router 577 s of it), 431 s |
+| flow CPU, wall | 372 CPU s on 2 threads (flow_time.txt; the detailed router 209 s of it), 227 s |
 
 The worst setup path at the slow corner is combinational, paddr to prdata (APB read data), with the 4 ns input and 8 ns output budgets. The worst hold is at the fast corner, register to register inside the edge counter.
 
-loiva_logic alone (FLOW_TOP = loiva_logic, RTL of 85586a3, the settings of 9411956): 0 violations, slack_slow_ns 0.368, slack_fast_ns 0.166, 3.73 mW, 4,382 cells, 64,956 um², 474 CPU s on 2 threads.
+loiva_logic alone (FLOW_TOP = loiva_logic, RTL of 85586a3, the settings of 9411956, before the Metal2 adjustment): 0 violations, slack_slow_ns 0.368, slack_fast_ns 0.166, 3.73 mW, 4,382 cells, 64,956 um², 474 CPU s on 2 threads.
 
-The logic's power is about ten times the architecture's budget line of 0.5 mW (doc/notes/flow-logic-power.md), and the flow's CPU is over the few minutes planned for it (doc/notes/flow-route-time.md).
+The logic's power is about ten times the architecture's budget line of 0.5 mW (doc/notes/flow-logic-power.md). The flow's CPU, about 6 minutes, is still over the few minutes planned for it (doc/notes/flow-route-time.md).
