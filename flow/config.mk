@@ -29,7 +29,7 @@ export CORE_UTILIZATION  = 40
 export CORE_ASPECT_RATIO = 1
 export PLACE_DENSITY     = 0.60
 # a site either side of each cell: neighbours' Metal2 pin landings no longer clash, which took the
-# detailed router from 542 to 300 CPU seconds
+# detailed router from 542 to 335 CPU seconds on loiva_logic
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
