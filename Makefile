@@ -4,7 +4,7 @@ RTL := rtl/loiva_logic.sv rtl/loiva_sequencer.sv rtl/loiva_edge_counter.sv rtl/l
        rtl/loiva_lock_detect.sv rtl/loiva_track.sv rtl/loiva_sigma_delta.sv
 COSIM := build/cosim/loiva_cosim.so build/cosim/loiva_cosim_sequence.so
 
-.PHONY: deps cosim model loop test test-rtl clean layout layout-plot extract crossings
+.PHONY: deps cosim model loop test test-rtl clean layout layout-plot extract crossings flow
 
 cosim: $(COSIM)
 
@@ -76,6 +76,14 @@ $(EXTRACTED) &: $(GDS) layout/merge_fingers.py circuits/loiva_osc.sp circuits/lo
 layout-plot: $(GDS)
 	python3 layout/plot.py $(GDS) doc/layout.png
 
+# the logic through the kit's stock OpenROAD flow (flow/run_flow.sh, doc/flow.md); the flow bench reads build/flow
+FLOW_DONE := build/flow/flow.done
+
+flow: $(FLOW_DONE)
+
+$(FLOW_DONE): flow/run_flow.sh flow/config.mk flow/constraint.sdc $(wildcard rtl/*.sv)
+	flow/run_flow.sh build/flow
+
 # block benches at the crossings of the specification's ranges, outside CI; writes doc/crossings.md
 crossings: deps layout extract
 	sh crossings/run.sh
@@ -89,7 +97,7 @@ loop: deps cosim model
 	signoff sim signoff/loiva.toml loop --corner tt
 
 # every configuration runs whole; the pending list is printed last
-test: deps cosim model layout extract
+test: deps cosim model layout extract flow
 	python3 -m pytest -v tests
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "signoff/pending:"
