@@ -23,7 +23,6 @@ MAP_PULSES = 13
 END_PULSES = 8
 ENDS = (-40.0, 125.0)
 LAST_EDGE = 0.45e-9
-QUIET_MARGIN = 0.015
 DETECTOR_CODES = 2
 
 
@@ -76,30 +75,30 @@ def tank_frequency(result):
 
 
 def quiet_reference(deck, folder, temp, pulses, tally):
-    """The quiet tank at one temperature, nearest band to 6.0 GHz, long enough for a map of pulses.
+    """The tank at one temperature with every injector slice off, nearest band to 6.0 GHz, long enough for a
+    map of pulses.
 
-    The quiet deck holds the whole injector off, as a pulsed deck holds its dropped slices, so one quiet
-    run serves the maps at every slice count.
+    The pulse generator runs and both front ends toggle as in the pulsed decks, so the reference carries the
+    front ends' load and the map measures the injector alone; with the front ends holding, their load moved
+    the push by 0.011 rad at tt and 0.047 rad at ff (doc/notes/inj-slices.md). The one reference serves the
+    maps at every slice count. Its reference period comes from a probe in the chosen band, since the front
+    ends toggle at the reference edges of both decks alike.
     """
     held = resting(deck, folder, temp, tally)
     label = f"probe_{temp:+.0f}_b{BAND_GUESS}"
     first = tank_frequency(simulate(folder, label, deck.lines(label, temp, BAND_GUESS, VTUNE, 4e-9, PROBE_STOP,
                                                               pulsed=False, held=held), tally))
     band = min(15, max(0, BAND_GUESS + round((first - lock.F_NOMINAL) / BAND_STEP)))
-
-    # The quiet deck starts as the probe does, so its own first nanoseconds give the tank frequency.
+    f_tank = first
+    if band != BAND_GUESS:
+        label = f"probe_{temp:+.0f}_b{band}"
+        f_tank = tank_frequency(simulate(folder, label, deck.lines(label, temp, band, VTUNE, 4e-9, PROBE_STOP,
+                                                                   pulsed=False, held=held), tally))
     tag = f"{temp:+.0f}"
-    guess = lock.reference_period(first - (band - BAND_GUESS) * BAND_STEP)
-    quiet_stop = map_stop(guess, pulses) + QUIET_MARGIN * (pulses - 1) * guess
-    reference = simulate(folder, f"quiet_{tag}", deck.lines(f"quiet_{tag}", temp, band, VTUNE, guess, quiet_stop,
-                                                            pulsed=False, held=held), tally)
-    f_tank = tank_frequency(reference)
     tref = lock.reference_period(f_tank)
     stop = map_stop(tref, pulses)
-    if stop > reference["time"][-1]:
-        # quiet deck again, long enough for the map
-        reference = simulate(folder, f"quiet_{tag}_again", deck.lines(f"quiet_{tag}_again", temp, band, VTUNE, tref,
-                                                                      stop, pulsed=False, held=held), tally)
+    reference = simulate(folder, f"quiet_{tag}", deck.lines(f"quiet_{tag}", temp, band, VTUNE, tref, stop,
+                                                            pulsed=True, slices=0), tally)
     return dict(temp=temp, band=band, f_tank=f_tank, tref=tref, stop=stop, pulses=pulses, reference=reference)
 
 

@@ -567,12 +567,11 @@ class MapDeck:
     def lines(self, title, temp, band, vtune, tref, stop, pulsed, held=None, slices=SLICES):
         """Deck text; a quiet deck given held (name -> V, as operating_point prints them) has the
         samplers' input stages in place of the whole samplers. A pulsed deck injects with the first slices
-        of the injector, the others held off as the whole injector is in the quiet deck."""
+        of the injector, the others held off by their enables; with no slice on, its pulse generator still
+        runs and both front ends still toggle, so it is the reference whose tank loads match the pulsed one's."""
         if pulsed and held is not None:
             raise ValueError("the pulsed deck keeps its whole samplers")
         enables = slice_enables(slices, on="enable")
-        if pulsed and slices < 1:
-            raise ValueError("a pulsed deck needs at least one slice")
         bits = band_bits(band)
         lines = [f"* Loiva lock {title}", f'.include "{self.header}"', f'.include "{self.netlist}"']
         if temp is not None:

@@ -192,7 +192,7 @@ def test_quiet_deck_holds_every_slice_off(tmp_path):
 
 
 @pytest.mark.parametrize("slices, enables", [(4, "enable enable enable enable"), (3, "enable enable enable 0"),
-                                             (1, "enable 0 0 0")])
+                                             (1, "enable 0 0 0"), (0, "0 0 0 0")])
 def test_pulsed_deck_enables_the_first_slices(tmp_path, slices, enables):
     text = small_deck(tmp_path).lines("pulsed", 27, 4, 0.25, 4.1e-9, 10e-9, pulsed=True, slices=slices)
     assert f"xpulsegen ref rstn enable {enables} enable pulse0 pulse_b0 pulse1" in text
@@ -200,8 +200,8 @@ def test_pulsed_deck_enables_the_first_slices(tmp_path, slices, enables):
     assert f"v({lock.PULSE})" in text
 
 
-@pytest.mark.parametrize("slices", [0, 5])
-def test_pulsed_deck_with_no_slice_or_too_many_fails(tmp_path, slices):
+@pytest.mark.parametrize("slices", [-1, 5, 2.0])
+def test_pulsed_deck_with_a_wrong_slice_count_fails(tmp_path, slices):
     with pytest.raises(ValueError):
         small_deck(tmp_path).lines("pulsed", 27, 4, 0.25, 4.1e-9, 10e-9, pulsed=True, slices=slices)
 
