@@ -16,28 +16,30 @@ Loiva is a 6.0 GHz injection-locked LC clock multiplier for the transmit clock o
 
 ## Results
 
-Every figure below names the bench that made it and its source. They come from a clean-clone run of `make test` on commit 7e494bb, which ended SIGNOFF OPEN on both configurations. Schematic means transistor-level SPICE with junction areas and estimated wire loads, and no layout. Extracted means the drawn oscillator core and bank with the rest of the tank as schematics. Model means the behavioural loop fitted to short transistor decks at the same corner. doc/datasheet.md gives every row, the blocks, the noise, the layout and the power.
+Every figure below names the bench that made it and its source. They come from a clean-clone run of `make test` on commit 48448c3, which ended SIGNOFF PASS on the drawn core's configuration and SIGNOFF OPEN on the whole design's. Extracted core means the drawn oscillator core and bank, extracted with each multi-finger transistor as one device, with the rest of the tank as schematics; every bench whose deck holds the oscillator core simulates it. Schematic means transistor-level SPICE with junction areas and estimated wire loads for what is not drawn. Model means the behavioural loop fitted to short transistor decks at the same corner. doc/datasheet.md gives every row, the ports and registers, the blocks, the noise, the layout, the logic's flow, the crossings and the power.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| band_low, band_high | ≤ 5.85, ≥ 6.15 GHz | 5.649, 6.498 | 5.505, 6.382 | 5.798, 6.562 | schematic, `osc` |
-| band_overlap, dac_span | ≥ 1, ≥ 0 MHz | 94.5, 9.94 | 99.3, 6.32 | 83.5, 8.55 | schematic, `osc` |
-| band_cover, band_overlap of the drawn core | ≥ 0, ≥ 1 MHz | 10.4, 92.1 | −107.5, 95.0 | 96.4, 83.5 | extracted, `cover` |
-| divider | 0 errors | 0 | 0 | 0 | schematic, `osc` |
-| lock_up, lock_down | ≥ 4 MHz | 10.96, 10.34 | 4.38, 7.11 | 25.11, 13.12 | schematic, `lock` |
+| band_low, band_high | ≤ 5.85, ≥ 6.15 GHz | 5.598, 6.372 | 5.444, 6.239 | 5.765, 6.470 | extracted core, `osc` |
+| band_overlap, dac_span | ≥ 1, ≥ 0 MHz | 92.9, 2.65 | 96.8, 1.21 | 83.4, 1.08 | extracted core, `osc` |
+| band_cover, band_overlap of the drawn core | ≥ 0, ≥ 1 MHz | 222.4, 92.9 | 85.3, 96.8 | 84.7, 83.0 | extracted core, `cover` |
+| divider | 0 errors | 0 | 0 | 0 | extracted core, `osc` |
+| lock_up, lock_down | ≥ 4 MHz | 12.00, 9.12 | 5.05, 6.60 | 25.15, 12.07 | extracted core, `lock` |
 | sampler_offset, sampler_trimmed | ≤ 30, ≤ 3 mV | 25.7, 1.75 | | | schematic, `sampler`, 20 samples at tt |
 | dac_dnl | ≤ 0.5 LSB | 0.21 | | | schematic, `vdac`, 20 samples at tt |
-| lock_typical, lock_corners | ≤ 20 deg pp | 2.41 | 4.27 | 3.03 | schematic, `loop` |
-| spur | ≤ −40 dBc | −35.5 | −39.2 | −32.7 | schematic, `loop` |
-| power | ≤ 30 mW at tt | 14.3 | 10.5 | 16.9 | schematic, `loop` |
-| jitter | ≤ 1.5 ps | 0.159 | 0.177 | 0.155 | estimate on the schematic, `budget` |
-| drift_centre, drift_slips | ≤ 0.3, 0 | 0.031, 0 | 0.031, 0 | 0.015, 0 | model, `model` |
-| loss_of_lock | ≤ 2 µs | 0.2 | 0.2 | 0.2 | model, `model` |
-| model_agreement | ≤ 20 % | 4.4 | no figure | 25.2 | model and schematic, `step` |
+| lock_typical, lock_corners | ≤ 20 deg pp | 1.22 | 5.96 | 2.01 | extracted core, `loop` |
+| spur | ≤ −40 dBc | −34.0 | −37.9 | −30.3 | extracted core, `loop` |
+| power | ≤ 30 mW at tt | 14.3 | 10.6 | 16.9 | extracted core, `loop` |
+| jitter | ≤ 1.5 ps | 0.161 | 0.179 | 0.152 | estimate on the extracted core, `budget` |
+| drift_centre, drift_slips | ≤ 0.3, 0 | 0.006, 0 | 0.044, 0 | 0.015, 0 | model, `model` |
+| loss_of_lock | ≤ 2 µs | 0.1 | 0.2 | 0.2 | model, `model` |
+| model_agreement | ≤ 20 % | 15.8 | no figure | 39.0 | model and extracted core, `step` |
 | pulling beat, comb step | 79.6 to 80.4 kHz, 9.44 to 9.64 dB | 80.00, 9.54 | | | synthetic, `pulling` |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | | | RTL, `logic` |
+| bringup | 0 failures | 0 | | | C routine on the model, `bringup` |
+| flow_violations, slack_slow, slack_fast | 0, ≥ 0, ≥ 0 ns | 0, 0.360, 0.161 | | | routed logic, `flow` |
 
-The oscillator's coverage on the schematic, the DAC's resolution and span and the lock range are met at every corner, and the sampler's matching at typical. The loop on transistors holds its phase within 4.3 degrees peak to peak at every corner, and every sampler decision steps the code down from half an LSB above the settled code, with the trim that the model's in-lock search finds. On the model the drift rows are met at every corner. The jitter estimate is about 0.16 to 0.18 ps. The spur misses at every corner, because the per-pulse push at the middle of the lock range is not yet trimmed, and the centre hold's distance from the phase-response zero still moves with temperature. The drawn core passes DRC and LVS, and its coverage misses at ss on the extracted cells, which are not yet in the whole design's benches. The logic's flow and the bring-up routine are not built yet. Every open row stands in signoff/pending with its figure and cause.
+The drawn core is DRC-clean and LVS-matched, and the whole design's benches run on its extraction. Its coverage, the DAC's resolution and span and the lock range are met at every corner, and the sampler's matching at typical. The loop on transistors holds its phase within 6 degrees peak to peak at every corner, and every sampler decision steps the code down from half an LSB above the settled code. On the model the drift rows and the tracking dither (0.17 to 0.20 ps peak to peak) are met at every corner. The jitter estimate is 0.15 to 0.18 ps. The logic with its register port routes through the kit's stock flow with no violation and positive slack at both corners, and the C bring-up routine locks the model and reports the failure of band search with the reference 4 % off. The spur misses at every corner, because the per-pulse push at the middle of the lock range is not yet trimmed, and the centre hold's distance from the phase-response zero still moves with temperature. Every open row stands in signoff/pending with its figure and cause.
 
 ## Running it
 
@@ -48,7 +50,9 @@ Two commands do all the set-up on a fresh machine and run the work.
 | Command | What it does | Time |
 |---|---|---|
 | `make loop` | builds the logic for d_cosim and the model, and runs the `loop` bench at the typical corner | about 17 minutes on one core |
-| `make test` | what CI runs: installs the Python packages, builds the logic, the model and the drawn core from source, runs pytest and `signoff run` on each configuration in signoff/, and prints signoff/pending | 38 to 46 minutes on 8 cores (doc/cpu_time.md) |
+| `make test` | what CI runs: installs the Python packages, builds the logic, the model, the drawn core and its extraction, and the logic's routed layout from source, runs pytest and `signoff run` on each configuration in signoff/, and prints signoff/pending | about 60 minutes on 8 cores (doc/cpu_time.md) |
+
+Other targets: `make layout` draws the core, `make extract` extracts it with Magic through `signoff extract` and joins each transistor's fingers (layout/merge_fingers.py), `make layout-plot` draws doc/layout.png, `make flow` runs the logic through the kit's stock OpenROAD flow (doc/flow.md), and `make crossings` runs the block benches at the crossings of the specification's ranges and writes doc/crossings.md (outside CI, about an hour on 3 cores).
 
 A bench prints nothing on the terminal until it ends. While it runs, its own output grows in build/signoff/loiva/spec/BENCH/CORNER/command.log (for `make loop`, build/signoff/loiva/spec/loop/tt/command.log), beside the decks and logs of its ngspice runs. When it ends, `signoff sim` prints every figure and each row's verdict.
 
@@ -59,11 +63,14 @@ A bench prints nothing on the terminal until it ends. While it runs, its own out
 | Folder | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit a block, loiva_top joining them |
-| layout/ | the script that draws the oscillator core and bank from the kit's PCells, and its picture script |
+| layout/ | the script that draws the oscillator core and bank from the kit's PCells, the finger merge of their extraction, and the picture script |
 | benches/ | ngspice decks and Python command benches |
-| rtl/ | SystemVerilog logic, one module a file |
+| rtl/ | SystemVerilog logic, one module a file: loiva_control (top), the APB register block, the control logic and the d_cosim wrappers |
+| firmware/ | the C bring-up routine and its bus access for the d_cosim library |
+| flow/ | the script, configuration and SDC that run the logic through the kit's stock OpenROAD flow |
+| crossings/ | configurations, runner and report of the block benches at the crossings |
 | model/ | Verilog-A Adler oscillator of the behavioural loop |
 | loiva/ | Python measurements, the deck writing of the benches and the noise budget |
 | signoff/ | sign-off configurations (loiva.toml for the whole design, core.toml for the drawn core), the locked limits and the pending list |
 | tests/ | pytest tests, with inputs in tests/cases/ |
-| doc/ | datasheet, design review table, CPU record, design notes and the generated plots |
+| doc/ | datasheet, register map, flow guide, crossings, design review table, CPU record, design notes and the generated plots |

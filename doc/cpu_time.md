@@ -1,24 +1,25 @@
 # CPU time of the benches
 
-Each ngspice run is one thread with trapezoidal integration and one maximum time step for every transient of a bench. The figures below are the CPU seconds that each bench reported from its own ngspice runs (rusage), from a clean-clone run of `make test` on commit 5a2fb81 on an 8-core machine, with every bench of the three corners sharing the cores. That run took 46 minutes of wall time: 2 minutes of pytest, 4 minutes for the drawn core's configuration (DRC, LVS, extraction and the cover bench) and 39 minutes for signoff/loiva.toml. The loop and step rows after it come from the runs after the lock-point fix (build/run_fix_loop_* and build/run_fix_step_*, doc/notes/loop-lock-point.md), whose CPU was within a few percent of the clean-clone run's. The target is the plan's budget at the loaded CI rate of 51 time points a second for the whole top level.
+Each ngspice run is one thread with trapezoidal integration and one maximum time step for every transient of a bench. The figures below are the CPU seconds that each bench reported from its own runs (rusage), from a clean-clone run of `make test` on commit 48448c3 on an 8-core machine, with every bench of the three corners sharing the cores. That run took 48 minutes of wall time: about 4 minutes to build the logic's libraries, the model, the drawn core and its extraction and the logic's routed layout (the stock flow alone 225 s of wall time), 2 minutes of pytest (383 tests), 1.5 minutes for the drawn core's configuration, 27.5 minutes for the whole design's benches and 12.8 minutes for its planted faults. The target is the plan's budget at the loaded CI rate of 51 time points a second for the whole top level.
 
 | Bench | Target a corner | tt | ss | ff | Over target |
 |---|---|---|---|---|---|
-| osc | 6 min | 579 s | 516 s | 513 s | yes, about 1.5 times |
-| lock | 8 min | 831 s | 602 s | 583 s | yes, 1.2 to 1.7 times |
-| model (fit and runs) | 8 min | 521 s | 542 s | 567 s | yes, about 1.1 times |
-| loop, model fit and settle | | 285 s | 279 s | 321 s | |
-| loop, tank deck and probe | | 153 s | 158 s | 159 s | |
-| loop, whole deck (34,000 to 38,000 time points) | | 600 s | 607 s | 690 s | |
-| loop in all | 14 min | 1,038 s | 1,044 s | 1,170 s | no at tt and ss, by 10 s at ff |
-| step in all (fit, tank deck, whole deck) | 12 min | 782 s | see below | 798 s | no (749 and 814 s after the fix) |
-| budget | 8 min | 714 s | 739 s | 750 s | yes, about 1.5 times |
-| cover (drawn core, extracted) | | 228 s | 219 s | 224 s | |
-| vdac (20 samples at tt) | 7.5 min with sampler | 10 to 23 s a sample, about 400 s | | | |
-| sampler (20 samples at tt), sampler_timing, buf, logic, pulling | 10 min | under 2 min each | | | no |
+| osc | 6 min | 475 s | 404 s | 439 s | yes, 1.1 to 1.3 times |
+| lock | 8 min | 666 s | 492 s | 484 s | yes at tt, 1.4 times; about the target at ss and ff |
+| model (fit and runs) | 8 min | 361 s | 340 s | 338 s | no |
+| loop, model fit and settle | | 228 s | | | |
+| loop, tank deck and probe | | 110 s | | | |
+| loop, whole deck | | 389 s | 369 s | 406 s | |
+| loop in all | 14 min | about 727 s | | | no |
+| step in all (fit, tank deck, whole deck) | 12 min | about 524 s | stopped, no figure | about 560 s | no |
+| budget | 8 min | 499 s | 496 s | 501 s | yes, about 1.04 times |
+| cover (drawn core, extracted) | | 70 s | 70 s | 73 s | |
+| vdac (20 samples at tt) | 7.5 min with sampler | 181 s in all | | | no |
+| logic, bringup | | 61 s, 34 s | | | |
+| flow (stock OpenROAD flow, in make) | | 375 s on 2 threads | | | |
+| faults: model bench with the varactor fault | | 390 s | 370 s | 360 s | |
+| sampler (20 samples at tt), sampler_timing, buf, pulling | 10 min | deck benches that print no CPU figure; under 2 minutes each in earlier runs | | | not measured here |
 
-The step bench at ss stopped in the clean-clone run before it printed its CPU, because its relock did not shrink at every pulse. The loop and step benches now fit the model at the corner's temperature alone and start the step bench's transistor run with the step itself, so both meet their targets at tt and ss. The osc bench runs 134 short decks at tt, 28 of them for the two placement sides of dac_span (doc/notes/tank-span-sides.md). The lock bench's pulsed decks need about 107,000 to 148,000 time points. The budget bench spends about 120 s on the pulse generator's sensitivity (doc/notes/budget-pulse-cpu.md). Each of these is a design failure with a note.
+The loop rows of ss and ff give only the whole deck's CPU; their fit and tank-deck parts were not added up. The step bench at ss stopped before it printed its CPU, because its relock did not shrink at every pulse. The cover bench fell from about 220 s to about 70 s a corner when the extracted core's fingers were merged (layout/merge_fingers.py), since Magic had written each finger as a device. The lock bench's pulsed decks need about 107,000 to 148,000 time points. The budget bench spends about 120 s on the pulse generator's sensitivity (doc/notes/budget-pulse-cpu.md).
 
-A second clean-clone run, on commit 7e494bb after the lock-point fix, took 38 minutes of wall time and reported less CPU for the same benches: osc 523 to 583 s, lock 605 to 811 s, model 321 to 376 s, loop 751 to 786 s, step 451 and 477 s (tt and ff), budget 509 to 521 s a corner. A bench's CPU figure moves by up to a third from run to run with the machine's load.
-
-Added up, the first run's benches took about 255 CPU minutes for the three corners, against the plan's 200. On 8 cores that is 46 minutes of wall time, inside CI's 120. A 2-core machine would need about 130 minutes, so it cannot finish CI until the osc, lock and budget benches are cut further.
+Added up, the benches, the flow and the faults took about 190 CPU minutes for the three corners (the loop's fit at ss and ff and the deck benches estimated), against the plan's 200 for the benches alone. The planted fault on the varactor reruns the model bench at every corner (about 19 CPU minutes). On 8 cores this is 48 minutes of wall time, inside CI's 120. A 2-core machine would need about 95 minutes for the benches and faults and about 6 more for the builds and tests, about 100 minutes in all: inside CI's 120, with little margin for a slower machine.

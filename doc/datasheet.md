@@ -2,9 +2,9 @@
 
 Loiva multiplies a 250 MHz reference by 24 to give a 6.0 GHz differential CMOS clock. You feed it the reference, a 20 µA bias current and a 1.2 V supply, and it locks an LC oscillator to the 24th harmonic by injecting a narrow pulse at every reference edge. The tracking loop keeps the oscillator in the middle of its lock range, so the injection corner stays at its widest over temperature.
 
-Every figure here names the bench that made it and its source. A schematic figure comes from transistor-level SPICE with junction areas and estimated wire loads, and no layout. An extracted figure comes from the drawn oscillator core and bank (layout/loiva_core.py), extracted by the sign-off command, with the rest of the tank as schematics. A model figure comes from the behavioural loop (model/, loiva/model.py) fitted to short transistor decks at the same corner. Jitter and phase noise are estimates from simulated sensitivities (the ISF from charge kicks) and device noise (.noise at the cycle's bias points), and never come from a noisy simulation.
+Every figure here names the bench that made it and its source. Extracted core means the drawn oscillator core and bank (layout/loiva_core.py), extracted by Magic through the sign-off command with each multi-finger transistor joined into one device (layout/merge_fingers.py), with the coil, varactor, DAC and the tank's loads as schematics; every bench whose deck holds the oscillator core (osc, lock, model, loop, step, budget, buf and the drawn core's cover bench) simulates it. Schematic means transistor-level SPICE with junction areas and estimated wire loads for the wiring that is not drawn. A model figure comes from the behavioural loop (model/, loiva/model.py) fitted to short transistor decks of the extracted core at the same corner. Jitter and phase noise are estimates from simulated sensitivities (the ISF from charge kicks) and device noise (.noise at the cycle's bias points), and never come from a noisy simulation. The sign-off command's tables say "on the schematic" for every row whose deck holds any schematic cell.
 
-The figures come from a clean-clone run of `make test` on commit 7e494bb (38 minutes of wall time on 8 cores), which ran every bench at every corner and ended SIGNOFF OPEN on both configurations, with every failing row on the pending list.
+The figures come from a clean-clone run of `make test` on commit 48448c3, which ran every bench at every corner and ended SIGNOFF PASS on the drawn core's configuration and SIGNOFF OPEN on the whole design's, with every failing row on the pending list.
 
 ## Ports
 
@@ -23,39 +23,51 @@ The figures come from a clean-clone run of `make test` on commit 7e494bb (38 min
 | div62 | out (logic) | oscillator / 96 for band search |
 | vdd, vss | supply | 1.2 V ± 5 % |
 
-The logic (rtl/) runs on clk62. Its error sign is e = samp XOR quad, and e = 1 steps the tracking integrator down.
+The logic (rtl/, top rtl/loiva_control.sv) runs on clk62. Its error sign is e = samp XOR quad, and e = 1 steps the tracking integrator down. It is controlled through an APB3 register port on pclk = clk62 and presetn = rstn:
+
+| Port | Direction | Description |
+|---|---|---|
+| psel, penable, pwrite | in | APB3 transfer control; no wait states, so pready is always high |
+| paddr[5:0] | in | byte address of a 16-bit register, even |
+| pwdata[15:0], prdata[15:0] | in, out | write and read data; prdata is zero outside the access phase of a read |
+| pready, pslverr | out | ready, and an error on an address outside the map |
+| lock, lol | out | lock, and the sticky loss-of-lock flag, also on pins |
+
+doc/registers.md gives every register, its fields, reset values and access. firmware/bringup.c is a C bring-up routine for a bus master: it starts the sequencer, polls STATUS for lock, reads back the band, the integrator and the trim, and reports a failure with its cause when band search cannot succeed. The `bringup` bench runs it as the APB master inside the logic's d_cosim library against the behavioural model.
 
 ## Specification rows
 
 | Row | Limit | tt | ss | ff | Bench | Source |
 |---|---|---|---|---|---|---|
-| band_low | ≤ 5.85 GHz | 5.649 | 5.505 | 5.798 | `osc` | schematic |
-| band_high | ≥ 6.15 GHz | 6.498 | 6.382 | 6.562 | `osc` | schematic |
-| band_overlap | ≥ 1 MHz | 94.5 | 99.3 | 83.5 | `osc` | schematic |
-| band_cover (drawn core) | ≥ 0 MHz | +10.4 | −107.5, not met | +96.4 | `cover` | extracted |
-| band_overlap (drawn core) | ≥ 1 MHz | 92.1 | 95.0 | 83.5 | `cover` | extracted |
-| dac_span | ≥ 0 MHz | 9.94 | 6.32 | 8.55 | `osc` | schematic |
-| divider | 0 errors | 0 | 0 | 0 | `osc` | schematic |
-| lock_up | ≥ 4 MHz | 10.96 | 4.38 | 25.11 | `lock` | schematic |
-| lock_down | ≥ 4 MHz | 10.34 | 7.11 | 13.12 | `lock` | schematic |
+| band_low | ≤ 5.85 GHz | 5.598 | 5.444 | 5.765 | `osc` | extracted core |
+| band_high | ≥ 6.15 GHz | 6.372 | 6.239 | 6.470 | `osc` | extracted core |
+| band_overlap | ≥ 1 MHz | 92.9 | 96.8 | 83.4 | `osc` | extracted core |
+| band_cover (drawn core) | ≥ 0 MHz | 222.4 | 85.3 | 84.7 | `cover` | extracted core |
+| band_overlap (drawn core) | ≥ 1 MHz | 92.9 | 96.8 | 83.0 | `cover` | extracted core |
+| dac_span | ≥ 0 MHz | 2.65 | 1.21 | 1.08 | `osc` | extracted core |
+| divider | 0 errors | 0 | 0 | 0 | `osc` | extracted core |
+| lock_up | ≥ 4 MHz | 12.00 | 5.05 | 25.15 | `lock` | extracted core |
+| lock_down | ≥ 4 MHz | 9.12 | 6.60 | 12.07 | `lock` | extracted core |
 | sampler_offset | ≤ 30 mV | 25.7 (worst of 20) | | | `sampler` | schematic, mismatch at tt |
 | sampler_trimmed | ≤ 3 mV | 1.75 (worst of 20) | | | `sampler` | schematic, mismatch at tt |
 | dac_dnl | ≤ 0.5 LSB | 0.21 (worst of 20) | | | `vdac` | schematic, mismatch at tt |
-| lock_typical, lock_corners | ≤ 20 deg pp | 2.41 | 4.27 | 3.03 | `loop` | schematic |
-| spur | ≤ −40 dBc | −35.5, not met | −39.2, not met | −32.7, not met | `loop` | schematic |
-| power | ≤ 30 mW at tt | 14.3 | 10.5 | 16.9 | `loop` | schematic |
-| jitter, 10 kHz to 100 MHz | ≤ 1.5 ps (stretch 1.0) | 0.159 | 0.177 | 0.155 | `budget` | estimate on the schematic |
-| drift_centre | ≤ 0.3 | 0.031 | 0.031 | 0.015 | `model` | model |
+| lock_typical, lock_corners | ≤ 20 deg pp | 1.22 | 5.96 | 2.01 | `loop` | extracted core |
+| spur | ≤ −40 dBc (stretch −45) | −34.0, not met | −37.9, not met | −30.3, not met | `loop` | extracted core |
+| power | ≤ 30 mW at tt | 14.3 | 10.6 | 16.9 | `loop` | extracted core |
+| jitter, 10 kHz to 100 MHz | ≤ 1.5 ps (stretch 1.0) | 0.161 | 0.179 | 0.152 | `budget` | estimate on the extracted core |
+| drift_centre | ≤ 0.3 | 0.006 | 0.044 | 0.015 | `model` | model |
 | drift_slips | 0 | 0 | 0 | 0 | `model` | model |
-| loss_of_lock | ≤ 2 µs | 0.2 | 0.2 | 0.2 | `model` | model |
-| model_agreement | ≤ 20 % | 4.4 | no figure, not met | 25.2, not met | `step` | model and schematic |
+| loss_of_lock | ≤ 2 µs | 0.1 | 0.2 | 0.2 | `model` | model |
+| model_agreement | ≤ 20 % | 15.8 | no figure, not met | 39.0, not met | `step` | model and extracted core |
 | pulling_beat | 79.6 to 80.4 kHz | 80.00 | | | `pulling` | synthetic |
 | pulling_comb | 9.44 to 9.64 dB | 9.54 | | | `pulling` | synthetic |
 | logic_bench | 0 failures | 0 | | | `logic` | RTL and model |
 | logic_reset | 0 unknown outputs | 0 | | | `logic` | RTL in Icarus |
-| bringup, flow_violations, slack_slow, slack_fast | | not built | | | | |
+| bringup | 0 failures | 0 (2 cases) | | | `bringup` | C routine, RTL and model |
+| flow_violations | 0 | 0 | | | `flow` | routed logic |
+| slack_slow, slack_fast | ≥ 0 ns | 0.360, 0.161 | | | `flow` | routed logic, slow and fast Liberty with a 5 % derate |
 
-The matching rows are judged over 20 fixed-seed mismatch samples at the typical corner only, as the limits define them. The band rows of the whole design are judged on the schematic, and the drawn core's coverage on the extracted cells: the drawn tank runs its top band 338 MHz below the schematic at tt, and the coverage at ss misses on the drawn core (see Layout). At ss the step bench's relock does not shrink at every pulse, so it gives no time constant, in the clean-clone run and after the fix alike.
+The matching rows are judged over 20 fixed-seed mismatch samples at the typical corner only, as the limits define them. At ss the step bench's relock does not shrink at every pulse, so it gives no time constant.
 
 The closed loop on transistors is split as the specification allows. The `loop` bench fits the model at the corner's temperature: the tank table from a cut of loiva_top with its own band-bit drivers, the per-pulse map, and both front ends' hold instants measured in the same pulsed runs. It settles the model from codes 2 LSB off centre with a 60 degree phase error and ends with the in-lock trim search on the model's centre sampler. It measures the whole deck's free-running frequency at the start code, with the front ends toggling and the injector off, after the restart transient (table_offset), and moves the code by that offset. The whole transistor deck then starts in lock at the model's lock point, with that trim, and with the integrator half an LSB above the settled code, so the sigma-delta dithers between the code and the one above. It reads 12 reference cycles at 100 time steps a 6 GHz cycle after an entry of two pulses. A run whose oscillator count is not 288 has slipped and gives no phase or spur figure. Every corner counted 288 cycles, and every decision stepped the code down. The `step` bench starts the same way with the reference advanced 30 degrees from its first pulse and compares the relock's time constant on transistors and on the model over the same pulses.
 
@@ -65,81 +77,120 @@ These rows come from the design review and gate like the specification's.
 
 | Row | Limit | tt | ss | ff | Bench | Source |
 |---|---|---|---|---|---|---|
-| code_step | ≤ 1.0 MHz | 0.76 | 0.90 | 0.61 | `osc` | schematic |
-| tspc_step | within ±2 MHz | +0.02 | +0.01 | −0.01 | `osc` | schematic |
-| bit_driver | within ±1 MHz | −0.001 | −0.000 | −0.000 | `osc` | schematic |
-| frontend_sideband | ≤ −50 dBc | −54.5 | −51.4 | −57.7 | `osc` | schematic |
-| frontend_shift | within ±0.2 MHz | +0.81, not met | +1.13, not met | +0.73, not met | `osc` | schematic |
-| quad_delay | 25 to 58 ps | 41.2 to 45.3 | 50.0 to 54.7 | 36.5 to 43.1 | `lock` | schematic |
-| hold_drift | ≤ 1 ps | 3.27, not met | 0.24 | 4.27, not met | `lock` | schematic |
-| hold_skew | ≤ 90 mV | 126.8 at −40 °C, not met | 130.5 at −40 °C, not met | 43.7 | `lock` | schematic |
-| detector_wrong | 0 | 1, not met | 0 | 1, not met | `lock` | schematic |
+| code_step | ≤ 1.0 MHz | 0.75 | 0.87 | 0.61 | `osc` | extracted core |
+| tspc_step | within ±2 MHz | +0.02 | +0.02 | −0.01 | `osc` | extracted core |
+| bit_driver | within ±1 MHz | −0.000 | −0.000 | −0.000 | `osc` | extracted core |
+| frontend_sideband | ≤ −50 dBc | −55.0 | −50.7 | −58.5 | `osc` | extracted core |
+| frontend_shift | within ±0.2 MHz | +0.75, not met | +1.10, not met | +0.65, not met | `osc` | extracted core |
+| quad_delay | 25 to 58 ps | 41.6 to 45.5 | 50.2 to 54.5 | 36.1 to 41.7 | `lock` | extracted core |
+| hold_drift | ≤ 1 ps | 4.70, not met | 0.41 | 2.89, not met | `lock` | extracted core |
+| hold_skew | ≤ 90 mV | 140.0 at −40 °C, not met | 132.4 at −40 °C, not met | 80.6 | `lock` | extracted core |
+| detector_wrong | 0 | 1, not met | 0 | 1, not met | `lock` | extracted core |
+| dither (tracking, deterministic) | ≤ 0.3 ps pp | 0.196 | 0.171 | 0.201 | `model` | model |
 | sampler_rc | ≤ 1 ps | 4.4, not met | 6.5, not met | 3.5, not met | `sampler_timing` | schematic |
 | sampler_decision | ≤ 900 ps | 592 | 838 | 419 | `sampler_timing` | schematic |
 | sampler_trim_down, sampler_trim_up | ≥ 100 mV | ±150 | ±129 | ±153 | `sampler_timing` | schematic |
 | sampler_trim_step | ≤ 2.5 mV | 2.36 | 2.03 | 2.41 | `sampler_timing` | schematic |
-| buf_swing | ≥ 90 % | 100 | 91.4 | 100 | `buf` | schematic |
-| buf_duty_low, buf_duty_high | 47 to 53 % | 48.7 | 47.9 to 49.5 | 49.4 | `buf` | schematic |
-| held_error | ≤ 10 mV | 9.1 | 21.5, not met | 35.9, not met | `loop` | schematic and model |
-| subharmonic | ≤ −40 dBc | −56.1 | −49.1 | −54.5 | `loop` | schematic |
-| decision_sign | 0 decisions up | 0 of 3 | 0 of 3 | 0 of 3 | `loop` | schematic |
-| table_offset | within ±2 MHz | +1.07 | +2.58, not met | +0.96 | `loop` | schematic and model |
+| buf_swing | ≥ 90 % | 100 | 92.4 | 100 | `buf` | extracted core |
+| buf_duty_low, buf_duty_high | 47 to 53 % | 48.7 | 47.7 to 49.0 | 49.4 | `buf` | extracted core |
+| held_error | ≤ 10 mV | 32.3, not met | 30.9, not met | 49.5, not met | `loop` | extracted core and model |
+| subharmonic | ≤ −40 dBc | −63.0 | −45.2 | −58.4 | `loop` | extracted core |
+| decision_sign | 0 decisions up | 0 of 3 | 0 of 3 | 0 of 3 | `loop` | extracted core |
+| table_offset | within ±2 MHz | +5.17, not met | +2.61, not met | +5.24, not met | `loop` | extracted core and model |
 
-The lock bench also prints, with no row yet, the push at the middle of the lock range (0.008, −0.034 and 0.151 rad at tt, ss and ff) and the detector's zero at the temperature ends in units of the half lock range (at most 0.166, 0.134 and 0.142). Every unmet row stands in signoff/pending with its cause, and the design notes in doc/notes/ record the attempts.
+The lock bench also prints, with no row yet, the push at the middle of the lock range (0.036, −0.020 and 0.164 rad at tt, ss and ff) and the detector's zero at the temperature ends in units of the half lock range (at most 0.266, 0.140 and 0.079). The tracking dither is the model's worst peak-to-peak phase wander over 100 µs in TRACK along both drift ramps, each window's straight-line drift taken off, sampled every 100 ns; it is deterministic and is kept apart from the random jitter estimate. Every unmet row stands in signoff/pending with its cause, and the design notes in doc/notes/ record the attempts.
+
+The drawn core moved three rows of the loop against the schematic tank of commit 7e494bb: held_error went from 9.1 to 32.3 mV and table_offset from +1.07 to +5.17 MHz at tt, and the push from 0.008 to 0.036 rad; their causes are not yet found.
+
+## Crossings
+
+doc/crossings.md records the block benches (osc, lock, sampler_timing, buf and the drawn core's cover bench) run once at the four crossings of the specification's ranges that the locked corners leave out: ss at −40 °C and 1.14 V, ff at 125 °C and 1.14 V, and ss and ff transistors with the other extreme of the passives (`make crossings`, outside CI, on commit d08986c). The drawn core's coverage holds at every crossing. What does not hold there, with the figures in doc/crossings.md and its notes:
+
+- the osc bench stops at ss, −40 °C at its first TSPC operating point (no DC solution), so the oscillator rows are not measured there;
+- the band-search divider miscounts in band 15 at code 0 at ff, 125 °C, 1.14 V (5 errors) and with ss transistors and bcs passives (2 errors);
+- dac_span is −16.3 MHz with ss transistors and bcs passives;
+- the buf bench picks its bank code by process alone and cannot serve ss transistors with bcs passives;
+- hold_skew misses at every crossing, and sampler_rc and frontend_shift miss as at the corners.
+
+None of these is mended yet.
 
 ## Noise
 
-The `budget` bench takes the impulse sensitivity function from 32 charge kicks in one transient of the oscillating tank deck (differential Γrms 0.85 at tt), the device noise from .noise at twelve bias points of the cycle, and the suppression corner fc from the per-pulse map fitted at the corner (17.2, 10.5 and 17.0 MHz at tt, ss and ff). The oscillator's own noise is high-passed at fc, and the reference floor of −150 dBc/Hz, raised by 20 log 24, and the pulse generator's timing noise are followed below it. The figures are estimates on the schematic.
+The `budget` bench takes the impulse sensitivity function from 32 charge kicks in one transient of the oscillating tank deck on the extracted core (differential Γrms 0.85 at tt), the device noise from .noise at twelve bias points of the cycle, and the suppression corner fc from the per-pulse map fitted at the corner (17.8, 23.7 and 15.9 MHz at tt, ss and ff). The oscillator core's noise sources are grouped by their terminals (a device on a tank node is the pair, any other the tail), so the extracted devices place as the schematic's do. The oscillator's own noise is high-passed at fc, and the reference floor of −150 dBc/Hz, raised by 20 log 24, and the pulse generator's timing noise are followed below it. The figures are estimates on the extracted core.
 
 | Source, fs rms from 10 kHz to 100 MHz | tt | ss | ff |
 |---|---|---|---|
-| reference floor × 24, followed below fc | 140 | 112 | 139 |
-| tank and pair, high-passed | 57 | 102 | 44 |
-| vdac and vtune, high-passed | 46 | 89 | 38 |
-| tail and bias, high-passed | 17 | 21 | 37 |
-| pulse generator and injector driver, followed | 11 | 16 | 7 |
-| total | 159 | 177 | 155 |
+| reference floor × 24, followed below fc | 142 | 160 | 135 |
+| tank and pair, high-passed | 56 | 63 | 45 |
+| vdac and vtune, high-passed | 45 | 39 | 41 |
+| tail and bias, high-passed | 19 | 13 | 35 |
+| pulse generator and injector driver, followed | 12 | 23 | 7 |
+| total | 161 | 179 | 152 |
 
-The tracking dither is deterministic and is not in these figures, and the pulse generator's flicker noise is left out. doc/phase_noise.png shows the phase noise by source at tt, made by benches/budget_plot.py.
+The tracking dither (0.17 to 0.20 ps peak to peak on the model) is not in these figures, and the pulse generator's flicker noise is left out. doc/phase_noise.png shows the phase noise by source at ss, the corner with the most jitter, made by benches/budget_plot.py from that run's results.
 
 ## Layout
 
-layout/loiva_core.py draws loiva_osc and loiva_bank from the kit's PCells and places the kit's inverter, and `make layout` builds build/layout/loiva_core.gds. The cross-coupled pair is a common-centroid row, the tank nodes are mirrored, and both MIMs of each bank pair get equal wiring. The signoff/core.toml configuration passes the kit's DRC with no error and LVS with a match on both cells, and extracts them for its cover bench, which runs the extracted core with the coil's pi model, the varactor at both DAC ends and the tank's real loads as schematics.
+layout/loiva_core.py draws loiva_osc and loiva_bank from the kit's PCells and places the kit's inverter, and `make layout` builds build/layout/loiva_core.gds. The cross-coupled pair is a common-centroid row, the tank nodes are mirrored, and both MIMs of each bank pair get equal wiring. `make extract` has the sign-off command extract both cells with Magic and joins each multi-finger transistor into one device (layout/merge_fingers.py), since the kit's model divides its per-device terms by the finger count and Magic writes every finger as a device (doc/notes/layout-finger-merge.md). Both configurations simulate that netlist. The drawn core's configuration (signoff/core.toml) passes the kit's DRC with no error, LVS with a match on both cells, and its check of the project's extraction, and its cover bench runs the extracted core with the coil's pi model, the varactor at both DAC ends and the tank's real loads as schematics.
 
 | Figure | loiva_osc | loiva_bank |
 |---|---|---|
-| area | 6,938 µm² | 13,758 µm² |
+| area | 6,938 µm² | 13,800 µm² |
 | extracted wiring capacitance | 549 fF | 242 fF |
-| tank nodes to vss, each | 26.6 and 26.2 fF | 17.7 and 18.1 fF |
 
-The drawn tank runs 338 MHz lower than the schematic at the top band at tt, 180 MHz of it from the oscillator cell and 158 MHz from the bank. The coverage then misses at ss (−107.5 MHz), and smaller fixed MIMs that meet it at every corner push the schematic's lowest band above 5.85 GHz at ff (doc/notes/layout-band-cover.md). The extracted cells are not yet in the whole design's benches. doc/layout.png, made by layout/plot.py, shows both cells.
+The bank was placed on the extracted core: the fixed MIMs grew from 9.0 to 9.4 µm and bit 0's MIMs from 3.95 to 4.05 µm, since the drawn bank's bit 0 stepped about 5 % small. Shift from schematic to extracted core, same circuits (cover bench, build/run_scover_* and build/run_b0cover_*):
+
+| Corner | Lowest band, code 0: schematic, extracted | Highest band, code 255: schematic, extracted | band_cover: schematic, extracted |
+|---|---|---|---|
+| tt, 27 °C | 5559.0, 5598.3 MHz (+39.3) | 6363.0, 6372.4 MHz (+9.4) | 213.0, 222.4 MHz |
+| ss, 125 °C | 5417.9, 5443.5 MHz (+25.6) | 6244.8, 6235.3 MHz (−9.5) | 94.8, 85.3 MHz |
+| ff, −40 °C | 5707.5, 5765.3 MHz (+57.8) | 6444.1, 6469.5 MHz (+25.4) | 142.5, 84.7 MHz |
+
+The estimated wire loads in loiva_top stand only for wiring outside the drawn core: the tank bus to the coil, varactor and five loads, the centre-tap feed, and every line to and from the logic. dac_span is met with 1.1 to 2.7 MHz to spare on the extracted core (6.3 to 9.9 MHz on the schematic tank with the 9.0 µm MIMs), because the varactor moves the tank about 70 MHz below code 128 and 95 MHz above it. doc/layout.png, made by layout/plot.py, shows both cells.
+
+## Logic flow
+
+flow/run_flow.sh runs loiva_control (the register block and the logic) through the kit's stock OpenROAD flow for ihp-sg13g2, synthesis to routing, under build/flow (`make flow`, doc/flow.md). The flow's make lvs fails as installed and is not run. The `flow` bench reads the routed result and times it with OpenSTA at the kit's slow and fast Liberty, one corner at a time, with a 5 % derate:
+
+| Figure | Value |
+|---|---|
+| DRC, antenna and unrouted violations | 0, 0, 0 |
+| worst slack, slow (setup 0.705, hold 0.360) | 0.360 ns |
+| worst slack, fast (setup 2.590, hold 0.161) | 0.161 ns |
+| cells, area | 5,053 cells (618 registers), 83,014 µm² |
+| power at typical | 4.96 mW |
+| CPU | 375 s on 2 threads, 230 s of wall time |
+
+clk and div62 are asynchronous clock groups, so the Gray-coded count that crosses between them has no skew bound in the timing.
 
 ## Blocks
 
 | Block | Design | Figures | Bench |
 |---|---|---|---|
-| coil, osc, bank | 1.0 nH pi model with Q 10, NMOS cross-coupled pair with a 2.0 mA PMOS tail, 4-bit MIM bank at 0.65 of the first cut's step, each switch gate behind its own 100 kΩ rhigh and MIM | 16 bands from 5.65 to 6.50 GHz at tt, 45 to 49 MHz a band step near 6.0 GHz | `osc` |
-| var, vdac | inversion-mode varactors of 21 µm sections on a tap at one third of vtune, whose lower leg is mostly rsil, 8-bit current-steering DAC with a pole near 1 MHz | largest code step 0.76 MHz at tt, smaller placement side 30.9 MHz against a half step of 21.0 MHz in the worst band at tt | `osc`, `vdac` |
-| pulsegen, inj | delay line and NOR driver, pulse node held from refn between pulses, 130 µm NMOS injector with complementary dummy channels | lock range +10.96 / −10.34 MHz at tt, +4.38 / −7.11 MHz at ss | `lock`, `pulsegen_timing.sp` |
-| sampler | track-and-hold front end, AC-coupled onto a 0.29 V bias, with a dummy switch for a constant tank load, StrongARM with PMOS input and an SR latch, 7-bit trim | hold 5.7 ps before the phase-response zero at tt (model fit), 13 fF a side on the tank | `sampler`, `sampler_timing`, `lock` |
+| coil, osc, bank | 1.0 nH pi model with Q 10, NMOS cross-coupled pair with a 2.0 mA PMOS tail, 4-bit MIM bank at 0.65 of the first cut's step with two 9.4 µm fixed MIMs placed on the extracted core, each switch gate behind its own 100 kΩ rhigh and MIM | 16 bands from 5.60 to 6.37 GHz at tt on the extracted core, 39 to 46 MHz a band step near 6.0 GHz | `osc`, `cover` |
+| var, vdac | inversion-mode varactors of 21 µm sections on a tap at one third of vtune, whose lower leg is mostly rsil, 8-bit current-steering DAC with a pole near 1 MHz | largest code step 0.75 MHz at tt, smaller placement side 25.8 MHz against a half step of 23.1 MHz in the worst band at tt | `osc`, `vdac` |
+| pulsegen, inj | delay line and NOR driver, pulse node held from refn between pulses, 130 µm NMOS injector with complementary dummy channels | lock range +12.00 / −9.12 MHz at tt, +5.05 / −6.60 MHz at ss, +25.15 / −12.07 MHz at ff | `lock`, `pulsegen_timing.sp` |
+| sampler | track-and-hold front end, AC-coupled onto a 0.29 V bias, with a dummy switch for a constant tank load, StrongARM with PMOS input and an SR latch, 7-bit trim | hold 6.2 ps before the phase-response zero at tt (the loop's model fit), 13 fF a side on the tank | `sampler`, `sampler_timing`, `lock` |
 | div2, div12, div4 | CML divide-by-two, TSPC divide-by-12 and divide-by-4 | 96 oscillator periods a div62 period at both frequency ends at every corner | `osc` |
-| buf | tailed NMOS input pair, two self-biased gain stages, AC-coupled inverter chain | full swing and 47.9 to 49.5 % duty at ss into 100 fF a side, 8.3 mW at tt | `buf` |
-| logic | sequencer (BIAS, TRIM, BAND, INJECT, CENTRE, TRACK, FAIL), lock detector, sticky loss of lock, integrator and sigma-delta, and a preset wrapper for d_cosim that can start half a code up | 10 model cases passed | `logic` |
+| buf | tailed NMOS input pair, two self-biased gain stages, AC-coupled inverter chain | full swing and 47.7 to 49.0 % duty at ss into 100 fF a side, 8.3 mW at tt | `buf` |
+| logic | APB3 register block (rtl/loiva_apb.sv) and control logic (rtl/loiva_logic.sv) under rtl/loiva_control.sv: sequencer (BIAS, TRIM, BAND, INJECT, CENTRE, TRACK, FAIL), lock detector, sticky loss of lock, integrator and sigma-delta; d_cosim wrappers for the preset start, the sequence and the bring-up bus | 10 logic-bench model cases and 2 bring-up cases passed; 5,053 cells routed | `logic`, `bringup`, `flow` |
 
 ## Power
 
 | Block | tt, mW | Source |
 |---|---|---|
-| output buffer into 2 × 100 fF | 8.3 | `buf`, schematic |
+| output buffer into 2 × 100 fF | 8.3 | `buf`, extracted core |
 | pulse generator and injector driver | 1.6 | `pulsegen_timing.sp`, schematic |
-| whole design in lock, tracking on | 14.3 | `loop`, schematic |
+| whole analog design in lock, tracking on | 14.3 | `loop`, extracted core |
+| logic (loiva_control), routed, at the typical Liberty and OpenSTA's default activity | 4.96 | `flow`, routed logic |
 
-The buffer draws 3.3 mW more than the plan allowed, because full swing at ss into 100 fF needs a 16 µm output stage and a tailed input pair. The logic's own power waits on its flow.
+The buffer draws 3.3 mW more than the plan allowed, because full swing at ss into 100 fF needs a 16 µm output stage and a tailed input pair. The logic draws about ten times the plan's 0.5 mW: about 95 % of it is clocked (registers 2.2 mW, clock tree 2.5 mW), and the platform leaves out the kit's clock-gate cell (doc/notes/flow-logic-power.md). The analog design and the logic together draw about 19.3 mW at tt, inside the 30 mW limit, which judges the analog blocks.
 
 ## Open items
 
-- The spur misses at every corner. The push at the middle of the lock range is 0.151 rad at ff, and the loop reads −35.5 dBc at tt although the lock bench's push there is 0.008 rad. The injection-strength trim that the spur budget needs is not built.
+- The spur misses at every corner (−34.0, −37.9 and −30.3 dBc). The push at the middle of the lock range is 0.036, −0.020 and 0.164 rad at tt, ss and ff against the budget's 0.03. An injector in four slices with a strength trim on the lock bench, and the sequencer's strength trim with its registers and model strength, were built and run (commits acb2ad1 and 07460c2 on main) and are kept aside (reverted by e35b698 and ddb64cc): the trim left one slice at ff, where lock_down fell to 3.99 MHz, and the model bench's cold ramp at tt never reached lock with two slices.
 - The centre front end holds 4 to 8 ps before the phase-response zero at tt and ss, and the zero moves with the push over temperature, so hold_drift, hold_skew and detector_wrong miss. The hold's time trim is not built.
-- The drawn core's coverage misses at ss, and its extracted cells are not yet in the whole design's benches.
-- The model's step agrees at tt and not at ff, and at ss the step bench gives no time constant.
-- The front ends' coupling nodes move with the tank amplitude, so frontend_shift misses.
+- held_error and table_offset miss at every corner on the extracted core; at tt they were met on the schematic tank (9.1 mV, +1.07 MHz), and the cause is not found.
+- The model's step agrees at tt (15.8 %) and not at ff (39.0 %), and at ss the step bench gives no time constant.
+- The front ends' coupling nodes move with the tank amplitude, so frontend_shift misses, and the track switch's RC misses sampler_rc.
+- The crossings leave the osc bench without a DC solution at ss, −40 °C, divider miscounts at 125 °C with bcs passives, and dac_span short with ss transistors and bcs passives (doc/crossings.md).
