@@ -30,7 +30,6 @@ MIDDLE_CODE = 128
 TIE_CODES = 4
 SEGMENT = 1e-3
 WANDER = 100e-6
-MULTIPLY = 24
 CURVE_BANDS = 2
 BAND_POINTS = (15, 10, 5, 0)
 CURVE_CODES = (0, 64, 128, 192, 255)
@@ -179,7 +178,7 @@ def ramp(env, parameters, start, end, label):
     figures["spur"] = segments
 
     # tracking dither: the worst 100 us of phase wander along the ramp, each window's drift taken off
-    figures["wander_s"] = measure.wander_pp_s(time, waves["v(phase)"], began, done, MULTIPLY * parameters.reference,
+    figures["wander_s"] = measure.wander_pp_s(time, waves["v(phase)"], began, done, model.HARMONIC * parameters.reference,
                                               window=WANDER)
     return figures
 
