@@ -178,8 +178,8 @@ def ramp(env, parameters, start, end, label):
     figures["spur"] = segments
 
     # tracking dither: the worst 100 us of phase wander along the ramp, each window's drift taken off
-    figures["wander_s"] = measure.wander_pp_s(time, waves["v(phase)"], began, done, model.HARMONIC * parameters.reference,
-                                              window=WANDER)
+    figures["wander_s"] = measure.wander_pp_s(time, waves["v(phase)"], began, done,
+                                              model.HARMONIC * parameters.reference, window=WANDER)
     return figures
 
 
