@@ -3,8 +3,6 @@
 
 import os
 import re
-import shutil
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -16,12 +14,8 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 CASES = ROOT / "tests" / "cases" / "bringup_cases.toml"
-WRAPPER = "loiva_cosim_bringup"
-SOURCES = ["loiva_cosim_bringup.sv", "loiva_control.sv", "loiva_apb.sv", "loiva_logic.sv", "loiva_sequencer.sv",
-           "loiva_edge_counter.sv", "loiva_trim_search.sv", "loiva_lock_detect.sv", "loiva_track.sv",
-           "loiva_sigma_delta.sv"]
-FIRMWARE = ["bringup.c", "bringup_cosim.c"]
-C_FLAGS = ["-std=c11", "-O2", "-Wall", "-Wextra", "-Werror", "-fpic"]
+# built by make cosim from rtl/loiva_cosim_bringup.sv, loiva_control and firmware/ (the Makefile's BRINGUP rule)
+LIBRARY = ROOT / "build" / "cosim" / "loiva_cosim_bringup.so"
 CLOCK_DIVIDE = 4
 MAX_STEP = 4e-9
 SAMPLE = 0.1e-6
@@ -200,40 +194,13 @@ def check_fail(events, deck, model_error):
 
 
 # Library
-def build_library(folder):
-    """The bring-up wrapper and the routine as one d_cosim library, from rtl/ and firmware/ as they stand."""
-    work = folder / "cosim_bringup"
-    if work.exists():
-        shutil.rmtree(work)
-    work.mkdir(parents=True)
-    objects = []
-    for source in FIRMWARE:
-        target = work / source.replace(".c", ".o")
-        done = subprocess.run(["cc", *C_FLAGS, "-c", str(ROOT / "firmware" / source), "-o", str(target)],
-                              capture_output=True, text=True)
-        if done.returncode != 0:
-            raise BenchError(f"cc failed on {source}: {(done.stdout + done.stderr)[-500:]}")
-        objects.append(str(target))
-    # Verilator links the objects into its own executable; vlnggen's library leaves them out.
-    sources = [str(ROOT / "rtl" / name) for name in SOURCES]
-    done = subprocess.run(["ngspice", "vlnggen", "--", "-Wall", "--top-module", WRAPPER] + sources + objects,
-                          cwd=work, capture_output=True, text=True)
-    (work / "vlnggen.log").write_text(done.stdout + done.stderr)
-    built = work / "_obj_dir"
-    if done.returncode != 0 or not (work / ".so").is_file():
-        raise BenchError(f"vlnggen failed, see {work / 'vlnggen.log'}")
-    library = work / f"{WRAPPER}.so"
-    runtime = [str(built / name) for name in ("verilator_shim.o", "verilated.o", "verilated_dpi.o",
-                                              "verilated_threads.o")]
-    done = subprocess.run(["g++", "--shared", *runtime, *objects, str(built / "Vlng__ALL.a"), "-pthread",
-                           "-Wl,--no-undefined", "-o", str(library)], capture_output=True, text=True)
-    if done.returncode != 0:
-        raise BenchError(f"link failed: {(done.stdout + done.stderr)[-500:]}")
-    print(f"built {library.name} with {', '.join(FIRMWARE)}", flush=True)
-    return library.resolve()
+def bringup_library():
+    """The bring-up wrapper and the routine as one d_cosim library, as make cosim built it."""
+    if not LIBRARY.is_file():
+        raise BenchError(f"{LIBRARY} is missing; run make cosim")
+    return LIBRARY
 
 
-# Cases
 def run_case(model, fit, logic_bench, values, library, folder):
     parameters = logic_bench.parameters(model, fit, values, {})
     temperature = values["temperature_c"]
@@ -289,9 +256,9 @@ def main():
     try:
         import logic as logic_bench
         from loiva import fit, model
-        library = build_library(folder)
+        library = bringup_library()
     except (ImportError, BenchError, OSError) as error:
-        reason = f"the library cannot be built ({error})"
+        reason = f"the library cannot be loaded ({error})"
         errors += 1
 
     failures = 0

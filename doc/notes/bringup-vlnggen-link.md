@@ -4,4 +4,4 @@ What failed: a d_cosim library built by vlnggen from the bring-up wrapper and th
 
 Cause: Verilator compiles every source on its command line with the C++ compiler, so C files without extern "C" get C++ names that the DPI wrapper does not call. Given compiled objects instead, Verilator links them into its own executable, but vlnggen then links the shared library from its fixed list (the shim, verilated.o, verilated_threads.o and Vlng__ALL.a), which leaves them and verilated_dpi.o out. ngspice's d_cosim treats a library that does not load as a warning and runs with every output at zero.
 
-Fix: the routine is compiled by cc as C11 (-fpic), the objects are passed to vlnggen so that its executable links, and the library is linked again with g++ --shared from vlnggen's objects, the routine's objects and verilated_dpi.o, with -Wl,--no-undefined so that a missing symbol fails the build. benches/bringup.py builds the library this way, and a run that prints no done line from the routine fails the bench.
+Fix: the routine is compiled by cc as C11 (-fpic), the objects are passed to vlnggen so that its executable links, and the library is linked again with g++ --shared from vlnggen's objects, the routine's objects and verilated_dpi.o, with -Wl,--no-undefined so that a missing symbol fails the build. The Makefile's rule for build/cosim/loiva_cosim_bringup.so (make cosim) builds the library this way, benches/bringup.py loads that library, and a run that prints no done line from the routine fails the bench.
