@@ -26,6 +26,7 @@ PERIOD_MAP_POINTS = 24
 CENTRING_LIMIT = 0.1
 RESIDUAL_TOLERANCE_MHZ = 1.0
 LOL_WITHIN = 2e-6
+SLICES = 4
 END_HOLD_CYCLES = 1024
 STATES = {name: index for index, name in enumerate(("idle", "bias", "trim", "band", "inject", "centre", "track",
                                                      "fail"))}
@@ -164,15 +165,24 @@ class Run:
         jumps = np.flatnonzero(centre[1:] & centre[:-1] & (np.diff(self.code) >= 2))
         return None if len(jumps) == 0 else float(self.time[jumps[-1] + 1])
 
+    def slices(self, time):
+        """Injector slices on at a time."""
+        return int(np.rint(self.at("v(slices)", time)))
+
     def settled(self, stop):
-        """Centring and lock over the settled span that ends at stop."""
+        """Centring and lock over the settled span that ends at stop; the centring is against the lock range
+        with the slices then on, which scale the case's full-strength range."""
         start = stop - self.values["settled_us"] * 1e-6
         span = (self.time >= start) & (self.time <= stop)
         if not np.any(span):
             raise BenchError("no samples in the settled span")
         tracking = bool(np.all(self.state[span] == STATES["track"]))
         locked = bool(np.all(self.level("lock")[span]))
-        ratio = float(np.mean(self.waves["v(detune)"][span])) / self.values["lock_range_mhz"]
+        slices = np.rint(self.waves["v(slices)"][span]).astype(int)
+        if np.any(slices != slices[-1]) or not 1 <= slices[-1] <= SLICES:
+            raise BenchError(f"slices {sorted(set(slices.tolist()))} over the settled span")
+        lock_range = self.values["lock_range_mhz"] * slices[-1] / SLICES
+        ratio = float(np.mean(self.waves["v(detune)"][span])) / lock_range
         return tracking, locked, ratio, int(self.trim[span][-1]), int(self.level("quad")[span][-1])
 
 
@@ -203,13 +213,30 @@ def centred(run, stop, problems):
     return ratio, trim, quad
 
 
+def strength_trimmed(run, problems):
+    """Slices and the narrow flag at the end against the case's, and every slice on before CENTRE."""
+    values = run.values
+    end = float(run.time[-1])
+    slices = run.slices(end)
+    narrow = bool(run.level("narrow")[-1])
+    before = run.state < STATES["centre"]
+    early = np.rint(run.waves["v(slices)"][before & (run.time > SAMPLE)])
+    if np.any(early != SLICES):
+        problems.append(f"slices {sorted(set(early.astype(int).tolist()))} before CENTRE")
+    if "slices" in values and slices != values["slices"]:
+        problems.append(f"{slices} slices on, not {values['slices']}")
+    if "narrow" in values and narrow != values["narrow"]:
+        problems.append(f"narrow {int(narrow)}, not {int(values['narrow'])}")
+    return {"slices": slices, "narrow": int(narrow)}
+
+
 def check_lock(run, problems):
     residual = residual_reached(run, problems)
     ratio, trim, quad = centred(run, float(run.time[-1]), problems)
     if run.level("lol")[-1] or run.level("fail")[-1]:
         problems.append("lol or fail set")
     return {"residual_mhz": residual, "dw_wl": ratio, "trim": trim, "quad": quad,
-            "band": int(run.band[-1]), "code": int(run.code[-1])}
+            "band": int(run.band[-1]), "code": int(run.code[-1]), **strength_trimmed(run, problems)}
 
 
 def check_relock(run, problems):
@@ -300,7 +327,8 @@ def stimulus_for(model, values, library, reference_runs):
 
 
 def run_case(model, fit, values, builds, libraries, folder, reference_runs):
-    saves = list(dict.fromkeys(model.SAVES + model.SEQUENCE_SAVES + ["v(decide_quad)", "v(inj_en)", "v(tspc_en)"]))
+    saves = list(dict.fromkeys(model.SAVES + model.SEQUENCE_SAVES + ["v(decide_quad)", "v(inj_en)", "v(tspc_en)",
+                                                                    "v(strength)"]))
     library = libraries[values["start"]]
     result = model.run(parameters(model, fit, values, builds), stimulus_for(model, values, library, reference_runs),
                        folder, values["name"], saves)

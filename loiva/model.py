@@ -24,6 +24,18 @@ BAD_LOG = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(
                      r"can't find|could not find|doAnalyses: TRAN")
 
 
+# The injector is four equal slices. The per-pulse map is measured with all four on, and the share
+# that is on scales its amplitude (model/loiva_adler.va).
+SLICES = 4
+
+
+def strength(slices):
+    """Share of the injector that is on with this many slices (1 to 4)."""
+    if isinstance(slices, bool) or not isinstance(slices, (int, np.integer)) or not 1 <= slices <= SLICES:
+        raise ValueError(f"slices = {slices!r} is not a count of 1 to {SLICES}")
+    return slices / SLICES
+
+
 # Parameters
 @dataclass
 class Tank:
@@ -120,9 +132,11 @@ class Parameters:
     reference: float = F_REF
     label: str = ""
 
-    def lock_range(self):
-        """Lock range up and down (Hz) of the fitted pull."""
-        return (self.adler.pulse_map.range_up() / (2 * np.pi), self.adler.pulse_map.range_down() / (2 * np.pi))
+    def lock_range(self, slices=SLICES):
+        """Lock range up and down (Hz) of the fitted pull with this many of the injector's slices on."""
+        share = strength(slices)
+        return (share * self.adler.pulse_map.range_up() / (2 * np.pi),
+                share * self.adler.pulse_map.range_down() / (2 * np.pi))
 
     def detune(self, band, code, temperature, tspc=False):
         """Free-running detuning (Hz) from 24 x fref at a static code."""
@@ -170,6 +184,7 @@ class Preset:
     """Preset wrapper (rtl/loiva_cosim.sv): fixed band, code, trim and enables, tracking from track_start.
 
     half starts the integrator half a code above dac, so that the sigma-delta dithers between dac and dac + 1.
+    slices is the injector's slice count, which the deck sets beside the logic (the wrapper's vectors are full).
     """
 
     band: int
@@ -177,6 +192,7 @@ class Preset:
     trim: int = 0
     track_start: float = None
     half: bool = False
+    slices: int = SLICES
     enables: dict = field(default_factory=lambda: dict(tspc_en=0, samp_en=1, inj_en=1, osc_en=1, bias_en=1))
     library: Path = PRESET_LIBRARY
 
@@ -271,8 +287,8 @@ def logic_lines(logic):
         outputs = [f"d_{name}" for name in codes] + [f"d_integ{bit}" for bit in reversed(range(8))]
     elif isinstance(logic, Sequence):
         inputs = ["d_clk62", "d_rstn", "d_samp", "d_quad", "d_div62", "d_lol_clear"]
-        outputs = [f"d_{name}" for name in codes] + ["d_lock", "d_lol", "d_fail", "d_state2", "d_state1",
-                                                     "d_state0", "d_steady", "d_lol_cause"]
+        outputs = [f"d_{name}" for name in codes] + ["d_lock", "d_lol", "d_narrow", "d_state2", "d_state1",
+                                                     "d_state0", "d_slices1", "d_slices0"]
     else:
         raise TypeError("logic must be a Preset or a Sequence")
     lines = _wrap(["[", *inputs, "]", "[", *outputs, "]", "logic"], "alogic")
@@ -340,7 +356,7 @@ def deck_text(parameters, stimulus, label, saves):
     names = [f"band{bit}" for bit in range(4)] + [f"trim{bit}" for bit in range(7)] \
         + ["tspc_en", "samp_en", "inj_en", "osc_en", "bias_en"]
     if sequence:
-        names += ["lock", "lol", "fail", "state0", "state1", "state2"]
+        names += ["lock", "lol", "narrow", "state0", "state1", "state2", "slices1", "slices0"]
     lines += ["* logic outputs as 0 to 1 V levels"]
     lines += _wrap(["[", *[f"d_{name}" for name in names], "]", "[", *names, "]", "level_out"], "aoutputs")
     lines += [".model level_out dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=10p t_fall=10p", ""]
@@ -364,7 +380,12 @@ def deck_text(parameters, stimulus, label, saves):
         f"btrim trim 0 v = {trim}",
     ]
     if sequence:
-        lines.append("bstate state 0 v = 4*v(state2) + 2*v(state1) + v(state0)")
+        lines += ["bstate state 0 v = 4*v(state2) + 2*v(state1) + v(state0)",
+                  "bfail fail 0 v = v(state) > 6.5 ? 1 : 0",
+                  "* the wrapper gives the slices on minus one",
+                  "bslices slices 0 v = 1 + 2*v(slices1) + v(slices0)"]
+    else:
+        lines.append(f"vslices slices 0 {strength(logic.slices) * SLICES:g}")
     lines.append("")
 
     # vdac
@@ -427,7 +448,8 @@ def deck_text(parameters, stimulus, label, saves):
         "* The phase is held until the logic's first outputs have reached the tank, 0.5 ns into the run.",
         "vrelease release 0 pwl(0 0 0.5n 0 0.51n 1)",
         "bdetune_run detune_run 0 v = v(detune)*v(release)",
-        "nadler detune_run reference inject phase frequency adler",
+        f"bstrength strength 0 v = v(slices)/{SLICES}",
+        "nadler detune_run reference inject strength phase frequency adler",
     ]
     lines += _wrap(adler.split(), f".model adler loiva_adler start={s.start_phase:.9g}", 6)
     lines.append("")
@@ -512,7 +534,7 @@ def _measured(lines):
 
 SAVES = ["v(phase)", "v(detune)", "v(frequency)", "v(vtune)", "v(code)", "v(temperature)", "v(held_centre)",
 ]
-SEQUENCE_SAVES = ["v(band)", "v(trim)", "v(state)", "v(lock)", "v(lol)", "v(fail)"]
+SEQUENCE_SAVES = ["v(band)", "v(trim)", "v(state)", "v(lock)", "v(lol)", "v(fail)", "v(slices)", "v(narrow)"]
 TRIGGER_SAVES = ["v(ramp_on)", "v(since)"]
 
 

@@ -23,6 +23,7 @@ module loiva_apb (
     output logic [7:0]  preset_dac,
     output logic [6:0]  preset_trim,
     output logic [4:0]  preset_en,
+    output logic [1:0]  preset_slices,
 
     // lengths
     output logic [15:0] bias_cycles,
@@ -38,6 +39,8 @@ module loiva_apb (
     output logic [4:0]  lock_windows,
     output logic [7:0]  lock_balance,
     output logic [11:0] end_hold,
+    output logic [7:0]  window_top,
+    output logic [7:0]  window_bottom,
 
     // status
     input  logic [2:0]  state,
@@ -51,12 +54,15 @@ module loiva_apb (
     input  logic [18:0] integ,
     input  logic [6:0]  trim,
     input  logic [17:0] count,
-    input  logic [17:0] search_error
+    input  logic [17:0] search_error,
+    input  logic [3:0]  inj_slices,
+    input  logic        narrow
 );
 
     localparam logic [5:0] Control         = 6'h00;
     localparam logic [5:0] Force           = 6'h02;
     localparam logic [5:0] ForceTrim       = 6'h04;
+    localparam logic [5:0] Window          = 6'h06;
     localparam logic [5:0] BiasCycles      = 6'h08;
     localparam logic [5:0] TrimSamples     = 6'h0a;
     localparam logic [5:0] SettleCycles    = 6'h0c;
@@ -77,6 +83,7 @@ module loiva_apb (
     localparam logic [5:0] CountLow        = 6'h2a;
     localparam logic [5:0] CountHigh       = 6'h2c;
     localparam logic [5:0] SearchError     = 6'h2e;
+    localparam logic [5:0] Slices          = 6'h30;
 
     logic        access;
     logic        write;
@@ -90,6 +97,8 @@ module loiva_apb (
     logic [7:0]  integer_part;
     logic [15:0] count_low;
     logic [15:0] read_data;
+    logic [2:0]  slice_total;
+    logic [1:0]  slice_count;
 
     assign access = psel && penable;
     assign write  = access && pwrite;
@@ -97,9 +106,9 @@ module loiva_apb (
 
     always_comb begin
         case (paddr)
-            Control, Force, ForceTrim, BiasCycles, TrimSamples, SettleCycles, CountWindow, Tolerance,
+            Control, Force, ForceTrim, Window, BiasCycles, TrimSamples, SettleCycles, CountWindow, Tolerance,
             InjectCycles, StepCycles, CentreLimitLow, CentreLimitHigh, LockWindow, LockBalance, EndHold,
-            Status, Band, IntegInteger, IntegFraction, Trim, CountLow, CountHigh, SearchError:
+            Status, Band, IntegInteger, IntegFraction, Trim, CountLow, CountHigh, SearchError, Slices:
                 mapped = 1'b1;
             default:
                 mapped = 1'b0;
@@ -120,6 +129,9 @@ module loiva_apb (
             preset_band    <= '0;
             preset_dac     <= 8'd128;
             preset_trim    <= '0;
+            preset_slices  <= 2'd3;
+            window_top     <= 8'd24;
+            window_bottom  <= 8'd16;
             bias_cycles    <= 16'd256;
             trim_samples   <= 8'd64;
             settle_cycles  <= 12'd32;
@@ -143,9 +155,14 @@ module loiva_apb (
                 end
                 Force: begin
                     preset_dac  <= pwdata[7:0];
-                    preset_band <= pwdata[11:8];
+                    preset_band   <= pwdata[11:8];
+                    preset_slices <= pwdata[13:12];
                 end
                 ForceTrim:       preset_trim          <= pwdata[6:0];
+                Window: begin
+                    window_bottom <= pwdata[7:0];
+                    window_top    <= pwdata[15:8];
+                end
                 BiasCycles:      bias_cycles          <= pwdata;
                 TrimSamples:     trim_samples         <= pwdata[7:0];
                 SettleCycles:    settle_cycles        <= pwdata[11:0];
@@ -191,11 +208,16 @@ module loiva_apb (
     assign integer_part    = integ[18:11];
     assign count_low       = count[15:0];
 
+    // slices on, minus one; slice 0 is always on
+    assign slice_total     = 3'(inj_slices[3]) + 3'(inj_slices[2]) + 3'(inj_slices[1]) + 3'(inj_slices[0]);
+    assign slice_count     = 2'(slice_total - 3'd1);
+
     always_comb begin
         case (paddr)
             Control:         read_data = {3'd0, preset_en, 5'd0, track_en, skip_search, run};
-            Force:           read_data = {4'd0, preset_band, preset_dac};
+            Force:           read_data = {2'd0, preset_slices, preset_band, preset_dac};
             ForceTrim:       read_data = {9'd0, preset_trim};
+            Window:          read_data = {window_top, window_bottom};
             BiasCycles:      read_data = bias_cycles;
             TrimSamples:     read_data = {8'd0, trim_samples};
             SettleCycles:    read_data = {4'd0, settle_cycles};
@@ -208,8 +230,8 @@ module loiva_apb (
             LockWindow:      read_data = {3'd0, lock_windows, lock_samples};
             LockBalance:     read_data = {8'd0, lock_balance};
             EndHold:         read_data = {4'd0, end_hold};
-            Status:          read_data = {1'b0, fail_cause, fail, 1'b0, lol_cause, lol, 2'd0, steady, lock,
-                                          1'b0, state};
+            Status:          read_data = {1'b0, fail_cause, fail, 1'b0, lol_cause, lol, 1'b0, narrow, steady,
+                                          lock, 1'b0, state};
             Band:            read_data = {12'd0, band};
             IntegInteger:    read_data = {8'd0, integer_part};
             IntegFraction:   read_data = {5'd0, fraction_held};
@@ -217,6 +239,7 @@ module loiva_apb (
             CountLow:        read_data = count_low;
             CountHigh:       read_data = {14'd0, count_high_held};
             SearchError:     read_data = error_saturated;
+            Slices:          read_data = {14'd0, slice_count};
             default:         read_data = '0;
         endcase
     end

@@ -25,6 +25,7 @@ module loiva_control (
     output logic        inj_en,
     output logic        samp_en,
     output logic        tspc_en,
+    output logic [3:0]  inj_slices,  // injector slice enables, thermometer from slice 0
     output logic        lock,
     output logic        lol,
 
@@ -32,7 +33,8 @@ module loiva_control (
     output logic [2:0]  state,
     output logic        steady,
     output logic        fail,
-    output logic        lol_cause
+    output logic        lol_cause,
+    output logic        narrow
 );
 
     logic        run;
@@ -43,6 +45,9 @@ module loiva_control (
     logic [7:0]  preset_dac;
     logic [6:0]  preset_trim;
     logic [4:0]  preset_en;
+    logic [1:0]  preset_slices;
+    logic [7:0]  window_top;
+    logic [7:0]  window_bottom;
     logic [15:0] bias_cycles;
     logic [7:0]  trim_samples;
     logic [11:0] settle_cycles;
@@ -80,6 +85,7 @@ module loiva_control (
         .preset_dac     (preset_dac),
         .preset_trim    (preset_trim),
         .preset_en      (preset_en),
+        .preset_slices  (preset_slices),
         .bias_cycles    (bias_cycles),
         .trim_samples   (trim_samples),
         .settle_cycles  (settle_cycles),
@@ -93,6 +99,8 @@ module loiva_control (
         .lock_windows   (lock_windows),
         .lock_balance   (lock_balance),
         .end_hold       (end_hold),
+        .window_top     (window_top),
+        .window_bottom  (window_bottom),
         .state          (state),
         .lock           (lock),
         .steady         (steady),
@@ -104,7 +112,9 @@ module loiva_control (
         .integ          (integ),
         .trim           (trim),
         .count          (count),
-        .search_error   (search_error)
+        .search_error   (search_error),
+        .inj_slices     (inj_slices),
+        .narrow         (narrow)
     );
 
     loiva_logic logic_core (
@@ -129,11 +139,14 @@ module loiva_control (
         .lock_windows   (lock_windows),
         .lock_balance   (lock_balance),
         .end_hold       (end_hold),
+        .window_top     (window_top),
+        .window_bottom  (window_bottom),
         .track_en       (track_en),
         .preset_band    (preset_band),
         .preset_dac     (preset_dac),
         .preset_trim    (preset_trim),
         .preset_en      (preset_en),
+        .preset_slices  (preset_slices),
         .band           (band),
         .dac            (dac),
         .trim           (trim),
@@ -142,6 +155,7 @@ module loiva_control (
         .inj_en         (inj_en),
         .samp_en        (samp_en),
         .tspc_en        (tspc_en),
+        .inj_slices     (inj_slices),
         .integ          (integ),
         .state          (state),
         .lock           (lock),
@@ -150,6 +164,7 @@ module loiva_control (
         .steady         (steady),
         .fail           (fail),
         .fail_cause     (fail_cause),
+        .narrow         (narrow),
         .count          (count),
         .search_error   (search_error)
     );

@@ -20,6 +20,10 @@
 // The shim fills the vector from its top bit and leaves bits with no node at
 // zero, so an instance with the 29 nodes of the wrapper before half runs with
 // half low.
+//
+// The injector's slice enables stay a preset of the deck, tied there beside
+// the injector, since the output vector is full: the wrapper holds the forced
+// slice count at all four and leaves inj_slices inside.
 
 module loiva_cosim (
     input  logic [29:0] inputs,
@@ -44,6 +48,8 @@ module loiva_cosim (
     logic [18:0] raised;
     logic [7:0]  half_code;
     logic [1:0]  primed;
+    logic [3:0]  inj_slices;
+    logic        narrow;
 
     assign clk  = inputs[29];
     assign rstn = inputs[28];
@@ -72,11 +78,14 @@ module loiva_cosim (
         .lock_windows   (5'd0),
         .lock_balance   (8'd0),
         .end_hold       (12'd0),
+        .window_top     (8'd0),
+        .window_bottom  (8'd0),
         .track_en       (inputs[25]),
         .preset_band    (inputs[24:21]),
         .preset_dac     (inputs[20:13]),
         .preset_trim    (inputs[12:6]),
         .preset_en      (inputs[5:1]),
+        .preset_slices  (2'd3),
         .band           (outputs[31:28]),
         .dac            (logic_dac),
         .trim           (outputs[19:13]),
@@ -85,6 +94,7 @@ module loiva_cosim (
         .inj_en         (outputs[10]),
         .osc_en         (outputs[9]),
         .bias_en        (outputs[8]),
+        .inj_slices     (inj_slices),
         .integ          (integ),
         .state          (state),
         .lock           (lock),
@@ -93,6 +103,7 @@ module loiva_cosim (
         .steady         (steady),
         .fail           (fail),
         .fail_cause     (fail_cause),
+        .narrow         (narrow),
         .count          (count),
         .search_error   (search_error)
     );
@@ -123,6 +134,7 @@ module loiva_cosim (
 
     // outputs without a d_cosim bit
     logic unused;
-    assign unused = ^{integ[18:8], state, lock, lol, lol_cause, steady, fail, fail_cause, count, search_error};
+    assign unused = ^{integ[18:8], state, lock, lol, lol_cause, steady, fail, fail_cause, count, search_error,
+                      inj_slices, narrow};
 
 endmodule

@@ -30,6 +30,10 @@ module loiva_cosim_bringup (
     logic [1:0]  phase;
     logic [31:0] cycle;
     logic [31:0] response;
+    logic [3:0]  inj_slices;
+    logic        fail;
+    logic        steady;
+    logic        lol_cause;
 
     assign clk  = inputs[5];
     assign rstn = inputs[4];
@@ -101,15 +105,20 @@ module loiva_cosim_bringup (
         .inj_en    (outputs[10]),
         .osc_en    (outputs[9]),
         .bias_en   (outputs[8]),
+        .inj_slices (inj_slices),
         .lock      (outputs[7]),
         .lol       (outputs[6]),
-        .fail      (outputs[5]),
+        .fail      (fail),
         .state     (outputs[4:2]),
-        .steady    (outputs[1]),
-        .lol_cause (outputs[0])
+        .steady    (steady),
+        .lol_cause (lol_cause),
+        .narrow    (outputs[5])
     );
 
+    // slices on, minus one, as in loiva_cosim_sequence
+    assign outputs[1:0] = 2'(inj_slices[3]) + 2'(inj_slices[2]) + 2'(inj_slices[1]);
+
     logic unused;
-    assign unused = inputs[0];
+    assign unused = ^{inputs[0], inj_slices[0], fail, steady, lol_cause};
 
 endmodule

@@ -4,6 +4,18 @@
 // list is the top bit below. The lengths are parameters, so a bench that
 // needs short states builds its own library with -G overrides; SkipSearch
 // starts CENTRE from StartBand and StartCode after the trim.
+//
+// inputs     bits   outputs                                 bits
+// clk        5      band                                    31:28
+// rstn       4      dac                                     27:20
+// samp       3      trim                                    19:13
+// quad       2      tspc_en, samp_en, inj_en, osc_en, bias_en 12:8
+// div62      1      lock, lol                               7:6
+// lol_clear  0      narrow                                  5
+//                   state                                   4:2
+//                   injector slices on, minus one           1:0
+//
+// The vector is full, so fail (state 7), steady and lol_cause stay inside.
 
 module loiva_cosim_sequence #(
     parameter int BiasCycles    = 256,
@@ -19,6 +31,8 @@ module loiva_cosim_sequence #(
     parameter int LockWindows   = 16,
     parameter int LockBalance   = 16,
     parameter int EndHold       = 1024,
+    parameter int WindowTop     = 24,
+    parameter int WindowBottom  = 16,
     parameter int SkipSearch    = 0,
     parameter int StartBand     = 0,
     parameter int StartCode     = 128
@@ -31,6 +45,10 @@ module loiva_cosim_sequence #(
     logic [2:0]  fail_cause;
     logic [17:0] count;
     logic [17:0] search_error;
+    logic [3:0]  inj_slices;
+    logic        fail;
+    logic        steady;
+    logic        lol_cause;
 
     loiva_logic logic_core (
         .clk            (inputs[5]),
@@ -54,11 +72,14 @@ module loiva_cosim_sequence #(
         .lock_windows   (5'(LockWindows)),
         .lock_balance   (8'(LockBalance)),
         .end_hold       (12'(EndHold)),
+        .window_top     (8'(WindowTop)),
+        .window_bottom  (8'(WindowBottom)),
         .track_en       (1'b0),
         .preset_band    (4'(StartBand)),
         .preset_dac     (8'(StartCode)),
         .preset_trim    (7'd0),
         .preset_en      (5'd0),
+        .preset_slices  (2'd3),
         .band           (outputs[31:28]),
         .dac            (outputs[27:20]),
         .trim           (outputs[19:13]),
@@ -67,20 +88,25 @@ module loiva_cosim_sequence #(
         .inj_en         (outputs[10]),
         .osc_en         (outputs[9]),
         .bias_en        (outputs[8]),
+        .inj_slices     (inj_slices),
         .integ          (integ),
         .state          (outputs[4:2]),
         .lock           (outputs[7]),
         .lol            (outputs[6]),
-        .lol_cause      (outputs[0]),
-        .steady         (outputs[1]),
-        .fail           (outputs[5]),
+        .lol_cause      (lol_cause),
+        .steady         (steady),
+        .fail           (fail),
         .fail_cause     (fail_cause),
+        .narrow         (outputs[5]),
         .count          (count),
         .search_error   (search_error)
     );
 
+    // slice 0 is always on, so the count of the others is the count minus one
+    assign outputs[1:0] = 2'(inj_slices[3]) + 2'(inj_slices[2]) + 2'(inj_slices[1]);
+
     // the integrator reaches the deck through dac alone, and the register block's inputs stay inside
     logic unused;
-    assign unused = ^{integ, fail_cause, count, search_error};
+    assign unused = ^{integ, fail_cause, count, search_error, inj_slices[0], fail, steady, lol_cause};
 
 endmodule

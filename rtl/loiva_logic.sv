@@ -24,6 +24,8 @@ module loiva_logic (
     input  logic [4:0]  lock_windows,
     input  logic [7:0]  lock_balance,
     input  logic [11:0] end_hold,
+    input  logic [7:0]  window_top,    // strength window on the lock range, DAC codes
+    input  logic [7:0]  window_bottom,
 
     // forced codes, used while run is low, and the start of a skipped search
     input  logic        track_en,
@@ -31,6 +33,7 @@ module loiva_logic (
     input  logic [7:0]  preset_dac,
     input  logic [6:0]  preset_trim,
     input  logic [4:0]  preset_en,   // {tspc, samp, inj, osc, bias}
+    input  logic [1:0]  preset_slices, // injector slices on, minus one
 
     output logic [3:0]  band,
     output logic [7:0]  dac,
@@ -40,6 +43,7 @@ module loiva_logic (
     output logic        inj_en,
     output logic        samp_en,
     output logic        tspc_en,
+    output logic [3:0]  inj_slices,  // slice enables, thermometer from slice 0
     output logic [18:0] integ,
     output logic [2:0]  state,
     output logic        lock,
@@ -48,6 +52,7 @@ module loiva_logic (
     output logic        steady,
     output logic        fail,
     output logic [2:0]  fail_cause,
+    output logic        narrow,      // lock range below the window with every slice on
     output logic [17:0] count,       // last window's div62 edges
     output logic [17:0] search_error
 );
@@ -78,6 +83,8 @@ module loiva_logic (
     logic [7:0]  sequence_code;
     logic        sequence_half;
     logic [4:0]  sequence_enables;
+    logic [3:0]  sequence_slices;
+    logic [3:0]  forced_slices;
     logic [1:0]  primed;
 
     // sampler decisions
@@ -111,6 +118,8 @@ module loiva_logic (
         .inject_cycles  (inject_cycles),
         .step_cycles    (step_cycles),
         .centre_limit   (centre_limit),
+        .window_top     (window_top),
+        .window_bottom  (window_bottom),
         .count_start    (count_start),
         .count_done     (count_done),
         .count_value    (count_value),
@@ -131,6 +140,8 @@ module loiva_logic (
         .lol            (lol),
         .lol_cause      (lol_cause),
         .fail_cause     (fail_cause),
+        .slices         (sequence_slices),
+        .narrow         (narrow),
         .search_error   (search_error)
     );
 
@@ -211,6 +222,8 @@ module loiva_logic (
     assign band = run ? sequence_band : preset_band;
     assign trim = run ? search_trim : preset_trim;
     assign {tspc_en, samp_en, inj_en, osc_en, bias_en} = run ? sequence_enables : preset_en;
+    assign forced_slices = {preset_slices == 2'd3, preset_slices >= 2'd2, preset_slices != 2'd0, 1'b1};
+    assign inj_slices    = run ? sequence_slices : forced_slices;
 
     assign count = count_value;
 

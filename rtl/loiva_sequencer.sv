@@ -20,6 +20,10 @@ module loiva_sequencer (
     input  logic [11:0] step_cycles,
     input  logic [19:0] centre_limit,
 
+    // strength window on the lock range, in DAC codes from the lower to the upper edge
+    input  logic [7:0]  window_top,
+    input  logic [7:0]  window_bottom,
+
     // divider edge counter
     output logic        count_start,
     input  logic        count_done,
@@ -46,6 +50,8 @@ module loiva_sequencer (
     output logic        lol,
     output logic        lol_cause,   // 1: DAC end, 0: slip
     output logic [2:0]  fail_cause,  // 1: band, 2: centre limit, 3: DAC end in CENTRE, 4: trim end
+    output logic [3:0]  slices,      // injector slices on, thermometer from slice 0
+    output logic        narrow,      // lock range below the window with every slice on
     output logic [17:0] search_error // least |count - window| of the last band search
 );
 
@@ -105,6 +111,8 @@ module loiva_sequencer (
     logic [7:0]         code_next;
     logic               better;
     logic [17:0]        least_error;
+    logic [7:0]         lock_range;
+    logic               too_wide;
 
     // count against the window, which is the count at exactly 24 x fref
     assign difference  = $signed({1'b0, count_value}) - $signed({3'b0, count_window});
@@ -119,6 +127,11 @@ module loiva_sequencer (
     assign code_next   = centre_down ? code - 8'd1 : code + 8'd1;
     assign better      = magnitude < best_error;
     assign least_error = better ? magnitude : best_error;
+
+    // Lock range from the lower edge, the code now, to the upper edge. Above the window a slice
+    // drops while more than slice 0 is on.
+    assign lock_range = upper_code - code;
+    assign too_wide   = lock_range > window_top && slices[1];
 
     assign fail         = state == Fail;
     assign search_error = best_error;
@@ -160,6 +173,8 @@ module loiva_sequencer (
             lol            <= 1'b0;
             lol_cause      <= 1'b0;
             fail_cause     <= '0;
+            slices         <= 4'b1111;
+            narrow         <= 1'b0;
         end else begin
             count_start <= 1'b0;
             trim_start  <= 1'b0;
@@ -169,6 +184,8 @@ module loiva_sequencer (
                 state      <= Idle;
                 enables    <= '0;
                 fail_cause <= '0;
+                slices     <= 4'b1111;
+                narrow     <= 1'b0;
             end else begin
                 case (state)
 
@@ -313,6 +330,7 @@ module loiva_sequencer (
                             centre_count   <= '0;
                             start_code     <= code;
                             quad_reference <= quad;
+                            narrow         <= 1'b0;
                             timer          <= {4'd0, step_cycles};
                         end else begin
                             timer <= timer - 16'd1;
@@ -340,13 +358,22 @@ module loiva_sequencer (
                                     end
                                 end
 
-                                // up to the upper edge, back to the start code, down to the lower edge
+                                // up to the upper edge, back to the start code, down to the lower edge; with a
+                                // slice dropped, both edges again from the midpoint
                                 CentreSweep: begin
                                     if (quad != quad_reference) begin
-                                        if (centre_down) begin
+                                        if (centre_down && too_wide) begin
+                                            slices       <= {1'b0, slices[3:2], 1'b1};
+                                            centre_phase <= CentreSettle;
+                                            centre_down  <= 1'b0;
+                                            start_code   <= middle_code;
+                                            code         <= middle_code;
+                                            timer        <= {4'd0, step_cycles};
+                                        end else if (centre_down) begin
                                             centre_phase <= CentreMiddle;
                                             code         <= middle_code;
                                             middle_half  <= middle_sum[0];
+                                            narrow       <= lock_range < window_bottom && slices[3];
                                         end else begin
                                             centre_phase <= CentreSettle;
                                             centre_down  <= 1'b1;
@@ -395,6 +422,7 @@ module loiva_sequencer (
                     Track: begin
                         if (slip || end_held) begin
                             state         <= Band;
+                            slices        <= 4'b1111;
                             lol           <= 1'b1;
                             lol_cause     <= end_held;
                             enables       <= 5'b11011;

@@ -18,10 +18,10 @@ def parameters(detune_hz, strength=0.2):
                             samplers=model.Samplers(), adler=fit.fit_model(pulse_map))
 
 
-def settle(tmp_path, detune_hz, start_phase, strength=0.2):
-    print(f"running the model at {detune_hz / 1e6:g} MHz from {start_phase:g} rad")
-    stimulus = model.Stimulus(stop=60e-9, logic=model.Preset(band=8, dac=128), max_step=0.05e-9, sample=0.1e-9,
-                              start_phase=start_phase)
+def settle(tmp_path, detune_hz, start_phase, strength=0.2, slices=4, stop=60e-9):
+    print(f"running the model at {detune_hz / 1e6:g} MHz from {start_phase:g} rad with {slices} slices")
+    stimulus = model.Stimulus(stop=stop, logic=model.Preset(band=8, dac=128, slices=slices), max_step=0.05e-9,
+                              sample=0.1e-9, start_phase=start_phase)
     return model.run(parameters(detune_hz, strength), stimulus, tmp_path, "settle")
 
 
@@ -66,6 +66,56 @@ def test_slow_tank_locks_behind_the_pulse(tmp_path):
     pulse_map = parameters(0.0).adler.pulse_map
     result = settle(tmp_path, -0.5 * pulse_map.range_down() / (2 * np.pi), 0.0)
     assert result.at("v(phase)", 59e-9) == pytest.approx(-0.5 * np.arcsin(0.5), abs=2e-3)
+
+
+# injector slices
+def test_half_the_slices_halve_the_lock_range(tmp_path):
+    full = parameters(0.0).lock_range()
+    assert parameters(0.0).lock_range(slices=2) == pytest.approx((full[0] / 2, full[1] / 2), rel=1e-12)
+    # Half the range with two slices at a quarter of the full range locks where four slices lock at half of it,
+    # 0.5 asin(0.5) ahead of the pulse.
+    phases = {}
+    for slices, share in ((4, 0.5), (2, 0.25)):
+        result = settle(tmp_path, share * full[0], 0.0, slices=slices, stop=120e-9)
+        phases[slices] = result.at("v(phase)", 119e-9)
+    assert phases[4] == pytest.approx(0.5 * np.arcsin(0.5), abs=2e-3)
+    assert phases[2] == pytest.approx(0.5 * np.arcsin(0.5), abs=2e-3)
+    # Two slices at 0.6 of the full range lie outside their range, 1.2 times it, so the phase slips by a half
+    # cycle every 1 / (2 sqrt(0.6^2 - 0.5^2) 7.96 MHz) = 190 ns; four slices hold it at 0.5 asin(0.6).
+    for slices in (2, 4):
+        result = settle(tmp_path, 0.6 * full[0], 0.0, slices=slices, stop=300e-9)
+        phase = result.at("v(phase)", 299e-9)
+        if slices == 2:
+            assert phase > np.pi
+        else:
+            assert phase == pytest.approx(0.5 * np.arcsin(0.6), abs=2e-3)
+
+
+def test_slice_count_out_of_range_fails(tmp_path):
+    library = tmp_path / "loiva_cosim.so"
+    library.write_text("")
+    for slices in (0, 5, 2.0, True, None):
+        with pytest.raises(ValueError):
+            model.strength(slices)
+        with pytest.raises(ValueError):
+            parameters(0.0).lock_range(slices=slices)
+        stimulus = model.Stimulus(stop=1e-9, logic=model.Preset(band=8, dac=128, slices=slices, library=library))
+        with pytest.raises(ValueError):
+            model.deck_text(parameters(0.0), stimulus, "bad", model.SAVES)
+
+
+def test_sequence_deck_takes_the_slices_from_the_logic(tmp_path):
+    library = tmp_path / "loiva_cosim_sequence.so"
+    library.write_text("")
+    stimulus = model.Stimulus(stop=1e-6, logic=model.Sequence(library=library))
+    text = model.deck_text(parameters(0.0), stimulus, "sequence", model.SAVES + model.SEQUENCE_SAVES)
+    instance = " ".join(line.lstrip("+ ") for line in model.logic_lines(stimulus.logic)[:-1])
+    outputs = instance.split("[")[2].split("]")[0].split()
+    assert len(outputs) == 32
+    assert outputs[-3:] == ["d_state0", "d_slices1", "d_slices0"]
+    assert outputs[26] == "d_narrow"
+    assert "bslices slices 0 v = 1 + 2*v(slices1) + v(slices0)" in text
+    assert "bstrength strength 0 v = v(slices)/4" in text
 
 
 # in-lock trim

@@ -22,6 +22,7 @@ UNIT_BENCHES = {
     "tb_loiva_lock_detect": ["loiva_lock_detect.sv"],
     "tb_loiva_cosim": ["loiva_cosim.sv", *SOURCES],
     "tb_loiva_apb": ["loiva_apb.sv"],
+    "tb_loiva_strength": SOURCES,
 }
 
 
@@ -128,6 +129,21 @@ def test_quarter_for_half_fails(tmp_path):
     assert "PASS" not in output
 
 
+@pytest.mark.parametrize("old, new", [
+    ("assign too_wide   = lock_range > window_top && slices[1];", "assign too_wide   = lock_range >= window_top && slices[1];"),
+    ("assign too_wide   = lock_range > window_top && slices[1];", "assign too_wide   = lock_range > window_top;"),
+    ("narrow       <= lock_range < window_bottom && slices[3];", "narrow       <= lock_range <= window_bottom && slices[3];"),
+    ("narrow       <= lock_range < window_bottom && slices[3];", "narrow       <= lock_range < window_bottom;"),
+    ("                            slices        <= 4'b1111;\n", ""),
+    ("slices       <= {1'b0, slices[3:2], 1'b1};", "slices       <= {2'b0, slices[3:2]};"),
+])
+def test_strength_slip_fails(tmp_path, old, new):
+    folder = mutant(tmp_path, "loiva_sequencer.sv", old, new)
+    code, output = run_bench("tb_loiva_strength", folder, tmp_path, SOURCES)
+    assert code != 0
+    assert "PASS" not in output
+
+
 def test_yosys_synthesis():
     script = ("read_slang --top loiva_logic " + " ".join(f"rtl/{name}" for name in SOURCES)
               + "; synth -top loiva_logic; stat")
@@ -139,9 +155,10 @@ def test_yosys_synthesis():
     latches = re.findall(r"^\s+(\d+)\s+\$_DLATCH\w*", stat, re.M)
     print(f"  yosys: {flops} flip-flops")
     assert not latches, "latches inferred"
-    # sequencer 155 (3 of them the fail cause), edge counter 145, trim search 47, detectors 44,
-    # integrator 19, sigma-delta 19, decisions 2, load delay 2
-    assert flops == 433
+    # sequencer 159 (3 of them the fail cause, 3 the injector slices above slice 0, which is always on, and
+    # 1 the narrow-range flag), edge counter 145, trim search 47, detectors 44, integrator 19, sigma-delta 19,
+    # decisions 2, load delay 2
+    assert flops == 437
 
 
 def test_cosim_wrapper_lint():
@@ -263,5 +280,6 @@ def test_control_synthesis():
     latches = re.findall(r"^\s+(\d+)\s+\$_DLATCH\w*", stat, re.M)
     print(f"  yosys: {flops} flip-flops")
     assert not latches, "latches inferred"
-    # logic 433, control and lengths 172, held fraction and count 13
-    assert flops == 618
+    # logic 437, control and lengths 190 (16 of them the strength window and 2 the forced slice count),
+    # held fraction and count 13
+    assert flops == 640

@@ -36,12 +36,16 @@ stop_us = 500.0
 settled_us = 16.0            # lock held over this much of the run's end, where the centring is read
 
 # band-search residuals at both ends of the lock range
+# At 0.73 MHz a code 6 MHz each way spans 16.4 codes, inside the strength window of 16 to 24, and
+# 14 MHz spans 38, so two slices drop (29 codes with three, 19 with two).
 [[case]]
 name = "residual_fl6_plus1"
 expect = "lock"
 start = "preset"
 lock_range_mhz = 6.0
 residual_mhz = 1.0
+slices = 4
+narrow = false
 stop_us = 140.0
 
 [[case]]
@@ -50,6 +54,8 @@ expect = "lock"
 start = "preset"
 lock_range_mhz = 6.0
 residual_mhz = -2.0
+slices = 4
+narrow = false
 stop_us = 140.0
 
 [[case]]
@@ -58,7 +64,9 @@ expect = "lock"
 start = "preset"
 lock_range_mhz = 14.0
 residual_mhz = 2.0
-stop_us = 190.0
+slices = 2
+narrow = false
+stop_us = 290.0
 
 [[case]]
 name = "residual_fl14_minus1"
@@ -66,7 +74,42 @@ expect = "lock"
 start = "preset"
 lock_range_mhz = 14.0
 residual_mhz = -1.0
-stop_us = 190.0
+slices = 2
+narrow = false
+stop_us = 290.0
+
+# The strength trim, with lock_range_mhz the range each way with all four slices on: 10 MHz spans
+# 27.4 codes, above the window, and three slices leave 20.5; 7 MHz spans 19.2, inside; 5 MHz spans
+# 13.7, below it at full strength, which is kept and flagged while the loop still locks.
+[[case]]
+name = "strength_above_window"
+expect = "lock"
+start = "preset"
+lock_range_mhz = 10.0
+residual_mhz = 1.0
+slices = 3
+narrow = false
+stop_us = 200.0
+
+[[case]]
+name = "strength_inside_window"
+expect = "lock"
+start = "preset"
+lock_range_mhz = 7.0
+residual_mhz = 1.0
+slices = 4
+narrow = false
+stop_us = 150.0
+
+[[case]]
+name = "strength_below_window"
+expect = "lock"
+start = "preset"
+lock_range_mhz = 5.0
+residual_mhz = 1.0
+slices = 4
+narrow = true
+stop_us = 130.0
 
 # the whole chain from reset: trim, band search, CENTRE and TRACK
 [[case]]

@@ -13,6 +13,8 @@ module tb_loiva_logic;
     logic [7:0]  preset_dac = 8'd90;
     logic [6:0]  preset_trim = 7'b1000101;
     logic [4:0]  preset_en = 5'b10111;
+    logic [1:0]  preset_slices = 2'd1;
+    logic [3:0]  inj_slices;
     logic [3:0]  band;
     logic [7:0]  dac;
     logic [6:0]  trim;
@@ -42,6 +44,9 @@ module tb_loiva_logic;
         .lock_windows   (5'd0),
         .lock_balance   (8'd0),
         .end_hold       (12'd0),
+        .window_top     (8'd0),
+        .window_bottom  (8'd0),
+        .narrow         (),
         .fail_cause     (),
         .count          (),
         .search_error   (),
@@ -88,6 +93,12 @@ module tb_loiva_logic;
         check(band == 4'b1010 && trim == 7'b1000101, "band and trim follow the presets");
         check({tspc_en, samp_en, inj_en, osc_en, bias_en} == 5'b10111, "enable order");
         check(integ == 19'd0, "integrator in reset");
+        check(inj_slices == 4'b0011, $sformatf("two forced slices on as %b", inj_slices));
+        for (int count = 0; count < 4; count++) begin
+            preset_slices = 2'(count);
+            #1 check(inj_slices == 4'((16'd2 << count) - 16'd1), $sformatf("forced count %0d gives %b", count + 1,
+                                                                            inj_slices));
+        end
         $display("time zero: dac %0d band %0d trim %0d", dac, band, trim);
 
         #2 rstn = 1'b1;

@@ -18,7 +18,8 @@ module tb_loiva_sequence;
     logic        bias_en, osc_en, inj_en, samp_en, tspc_en;
     logic [18:0] integ;
     logic [2:0]  state;
-    logic        lock, lol, lol_cause, steady, fail;
+    logic        lock, lol, lol_cause, steady, fail, narrow;
+    logic [3:0]  inj_slices;
 
     int failures = 0;
 
@@ -44,11 +45,14 @@ module tb_loiva_sequence;
         .lock_windows   (5'd16),
         .lock_balance   (8'd16),
         .end_hold       (12'd1024),
+        .window_top     (8'd24),
+        .window_bottom  (8'd16),
         .track_en       (1'b0),
         .preset_band    (4'd0),
         .preset_dac     (8'd0),
         .preset_trim    (7'd0),
         .preset_en      (5'd0),
+        .preset_slices  (2'd3),
         .band           (band),
         .dac            (dac),
         .trim           (trim),
@@ -57,13 +61,15 @@ module tb_loiva_sequence;
         .inj_en         (inj_en),
         .samp_en        (samp_en),
         .tspc_en        (tspc_en),
+        .inj_slices     (inj_slices),
         .integ          (integ),
         .state          (state),
         .lock           (lock),
         .lol            (lol),
         .lol_cause      (lol_cause),
         .steady         (steady),
-        .fail           (fail)
+        .fail           (fail),
+        .narrow         (narrow)
     );
 
     model_oscillator model (.*);
@@ -109,12 +115,13 @@ module tb_loiva_sequence;
             @(posedge clk62);
             total += model.detuning_hz;
         end
-        ratio = total / count / model.lock_range_hz;
+        ratio = total / count / model.range_hz();
     endtask
 
     task automatic start_up(input string name, input real lock_range, input real tspc_step, input real phase,
                             output bit locked, output int quad_level);
         int cycles;
+        int drops;
         real ratio;
         model.lock_range_hz = lock_range;
         model.tspc_step_hz = tspc_step;
@@ -126,11 +133,13 @@ module tb_loiva_sequence;
         centring(4096, ratio);
         check(ratio < 0.1 && ratio > -0.1, $sformatf("%s: dw/wL %0.3f", name, ratio));
         check(trim != 7'h3f && trim != 7'h40, $sformatf("%s: trim %0d on an end code", name, $signed(trim)));
-        check(model.slips <= 2, $sformatf("%s: %0d slips", name, model.slips));
+        // two edges, with a slip or two at each, then three more slips for each edge pair after a drop
+        drops = 4 - (int'(inj_slices[0]) + int'(inj_slices[1]) + int'(inj_slices[2]) + int'(inj_slices[3]));
+        check(model.slips <= 2 + 3 * drops, $sformatf("%s: %0d slips, %0d drops", name, model.slips, drops));
         locked = lock;
         quad_level = quad;
-        $display("%s: band %0d dac %0d trim %0d dw/wL %0.3f quad %0d lock %0d", name, band, dac,
-                 $signed(trim), ratio, quad, lock);
+        $display("%s: band %0d dac %0d trim %0d dw/wL %0.3f quad %0d lock %0d slices %b narrow %0d", name, band,
+                 dac, $signed(trim), ratio, quad, lock, inj_slices, narrow);
     endtask
 
     initial begin
@@ -141,10 +150,20 @@ module tb_loiva_sequence;
         real ratio;
 
         // residuals after the TSPC dividers switch off, at both lock ranges
+        // The strength trim keeps all four slices at 6 MHz (at least 16 codes), and drops two at 14 MHz
+        // (38 codes, then 29, then 19 with the window 16 to 24).
         start_up("fl6_plus1", 6.0e6, 1.0e6, 0.3, locked, first_quad);
+        check(inj_slices == 4'b1111 && !narrow, "fl6_plus1: slices or narrow");
         start_up("fl6_minus2", 6.0e6, -2.0e6, 0.3, locked, quad_level);
+        check(inj_slices == 4'b1111 && !narrow, "fl6_minus2: slices or narrow");
         start_up("fl14_plus2", 14.0e6, 2.0e6, 0.3, locked, quad_level);
+        check(inj_slices == 4'b0011 && !narrow, "fl14_plus2: slices or narrow");
         start_up("fl14_minus1", 14.0e6, -1.0e6, 0.3, locked, quad_level);
+        check(inj_slices == 4'b0011 && !narrow, "fl14_minus1: slices or narrow");
+
+        // 14 codes with every slice on: kept, flagged, and locked
+        start_up("fl5_narrow", 5.0e6, 1.0e6, 0.3, locked, quad_level);
+        check(inj_slices == 4'b1111 && narrow, "fl5_narrow: slices or narrow");
 
         // the other lock point, set where CENTRE moves to the midpoint
         fork
