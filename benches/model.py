@@ -138,9 +138,6 @@ def ramp(env, parameters, start, end, label):
     """Cold start at one temperature end, then the 165 C ramp from lock, with the code placed worst."""
     shift, (band, code), toward = worst_shift(parameters, start, end)
     print(f"{label}: tank shifted {shift / 1e6:.2f} MHz, band search expected to keep band {band} code {code}", flush=True)
-    up, down = parameters.lock_range()
-    middle = (up - down) / 2
-    half = (up + down) / 2
 
     # The ramp starts where lock first rises, through a latch on the logic's lock output.
     stimulus = model.Stimulus(
@@ -160,8 +157,14 @@ def ramp(env, parameters, start, end, label):
         sys.exit(f"model: {label} locked at {began * 1e6:.0f} us, too late for the whole ramp")
     inside = window(result, began, done)
     first = int(np.argmax(inside))
+    # centring against the lock range of the slices that the strength trim left
+    slices = int(round(waves["v(slices)"][first]))
+    up, down = parameters.lock_range(slices)
+    middle = (up - down) / 2
+    half = (up + down) / 2
     print(f"{label}: locked at {began * 1e6:.1f} us in band {waves['v(band)'][first]:.0f} code {waves['v(code)'][first]:.1f}"
-          f" trim {waves['v(trim)'][first]:.0f}", flush=True)
+          f" trim {waves['v(trim)'][first]:.0f}, {slices} slices, range +{up / 1e6:.2f} / -{down / 1e6:.2f} MHz",
+          flush=True)
 
     detune = waves["v(detune)"][inside] * 1e6
     centring = np.abs(detune - middle) / half
@@ -184,23 +187,28 @@ def ramp(env, parameters, start, end, label):
 
 
 def loss_of_lock(env, parameters, temperature, sign, label):
-    """Cold start at a temperature, then, once locked, a tank step to 20 % past the lock range; time to the flag."""
+    """Cold start at a temperature, then, once locked, a tank step to 20 % past the lock range; time to the flag.
+
+    The step is given for all four slices and follows the share that the strength trim leaves, as the range does."""
     up, down = parameters.lock_range()
     middle = (up - down) / 2
     target = PAST_RANGE * (up if sign > 0 else -down)
     stimulus = model.Stimulus(stop=RAMP_STOP, logic=model.Sequence(), max_step=MAX_STEP, sample=SAMPLE,
                               temperature=[(0.0, temperature)], start_phase=np.pi / 3,
-                              kick=(SETTLE, target - middle), stop_after_lock=SETTLE + LOSS_WAIT)
+                              kick=(SETTLE, target - middle), kick_follows_slices=True,
+                              stop_after_lock=SETTLE + LOSS_WAIT)
     result = run(env, parameters, stimulus, label)
     waves = result.waves
     time = waves["time"]
     if not np.any(waves["v(ramp_on)"] > 0.5):
         print(f"{label}: the cold start never locked", flush=True)
-        return {"lock_us": None, "reached": 0.0, "delay_us": None, "band": 0, "code": 0, "trim": 0}
+        return {"lock_us": None, "reached": 0.0, "delay_us": None, "band": 0, "code": 0, "trim": 0, "slices": 0}
     locked = time[np.argmax(waves["v(ramp_on)"] > 0.5)]
     step = locked + SETTLE
     before_step = int(np.searchsorted(time, step)) - 1
-    reached = float((waves["v(detune)"][before_step] * 1e6 + target - middle) / (up if sign > 0 else down))
+    share = model.strength(int(round(waves["v(slices)"][before_step])))
+    reached = float((waves["v(detune)"][before_step] * 1e6 + (target - middle) * share)
+                    / ((up if sign > 0 else down) * share))
     flagged = (time > step) & (waves["v(lol)"] > 0.5)
     before = window(result, locked, step)
     if np.any(waves["v(lol)"][before] > 0.5):
@@ -208,7 +216,7 @@ def loss_of_lock(env, parameters, temperature, sign, label):
     delay = (time[np.argmax(flagged)] - step) if flagged.any() else None
     return {"lock_us": locked * 1e6, "reached": abs(reached), "delay_us": None if delay is None else delay * 1e6,
             "band": float(waves["v(band)"][before_step]), "code": float(waves["v(code)"][before_step]),
-            "trim": float(waves["v(trim)"][before_step])}
+            "trim": float(waves["v(trim)"][before_step]), "slices": int(round(share * model.SLICES))}
 
 
 # Block fits
@@ -542,7 +550,7 @@ def main():
             continue
         flag = "none" if found["delay_us"] is None else f"{found['delay_us']:.3f} us"
         print(f"loss_{name}: locked at {found['lock_us']:.1f} us in band {found['band']:.0f} code {found['code']:.1f} "
-              f"trim {found['trim']:.0f}; stepped to {found['reached']:.2f} of the range; flag after {flag}", flush=True)
+              f"trim {found['trim']:.0f}, {found['slices']} slices; stepped to {found['reached']:.2f} of the range; flag after {flag}", flush=True)
 
     # drift ramps from each temperature end
     ramps = {}

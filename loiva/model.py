@@ -214,7 +214,9 @@ class Stimulus:
     The run writes its waves every sample seconds after linear interpolation.
 
     With the sequencer, two stimuli start where lock first rises: ramp = (from C, to C, duration s) moves the
-    temperature linearly, and kick = (delay s, step Hz) steps the tank's frequency that long after lock.
+    temperature linearly, and kick = (delay s, step Hz) steps the tank's frequency that long after lock. With
+    kick_follows_slices the step is given for all four slices and scales with the share that the trim leaves,
+    as the lock range does.
     The node since holds the time from lock in ms, and ramp_on goes high at lock. stop_after_lock (s) ends the
     run that long after lock, and stop then only bounds it.
     """
@@ -233,6 +235,7 @@ class Stimulus:
     decisions: bool = False
     ramp: tuple = None
     kick: tuple = None
+    kick_follows_slices: bool = False
     stop_after_lock: float = None
 
 
@@ -417,7 +420,8 @@ def deck_text(parameters, stimulus, label, saves):
             lines.append(f"btemperature temperature 0 v = {begin:g} + {end - begin:g}*min(v(since)/{duration * 1e3:.9g}, 1)")
         if s.kick is not None:
             delay, step = s.kick
-            kick = f"{step / 1e6:.9g}*min(max((v(since) - {delay * 1e3:.9g})/1e-4, 0), 1)"
+            scale = "*v(strength)" if s.kick_follows_slices else ""
+            kick = f"{step / 1e6:.9g}{scale}*min(max((v(since) - {delay * 1e3:.9g})/1e-4, 0), 1)"
         lines.append("")
 
     # tank

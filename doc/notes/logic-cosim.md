@@ -41,11 +41,12 @@ The sequencer wrapper has a 6-bit input vector and a 32-bit output vector. Its s
 | rstn | 4 | dac | 27:20 |
 | samp | 3 | trim | 19:13 |
 | quad | 2 | tspc_en, samp_en, inj_en, osc_en, bias_en | 12:8 |
-| div62 | 1 | lock, lol, fail | 7:5 |
+| div62 | 1 | lock, lol | 7:6 |
+| | | narrow | 5 |
 | lol_clear | 0 | state | 4:2 |
-| | | steady, lol_cause | 1:0 |
+| | | slices on, minus one | 1:0 |
 
-The state codes are 0 idle, 1 BIAS, 2 TRIM, 3 BAND, 4 INJECT, 5 CENTRE, 6 TRACK and 7 FAIL. lol_cause is 1 when a DAC end raised loss of lock and 0 for a slip.
+The state codes are 0 idle, 1 BIAS, 2 TRIM, 3 BAND, 4 INJECT, 5 CENTRE, 6 TRACK and 7 FAIL; the model deck reads fail as state 7. fail, steady and lol_cause no longer leave the wrapper, to make room for the injector's slice count and the narrow flag (doc/notes/trim-strength.md).
 
 | Parameter | Default | Meaning |
 |---|---|---|
@@ -56,6 +57,7 @@ The state codes are 0 idle, 1 BIAS, 2 TRIM, 3 BAND, 4 INJECT, 5 CENTRE, 6 TRACK 
 | BandTolerance, FailTolerance | 2, 4 | counts: search the other band beyond the first, FAIL beyond the second |
 | InjectCycles | 64 | INJECT length |
 | StepCycles | 128 | CENTRE dwell at each code |
+| WindowTop, WindowBottom | 24, 16 | strength window on the lock range, DAC codes |
 | CentreLimit | 65536 | CENTRE cycles before FAIL |
 | LockSamples, LockWindows, LockBalance | 64, 16, 16 | lock detector |
 | EndHold | 1024 | samples at a DAC end before loss of lock |
