@@ -26,7 +26,7 @@ PERIOD_MAP_POINTS = 24
 CENTRING_LIMIT = 0.1
 RESIDUAL_TOLERANCE_MHZ = 1.0
 LOL_WITHIN = 2e-6
-SLICES = 4
+EIGHTHS = 8
 END_HOLD_CYCLES = 1024
 STATES = {name: index for index, name in enumerate(("idle", "bias", "trim", "band", "inject", "centre", "track",
                                                      "fail"))}
@@ -165,23 +165,23 @@ class Run:
         jumps = np.flatnonzero(centre[1:] & centre[:-1] & (np.diff(self.code) >= 2))
         return None if len(jumps) == 0 else float(self.time[jumps[-1] + 1])
 
-    def slices(self, time):
-        """Injector slices on at a time."""
-        return int(np.rint(self.at("v(slices)", time)))
+    def eighths(self, time):
+        """Injection strength k, in eighths, at a time."""
+        return int(np.rint(self.at("v(eighths)", time)))
 
     def settled(self, stop):
         """Centring and lock over the settled span that ends at stop; the centring is against the lock range
-        with the slices then on, which scale the case's full-strength range."""
+        at the strength then on, k / 8 of the case's full-strength range."""
         start = stop - self.values["settled_us"] * 1e-6
         span = (self.time >= start) & (self.time <= stop)
         if not np.any(span):
             raise BenchError("no samples in the settled span")
         tracking = bool(np.all(self.state[span] == STATES["track"]))
         locked = bool(np.all(self.level("lock")[span]))
-        slices = np.rint(self.waves["v(slices)"][span]).astype(int)
-        if np.any(slices != slices[-1]) or not 1 <= slices[-1] <= SLICES:
-            raise BenchError(f"slices {sorted(set(slices.tolist()))} over the settled span")
-        lock_range = self.values["lock_range_mhz"] * slices[-1] / SLICES
+        eighths = np.rint(self.waves["v(eighths)"][span]).astype(int)
+        if np.any(eighths != eighths[-1]) or not 1 <= eighths[-1] <= EIGHTHS:
+            raise BenchError(f"strength {sorted(set(eighths.tolist()))} eighths over the settled span")
+        lock_range = self.values["lock_range_mhz"] * eighths[-1] / EIGHTHS
         ratio = float(np.mean(self.waves["v(detune)"][span])) / lock_range
         return tracking, locked, ratio, int(self.trim[span][-1]), int(self.level("quad")[span][-1])
 
@@ -214,20 +214,20 @@ def centred(run, stop, problems):
 
 
 def strength_trimmed(run, problems):
-    """Slices and the narrow flag at the end against the case's, and every slice on before CENTRE."""
+    """Strength and the narrow flag at the end against the case's, and full strength before CENTRE."""
     values = run.values
     end = float(run.time[-1])
-    slices = run.slices(end)
+    eighths = run.eighths(end)
     narrow = bool(run.level("narrow")[-1])
     before = run.state < STATES["centre"]
-    early = np.rint(run.waves["v(slices)"][before & (run.time > SAMPLE)])
-    if np.any(early != SLICES):
-        problems.append(f"slices {sorted(set(early.astype(int).tolist()))} before CENTRE")
-    if "slices" in values and slices != values["slices"]:
-        problems.append(f"{slices} slices on, not {values['slices']}")
+    early = np.rint(run.waves["v(eighths)"][before & (run.time > SAMPLE)])
+    if np.any(early != EIGHTHS):
+        problems.append(f"strength {sorted(set(early.astype(int).tolist()))} eighths before CENTRE")
+    if "eighths" in values and eighths != values["eighths"]:
+        problems.append(f"strength {eighths}/8, not {values['eighths']}/8")
     if "narrow" in values and narrow != values["narrow"]:
         problems.append(f"narrow {int(narrow)}, not {int(values['narrow'])}")
-    return {"slices": slices, "narrow": int(narrow)}
+    return {"eighths": eighths, "narrow": int(narrow)}
 
 
 def check_lock(run, problems):

@@ -157,19 +157,19 @@ def ramp(env, parameters, start, end, label):
         sys.exit(f"model: {label} locked at {began * 1e6:.0f} us, too late for the whole ramp")
     inside = window(result, began, done)
     first = int(np.argmax(inside))
-    # centring against the lock range of the slices that the strength trim left
-    slices = int(round(waves["v(slices)"][first]))
-    up, down = parameters.lock_range(slices)
+    # centring against the lock range at the strength that the trim left
+    eighths = int(round(waves["v(eighths)"][first]))
+    up, down = parameters.lock_range(eighths)
     middle = (up - down) / 2
     half = (up + down) / 2
     print(f"{label}: locked at {began * 1e6:.1f} us in band {waves['v(band)'][first]:.0f} code {waves['v(code)'][first]:.1f}"
-          f" trim {waves['v(trim)'][first]:.0f}, {slices} slices, range +{up / 1e6:.2f} / -{down / 1e6:.2f} MHz",
+          f" trim {waves['v(trim)'][first]:.0f}, strength {eighths}/8, range +{up / 1e6:.2f} / -{down / 1e6:.2f} MHz",
           flush=True)
 
     detune = waves["v(detune)"][inside] * 1e6
     centring = np.abs(detune - middle) / half
     slipped = max(slips(waves["v(phase)"][inside], waves["v(phase)"][first]), rises(waves["v(lol)"][inside]))
-    figures = {"detune_max": float(centring.max()), "slips": slipped,
+    figures = {"detune_max": float(centring.max()), "slips": slipped, "eighths": eighths,
                "code_start": float(waves["v(code)"][first]), "code_end": float(waves["v(code)"][inside][-1])}
 
     # spur estimate 20 log(df / fref) along the ramp, worst in each millisecond
@@ -189,24 +189,24 @@ def ramp(env, parameters, start, end, label):
 def loss_of_lock(env, parameters, temperature, sign, label):
     """Cold start at a temperature, then, once locked, a tank step to 20 % past the lock range; time to the flag.
 
-    The step is given for all four slices and follows the share that the strength trim leaves, as the range does."""
+    The step is given at full strength and follows the k / 8 that the strength trim leaves, as the range does."""
     up, down = parameters.lock_range()
     middle = (up - down) / 2
     target = PAST_RANGE * (up if sign > 0 else -down)
     stimulus = model.Stimulus(stop=RAMP_STOP, logic=model.Sequence(), max_step=MAX_STEP, sample=SAMPLE,
                               temperature=[(0.0, temperature)], start_phase=np.pi / 3,
-                              kick=(SETTLE, target - middle), kick_follows_slices=True,
+                              kick=(SETTLE, target - middle), kick_follows_strength=True,
                               stop_after_lock=SETTLE + LOSS_WAIT)
     result = run(env, parameters, stimulus, label)
     waves = result.waves
     time = waves["time"]
     if not np.any(waves["v(ramp_on)"] > 0.5):
         print(f"{label}: the cold start never locked", flush=True)
-        return {"lock_us": None, "reached": 0.0, "delay_us": None, "band": 0, "code": 0, "trim": 0, "slices": 0}
+        return {"lock_us": None, "reached": 0.0, "delay_us": None, "band": 0, "code": 0, "trim": 0, "eighths": 0}
     locked = time[np.argmax(waves["v(ramp_on)"] > 0.5)]
     step = locked + SETTLE
     before_step = int(np.searchsorted(time, step)) - 1
-    share = model.strength(int(round(waves["v(slices)"][before_step])))
+    share = model.strength(int(round(waves["v(eighths)"][before_step])))
     reached = float((waves["v(detune)"][before_step] * 1e6 + (target - middle) * share)
                     / ((up if sign > 0 else down) * share))
     flagged = (time > step) & (waves["v(lol)"] > 0.5)
@@ -216,7 +216,7 @@ def loss_of_lock(env, parameters, temperature, sign, label):
     delay = (time[np.argmax(flagged)] - step) if flagged.any() else None
     return {"lock_us": locked * 1e6, "reached": abs(reached), "delay_us": None if delay is None else delay * 1e6,
             "band": float(waves["v(band)"][before_step]), "code": float(waves["v(code)"][before_step]),
-            "trim": float(waves["v(trim)"][before_step]), "slices": int(round(share * model.SLICES))}
+            "trim": float(waves["v(trim)"][before_step]), "eighths": int(round(share * model.EIGHTHS))}
 
 
 # Block fits
@@ -550,7 +550,7 @@ def main():
             continue
         flag = "none" if found["delay_us"] is None else f"{found['delay_us']:.3f} us"
         print(f"loss_{name}: locked at {found['lock_us']:.1f} us in band {found['band']:.0f} code {found['code']:.1f} "
-              f"trim {found['trim']:.0f}, {found['slices']} slices; stepped to {found['reached']:.2f} of the range; flag after {flag}", flush=True)
+              f"trim {found['trim']:.0f}, strength {found['eighths']}/8; stepped to {found['reached']:.2f} of the range; flag after {flag}", flush=True)
 
     # drift ramps from each temperature end
     ramps = {}
@@ -558,6 +558,7 @@ def main():
                              (TEMPERATURE_ENDS[1], TEMPERATURE_ENDS[0], "falling")):
         ramps[name] = ramp(env, parameters, start, end, f"ramp_{name}")
         found = ramps[name]
+        print(f"strength_{name}_eighths = {found['eighths']}")
         print(f"ramp_{name}: code {found['code_start']:.1f} to {found['code_end']:.1f}, largest |dw - middle| / wL "
               f"{found['detune_max']:.3f}, {found['slips']} slips", flush=True)
         for index, spur in enumerate(found["spur"]):

@@ -34,7 +34,7 @@ extern "C" {
 #define LOIVA_COUNT_LOW         0x2au
 #define LOIVA_COUNT_HIGH        0x2cu
 #define LOIVA_SEARCH_ERROR      0x2eu
-#define LOIVA_SLICES            0x30u
+#define LOIVA_STRENGTH          0x30u
 
 /* CONTROL fields */
 #define LOIVA_CONTROL_RUN       0x0001u
@@ -51,8 +51,8 @@ extern "C" {
 #define LOIVA_STATUS_FAIL          0x0800u
 #define LOIVA_STATUS_FAIL_CAUSE(s) (((s) >> 12) & 0x7u)
 
-/* SLICES field: injector slices on */
-#define LOIVA_SLICES_ON(s) (((s) & 0x3u) + 1u)
+/* STRENGTH field: injection strength k - 1; k in eighths of the full injector */
+#define LOIVA_STRENGTH_EIGHTHS(s) (((s) & 0x7u) + 1u)
 
 /* fail causes */
 #define LOIVA_FAIL_BAND    1u

@@ -24,16 +24,16 @@ BAD_LOG = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(
                      r"can't find|could not find|doAnalyses: TRAN")
 
 
-# The injector is four equal slices. The per-pulse map is measured with all four on, and the share
-# that is on scales its amplitude (model/loiva_adler.va).
-SLICES = 4
+# The injection strength k is in eighths of the full injector. The per-pulse map is measured at
+# full strength, and k / 8 scales its amplitude (model/loiva_adler.va).
+EIGHTHS = 8
 
 
-def strength(slices):
-    """Share of the injector that is on with this many slices (1 to 4)."""
-    if isinstance(slices, bool) or not isinstance(slices, (int, np.integer)) or not 1 <= slices <= SLICES:
-        raise ValueError(f"slices = {slices!r} is not a count of 1 to {SLICES}")
-    return slices / SLICES
+def strength(k):
+    """Share of the full injector at strength k (1 to 8 eighths)."""
+    if isinstance(k, bool) or not isinstance(k, (int, np.integer)) or not 1 <= k <= EIGHTHS:
+        raise ValueError(f"strength k = {k!r} is not a count of 1 to {EIGHTHS} eighths")
+    return k / EIGHTHS
 
 
 # Parameters
@@ -132,9 +132,9 @@ class Parameters:
     reference: float = F_REF
     label: str = ""
 
-    def lock_range(self, slices=SLICES):
-        """Lock range up and down (Hz) of the fitted pull with this many of the injector's slices on."""
-        share = strength(slices)
+    def lock_range(self, k=EIGHTHS):
+        """Lock range up and down (Hz) of the fitted pull at strength k, in eighths."""
+        share = strength(k)
         return (share * self.adler.pulse_map.range_up() / (2 * np.pi),
                 share * self.adler.pulse_map.range_down() / (2 * np.pi))
 
@@ -184,7 +184,8 @@ class Preset:
     """Preset wrapper (rtl/loiva_cosim.sv): fixed band, code, trim and enables, tracking from track_start.
 
     half starts the integrator half a code above dac, so that the sigma-delta dithers between dac and dac + 1.
-    slices is the injector's slice count, which the deck sets beside the logic (the wrapper's vectors are full).
+    strength is the injection strength k in eighths, which the deck sets beside the logic (the wrapper's
+    vectors are full).
     """
 
     band: int
@@ -192,7 +193,7 @@ class Preset:
     trim: int = 0
     track_start: float = None
     half: bool = False
-    slices: int = SLICES
+    strength: int = EIGHTHS
     enables: dict = field(default_factory=lambda: dict(tspc_en=0, samp_en=1, inj_en=1, osc_en=1, bias_en=1))
     library: Path = PRESET_LIBRARY
 
@@ -215,7 +216,7 @@ class Stimulus:
 
     With the sequencer, two stimuli start where lock first rises: ramp = (from C, to C, duration s) moves the
     temperature linearly, and kick = (delay s, step Hz) steps the tank's frequency that long after lock. With
-    kick_follows_slices the step is given for all four slices and scales with the share that the trim leaves,
+    kick_follows_strength the step is given at full strength and scales with the k / 8 that the trim leaves,
     as the lock range does.
     The node since holds the time from lock in ms, and ramp_on goes high at lock. stop_after_lock (s) ends the
     run that long after lock, and stop then only bounds it.
@@ -235,7 +236,7 @@ class Stimulus:
     decisions: bool = False
     ramp: tuple = None
     kick: tuple = None
-    kick_follows_slices: bool = False
+    kick_follows_strength: bool = False
     stop_after_lock: float = None
 
 
@@ -290,8 +291,9 @@ def logic_lines(logic):
         outputs = [f"d_{name}" for name in codes] + [f"d_integ{bit}" for bit in reversed(range(8))]
     elif isinstance(logic, Sequence):
         inputs = ["d_clk62", "d_rstn", "d_samp", "d_quad", "d_div62", "d_lol_clear"]
-        outputs = [f"d_{name}" for name in codes] + ["d_lock", "d_lol", "d_narrow", "d_state2", "d_state1",
-                                                     "d_state0", "d_slices1", "d_slices0"]
+        # strength's three nodes come first, as the shim orders the wrapper's ports
+        outputs = ["d_k2", "d_k1", "d_k0"] + [f"d_{name}" for name in codes] \
+            + ["d_lock", "d_lol", "d_narrow", "d_state2", "d_state1", "d_state0", "d_spare1", "d_spare0"]
     else:
         raise TypeError("logic must be a Preset or a Sequence")
     lines = _wrap(["[", *inputs, "]", "[", *outputs, "]", "logic"], "alogic")
@@ -359,7 +361,7 @@ def deck_text(parameters, stimulus, label, saves):
     names = [f"band{bit}" for bit in range(4)] + [f"trim{bit}" for bit in range(7)] \
         + ["tspc_en", "samp_en", "inj_en", "osc_en", "bias_en"]
     if sequence:
-        names += ["lock", "lol", "narrow", "state0", "state1", "state2", "slices1", "slices0"]
+        names += ["lock", "lol", "narrow", "state0", "state1", "state2", "k2", "k1", "k0"]
     lines += ["* logic outputs as 0 to 1 V levels"]
     lines += _wrap(["[", *[f"d_{name}" for name in names], "]", "[", *names, "]", "level_out"], "aoutputs")
     lines += [".model level_out dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=10p t_fall=10p", ""]
@@ -385,10 +387,10 @@ def deck_text(parameters, stimulus, label, saves):
     if sequence:
         lines += ["bstate state 0 v = 4*v(state2) + 2*v(state1) + v(state0)",
                   "bfail fail 0 v = v(state) > 6.5 ? 1 : 0",
-                  "* the wrapper gives the slices on minus one",
-                  "bslices slices 0 v = 1 + 2*v(slices1) + v(slices0)"]
+                  "* the wrapper gives the strength k - 1, in eighths",
+                  "beighths eighths 0 v = 1 + 4*v(k2) + 2*v(k1) + v(k0)"]
     else:
-        lines.append(f"vslices slices 0 {strength(logic.slices) * SLICES:g}")
+        lines.append(f"veighths eighths 0 {strength(logic.strength) * EIGHTHS:g}")
     lines.append("")
 
     # vdac
@@ -420,7 +422,7 @@ def deck_text(parameters, stimulus, label, saves):
             lines.append(f"btemperature temperature 0 v = {begin:g} + {end - begin:g}*min(v(since)/{duration * 1e3:.9g}, 1)")
         if s.kick is not None:
             delay, step = s.kick
-            scale = "*v(strength)" if s.kick_follows_slices else ""
+            scale = "*v(strength)" if s.kick_follows_strength else ""
             kick = f"{step / 1e6:.9g}{scale}*min(max((v(since) - {delay * 1e3:.9g})/1e-4, 0), 1)"
         lines.append("")
 
@@ -452,7 +454,7 @@ def deck_text(parameters, stimulus, label, saves):
         "* The phase is held until the logic's first outputs have reached the tank, 0.5 ns into the run.",
         "vrelease release 0 pwl(0 0 0.5n 0 0.51n 1)",
         "bdetune_run detune_run 0 v = v(detune)*v(release)",
-        f"bstrength strength 0 v = v(slices)/{SLICES}",
+        f"bstrength strength 0 v = v(eighths)/{EIGHTHS}",
         "nadler detune_run reference inject strength phase frequency adler",
     ]
     lines += _wrap(adler.split(), f".model adler loiva_adler start={s.start_phase:.9g}", 6)
@@ -538,7 +540,7 @@ def _measured(lines):
 
 SAVES = ["v(phase)", "v(detune)", "v(frequency)", "v(vtune)", "v(code)", "v(temperature)", "v(held_centre)",
 ]
-SEQUENCE_SAVES = ["v(band)", "v(trim)", "v(state)", "v(lock)", "v(lol)", "v(fail)", "v(slices)", "v(narrow)"]
+SEQUENCE_SAVES = ["v(band)", "v(trim)", "v(state)", "v(lock)", "v(lol)", "v(fail)", "v(eighths)", "v(narrow)"]
 TRIGGER_SAVES = ["v(ramp_on)", "v(since)"]
 
 

@@ -54,7 +54,7 @@ module loiva_adler(detune, reference, inject, strength, phase, frequency);
             + rate_s8 * sin(8.0 * theta) + rate_c8 * cos(8.0 * theta)
             + rate_s10 * sin(10.0 * theta) + rate_c10 * cos(10.0 * theta);
 
-        // The injector's strength, the share of its slices that are on, scales the per-pulse map's
+        // The injection strength k / 8, in eighths of the full injector, scales the per-pulse map's
         // amplitude: the pull, and so the lock range, in proportion, and the rate factor's excess over 1
         // to first order in the map's slope.
         pull = scale * pull;

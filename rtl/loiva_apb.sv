@@ -23,7 +23,7 @@ module loiva_apb (
     output logic [7:0]  preset_dac,
     output logic [6:0]  preset_trim,
     output logic [4:0]  preset_en,
-    output logic [1:0]  preset_slices,
+    output logic [2:0]  preset_strength,
 
     // lengths
     output logic [15:0] bias_cycles,
@@ -55,7 +55,7 @@ module loiva_apb (
     input  logic [6:0]  trim,
     input  logic [17:0] count,
     input  logic [17:0] search_error,
-    input  logic [3:0]  inj_slices,
+    input  logic [2:0]  strength,
     input  logic        narrow
 );
 
@@ -83,7 +83,7 @@ module loiva_apb (
     localparam logic [5:0] CountLow        = 6'h2a;
     localparam logic [5:0] CountHigh       = 6'h2c;
     localparam logic [5:0] SearchError     = 6'h2e;
-    localparam logic [5:0] Slices          = 6'h30;
+    localparam logic [5:0] Strength        = 6'h30;
 
     logic        access;
     logic        write;
@@ -97,8 +97,6 @@ module loiva_apb (
     logic [7:0]  integer_part;
     logic [15:0] count_low;
     logic [15:0] read_data;
-    logic [2:0]  slice_total;
-    logic [1:0]  slice_count;
 
     assign access = psel && penable;
     assign write  = access && pwrite;
@@ -108,7 +106,7 @@ module loiva_apb (
         case (paddr)
             Control, Force, ForceTrim, Window, BiasCycles, TrimSamples, SettleCycles, CountWindow, Tolerance,
             InjectCycles, StepCycles, CentreLimitLow, CentreLimitHigh, LockWindow, LockBalance, EndHold,
-            Status, Band, IntegInteger, IntegFraction, Trim, CountLow, CountHigh, SearchError, Slices:
+            Status, Band, IntegInteger, IntegFraction, Trim, CountLow, CountHigh, SearchError, Strength:
                 mapped = 1'b1;
             default:
                 mapped = 1'b0;
@@ -129,7 +127,7 @@ module loiva_apb (
             preset_band    <= '0;
             preset_dac     <= 8'd128;
             preset_trim    <= '0;
-            preset_slices  <= 2'd3;
+            preset_strength <= 3'd7;
             window_top     <= 8'd24;
             window_bottom  <= 8'd16;
             bias_cycles    <= 16'd256;
@@ -141,9 +139,9 @@ module loiva_apb (
             inject_cycles  <= 12'd64;
             step_cycles    <= 12'd128;
             centre_limit   <= 20'd65536;
-            lock_samples   <= 8'd64;
-            lock_windows   <= 5'd16;
-            lock_balance   <= 8'd16;
+            lock_samples   <= 8'd255;
+            lock_windows   <= 5'd4;
+            lock_balance   <= 8'd64;
             end_hold       <= 12'd1024;
         end else if (write) begin
             case (paddr)
@@ -156,7 +154,7 @@ module loiva_apb (
                 Force: begin
                     preset_dac  <= pwdata[7:0];
                     preset_band   <= pwdata[11:8];
-                    preset_slices <= pwdata[13:12];
+                    preset_strength <= pwdata[14:12];
                 end
                 ForceTrim:       preset_trim          <= pwdata[6:0];
                 Window: begin
@@ -208,14 +206,10 @@ module loiva_apb (
     assign integer_part    = integ[18:11];
     assign count_low       = count[15:0];
 
-    // slices on, minus one; slice 0 is always on
-    assign slice_total     = 3'(inj_slices[3]) + 3'(inj_slices[2]) + 3'(inj_slices[1]) + 3'(inj_slices[0]);
-    assign slice_count     = 2'(slice_total - 3'd1);
-
     always_comb begin
         case (paddr)
             Control:         read_data = {3'd0, preset_en, 5'd0, track_en, skip_search, run};
-            Force:           read_data = {2'd0, preset_slices, preset_band, preset_dac};
+            Force:           read_data = {1'b0, preset_strength, preset_band, preset_dac};
             ForceTrim:       read_data = {9'd0, preset_trim};
             Window:          read_data = {window_top, window_bottom};
             BiasCycles:      read_data = bias_cycles;
@@ -239,7 +233,7 @@ module loiva_apb (
             CountLow:        read_data = count_low;
             CountHigh:       read_data = {14'd0, count_high_held};
             SearchError:     read_data = error_saturated;
-            Slices:          read_data = {14'd0, slice_count};
+            Strength:        read_data = {13'd0, strength};
             default:         read_data = '0;
         endcase
     end

@@ -25,7 +25,7 @@ module loiva_control (
     output logic        inj_en,
     output logic        samp_en,
     output logic        tspc_en,
-    output logic [3:0]  inj_slices,  // injector slice enables, thermometer from slice 0
+    output logic [3:0]  inj_s,       // injector enables of 1, 1, 2 and 4 eighths: {k - 1, inj_en}
     output logic        lock,
     output logic        lol,
 
@@ -45,7 +45,8 @@ module loiva_control (
     logic [7:0]  preset_dac;
     logic [6:0]  preset_trim;
     logic [4:0]  preset_en;
-    logic [1:0]  preset_slices;
+    logic [2:0]  preset_strength;
+    logic [2:0]  strength;
     logic [7:0]  window_top;
     logic [7:0]  window_bottom;
     logic [15:0] bias_cycles;
@@ -85,7 +86,7 @@ module loiva_control (
         .preset_dac     (preset_dac),
         .preset_trim    (preset_trim),
         .preset_en      (preset_en),
-        .preset_slices  (preset_slices),
+        .preset_strength (preset_strength),
         .bias_cycles    (bias_cycles),
         .trim_samples   (trim_samples),
         .settle_cycles  (settle_cycles),
@@ -113,7 +114,7 @@ module loiva_control (
         .trim           (trim),
         .count          (count),
         .search_error   (search_error),
-        .inj_slices     (inj_slices),
+        .strength       (strength),
         .narrow         (narrow)
     );
 
@@ -146,7 +147,7 @@ module loiva_control (
         .preset_dac     (preset_dac),
         .preset_trim    (preset_trim),
         .preset_en      (preset_en),
-        .preset_slices  (preset_slices),
+        .preset_strength (preset_strength),
         .band           (band),
         .dac            (dac),
         .trim           (trim),
@@ -155,7 +156,8 @@ module loiva_control (
         .inj_en         (inj_en),
         .samp_en        (samp_en),
         .tspc_en        (tspc_en),
-        .inj_slices     (inj_slices),
+        .inj_s          (inj_s),
+        .strength       (strength),
         .integ          (integ),
         .state          (state),
         .lock           (lock),

@@ -21,9 +21,9 @@
 // zero, so an instance with the 29 nodes of the wrapper before half runs with
 // half low.
 //
-// The injector's slice enables stay a preset of the deck, tied there beside
+// The injector's strength enables stay a preset of the deck, tied there beside
 // the injector, since the output vector is full: the wrapper holds the forced
-// slice count at all four and leaves inj_slices inside.
+// strength at eight eighths and leaves inj_s inside.
 
 module loiva_cosim (
     input  logic [29:0] inputs,
@@ -48,7 +48,8 @@ module loiva_cosim (
     logic [18:0] raised;
     logic [7:0]  half_code;
     logic [1:0]  primed;
-    logic [3:0]  inj_slices;
+    logic [3:0]  inj_s;
+    logic [2:0]  strength;
     logic        narrow;
 
     assign clk  = inputs[29];
@@ -85,7 +86,7 @@ module loiva_cosim (
         .preset_dac     (inputs[20:13]),
         .preset_trim    (inputs[12:6]),
         .preset_en      (inputs[5:1]),
-        .preset_slices  (2'd3),
+        .preset_strength (3'd7),
         .band           (outputs[31:28]),
         .dac            (logic_dac),
         .trim           (outputs[19:13]),
@@ -94,7 +95,8 @@ module loiva_cosim (
         .inj_en         (outputs[10]),
         .osc_en         (outputs[9]),
         .bias_en        (outputs[8]),
-        .inj_slices     (inj_slices),
+        .inj_s          (inj_s),
+        .strength       (strength),
         .integ          (integ),
         .state          (state),
         .lock           (lock),
@@ -135,6 +137,6 @@ module loiva_cosim (
     // outputs without a d_cosim bit
     logic unused;
     assign unused = ^{integ[18:8], state, lock, lol, lol_cause, steady, fail, fail_cause, count, search_error,
-                      inj_slices, narrow};
+                      inj_s, strength, narrow};
 
 endmodule

@@ -1,13 +1,15 @@
 // Loiva bring-up for d_cosim
 
-// The vectors are those of loiva_cosim_sequence, so a model deck takes either library. The APB
+// The vectors are those of loiva_cosim_sequence, strength's three nodes first, so a model deck
+// takes either library. The APB
 // master makes the transfers that the C routine (firmware/bringup.c) asks for through
 // bringup_bus, one at a time: setup, access, then an idle edge that returns the response and
 // takes the next request. lol_clear is not used, since the routine clears lol by reading STATUS.
 
 module loiva_cosim_bringup (
     input  logic [5:0]  inputs,
-    output logic [31:0] outputs
+    output logic [31:0] outputs,
+    output logic [2:0]  strength
 );
 
     // request {valid, write, 8'b0, address[5:0], data[15:0]}; response {valid, pslverr, prdata}
@@ -30,7 +32,7 @@ module loiva_cosim_bringup (
     logic [1:0]  phase;
     logic [31:0] cycle;
     logic [31:0] response;
-    logic [3:0]  inj_slices;
+    logic [3:0]  inj_s;
     logic        fail;
     logic        steady;
     logic        lol_cause;
@@ -105,7 +107,7 @@ module loiva_cosim_bringup (
         .inj_en    (outputs[10]),
         .osc_en    (outputs[9]),
         .bias_en   (outputs[8]),
-        .inj_slices (inj_slices),
+        .inj_s     (inj_s),
         .lock      (outputs[7]),
         .lol       (outputs[6]),
         .fail      (fail),
@@ -115,10 +117,11 @@ module loiva_cosim_bringup (
         .narrow    (outputs[5])
     );
 
-    // slices on, minus one, as in loiva_cosim_sequence
-    assign outputs[1:0] = 2'(inj_slices[3]) + 2'(inj_slices[2]) + 2'(inj_slices[1]);
+    // k - 1 from the injector enables above inj_s0, as in loiva_cosim_sequence
+    assign strength     = inj_s[3:1];
+    assign outputs[1:0] = 2'b00;
 
     logic unused;
-    assign unused = ^{inputs[0], inj_slices[0], fail, steady, lol_cause};
+    assign unused = ^{inputs[0], inj_s[0], fail, steady, lol_cause};
 
 endmodule

@@ -1,9 +1,10 @@
 // Loiva sequencer for d_cosim
 
-// One vector each way, as in loiva_cosim, so the first node of each d_cosim
-// list is the top bit below. The lengths are parameters, so a bench that
-// needs short states builds its own library with -G overrides; SkipSearch
-// starts CENTRE from StartBand and StartCode after the trim.
+// One input vector and two output vectors. The shim takes one bit a node in the order of the
+// ports in Verilator's header, which puts the 3-bit strength before the 32-bit outputs, so a
+// d_cosim output list starts with strength's three nodes, top bit first, then outputs' 32 from
+// its top bit. The lengths are parameters, so a bench that needs short states builds its own
+// library with -G overrides; SkipSearch starts CENTRE from StartBand and StartCode after the trim.
 //
 // inputs     bits   outputs                                 bits
 // clk        5      band                                    31:28
@@ -13,9 +14,11 @@
 // div62      1      lock, lol                               7:6
 // lol_clear  0      narrow                                  5
 //                   state                                   4:2
-//                   injector slices on, minus one           1:0
+//                   (unused, low)                           1:0
 //
-// The vector is full, so fail (state 7), steady and lol_cause stay inside.
+// strength   2:0    injection strength k - 1, in eighths
+//
+// fail (state 7), steady and lol_cause stay inside.
 
 module loiva_cosim_sequence #(
     parameter int BiasCycles    = 256,
@@ -27,9 +30,9 @@ module loiva_cosim_sequence #(
     parameter int InjectCycles  = 64,
     parameter int StepCycles    = 128,
     parameter int CentreLimit   = 65536,
-    parameter int LockSamples   = 64,
-    parameter int LockWindows   = 16,
-    parameter int LockBalance   = 16,
+    parameter int LockSamples   = 255,
+    parameter int LockWindows   = 4,
+    parameter int LockBalance   = 64,
     parameter int EndHold       = 1024,
     parameter int WindowTop     = 24,
     parameter int WindowBottom  = 16,
@@ -38,14 +41,15 @@ module loiva_cosim_sequence #(
     parameter int StartCode     = 128
 ) (
     input  logic [5:0]  inputs,
-    output logic [31:0] outputs
+    output logic [31:0] outputs,
+    output logic [2:0]  strength
 );
 
     logic [18:0] integ;
     logic [2:0]  fail_cause;
     logic [17:0] count;
     logic [17:0] search_error;
-    logic [3:0]  inj_slices;
+    logic [3:0]  inj_s;
     logic        fail;
     logic        steady;
     logic        lol_cause;
@@ -79,7 +83,7 @@ module loiva_cosim_sequence #(
         .preset_dac     (8'(StartCode)),
         .preset_trim    (7'd0),
         .preset_en      (5'd0),
-        .preset_slices  (2'd3),
+        .preset_strength (3'd7),
         .band           (outputs[31:28]),
         .dac            (outputs[27:20]),
         .trim           (outputs[19:13]),
@@ -88,7 +92,8 @@ module loiva_cosim_sequence #(
         .inj_en         (outputs[10]),
         .osc_en         (outputs[9]),
         .bias_en        (outputs[8]),
-        .inj_slices     (inj_slices),
+        .inj_s          (inj_s),
+        .strength       (strength),
         .integ          (integ),
         .state          (outputs[4:2]),
         .lock           (outputs[7]),
@@ -102,11 +107,10 @@ module loiva_cosim_sequence #(
         .search_error   (search_error)
     );
 
-    // slice 0 is always on, so the count of the others is the count minus one
-    assign outputs[1:0] = 2'(inj_slices[3]) + 2'(inj_slices[2]) + 2'(inj_slices[1]);
+    assign outputs[1:0] = 2'b00;
 
     // the integrator reaches the deck through dac alone, and the register block's inputs stay inside
     logic unused;
-    assign unused = ^{integ, fail_cause, count, search_error, inj_slices[0], fail, steady, lol_cause};
+    assign unused = ^{integ, fail_cause, count, search_error, inj_s, fail, steady, lol_cause};
 
 endmodule

@@ -33,7 +33,7 @@ module loiva_logic (
     input  logic [7:0]  preset_dac,
     input  logic [6:0]  preset_trim,
     input  logic [4:0]  preset_en,   // {tspc, samp, inj, osc, bias}
-    input  logic [1:0]  preset_slices, // injector slices on, minus one
+    input  logic [2:0]  preset_strength, // injection strength k - 1, in eighths
 
     output logic [3:0]  band,
     output logic [7:0]  dac,
@@ -43,7 +43,8 @@ module loiva_logic (
     output logic        inj_en,
     output logic        samp_en,
     output logic        tspc_en,
-    output logic [3:0]  inj_slices,  // slice enables, thermometer from slice 0
+    output logic [3:0]  inj_s,       // injector enables of 1, 1, 2 and 4 eighths: {k - 1, inj_en}
+    output logic [2:0]  strength,    // injection strength k - 1, in eighths
     output logic [18:0] integ,
     output logic [2:0]  state,
     output logic        lock,
@@ -52,7 +53,7 @@ module loiva_logic (
     output logic        steady,
     output logic        fail,
     output logic [2:0]  fail_cause,
-    output logic        narrow,      // lock range below the window with every slice on
+    output logic        narrow,      // lock range below the window at full strength
     output logic [17:0] count,       // last window's div62 edges
     output logic [17:0] search_error
 );
@@ -83,8 +84,7 @@ module loiva_logic (
     logic [7:0]  sequence_code;
     logic        sequence_half;
     logic [4:0]  sequence_enables;
-    logic [3:0]  sequence_slices;
-    logic [3:0]  forced_slices;
+    logic [2:0]  sequence_strength;
     logic [1:0]  primed;
 
     // sampler decisions
@@ -140,7 +140,7 @@ module loiva_logic (
         .lol            (lol),
         .lol_cause      (lol_cause),
         .fail_cause     (fail_cause),
-        .slices         (sequence_slices),
+        .strength       (sequence_strength),
         .narrow         (narrow),
         .search_error   (search_error)
     );
@@ -222,8 +222,8 @@ module loiva_logic (
     assign band = run ? sequence_band : preset_band;
     assign trim = run ? search_trim : preset_trim;
     assign {tspc_en, samp_en, inj_en, osc_en, bias_en} = run ? sequence_enables : preset_en;
-    assign forced_slices = {preset_slices == 2'd3, preset_slices >= 2'd2, preset_slices != 2'd0, 1'b1};
-    assign inj_slices    = run ? sequence_slices : forced_slices;
+    assign strength = run ? sequence_strength : preset_strength;
+    assign inj_s    = {strength, inj_en};
 
     assign count = count_value;
 

@@ -50,8 +50,8 @@ module loiva_sequencer (
     output logic        lol,
     output logic        lol_cause,   // 1: DAC end, 0: slip
     output logic [2:0]  fail_cause,  // 1: band, 2: centre limit, 3: DAC end in CENTRE, 4: trim end
-    output logic [3:0]  slices,      // injector slices on, thermometer from slice 0
-    output logic        narrow,      // lock range below the window with every slice on
+    output logic [2:0]  strength,    // injection strength k - 1, in eighths of the full injector
+    output logic        narrow,      // lock range below the window at full strength
     output logic [17:0] search_error // least |count - window| of the last band search
 );
 
@@ -72,6 +72,7 @@ module loiva_sequencer (
     // centre phases
     localparam logic [2:0] CentreSettle = 3'd0;
     localparam logic [2:0] CentreSweep  = 3'd1;
+    localparam logic [2:0] CentrePredict = 3'd2;
     localparam logic [2:0] CentreMiddle = 3'd4;
     localparam logic [2:0] CentreTrim   = 3'd5;
 
@@ -113,6 +114,12 @@ module loiva_sequencer (
     logic [17:0]        least_error;
     logic [7:0]         lock_range;
     logic               too_wide;
+    logic               predicted;     // the strength was predicted from the range at full strength
+    logic [7:0]         range_full;    // R8, the range at full strength
+    logic [2:0]         trial;         // k - 1 under trial in the prediction
+    logic [10:0]        product;       // k x R8 for the trial k
+    logic [10:0]        limit;         // 8 x window_top
+    logic               fits;
 
     // count against the window, which is the count at exactly 24 x fref
     assign difference  = $signed({1'b0, count_value}) - $signed({3'b0, count_window});
@@ -128,10 +135,14 @@ module loiva_sequencer (
     assign better      = magnitude < best_error;
     assign least_error = better ? magnitude : best_error;
 
-    // Lock range from the lower edge, the code now, to the upper edge. Above the window a slice
-    // drops while more than slice 0 is on.
+    // Lock range from the lower edge, the code now, to the upper edge. After the prediction, a range
+    // above the window takes one eighth off while more than one eighth is on.
     assign lock_range = upper_code - code;
-    assign too_wide   = lock_range > window_top && slices[1];
+    assign too_wide   = lock_range > window_top && strength != 3'd0;
+
+    // prediction: the largest k in 1 to 8 with k x R8 <= 8 x window_top, from k = 8 down, one a cycle
+    assign limit = {window_top, 3'b000};
+    assign fits  = product <= limit || trial == 3'd0;
 
     assign fail         = state == Fail;
     assign search_error = best_error;
@@ -173,8 +184,12 @@ module loiva_sequencer (
             lol            <= 1'b0;
             lol_cause      <= 1'b0;
             fail_cause     <= '0;
-            slices         <= 4'b1111;
+            strength       <= 3'd7;
             narrow         <= 1'b0;
+            predicted      <= 1'b0;
+            range_full     <= '0;
+            trial          <= 3'd7;
+            product        <= '0;
         end else begin
             count_start <= 1'b0;
             trim_start  <= 1'b0;
@@ -184,7 +199,7 @@ module loiva_sequencer (
                 state      <= Idle;
                 enables    <= '0;
                 fail_cause <= '0;
-                slices     <= 4'b1111;
+                strength   <= 3'd7;
                 narrow     <= 1'b0;
             end else begin
                 case (state)
@@ -331,6 +346,7 @@ module loiva_sequencer (
                             start_code     <= code;
                             quad_reference <= quad;
                             narrow         <= 1'b0;
+                            predicted      <= 1'b0;
                             timer          <= {4'd0, step_cycles};
                         end else begin
                             timer <= timer - 16'd1;
@@ -359,11 +375,17 @@ module loiva_sequencer (
                                 end
 
                                 // up to the upper edge, back to the start code, down to the lower edge; with a
-                                // slice dropped, both edges again from the midpoint
+                                // new strength, both edges again from the midpoint
                                 CentreSweep: begin
                                     if (quad != quad_reference) begin
-                                        if (centre_down && too_wide) begin
-                                            slices       <= {1'b0, slices[3:2], 1'b1};
+                                        if (centre_down && !predicted) begin
+                                            centre_phase <= CentrePredict;
+                                            predicted    <= 1'b1;
+                                            range_full   <= lock_range;
+                                            trial        <= 3'd7;
+                                            product      <= {lock_range, 3'b000};
+                                        end else if (centre_down && too_wide) begin
+                                            strength     <= strength - 3'd1;
                                             centre_phase <= CentreSettle;
                                             centre_down  <= 1'b0;
                                             start_code   <= middle_code;
@@ -373,7 +395,6 @@ module loiva_sequencer (
                                             centre_phase <= CentreMiddle;
                                             code         <= middle_code;
                                             middle_half  <= middle_sum[0];
-                                            narrow       <= lock_range < window_bottom && slices[3];
                                         end else begin
                                             centre_phase <= CentreSettle;
                                             centre_down  <= 1'b1;
@@ -392,6 +413,26 @@ module loiva_sequencer (
                                         end
                                     end else begin
                                         timer <= timer - 16'd1;
+                                    end
+                                end
+
+                                // k from R8, then the midpoint at k = 8 or both edges again at the new k
+                                CentrePredict: begin
+                                    if (fits && trial == 3'd7) begin
+                                        centre_phase <= CentreMiddle;
+                                        code         <= middle_code;
+                                        middle_half  <= middle_sum[0];
+                                        narrow       <= lock_range < window_bottom;
+                                    end else if (fits) begin
+                                        strength     <= trial;
+                                        centre_phase <= CentreSettle;
+                                        centre_down  <= 1'b0;
+                                        start_code   <= middle_code;
+                                        code         <= middle_code;
+                                        timer        <= {4'd0, step_cycles};
+                                    end else begin
+                                        trial   <= trial - 3'd1;
+                                        product <= product - {3'b000, range_full};
                                     end
                                 end
 
@@ -422,7 +463,7 @@ module loiva_sequencer (
                     Track: begin
                         if (slip || end_held) begin
                             state         <= Band;
-                            slices        <= 4'b1111;
+                            strength      <= 3'd7;
                             lol           <= 1'b1;
                             lol_cause     <= end_held;
                             enables       <= 5'b11011;

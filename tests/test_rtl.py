@@ -130,12 +130,21 @@ def test_quarter_for_half_fails(tmp_path):
 
 
 @pytest.mark.parametrize("old, new", [
-    ("assign too_wide   = lock_range > window_top && slices[1];", "assign too_wide   = lock_range >= window_top && slices[1];"),
-    ("assign too_wide   = lock_range > window_top && slices[1];", "assign too_wide   = lock_range > window_top;"),
-    ("narrow       <= lock_range < window_bottom && slices[3];", "narrow       <= lock_range <= window_bottom && slices[3];"),
-    ("narrow       <= lock_range < window_bottom && slices[3];", "narrow       <= lock_range < window_bottom;"),
-    ("                            slices        <= 4'b1111;\n", ""),
-    ("slices       <= {1'b0, slices[3:2], 1'b1};", "slices       <= {2'b0, slices[3:2]};"),
+    # no prediction: one eighth at a time from full strength
+    ("if (centre_down && !predicted) begin", "if (1'b0) begin"),
+    # > for >= in the prediction, and in the step after it
+    ("assign fits  = product <= limit || trial == 3'd0;", "assign fits  = product < limit || trial == 3'd0;"),
+    ("assign too_wide   = lock_range > window_top && strength != 3'd0;",
+     "assign too_wide   = lock_range >= window_top && strength != 3'd0;"),
+    # k below 1, in the prediction and in the step
+    ("assign fits  = product <= limit || trial == 3'd0;", "assign fits  = product <= limit;"),
+    ("assign too_wide   = lock_range > window_top && strength != 3'd0;",
+     "assign too_wide   = lock_range > window_top;"),
+    # the flag at the bottom itself, and full strength kept after a loss of lock
+    ("narrow       <= lock_range < window_bottom;", "narrow       <= lock_range <= window_bottom;"),
+    ("                            strength      <= 3'd7;\n", ""),
+    # R8 taken as four times the range in place of eight
+    ("product      <= {lock_range, 3'b000};", "product      <= {1'b0, lock_range, 2'b00};"),
 ])
 def test_strength_slip_fails(tmp_path, old, new):
     folder = mutant(tmp_path, "loiva_sequencer.sv", old, new)
@@ -155,10 +164,11 @@ def test_yosys_synthesis():
     latches = re.findall(r"^\s+(\d+)\s+\$_DLATCH\w*", stat, re.M)
     print(f"  yosys: {flops} flip-flops")
     assert not latches, "latches inferred"
-    # sequencer 159 (3 of them the fail cause, 3 the injector slices above slice 0, which is always on, and
-    # 1 the narrow-range flag), edge counter 145, trim search 47, detectors 44, integrator 19, sigma-delta 19,
-    # decisions 2, load delay 2
-    assert flops == 437
+    # sequencer 183 (3 of them the fail cause, 3 the strength k - 1, 1 the narrow-range flag, 23 the strength
+    # prediction: R8, the trial k, its product and the predicted flag, and 1 a CENTRE phase bit that its phase
+    # code uses), edge counter 145, trim search 47, detectors 44, integrator 19, sigma-delta 19, decisions 2,
+    # load delay 2
+    assert flops == 461
 
 
 def test_cosim_wrapper_lint():
@@ -280,6 +290,6 @@ def test_control_synthesis():
     latches = re.findall(r"^\s+(\d+)\s+\$_DLATCH\w*", stat, re.M)
     print(f"  yosys: {flops} flip-flops")
     assert not latches, "latches inferred"
-    # logic 437, control and lengths 190 (16 of them the strength window and 2 the forced slice count),
+    # logic 461, control and lengths 191 (16 of them the strength window and 3 the forced strength),
     # held fraction and count 13
-    assert flops == 640
+    assert flops == 665

@@ -37,14 +37,14 @@ settled_us = 16.0            # lock held over this much of the run's end, where 
 
 # band-search residuals at both ends of the lock range
 # At 0.73 MHz a code 6 MHz each way spans 16.4 codes, inside the strength window of 16 to 24, and
-# 14 MHz spans 38, so two slices drop (29 codes with three, 19 with two).
+# 14 MHz spans 38.4, so the trim predicts 5 eighths (5 x 38 <= 8 x 24), which leave about 24.
 [[case]]
 name = "residual_fl6_plus1"
 expect = "lock"
 start = "preset"
 lock_range_mhz = 6.0
 residual_mhz = 1.0
-slices = 4
+eighths = 8
 narrow = false
 stop_us = 140.0
 
@@ -54,7 +54,7 @@ expect = "lock"
 start = "preset"
 lock_range_mhz = 6.0
 residual_mhz = -2.0
-slices = 4
+eighths = 8
 narrow = false
 stop_us = 140.0
 
@@ -64,7 +64,7 @@ expect = "lock"
 start = "preset"
 lock_range_mhz = 14.0
 residual_mhz = 2.0
-slices = 2
+eighths = 5
 narrow = false
 stop_us = 290.0
 
@@ -74,20 +74,21 @@ expect = "lock"
 start = "preset"
 lock_range_mhz = 14.0
 residual_mhz = -1.0
-slices = 2
+eighths = 5
 narrow = false
 stop_us = 290.0
 
-# The strength trim, with lock_range_mhz the range each way with all four slices on: 10 MHz spans
-# 27.4 codes, above the window, and three slices leave 20.5; 7 MHz spans 19.2, inside; 5 MHz spans
-# 13.7, below it at full strength, which is kept and flagged while the loop still locks.
+# The strength trim, with lock_range_mhz the range each way at full strength: 11 MHz spans 30.1 codes,
+# above the window, and the trim predicts 6 eighths (6 x 30 <= 8 x 24 < 7 x 30, the same from 29 to 32
+# codes), which leave 22.6; 7 MHz spans 19.2, inside; 5 MHz spans 13.7, below it at full strength,
+# which is kept and flagged while the loop still locks.
 [[case]]
 name = "strength_above_window"
 expect = "lock"
 start = "preset"
-lock_range_mhz = 10.0
+lock_range_mhz = 11.0
 residual_mhz = 1.0
-slices = 3
+eighths = 6
 narrow = false
 stop_us = 200.0
 
@@ -97,7 +98,7 @@ expect = "lock"
 start = "preset"
 lock_range_mhz = 7.0
 residual_mhz = 1.0
-slices = 4
+eighths = 8
 narrow = false
 stop_us = 150.0
 
@@ -107,7 +108,7 @@ expect = "lock"
 start = "preset"
 lock_range_mhz = 5.0
 residual_mhz = 1.0
-slices = 4
+eighths = 8
 narrow = true
 stop_us = 130.0
 

@@ -19,7 +19,7 @@ module tb_loiva_apb;
     logic [7:0]  preset_dac;
     logic [6:0]  preset_trim;
     logic [4:0]  preset_en;
-    logic [1:0]  preset_slices;
+    logic [2:0]  preset_strength;
     logic [7:0]  window_top, window_bottom;
     logic [15:0] bias_cycles, count_window;
     logic [7:0]  trim_samples, band_tolerance, fail_tolerance, lock_samples, lock_balance;
@@ -39,7 +39,7 @@ module tb_loiva_apb;
     logic [6:0]  trim = 7'h7b;
     logic [17:0] count = 18'h2_17ad;
     logic [17:0] search_error = 18'd37;
-    logic [3:0]  inj_slices = 4'b0111;
+    logic [2:0]  strength = 3'd5;
     logic        narrow = 1'b1;
 
     // sticky loss of lock as the sequencer keeps it
@@ -54,10 +54,10 @@ module tb_loiva_apb;
     localparam int Writable = 16;
     logic [5:0]  writable[Writable] = '{6'h00, 6'h02, 6'h04, 6'h06, 6'h08, 6'h0a, 6'h0c, 6'h0e, 6'h10, 6'h12,
                                        6'h14, 6'h16, 6'h18, 6'h1a, 6'h1c, 6'h1e};
-    logic [15:0] reset_value[Writable] = '{16'h0000, 16'h3080, 16'h0000, 16'h1810, 16'd256, 16'd64, 16'd32,
-                                         16'd6144, 16'h0402, 16'd64, 16'd128, 16'h0000, 16'h0001, 16'h1040,
-                                         16'd16, 16'd1024};
-    logic [15:0] field_mask[Writable] = '{16'h1f07, 16'h3fff, 16'h007f, 16'hffff, 16'hffff, 16'h00ff, 16'h0fff,
+    logic [15:0] reset_value[Writable] = '{16'h0000, 16'h7080, 16'h0000, 16'h1810, 16'd256, 16'd64, 16'd32,
+                                         16'd6144, 16'h0402, 16'd64, 16'd128, 16'h0000, 16'h0001, 16'h04ff,
+                                         16'd64, 16'd1024};
+    logic [15:0] field_mask[Writable] = '{16'h1f07, 16'h7fff, 16'h007f, 16'hffff, 16'hffff, 16'h00ff, 16'h0fff,
                                         16'hffff, 16'hffff, 16'h0fff, 16'h0fff, 16'hffff, 16'h000f, 16'h1fff,
                                         16'h00ff, 16'h0fff};
 
@@ -144,12 +144,12 @@ module tb_loiva_apb;
         foreach (writable[index]) expect_read(writable[index], reset_value[index], "reset value");
         check(!run && !skip_search && !track_en && preset_en == '0, "control not cleared by reset");
         check(preset_band == 4'd0 && preset_dac == 8'd128 && preset_trim == 7'd0, "forced codes at reset");
-        check(preset_slices == 2'd3, "forced slices at reset not all four");
+        check(preset_strength == 3'd7, "forced strength at reset not eight eighths");
         check(window_top == 8'd24 && window_bottom == 8'd16, "strength window at reset");
         check(bias_cycles == 16'd256 && trim_samples == 8'd64 && settle_cycles == 12'd32, "trim lengths at reset");
         check(count_window == 16'd6144 && band_tolerance == 8'd2 && fail_tolerance == 8'd4, "band lengths at reset");
         check(inject_cycles == 12'd64 && step_cycles == 12'd128 && centre_limit == 20'd65536, "centre lengths at reset");
-        check(lock_samples == 8'd64 && lock_windows == 5'd16 && lock_balance == 8'd16 && end_hold == 12'd1024,
+        check(lock_samples == 8'd255 && lock_windows == 5'd4 && lock_balance == 8'd64 && end_hold == 12'd1024,
               "lock lengths at reset");
         $display("reset values read");
 
@@ -169,8 +169,8 @@ module tb_loiva_apb;
         check(run && !skip_search && track_en && preset_en == 5'h15, "CONTROL fields");
         write_register(6'h00, 16'h0a02, 1'b0);
         check(!run && skip_search && !track_en && preset_en == 5'h0a, "CONTROL fields, other values");
-        write_register(6'h02, 16'h1c5a, 1'b0);
-        check(preset_dac == 8'h5a && preset_band == 4'hc && preset_slices == 2'd1, "FORCE fields");
+        write_register(6'h02, 16'h5c5a, 1'b0);
+        check(preset_dac == 8'h5a && preset_band == 4'hc && preset_strength == 3'd5, "FORCE fields");
         write_register(6'h04, 16'h0041, 1'b0);
         check(preset_trim == 7'h41, "FORCE_TRIM");
         write_register(6'h06, 16'h2a13, 1'b0);
@@ -209,11 +209,11 @@ module tb_loiva_apb;
         expect_read(6'h2a, 16'h17ad, "COUNT_LOW");
         expect_read(6'h2c, 16'h0002, "COUNT_HIGH");
         expect_read(6'h2e, 16'd37, "SEARCH_ERROR");
-        expect_read(6'h30, 16'd2, "SLICES, three on");
-        inj_slices = 4'b1111;
-        expect_read(6'h30, 16'd3, "SLICES, four on");
-        inj_slices = 4'b0001;
-        expect_read(6'h30, 16'd0, "SLICES, one on");
+        expect_read(6'h30, 16'd5, "STRENGTH, six eighths");
+        strength = 3'd7;
+        expect_read(6'h30, 16'd7, "STRENGTH, eight eighths");
+        strength = 3'd0;
+        expect_read(6'h30, 16'd0, "STRENGTH, one eighth");
         narrow     = 1'b0;
         fail       = 1'b1;
         fail_cause = 3'd1;
@@ -291,7 +291,7 @@ module tb_loiva_apb;
         end
         check(mapped == Writable + ReadOnly, $sformatf("%0d addresses mapped", mapped));
         expect_read(6'h00, 16'h0a02, "CONTROL after unmapped writes");
-        expect_read(6'h02, 16'h1c5a, "FORCE after unmapped writes");
+        expect_read(6'h02, 16'h5c5a, "FORCE after unmapped writes");
         expect_read(6'h06, 16'h2a13, "WINDOW after unmapped writes");
         expect_read(6'h08, 16'hbeef, "BIAS_CYCLES after unmapped writes");
         expect_read(6'h1e, 16'h0abc, "END_HOLD after unmapped writes");

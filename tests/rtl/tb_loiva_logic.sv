@@ -13,8 +13,9 @@ module tb_loiva_logic;
     logic [7:0]  preset_dac = 8'd90;
     logic [6:0]  preset_trim = 7'b1000101;
     logic [4:0]  preset_en = 5'b10111;
-    logic [1:0]  preset_slices = 2'd1;
-    logic [3:0]  inj_slices;
+    logic [2:0]  preset_strength = 3'd1;
+    logic [3:0]  inj_s;
+    logic [2:0]  strength;
     logic [3:0]  band;
     logic [7:0]  dac;
     logic [6:0]  trim;
@@ -93,11 +94,11 @@ module tb_loiva_logic;
         check(band == 4'b1010 && trim == 7'b1000101, "band and trim follow the presets");
         check({tspc_en, samp_en, inj_en, osc_en, bias_en} == 5'b10111, "enable order");
         check(integ == 19'd0, "integrator in reset");
-        check(inj_slices == 4'b0011, $sformatf("two forced slices on as %b", inj_slices));
-        for (int count = 0; count < 4; count++) begin
-            preset_slices = 2'(count);
-            #1 check(inj_slices == 4'((16'd2 << count) - 16'd1), $sformatf("forced count %0d gives %b", count + 1,
-                                                                            inj_slices));
+        check(inj_s == 4'b0011 && strength == 3'd1, $sformatf("two forced eighths as %b", inj_s));
+        for (int k = 1; k <= 8; k++) begin
+            preset_strength = 3'(k - 1);
+            #1 check(inj_s == {3'(k - 1), inj_en} && strength == 3'(k - 1),
+                     $sformatf("forced strength %0d gives %b", k, inj_s));
         end
         $display("time zero: dac %0d band %0d trim %0d", dac, band, trim);
 

@@ -19,7 +19,7 @@ module tb_loiva_reset;
     logic        bias_en, osc_en, inj_en, samp_en, tspc_en;
     logic [2:0]  state;
     logic        lock, lol, lol_cause, steady, fail, narrow;
-    logic [3:0]  inj_slices;
+    logic [3:0]  inj_s;
 
     localparam int Outputs = 20;
     localparam int Seed = 20261220;
@@ -44,7 +44,7 @@ module tb_loiva_reset;
 
     string names[Outputs] = '{"band", "dac", "trim", "enables", "state", "lock", "lol", "lol_cause", "steady",
                               "fail", "prdata", "pready", "pslverr", "integ", "fail_cause", "count",
-                              "search_error", "lol_clear", "inj_slices", "narrow"};
+                              "search_error", "lol_clear", "inj_s", "narrow"};
     bit    unknown[Outputs];
     int    checks = 0;
     int    reads = 0;
@@ -65,7 +65,7 @@ module tb_loiva_reset;
         values = '{19'(band), 19'(dac), 19'(trim), 19'({tspc_en, samp_en, inj_en, osc_en, bias_en}), 19'(state),
                    19'(lock), 19'(lol), 19'(lol_cause), 19'(steady), 19'(fail), 19'(prdata), 19'(pready),
                    19'(pslverr), dut.logic_core.integ, 19'(dut.logic_core.fail_cause), 19'(dut.logic_core.count),
-                   19'(dut.logic_core.search_error), 19'(dut.lol_clear), 19'(inj_slices), 19'(narrow)};
+                   19'(dut.logic_core.search_error), 19'(dut.lol_clear), 19'(inj_s), 19'(narrow)};
         checks++;
         for (int index = 0; index < Outputs; index++) begin
             if ($isunknown(values[index]) && !unknown[index]) begin

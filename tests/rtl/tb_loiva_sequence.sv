@@ -19,9 +19,11 @@ module tb_loiva_sequence;
     logic [18:0] integ;
     logic [2:0]  state;
     logic        lock, lol, lol_cause, steady, fail, narrow;
-    logic [3:0]  inj_slices;
+    logic [3:0]  inj_s;
+    logic [2:0]  strength;
 
     int failures = 0;
+    int changes = 0;    // strength changes in CENTRE since the last restart
 
     loiva_logic dut (
         .clk            (clk62),
@@ -41,9 +43,9 @@ module tb_loiva_sequence;
         .inject_cycles  (12'd64),
         .step_cycles    (12'd128),
         .centre_limit   (20'd65536),
-        .lock_samples   (8'd64),
-        .lock_windows   (5'd16),
-        .lock_balance   (8'd16),
+        .lock_samples   (8'd255),
+        .lock_windows   (5'd4),
+        .lock_balance   (8'd64),
         .end_hold       (12'd1024),
         .window_top     (8'd24),
         .window_bottom  (8'd16),
@@ -52,7 +54,7 @@ module tb_loiva_sequence;
         .preset_dac     (8'd0),
         .preset_trim    (7'd0),
         .preset_en      (5'd0),
-        .preset_slices  (2'd3),
+        .preset_strength (3'd7),
         .band           (band),
         .dac            (dac),
         .trim           (trim),
@@ -61,7 +63,8 @@ module tb_loiva_sequence;
         .inj_en         (inj_en),
         .samp_en        (samp_en),
         .tspc_en        (tspc_en),
-        .inj_slices     (inj_slices),
+        .inj_s          (inj_s),
+        .strength       (strength),
         .integ          (integ),
         .state          (state),
         .lock           (lock),
@@ -82,12 +85,20 @@ module tb_loiva_sequence;
     endtask
 
     // reset with the case's settings already in the model
+    // strength changes in CENTRE
+    logic [2:0] strength_before = 3'd7;
+    always @(posedge clk62) begin
+        if (state == Centre && strength != strength_before) changes++;
+        strength_before <= strength;
+    end
+
     task automatic restart(input real phase);
         #1 rstn = 1'b0;
         model.phase = phase;
         model.code_filtered = 128.0;
         model.now_s = 0.0;
         model.slips = 0;
+        changes = 0;
         repeat (2) @(posedge clk62);
         #3 rstn = 1'b1;
     endtask
@@ -121,7 +132,6 @@ module tb_loiva_sequence;
     task automatic start_up(input string name, input real lock_range, input real tspc_step, input real phase,
                             output bit locked, output int quad_level);
         int cycles;
-        int drops;
         real ratio;
         model.lock_range_hz = lock_range;
         model.tspc_step_hz = tspc_step;
@@ -133,13 +143,15 @@ module tb_loiva_sequence;
         centring(4096, ratio);
         check(ratio < 0.1 && ratio > -0.1, $sformatf("%s: dw/wL %0.3f", name, ratio));
         check(trim != 7'h3f && trim != 7'h40, $sformatf("%s: trim %0d on an end code", name, $signed(trim)));
-        // two edges, with a slip or two at each, then three more slips for each edge pair after a drop
-        drops = 4 - (int'(inj_slices[0]) + int'(inj_slices[1]) + int'(inj_slices[2]) + int'(inj_slices[3]));
-        check(model.slips <= 2 + 3 * drops, $sformatf("%s: %0d slips, %0d drops", name, model.slips, drops));
+        // two edges, with a slip or two at each, then a pair of edges with up to two slips at each for every
+        // new strength
+        check(model.slips <= 2 + 4 * changes, $sformatf("%s: %0d slips, %0d strength changes", name, model.slips,
+                                                        changes));
         locked = lock;
         quad_level = quad;
-        $display("%s: band %0d dac %0d trim %0d dw/wL %0.3f quad %0d lock %0d slices %b narrow %0d", name, band,
-                 dac, $signed(trim), ratio, quad, lock, inj_slices, narrow);
+        $display("%s: band %0d dac %0d trim %0d dw/wL %0.3f quad %0d lock %0d strength %0d/8 narrow %0d changes %0d R8 %0d",
+                 name, band, dac, $signed(trim), ratio, quad, lock, int'(strength) + 1, narrow, changes,
+                 dut.sequencer.range_full);
     endtask
 
     initial begin
@@ -150,20 +162,23 @@ module tb_loiva_sequence;
         real ratio;
 
         // residuals after the TSPC dividers switch off, at both lock ranges
-        // The strength trim keeps all four slices at 6 MHz (at least 16 codes), and drops two at 14 MHz
-        // (38 codes, then 29, then 19 with the window 16 to 24).
+        // The strength trim keeps full strength at 6 MHz (at least 16 codes). At 14 MHz the edges lie 39 to
+        // 40 codes apart, so it predicts 4 eighths (4 x 40 <= 8 x 24 < 5 x 39) and keeps them (about 20 codes).
         start_up("fl6_plus1", 6.0e6, 1.0e6, 0.3, locked, first_quad);
-        check(inj_slices == 4'b1111 && !narrow, "fl6_plus1: slices or narrow");
+        check(strength == 3'd7 && !narrow && changes == 0, "fl6_plus1: strength or narrow");
         start_up("fl6_minus2", 6.0e6, -2.0e6, 0.3, locked, quad_level);
-        check(inj_slices == 4'b1111 && !narrow, "fl6_minus2: slices or narrow");
+        check(strength == 3'd7 && !narrow && changes == 0, "fl6_minus2: strength or narrow");
         start_up("fl14_plus2", 14.0e6, 2.0e6, 0.3, locked, quad_level);
-        check(inj_slices == 4'b0011 && !narrow, "fl14_plus2: slices or narrow");
+        check(strength == 3'd3 && !narrow && changes == 1, "fl14_plus2: strength or narrow");
         start_up("fl14_minus1", 14.0e6, -1.0e6, 0.3, locked, quad_level);
-        check(inj_slices == 4'b0011 && !narrow, "fl14_minus1: slices or narrow");
+        check(strength == 3'd3 && !narrow && changes == 1, "fl14_minus1: strength or narrow");
 
-        // 14 codes with every slice on: kept, flagged, and locked
+        // 14 and 11 codes at full strength: kept, flagged, and locked. At 4 MHz the bang-bang limit cycle
+        // beat against windows of 64 decisions and never locked (doc/notes/lock-detect-window.md).
         start_up("fl5_narrow", 5.0e6, 1.0e6, 0.3, locked, quad_level);
-        check(inj_slices == 4'b1111 && narrow, "fl5_narrow: slices or narrow");
+        check(strength == 3'd7 && narrow, "fl5_narrow: strength or narrow");
+        start_up("fl4_narrow", 4.0e6, 1.0e6, 0.3, locked, quad_level);
+        check(strength == 3'd7 && narrow, "fl4_narrow: strength or narrow");
 
         // the other lock point, set where CENTRE moves to the midpoint
         fork

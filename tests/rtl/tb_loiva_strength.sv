@@ -1,8 +1,9 @@
 // Loiva injection-strength trim testbench
 
-// The loop is a table: with n slices on, quad differs from its value at the start code wherever
-// the DAC code lies at or above upper[n] or at or below lower[n], so each CENTRE sweep measures
-// exactly upper[n] - lower[n]. The centre sampler nulls at trim 5, away from both end codes.
+// The loop is a table: at strength k (eighths, from the injector enables with weights 1, 1, 2 and 4),
+// quad differs from its value at the start code wherever the DAC code lies at or above upper[k] or at
+// or below lower[k], so each CENTRE sweep measures exactly upper[k] - lower[k]. The centre sampler
+// nulls at trim 5, away from both end codes.
 
 `timescale 1ns / 1ps
 
@@ -22,28 +23,30 @@ module tb_loiva_strength;
     logic        quad_start = 1'b0;
     logic [7:0]  window_top = 8'd24;
     logic [7:0]  window_bottom = 8'd16;
-    logic [1:0]  preset_slices = 2'd3;
+    logic [2:0]  preset_strength = 3'd7;
     logic [3:0]  band;
     logic [7:0]  dac;
     logic [6:0]  trim;
     logic        bias_en, osc_en, inj_en, samp_en, tspc_en;
-    logic [3:0]  inj_slices;
+    logic [3:0]  inj_s;
+    logic [2:0]  strength;
     logic [18:0] integ;
     logic [2:0]  state;
     logic        lock, lol, lol_cause, steady, fail, narrow;
     logic [2:0]  fail_cause;
 
-    // edges by slice count 1 to 4 (index 0 unused)
-    int upper[5];
-    int lower[5];
+    // edges by strength k = 1 to 8 (index 0 unused)
+    int upper[9];
+    int lower[9];
 
     int failures = 0;
-    int early_slices = 0;   // cycles before CENTRE with a slice off
-    int drops = 0;
-    int drop_errors = 0;    // drops with an edge of that strength unmeasured or the range inside the window
+    int early = 0;          // cycles before CENTRE below full strength
+    int changes = 0;
+    int change_errors = 0;  // changes with an edge of that strength unmeasured, or not the rule's k
     int highest = 0;
     int lowest = 255;
-    logic [3:0] slices_before = 4'b1111;
+    int k_before = 8;
+    bit first_change = 1'b1;
 
     loiva_logic dut (
         .clk            (clk),
@@ -74,7 +77,7 @@ module tb_loiva_strength;
         .preset_dac     (8'(Start)),
         .preset_trim    (7'd0),
         .preset_en      (5'b00001),
-        .preset_slices  (preset_slices),
+        .preset_strength (preset_strength),
         .band           (band),
         .dac            (dac),
         .trim           (trim),
@@ -83,7 +86,8 @@ module tb_loiva_strength;
         .inj_en         (inj_en),
         .samp_en        (samp_en),
         .tspc_en        (tspc_en),
-        .inj_slices     (inj_slices),
+        .inj_s          (inj_s),
+        .strength       (strength),
         .integ          (integ),
         .state          (state),
         .lock           (lock),
@@ -99,37 +103,48 @@ module tb_loiva_strength;
 
     always #8 clk = !clk;
 
-    function automatic int slice_count(input logic [3:0] slices);
-        return int'(slices[0]) + int'(slices[1]) + int'(slices[2]) + int'(slices[3]);
+    // strength from the enables, with inj_s0 counted as one eighth whether or not the injector is on
+    function automatic int eighths(input logic [3:0] enables);
+        return 1 + int'(enables[1]) + 2 * int'(enables[2]) + 4 * int'(enables[3]);
+    endfunction
+
+    // the rule's prediction from R8
+    function automatic int predicted(input int range8, input int top);
+        for (int k = 8; k > 1; k--) if (k * range8 <= 8 * top) return k;
+        return 1;
     endfunction
 
     // the table loop
     int on;
-    assign on   = int'(inj_slices[0]) + int'(inj_slices[1]) + int'(inj_slices[2]) + int'(inj_slices[3]);
+    assign on   = eighths(inj_s);
     assign samp = $signed(trim) < 7'sd5;
-    assign quad = quad_start ^ (on >= 1 && (int'(dac) >= upper[on] || int'(dac) <= lower[on]));
+    assign quad = quad_start ^ (int'(dac) >= upper[on] || int'(dac) <= lower[on]);
 
-    // Before CENTRE every slice is on. A drop comes only after both edges of the strength it
-    // leaves were reached, and only from a range above the window.
+    // Before CENTRE the strength is full. A change comes only after both edges of the strength it
+    // leaves were reached: the first to the rule's k from the range at full strength, each later one
+    // by one eighth from a range above the window.
     always @(negedge clk) begin
-        if (rstn && run && state != Idle && state < Centre && inj_slices != 4'b1111) early_slices++;
-        if (state == Centre && inj_slices == slices_before) begin
+        if (rstn && run && state != Idle && state < Centre && (inj_s[3:1] != 3'd7 || strength != 3'd7)) early++;
+        if (state == Centre && on == k_before) begin
             highest = int'(dac) > highest ? int'(dac) : highest;
             lowest  = int'(dac) < lowest ? int'(dac) : lowest;
         end
-        if (inj_slices != slices_before) begin
+        if (on != k_before) begin
             if (state == Centre && run) begin
-                int n;
-                n = slice_count(slices_before);
-                drops++;
-                if (highest != upper[n] || lowest != lower[n] || upper[n] - lower[n] <= int'(window_top)
-                    || slice_count(inj_slices) != n - 1) begin
-                    drop_errors++;
-                    $display("FAIL drop from %0d slices after codes %0d to %0d, edges %0d and %0d", n, lowest,
-                             highest, lower[n], upper[n]);
+                int range;
+                int wanted;
+                range = upper[k_before] - lower[k_before];
+                wanted = first_change ? predicted(range, int'(window_top)) : k_before - 1;
+                changes++;
+                if (highest != upper[k_before] || lowest != lower[k_before] || on != wanted
+                    || (!first_change && range <= int'(window_top)) || (first_change && k_before != 8)) begin
+                    change_errors++;
+                    $display("FAIL change from %0d to %0d eighths after codes %0d to %0d, edges %0d and %0d, wanted %0d",
+                             k_before, on, lowest, highest, lower[k_before], upper[k_before], wanted);
                 end
+                first_change = 1'b0;
             end
-            slices_before = inj_slices;
+            k_before = on;
             highest = 0;
             lowest  = 255;
         end
@@ -142,27 +157,32 @@ module tb_loiva_strength;
         end
     endtask
 
-    task automatic edges(input int n, input int range);
-        upper[n] = Start + (range + 1) / 2;
-        lower[n] = upper[n] - range;
+    task automatic edges(input int k, input int range);
+        upper[k] = Start + (range + 1) / 2;
+        lower[k] = upper[k] - range;
     endtask
 
-    // a start-up from reset to TRACK with the ranges of four, three, two and one slice
-    task automatic start_up(input string name, input int range4, input int range3, input int range2, input int range1,
-                            input logic [3:0] slices_wanted, input bit narrow_wanted, input int drops_wanted);
+    // a start-up from reset to TRACK with the ranges at k = 1 to 8 eighths
+    task automatic start_up(input string name, input int r1, input int r2, input int r3, input int r4, input int r5,
+                            input int r6, input int r7, input int r8, input int k_wanted, input bit narrow_wanted,
+                            input int changes_wanted);
         int cycles;
-        int n;
-        edges(4, range4);
-        edges(3, range3);
-        edges(2, range2);
-        edges(1, range1);
+        edges(1, r1);
+        edges(2, r2);
+        edges(3, r3);
+        edges(4, r4);
+        edges(5, r5);
+        edges(6, r6);
+        edges(7, r7);
+        edges(8, r8);
         quad_start = !quad_start;
-        drops = 0;
+        changes = 0;
+        first_change = 1'b1;
         highest = 0;
         lowest = 255;
         run = 1'b0;
         #3 rstn = 1'b0;
-        #1 check(inj_slices == 4'b1111, $sformatf("%s: slices %b in reset", name, inj_slices));
+        #1 check(strength == 3'd7 && inj_s[3:1] == 3'd7, $sformatf("%s: strength %0d in reset", name, strength + 1));
         repeat (2) @(posedge clk);
         #3 rstn = 1'b1;
         @(negedge clk) run = 1'b1;
@@ -172,48 +192,54 @@ module tb_loiva_strength;
             cycles++;
         end
         @(negedge clk);
-        n = slice_count(slices_wanted);
         check(state == Track, $sformatf("%s: state %0d after %0d cycles", name, state, cycles));
-        check(inj_slices == slices_wanted, $sformatf("%s: slices %b, not %b", name, inj_slices, slices_wanted));
+        check(on == k_wanted && int'(strength) + 1 == k_wanted,
+              $sformatf("%s: strength %0d (enables %b), not %0d", name, int'(strength) + 1, inj_s, k_wanted));
+        check(inj_s[0] == inj_en, $sformatf("%s: inj_s0 %0d with inj_en %0d", name, inj_s[0], inj_en));
         check(narrow == narrow_wanted, $sformatf("%s: narrow %0d", name, narrow));
-        check(drops == drops_wanted, $sformatf("%s: %0d drops, not %0d", name, drops, drops_wanted));
+        check(changes == changes_wanted, $sformatf("%s: %0d changes, not %0d", name, changes, changes_wanted));
         check(!fail && !lol, $sformatf("%s: fail %0d lol %0d", name, fail, lol));
         // the midpoint of the last edges, dithered by its half code
-        check(int'(dac) == (upper[n] + lower[n]) / 2 || int'(dac) == (upper[n] + lower[n]) / 2 + 1,
-              $sformatf("%s: dac %0d, edges %0d and %0d", name, dac, lower[n], upper[n]));
-        $display("%s: ranges %0d %0d %0d %0d, window %0d to %0d: slices %b narrow %0d drops %0d dac %0d", name, range4,
-                 range3, range2, range1, window_bottom, window_top, inj_slices, narrow, drops, dac);
+        check(int'(dac) == (upper[on] + lower[on]) / 2 || int'(dac) == (upper[on] + lower[on]) / 2 + 1,
+              $sformatf("%s: dac %0d, edges %0d and %0d", name, dac, lower[on], upper[on]));
+        $display("%s: range %0d at full strength, window %0d to %0d: strength %0d/8 narrow %0d changes %0d dac %0d",
+                 name, r8, window_bottom, window_top, on, narrow, changes, dac);
     endtask
 
     initial begin
         int cycles;
 
-        // the window's edges: a range equal to the top or the bottom stays
-        start_up("at_top", 24, 18, 12, 6, 4'b1111, 1'b0, 0);
-        start_up("above_top", 25, 19, 12, 6, 4'b0111, 1'b0, 1);
-        start_up("at_bottom", 16, 12, 8, 4, 4'b1111, 1'b0, 0);
-        start_up("below_bottom", 15, 11, 8, 4, 4'b1111, 1'b1, 0);
+        // ranges at k = 1 .. 8; the window's edges at full strength: a range equal to the top or the bottom stays
+        start_up("at_top", 3, 6, 9, 12, 15, 18, 21, 24, 8, 1'b0, 0);
+        start_up("at_bottom", 2, 4, 6, 8, 10, 12, 14, 16, 8, 1'b0, 0);
+        start_up("below_bottom", 2, 4, 6, 8, 9, 11, 13, 15, 8, 1'b1, 0);
 
-        // drops one slice at a time until the range falls inside
-        start_up("two_drops", 40, 30, 20, 10, 4'b0011, 1'b0, 2);
+        // 25 predicts 7 (175 <= 192); a range equal to the top at 7 stays
+        start_up("above_top", 3, 6, 9, 12, 15, 18, 24, 25, 7, 1'b0, 1);
 
-        // slice 0 stays on however wide the range
-        start_up("floor", 60, 50, 40, 30, 4'b0001, 1'b0, 3);
+        // 48 predicts exactly 4 (192 = 8 x 24)
+        start_up("predict_exact", 12, 24, 36, 24, 60, 72, 84, 48, 4, 1'b0, 1);
 
-        // a drop that lands below the window is kept and is not a full-strength flag
-        start_up("drop_below", 30, 12, 8, 4, 4'b0111, 1'b0, 1);
+        // 40 predicts 4, whose range 26 is above the top, so 3 with 20
+        start_up("predict_then_step", 7, 14, 20, 26, 25, 30, 35, 40, 3, 1'b0, 2);
+
+        // 250 predicts below one eighth, so 1, which stays however wide
+        start_up("floor", 31, 62, 93, 124, 155, 186, 217, 250, 1, 1'b0, 1);
+
+        // a prediction that lands below the window is kept and is not a full-strength flag
+        start_up("predict_below", 2, 4, 6, 8, 10, 12, 26, 30, 6, 1'b0, 1);
 
         // the window as set: 30 to 40 keeps 28 and flags it, and keeps 36
         window_top    = 8'd40;
         window_bottom = 8'd30;
-        start_up("wide_window_below", 28, 21, 14, 7, 4'b1111, 1'b1, 0);
-        start_up("wide_window_inside", 36, 27, 18, 9, 4'b1111, 1'b0, 0);
+        start_up("wide_window_below", 4, 7, 11, 14, 18, 21, 25, 28, 8, 1'b1, 0);
+        start_up("wide_window_inside", 5, 9, 14, 18, 23, 27, 32, 36, 8, 1'b0, 0);
         window_top    = 8'd24;
         window_bottom = 8'd16;
 
-        // loss of lock searches the band again with every slice on
-        start_up("before_slip", 40, 30, 20, 10, 4'b0011, 1'b0, 2);
-        edges(2, 0);
+        // loss of lock searches the band again at full strength
+        start_up("before_slip", 7, 14, 20, 26, 25, 30, 35, 40, 3, 1'b0, 2);
+        edges(3, 0);
         cycles = 0;
         while (state != Band && cycles < 1000) begin
             @(posedge clk);
@@ -221,24 +247,24 @@ module tb_loiva_strength;
         end
         @(negedge clk);
         check(state == Band && lol, $sformatf("slip: state %0d lol %0d", state, lol));
-        check(inj_slices == 4'b1111, $sformatf("slip: slices %b in BAND", inj_slices));
-        $display("slip: BAND with slices %b", inj_slices);
+        check(strength == 3'd7 && inj_s[3:1] == 3'd7, $sformatf("slip: strength %0d in BAND", int'(strength) + 1));
+        $display("slip: BAND at strength %0d/8", int'(strength) + 1);
 
-        // with run low the forced count drives the slices, and a new run starts with all four
+        // with run low the forced strength drives the enables, and a new run starts at full strength
         @(negedge clk) run = 1'b0;
-        for (int count = 0; count < 4; count++) begin
-            preset_slices = 2'(count);
+        for (int k = 1; k <= 8; k++) begin
+            preset_strength = 3'(k - 1);
             @(negedge clk);
-            check(inj_slices == 4'((16'd2 << count) - 16'd1), $sformatf("forced %0d: slices %b", count + 1, inj_slices));
+            check(inj_s == {3'(k - 1), inj_en} && eighths(inj_s) == k, $sformatf("forced %0d: enables %b", k, inj_s));
         end
-        preset_slices = 2'd0;
+        preset_strength = 3'd0;
         @(negedge clk) run = 1'b1;
         repeat (3) @(negedge clk);
-        check(state != Idle && inj_slices == 4'b1111, $sformatf("run: state %0d slices %b", state, inj_slices));
-        $display("forced counts drive the slices with run low");
+        check(state != Idle && strength == 3'd7, $sformatf("run: state %0d strength %0d", state, int'(strength) + 1));
+        $display("forced strengths drive the enables with run low");
 
-        check(early_slices == 0, $sformatf("%0d cycles before CENTRE with a slice off", early_slices));
-        check(drop_errors == 0, $sformatf("%0d drops out of turn", drop_errors));
+        check(early == 0, $sformatf("%0d cycles before CENTRE below full strength", early));
+        check(change_errors == 0, $sformatf("%0d changes out of turn", change_errors));
         if (failures == 0) $display("PASS tb_loiva_strength");
         else $fatal(1, "FAIL tb_loiva_strength: %0d checks", failures);
         $finish;
