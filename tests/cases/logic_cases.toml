@@ -37,7 +37,8 @@ settled_us = 16.0            # lock held over this much of the run's end, where 
 
 # band-search residuals at both ends of the lock range
 # At 0.73 MHz a code 6 MHz each way spans 16.4 codes, inside the strength window of 16 to 24, and
-# 14 MHz spans 38.4, so the trim predicts 5 eighths (5 x 38 <= 8 x 24), which leave about 24.
+# 14 MHz spans 38.4, whose edges the sweep finds 39 codes apart (as in tb_loiva_sequence's loop), so the
+# trim predicts 4 eighths (4 x 39 <= 8 x 24 < 5 x 39), which leave about 19 codes.
 [[case]]
 name = "residual_fl6_plus1"
 expect = "lock"
@@ -64,7 +65,7 @@ expect = "lock"
 start = "preset"
 lock_range_mhz = 14.0
 residual_mhz = 2.0
-eighths = 5
+eighths = 4
 narrow = false
 stop_us = 290.0
 
@@ -74,7 +75,7 @@ expect = "lock"
 start = "preset"
 lock_range_mhz = 14.0
 residual_mhz = -1.0
-eighths = 5
+eighths = 4
 narrow = false
 stop_us = 290.0
 

@@ -162,8 +162,8 @@ module tb_loiva_sequence;
         real ratio;
 
         // residuals after the TSPC dividers switch off, at both lock ranges
-        // The strength trim keeps full strength at 6 MHz (at least 16 codes). At 14 MHz the edges lie 39 to
-        // 40 codes apart, so it predicts 4 eighths (4 x 40 <= 8 x 24 < 5 x 39) and keeps them (about 20 codes).
+        // The strength trim keeps full strength at 6 MHz (at least 16 codes). At 14 MHz (38.4 codes) the edges
+        // lie 39 codes apart, so it predicts 4 eighths (4 x 39 <= 8 x 24 < 5 x 39) and keeps them (about 19 codes).
         start_up("fl6_plus1", 6.0e6, 1.0e6, 0.3, locked, first_quad);
         check(strength == 3'd7 && !narrow && changes == 0, "fl6_plus1: strength or narrow");
         start_up("fl6_minus2", 6.0e6, -2.0e6, 0.3, locked, quad_level);

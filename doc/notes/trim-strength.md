@@ -1,17 +1,20 @@
-# Injection-strength trim in CENTRE
+# Injection-strength trim in CENTRE, in eighths
 
-The injector is four equal slices, and the logic drives their enables inj_slices[3:0] as a thermometer from slice 0, which is on whenever inj_en is. All four are on at reset, while RUN is low with the reset FORCE.SLICES, and in BIAS, TRIM, BAND (also after a loss of lock) and INJECT. In CENTRE, once both lock edges are found, rtl/loiva_sequencer.sv takes the lock range as the upper edge code minus the lower edge code. While it is above window_top and slice 1 is on, the highest slice that is on drops, and both edges are found again from the midpoint of the last two, after a settle of step_cycles at that code. Then the code is centred as before. A range below window_bottom with all four slices on is kept and raises narrow (STATUS.NARROW), which is not a failure. A drop that lands below the window is kept without the flag. The window is 16 to 24 codes at reset (WINDOW), about 12 to 18 MHz at 0.76 MHz a code at tt. The register fields are in doc/registers.md.
+The injector's strength k is counted in eighths of the full injector, 1 to 8. It has four enables, inj_s0 to inj_s3, with weights of 1, 1, 2 and 4 eighths. rtl/loiva_logic.sv drives inj_s0 with inj_en and {inj_s3, inj_s2, inj_s1} with k − 1. k is 8 at reset, while RUN is low with the reset FORCE.STRENGTH, and in BIAS, TRIM, BAND (also after a loss of lock) and INJECT.
 
-Each re-measurement is one more pair of sweeps, about 2 µs a code at the reset step_cycles. On the behavioural model (benches/logic.py, read from the state wave of each case), CENTRE took 59 µs with no drop (strength_below_window, 5 MHz each way), 133 µs with one drop (strength_above_window, 10 MHz) and 214 µs with two (residual_fl14_plus2, 14 MHz).
+In CENTRE, once both lock edges are found at k = 8, rtl/loiva_sequencer.sv takes R8, the upper edge code minus the lower edge code, and predicts k as the largest k from 1 to 8 with k × R8 ≤ 8 × window_top. The prediction (CentrePredict) starts from 8 × R8 and k = 8, and each cycle either stops, where the product fits or k is 1, or takes R8 off the product and one off k: at most seven cycles of an 11-bit subtract and compare, no divider and no multiplier. If k is below 8, the sequencer sets it, settles for step_cycles at the midpoint of the last two edges and finds both edges again from there. While that range is above window_top and k is above 1, k falls by one eighth and both edges are found again. The last k stays, and the code is centred as before. A range below window_bottom at k = 8 is kept and raises narrow (STATUS.NARROW), which is not a failure; a range below the window at a lower k is kept without the flag. The window is 16 to 24 codes at reset (WINDOW), about 12 to 18 MHz at 0.76 MHz a code at tt. The registers are in doc/registers.md: FORCE.STRENGTH (k − 1, forced while RUN is low), the read-only STRENGTH (k − 1) and WINDOW. firmware/bringup.c reports the strength in eighths (eighths=k) and the narrow flag on lock.
+
+The earlier cut (commit 07460c2) had four equal slices as a thermometer and dropped one slice a time from full strength. With the prediction, a start-up measures two pairs of edges in most cases, however far the range lies above the window.
 
 ## d_cosim wrappers
 
-rtl/loiva_cosim.sv, the preset wrapper of the whole transistor deck, leaves the slices to the deck: both of its vectors are full or nearly so (30 input bits, 32 output bits), so the wrapper holds the forced count at four and keeps inj_slices inside, and a transistor deck ties the slice enables as presets beside the injector. loiva.model.Preset takes the count as slices (4 by default) for the same reason.
+rtl/loiva_cosim.sv, the preset wrapper of the whole transistor deck, holds the forced strength at 8 and keeps inj_s inside, since both of its vectors are full; a transistor deck ties the strength enables as presets beside the injector, and loiva.model.Preset takes the strength k (8 by default).
 
-rtl/loiva_cosim_sequence.sv and rtl/loiva_cosim_bringup.sv need the slice count on their output vector, which was full. Bits 1:0 now carry the slices on minus one, and bit 5 carries narrow. fail (state 7), steady and lol_cause no longer leave the wrappers: no model deck read steady or lol_cause, and loiva/model.py now forms its fail level from the state. The wrapper takes the window as the parameters WindowTop and WindowBottom (24 and 16).
+rtl/loiva_cosim_sequence.sv and rtl/loiva_cosim_bringup.sv give k − 1 on a second output vector of three bits, strength, since the 32-bit vector was full and the shim writes each bit with a 32-bit shift. The shim takes the ports in the order of Verilator's header, where the 3-bit port comes first (build/cosim/loiva_cosim_sequence.build/_obj_dir/outputs.h: `VL_DATA(8,strength,2,0)` before `VL_DATA(,outputs,31,0)`), so a d_cosim instance lists strength's three nodes, top bit first, then the 32 bits. Bits 1:0 of the 32-bit vector, which carried the slice count, are low.
 
 | Output vector | Bits |
 |---|---|
+| strength, k − 1 | 2:0 of the first vector |
 | band | 31:28 |
 | dac | 27:20 |
 | trim | 19:13 |
@@ -19,34 +22,22 @@ rtl/loiva_cosim_sequence.sv and rtl/loiva_cosim_bringup.sv need the slice count 
 | lock, lol | 7:6 |
 | narrow | 5 |
 | state | 4:2 |
-| slices on, minus one | 1:0 |
+| unused, low | 1:0 |
 
 ## Model
 
-model/loiva_adler.va has a strength terminal, the share of the slices that is on. It scales the pull, so the lock range scales with it exactly, and scales the rate factor's excess over 1, which is right to first order in the map's slope. The deck sets strength from the sequencer's slice count or from Preset.slices. tests/test_model.py checks that two slices at a quarter of the full range lock at the phase where four slices lock at half of it (0.5 asin 0.5 within 2 mrad), and that two slices at 0.6 of the full range slip while four hold. Parameters.lock_range(slices) gives the range with that many slices on.
+model/loiva_adler.va's strength terminal is k / 8. It scales the pull, so the lock range scales with it exactly, and the rate factor's excess over 1, which is right to first order in the map's slope. The deck decodes k from the wrapper's three nodes (node eighths) or sets it from Preset.strength, and Parameters.lock_range(k) gives the range at k. tests/test_model.py checks the range at k = 8, 4, 2 and 1 (7.958 MHz each way at full strength for its 0.2 rad map), that k = 4 at a quarter of the full range and k = 2 at an eighth of it both lock at 0.5 asin 0.5 within 2 mrad, that 0.3 of the full range slips at k = 2 (1.2 times its range) and holds at 0.5 asin 0.6 at k = 4, and that k of 0, 9, −1, 2.0, True and None fail.
 
 ## Re-measuring adds slips in CENTRE
 
-What failed: tests/rtl/tb_loiva_sequence.sv, with the trim in, reported 8 slips in the 14 MHz start-ups against its limit of 2.
-
-Cause: each edge is a slip, and each dropped slice adds a pair of edges. The 14 MHz start-ups drop two slices.
-
-Fix (test): the limit is 2 and 3 more for each dropped slice, which the 14 MHz start-ups meet with 8.
-
-## A 4 MHz range did not lock in the discrete-time loop
-
-What failed: a start-up at 4 MHz each way (11 codes, below the window), placed after the 14 MHz start-ups in tb_loiva_sequence, reached TRACK but not lock within 20,000 cycles. The same start-up run first locked.
-
-Cause: at that range the bang-bang loop's windows of e sat at an imbalance of 8 to 20 against the limit of 16, so a run of 16 good windows depends on where the limit cycle starts. This is the lock detector at a range well below any corner's (6 MHz each way at ss is the least), not the trim.
-
-Fix (test): the narrow start-up runs at 5 MHz each way (14 codes), which locks. The logic bench's dac_end_in_track case still locks at 4 MHz on the behavioural model.
+Each edge is a slip, and each new strength adds a pair of edges. tests/rtl/tb_loiva_sequence.sv allows 2 slips and 4 more for each strength change (two at each edge). Its 14 MHz start-ups measure R8 = 39, predict 4 eighths and take 6 slips.
 
 ## Verification
 
 | Test | What it checks |
 |---|---|
-| tests/rtl/tb_loiva_strength.sv | a table loop that measures exactly the range given for each slice count: ranges equal to the top and the bottom kept, one above the top dropping one slice, two drops, slice 0 never dropped, a drop landing below the window kept without the flag, the flag below the bottom at full strength, a set window, each drop only after both edges of that strength and from a range above the top, every slice on before CENTRE and again in BAND after a slip, the forced count with RUN low |
-| tests/test_rtl.py | the test above and six changed copies of the sequencer it must fail (≥ for >, no slice-0 guard, ≤ for <, the flag at any strength, no reset of the slices on a loss of lock, two slices dropped at once) |
-| tests/rtl/tb_loiva_sequence.sv | the discrete-time loop scales its lock range with the slices: four slices kept at 6 MHz, two left at 14 MHz, narrow set at 5 MHz with lock |
-| tests/rtl/tb_loiva_apb.sv, tb_loiva_reset.sv, tb_loiva_logic.sv | WINDOW, FORCE.SLICES, SLICES and STATUS.NARROW; no unknown inj_slices or narrow in or after reset; forced counts 1 to 4 |
-| benches/logic.py | strength_above_window (10 MHz, three slices), strength_inside_window (7 MHz, four), strength_below_window (5 MHz, four, narrow, locked); every lock case also checks every slice on before CENTRE and reads its centring against the range of the slices left |
+| tests/rtl/tb_loiva_strength.sv | a table loop that measures exactly the range given for each k: ranges equal to the top and the bottom kept at k = 8, 15 flagged narrow; R8 = 25 predicting 7 and a range equal to the top kept there; R8 = 48 predicting exactly 4; R8 = 40 predicting 4, whose range 26 steps to 3; R8 = 250 predicting below one eighth, so 1, kept however wide; a prediction landing below the window kept without the flag; a set window of 30 to 40; each change only after both edges of the strength it leaves, the first to the rule's k from k = 8 and each later one by one eighth from a range above the top; full strength before CENTRE and again in BAND after a slip; the forced strengths 1 to 8 with RUN low and inj_s0 = inj_en |
+| tests/test_rtl.py | the test above and eight changed copies of the sequencer it must fail: no prediction, < for ≤ in the prediction, ≥ for > in the step, no floor at k = 1 in the prediction and in the step, the flag at the bottom itself, no return to full strength on a loss of lock, and R8 taken as four times the range |
+| tests/rtl/tb_loiva_sequence.sv | the discrete-time loop scales its lock range with k / 8: full strength kept at 6 MHz each way (R8 = 18), 4 eighths at 14 MHz (R8 = 39), narrow set with lock at 5 and 4 MHz (R8 = 14 and 11) |
+| tests/rtl/tb_loiva_apb.sv, tb_loiva_reset.sv, tb_loiva_logic.sv | WINDOW, FORCE.STRENGTH, STRENGTH and STATUS.NARROW; no unknown inj_s or narrow in or after reset; forced strengths 1 to 8 |
+| benches/logic.py | strength_above_window (11 MHz, R8 about 30, 6 eighths), strength_inside_window (7 MHz, 8), strength_below_window (5 MHz, 8, narrow, locked); every lock case also checks full strength before CENTRE and reads its centring against the range at the k left |
