@@ -17,7 +17,7 @@ The sequencer in rtl/loiva_sequencer.sv brings the oscillator from reset to trac
 
 In BAND the target count is the window itself, since div62 runs at clk62's rate exactly when the oscillator is at 24 × fref. A higher band lowers the frequency and a higher code raises it. The bank search gives the highest band that is still fast at code 128. The band above it is counted too, and the one of the two whose count at code 128 lies nearer the target is searched first, since its code lies nearer mid-span. The DAC search keeps the best code it counts. When that code leaves more than band_tolerance counts, the other band is searched as well and the better of the two is kept.
 
-CENTRE dwells step_cycles at the start code, then steps the code up one LSB each step_cycles until quad differs from its value at the start code. That code is the upper lock edge. The code returns to the start, quad is taken again once the loop has relocked, possibly at the other lock point, and the code steps down to the lower edge in the same way. A change of samp is never an edge. The midpoint keeps its half code, which the sigma-delta dithers, and after 16 windows with no quad flip the trim search runs again in lock, which nulls the sampler offset and the residual hold-instant skew together.
+CENTRE dwells step_cycles at the start code, then steps the code up one LSB each step_cycles until quad differs from its value at the start code. That code is the upper lock edge. The code returns to the start, quad is taken again once the loop has relocked, possibly at the other lock point, and the code steps down to the lower edge in the same way. A change of samp is never an edge. The midpoint keeps its half code, which the sigma-delta dithers, and after lock_windows windows with no quad flip (4 of 255 decisions at reset) the trim search runs again in lock, which nulls the sampler offset and the residual hold-instant skew together.
 
 ## Detectors
 
@@ -46,7 +46,7 @@ rtl/loiva_lock_detect.sv counts windows of lock_samples decisions. A window is g
 | tests/rtl/tb_loiva_sigma_delta.sv | mean code against the fraction, saturation | Icarus, pytest |
 | tests/rtl/tb_loiva_edge_counter.sv | counts at div62 rates of 0.96 to 1.04 × clk62 within one count, one Gray bit an edge, a stopped divider | Icarus, pytest |
 | tests/rtl/tb_loiva_trim_search.sv | trim within one code of the null, with noise, end codes flagged | Icarus, pytest |
-| tests/rtl/tb_loiva_lock_detect.sv | lock at 16 windows, balance limits 24 to 40 of 64, slip, lock kept through unbalanced windows, DAC end hold | Icarus, pytest |
+| tests/rtl/tb_loiva_lock_detect.sv | lock at 16 windows, balance limits 24 to 40 of 64, slip, lock kept through unbalanced windows, DAC end hold; with the reset lengths, balance limits 96 to 159 of 255, limit cycles of 8 to 128 decisions locked, a drifting phase never (doc/notes/lock-detect-window.md) | Icarus, pytest |
 | tests/rtl/tb_loiva_sequence.sv | eight start-ups on a discrete-time loop in SystemVerilog at the design lengths: residuals of ±1 and ±2 MHz at fL of 6 and 14 MHz, the other lock point, slip and relock, a drift to the DAC end, a DAC end in CENTRE, a reference 4 % high | Icarus, pytest, about 100 s |
 | tests/rtl/tb_loiva_reset.sv | no output unknown in or after reset with unknown or random pins | Icarus, pytest and the `logic` bench |
 | benches/logic.py | the reset test and ten cases on the behavioural model (tests/cases/logic_cases.toml) | `logic` bench, about 2 CPU minutes |
