@@ -120,6 +120,9 @@ module loiva_sequencer (
     logic [10:0]        product;       // k x R8 for the trial k
     logic [10:0]        limit;         // 8 x window_top
     logic               fits;
+    logic signed [11:0] shift_product; // k x (midpoint - start code) for the trial k
+    logic signed [8:0]  shift;         // midpoint - start code
+    logic [7:0]         restart_code;  // start code + k / 8 of the way to the midpoint
 
     // count against the window, which is the count at exactly 24 x fref
     assign difference  = $signed({1'b0, count_value}) - $signed({3'b0, count_window});
@@ -143,6 +146,11 @@ module loiva_sequencer (
     // prediction: the largest k in 1 to 8 with k x R8 <= 8 x window_top, from k = 8 down, one a cycle
     assign limit = {window_top, 3'b000};
     assign fits  = product <= limit || trial == 3'd0;
+
+    // The range at k shrinks toward the free-running zero, near the start code, so on a lopsided range the
+    // midpoint at k = 8 can lie outside it; the predicted k is measured from k / 8 of the way there.
+    assign shift        = $signed({1'b0, middle_code}) - $signed({1'b0, start_code});
+    assign restart_code = 8'($signed({1'b0, start_code}) + 9'(shift_product >>> 3));
 
     assign fail         = state == Fail;
     assign search_error = best_error;
@@ -190,6 +198,7 @@ module loiva_sequencer (
             range_full     <= '0;
             trial          <= 3'd7;
             product        <= '0;
+            shift_product  <= '0;
         end else begin
             count_start <= 1'b0;
             trim_start  <= 1'b0;
@@ -384,6 +393,7 @@ module loiva_sequencer (
                                             range_full   <= lock_range;
                                             trial        <= 3'd7;
                                             product      <= {lock_range, 3'b000};
+                                            shift_product <= 12'(shift) <<< 3;
                                         end else if (centre_down && too_wide) begin
                                             strength     <= strength - 3'd1;
                                             centre_phase <= CentreSettle;
@@ -416,7 +426,8 @@ module loiva_sequencer (
                                     end
                                 end
 
-                                // k from R8, then the midpoint at k = 8 or both edges again at the new k
+                                // k from R8, then the midpoint at k = 8 or both edges again at the new k from
+                                // k / 8 of the way from the start code to the midpoint
                                 CentrePredict: begin
                                     if (fits && trial == 3'd7) begin
                                         centre_phase <= CentreMiddle;
@@ -427,12 +438,13 @@ module loiva_sequencer (
                                         strength     <= trial;
                                         centre_phase <= CentreSettle;
                                         centre_down  <= 1'b0;
-                                        start_code   <= middle_code;
-                                        code         <= middle_code;
+                                        start_code   <= restart_code;
+                                        code         <= restart_code;
                                         timer        <= {4'd0, step_cycles};
                                     end else begin
-                                        trial   <= trial - 3'd1;
-                                        product <= product - {3'b000, range_full};
+                                        trial         <= trial - 3'd1;
+                                        product       <= product - {3'b000, range_full};
+                                        shift_product <= shift_product - 12'(shift);
                                     end
                                 end
 

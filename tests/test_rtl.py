@@ -143,6 +143,9 @@ def test_quarter_for_half_fails(tmp_path):
     # the flag at the bottom itself, and full strength kept after a loss of lock
     ("narrow       <= lock_range < window_bottom;", "narrow       <= lock_range <= window_bottom;"),
     ("                            strength      <= 3'd7;\n", ""),
+    # the predicted k measured again from the midpoint at k = 8, outside a lopsided range
+    ("assign restart_code = 8'($signed({1'b0, start_code}) + 9'(shift_product >>> 3));",
+     "assign restart_code = middle_code;"),
     # R8 taken as four times the range in place of eight
     ("product      <= {lock_range, 3'b000};", "product      <= {1'b0, lock_range, 2'b00};"),
 ])
@@ -164,11 +167,11 @@ def test_yosys_synthesis():
     latches = re.findall(r"^\s+(\d+)\s+\$_DLATCH\w*", stat, re.M)
     print(f"  yosys: {flops} flip-flops")
     assert not latches, "latches inferred"
-    # sequencer 183 (3 of them the fail cause, 3 the strength k - 1, 1 the narrow-range flag, 23 the strength
-    # prediction: R8, the trial k, its product and the predicted flag, and 1 a CENTRE phase bit that its phase
-    # code uses), edge counter 145, trim search 47, detectors 44, integrator 19, sigma-delta 19, decisions 2,
-    # load delay 2
-    assert flops == 461
+    # sequencer 194 (3 of them the fail cause, 3 the strength k - 1, 1 the narrow-range flag, 34 the strength
+    # prediction: R8, the trial k, its product, the restart point's product and the predicted flag, and 1 a
+    # CENTRE phase bit that its phase code uses), edge counter 145, trim search 47, detectors 44, integrator 19,
+    # sigma-delta 19, decisions 2, load delay 2
+    assert flops == 472
 
 
 def test_cosim_wrapper_lint():
@@ -290,6 +293,6 @@ def test_control_synthesis():
     latches = re.findall(r"^\s+(\d+)\s+\$_DLATCH\w*", stat, re.M)
     print(f"  yosys: {flops} flip-flops")
     assert not latches, "latches inferred"
-    # logic 461, control and lengths 191 (16 of them the strength window and 3 the forced strength),
+    # logic 472, control and lengths 191 (16 of them the strength window and 3 the forced strength),
     # held fraction and count 13
-    assert flops == 665
+    assert flops == 676

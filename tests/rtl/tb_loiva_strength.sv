@@ -162,11 +162,10 @@ module tb_loiva_strength;
         lower[k] = upper[k] - range;
     endtask
 
-    // a start-up from reset to TRACK with the ranges at k = 1 to 8 eighths
+    // a start-up from reset to TRACK with the ranges at k = 1 to 8 eighths, each centred on the start code
     task automatic start_up(input string name, input int r1, input int r2, input int r3, input int r4, input int r5,
                             input int r6, input int r7, input int r8, input int k_wanted, input bit narrow_wanted,
                             input int changes_wanted);
-        int cycles;
         edges(1, r1);
         edges(2, r2);
         edges(3, r3);
@@ -175,6 +174,22 @@ module tb_loiva_strength;
         edges(6, r6);
         edges(7, r7);
         edges(8, r8);
+        run_start_up(name, k_wanted, narrow_wanted, changes_wanted);
+    endtask
+
+    // a start-up on a lopsided range, up and down at k = 8 from the start code, each scaled by k / 8
+    task automatic start_up_lopsided(input string name, input int up, input int down, input int k_wanted,
+                                     input int changes_wanted);
+        for (int k = 1; k <= 8; k++) begin
+            upper[k] = Start + k * up / 8;
+            lower[k] = Start - k * down / 8;
+        end
+        run_start_up(name, k_wanted, 1'b0, changes_wanted);
+    endtask
+
+    task automatic run_start_up(input string name, input int k_wanted, input bit narrow_wanted,
+                                input int changes_wanted);
+        int cycles;
         quad_start = !quad_start;
         changes = 0;
         first_change = 1'b1;
@@ -203,7 +218,7 @@ module tb_loiva_strength;
         check(int'(dac) == (upper[on] + lower[on]) / 2 || int'(dac) == (upper[on] + lower[on]) / 2 + 1,
               $sformatf("%s: dac %0d, edges %0d and %0d", name, dac, lower[on], upper[on]));
         $display("%s: range %0d at full strength, window %0d to %0d: strength %0d/8 narrow %0d changes %0d dac %0d",
-                 name, r8, window_bottom, window_top, on, narrow, changes, dac);
+                 name, upper[8] - lower[8], window_bottom, window_top, on, narrow, changes, dac);
     endtask
 
     initial begin
@@ -228,6 +243,13 @@ module tb_loiva_strength;
 
         // a prediction that lands below the window is kept and is not a full-strength flag
         start_up("predict_below", 2, 4, 6, 8, 10, 12, 26, 30, 6, 1'b0, 1);
+
+        // A lopsided range, 56 codes up and 8 down at k = 8 (R8 = 64), predicts 3. Its edges at k = 3 lie at
+        // 125 and 149, and the midpoint at k = 8, 152, lies outside them, so the edges are found again from 3 / 8
+        // of the way from the start code to the midpoint, 137.
+        start_up_lopsided("lopsided_up", 56, 8, 3, 1);
+        // and the same downward: edges at 107 and 131, midpoint 104, edges found again from 119
+        start_up_lopsided("lopsided_down", 8, 56, 3, 1);
 
         // the window as set: 30 to 40 keeps 28 and flags it, and keeps 36
         window_top    = 8'd40;
