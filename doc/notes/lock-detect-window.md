@@ -34,4 +34,6 @@ The detector still refuses a loop that is not locked: any quad flip resets the c
 | tests/rtl/tb_loiva_lock_detect.sv | a 44-decision limit cycle does not lock with 64, 16, 16 and locks with the reset lengths; every limit cycle of 8 to 128 decisions locks; a drifting phase with a beat of 20 to 100,000 decisions never locks in 20,000 cycles; 128, 159 and 96 ones of 255 lock and 160, 95 and 255 do not; the tests of 64, 16, 16 as before |
 | tests/rtl/tb_loiva_sequence.sv | a start-up at 4 MHz each way (11 codes, flagged narrow) locks, which did not with windows of 64 (doc/notes/trim-strength.md of 07460c2) |
 
-The model bench's runs with the trim in eighths and these lengths are in doc/notes/trim-strength.md.
+## The model at the trimmed strength
+
+With the trim in eighths and these lengths the cold ramp at −40 °C at tt locks at 5 eighths (build/run_trim2_model_tt), and every cold start and drift ramp locks at all three corners (doc/notes/trim-strength.md). The smallest strength any corner leaves is 2 eighths, at ff. Its rising ramp's deck, run again to 2.2 ms with the decisions saved (build/run_trim2_lockdet/ramp_rising_ff.sp, cycles_ff.txt), enters TRACK at 1510.4 µs and locks at 1515.7 µs, the windows having counted from the lock wait in CENTRE. There the ramp moves the code from lock on, so e holds 43.6 % ones, in runs of 4 decisions at the median and up to 100; of 169 windows of 255 in TRACK, 5 lie above 64, and of 673 windows of 64, 49 lie above 16. Lock, once set, drops only on a slip, and none came.

@@ -2,7 +2,7 @@
 
 The injector's strength k is counted in eighths of the full injector, 1 to 8. It has four enables, inj_s0 to inj_s3, with weights of 1, 1, 2 and 4 eighths. rtl/loiva_logic.sv drives inj_s0 with inj_en and {inj_s3, inj_s2, inj_s1} with k − 1. k is 8 at reset, while RUN is low with the reset FORCE.STRENGTH, and in BIAS, TRIM, BAND (also after a loss of lock) and INJECT.
 
-In CENTRE, once both lock edges are found at k = 8, rtl/loiva_sequencer.sv takes R8, the upper edge code minus the lower edge code, and predicts k as the largest k from 1 to 8 with k × R8 ≤ 8 × window_top. The prediction (CentrePredict) starts from 8 × R8 and k = 8, and each cycle either stops, where the product fits or k is 1, or takes R8 off the product and one off k: at most seven cycles of an 11-bit subtract and compare, no divider and no multiplier. If k is below 8, the sequencer sets it, settles for step_cycles at the midpoint of the last two edges and finds both edges again from there. While that range is above window_top and k is above 1, k falls by one eighth and both edges are found again. The last k stays, and the code is centred as before. A range below window_bottom at k = 8 is kept and raises narrow (STATUS.NARROW), which is not a failure; a range below the window at a lower k is kept without the flag. The window is 16 to 24 codes at reset (WINDOW), about 12 to 18 MHz at 0.76 MHz a code at tt. The registers are in doc/registers.md: FORCE.STRENGTH (k − 1, forced while RUN is low), the read-only STRENGTH (k − 1) and WINDOW. firmware/bringup.c reports the strength in eighths (eighths=k) and the narrow flag on lock.
+In CENTRE, once both lock edges are found at k = 8, rtl/loiva_sequencer.sv takes R8, the upper edge code minus the lower edge code, and predicts k as the largest k from 1 to 8 with k × R8 ≤ 8 × window_top. The prediction (CentrePredict) starts from 8 × R8 and k = 8, and each cycle either stops, where the product fits or k is 1, or takes R8 off the product and one off k: at most seven cycles of an 11-bit subtract and compare, no divider and no multiplier. If k is below 8, the sequencer sets it, settles for step_cycles at the restart code, k / 8 of the way from CENTRE's start code to the midpoint of the last two edges, and finds both edges again from there (the section on lopsided ranges below gives why not from the midpoint itself). While that range is above window_top and k is above 1, k falls by one eighth and both edges are found again. The last k stays, and the code is centred as before. A range below window_bottom at k = 8 is kept and raises narrow (STATUS.NARROW), which is not a failure; a range below the window at a lower k is kept without the flag. The window is 16 to 24 codes at reset (WINDOW), about 12 to 18 MHz at 0.76 MHz a code at tt. The registers are in doc/registers.md: FORCE.STRENGTH (k − 1, forced while RUN is low), the read-only STRENGTH (k − 1) and WINDOW. firmware/bringup.c reports the strength in eighths (eighths=k) and the narrow flag on lock.
 
 The earlier cut (commit 07460c2) had four equal slices as a thermometer and dropped one slice a time from full strength. With the prediction, a start-up measures two pairs of edges in most cases, however far the range lies above the window.
 
@@ -28,16 +28,42 @@ rtl/loiva_cosim_sequence.sv and rtl/loiva_cosim_bringup.sv give k − 1 on a sec
 
 model/loiva_adler.va's strength terminal is k / 8. It scales the pull, so the lock range scales with it exactly, and the rate factor's excess over 1, which is right to first order in the map's slope. The deck decodes k from the wrapper's three nodes (node eighths) or sets it from Preset.strength, and Parameters.lock_range(k) gives the range at k. tests/test_model.py checks the range at k = 8, 4, 2 and 1 (7.958 MHz each way at full strength for its 0.2 rad map), that k = 4 at a quarter of the full range and k = 2 at an eighth of it both lock at 0.5 asin 0.5 within 2 mrad, that 0.3 of the full range slips at k = 2 (1.2 times its range) and holds at 0.5 asin 0.6 at k = 4, and that k of 0, 9, −1, 2.0, True and None fail.
 
+## The predicted k did not lock on a lopsided range
+
+What failed: on the model bench at ff, with a first cut in eighths that measured the predicted k again from the midpoint, both cold starts at −40 °C measured R8 at k = 8, predicted 2 eighths, and never found the edges at k = 2: CENTRE ran to centre_limit and FAIL at 2350 µs, so the loss-of-lock row had no lock to step from (lol_us 10, missed). build/run_trim2_ffcheck/midpoint repeats it from that run's loss_up deck with that cut's sequencer.
+
+Cause: the range shrinks with k toward the free-running zero, not toward its own middle. At ff and −40 °C the model's range is +24.1 / −10.9 MHz at k = 8, so the midpoint of the k = 8 edges lies +6.6 MHz from the zero, and the range at k = 2 is +6.0 / −2.7 MHz: the midpoint lies outside it and the loop slips there. In that run the start code was 106, the midpoint 119.
+
+Fix: the predicted k is measured from the restart code, the start code plus k / 8 of the midpoint's offset from it, formed in the prediction's cycles by taking the offset off 8 times itself once a try, as R8. CENTRE's start code comes from band search, close to the free-running zero, so the restart code is close to the middle of the range at k. Each later step of one eighth still starts from the midpoint of the last edges, which stays inside the range one eighth down (k (up − down) / 2 ≤ (k − 1) up for k ≥ 2). The same ff cold start, run again from its deck with the fix (build/run_trim2_ffcheck/loss_up), restarted at code 109 and locked at 1521.5 µs at k = 2. tests/rtl/tb_loiva_strength.sv has a lopsided range either way (56 codes up and 8 down at k = 8, and the reverse), which a copy that restarts from the midpoint fails.
+
+This departs from the rule as first set, which measured the predicted k again from the midpoint of the last two edges.
+
 ## Re-measuring adds slips in CENTRE
 
 Each edge is a slip, and each new strength adds a pair of edges. tests/rtl/tb_loiva_sequence.sv allows 2 slips and 4 more for each strength change (two at each edge). Its 14 MHz start-ups measure R8 = 39, predict 4 eighths and take 6 slips.
+
+## Model bench
+
+The model bench at each corner with the trim and the lock detector's reset lengths (doc/notes/lock-detect-window.md), one run a corner (build/run_trim2_model_tt, build/run_trim2_model_ss, build/run_trim2_model_ff), against the datasheet's figures, which come from the clean-clone run of 48448c3 at full strength:
+
+| Row | tt | ss | ff |
+|---|---|---|---|
+| strength k, cold starts / rising ramp / falling ramp | 5 / 5 / 5 | 8 / 8 / 8 | 2 / 2 / 3 |
+| cold start to lock, µs | 1465.7 | 1384.0 | 1521.5 |
+| drift_centre (≤ 0.3), now / before | 0.0348 / 0.006 | 0.0441 / 0.044 | 0.0499 / 0.015 |
+| drift_slips (0) | 0 / 0 | 0 / 0 | 0 / 0 |
+| loss_of_lock (≤ 2 µs) | 0.2 / 0.1 | 0.2 / 0.2 | 0.2 / 0.2 |
+| dither (≤ 0.3 ps) | 0.2853 / 0.196 | 0.1747 / 0.171 | 0.5674, missed / 0.201 |
+| drift_spur_max_dbc (no row) | −48.7 | −45.5 | −40.8 |
+
+Both cold starts and both drift ramps, from −40 °C and from 125 °C, lock at every corner with the trim in. drift_centre is in units of the range at the trimmed strength, so it grows as the range shrinks, and stays far inside its row. The dither misses at ff (doc/notes/trim-dither.md). The bench's printed `stepped to ... of the range` reads 2.09 and 2.94 at ff: its sample before the step already holds the step, which at k = 2 is large against the range (no row reads it).
 
 ## Verification
 
 | Test | What it checks |
 |---|---|
-| tests/rtl/tb_loiva_strength.sv | a table loop that measures exactly the range given for each k: ranges equal to the top and the bottom kept at k = 8, 15 flagged narrow; R8 = 25 predicting 7 and a range equal to the top kept there; R8 = 48 predicting exactly 4; R8 = 40 predicting 4, whose range 26 steps to 3; R8 = 250 predicting below one eighth, so 1, kept however wide; a prediction landing below the window kept without the flag; a set window of 30 to 40; each change only after both edges of the strength it leaves, the first to the rule's k from k = 8 and each later one by one eighth from a range above the top; full strength before CENTRE and again in BAND after a slip; the forced strengths 1 to 8 with RUN low and inj_s0 = inj_en |
-| tests/test_rtl.py | the test above and eight changed copies of the sequencer it must fail: no prediction, < for ≤ in the prediction, ≥ for > in the step, no floor at k = 1 in the prediction and in the step, the flag at the bottom itself, no return to full strength on a loss of lock, and R8 taken as four times the range |
+| tests/rtl/tb_loiva_strength.sv | a table loop that measures exactly the range given for each k: ranges equal to the top and the bottom kept at k = 8, 15 flagged narrow; R8 = 25 predicting 7 and a range equal to the top kept there; R8 = 48 predicting exactly 4; R8 = 40 predicting 4, whose range 26 steps to 3; R8 = 250 predicting below one eighth, so 1, kept however wide; a prediction landing below the window kept without the flag; lopsided ranges of R8 = 64 either way, predicting 3 and measured again from 137 and 119; a set window of 30 to 40; each change only after both edges of the strength it leaves, the first to the rule's k from k = 8 and each later one by one eighth from a range above the top; full strength before CENTRE and again in BAND after a slip; the forced strengths 1 to 8 with RUN low and inj_s0 = inj_en |
+| tests/test_rtl.py | the test above and nine changed copies of the sequencer it must fail: no prediction, < for ≤ in the prediction, ≥ for > in the step, no floor at k = 1 in the prediction and in the step, the flag at the bottom itself, no return to full strength on a loss of lock, the predicted k measured from the midpoint, and R8 taken as four times the range |
 | tests/rtl/tb_loiva_sequence.sv | the discrete-time loop scales its lock range with k / 8: full strength kept at 6 MHz each way (R8 = 18), 4 eighths at 14 MHz (R8 = 39), narrow set with lock at 5 and 4 MHz (R8 = 14 and 11) |
 | tests/rtl/tb_loiva_apb.sv, tb_loiva_reset.sv, tb_loiva_logic.sv | WINDOW, FORCE.STRENGTH, STRENGTH and STATUS.NARROW; no unknown inj_s or narrow in or after reset; forced strengths 1 to 8 |
 | benches/logic.py | strength_above_window (11 MHz, R8 about 30, 6 eighths), strength_inside_window (7 MHz, 8), strength_below_window (5 MHz, 8, narrow, locked); every lock case also checks full strength before CENTRE and reads its centring against the range at the k left |

@@ -1,0 +1,17 @@
+# Tracking dither at the trimmed strength
+
+What failed: with the strength trim in eighths, the model bench's dither row (the worst 100 µs of phase wander in TRACK along both drift ramps, ≤ 0.3 ps) misses at ff: 0.5674 ps (build/run_trim2_model_ff), with the trim at 2 eighths on the rising ramp and 3 on the falling one. At full strength the same row read 0.201 ps at ff in the datasheet's run (the clean-clone run of 48448c3). At tt the trim leaves 5 eighths and the row reads 0.2853 ps against 0.196 (build/run_trim2_model_tt); at ss it leaves 8 and reads 0.1747 against 0.171 (build/run_trim2_model_ss).
+
+Cause, in part: the phase's pull back toward its lock point scales with k / 8, so the same ripple of the tank frequency, from the DAC's first-order sigma-delta and the bang-bang tracking, moves the phase further at a low k. In the worst 100 µs window of the ff rising ramp, a 2 µs moving average of the wander spans 0.131 ps and what is left after it 0.502 ps, so most of it is faster than 2 µs. At ff the range is lopsided (+24.1 / −10.9 MHz at full strength) and the map carries large higher harmonics (9.1 mrad of pull fit residual), which may raise the phase's sensitivity at the middle of the range further; that is not checked.
+
+Two logic changes were tried on that ramp's deck (build/run_trim2_ffcheck, each a copy of the bench's ramp_rising deck with its own library; neither is in rtl/):
+
+| Change | Library | Dither |
+|---|---|---|
+| none, first-order sigma-delta | build/cosim/loiva_cosim_sequence.so | 0.567 ps (ramp_rising) |
+| second-order error-feedback sigma-delta, codes n − 1 to n + 2 | sd2/loiva_cosim_sequence_sd2.so | 0.325 ps (ramp_rising_sd2); 0.069 ps in the 2 µs average |
+| the same, with the tracking step halved | half/half.so | 0.345 ps (ramp_rising_half) |
+
+Neither meets 0.3 ps, and a second-order modulator would change the transistor loop's start with the integrator half a code above the settled value (logic-cosim-half.md), so neither was adopted.
+
+Status: open. The row misses at ff; the drift, slip and loss-of-lock rows are met at every corner.
