@@ -93,7 +93,7 @@ Every length is a count of clk62 cycles, except TRIM_SAMPLES, LOCK_WINDOW and EN
 
 The injector has four enables, inj_s0 to inj_s3, with weights of 1, 1, 2 and 4 eighths of the full injector. The logic drives inj_s0 with inj_en and {inj_s3, inj_s2, inj_s1} with k − 1, so the strength is k eighths while the injector is on. k is 8 at reset, while RUN is low with the reset FORCE.STRENGTH, and in BIAS, TRIM, BAND (also after a loss of lock) and INJECT.
 
-In CENTRE, once both lock edges are found at k = 8, the sequencer takes R8, the upper edge code minus the lower edge code. It predicts k as the largest k from 1 to 8 with k × R8 ≤ 8 × WINDOW.TOP, trying k from 8 down, one a cycle, with k × R8 formed by taking R8 off 8 × R8 once a try. If k is below 8, it sets k, settles at the midpoint of the last two edges and finds both edges again from there. While that range is above WINDOW.TOP and k is above 1, k falls by one eighth and both edges are found again. It keeps the last k and centres the code as before. A range below WINDOW.BOTTOM at k = 8 is kept: the sequencer goes on to TRACK and sets STATUS.NARROW, which is not a failure. A range that falls below the window at a lower k is kept without the flag. NARROW clears when CENTRE starts again or RUN is cleared. The reset window, 16 to 24 codes, is about 12 to 18 MHz of lock range at 0.76 MHz a code at tt.
+In CENTRE, once both lock edges are found at k = 8, the sequencer takes R8, the upper edge code minus the lower edge code. It predicts k as the largest k from 1 to 8 with k × R8 ≤ 8 × WINDOW.TOP, trying k from 8 down, one a cycle, with k × R8 formed by taking R8 off 8 × R8 once a try. If k is below 8, it sets k, settles at the code k / 8 of the way from CENTRE's start code to the midpoint of the last two edges, which stays inside a lopsided range, and finds both edges again from there. While that range is above WINDOW.TOP and k is above 1, k falls by one eighth and both edges are found again. It keeps the last k and centres the code as before. A range below WINDOW.BOTTOM at k = 8 is kept: the sequencer goes on to TRACK and sets STATUS.NARROW, which is not a failure. A range that falls below the window at a lower k is kept without the flag. NARROW clears when CENTRE starts again or RUN is cleared. The reset window, 16 to 24 codes, is about 12 to 18 MHz of lock range at 0.76 MHz a code at tt.
 
 ## Lock detector
 
