@@ -12,6 +12,16 @@ Two logic changes were tried on that ramp's deck (build/run_trim2_ffcheck, each 
 | second-order error-feedback sigma-delta, codes n − 1 to n + 2 | sd2/loiva_cosim_sequence_sd2.so | 0.325 ps (ramp_rising_sd2); 0.069 ps in the 2 µs average |
 | the same, with the tracking step halved | half/half.so | 0.345 ps (ramp_rising_half) |
 
-Neither meets 0.3 ps, and a second-order modulator would change the transistor loop's start with the integrator half a code above the settled value (logic-cosim-half.md), so neither was adopted.
+The same two ramp decks with the window's top raised to 40 codes (a library built with -GWindowTop=40, top40/top40.so) show how the dither follows k at ff, with the first-order sigma-delta:
+
+| Ramp at ff | k | Dither | Run |
+|---|---|---|---|
+| rising | 2 | 0.567 ps | build/run_trim2_model_ff (ramp_rising) |
+| rising | 4 | 0.364 ps | build/run_trim2_ffcheck (ramp_rising_top40) |
+| falling | 3 | 0.518 ps | build/run_trim2_model_ff (ramp_falling) |
+| falling | 5 | 0.279 ps | build/run_trim2_ffcheck (ramp_falling_top40) |
+| either, full strength | 8 | 0.201 ps | the datasheet's run of 48448c3 |
+
+So at ff the row holds from about 5 eighths with the present sigma-delta, and the window of 16 to 24 codes leaves 2 and 3. Neither logic change above meets 0.3 ps at 2 eighths, and a second-order modulator would change the transistor loop's start with the integrator half a code above the settled value (logic-cosim-half.md), so neither was adopted.
 
 Status: open. The row misses at ff; the drift, slip and loss-of-lock rows are met at every corner.
