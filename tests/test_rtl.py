@@ -70,7 +70,7 @@ def test_bench_passes(bench, tmp_path):
 
 
 def test_start_up_on_behavioural_loop(tmp_path):
-    # About two minutes: eight start-ups on a discrete-time loop in SystemVerilog.
+    # About two minutes: nine start-ups on a discrete-time loop in SystemVerilog.
     code, output = run_bench("tb_loiva_sequence", RTL, tmp_path, SOURCES, ["model_oscillator.sv"])
     assert code == 0, output
     assert "PASS tb_loiva_sequence" in output
