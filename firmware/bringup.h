@@ -35,6 +35,7 @@ extern "C" {
 #define LOIVA_COUNT_HIGH        0x2cu
 #define LOIVA_SEARCH_ERROR      0x2eu
 #define LOIVA_STRENGTH          0x30u
+#define LOIVA_STRENGTH_MIN      0x32u
 
 /* CONTROL fields */
 #define LOIVA_CONTROL_RUN       0x0001u
@@ -53,6 +54,9 @@ extern "C" {
 
 /* STRENGTH field: injection strength k - 1; k in eighths of the full injector */
 #define LOIVA_STRENGTH_EIGHTHS(s) (((s) & 0x7u) + 1u)
+
+/* STRENGTH_MIN field: least strength in eighths, 1 to 8; a write of 0 gives 1, above 8 gives 8 */
+#define LOIVA_STRENGTH_MIN_EIGHTHS(s) ((s) & 0xfu)
 
 /* fail causes */
 #define LOIVA_FAIL_BAND    1u

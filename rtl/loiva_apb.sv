@@ -41,6 +41,7 @@ module loiva_apb (
     output logic [11:0] end_hold,
     output logic [7:0]  window_top,
     output logic [7:0]  window_bottom,
+    output logic [2:0]  strength_floor,  // STRENGTH_MIN - 1
 
     // status
     input  logic [2:0]  state,
@@ -84,6 +85,7 @@ module loiva_apb (
     localparam logic [5:0] CountHigh       = 6'h2c;
     localparam logic [5:0] SearchError     = 6'h2e;
     localparam logic [5:0] Strength        = 6'h30;
+    localparam logic [5:0] StrengthMin     = 6'h32;
 
     logic        access;
     logic        write;
@@ -97,6 +99,8 @@ module loiva_apb (
     logic [7:0]  integer_part;
     logic [15:0] count_low;
     logic [15:0] read_data;
+    logic [3:0]  strength_min;
+    logic [3:0]  min_written;
 
     assign access = psel && penable;
     assign write  = access && pwrite;
@@ -106,7 +110,8 @@ module loiva_apb (
         case (paddr)
             Control, Force, ForceTrim, Window, BiasCycles, TrimSamples, SettleCycles, CountWindow, Tolerance,
             InjectCycles, StepCycles, CentreLimitLow, CentreLimitHigh, LockWindow, LockBalance, EndHold,
-            Status, Band, IntegInteger, IntegFraction, Trim, CountLow, CountHigh, SearchError, Strength:
+            Status, Band, IntegInteger, IntegFraction, Trim, CountLow, CountHigh, SearchError, Strength,
+            StrengthMin:
                 mapped = 1'b1;
             default:
                 mapped = 1'b0;
@@ -128,8 +133,9 @@ module loiva_apb (
             preset_dac     <= 8'd128;
             preset_trim    <= '0;
             preset_strength <= 3'd7;
-            window_top     <= 8'd24;
-            window_bottom  <= 8'd16;
+            window_top     <= 8'd36;
+            window_bottom  <= 8'd24;
+            strength_min   <= 4'd5;
             bias_cycles    <= 16'd256;
             trim_samples   <= 8'd64;
             settle_cycles  <= 12'd32;
@@ -178,6 +184,7 @@ module loiva_apb (
                     lock_windows <= pwdata[12:8];
                 end
                 LockBalance:     lock_balance         <= pwdata[7:0];
+                StrengthMin:     strength_min         <= min_written;
                 EndHold:         end_hold             <= pwdata[11:0];
                 default: begin
                 end
@@ -205,6 +212,10 @@ module loiva_apb (
     assign limit_high      = centre_limit[19:16];
     assign integer_part    = integ[18:11];
     assign count_low       = count[15:0];
+
+    // least strength in eighths: a write of 0 gives 1 and a write above 8 gives 8
+    assign min_written     = (pwdata[3:0] == 4'd0) ? 4'd1 : (pwdata[3:0] > 4'd8) ? 4'd8 : pwdata[3:0];
+    assign strength_floor  = 3'(strength_min - 4'd1);
 
     always_comb begin
         case (paddr)
@@ -234,6 +245,7 @@ module loiva_apb (
             CountHigh:       read_data = {14'd0, count_high_held};
             SearchError:     read_data = error_saturated;
             Strength:        read_data = {13'd0, strength};
+            StrengthMin:     read_data = {12'd0, strength_min};
             default:         read_data = '0;
         endcase
     end

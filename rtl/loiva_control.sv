@@ -49,6 +49,7 @@ module loiva_control (
     logic [2:0]  strength;
     logic [7:0]  window_top;
     logic [7:0]  window_bottom;
+    logic [2:0]  strength_floor;
     logic [15:0] bias_cycles;
     logic [7:0]  trim_samples;
     logic [11:0] settle_cycles;
@@ -102,6 +103,7 @@ module loiva_control (
         .end_hold       (end_hold),
         .window_top     (window_top),
         .window_bottom  (window_bottom),
+        .strength_floor (strength_floor),
         .state          (state),
         .lock           (lock),
         .steady         (steady),
@@ -142,6 +144,7 @@ module loiva_control (
         .end_hold       (end_hold),
         .window_top     (window_top),
         .window_bottom  (window_bottom),
+        .strength_floor (strength_floor),
         .track_en       (track_en),
         .preset_band    (preset_band),
         .preset_dac     (preset_dac),

@@ -81,6 +81,7 @@ module loiva_cosim (
         .end_hold       (12'd0),
         .window_top     (8'd0),
         .window_bottom  (8'd0),
+        .strength_floor (3'd7),
         .track_en       (inputs[25]),
         .preset_band    (inputs[24:21]),
         .preset_dac     (inputs[20:13]),

@@ -34,8 +34,9 @@ module loiva_cosim_sequence #(
     parameter int LockWindows   = 4,
     parameter int LockBalance   = 64,
     parameter int EndHold       = 1024,
-    parameter int WindowTop     = 24,
-    parameter int WindowBottom  = 16,
+    parameter int WindowTop     = 36,
+    parameter int WindowBottom  = 24,
+    parameter int StrengthMin   = 5,
     parameter int SkipSearch    = 0,
     parameter int StartBand     = 0,
     parameter int StartCode     = 128
@@ -44,6 +45,10 @@ module loiva_cosim_sequence #(
     output logic [31:0] outputs,
     output logic [2:0]  strength
 );
+
+    // least strength in eighths, held to 1 to 8 as STRENGTH_MIN holds it
+    localparam int FloorEighths = StrengthMin < 1 ? 1 : (StrengthMin > 8 ? 8 : StrengthMin);
+    localparam logic [2:0] FloorCode = 3'(FloorEighths - 1);
 
     logic [18:0] integ;
     logic [2:0]  fail_cause;
@@ -78,6 +83,7 @@ module loiva_cosim_sequence #(
         .end_hold       (12'(EndHold)),
         .window_top     (8'(WindowTop)),
         .window_bottom  (8'(WindowBottom)),
+        .strength_floor (FloorCode),
         .track_en       (1'b0),
         .preset_band    (4'(StartBand)),
         .preset_dac     (8'(StartCode)),

@@ -26,6 +26,7 @@ module loiva_logic (
     input  logic [11:0] end_hold,
     input  logic [7:0]  window_top,    // strength window on the lock range, DAC codes
     input  logic [7:0]  window_bottom,
+    input  logic [2:0]  strength_floor, // least k - 1 that the strength trim leaves
 
     // forced codes, used while run is low, and the start of a skipped search
     input  logic        track_en,
@@ -120,6 +121,7 @@ module loiva_logic (
         .centre_limit   (centre_limit),
         .window_top     (window_top),
         .window_bottom  (window_bottom),
+        .strength_floor (strength_floor),
         .count_start    (count_start),
         .count_done     (count_done),
         .count_value    (count_value),

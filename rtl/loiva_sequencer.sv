@@ -23,6 +23,7 @@ module loiva_sequencer (
     // strength window on the lock range, in DAC codes from the lower to the upper edge
     input  logic [7:0]  window_top,
     input  logic [7:0]  window_bottom,
+    input  logic [2:0]  strength_floor, // least k - 1 that the trim leaves
 
     // divider edge counter
     output logic        count_start,
@@ -139,13 +140,14 @@ module loiva_sequencer (
     assign least_error = better ? magnitude : best_error;
 
     // Lock range from the lower edge, the code now, to the upper edge. After the prediction, a range
-    // above the window takes one eighth off while more than one eighth is on.
+    // above the window takes one eighth off while k is above the floor.
     assign lock_range = upper_code - code;
-    assign too_wide   = lock_range > window_top && strength != 3'd0;
+    assign too_wide   = lock_range > window_top && strength > strength_floor;
 
-    // prediction: the largest k in 1 to 8 with k x R8 <= 8 x window_top, from k = 8 down, one a cycle
+    // prediction: the largest k in 1 to 8 with k x R8 <= 8 x window_top, from k = 8 down, one a cycle,
+    // and no lower than the floor
     assign limit = {window_top, 3'b000};
-    assign fits  = product <= limit || trial == 3'd0;
+    assign fits  = product <= limit || trial <= strength_floor;
 
     // The range at k shrinks toward the free-running zero, near the start code, so on a lopsided range the
     // midpoint at k = 8 can lie outside it; the predicted k is measured from k / 8 of the way there.

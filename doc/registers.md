@@ -19,7 +19,7 @@ Reserved bits read as zero and ignore writes.
 | 0x00 | CONTROL | RW | 0x0000 | start, search skip, tracking enable and forced enables |
 | 0x02 | FORCE | RW | 0x7080 | forced band, DAC code and injection strength |
 | 0x04 | FORCE_TRIM | RW | 0x0000 | forced trim code |
-| 0x06 | WINDOW | RW | 0x1810 | strength window on the lock range |
+| 0x06 | WINDOW | RW | 0x2418 | strength window on the lock range |
 | 0x08 | BIAS_CYCLES | RW | 256 | BIAS length |
 | 0x0A | TRIM_SAMPLES | RW | 64 | samples in each majority of the trim search |
 | 0x0C | SETTLE_CYCLES | RW | 32 | wait after each band, code or trim change |
@@ -41,8 +41,9 @@ Reserved bits read as zero and ignore writes.
 | 0x2C | COUNT_HIGH | RO | 0x0000 | last band-search count, bits 17:16 |
 | 0x2E | SEARCH_ERROR | RO | 0xFFFF after a search starts | least band-search error |
 | 0x30 | STRENGTH | RO | 0x0007 | injection strength |
+| 0x32 | STRENGTH_MIN | RW | 0x0005 | least injection strength that the trim leaves |
 
-Every length is a count of clk62 cycles, except TRIM_SAMPLES, LOCK_WINDOW and END_HOLD, which count sampler decisions (one a clk62 cycle), the tolerances, which count div62 edges, and WINDOW, which counts DAC codes. The reset lengths are those of the architecture, which the sequencer wrapper rtl/loiva_cosim_sequence.sv also takes as its defaults. The logic bench shortens COUNT_WINDOW to 1536 and the tolerances to 0 and 1 for its model runs. The lengths are read while the sequencer runs, so change them only while CONTROL.RUN is low.
+Every length is a count of clk62 cycles, except TRIM_SAMPLES, LOCK_WINDOW and END_HOLD, which count sampler decisions (one a clk62 cycle), the tolerances, which count div62 edges, WINDOW, which counts DAC codes, and STRENGTH_MIN, which counts eighths of the injector. The reset lengths are those of the architecture, which the sequencer wrapper rtl/loiva_cosim_sequence.sv also takes as its defaults. The logic bench shortens COUNT_WINDOW to 1536 and the tolerances to 0 and 1 for its model runs. The lengths are read while the sequencer runs, so change them only while CONTROL.RUN is low.
 
 ## Fields
 
@@ -56,8 +57,8 @@ Every length is a count of clk62 cycles, except TRIM_SAMPLES, LOCK_WINDOW and EN
 | FORCE | 11:8 | BAND | RW | 0 | forced band, and the start band of a skipped search |
 | FORCE | 14:12 | STRENGTH | RW | 7 | forced injection strength k − 1, k in eighths of the full injector (7: all eight) |
 | FORCE_TRIM | 6:0 | TRIM | RW | 0 | forced trim code, two's complement |
-| WINDOW | 7:0 | BOTTOM | RW | 16 | lock range in DAC codes below which CENTRE sets STATUS.NARROW at full strength |
-| WINDOW | 15:8 | TOP | RW | 24 | lock range in DAC codes that CENTRE trims the strength to |
+| WINDOW | 7:0 | BOTTOM | RW | 24 | lock range in DAC codes below which CENTRE sets STATUS.NARROW at full strength |
+| WINDOW | 15:8 | TOP | RW | 36 | lock range in DAC codes that CENTRE trims the strength to |
 | BIAS_CYCLES | 15:0 | CYCLES | RW | 256 | |
 | TRIM_SAMPLES | 7:0 | SAMPLES | RW | 64 | |
 | SETTLE_CYCLES | 11:0 | CYCLES | RW | 32 | |
@@ -88,12 +89,13 @@ Every length is a count of clk62 cycles, except TRIM_SAMPLES, LOCK_WINDOW and EN
 | COUNT_HIGH | 1:0 | COUNT | RO | 0 | bits 17:16 held by the last COUNT_LOW read |
 | SEARCH_ERROR | 15:0 | ERROR | RO | 0xFFFF | least \|count − window\| of the current or last band search, 0xFFFF when larger or before a count |
 | STRENGTH | 2:0 | STRENGTH | RO | 7 | injection strength k − 1, k in eighths: what the strength trim left, or FORCE.STRENGTH while RUN is low |
+| STRENGTH_MIN | 3:0 | MIN | RW | 5 | least strength in eighths, kmin, that the strength trim leaves, 1 to 8. A write is clamped: 0 gives 1 and 9 to 15 give 8, and a read returns the value kept. 8 keeps full strength |
 
 ## Injection strength
 
 The injector has four enables, inj_s0 to inj_s3, with weights of 1, 1, 2 and 4 eighths of the full injector. The logic drives inj_s0 with inj_en and {inj_s3, inj_s2, inj_s1} with k − 1, so the strength is k eighths while the injector is on. k is 8 at reset, while RUN is low with the reset FORCE.STRENGTH, and in BIAS, TRIM, BAND (also after a loss of lock) and INJECT.
 
-In CENTRE, once both lock edges are found at k = 8, the sequencer takes R8, the upper edge code minus the lower edge code. It predicts k as the largest k from 1 to 8 with k × R8 ≤ 8 × WINDOW.TOP, trying k from 8 down, one a cycle, with k × R8 formed by taking R8 off 8 × R8 once a try. If k is below 8, it sets k, settles at the code k / 8 of the way from CENTRE's start code to the midpoint of the last two edges, which stays inside a lopsided range, and finds both edges again from there. While that range is above WINDOW.TOP and k is above 1, k falls by one eighth and both edges are found again. It keeps the last k and centres the code as before. A range below WINDOW.BOTTOM at k = 8 is kept: the sequencer goes on to TRACK and sets STATUS.NARROW, which is not a failure. A range that falls below the window at a lower k is kept without the flag. NARROW clears when CENTRE starts again or RUN is cleared. The reset window, 16 to 24 codes, is about 12 to 18 MHz of lock range at 0.76 MHz a code at tt.
+In CENTRE, once both lock edges are found at k = 8, the sequencer takes R8, the upper edge code minus the lower edge code. It predicts k as the larger of STRENGTH_MIN (kmin) and the largest k from 1 to 8 with k × R8 ≤ 8 × WINDOW.TOP, trying k from 8 down, one a cycle, and stopping at kmin, with k × R8 formed by taking R8 off 8 × R8 once a try. If k is below 8, it sets k, settles at the code k / 8 of the way from CENTRE's start code to the midpoint of the last two edges, which stays inside a lopsided range, and finds both edges again from there. While that range is above WINDOW.TOP and k is above kmin, k falls by one eighth and both edges are found again. It keeps the last k and centres the code as before. A range still above WINDOW.TOP at kmin is kept there. With STRENGTH_MIN at 8 the strength stays full and only the narrow flag is decided. A range below WINDOW.BOTTOM at k = 8 is kept: the sequencer goes on to TRACK and sets STATUS.NARROW, which is not a failure. A range that falls below the window at a lower k is kept without the flag. NARROW clears when CENTRE starts again or RUN is cleared. The reset window, 24 to 36 codes, is about 12 to 18 MHz of lock range at 0.5 MHz a code, the DAC's code step near the codes where CENTRE runs (0.45 to 0.55 MHz on the model bench at every corner). The reset floor of 5 eighths holds the model bench's tracking dither within its row at ff, where it rises as k falls (doc/notes/trim-strength.md). Change WINDOW and STRENGTH_MIN only while CONTROL.RUN is low.
 
 ## Lock detector
 
