@@ -133,13 +133,19 @@ def test_quarter_for_half_fails(tmp_path):
     # no prediction: one eighth at a time from full strength
     ("if (centre_down && !predicted) begin", "if (1'b0) begin"),
     # > for >= in the prediction, and in the step after it
-    ("assign fits  = product <= limit || trial == 3'd0;", "assign fits  = product < limit || trial == 3'd0;"),
-    ("assign too_wide   = lock_range > window_top && strength != 3'd0;",
-     "assign too_wide   = lock_range >= window_top && strength != 3'd0;"),
+    ("assign fits  = product <= limit || trial <= strength_floor;",
+     "assign fits  = product < limit || trial <= strength_floor;"),
+    ("assign too_wide   = lock_range > window_top && strength > strength_floor;",
+     "assign too_wide   = lock_range >= window_top && strength > strength_floor;"),
     # k below 1, in the prediction and in the step
-    ("assign fits  = product <= limit || trial == 3'd0;", "assign fits  = product <= limit;"),
-    ("assign too_wide   = lock_range > window_top && strength != 3'd0;",
+    ("assign fits  = product <= limit || trial <= strength_floor;", "assign fits  = product <= limit;"),
+    ("assign too_wide   = lock_range > window_top && strength > strength_floor;",
      "assign too_wide   = lock_range > window_top;"),
+    # the floor ignored, in the prediction and in the step
+    ("assign fits  = product <= limit || trial <= strength_floor;",
+     "assign fits  = product <= limit || trial == 3'd0;"),
+    ("assign too_wide   = lock_range > window_top && strength > strength_floor;",
+     "assign too_wide   = lock_range > window_top && strength != 3'd0;"),
     # the flag at the bottom itself, and full strength kept after a loss of lock
     ("narrow       <= lock_range < window_bottom;", "narrow       <= lock_range <= window_bottom;"),
     ("                            strength      <= 3'd7;\n", ""),
@@ -274,6 +280,8 @@ def test_reset_test_sees_an_unreset_holding_register(tmp_path):
     ("ForceTrim:       preset_trim          <= pwdata[6:0];", "ForceTrim:       preset_trim          <= pwdata[7:1];"),
     ("if (paddr == IntegInteger) fraction_held <= integ[10:0];", "fraction_held <= integ[10:0];"),
     ("assign prdata = read ? read_data : '0;", "assign prdata = read_data;"),
+    # STRENGTH_MIN written unclamped
+    ("StrengthMin:     strength_min         <= min_written;", "StrengthMin:     strength_min         <= pwdata[3:0];"),
 ])
 def test_register_slip_fails(tmp_path, old, new):
     folder = mutant(tmp_path, "loiva_apb.sv", old, new)
@@ -293,6 +301,6 @@ def test_control_synthesis():
     latches = re.findall(r"^\s+(\d+)\s+\$_DLATCH\w*", stat, re.M)
     print(f"  yosys: {flops} flip-flops")
     assert not latches, "latches inferred"
-    # logic 472, control and lengths 191 (16 of them the strength window and 3 the forced strength),
-    # held fraction and count 13
-    assert flops == 676
+    # logic 472, control and lengths 195 (16 of them the strength window, 3 the forced strength and 4 the
+    # strength floor), held fraction and count 13
+    assert flops == 680

@@ -47,6 +47,7 @@ module tb_loiva_logic;
         .end_hold       (12'd0),
         .window_top     (8'd0),
         .window_bottom  (8'd0),
+        .strength_floor (3'd0),
         .narrow         (),
         .fail_cause     (),
         .count          (),

@@ -47,8 +47,9 @@ module tb_loiva_sequence;
         .lock_windows   (5'd4),
         .lock_balance   (8'd64),
         .end_hold       (12'd1024),
-        .window_top     (8'd24),
-        .window_bottom  (8'd16),
+        .window_top     (8'd36),
+        .window_bottom  (8'd24),
+        .strength_floor (3'd4),
         .track_en       (1'b0),
         .preset_band    (4'd0),
         .preset_dac     (8'd0),
@@ -161,20 +162,28 @@ module tb_loiva_sequence;
         int cycles;
         real ratio;
 
-        // residuals after the TSPC dividers switch off, at both lock ranges
-        // The strength trim keeps full strength at 6 MHz (at least 16 codes). At 14 MHz (38.4 codes) the edges
-        // lie 39 codes apart, so it predicts 4 eighths (4 x 39 <= 8 x 24 < 5 x 39) and keeps them (about 19 codes).
-        start_up("fl6_plus1", 6.0e6, 1.0e6, 0.3, locked, first_quad);
-        check(strength == 3'd7 && !narrow && changes == 0, "fl6_plus1: strength or narrow");
-        start_up("fl6_minus2", 6.0e6, -2.0e6, 0.3, locked, quad_level);
-        check(strength == 3'd7 && !narrow && changes == 0, "fl6_minus2: strength or narrow");
+        // residuals after the TSPC dividers switch off, at both lock ranges, with the window of 24 to 36 codes
+        // and the floor of 5 eighths. The strength trim keeps full strength at 10 MHz (27.4 codes). At 14 MHz
+        // (38.4 codes) the edges lie 39 codes apart, so it predicts 7 eighths (7 x 39 <= 8 x 36 < 8 x 39) and
+        // keeps them (about 34 codes).
+        start_up("fl10_plus1", 10.0e6, 1.0e6, 0.3, locked, first_quad);
+        check(strength == 3'd7 && !narrow && changes == 0, "fl10_plus1: strength or narrow");
+        start_up("fl10_minus2", 10.0e6, -2.0e6, 0.3, locked, quad_level);
+        check(strength == 3'd7 && !narrow && changes == 0, "fl10_minus2: strength or narrow");
         start_up("fl14_plus2", 14.0e6, 2.0e6, 0.3, locked, quad_level);
-        check(strength == 3'd3 && !narrow && changes == 1, "fl14_plus2: strength or narrow");
+        check(strength == 3'd6 && !narrow && changes == 1, "fl14_plus2: strength or narrow");
         start_up("fl14_minus1", 14.0e6, -1.0e6, 0.3, locked, quad_level);
-        check(strength == 3'd3 && !narrow && changes == 1, "fl14_minus1: strength or narrow");
+        check(strength == 3'd6 && !narrow && changes == 1, "fl14_minus1: strength or narrow");
 
-        // 14 and 11 codes at full strength: kept, flagged, and locked. At 4 MHz the bang-bang limit cycle
+        // At 24 MHz (65.8 codes) the rule gives 4 eighths (4 x 66 <= 8 x 36), held at the floor of 5, whose
+        // range of about 41 codes stays above the top.
+        start_up("fl24_floor", 24.0e6, 1.0e6, 0.3, locked, quad_level);
+        check(strength == 3'd4 && !narrow && changes == 1, "fl24_floor: strength or narrow");
+
+        // 16, 14 and 11 codes at full strength: kept, flagged, and locked. At 4 MHz the bang-bang limit cycle
         // beat against windows of 64 decisions and never locked (doc/notes/lock-detect-window.md).
+        start_up("fl6_narrow", 6.0e6, 1.0e6, 0.3, locked, quad_level);
+        check(strength == 3'd7 && narrow, "fl6_narrow: strength or narrow");
         start_up("fl5_narrow", 5.0e6, 1.0e6, 0.3, locked, quad_level);
         check(strength == 3'd7 && narrow, "fl5_narrow: strength or narrow");
         start_up("fl4_narrow", 4.0e6, 1.0e6, 0.3, locked, quad_level);

@@ -23,6 +23,7 @@ module tb_loiva_strength;
     logic        quad_start = 1'b0;
     logic [7:0]  window_top = 8'd24;
     logic [7:0]  window_bottom = 8'd16;
+    logic [2:0]  strength_floor = 3'd0;   // least k - 1
     logic [2:0]  preset_strength = 3'd7;
     logic [3:0]  band;
     logic [7:0]  dac;
@@ -72,6 +73,7 @@ module tb_loiva_strength;
         .end_hold       (12'd1024),
         .window_top     (window_top),
         .window_bottom  (window_bottom),
+        .strength_floor (strength_floor),
         .track_en       (1'b0),
         .preset_band    (4'd8),
         .preset_dac     (8'(Start)),
@@ -108,10 +110,10 @@ module tb_loiva_strength;
         return 1 + int'(enables[1]) + 2 * int'(enables[2]) + 4 * int'(enables[3]);
     endfunction
 
-    // the rule's prediction from R8
-    function automatic int predicted(input int range8, input int top);
-        for (int k = 8; k > 1; k--) if (k * range8 <= 8 * top) return k;
-        return 1;
+    // the rule's prediction from R8, no lower than the floor
+    function automatic int predicted(input int range8, input int top, input int least);
+        for (int k = 8; k > least; k--) if (k * range8 <= 8 * top) return k;
+        return least;
     endfunction
 
     // the table loop
@@ -122,7 +124,7 @@ module tb_loiva_strength;
 
     // Before CENTRE the strength is full. A change comes only after both edges of the strength it
     // leaves were reached: the first to the rule's k from the range at full strength, each later one
-    // by one eighth from a range above the window.
+    // by one eighth from a range above the window, and none below the floor.
     always @(negedge clk) begin
         if (rstn && run && state != Idle && state < Centre && (inj_s[3:1] != 3'd7 || strength != 3'd7)) early++;
         if (state == Centre && on == k_before) begin
@@ -134,9 +136,10 @@ module tb_loiva_strength;
                 int range;
                 int wanted;
                 range = upper[k_before] - lower[k_before];
-                wanted = first_change ? predicted(range, int'(window_top)) : k_before - 1;
+                wanted = first_change ? predicted(range, int'(window_top), int'(strength_floor) + 1) : k_before - 1;
                 changes++;
                 if (highest != upper[k_before] || lowest != lower[k_before] || on != wanted
+                    || on < int'(strength_floor) + 1
                     || (!first_change && range <= int'(window_top)) || (first_change && k_before != 8)) begin
                     change_errors++;
                     $display("FAIL change from %0d to %0d eighths after codes %0d to %0d, edges %0d and %0d, wanted %0d",
@@ -217,8 +220,9 @@ module tb_loiva_strength;
         // the midpoint of the last edges, dithered by its half code
         check(int'(dac) == (upper[on] + lower[on]) / 2 || int'(dac) == (upper[on] + lower[on]) / 2 + 1,
               $sformatf("%s: dac %0d, edges %0d and %0d", name, dac, lower[on], upper[on]));
-        $display("%s: range %0d at full strength, window %0d to %0d: strength %0d/8 narrow %0d changes %0d dac %0d",
-                 name, upper[8] - lower[8], window_bottom, window_top, on, narrow, changes, dac);
+        $display("%s: range %0d at full strength, window %0d to %0d, floor %0d: strength %0d/8 narrow %0d changes %0d dac %0d",
+                 name, upper[8] - lower[8], window_bottom, window_top, int'(strength_floor) + 1, on, narrow, changes,
+                 dac);
     endtask
 
     initial begin
@@ -239,7 +243,7 @@ module tb_loiva_strength;
         start_up("predict_then_step", 7, 14, 20, 26, 25, 30, 35, 40, 3, 1'b0, 2);
 
         // 250 predicts below one eighth, so 1, which stays however wide
-        start_up("floor", 31, 62, 93, 124, 155, 186, 217, 250, 1, 1'b0, 1);
+        start_up("one_eighth", 31, 62, 93, 124, 155, 186, 217, 250, 1, 1'b0, 1);
 
         // a prediction that lands below the window is kept and is not a full-strength flag
         start_up("predict_below", 2, 4, 6, 8, 10, 12, 26, 30, 6, 1'b0, 1);
@@ -256,8 +260,24 @@ module tb_loiva_strength;
         window_bottom = 8'd30;
         start_up("wide_window_below", 4, 7, 11, 14, 18, 21, 25, 28, 8, 1'b1, 0);
         start_up("wide_window_inside", 5, 9, 14, 18, 23, 27, 32, 36, 8, 1'b0, 0);
-        window_top    = 8'd24;
-        window_bottom = 8'd16;
+        // The floor at the reset window, 24 to 36 codes, and the reset floor of 5 eighths: 80 predicts 3
+        // (240 <= 288), held at 5, whose range 50 stays above the top.
+        window_top     = 8'd36;
+        window_bottom  = 8'd24;
+        strength_floor = 3'd4;
+        start_up("floor_prediction", 10, 20, 30, 40, 50, 60, 70, 80, 5, 1'b0, 1);
+        // 48 predicts 6 (288 = 8 x 36), whose range 40 steps to 5, whose range 38 stays above the top
+        start_up("floor_step", 6, 12, 18, 30, 38, 40, 44, 48, 5, 1'b0, 2);
+        // a range inside the window at 6 above the floor is kept there
+        start_up("floor_above", 6, 12, 18, 24, 30, 36, 42, 48, 6, 1'b0, 1);
+        // a floor of 8 leaves full strength, however wide, and the flag as before
+        strength_floor = 3'd7;
+        start_up("floor_full_wide", 10, 20, 30, 40, 50, 60, 70, 80, 8, 1'b0, 0);
+        start_up("floor_full_inside", 4, 8, 12, 16, 20, 24, 28, 30, 8, 1'b0, 0);
+        start_up("floor_full_below", 3, 5, 8, 10, 13, 15, 18, 20, 8, 1'b1, 0);
+        strength_floor = 3'd0;
+        window_top     = 8'd24;
+        window_bottom  = 8'd16;
 
         // loss of lock searches the band again at full strength
         start_up("before_slip", 7, 14, 20, 26, 25, 30, 35, 40, 3, 1'b0, 2);
