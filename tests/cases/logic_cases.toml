@@ -35,29 +35,30 @@ start = "search"
 stop_us = 500.0
 settled_us = 16.0            # lock held over this much of the run's end, where the centring is read
 
-# band-search residuals at both ends of the lock range
-# At 0.73 MHz a code 6 MHz each way spans 16.4 codes, inside the strength window of 16 to 24, and
-# 14 MHz spans 38.4, whose edges the sweep finds 39 codes apart (as in tb_loiva_sequence's loop), so the
-# trim predicts 4 eighths (4 x 39 <= 8 x 24 < 5 x 39), which leave about 19 codes.
+# band-search residuals at both ends of the lock range, with the wrapper's window of 24 to 36 codes and
+# floor of 5 eighths
+# At 0.73 MHz a code 10 MHz each way spans 27.4 codes, inside the window, and 14 MHz spans 38.4, whose
+# edges the sweep finds 39 codes apart (as in tb_loiva_sequence's loop), so the trim predicts 7 eighths
+# (7 x 39 <= 8 x 36 < 8 x 39), which leave about 34 codes.
 [[case]]
-name = "residual_fl6_plus1"
+name = "residual_fl10_plus1"
 expect = "lock"
 start = "preset"
-lock_range_mhz = 6.0
+lock_range_mhz = 10.0
 residual_mhz = 1.0
 eighths = 8
 narrow = false
-stop_us = 140.0
+stop_us = 170.0
 
 [[case]]
-name = "residual_fl6_minus2"
+name = "residual_fl10_minus2"
 expect = "lock"
 start = "preset"
-lock_range_mhz = 6.0
+lock_range_mhz = 10.0
 residual_mhz = -2.0
 eighths = 8
 narrow = false
-stop_us = 140.0
+stop_us = 170.0
 
 [[case]]
 name = "residual_fl14_plus2"
@@ -65,9 +66,9 @@ expect = "lock"
 start = "preset"
 lock_range_mhz = 14.0
 residual_mhz = 2.0
-eighths = 4
+eighths = 7
 narrow = false
-stop_us = 290.0
+stop_us = 320.0
 
 [[case]]
 name = "residual_fl14_minus1"
@@ -75,33 +76,34 @@ expect = "lock"
 start = "preset"
 lock_range_mhz = 14.0
 residual_mhz = -1.0
-eighths = 4
+eighths = 7
 narrow = false
-stop_us = 290.0
+stop_us = 320.0
 
-# The strength trim, with lock_range_mhz the range each way at full strength: 11 MHz spans 30.1 codes,
-# above the window, and the trim predicts 6 eighths (6 x 30 <= 8 x 24 < 7 x 30, the same from 29 to 32
-# codes), which leave 22.6; 7 MHz spans 19.2, inside; 5 MHz spans 13.7, below it at full strength,
-# which is kept and flagged while the loop still locks.
+# The strength trim, with lock_range_mhz the range each way at full strength: 16 MHz spans 43.8 codes,
+# above the window, and the trim predicts 6 eighths (6 x 44 <= 8 x 36 < 7 x 44, the same from 42 to 48
+# codes), which leave 32.9; 11 MHz spans 30.1, inside; 5 MHz spans 13.7, below it at full strength,
+# which is kept and flagged while the loop still locks; 24 MHz spans 65.8, for which the rule gives 4
+# eighths (4 x 66 <= 8 x 36), held at the floor of 5, whose 41 codes stay above the top.
 [[case]]
 name = "strength_above_window"
 expect = "lock"
 start = "preset"
-lock_range_mhz = 11.0
+lock_range_mhz = 16.0
 residual_mhz = 1.0
 eighths = 6
 narrow = false
-stop_us = 200.0
+stop_us = 300.0
 
 [[case]]
 name = "strength_inside_window"
 expect = "lock"
 start = "preset"
-lock_range_mhz = 7.0
+lock_range_mhz = 11.0
 residual_mhz = 1.0
 eighths = 8
 narrow = false
-stop_us = 150.0
+stop_us = 190.0
 
 [[case]]
 name = "strength_below_window"
@@ -112,6 +114,16 @@ residual_mhz = 1.0
 eighths = 8
 narrow = true
 stop_us = 130.0
+
+[[case]]
+name = "strength_floor"
+expect = "lock"
+start = "preset"
+lock_range_mhz = 24.0
+residual_mhz = 1.0
+eighths = 5
+narrow = false
+stop_us = 380.0
 
 # the whole chain from reset: trim, band search, CENTRE and TRACK
 [[case]]
@@ -125,12 +137,12 @@ stop_us = 520.0
 name = "other_lock_point"
 expect = "other_point"
 start = "preset"
-reference_case = "residual_fl6_plus1"
-lock_range_mhz = 6.0
+reference_case = "residual_fl10_plus1"
+lock_range_mhz = 10.0
 residual_mhz = 1.0
 phase_step_rad = 3.14159265
 phase_delay_us = 3.0
-stop_us = 170.0
+stop_us = 200.0
 
 # A detuning step of 1.5 fL after lock slips at once; the band is searched again and the loop relocks.
 [[case]]
