@@ -11,7 +11,7 @@ The sequencer in rtl/loiva_sequencer.sv brings the oscillator from reset to trac
 | TRIM | 2 | bias, samp | SAR of the 7-bit trim, one majority of trim_samples decisions a bit | 7 bits done; BAND, or INJECT at the preset band and code with skip_search |
 | BAND | 3 | bias, osc, samp, tspc | binary search of the bank at code 128, then of the DAC, one count_window a step after settle_cycles | best residual within fail_tolerance counts (INJECT), else FAIL |
 | INJECT | 4 | bias, osc, samp, inj | waits | inject_cycles have passed |
-| CENTRE | 5 | bias, osc, samp, inj | lock edges by quad flips; strength trim: predict k eighths from the range at full strength, measure both edges again at that k, and take one eighth off while the range is above window_top; midpoint, lock wait, in-lock trim | TRACK; FAIL at a DAC end with no edge, after centre_limit cycles, or when the in-lock trim ends on an end code |
+| CENTRE | 5 | bias, osc, samp, inj | lock edges by quad flips; strength trim: predict k eighths from the range at full strength, measure both edges again at that k, and take one eighth off while the range is above window_top, never below the floor kmin (doc/notes/trim-strength.md); midpoint, lock wait, in-lock trim | TRACK; FAIL at a DAC end with no edge, after centre_limit cycles, or when the in-lock trim ends on an end code |
 | TRACK | 6 | bias, osc, samp, inj | integrator on e = samp XOR quad, sigma-delta to the DAC | a slip or a DAC end held end_hold samples: lol, then BAND |
 | FAIL | 7 | as on entry | status bit set, outputs held | reset or run low |
 

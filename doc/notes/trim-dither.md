@@ -24,4 +24,6 @@ The same two ramp decks with the window's top raised to 40 codes (a library buil
 
 So at ff the row holds from about 5 eighths with the present sigma-delta, and the window of 16 to 24 codes leaves 2 and 3. Neither logic change above meets 0.3 ps at 2 eighths, and a second-order modulator would change the transistor loop's start with the integrator half a code above the settled value (logic-cosim-half.md), so neither was adopted.
 
-Status: open. The row misses at ff; the drift, slip and loss-of-lock rows are met at every corner.
+Fix: a floor of 5 eighths on the trimmed strength (STRENGTH_MIN, doc/notes/trim-strength.md), with the window moved to 24 to 36 codes. With it the model bench leaves 5 eighths at ff on both ramps and both cold starts, and the row reads 0.2915 ps at ff (build/run_trim3_model_ff), 0.2233 ps at tt at 7 and 8 eighths (build/run_trim3_model_tt) and 0.1656 ps at ss at 8 (build/run_trim3_model_ss).
+
+Status: met at every corner, with 0.0085 ps of margin at ff. The sigma-delta and tracking changes above were not taken further.
