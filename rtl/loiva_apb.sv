@@ -133,8 +133,8 @@ module loiva_apb (
             preset_dac     <= 8'd128;
             preset_trim    <= '0;
             preset_strength <= 3'd7;
-            window_top     <= 8'd36;
-            window_bottom  <= 8'd24;
+            window_top     <= 8'd28;
+            window_bottom  <= 8'd20;
             strength_min   <= 4'd5;
             bias_cycles    <= 16'd256;
             trim_samples   <= 8'd64;

@@ -19,7 +19,7 @@ Reserved bits read as zero and ignore writes.
 | 0x00 | CONTROL | RW | 0x0000 | start, search skip, tracking enable and forced enables |
 | 0x02 | FORCE | RW | 0x7080 | forced band, DAC code and injection strength |
 | 0x04 | FORCE_TRIM | RW | 0x0000 | forced trim code |
-| 0x06 | WINDOW | RW | 0x2418 | strength window on the lock range |
+| 0x06 | WINDOW | RW | 0x1C14 | strength window on the lock range |
 | 0x08 | BIAS_CYCLES | RW | 256 | BIAS length |
 | 0x0A | TRIM_SAMPLES | RW | 64 | samples in each majority of the trim search |
 | 0x0C | SETTLE_CYCLES | RW | 32 | wait after each band, code or trim change |
@@ -57,8 +57,8 @@ Every length is a count of clk62 cycles, except TRIM_SAMPLES, LOCK_WINDOW and EN
 | FORCE | 11:8 | BAND | RW | 0 | forced band, and the start band of a skipped search |
 | FORCE | 14:12 | STRENGTH | RW | 7 | forced injection strength k − 1, k in eighths of the full injector (7: all eight) |
 | FORCE_TRIM | 6:0 | TRIM | RW | 0 | forced trim code, two's complement |
-| WINDOW | 7:0 | BOTTOM | RW | 24 | lock range in DAC codes below which CENTRE sets STATUS.NARROW at full strength |
-| WINDOW | 15:8 | TOP | RW | 36 | lock range in DAC codes that CENTRE trims the strength to |
+| WINDOW | 7:0 | BOTTOM | RW | 20 | lock range in DAC codes below which CENTRE sets STATUS.NARROW at full strength |
+| WINDOW | 15:8 | TOP | RW | 28 | lock range in DAC codes that CENTRE trims the strength to |
 | BIAS_CYCLES | 15:0 | CYCLES | RW | 256 | |
 | TRIM_SAMPLES | 7:0 | SAMPLES | RW | 64 | |
 | SETTLE_CYCLES | 11:0 | CYCLES | RW | 32 | |
@@ -95,7 +95,7 @@ Every length is a count of clk62 cycles, except TRIM_SAMPLES, LOCK_WINDOW and EN
 
 The injector has four enables, inj_s0 to inj_s3, with weights of 1, 1, 2 and 4 eighths of the full injector. The logic drives inj_s0 with inj_en and {inj_s3, inj_s2, inj_s1} with k − 1, so the strength is k eighths while the injector is on. k is 8 at reset, while RUN is low with the reset FORCE.STRENGTH, and in BIAS, TRIM, BAND (also after a loss of lock) and INJECT.
 
-In CENTRE, once both lock edges are found at k = 8, the sequencer takes R8, the upper edge code minus the lower edge code. It predicts k as the larger of STRENGTH_MIN (kmin) and the largest k from 1 to 8 with k × R8 ≤ 8 × WINDOW.TOP, trying k from 8 down, one a cycle, and stopping at kmin, with k × R8 formed by taking R8 off 8 × R8 once a try. If k is below 8, it sets k, settles at the code k / 8 of the way from CENTRE's start code to the midpoint of the last two edges, which stays inside a lopsided range, and finds both edges again from there. While that range is above WINDOW.TOP and k is above kmin, k falls by one eighth and both edges are found again. It keeps the last k and centres the code as before. A range still above WINDOW.TOP at kmin is kept there. With STRENGTH_MIN at 8 the strength stays full and only the narrow flag is decided. A range below WINDOW.BOTTOM at k = 8 is kept: the sequencer goes on to TRACK and sets STATUS.NARROW, which is not a failure. A range that falls below the window at a lower k is kept without the flag. NARROW clears when CENTRE starts again or RUN is cleared. The reset window, 24 to 36 codes, is about 12 to 18 MHz of lock range at 0.5 MHz a code, the DAC's code step near the codes where CENTRE runs (0.45 to 0.55 MHz on the model bench at every corner). The reset floor of 5 eighths holds the model bench's tracking dither within its row at ff, where it rises as k falls (doc/notes/trim-strength.md). Change WINDOW and STRENGTH_MIN only while CONTROL.RUN is low.
+In CENTRE, once both lock edges are found at k = 8, the sequencer takes R8, the upper edge code minus the lower edge code. It predicts k as the larger of STRENGTH_MIN (kmin) and the largest k from 1 to 8 with k × R8 ≤ 8 × WINDOW.TOP, trying k from 8 down, one a cycle, and stopping at kmin, with k × R8 formed by taking R8 off 8 × R8 once a try. If k is below 8, it sets k, settles at the code k / 8 of the way from CENTRE's start code to the midpoint of the last two edges, which stays inside a lopsided range, and finds both edges again from there. While that range is above WINDOW.TOP and k is above kmin, k falls by one eighth and both edges are found again. It keeps the last k and centres the code as before. A range still above WINDOW.TOP at kmin is kept there. With STRENGTH_MIN at 8 the strength stays full and only the narrow flag is decided. A range below WINDOW.BOTTOM at k = 8 is kept: the sequencer goes on to TRACK and sets STATUS.NARROW, which is not a failure. A range that falls below the window at a lower k is kept without the flag. NARROW clears when CENTRE starts again or RUN is cleared. The reset window, 20 to 28 codes, is about 12 to 17 MHz of lock range at 0.6 MHz a code, the DAC's code step near the codes where CENTRE runs (0.51 to 0.71 MHz on the model bench at every corner); its top leaves about 6 eighths at tt, where the injection's phase push holds its row (doc/notes/trim-strength.md). The reset floor of 5 eighths holds the model bench's tracking dither within its row at ff, where it rises as k falls (doc/notes/trim-strength.md). Change WINDOW and STRENGTH_MIN only while CONTROL.RUN is low.
 
 ## Lock detector
 

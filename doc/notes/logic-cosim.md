@@ -57,7 +57,7 @@ The state codes are 0 idle, 1 BIAS, 2 TRIM, 3 BAND, 4 INJECT, 5 CENTRE, 6 TRACK 
 | BandTolerance, FailTolerance | 2, 4 | counts: search the other band beyond the first, FAIL beyond the second |
 | InjectCycles | 64 | INJECT length |
 | StepCycles | 128 | CENTRE dwell at each code |
-| WindowTop, WindowBottom | 36, 24 | strength window on the lock range, DAC codes |
+| WindowTop, WindowBottom | 28, 20 | strength window on the lock range, DAC codes |
 | StrengthMin | 5 | least strength that the trim leaves, eighths, held to 1 to 8 (doc/notes/trim-strength.md) |
 | CentreLimit | 65536 | CENTRE cycles before FAIL |
 | LockSamples, LockWindows, LockBalance | 255, 4, 64 | lock detector (doc/notes/lock-detect-window.md) |
