@@ -55,7 +55,7 @@ module tb_loiva_apb;
     localparam int Writable = 16;
     logic [5:0]  writable[Writable] = '{6'h00, 6'h02, 6'h04, 6'h06, 6'h08, 6'h0a, 6'h0c, 6'h0e, 6'h10, 6'h12,
                                        6'h14, 6'h16, 6'h18, 6'h1a, 6'h1c, 6'h1e};
-    logic [15:0] reset_value[Writable] = '{16'h0000, 16'h7080, 16'h0000, 16'h2418, 16'd256, 16'd64, 16'd32,
+    logic [15:0] reset_value[Writable] = '{16'h0000, 16'h7080, 16'h0000, 16'h1c14, 16'd256, 16'd64, 16'd32,
                                          16'd6144, 16'h0402, 16'd64, 16'd128, 16'h0000, 16'h0001, 16'h04ff,
                                          16'd64, 16'd1024};
     logic [15:0] field_mask[Writable] = '{16'h1f07, 16'h7fff, 16'h007f, 16'hffff, 16'hffff, 16'h00ff, 16'h0fff,
@@ -150,7 +150,7 @@ module tb_loiva_apb;
         check(!run && !skip_search && !track_en && preset_en == '0, "control not cleared by reset");
         check(preset_band == 4'd0 && preset_dac == 8'd128 && preset_trim == 7'd0, "forced codes at reset");
         check(preset_strength == 3'd7, "forced strength at reset not eight eighths");
-        check(window_top == 8'd36 && window_bottom == 8'd24, "strength window at reset");
+        check(window_top == 8'd28 && window_bottom == 8'd20, "strength window at reset");
         expect_read(StrengthMin, 16'd5, "STRENGTH_MIN at reset");
         check(strength_floor == 3'd4, "strength floor at reset not five eighths");
         check(bias_cycles == 16'd256 && trim_samples == 8'd64 && settle_cycles == 12'd32, "trim lengths at reset");

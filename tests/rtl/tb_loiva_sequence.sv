@@ -47,8 +47,8 @@ module tb_loiva_sequence;
         .lock_windows   (5'd4),
         .lock_balance   (8'd64),
         .end_hold       (12'd1024),
-        .window_top     (8'd36),
-        .window_bottom  (8'd24),
+        .window_top     (8'd28),
+        .window_bottom  (8'd20),
         .strength_floor (3'd4),
         .track_en       (1'b0),
         .preset_band    (4'd0),
@@ -162,20 +162,20 @@ module tb_loiva_sequence;
         int cycles;
         real ratio;
 
-        // residuals after the TSPC dividers switch off, at both lock ranges, with the window of 24 to 36 codes
-        // and the floor of 5 eighths. The strength trim keeps full strength at 10 MHz (27.4 codes). At 14 MHz
-        // (38.4 codes) the edges lie 39 codes apart, so it predicts 7 eighths (7 x 39 <= 8 x 36 < 8 x 39) and
-        // keeps them (about 34 codes).
-        start_up("fl10_plus1", 10.0e6, 1.0e6, 0.3, locked, first_quad);
-        check(strength == 3'd7 && !narrow && changes == 0, "fl10_plus1: strength or narrow");
-        start_up("fl10_minus2", 10.0e6, -2.0e6, 0.3, locked, quad_level);
-        check(strength == 3'd7 && !narrow && changes == 0, "fl10_minus2: strength or narrow");
-        start_up("fl14_plus2", 14.0e6, 2.0e6, 0.3, locked, quad_level);
-        check(strength == 3'd6 && !narrow && changes == 1, "fl14_plus2: strength or narrow");
-        start_up("fl14_minus1", 14.0e6, -1.0e6, 0.3, locked, quad_level);
-        check(strength == 3'd6 && !narrow && changes == 1, "fl14_minus1: strength or narrow");
+        // residuals after the TSPC dividers switch off, at both lock ranges, with the window of 20 to 28 codes
+        // and the floor of 5 eighths. The strength trim keeps full strength at 9 MHz (24.7 codes, R8 = 26). At
+        // 12 MHz (32.9 codes) the edges lie 34 codes apart, so it predicts 6 eighths (6 x 34 <= 8 x 28 < 7 x 34)
+        // and keeps them (about 25 codes).
+        start_up("fl9_plus1", 9.0e6, 1.0e6, 0.3, locked, first_quad);
+        check(strength == 3'd7 && !narrow && changes == 0, "fl9_plus1: strength or narrow");
+        start_up("fl9_minus2", 9.0e6, -2.0e6, 0.3, locked, quad_level);
+        check(strength == 3'd7 && !narrow && changes == 0, "fl9_minus2: strength or narrow");
+        start_up("fl12_plus2", 12.0e6, 2.0e6, 0.3, locked, quad_level);
+        check(strength == 3'd5 && !narrow && changes == 1, "fl12_plus2: strength or narrow");
+        start_up("fl12_minus1", 12.0e6, -1.0e6, 0.3, locked, quad_level);
+        check(strength == 3'd5 && !narrow && changes == 1, "fl12_minus1: strength or narrow");
 
-        // At 24 MHz (65.8 codes) the rule gives 4 eighths (4 x 66 <= 8 x 36), held at the floor of 5, whose
+        // At 24 MHz (65.8 codes) the rule gives 3 eighths (3 x 66 <= 8 x 28), held at the floor of 5, whose
         // range of about 41 codes stays above the top.
         start_up("fl24_floor", 24.0e6, 1.0e6, 0.3, locked, quad_level);
         check(strength == 3'd4 && !narrow && changes == 1, "fl24_floor: strength or narrow");

@@ -260,21 +260,21 @@ module tb_loiva_strength;
         window_bottom = 8'd30;
         start_up("wide_window_below", 4, 7, 11, 14, 18, 21, 25, 28, 8, 1'b1, 0);
         start_up("wide_window_inside", 5, 9, 14, 18, 23, 27, 32, 36, 8, 1'b0, 0);
-        // The floor at the reset window, 24 to 36 codes, and the reset floor of 5 eighths: 80 predicts 3
-        // (240 <= 288), held at 5, whose range 50 stays above the top.
-        window_top     = 8'd36;
-        window_bottom  = 8'd24;
+        // The floor at the reset window, 20 to 28 codes, and the reset floor of 5 eighths: 80 predicts 2
+        // (160 <= 224), held at 5, whose range 50 stays above the top.
+        window_top     = 8'd28;
+        window_bottom  = 8'd20;
         strength_floor = 3'd4;
         start_up("floor_prediction", 10, 20, 30, 40, 50, 60, 70, 80, 5, 1'b0, 1);
-        // 48 predicts 6 (288 = 8 x 36), whose range 40 steps to 5, whose range 38 stays above the top
-        start_up("floor_step", 6, 12, 18, 30, 38, 40, 44, 48, 5, 1'b0, 2);
+        // 37 predicts 6 (222 <= 224), whose range 30 steps to 5, whose range 29 stays above the top
+        start_up("floor_step", 5, 10, 15, 22, 29, 30, 33, 37, 5, 1'b0, 2);
         // a range inside the window at 6 above the floor is kept there
-        start_up("floor_above", 6, 12, 18, 24, 30, 36, 42, 48, 6, 1'b0, 1);
+        start_up("floor_above", 5, 10, 15, 19, 24, 28, 32, 37, 6, 1'b0, 1);
         // a floor of 8 leaves full strength, however wide, and the flag as before
         strength_floor = 3'd7;
         start_up("floor_full_wide", 10, 20, 30, 40, 50, 60, 70, 80, 8, 1'b0, 0);
-        start_up("floor_full_inside", 4, 8, 12, 16, 20, 24, 28, 30, 8, 1'b0, 0);
-        start_up("floor_full_below", 3, 5, 8, 10, 13, 15, 18, 20, 8, 1'b1, 0);
+        start_up("floor_full_inside", 3, 6, 9, 12, 15, 18, 21, 24, 8, 1'b0, 0);
+        start_up("floor_full_below", 2, 4, 7, 9, 11, 13, 16, 18, 8, 1'b1, 0);
         strength_floor = 3'd0;
         window_top     = 8'd24;
         window_bottom  = 8'd16;

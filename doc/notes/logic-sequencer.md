@@ -47,7 +47,7 @@ rtl/loiva_lock_detect.sv counts windows of lock_samples decisions. A window is g
 | tests/rtl/tb_loiva_edge_counter.sv | counts at div62 rates of 0.96 to 1.04 × clk62 within one count, one Gray bit an edge, a stopped divider | Icarus, pytest |
 | tests/rtl/tb_loiva_trim_search.sv | trim within one code of the null, with noise, end codes flagged | Icarus, pytest |
 | tests/rtl/tb_loiva_lock_detect.sv | lock at 16 windows, balance limits 24 to 40 of 64, slip, lock kept through unbalanced windows, DAC end hold; with the reset lengths, balance limits 96 to 159 of 255, limit cycles of 8 to 128 decisions locked, a drifting phase never (doc/notes/lock-detect-window.md) | Icarus, pytest |
-| tests/rtl/tb_loiva_sequence.sv | eight start-ups on a discrete-time loop in SystemVerilog at the design lengths: residuals of ±1 and ±2 MHz at fL of 6 and 14 MHz, the other lock point, slip and relock, a drift to the DAC end, a DAC end in CENTRE, a reference 4 % high | Icarus, pytest, about 100 s |
+| tests/rtl/tb_loiva_sequence.sv | start-ups on a discrete-time loop in SystemVerilog at the design lengths: residuals of ±1 and ±2 MHz at fL of 9 and 12 MHz, the strength at the floor at 24 MHz and narrow at 6, 5 and 4 MHz, the other lock point, slip and relock, a drift to the DAC end, a DAC end in CENTRE, a reference 4 % high | Icarus, pytest, about 100 s |
 | tests/rtl/tb_loiva_reset.sv | no output unknown in or after reset with unknown or random pins | Icarus, pytest and the `logic` bench |
 | benches/logic.py | the reset test and ten cases on the behavioural model (tests/cases/logic_cases.toml) | `logic` bench, about 2 CPU minutes |
 
