@@ -35,63 +35,64 @@ start = "search"
 stop_us = 500.0
 settled_us = 16.0            # lock held over this much of the run's end, where the centring is read
 
-# band-search residuals at both ends of the lock range, with the wrapper's window of 24 to 36 codes and
+# band-search residuals at both ends of the lock range, with the wrapper's window of 20 to 28 codes and
 # floor of 5 eighths
-# At 0.73 MHz a code 10 MHz each way spans 27.4 codes, inside the window, and 14 MHz spans 38.4, whose
-# edges the sweep finds 39 codes apart (as in tb_loiva_sequence's loop), so the trim predicts 7 eighths
-# (7 x 39 <= 8 x 36 < 8 x 39), which leave about 34 codes.
+# At 0.73 MHz a code 9 MHz each way spans 24.7 codes, inside the window, and 12 MHz spans 32.9, whose
+# edges the sweep finds 34 codes apart (as in tb_loiva_sequence's loop), so the trim predicts 6 eighths
+# (6 x 34 <= 8 x 28 < 7 x 34), which leave about 25 codes.
 [[case]]
-name = "residual_fl10_plus1"
+name = "residual_fl9_plus1"
 expect = "lock"
 start = "preset"
-lock_range_mhz = 10.0
+lock_range_mhz = 9.0
 residual_mhz = 1.0
 eighths = 8
 narrow = false
 stop_us = 170.0
 
 [[case]]
-name = "residual_fl10_minus2"
+name = "residual_fl9_minus2"
 expect = "lock"
 start = "preset"
-lock_range_mhz = 10.0
+lock_range_mhz = 9.0
 residual_mhz = -2.0
 eighths = 8
 narrow = false
 stop_us = 170.0
 
 [[case]]
-name = "residual_fl14_plus2"
+name = "residual_fl12_plus2"
 expect = "lock"
 start = "preset"
-lock_range_mhz = 14.0
+lock_range_mhz = 12.0
 residual_mhz = 2.0
-eighths = 7
+eighths = 6
 narrow = false
 stop_us = 320.0
 
 [[case]]
-name = "residual_fl14_minus1"
+name = "residual_fl12_minus1"
 expect = "lock"
 start = "preset"
-lock_range_mhz = 14.0
+lock_range_mhz = 12.0
 residual_mhz = -1.0
-eighths = 7
+eighths = 6
 narrow = false
 stop_us = 320.0
 
-# The strength trim, with lock_range_mhz the range each way at full strength: 16 MHz spans 43.8 codes,
-# above the window, and the trim predicts 6 eighths (6 x 44 <= 8 x 36 < 7 x 44, the same from 42 to 48
-# codes), which leave 32.9; 11 MHz spans 30.1, inside; 5 MHz spans 13.7, below it at full strength,
-# which is kept and flagged while the loop still locks; 24 MHz spans 65.8, for which the rule gives 4
-# eighths (4 x 66 <= 8 x 36), held at the floor of 5, whose 41 codes stay above the top.
+# The strength trim, with lock_range_mhz the range each way at full strength: 11 MHz spans 30.1 codes,
+# above the window, whose edges the sweep finds 31 codes apart, and the trim predicts 7 eighths
+# (7 x 31 <= 8 x 28 < 8 x 31, the same from 29 to 32 codes), which leave 26.3; 8 MHz spans 21.9,
+# inside; 5 MHz spans 13.7, below it at full strength, which is kept and flagged while the loop still
+# locks; 24 MHz spans 65.8, whose edges the sweep finds 67 codes apart, for which the rule gives 3
+# eighths (3 x 67 <= 8 x 28), held at the floor of 5, whose 42 codes stay above the top.
 [[case]]
 name = "strength_above_window"
 expect = "lock"
 start = "preset"
-lock_range_mhz = 16.0
+lock_range_mhz = 11.0
 residual_mhz = 1.0
-eighths = 6
+eighths = 7
 narrow = false
 stop_us = 300.0
 
@@ -99,7 +100,7 @@ stop_us = 300.0
 name = "strength_inside_window"
 expect = "lock"
 start = "preset"
-lock_range_mhz = 11.0
+lock_range_mhz = 8.0
 residual_mhz = 1.0
 eighths = 8
 narrow = false
@@ -137,8 +138,8 @@ stop_us = 520.0
 name = "other_lock_point"
 expect = "other_point"
 start = "preset"
-reference_case = "residual_fl10_plus1"
-lock_range_mhz = 10.0
+reference_case = "residual_fl9_plus1"
+lock_range_mhz = 9.0
 residual_mhz = 1.0
 phase_step_rad = 3.14159265
 phase_delay_us = 3.0
