@@ -26,4 +26,12 @@ So at ff the row holds from about 5 eighths with the present sigma-delta, and th
 
 Fix: a floor of 5 eighths on the trimmed strength (STRENGTH_MIN, doc/notes/trim-strength.md), with the window moved to 24 to 36 codes. With it the model bench leaves 5 eighths at ff on both ramps and both cold starts, and the row reads 0.2915 ps at ff (build/run_trim3_model_ff), 0.2233 ps at tt at 7 and 8 eighths (build/run_trim3_model_tt) and 0.1656 ps at ss at 8 (build/run_trim3_model_ss).
 
-Status: met at every corner, with 0.0085 ps of margin at ff. The sigma-delta and tracking changes above were not taken further.
+With the window at 20 to 28 codes (doc/notes/trim-strength.md), which lowers k at tt for the push, the trim leaves 6 eighths at tt on both cold starts and the falling ramp and 5 on the rising ramp, and the row reads 0.2853 ps at tt (build/run_trim4_model_tt), the rising ramp at 5 eighths, as before the floor (build/run_trim2_model_tt); 0.2915 ps at ff at 5 eighths, unchanged (build/run_trim4_model_ff); and 0.1747 ps at ss at 8 (build/run_trim4_model_ss).
+
+| Corner | k: cold starts / rising / falling | Dither, window of 24 to 36 codes (build/run_trim3_model_*) | Dither, window of 20 to 28 codes (build/run_trim4_model_*) |
+|---|---|---|---|
+| tt | 8 / 7 / 8, now 6 / 5 / 6 | 0.2233 ps | 0.2853 ps |
+| ss | 8 / 8 / 8 | 0.1656 ps | 0.1747 ps |
+| ff | 5 / 5 / 5 | 0.2915 ps | 0.2915 ps |
+
+Status: met at every corner, with 0.0085 ps of margin at ff and 0.0147 ps at tt. At tt the worst ramp sits on the floor of 5 eighths, so a later change that adds ripple can miss the row at tt as well as at ff. The sigma-delta and tracking changes above were not taken further.

@@ -2,7 +2,7 @@
 
 The injector's strength k is counted in eighths of the full injector, 1 to 8. It has four enables, inj_s0 to inj_s3, with weights of 1, 1, 2 and 4 eighths. rtl/loiva_logic.sv drives inj_s0 with inj_en and {inj_s3, inj_s2, inj_s1} with k − 1. k is 8 at reset, while RUN is low with the reset FORCE.STRENGTH, and in BIAS, TRIM, BAND (also after a loss of lock) and INJECT.
 
-In CENTRE, once both lock edges are found at k = 8, rtl/loiva_sequencer.sv takes R8, the upper edge code minus the lower edge code, and predicts k as the larger of the floor kmin and the largest k from 1 to 8 with k × R8 ≤ 8 × window_top. The prediction (CentrePredict) starts from 8 × R8 and k = 8, and each cycle either stops, where the product fits or k is at the floor, or takes R8 off the product and one off k: at most seven cycles of an 11-bit subtract and compare, no divider and no multiplier. If k is below 8, the sequencer sets it, settles for step_cycles at the restart code, k / 8 of the way from CENTRE's start code to the midpoint of the last two edges, and finds both edges again from there (the section on lopsided ranges below gives why not from the midpoint itself). While that range is above window_top and k is above kmin, k falls by one eighth and both edges are found again; a range still above the top at kmin is kept there. The last k stays, and the code is centred as before. A range below window_bottom at k = 8 is kept and raises narrow (STATUS.NARROW), which is not a failure; a range below the window at a lower k is kept without the flag. The window is 24 to 36 codes at reset (WINDOW), about 12 to 18 MHz at 0.5 MHz a code, and kmin is 5 eighths (STRENGTH_MIN); both sections below give why. With kmin = 8 the strength stays full. The registers are in doc/registers.md: FORCE.STRENGTH (k − 1, forced while RUN is low), the read-only STRENGTH (k − 1), WINDOW and STRENGTH_MIN (kmin in eighths, a write of 0 clamped to 1 and one above 8 to 8). The sequencer takes kmin − 1 on strength_floor. firmware/bringup.c reports the strength in eighths (eighths=k) and the narrow flag on lock.
+In CENTRE, once both lock edges are found at k = 8, rtl/loiva_sequencer.sv takes R8, the upper edge code minus the lower edge code, and predicts k as the larger of the floor kmin and the largest k from 1 to 8 with k × R8 ≤ 8 × window_top. The prediction (CentrePredict) starts from 8 × R8 and k = 8, and each cycle either stops, where the product fits or k is at the floor, or takes R8 off the product and one off k: at most seven cycles of an 11-bit subtract and compare, no divider and no multiplier. If k is below 8, the sequencer sets it, settles for step_cycles at the restart code, k / 8 of the way from CENTRE's start code to the midpoint of the last two edges, and finds both edges again from there (the section on lopsided ranges below gives why not from the midpoint itself). While that range is above window_top and k is above kmin, k falls by one eighth and both edges are found again; a range still above the top at kmin is kept there. The last k stays, and the code is centred as before. A range below window_bottom at k = 8 is kept and raises narrow (STATUS.NARROW), which is not a failure; a range below the window at a lower k is kept without the flag. The window is 20 to 28 codes at reset (WINDOW), about 12 to 17 MHz at 0.6 MHz a code, and kmin is 5 eighths (STRENGTH_MIN); the sections below give why. With kmin = 8 the strength stays full. The registers are in doc/registers.md: FORCE.STRENGTH (k − 1, forced while RUN is low), the read-only STRENGTH (k − 1), WINDOW and STRENGTH_MIN (kmin in eighths, a write of 0 clamped to 1 and one above 8 to 8). The sequencer takes kmin − 1 on strength_floor. firmware/bringup.c reports the strength in eighths (eighths=k) and the narrow flag on lock.
 
 The earlier cut (commit 07460c2) had four equal slices as a thermometer and dropped one slice a time from full strength. With the prediction, a start-up measures two pairs of edges in most cases, however far the range lies above the window.
 
@@ -34,7 +34,15 @@ The window of 16 to 24 codes was set from the osc bench's code step at mid-code,
 | ss | 12.75 | 23, 20, 18 | 0.55 to 0.71 |
 | ff | 35.01 | 69, 55, 68 | 0.51 to 0.64 |
 
-These ratios hold the DAC's code step where CENTRE runs and the share of the range at which the sweep meets its slip, which the waves do not part. At 0.5 MHz a code the window of 16 to 24 codes is 8 to 12 MHz, not 12 to 18. The window is now 24 to 36 codes at reset (WINDOW 0x2418), about 12 to 18 MHz at 0.5 MHz a code.
+These ratios hold the DAC's code step where CENTRE runs and the share of the range at which the sweep meets its slip, which the waves do not part. At 0.5 MHz a code the window of 16 to 24 codes is 8 to 12 MHz, not 12 to 18. The window was then set to 24 to 36 codes (WINDOW 0x2418), about 12 to 18 MHz at 0.5 MHz a code.
+
+### The window at 20 to 28 codes: the push at tt
+
+What failed: the window of 24 to 36 codes left full strength at tt on both cold starts and the falling ramp and 7 eighths on the rising one (build/run_trim3_model_tt), where the lock bench's push at the middle of the range reads 0.036 rad against the budget's 0.03 (doc/datasheet.md, at full strength).
+
+Cause: the ratios above lie between 0.51 and 0.71 MHz a code, so 24 to 36 codes is about 14 to 22 MHz at tt, and tt's full-strength range, 33 to 38 codes, lies inside it. Taken in proportion to k, the push at tt meets 0.03 rad from about 6 eighths down (0.036 × 6 / 8 = 0.027; 7 eighths gives 0.0315), a range of about 16 MHz in all (6 / 8 of 20.51 MHz). This is an estimate: the lock bench has not been run at a trimmed strength.
+
+Fix: the window is 20 to 28 codes at reset (WINDOW 0x1C14), about 12 to 17 MHz at 0.6 MHz a code. At tt the rule gives 6 eighths for 33 and 34 codes (6 × 34 ≤ 8 × 28 < 7 × 33) and 5 for 38 (5 × 38 ≤ 8 × 28 < 6 × 38). ss's full-strength range, 18 to 23 codes, is kept at 8 eighths, and at ff the floor of 5 eighths still binds.
 
 ## d_cosim wrappers
 
@@ -72,7 +80,7 @@ This departs from the rule as first set, which measured the predicted k again fr
 
 ## Re-measuring adds slips in CENTRE
 
-Each edge is a slip, and each new strength adds a pair of edges. tests/rtl/tb_loiva_sequence.sv allows 2 slips and 4 more for each strength change (two at each edge). Its 14 MHz start-ups measure R8 = 39 and predict 7 eighths with the window of 24 to 36 codes.
+Each edge is a slip, and each new strength adds a pair of edges. tests/rtl/tb_loiva_sequence.sv allows 2 slips and 4 more for each strength change (two at each edge). Its 12 MHz start-ups measure R8 = 34 and predict 6 eighths with the window of 20 to 28 codes.
 
 ## Model bench
 
@@ -112,12 +120,32 @@ The model bench at each corner with the floor of 5 eighths and the window of 24 
 
 Every row is met at every corner. At ff the floor binds on the cold starts and the rising ramp (the rule gives 4 eighths for 68 and 69 codes) and the range at 5 eighths, 43 and 44 codes, stays above the top; the falling ramp predicts 5 itself (5 × 55 ≤ 8 × 36). The dither at ff, 0.2915 ps, is 0.0085 ps inside the row, so a later change that adds ripple or lowers k at ff can miss it again. At ss the full-strength range, 18 to 23 codes, lies below the new bottom, so the trim keeps 8 eighths and sets STATUS.NARROW, which is not a failure. The ss decks are the same text as before; the dither moved from 0.1747 to 0.1656 ps with k and the code path unchanged, where the narrow output now rises in CENTRE, which changes the d_cosim's event times (786,454 time points against 785,739 on the rising ramp); this cause is not checked further.
 
+### With the window of 20 to 28 codes
+
+The model bench at each corner with the window of 20 to 28 codes and the floor of 5 eighths (the sequence wrapper's defaults), one run a corner: build/run_trim4_model_tt, build/run_trim4_model_ss and build/run_trim4_model_ff, against build/run_trim3_model_* (window of 24 to 36 codes). R8 and the range in codes at the k left are the spans of codes that CENTRE swept in each deck's waves (v(code) while v(state) is 5, at each v(eighths)).
+
+| Row | tt | ss | ff |
+|---|---|---|---|
+| strength k, cold starts / rising ramp / falling ramp, now / before | 6 / 5 / 6, 8 / 7 / 8 | 8 / 8 / 8, 8 / 8 / 8 | 5 / 5 / 5, 5 / 5 / 5 |
+| R8, codes: cold start / rising / falling | 33 / 38 / 34 | 18 / 23 / 20 | 68 / 69 / 55 |
+| range at the k left, codes: cold start / rising / falling | 26 / 24 / 25 | 18 / 23 / 20 | 43 / 44 / 36 |
+| model's range at the k left, MHz | +8.62 / −6.76 at 6, +7.19 / −5.63 at 5 | +7.42 / −5.33 at 8 | +15.09 / −6.79 at 5 |
+| STATUS.NARROW: cold starts / ramps | 0 / 0 | 1 / 0, below 20 codes at full strength on the cold starts only | 0 / 0 |
+| cold start to lock, µs, now / before | 1473.9 / 1419.8 | 1384.0 / 1384.0 | 1581.1 / 1581.1 |
+| drift_centre (≤ 0.3), now / before | 0.0348 / 0.0196 | 0.0441 / 0.0442 | 0.0111 / 0.0111 |
+| drift_slips (0) | 0 / 0 | 0 / 0 | 0 / 0 |
+| loss_of_lock (≤ 2 µs), now / before | 0.2 / 0.1 | 0.2 / 0.2 | 0.2 / 0.2 |
+| dither (≤ 0.3 ps), now / before | 0.2853 / 0.2233 | 0.1747 / 0.1656 | 0.2915 / 0.2915 |
+| drift_spur_max_dbc (no row), now / before | −49.0 / −45.7 | −45.5 / −45.5 | −35.6 / −35.6 |
+
+Every row is met at every corner. At tt the trim now leaves 6 eighths on the cold starts and the falling ramp, inside the window, and 5 on the rising ramp, whose full-strength range is the widest (38 codes); the model's range at 6 eighths is 15.4 MHz in all. The dither at tt rises to 0.2853 ps, the figure of the rising ramp at 5 eighths, the same as before the floor (build/run_trim2_model_tt, 5 eighths on every deck), so it keeps 0.0147 ps of margin; drift_centre, in units of the range at the trimmed strength, rises with it to 0.0348, also as before the floor. At ff nothing changed: the floor binds as before. At ss the strength stays full; the ramps, at 23 and 20 codes, are no longer flagged narrow, and their dither and time points are those of build/run_trim2_model_ss (0.1747 ps, 785,739 time points on the rising ramp), which bears out the narrow flag's event times as the cause of the 0.1656 ps before. The push at tt at 5 and 6 eighths has not been read on the lock bench.
+
 ## Verification
 
 | Test | What it checks |
 |---|---|
-| tests/rtl/tb_loiva_strength.sv | a table loop that measures exactly the range given for each k: with the window of 16 to 24 codes and a floor of 1, ranges equal to the top and the bottom kept at k = 8, 15 flagged narrow; R8 = 25 predicting 7 and a range equal to the top kept there; R8 = 48 predicting exactly 4; R8 = 40 predicting 4, whose range 26 steps to 3; R8 = 250 predicting below one eighth, so 1, kept however wide; a prediction landing below the window kept without the flag; lopsided ranges of R8 = 64 either way, predicting 3 and measured again from 137 and 119; a set window of 30 to 40. With the reset window of 24 to 36 and the floor of 5: R8 = 80 predicting 3, held at 5, whose range 50 is kept; R8 = 48 predicting 6, whose range 40 steps to 5, where the step stops with 38; R8 = 48 with 36 at 6 kept at 6. With a floor of 8: ranges of 80, 30 and 20 kept at full strength, 20 flagged. Each change only after both edges of the strength it leaves, the first to the rule's k (no lower than the floor) from k = 8 and each later one by one eighth from a range above the top, none below the floor; full strength before CENTRE and again in BAND after a slip; the forced strengths 1 to 8 with RUN low and inj_s0 = inj_en |
+| tests/rtl/tb_loiva_strength.sv | a table loop that measures exactly the range given for each k: with the window of 16 to 24 codes and a floor of 1, ranges equal to the top and the bottom kept at k = 8, 15 flagged narrow; R8 = 25 predicting 7 and a range equal to the top kept there; R8 = 48 predicting exactly 4; R8 = 40 predicting 4, whose range 26 steps to 3; R8 = 250 predicting below one eighth, so 1, kept however wide; a prediction landing below the window kept without the flag; lopsided ranges of R8 = 64 either way, predicting 3 and measured again from 137 and 119; a set window of 30 to 40. With the reset window of 20 to 28 and the floor of 5: R8 = 80 predicting 2, held at 5, whose range 50 is kept; R8 = 37 predicting 6, whose range 30 steps to 5, where the step stops with 29; R8 = 37 with 28 at 6 kept at 6. With a floor of 8: ranges of 80, 24 and 18 kept at full strength, 18 flagged. Each change only after both edges of the strength it leaves, the first to the rule's k (no lower than the floor) from k = 8 and each later one by one eighth from a range above the top, none below the floor; full strength before CENTRE and again in BAND after a slip; the forced strengths 1 to 8 with RUN low and inj_s0 = inj_en |
 | tests/test_rtl.py | the test above and eleven changed copies of the sequencer it must fail: no prediction, < for ≤ in the prediction, ≥ for > in the step, no floor at all in the prediction and in the step, the floor ignored (k = 1 as the only floor) in the prediction and in the step, the flag at the bottom itself, no return to full strength on a loss of lock, the predicted k measured from the midpoint, and R8 taken as four times the range |
-| tests/rtl/tb_loiva_sequence.sv | the discrete-time loop (0.73 MHz a code) scales its lock range with k / 8, with the window of 24 to 36 codes and the floor of 5: full strength kept at 10 MHz each way (R8 = 28), 7 eighths at 14 MHz (R8 = 39), 5 eighths, the floor, at 24 MHz (R8 = 66, the rule's 4), narrow set with lock at 6, 5 and 4 MHz (R8 = 18, 14 and 12) |
+| tests/rtl/tb_loiva_sequence.sv | the discrete-time loop (0.73 MHz a code) scales its lock range with k / 8, with the window of 20 to 28 codes and the floor of 5: full strength kept at 9 MHz each way (R8 = 26), 6 eighths at 12 MHz (R8 = 34), 5 eighths, the floor, at 24 MHz (R8 = 66, the rule's 3), narrow set with lock at 6, 5 and 4 MHz (R8 = 18, 14 and 12) |
 | tests/rtl/tb_loiva_apb.sv, tb_loiva_reset.sv, tb_loiva_logic.sv | WINDOW, FORCE.STRENGTH, STRENGTH, STRENGTH_MIN (reset 5, each write of 0 to 15 clamped to 1 to 8 and on strength_floor, reserved bits ignored) and STATUS.NARROW; no unknown inj_s or narrow in or after reset; forced strengths 1 to 8 |
-| benches/logic.py | with the wrapper's window of 24 to 36 codes and floor of 5, at 0.73 MHz a code: strength_above_window (16 MHz, R8 about 44, 6 eighths), strength_inside_window (11 MHz, 8), strength_below_window (5 MHz, 8, narrow, locked), strength_floor (24 MHz, R8 about 66, the rule's 4 held at 5); every lock case also checks full strength before CENTRE and reads its centring against the range at the k left |
+| benches/logic.py | with the wrapper's window of 20 to 28 codes and floor of 5, at 0.73 MHz a code: residual cases at 9 MHz (R8 25, 8 eighths) and 12 MHz (R8 34, 6), strength_above_window (11 MHz, R8 31, 7 eighths), strength_inside_window (8 MHz, R8 23, 8), strength_below_window (5 MHz, R8 15, 8, narrow, locked), strength_floor (24 MHz, R8 67, the rule's 3 held at 5), R8 as the spans of codes swept in build/run_trim4_logic's waves; every lock case also checks full strength before CENTRE and reads its centring against the range at the k left |
