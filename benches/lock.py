@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# Injection lock: per-pulse map, lock range and hold instants
+# Injection lock: strength trim, per-pulse map, lock range and hold instants
 
 import os
 import sys
@@ -23,7 +23,6 @@ MAP_PULSES = 13
 END_PULSES = 8
 ENDS = (-40.0, 125.0)
 LAST_EDGE = 0.45e-9
-QUIET_MARGIN = 0.015
 DETECTOR_CODES = 2
 
 
@@ -75,35 +74,47 @@ def tank_frequency(result):
     return frequency(result["time"], vd, PROBE_FROM, PROBE_STOP)
 
 
-def measure_map(deck, folder, vdd, temp, pulses, tally):
-    """Per-pulse map and held voltages at one temperature, nearest band to 6.0 GHz."""
+def quiet_reference(deck, folder, temp, pulses, tally):
+    """The tank at one temperature with every injector slice off, nearest band to 6.0 GHz, long enough for a
+    map of pulses.
+
+    The pulse generator runs and both front ends toggle as in the pulsed decks, so the reference carries the
+    front ends' load and the map measures the injector alone; with the front ends holding, their load moved
+    the push by 0.011 rad at tt and 0.047 rad at ff (doc/notes/inj-slices.md). The one reference serves the
+    maps at every slice count. Its reference period comes from a probe in the chosen band, since the front
+    ends toggle at the reference edges of both decks alike.
+    """
     held = resting(deck, folder, temp, tally)
     label = f"probe_{temp:+.0f}_b{BAND_GUESS}"
     first = tank_frequency(simulate(folder, label, deck.lines(label, temp, BAND_GUESS, VTUNE, 4e-9, PROBE_STOP,
                                                               pulsed=False, held=held), tally))
     band = min(15, max(0, BAND_GUESS + round((first - lock.F_NOMINAL) / BAND_STEP)))
-
-    # The quiet deck starts as the probe does, so its own first nanoseconds give the tank frequency.
+    f_tank = first
+    if band != BAND_GUESS:
+        label = f"probe_{temp:+.0f}_b{band}"
+        f_tank = tank_frequency(simulate(folder, label, deck.lines(label, temp, band, VTUNE, 4e-9, PROBE_STOP,
+                                                                   pulsed=False, held=held), tally))
     tag = f"{temp:+.0f}"
-    guess = lock.reference_period(first - (band - BAND_GUESS) * BAND_STEP)
-    quiet_stop = map_stop(guess, pulses) + QUIET_MARGIN * (pulses - 1) * guess
-    reference = simulate(folder, f"quiet_{tag}", deck.lines(f"quiet_{tag}", temp, band, VTUNE, guess, quiet_stop,
-                                                            pulsed=False, held=held), tally)
-    f_tank = tank_frequency(reference)
     tref = lock.reference_period(f_tank)
     stop = map_stop(tref, pulses)
-    if stop > reference["time"][-1]:
-        # quiet deck again, long enough for the map
-        reference = simulate(folder, f"quiet_{tag}_again", deck.lines(f"quiet_{tag}_again", temp, band, VTUNE, tref,
-                                                                      stop, pulsed=False, held=held), tally)
+    reference = simulate(folder, f"quiet_{tag}", deck.lines(f"quiet_{tag}", temp, band, VTUNE, tref, stop,
+                                                            pulsed=True, slices=0), tally)
+    return dict(temp=temp, band=band, f_tank=f_tank, tref=tref, stop=stop, pulses=pulses, reference=reference)
+
+
+def measure_map(deck, folder, vdd, quiet, slices, tally):
+    """Per-pulse map and held voltages at the quiet reference's temperature with slices of the injector on."""
+    temp, band, tref, stop, pulses = (quiet[key] for key in ("temp", "band", "tref", "stop", "pulses"))
+    reference = quiet["reference"]
+    tag = f"{temp:+.0f}_s{slices}"
     pulsed = simulate(folder, f"pulsed_{tag}", deck.lines(f"pulsed_{tag}", temp, band, VTUNE, tref, stop,
-                                                          pulsed=True), tally)
+                                                          pulsed=True, slices=slices), tally)
     time = pulsed["time"]
     vd = pulsed["v(outp)"] - pulsed["v(outn)"]
     reference_vd = reference["v(outp)"] - reference["v(outn)"]
-    edges = lock.pulse_edges(time, pulsed["v(pulse)"], vdd / 2, lock.FIRST_PULSE - 0.3e-9)
+    edges = lock.pulse_edges(time, pulsed[f"v({lock.PULSE})"], vdd / 2, lock.FIRST_PULSE - 0.3e-9)
     if len(edges) < pulses:
-        sys.exit(f"lock: {len(edges)} pulses at {tag} C, {pulses} expected")
+        sys.exit(f"lock: {len(edges)} pulses at {temp:+.0f} C, {pulses} expected")
     edges = edges[:pulses]
     theta, g, period = lock.per_pulse_map(time, vd, reference_vd, edges, reference_time=reference["time"])
     harmonics = lock.HARMONICS if len(theta) >= 2 * lock.HARMONICS + 4 else 2
@@ -124,21 +135,56 @@ def measure_map(deck, folder, vdd, temp, pulses, tally):
     rows += [f"{a:.6f},{b:.6f},{c:.6f},{d:.6f}" for a, b, c, d in zip(theta, g, centre, quad)]
     table.write_text("\n".join(rows) + "\n")
     widths = (edges[:, 1] - edges[:, 0]) * 1e12
-    return dict(temp=temp, band=band, f_tank=f_tank, tref=tref, period=period, coefficients=coefficients,
-                residual=residual, up=up, down=down, theta_mid=theta_mid, push=push, tank=tank,
-                zero_ps=-theta_mid / omega * 1e12, centre_ps=centre_fit[1] / omega * 1e12,
-                quad_ps=quad_fit[1] / omega * 1e12, skew_ps=skew / omega * 1e12, skew_mv=skew_volts * 1e3,
+    return dict(temp=temp, slices=slices, band=band, f_tank=quiet["f_tank"], tref=tref, period=period,
+                coefficients=coefficients, residual=residual, up=up, down=down, total=lock.lock_total(up, down),
+                theta_mid=theta_mid, push=push, tank=tank, zero_ps=-theta_mid / omega * 1e12,
+                centre_ps=centre_fit[1] / omega * 1e12, quad_ps=quad_fit[1] / omega * 1e12,
+                skew_ps=skew / omega * 1e12, skew_mv=skew_volts * 1e3,
                 quad_delay_ps=(quad_fit[1] - centre_fit[1]) / omega * 1e12, gain=centre_fit[0] / tank,
                 width_ps=float(np.mean(widths)), points=len(theta), centre_fit=centre_fit, quad_fit=quad_fit)
 
 
-def report(result, main):
+def trim(deck, folder, vdd, quiet, tally):
+    """The sequencer's strength trim at the corner's temperature, and the map at the count that it leaves.
+
+    Every slice is mapped first; the count the trim reaches is predicted from that map and mapped, until
+    the rule stops at a mapped count (lock.next_slices). Returns the maps by slice count and the count.
+    """
+    maps = {}
+    while True:
+        count = lock.next_slices({slices: result["total"] for slices, result in maps.items()})
+        if count is None:
+            break
+        maps[count] = measure_map(deck, folder, vdd, quiet, count, tally)
+        result = maps[count]
+        print(f"trim at {quiet['temp']:+.0f}C, {count} slices: range +{result['up'] / 1e6:.3f} / "
+              f"-{result['down'] / 1e6:.3f} MHz, {result['total'] / 1e6:.3f} MHz in all, push {result['push']:+.4f} rad",
+              flush=True)
+    mapped = {slices: result["total"] for slices, result in maps.items()}
+    estimate = lock.estimated_ranges(mapped)
+    for count in sorted(estimate, reverse=True):
+        kind = "mapped" if count in mapped else "predicted from the maps"
+        print(f"trim at {quiet['temp']:+.0f}C, {count} slice{'s' if count > 1 else ''}: "
+              f"{estimate[count] / 1e6:.3f} MHz in all, {kind}")
+    return maps, lock.trim_slices(estimate)
+
+
+def report(result, main, trial=False):
+    """Figures of one map; the corner's map at the trimmed count gives the range and push rows, a map that
+    the trim passed on prints its summary only."""
     tag = f"{result['temp']:+.0f}C"
-    print(f"map at {tag}: band {result['band']}, tank {result['f_tank'] / 1e9:.4f} GHz, "
+    print(f"map at {tag}, {result['slices']} slices: band {result['band']}, tank {result['f_tank'] / 1e9:.4f} GHz, "
           f"{result['points']} pulses, pulse {result['width_ps']:.1f} ps, fit residual {result['residual']:.4f} rad")
     names = ["c"] + [f"{kind}{m}" for m in range(1, (len(result["coefficients"]) - 1) // 2 + 1) for kind in "ab"]
     print("map coefficients (rad): " + ", ".join(f"{name} {value:+.4f}"
                                                  for name, value in zip(names, result["coefficients"])))
+    if trial:
+        print(f"map at {tag}, {result['slices']} slices: range +{result['up'] / 1e6:.3f} / "
+              f"-{result['down'] / 1e6:.3f} MHz, push {result['push']:+.4f} rad, zero {result['zero_ps']:.2f} ps")
+        return
+    if not main:
+        print(f"map at {tag}, {result['slices']} slices: range +{result['up'] / 1e6:.3f} / "
+              f"-{result['down'] / 1e6:.3f} MHz, push {result['push']:+.4f} rad")
     if main:
         print(f"range_up_mhz = {result['up'] / 1e6:.3f}")
         print(f"range_down_mhz = {result['down'] / 1e6:.3f}")
@@ -192,16 +238,29 @@ def main():
     tally = []
     began = clock.process_time()
 
-    # map at the corner, then the temperature ends the corner does not sit at
-    results = [measure_map(deck, folder, vdd, temp, MAP_PULSES, tally)]
+    # the trim at the corner, then the temperature ends the corner does not sit at, at the count it leaves
+    maps, slices = trim(deck, folder, vdd, quiet_reference(deck, folder, temp, MAP_PULSES, tally), tally)
+    results = [maps[slices]]
     for end in ENDS:
         if abs(end - temp) > 1:
-            results.append(measure_map(deck, folder, vdd, end, END_PULSES, tally))
+            quiet = quiet_reference(deck, folder, end, END_PULSES, tally)
+            results.append(measure_map(deck, folder, vdd, quiet, slices, tally))
+    for count in sorted(maps, reverse=True):
+        if count != slices:
+            report(maps[count], False, trial=True)
     for index, result in enumerate(results):
         report(result, index == 0)
 
     by_temp = {round(result["temp"]): result for result in results}
     cold, hot = by_temp[round(ENDS[0])], by_temp[round(ENDS[1])]
+    total = results[0]["total"]
+    print(f"trim: {slices} of {lock.SLICES} slices, {total / 1e6:.3f} MHz in all, "
+          f"{lock.trim_verdict(total, slices)} the {lock.WINDOW[0] / 1e6:g} to {lock.WINDOW[1] / 1e6:g} MHz window")
+    print(f"inj_slices = {slices}")
+    print(f"range_full_mhz = {maps[lock.SLICES]['total'] / 1e6:.3f}")
+    print(f"push_full_rad = {maps[lock.SLICES]['push']:.4f}")
+    print(f"push_cold_rad = {cold['push']:.4f}")
+    print(f"push_hot_rad = {hot['push']:.4f}")
     print(f"hold_drift_ps = {abs(hot['skew_ps'] - cold['skew_ps']):.2f}")
     try:
         wrong, zeros, failures = detector(results)

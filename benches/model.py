@@ -256,16 +256,16 @@ def pulsed_deck(deck, sweep, case, label, period, stop, injected, first_edge=FIR
     pulse, or held off for the unpulsed reference. inject_from (s) holds the pulse generator's inj_en low until
     then. holds saves the front ends' hold nodes."""
     ic = tank.shifted(*sweep.states[case], sweep.ops[case], sweep.pairs)
-    saves = ["outp", "outn", "pulse"]
+    saves = ["outp", "outn", lock.PULSE]
     if holds:
         saves += [f"{instance}.{node}" for instance, _ in FRONT_ENDS.values() for node in ("hold_p", "hold_n")]
     text = deck.transient(label, sweep.temp, case, stop, 0.0, ic, saves)
     pulsegen = tank.instance("xpulsegen", "loiva_pulsegen", deck.port_list("loiva_pulsegen"),
                              {"ref": "ref", "rstn": "vdd", "inj_en": "vdd" if inject_from is None else "inj_en",
-                              "samp_en": "vdd", "pulse": "pulse", "pulse_b": "pulse_b", "trkc": "trkc",
-                              "trkq": "trkq", "dclk": "dclk", "clk62": "clk62", "vdd": "vdd", "vss": "0"})
+                              "samp_en": "vdd", "trkc": "trkc", "trkq": "trkq", "dclk": "dclk", "clk62": "clk62",
+                              "vdd": "vdd", "vss": "0", **tank.slice_enables(), **tank.slice_pins()})
     injector = tank.instance("xinj", "loiva_inj", deck.port_list("loiva_inj"),
-                             {"outp": "outp", "outn": "outn", "pulse": "pulse", "pulse_b": "pulse_b", "vss": "0"})
+                             {"outp": "outp", "outn": "outn", "vss": "0", **tank.slice_pins()})
     enable = [] if inject_from is None else [
         f"vinj_en inj_en 0 pwl(0 0 {inject_from:.6e} 0 {inject_from + ENABLE_EDGE:.6e} {{vdd}})"]
     lines = []
@@ -284,7 +284,7 @@ def pulsed_deck(deck, sweep, case, label, period, stop, injected, first_edge=FIR
                 "rref ref_source ref 50",
                 *enable,
                 pulsegen,
-                *tank.wire_loads(deck.top, {"pulse", "pulse_b", "dclk", "clk62"}),
+                *tank.wire_loads(deck.top, {*tank.slice_nets(), "dclk", "clk62"}),
                 "",
             ]
         lines.append(line)
@@ -333,7 +333,7 @@ def per_pulse(env, deck, sweep, band, code, free):
         result = waves.read_wrdata(env.folder / f"{label}.txt")
         time = result["time"]
         injected = result["v(outp)"] - result["v(outn)"]
-        edges = lock.pulse_edges(time, result["v(pulse)"], env.vdd / 2, start=inject_from)
+        edges = lock.pulse_edges(time, result[f"v({lock.PULSE})"], env.vdd / 2, start=inject_from)
         if len(edges) < PULSES or edges[0][0] > inject_from + period:
             raise ValueError(f"{label}: {len(edges)} pulses after the injector's enable, {PULSES} expected")
         toggling = measure.frequency(time, injected, edge + (QUIET_PERIODS - 2) * period, edge + QUIET_PERIODS * period)

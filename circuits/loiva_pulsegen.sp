@@ -1,6 +1,6 @@
 * Loiva pulse generator
 
-.subckt loiva_pulsegen ref rstn inj_en samp_en pulse pulse_b trkc trkq dclk clk62 vdd vss
+.subckt loiva_pulsegen ref rstn inj_en inj_s0 inj_s1 inj_s2 inj_s3 samp_en pulse0 pulse_b0 pulse1 pulse_b1 pulse2 pulse_b2 pulse3 pulse_b3 trkc trkq dclk clk62 vdd vss
 
 * reference input
 xrefbuf refn ref vdd vss sg13g2_inv_16
@@ -9,28 +9,75 @@ xedgen refd refn vss vss sg13_lv_nmos w=39.6u l=0.13u ng=10 as=8.712p ad=7.524p 
 
 * pulse start
 xstartp start_n refd vdd vdd sg13_lv_pmos w=35.2u l=0.13u ng=9 as=7.275p ad=7.275p ps=42.83u pd=42.83u $ resets between pulses
-xstartn start_n refd vss vss sg13_lv_nmos w=66u l=0.13u ng=16 as=13.78p ad=12.54p ps=80.93u pd=72.08u $ fast fall into the 185 um driver PMOS
+xstartn start_n refd vss vss sg13_lv_nmos w=66u l=0.13u ng=16 as=13.78p ad=12.54p ps=80.93u pd=72.08u $ fast fall into the four slices' 185 um of driver PMOS
 
 * pulse stop, the delay line
 * The load on stop_n sets the pulse width.
 xstopp stop_n refd vdd vdd sg13_lv_pmos w=39.6u l=0.13u ng=10 as=8.712p ad=7.524p ps=51.92u pd=43.4u $ resets between pulses
 xstopn stop_n refd vss vss sg13_lv_nmos w=39.6u l=0.13u ng=10 as=8.712p ad=7.524p ps=51.92u pd=43.4u $ slower than the start inverter
 xstopload vss stop_n vss vss sg13_lv_nmos w=53u l=0.13u ng=13 as=10.68p ad=10.68p ps=62.32u pd=62.32u $ trims the width, 38 ps at typical
-xgatenb stop stop_n gate_stack vss sg13_lv_nmos w=44u l=0.13u ng=11 as=8.96p ad=8.96p ps=52.48u pd=52.48u $ holds stop low through the pulse
-xgatene gate_stack inj_en vss vss sg13_lv_nmos w=44u l=0.13u ng=11 as=8.96p ad=8.96p ps=52.48u pd=52.48u $ same as the stacked device
-xgatepb stop stop_n vdd vdd sg13_lv_pmos w=79.2u l=0.13u ng=20 as=16.24p ad=15.05p ps=95.32u pd=86.8u $ fast rise ends the pulse
-xgatepe stop inj_en vdd vdd sg13_lv_pmos w=79.2u l=0.13u ng=20 as=16.24p ad=15.05p ps=95.32u pd=86.8u $ inj_en low holds stop high
 
-* injector driver
-xdrivepq drive_stack stop vdd vdd sg13_lv_pmos w=184.8u l=0.13u ng=46 as=36.32p ad=35.11p ps=210.9u pd=202.3u $ series pair lifts the switch and the dummy inverter, about 260 fF
-xdriveps pulse start_n drive_stack vdd sg13_lv_pmos w=184.8u l=0.13u ng=46 as=36.32p ad=35.11p ps=210.9u pd=202.3u $ same as its series partner
-xdrivehold pulse refn vss vss sg13_lv_nmos w=40u l=0.13u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u $ holds the switch's gate through the second half of the period against the tank's common mode; refn falls one stage before start_n, so it never fights the pull-up
-xdrivenq pulse stop vss vss sg13_lv_nmos w=66u l=0.13u ng=16 as=13.78p ad=12.54p ps=80.93u pd=72.08u $ fast fall ends the pulse
+* slice enables
+* A slice drives its pulse while inj_en and its own enable are both high. The enables are static, so kit
+* gates serve, and the timed edges pass none of them.
+xslice0 en0 inj_en inj_s0 vdd vss sg13g2_and2_1
+xslice1 en1 inj_en inj_s1 vdd vss sg13g2_and2_1
+xslice2 en2 inj_en inj_s2 vdd vss sg13g2_and2_1
+xslice3 en3 inj_en inj_s3 vdd vss sg13g2_and2_1
 
-* complementary drive of the injector's dummies
-* pulse_b must never lead the pulse, so it is the pulse inverted rather than a gate of the earlier edges.
-xcompp pulse_b pulse vdd vdd sg13_lv_pmos w=56u l=0.13u ng=14 as=11.84p ad=10.64p ps=69.92u pd=61.32u $ lifts the two dummy gates, about 90 fF
-xcompn pulse_b pulse vss vss sg13_lv_nmos w=56u l=0.13u ng=14 as=11.84p ad=10.64p ps=69.92u pd=61.32u $ pulse_b falls 17 ps after pulse rises
+* pulse stop and injector driver, one last stage a slice
+* Each slice's stages are a quarter of the whole driver's, so all four slices together load stop_n,
+* start_n and refn as the whole driver did, and each drives a quarter of the injector into its own gate
+* node with the same edges. A slice that is off holds stop high, so its pull-up stays off and its stop
+* pull-down holds its pulse low, and its complement, the pulse inverted, stays high.
+
+* slice 0
+xgatenb0 stop0 stop_n gate_stack0 vss sg13_lv_nmos w=11u l=0.13u ng=3 as=2.24p ad=2.24p ps=13.12u pd=13.12u $ holds stop low through the pulse; a quarter of the whole stage
+xgatene0 gate_stack0 en0 vss vss sg13_lv_nmos w=11u l=0.13u ng=3 as=2.24p ad=2.24p ps=13.12u pd=13.12u $ same as the stacked device
+xgatepb0 stop0 stop_n vdd vdd sg13_lv_pmos w=19.8u l=0.13u ng=5 as=4.06p ad=3.763p ps=23.83u pd=21.7u $ fast rise ends the pulse
+xgatepe0 stop0 en0 vdd vdd sg13_lv_pmos w=19.8u l=0.13u ng=5 as=4.06p ad=3.763p ps=23.83u pd=21.7u $ enable low holds stop high
+xdrivepq0 drive_stack0 stop0 vdd vdd sg13_lv_pmos w=46.2u l=0.13u ng=12 as=9.08p ad=8.778p ps=52.73u pd=50.58u $ series pair lifts the slice's switch and dummy inverter, about 65 fF
+xdriveps0 pulse0 start_n drive_stack0 vdd sg13_lv_pmos w=46.2u l=0.13u ng=12 as=9.08p ad=8.778p ps=52.73u pd=50.58u $ same as its series partner
+xdrivehold0 pulse0 refn vss vss sg13_lv_nmos w=10u l=0.13u ng=3 as=2.2p ad=1.9p ps=13.1u pd=10.95u $ holds the switch's gate through the second half of the period against the tank's common mode; refn falls one stage before start_n, so it never fights the pull-up
+xdrivenq0 pulse0 stop0 vss vss sg13_lv_nmos w=16.5u l=0.13u ng=4 as=3.445p ad=3.135p ps=20.23u pd=18.02u $ fast fall ends the pulse, and holds it low while the slice is off
+xcompp0 pulse_b0 pulse0 vdd vdd sg13_lv_pmos w=14u l=0.13u ng=4 as=2.96p ad=2.66p ps=17.48u pd=15.33u $ complement for the slice's two dummy gates, about 22 fF; pulse_b must never lead the pulse, so it is the pulse inverted
+xcompn0 pulse_b0 pulse0 vss vss sg13_lv_nmos w=14u l=0.13u ng=4 as=2.96p ad=2.66p ps=17.48u pd=15.33u $ pulse_b falls 17 ps after pulse rises
+
+* slice 1
+xgatenb1 stop1 stop_n gate_stack1 vss sg13_lv_nmos w=11u l=0.13u ng=3 as=2.24p ad=2.24p ps=13.12u pd=13.12u $ as slice 0
+xgatene1 gate_stack1 en1 vss vss sg13_lv_nmos w=11u l=0.13u ng=3 as=2.24p ad=2.24p ps=13.12u pd=13.12u $ as slice 0
+xgatepb1 stop1 stop_n vdd vdd sg13_lv_pmos w=19.8u l=0.13u ng=5 as=4.06p ad=3.763p ps=23.83u pd=21.7u $ as slice 0
+xgatepe1 stop1 en1 vdd vdd sg13_lv_pmos w=19.8u l=0.13u ng=5 as=4.06p ad=3.763p ps=23.83u pd=21.7u $ as slice 0
+xdrivepq1 drive_stack1 stop1 vdd vdd sg13_lv_pmos w=46.2u l=0.13u ng=12 as=9.08p ad=8.778p ps=52.73u pd=50.58u $ as slice 0
+xdriveps1 pulse1 start_n drive_stack1 vdd sg13_lv_pmos w=46.2u l=0.13u ng=12 as=9.08p ad=8.778p ps=52.73u pd=50.58u $ as slice 0
+xdrivehold1 pulse1 refn vss vss sg13_lv_nmos w=10u l=0.13u ng=3 as=2.2p ad=1.9p ps=13.1u pd=10.95u $ as slice 0
+xdrivenq1 pulse1 stop1 vss vss sg13_lv_nmos w=16.5u l=0.13u ng=4 as=3.445p ad=3.135p ps=20.23u pd=18.02u $ as slice 0
+xcompp1 pulse_b1 pulse1 vdd vdd sg13_lv_pmos w=14u l=0.13u ng=4 as=2.96p ad=2.66p ps=17.48u pd=15.33u $ as slice 0
+xcompn1 pulse_b1 pulse1 vss vss sg13_lv_nmos w=14u l=0.13u ng=4 as=2.96p ad=2.66p ps=17.48u pd=15.33u $ as slice 0
+
+* slice 2
+xgatenb2 stop2 stop_n gate_stack2 vss sg13_lv_nmos w=11u l=0.13u ng=3 as=2.24p ad=2.24p ps=13.12u pd=13.12u $ as slice 0
+xgatene2 gate_stack2 en2 vss vss sg13_lv_nmos w=11u l=0.13u ng=3 as=2.24p ad=2.24p ps=13.12u pd=13.12u $ as slice 0
+xgatepb2 stop2 stop_n vdd vdd sg13_lv_pmos w=19.8u l=0.13u ng=5 as=4.06p ad=3.763p ps=23.83u pd=21.7u $ as slice 0
+xgatepe2 stop2 en2 vdd vdd sg13_lv_pmos w=19.8u l=0.13u ng=5 as=4.06p ad=3.763p ps=23.83u pd=21.7u $ as slice 0
+xdrivepq2 drive_stack2 stop2 vdd vdd sg13_lv_pmos w=46.2u l=0.13u ng=12 as=9.08p ad=8.778p ps=52.73u pd=50.58u $ as slice 0
+xdriveps2 pulse2 start_n drive_stack2 vdd sg13_lv_pmos w=46.2u l=0.13u ng=12 as=9.08p ad=8.778p ps=52.73u pd=50.58u $ as slice 0
+xdrivehold2 pulse2 refn vss vss sg13_lv_nmos w=10u l=0.13u ng=3 as=2.2p ad=1.9p ps=13.1u pd=10.95u $ as slice 0
+xdrivenq2 pulse2 stop2 vss vss sg13_lv_nmos w=16.5u l=0.13u ng=4 as=3.445p ad=3.135p ps=20.23u pd=18.02u $ as slice 0
+xcompp2 pulse_b2 pulse2 vdd vdd sg13_lv_pmos w=14u l=0.13u ng=4 as=2.96p ad=2.66p ps=17.48u pd=15.33u $ as slice 0
+xcompn2 pulse_b2 pulse2 vss vss sg13_lv_nmos w=14u l=0.13u ng=4 as=2.96p ad=2.66p ps=17.48u pd=15.33u $ as slice 0
+
+* slice 3
+xgatenb3 stop3 stop_n gate_stack3 vss sg13_lv_nmos w=11u l=0.13u ng=3 as=2.24p ad=2.24p ps=13.12u pd=13.12u $ as slice 0
+xgatene3 gate_stack3 en3 vss vss sg13_lv_nmos w=11u l=0.13u ng=3 as=2.24p ad=2.24p ps=13.12u pd=13.12u $ as slice 0
+xgatepb3 stop3 stop_n vdd vdd sg13_lv_pmos w=19.8u l=0.13u ng=5 as=4.06p ad=3.763p ps=23.83u pd=21.7u $ as slice 0
+xgatepe3 stop3 en3 vdd vdd sg13_lv_pmos w=19.8u l=0.13u ng=5 as=4.06p ad=3.763p ps=23.83u pd=21.7u $ as slice 0
+xdrivepq3 drive_stack3 stop3 vdd vdd sg13_lv_pmos w=46.2u l=0.13u ng=12 as=9.08p ad=8.778p ps=52.73u pd=50.58u $ as slice 0
+xdriveps3 pulse3 start_n drive_stack3 vdd sg13_lv_pmos w=46.2u l=0.13u ng=12 as=9.08p ad=8.778p ps=52.73u pd=50.58u $ as slice 0
+xdrivehold3 pulse3 refn vss vss sg13_lv_nmos w=10u l=0.13u ng=3 as=2.2p ad=1.9p ps=13.1u pd=10.95u $ as slice 0
+xdrivenq3 pulse3 stop3 vss vss sg13_lv_nmos w=16.5u l=0.13u ng=4 as=3.445p ad=3.135p ps=20.23u pd=18.02u $ as slice 0
+xcompp3 pulse_b3 pulse3 vdd vdd sg13_lv_pmos w=14u l=0.13u ng=4 as=2.96p ad=2.66p ps=17.48u pd=15.33u $ as slice 0
+xcompn3 pulse_b3 pulse3 vss vss sg13_lv_nmos w=14u l=0.13u ng=4 as=2.96p ad=2.66p ps=17.48u pd=15.33u $ as slice 0
 
 * centre tap
 xcentrep centre_n refd vdd vdd sg13_lv_pmos w=35.2u l=0.13u ng=9 as=7.275p ad=7.275p ps=42.83u pd=42.83u $ as the start inverter

@@ -8,8 +8,9 @@ import numpy as np
 
 from loiva import waves
 from loiva.measure import amplitude, crossings
-from loiva.tank import (BUFFER_LOAD, LOAD_DEPTH, LOAD_INPUTS, STAGE, TUNE_CAPACITANCE, TUNE_RESISTANCE, band_bits,
-                        instance, reduced_subckt, subckt_bodies, subckt_ports, wire_loads)
+from loiva.tank import (BUFFER_LOAD, LOAD_DEPTH, LOAD_INPUTS, SLICES, STAGE, TUNE_CAPACITANCE, TUNE_RESISTANCE,
+                        band_bits, injector_off, instance, reduced_subckt, slice_enables, slice_nets, slice_pins,
+                        subckt_bodies, subckt_ports, wire_loads)
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "circuits" / "loiva_top.sp"
@@ -28,6 +29,10 @@ KICK = 5e-3
 # The plan's tuning DAC code step near 6.0 GHz: about 190 MHz over 255 codes.
 CODE_STEP = 0.75e6
 SAMPLERS = ("xsamp", "xquad")
+# The sequencer's strength trim: the lock range up + down that CENTRE measures, in Hz.
+WINDOW = (12e6, 18e6)
+# Every slice drives its own gate node the same way, so slice 0, always on while injecting, times the pulses.
+PULSE = "pulse0"
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|can't find|could not find",
                    re.M)
 
@@ -427,6 +432,100 @@ def read_held(time, plus, minus, edges, delay=HOLD_READ):
     return np.interp(instants, time, plus - minus)
 
 
+# strength trim
+
+def _checked_ranges(ranges):
+    checked = {}
+    for count, value in dict(ranges).items():
+        if not (isinstance(count, int) and 1 <= count <= SLICES):
+            raise ValueError(f"slice count {count!r} is not 1 to {SLICES}")
+        value = float(value)
+        if not (np.isfinite(value) and value > 0):
+            raise ValueError(f"lock range {value!r} at {count} slices is not a positive figure")
+        checked[count] = value
+    return checked
+
+
+def lock_total(up, down):
+    """The lock range in all (Hz) that CENTRE measures: up + down, each a detuning that lock holds."""
+    up, down = float(up), float(down)
+    if not (np.isfinite(up) and np.isfinite(down)) or up <= 0 or down <= 0:
+        raise ValueError(f"lock range up {up!r} and down {down!r} must both be positive")
+    return up + down
+
+
+def trim_slices(ranges, window=WINDOW, slices=SLICES):
+    """Slice count that the sequencer's trim leaves, from the lock range in all (Hz) at each count.
+
+    From every slice on, the trim drops one slice while the range is above the window's top and more than
+    one slice is on: a range below the window with every slice on keeps them all, and one slice is kept
+    whatever its range. ranges maps a slice count to its range; a count the rule reaches but ranges lacks
+    raises KeyError.
+    """
+    ranges = _checked_ranges(ranges)
+    low, high = (float(value) for value in window)
+    if not 0 < low < high:
+        raise ValueError(f"window {window!r} is not a low and a higher high")
+    count = slices
+    while True:
+        if count not in ranges:
+            raise KeyError(count)
+        if ranges[count] <= high or count == 1:
+            return count
+        count -= 1
+
+
+def predicted_range(ranges, count):
+    """Lock range in all (Hz) at count slices from the ranges measured at other counts.
+
+    The range follows the injection strength, which the slice count sets: straight lines through the
+    measured counts and, below the fewest measured, through no range at no slices.
+    """
+    ranges = _checked_ranges(ranges)
+    if not ranges:
+        raise ValueError("no measured range to predict from")
+    if count in ranges:
+        return ranges[count]
+    counts = [0] + sorted(ranges)
+    values = [0.0] + [ranges[key] for key in counts[1:]]
+    if count > counts[-1]:
+        # above the most slices measured: proportional to the nearest
+        return values[-1] * count / counts[-1]
+    return float(np.interp(count, counts, values))
+
+
+def estimated_ranges(ranges, slices=SLICES):
+    """The range at every count from 1 to slices: measured where mapped, predicted_range elsewhere."""
+    ranges = _checked_ranges(ranges)
+    return {count: predicted_range(ranges, count) for count in range(1, slices + 1)}
+
+
+def next_slices(ranges, window=WINDOW, slices=SLICES):
+    """The slice count to map next, or None where the mapped ranges settle the trim.
+
+    The trim's rule is walked on the measured ranges and, at counts not yet mapped, on predicted ones; the
+    count where it stops is mapped next until the rule stops at a mapped count. So a run maps every slice
+    once, predicts the count from that map and confirms it with one more map where the prediction holds.
+    """
+    ranges = _checked_ranges(ranges)
+    if slices not in ranges:
+        return slices
+    count = trim_slices(estimated_ranges(ranges, slices), window, slices)
+    return None if count in ranges else count
+
+
+def trim_verdict(total, count, window=WINDOW, slices=SLICES):
+    """Where the trim left the range: 'inside', 'below' (every slice on, or one left) or 'above' (one left)."""
+    low, high = window
+    if total > high:
+        if count != 1:
+            raise ValueError(f"a range above the window at {count} slices: the trim would drop one more")
+        return "above"
+    if total < low:
+        return "below"
+    return "inside"
+
+
 # decks
 
 class MapDeck:
@@ -465,11 +564,14 @@ class MapDeck:
         body = self.lines(title, temp, band, vtune, 4e-9, 1e-9, pulsed=False).split("\n.control\n")[0]
         return body + "\n.control\nset num_threads=1\nop\nprint all\nrusage time\n.endc\n.end\n"
 
-    def lines(self, title, temp, band, vtune, tref, stop, pulsed, held=None):
+    def lines(self, title, temp, band, vtune, tref, stop, pulsed, held=None, slices=SLICES):
         """Deck text; a quiet deck given held (name -> V, as operating_point prints them) has the
-        samplers' input stages in place of the whole samplers."""
+        samplers' input stages in place of the whole samplers. A pulsed deck injects with the first slices
+        of the injector, the others held off by their enables; with no slice on, its pulse generator still
+        runs and both front ends still toggle, so it is the reference whose tank loads match the pulsed one's."""
         if pulsed and held is not None:
             raise ValueError("the pulsed deck keeps its whole samplers")
+        enables = slice_enables(slices, on="enable")
         bits = band_bits(band)
         lines = [f"* Loiva lock {title}", f'.include "{self.header}"', f'.include "{self.netlist}"']
         if temp is not None:
@@ -512,10 +614,10 @@ class MapDeck:
         nets |= {f"band{bit}_b" for bit in range(4)}
         if pulsed:
             # The reset is released before the first pulse; the kit's flip-flops need it held that long.
-            connect = {"ref": "ref", "rstn": "rstn", "inj_en": "enable", "samp_en": "enable", "pulse": "pulse",
-                       "pulse_b": "pulse_b", "trkc": "trkc", "trkq": "trkq", "dclk": "dclk", "clk62": "clk62",
-                       "vdd": "vdd", "vss": "0"}
-            injector = {"outp": "outp", "outn": "outn", "pulse": "pulse", "pulse_b": "pulse_b", "vss": "0"}
+            connect = {"ref": "ref", "rstn": "rstn", "inj_en": "enable", "samp_en": "enable", "trkc": "trkc",
+                       "trkq": "trkq", "dclk": "dclk", "clk62": "clk62", "vdd": "vdd", "vss": "0", **enables,
+                       **slice_pins()}
+            injector = {"outp": "outp", "outn": "outn", "vss": "0", **slice_pins()}
             lines += [
                 "* pulse generator, injector and both samplers",
                 f"vrstn rstn_source 0 pwl(0 0 {RESET_RELEASE:.3e} 0 {RESET_RELEASE + 30e-12:.3e} {{vdd}})",
@@ -526,9 +628,9 @@ class MapDeck:
                 self.sampler("xquad", "outp", "outn", "trkq", "dclk", "quad"),
                 "xlogic clk62_b clk62 vdd 0 sg13g2_inv_1",
             ]
-            nets |= {"pulse", "pulse_b", "trkc", "trkq", "dclk", "clk62"}
+            nets |= {*slice_nets(), "trkc", "trkq", "dclk", "clk62"}
         else:
-            injector = {"outp": "outp", "outn": "outn", "pulse": "0", "pulse_b": "vdd", "vss": "0"}
+            injector = {"outp": "outp", "outn": "outn", "vss": "0", **injector_off()}
             lines += [
                 "* injector held off, samplers holding",
                 "cref ref 0 20f",
@@ -555,7 +657,7 @@ class MapDeck:
         ]
         saves = ["v(outp)", "v(outn)"]
         if pulsed:
-            saves += ["v(pulse)", "v(trkc)", "v(trkq)", "v(dclk)", "v(xsamp.hold_p)", "v(xsamp.hold_n)",
+            saves += [f"v({PULSE})", "v(trkc)", "v(trkq)", "v(dclk)", "v(xsamp.hold_p)", "v(xsamp.hold_n)",
                       "v(xquad.hold_p)", "v(xquad.hold_n)"]
         lines += [f"wrdata {title}.txt {' '.join(saves)}", ".endc", ".end"]
         return "\n".join(lines) + "\n"

@@ -31,6 +31,8 @@ LOADS = {"xsamp": "loiva_sampler", "xquad": "loiva_sampler", "xdiv2": "loiva_div
 LOAD_INPUTS = {"loiva_sampler": ("inp", "inn"), "loiva_div2": ("inp", "inn"), "loiva_buf": ("inp", "inn")}
 LOAD_DEPTH = {"loiva_sampler": 0, "loiva_div2": 1, "loiva_buf": 1}
 STAGE = "_input"
+# The injector and its driver come in four equal slices, each with its own enable.
+SLICES = 4
 
 
 class SimulationError(RuntimeError):
@@ -57,6 +59,28 @@ def instance(label, name, ports, connect):
     if missing:
         raise ValueError(f"{label}: no connection for ports {missing} of {name}")
     return f"{label} {' '.join(connect[port] for port in ports)} {name}"
+
+
+def slice_nets():
+    """Each injector slice's pulse and complement, as the pulse generator and the injector name their pins."""
+    return [f"{kind}{index}" for index in range(SLICES) for kind in ("pulse", "pulse_b")]
+
+
+def slice_pins():
+    """Pins of the injector slices, each on a deck net of its own name."""
+    return {net: net for net in slice_nets()}
+
+
+def injector_off():
+    """Pins of the injector held off: every slice's pulse low and its complement high."""
+    return {f"{kind}{index}": level for index in range(SLICES) for kind, level in (("pulse", "0"), ("pulse_b", "vdd"))}
+
+
+def slice_enables(count=SLICES, on="vdd", off="0"):
+    """The pulse generator's slice enables with the first count slices on; the trim drops slices from the top."""
+    if not (isinstance(count, int) and 0 <= count <= SLICES):
+        raise ValueError(f"slice count {count!r} is not 0 to {SLICES}")
+    return {f"inj_s{index}": on if index < count else off for index in range(SLICES)}
 
 
 def wire_loads(top_text, nets):
@@ -305,8 +329,8 @@ class Deck:
         return self.load(label, connect, reduced, temp)
 
     def injector(self):
-        """The injector held off: its pulse low and, where it has one, the complement high."""
-        connect = {"outp": "outp", "outn": "outn", "pulse": "0", "pulse_b": "vdd", "vss": "0"}
+        """The injector held off: every slice's pulse low and its complement high."""
+        connect = {"outp": "outp", "outn": "outn", "vss": "0", **injector_off()}
         return instance("xinj", "loiva_inj", self.port_list("loiva_inj"), connect)
 
     def band_lines(self):

@@ -8,6 +8,7 @@ from loiva import measure, top, waves
 from loiva.logic import cosim_lines
 from loiva.readout import F_TARGET, T_CARRIER, T_REF, differential
 from loiva.start import quiet_state
+from loiva.tank import SLICES, slice_enables
 
 STEPS_PER_CYCLE = 100
 MAX_STEP = 1 / (F_TARGET * STEPS_PER_CYCLE)
@@ -32,12 +33,14 @@ class DeckError(RuntimeError):
     """A deck that cannot be built, run or read."""
 
 
-def logic_levels(start, enables=ENABLES):
-    """DC sources for the logic's outputs at the start's band, code and trim."""
+def logic_levels(start, enables=ENABLES, slices=SLICES):
+    """DC sources for the logic's outputs at the start's band, code and trim, and for the injector's slice
+    enables, which the deck presets: the first slices on, every slice unless a run names fewer."""
     levels = {f"band{bit}": (start.band >> bit) & 1 for bit in range(4)}
     levels |= {f"dac{bit}": (start.code >> bit) & 1 for bit in range(8)}
     levels |= {f"trim{bit}": ((start.trim & 0x7F) >> bit) & 1 for bit in range(7)}
     levels |= enables
+    levels |= slice_enables(slices, on=1, off=0)
     return [f"vlogic_{name} {name} 0 {{{'vdd' if level else 0}}}" for name, level in levels.items()]
 
 
@@ -204,7 +207,8 @@ class Decks:
         if len(injector) != 1 or len(samplers) != 2:
             raise DeckError(f"expected one injector and two samplers in loiva_top, found {len(injector)} and "
                             f"{len(samplers)}")
-        self.pulse = "xtop." + top.pins(injector[0], top.cell_ports(cells, "loiva_inj"))["pulse"]
+        # Every slice drives its own gate node alike; slice 0, always on while injecting, times the pulses.
+        self.pulse = "xtop." + top.pins(injector[0], top.cell_ports(cells, "loiva_inj"))["pulse0"]
         sampler_ports = top.cell_ports(cells, "loiva_sampler")
         trims = [port for port in sampler_ports if port.startswith("t") and port[1:].isdigit()]
         centre = [element for element in samplers

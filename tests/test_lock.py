@@ -155,9 +155,14 @@ xinputp drain_p hold_p tail vdd sg13_lv_pmos w=2u l=0.25u
 xinputn drain_n hold_n tail vdd sg13_lv_pmos w=2u l=0.25u
 xlatch q drain_p drain_n vdd vss sg13g2_nand2_1
 .ends loiva_sampler
-.subckt loiva_inj outp outn pulse pulse_b vss
-xswitch outp pulse outn vss sg13_lv_nmos w=130u l=0.13u
+.subckt loiva_inj outp outn pulse0 pulse_b0 pulse1 pulse_b1 pulse2 pulse_b2 pulse3 pulse_b3 vss
+xswitch0 outp pulse0 outn vss sg13_lv_nmos w=32.5u l=0.13u
+xswitch1 outp pulse1 outn vss sg13_lv_nmos w=32.5u l=0.13u
+xswitch2 outp pulse2 outn vss sg13_lv_nmos w=32.5u l=0.13u
+xswitch3 outp pulse3 outn vss sg13_lv_nmos w=32.5u l=0.13u
 .ends loiva_inj
+.subckt loiva_pulsegen ref rstn inj_en inj_s0 inj_s1 inj_s2 inj_s3 samp_en pulse0 pulse_b0 pulse1 pulse_b1 pulse2 pulse_b2 pulse3 pulse_b3 trkc trkq dclk clk62 vdd vss
+.ends loiva_pulsegen
 """
 
 
@@ -179,6 +184,26 @@ def test_quiet_deck_holds_the_cut_nets(tmp_path):
     assert ".subckt loiva_sampler_input" in text and "xlatch" not in text
     whole = deck.lines("quiet", 27, 4, 0.25, 4.1e-9, 10e-9, pulsed=False)
     assert "loiva_sampler_input" not in whole and "loiva_sampler\n" in whole
+
+
+def test_quiet_deck_holds_every_slice_off(tmp_path):
+    text = small_deck(tmp_path).lines("quiet", 27, 4, 0.25, 4.1e-9, 10e-9, pulsed=False)
+    assert "xinj outp outn 0 vdd 0 vdd 0 vdd 0 vdd 0 loiva_inj" in text
+
+
+@pytest.mark.parametrize("slices, enables", [(4, "enable enable enable enable"), (3, "enable enable enable 0"),
+                                             (1, "enable 0 0 0"), (0, "0 0 0 0")])
+def test_pulsed_deck_enables_the_first_slices(tmp_path, slices, enables):
+    text = small_deck(tmp_path).lines("pulsed", 27, 4, 0.25, 4.1e-9, 10e-9, pulsed=True, slices=slices)
+    assert f"xpulsegen ref rstn enable {enables} enable pulse0 pulse_b0 pulse1" in text
+    assert "xinj outp outn pulse0 pulse_b0 pulse1 pulse_b1 pulse2 pulse_b2 pulse3 pulse_b3 0 loiva_inj" in text
+    assert f"v({lock.PULSE})" in text
+
+
+@pytest.mark.parametrize("slices", [-1, 5, 2.0])
+def test_pulsed_deck_with_a_wrong_slice_count_fails(tmp_path, slices):
+    with pytest.raises(ValueError):
+        small_deck(tmp_path).lines("pulsed", 27, 4, 0.25, 4.1e-9, 10e-9, pulsed=True, slices=slices)
 
 
 def test_quiet_deck_without_a_held_voltage_fails(tmp_path):
@@ -335,3 +360,102 @@ def test_largest_of_nothing_fails():
         lock.largest([])
     with pytest.raises(ValueError):
         lock.largest([0.1, np.nan])
+
+
+# strength trim
+
+MHZ = 1e6
+
+
+def test_lock_total_adds_both_sides_in_both_orders():
+    assert lock.lock_total(12.0 * MHZ, 9.1 * MHZ) == pytest.approx(21.1 * MHZ)
+    assert lock.lock_total(9.1 * MHZ, 12.0 * MHZ) == pytest.approx(21.1 * MHZ)
+    for up, down in ((0.0, 5 * MHZ), (5 * MHZ, -1.0), (float("nan"), 5 * MHZ)):
+        with pytest.raises(ValueError):
+            lock.lock_total(up, down)
+
+
+def test_range_above_the_window_drops_slices_until_inside():
+    # 21.1 MHz at four slices, tt's full strength: 15.8 at three is inside the window
+    ranges = {4: 21.1 * MHZ, 3: 15.8 * MHZ}
+    assert lock.trim_slices(ranges) == 3
+    assert lock.trim_verdict(ranges[3], 3) == "inside"
+
+
+def test_range_inside_the_window_keeps_every_slice():
+    assert lock.trim_slices({4: 15.0 * MHZ}) == 4
+    assert lock.trim_slices({4: 18.0 * MHZ}) == 4
+    assert lock.next_slices({4: 15.0 * MHZ}) is None
+
+
+def test_range_below_the_window_with_every_slice_on_keeps_them():
+    assert lock.trim_slices({4: 11.5 * MHZ}) == 4
+    assert lock.trim_verdict(11.5 * MHZ, 4) == "below"
+    assert lock.next_slices({4: 11.5 * MHZ}) is None
+
+
+def test_range_that_jumps_the_window_stops_below_it():
+    # from 19 at two slices to 9.5 at one: the trim stops at the first count at or below the top
+    ranges = {4: 38.0 * MHZ, 3: 28.5 * MHZ, 2: 19.0 * MHZ, 1: 9.5 * MHZ}
+    assert lock.trim_slices(ranges) == 1
+    assert lock.trim_verdict(9.5 * MHZ, 1) == "below"
+
+
+def test_one_slice_is_kept_above_the_window():
+    assert lock.trim_slices({4: 90 * MHZ, 3: 70 * MHZ, 2: 45 * MHZ, 1: 22 * MHZ}) == 1
+    assert lock.trim_verdict(22 * MHZ, 1) == "above"
+    with pytest.raises(ValueError):
+        lock.trim_verdict(22 * MHZ, 2)
+
+
+def test_trim_needs_the_counts_it_reaches():
+    with pytest.raises(KeyError):
+        lock.trim_slices({4: 30 * MHZ})
+    for ranges in ({4: -1.0}, {5: 15 * MHZ}, {0: 15 * MHZ}, {4: float("nan")}):
+        with pytest.raises(ValueError):
+            lock.trim_slices(ranges)
+    with pytest.raises(ValueError):
+        lock.trim_slices({4: 15 * MHZ}, window=(18 * MHZ, 12 * MHZ))
+
+
+@pytest.mark.parametrize("order", [(4, 2), (2, 4)])
+def test_prediction_is_proportional_and_interpolates(order):
+    ranges = {count: {4: 20 * MHZ, 2: 12 * MHZ}[count] for count in order}
+    assert lock.predicted_range({4: 20 * MHZ}, 3) == pytest.approx(15 * MHZ)
+    assert lock.predicted_range({4: 20 * MHZ}, 1) == pytest.approx(5 * MHZ)
+    assert lock.predicted_range(ranges, 3) == pytest.approx(16 * MHZ)
+    assert lock.predicted_range(ranges, 1) == pytest.approx(6 * MHZ)
+    assert lock.predicted_range(ranges, 4) == pytest.approx(20 * MHZ)
+    assert lock.predicted_range({2: 12 * MHZ}, 4) == pytest.approx(24 * MHZ)
+    with pytest.raises(ValueError):
+        lock.predicted_range({}, 3)
+
+
+def test_next_count_maps_every_slice_first_then_the_predicted_count():
+    assert lock.next_slices({}) == 4
+    # tt: 21.1 at four predicts 15.8 at three
+    assert lock.next_slices({4: 21.1 * MHZ}) == 3
+    assert lock.next_slices({4: 21.1 * MHZ, 3: 16.9 * MHZ}) is None
+    # ff: 38 at four predicts 19 at two and 9.5 at one, so one slice is mapped
+    assert lock.next_slices({4: 38 * MHZ}) == 1
+
+
+@pytest.mark.parametrize("measured, expected", [(19.5, 2), (17.0, None)])
+def test_a_confirming_map_off_the_prediction_moves_the_count(measured, expected):
+    # 22 at four predicts 16.5 at three; 19.5 measured there sends the trim on to two slices
+    assert lock.next_slices({4: 22 * MHZ}) == 3
+    assert lock.next_slices({4: 22 * MHZ, 3: measured * MHZ}) == expected
+
+
+def test_a_confirming_map_below_the_prediction_maps_the_count_above():
+    # 40 at four predicts 20 at two, 10 at one; one slice measures 7.5, which puts two at 18.3 by
+    # interpolation, still above the top, so one is kept
+    assert lock.next_slices({4: 40 * MHZ}) == 1
+    assert lock.next_slices({4: 40 * MHZ, 1: 7.5 * MHZ}) is None
+    assert lock.trim_slices(lock.estimated_ranges({4: 40 * MHZ, 1: 7.5 * MHZ})) == 1
+    # 30 at four predicts 15 at two, which measures 17.9 and stays; 26 at four predicts 19.5 at three and
+    # 13 at two, which measures 9 and puts three at 17.5 by interpolation, so three is mapped
+    assert lock.next_slices({4: 30 * MHZ}) == 2
+    assert lock.next_slices({4: 30 * MHZ, 2: 17.9 * MHZ}) is None
+    assert lock.next_slices({4: 26 * MHZ}) == 2
+    assert lock.next_slices({4: 26 * MHZ, 2: 9 * MHZ}) == 3
