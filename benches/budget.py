@@ -41,9 +41,10 @@ GROUPS = {
 # with a terminal on a tank node is the pair, any other is the tail, its filters and the enable.
 CORE = "xosc"
 CORE_TANK = ("outp", "outn")
-# The injector's four slices each have their own stop and pulse nodes; slice 0's stand for all four. Their noise
-# is independent, so the four slices' mean pulse has a quarter of the variance that slice 0's last two stages
-# give here, and this estimate overstates those two.
+# The injector's four slices (1, 1, 2 and 4 eighths) each have their own stop and pulse nodes; slice 0's stand
+# for all four. Their noise is independent and a stage's timing variance goes inversely with its size, so the
+# strength-weighted pulse of all four has an eighth of the variance that slice 0's last two stages give here,
+# and this estimate overstates those two.
 PULSE_NODES = ("xpulsegen.refn", "xpulsegen.refd", "xpulsegen.start_n", "xpulsegen.stop_n", "xpulsegen.stop0", "pulse0")
 PULSE_PERIOD = 1 / budget.F_REF
 PULSE_FIRST = 0.5e-9

@@ -65,14 +65,14 @@ ctrkc trkc 0 21f
 ctrkq trkq 0 21f
 cdclk dclk 0 16f
 cclk62 clk62 0 10f
-xwpulse pulse 0 cparasitic c=1.25f
-xwpulseb pulse_b 0 cparasitic c=1.25f
-xwpulse1 pulse1 0 cparasitic c=1.25f
-xwpulseb1 pulse_b1 0 cparasitic c=1.25f
+xwpulse pulse 0 cparasitic c=0.625f
+xwpulseb pulse_b 0 cparasitic c=0.625f
+xwpulse1 pulse1 0 cparasitic c=0.625f
+xwpulseb1 pulse_b1 0 cparasitic c=0.625f
 xwpulse2 pulse2 0 cparasitic c=1.25f
 xwpulseb2 pulse_b2 0 cparasitic c=1.25f
-xwpulse3 pulse3 0 cparasitic c=1.25f
-xwpulseb3 pulse_b3 0 cparasitic c=1.25f
+xwpulse3 pulse3 0 cparasitic c=2.5f
+xwpulseb3 pulse_b3 0 cparasitic c=2.5f
 
 * start-up kick
 .ic v(outp)=0.55 v(outn)=0.45 v(refp)=0.55 v(refn)=0.45

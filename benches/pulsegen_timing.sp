@@ -39,14 +39,14 @@ xquad outp outn trkq dclk 0 0 0 0 0 0 0 quad vdd 0 loiva_sampler
 xlogic clk62_b clk62 vdd 0 sg13g2_inv_1
 
 * wire loads as in the top level
-xwpulse pulse 0 cparasitic c=1.25f
-xwpulseb pulse_b 0 cparasitic c=1.25f
-xwpulse1 pulse1 0 cparasitic c=1.25f
-xwpulseb1 pulse_b1 0 cparasitic c=1.25f
+xwpulse pulse 0 cparasitic c=0.625f
+xwpulseb pulse_b 0 cparasitic c=0.625f
+xwpulse1 pulse1 0 cparasitic c=0.625f
+xwpulseb1 pulse_b1 0 cparasitic c=0.625f
 xwpulse2 pulse2 0 cparasitic c=1.25f
 xwpulseb2 pulse_b2 0 cparasitic c=1.25f
-xwpulse3 pulse3 0 cparasitic c=1.25f
-xwpulseb3 pulse_b3 0 cparasitic c=1.25f
+xwpulse3 pulse3 0 cparasitic c=2.5f
+xwpulseb3 pulse_b3 0 cparasitic c=2.5f
 xwtrkc trkc 0 cparasitic c=5f
 xwtrkq trkq 0 cparasitic c=5f
 xwdclk dclk 0 cparasitic c=5f

@@ -42,8 +42,8 @@ xvar outp outn vtune vss loiva_var
 xvdac dac0_b dac1_b dac2_b dac3_b dac4_b dac5_b dac6_b dac7_b vtune vbp vdd vss loiva_vdac
 
 * injection
-* The injector comes in four slices, each with its own enable and last stage; the sequencer drops
-* slices from the top to trim the strength.
+* The injector comes in four slices of 1, 1, 2 and 4 eighths, each with its own enable and last stage.
+* The sequencer trims the strength to k eighths: inj_s0 on whenever it injects, {inj_s3, inj_s2, inj_s1} = k - 1.
 xpulsegen ref rstn inj_en_b inj_s0_b inj_s1_b inj_s2_b inj_s3_b samp_en_b pulse0 pulse_b0 pulse1 pulse_b1 pulse2 pulse_b2 pulse3 pulse_b3 trkc trkq dclk clk62 vdd vss loiva_pulsegen
 xinj outp outn pulse0 pulse_b0 pulse1 pulse_b1 pulse2 pulse_b2 pulse3 pulse_b3 vss loiva_inj
 
@@ -69,14 +69,14 @@ xw_ct ct vss cparasitic c=5f $ centre-tap feed from the coil to the drawn core
 xw_vtune vtune vss cparasitic c=10f $ DAC to varactor run
 xw_vbn vbn vss cparasitic c=20f $ bias line across the block
 xw_vbp vbp vss cparasitic c=20f $ bias line across the block
-xw_pulse0 pulse0 vss cparasitic c=1.25f $ each slice's driver beside its slice, a quarter of the injector's run
-xw_pulse_b0 pulse_b0 vss cparasitic c=1.25f $ each slice's driver beside its slice, a quarter of the injector's run
-xw_pulse1 pulse1 vss cparasitic c=1.25f $ each slice's driver beside its slice, a quarter of the injector's run
-xw_pulse_b1 pulse_b1 vss cparasitic c=1.25f $ each slice's driver beside its slice, a quarter of the injector's run
-xw_pulse2 pulse2 vss cparasitic c=1.25f $ each slice's driver beside its slice, a quarter of the injector's run
-xw_pulse_b2 pulse_b2 vss cparasitic c=1.25f $ each slice's driver beside its slice, a quarter of the injector's run
-xw_pulse3 pulse3 vss cparasitic c=1.25f $ each slice's driver beside its slice, a quarter of the injector's run
-xw_pulse_b3 pulse_b3 vss cparasitic c=1.25f $ each slice's driver beside its slice, a quarter of the injector's run
+xw_pulse0 pulse0 vss cparasitic c=0.625f $ each slice's driver beside its slice, its share of the injector's run
+xw_pulse_b0 pulse_b0 vss cparasitic c=0.625f $ each slice's driver beside its slice, its share of the injector's run
+xw_pulse1 pulse1 vss cparasitic c=0.625f $ each slice's driver beside its slice, its share of the injector's run
+xw_pulse_b1 pulse_b1 vss cparasitic c=0.625f $ each slice's driver beside its slice, its share of the injector's run
+xw_pulse2 pulse2 vss cparasitic c=1.25f $ each slice's driver beside its slice, its share of the injector's run
+xw_pulse_b2 pulse_b2 vss cparasitic c=1.25f $ each slice's driver beside its slice, its share of the injector's run
+xw_pulse3 pulse3 vss cparasitic c=2.5f $ each slice's driver beside its slice, its share of the injector's run
+xw_pulse_b3 pulse_b3 vss cparasitic c=2.5f $ each slice's driver beside its slice, its share of the injector's run
 xw_trkc trkc vss cparasitic c=5f $ driver beside the samplers
 xw_trkq trkq vss cparasitic c=5f $ driver beside the samplers
 xw_dclk dclk vss cparasitic c=10f $ to both samplers

@@ -31,8 +31,11 @@ LOADS = {"xsamp": "loiva_sampler", "xquad": "loiva_sampler", "xdiv2": "loiva_div
 LOAD_INPUTS = {"loiva_sampler": ("inp", "inn"), "loiva_div2": ("inp", "inn"), "loiva_buf": ("inp", "inn")}
 LOAD_DEPTH = {"loiva_sampler": 0, "loiva_div2": 1, "loiva_buf": 1}
 STAGE = "_input"
-# The injector and its driver come in four equal slices, each with its own enable.
+# The injector and its driver come in four slices of 1, 1, 2 and 4 eighths, each with its own enable; the
+# strength k, in eighths, is 1 to 8, slice 0 on whenever the injector is and {inj_s3, inj_s2, inj_s1} = k - 1.
 SLICES = 4
+WEIGHTS = (1, 1, 2, 4)
+EIGHTHS = 8
 
 
 class SimulationError(RuntimeError):
@@ -76,11 +79,15 @@ def injector_off():
     return {f"{kind}{index}": level for index in range(SLICES) for kind, level in (("pulse", "0"), ("pulse_b", "vdd"))}
 
 
-def slice_enables(count=SLICES, on="vdd", off="0"):
-    """The pulse generator's slice enables with the first count slices on; the trim drops slices from the top."""
-    if not (isinstance(count, int) and 0 <= count <= SLICES):
-        raise ValueError(f"slice count {count!r} is not 0 to {SLICES}")
-    return {f"inj_s{index}": on if index < count else off for index in range(SLICES)}
+def slice_enables(strength=EIGHTHS, on="vdd", off="0"):
+    """The pulse generator's slice enables at a strength of k eighths: inj_s0 on and {inj_s3, inj_s2, inj_s1} =
+    k - 1 for k from 1 to 8, every slice off at 0."""
+    if isinstance(strength, bool) or not (isinstance(strength, int) and 0 <= strength <= EIGHTHS):
+        raise ValueError(f"strength {strength!r} is not 0 to {EIGHTHS} eighths")
+    if strength == 0:
+        return {f"inj_s{index}": off for index in range(SLICES)}
+    bits = [1] + [((strength - 1) >> bit) & 1 for bit in range(SLICES - 1)]
+    return {f"inj_s{index}": on if bit else off for index, bit in enumerate(bits)}
 
 
 def wire_loads(top_text, nets):
