@@ -74,16 +74,10 @@ def tank_frequency(result):
     return frequency(result["time"], vd, PROBE_FROM, PROBE_STOP)
 
 
-def quiet_reference(deck, folder, temp, pulses, tally):
-    """The tank at one temperature with every injector slice off, nearest band to 6.0 GHz, long enough for a
-    map of pulses.
-
-    The pulse generator runs and both front ends toggle as in the pulsed decks, so the reference carries the
-    front ends' load and the map measures the injector alone; with the front ends holding, their load moved
-    the push by 0.011 rad at tt and 0.047 rad at ff (doc/notes/inj-slices.md). The one reference serves the
-    maps at every slice count. Its reference period comes from a probe in the chosen band, since the front
-    ends toggle at the reference edges of both decks alike.
-    """
+def setting(deck, folder, temp, pulses, tally):
+    """Band nearest to 6.0 GHz at one temperature, its tank frequency and the reference period and run length
+    of a map of pulses; the resting samplers' held nets come with it for the quiet decks. The reference
+    period comes from a probe in the chosen band, since both decks of a map share it."""
     held = resting(deck, folder, temp, tally)
     label = f"probe_{temp:+.0f}_b{BAND_GUESS}"
     first = tank_frequency(simulate(folder, label, deck.lines(label, temp, BAND_GUESS, VTUNE, 4e-9, PROBE_STOP,
@@ -94,21 +88,39 @@ def quiet_reference(deck, folder, temp, pulses, tally):
         label = f"probe_{temp:+.0f}_b{band}"
         f_tank = tank_frequency(simulate(folder, label, deck.lines(label, temp, band, VTUNE, 4e-9, PROBE_STOP,
                                                                    pulsed=False, held=held), tally))
-    tag = f"{temp:+.0f}"
     tref = lock.reference_period(f_tank)
-    stop = map_stop(tref, pulses)
-    reference = simulate(folder, f"quiet_{tag}", deck.lines(f"quiet_{tag}", temp, band, VTUNE, tref, stop,
-                                                            pulsed=True, slices=0), tally)
-    return dict(temp=temp, band=band, f_tank=f_tank, tref=tref, stop=stop, pulses=pulses, reference=reference)
+    return dict(temp=temp, band=band, f_tank=f_tank, tref=tref, stop=map_stop(tref, pulses), pulses=pulses,
+                held=held, reference=None)
 
 
-def measure_map(deck, folder, vdd, quiet, slices, tally):
-    """Per-pulse map and held voltages at the quiet reference's temperature with slices of the injector on."""
-    temp, band, tref, stop, pulses = (quiet[key] for key in ("temp", "band", "tref", "stop", "pulses"))
-    reference = quiet["reference"]
-    tag = f"{temp:+.0f}_s{slices}"
+def quiet_reference(deck, folder, setup, pulsed, tally):
+    """The tank at the setting's temperature with the injector and the pulse generator resting and both front
+    ends toggling on the clocks that the pulsed run gave them.
+
+    The front ends' load moves the tank, so a reference whose front ends hold reads their load as push
+    (0.011 rad at tt and 0.045 rad at ff on the quarter slices, doc/notes/inj-slices.md); with their clocks
+    replayed, the map measures the injector alone, without a second run of the pulse generator. The clocks
+    come from the setting's first pulsed run and the one reference serves every map at that temperature.
+    """
+    tag = f"{setup['temp']:+.0f}"
+    tracks = {net: lock.replay(pulsed["time"], pulsed[f"v({net})"]) for net in lock.TRACKS}
+    label = f"quiet_{tag}"
+    setup["reference"] = simulate(folder, label, deck.lines(label, setup["temp"], setup["band"], VTUNE,
+                                                            setup["tref"], setup["stop"], pulsed=False,
+                                                            held=setup["held"], tracks=tracks), tally)
+    return setup["reference"]
+
+
+def measure_map(deck, folder, vdd, setup, strength, tally):
+    """Per-pulse map and held voltages at the setting's temperature with strength eighths of the injector; the
+    setting's first map also runs its quiet reference."""
+    temp, band, tref, stop, pulses = (setup[key] for key in ("temp", "band", "tref", "stop", "pulses"))
+    tag = f"{temp:+.0f}_k{strength}"
     pulsed = simulate(folder, f"pulsed_{tag}", deck.lines(f"pulsed_{tag}", temp, band, VTUNE, tref, stop,
-                                                          pulsed=True, slices=slices), tally)
+                                                          pulsed=True, strength=strength), tally)
+    reference = setup["reference"]
+    if reference is None:
+        reference = quiet_reference(deck, folder, setup, pulsed, tally)
     time = pulsed["time"]
     vd = pulsed["v(outp)"] - pulsed["v(outn)"]
     reference_vd = reference["v(outp)"] - reference["v(outn)"]
@@ -135,7 +147,7 @@ def measure_map(deck, folder, vdd, quiet, slices, tally):
     rows += [f"{a:.6f},{b:.6f},{c:.6f},{d:.6f}" for a, b, c, d in zip(theta, g, centre, quad)]
     table.write_text("\n".join(rows) + "\n")
     widths = (edges[:, 1] - edges[:, 0]) * 1e12
-    return dict(temp=temp, slices=slices, band=band, f_tank=quiet["f_tank"], tref=tref, period=period,
+    return dict(temp=temp, strength=strength, band=band, f_tank=setup["f_tank"], tref=tref, period=period,
                 coefficients=coefficients, residual=residual, up=up, down=down, total=lock.lock_total(up, down),
                 theta_mid=theta_mid, push=push, tank=tank, zero_ps=-theta_mid / omega * 1e12,
                 centre_ps=centre_fit[1] / omega * 1e12, quad_ps=quad_fit[1] / omega * 1e12,
@@ -144,46 +156,37 @@ def measure_map(deck, folder, vdd, quiet, slices, tally):
                 width_ps=float(np.mean(widths)), points=len(theta), centre_fit=centre_fit, quad_fit=quad_fit)
 
 
-def trim(deck, folder, vdd, quiet, tally):
-    """The sequencer's strength trim at the corner's temperature, and the map at the count that it leaves.
-
-    Every slice is mapped first; the count the trim reaches is predicted from that map and mapped, until
-    the rule stops at a mapped count (lock.next_slices). Returns the maps by slice count and the count.
-    """
+def trim(deck, folder, vdd, setup, tally):
+    """The sequencer's strength trim at the corner's temperature (lock.trim_strength), each range from a map
+    at that strength. Returns the maps by strength and the strength that the trim leaves."""
     maps = {}
-    while True:
-        count = lock.next_slices({slices: result["total"] for slices, result in maps.items()})
-        if count is None:
-            break
-        maps[count] = measure_map(deck, folder, vdd, quiet, count, tally)
-        result = maps[count]
-        print(f"trim at {quiet['temp']:+.0f}C, {count} slices: range +{result['up'] / 1e6:.3f} / "
+
+    def measure(strength):
+        maps[strength] = result = measure_map(deck, folder, vdd, setup, strength, tally)
+        print(f"trim at {setup['temp']:+.0f}C, {strength} eighths: range +{result['up'] / 1e6:.3f} / "
               f"-{result['down'] / 1e6:.3f} MHz, {result['total'] / 1e6:.3f} MHz in all, push {result['push']:+.4f} rad",
               flush=True)
-    mapped = {slices: result["total"] for slices, result in maps.items()}
-    estimate = lock.estimated_ranges(mapped)
-    for count in sorted(estimate, reverse=True):
-        kind = "mapped" if count in mapped else "predicted from the maps"
-        print(f"trim at {quiet['temp']:+.0f}C, {count} slice{'s' if count > 1 else ''}: "
-              f"{estimate[count] / 1e6:.3f} MHz in all, {kind}")
-    return maps, lock.trim_slices(estimate)
+        return result["total"]
+
+    strength, _ = lock.trim_strength(measure)
+    return maps, strength
 
 
 def report(result, main, trial=False):
-    """Figures of one map; the corner's map at the trimmed count gives the range and push rows, a map that
+    """Figures of one map; the corner's map at the trimmed strength gives the range and push rows, a map that
     the trim passed on prints its summary only."""
     tag = f"{result['temp']:+.0f}C"
-    print(f"map at {tag}, {result['slices']} slices: band {result['band']}, tank {result['f_tank'] / 1e9:.4f} GHz, "
+    print(f"map at {tag}, {result['strength']} eighths: band {result['band']}, tank {result['f_tank'] / 1e9:.4f} GHz, "
           f"{result['points']} pulses, pulse {result['width_ps']:.1f} ps, fit residual {result['residual']:.4f} rad")
     names = ["c"] + [f"{kind}{m}" for m in range(1, (len(result["coefficients"]) - 1) // 2 + 1) for kind in "ab"]
     print("map coefficients (rad): " + ", ".join(f"{name} {value:+.4f}"
                                                  for name, value in zip(names, result["coefficients"])))
     if trial:
-        print(f"map at {tag}, {result['slices']} slices: range +{result['up'] / 1e6:.3f} / "
+        print(f"map at {tag}, {result['strength']} eighths: range +{result['up'] / 1e6:.3f} / "
               f"-{result['down'] / 1e6:.3f} MHz, push {result['push']:+.4f} rad, zero {result['zero_ps']:.2f} ps")
         return
     if not main:
-        print(f"map at {tag}, {result['slices']} slices: range +{result['up'] / 1e6:.3f} / "
+        print(f"map at {tag}, {result['strength']} eighths: range +{result['up'] / 1e6:.3f} / "
               f"-{result['down'] / 1e6:.3f} MHz, push {result['push']:+.4f} rad")
     if main:
         print(f"range_up_mhz = {result['up'] / 1e6:.3f}")
@@ -238,27 +241,27 @@ def main():
     tally = []
     began = clock.process_time()
 
-    # the trim at the corner, then the temperature ends the corner does not sit at, at the count it leaves
-    maps, slices = trim(deck, folder, vdd, quiet_reference(deck, folder, temp, MAP_PULSES, tally), tally)
-    results = [maps[slices]]
+    # the trim at the corner, then the temperature ends the corner does not sit at, at the strength it leaves
+    maps, strength = trim(deck, folder, vdd, setting(deck, folder, temp, MAP_PULSES, tally), tally)
+    results = [maps[strength]]
     for end in ENDS:
         if abs(end - temp) > 1:
-            quiet = quiet_reference(deck, folder, end, END_PULSES, tally)
-            results.append(measure_map(deck, folder, vdd, quiet, slices, tally))
-    for count in sorted(maps, reverse=True):
-        if count != slices:
-            report(maps[count], False, trial=True)
+            setup = setting(deck, folder, end, END_PULSES, tally)
+            results.append(measure_map(deck, folder, vdd, setup, strength, tally))
+    for other in sorted(maps, reverse=True):
+        if other != strength:
+            report(maps[other], False, trial=True)
     for index, result in enumerate(results):
         report(result, index == 0)
 
     by_temp = {round(result["temp"]): result for result in results}
     cold, hot = by_temp[round(ENDS[0])], by_temp[round(ENDS[1])]
     total = results[0]["total"]
-    print(f"trim: {slices} of {lock.SLICES} slices, {total / 1e6:.3f} MHz in all, "
-          f"{lock.trim_verdict(total, slices)} the {lock.WINDOW[0] / 1e6:g} to {lock.WINDOW[1] / 1e6:g} MHz window")
-    print(f"inj_slices = {slices}")
-    print(f"range_full_mhz = {maps[lock.SLICES]['total'] / 1e6:.3f}")
-    print(f"push_full_rad = {maps[lock.SLICES]['push']:.4f}")
+    print(f"trim: {strength} of {lock.EIGHTHS} eighths, {total / 1e6:.3f} MHz in all, "
+          f"{lock.trim_verdict(total, strength)} the {lock.WINDOW[0] / 1e6:g} to {lock.WINDOW[1] / 1e6:g} MHz window")
+    print(f"inj_strength = {strength}")
+    print(f"range_full_mhz = {maps[lock.EIGHTHS]['total'] / 1e6:.3f}")
+    print(f"push_full_rad = {maps[lock.EIGHTHS]['push']:.4f}")
     print(f"push_cold_rad = {cold['push']:.4f}")
     print(f"push_hot_rad = {hot['push']:.4f}")
     print(f"hold_drift_ps = {abs(hot['skew_ps'] - cold['skew_ps']):.2f}")

@@ -8,7 +8,7 @@ import numpy as np
 
 from loiva import waves
 from loiva.measure import amplitude, crossings
-from loiva.tank import (BUFFER_LOAD, LOAD_DEPTH, LOAD_INPUTS, SLICES, STAGE, TUNE_CAPACITANCE, TUNE_RESISTANCE,
+from loiva.tank import (BUFFER_LOAD, EIGHTHS, LOAD_DEPTH, LOAD_INPUTS, STAGE, TUNE_CAPACITANCE, TUNE_RESISTANCE,
                         band_bits, injector_off, instance, reduced_subckt, slice_enables, slice_nets, slice_pins,
                         subckt_bodies, subckt_ports, wire_loads)
 
@@ -29,9 +29,12 @@ KICK = 5e-3
 # The plan's tuning DAC code step near 6.0 GHz: about 190 MHz over 255 codes.
 CODE_STEP = 0.75e6
 SAMPLERS = ("xsamp", "xquad")
+# The front ends' clocks, which the reference replays from a pulsed run, and the replay's tolerance (V).
+TRACKS = ("trkc", "trkq", "dclk")
+REPLAY_TOLERANCE = 2e-3
 # The sequencer's strength trim: the lock range up + down that CENTRE measures, in Hz.
 WINDOW = (12e6, 18e6)
-# Every slice drives its own gate node the same way, so slice 0, always on while injecting, times the pulses.
+# Every slice drives its own gate node with the same edges, so slice 0, on whenever the injector is, times the pulses.
 PULSE = "pulse0"
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|can't find|could not find",
                    re.M)
@@ -434,18 +437,6 @@ def read_held(time, plus, minus, edges, delay=HOLD_READ):
 
 # strength trim
 
-def _checked_ranges(ranges):
-    checked = {}
-    for count, value in dict(ranges).items():
-        if not (isinstance(count, int) and 1 <= count <= SLICES):
-            raise ValueError(f"slice count {count!r} is not 1 to {SLICES}")
-        value = float(value)
-        if not (np.isfinite(value) and value > 0):
-            raise ValueError(f"lock range {value!r} at {count} slices is not a positive figure")
-        checked[count] = value
-    return checked
-
-
 def lock_total(up, down):
     """The lock range in all (Hz) that CENTRE measures: up + down, each a detuning that lock holds."""
     up, down = float(up), float(down)
@@ -454,76 +445,105 @@ def lock_total(up, down):
     return up + down
 
 
-def trim_slices(ranges, window=WINDOW, slices=SLICES):
-    """Slice count that the sequencer's trim leaves, from the lock range in all (Hz) at each count.
-
-    From every slice on, the trim drops one slice while the range is above the window's top and more than
-    one slice is on: a range below the window with every slice on keeps them all, and one slice is kept
-    whatever its range. ranges maps a slice count to its range; a count the rule reaches but ranges lacks
-    raises KeyError.
-    """
-    ranges = _checked_ranges(ranges)
+def _checked_window(window):
     low, high = (float(value) for value in window)
-    if not 0 < low < high:
+    if not (np.isfinite(low) and np.isfinite(high) and 0 < low < high):
         raise ValueError(f"window {window!r} is not a low and a higher high")
-    count = slices
-    while True:
-        if count not in ranges:
-            raise KeyError(count)
-        if ranges[count] <= high or count == 1:
-            return count
-        count -= 1
+    return low, high
 
 
-def predicted_range(ranges, count):
-    """Lock range in all (Hz) at count slices from the ranges measured at other counts.
+def _checked_range(total, strength):
+    total = float(total)
+    if not (np.isfinite(total) and total > 0):
+        raise ValueError(f"lock range {total!r} at {strength} eighths is not a positive figure")
+    return total
 
-    The range follows the injection strength, which the slice count sets: straight lines through the
-    measured counts and, below the fewest measured, through no range at no slices.
+
+def predicted_strength(full, window=WINDOW, full_strength=EIGHTHS):
+    """The strength (eighths) that the range full (Hz) at full strength predicts: the largest k in 1 to 8 with
+    k x full <= 8 x the window's top, at least 1."""
+    _, high = _checked_window(window)
+    full = _checked_range(full, full_strength)
+    for strength in range(full_strength, 0, -1):
+        if strength * full <= full_strength * high:
+            return strength
+    return 1
+
+
+def trim_strength(measure, window=WINDOW, full_strength=EIGHTHS):
+    """The sequencer's strength trim, with measure(k) giving the lock range in all (Hz) at k eighths.
+
+    The range R8 at full strength predicts k (predicted_strength); below 8, the range is measured at k, and
+    while it is above the window's top and k > 1, k drops by an eighth and the range is measured again. The
+    last k is kept; a range below the window at full strength is narrow and kept. Returns (k, the ranges
+    measured by strength, in the order measured).
     """
-    ranges = _checked_ranges(ranges)
-    if not ranges:
-        raise ValueError("no measured range to predict from")
-    if count in ranges:
-        return ranges[count]
-    counts = [0] + sorted(ranges)
-    values = [0.0] + [ranges[key] for key in counts[1:]]
-    if count > counts[-1]:
-        # above the most slices measured: proportional to the nearest
-        return values[-1] * count / counts[-1]
-    return float(np.interp(count, counts, values))
+    _, high = _checked_window(window)
+    ranges = {full_strength: _checked_range(measure(full_strength), full_strength)}
+    strength = predicted_strength(ranges[full_strength], window, full_strength)
+    if strength == full_strength:
+        return strength, ranges
+    ranges[strength] = _checked_range(measure(strength), strength)
+    while ranges[strength] > high and strength > 1:
+        strength -= 1
+        ranges[strength] = _checked_range(measure(strength), strength)
+    return strength, ranges
 
 
-def estimated_ranges(ranges, slices=SLICES):
-    """The range at every count from 1 to slices: measured where mapped, predicted_range elsewhere."""
-    ranges = _checked_ranges(ranges)
-    return {count: predicted_range(ranges, count) for count in range(1, slices + 1)}
-
-
-def next_slices(ranges, window=WINDOW, slices=SLICES):
-    """The slice count to map next, or None where the mapped ranges settle the trim.
-
-    The trim's rule is walked on the measured ranges and, at counts not yet mapped, on predicted ones; the
-    count where it stops is mapped next until the rule stops at a mapped count. So a run maps every slice
-    once, predicts the count from that map and confirms it with one more map where the prediction holds.
-    """
-    ranges = _checked_ranges(ranges)
-    if slices not in ranges:
-        return slices
-    count = trim_slices(estimated_ranges(ranges, slices), window, slices)
-    return None if count in ranges else count
-
-
-def trim_verdict(total, count, window=WINDOW, slices=SLICES):
-    """Where the trim left the range: 'inside', 'below' (every slice on, or one left) or 'above' (one left)."""
-    low, high = window
+def trim_verdict(total, strength, window=WINDOW, full_strength=EIGHTHS):
+    """Where the trim left the range: 'inside', 'below' (narrow at full strength, or a step that jumped the
+    window) or 'above' (only at one eighth)."""
+    low, high = _checked_window(window)
     if total > high:
-        if count != 1:
-            raise ValueError(f"a range above the window at {count} slices: the trim would drop one more")
+        if strength != 1:
+            raise ValueError(f"a range above the window at {strength} eighths: the trim would drop one more")
         return "above"
     if total < low:
         return "below"
     return "inside"
+
+
+# front-end clocks of the reference
+
+def replay(time, values, tolerance=REPLAY_TOLERANCE):
+    """Corner points (s, V) of a trace that rebuild it by straight lines within tolerance (V) at every sample.
+
+    From each kept point the next kept one is the furthest sample that the line to it passes within
+    tolerance of every sample between; the first and last samples are always kept.
+    """
+    time, values = _trace(time, values, "clock")
+    if not (np.isfinite(tolerance) and tolerance > 0):
+        raise ValueError(f"tolerance {tolerance!r} must be positive")
+    kept = [0]
+    start = 0
+    while start < len(time) - 1:
+        end = start + 1
+        while end + 1 < len(time):
+            trial = end + 1
+            between = slice(start + 1, trial)
+            line = values[start] + (values[trial] - values[start]) * (time[between] - time[start]) / (
+                time[trial] - time[start])
+            if np.any(np.abs(line - values[between]) > tolerance):
+                break
+            end = trial
+        kept.append(end)
+        start = end
+    return [(float(time[index]), float(values[index])) for index in kept]
+
+
+def pwl_source(label, net, points, per_line=6):
+    """A voltage source from net to ground through the (s, V) points, in continuation lines."""
+    points = list(points)
+    if len(points) < 2:
+        raise ValueError(f"{label}: needs at least 2 points")
+    times = [point[0] for point in points]
+    if not all(np.isfinite(value) for point in points for value in point) or np.any(np.diff(times) <= 0):
+        raise ValueError(f"{label}: points must be finite with rising times")
+    words = [f"{time:.9e} {volts:.5g}" for time, volts in points]
+    lines = [f"{label} {net} 0 pwl("]
+    lines += ["+ " + " ".join(words[index:index + per_line]) for index in range(0, len(words), per_line)]
+    lines[-1] += ")"
+    return lines
 
 
 # decks
@@ -564,14 +584,19 @@ class MapDeck:
         body = self.lines(title, temp, band, vtune, 4e-9, 1e-9, pulsed=False).split("\n.control\n")[0]
         return body + "\n.control\nset num_threads=1\nop\nprint all\nrusage time\n.endc\n.end\n"
 
-    def lines(self, title, temp, band, vtune, tref, stop, pulsed, held=None, slices=SLICES):
+    def lines(self, title, temp, band, vtune, tref, stop, pulsed, held=None, strength=EIGHTHS, tracks=None):
         """Deck text; a quiet deck given held (name -> V, as operating_point prints them) has the
-        samplers' input stages in place of the whole samplers. A pulsed deck injects with the first slices
-        of the injector, the others held off by their enables; with no slice on, its pulse generator still
-        runs and both front ends still toggle, so it is the reference whose tank loads match the pulsed one's."""
+        samplers' input stages in place of the whole samplers. A pulsed deck injects at strength eighths of
+        the injector (slice_enables). A quiet deck given tracks (TRACKS net -> (time, volts) points, as
+        replay gives them from a pulsed run) drives its front ends' track and comparator clocks from them, so
+        both front ends toggle as in the pulsed deck while the injector and the pulse generator rest."""
         if pulsed and held is not None:
             raise ValueError("the pulsed deck keeps its whole samplers")
-        enables = slice_enables(slices, on="enable")
+        if pulsed and tracks is not None:
+            raise ValueError("the pulsed deck makes its own track clocks")
+        if tracks is not None and sorted(tracks) != sorted(TRACKS):
+            raise ValueError(f"track clocks {sorted(tracks)} given, {sorted(TRACKS)} needed")
+        enables = slice_enables(strength, on="enable")
         bits = band_bits(band)
         lines = [f"* Loiva lock {title}", f'.include "{self.header}"', f'.include "{self.netlist}"']
         if temp is not None:
@@ -629,6 +654,17 @@ class MapDeck:
                 "xlogic clk62_b clk62 vdd 0 sg13g2_inv_1",
             ]
             nets |= {*slice_nets(), "trkc", "trkq", "dclk", "clk62"}
+        elif tracks is not None:
+            injector = {"outp": "outp", "outn": "outn", "vss": "0", **injector_off()}
+            lines += [
+                "* injector held off, front ends toggling on the pulsed run's clocks",
+                "cref ref 0 20f",
+                instance("xinj", "loiva_inj", self.ports("loiva_inj"), injector),
+                self.sampler("xsamp", "outn", "outp", "trkc", "dclk", "samp", held),
+                self.sampler("xquad", "outp", "outn", "trkq", "dclk", "quad", held),
+            ]
+            for net in TRACKS:
+                lines += pwl_source(f"v{net}", net, tracks[net])
         else:
             injector = {"outp": "outp", "outn": "outn", "vss": "0", **injector_off()}
             lines += [

@@ -156,10 +156,10 @@ xinputn drain_n hold_n tail vdd sg13_lv_pmos w=2u l=0.25u
 xlatch q drain_p drain_n vdd vss sg13g2_nand2_1
 .ends loiva_sampler
 .subckt loiva_inj outp outn pulse0 pulse_b0 pulse1 pulse_b1 pulse2 pulse_b2 pulse3 pulse_b3 vss
-xswitch0 outp pulse0 outn vss sg13_lv_nmos w=32.5u l=0.13u
-xswitch1 outp pulse1 outn vss sg13_lv_nmos w=32.5u l=0.13u
+xswitch0 outp pulse0 outn vss sg13_lv_nmos w=16.25u l=0.13u
+xswitch1 outp pulse1 outn vss sg13_lv_nmos w=16.25u l=0.13u
 xswitch2 outp pulse2 outn vss sg13_lv_nmos w=32.5u l=0.13u
-xswitch3 outp pulse3 outn vss sg13_lv_nmos w=32.5u l=0.13u
+xswitch3 outp pulse3 outn vss sg13_lv_nmos w=65u l=0.13u
 .ends loiva_inj
 .subckt loiva_pulsegen ref rstn inj_en inj_s0 inj_s1 inj_s2 inj_s3 samp_en pulse0 pulse_b0 pulse1 pulse_b1 pulse2 pulse_b2 pulse3 pulse_b3 trkc trkq dclk clk62 vdd vss
 .ends loiva_pulsegen
@@ -191,19 +191,82 @@ def test_quiet_deck_holds_every_slice_off(tmp_path):
     assert "xinj outp outn 0 vdd 0 vdd 0 vdd 0 vdd 0 loiva_inj" in text
 
 
-@pytest.mark.parametrize("slices, enables", [(4, "enable enable enable enable"), (3, "enable enable enable 0"),
-                                             (1, "enable 0 0 0"), (0, "0 0 0 0")])
-def test_pulsed_deck_enables_the_first_slices(tmp_path, slices, enables):
-    text = small_deck(tmp_path).lines("pulsed", 27, 4, 0.25, 4.1e-9, 10e-9, pulsed=True, slices=slices)
+@pytest.mark.parametrize("strength, enables", [(8, "enable enable enable enable"), (7, "enable 0 enable enable"),
+                                               (6, "enable enable 0 enable"), (5, "enable 0 0 enable"),
+                                               (4, "enable enable enable 0"), (3, "enable 0 enable 0"),
+                                               (2, "enable enable 0 0"), (1, "enable 0 0 0"), (0, "0 0 0 0")])
+def test_pulsed_deck_enables_the_strength_in_eighths(tmp_path, strength, enables):
+    text = small_deck(tmp_path).lines("pulsed", 27, 4, 0.25, 4.1e-9, 10e-9, pulsed=True, strength=strength)
     assert f"xpulsegen ref rstn enable {enables} enable pulse0 pulse_b0 pulse1" in text
     assert "xinj outp outn pulse0 pulse_b0 pulse1 pulse_b1 pulse2 pulse_b2 pulse3 pulse_b3 0 loiva_inj" in text
     assert f"v({lock.PULSE})" in text
 
 
-@pytest.mark.parametrize("slices", [-1, 5, 2.0])
-def test_pulsed_deck_with_a_wrong_slice_count_fails(tmp_path, slices):
+@pytest.mark.parametrize("strength", [-1, 9, 2.0, True])
+def test_pulsed_deck_with_a_wrong_strength_fails(tmp_path, strength):
     with pytest.raises(ValueError):
-        small_deck(tmp_path).lines("pulsed", 27, 4, 0.25, 4.1e-9, 10e-9, pulsed=True, slices=slices)
+        small_deck(tmp_path).lines("pulsed", 27, 4, 0.25, 4.1e-9, 10e-9, pulsed=True, strength=strength)
+
+
+HELD = {"xsamp.drain_n": 0.11, "xsamp.drain_p": 0.12, "xquad.drain_n": 0.21, "xquad.drain_p": 0.22}
+
+
+def test_quiet_deck_replays_the_front_ends_clocks(tmp_path):
+    tracks = {"trkc": [(0.0, 1.2), (1e-9, 1.2), (1.03e-9, 0.0)], "trkq": [(0.0, 0.0), (2e-9, 1.2)],
+              "dclk": [(0.0, 0.0), (3e-9, 0.0)]}
+    text = small_deck(tmp_path).lines("quiet", 27, 4, 0.25, 4.1e-9, 10e-9, pulsed=False, held=HELD, tracks=tracks)
+    # the small sampler's input stage has no clock pin; the track clocks reach each front end
+    assert "xsamp outn outp trkc vdd 0 loiva_sampler_input tie_drain_n=0.11" in text
+    assert "xquad outp outn trkq vdd 0 loiva_sampler_input tie_drain_n=0.21" in text
+    assert "vtrkc trkc 0 pwl(\n+ 0.000000000e+00 1.2 1.000000000e-09 1.2 1.030000000e-09 0)" in text
+    assert "vtrkq trkq 0 pwl(" in text and "vdclk dclk 0 pwl(" in text
+    assert "xinj outp outn 0 vdd 0 vdd 0 vdd 0 vdd 0 loiva_inj" in text and "xpulsegen" not in text
+    with pytest.raises(ValueError):
+        small_deck(tmp_path).lines("quiet", 27, 4, 0.25, 4.1e-9, 10e-9, pulsed=False, held=HELD,
+                                   tracks={"trkc": tracks["trkc"]})
+    with pytest.raises(ValueError):
+        small_deck(tmp_path).lines("pulsed", 27, 4, 0.25, 4.1e-9, 10e-9, pulsed=True, tracks=tracks)
+
+
+def test_replay_keeps_the_corners_of_a_clock():
+    time = np.arange(0, 2e-9, 1e-12)
+    # rises over 30 ps from 0.5 ns, falls over 60 ps from 1.2 ns
+    clock = 1.2 * np.clip((time - 0.5e-9) / 30e-12, 0, 1) * np.clip(1 - (time - 1.2e-9) / 60e-12, 0, 1)
+    points = lock.replay(time, clock)
+    assert points == [pytest.approx(point, abs=1e-15) for point in
+                      [(0.0, 0.0), (0.5e-9, 0.0), (0.53e-9, 1.2), (1.2e-9, 1.2), (1.26e-9, 0.0), (time[-1], 0.0)]]
+    rebuilt = np.interp(time, *zip(*points))
+    assert np.max(np.abs(rebuilt - clock)) <= lock.REPLAY_TOLERANCE
+
+
+def test_replay_follows_a_curve_within_the_tolerance_only():
+    time = np.linspace(0, 1e-9, 2001)
+    curve = 0.6 + 0.6 * np.sin(2 * np.pi * 2e9 * time)
+    for tolerance in (2e-3, 2e-2):
+        points = lock.replay(time, curve, tolerance)
+        rebuilt = np.interp(time, *zip(*points))
+        assert np.max(np.abs(rebuilt - curve)) <= tolerance
+    # a tenfold tolerance keeps about a third as many points, as a curve's chords go with its square root
+    assert len(lock.replay(time, curve, 2e-3)) > 2 * len(lock.replay(time, curve, 2e-2))
+
+
+def test_replay_of_a_garbled_trace_fails():
+    time = np.arange(0, 1e-9, 1e-12)
+    with pytest.raises(ValueError):
+        lock.replay(time, np.full(len(time) - 1, 0.6))
+    with pytest.raises(ValueError):
+        lock.replay(time[::-1], np.zeros(len(time)))
+    with pytest.raises(ValueError):
+        lock.replay(time, np.where(time > 5e-10, np.nan, 0.0))
+    with pytest.raises(ValueError):
+        lock.replay(time, np.zeros(len(time)), 0.0)
+
+
+def test_pwl_source_needs_rising_times():
+    assert lock.pwl_source("vx", "x", [(0, 0), (1e-9, 1.2)]) == ["vx x 0 pwl(", "+ 0.000000000e+00 0 1.000000000e-09 1.2)"]
+    for points in ([(0, 0)], [(0, 0), (0, 1.2)], [(1e-9, 0), (0, 1.2)], [(0, 0), (1e-9, float("nan"))]):
+        with pytest.raises(ValueError):
+            lock.pwl_source("vx", "x", points)
 
 
 def test_quiet_deck_without_a_held_voltage_fails(tmp_path):
@@ -375,87 +438,104 @@ def test_lock_total_adds_both_sides_in_both_orders():
             lock.lock_total(up, down)
 
 
-def test_range_above_the_window_drops_slices_until_inside():
-    # 21.1 MHz at four slices, tt's full strength: 15.8 at three is inside the window
-    ranges = {4: 21.1 * MHZ, 3: 15.8 * MHZ}
-    assert lock.trim_slices(ranges) == 3
-    assert lock.trim_verdict(ranges[3], 3) == "inside"
+class Ranges:
+    """A lock range in all at each strength, in MHz, that counts the strengths measured in order."""
+
+    def __init__(self, ranges):
+        self.ranges = ranges
+        self.asked = []
+
+    def __call__(self, strength):
+        self.asked.append(strength)
+        return self.ranges[strength] * MHZ
 
 
-def test_range_inside_the_window_keeps_every_slice():
-    assert lock.trim_slices({4: 15.0 * MHZ}) == 4
-    assert lock.trim_slices({4: 18.0 * MHZ}) == 4
-    assert lock.next_slices({4: 15.0 * MHZ}) is None
-
-
-def test_range_below_the_window_with_every_slice_on_keeps_them():
-    assert lock.trim_slices({4: 11.5 * MHZ}) == 4
-    assert lock.trim_verdict(11.5 * MHZ, 4) == "below"
-    assert lock.next_slices({4: 11.5 * MHZ}) is None
-
-
-def test_range_that_jumps_the_window_stops_below_it():
-    # from 19 at two slices to 9.5 at one: the trim stops at the first count at or below the top
-    ranges = {4: 38.0 * MHZ, 3: 28.5 * MHZ, 2: 19.0 * MHZ, 1: 9.5 * MHZ}
-    assert lock.trim_slices(ranges) == 1
-    assert lock.trim_verdict(9.5 * MHZ, 1) == "below"
-
-
-def test_one_slice_is_kept_above_the_window():
-    assert lock.trim_slices({4: 90 * MHZ, 3: 70 * MHZ, 2: 45 * MHZ, 1: 22 * MHZ}) == 1
-    assert lock.trim_verdict(22 * MHZ, 1) == "above"
-    with pytest.raises(ValueError):
-        lock.trim_verdict(22 * MHZ, 2)
-
-
-def test_trim_needs_the_counts_it_reaches():
-    with pytest.raises(KeyError):
-        lock.trim_slices({4: 30 * MHZ})
-    for ranges in ({4: -1.0}, {5: 15 * MHZ}, {0: 15 * MHZ}, {4: float("nan")}):
+def test_predicted_strength_is_the_largest_under_the_top():
+    # 8 x 18 = 144 MHz-eighths: 21.2 at full strength predicts 6 (127.2), not 7 (148.4)
+    assert lock.predicted_strength(21.2 * MHZ) == 6
+    assert lock.predicted_strength(11.0 * MHZ) == 8
+    assert lock.predicted_strength(18.0 * MHZ) == 8
+    assert lock.predicted_strength(36.5 * MHZ) == 3
+    assert lock.predicted_strength(48.0 * MHZ) == 3
+    assert lock.predicted_strength(48.1 * MHZ) == 2
+    assert lock.predicted_strength(200 * MHZ) == 1
+    for full in (0.0, -5 * MHZ, float("nan")):
         with pytest.raises(ValueError):
-            lock.trim_slices(ranges)
+            lock.predicted_strength(full)
+
+
+def test_range_above_the_window_is_trimmed_to_the_prediction():
+    # tt: 21.2 at full strength predicts 6 eighths, which measures 15.9, inside
+    ranges = Ranges({8: 21.2, 6: 15.9})
+    assert lock.trim_strength(ranges) == (6, {8: 21.2 * MHZ, 6: 15.9 * MHZ})
+    assert ranges.asked == [8, 6]
+    assert lock.trim_verdict(15.9 * MHZ, 6) == "inside"
+
+
+def test_range_inside_the_window_keeps_full_strength():
+    for full in (15.0, 18.0, 12.0):
+        ranges = Ranges({8: full})
+        assert lock.trim_strength(ranges)[0] == 8
+        assert ranges.asked == [8]
+        assert lock.trim_verdict(full * MHZ, 8) == "inside"
+
+
+def test_range_below_the_window_at_full_strength_is_narrow_and_kept():
+    ranges = Ranges({8: 11.0})
+    assert lock.trim_strength(ranges) == (8, {8: 11.0 * MHZ})
+    assert ranges.asked == [8]
+    assert lock.trim_verdict(11.0 * MHZ, 8) == "below"
+
+
+def test_prediction_above_the_top_steps_down_an_eighth_at_a_time():
+    # ff: 36.5 predicts 3 eighths (13.7 by proportion), which measures 19.6; 2 measures 18.3, 1 measures 9.3
+    ranges = Ranges({8: 36.5, 3: 19.6, 2: 18.3, 1: 9.3})
+    strength, measured = lock.trim_strength(ranges)
+    assert strength == 1 and ranges.asked == [8, 3, 2, 1]
+    assert list(measured) == [8, 3, 2, 1]
+    assert lock.trim_verdict(9.3 * MHZ, 1) == "below"
+    # the same with 2 at 17.9: the trim stops there
+    ranges = Ranges({8: 36.5, 3: 19.6, 2: 17.9, 1: 9.3})
+    assert lock.trim_strength(ranges)[0] == 2 and ranges.asked == [8, 3, 2]
+
+
+def test_one_eighth_is_kept_above_the_window():
+    ranges = Ranges({8: 200.0, 1: 24.0})
+    assert lock.trim_strength(ranges)[0] == 1 and ranges.asked == [8, 1]
+    assert lock.trim_verdict(24.0 * MHZ, 1) == "above"
     with pytest.raises(ValueError):
-        lock.trim_slices({4: 15 * MHZ}, window=(18 * MHZ, 12 * MHZ))
+        lock.trim_verdict(24.0 * MHZ, 2)
 
 
-@pytest.mark.parametrize("order", [(4, 2), (2, 4)])
-def test_prediction_is_proportional_and_interpolates(order):
-    ranges = {count: {4: 20 * MHZ, 2: 12 * MHZ}[count] for count in order}
-    assert lock.predicted_range({4: 20 * MHZ}, 3) == pytest.approx(15 * MHZ)
-    assert lock.predicted_range({4: 20 * MHZ}, 1) == pytest.approx(5 * MHZ)
-    assert lock.predicted_range(ranges, 3) == pytest.approx(16 * MHZ)
-    assert lock.predicted_range(ranges, 1) == pytest.approx(6 * MHZ)
-    assert lock.predicted_range(ranges, 4) == pytest.approx(20 * MHZ)
-    assert lock.predicted_range({2: 12 * MHZ}, 4) == pytest.approx(24 * MHZ)
-    with pytest.raises(ValueError):
-        lock.predicted_range({}, 3)
+def test_a_measured_range_below_the_prediction_is_kept():
+    # the rule steps only down: 6 measuring 11.0, below the window, is kept, and 7 is not tried
+    ranges = Ranges({8: 21.2, 6: 11.0})
+    assert lock.trim_strength(ranges)[0] == 6 and ranges.asked == [8, 6]
+    assert lock.trim_verdict(11.0 * MHZ, 6) == "below"
 
 
-def test_next_count_maps_every_slice_first_then_the_predicted_count():
-    assert lock.next_slices({}) == 4
-    # tt: 21.1 at four predicts 15.8 at three
-    assert lock.next_slices({4: 21.1 * MHZ}) == 3
-    assert lock.next_slices({4: 21.1 * MHZ, 3: 16.9 * MHZ}) is None
-    # ff: 38 at four predicts 19 at two and 9.5 at one, so one slice is mapped
-    assert lock.next_slices({4: 38 * MHZ}) == 1
+@pytest.mark.parametrize("full, other, expected", [(21.2, 15.9, 6), (15.9, 21.2, 8)])
+def test_trim_of_unequal_ranges_in_both_orders(full, other, expected):
+    # the same two figures swapped between full strength and 6 eighths lead to different strengths
+    ranges = Ranges({8: full, 6: other, 5: other * 5 / 6})
+    assert lock.trim_strength(ranges)[0] == expected
 
 
-@pytest.mark.parametrize("measured, expected", [(19.5, 2), (17.0, None)])
-def test_a_confirming_map_off_the_prediction_moves_the_count(measured, expected):
-    # 22 at four predicts 16.5 at three; 19.5 measured there sends the trim on to two slices
-    assert lock.next_slices({4: 22 * MHZ}) == 3
-    assert lock.next_slices({4: 22 * MHZ, 3: measured * MHZ}) == expected
+def test_window_sets_the_prediction_and_the_steps():
+    # a lower top of 14 MHz: 21.2 predicts 5 eighths (8 x 14 = 112 MHz-eighths)
+    ranges = Ranges({8: 21.2, 5: 14.5, 4: 10.6})
+    assert lock.trim_strength(ranges, window=(10 * MHZ, 14 * MHZ))[0] == 4
+    assert ranges.asked == [8, 5, 4]
 
 
-def test_a_confirming_map_below_the_prediction_maps_the_count_above():
-    # 40 at four predicts 20 at two, 10 at one; one slice measures 7.5, which puts two at 18.3 by
-    # interpolation, still above the top, so one is kept
-    assert lock.next_slices({4: 40 * MHZ}) == 1
-    assert lock.next_slices({4: 40 * MHZ, 1: 7.5 * MHZ}) is None
-    assert lock.trim_slices(lock.estimated_ranges({4: 40 * MHZ, 1: 7.5 * MHZ})) == 1
-    # 30 at four predicts 15 at two, which measures 17.9 and stays; 26 at four predicts 19.5 at three and
-    # 13 at two, which measures 9 and puts three at 17.5 by interpolation, so three is mapped
-    assert lock.next_slices({4: 30 * MHZ}) == 2
-    assert lock.next_slices({4: 30 * MHZ, 2: 17.9 * MHZ}) is None
-    assert lock.next_slices({4: 26 * MHZ}) == 2
-    assert lock.next_slices({4: 26 * MHZ, 2: 9 * MHZ}) == 3
+def test_trim_with_a_garbled_range_or_window_fails():
+    for value in (0.0, -3.0, float("nan")):
+        with pytest.raises(ValueError):
+            lock.trim_strength(Ranges({8: value}))
+        with pytest.raises(ValueError):
+            lock.trim_strength(Ranges({8: 30.0, 4: value}))
+    with pytest.raises(KeyError):
+        lock.trim_strength(Ranges({8: 30.0}))
+    for window in ((18 * MHZ, 12 * MHZ), (0.0, 12 * MHZ), (12 * MHZ, float("nan"))):
+        with pytest.raises(ValueError):
+            lock.trim_strength(Ranges({8: 15.0}), window=window)
