@@ -665,6 +665,8 @@ class MapDeck:
             ]
             for net in TRACKS:
                 lines += pwl_source(f"v{net}", net, tracks[net])
+            if held is not None:
+                nets -= {"samp", "quad"}
         else:
             injector = {"outp": "outp", "outn": "outn", "vss": "0", **injector_off()}
             lines += [

@@ -221,6 +221,8 @@ def test_quiet_deck_replays_the_front_ends_clocks(tmp_path):
     assert "vtrkc trkc 0 pwl(\n+ 0.000000000e+00 1.2 1.000000000e-09 1.2 1.030000000e-09 0)" in text
     assert "vtrkq trkq 0 pwl(" in text and "vdclk dclk 0 pwl(" in text
     assert "xinj outp outn 0 vdd 0 vdd 0 vdd 0 vdd 0 loiva_inj" in text and "xpulsegen" not in text
+    # the input stages leave the comparator outputs unconnected, so their wire loads go too
+    assert "xw_samp" not in text and "xw_quad" not in text
     with pytest.raises(ValueError):
         small_deck(tmp_path).lines("quiet", 27, 4, 0.25, 4.1e-9, 10e-9, pulsed=False, held=HELD,
                                    tracks={"trkc": tracks["trkc"]})
