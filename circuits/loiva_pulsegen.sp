@@ -9,7 +9,7 @@ xedgen refd refn vss vss sg13_lv_nmos w=39.6u l=0.13u ng=10 as=8.712p ad=7.524p 
 
 * pulse start
 xstartp start_n refd vdd vdd sg13_lv_pmos w=35.2u l=0.13u ng=9 as=7.275p ad=7.275p ps=42.83u pd=42.83u $ resets between pulses
-xstartn start_n refd vss vss sg13_lv_nmos w=66u l=0.13u ng=16 as=13.78p ad=12.54p ps=80.93u pd=72.08u $ fast fall into the slices' 185 um of driver PMOS
+xstartn start_n refd vss vss sg13_lv_nmos w=66u l=0.13u ng=16 as=13.78p ad=12.54p ps=80.93u pd=72.08u $ fast fall into the slices' 188 um of driver PMOS
 
 * pulse stop, the delay line
 * The load on stop_n sets the pulse width.
@@ -36,8 +36,8 @@ xgatenb0 stop0 stop_n gate_stack0 vss sg13_lv_nmos w=5.5u l=0.13u ng=2 as=1.12p 
 xgatene0 gate_stack0 en0 vss vss sg13_lv_nmos w=5.5u l=0.13u ng=2 as=1.12p ad=1.12p ps=6.56u pd=6.56u $ same as the stacked device
 xgatepb0 stop0 stop_n vdd vdd sg13_lv_pmos w=9.9u l=0.13u ng=3 as=2.03p ad=1.881p ps=11.92u pd=10.85u $ fast rise ends the pulse
 xgatepe0 stop0 en0 vdd vdd sg13_lv_pmos w=9.9u l=0.13u ng=3 as=2.03p ad=1.881p ps=11.92u pd=10.85u $ enable low holds stop high
-xdrivepq0 drive_stack0 stop0 vdd vdd sg13_lv_pmos w=23.1u l=0.13u ng=6 as=4.54p ad=4.389p ps=26.36u pd=25.29u $ series pair lifts the slice's switch and dummy inverter, about 33 fF
-xdriveps0 pulse0 start_n drive_stack0 vdd sg13_lv_pmos w=23.1u l=0.13u ng=6 as=4.54p ad=4.389p ps=26.36u pd=25.29u $ same as its series partner
+xdrivepq0 drive_stack0 stop0 vdd vdd sg13_lv_pmos w=24.2u l=0.13u ng=6 as=4.756p ad=4.598p ps=27.62u pd=26.49u $ series pair lifts the slice's switch and dummy inverter, about 33 fF; 5 % above an eighth of the whole pair, as the few fingers' edges slow the short pulse, to a peak within 2 mV of slice 3's at typical
+xdriveps0 pulse0 start_n drive_stack0 vdd sg13_lv_pmos w=24.2u l=0.13u ng=6 as=4.756p ad=4.598p ps=27.62u pd=26.49u $ same as its series partner
 xdrivehold0 pulse0 refn vss vss sg13_lv_nmos w=5u l=0.13u ng=2 as=1.1p ad=0.95p ps=6.55u pd=5.475u $ holds the switch's gate through the second half of the period against the tank's common mode; refn falls one stage before start_n, so it never fights the pull-up
 xdrivenq0 pulse0 stop0 vss vss sg13_lv_nmos w=8.25u l=0.13u ng=2 as=1.723p ad=1.568p ps=10.12u pd=9.01u $ fast fall ends the pulse, and holds it low while the slice is off
 xcompp0 pulse_b0 pulse0 vdd vdd sg13_lv_pmos w=7u l=0.13u ng=2 as=1.48p ad=1.33p ps=8.74u pd=7.665u $ complement for the slice's two dummy gates, about 11 fF; pulse_b must never lead the pulse, so it is the pulse inverted
@@ -48,8 +48,8 @@ xgatenb1 stop1 stop_n gate_stack1 vss sg13_lv_nmos w=5.5u l=0.13u ng=2 as=1.12p 
 xgatene1 gate_stack1 en1 vss vss sg13_lv_nmos w=5.5u l=0.13u ng=2 as=1.12p ad=1.12p ps=6.56u pd=6.56u $ as slice 0
 xgatepb1 stop1 stop_n vdd vdd sg13_lv_pmos w=9.9u l=0.13u ng=3 as=2.03p ad=1.881p ps=11.92u pd=10.85u $ as slice 0
 xgatepe1 stop1 en1 vdd vdd sg13_lv_pmos w=9.9u l=0.13u ng=3 as=2.03p ad=1.881p ps=11.92u pd=10.85u $ as slice 0
-xdrivepq1 drive_stack1 stop1 vdd vdd sg13_lv_pmos w=23.1u l=0.13u ng=6 as=4.54p ad=4.389p ps=26.36u pd=25.29u $ as slice 0
-xdriveps1 pulse1 start_n drive_stack1 vdd sg13_lv_pmos w=23.1u l=0.13u ng=6 as=4.54p ad=4.389p ps=26.36u pd=25.29u $ as slice 0
+xdrivepq1 drive_stack1 stop1 vdd vdd sg13_lv_pmos w=24.2u l=0.13u ng=6 as=4.756p ad=4.598p ps=27.62u pd=26.49u $ as slice 0
+xdriveps1 pulse1 start_n drive_stack1 vdd sg13_lv_pmos w=24.2u l=0.13u ng=6 as=4.756p ad=4.598p ps=27.62u pd=26.49u $ as slice 0
 xdrivehold1 pulse1 refn vss vss sg13_lv_nmos w=5u l=0.13u ng=2 as=1.1p ad=0.95p ps=6.55u pd=5.475u $ as slice 0
 xdrivenq1 pulse1 stop1 vss vss sg13_lv_nmos w=8.25u l=0.13u ng=2 as=1.723p ad=1.568p ps=10.12u pd=9.01u $ as slice 0
 xcompp1 pulse_b1 pulse1 vdd vdd sg13_lv_pmos w=7u l=0.13u ng=2 as=1.48p ad=1.33p ps=8.74u pd=7.665u $ as slice 0
@@ -60,8 +60,8 @@ xgatenb2 stop2 stop_n gate_stack2 vss sg13_lv_nmos w=11u l=0.13u ng=3 as=2.24p a
 xgatene2 gate_stack2 en2 vss vss sg13_lv_nmos w=11u l=0.13u ng=3 as=2.24p ad=2.24p ps=13.12u pd=13.12u $ twice slice 0's
 xgatepb2 stop2 stop_n vdd vdd sg13_lv_pmos w=19.8u l=0.13u ng=5 as=4.06p ad=3.763p ps=23.83u pd=21.7u $ twice slice 0's
 xgatepe2 stop2 en2 vdd vdd sg13_lv_pmos w=19.8u l=0.13u ng=5 as=4.06p ad=3.763p ps=23.83u pd=21.7u $ twice slice 0's
-xdrivepq2 drive_stack2 stop2 vdd vdd sg13_lv_pmos w=46.2u l=0.13u ng=12 as=9.08p ad=8.778p ps=52.73u pd=50.58u $ twice slice 0's
-xdriveps2 pulse2 start_n drive_stack2 vdd sg13_lv_pmos w=46.2u l=0.13u ng=12 as=9.08p ad=8.778p ps=52.73u pd=50.58u $ twice slice 0's
+xdrivepq2 drive_stack2 stop2 vdd vdd sg13_lv_pmos w=47.3u l=0.13u ng=12 as=9.296p ad=8.986p ps=53.98u pd=51.78u $ 2 % above a quarter of the whole pair, to a peak within 6 mV of slice 3's at typical
+xdriveps2 pulse2 start_n drive_stack2 vdd sg13_lv_pmos w=47.3u l=0.13u ng=12 as=9.296p ad=8.986p ps=53.98u pd=51.78u $ same as its series partner
 xdrivehold2 pulse2 refn vss vss sg13_lv_nmos w=10u l=0.13u ng=3 as=2.2p ad=1.9p ps=13.1u pd=10.95u $ twice slice 0's
 xdrivenq2 pulse2 stop2 vss vss sg13_lv_nmos w=16.5u l=0.13u ng=4 as=3.445p ad=3.135p ps=20.23u pd=18.02u $ twice slice 0's
 xcompp2 pulse_b2 pulse2 vdd vdd sg13_lv_pmos w=14u l=0.13u ng=4 as=2.96p ad=2.66p ps=17.48u pd=15.33u $ twice slice 0's
@@ -72,8 +72,8 @@ xgatenb3 stop3 stop_n gate_stack3 vss sg13_lv_nmos w=22u l=0.13u ng=6 as=4.48p a
 xgatene3 gate_stack3 en3 vss vss sg13_lv_nmos w=22u l=0.13u ng=6 as=4.48p ad=4.48p ps=26.24u pd=26.24u $ four times slice 0's
 xgatepb3 stop3 stop_n vdd vdd sg13_lv_pmos w=39.6u l=0.13u ng=10 as=8.12p ad=7.525p ps=47.66u pd=43.4u $ four times slice 0's
 xgatepe3 stop3 en3 vdd vdd sg13_lv_pmos w=39.6u l=0.13u ng=10 as=8.12p ad=7.525p ps=47.66u pd=43.4u $ four times slice 0's
-xdrivepq3 drive_stack3 stop3 vdd vdd sg13_lv_pmos w=92.4u l=0.13u ng=24 as=18.16p ad=17.56p ps=105.5u pd=101.2u $ four times slice 0's
-xdriveps3 pulse3 start_n drive_stack3 vdd sg13_lv_pmos w=92.4u l=0.13u ng=24 as=18.16p ad=17.56p ps=105.5u pd=101.2u $ four times slice 0's
+xdrivepq3 drive_stack3 stop3 vdd vdd sg13_lv_pmos w=92.4u l=0.13u ng=24 as=18.16p ad=17.56p ps=105.5u pd=101.2u $ half the whole pair, the reference for the smaller slices' sizes
+xdriveps3 pulse3 start_n drive_stack3 vdd sg13_lv_pmos w=92.4u l=0.13u ng=24 as=18.16p ad=17.56p ps=105.5u pd=101.2u $ same as its series partner
 xdrivehold3 pulse3 refn vss vss sg13_lv_nmos w=20u l=0.13u ng=5 as=4.4p ad=3.8p ps=26.2u pd=21.9u $ four times slice 0's
 xdrivenq3 pulse3 stop3 vss vss sg13_lv_nmos w=33u l=0.13u ng=8 as=6.89p ad=6.27p ps=40.47u pd=36.04u $ four times slice 0's
 xcompp3 pulse_b3 pulse3 vdd vdd sg13_lv_pmos w=28u l=0.13u ng=7 as=5.92p ad=5.32p ps=34.96u pd=30.66u $ four times slice 0's

@@ -690,6 +690,9 @@ class MapDeck:
             "set num_threads=1",
             "set wr_singlescale",
             "set wr_vecnames",
+            # The replayed clocks' corners are breakpoints, where two time points can lie closer than the
+            # default digits tell apart; the reader needs a strictly rising scale.
+            *(["set numdgt=16"] if tracks is not None else []),
             f"tran {MAX_STEP:.6e} {stop:.6e} 0 {MAX_STEP:.6e}",
             "rusage time tranpoints",
         ]

@@ -223,6 +223,8 @@ def test_quiet_deck_replays_the_front_ends_clocks(tmp_path):
     assert "xinj outp outn 0 vdd 0 vdd 0 vdd 0 vdd 0 loiva_inj" in text and "xpulsegen" not in text
     # the input stages leave the comparator outputs unconnected, so their wire loads go too
     assert "xw_samp" not in text and "xw_quad" not in text
+    assert "set numdgt=16" in text
+    assert "set numdgt" not in small_deck(tmp_path).lines("pulsed", 27, 4, 0.25, 4.1e-9, 10e-9, pulsed=True)
     with pytest.raises(ValueError):
         small_deck(tmp_path).lines("quiet", 27, 4, 0.25, 4.1e-9, 10e-9, pulsed=False, held=HELD,
                                    tracks={"trkc": tracks["trkc"]})
