@@ -94,12 +94,13 @@ def setting(deck, folder, temp, pulses, tally):
 
 
 def quiet_reference(deck, folder, setup, pulsed, tally):
-    """The tank at the setting's temperature with the injector and the pulse generator resting and both front
-    ends toggling on the clocks that the pulsed run gave them.
+    """The tank at the setting's temperature with every slice off and both front ends toggling on the clocks
+    that the pulsed run gave them.
 
-    The front ends' load moves the tank, so a reference whose front ends hold reads their load as push
-    (0.011 rad at tt and 0.045 rad at ff on the quarter slices, doc/notes/inj-slices.md); with their clocks
-    replayed, the map measures the injector alone, without a second run of the pulse generator. The clocks
+    The front ends' load moves the tank, and so does the impedance that holds the injector's gates, so a
+    reference whose front ends hold or whose gates sit on ideal sources reads those loads as push
+    (doc/notes/inj-slices.md). With the clocks replayed and the slices' own last stages holding the gates,
+    the map measures the injection alone, without a second run of the whole pulse generator. The clocks
     come from the setting's first pulsed run and the one reference serves every map at that temperature.
     """
     tag = f"{setup['temp']:+.0f}"
@@ -107,7 +108,7 @@ def quiet_reference(deck, folder, setup, pulsed, tally):
     label = f"quiet_{tag}"
     setup["reference"] = simulate(folder, label, deck.lines(label, setup["temp"], setup["band"], VTUNE,
                                                             setup["tref"], setup["stop"], pulsed=False,
-                                                            held=setup["held"], tracks=tracks), tally)
+                                                            tracks=tracks), tally)
     return setup["reference"]
 
 

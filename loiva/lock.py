@@ -29,6 +29,10 @@ KICK = 5e-3
 # The plan's tuning DAC code step near 6.0 GHz: about 190 MHz over 255 codes.
 CODE_STEP = 0.75e6
 SAMPLERS = ("xsamp", "xquad")
+# The slices' last stages in the reference, and the level of each input they are cut at with every slice off
+# (1 high): the stop nodes high, refn and start_n high as while the reference is low.
+DRIVERS = "_drivers"
+DRIVER_TIES = {"refn": 1, "start_n": 1, "stop0": 1, "stop1": 1, "stop2": 1, "stop3": 1}
 # The front ends' clocks, which the reference replays from a pulsed run, and the replay's tolerance (V).
 TRACKS = ("trkc", "trkq", "dclk")
 REPLAY_TOLERANCE = 2e-3
@@ -561,9 +565,12 @@ class MapDeck:
         self.vdd = float(vdd)
         self.text = self.netlist.read_text()
         self.top = Path(top).read_text()
-        self.stage, self.stage_ports, self.cut = reduced_subckt(subckt_bodies(self.text), "loiva_sampler",
-                                                                LOAD_INPUTS["loiva_sampler"],
+        bodies = subckt_bodies(self.text)
+        self.stage, self.stage_ports, self.cut = reduced_subckt(bodies, "loiva_sampler", LOAD_INPUTS["loiva_sampler"],
                                                                 LOAD_DEPTH["loiva_sampler"])
+        # the slices' last stages, which hold the injector's gates in the reference as in the pulsed deck
+        self.drivers, self.driver_ports, self.driver_cut = reduced_subckt(bodies, "loiva_pulsegen",
+                                                                          tuple(slice_nets()), 0, DRIVERS)
 
     def ports(self, name):
         return subckt_ports(self.text, name)
@@ -579,6 +586,16 @@ class MapDeck:
         ties = " ".join(f"tie_{net}={held[f'{label}.{net}']:.9g}" for net in self.cut)
         return f"{instance(label, 'loiva_sampler' + STAGE, self.stage_ports, connect)} {ties}".rstrip()
 
+    def driver_lines(self):
+        """The slices' last stages on the injector's gate nodes, every slice off: each stop node high, as its
+        enable holds it, and refn and start_n high, as between the reference's rising edges."""
+        connect = {net: net for net in slice_nets()} | {"vdd": "vdd", "vss": "0"}
+        unknown = [net for net in self.driver_cut if net not in DRIVER_TIES]
+        if unknown:
+            raise ValueError(f"the slices' last stages have inputs {unknown} with no level at rest")
+        ties = " ".join(f"tie_{net}={self.vdd if DRIVER_TIES[net] else 0:g}" for net in self.driver_cut)
+        return [f"{instance('xdrivers', 'loiva_pulsegen' + DRIVERS, self.driver_ports, connect)} {ties}"]
+
     def operating_point(self, title, temp, band, vtune):
         """Deck that prints every node voltage of the quiet deck at its operating point."""
         body = self.lines(title, temp, band, vtune, 4e-9, 1e-9, pulsed=False).split("\n.control\n")[0]
@@ -588,12 +605,15 @@ class MapDeck:
         """Deck text; a quiet deck given held (name -> V, as operating_point prints them) has the
         samplers' input stages in place of the whole samplers. A pulsed deck injects at strength eighths of
         the injector (slice_enables). A quiet deck given tracks (TRACKS net -> (time, volts) points, as
-        replay gives them from a pulsed run) drives its front ends' track and comparator clocks from them, so
-        both front ends toggle as in the pulsed deck while the injector and the pulse generator rest."""
+        replay gives them from a pulsed run) is the map's reference: its whole samplers run on those clocks, so
+        both front ends toggle as in the pulsed deck, and the slices' last stages (driver_lines) hold the
+        injector's gates off, while the rest of the pulse generator is left out."""
         if pulsed and held is not None:
             raise ValueError("the pulsed deck keeps its whole samplers")
         if pulsed and tracks is not None:
             raise ValueError("the pulsed deck makes its own track clocks")
+        if tracks is not None and held is not None:
+            raise ValueError("the reference keeps its whole samplers")
         if tracks is not None and sorted(tracks) != sorted(TRACKS):
             raise ValueError(f"track clocks {sorted(tracks)} given, {sorted(TRACKS)} needed")
         enables = slice_enables(strength, on="enable")
@@ -655,18 +675,18 @@ class MapDeck:
             ]
             nets |= {*slice_nets(), "trkc", "trkq", "dclk", "clk62"}
         elif tracks is not None:
-            injector = {"outp": "outp", "outn": "outn", "vss": "0", **injector_off()}
+            injector = {"outp": "outp", "outn": "outn", "vss": "0", **slice_pins()}
             lines += [
-                "* injector held off, front ends toggling on the pulsed run's clocks",
+                "* injector held off by the slices' last stages, front ends toggling on the pulsed run's clocks",
                 "cref ref 0 20f",
                 instance("xinj", "loiva_inj", self.ports("loiva_inj"), injector),
-                self.sampler("xsamp", "outn", "outp", "trkc", "dclk", "samp", held),
-                self.sampler("xquad", "outp", "outn", "trkq", "dclk", "quad", held),
+                *self.driver_lines(),
+                self.sampler("xsamp", "outn", "outp", "trkc", "dclk", "samp"),
+                self.sampler("xquad", "outp", "outn", "trkq", "dclk", "quad"),
             ]
             for net in TRACKS:
                 lines += pwl_source(f"v{net}", net, tracks[net])
-            if held is not None:
-                nets -= {"samp", "quad"}
+            nets |= set(slice_nets())
         else:
             injector = {"outp": "outp", "outn": "outn", "vss": "0", **injector_off()}
             lines += [
@@ -681,6 +701,8 @@ class MapDeck:
         lines += ["", "* estimated wire loads", *wire_loads(self.top, nets)]
         if held is not None:
             lines += ["", "* sampler input stage, the comparator's resting nets held", self.stage]
+        if tracks is not None:
+            lines += ["", "* the slices' last stages, their inputs held", self.drivers]
         lines += [
             "",
             "* start-up kick, the same in both decks",

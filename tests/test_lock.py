@@ -162,6 +162,14 @@ xswitch2 outp pulse2 outn vss sg13_lv_nmos w=32.5u l=0.13u
 xswitch3 outp pulse3 outn vss sg13_lv_nmos w=65u l=0.13u
 .ends loiva_inj
 .subckt loiva_pulsegen ref rstn inj_en inj_s0 inj_s1 inj_s2 inj_s3 samp_en pulse0 pulse_b0 pulse1 pulse_b1 pulse2 pulse_b2 pulse3 pulse_b3 trkc trkq dclk clk62 vdd vss
+xrefbuf refn ref vdd vss sg13g2_inv_16
+xdrivehold0 pulse0 refn vss vss sg13_lv_nmos w=5u l=0.13u
+xdrivenq0 pulse0 stop0 vss vss sg13_lv_nmos w=8u l=0.13u
+xcompp0 pulse_b0 pulse0 vdd vdd sg13_lv_pmos w=7u l=0.13u
+xdrivenq3 pulse3 stop3 vss vss sg13_lv_nmos w=33u l=0.13u
+xcompp3 pulse_b3 pulse3 vdd vdd sg13_lv_pmos w=28u l=0.13u
+xgatepe0 stop0 en0 vdd vdd sg13_lv_pmos w=9.9u l=0.13u
+xgatepe3 stop3 en3 vdd vdd sg13_lv_pmos w=39.6u l=0.13u
 .ends loiva_pulsegen
 """
 
@@ -214,22 +222,36 @@ HELD = {"xsamp.drain_n": 0.11, "xsamp.drain_p": 0.12, "xquad.drain_n": 0.21, "xq
 def test_quiet_deck_replays_the_front_ends_clocks(tmp_path):
     tracks = {"trkc": [(0.0, 1.2), (1e-9, 1.2), (1.03e-9, 0.0)], "trkq": [(0.0, 0.0), (2e-9, 1.2)],
               "dclk": [(0.0, 0.0), (3e-9, 0.0)]}
-    text = small_deck(tmp_path).lines("quiet", 27, 4, 0.25, 4.1e-9, 10e-9, pulsed=False, held=HELD, tracks=tracks)
-    # the small sampler's input stage has no clock pin; the track clocks reach each front end
-    assert "xsamp outn outp trkc vdd 0 loiva_sampler_input tie_drain_n=0.11" in text
-    assert "xquad outp outn trkq vdd 0 loiva_sampler_input tie_drain_n=0.21" in text
+    text = small_deck(tmp_path).lines("quiet", 27, 4, 0.25, 4.1e-9, 10e-9, pulsed=False, tracks=tracks)
+    # whole samplers on the replayed clocks
+    assert "xsamp outn outp trkc dclk 0 0 0 0 0 0 0 samp vdd 0 loiva_sampler" in text
+    assert "xquad outp outn trkq dclk 0 0 0 0 0 0 0 quad vdd 0 loiva_sampler" in text
     assert "vtrkc trkc 0 pwl(\n+ 0.000000000e+00 1.2 1.000000000e-09 1.2 1.030000000e-09 0)" in text
     assert "vtrkq trkq 0 pwl(" in text and "vdclk dclk 0 pwl(" in text
-    assert "xinj outp outn 0 vdd 0 vdd 0 vdd 0 vdd 0 loiva_inj" in text and "xpulsegen" not in text
-    # the input stages leave the comparator outputs unconnected, so their wire loads go too
-    assert "xw_samp" not in text and "xw_quad" not in text
+    # the injector's gates on the slices' last stages, every input of theirs high, and no pulse generator
+    assert "xinj outp outn pulse0 pulse_b0 pulse1 pulse_b1 pulse2 pulse_b2 pulse3 pulse_b3 0 loiva_inj" in text
+    assert ("xdrivers pulse0 pulse_b0 pulse3 pulse_b3 vdd 0 loiva_pulsegen_drivers tie_refn=1.2 tie_stop0=1.2 "
+            "tie_stop3=1.2") in text
+    assert ".subckt loiva_pulsegen_drivers" in text and "xrefbuf" not in text and "xpulsegen" not in text
     assert "set numdgt=16" in text
     assert "set numdgt" not in small_deck(tmp_path).lines("pulsed", 27, 4, 0.25, 4.1e-9, 10e-9, pulsed=True)
     with pytest.raises(ValueError):
-        small_deck(tmp_path).lines("quiet", 27, 4, 0.25, 4.1e-9, 10e-9, pulsed=False, held=HELD,
+        small_deck(tmp_path).lines("quiet", 27, 4, 0.25, 4.1e-9, 10e-9, pulsed=False,
                                    tracks={"trkc": tracks["trkc"]})
     with pytest.raises(ValueError):
+        small_deck(tmp_path).lines("quiet", 27, 4, 0.25, 4.1e-9, 10e-9, pulsed=False, held=HELD, tracks=tracks)
+    with pytest.raises(ValueError):
         small_deck(tmp_path).lines("pulsed", 27, 4, 0.25, 4.1e-9, 10e-9, pulsed=True, tracks=tracks)
+
+
+def test_reference_with_a_driver_input_of_no_known_level_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(SAMPLER_NETLIST.replace(" stop3 ", " other3 "))
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    tracks = {net: [(0.0, 0.0), (1e-9, 0.0)] for net in lock.TRACKS}
+    with pytest.raises(ValueError):
+        lock.MapDeck(header, netlist, 1.2).lines("quiet", 27, 4, 0.25, 4.1e-9, 10e-9, pulsed=False, tracks=tracks)
 
 
 def test_replay_keeps_the_corners_of_a_clock():
