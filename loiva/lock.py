@@ -36,8 +36,14 @@ DRIVER_TIES = {"refn": 1, "start_n": 1, "stop0": 1, "stop1": 1, "stop2": 1, "sto
 # The front ends' clocks, which the reference replays from a pulsed run, and the replay's tolerance (V).
 TRACKS = ("trkc", "trkq", "dclk")
 REPLAY_TOLERANCE = 2e-3
-# The sequencer's strength trim: the lock range up + down that CENTRE measures, in Hz.
-WINDOW = (12e6, 18e6)
+# The sequencer's strength trim: the lock range up + down that CENTRE measures, in Hz. The sequencer's window
+# is 20 to 28 codes at reset (WINDOW), about 0.6 MHz of lock range a code near CENTRE's codes on the model
+# (doc/notes/trim-strength.md), and its floor 5 eighths (STRENGTH_MIN), below which the tracking dither grows
+# past its row at ff (doc/notes/trim-dither.md).
+WINDOW_CODES = (20, 28)
+CODE_RANGE = 0.6e6
+WINDOW = (WINDOW_CODES[0] * CODE_RANGE, WINDOW_CODES[1] * CODE_RANGE)
+FLOOR = 5
 # Every slice drives its own gate node with the same edges, so slice 0, on whenever the injector is, times the pulses.
 PULSE = "pulse0"
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|can't find|could not find",
@@ -463,43 +469,52 @@ def _checked_range(total, strength):
     return total
 
 
-def predicted_strength(full, window=WINDOW, full_strength=EIGHTHS):
+def _checked_floor(floor, full_strength):
+    if isinstance(floor, bool) or not isinstance(floor, int) or not 1 <= floor <= full_strength:
+        raise ValueError(f"floor {floor!r} is not 1 to {full_strength} eighths")
+    return floor
+
+
+def predicted_strength(full, window=WINDOW, full_strength=EIGHTHS, floor=FLOOR):
     """The strength (eighths) that the range full (Hz) at full strength predicts: the largest k in 1 to 8 with
-    k x full <= 8 x the window's top, at least 1."""
+    k x full <= 8 x the window's top, at least floor."""
     _, high = _checked_window(window)
+    floor = _checked_floor(floor, full_strength)
     full = _checked_range(full, full_strength)
-    for strength in range(full_strength, 0, -1):
+    for strength in range(full_strength, floor - 1, -1):
         if strength * full <= full_strength * high:
             return strength
-    return 1
+    return floor
 
 
-def trim_strength(measure, window=WINDOW, full_strength=EIGHTHS):
+def trim_strength(measure, window=WINDOW, full_strength=EIGHTHS, floor=FLOOR):
     """The sequencer's strength trim, with measure(k) giving the lock range in all (Hz) at k eighths.
 
     The range R8 at full strength predicts k (predicted_strength); below 8, the range is measured at k, and
-    while it is above the window's top and k > 1, k drops by an eighth and the range is measured again. The
-    last k is kept; a range below the window at full strength is narrow and kept. Returns (k, the ranges
-    measured by strength, in the order measured).
+    while it is above the window's top and k is above floor, k drops by an eighth and the range is measured
+    again. The last k is kept; a range below the window at full strength is narrow and kept. Returns (k, the
+    ranges measured by strength, in the order measured).
     """
     _, high = _checked_window(window)
+    floor = _checked_floor(floor, full_strength)
     ranges = {full_strength: _checked_range(measure(full_strength), full_strength)}
-    strength = predicted_strength(ranges[full_strength], window, full_strength)
+    strength = predicted_strength(ranges[full_strength], window, full_strength, floor)
     if strength == full_strength:
         return strength, ranges
     ranges[strength] = _checked_range(measure(strength), strength)
-    while ranges[strength] > high and strength > 1:
+    while ranges[strength] > high and strength > floor:
         strength -= 1
         ranges[strength] = _checked_range(measure(strength), strength)
     return strength, ranges
 
 
-def trim_verdict(total, strength, window=WINDOW, full_strength=EIGHTHS):
+def trim_verdict(total, strength, window=WINDOW, full_strength=EIGHTHS, floor=FLOOR):
     """Where the trim left the range: 'inside', 'below' (narrow at full strength, or a step that jumped the
-    window) or 'above' (only at one eighth)."""
+    window) or 'above' (only at the floor)."""
     low, high = _checked_window(window)
+    floor = _checked_floor(floor, full_strength)
     if total > high:
-        if strength != 1:
+        if strength != floor:
             raise ValueError(f"a range above the window at {strength} eighths: the trim would drop one more")
         return "above"
     if total < low:

@@ -476,81 +476,85 @@ class Ranges:
         return self.ranges[strength] * MHZ
 
 
+# The rule's own cases at a window of 12 to 18 MHz with no floor; the product's window and floor below.
+W18 = (12 * MHZ, 18 * MHZ)
+
+
 def test_predicted_strength_is_the_largest_under_the_top():
     # 8 x 18 = 144 MHz-eighths: 21.2 at full strength predicts 6 (127.2), not 7 (148.4)
-    assert lock.predicted_strength(21.2 * MHZ) == 6
-    assert lock.predicted_strength(11.0 * MHZ) == 8
-    assert lock.predicted_strength(18.0 * MHZ) == 8
-    assert lock.predicted_strength(36.5 * MHZ) == 3
-    assert lock.predicted_strength(48.0 * MHZ) == 3
-    assert lock.predicted_strength(48.1 * MHZ) == 2
-    assert lock.predicted_strength(200 * MHZ) == 1
+    assert lock.predicted_strength(21.2 * MHZ, W18, floor=1) == 6
+    assert lock.predicted_strength(11.0 * MHZ, W18, floor=1) == 8
+    assert lock.predicted_strength(18.0 * MHZ, W18, floor=1) == 8
+    assert lock.predicted_strength(36.5 * MHZ, W18, floor=1) == 3
+    assert lock.predicted_strength(48.0 * MHZ, W18, floor=1) == 3
+    assert lock.predicted_strength(48.1 * MHZ, W18, floor=1) == 2
+    assert lock.predicted_strength(200 * MHZ, W18, floor=1) == 1
     for full in (0.0, -5 * MHZ, float("nan")):
         with pytest.raises(ValueError):
-            lock.predicted_strength(full)
+            lock.predicted_strength(full, W18, floor=1)
 
 
 def test_range_above_the_window_is_trimmed_to_the_prediction():
     # tt: 21.2 at full strength predicts 6 eighths, which measures 15.9, inside
     ranges = Ranges({8: 21.2, 6: 15.9})
-    assert lock.trim_strength(ranges) == (6, {8: 21.2 * MHZ, 6: 15.9 * MHZ})
+    assert lock.trim_strength(ranges, W18, floor=1) == (6, {8: 21.2 * MHZ, 6: 15.9 * MHZ})
     assert ranges.asked == [8, 6]
-    assert lock.trim_verdict(15.9 * MHZ, 6) == "inside"
+    assert lock.trim_verdict(15.9 * MHZ, 6, W18, floor=1) == "inside"
 
 
 def test_range_inside_the_window_keeps_full_strength():
     for full in (15.0, 18.0, 12.0):
         ranges = Ranges({8: full})
-        assert lock.trim_strength(ranges)[0] == 8
+        assert lock.trim_strength(ranges, W18, floor=1)[0] == 8
         assert ranges.asked == [8]
-        assert lock.trim_verdict(full * MHZ, 8) == "inside"
+        assert lock.trim_verdict(full * MHZ, 8, W18, floor=1) == "inside"
 
 
 def test_range_below_the_window_at_full_strength_is_narrow_and_kept():
     ranges = Ranges({8: 11.0})
-    assert lock.trim_strength(ranges) == (8, {8: 11.0 * MHZ})
+    assert lock.trim_strength(ranges, W18, floor=1) == (8, {8: 11.0 * MHZ})
     assert ranges.asked == [8]
-    assert lock.trim_verdict(11.0 * MHZ, 8) == "below"
+    assert lock.trim_verdict(11.0 * MHZ, 8, W18, floor=1) == "below"
 
 
 def test_prediction_above_the_top_steps_down_an_eighth_at_a_time():
     # ff: 36.5 predicts 3 eighths (13.7 by proportion), which measures 19.6; 2 measures 18.3, 1 measures 9.3
     ranges = Ranges({8: 36.5, 3: 19.6, 2: 18.3, 1: 9.3})
-    strength, measured = lock.trim_strength(ranges)
+    strength, measured = lock.trim_strength(ranges, W18, floor=1)
     assert strength == 1 and ranges.asked == [8, 3, 2, 1]
     assert list(measured) == [8, 3, 2, 1]
-    assert lock.trim_verdict(9.3 * MHZ, 1) == "below"
+    assert lock.trim_verdict(9.3 * MHZ, 1, W18, floor=1) == "below"
     # the same with 2 at 17.9: the trim stops there
     ranges = Ranges({8: 36.5, 3: 19.6, 2: 17.9, 1: 9.3})
-    assert lock.trim_strength(ranges)[0] == 2 and ranges.asked == [8, 3, 2]
+    assert lock.trim_strength(ranges, W18, floor=1)[0] == 2 and ranges.asked == [8, 3, 2]
 
 
 def test_one_eighth_is_kept_above_the_window():
     ranges = Ranges({8: 200.0, 1: 24.0})
-    assert lock.trim_strength(ranges)[0] == 1 and ranges.asked == [8, 1]
-    assert lock.trim_verdict(24.0 * MHZ, 1) == "above"
+    assert lock.trim_strength(ranges, W18, floor=1)[0] == 1 and ranges.asked == [8, 1]
+    assert lock.trim_verdict(24.0 * MHZ, 1, W18, floor=1) == "above"
     with pytest.raises(ValueError):
-        lock.trim_verdict(24.0 * MHZ, 2)
+        lock.trim_verdict(24.0 * MHZ, 2, W18, floor=1)
 
 
 def test_a_measured_range_below_the_prediction_is_kept():
     # the rule steps only down: 6 measuring 11.0, below the window, is kept, and 7 is not tried
     ranges = Ranges({8: 21.2, 6: 11.0})
-    assert lock.trim_strength(ranges)[0] == 6 and ranges.asked == [8, 6]
-    assert lock.trim_verdict(11.0 * MHZ, 6) == "below"
+    assert lock.trim_strength(ranges, W18, floor=1)[0] == 6 and ranges.asked == [8, 6]
+    assert lock.trim_verdict(11.0 * MHZ, 6, W18, floor=1) == "below"
 
 
 @pytest.mark.parametrize("full, other, expected", [(21.2, 15.9, 6), (15.9, 21.2, 8)])
 def test_trim_of_unequal_ranges_in_both_orders(full, other, expected):
     # the same two figures swapped between full strength and 6 eighths lead to different strengths
     ranges = Ranges({8: full, 6: other, 5: other * 5 / 6})
-    assert lock.trim_strength(ranges)[0] == expected
+    assert lock.trim_strength(ranges, W18, floor=1)[0] == expected
 
 
 def test_window_sets_the_prediction_and_the_steps():
     # a lower top of 14 MHz: 21.2 predicts 5 eighths (8 x 14 = 112 MHz-eighths)
     ranges = Ranges({8: 21.2, 5: 14.5, 4: 10.6})
-    assert lock.trim_strength(ranges, window=(10 * MHZ, 14 * MHZ))[0] == 4
+    assert lock.trim_strength(ranges, window=(10 * MHZ, 14 * MHZ), floor=1)[0] == 4
     assert ranges.asked == [8, 5, 4]
 
 
@@ -559,9 +563,42 @@ def test_trim_with_a_garbled_range_or_window_fails():
         with pytest.raises(ValueError):
             lock.trim_strength(Ranges({8: value}))
         with pytest.raises(ValueError):
-            lock.trim_strength(Ranges({8: 30.0, 4: value}))
+            lock.trim_strength(Ranges({8: 30.0, 4: value}), W18, floor=1)
     with pytest.raises(KeyError):
         lock.trim_strength(Ranges({8: 30.0}))
     for window in ((18 * MHZ, 12 * MHZ), (0.0, 12 * MHZ), (12 * MHZ, float("nan"))):
         with pytest.raises(ValueError):
             lock.trim_strength(Ranges({8: 15.0}), window=window)
+
+
+def test_product_window_and_floor():
+    # 20 to 28 codes at 0.6 MHz a code, and a floor of 5 eighths
+    assert lock.WINDOW == pytest.approx((12.0 * MHZ, 16.8 * MHZ))
+    assert lock.FLOOR == 5
+    # tt: 21.41 at full strength predicts 6 (128.5 <= 134.4 MHz-eighths), not 7 (149.9)
+    assert lock.predicted_strength(21.41 * MHZ) == 6
+    # ff: 37.69 would predict 3, held at the floor
+    assert lock.predicted_strength(37.69 * MHZ) == 5
+    # ss: 11.26 keeps full strength, narrow
+    assert lock.predicted_strength(11.26 * MHZ) == 8
+    assert lock.trim_verdict(11.26 * MHZ, 8) == "below"
+
+
+def test_floor_holds_the_prediction_and_the_steps():
+    ranges = Ranges({8: 37.69, 5: 23.5})
+    assert lock.trim_strength(ranges) == (5, {8: 37.69 * MHZ, 5: 23.5 * MHZ})
+    assert ranges.asked == [8, 5]
+    assert lock.trim_verdict(23.5 * MHZ, 5) == "above"
+    with pytest.raises(ValueError):
+        lock.trim_verdict(23.5 * MHZ, 6)
+    # a step down from 6 stops at the floor of 5 even above the top
+    ranges = Ranges({8: 22.0, 6: 17.5, 5: 17.0})
+    assert lock.trim_strength(ranges)[0] == 5 and ranges.asked == [8, 6, 5]
+    # the same figures with a floor of 6 stop at 6; a floor of 8 keeps full strength
+    ranges = Ranges({8: 22.0, 6: 17.5})
+    assert lock.trim_strength(ranges, floor=6)[0] == 6 and ranges.asked == [8, 6]
+    ranges = Ranges({8: 40.0})
+    assert lock.trim_strength(ranges, floor=8)[0] == 8 and ranges.asked == [8]
+    for floor in (0, 9, 2.0, True, None):
+        with pytest.raises(ValueError):
+            lock.predicted_strength(20 * MHZ, floor=floor)
