@@ -109,9 +109,8 @@ def least_error(parameters, temperature, window):
 class Deck:
     """The model deck's codes and state over time, and the time of a cycle of the routine's master."""
 
-    def __init__(self, time, band, code, trim, state, clock, release, eighths=None):
+    def __init__(self, time, band, code, trim, state, clock, release):
         self.time = np.asarray(time, dtype=float)
-        self.eighths = None if eighths is None else np.rint(eighths).astype(int)
         self.band = np.rint(band).astype(int)
         self.code = np.asarray(code, dtype=float)
         self.trim = np.rint(trim).astype(int)
@@ -164,12 +163,6 @@ def check_lock(events, deck, model_band, model_code):
         problems.append(f"trim read {trim}, deck {deck.trim[index]}")
     figures = {"polls": number(lock, "polls"), "lock_us": time * 1e6, "band": band, "model_band": model_band,
                "code": code, "deck_code": deck_code, "model_code": model_code, "trim": trim}
-    # the injection strength that the trim left, in eighths, where the deck gives it
-    if deck.eighths is not None:
-        eighths = number(lock, "eighths")
-        if eighths != deck.eighths[index]:
-            problems.append(f"strength read {eighths}/8, deck {deck.eighths[index]}/8")
-        figures |= {"eighths": eighths, "narrow": number(lock, "narrow")}
     return figures, problems
 
 
@@ -224,7 +217,7 @@ def run_case(model, fit, logic_bench, values, library, folder):
               flush=True)
     waves = result.waves
     deck = Deck(waves["time"], waves["v(band)"], waves["v(code)"], waves["v(trim)"], waves["v(state)"],
-                CLOCK_DIVIDE / parameters.reference, stimulus.reset_release, waves["v(eighths)"])
+                CLOCK_DIVIDE / parameters.reference, stimulus.reset_release)
     if values["expect"] == "lock":
         model_centre = centre(parameters, temperature)
         if model_centre is None:

@@ -41,11 +41,7 @@ GROUPS = {
 # with a terminal on a tank node is the pair, any other is the tail, its filters and the enable.
 CORE = "xosc"
 CORE_TANK = ("outp", "outn")
-# The injector's four slices (1, 1, 2 and 4 eighths) each have their own stop and pulse nodes; slice 0's stand
-# for all four. Their noise is independent and a stage's timing variance goes inversely with its size, so the
-# strength-weighted pulse of all four has an eighth of the variance that slice 0's last two stages give here,
-# and this estimate overstates those two.
-PULSE_NODES = ("xpulsegen.refn", "xpulsegen.refd", "xpulsegen.start_n", "xpulsegen.stop_n", "xpulsegen.stop0", "pulse0")
+PULSE_NODES = ("xpulsegen.refn", "xpulsegen.refd", "xpulsegen.start_n", "xpulsegen.stop_n", "xpulsegen.stop", "pulse")
 PULSE_PERIOD = 1 / budget.F_REF
 PULSE_FIRST = 0.5e-9
 PULSE_LEAD = 2
@@ -60,7 +56,7 @@ PULSE_SEARCH = 0.4e-9
 PULSE_WHITE_AT = 1e9
 # each timed node and the pulse edge whose time it sets
 PULSE_EDGES = (("xpulsegen.refn", "rise"), ("xpulsegen.refd", "rise"), ("xpulsegen.start_n", "rise"),
-               ("xpulsegen.stop_n", "fall"), ("xpulsegen.stop0", "fall"), ("pulse0", "rise"), ("pulse0", "fall"))
+               ("xpulsegen.stop_n", "fall"), ("xpulsegen.stop", "fall"), ("pulse", "rise"), ("pulse", "fall"))
 ESTIMATE = ("every jitter and phase-noise figure of this bench is an estimate from simulated sensitivities (ISF "
             "from charge kicks) and device noise (.noise at the cycle's bias points), not a noisy simulation")
 
@@ -364,8 +360,8 @@ def pulse_deck(deck, temp, title, stop, kicks=(), holds=None, outputs=None):
     the reference through 50 ohm with real edges. kicks are (node, time) charge kicks. holds, one (reference
     volts, node volts) pair an instant, turn the deck into .noise of the short-circuit current into the node
     PULSE_NODES[output] at each instant, with every timed node held, in place of a transient."""
-    connect = {"ref": "ref", "rstn": "vdd", "inj_en": "vdd", "samp_en": "vdd", "trkc": "trkc", "trkq": "trkq",
-               "dclk": "dclk", "clk62": "clk62", "vdd": "vdd", "vss": "0", **tank.slice_enables(), **tank.slice_pins()}
+    connect = {"ref": "ref", "rstn": "vdd", "inj_en": "vdd", "samp_en": "vdd", "pulse": "pulse", "pulse_b": "pulse_b",
+               "trkc": "trkc", "trkq": "trkq", "dclk": "dclk", "clk62": "clk62", "vdd": "vdd", "vss": "0"}
     lines = [f"* Loiva pulse generator {title}", f'.include "{deck.header}"', f'.include "{deck.netlist}"',
              f".temp {temp:g}", "", "vdd vdd 0 {vdd}"]
     if holds is None:
@@ -377,7 +373,7 @@ def pulse_deck(deck, temp, title, stop, kicks=(), holds=None, outputs=None):
     lines += [
         tank.instance("xpulsegen", "loiva_pulsegen", deck.port_list("loiva_pulsegen"), connect),
         tank.instance("xinj", "loiva_inj", deck.port_list("loiva_inj"),
-                      {"outp": "outp", "outn": "outn", "vss": "0", **tank.slice_pins()}),
+                      {"outp": "outp", "outn": "outn", "pulse": "pulse", "pulse_b": "pulse_b", "vss": "0"}),
         "* The tank nodes sit at the tank's common mode; its swing is left out.",
         f"vtankp outp 0 {tank.TANK_COMMON_MODE}",
         f"vtankn outn 0 {tank.TANK_COMMON_MODE}",
@@ -387,7 +383,7 @@ def pulse_deck(deck, temp, title, stop, kicks=(), holds=None, outputs=None):
         sampler = {"inp": inp, "inn": inn, "trk": trk, "clk": "dclk", "q": out, "vdd": "vdd", "vss": "0"}
         sampler |= {f"t{bit}": "0" for bit in range(7)}
         lines.append(tank.instance(label, "loiva_sampler", deck.port_list("loiva_sampler"), sampler))
-    lines += tank.wire_loads(deck.top, {*tank.slice_nets(), "trkc", "trkq", "dclk", "clk62", "samp", "quad"})
+    lines += tank.wire_loads(deck.top, {"pulse", "pulse_b", "trkc", "trkq", "dclk", "clk62", "samp", "quad"})
 
     # noise at held instants
     if holds is not None:
@@ -425,7 +421,7 @@ def transitions(quiet, vdd, start):
     time = quiet["time"]
     edges = {}
     for kind in ("rise", "fall"):
-        found = measure.crossings(time, quiet["v(pulse0)"], vdd / 2, kind)
+        found = measure.crossings(time, quiet["v(pulse)"], vdd / 2, kind)
         found = found[found >= start]
         if not len(found):
             raise ValueError(f"no pulse {kind} after {start:.4e} s")
@@ -467,7 +463,7 @@ def pulse_timing(env, deck, temp, vdd):
     stop = start + (2 * PULSE_PATTERN + 0.5) * PULSE_PERIOD
     env.cpu[label] = tank.run(env.folder, label, pulse_deck(deck, temp, label, stop))[1]
     quiet = waves.read_wrdata(env.folder / f"{label}.txt")
-    reference = budget.pulse_centres(quiet["time"], quiet["v(pulse0)"], vdd / 2, start - PULSE_PERIOD / 4)
+    reference = budget.pulse_centres(quiet["time"], quiet["v(pulse)"], vdd / 2, start - PULSE_PERIOD / 4)
     if len(reference) < 2 * PULSE_PATTERN:
         raise ValueError(f"{len(reference)} pulses in the unkicked run, {2 * PULSE_PATTERN} expected")
     repeat = reference[PULSE_PATTERN:2 * PULSE_PATTERN] - reference[:PULSE_PATTERN] - PULSE_PATTERN * PULSE_PERIOD
@@ -487,7 +483,7 @@ def pulse_timing(env, deck, temp, vdd):
     stop = start + (len(plan) + 0.5) * PULSE_PERIOD
     env.cpu[label] = tank.run(env.folder, label, pulse_deck(deck, temp, label, stop, kicks))[1]
     result = waves.read_wrdata(env.folder / f"{label}.txt")
-    kicked = budget.pulse_centres(result["time"], result["v(pulse0)"], vdd / 2, start - PULSE_PERIOD / 4)
+    kicked = budget.pulse_centres(result["time"], result["v(pulse)"], vdd / 2, start - PULSE_PERIOD / 4)
     if len(kicked) < len(plan):
         raise ValueError(f"{len(kicked)} pulses in the kicked run, {len(plan)} expected")
     periods = np.arange(len(plan))

@@ -52,27 +52,20 @@ vtun vtune 0 {vtune}
 * Both start from the same state and run on the same time steps, so their phase difference
 * changes only at the pulses.
 xtank outp outn b0 b1 b2 b3 vtune vdd 0 tank
-xinj outp outn pulse pulse_b pulse1 pulse_b1 pulse2 pulse_b2 pulse3 pulse_b3 0 loiva_inj
+xinj outp outn pulse pulse_b 0 loiva_inj
 xtankref refp refn b0 b1 b2 b3 vtune vdd 0 tank
-xinjref refp refn 0 vdd 0 vdd 0 vdd 0 vdd 0 loiva_inj
+xinjref refp refn 0 vdd 0 loiva_inj
 
 * pulse generator from a 50 ohm reference, pulses from 10 ns
 vref refsource 0 pulse(0 {vdd} 10n 50p 50p {tref/2-50p} {tref})
 rref refsource ref 50
-* every injector slice on; slice 0's pulse is timed
-xpulsegen ref vdd vdd vdd vdd vdd vdd vdd pulse pulse_b pulse1 pulse_b1 pulse2 pulse_b2 pulse3 pulse_b3 trkc trkq dclk clk62 vdd 0 loiva_pulsegen
+xpulsegen ref vdd vdd vdd pulse pulse_b trkc trkq dclk clk62 vdd 0 loiva_pulsegen
 ctrkc trkc 0 21f
 ctrkq trkq 0 21f
 cdclk dclk 0 16f
 cclk62 clk62 0 10f
-xwpulse pulse 0 cparasitic c=0.625f
-xwpulseb pulse_b 0 cparasitic c=0.625f
-xwpulse1 pulse1 0 cparasitic c=0.625f
-xwpulseb1 pulse_b1 0 cparasitic c=0.625f
-xwpulse2 pulse2 0 cparasitic c=1.25f
-xwpulseb2 pulse_b2 0 cparasitic c=1.25f
-xwpulse3 pulse3 0 cparasitic c=2.5f
-xwpulseb3 pulse_b3 0 cparasitic c=2.5f
+xwpulse pulse 0 cparasitic c=5f
+xwpulseb pulse_b 0 cparasitic c=5f
 
 * start-up kick
 .ic v(outp)=0.55 v(outn)=0.45 v(refp)=0.55 v(refn)=0.45

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# Injection lock: strength trim, per-pulse map, lock range and hold instants
+# Injection lock: per-pulse map, lock range and hold instants
 
 import os
 import sys
@@ -23,6 +23,7 @@ MAP_PULSES = 13
 END_PULSES = 8
 ENDS = (-40.0, 125.0)
 LAST_EDGE = 0.45e-9
+QUIET_MARGIN = 0.015
 DETECTOR_CODES = 2
 
 
@@ -74,60 +75,35 @@ def tank_frequency(result):
     return frequency(result["time"], vd, PROBE_FROM, PROBE_STOP)
 
 
-def setting(deck, folder, temp, pulses, tally):
-    """Band nearest to 6.0 GHz at one temperature, its tank frequency and the reference period and run length
-    of a map of pulses; the resting samplers' held nets come with it for the quiet decks. The reference
-    period comes from a probe in the chosen band, since both decks of a map share it."""
+def measure_map(deck, folder, vdd, temp, pulses, tally):
+    """Per-pulse map and held voltages at one temperature, nearest band to 6.0 GHz."""
     held = resting(deck, folder, temp, tally)
     label = f"probe_{temp:+.0f}_b{BAND_GUESS}"
     first = tank_frequency(simulate(folder, label, deck.lines(label, temp, BAND_GUESS, VTUNE, 4e-9, PROBE_STOP,
                                                               pulsed=False, held=held), tally))
     band = min(15, max(0, BAND_GUESS + round((first - lock.F_NOMINAL) / BAND_STEP)))
-    f_tank = first
-    if band != BAND_GUESS:
-        label = f"probe_{temp:+.0f}_b{band}"
-        f_tank = tank_frequency(simulate(folder, label, deck.lines(label, temp, band, VTUNE, 4e-9, PROBE_STOP,
-                                                                   pulsed=False, held=held), tally))
+
+    # The quiet deck starts as the probe does, so its own first nanoseconds give the tank frequency.
+    tag = f"{temp:+.0f}"
+    guess = lock.reference_period(first - (band - BAND_GUESS) * BAND_STEP)
+    quiet_stop = map_stop(guess, pulses) + QUIET_MARGIN * (pulses - 1) * guess
+    reference = simulate(folder, f"quiet_{tag}", deck.lines(f"quiet_{tag}", temp, band, VTUNE, guess, quiet_stop,
+                                                            pulsed=False, held=held), tally)
+    f_tank = tank_frequency(reference)
     tref = lock.reference_period(f_tank)
-    return dict(temp=temp, band=band, f_tank=f_tank, tref=tref, stop=map_stop(tref, pulses), pulses=pulses,
-                held=held, reference=None)
-
-
-def quiet_reference(deck, folder, setup, pulsed, tally):
-    """The tank at the setting's temperature with every slice off and both front ends toggling on the clocks
-    that the pulsed run gave them.
-
-    The front ends' load moves the tank, and so does the impedance that holds the injector's gates, so a
-    reference whose front ends hold or whose gates sit on ideal sources reads those loads as push
-    (doc/notes/inj-slices.md). With the clocks replayed and the slices' own last stages holding the gates,
-    the map measures the injection alone, without a second run of the whole pulse generator. The clocks
-    come from the setting's first pulsed run and the one reference serves every map at that temperature.
-    """
-    tag = f"{setup['temp']:+.0f}"
-    tracks = {net: lock.replay(pulsed["time"], pulsed[f"v({net})"]) for net in lock.TRACKS}
-    label = f"quiet_{tag}"
-    setup["reference"] = simulate(folder, label, deck.lines(label, setup["temp"], setup["band"], VTUNE,
-                                                            setup["tref"], setup["stop"], pulsed=False,
-                                                            tracks=tracks), tally)
-    return setup["reference"]
-
-
-def measure_map(deck, folder, vdd, setup, strength, tally):
-    """Per-pulse map and held voltages at the setting's temperature with strength eighths of the injector; the
-    setting's first map also runs its quiet reference."""
-    temp, band, tref, stop, pulses = (setup[key] for key in ("temp", "band", "tref", "stop", "pulses"))
-    tag = f"{temp:+.0f}_k{strength}"
+    stop = map_stop(tref, pulses)
+    if stop > reference["time"][-1]:
+        # quiet deck again, long enough for the map
+        reference = simulate(folder, f"quiet_{tag}_again", deck.lines(f"quiet_{tag}_again", temp, band, VTUNE, tref,
+                                                                      stop, pulsed=False, held=held), tally)
     pulsed = simulate(folder, f"pulsed_{tag}", deck.lines(f"pulsed_{tag}", temp, band, VTUNE, tref, stop,
-                                                          pulsed=True, strength=strength), tally)
-    reference = setup["reference"]
-    if reference is None:
-        reference = quiet_reference(deck, folder, setup, pulsed, tally)
+                                                          pulsed=True), tally)
     time = pulsed["time"]
     vd = pulsed["v(outp)"] - pulsed["v(outn)"]
     reference_vd = reference["v(outp)"] - reference["v(outn)"]
-    edges = lock.pulse_edges(time, pulsed[f"v({lock.PULSE})"], vdd / 2, lock.FIRST_PULSE - 0.3e-9)
+    edges = lock.pulse_edges(time, pulsed["v(pulse)"], vdd / 2, lock.FIRST_PULSE - 0.3e-9)
     if len(edges) < pulses:
-        sys.exit(f"lock: {len(edges)} pulses at {temp:+.0f} C, {pulses} expected")
+        sys.exit(f"lock: {len(edges)} pulses at {tag} C, {pulses} expected")
     edges = edges[:pulses]
     theta, g, period = lock.per_pulse_map(time, vd, reference_vd, edges, reference_time=reference["time"])
     harmonics = lock.HARMONICS if len(theta) >= 2 * lock.HARMONICS + 4 else 2
@@ -148,47 +124,21 @@ def measure_map(deck, folder, vdd, setup, strength, tally):
     rows += [f"{a:.6f},{b:.6f},{c:.6f},{d:.6f}" for a, b, c, d in zip(theta, g, centre, quad)]
     table.write_text("\n".join(rows) + "\n")
     widths = (edges[:, 1] - edges[:, 0]) * 1e12
-    return dict(temp=temp, strength=strength, band=band, f_tank=setup["f_tank"], tref=tref, period=period,
-                coefficients=coefficients, residual=residual, up=up, down=down, total=lock.lock_total(up, down),
-                theta_mid=theta_mid, push=push, tank=tank, zero_ps=-theta_mid / omega * 1e12,
-                centre_ps=centre_fit[1] / omega * 1e12, quad_ps=quad_fit[1] / omega * 1e12,
-                skew_ps=skew / omega * 1e12, skew_mv=skew_volts * 1e3,
+    return dict(temp=temp, band=band, f_tank=f_tank, tref=tref, period=period, coefficients=coefficients,
+                residual=residual, up=up, down=down, theta_mid=theta_mid, push=push, tank=tank,
+                zero_ps=-theta_mid / omega * 1e12, centre_ps=centre_fit[1] / omega * 1e12,
+                quad_ps=quad_fit[1] / omega * 1e12, skew_ps=skew / omega * 1e12, skew_mv=skew_volts * 1e3,
                 quad_delay_ps=(quad_fit[1] - centre_fit[1]) / omega * 1e12, gain=centre_fit[0] / tank,
                 width_ps=float(np.mean(widths)), points=len(theta), centre_fit=centre_fit, quad_fit=quad_fit)
 
 
-def trim(deck, folder, vdd, setup, tally):
-    """The sequencer's strength trim at the corner's temperature (lock.trim_strength), each range from a map
-    at that strength. Returns the maps by strength and the strength that the trim leaves."""
-    maps = {}
-
-    def measure(strength):
-        maps[strength] = result = measure_map(deck, folder, vdd, setup, strength, tally)
-        print(f"trim at {setup['temp']:+.0f}C, {strength} eighths: range +{result['up'] / 1e6:.3f} / "
-              f"-{result['down'] / 1e6:.3f} MHz, {result['total'] / 1e6:.3f} MHz in all, push {result['push']:+.4f} rad",
-              flush=True)
-        return result["total"]
-
-    strength, _ = lock.trim_strength(measure)
-    return maps, strength
-
-
-def report(result, main, trial=False):
-    """Figures of one map; the corner's map at the trimmed strength gives the range and push rows, a map that
-    the trim passed on prints its summary only."""
+def report(result, main):
     tag = f"{result['temp']:+.0f}C"
-    print(f"map at {tag}, {result['strength']} eighths: band {result['band']}, tank {result['f_tank'] / 1e9:.4f} GHz, "
+    print(f"map at {tag}: band {result['band']}, tank {result['f_tank'] / 1e9:.4f} GHz, "
           f"{result['points']} pulses, pulse {result['width_ps']:.1f} ps, fit residual {result['residual']:.4f} rad")
     names = ["c"] + [f"{kind}{m}" for m in range(1, (len(result["coefficients"]) - 1) // 2 + 1) for kind in "ab"]
     print("map coefficients (rad): " + ", ".join(f"{name} {value:+.4f}"
                                                  for name, value in zip(names, result["coefficients"])))
-    if trial:
-        print(f"map at {tag}, {result['strength']} eighths: range +{result['up'] / 1e6:.3f} / "
-              f"-{result['down'] / 1e6:.3f} MHz, push {result['push']:+.4f} rad, zero {result['zero_ps']:.2f} ps")
-        return
-    if not main:
-        print(f"map at {tag}, {result['strength']} eighths: range +{result['up'] / 1e6:.3f} / "
-              f"-{result['down'] / 1e6:.3f} MHz, push {result['push']:+.4f} rad")
     if main:
         print(f"range_up_mhz = {result['up'] / 1e6:.3f}")
         print(f"range_down_mhz = {result['down'] / 1e6:.3f}")
@@ -242,29 +192,16 @@ def main():
     tally = []
     began = clock.process_time()
 
-    # the trim at the corner, then the temperature ends the corner does not sit at, at the strength it leaves
-    maps, strength = trim(deck, folder, vdd, setting(deck, folder, temp, MAP_PULSES, tally), tally)
-    results = [maps[strength]]
+    # map at the corner, then the temperature ends the corner does not sit at
+    results = [measure_map(deck, folder, vdd, temp, MAP_PULSES, tally)]
     for end in ENDS:
         if abs(end - temp) > 1:
-            setup = setting(deck, folder, end, END_PULSES, tally)
-            results.append(measure_map(deck, folder, vdd, setup, strength, tally))
-    for other in sorted(maps, reverse=True):
-        if other != strength:
-            report(maps[other], False, trial=True)
+            results.append(measure_map(deck, folder, vdd, end, END_PULSES, tally))
     for index, result in enumerate(results):
         report(result, index == 0)
 
     by_temp = {round(result["temp"]): result for result in results}
     cold, hot = by_temp[round(ENDS[0])], by_temp[round(ENDS[1])]
-    total = results[0]["total"]
-    print(f"trim: {strength} of {lock.EIGHTHS} eighths, {total / 1e6:.3f} MHz in all, "
-          f"{lock.trim_verdict(total, strength)} the {lock.WINDOW[0] / 1e6:g} to {lock.WINDOW[1] / 1e6:g} MHz window")
-    print(f"inj_strength = {strength}")
-    print(f"range_full_mhz = {maps[lock.EIGHTHS]['total'] / 1e6:.3f}")
-    print(f"push_full_rad = {maps[lock.EIGHTHS]['push']:.4f}")
-    print(f"push_cold_rad = {cold['push']:.4f}")
-    print(f"push_hot_rad = {hot['push']:.4f}")
     print(f"hold_drift_ps = {abs(hot['skew_ps'] - cold['skew_ps']):.2f}")
     try:
         wrong, zeros, failures = detector(results)

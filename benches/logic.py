@@ -26,7 +26,6 @@ PERIOD_MAP_POINTS = 24
 CENTRING_LIMIT = 0.1
 RESIDUAL_TOLERANCE_MHZ = 1.0
 LOL_WITHIN = 2e-6
-EIGHTHS = 8
 END_HOLD_CYCLES = 1024
 STATES = {name: index for index, name in enumerate(("idle", "bias", "trim", "band", "inject", "centre", "track",
                                                      "fail"))}
@@ -165,24 +164,15 @@ class Run:
         jumps = np.flatnonzero(centre[1:] & centre[:-1] & (np.diff(self.code) >= 2))
         return None if len(jumps) == 0 else float(self.time[jumps[-1] + 1])
 
-    def eighths(self, time):
-        """Injection strength k, in eighths, at a time."""
-        return int(np.rint(self.at("v(eighths)", time)))
-
     def settled(self, stop):
-        """Centring and lock over the settled span that ends at stop; the centring is against the lock range
-        at the strength then on, k / 8 of the case's full-strength range."""
+        """Centring and lock over the settled span that ends at stop."""
         start = stop - self.values["settled_us"] * 1e-6
         span = (self.time >= start) & (self.time <= stop)
         if not np.any(span):
             raise BenchError("no samples in the settled span")
         tracking = bool(np.all(self.state[span] == STATES["track"]))
         locked = bool(np.all(self.level("lock")[span]))
-        eighths = np.rint(self.waves["v(eighths)"][span]).astype(int)
-        if np.any(eighths != eighths[-1]) or not 1 <= eighths[-1] <= EIGHTHS:
-            raise BenchError(f"strength {sorted(set(eighths.tolist()))} eighths over the settled span")
-        lock_range = self.values["lock_range_mhz"] * eighths[-1] / EIGHTHS
-        ratio = float(np.mean(self.waves["v(detune)"][span])) / lock_range
+        ratio = float(np.mean(self.waves["v(detune)"][span])) / self.values["lock_range_mhz"]
         return tracking, locked, ratio, int(self.trim[span][-1]), int(self.level("quad")[span][-1])
 
 
@@ -213,30 +203,13 @@ def centred(run, stop, problems):
     return ratio, trim, quad
 
 
-def strength_trimmed(run, problems):
-    """Strength and the narrow flag at the end against the case's, and full strength before CENTRE."""
-    values = run.values
-    end = float(run.time[-1])
-    eighths = run.eighths(end)
-    narrow = bool(run.level("narrow")[-1])
-    before = run.state < STATES["centre"]
-    early = np.rint(run.waves["v(eighths)"][before & (run.time > SAMPLE)])
-    if np.any(early != EIGHTHS):
-        problems.append(f"strength {sorted(set(early.astype(int).tolist()))} eighths before CENTRE")
-    if "eighths" in values and eighths != values["eighths"]:
-        problems.append(f"strength {eighths}/8, not {values['eighths']}/8")
-    if "narrow" in values and narrow != values["narrow"]:
-        problems.append(f"narrow {int(narrow)}, not {int(values['narrow'])}")
-    return {"eighths": eighths, "narrow": int(narrow)}
-
-
 def check_lock(run, problems):
     residual = residual_reached(run, problems)
     ratio, trim, quad = centred(run, float(run.time[-1]), problems)
     if run.level("lol")[-1] or run.level("fail")[-1]:
         problems.append("lol or fail set")
     return {"residual_mhz": residual, "dw_wl": ratio, "trim": trim, "quad": quad,
-            "band": int(run.band[-1]), "code": int(run.code[-1]), **strength_trimmed(run, problems)}
+            "band": int(run.band[-1]), "code": int(run.code[-1])}
 
 
 def check_relock(run, problems):
@@ -327,8 +300,7 @@ def stimulus_for(model, values, library, reference_runs):
 
 
 def run_case(model, fit, values, builds, libraries, folder, reference_runs):
-    saves = list(dict.fromkeys(model.SAVES + model.SEQUENCE_SAVES + ["v(decide_quad)", "v(inj_en)", "v(tspc_en)",
-                                                                    "v(strength)"]))
+    saves = list(dict.fromkeys(model.SAVES + model.SEQUENCE_SAVES + ["v(decide_quad)", "v(inj_en)", "v(tspc_en)"]))
     library = libraries[values["start"]]
     result = model.run(parameters(model, fit, values, builds), stimulus_for(model, values, library, reference_runs),
                        folder, values["name"], saves)

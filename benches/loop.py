@@ -11,8 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from loiva import corner, lock, readout, top  # noqa: E402
-from loiva.model import EIGHTHS  # noqa: E402
+from loiva import corner, readout, top  # noqa: E402
 from loiva.start import Start, model_settle, recentre  # noqa: E402
 from loiva.whole import DeckError, Decks  # noqa: E402
 
@@ -77,12 +76,10 @@ def main():
     parser.add_argument("--model-case", type=Path, help="model parameter set in place of the corner's fit")
     parser.add_argument("--top", type=Path, default=top.TOP, help="top-level netlist, for runs by hand")
     parser.add_argument("--fit", action="store_true", help="fit the model at the corner even with --start")
-    parser.add_argument("--strength", type=int, choices=range(1, EIGHTHS + 1),
-                        help="injection strength in eighths in place of the trim's on the model, for runs by hand")
     arguments = parser.parse_args()
     env = Environment()
     try:
-        Decks(env, arguments.top)
+        decks = Decks(env, arguments.top)
     except (DeckError, ValueError) as error:
         sys.exit(f"loop: the top level does not match its cells ({error})")
 
@@ -94,17 +91,6 @@ def main():
     elif arguments.fit or not arguments.start:
         parameters = corner_parameters(env)
 
-    # injection strength: the sequencer's trim in CENTRE, on the model's lock range, which scales with k / 8
-    strength = arguments.strength
-    if strength is None and parameters is not None:
-        strength, _ = lock.trim_strength(lambda k: sum(parameters.lock_range(k)))
-        up, down = parameters.lock_range(strength)
-        print(f"strength: {strength} eighths, the model's range +{up / 1e6:.3f} / -{down / 1e6:.3f} MHz there "
-              f"(+{parameters.lock_range()[0] / 1e6:.3f} / -{parameters.lock_range()[1] / 1e6:.3f} at full "
-              f"strength)", flush=True)
-    strength = strength or EIGHTHS
-    decks = Decks(env, arguments.top, strength=strength)
-
     # settled start: in-lock trim, tracking settled, the integrator half an LSB above the settled code
     start = None
     if arguments.start:
@@ -112,8 +98,7 @@ def main():
         start = Start(int(band), int(code), int(trim), phase, "given", half=True)
     if parameters is not None:
         try:
-            modelled = model_settle(parameters, env.folder, env.temperature, STEP_DEG, readout.PHASE_INTERVAL, env.cpu,
-                                    strength)
+            modelled = model_settle(parameters, env.folder, env.temperature, STEP_DEG, readout.PHASE_INTERVAL, env.cpu)
         except (RuntimeError, ValueError) as error:
             sys.exit(f"loop: model settle failed ({error})")
         print(f"model: settled band {modelled.band} code {modelled.code}, trim {modelled.trim}, phase "
@@ -186,7 +171,6 @@ def main():
     # figures
     if offset is not None:
         figures["table_offset_mhz"] = offset / 1e6
-    figures["inj_strength"] = strength
     figures["start_code"] = start.code
     figures["start_trim"] = start.trim
     figures["tank_free_mhz"] = tank["free"] / 1e6

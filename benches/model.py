@@ -138,6 +138,9 @@ def ramp(env, parameters, start, end, label):
     """Cold start at one temperature end, then the 165 C ramp from lock, with the code placed worst."""
     shift, (band, code), toward = worst_shift(parameters, start, end)
     print(f"{label}: tank shifted {shift / 1e6:.2f} MHz, band search expected to keep band {band} code {code}", flush=True)
+    up, down = parameters.lock_range()
+    middle = (up - down) / 2
+    half = (up + down) / 2
 
     # The ramp starts where lock first rises, through a latch on the logic's lock output.
     stimulus = model.Stimulus(
@@ -157,19 +160,13 @@ def ramp(env, parameters, start, end, label):
         sys.exit(f"model: {label} locked at {began * 1e6:.0f} us, too late for the whole ramp")
     inside = window(result, began, done)
     first = int(np.argmax(inside))
-    # centring against the lock range at the strength that the trim left
-    eighths = int(round(waves["v(eighths)"][first]))
-    up, down = parameters.lock_range(eighths)
-    middle = (up - down) / 2
-    half = (up + down) / 2
     print(f"{label}: locked at {began * 1e6:.1f} us in band {waves['v(band)'][first]:.0f} code {waves['v(code)'][first]:.1f}"
-          f" trim {waves['v(trim)'][first]:.0f}, strength {eighths}/8, range +{up / 1e6:.2f} / -{down / 1e6:.2f} MHz",
-          flush=True)
+          f" trim {waves['v(trim)'][first]:.0f}", flush=True)
 
     detune = waves["v(detune)"][inside] * 1e6
     centring = np.abs(detune - middle) / half
     slipped = max(slips(waves["v(phase)"][inside], waves["v(phase)"][first]), rises(waves["v(lol)"][inside]))
-    figures = {"detune_max": float(centring.max()), "slips": slipped, "eighths": eighths,
+    figures = {"detune_max": float(centring.max()), "slips": slipped,
                "code_start": float(waves["v(code)"][first]), "code_end": float(waves["v(code)"][inside][-1])}
 
     # spur estimate 20 log(df / fref) along the ramp, worst in each millisecond
@@ -187,28 +184,23 @@ def ramp(env, parameters, start, end, label):
 
 
 def loss_of_lock(env, parameters, temperature, sign, label):
-    """Cold start at a temperature, then, once locked, a tank step to 20 % past the lock range; time to the flag.
-
-    The step is given at full strength and follows the k / 8 that the strength trim leaves, as the range does."""
+    """Cold start at a temperature, then, once locked, a tank step to 20 % past the lock range; time to the flag."""
     up, down = parameters.lock_range()
     middle = (up - down) / 2
     target = PAST_RANGE * (up if sign > 0 else -down)
     stimulus = model.Stimulus(stop=RAMP_STOP, logic=model.Sequence(), max_step=MAX_STEP, sample=SAMPLE,
                               temperature=[(0.0, temperature)], start_phase=np.pi / 3,
-                              kick=(SETTLE, target - middle), kick_follows_strength=True,
-                              stop_after_lock=SETTLE + LOSS_WAIT)
+                              kick=(SETTLE, target - middle), stop_after_lock=SETTLE + LOSS_WAIT)
     result = run(env, parameters, stimulus, label)
     waves = result.waves
     time = waves["time"]
     if not np.any(waves["v(ramp_on)"] > 0.5):
         print(f"{label}: the cold start never locked", flush=True)
-        return {"lock_us": None, "reached": 0.0, "delay_us": None, "band": 0, "code": 0, "trim": 0, "eighths": 0}
+        return {"lock_us": None, "reached": 0.0, "delay_us": None, "band": 0, "code": 0, "trim": 0}
     locked = time[np.argmax(waves["v(ramp_on)"] > 0.5)]
     step = locked + SETTLE
     before_step = int(np.searchsorted(time, step)) - 1
-    share = model.strength(int(round(waves["v(eighths)"][before_step])))
-    reached = float((waves["v(detune)"][before_step] * 1e6 + (target - middle) * share)
-                    / ((up if sign > 0 else down) * share))
+    reached = float((waves["v(detune)"][before_step] * 1e6 + target - middle) / (up if sign > 0 else down))
     flagged = (time > step) & (waves["v(lol)"] > 0.5)
     before = window(result, locked, step)
     if np.any(waves["v(lol)"][before] > 0.5):
@@ -216,7 +208,7 @@ def loss_of_lock(env, parameters, temperature, sign, label):
     delay = (time[np.argmax(flagged)] - step) if flagged.any() else None
     return {"lock_us": locked * 1e6, "reached": abs(reached), "delay_us": None if delay is None else delay * 1e6,
             "band": float(waves["v(band)"][before_step]), "code": float(waves["v(code)"][before_step]),
-            "trim": float(waves["v(trim)"][before_step]), "eighths": int(round(share * model.EIGHTHS))}
+            "trim": float(waves["v(trim)"][before_step])}
 
 
 # Block fits
@@ -264,16 +256,16 @@ def pulsed_deck(deck, sweep, case, label, period, stop, injected, first_edge=FIR
     pulse, or held off for the unpulsed reference. inject_from (s) holds the pulse generator's inj_en low until
     then. holds saves the front ends' hold nodes."""
     ic = tank.shifted(*sweep.states[case], sweep.ops[case], sweep.pairs)
-    saves = ["outp", "outn", lock.PULSE]
+    saves = ["outp", "outn", "pulse"]
     if holds:
         saves += [f"{instance}.{node}" for instance, _ in FRONT_ENDS.values() for node in ("hold_p", "hold_n")]
     text = deck.transient(label, sweep.temp, case, stop, 0.0, ic, saves)
     pulsegen = tank.instance("xpulsegen", "loiva_pulsegen", deck.port_list("loiva_pulsegen"),
                              {"ref": "ref", "rstn": "vdd", "inj_en": "vdd" if inject_from is None else "inj_en",
-                              "samp_en": "vdd", "trkc": "trkc", "trkq": "trkq", "dclk": "dclk", "clk62": "clk62",
-                              "vdd": "vdd", "vss": "0", **tank.slice_enables(), **tank.slice_pins()})
+                              "samp_en": "vdd", "pulse": "pulse", "pulse_b": "pulse_b", "trkc": "trkc",
+                              "trkq": "trkq", "dclk": "dclk", "clk62": "clk62", "vdd": "vdd", "vss": "0"})
     injector = tank.instance("xinj", "loiva_inj", deck.port_list("loiva_inj"),
-                             {"outp": "outp", "outn": "outn", "vss": "0", **tank.slice_pins()})
+                             {"outp": "outp", "outn": "outn", "pulse": "pulse", "pulse_b": "pulse_b", "vss": "0"})
     enable = [] if inject_from is None else [
         f"vinj_en inj_en 0 pwl(0 0 {inject_from:.6e} 0 {inject_from + ENABLE_EDGE:.6e} {{vdd}})"]
     lines = []
@@ -292,7 +284,7 @@ def pulsed_deck(deck, sweep, case, label, period, stop, injected, first_edge=FIR
                 "rref ref_source ref 50",
                 *enable,
                 pulsegen,
-                *tank.wire_loads(deck.top, {*tank.slice_nets(), "dclk", "clk62"}),
+                *tank.wire_loads(deck.top, {"pulse", "pulse_b", "dclk", "clk62"}),
                 "",
             ]
         lines.append(line)
@@ -341,7 +333,7 @@ def per_pulse(env, deck, sweep, band, code, free):
         result = waves.read_wrdata(env.folder / f"{label}.txt")
         time = result["time"]
         injected = result["v(outp)"] - result["v(outn)"]
-        edges = lock.pulse_edges(time, result[f"v({lock.PULSE})"], env.vdd / 2, start=inject_from)
+        edges = lock.pulse_edges(time, result["v(pulse)"], env.vdd / 2, start=inject_from)
         if len(edges) < PULSES or edges[0][0] > inject_from + period:
             raise ValueError(f"{label}: {len(edges)} pulses after the injector's enable, {PULSES} expected")
         toggling = measure.frequency(time, injected, edge + (QUIET_PERIODS - 2) * period, edge + QUIET_PERIODS * period)
@@ -550,7 +542,7 @@ def main():
             continue
         flag = "none" if found["delay_us"] is None else f"{found['delay_us']:.3f} us"
         print(f"loss_{name}: locked at {found['lock_us']:.1f} us in band {found['band']:.0f} code {found['code']:.1f} "
-              f"trim {found['trim']:.0f}, strength {found['eighths']}/8; stepped to {found['reached']:.2f} of the range; flag after {flag}", flush=True)
+              f"trim {found['trim']:.0f}; stepped to {found['reached']:.2f} of the range; flag after {flag}", flush=True)
 
     # drift ramps from each temperature end
     ramps = {}
@@ -558,7 +550,6 @@ def main():
                              (TEMPERATURE_ENDS[1], TEMPERATURE_ENDS[0], "falling")):
         ramps[name] = ramp(env, parameters, start, end, f"ramp_{name}")
         found = ramps[name]
-        print(f"strength_{name}_eighths = {found['eighths']}")
         print(f"ramp_{name}: code {found['code_start']:.1f} to {found['code_end']:.1f}, largest |dw - middle| / wL "
               f"{found['detune_max']:.3f}, {found['slips']} slips", flush=True)
         for index, spur in enumerate(found["spur"]):

@@ -24,14 +24,13 @@ vrstn rstn 0 pwl(0 0 1n 0 1.05n {vdd})
 vinj inj_en 0 {vdd}
 vsamp samp_en 0 {vdd}
 
-* every injector slice on; slice 0's pulse is timed
-xpulsegen ref rstn inj_en inj_en inj_en inj_en inj_en samp_en pulse pulse_b pulse1 pulse_b1 pulse2 pulse_b2 pulse3 pulse_b3 trkc trkq dclk clk62 vdd 0 loiva_pulsegen
+xpulsegen ref rstn inj_en samp_en pulse pulse_b trkc trkq dclk clk62 vdd 0 loiva_pulsegen
 
 * injector and samplers on a locked tank
 * Common mode, swing and phase are those of the tank at typical, with a zero crossing near the pulse centre.
 vtankp outp 0 sin(0.45 0.2 6e9 1.166n 0 0)
 vtankn outn 0 sin(0.45 -0.2 6e9 1.166n 0 0)
-xinj outp outn pulse pulse_b pulse1 pulse_b1 pulse2 pulse_b2 pulse3 pulse_b3 0 loiva_inj
+xinj outp outn pulse pulse_b 0 loiva_inj
 xsamp outn outp trkc dclk 0 0 0 0 0 0 0 samp vdd 0 loiva_sampler
 xquad outp outn trkq dclk 0 0 0 0 0 0 0 quad vdd 0 loiva_sampler
 
@@ -39,14 +38,8 @@ xquad outp outn trkq dclk 0 0 0 0 0 0 0 quad vdd 0 loiva_sampler
 xlogic clk62_b clk62 vdd 0 sg13g2_inv_1
 
 * wire loads as in the top level
-xwpulse pulse 0 cparasitic c=0.625f
-xwpulseb pulse_b 0 cparasitic c=0.625f
-xwpulse1 pulse1 0 cparasitic c=0.625f
-xwpulseb1 pulse_b1 0 cparasitic c=0.625f
-xwpulse2 pulse2 0 cparasitic c=1.25f
-xwpulseb2 pulse_b2 0 cparasitic c=1.25f
-xwpulse3 pulse3 0 cparasitic c=2.5f
-xwpulseb3 pulse_b3 0 cparasitic c=2.5f
+xwpulse pulse 0 cparasitic c=5f
+xwpulseb pulse_b 0 cparasitic c=5f
 xwtrkc trkc 0 cparasitic c=5f
 xwtrkq trkq 0 cparasitic c=5f
 xwdclk dclk 0 cparasitic c=5f

@@ -1,5 +1,5 @@
 * Loiva top level
-.subckt loiva_top ref iref rstn band0 band1 band2 band3 dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 trim0 trim1 trim2 trim3 trim4 trim5 trim6 bias_en osc_en inj_en inj_s0 inj_s1 inj_s2 inj_s3 samp_en tspc_en ckp ckn samp quad clk62 div62 vdd vss
+.subckt loiva_top ref iref rstn band0 band1 band2 band3 dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 trim0 trim1 trim2 trim3 trim4 trim5 trim6 bias_en osc_en inj_en samp_en tspc_en ckp ckn samp quad clk62 div62 vdd vss
 
 * logic outputs into the analog through kit buffers
 xb_band0 band0_b band0 vdd vss sg13g2_buf_1
@@ -24,10 +24,6 @@ xb_trim6 trim6_b trim6 vdd vss sg13g2_buf_1
 xb_bias_en bias_en_b bias_en vdd vss sg13g2_buf_1
 xb_osc_en osc_en_b osc_en vdd vss sg13g2_buf_1
 xb_inj_en inj_en_b inj_en vdd vss sg13g2_buf_1
-xb_inj_s0 inj_s0_b inj_s0 vdd vss sg13g2_buf_1
-xb_inj_s1 inj_s1_b inj_s1 vdd vss sg13g2_buf_1
-xb_inj_s2 inj_s2_b inj_s2 vdd vss sg13g2_buf_1
-xb_inj_s3 inj_s3_b inj_s3 vdd vss sg13g2_buf_1
 xb_samp_en samp_en_b samp_en vdd vss sg13g2_buf_1
 xb_tspc_en tspc_en_b tspc_en vdd vss sg13g2_buf_1
 
@@ -42,10 +38,8 @@ xvar outp outn vtune vss loiva_var
 xvdac dac0_b dac1_b dac2_b dac3_b dac4_b dac5_b dac6_b dac7_b vtune vbp vdd vss loiva_vdac
 
 * injection
-* The injector comes in four slices of 1, 1, 2 and 4 eighths, each with its own enable and last stage.
-* The sequencer trims the strength to k eighths: inj_s0 on whenever it injects, {inj_s3, inj_s2, inj_s1} = k - 1.
-xpulsegen ref rstn inj_en_b inj_s0_b inj_s1_b inj_s2_b inj_s3_b samp_en_b pulse0 pulse_b0 pulse1 pulse_b1 pulse2 pulse_b2 pulse3 pulse_b3 trkc trkq dclk clk62 vdd vss loiva_pulsegen
-xinj outp outn pulse0 pulse_b0 pulse1 pulse_b1 pulse2 pulse_b2 pulse3 pulse_b3 vss loiva_inj
+xpulsegen ref rstn inj_en_b samp_en_b pulse pulse_b trkc trkq dclk clk62 vdd vss loiva_pulsegen
+xinj outp outn pulse pulse_b vss loiva_inj
 
 * samplers, centre with trim and quadrature untrimmed
 * The centre sampler reads outn - outp. At either lock point of a fast oscillator the tank crosses zero
@@ -69,14 +63,8 @@ xw_ct ct vss cparasitic c=5f $ centre-tap feed from the coil to the drawn core
 xw_vtune vtune vss cparasitic c=10f $ DAC to varactor run
 xw_vbn vbn vss cparasitic c=20f $ bias line across the block
 xw_vbp vbp vss cparasitic c=20f $ bias line across the block
-xw_pulse0 pulse0 vss cparasitic c=0.625f $ each slice's driver beside its slice, its share of the injector's run
-xw_pulse_b0 pulse_b0 vss cparasitic c=0.625f $ each slice's driver beside its slice, its share of the injector's run
-xw_pulse1 pulse1 vss cparasitic c=0.625f $ each slice's driver beside its slice, its share of the injector's run
-xw_pulse_b1 pulse_b1 vss cparasitic c=0.625f $ each slice's driver beside its slice, its share of the injector's run
-xw_pulse2 pulse2 vss cparasitic c=1.25f $ each slice's driver beside its slice, its share of the injector's run
-xw_pulse_b2 pulse_b2 vss cparasitic c=1.25f $ each slice's driver beside its slice, its share of the injector's run
-xw_pulse3 pulse3 vss cparasitic c=2.5f $ each slice's driver beside its slice, its share of the injector's run
-xw_pulse_b3 pulse_b3 vss cparasitic c=2.5f $ each slice's driver beside its slice, its share of the injector's run
+xw_pulse pulse vss cparasitic c=5f $ driver beside the injector
+xw_pulse_b pulse_b vss cparasitic c=5f $ driver beside the injector
 xw_trkc trkc vss cparasitic c=5f $ driver beside the samplers
 xw_trkq trkq vss cparasitic c=5f $ driver beside the samplers
 xw_dclk dclk vss cparasitic c=10f $ to both samplers
@@ -108,10 +96,6 @@ xw_trim6_b trim6_b vss cparasitic c=5f $ logic buffer to its block
 xw_bias_en_b bias_en_b vss cparasitic c=5f $ logic buffer to its block
 xw_osc_en_b osc_en_b vss cparasitic c=5f $ logic buffer to its block
 xw_inj_en_b inj_en_b vss cparasitic c=5f $ logic buffer to its block
-xw_inj_s0_b inj_s0_b vss cparasitic c=5f $ logic buffer to its block
-xw_inj_s1_b inj_s1_b vss cparasitic c=5f $ logic buffer to its block
-xw_inj_s2_b inj_s2_b vss cparasitic c=5f $ logic buffer to its block
-xw_inj_s3_b inj_s3_b vss cparasitic c=5f $ logic buffer to its block
 xw_samp_en_b samp_en_b vss cparasitic c=5f $ logic buffer to its block
 xw_tspc_en_b tspc_en_b vss cparasitic c=5f $ logic buffer to its block
 .ends loiva_top

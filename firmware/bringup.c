@@ -42,10 +42,10 @@ static int read_all(const uint8_t *addresses, uint16_t *values, unsigned count)
 int bringup_run(uint32_t poll_limit)
 {
     static const uint8_t settings[3] = {LOIVA_CONTROL, LOIVA_COUNT_WINDOW, LOIVA_TOLERANCE};
-    static const uint8_t codes[5] = {LOIVA_BAND, LOIVA_INTEG_INT, LOIVA_INTEG_FRAC, LOIVA_TRIM, LOIVA_STRENGTH};
+    static const uint8_t codes[4] = {LOIVA_BAND, LOIVA_INTEG_INT, LOIVA_INTEG_FRAC, LOIVA_TRIM};
     static const uint8_t counts[3] = {LOIVA_COUNT_LOW, LOIVA_COUNT_HIGH, LOIVA_SEARCH_ERROR};
     uint16_t setting[3];
-    uint16_t code[5];
+    uint16_t code[4];
     uint16_t count[3];
     uint16_t status = 0;
     uint32_t polls;
@@ -71,14 +71,13 @@ int bringup_run(uint32_t poll_limit)
     }
 
     if (status & LOIVA_STATUS_LOCK) {
-        if (read_all(codes, code, 5) != 0)
+        if (read_all(codes, code, 4) != 0)
             return finish(BRINGUP_BUS_ERROR);
         snprintf(line, sizeof line,
-                 "event=lock polls=%lu state=%u band=%u integer=%u fraction=%u trim=%u lol=%u eighths=%u narrow=%u",
+                 "event=lock polls=%lu state=%u band=%u integer=%u fraction=%u trim=%u lol=%u",
                  (unsigned long) polls, (unsigned) LOIVA_STATUS_STATE(status), (unsigned) code[0],
                  (unsigned) code[1], (unsigned) code[2], (unsigned) code[3],
-                 (status & LOIVA_STATUS_LOL) ? 1u : 0u, (unsigned) LOIVA_STRENGTH_EIGHTHS(code[4]),
-                 (status & LOIVA_STATUS_NARROW) ? 1u : 0u);
+                 (status & LOIVA_STATUS_LOL) ? 1u : 0u);
         bringup_report(line);
         return finish(BRINGUP_LOCK);
     }

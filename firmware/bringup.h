@@ -13,7 +13,6 @@ extern "C" {
 #define LOIVA_CONTROL           0x00u
 #define LOIVA_FORCE             0x02u
 #define LOIVA_FORCE_TRIM        0x04u
-#define LOIVA_WINDOW            0x06u
 #define LOIVA_BIAS_CYCLES       0x08u
 #define LOIVA_TRIM_SAMPLES      0x0au
 #define LOIVA_SETTLE_CYCLES     0x0cu
@@ -34,8 +33,6 @@ extern "C" {
 #define LOIVA_COUNT_LOW         0x2au
 #define LOIVA_COUNT_HIGH        0x2cu
 #define LOIVA_SEARCH_ERROR      0x2eu
-#define LOIVA_STRENGTH          0x30u
-#define LOIVA_STRENGTH_MIN      0x32u
 
 /* CONTROL fields */
 #define LOIVA_CONTROL_RUN       0x0001u
@@ -46,17 +43,10 @@ extern "C" {
 #define LOIVA_STATUS_STATE(s)      ((s) & 0x7u)
 #define LOIVA_STATUS_LOCK          0x0010u
 #define LOIVA_STATUS_STEADY        0x0020u
-#define LOIVA_STATUS_NARROW        0x0040u
 #define LOIVA_STATUS_LOL           0x0100u
 #define LOIVA_STATUS_LOL_CAUSE     0x0200u
 #define LOIVA_STATUS_FAIL          0x0800u
 #define LOIVA_STATUS_FAIL_CAUSE(s) (((s) >> 12) & 0x7u)
-
-/* STRENGTH field: injection strength k - 1; k in eighths of the full injector */
-#define LOIVA_STRENGTH_EIGHTHS(s) (((s) & 0x7u) + 1u)
-
-/* STRENGTH_MIN field: least strength in eighths, 1 to 8; a write of 0 gives 1, above 8 gives 8 */
-#define LOIVA_STRENGTH_MIN_EIGHTHS(s) ((s) & 0xfu)
 
 /* fail causes */
 #define LOIVA_FAIL_BAND    1u

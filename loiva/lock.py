@@ -8,9 +8,8 @@ import numpy as np
 
 from loiva import waves
 from loiva.measure import amplitude, crossings
-from loiva.tank import (BUFFER_LOAD, EIGHTHS, LOAD_DEPTH, LOAD_INPUTS, STAGE, TUNE_CAPACITANCE, TUNE_RESISTANCE,
-                        band_bits, injector_off, instance, reduced_subckt, slice_enables, slice_nets, slice_pins,
-                        subckt_bodies, subckt_ports, wire_loads)
+from loiva.tank import (BUFFER_LOAD, LOAD_DEPTH, LOAD_INPUTS, STAGE, TUNE_CAPACITANCE, TUNE_RESISTANCE, band_bits,
+                        instance, reduced_subckt, subckt_bodies, subckt_ports, wire_loads)
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "circuits" / "loiva_top.sp"
@@ -29,23 +28,6 @@ KICK = 5e-3
 # The plan's tuning DAC code step near 6.0 GHz: about 190 MHz over 255 codes.
 CODE_STEP = 0.75e6
 SAMPLERS = ("xsamp", "xquad")
-# The slices' last stages in the reference, and the level of each input they are cut at with every slice off
-# (1 high): the stop nodes high, refn and start_n high as while the reference is low.
-DRIVERS = "_drivers"
-DRIVER_TIES = {"refn": 1, "start_n": 1, "stop0": 1, "stop1": 1, "stop2": 1, "stop3": 1}
-# The front ends' clocks, which the reference replays from a pulsed run, and the replay's tolerance (V).
-TRACKS = ("trkc", "trkq", "dclk")
-REPLAY_TOLERANCE = 2e-3
-# The sequencer's strength trim: the lock range up + down that CENTRE measures, in Hz. The sequencer's window
-# is 20 to 28 codes at reset (WINDOW), about 0.6 MHz of lock range a code near CENTRE's codes on the model
-# (doc/notes/trim-strength.md), and its floor 5 eighths (STRENGTH_MIN), below which the tracking dither grows
-# past its row at ff (doc/notes/trim-dither.md).
-WINDOW_CODES = (20, 28)
-CODE_RANGE = 0.6e6
-WINDOW = (WINDOW_CODES[0] * CODE_RANGE, WINDOW_CODES[1] * CODE_RANGE)
-FLOOR = 5
-# Every slice drives its own gate node with the same edges, so slice 0, on whenever the injector is, times the pulses.
-PULSE = "pulse0"
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|can't find|could not find",
                    re.M)
 
@@ -445,126 +427,6 @@ def read_held(time, plus, minus, edges, delay=HOLD_READ):
     return np.interp(instants, time, plus - minus)
 
 
-# strength trim
-
-def lock_total(up, down):
-    """The lock range in all (Hz) that CENTRE measures: up + down, each a detuning that lock holds."""
-    up, down = float(up), float(down)
-    if not (np.isfinite(up) and np.isfinite(down)) or up <= 0 or down <= 0:
-        raise ValueError(f"lock range up {up!r} and down {down!r} must both be positive")
-    return up + down
-
-
-def _checked_window(window):
-    low, high = (float(value) for value in window)
-    if not (np.isfinite(low) and np.isfinite(high) and 0 < low < high):
-        raise ValueError(f"window {window!r} is not a low and a higher high")
-    return low, high
-
-
-def _checked_range(total, strength):
-    total = float(total)
-    if not (np.isfinite(total) and total > 0):
-        raise ValueError(f"lock range {total!r} at {strength} eighths is not a positive figure")
-    return total
-
-
-def _checked_floor(floor, full_strength):
-    if isinstance(floor, bool) or not isinstance(floor, int) or not 1 <= floor <= full_strength:
-        raise ValueError(f"floor {floor!r} is not 1 to {full_strength} eighths")
-    return floor
-
-
-def predicted_strength(full, window=WINDOW, full_strength=EIGHTHS, floor=FLOOR):
-    """The strength (eighths) that the range full (Hz) at full strength predicts: the largest k in 1 to 8 with
-    k x full <= 8 x the window's top, at least floor."""
-    _, high = _checked_window(window)
-    floor = _checked_floor(floor, full_strength)
-    full = _checked_range(full, full_strength)
-    for strength in range(full_strength, floor - 1, -1):
-        if strength * full <= full_strength * high:
-            return strength
-    return floor
-
-
-def trim_strength(measure, window=WINDOW, full_strength=EIGHTHS, floor=FLOOR):
-    """The sequencer's strength trim, with measure(k) giving the lock range in all (Hz) at k eighths.
-
-    The range R8 at full strength predicts k (predicted_strength); below 8, the range is measured at k, and
-    while it is above the window's top and k is above floor, k drops by an eighth and the range is measured
-    again. The last k is kept; a range below the window at full strength is narrow and kept. Returns (k, the
-    ranges measured by strength, in the order measured).
-    """
-    _, high = _checked_window(window)
-    floor = _checked_floor(floor, full_strength)
-    ranges = {full_strength: _checked_range(measure(full_strength), full_strength)}
-    strength = predicted_strength(ranges[full_strength], window, full_strength, floor)
-    if strength == full_strength:
-        return strength, ranges
-    ranges[strength] = _checked_range(measure(strength), strength)
-    while ranges[strength] > high and strength > floor:
-        strength -= 1
-        ranges[strength] = _checked_range(measure(strength), strength)
-    return strength, ranges
-
-
-def trim_verdict(total, strength, window=WINDOW, full_strength=EIGHTHS, floor=FLOOR):
-    """Where the trim left the range: 'inside', 'below' (narrow at full strength, or a step that jumped the
-    window) or 'above' (only at the floor)."""
-    low, high = _checked_window(window)
-    floor = _checked_floor(floor, full_strength)
-    if total > high:
-        if strength != floor:
-            raise ValueError(f"a range above the window at {strength} eighths: the trim would drop one more")
-        return "above"
-    if total < low:
-        return "below"
-    return "inside"
-
-
-# front-end clocks of the reference
-
-def replay(time, values, tolerance=REPLAY_TOLERANCE):
-    """Corner points (s, V) of a trace that rebuild it by straight lines within tolerance (V) at every sample.
-
-    From each kept point the next kept one is the furthest sample that the line to it passes within
-    tolerance of every sample between; the first and last samples are always kept.
-    """
-    time, values = _trace(time, values, "clock")
-    if not (np.isfinite(tolerance) and tolerance > 0):
-        raise ValueError(f"tolerance {tolerance!r} must be positive")
-    kept = [0]
-    start = 0
-    while start < len(time) - 1:
-        end = start + 1
-        while end + 1 < len(time):
-            trial = end + 1
-            between = slice(start + 1, trial)
-            line = values[start] + (values[trial] - values[start]) * (time[between] - time[start]) / (
-                time[trial] - time[start])
-            if np.any(np.abs(line - values[between]) > tolerance):
-                break
-            end = trial
-        kept.append(end)
-        start = end
-    return [(float(time[index]), float(values[index])) for index in kept]
-
-
-def pwl_source(label, net, points, per_line=6):
-    """A voltage source from net to ground through the (s, V) points, in continuation lines."""
-    points = list(points)
-    if len(points) < 2:
-        raise ValueError(f"{label}: needs at least 2 points")
-    times = [point[0] for point in points]
-    if not all(np.isfinite(value) for point in points for value in point) or np.any(np.diff(times) <= 0):
-        raise ValueError(f"{label}: points must be finite with rising times")
-    words = [f"{time:.9e} {volts:.5g}" for time, volts in points]
-    lines = [f"{label} {net} 0 pwl("]
-    lines += ["+ " + " ".join(words[index:index + per_line]) for index in range(0, len(words), per_line)]
-    lines[-1] += ")"
-    return lines
-
-
 # decks
 
 class MapDeck:
@@ -580,12 +442,9 @@ class MapDeck:
         self.vdd = float(vdd)
         self.text = self.netlist.read_text()
         self.top = Path(top).read_text()
-        bodies = subckt_bodies(self.text)
-        self.stage, self.stage_ports, self.cut = reduced_subckt(bodies, "loiva_sampler", LOAD_INPUTS["loiva_sampler"],
+        self.stage, self.stage_ports, self.cut = reduced_subckt(subckt_bodies(self.text), "loiva_sampler",
+                                                                LOAD_INPUTS["loiva_sampler"],
                                                                 LOAD_DEPTH["loiva_sampler"])
-        # the slices' last stages, which hold the injector's gates in the reference as in the pulsed deck
-        self.drivers, self.driver_ports, self.driver_cut = reduced_subckt(bodies, "loiva_pulsegen",
-                                                                          tuple(slice_nets()), 0, DRIVERS)
 
     def ports(self, name):
         return subckt_ports(self.text, name)
@@ -601,37 +460,16 @@ class MapDeck:
         ties = " ".join(f"tie_{net}={held[f'{label}.{net}']:.9g}" for net in self.cut)
         return f"{instance(label, 'loiva_sampler' + STAGE, self.stage_ports, connect)} {ties}".rstrip()
 
-    def driver_lines(self):
-        """The slices' last stages on the injector's gate nodes, every slice off: each stop node high, as its
-        enable holds it, and refn and start_n high, as between the reference's rising edges."""
-        connect = {net: net for net in slice_nets()} | {"vdd": "vdd", "vss": "0"}
-        unknown = [net for net in self.driver_cut if net not in DRIVER_TIES]
-        if unknown:
-            raise ValueError(f"the slices' last stages have inputs {unknown} with no level at rest")
-        ties = " ".join(f"tie_{net}={self.vdd if DRIVER_TIES[net] else 0:g}" for net in self.driver_cut)
-        return [f"{instance('xdrivers', 'loiva_pulsegen' + DRIVERS, self.driver_ports, connect)} {ties}"]
-
     def operating_point(self, title, temp, band, vtune):
         """Deck that prints every node voltage of the quiet deck at its operating point."""
         body = self.lines(title, temp, band, vtune, 4e-9, 1e-9, pulsed=False).split("\n.control\n")[0]
         return body + "\n.control\nset num_threads=1\nop\nprint all\nrusage time\n.endc\n.end\n"
 
-    def lines(self, title, temp, band, vtune, tref, stop, pulsed, held=None, strength=EIGHTHS, tracks=None):
+    def lines(self, title, temp, band, vtune, tref, stop, pulsed, held=None):
         """Deck text; a quiet deck given held (name -> V, as operating_point prints them) has the
-        samplers' input stages in place of the whole samplers. A pulsed deck injects at strength eighths of
-        the injector (slice_enables). A quiet deck given tracks (TRACKS net -> (time, volts) points, as
-        replay gives them from a pulsed run) is the map's reference: its whole samplers run on those clocks, so
-        both front ends toggle as in the pulsed deck, and the slices' last stages (driver_lines) hold the
-        injector's gates off, while the rest of the pulse generator is left out."""
+        samplers' input stages in place of the whole samplers."""
         if pulsed and held is not None:
             raise ValueError("the pulsed deck keeps its whole samplers")
-        if pulsed and tracks is not None:
-            raise ValueError("the pulsed deck makes its own track clocks")
-        if tracks is not None and held is not None:
-            raise ValueError("the reference keeps its whole samplers")
-        if tracks is not None and sorted(tracks) != sorted(TRACKS):
-            raise ValueError(f"track clocks {sorted(tracks)} given, {sorted(TRACKS)} needed")
-        enables = slice_enables(strength, on="enable")
         bits = band_bits(band)
         lines = [f"* Loiva lock {title}", f'.include "{self.header}"', f'.include "{self.netlist}"']
         if temp is not None:
@@ -674,10 +512,10 @@ class MapDeck:
         nets |= {f"band{bit}_b" for bit in range(4)}
         if pulsed:
             # The reset is released before the first pulse; the kit's flip-flops need it held that long.
-            connect = {"ref": "ref", "rstn": "rstn", "inj_en": "enable", "samp_en": "enable", "trkc": "trkc",
-                       "trkq": "trkq", "dclk": "dclk", "clk62": "clk62", "vdd": "vdd", "vss": "0", **enables,
-                       **slice_pins()}
-            injector = {"outp": "outp", "outn": "outn", "vss": "0", **slice_pins()}
+            connect = {"ref": "ref", "rstn": "rstn", "inj_en": "enable", "samp_en": "enable", "pulse": "pulse",
+                       "pulse_b": "pulse_b", "trkc": "trkc", "trkq": "trkq", "dclk": "dclk", "clk62": "clk62",
+                       "vdd": "vdd", "vss": "0"}
+            injector = {"outp": "outp", "outn": "outn", "pulse": "pulse", "pulse_b": "pulse_b", "vss": "0"}
             lines += [
                 "* pulse generator, injector and both samplers",
                 f"vrstn rstn_source 0 pwl(0 0 {RESET_RELEASE:.3e} 0 {RESET_RELEASE + 30e-12:.3e} {{vdd}})",
@@ -688,22 +526,9 @@ class MapDeck:
                 self.sampler("xquad", "outp", "outn", "trkq", "dclk", "quad"),
                 "xlogic clk62_b clk62 vdd 0 sg13g2_inv_1",
             ]
-            nets |= {*slice_nets(), "trkc", "trkq", "dclk", "clk62"}
-        elif tracks is not None:
-            injector = {"outp": "outp", "outn": "outn", "vss": "0", **slice_pins()}
-            lines += [
-                "* injector held off by the slices' last stages, front ends toggling on the pulsed run's clocks",
-                "cref ref 0 20f",
-                instance("xinj", "loiva_inj", self.ports("loiva_inj"), injector),
-                *self.driver_lines(),
-                self.sampler("xsamp", "outn", "outp", "trkc", "dclk", "samp"),
-                self.sampler("xquad", "outp", "outn", "trkq", "dclk", "quad"),
-            ]
-            for net in TRACKS:
-                lines += pwl_source(f"v{net}", net, tracks[net])
-            nets |= set(slice_nets())
+            nets |= {"pulse", "pulse_b", "trkc", "trkq", "dclk", "clk62"}
         else:
-            injector = {"outp": "outp", "outn": "outn", "vss": "0", **injector_off()}
+            injector = {"outp": "outp", "outn": "outn", "pulse": "0", "pulse_b": "vdd", "vss": "0"}
             lines += [
                 "* injector held off, samplers holding",
                 "cref ref 0 20f",
@@ -716,8 +541,6 @@ class MapDeck:
         lines += ["", "* estimated wire loads", *wire_loads(self.top, nets)]
         if held is not None:
             lines += ["", "* sampler input stage, the comparator's resting nets held", self.stage]
-        if tracks is not None:
-            lines += ["", "* the slices' last stages, their inputs held", self.drivers]
         lines += [
             "",
             "* start-up kick, the same in both decks",
@@ -727,15 +550,12 @@ class MapDeck:
             "set num_threads=1",
             "set wr_singlescale",
             "set wr_vecnames",
-            # The replayed clocks' corners are breakpoints, where two time points can lie closer than the
-            # default digits tell apart; the reader needs a strictly rising scale.
-            *(["set numdgt=16"] if tracks is not None else []),
             f"tran {MAX_STEP:.6e} {stop:.6e} 0 {MAX_STEP:.6e}",
             "rusage time tranpoints",
         ]
         saves = ["v(outp)", "v(outn)"]
         if pulsed:
-            saves += [f"v({PULSE})", "v(trkc)", "v(trkq)", "v(dclk)", "v(xsamp.hold_p)", "v(xsamp.hold_n)",
+            saves += ["v(pulse)", "v(trkc)", "v(trkq)", "v(dclk)", "v(xsamp.hold_p)", "v(xsamp.hold_n)",
                       "v(xquad.hold_p)", "v(xquad.hold_n)"]
         lines += [f"wrdata {title}.txt {' '.join(saves)}", ".endc", ".end"]
         return "\n".join(lines) + "\n"

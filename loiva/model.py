@@ -24,18 +24,6 @@ BAD_LOG = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(
                      r"can't find|could not find|doAnalyses: TRAN")
 
 
-# The injection strength k is in eighths of the full injector. The per-pulse map is measured at
-# full strength, and k / 8 scales its amplitude (model/loiva_adler.va).
-EIGHTHS = 8
-
-
-def strength(k):
-    """Share of the full injector at strength k (1 to 8 eighths)."""
-    if isinstance(k, bool) or not isinstance(k, (int, np.integer)) or not 1 <= k <= EIGHTHS:
-        raise ValueError(f"strength k = {k!r} is not a count of 1 to {EIGHTHS} eighths")
-    return k / EIGHTHS
-
-
 # Parameters
 @dataclass
 class Tank:
@@ -132,11 +120,9 @@ class Parameters:
     reference: float = F_REF
     label: str = ""
 
-    def lock_range(self, k=EIGHTHS):
-        """Lock range up and down (Hz) of the fitted pull at strength k, in eighths."""
-        share = strength(k)
-        return (share * self.adler.pulse_map.range_up() / (2 * np.pi),
-                share * self.adler.pulse_map.range_down() / (2 * np.pi))
+    def lock_range(self):
+        """Lock range up and down (Hz) of the fitted pull."""
+        return (self.adler.pulse_map.range_up() / (2 * np.pi), self.adler.pulse_map.range_down() / (2 * np.pi))
 
     def detune(self, band, code, temperature, tspc=False):
         """Free-running detuning (Hz) from 24 x fref at a static code."""
@@ -184,8 +170,6 @@ class Preset:
     """Preset wrapper (rtl/loiva_cosim.sv): fixed band, code, trim and enables, tracking from track_start.
 
     half starts the integrator half a code above dac, so that the sigma-delta dithers between dac and dac + 1.
-    strength is the injection strength k in eighths, which the deck sets beside the logic (the wrapper's
-    vectors are full).
     """
 
     band: int
@@ -193,7 +177,6 @@ class Preset:
     trim: int = 0
     track_start: float = None
     half: bool = False
-    strength: int = EIGHTHS
     enables: dict = field(default_factory=lambda: dict(tspc_en=0, samp_en=1, inj_en=1, osc_en=1, bias_en=1))
     library: Path = PRESET_LIBRARY
 
@@ -215,9 +198,7 @@ class Stimulus:
     The run writes its waves every sample seconds after linear interpolation.
 
     With the sequencer, two stimuli start where lock first rises: ramp = (from C, to C, duration s) moves the
-    temperature linearly, and kick = (delay s, step Hz) steps the tank's frequency that long after lock. With
-    kick_follows_strength the step is given at full strength and scales with the k / 8 that the trim leaves,
-    as the lock range does.
+    temperature linearly, and kick = (delay s, step Hz) steps the tank's frequency that long after lock.
     The node since holds the time from lock in ms, and ramp_on goes high at lock. stop_after_lock (s) ends the
     run that long after lock, and stop then only bounds it.
     """
@@ -236,7 +217,6 @@ class Stimulus:
     decisions: bool = False
     ramp: tuple = None
     kick: tuple = None
-    kick_follows_strength: bool = False
     stop_after_lock: float = None
 
 
@@ -291,9 +271,8 @@ def logic_lines(logic):
         outputs = [f"d_{name}" for name in codes] + [f"d_integ{bit}" for bit in reversed(range(8))]
     elif isinstance(logic, Sequence):
         inputs = ["d_clk62", "d_rstn", "d_samp", "d_quad", "d_div62", "d_lol_clear"]
-        # strength's three nodes come first, as the shim orders the wrapper's ports
-        outputs = ["d_k2", "d_k1", "d_k0"] + [f"d_{name}" for name in codes] \
-            + ["d_lock", "d_lol", "d_narrow", "d_state2", "d_state1", "d_state0", "d_spare1", "d_spare0"]
+        outputs = [f"d_{name}" for name in codes] + ["d_lock", "d_lol", "d_fail", "d_state2", "d_state1",
+                                                     "d_state0", "d_steady", "d_lol_cause"]
     else:
         raise TypeError("logic must be a Preset or a Sequence")
     lines = _wrap(["[", *inputs, "]", "[", *outputs, "]", "logic"], "alogic")
@@ -361,7 +340,7 @@ def deck_text(parameters, stimulus, label, saves):
     names = [f"band{bit}" for bit in range(4)] + [f"trim{bit}" for bit in range(7)] \
         + ["tspc_en", "samp_en", "inj_en", "osc_en", "bias_en"]
     if sequence:
-        names += ["lock", "lol", "narrow", "state0", "state1", "state2", "k2", "k1", "k0"]
+        names += ["lock", "lol", "fail", "state0", "state1", "state2"]
     lines += ["* logic outputs as 0 to 1 V levels"]
     lines += _wrap(["[", *[f"d_{name}" for name in names], "]", "[", *names, "]", "level_out"], "aoutputs")
     lines += [".model level_out dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=10p t_fall=10p", ""]
@@ -385,12 +364,7 @@ def deck_text(parameters, stimulus, label, saves):
         f"btrim trim 0 v = {trim}",
     ]
     if sequence:
-        lines += ["bstate state 0 v = 4*v(state2) + 2*v(state1) + v(state0)",
-                  "bfail fail 0 v = v(state) > 6.5 ? 1 : 0",
-                  "* the wrapper gives the strength k - 1, in eighths",
-                  "beighths eighths 0 v = 1 + 4*v(k2) + 2*v(k1) + v(k0)"]
-    else:
-        lines.append(f"veighths eighths 0 {strength(logic.strength) * EIGHTHS:g}")
+        lines.append("bstate state 0 v = 4*v(state2) + 2*v(state1) + v(state0)")
     lines.append("")
 
     # vdac
@@ -422,8 +396,7 @@ def deck_text(parameters, stimulus, label, saves):
             lines.append(f"btemperature temperature 0 v = {begin:g} + {end - begin:g}*min(v(since)/{duration * 1e3:.9g}, 1)")
         if s.kick is not None:
             delay, step = s.kick
-            scale = "*v(strength)" if s.kick_follows_strength else ""
-            kick = f"{step / 1e6:.9g}{scale}*min(max((v(since) - {delay * 1e3:.9g})/1e-4, 0), 1)"
+            kick = f"{step / 1e6:.9g}*min(max((v(since) - {delay * 1e3:.9g})/1e-4, 0), 1)"
         lines.append("")
 
     # tank
@@ -454,8 +427,7 @@ def deck_text(parameters, stimulus, label, saves):
         "* The phase is held until the logic's first outputs have reached the tank, 0.5 ns into the run.",
         "vrelease release 0 pwl(0 0 0.5n 0 0.51n 1)",
         "bdetune_run detune_run 0 v = v(detune)*v(release)",
-        f"bstrength strength 0 v = v(eighths)/{EIGHTHS}",
-        "nadler detune_run reference inject strength phase frequency adler",
+        "nadler detune_run reference inject phase frequency adler",
     ]
     lines += _wrap(adler.split(), f".model adler loiva_adler start={s.start_phase:.9g}", 6)
     lines.append("")
@@ -540,7 +512,7 @@ def _measured(lines):
 
 SAVES = ["v(phase)", "v(detune)", "v(frequency)", "v(vtune)", "v(code)", "v(temperature)", "v(held_centre)",
 ]
-SEQUENCE_SAVES = ["v(band)", "v(trim)", "v(state)", "v(lock)", "v(lol)", "v(fail)", "v(eighths)", "v(narrow)"]
+SEQUENCE_SAVES = ["v(band)", "v(trim)", "v(state)", "v(lock)", "v(lol)", "v(fail)"]
 TRIGGER_SAVES = ["v(ramp_on)", "v(since)"]
 
 

@@ -99,10 +99,10 @@ def transistor_held(parameters, held_centre, temperature):
     return -held_centre + offsets[0] + share * (offsets[1] - offsets[0])
 
 
-def centre_code(parameters, temperature, strength=model.EIGHTHS):
-    """Band and code whose free-running detuning is nearest the middle of the lock range at strength (eighths),
-    preferring a code nearer mid-range."""
-    up, down = parameters.lock_range(strength)
+def centre_code(parameters, temperature):
+    """Band and code whose free-running detuning is nearest the middle of the lock range, preferring a code
+    nearer mid-range."""
+    up, down = parameters.lock_range()
     middle = (up - down) / 2
     best = None
     for band in range(16):
@@ -122,14 +122,7 @@ def recentred_code(parameters, band, code, offset, temperature, half):
     return int(np.argmin(np.abs(detunes - wanted)))
 
 
-def lock_point(parameters, band, code, temperature, strength=model.EIGHTHS):
-    """Phase (rad) at which the model locks at a static code with strength eighths of the full injector, whose
-    k / 8 scales the pull; None outside the lock range."""
-    share = model.strength(strength)
-    return parameters.adler.pulse_map.lock_point(2 * np.pi * parameters.detune(band, code, temperature) / share)
-
-
-def model_settle(parameters, folder, temperature, step_deg, interval, cpu=None, strength=model.EIGHTHS):
+def model_settle(parameters, folder, temperature, step_deg, interval, cpu=None):
     """Settle the model as the sequencer leaves it, then hold the integrator half an LSB above the settled code
     and step the reference.
 
@@ -137,13 +130,12 @@ def model_settle(parameters, folder, temperature, step_deg, interval, cpu=None, 
     CENTRE searches it before tracking; the loop then settles with that trim from codes 2 LSB off with a 60
     degree phase error. Returns the start with the phase and centre held voltage that the model gives at
     code + 1/2 with the trim, the model's time constant for the reference step of step_deg, and its phases
-    after the step sampled in the middle of interval (s after each pulse). strength is the injection strength in
-    eighths that the sequencer's trim leaves, which every model run presets.
+    after the step sampled in the middle of interval (s after each pulse).
     """
-    band, guess = centre_code(parameters, temperature, strength)
+    band, guess = centre_code(parameters, temperature)
 
     # in-lock trim at the middle of the lock range
-    middle = lock_point(parameters, band, guess, temperature, strength)
+    middle = parameters.adler.pulse_map.lock_point(2 * np.pi * parameters.detune(band, guess, temperature))
     if middle is None:
         raise RuntimeError(f"code {guess} of band {band} lies outside the model's lock range")
     trim = model.in_lock_trim(parameters, middle, temperature)
@@ -152,8 +144,7 @@ def model_settle(parameters, folder, temperature, step_deg, interval, cpu=None, 
     # settle with the trim from 2 LSB off
     preset = min(255, guess + PRESET_OFFSET)
     settle = model.Stimulus(stop=MODEL_SETTLE,
-                            logic=model.Preset(band=band, dac=preset, trim=trim, track_start=0.1e-6,
-                                               strength=strength),
+                            logic=model.Preset(band=band, dac=preset, trim=trim, track_start=0.1e-6),
                             temperature=[(0.0, temperature)], start_phase=np.radians(START_ERROR_DEG))
     result = model.run(parameters, settle, folder, "model_settle")
     if cpu is not None:
@@ -174,7 +165,7 @@ def model_settle(parameters, folder, temperature, step_deg, interval, cpu=None, 
     # half an LSB above the settled code, then the reference step
     step_time = MODEL_HOLD
     hold = model.Stimulus(stop=MODEL_HOLD + MODEL_STEP_READ,
-                          logic=model.Preset(band=band, dac=code, trim=trim, half=True, strength=strength),
+                          logic=model.Preset(band=band, dac=code, trim=trim, half=True),
                           temperature=[(0.0, temperature)], sample=MODEL_SAMPLE, max_step=MODEL_SAMPLE,
                           start_phase=settled_theta,
                           reference_phase=[(0.0, 0.0), (step_time, 0.0), (step_time + 1e-12, -np.radians(step_deg))])

@@ -31,11 +31,6 @@ LOADS = {"xsamp": "loiva_sampler", "xquad": "loiva_sampler", "xdiv2": "loiva_div
 LOAD_INPUTS = {"loiva_sampler": ("inp", "inn"), "loiva_div2": ("inp", "inn"), "loiva_buf": ("inp", "inn")}
 LOAD_DEPTH = {"loiva_sampler": 0, "loiva_div2": 1, "loiva_buf": 1}
 STAGE = "_input"
-# The injector and its driver come in four slices of 1, 1, 2 and 4 eighths, each with its own enable; the
-# strength k, in eighths, is 1 to 8, slice 0 on whenever the injector is and {inj_s3, inj_s2, inj_s1} = k - 1.
-SLICES = 4
-WEIGHTS = (1, 1, 2, 4)
-EIGHTHS = 8
 
 
 class SimulationError(RuntimeError):
@@ -62,32 +57,6 @@ def instance(label, name, ports, connect):
     if missing:
         raise ValueError(f"{label}: no connection for ports {missing} of {name}")
     return f"{label} {' '.join(connect[port] for port in ports)} {name}"
-
-
-def slice_nets():
-    """Each injector slice's pulse and complement, as the pulse generator and the injector name their pins."""
-    return [f"{kind}{index}" for index in range(SLICES) for kind in ("pulse", "pulse_b")]
-
-
-def slice_pins():
-    """Pins of the injector slices, each on a deck net of its own name."""
-    return {net: net for net in slice_nets()}
-
-
-def injector_off():
-    """Pins of the injector held off: every slice's pulse low and its complement high."""
-    return {f"{kind}{index}": level for index in range(SLICES) for kind, level in (("pulse", "0"), ("pulse_b", "vdd"))}
-
-
-def slice_enables(strength=EIGHTHS, on="vdd", off="0"):
-    """The pulse generator's slice enables at a strength of k eighths: inj_s0 on and {inj_s3, inj_s2, inj_s1} =
-    k - 1 for k from 1 to 8, every slice off at 0."""
-    if isinstance(strength, bool) or not (isinstance(strength, int) and 0 <= strength <= EIGHTHS):
-        raise ValueError(f"strength {strength!r} is not 0 to {EIGHTHS} eighths")
-    if strength == 0:
-        return {f"inj_s{index}": off for index in range(SLICES)}
-    bits = [1] + [((strength - 1) >> bit) & 1 for bit in range(SLICES - 1)]
-    return {f"inj_s{index}": on if bit else off for index, bit in enumerate(bits)}
 
 
 def wire_loads(top_text, nets):
@@ -336,8 +305,8 @@ class Deck:
         return self.load(label, connect, reduced, temp)
 
     def injector(self):
-        """The injector held off: every slice's pulse low and its complement high."""
-        connect = {"outp": "outp", "outn": "outn", "vss": "0", **injector_off()}
+        """The injector held off: its pulse low and, where it has one, the complement high."""
+        connect = {"outp": "outp", "outn": "outn", "pulse": "0", "pulse_b": "vdd", "vss": "0"}
         return instance("xinj", "loiva_inj", self.port_list("loiva_inj"), connect)
 
     def band_lines(self):

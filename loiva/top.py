@@ -11,7 +11,7 @@ TOP = ROOT / "circuits" / "loiva_top.sp"
 GROUND = ("0", "vss")
 WIRE_LOAD = "cparasitic"
 HOLD_OHMS = 1e3
-INPUT = re.compile(r"^(inp|inn|in|en|iref|ref|rstn|clk|trk|a|b|c|d|reset_b|vdd|vss|vbn|vbp|[dbt]\d+|\w+_en|inj_s\d)$")
+INPUT = re.compile(r"^(inp|inn|in|en|iref|ref|rstn|clk|trk|a|b|c|d|reset_b|vdd|vss|vbn|vbp|[dbt]\d+|\w+_en)$")
 FAILURE = re.compile(
     r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|can't find|could not find|"
     r"singular matrix|no such vector",

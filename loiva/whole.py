@@ -8,7 +8,6 @@ from loiva import measure, top, waves
 from loiva.logic import cosim_lines
 from loiva.readout import F_TARGET, T_CARRIER, T_REF, differential
 from loiva.start import quiet_state
-from loiva.tank import EIGHTHS, slice_enables
 
 STEPS_PER_CYCLE = 100
 MAX_STEP = 1 / (F_TARGET * STEPS_PER_CYCLE)
@@ -33,15 +32,12 @@ class DeckError(RuntimeError):
     """A deck that cannot be built, run or read."""
 
 
-def logic_levels(start, enables=ENABLES, strength=EIGHTHS):
-    """DC sources for the logic's outputs at the start's band, code and trim, and for the injector's slice
-    enables, which the deck presets at strength eighths (slice_enables), the full injector unless a run names
-    less."""
+def logic_levels(start, enables=ENABLES):
+    """DC sources for the logic's outputs at the start's band, code and trim."""
     levels = {f"band{bit}": (start.band >> bit) & 1 for bit in range(4)}
     levels |= {f"dac{bit}": (start.code >> bit) & 1 for bit in range(8)}
     levels |= {f"trim{bit}": ((start.trim & 0x7F) >> bit) & 1 for bit in range(7)}
     levels |= enables
-    levels |= slice_enables(strength, on=1, off=0)
     return [f"vlogic_{name} {name} 0 {{{'vdd' if level else 0}}}" for name, level in levels.items()]
 
 
@@ -196,12 +192,8 @@ def half_point(low, high, nodes):
 
 
 class Decks:
-    def __init__(self, env, top_path=top.TOP, strength=EIGHTHS):
+    def __init__(self, env, top_path=top.TOP):
         self.env = env
-        # injection strength in eighths, 1 to 8, which every deck's slice enables preset
-        if isinstance(strength, bool) or not (isinstance(strength, int) and 1 <= strength <= EIGHTHS):
-            raise ValueError(f"strength {strength!r} is not 1 to {EIGHTHS} eighths")
-        self.strength = strength
         self.top_path = Path(top_path)
         self.netlist = top.Netlist(self.top_path)
         self.top_ports = [("0" if port == "vss" else port) for port in self.netlist.ports] + ["loiva_top"]
@@ -212,9 +204,7 @@ class Decks:
         if len(injector) != 1 or len(samplers) != 2:
             raise DeckError(f"expected one injector and two samplers in loiva_top, found {len(injector)} and "
                             f"{len(samplers)}")
-        # Every slice drives its own gate node with the same edges; slice 0, on whenever the injector is, times
-        # the pulses.
-        self.pulse = "xtop." + top.pins(injector[0], top.cell_ports(cells, "loiva_inj"))["pulse0"]
+        self.pulse = "xtop." + top.pins(injector[0], top.cell_ports(cells, "loiva_inj"))["pulse"]
         sampler_ports = top.cell_ports(cells, "loiva_sampler")
         trims = [port for port in sampler_ports if port.startswith("t") and port[1:].isdigit()]
         centre = [element for element in samplers
@@ -281,7 +271,7 @@ class Decks:
     def static_point(self, start, label, enables):
         lines = [f"* Loiva top level operating point, band {start.band} code {start.code}"]
         lines += bench_lines(self.env, f'.include "{self.top_path}"', self.top_ports, [1.0], 1.0, 1.0,
-                             logic_levels(start, enables, self.strength))
+                             logic_levels(start, enables))
         lines += [".option itl1=1000", ".control", "set num_threads=1", "op", "print all", ".endc", ".end"]
         log = self.simulate(label, "\n".join(lines) + "\n", transient=False)
         try:
@@ -307,8 +297,7 @@ class Decks:
                 values[name] = value + {plus: TANK_KICK, minus: -TANK_KICK}.get(name, 0.0)
         label = "tank"
         lines = [f"* Loiva tank deck, band {start.band} code {start.code}"]
-        lines += bench_lines(self.env, part.text, part.instance(), [1.0], 1.0, 1.0,
-                             logic_levels(start, strength=self.strength))
+        lines += bench_lines(self.env, part.text, part.instance(), [1.0], 1.0, 1.0, logic_levels(start))
         lines += part.holds(op, sources)
         lines += ["", "* operating point, tank kicked apart", *initial_lines(values), ""]
         lines += control(TANK_STOP, [], label, start=TANK_STOP - TANK_WINDOW, raw=True)
@@ -347,8 +336,7 @@ class Decks:
         whole deck, which starts from the tank deck's state, would keep that error for the DAC's 130 ns pole.
         """
         lines = [f"* Loiva {label}, band {start.band} code {start.code}"]
-        lines += bench_lines(self.env, part.text, part.instance(), [1.0], 1.0, 1.0,
-                             logic_levels(start, strength=self.strength))
+        lines += bench_lines(self.env, part.text, part.instance(), [1.0], 1.0, 1.0, logic_levels(start))
         lines += part.stiff_holds(op)
         lines += [".option itl1=1000", ".control", "set num_threads=1", "op", "print all", ".endc", ".end"]
         log = self.simulate(label, "\n".join(lines) + "\n", transient=False)
@@ -370,7 +358,7 @@ class Decks:
         saves = [f"v({self.pulse})", "v(ref)"]
         lines = [f"* Loiva pulse generator deck, band {start.band} code {start.code}"]
         lines += bench_lines(self.env, part.text, part.instance(), edges, first + RESET_AFTER, 1.0,
-                             logic_levels(start, strength=self.strength))
+                             logic_levels(start))
         lines += part.holds(op)
         lines += ["", "* operating point", *initial_lines(values), ""]
         lines += control(first + PULSE_STOP, saves, label)
@@ -418,7 +406,7 @@ class Decks:
         lines = [f"* Loiva whole top level {label}, band {start.band} code {start.code}"
                  f"{' + 1/2' if start.half else ''} trim {start.trim}"]
         lines += bench_lines(self.env, f'.include "{self.top_path}"', self.top_ports, edges, reset, track,
-                             logic(start, enables, strength=self.strength))
+                             logic(start, enables))
         lines += ["", "* tank deck state at its quiet instant, the rest at the operating point",
                   *initial_lines(values), ""]
         lines += control(stop, saves, label)
@@ -441,7 +429,7 @@ class Decks:
         return differential(result, self.tank_p, self.tank_n)
 
 
-def logic(start, enables=ENABLES, library=None, strength=EIGHTHS):
+def logic(start, enables=ENABLES, library=None):
     """The logic in d_cosim driving the DAC; band, trim and enables held by the bench at the same presets.
 
     d_cosim holds its outputs low until its first evaluation, about 0.1 ns into the run. The band and
@@ -460,5 +448,5 @@ def logic(start, enables=ENABLES, library=None, strength=EIGHTHS):
             output = False
         if output:
             lines[index] = " ".join(f"logic_{word}" if word in held else word for word in line.split())
-    sources = [line for line in logic_levels(start, enables, strength) if not line.split()[1].startswith("dac")]
+    sources = [line for line in logic_levels(start, enables) if not line.split()[1].startswith("dac")]
     return lines + ["", "* presets that the logic passes through", *sources]

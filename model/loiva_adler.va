@@ -3,9 +3,9 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
-module loiva_adler(detune, reference, inject, strength, phase, frequency);
-    inout detune, reference, inject, strength, phase, frequency;
-    electrical detune, reference, inject, strength, phase, frequency;
+module loiva_adler(detune, reference, inject, phase, frequency);
+    inout detune, reference, inject, phase, frequency;
+    electrical detune, reference, inject, phase, frequency;
     electrical excess;
 
     // pull p(theta) in rad/ns and rate factor r(theta), both pi-periodic
@@ -33,14 +33,13 @@ module loiva_adler(detune, reference, inject, strength, phase, frequency);
     parameter real rate_c10 = 0.0;
     parameter real start = 0.0;
 
-    real theta, omega, enable, scale, pull, rate, speed;
+    real theta, omega, enable, pull, rate, speed;
 
     analog begin
         // detune and frequency in MHz from 24 x fref, phases in radians of the tank, time in ns
         omega = 2.0e-3 * `M_PI * V(detune);
         theta = V(excess) - V(reference);
         enable = V(inject);
-        scale = V(strength);
         pull = pull_c0
             + pull_s2 * sin(2.0 * theta) + pull_c2 * cos(2.0 * theta)
             + pull_s4 * sin(4.0 * theta) + pull_c4 * cos(4.0 * theta)
@@ -53,12 +52,6 @@ module loiva_adler(detune, reference, inject, strength, phase, frequency);
             + rate_s6 * sin(6.0 * theta) + rate_c6 * cos(6.0 * theta)
             + rate_s8 * sin(8.0 * theta) + rate_c8 * cos(8.0 * theta)
             + rate_s10 * sin(10.0 * theta) + rate_c10 * cos(10.0 * theta);
-
-        // The injection strength k / 8, in eighths of the full injector, scales the per-pulse map's
-        // amplitude: the pull, and so the lock range, in proportion, and the rate factor's excess over 1
-        // to first order in the map's slope.
-        pull = scale * pull;
-        rate = 1.0 + scale * (rate - 1.0);
 
         // The rate factor scales the whole phase velocity, so the lock points stay where the pull
         // balances the detuning while the settling per reference period follows the pulses.

@@ -23,7 +23,6 @@ module loiva_apb (
     output logic [7:0]  preset_dac,
     output logic [6:0]  preset_trim,
     output logic [4:0]  preset_en,
-    output logic [2:0]  preset_strength,
 
     // lengths
     output logic [15:0] bias_cycles,
@@ -39,9 +38,6 @@ module loiva_apb (
     output logic [4:0]  lock_windows,
     output logic [7:0]  lock_balance,
     output logic [11:0] end_hold,
-    output logic [7:0]  window_top,
-    output logic [7:0]  window_bottom,
-    output logic [2:0]  strength_floor,  // STRENGTH_MIN - 1
 
     // status
     input  logic [2:0]  state,
@@ -55,15 +51,12 @@ module loiva_apb (
     input  logic [18:0] integ,
     input  logic [6:0]  trim,
     input  logic [17:0] count,
-    input  logic [17:0] search_error,
-    input  logic [2:0]  strength,
-    input  logic        narrow
+    input  logic [17:0] search_error
 );
 
     localparam logic [5:0] Control         = 6'h00;
     localparam logic [5:0] Force           = 6'h02;
     localparam logic [5:0] ForceTrim       = 6'h04;
-    localparam logic [5:0] Window          = 6'h06;
     localparam logic [5:0] BiasCycles      = 6'h08;
     localparam logic [5:0] TrimSamples     = 6'h0a;
     localparam logic [5:0] SettleCycles    = 6'h0c;
@@ -84,8 +77,6 @@ module loiva_apb (
     localparam logic [5:0] CountLow        = 6'h2a;
     localparam logic [5:0] CountHigh       = 6'h2c;
     localparam logic [5:0] SearchError     = 6'h2e;
-    localparam logic [5:0] Strength        = 6'h30;
-    localparam logic [5:0] StrengthMin     = 6'h32;
 
     logic        access;
     logic        write;
@@ -99,8 +90,6 @@ module loiva_apb (
     logic [7:0]  integer_part;
     logic [15:0] count_low;
     logic [15:0] read_data;
-    logic [3:0]  strength_min;
-    logic [3:0]  min_written;
 
     assign access = psel && penable;
     assign write  = access && pwrite;
@@ -108,10 +97,9 @@ module loiva_apb (
 
     always_comb begin
         case (paddr)
-            Control, Force, ForceTrim, Window, BiasCycles, TrimSamples, SettleCycles, CountWindow, Tolerance,
+            Control, Force, ForceTrim, BiasCycles, TrimSamples, SettleCycles, CountWindow, Tolerance,
             InjectCycles, StepCycles, CentreLimitLow, CentreLimitHigh, LockWindow, LockBalance, EndHold,
-            Status, Band, IntegInteger, IntegFraction, Trim, CountLow, CountHigh, SearchError, Strength,
-            StrengthMin:
+            Status, Band, IntegInteger, IntegFraction, Trim, CountLow, CountHigh, SearchError:
                 mapped = 1'b1;
             default:
                 mapped = 1'b0;
@@ -132,10 +120,6 @@ module loiva_apb (
             preset_band    <= '0;
             preset_dac     <= 8'd128;
             preset_trim    <= '0;
-            preset_strength <= 3'd7;
-            window_top     <= 8'd28;
-            window_bottom  <= 8'd20;
-            strength_min   <= 4'd5;
             bias_cycles    <= 16'd256;
             trim_samples   <= 8'd64;
             settle_cycles  <= 12'd32;
@@ -145,9 +129,9 @@ module loiva_apb (
             inject_cycles  <= 12'd64;
             step_cycles    <= 12'd128;
             centre_limit   <= 20'd65536;
-            lock_samples   <= 8'd255;
-            lock_windows   <= 5'd4;
-            lock_balance   <= 8'd64;
+            lock_samples   <= 8'd64;
+            lock_windows   <= 5'd16;
+            lock_balance   <= 8'd16;
             end_hold       <= 12'd1024;
         end else if (write) begin
             case (paddr)
@@ -159,14 +143,9 @@ module loiva_apb (
                 end
                 Force: begin
                     preset_dac  <= pwdata[7:0];
-                    preset_band   <= pwdata[11:8];
-                    preset_strength <= pwdata[14:12];
+                    preset_band <= pwdata[11:8];
                 end
                 ForceTrim:       preset_trim          <= pwdata[6:0];
-                Window: begin
-                    window_bottom <= pwdata[7:0];
-                    window_top    <= pwdata[15:8];
-                end
                 BiasCycles:      bias_cycles          <= pwdata;
                 TrimSamples:     trim_samples         <= pwdata[7:0];
                 SettleCycles:    settle_cycles        <= pwdata[11:0];
@@ -184,7 +163,6 @@ module loiva_apb (
                     lock_windows <= pwdata[12:8];
                 end
                 LockBalance:     lock_balance         <= pwdata[7:0];
-                StrengthMin:     strength_min         <= min_written;
                 EndHold:         end_hold             <= pwdata[11:0];
                 default: begin
                 end
@@ -213,16 +191,11 @@ module loiva_apb (
     assign integer_part    = integ[18:11];
     assign count_low       = count[15:0];
 
-    // least strength in eighths: a write of 0 gives 1 and a write above 8 gives 8
-    assign min_written     = (pwdata[3:0] == 4'd0) ? 4'd1 : (pwdata[3:0] > 4'd8) ? 4'd8 : pwdata[3:0];
-    assign strength_floor  = 3'(strength_min - 4'd1);
-
     always_comb begin
         case (paddr)
             Control:         read_data = {3'd0, preset_en, 5'd0, track_en, skip_search, run};
-            Force:           read_data = {1'b0, preset_strength, preset_band, preset_dac};
+            Force:           read_data = {4'd0, preset_band, preset_dac};
             ForceTrim:       read_data = {9'd0, preset_trim};
-            Window:          read_data = {window_top, window_bottom};
             BiasCycles:      read_data = bias_cycles;
             TrimSamples:     read_data = {8'd0, trim_samples};
             SettleCycles:    read_data = {4'd0, settle_cycles};
@@ -235,8 +208,8 @@ module loiva_apb (
             LockWindow:      read_data = {3'd0, lock_windows, lock_samples};
             LockBalance:     read_data = {8'd0, lock_balance};
             EndHold:         read_data = {4'd0, end_hold};
-            Status:          read_data = {1'b0, fail_cause, fail, 1'b0, lol_cause, lol, 1'b0, narrow, steady,
-                                          lock, 1'b0, state};
+            Status:          read_data = {1'b0, fail_cause, fail, 1'b0, lol_cause, lol, 2'd0, steady, lock,
+                                          1'b0, state};
             Band:            read_data = {12'd0, band};
             IntegInteger:    read_data = {8'd0, integer_part};
             IntegFraction:   read_data = {5'd0, fraction_held};
@@ -244,8 +217,6 @@ module loiva_apb (
             CountLow:        read_data = count_low;
             CountHigh:       read_data = {14'd0, count_high_held};
             SearchError:     read_data = error_saturated;
-            Strength:        read_data = {13'd0, strength};
-            StrengthMin:     read_data = {12'd0, strength_min};
             default:         read_data = '0;
         endcase
     end

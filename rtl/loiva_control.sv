@@ -25,7 +25,6 @@ module loiva_control (
     output logic        inj_en,
     output logic        samp_en,
     output logic        tspc_en,
-    output logic [3:0]  inj_s,       // injector enables of 1, 1, 2 and 4 eighths: {k - 1, inj_en}
     output logic        lock,
     output logic        lol,
 
@@ -33,8 +32,7 @@ module loiva_control (
     output logic [2:0]  state,
     output logic        steady,
     output logic        fail,
-    output logic        lol_cause,
-    output logic        narrow
+    output logic        lol_cause
 );
 
     logic        run;
@@ -45,11 +43,6 @@ module loiva_control (
     logic [7:0]  preset_dac;
     logic [6:0]  preset_trim;
     logic [4:0]  preset_en;
-    logic [2:0]  preset_strength;
-    logic [2:0]  strength;
-    logic [7:0]  window_top;
-    logic [7:0]  window_bottom;
-    logic [2:0]  strength_floor;
     logic [15:0] bias_cycles;
     logic [7:0]  trim_samples;
     logic [11:0] settle_cycles;
@@ -87,7 +80,6 @@ module loiva_control (
         .preset_dac     (preset_dac),
         .preset_trim    (preset_trim),
         .preset_en      (preset_en),
-        .preset_strength (preset_strength),
         .bias_cycles    (bias_cycles),
         .trim_samples   (trim_samples),
         .settle_cycles  (settle_cycles),
@@ -101,9 +93,6 @@ module loiva_control (
         .lock_windows   (lock_windows),
         .lock_balance   (lock_balance),
         .end_hold       (end_hold),
-        .window_top     (window_top),
-        .window_bottom  (window_bottom),
-        .strength_floor (strength_floor),
         .state          (state),
         .lock           (lock),
         .steady         (steady),
@@ -115,9 +104,7 @@ module loiva_control (
         .integ          (integ),
         .trim           (trim),
         .count          (count),
-        .search_error   (search_error),
-        .strength       (strength),
-        .narrow         (narrow)
+        .search_error   (search_error)
     );
 
     loiva_logic logic_core (
@@ -142,15 +129,11 @@ module loiva_control (
         .lock_windows   (lock_windows),
         .lock_balance   (lock_balance),
         .end_hold       (end_hold),
-        .window_top     (window_top),
-        .window_bottom  (window_bottom),
-        .strength_floor (strength_floor),
         .track_en       (track_en),
         .preset_band    (preset_band),
         .preset_dac     (preset_dac),
         .preset_trim    (preset_trim),
         .preset_en      (preset_en),
-        .preset_strength (preset_strength),
         .band           (band),
         .dac            (dac),
         .trim           (trim),
@@ -159,8 +142,6 @@ module loiva_control (
         .inj_en         (inj_en),
         .samp_en        (samp_en),
         .tspc_en        (tspc_en),
-        .inj_s          (inj_s),
-        .strength       (strength),
         .integ          (integ),
         .state          (state),
         .lock           (lock),
@@ -169,7 +150,6 @@ module loiva_control (
         .steady         (steady),
         .fail           (fail),
         .fail_cause     (fail_cause),
-        .narrow         (narrow),
         .count          (count),
         .search_error   (search_error)
     );

@@ -20,10 +20,6 @@
 // The shim fills the vector from its top bit and leaves bits with no node at
 // zero, so an instance with the 29 nodes of the wrapper before half runs with
 // half low.
-//
-// The injector's strength enables stay a preset of the deck, tied there beside
-// the injector, since the output vector is full: the wrapper holds the forced
-// strength at eight eighths and leaves inj_s inside.
 
 module loiva_cosim (
     input  logic [29:0] inputs,
@@ -48,9 +44,6 @@ module loiva_cosim (
     logic [18:0] raised;
     logic [7:0]  half_code;
     logic [1:0]  primed;
-    logic [3:0]  inj_s;
-    logic [2:0]  strength;
-    logic        narrow;
 
     assign clk  = inputs[29];
     assign rstn = inputs[28];
@@ -79,15 +72,11 @@ module loiva_cosim (
         .lock_windows   (5'd0),
         .lock_balance   (8'd0),
         .end_hold       (12'd0),
-        .window_top     (8'd0),
-        .window_bottom  (8'd0),
-        .strength_floor (3'd7),
         .track_en       (inputs[25]),
         .preset_band    (inputs[24:21]),
         .preset_dac     (inputs[20:13]),
         .preset_trim    (inputs[12:6]),
         .preset_en      (inputs[5:1]),
-        .preset_strength (3'd7),
         .band           (outputs[31:28]),
         .dac            (logic_dac),
         .trim           (outputs[19:13]),
@@ -96,8 +85,6 @@ module loiva_cosim (
         .inj_en         (outputs[10]),
         .osc_en         (outputs[9]),
         .bias_en        (outputs[8]),
-        .inj_s          (inj_s),
-        .strength       (strength),
         .integ          (integ),
         .state          (state),
         .lock           (lock),
@@ -106,7 +93,6 @@ module loiva_cosim (
         .steady         (steady),
         .fail           (fail),
         .fail_cause     (fail_cause),
-        .narrow         (narrow),
         .count          (count),
         .search_error   (search_error)
     );
@@ -137,7 +123,6 @@ module loiva_cosim (
 
     // outputs without a d_cosim bit
     logic unused;
-    assign unused = ^{integ[18:8], state, lock, lol, lol_cause, steady, fail, fail_cause, count, search_error,
-                      inj_s, strength, narrow};
+    assign unused = ^{integ[18:8], state, lock, lol, lol_cause, steady, fail, fail_cause, count, search_error};
 
 endmodule

@@ -1,15 +1,13 @@
 // Loiva bring-up for d_cosim
 
-// The vectors are those of loiva_cosim_sequence, strength's three nodes first, so a model deck
-// takes either library. The APB
+// The vectors are those of loiva_cosim_sequence, so a model deck takes either library. The APB
 // master makes the transfers that the C routine (firmware/bringup.c) asks for through
 // bringup_bus, one at a time: setup, access, then an idle edge that returns the response and
 // takes the next request. lol_clear is not used, since the routine clears lol by reading STATUS.
 
 module loiva_cosim_bringup (
     input  logic [5:0]  inputs,
-    output logic [31:0] outputs,
-    output logic [2:0]  strength
+    output logic [31:0] outputs
 );
 
     // request {valid, write, 8'b0, address[5:0], data[15:0]}; response {valid, pslverr, prdata}
@@ -32,10 +30,6 @@ module loiva_cosim_bringup (
     logic [1:0]  phase;
     logic [31:0] cycle;
     logic [31:0] response;
-    logic [3:0]  inj_s;
-    logic        fail;
-    logic        steady;
-    logic        lol_cause;
 
     assign clk  = inputs[5];
     assign rstn = inputs[4];
@@ -107,21 +101,15 @@ module loiva_cosim_bringup (
         .inj_en    (outputs[10]),
         .osc_en    (outputs[9]),
         .bias_en   (outputs[8]),
-        .inj_s     (inj_s),
         .lock      (outputs[7]),
         .lol       (outputs[6]),
-        .fail      (fail),
+        .fail      (outputs[5]),
         .state     (outputs[4:2]),
-        .steady    (steady),
-        .lol_cause (lol_cause),
-        .narrow    (outputs[5])
+        .steady    (outputs[1]),
+        .lol_cause (outputs[0])
     );
 
-    // k - 1 from the injector enables above inj_s0, as in loiva_cosim_sequence
-    assign strength     = inj_s[3:1];
-    assign outputs[1:0] = 2'b00;
-
     logic unused;
-    assign unused = ^{inputs[0], inj_s[0], fail, steady, lol_cause};
+    assign unused = inputs[0];
 
 endmodule

@@ -24,9 +24,6 @@ module loiva_logic (
     input  logic [4:0]  lock_windows,
     input  logic [7:0]  lock_balance,
     input  logic [11:0] end_hold,
-    input  logic [7:0]  window_top,    // strength window on the lock range, DAC codes
-    input  logic [7:0]  window_bottom,
-    input  logic [2:0]  strength_floor, // least k - 1 that the strength trim leaves
 
     // forced codes, used while run is low, and the start of a skipped search
     input  logic        track_en,
@@ -34,7 +31,6 @@ module loiva_logic (
     input  logic [7:0]  preset_dac,
     input  logic [6:0]  preset_trim,
     input  logic [4:0]  preset_en,   // {tspc, samp, inj, osc, bias}
-    input  logic [2:0]  preset_strength, // injection strength k - 1, in eighths
 
     output logic [3:0]  band,
     output logic [7:0]  dac,
@@ -44,8 +40,6 @@ module loiva_logic (
     output logic        inj_en,
     output logic        samp_en,
     output logic        tspc_en,
-    output logic [3:0]  inj_s,       // injector enables of 1, 1, 2 and 4 eighths: {k - 1, inj_en}
-    output logic [2:0]  strength,    // injection strength k - 1, in eighths
     output logic [18:0] integ,
     output logic [2:0]  state,
     output logic        lock,
@@ -54,7 +48,6 @@ module loiva_logic (
     output logic        steady,
     output logic        fail,
     output logic [2:0]  fail_cause,
-    output logic        narrow,      // lock range below the window at full strength
     output logic [17:0] count,       // last window's div62 edges
     output logic [17:0] search_error
 );
@@ -85,7 +78,6 @@ module loiva_logic (
     logic [7:0]  sequence_code;
     logic        sequence_half;
     logic [4:0]  sequence_enables;
-    logic [2:0]  sequence_strength;
     logic [1:0]  primed;
 
     // sampler decisions
@@ -119,9 +111,6 @@ module loiva_logic (
         .inject_cycles  (inject_cycles),
         .step_cycles    (step_cycles),
         .centre_limit   (centre_limit),
-        .window_top     (window_top),
-        .window_bottom  (window_bottom),
-        .strength_floor (strength_floor),
         .count_start    (count_start),
         .count_done     (count_done),
         .count_value    (count_value),
@@ -142,8 +131,6 @@ module loiva_logic (
         .lol            (lol),
         .lol_cause      (lol_cause),
         .fail_cause     (fail_cause),
-        .strength       (sequence_strength),
-        .narrow         (narrow),
         .search_error   (search_error)
     );
 
@@ -224,8 +211,6 @@ module loiva_logic (
     assign band = run ? sequence_band : preset_band;
     assign trim = run ? search_trim : preset_trim;
     assign {tspc_en, samp_en, inj_en, osc_en, bias_en} = run ? sequence_enables : preset_en;
-    assign strength = run ? sequence_strength : preset_strength;
-    assign inj_s    = {strength, inj_en};
 
     assign count = count_value;
 

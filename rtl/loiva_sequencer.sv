@@ -20,11 +20,6 @@ module loiva_sequencer (
     input  logic [11:0] step_cycles,
     input  logic [19:0] centre_limit,
 
-    // strength window on the lock range, in DAC codes from the lower to the upper edge
-    input  logic [7:0]  window_top,
-    input  logic [7:0]  window_bottom,
-    input  logic [2:0]  strength_floor, // least k - 1 that the trim leaves
-
     // divider edge counter
     output logic        count_start,
     input  logic        count_done,
@@ -51,8 +46,6 @@ module loiva_sequencer (
     output logic        lol,
     output logic        lol_cause,   // 1: DAC end, 0: slip
     output logic [2:0]  fail_cause,  // 1: band, 2: centre limit, 3: DAC end in CENTRE, 4: trim end
-    output logic [2:0]  strength,    // injection strength k - 1, in eighths of the full injector
-    output logic        narrow,      // lock range below the window at full strength
     output logic [17:0] search_error // least |count - window| of the last band search
 );
 
@@ -73,7 +66,6 @@ module loiva_sequencer (
     // centre phases
     localparam logic [2:0] CentreSettle = 3'd0;
     localparam logic [2:0] CentreSweep  = 3'd1;
-    localparam logic [2:0] CentrePredict = 3'd2;
     localparam logic [2:0] CentreMiddle = 3'd4;
     localparam logic [2:0] CentreTrim   = 3'd5;
 
@@ -113,17 +105,6 @@ module loiva_sequencer (
     logic [7:0]         code_next;
     logic               better;
     logic [17:0]        least_error;
-    logic [7:0]         lock_range;
-    logic               too_wide;
-    logic               predicted;     // the strength was predicted from the range at full strength
-    logic [7:0]         range_full;    // R8, the range at full strength
-    logic [2:0]         trial;         // k - 1 under trial in the prediction
-    logic [10:0]        product;       // k x R8 for the trial k
-    logic [10:0]        limit;         // 8 x window_top
-    logic               fits;
-    logic signed [11:0] shift_product; // k x (midpoint - start code) for the trial k
-    logic signed [8:0]  shift;         // midpoint - start code
-    logic [7:0]         restart_code;  // start code + k / 8 of the way to the midpoint
 
     // count against the window, which is the count at exactly 24 x fref
     assign difference  = $signed({1'b0, count_value}) - $signed({3'b0, count_window});
@@ -138,21 +119,6 @@ module loiva_sequencer (
     assign code_next   = centre_down ? code - 8'd1 : code + 8'd1;
     assign better      = magnitude < best_error;
     assign least_error = better ? magnitude : best_error;
-
-    // Lock range from the lower edge, the code now, to the upper edge. After the prediction, a range
-    // above the window takes one eighth off while k is above the floor.
-    assign lock_range = upper_code - code;
-    assign too_wide   = lock_range > window_top && strength > strength_floor;
-
-    // prediction: the largest k in 1 to 8 with k x R8 <= 8 x window_top, from k = 8 down, one a cycle,
-    // and no lower than the floor
-    assign limit = {window_top, 3'b000};
-    assign fits  = product <= limit || trial <= strength_floor;
-
-    // The range at k shrinks toward the free-running zero, near the start code, so on a lopsided range the
-    // midpoint at k = 8 can lie outside it; the predicted k is measured from k / 8 of the way there.
-    assign shift        = $signed({1'b0, middle_code}) - $signed({1'b0, start_code});
-    assign restart_code = 8'($signed({1'b0, start_code}) + 9'(shift_product >>> 3));
 
     assign fail         = state == Fail;
     assign search_error = best_error;
@@ -194,13 +160,6 @@ module loiva_sequencer (
             lol            <= 1'b0;
             lol_cause      <= 1'b0;
             fail_cause     <= '0;
-            strength       <= 3'd7;
-            narrow         <= 1'b0;
-            predicted      <= 1'b0;
-            range_full     <= '0;
-            trial          <= 3'd7;
-            product        <= '0;
-            shift_product  <= '0;
         end else begin
             count_start <= 1'b0;
             trim_start  <= 1'b0;
@@ -210,8 +169,6 @@ module loiva_sequencer (
                 state      <= Idle;
                 enables    <= '0;
                 fail_cause <= '0;
-                strength   <= 3'd7;
-                narrow     <= 1'b0;
             end else begin
                 case (state)
 
@@ -356,8 +313,6 @@ module loiva_sequencer (
                             centre_count   <= '0;
                             start_code     <= code;
                             quad_reference <= quad;
-                            narrow         <= 1'b0;
-                            predicted      <= 1'b0;
                             timer          <= {4'd0, step_cycles};
                         end else begin
                             timer <= timer - 16'd1;
@@ -385,25 +340,10 @@ module loiva_sequencer (
                                     end
                                 end
 
-                                // up to the upper edge, back to the start code, down to the lower edge; with a
-                                // new strength, both edges again from the midpoint
+                                // up to the upper edge, back to the start code, down to the lower edge
                                 CentreSweep: begin
                                     if (quad != quad_reference) begin
-                                        if (centre_down && !predicted) begin
-                                            centre_phase <= CentrePredict;
-                                            predicted    <= 1'b1;
-                                            range_full   <= lock_range;
-                                            trial        <= 3'd7;
-                                            product      <= {lock_range, 3'b000};
-                                            shift_product <= 12'(shift) <<< 3;
-                                        end else if (centre_down && too_wide) begin
-                                            strength     <= strength - 3'd1;
-                                            centre_phase <= CentreSettle;
-                                            centre_down  <= 1'b0;
-                                            start_code   <= middle_code;
-                                            code         <= middle_code;
-                                            timer        <= {4'd0, step_cycles};
-                                        end else if (centre_down) begin
+                                        if (centre_down) begin
                                             centre_phase <= CentreMiddle;
                                             code         <= middle_code;
                                             middle_half  <= middle_sum[0];
@@ -425,28 +365,6 @@ module loiva_sequencer (
                                         end
                                     end else begin
                                         timer <= timer - 16'd1;
-                                    end
-                                end
-
-                                // k from R8, then the midpoint at k = 8 or both edges again at the new k from
-                                // k / 8 of the way from the start code to the midpoint
-                                CentrePredict: begin
-                                    if (fits && trial == 3'd7) begin
-                                        centre_phase <= CentreMiddle;
-                                        code         <= middle_code;
-                                        middle_half  <= middle_sum[0];
-                                        narrow       <= lock_range < window_bottom;
-                                    end else if (fits) begin
-                                        strength     <= trial;
-                                        centre_phase <= CentreSettle;
-                                        centre_down  <= 1'b0;
-                                        start_code   <= restart_code;
-                                        code         <= restart_code;
-                                        timer        <= {4'd0, step_cycles};
-                                    end else begin
-                                        trial         <= trial - 3'd1;
-                                        product       <= product - {3'b000, range_full};
-                                        shift_product <= shift_product - 12'(shift);
                                     end
                                 end
 
@@ -477,7 +395,6 @@ module loiva_sequencer (
                     Track: begin
                         if (slip || end_held) begin
                             state         <= Band;
-                            strength      <= 3'd7;
                             lol           <= 1'b1;
                             lol_cause     <= end_held;
                             enables       <= 5'b11011;

@@ -18,10 +18,10 @@ def parameters(detune_hz, strength=0.2):
                             samplers=model.Samplers(), adler=fit.fit_model(pulse_map))
 
 
-def settle(tmp_path, detune_hz, start_phase, strength=0.2, k=8, stop=60e-9):
-    print(f"running the model at {detune_hz / 1e6:g} MHz from {start_phase:g} rad at strength {k}/8")
-    stimulus = model.Stimulus(stop=stop, logic=model.Preset(band=8, dac=128, strength=k), max_step=0.05e-9,
-                              sample=0.1e-9, start_phase=start_phase)
+def settle(tmp_path, detune_hz, start_phase, strength=0.2):
+    print(f"running the model at {detune_hz / 1e6:g} MHz from {start_phase:g} rad")
+    stimulus = model.Stimulus(stop=60e-9, logic=model.Preset(band=8, dac=128), max_step=0.05e-9, sample=0.1e-9,
+                              start_phase=start_phase)
     return model.run(parameters(detune_hz, strength), stimulus, tmp_path, "settle")
 
 
@@ -66,74 +66,6 @@ def test_slow_tank_locks_behind_the_pulse(tmp_path):
     pulse_map = parameters(0.0).adler.pulse_map
     result = settle(tmp_path, -0.5 * pulse_map.range_down() / (2 * np.pi), 0.0)
     assert result.at("v(phase)", 59e-9) == pytest.approx(-0.5 * np.arcsin(0.5), abs=2e-3)
-
-
-# injection strength in eighths
-def test_strength_scales_the_lock_range():
-    full = parameters(0.0).lock_range()
-    # 0.2 rad a 4 ns pulse: 0.2 / (2 pi 4 ns) = 7.958 MHz each way at full strength
-    assert full[0] == pytest.approx(7.958e6, rel=1e-3)
-    for k, share in ((8, 1.0), (4, 0.5), (2, 0.25), (1, 0.125)):
-        assert parameters(0.0).lock_range(k) == pytest.approx((share * full[0], share * full[1]), rel=1e-12)
-
-
-def test_strength_locks_at_its_share_of_the_range(tmp_path):
-    full = parameters(0.0).lock_range()
-    # Half its own range locks 0.5 asin(0.5) ahead of the pulse: k = 4 at a quarter of the full range and
-    # k = 2 at an eighth of it. At k = 2 the error falls by about 0.91 a pulse, so the run is 100 pulses.
-    for k, share in ((4, 0.25), (2, 0.125)):
-        result = settle(tmp_path, share * full[0], 0.0, k=k, stop=400e-9)
-        assert result.at("v(phase)", 399e-9) == pytest.approx(0.5 * np.arcsin(0.5), abs=2e-3)
-    # 0.3 of the full range is 1.2 times the range of k = 2, so the phase slips by a half cycle every
-    # 1 / (2 sqrt(0.3^2 - 0.25^2) 7.958 MHz) = 379 ns; k = 4 holds it at 0.5 asin(0.6).
-    for k in (2, 4):
-        result = settle(tmp_path, 0.3 * full[0], 0.0, k=k, stop=600e-9)
-        phase = result.at("v(phase)", 599e-9)
-        if k == 2:
-            assert phase > np.pi
-        else:
-            assert phase == pytest.approx(0.5 * np.arcsin(0.6), abs=2e-3)
-
-
-def test_strength_out_of_range_fails(tmp_path):
-    library = tmp_path / "loiva_cosim.so"
-    library.write_text("")
-    for k in (0, 9, -1, 2.0, True, None):
-        with pytest.raises(ValueError):
-            model.strength(k)
-        with pytest.raises(ValueError):
-            parameters(0.0).lock_range(k)
-        stimulus = model.Stimulus(stop=1e-9, logic=model.Preset(band=8, dac=128, strength=k, library=library))
-        with pytest.raises(ValueError):
-            model.deck_text(parameters(0.0), stimulus, "bad", model.SAVES)
-
-
-def test_preset_deck_sets_the_strength(tmp_path):
-    library = tmp_path / "loiva_cosim.so"
-    library.write_text("")
-    for k in (8, 3):
-        stimulus = model.Stimulus(stop=1e-9, logic=model.Preset(band=8, dac=128, strength=k, library=library))
-        text = model.deck_text(parameters(0.0), stimulus, "preset", model.SAVES)
-        assert f"veighths eighths 0 {k}\n" in text
-        assert "bstrength strength 0 v = v(eighths)/8" in text
-    assert model.Preset(band=8, dac=128).strength == 8
-
-
-def test_sequence_deck_takes_the_strength_from_the_logic(tmp_path):
-    library = tmp_path / "loiva_cosim_sequence.so"
-    library.write_text("")
-    stimulus = model.Stimulus(stop=1e-6, logic=model.Sequence(library=library))
-    text = model.deck_text(parameters(0.0), stimulus, "sequence", model.SAVES + model.SEQUENCE_SAVES)
-    instance = " ".join(line.lstrip("+ ") for line in model.logic_lines(stimulus.logic)[:-1])
-    outputs = instance.split("[")[2].split("]")[0].split()
-    # the wrapper's 3-bit strength comes first in the shim's order, then its 32-bit vector
-    assert len(outputs) == 35
-    assert outputs[:3] == ["d_k2", "d_k1", "d_k0"]
-    assert outputs[3] == "d_band3"
-    assert outputs[-3:] == ["d_state0", "d_spare1", "d_spare0"]
-    assert outputs[29] == "d_narrow"
-    assert "beighths eighths 0 v = 1 + 4*v(k2) + 2*v(k1) + v(k0)" in text
-    assert "bstrength strength 0 v = v(eighths)/8" in text
 
 
 # in-lock trim

@@ -22,7 +22,6 @@ UNIT_BENCHES = {
     "tb_loiva_lock_detect": ["loiva_lock_detect.sv"],
     "tb_loiva_cosim": ["loiva_cosim.sv", *SOURCES],
     "tb_loiva_apb": ["loiva_apb.sv"],
-    "tb_loiva_strength": SOURCES,
 }
 
 
@@ -70,7 +69,7 @@ def test_bench_passes(bench, tmp_path):
 
 
 def test_start_up_on_behavioural_loop(tmp_path):
-    # About two minutes: nine start-ups on a discrete-time loop in SystemVerilog.
+    # About two minutes: eight start-ups on a discrete-time loop in SystemVerilog.
     code, output = run_bench("tb_loiva_sequence", RTL, tmp_path, SOURCES, ["model_oscillator.sv"])
     assert code == 0, output
     assert "PASS tb_loiva_sequence" in output
@@ -129,39 +128,6 @@ def test_quarter_for_half_fails(tmp_path):
     assert "PASS" not in output
 
 
-@pytest.mark.parametrize("old, new", [
-    # no prediction: one eighth at a time from full strength
-    ("if (centre_down && !predicted) begin", "if (1'b0) begin"),
-    # > for >= in the prediction, and in the step after it
-    ("assign fits  = product <= limit || trial <= strength_floor;",
-     "assign fits  = product < limit || trial <= strength_floor;"),
-    ("assign too_wide   = lock_range > window_top && strength > strength_floor;",
-     "assign too_wide   = lock_range >= window_top && strength > strength_floor;"),
-    # k below 1, in the prediction and in the step
-    ("assign fits  = product <= limit || trial <= strength_floor;", "assign fits  = product <= limit;"),
-    ("assign too_wide   = lock_range > window_top && strength > strength_floor;",
-     "assign too_wide   = lock_range > window_top;"),
-    # the floor ignored, in the prediction and in the step
-    ("assign fits  = product <= limit || trial <= strength_floor;",
-     "assign fits  = product <= limit || trial == 3'd0;"),
-    ("assign too_wide   = lock_range > window_top && strength > strength_floor;",
-     "assign too_wide   = lock_range > window_top && strength != 3'd0;"),
-    # the flag at the bottom itself, and full strength kept after a loss of lock
-    ("narrow       <= lock_range < window_bottom;", "narrow       <= lock_range <= window_bottom;"),
-    ("                            strength      <= 3'd7;\n", ""),
-    # the predicted k measured again from the midpoint at k = 8, outside a lopsided range
-    ("assign restart_code = 8'($signed({1'b0, start_code}) + 9'(shift_product >>> 3));",
-     "assign restart_code = middle_code;"),
-    # R8 taken as four times the range in place of eight
-    ("product      <= {lock_range, 3'b000};", "product      <= {1'b0, lock_range, 2'b00};"),
-])
-def test_strength_slip_fails(tmp_path, old, new):
-    folder = mutant(tmp_path, "loiva_sequencer.sv", old, new)
-    code, output = run_bench("tb_loiva_strength", folder, tmp_path, SOURCES)
-    assert code != 0
-    assert "PASS" not in output
-
-
 def test_yosys_synthesis():
     script = ("read_slang --top loiva_logic " + " ".join(f"rtl/{name}" for name in SOURCES)
               + "; synth -top loiva_logic; stat")
@@ -173,11 +139,9 @@ def test_yosys_synthesis():
     latches = re.findall(r"^\s+(\d+)\s+\$_DLATCH\w*", stat, re.M)
     print(f"  yosys: {flops} flip-flops")
     assert not latches, "latches inferred"
-    # sequencer 194 (3 of them the fail cause, 3 the strength k - 1, 1 the narrow-range flag, 34 the strength
-    # prediction: R8, the trial k, its product, the restart point's product and the predicted flag, and 1 a
-    # CENTRE phase bit that its phase code uses), edge counter 145, trim search 47, detectors 44, integrator 19,
-    # sigma-delta 19, decisions 2, load delay 2
-    assert flops == 472
+    # sequencer 155 (3 of them the fail cause), edge counter 145, trim search 47, detectors 44,
+    # integrator 19, sigma-delta 19, decisions 2, load delay 2
+    assert flops == 433
 
 
 def test_cosim_wrapper_lint():
@@ -280,8 +244,6 @@ def test_reset_test_sees_an_unreset_holding_register(tmp_path):
     ("ForceTrim:       preset_trim          <= pwdata[6:0];", "ForceTrim:       preset_trim          <= pwdata[7:1];"),
     ("if (paddr == IntegInteger) fraction_held <= integ[10:0];", "fraction_held <= integ[10:0];"),
     ("assign prdata = read ? read_data : '0;", "assign prdata = read_data;"),
-    # STRENGTH_MIN written unclamped
-    ("StrengthMin:     strength_min         <= min_written;", "StrengthMin:     strength_min         <= pwdata[3:0];"),
 ])
 def test_register_slip_fails(tmp_path, old, new):
     folder = mutant(tmp_path, "loiva_apb.sv", old, new)
@@ -301,6 +263,5 @@ def test_control_synthesis():
     latches = re.findall(r"^\s+(\d+)\s+\$_DLATCH\w*", stat, re.M)
     print(f"  yosys: {flops} flip-flops")
     assert not latches, "latches inferred"
-    # logic 472, control and lengths 195 (16 of them the strength window, 3 the forced strength and 4 the
-    # strength floor), held fraction and count 13
-    assert flops == 680
+    # logic 433, control and lengths 172, held fraction and count 13
+    assert flops == 618

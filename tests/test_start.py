@@ -48,31 +48,12 @@ def test_detune_at_half_a_code(say):
 
 def test_centre_code(say):
     parameters = linear()
-    parameters.lock_range = lambda k=8: (10e6 * k / 8, 6e6 * k / 8)
+    parameters.lock_range = lambda: (10e6, 6e6)
     # the middle of +10 / -6 MHz is +2 MHz, ten codes above band 8's zero
     assert start.centre_code(parameters, 27.0) == (8, 138)
-    # at 4 eighths the range is +5 / -3 MHz, whose middle lies five codes above it
-    assert start.centre_code(parameters, 27.0, strength=4) == (8, 133)
-    parameters.lock_range = lambda k=8: (6e6 * k / 8, 10e6 * k / 8)
+    parameters.lock_range = lambda: (6e6, 10e6)
     assert start.centre_code(parameters, 27.0) == (8, 118)
-    assert start.centre_code(parameters, 27.0, strength=4) == (8, 123)
-    say("the code at the middle of a lopsided range, either way round, at full strength and at half of it")
-
-
-def test_lock_point_follows_strength(say):
-    parameters = linear()
-    # a made-up map whose pull is 1e8 rad/s a radian: the lock point is the detuning over the pull
-    parameters.adler = SimpleNamespace(pulse_map=SimpleNamespace(lock_point=lambda omega: omega / 1e8))
-    # band 8, code 138 lies 2 MHz above the zero
-    full = start.lock_point(parameters, 8, 138, 27.0)
-    assert full == pytest.approx(2 * np.pi * 2e6 / 1e8, rel=1e-9)
-    assert start.lock_point(parameters, 8, 138, 27.0, strength=4) == pytest.approx(2 * full, rel=1e-9)
-    assert start.lock_point(parameters, 8, 138, 27.0, strength=2) == pytest.approx(4 * full, rel=1e-9)
-    assert start.lock_point(parameters, 8, 118, 27.0, strength=2) == pytest.approx(-4 * full, rel=1e-9)
-    for wrong in (0, 9, 2.0):
-        with pytest.raises(ValueError, match="eighths"):
-            start.lock_point(parameters, 8, 138, 27.0, strength=wrong)
-    say("the lock point at a quarter and half of the strength lies four and two times as far out, either side")
+    say("the code at the middle of a lopsided range, either way round")
 
 
 def test_recentred_code(say):

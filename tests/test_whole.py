@@ -49,20 +49,7 @@ def test_logic_levels(say):
     assert levels["inj_en"] == high and levels["tspc_en"] == low
     lines = whole.logic_levels(Start(5, 130, 0, 0.0, "given"), {**whole.ENABLES, "inj_en": 0})
     assert "vlogic_inj_en inj_en 0 {0}" in lines
-    assert [levels[f"inj_s{bit}"] for bit in range(4)] == [high] * 4
-    # 6 eighths: slice 0 and {s3, s2, s1} = 5 = 101
-    lines = whole.logic_levels(Start(5, 130, 0, 0.0, "given"), strength=6)
-    assert [line for line in lines if "inj_s" in line] == ["vlogic_inj_s0 inj_s0 0 {vdd}", "vlogic_inj_s1 inj_s1 0 {vdd}",
-                                                           "vlogic_inj_s2 inj_s2 0 {0}", "vlogic_inj_s3 inj_s3 0 {vdd}"]
-    # 3 eighths: {s3, s2, s1} = 2 = 010
-    lines = whole.logic_levels(Start(5, 130, 0, 0.0, "given"), strength=3)
-    assert [line for line in lines if "inj_s" in line] == ["vlogic_inj_s0 inj_s0 0 {vdd}", "vlogic_inj_s1 inj_s1 0 {0}",
-                                                           "vlogic_inj_s2 inj_s2 0 {vdd}", "vlogic_inj_s3 inj_s3 0 {0}"]
-    for strength in (9, -1, 2.0, True):
-        with pytest.raises(ValueError):
-            whole.logic_levels(Start(5, 130, 0, 0.0, "given"), strength=strength)
-    say("band 5, code 130 and trim -3 on their lines, the injector's enable low for the probe, the full injector "
-        "unless a run names fewer eighths")
+    say("band 5, code 130 and trim -3 on their lines, the injector's enable low for the probe")
 
 
 def test_start_refused(say):
@@ -157,9 +144,7 @@ def test_logic_keeps_presets_on_the_bench(tmp_path, say):
     assert "logic_dac" not in text and " dac0" in text
     sources = lines[lines.index("* presets that the logic passes through") + 1:]
     assert all(not line.split()[1].startswith("dac") for line in sources)
-    # band, trim, enables and the injector's four slice enables, which the deck presets
-    assert len(sources) == 4 + 7 + 5 + 4
-    assert "logic_inj_s0" not in text.split() and "vlogic_inj_s3 inj_s3 0 {vdd}" in sources
+    assert len(sources) == 4 + 7 + 5
     # half the code: the preset wrapper's last input is high
     inputs = text.split("alogic_in")[1].split("]")[0]
     assert inputs.split()[-1] == "vdd"
@@ -174,10 +159,7 @@ def test_decks_find_the_top_level(tmp_path, say):
     cells.write_text("\n".join(path.read_text() for path in sorted(CIRCUITS.glob("loiva_*.sp"))
                                if path.name != "loiva_top.sp"))
     decks = whole.Decks(SimpleNamespace(netlist=cells))
-    assert decks.pulse == "xtop.pulse0"
-    assert decks.strength == 8 and whole.Decks(SimpleNamespace(netlist=cells), strength=3).strength == 3
-    with pytest.raises(ValueError):
-        whole.Decks(SimpleNamespace(netlist=cells), strength=0)
+    assert decks.pulse == "xtop.pulse"
     assert decks.centre == "xsamp"
     assert decks.centre_clock == "xtop.dclk"
     assert decks.hold == ["xtop.xsamp.hold_p", "xtop.xsamp.hold_n"]

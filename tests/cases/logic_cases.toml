@@ -35,96 +35,38 @@ start = "search"
 stop_us = 500.0
 settled_us = 16.0            # lock held over this much of the run's end, where the centring is read
 
-# band-search residuals at both ends of the lock range, with the wrapper's window of 20 to 28 codes and
-# floor of 5 eighths
-# At 0.73 MHz a code 9 MHz each way spans 24.7 codes, inside the window, and 12 MHz spans 32.9, whose
-# edges the sweep finds 34 codes apart (as in tb_loiva_sequence's loop), so the trim predicts 6 eighths
-# (6 x 34 <= 8 x 28 < 7 x 34), which leave about 25 codes.
+# band-search residuals at both ends of the lock range
 [[case]]
-name = "residual_fl9_plus1"
+name = "residual_fl6_plus1"
 expect = "lock"
 start = "preset"
-lock_range_mhz = 9.0
+lock_range_mhz = 6.0
 residual_mhz = 1.0
-eighths = 8
-narrow = false
-stop_us = 170.0
+stop_us = 140.0
 
 [[case]]
-name = "residual_fl9_minus2"
+name = "residual_fl6_minus2"
 expect = "lock"
 start = "preset"
-lock_range_mhz = 9.0
+lock_range_mhz = 6.0
 residual_mhz = -2.0
-eighths = 8
-narrow = false
-stop_us = 170.0
+stop_us = 140.0
 
 [[case]]
-name = "residual_fl12_plus2"
+name = "residual_fl14_plus2"
 expect = "lock"
 start = "preset"
-lock_range_mhz = 12.0
+lock_range_mhz = 14.0
 residual_mhz = 2.0
-eighths = 6
-narrow = false
-stop_us = 320.0
-
-[[case]]
-name = "residual_fl12_minus1"
-expect = "lock"
-start = "preset"
-lock_range_mhz = 12.0
-residual_mhz = -1.0
-eighths = 6
-narrow = false
-stop_us = 320.0
-
-# The strength trim, with lock_range_mhz the range each way at full strength: 11 MHz spans 30.1 codes,
-# above the window, whose edges the sweep finds 31 codes apart, and the trim predicts 7 eighths
-# (7 x 31 <= 8 x 28 < 8 x 31, the same from 29 to 32 codes), which leave 26.3; 8 MHz spans 21.9,
-# inside; 5 MHz spans 13.7, below it at full strength, which is kept and flagged while the loop still
-# locks; 24 MHz spans 65.8, whose edges the sweep finds 67 codes apart, for which the rule gives 3
-# eighths (3 x 67 <= 8 x 28), held at the floor of 5, whose 42 codes stay above the top.
-[[case]]
-name = "strength_above_window"
-expect = "lock"
-start = "preset"
-lock_range_mhz = 11.0
-residual_mhz = 1.0
-eighths = 7
-narrow = false
-stop_us = 300.0
-
-[[case]]
-name = "strength_inside_window"
-expect = "lock"
-start = "preset"
-lock_range_mhz = 8.0
-residual_mhz = 1.0
-eighths = 8
-narrow = false
 stop_us = 190.0
 
 [[case]]
-name = "strength_below_window"
+name = "residual_fl14_minus1"
 expect = "lock"
 start = "preset"
-lock_range_mhz = 5.0
-residual_mhz = 1.0
-eighths = 8
-narrow = true
-stop_us = 130.0
-
-[[case]]
-name = "strength_floor"
-expect = "lock"
-start = "preset"
-lock_range_mhz = 24.0
-residual_mhz = 1.0
-eighths = 5
-narrow = false
-stop_us = 380.0
+lock_range_mhz = 14.0
+residual_mhz = -1.0
+stop_us = 190.0
 
 # the whole chain from reset: trim, band search, CENTRE and TRACK
 [[case]]
@@ -138,12 +80,12 @@ stop_us = 520.0
 name = "other_lock_point"
 expect = "other_point"
 start = "preset"
-reference_case = "residual_fl9_plus1"
-lock_range_mhz = 9.0
+reference_case = "residual_fl6_plus1"
+lock_range_mhz = 6.0
 residual_mhz = 1.0
 phase_step_rad = 3.14159265
 phase_delay_us = 3.0
-stop_us = 200.0
+stop_us = 170.0
 
 # A detuning step of 1.5 fL after lock slips at once; the band is searched again and the loop relocks.
 [[case]]

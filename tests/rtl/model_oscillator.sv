@@ -11,7 +11,6 @@ module model_oscillator (
     input  logic       inj_en,
     input  logic       samp_en,
     input  logic       tspc_en,
-    input  logic [3:0] inj_s,       // injector enables of 1, 1, 2 and 4 eighths
     output logic       clk62,
     output logic       samp,
     output logic       quad,
@@ -22,7 +21,7 @@ module model_oscillator (
 
     // case settings, written by the testbench before reset release
     real fref_hz        = 250.0e6;
-    real lock_range_hz  = 6.0e6;     // at full strength; each eighth carries an eighth of it
+    real lock_range_hz  = 6.0e6;
     real band_zero_hz   = 6.5e9;     // band 0, code 0
     real band_step_hz   = 65.0e6;
     real code_step_hz   = 0.73e6;
@@ -45,11 +44,6 @@ module model_oscillator (
 
     function automatic real tank_hz(input logic [3:0] band_code, input real code);
         return band_zero_hz - band_step_hz * band_code + code_step_hz * code;
-    endfunction
-
-    // lock range at strength k, with inj_s0 (inj_en) counted as its eighth while injecting
-    function automatic real range_hz();
-        return lock_range_hz * (1 + int'(inj_s[1]) + 2 * int'(inj_s[2]) + 4 * int'(inj_s[3])) / 8.0;
     endfunction
 
     function automatic real wrap(input real angle);
@@ -80,7 +74,7 @@ module model_oscillator (
             detuning_hz = frequency_hz - 24.0 * fref_hz;
             phase = wrap(phase + 2.0 * Pi * detuning_hz * period_ns * 1.0e-9);
             if (osc_en && inj_en) begin
-                gain = 2.0 * Pi * range_hz() * period_ns * 1.0e-9;
+                gain = 2.0 * Pi * lock_range_hz * period_ns * 1.0e-9;
                 phase = wrap(phase - gain * $sin(2.0 * phase));
             end
             pulses++;

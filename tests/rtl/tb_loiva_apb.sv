@@ -19,9 +19,6 @@ module tb_loiva_apb;
     logic [7:0]  preset_dac;
     logic [6:0]  preset_trim;
     logic [4:0]  preset_en;
-    logic [2:0]  preset_strength;
-    logic [7:0]  window_top, window_bottom;
-    logic [2:0]  strength_floor;
     logic [15:0] bias_cycles, count_window;
     logic [7:0]  trim_samples, band_tolerance, fail_tolerance, lock_samples, lock_balance;
     logic [11:0] settle_cycles, inject_cycles, step_cycles, end_hold;
@@ -40,8 +37,6 @@ module tb_loiva_apb;
     logic [6:0]  trim = 7'h7b;
     logic [17:0] count = 18'h2_17ad;
     logic [17:0] search_error = 18'd37;
-    logic [2:0]  strength = 3'd5;
-    logic        narrow = 1'b1;
 
     // sticky loss of lock as the sequencer keeps it
     logic        lol_event = 1'b0;
@@ -49,24 +44,21 @@ module tb_loiva_apb;
     int failures = 0;
     int clears = 0;
 
-    // writable registers in address order: CONTROL, FORCE, FORCE_TRIM, WINDOW, BIAS_CYCLES, TRIM_SAMPLES,
+    // writable registers in address order: CONTROL, FORCE, FORCE_TRIM, BIAS_CYCLES, TRIM_SAMPLES,
     // SETTLE_CYCLES, COUNT_WINDOW, TOLERANCE, INJECT_CYCLES, STEP_CYCLES, CENTRE_LIMIT_LOW,
     // CENTRE_LIMIT_HIGH, LOCK_WINDOW, LOCK_BALANCE, END_HOLD
-    localparam int Writable = 16;
-    logic [5:0]  writable[Writable] = '{6'h00, 6'h02, 6'h04, 6'h06, 6'h08, 6'h0a, 6'h0c, 6'h0e, 6'h10, 6'h12,
-                                       6'h14, 6'h16, 6'h18, 6'h1a, 6'h1c, 6'h1e};
-    logic [15:0] reset_value[Writable] = '{16'h0000, 16'h7080, 16'h0000, 16'h1c14, 16'd256, 16'd64, 16'd32,
-                                         16'd6144, 16'h0402, 16'd64, 16'd128, 16'h0000, 16'h0001, 16'h04ff,
-                                         16'd64, 16'd1024};
-    logic [15:0] field_mask[Writable] = '{16'h1f07, 16'h7fff, 16'h007f, 16'hffff, 16'hffff, 16'h00ff, 16'h0fff,
-                                        16'hffff, 16'hffff, 16'h0fff, 16'h0fff, 16'hffff, 16'h000f, 16'h1fff,
-                                        16'h00ff, 16'h0fff};
+    localparam int Writable = 15;
+    logic [5:0]  writable[Writable] = '{6'h00, 6'h02, 6'h04, 6'h08, 6'h0a, 6'h0c, 6'h0e, 6'h10, 6'h12, 6'h14,
+                                       6'h16, 6'h18, 6'h1a, 6'h1c, 6'h1e};
+    logic [15:0] reset_value[Writable] = '{16'h0000, 16'h0080, 16'h0000, 16'd256, 16'd64, 16'd32, 16'd6144,
+                                         16'h0402, 16'd64, 16'd128, 16'h0000, 16'h0001, 16'h1040, 16'd16,
+                                         16'd1024};
+    logic [15:0] field_mask[Writable] = '{16'h1f07, 16'h0fff, 16'h007f, 16'hffff, 16'h00ff, 16'h0fff, 16'hffff,
+                                        16'hffff, 16'h0fff, 16'h0fff, 16'hffff, 16'h000f, 16'h1fff, 16'h00ff,
+                                        16'h0fff};
 
-    localparam int ReadOnly = 9;
-    logic [5:0] read_only[ReadOnly] = '{6'h20, 6'h22, 6'h24, 6'h26, 6'h28, 6'h2a, 6'h2c, 6'h2e, 6'h30};
-
-    // STRENGTH_MIN, whose writes are held to 1 to 8 eighths
-    localparam logic [5:0] StrengthMin = 6'h32;
+    localparam int ReadOnly = 8;
+    logic [5:0] read_only[ReadOnly] = '{6'h20, 6'h22, 6'h24, 6'h26, 6'h28, 6'h2a, 6'h2c, 6'h2e};
 
     loiva_apb dut (.*);
 
@@ -133,7 +125,6 @@ module tb_loiva_apb;
     function automatic bit is_mapped(input logic [5:0] address);
         foreach (writable[index]) if (writable[index] == address) return 1'b1;
         foreach (read_only[index]) if (read_only[index] == address) return 1'b1;
-        if (address == StrengthMin) return 1'b1;
         return 1'b0;
     endfunction
 
@@ -149,14 +140,10 @@ module tb_loiva_apb;
         foreach (writable[index]) expect_read(writable[index], reset_value[index], "reset value");
         check(!run && !skip_search && !track_en && preset_en == '0, "control not cleared by reset");
         check(preset_band == 4'd0 && preset_dac == 8'd128 && preset_trim == 7'd0, "forced codes at reset");
-        check(preset_strength == 3'd7, "forced strength at reset not eight eighths");
-        check(window_top == 8'd28 && window_bottom == 8'd20, "strength window at reset");
-        expect_read(StrengthMin, 16'd5, "STRENGTH_MIN at reset");
-        check(strength_floor == 3'd4, "strength floor at reset not five eighths");
         check(bias_cycles == 16'd256 && trim_samples == 8'd64 && settle_cycles == 12'd32, "trim lengths at reset");
         check(count_window == 16'd6144 && band_tolerance == 8'd2 && fail_tolerance == 8'd4, "band lengths at reset");
         check(inject_cycles == 12'd64 && step_cycles == 12'd128 && centre_limit == 20'd65536, "centre lengths at reset");
-        check(lock_samples == 8'd255 && lock_windows == 5'd4 && lock_balance == 8'd64 && end_hold == 12'd1024,
+        check(lock_samples == 8'd64 && lock_windows == 5'd16 && lock_balance == 8'd16 && end_hold == 12'd1024,
               "lock lengths at reset");
         $display("reset values read");
 
@@ -176,12 +163,10 @@ module tb_loiva_apb;
         check(run && !skip_search && track_en && preset_en == 5'h15, "CONTROL fields");
         write_register(6'h00, 16'h0a02, 1'b0);
         check(!run && skip_search && !track_en && preset_en == 5'h0a, "CONTROL fields, other values");
-        write_register(6'h02, 16'h5c5a, 1'b0);
-        check(preset_dac == 8'h5a && preset_band == 4'hc && preset_strength == 3'd5, "FORCE fields");
+        write_register(6'h02, 16'h0c5a, 1'b0);
+        check(preset_dac == 8'h5a && preset_band == 4'hc, "FORCE fields");
         write_register(6'h04, 16'h0041, 1'b0);
         check(preset_trim == 7'h41, "FORCE_TRIM");
-        write_register(6'h06, 16'h2a13, 1'b0);
-        check(window_top == 8'h2a && window_bottom == 8'h13, "WINDOW fields");
         write_register(6'h08, 16'hbeef, 1'b0);
         check(bias_cycles == 16'hbeef, "BIAS_CYCLES");
         write_register(6'h0a, 16'h00a7, 1'b0);
@@ -207,23 +192,8 @@ module tb_loiva_apb;
         check(end_hold == 12'habc, "END_HOLD");
         $display("writable registers read back");
 
-        // STRENGTH_MIN: 1 to 8 kept, 0 held to 1 and 9 to 15 to 8, bits 15:4 reserved
-        for (int value = 0; value < 16; value++) begin
-            int kept;
-            kept = value == 0 ? 1 : (value > 8 ? 8 : value);
-            write_register(StrengthMin, 16'(value), 1'b0);
-            expect_read(StrengthMin, 16'(kept), $sformatf("STRENGTH_MIN written %0d", value));
-            check(strength_floor == 3'(kept - 1), $sformatf("strength floor %0d after %0d", strength_floor, value));
-        end
-        write_register(StrengthMin, 16'hfff6, 1'b0);
-        expect_read(StrengthMin, 16'd6, "STRENGTH_MIN with reserved bits set");
-        write_register(StrengthMin, 16'h0030, 1'b0);
-        expect_read(StrengthMin, 16'd1, "STRENGTH_MIN with only reserved bits set");
-        write_register(StrengthMin, 16'h0003, 1'b0);
-        $display("STRENGTH_MIN held to 1 to 8");
-
         // RO: status and codes
-        expect_read(6'h20, 16'h3255, "STATUS");
+        expect_read(6'h20, 16'h3215, "STATUS");
         expect_read(6'h22, 16'h0009, "BAND");
         expect_read(6'h24, 16'd173, "INTEG_INT");
         expect_read(6'h26, 16'h02a5, "INTEG_FRAC");
@@ -231,12 +201,6 @@ module tb_loiva_apb;
         expect_read(6'h2a, 16'h17ad, "COUNT_LOW");
         expect_read(6'h2c, 16'h0002, "COUNT_HIGH");
         expect_read(6'h2e, 16'd37, "SEARCH_ERROR");
-        expect_read(6'h30, 16'd5, "STRENGTH, six eighths");
-        strength = 3'd7;
-        expect_read(6'h30, 16'd7, "STRENGTH, eight eighths");
-        strength = 3'd0;
-        expect_read(6'h30, 16'd0, "STRENGTH, one eighth");
-        narrow     = 1'b0;
         fail       = 1'b1;
         fail_cause = 3'd1;
         state      = 3'd7;
@@ -311,20 +275,17 @@ module tb_loiva_apb;
                 write_register(6'(address), 16'hffff, 1'b1);
             end
         end
-        check(mapped == Writable + ReadOnly + 1, $sformatf("%0d addresses mapped", mapped));
+        check(mapped == Writable + ReadOnly, $sformatf("%0d addresses mapped", mapped));
         expect_read(6'h00, 16'h0a02, "CONTROL after unmapped writes");
-        expect_read(6'h02, 16'h5c5a, "FORCE after unmapped writes");
-        expect_read(6'h06, 16'h2a13, "WINDOW after unmapped writes");
+        expect_read(6'h02, 16'h0c5a, "FORCE after unmapped writes");
         expect_read(6'h08, 16'hbeef, "BIAS_CYCLES after unmapped writes");
         expect_read(6'h1e, 16'h0abc, "END_HOLD after unmapped writes");
-        expect_read(StrengthMin, 16'd3, "STRENGTH_MIN after unmapped writes");
         $display("unmapped addresses: %0d, each with pslverr", 64 - mapped);
 
         // reset again
         #3 rstn = 1'b0;
         #10 rstn = 1'b1;
         foreach (writable[index]) expect_read(writable[index], reset_value[index], "value after a second reset");
-        expect_read(StrengthMin, 16'd5, "STRENGTH_MIN after a second reset");
 
         if (failures == 0) $display("PASS tb_loiva_apb");
         else $fatal(1, "FAIL tb_loiva_apb: %0d checks", failures);

@@ -17,11 +17,7 @@ module tb_loiva_lock_detect;
     logic        slip, steady, lock, end_held;
 
     int failures = 0;
-    real beats[8] = '{20.0, 64.0, 255.0, 1000.0, 4096.0, 20000.0, 60000.0, 100000.0};
     int ones_per_window = 32;
-    int period = 64;        // decisions in one cycle of the error pattern
-    bit drifting = 1'b0;    // a phase drifting through whole cycles in place of the pattern
-    real beat = 1000.0;     // decisions in one cycle of the drifting phase
     int position = 0;
     int slips_seen = 0;
 
@@ -34,18 +30,10 @@ module tb_loiva_lock_detect;
         end
     endtask
 
-    // error pattern with a set number of ones in every period, or the decisions of a drifting phase:
-    // quad is the sign of cos, and e the centre decision's sign against quad
+    // error pattern with a set number of ones in every 64 samples
     always @(posedge clk) begin
-        real theta;
         #1;
-        if (drifting) begin
-            theta = 2.0 * 3.141592653589793 * position / beat;
-            quad  = $cos(theta) > 0.0;
-            error = ($sin(theta) > 0.0) ^ quad;
-        end else begin
-            error = (position % period) < ones_per_window;
-        end
+        error = (position % 64) < ones_per_window;
         position++;
     end
 
@@ -144,64 +132,6 @@ module tb_loiva_lock_detect;
         ticks(1000);
         check(!end_held, "an end that breaks off starts again");
         $display("end: held after 1024 samples");
-
-        // The reset lengths: windows of 255 decisions, 4 windows, a balance of 64, the same share of the
-        // window as 16 of 64 and about the same time to lock.
-        lock_samples = 8'd255;
-        lock_windows = 5'd4;
-        lock_balance = 8'd64;
-        period       = 255;
-        time_to_lock(128, 3000, cycles);
-        check(cycles >= 4 * 255 && cycles <= 4 * 255 + 2, $sformatf("reset lengths, balanced: lock after %0d", cycles));
-        time_to_lock(159, 3000, cycles);
-        check(cycles > 0, "159 of 255 is within 64");
-        time_to_lock(96, 3000, cycles);
-        check(cycles > 0, "96 of 255 is within 64");
-        time_to_lock(160, 5000, cycles);
-        check(cycles < 0 && steady, $sformatf("160 of 255: lock %0d steady %0d", cycles, steady));
-        time_to_lock(95, 5000, cycles);
-        check(cycles < 0, "95 of 255 stays unlocked");
-        time_to_lock(255, 5000, cycles);
-        check(cycles < 0 && steady, "reset lengths, all ones: steady without lock");
-        $display("reset lengths: 128, 159 and 96 of 255 lock, 160, 95 and 255 do not");
-
-        // The bang-bang limit cycle of the model's cold ramp at tt with the trim in, runs of 22 decisions
-        // of each sign (build/run_trim2_lockdet), locks with the reset lengths and not with windows of 64.
-        period = 44;
-        ones_per_window = 22;
-        lock_samples = 8'd64;
-        lock_windows = 5'd16;
-        lock_balance = 8'd16;
-        time_to_lock(22, 20000, cycles);
-        check(cycles < 0, $sformatf("limit cycle of 44 with windows of 64: lock after %0d", cycles));
-        lock_samples = 8'd255;
-        lock_windows = 5'd4;
-        lock_balance = 8'd64;
-        time_to_lock(22, 20000, cycles);
-        check(cycles > 0, "limit cycle of 44 with the reset lengths: no lock");
-        $display("limit cycle of 44 decisions: lock after %0d cycles with the reset lengths, none with windows of 64",
-                 cycles);
-
-        // every limit cycle of 8 to 128 decisions, with runs of equal length, locks with the reset lengths
-        for (int cycle = 8; cycle <= 128; cycle += 2) begin
-            period = cycle;
-            time_to_lock(cycle / 2, 20000, cycles);
-            check(cycles > 0, $sformatf("limit cycle of %0d: no lock", cycle));
-        end
-        $display("limit cycles of 8 to 128 decisions lock with the reset lengths");
-
-        // a drifting phase never locks, from a beat every 20 decisions to one every 100,000
-        drifting = 1'b1;
-        foreach (beats[index]) begin
-            beat = beats[index];
-            slips_seen = 0;
-            time_to_lock(0, 20000, cycles);
-            check(cycles < 0, $sformatf("drift with a beat of %0.0f decisions: lock after %0d", beat, cycles));
-            $display("drift, beat of %0.0f decisions: no lock in 20000 cycles, %0d slips, steady %0d", beat,
-                     slips_seen, steady);
-        end
-        drifting = 1'b0;
-        quad = 1'b0;
 
         if (failures == 0) $display("PASS tb_loiva_lock_detect");
         else $fatal(1, "FAIL tb_loiva_lock_detect: %0d checks", failures);

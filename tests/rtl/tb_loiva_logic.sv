@@ -13,9 +13,6 @@ module tb_loiva_logic;
     logic [7:0]  preset_dac = 8'd90;
     logic [6:0]  preset_trim = 7'b1000101;
     logic [4:0]  preset_en = 5'b10111;
-    logic [2:0]  preset_strength = 3'd1;
-    logic [3:0]  inj_s;
-    logic [2:0]  strength;
     logic [3:0]  band;
     logic [7:0]  dac;
     logic [6:0]  trim;
@@ -45,10 +42,6 @@ module tb_loiva_logic;
         .lock_windows   (5'd0),
         .lock_balance   (8'd0),
         .end_hold       (12'd0),
-        .window_top     (8'd0),
-        .window_bottom  (8'd0),
-        .strength_floor (3'd0),
-        .narrow         (),
         .fail_cause     (),
         .count          (),
         .search_error   (),
@@ -95,12 +88,6 @@ module tb_loiva_logic;
         check(band == 4'b1010 && trim == 7'b1000101, "band and trim follow the presets");
         check({tspc_en, samp_en, inj_en, osc_en, bias_en} == 5'b10111, "enable order");
         check(integ == 19'd0, "integrator in reset");
-        check(inj_s == 4'b0011 && strength == 3'd1, $sformatf("two forced eighths as %b", inj_s));
-        for (int k = 1; k <= 8; k++) begin
-            preset_strength = 3'(k - 1);
-            #1 check(inj_s == {3'(k - 1), inj_en} && strength == 3'(k - 1),
-                     $sformatf("forced strength %0d gives %b", k, inj_s));
-        end
         $display("time zero: dac %0d band %0d trim %0d", dac, band, trim);
 
         #2 rstn = 1'b1;

@@ -18,12 +18,9 @@ module tb_loiva_sequence;
     logic        bias_en, osc_en, inj_en, samp_en, tspc_en;
     logic [18:0] integ;
     logic [2:0]  state;
-    logic        lock, lol, lol_cause, steady, fail, narrow;
-    logic [3:0]  inj_s;
-    logic [2:0]  strength;
+    logic        lock, lol, lol_cause, steady, fail;
 
     int failures = 0;
-    int changes = 0;    // strength changes in CENTRE since the last restart
 
     loiva_logic dut (
         .clk            (clk62),
@@ -43,19 +40,15 @@ module tb_loiva_sequence;
         .inject_cycles  (12'd64),
         .step_cycles    (12'd128),
         .centre_limit   (20'd65536),
-        .lock_samples   (8'd255),
-        .lock_windows   (5'd4),
-        .lock_balance   (8'd64),
+        .lock_samples   (8'd64),
+        .lock_windows   (5'd16),
+        .lock_balance   (8'd16),
         .end_hold       (12'd1024),
-        .window_top     (8'd28),
-        .window_bottom  (8'd20),
-        .strength_floor (3'd4),
         .track_en       (1'b0),
         .preset_band    (4'd0),
         .preset_dac     (8'd0),
         .preset_trim    (7'd0),
         .preset_en      (5'd0),
-        .preset_strength (3'd7),
         .band           (band),
         .dac            (dac),
         .trim           (trim),
@@ -64,16 +57,13 @@ module tb_loiva_sequence;
         .inj_en         (inj_en),
         .samp_en        (samp_en),
         .tspc_en        (tspc_en),
-        .inj_s          (inj_s),
-        .strength       (strength),
         .integ          (integ),
         .state          (state),
         .lock           (lock),
         .lol            (lol),
         .lol_cause      (lol_cause),
         .steady         (steady),
-        .fail           (fail),
-        .narrow         (narrow)
+        .fail           (fail)
     );
 
     model_oscillator model (.*);
@@ -86,20 +76,12 @@ module tb_loiva_sequence;
     endtask
 
     // reset with the case's settings already in the model
-    // strength changes in CENTRE
-    logic [2:0] strength_before = 3'd7;
-    always @(posedge clk62) begin
-        if (state == Centre && strength != strength_before) changes++;
-        strength_before <= strength;
-    end
-
     task automatic restart(input real phase);
         #1 rstn = 1'b0;
         model.phase = phase;
         model.code_filtered = 128.0;
         model.now_s = 0.0;
         model.slips = 0;
-        changes = 0;
         repeat (2) @(posedge clk62);
         #3 rstn = 1'b1;
     endtask
@@ -127,7 +109,7 @@ module tb_loiva_sequence;
             @(posedge clk62);
             total += model.detuning_hz;
         end
-        ratio = total / count / model.range_hz();
+        ratio = total / count / model.lock_range_hz;
     endtask
 
     task automatic start_up(input string name, input real lock_range, input real tspc_step, input real phase,
@@ -144,15 +126,11 @@ module tb_loiva_sequence;
         centring(4096, ratio);
         check(ratio < 0.1 && ratio > -0.1, $sformatf("%s: dw/wL %0.3f", name, ratio));
         check(trim != 7'h3f && trim != 7'h40, $sformatf("%s: trim %0d on an end code", name, $signed(trim)));
-        // two edges, with a slip or two at each, then a pair of edges with up to two slips at each for every
-        // new strength
-        check(model.slips <= 2 + 4 * changes, $sformatf("%s: %0d slips, %0d strength changes", name, model.slips,
-                                                        changes));
+        check(model.slips <= 2, $sformatf("%s: %0d slips", name, model.slips));
         locked = lock;
         quad_level = quad;
-        $display("%s: band %0d dac %0d trim %0d dw/wL %0.3f quad %0d lock %0d strength %0d/8 narrow %0d changes %0d R8 %0d",
-                 name, band, dac, $signed(trim), ratio, quad, lock, int'(strength) + 1, narrow, changes,
-                 dut.sequencer.range_full);
+        $display("%s: band %0d dac %0d trim %0d dw/wL %0.3f quad %0d lock %0d", name, band, dac,
+                 $signed(trim), ratio, quad, lock);
     endtask
 
     initial begin
@@ -162,32 +140,11 @@ module tb_loiva_sequence;
         int cycles;
         real ratio;
 
-        // residuals after the TSPC dividers switch off, at both lock ranges, with the window of 20 to 28 codes
-        // and the floor of 5 eighths. The strength trim keeps full strength at 9 MHz (24.7 codes, R8 = 26). At
-        // 12 MHz (32.9 codes) the edges lie 34 codes apart, so it predicts 6 eighths (6 x 34 <= 8 x 28 < 7 x 34)
-        // and keeps them (about 25 codes).
-        start_up("fl9_plus1", 9.0e6, 1.0e6, 0.3, locked, first_quad);
-        check(strength == 3'd7 && !narrow && changes == 0, "fl9_plus1: strength or narrow");
-        start_up("fl9_minus2", 9.0e6, -2.0e6, 0.3, locked, quad_level);
-        check(strength == 3'd7 && !narrow && changes == 0, "fl9_minus2: strength or narrow");
-        start_up("fl12_plus2", 12.0e6, 2.0e6, 0.3, locked, quad_level);
-        check(strength == 3'd5 && !narrow && changes == 1, "fl12_plus2: strength or narrow");
-        start_up("fl12_minus1", 12.0e6, -1.0e6, 0.3, locked, quad_level);
-        check(strength == 3'd5 && !narrow && changes == 1, "fl12_minus1: strength or narrow");
-
-        // At 24 MHz (65.8 codes) the rule gives 3 eighths (3 x 66 <= 8 x 28), held at the floor of 5, whose
-        // range of about 41 codes stays above the top.
-        start_up("fl24_floor", 24.0e6, 1.0e6, 0.3, locked, quad_level);
-        check(strength == 3'd4 && !narrow && changes == 1, "fl24_floor: strength or narrow");
-
-        // 16, 14 and 11 codes at full strength: kept, flagged, and locked. At 4 MHz the bang-bang limit cycle
-        // beat against windows of 64 decisions and never locked (doc/notes/lock-detect-window.md).
-        start_up("fl6_narrow", 6.0e6, 1.0e6, 0.3, locked, quad_level);
-        check(strength == 3'd7 && narrow, "fl6_narrow: strength or narrow");
-        start_up("fl5_narrow", 5.0e6, 1.0e6, 0.3, locked, quad_level);
-        check(strength == 3'd7 && narrow, "fl5_narrow: strength or narrow");
-        start_up("fl4_narrow", 4.0e6, 1.0e6, 0.3, locked, quad_level);
-        check(strength == 3'd7 && narrow, "fl4_narrow: strength or narrow");
+        // residuals after the TSPC dividers switch off, at both lock ranges
+        start_up("fl6_plus1", 6.0e6, 1.0e6, 0.3, locked, first_quad);
+        start_up("fl6_minus2", 6.0e6, -2.0e6, 0.3, locked, quad_level);
+        start_up("fl14_plus2", 14.0e6, 2.0e6, 0.3, locked, quad_level);
+        start_up("fl14_minus1", 14.0e6, -1.0e6, 0.3, locked, quad_level);
 
         // the other lock point, set where CENTRE moves to the midpoint
         fork

@@ -17,9 +17,8 @@ Reserved bits read as zero and ignore writes.
 | Address | Name | Access | Reset | Content |
 |---|---|---|---|---|
 | 0x00 | CONTROL | RW | 0x0000 | start, search skip, tracking enable and forced enables |
-| 0x02 | FORCE | RW | 0x7080 | forced band, DAC code and injection strength |
+| 0x02 | FORCE | RW | 0x0080 | forced band and DAC code |
 | 0x04 | FORCE_TRIM | RW | 0x0000 | forced trim code |
-| 0x06 | WINDOW | RW | 0x1C14 | strength window on the lock range |
 | 0x08 | BIAS_CYCLES | RW | 256 | BIAS length |
 | 0x0A | TRIM_SAMPLES | RW | 64 | samples in each majority of the trim search |
 | 0x0C | SETTLE_CYCLES | RW | 32 | wait after each band, code or trim change |
@@ -29,8 +28,8 @@ Reserved bits read as zero and ignore writes.
 | 0x14 | STEP_CYCLES | RW | 128 | CENTRE dwell at each code |
 | 0x16 | CENTRE_LIMIT_LOW | RW | 0x0000 | CENTRE cycle limit, bits 15:0 |
 | 0x18 | CENTRE_LIMIT_HIGH | RW | 0x0001 | CENTRE cycle limit, bits 19:16 |
-| 0x1A | LOCK_WINDOW | RW | 0x04FF | lock detector window |
-| 0x1C | LOCK_BALANCE | RW | 64 | lock detector balance |
+| 0x1A | LOCK_WINDOW | RW | 0x1040 | lock detector window |
+| 0x1C | LOCK_BALANCE | RW | 16 | lock detector balance |
 | 0x1E | END_HOLD | RW | 1024 | samples at a DAC end before loss of lock |
 | 0x20 | STATUS | RO, RC | 0x0000 | state, lock, loss of lock and failure |
 | 0x22 | BAND | RO | 0x0000 | bank code |
@@ -40,10 +39,8 @@ Reserved bits read as zero and ignore writes.
 | 0x2A | COUNT_LOW | RO | 0x0000 | last band-search count, bits 15:0 |
 | 0x2C | COUNT_HIGH | RO | 0x0000 | last band-search count, bits 17:16 |
 | 0x2E | SEARCH_ERROR | RO | 0xFFFF after a search starts | least band-search error |
-| 0x30 | STRENGTH | RO | 0x0007 | injection strength |
-| 0x32 | STRENGTH_MIN | RW | 0x0005 | least injection strength that the trim leaves |
 
-Every length is a count of clk62 cycles, except TRIM_SAMPLES, LOCK_WINDOW and END_HOLD, which count sampler decisions (one a clk62 cycle), the tolerances, which count div62 edges, WINDOW, which counts DAC codes, and STRENGTH_MIN, which counts eighths of the injector. The reset lengths are those of the architecture, which the sequencer wrapper rtl/loiva_cosim_sequence.sv also takes as its defaults. The logic bench shortens COUNT_WINDOW to 1536 and the tolerances to 0 and 1 for its model runs. The lengths are read while the sequencer runs, so change them only while CONTROL.RUN is low.
+Every length is a count of clk62 cycles, except TRIM_SAMPLES, LOCK_WINDOW and END_HOLD, which count sampler decisions (one a clk62 cycle), and the tolerances, which count div62 edges. The reset lengths are those of the architecture, which the sequencer wrapper rtl/loiva_cosim_sequence.sv also takes as its defaults. The logic bench shortens COUNT_WINDOW to 1536 and the tolerances to 0 and 1 for its model runs. The lengths are read while the sequencer runs, so change them only while CONTROL.RUN is low.
 
 ## Fields
 
@@ -55,10 +52,7 @@ Every length is a count of clk62 cycles, except TRIM_SAMPLES, LOCK_WINDOW and EN
 | CONTROL | 12:8 | ENABLES | RW | 0 | forced enables while RUN is low: bias (8), osc (9), inj (10), samp (11), tspc (12) |
 | FORCE | 7:0 | DAC | RW | 128 | forced DAC code, and the start code of a skipped search |
 | FORCE | 11:8 | BAND | RW | 0 | forced band, and the start band of a skipped search |
-| FORCE | 14:12 | STRENGTH | RW | 7 | forced injection strength k − 1, k in eighths of the full injector (7: all eight) |
 | FORCE_TRIM | 6:0 | TRIM | RW | 0 | forced trim code, two's complement |
-| WINDOW | 7:0 | BOTTOM | RW | 20 | lock range in DAC codes below which CENTRE sets STATUS.NARROW at full strength |
-| WINDOW | 15:8 | TOP | RW | 28 | lock range in DAC codes that CENTRE trims the strength to |
 | BIAS_CYCLES | 15:0 | CYCLES | RW | 256 | |
 | TRIM_SAMPLES | 7:0 | SAMPLES | RW | 64 | |
 | SETTLE_CYCLES | 11:0 | CYCLES | RW | 32 | |
@@ -69,14 +63,13 @@ Every length is a count of clk62 cycles, except TRIM_SAMPLES, LOCK_WINDOW and EN
 | STEP_CYCLES | 11:0 | CYCLES | RW | 128 | |
 | CENTRE_LIMIT_LOW | 15:0 | CYCLES | RW | 0 | limit 65536 at reset |
 | CENTRE_LIMIT_HIGH | 3:0 | CYCLES | RW | 1 | |
-| LOCK_WINDOW | 7:0 | SAMPLES | RW | 255 | samples in each lock window |
-| LOCK_WINDOW | 12:8 | WINDOWS | RW | 4 | windows with no quad flip before lock |
-| LOCK_BALANCE | 7:0 | BALANCE | RW | 64 | largest imbalance of e in a window |
+| LOCK_WINDOW | 7:0 | SAMPLES | RW | 64 | samples in each lock window |
+| LOCK_WINDOW | 12:8 | WINDOWS | RW | 16 | windows with no quad flip before lock |
+| LOCK_BALANCE | 7:0 | BALANCE | RW | 16 | largest imbalance of e in a window |
 | END_HOLD | 11:0 | SAMPLES | RW | 1024 | |
 | STATUS | 2:0 | STATE | RO | 0 | 0 idle, 1 BIAS, 2 TRIM, 3 BAND, 4 INJECT, 5 CENTRE, 6 TRACK, 7 FAIL |
 | STATUS | 4 | LOCK | RO | 0 | lock in TRACK |
 | STATUS | 5 | STEADY | RO | 0 | lock windows met with no slip |
-| STATUS | 6 | NARROW | RO | 0 | the lock range that CENTRE measured lies below WINDOW.BOTTOM at full strength |
 | STATUS | 8 | LOL | RC | 0 | sticky loss of lock |
 | STATUS | 9 | LOL_CAUSE | RO | 0 | cause of the last loss of lock: 1 a DAC end, 0 a slip |
 | STATUS | 11 | FAIL | RO | 0 | sequencer in FAIL |
@@ -88,23 +81,11 @@ Every length is a count of clk62 cycles, except TRIM_SAMPLES, LOCK_WINDOW and EN
 | COUNT_LOW | 15:0 | COUNT | RO | 0 | div62 edges in the last window; the read holds bits 17:16 for COUNT_HIGH |
 | COUNT_HIGH | 1:0 | COUNT | RO | 0 | bits 17:16 held by the last COUNT_LOW read |
 | SEARCH_ERROR | 15:0 | ERROR | RO | 0xFFFF | least \|count − window\| of the current or last band search, 0xFFFF when larger or before a count |
-| STRENGTH | 2:0 | STRENGTH | RO | 7 | injection strength k − 1, k in eighths: what the strength trim left, or FORCE.STRENGTH while RUN is low |
-| STRENGTH_MIN | 3:0 | MIN | RW | 5 | least strength in eighths, kmin, that the strength trim leaves, 1 to 8. A write is clamped: 0 gives 1 and 9 to 15 give 8, and a read returns the value kept. 8 keeps full strength |
-
-## Injection strength
-
-The injector has four enables, inj_s0 to inj_s3, with weights of 1, 1, 2 and 4 eighths of the full injector. The logic drives inj_s0 with inj_en and {inj_s3, inj_s2, inj_s1} with k − 1, so the strength is k eighths while the injector is on. k is 8 at reset, while RUN is low with the reset FORCE.STRENGTH, and in BIAS, TRIM, BAND (also after a loss of lock) and INJECT.
-
-In CENTRE, once both lock edges are found at k = 8, the sequencer takes R8, the upper edge code minus the lower edge code. It predicts k as the larger of STRENGTH_MIN (kmin) and the largest k from 1 to 8 with k × R8 ≤ 8 × WINDOW.TOP, trying k from 8 down, one a cycle, and stopping at kmin, with k × R8 formed by taking R8 off 8 × R8 once a try. If k is below 8, it sets k, settles at the code k / 8 of the way from CENTRE's start code to the midpoint of the last two edges, which stays inside a lopsided range, and finds both edges again from there. While that range is above WINDOW.TOP and k is above kmin, k falls by one eighth and both edges are found again. It keeps the last k and centres the code as before. A range still above WINDOW.TOP at kmin is kept there. With STRENGTH_MIN at 8 the strength stays full and only the narrow flag is decided. A range below WINDOW.BOTTOM at k = 8 is kept: the sequencer goes on to TRACK and sets STATUS.NARROW, which is not a failure. A range that falls below the window at a lower k is kept without the flag. NARROW clears when CENTRE starts again or RUN is cleared. The reset window, 20 to 28 codes, is about 12 to 17 MHz of lock range at 0.6 MHz a code, the DAC's code step near the codes where CENTRE runs (0.51 to 0.71 MHz on the model bench at every corner); its top leaves about 6 eighths at tt, where the injection's phase push holds its row (doc/notes/trim-strength.md). The reset floor of 5 eighths holds the model bench's tracking dither within its row at ff, where it rises as k falls (doc/notes/trim-strength.md). Change WINDOW and STRENGTH_MIN only while CONTROL.RUN is low.
-
-## Lock detector
-
-The lock detector counts the ones of e in windows of LOCK_WINDOW.SAMPLES decisions and asserts lock after LOCK_WINDOW.WINDOWS windows in a row with no quad flip and an imbalance |ones − zeros| of at most LOCK_BALANCE. A window must span several cycles of the bang-bang loop's limit cycle, which was 44 decisions long on the model at tt with the trim in, and the balance bound must follow the window's length: the reset values, 255 samples, 4 windows and a balance of 64, keep the share of 16 in 64 and the 1,020 decisions to lock of the earlier 64, 16 and 16 (doc/notes/lock-detect-window.md).
 
 LOL is set by the sequencer on a slip or a DAC end in TRACK and stays set until a read of STATUS returns it. The clear takes effect on the clock edge that ends the read, and a loss of lock on that same edge is kept, so no event is lost. FAIL_CAUSE returns to 0 when RUN is cleared. The integrator moves by one fraction step every clock, so you must read INTEG_INT before INTEG_FRAC, and COUNT_LOW before COUNT_HIGH, to get one value from the pair.
 
 ## Bring-up
 
-firmware/bringup.c is the bring-up routine and firmware/bringup.h gives the map and the bus calls that a platform provides. The routine reads CONTROL, COUNT_WINDOW and TOLERANCE, writes CONTROL with RUN set, and polls STATUS until LOCK or FAIL is set, for at most BRINGUP_POLL_LIMIT polls. On lock it reads BAND, INTEG_INT, INTEG_FRAC, TRIM and STRENGTH, and reports the strength in eighths and STATUS.NARROW. On a failure it reads the first four and COUNT_LOW, COUNT_HIGH and SEARCH_ERROR, and reports the cause. Each report is one line of key=value pairs.
+firmware/bringup.c is the bring-up routine and firmware/bringup.h gives the map and the bus calls that a platform provides. The routine reads CONTROL, COUNT_WINDOW and TOLERANCE, writes CONTROL with RUN set, and polls STATUS until LOCK or FAIL is set, for at most BRINGUP_POLL_LIMIT polls. On lock it reads BAND, INTEG_INT, INTEG_FRAC and TRIM. On a failure it reads those and COUNT_LOW, COUNT_HIGH and SEARCH_ERROR, and reports the cause. Each report is one line of key=value pairs.
 
 In the model, rtl/loiva_cosim_bringup.sv holds loiva_control and an APB master that makes the routine's transfers through a DPI-C import, and firmware/bringup_cosim.c runs the routine on a stack of its own that hands control back to the simulation at every transfer. A poll takes three clk62 cycles there. The routine prints its lines on ngspice's standard output, each with the master's cycle count since reset. benches/bringup.py builds the library and runs the routine on the model (see doc/notes/bringup-vlnggen-link.md for the build).

@@ -33,7 +33,7 @@ The input nodes name the digital side of adc_bridges (the presets) and the outpu
 
 ## Sequencer wrapper
 
-The sequencer wrapper has a 6-bit input vector, a 32-bit output vector and a 3-bit strength vector. Its state lengths are parameters, so a bench that needs short states builds its own library with -G overrides (benches/logic.py does).
+The sequencer wrapper has a 6-bit input vector and a 32-bit output vector. Its state lengths are parameters, so a bench that needs short states builds its own library with -G overrides (benches/logic.py does).
 
 | Input vector | Bits | Output vector | Bits |
 |---|---|---|---|
@@ -41,12 +41,11 @@ The sequencer wrapper has a 6-bit input vector, a 32-bit output vector and a 3-b
 | rstn | 4 | dac | 27:20 |
 | samp | 3 | trim | 19:13 |
 | quad | 2 | tspc_en, samp_en, inj_en, osc_en, bias_en | 12:8 |
-| div62 | 1 | lock, lol | 7:6 |
-| | | narrow | 5 |
+| div62 | 1 | lock, lol, fail | 7:5 |
 | lol_clear | 0 | state | 4:2 |
-| | | (unused, low) | 1:0 |
+| | | steady, lol_cause | 1:0 |
 
-The state codes are 0 idle, 1 BIAS, 2 TRIM, 3 BAND, 4 INJECT, 5 CENTRE, 6 TRACK and 7 FAIL; the model deck reads fail as state 7. fail, steady and lol_cause do not leave the wrapper, to make room for the narrow flag. The injection strength k − 1 leaves on a second output vector of three bits, strength, which the shim puts first: the shim takes the ports in the order of Verilator's header, and Verilator puts the 8-bit type of a 3-bit port before the 32-bit one (build/cosim/loiva_cosim_sequence.build/_obj_dir/outputs.h). A d_cosim instance therefore lists strength's three nodes, top bit first, then the 32 bits above (doc/notes/trim-strength.md).
+The state codes are 0 idle, 1 BIAS, 2 TRIM, 3 BAND, 4 INJECT, 5 CENTRE, 6 TRACK and 7 FAIL. lol_cause is 1 when a DAC end raised loss of lock and 0 for a slip.
 
 | Parameter | Default | Meaning |
 |---|---|---|
@@ -57,10 +56,8 @@ The state codes are 0 idle, 1 BIAS, 2 TRIM, 3 BAND, 4 INJECT, 5 CENTRE, 6 TRACK 
 | BandTolerance, FailTolerance | 2, 4 | counts: search the other band beyond the first, FAIL beyond the second |
 | InjectCycles | 64 | INJECT length |
 | StepCycles | 128 | CENTRE dwell at each code |
-| WindowTop, WindowBottom | 28, 20 | strength window on the lock range, DAC codes |
-| StrengthMin | 5 | least strength that the trim leaves, eighths, held to 1 to 8 (doc/notes/trim-strength.md) |
 | CentreLimit | 65536 | CENTRE cycles before FAIL |
-| LockSamples, LockWindows, LockBalance | 255, 4, 64 | lock detector (doc/notes/lock-detect-window.md) |
+| LockSamples, LockWindows, LockBalance | 64, 16, 16 | lock detector |
 | EndHold | 1024 | samples at a DAC end before loss of lock |
 | SkipSearch, StartBand, StartCode | 0, 0, 128 | start CENTRE from this band and code after TRIM, without BAND |
 

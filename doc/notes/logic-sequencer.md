@@ -11,13 +11,13 @@ The sequencer in rtl/loiva_sequencer.sv brings the oscillator from reset to trac
 | TRIM | 2 | bias, samp | SAR of the 7-bit trim, one majority of trim_samples decisions a bit | 7 bits done; BAND, or INJECT at the preset band and code with skip_search |
 | BAND | 3 | bias, osc, samp, tspc | binary search of the bank at code 128, then of the DAC, one count_window a step after settle_cycles | best residual within fail_tolerance counts (INJECT), else FAIL |
 | INJECT | 4 | bias, osc, samp, inj | waits | inject_cycles have passed |
-| CENTRE | 5 | bias, osc, samp, inj | lock edges by quad flips; strength trim: predict k eighths from the range at full strength, measure both edges again at that k, and take one eighth off while the range is above window_top, never below the floor kmin (doc/notes/trim-strength.md); midpoint, lock wait, in-lock trim | TRACK; FAIL at a DAC end with no edge, after centre_limit cycles, or when the in-lock trim ends on an end code |
+| CENTRE | 5 | bias, osc, samp, inj | lock edges by quad flips, midpoint, lock wait, in-lock trim | TRACK; FAIL at a DAC end with no edge, after centre_limit cycles, or when the in-lock trim ends on an end code |
 | TRACK | 6 | bias, osc, samp, inj | integrator on e = samp XOR quad, sigma-delta to the DAC | a slip or a DAC end held end_hold samples: lol, then BAND |
 | FAIL | 7 | as on entry | status bit set, outputs held | reset or run low |
 
 In BAND the target count is the window itself, since div62 runs at clk62's rate exactly when the oscillator is at 24 × fref. A higher band lowers the frequency and a higher code raises it. The bank search gives the highest band that is still fast at code 128. The band above it is counted too, and the one of the two whose count at code 128 lies nearer the target is searched first, since its code lies nearer mid-span. The DAC search keeps the best code it counts. When that code leaves more than band_tolerance counts, the other band is searched as well and the better of the two is kept.
 
-CENTRE dwells step_cycles at the start code, then steps the code up one LSB each step_cycles until quad differs from its value at the start code. That code is the upper lock edge. The code returns to the start, quad is taken again once the loop has relocked, possibly at the other lock point, and the code steps down to the lower edge in the same way. A change of samp is never an edge. The midpoint keeps its half code, which the sigma-delta dithers, and after lock_windows windows with no quad flip (4 of 255 decisions at reset) the trim search runs again in lock, which nulls the sampler offset and the residual hold-instant skew together.
+CENTRE dwells step_cycles at the start code, then steps the code up one LSB each step_cycles until quad differs from its value at the start code. That code is the upper lock edge. The code returns to the start, quad is taken again once the loop has relocked, possibly at the other lock point, and the code steps down to the lower edge in the same way. A change of samp is never an edge. The midpoint keeps its half code, which the sigma-delta dithers, and after 16 windows with no quad flip the trim search runs again in lock, which nulls the sampler offset and the residual hold-instant skew together.
 
 ## Detectors
 
@@ -35,7 +35,7 @@ rtl/loiva_lock_detect.sv counts windows of lock_samples decisions. A window is g
 | inject_cycles | 64 | clk62 cycles |
 | step_cycles | 128 | clk62 cycles a CENTRE step |
 | centre_limit | 65536 | clk62 cycles |
-| lock_samples, lock_windows, lock_balance | 255, 4, 64 | decisions, windows, decisions |
+| lock_samples, lock_windows, lock_balance | 64, 16, 16 | decisions, windows, decisions |
 | end_hold | 1024 | decisions |
 
 ## Verification
@@ -46,8 +46,8 @@ rtl/loiva_lock_detect.sv counts windows of lock_samples decisions. A window is g
 | tests/rtl/tb_loiva_sigma_delta.sv | mean code against the fraction, saturation | Icarus, pytest |
 | tests/rtl/tb_loiva_edge_counter.sv | counts at div62 rates of 0.96 to 1.04 × clk62 within one count, one Gray bit an edge, a stopped divider | Icarus, pytest |
 | tests/rtl/tb_loiva_trim_search.sv | trim within one code of the null, with noise, end codes flagged | Icarus, pytest |
-| tests/rtl/tb_loiva_lock_detect.sv | lock at 16 windows, balance limits 24 to 40 of 64, slip, lock kept through unbalanced windows, DAC end hold; with the reset lengths, balance limits 96 to 159 of 255, limit cycles of 8 to 128 decisions locked, a drifting phase never (doc/notes/lock-detect-window.md) | Icarus, pytest |
-| tests/rtl/tb_loiva_sequence.sv | start-ups on a discrete-time loop in SystemVerilog at the design lengths: residuals of ±1 and ±2 MHz at fL of 9 and 12 MHz, the strength at the floor at 24 MHz and narrow at 6, 5 and 4 MHz, the other lock point, slip and relock, a drift to the DAC end, a DAC end in CENTRE, a reference 4 % high | Icarus, pytest, about 100 s |
+| tests/rtl/tb_loiva_lock_detect.sv | lock at 16 windows, balance limits 24 to 40 of 64, slip, lock kept through unbalanced windows, DAC end hold | Icarus, pytest |
+| tests/rtl/tb_loiva_sequence.sv | eight start-ups on a discrete-time loop in SystemVerilog at the design lengths: residuals of ±1 and ±2 MHz at fL of 6 and 14 MHz, the other lock point, slip and relock, a drift to the DAC end, a DAC end in CENTRE, a reference 4 % high | Icarus, pytest, about 100 s |
 | tests/rtl/tb_loiva_reset.sv | no output unknown in or after reset with unknown or random pins | Icarus, pytest and the `logic` bench |
 | benches/logic.py | the reset test and ten cases on the behavioural model (tests/cases/logic_cases.toml) | `logic` bench, about 2 CPU minutes |
 
