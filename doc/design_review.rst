@@ -156,12 +156,12 @@ The plan was reviewed against the specification before design work, by reading a
      - A replica-biased rail for the injector driver has no headroom at ss (Vcm + Vth is 0.95 to 1.0 V of 1.14 V) and cannot hold the strength over temperature.
      - serious
      - The driver stays on vdd. The switch and its dummies come in slices with their own last stages and enables, and the sequencer drops slices until the lock range that CENTRE measures falls in a window.
-     - Not built yet. ``lock`` (push and range with the trimmed strength) and ``logic`` (the strength trim's cases) will cover it.
+     - Built in slices of 1, 1, 2 and 4 eighths with a trim in CENTRE (a window of 20 to 28 codes and a floor of 5 eighths, which the tracking dither sets) and run on every bench, then kept aside (commits 53225cb, 690f51a, 299e123 and d38038a on main, reverted by 3f40c43), since decision_sign missed at ss with the re-cut pulse generator (doc/notes/strength-trim-kept-aside.md). In the design: not built. ``lock`` (push and range at the trimmed strength), ``logic`` (the trim's cases) and ``model`` (row dither at the trimmed strength) will cover it.
    * - V2
      - The in-lock trim cancels a time skew with a voltage, which holds at one amplitude only, so a trim found cold leaves 0.47 of the half range at 125 °C at tt.
      - serious
      - A skew above about 1 ps is trimmed in time on the hold clock, searched in lock, and the voltage trim keeps the comparator's offset.
-     - ``lock`` prints the detector's zero at both temperature ends in units of the half range (detector_zero_end). Its row and the time trim are not built yet.
+     - ``lock`` prints the detector's zero at both temperature ends in units of the half range (detector_zero_end). Its row and the time trim are not built yet. With the strength trimmed (kept aside), the zero still moved 5.3 ps from −40 to 125 °C at tt, following the switch's strength rather than the push, so a time trim found once at the corner's temperature would leave 0.22 of the half range hot (doc/notes/lock-hold-drift-trimmed.md).
    * - V3
      - The spur budget left out the front ends' 250 MHz share, and the loop read its cycles a whole LSB off centre.
      - serious
@@ -176,4 +176,4 @@ The plan was reviewed against the specification before design work, by reading a
      - The end-temperature hold instants carry the end maps' fit error (6.5 ps between a two- and a three-harmonic fit at ff, −40 °C).
      - serious
      - An end's hold instant enters the model only when two fits of its map agree on the zero within 0.5 ps, and the bench prints the spread.
-     - Not built yet. ``lock`` and the model's tests will cover it.
+     - Not built yet. ``lock`` and the model's tests will cover it. Hand runs at tt on the four-slice injector put the zero of 13-pulse end maps within 0.13 ps of the bench's 7-pulse fits at both ends (doc/notes/lock-hold-drift-trimmed.md); the bench does not print the spread yet.

@@ -1,6 +1,6 @@
 # Hold drift with the trimmed injector: the zero follows the switch's strength
 
-With three of four slices at tt, the centre front end holds 1.7 to 2.2 ps before the pulse centre at every temperature, while the phase-response zero lies 7.3 ps after it at −40 °C, 6.3 ps at 27 °C and 2.1 ps at 125 °C. hold_drift is 4.8 ps from maps of the corner's length (5.15 ps as the bench prints it), and detector_zero_end is 0.35 at 125 °C (0.30 as printed). The end maps' length, the hold instant, the band and the sampler's amplitude are not the cause. The zero moves because the per-pulse step is the sum of parts with different zeros, and only the switch's conduction grows with temperature.
+These runs use the injector in four equal slices with the lock bench's strength trim of commit acb2ad1 on main (kept aside by e35b698; doc/notes/strength-trim-kept-aside.md). With three of four slices at tt, the centre front end holds 1.7 to 2.2 ps before the pulse centre at every temperature, while the phase-response zero lies 7.3 ps after it at −40 °C, 6.3 ps at 27 °C and 2.1 ps at 125 °C. hold_drift is 4.8 ps from maps of the corner's length (5.15 ps as the bench prints it), and detector_zero_end is 0.35 at 125 °C (0.30 as printed). The end maps' length, the hold instant, the band and the sampler's amplitude are not the cause. The zero moves because the per-pulse step is the sum of parts with different zeros, and only the switch's conduction grows with temperature.
 
 ## Runs
 
