@@ -40,7 +40,7 @@ Against the clean-clone run of 48448c3 without the trim, the spur fell by 3.5, 2
 
 ## Why it stays out
 
-decision_sign misses at ss with the trim in: the third decision at code + 1/2 steps up. ss runs at full strength, so the trim itself does not act there; the re-cut injector and pulse generator do. The loop's fit puts the centre front end's hold at −13.5 degrees against the tank at the pulse centre at ss, against −5.6 degrees on the whole injector (and −5.0 against +0.2 at tt), about 3.7 ps earlier at ss. The model's threshold at code + 1/2 is then 5.7 mV from the decision's change of sign, while the transistors change sign between 80.4 and 84.2 mV of held voltage, about 10 to 14 mV below the model's 94 mV. The earlier pass at ss, with a margin of 3.1 mV, had room only by the same small amount. hold_skew rose with it (173.9 mV at tt, 162.8 at ss).
+decision_sign misses at ss with the trim in: the third decision at code + 1/2 steps up. ss runs at full strength, so the trim itself does not act there; the re-cut injector and pulse generator do. The loop's fit puts the centre front end's hold at −13.5 degrees against the tank at the pulse centre at ss, against −5.6 degrees on the whole injector (and −5.0 against +0.2 at tt), about 3.7 ps earlier at ss. The pulses are timed on slice 0's gate node, the eighth slice, so this may be the hold moving or slice 0's pulse moving against the others; the two are not yet separated. The model's threshold at code + 1/2 is then 5.7 mV from the decision's change of sign, while the transistors change sign between 80.4 and 84.2 mV of held voltage, about 10 to 14 mV below the model's 94 mV. The earlier pass at ss, with a margin of 3.1 mV, had room only by the same small amount. hold_skew rose with it (173.9 mV at tt, 162.8 at ss).
 
 ## What the trim needs before it returns
 
