@@ -1,6 +1,6 @@
 # The centre hold against the timed pulse with the injector in slices
 
-What failed: with the injector in slices of 1, 1, 2 and 4 eighths, the loop bench's model fit at ss put the centre front end's hold at −13.5° of the tank against the tank phase at the pulse centre, against −5.6° with the whole injector (546c979), and at tt −5.0° against +0.2°. decision_sign then missed at ss. The pulses are timed on slice 0's gate node (loiva/lock.py PULSE = "pulse0"), the eighth slice.
+What failed: with the injector in slices of 1, 1, 2 and 4 eighths (commit 690f51a on main, kept aside by 3f40c43; these runs on the tree of d38038a), the loop bench's model fit at ss put the centre front end's hold at −13.5° of the tank against the tank phase at the pulse centre, against −5.6° with the whole injector (546c979), and at tt −5.0° against +0.2°. decision_sign then missed at ss. The pulses are timed on slice 0's gate node (loiva/lock.py PULSE = "pulse0"), the eighth slice.
 
 Cause: mostly the timed pulse moved, not the hold. From the reference's 50 % crossing at the pulse generator's input, slice 0's pulse centre is 4.6 ps later at ss (3.3 ps at tt) than the whole injector's pulse, while trkc falls 1.05 ps later (0.70 ps at tt). The hold against slice 0's centre is therefore 3.6 ps earlier at ss (7.7° at 6 GHz) and 2.5 ps earlier at tt (5.5°), which is the fit's shift (7.9° and 5.2°). About 1 to 1.5 ps of the move is shared by every edge: the slices' separate devices put more gate capacitance on refn, refd, start_n and stop_n than the whole stages' fingers did. The rest lies in the eighth slices' own stop gate and last stage: slice 0's stop node rises 2.2 ps after slice 3's at ss, and its pulse falls 4.5 ps after slice 3's, so its centre lags slice 3's by 2.9 ps at ss and 2.1 ps at tt.
 

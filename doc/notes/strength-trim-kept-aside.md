@@ -40,11 +40,11 @@ Against the clean-clone run of 48448c3 without the trim, the spur fell by 3.5, 2
 
 ## Why it stays out
 
-decision_sign misses at ss with the trim in: the third decision at code + 1/2 steps up. ss runs at full strength, so the trim itself does not act there; the re-cut injector and pulse generator do. The loop's fit puts the centre front end's hold at −13.5 degrees against the tank at the pulse centre at ss, against −5.6 degrees on the whole injector (and −5.0 against +0.2 at tt), about 3.7 ps earlier at ss. The pulses are timed on slice 0's gate node, the eighth slice, so this may be the hold moving or slice 0's pulse moving against the others; the two are not yet separated. The model's threshold at code + 1/2 is then 5.7 mV from the decision's change of sign, while the transistors change sign between 80.4 and 84.2 mV of held voltage, about 10 to 14 mV below the model's 94 mV. The earlier pass at ss, with a margin of 3.1 mV, had room only by the same small amount. hold_skew rose with it (173.9 mV at tt, 162.8 at ss).
+decision_sign misses at ss with the trim in: the third decision at code + 1/2 steps up. ss runs at full strength, so the trim itself does not act there; the re-cut injector and pulse generator do. The loop's fit puts the centre front end's hold at −13.5 degrees against the tank at the pulse centre at ss, against −5.6 degrees on the whole injector (and −5.0 against +0.2 at tt), about 3.7 ps earlier at ss. The pulses are timed on slice 0's gate node, the eighth slice, so this may be the hold moving or slice 0's pulse moving against the others; hand decks at ss and tt then separated them: slice 0's pulse centre comes 4.6 ps later than the whole injector's pulse at ss while the hold comes 1.05 ps later, so most of the shift is the timed pulse, and timed on slice 3 the hold stands only 0.7 ps earlier than before (doc/notes/strength-trim-hold-timing.md). Whether decision_sign follows the shift against slice 0 or the smaller one against the slices' weighted centre was not run. The model's threshold at code + 1/2 is then 5.7 mV from the decision's change of sign, while the transistors change sign between 80.4 and 84.2 mV of held voltage, about 10 to 14 mV below the model's 94 mV. The earlier pass at ss, with a margin of 3.1 mV, had room only by the same small amount. hold_skew rose with it (173.9 mV at tt, 162.8 at ss).
 
 ## What the trim needs before it returns
 
-- The centre hold's timing on the re-cut pulse generator restored against the slices' pulse (or the centre branch timed by the largest slice), so that hold_skew and the decision margin at ss are at least as they are now.
+- The pulses timed on slice 3 (or slices 0 and 1 brought up to slice 3's speed), and the loop run at ss again, so that hold_skew and the decision margin at ss are at least as they are now (doc/notes/strength-trim-hold-timing.md).
 - The hold's time trim that follows the zero over temperature (lock-hold-drift-trimmed.md): the zero moves with the switch's strength, 5.3 ps at tt from −40 to 125 °C.
 - A lower push for a given range at ff, or a dither that holds at fewer eighths (a second-order sigma-delta gave 0.325 ps at 2 eighths at ff).
 - A cheaper quiet reference in the lock bench.
