@@ -60,4 +60,4 @@ So (b) with a little of (a): the timed pulse moved 4.6 ps later at ss, the hold 
 - Strengths below 8 eighths: every deck has all four slices on. The offloaded slices keep their gates on start_n and stop_n, so the shared edges should stand, but this was not run.
 - ff, and the corner's temperature ends.
 - The tank is a sine source, not the extracted core; the loop bench's fit runs the real tank.
-- Which frame decision_sign depends on: whether the miss follows the shift against pulse0 (3.6 ps) or the smaller shift against the charge-weighted centre (1.7 ps) was not traced through the fit and the map runs. No signoff bench was rerun with any of the fixes above.
+- Which frame decision_sign depends on: a loop run at ss with the pulses timed on slice 3 gave the same trim and decisions as on slice 0 (doc/notes/strength-trim-kept-aside.md), so the miss does not follow the frame

@@ -40,11 +40,13 @@ Against the clean-clone run of 48448c3 without the trim, the spur fell by 3.5, 2
 
 ## Why it stays out
 
-decision_sign misses at ss with the trim in: the third decision at code + 1/2 steps up. ss runs at full strength, so the trim itself does not act there; the re-cut injector and pulse generator do. The loop's fit puts the centre front end's hold at −13.5 degrees against the tank at the pulse centre at ss, against −5.6 degrees on the whole injector (and −5.0 against +0.2 at tt), about 3.7 ps earlier at ss. The pulses are timed on slice 0's gate node, the eighth slice, so this may be the hold moving or slice 0's pulse moving against the others; hand decks at ss and tt then separated them: slice 0's pulse centre comes 4.6 ps later than the whole injector's pulse at ss while the hold comes 1.05 ps later, so most of the shift is the timed pulse, and timed on slice 3 the hold stands only 0.7 ps earlier than before (doc/notes/strength-trim-hold-timing.md). Whether decision_sign follows the shift against slice 0 or the smaller one against the slices' weighted centre was not run. The model's threshold at code + 1/2 is then 5.7 mV from the decision's change of sign, while the transistors change sign between 80.4 and 84.2 mV of held voltage, about 10 to 14 mV below the model's 94 mV. The earlier pass at ss, with a margin of 3.1 mV, had room only by the same small amount. hold_skew rose with it (173.9 mV at tt, 162.8 at ss).
+decision_sign misses at ss with the trim in: the third decision at code + 1/2 steps up. ss runs at full strength, so the trim itself does not act there; the re-cut injector and pulse generator do. The model sets the in-lock trim at 47 and predicts a comparator input of −5.7 mV at code + 1/2 (a threshold of 94 mV of held voltage), while the transistors' decisions change sign between 80.4 and 84.2 mV held (decision 1 at 80.4 mV down, decision 2 at 84.2 mV up): the transistors' threshold lies 10 to 14 mV below the model's, and the margin is smaller than that. On the whole injector the same bench at ss predicted −3.1 mV with trim 30, and the held voltage, still rising through the entry, reached only 40.5 mV by the third decision, so that pass at ss did not show the threshold either. hold_skew rose with the slices (173.9 mV at tt, 162.8 at ss).
+
+The loop's fit puts the centre front end's hold at −13.5 degrees against the tank at the pulse centre at ss, against −5.6 degrees on the whole injector. Hand decks separated that shift (doc/notes/strength-trim-hold-timing.md): the pulses are timed on slice 0's gate node, the eighth slice, whose pulse centre comes 4.6 ps later than the whole injector's pulse at ss while the hold comes 1.05 ps later. That shift is a change of frame only. The loop at ss run again with the pulses timed on slice 3 (loiva/lock.py PULSE and loiva/whole.py on pulse3, on the tree of d38038a, a hand run of `signoff sim signoff/loiva.toml loop --corner ss`) put the hold at −7.2 degrees and the lock point at −16.7 degrees, and gave the same trim of 47, the same decisions (down, down, up, held +70.4, +80.8 and +84.3 mV), held_error 17.8 mV and spur −40.0 dBc. So the miss comes from the transistors' decision threshold against the model's at trim 47, not from the pulse that times the maps. Where the 10 to 14 mV come from (the comparator's own offset at ss and 125 °C, the trim's step at code 47, or the held voltage's pedestal) is not yet found.
 
 ## What the trim needs before it returns
 
-- The pulses timed on slice 3 (or slices 0 and 1 brought up to slice 3's speed), and the loop run at ss again, so that hold_skew and the decision margin at ss are at least as they are now (doc/notes/strength-trim-hold-timing.md).
+- The model's centre decision threshold matched to the transistors' at ss (the 10 to 14 mV above), so that the in-lock trim leaves every decision at code + 1/2 stepping down; slices 0 and 1 brought up to slice 3's speed, so that hold_skew is at least as it is now (doc/notes/strength-trim-hold-timing.md).
 - The hold's time trim that follows the zero over temperature (lock-hold-drift-trimmed.md): the zero moves with the switch's strength, 5.3 ps at tt from −40 to 125 °C.
 - A lower push for a given range at ff, or a dither that holds at fewer eighths (a second-order sigma-delta gave 0.325 ps at 2 eighths at ff).
 - A cheaper quiet reference in the lock bench.
