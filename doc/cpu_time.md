@@ -24,4 +24,4 @@ The loop rows of ss and ff give only the whole deck's CPU; their fit and tank-de
 
 Added up, the benches, the flow and the faults took about 190 CPU minutes for the three corners (the loop's fit at ss and ff and the deck benches estimated), against the plan's 200 for the benches alone. The planted fault on the varactor reruns the model bench at every corner (about 19 CPU minutes). On 8 cores this is 48 minutes of wall time, inside CI's 120. A 2-core machine would need about 95 minutes for the benches and faults and about 6 more for the builds and tests, about 100 minutes in all: inside CI's 120, with little margin for a slower machine.
 
-A later clean-clone run of `bash .ci/run` on commit 24689d9, whose design is that of 48448c3 (the strength trim kept aside), printed the same figures in 61 minutes of wall time on 8 cores; its CPU read 1.1 to 1.5 times the table's (lock 973, 717 and 708 s at tt, ss and ff; budget 599, 595 and 596 s) because hand runs shared the machine. The strength trim in eighths that is kept aside (doc/notes/strength-trim-kept-aside.md) took 1,674, 869 and 1,294 s in the lock bench, in a loaded run on the main tree, about 2 to 2.7 times this table's, mostly for its replaying quiet reference: with it the benches would leave the plan's 200 CPU minutes and a 2-core machine's 120 minutes of CI.
+A later clean-clone run of `bash .ci/run` on commit 24689d9, whose design is that of 48448c3 (the strength trim kept aside), printed the same figures in 61 minutes of wall time on 8 cores; its CPU read 1.1 to 1.5 times the table's (lock 973, 717 and 708 s at tt, ss and ff; budget 599, 595 and 596 s) because hand runs shared the machine. The strength trim in eighths that is kept aside (doc/notes/strength-trim-kept-aside.md) took 1,674, 869 and 1,294 s in the lock bench, in a loaded run on the main tree, about 2 to 2.7 times this table's, mostly for its replaying quiet reference: with it the benches would take about 227 CPU minutes against the plan's 200, about 120 minutes on a 2-core machine with the builds and tests, which is CI's whole time.
