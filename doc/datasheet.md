@@ -189,7 +189,7 @@ The buffer draws 3.3 mW more than the plan allowed, because full swing at ss int
 ## Open items
 
 - The spur misses at every corner (−34.0, −37.9 and −30.3 dBc). The push at the middle of the lock range is 0.036, −0.020 and 0.164 rad at tt, ss and ff against the budget's 0.03. An injector in slices of 1, 1, 2 and 4 eighths with the sequencer's strength trim (a window of 20 to 28 codes and a floor of 5 eighths, which the tracking dither sets) was built and run on every bench (commits 53225cb, 690f51a, 299e123 and d38038a on main, kept aside by 3f40c43; doc/notes/strength-trim-kept-aside.md): it left 6, 8 and 5 eighths, a push of 0.022, 0.002 and 0.074 rad and a spur of −37.5, −40.0 and −36.7 dBc (signoff run on the main tree, not a clean clone), but decision_sign missed at ss: the transistors' centre decision changes sign 10 to 14 mV of held voltage below the model's threshold at the in-lock trim of 47, which the model's margin of 5.7 mV does not cover; a run with the pulses timed on the largest slice gave the same decisions (doc/notes/strength-trim-hold-timing.md). Earlier cuts, four equal slices (acb2ad1, reverted by e35b698) and a thermometer trim (07460c2, reverted by ddb64cc), left lock_down 3.99 MHz at ff and a model that did not lock at two slices.
-- The centre front end holds 4 to 8 ps before the phase-response zero at tt and ss, and the zero moves with the push over temperature, so hold_drift, hold_skew and detector_wrong miss. The hold's time trim is not built.
+- The centre front end holds 4 to 8 ps before the phase-response zero at tt and ss, and the zero moves over temperature (with the switch's strength, 5.3 ps at tt on the four-slice cut; doc/notes/lock-hold-drift-trimmed.md), so hold_drift, hold_skew and detector_wrong miss. The hold's time trim is not built.
 - held_error and table_offset miss at every corner on the extracted core; at tt they were met on the schematic tank (9.1 mV, +1.07 MHz), and the cause is not found.
 - The model's step agrees at tt (15.8 %) and not at ff (39.0 %), and at ss the step bench gives no time constant.
 - The front ends' coupling nodes move with the tank amplitude, so frontend_shift misses, and the track switch's RC misses sampler_rc.

@@ -51,6 +51,8 @@ So (b) with a little of (a): the timed pulse moved 4.6 ps later at ss, the hold 
 
 ## What would restore it
 
+These restore the hold's place against the pulse that times the maps. Timing on slice 3 alone changes the frame, not the circuit: a loop run at ss with the pulses timed on slice 3 gave the same trim and the same decisions as on slice 0 (doc/notes/strength-trim-kept-aside.md), so none of these is known to mend decision_sign at ss.
+
 - Time the pulses on the largest slice (PULSE = "pulse3"): the hold then sits 0.71 ps (ss) and 0.49 ps (tt) earlier against the pulse centre than with the whole injector, against 3.58 and 2.55 ps on pulse0. Slice 3 is on only from 5 eighths up ({inj_s3, inj_s2, inj_s1} = k − 1), which the trim's floor of 5 eighths keeps true.
 - Or bring the eighth slices' edges to slice 3's: pulse0's centre must come 2.9 ps earlier at ss and 2.1 ps at tt, nearly all on its fall (4.5 and 3.3 ps after slice 3's), that is the stop gate (xgatepb0/1) and the pull-down (xdrivenq0/1) of slices 0 and 1, and half as much for slice 2. Not sized here.
 - Or a later centre hold: trkc must fall 3.6 ps later at ss and 2.5 ps later at tt to stand against pulse0 as before. xcentren from 22 to 18 µm moved trkc by +8.5 ps at ss and +6.0 ps at tt (build/sep_ss_centre, build/sep_tt_centre), and pulse0's centre 0.6 and 0.5 ps earlier (it unloads refd), so trkc against pulse0 by +9.1 and +6.5 ps, about 2.3 and 1.6 ps a µm: about 1.6 µm less (near 20.4 µm) at both corners by interpolation; that size was not run. It also moves trkq and dclk by 1.3 times as much as trkc, since the quadrature delay hangs on centre_n, which the quad_delay and hold_skew rows judge.
@@ -60,4 +62,3 @@ So (b) with a little of (a): the timed pulse moved 4.6 ps later at ss, the hold 
 - Strengths below 8 eighths: every deck has all four slices on. The offloaded slices keep their gates on start_n and stop_n, so the shared edges should stand, but this was not run.
 - ff, and the corner's temperature ends.
 - The tank is a sine source, not the extracted core; the loop bench's fit runs the real tank.
-- Which frame decision_sign depends on: a loop run at ss with the pulses timed on slice 3 gave the same trim and decisions as on slice 0 (doc/notes/strength-trim-kept-aside.md), so the miss does not follow the frame
