@@ -360,7 +360,7 @@ def pulse_deck(deck, temp, title, stop, kicks=(), holds=None, outputs=None):
     the reference through 50 ohm with real edges. kicks are (node, time) charge kicks. holds, one (reference
     volts, node volts) pair an instant, turn the deck into .noise of the short-circuit current into the node
     PULSE_NODES[output] at each instant, with every timed node held, in place of a transient."""
-    connect = {"ref": "ref", "rstn": "vdd", "inj_en": "vdd", "samp_en": "vdd", "pulse": "pulse", "pulse_b": "pulse_b",
+    connect = {"ref": "ref", "rstn": "vdd", "inj_en": "vdd", "gate": "0", "samp_en": "vdd", "pulse": "pulse", "pulse_b": "pulse_b",
                "trkc": "trkc", "trkq": "trkq", "dclk": "dclk", "clk62": "clk62", "vdd": "vdd", "vss": "0"}
     lines = [f"* Loiva pulse generator {title}", f'.include "{deck.header}"', f'.include "{deck.netlist}"',
              f".temp {temp:g}", "", "vdd vdd 0 {vdd}"]

@@ -59,7 +59,7 @@ xinjref refp refn 0 vdd 0 loiva_inj
 * pulse generator from a 50 ohm reference, pulses from 10 ns
 vref refsource 0 pulse(0 {vdd} 10n 50p 50p {tref/2-50p} {tref})
 rref refsource ref 50
-xpulsegen ref vdd vdd vdd pulse pulse_b trkc trkq dclk clk62 vdd 0 loiva_pulsegen
+xpulsegen ref vdd vdd 0 vdd pulse pulse_b trkc trkq dclk clk62 vdd 0 loiva_pulsegen
 ctrkc trkc 0 21f
 ctrkq trkq 0 21f
 cdclk dclk 0 16f

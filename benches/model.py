@@ -261,7 +261,7 @@ def pulsed_deck(deck, sweep, case, label, period, stop, injected, first_edge=FIR
         saves += [f"{instance}.{node}" for instance, _ in FRONT_ENDS.values() for node in ("hold_p", "hold_n")]
     text = deck.transient(label, sweep.temp, case, stop, 0.0, ic, saves)
     pulsegen = tank.instance("xpulsegen", "loiva_pulsegen", deck.port_list("loiva_pulsegen"),
-                             {"ref": "ref", "rstn": "vdd", "inj_en": "vdd" if inject_from is None else "inj_en",
+                             {"ref": "ref", "rstn": "vdd", "inj_en": "vdd" if inject_from is None else "inj_en", "gate": "0",
                               "samp_en": "vdd", "pulse": "pulse", "pulse_b": "pulse_b", "trkc": "trkc",
                               "trkq": "trkq", "dclk": "dclk", "clk62": "clk62", "vdd": "vdd", "vss": "0"})
     injector = tank.instance("xinj", "loiva_inj", deck.port_list("loiva_inj"),

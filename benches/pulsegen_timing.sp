@@ -24,7 +24,8 @@ vrstn rstn 0 pwl(0 0 1n 0 1.05n {vdd})
 vinj inj_en 0 {vdd}
 vsamp samp_en 0 {vdd}
 
-xpulsegen ref rstn inj_en samp_en pulse pulse_b trkc trkq dclk clk62 vdd 0 loiva_pulsegen
+vgate gate 0 0
+xpulsegen ref rstn inj_en gate samp_en pulse pulse_b trkc trkq dclk clk62 vdd 0 loiva_pulsegen
 
 * injector and samplers on a locked tank
 * Common mode, swing and phase are those of the tank at typical, with a zero crossing near the pulse centre.

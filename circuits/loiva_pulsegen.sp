@@ -1,6 +1,6 @@
 * Loiva pulse generator
 
-.subckt loiva_pulsegen ref rstn inj_en samp_en pulse pulse_b trkc trkq dclk clk62 vdd vss
+.subckt loiva_pulsegen ref rstn inj_en gate samp_en pulse pulse_b trkc trkq dclk clk62 vdd vss
 
 * reference input
 xrefbuf refn ref vdd vss sg13g2_inv_16

@@ -1,5 +1,5 @@
 * Loiva top level
-.subckt loiva_top ref iref rstn band0 band1 band2 band3 dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 trim0 trim1 trim2 trim3 trim4 trim5 trim6 bias_en osc_en inj_en samp_en tspc_en ckp ckn samp quad clk62 div62 vdd vss
+.subckt loiva_top ref iref rstn band0 band1 band2 band3 dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 trim0 trim1 trim2 trim3 trim4 trim5 trim6 bias_en osc_en inj_en samp_en tspc_en gate ckp ckn samp quad clk62 div62 vdd vss
 
 * logic outputs into the analog through kit buffers
 xb_band0 band0_b band0 vdd vss sg13g2_buf_1
@@ -26,6 +26,7 @@ xb_osc_en osc_en_b osc_en vdd vss sg13g2_buf_1
 xb_inj_en inj_en_b inj_en vdd vss sg13g2_buf_1
 xb_samp_en samp_en_b samp_en vdd vss sg13g2_buf_1
 xb_tspc_en tspc_en_b tspc_en vdd vss sg13g2_buf_1
+xb_gate gate_b gate vdd vss sg13g2_buf_1
 
 * bias
 xbias iref bias_en_b vbn vbp vdd vss loiva_bias
@@ -38,7 +39,7 @@ xvar outp outn vtune vss loiva_var
 xvdac dac0_b dac1_b dac2_b dac3_b dac4_b dac5_b dac6_b dac7_b vtune vbp vdd vss loiva_vdac
 
 * injection
-xpulsegen ref rstn inj_en_b samp_en_b pulse pulse_b trkc trkq dclk clk62 vdd vss loiva_pulsegen
+xpulsegen ref rstn inj_en_b gate_b samp_en_b pulse pulse_b trkc trkq dclk clk62 vdd vss loiva_pulsegen
 xinj outp outn pulse pulse_b vss loiva_inj
 
 * samplers, centre with trim and quadrature untrimmed
@@ -98,4 +99,5 @@ xw_osc_en_b osc_en_b vss cparasitic c=5f $ logic buffer to its block
 xw_inj_en_b inj_en_b vss cparasitic c=5f $ logic buffer to its block
 xw_samp_en_b samp_en_b vss cparasitic c=5f $ logic buffer to its block
 xw_tspc_en_b tspc_en_b vss cparasitic c=5f $ logic buffer to its block
+xw_gate_b gate_b vss cparasitic c=5f $ logic buffer to its block
 .ends loiva_top

@@ -512,7 +512,7 @@ class MapDeck:
         nets |= {f"band{bit}_b" for bit in range(4)}
         if pulsed:
             # The reset is released before the first pulse; the kit's flip-flops need it held that long.
-            connect = {"ref": "ref", "rstn": "rstn", "inj_en": "enable", "samp_en": "enable", "pulse": "pulse",
+            connect = {"ref": "ref", "rstn": "rstn", "inj_en": "enable", "gate": "0", "samp_en": "enable", "pulse": "pulse",
                        "pulse_b": "pulse_b", "trkc": "trkc", "trkq": "trkq", "dclk": "dclk", "clk62": "clk62",
                        "vdd": "vdd", "vss": "0"}
             injector = {"outp": "outp", "outn": "outn", "pulse": "pulse", "pulse_b": "pulse_b", "vss": "0"}

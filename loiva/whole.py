@@ -38,6 +38,7 @@ def logic_levels(start, enables=ENABLES):
     levels |= {f"dac{bit}": (start.code >> bit) & 1 for bit in range(8)}
     levels |= {f"trim{bit}": ((start.trim & 0x7F) >> bit) & 1 for bit in range(7)}
     levels |= enables
+    levels["gate"] = 0
     return [f"vlogic_{name} {name} 0 {{{'vdd' if level else 0}}}" for name, level in levels.items()]
 
 

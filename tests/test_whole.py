@@ -144,7 +144,8 @@ def test_logic_keeps_presets_on_the_bench(tmp_path, say):
     assert "logic_dac" not in text and " dac0" in text
     sources = lines[lines.index("* presets that the logic passes through") + 1:]
     assert all(not line.split()[1].startswith("dac") for line in sources)
-    assert len(sources) == 4 + 7 + 5
+    assert len(sources) == 4 + 7 + 5 + 1
+    assert "vlogic_gate gate 0 {0}" in sources
     # half the code: the preset wrapper's last input is high
     inputs = text.split("alogic_in")[1].split("]")[0]
     assert inputs.split()[-1] == "vdd"
