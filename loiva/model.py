@@ -20,6 +20,8 @@ F_REF = 250e6
 HARMONIC = 24
 DIVIDER = 96
 KEY_PITCH = 10.0
+SAMPLING_INSTANT = 2e-9
+DECISION_DELAY = 20e-12
 BAD_LOG = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|"
                      r"can't find|could not find|doAnalyses: TRAN")
 
@@ -194,7 +196,8 @@ class Stimulus:
     """What happens during a run. Piecewise-linear lists hold (time, value) pairs.
 
     temperature in C; reference_phase in rad of the tank (a phase step of the reference);
-    frequency_offset in Hz added to the tank (a detuning step); start_phase is theta at t = 0.
+    frequency_offset in Hz added to the tank (a detuning step); start_phase is theta at t = 0; gate is the gate
+    level (0 to 1 V), sampled by the gated-frame decode as the logic's gate output would be.
     The run writes its waves every sample seconds after linear interpolation.
 
     With the sequencer, two stimuli start where lock first rises: ramp = (from C, to C, duration s) moves the
@@ -215,6 +218,7 @@ class Stimulus:
     measures: list = field(default_factory=list)
     optional_measures: list = field(default_factory=list)
     decisions: bool = False
+    gate: list = field(default_factory=lambda: [(0.0, 0.0)])
     ramp: tuple = None
     kick: tuple = None
     stop_after_lock: float = None
@@ -298,15 +302,21 @@ def deck_text(parameters, stimulus, label, saves):
     lines = [f"* Loiva model {label}", ""]
 
     # clocks
+    # A d_osc rises where t / period + init_phase / 360 reaches 1 - duty_cycle and falls where it reaches a whole
+    # number, so clk62 rises 8 ns into each 16 ns cycle and the sampling instant lies 2 ns into it.
     lines += [
-        "* clk62 and the comparator clock, which rises at its falling edge",
+        "* clk62, which rises 6 ns after each sampling instant and 10 ns before the next",
         "vzero zero 0 0",
         "aclk62 zero d_clk62 clock62",
         f".model clock62 d_osc(cntl_array=[-1 1] freq_array=[{fref / 4:.9g} {fref / 4:.9g}] duty_cycle=0.5",
         "+ init_phase=0 rise_delay=1e-12 fall_delay=1e-12)",
-        "adclk zero d_dclk_free clockd",
-        f".model clockd d_osc(cntl_array=[-1 1] freq_array=[{fref / 4:.9g} {fref / 4:.9g}] duty_cycle=0.5",
-        "+ init_phase=180 rise_delay=1e-12 fall_delay=1e-12)",
+        "* the reference period that ends at each sampling instant, whose pulse a gated frame skips",
+        "aprior zero d_prior prior",
+        f".model prior d_osc(cntl_array=[-1 1] freq_array=[{fref / 4:.9g} {fref / 4:.9g}] duty_cycle=0.25",
+        f"+ init_phase={360 * (1 - SAMPLING_INSTANT * fref / 4):.9g} rise_delay=1e-12 fall_delay=1e-12)",
+        "* comparator clock just after the sampling instant, once the comparators have read it",
+        "adclk d_prior d_dclk_free late",
+        f".model late d_inverter(rise_delay={DECISION_DELAY:.9g} fall_delay={DECISION_DELAY:.9g})",
         "",
         "* digital constants and reset",
         "ahi hi high",
@@ -330,6 +340,9 @@ def deck_text(parameters, stimulus, label, saves):
         lines.append(f"vtrack track_level 0 pwl({_pwl(track)})")
         analog_in.append("track_level")
         digital_in.append("d_track")
+    lines.append(f"vgate gate_level 0 pwl({_pwl(s.gate)})")
+    analog_in.append("gate_level")
+    digital_in.append("d_gate")
     lines += _wrap(["[", *analog_in, "]", "[", *digital_in, "]", "level_in"], "alevels")
     lines += [".model level_in adc_bridge in_low=0.5 in_high=0.5 rise_delay=1e-12 fall_delay=1e-12", ""]
 
@@ -424,10 +437,14 @@ def deck_text(parameters, stimulus, label, saves):
         "* Adler phase, with the reference phase as a stimulus",
         f"vreference reference 0 pwl({_pwl(s.reference_phase)})",
         "binject inject 0 v = v(inj_en)*v(osc_en)",
+        "* A gated frame skips the pulse of the reference period that ends at its sampling instant.",
+        "askip [d_prior d_gate] d_skip both",
+        "askip_level [d_skip] [skip] skip_level",
+        ".model skip_level dac_bridge out_low=0 out_high=1 out_undef=0 t_rise=1p t_fall=1p",
         "* The phase is held until the logic's first outputs have reached the tank, 0.5 ns into the run.",
         "vrelease release 0 pwl(0 0 0.5n 0 0.51n 1)",
         "bdetune_run detune_run 0 v = v(detune)*v(release)",
-        "nadler detune_run reference inject phase frequency adler",
+        "nadler detune_run reference inject skip phase frequency adler",
     ]
     lines += _wrap(adler.split(), f".model adler loiva_adler start={s.start_phase:.9g}", 6)
     lines.append("")
@@ -447,11 +464,11 @@ def deck_text(parameters, stimulus, label, saves):
         f"bdecide_quad decide_quad 0 v = v(held_quad) + {ends(samplers.quad_offset)}",
         "acompare [decide_centre decide_quad] [d_centre d_quad_now] comparator",
         ".model comparator adc_bridge in_low=0 in_high=0 rise_delay=1e-12 fall_delay=1e-12",
-        "aclock_gate [d_dclk_free d_samp_en] d_dclk gate",
-        ".model gate d_and(rise_delay=1e-12 fall_delay=1e-12)",
+        "aclock_enable [d_dclk_free d_samp_en] d_dclk both",
+        ".model both d_and(rise_delay=1e-12 fall_delay=1e-12)",
         "alatch_centre d_centre d_dclk lo lo d_samp d_samp_n latch",
         "alatch_quad d_quad_now d_dclk lo lo d_quad d_quad_n latch",
-        ".model latch d_dff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12)",
+        ".model latch d_dff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12)",
         "",
     ]
     if sequence:
@@ -464,7 +481,7 @@ def deck_text(parameters, stimulus, label, saves):
             f".model divider d_osc(cntl_array=[-1000 1000] freq_array=[{(target_mhz - 1000) * 1e6 / DIVIDER:.9g}"
             f" {(target_mhz + 1000) * 1e6 / DIVIDER:.9g}]",
             "+ duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12)",
-            "adivider_gate [d_div62_free d_tspc_en] d_div62 gate",
+            "adivider_enable [d_div62_free d_tspc_en] d_div62 both",
             "",
         ]
     if stimulus.decisions:
