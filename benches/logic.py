@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 CASES = ROOT / "tests" / "cases" / "logic_cases.toml"
 RESET_BENCH = ROOT / "tests" / "rtl" / "tb_loiva_reset.sv"
 SOURCES = ["loiva_logic.sv", "loiva_sequencer.sv", "loiva_edge_counter.sv", "loiva_trim_search.sv",
-           "loiva_lock_detect.sv", "loiva_track.sv", "loiva_sigma_delta.sv"]
+           "loiva_lock_detect.sv", "loiva_track.sv", "loiva_trim_loop.sv", "loiva_sigma_delta.sv"]
 RESET_SOURCES = ["loiva_control.sv", "loiva_apb.sv", *SOURCES]
 WRAPPER = "loiva_cosim_sequence"
 CLOCK = 16e-9

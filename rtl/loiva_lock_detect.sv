@@ -4,6 +4,7 @@ module loiva_lock_detect (
     input  logic        clk,
     input  logic        rstn,
     input  logic        enable,
+    input  logic        judge,       // a decision that counts in the windows
     input  logic        error,
     input  logic        quad,
     input  logic        at_end,
@@ -48,7 +49,7 @@ module loiva_lock_detect (
         end
     end
 
-    // windows of samples
+    // Windows of judged decisions, while a slip counts at any decision
     always_ff @(posedge clk or negedge rstn) begin
         if (!rstn) begin
             active            <= 1'b0;
@@ -73,7 +74,9 @@ module loiva_lock_detect (
                 steady_windows    <= '0;
                 lock_windows_seen <= '0;
             end
-            if (sample_count + 8'd1 >= lock_samples) begin
+            if (!judge) begin
+                window_slip <= window_slip || slip;
+            end else if (sample_count + 8'd1 >= lock_samples) begin
                 sample_count <= '0;
                 ones         <= '0;
                 window_slip  <= 1'b0;

@@ -7,6 +7,7 @@ module tb_loiva_lock_detect;
     logic        clk = 1'b0;
     logic        rstn = 1'b1;
     logic        enable = 1'b0;
+    logic        judge = 1'b1;
     logic        error = 1'b0;
     logic        quad = 1'b0;
     logic        at_end = 1'b0;
