@@ -171,7 +171,9 @@ def in_lock_trim(parameters, theta, temperature):
 class Preset:
     """Preset wrapper (rtl/loiva_cosim.sv): fixed band, code, trim and enables, tracking from track_start.
 
-    half starts the integrator half a code above dac, so that the sigma-delta dithers between dac and dac + 1.
+    While tracking runs, one frame in GATE_PERIOD / 4 is gated and steps the integrator, and the trim follows
+    the threshold loop from the preset trim. half starts the integrator half a code above dac, so that the
+    sigma-delta dithers between dac and dac + 1.
     """
 
     band: int
@@ -196,8 +198,7 @@ class Stimulus:
     """What happens during a run. Piecewise-linear lists hold (time, value) pairs.
 
     temperature in C; reference_phase in rad of the tank (a phase step of the reference);
-    frequency_offset in Hz added to the tank (a detuning step); start_phase is theta at t = 0; gate is the gate
-    level (0 to 1 V), sampled by the gated-frame decode as the logic's gate output would be.
+    frequency_offset in Hz added to the tank (a detuning step); start_phase is theta at t = 0.
     The run writes its waves every sample seconds after linear interpolation.
 
     With the sequencer, two stimuli start where lock first rises: ramp = (from C, to C, duration s) moves the
@@ -218,7 +219,6 @@ class Stimulus:
     measures: list = field(default_factory=list)
     optional_measures: list = field(default_factory=list)
     decisions: bool = False
-    gate: list = field(default_factory=lambda: [(0.0, 0.0)])
     ramp: tuple = None
     kick: tuple = None
     stop_after_lock: float = None
@@ -272,11 +272,11 @@ def logic_lines(logic):
         inputs = ["d_clk62", "d_rstn", "d_samp", "d_quad", "d_track"] + _bits(logic.band, 4) + _bits(logic.dac, 8) \
             + _bits(logic.trim & 0x7F, 7) + ["hi" if logic.enables[name] else "lo" for name in order] \
             + ["hi" if logic.half else "lo"]
-        outputs = [f"d_{name}" for name in codes] + [f"d_integ{bit}" for bit in reversed(range(8))]
+        outputs = [f"d_{name}" for name in codes] + [f"d_integ{bit}" for bit in range(7, 0, -1)] + ["d_gate"]
     elif isinstance(logic, Sequence):
         inputs = ["d_clk62", "d_rstn", "d_samp", "d_quad", "d_div62", "d_lol_clear"]
         outputs = [f"d_{name}" for name in codes] + ["d_lock", "d_lol", "d_fail", "d_state2", "d_state1",
-                                                     "d_state0", "d_steady", "d_lol_cause"]
+                                                     "d_state0", "d_gate", "d_lol_cause"]
     else:
         raise TypeError("logic must be a Preset or a Sequence")
     lines = _wrap(["[", *inputs, "]", "[", *outputs, "]", "logic"], "alogic")
@@ -317,6 +317,13 @@ def deck_text(parameters, stimulus, label, saves):
         "* comparator clock just after the sampling instant, once the comparators have read it",
         "adclk d_prior d_dclk_free late",
         f".model late d_inverter(rise_delay={DECISION_DELAY:.9g} fall_delay={DECISION_DELAY:.9g})",
+        "* A comparator reads the analog solution of the last time point, and an XSPICE event alone sets none,",
+        "* so a level that changes once at every sampling instant, while sampling runs, puts a time point there.",
+        "asampling zero d_sampling_free sampling",
+        f".model sampling d_osc(cntl_array=[-1 1] freq_array=[{fref / 8:.9g} {fref / 8:.9g}] duty_cycle=0.5",
+        f"+ init_phase={360 * (1 - SAMPLING_INSTANT * fref / 8):.9g} rise_delay=1e-12 fall_delay=1e-12)",
+        "asampling_enable [d_sampling_free d_samp_en] d_sampling both",
+        "asampling_level [d_sampling] [sampling] edge_level",
         "",
         "* digital constants and reset",
         "ahi hi high",
@@ -340,9 +347,6 @@ def deck_text(parameters, stimulus, label, saves):
         lines.append(f"vtrack track_level 0 pwl({_pwl(track)})")
         analog_in.append("track_level")
         digital_in.append("d_track")
-    lines.append(f"vgate gate_level 0 pwl({_pwl(s.gate)})")
-    analog_in.append("gate_level")
-    digital_in.append("d_gate")
     lines += _wrap(["[", *analog_in, "]", "[", *digital_in, "]", "level_in"], "alevels")
     lines += [".model level_in adc_bridge in_low=0.5 in_high=0.5 rise_delay=1e-12 fall_delay=1e-12", ""]
 
@@ -439,8 +443,8 @@ def deck_text(parameters, stimulus, label, saves):
         "binject inject 0 v = v(inj_en)*v(osc_en)",
         "* A gated frame skips the pulse of the reference period that ends at its sampling instant.",
         "askip [d_prior d_gate] d_skip both",
-        "askip_level [d_skip] [skip] skip_level",
-        ".model skip_level dac_bridge out_low=0 out_high=1 out_undef=0 t_rise=1p t_fall=1p",
+        "askip_level [d_skip] [skip] edge_level",
+        ".model edge_level dac_bridge out_low=0 out_high=1 out_undef=0 t_rise=1p t_fall=1p",
         "* The phase is held until the logic's first outputs have reached the tank, 0.5 ns into the run.",
         "vrelease release 0 pwl(0 0 0.5n 0 0.51n 1)",
         "bdetune_run detune_run 0 v = v(detune)*v(release)",
