@@ -69,10 +69,32 @@ def test_bench_passes(bench, tmp_path):
 
 
 def test_start_up_on_behavioural_loop(tmp_path):
-    # About two minutes: eight start-ups on a discrete-time loop in SystemVerilog.
+    # About two minutes: eleven start-ups on a discrete-time loop in SystemVerilog that models the gated frame.
     code, output = run_bench("tb_loiva_sequence", RTL, tmp_path, SOURCES, ["model_oscillator.sv"])
     assert code == 0, output
     assert "PASS tb_loiva_sequence" in output
+
+
+def test_start_up_needs_the_gated_frame(tmp_path):
+    # About two minutes: the same start-ups with a model that fires every pulse, so that a gated
+    # decision carries no detuning. The loop must then miss its centring.
+    bench = tmp_path / "bench"
+    bench.mkdir()
+    text = (BENCHES / "model_oscillator.sv").read_text()
+    old = "skipped = pulses % 4 == 2 && gate;"
+    assert text.count(old) == 1
+    (bench / "model_oscillator.sv").write_text(text.replace(old, "skipped = 1'b0 && gate;"))
+    image = tmp_path / "sequence.vvp"
+    result = subprocess.run([tool("iverilog"), "-g2012", "-Wall", "-Wno-timescale", "-s", "tb_loiva_sequence", "-o",
+                             str(image), str(BENCHES / "tb_loiva_sequence.sv"), str(bench / "model_oscillator.sv")]
+                            + [str(RTL / name) for name in SOURCES], capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    result = subprocess.run([tool("vvp"), "-n", str(image)], capture_output=True, text=True, timeout=900)
+    output = result.stdout + result.stderr
+    misses = re.findall(r"^FAIL \w+: dw/wL", output, re.M)
+    print(f"  ungated model: {len(misses)} start-ups off centre")
+    assert result.returncode != 0 and "PASS" not in output
+    assert len(misses) >= 3
 
 
 def test_reset_leaves_no_unknown_output(tmp_path):
