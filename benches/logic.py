@@ -100,9 +100,9 @@ def parameters(model, fit, values, builds):
     span = values["vtune_span_v"]
     vtune = np.linspace(0.0, span, 11)
     per_volt = values["code_step_mhz"] * 255 / span
-    if builds[values["start"]].get("SkipSearch"):
+    start = builds.get(values["start"], {})
+    if start.get("SkipSearch"):
         # place the target so that the start band and code leave exactly the case's residual
-        start = builds[values["start"]]
         zero = 24 * values["reference_hz"] / 1e6 + values["residual_mhz"] + start["StartBand"] * values["band_step_mhz"] \
             - start["StartCode"] * values["code_step_mhz"]
         shift = 0.0
@@ -116,7 +116,8 @@ def parameters(model, fit, values, builds):
     amplitude = values["amplitude_v"]
     offset = values["centre_offset_mv"] * 1e-3
     quad = np.radians(values["quad_phase_deg"])
-    hold = np.radians(values["hold_phase_deg"])
+    # the bring-up cases hold at the pulse centre and give no hold phase
+    hold = np.radians(values.get("hold_phase_deg", 0.0))
     samplers = model.Samplers(amplitude=(amplitude, amplitude), centre_phase=(hold, hold), quad_phase=(quad, quad),
                               centre_offset=(offset, offset), quad_offset=(0.0, 0.0),
                               trim_step=values["trim_step_mv"] * 1e-3)
