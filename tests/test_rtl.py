@@ -69,14 +69,14 @@ def test_bench_passes(bench, tmp_path):
 
 
 def test_start_up_on_behavioural_loop(tmp_path):
-    # About two minutes: eleven start-ups on a discrete-time loop in SystemVerilog that models the gated frame.
+    # About a minute: eleven start-ups on a discrete-time loop in SystemVerilog that models the gated frame.
     code, output = run_bench("tb_loiva_sequence", RTL, tmp_path, SOURCES, ["model_oscillator.sv"])
     assert code == 0, output
     assert "PASS tb_loiva_sequence" in output
 
 
 def test_start_up_needs_the_gated_frame(tmp_path):
-    # About two minutes: the same start-ups with a model that fires every pulse, so that a gated
+    # About a minute: the same start-ups with a model that fires every pulse, so that a gated
     # decision carries no detuning. The loop must then miss its centring.
     bench = tmp_path / "bench"
     bench.mkdir()
