@@ -31,4 +31,8 @@ The lock-edge sweep is kept as the range check: both edges must be found, and a 
 | the same, with a model that fires every pulse | Icarus | six start-ups off centre (up to −0.392 of fL), so the centring comes from the gated frame |
 | tests/rtl/tb_loiva_cosim.sv | Icarus | the forced wrapper gates on bit 0 every fourth clock, moves integrator bits 7:1 on gated decisions only, and walks the trim from the preset |
 
-The logic bench runs on the model in loiva/model.py, whose samplers do not yet skip a pulse when gate is high. On that model a gated decision equals a normal one, so the integrator holds the start code and the lock cases keep their residual (residual_fl6_plus1 ended at 0.169 of fL with both lock edges found at +6.10 and −6.23 MHz). Those cases stay in as misses until the model gates.
+The logic bench runs on the model in loiva/model.py, whose samplers do not yet skip a pulse when gate is high. On that model a gated decision equals a normal one, so the integrator holds the start code and the lock cases keep their residual: `signoff sim signoff/loiva.toml logic` gave 9 misses of 13 (residual_fl6_plus1 ended at 0.169 of fL with both lock edges found at +6.10 and −6.23 MHz), no unknown output in the reset test, and 122 CPU seconds. Those cases stay in as misses until the model gates.
+
+To check the cases themselves, a copy of the tree whose model adds 2 pi df T to the centre front end's held phase while the sequence wrapper's gate bit is high (a change to loiva/model.py that is not part of this design) ran all 13 cases of tests/cases/logic_cases.toml: every case passed, the lock cases with |dw/wL| at most 0.005, hold_late_both_loops at 0.001 with the trim at −23 against 5 at the pulse centre, and the `bringup` bench passed both cases on it.
+
+With the planted fault tests/faults/logic-centre-edge-on-samp.patch, CENTRE takes a change of samp for a lock edge, and the bench's range check fails residual_fl6_plus1 on its lower edge at −0.06 MHz against a lock range of 6 MHz, on the model as it stands.
