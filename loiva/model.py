@@ -531,9 +531,10 @@ def _measured(lines):
     return re.findall(r"\b[vi]\([\w.#]+\)", " ".join(lines))
 
 
+# The trim follows the threshold loop in both wrappers, so every run keeps it.
 SAVES = ["v(phase)", "v(detune)", "v(frequency)", "v(vtune)", "v(code)", "v(temperature)", "v(held_centre)",
-]
-SEQUENCE_SAVES = ["v(band)", "v(trim)", "v(state)", "v(lock)", "v(lol)", "v(fail)"]
+         "v(trim)"]
+SEQUENCE_SAVES = ["v(band)", "v(state)", "v(lock)", "v(lol)", "v(fail)"]
 TRIGGER_SAVES = ["v(ramp_on)", "v(since)"]
 
 

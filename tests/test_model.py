@@ -123,7 +123,7 @@ def test_in_lock_trim_matches_the_deck_decision(tmp_path):
     for code in (trim, trim + 1):
         stimulus = model.Stimulus(stop=100e-9, logic=model.Preset(band=8, dac=128, trim=code), max_step=0.1e-9,
                                   sample=0.1e-9, decisions=True)
-        result = model.run(found, stimulus, tmp_path, f"trim_{code + 64}", saves=model.SAVES + ["v(samp)", "v(trim)"])
+        result = model.run(found, stimulus, tmp_path, f"trim_{code + 64}", saves=model.SAVES + ["v(samp)"])
         assert result.at("v(trim)", 90e-9) == code
         assert abs(result.at("v(phase)", 90e-9)) < 1e-3
         decided[code] = result.at("v(samp)", 90e-9)
@@ -298,7 +298,7 @@ def gated(tmp_path, detune_hz, trim=0, max_step=16e-9):
                               max_step=max_step, sample=0.01e-9, decisions=True,
                               start_phase=found.adler.pulse_map.lock_point(2 * np.pi * detune_hz))
     label = f"gated_{detune_hz / 1e6:+g}_{trim + 64}_{max_step * 1e12:.0f}".replace("+", "p").replace("-", "m")
-    return model.run(found, stimulus, tmp_path, label, saves=model.SAVES + ["v(skip)", "v(samp)", "v(trim)"])
+    return model.run(found, stimulus, tmp_path, label, saves=model.SAVES + ["v(skip)", "v(samp)"])
 
 
 def skipped(result):
