@@ -39,7 +39,8 @@ decision reads its own frame.
 Cost: on the same 2.45 ms run (a cold start and a 1 ms ramp at tt in place of 10 ms), the deck before
 gating took 153,672 time points, the deck with the skipped period alone 526,170 and the deck with a time
 point at every sampling instant 1,193,685. After each breakpoint ngspice restarts with a tenth of the
-last step, so a normal frame costs about five points and a gated frame about 35. A 2 ns edge on the
+last step: in a 1.6 ms run at ss a normal frame took 5 to 12 points, the larger number where the
+sigma-delta moved the code, and a gated frame about 35. A 2 ns edge on the
 sampling level in place of 1 ps gave 1,357,844 points. A 10 ms ramp now takes about 8.5 million points
 and 450 to 480 s, against 0.7 million and 37 s before, and the bench misses its target of 8 CPU minutes a
 corner.
