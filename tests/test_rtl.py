@@ -97,6 +97,14 @@ def test_start_up_needs_the_gated_frame(tmp_path):
     assert len(misses) >= 3
 
 
+def test_unscaled_step_misses_the_drift(tmp_path):
+    # About a minute: one fraction LSB a gated decision slews a sixteenth as fast at a period of 64.
+    folder = mutant(tmp_path, "loiva_logic.sv", ": 7'(5'd2 << gate_period);", ": 7'd1;")
+    code, output = run_bench("tb_loiva_sequence", folder, tmp_path, SOURCES, ["model_oscillator.sv"])
+    assert code != 0 and "PASS" not in output
+    assert re.search(r"^FAIL drift at period 64", output, re.M)
+
+
 def test_reset_leaves_no_unknown_output(tmp_path):
     code, output = run_bench("tb_loiva_reset", RTL, tmp_path, CONTROL)
     assert code == 0, output

@@ -164,6 +164,24 @@ module tb_loiva_sequence;
         gate_period = 2'd3;
         start_up("period64", 6.0e6, -2.0e6, 0.3, locked, quad_level);
         check(model.gated_frames > 0, "no gated frame in the model");
+
+        // At the longest period, a drift of 8 MHz/ms (the 165 C ramp's worst, about 5.5 MHz/ms,
+        // with margin) is followed without a slip.
+        begin
+            int slips_before;
+            slips_before = model.slips;
+            model.now_s = 0.0;
+            model.drift_hz_per_s = -8.0e9;
+            repeat (30000) @(posedge clk62);
+            centring(4096, ratio);
+            check(lock && state == Track && model.slips == slips_before,
+                  $sformatf("drift at period 64: lock %0d state %0d, %0d slips", lock, state,
+                            model.slips - slips_before));
+            check(ratio < 0.1 && ratio > -0.1, $sformatf("drift at period 64: dw/wL %0.3f", ratio));
+            $display("drift 8 MHz/ms at period 64: dw/wL %0.3f, dac %0d, %0d slips", ratio, dac,
+                     model.slips - slips_before);
+            model.drift_hz_per_s = 0.0;
+        end
         gate_period = 2'd1;
 
         // the other lock point, set where CENTRE returns to the start code

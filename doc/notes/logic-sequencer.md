@@ -48,7 +48,7 @@ rtl/loiva_lock_detect.sv counts windows of lock_samples judged decisions: gated 
 | tests/rtl/tb_loiva_edge_counter.sv | counts at div62 rates of 0.96 to 1.04 × clk62 within one count, one Gray bit an edge, a stopped divider | Icarus, pytest |
 | tests/rtl/tb_loiva_trim_search.sv | trim within one code of the null, with noise, end codes flagged | Icarus, pytest |
 | tests/rtl/tb_loiva_lock_detect.sv | lock at 16 windows, balance limits 24 to 40 of 64, slip, lock kept through unbalanced windows, DAC end hold | Icarus, pytest |
-| tests/rtl/tb_loiva_sequence.sv | eleven start-ups on a discrete-time loop in SystemVerilog with the gated frame at the design lengths: residuals of ±1 and ±2 MHz at fL of 6 and 14 MHz, a push and a hold skew, gate periods of 8 and 64, the other lock point, slip and relock, a drift to the DAC end, a DAC end in CENTRE, a reference 4 % high; the same loop with no skipped pulse must miss | Icarus, pytest, about a minute each |
+| tests/rtl/tb_loiva_sequence.sv | eleven start-ups on a discrete-time loop in SystemVerilog with the gated frame at the design lengths: residuals of ±1 and ±2 MHz at fL of 6 and 14 MHz, a push and a hold skew, gate periods of 8 and 64 with a drift of 8 MHz/ms at 64, the other lock point, slip and relock, a drift to the DAC end, a DAC end in CENTRE, a reference 4 % high; the same loop with no skipped pulse must miss | Icarus, pytest, about a minute each |
 | tests/rtl/tb_loiva_reset.sv | no output unknown in or after reset with unknown or random pins | Icarus, pytest and the `logic` bench |
 | benches/logic.py | the reset test and thirteen cases on the behavioural model (tests/cases/logic_cases.toml), with the lock edges of each lock case checked against the model's range | `logic` bench |
 
