@@ -21,8 +21,8 @@
 // gate     1
 // lol_cause 0
 //
-// gate takes the bit that carried steady, which a deck can do without, since
-// lock follows it and STATUS still holds it.
+// gate takes the bit that carried steady, the observation a deck needs least,
+// since lock and state already show how far the sequencer has come.
 
 module loiva_cosim_sequence #(
     parameter int BiasCycles    = 256,
