@@ -95,7 +95,7 @@ While gating runs, the logic raises its gate output for one clk62 cycle in every
 | normal | the threshold loop: TRIM toward the centre sampler's decision | 1/16 of a trim code a decision |
 | gated | the integrator: e = samp XOR quad high steps the code down | GATE_PERIOD/4 fraction LSBs, four times that in the zero search |
 
-The step grows with the period, so the integrator slews at 0.022 MHz/µs (at 0.73 MHz a code) at every period, four times the worst drift of the 165 °C ramp, as one fraction LSB a frame did before. The tracking bandwidth was not measured. A bang-bang loop of the same slew and a finer limit cycle is expected near the former loop's estimate of 50 kHz, under the 100 kHz limit. Write GATE only while CONTROL.RUN and CONTROL.TRACK are low.
+The step grows with the period, so the integrator slews at 0.022 MHz/µs (at 0.73 MHz a code) at every period, four times the worst drift of the 165 °C ramp, as one fraction LSB a frame did before. The tracking bandwidth was not measured. A bang-bang loop of the same slew is expected near the former loop's estimate of 50 kHz, under the 100 kHz limit. Write GATE only while CONTROL.RUN and CONTROL.TRACK are low.
 
 ## Bring-up
 
