@@ -28,7 +28,7 @@ The lock-edge sweep is kept as the range check: both edges must be found, and a 
 |---|---|---|
 | tests/rtl/tb_loiva_logic.sv | Icarus | gate on edges 0 + 2k, 4k, 8k and 16k at periods 8 to 64, one cycle long, flag on the next decision; every normal decision moves only the trim and every gated one only the integrator, at all four samp and quad pairs and every period |
 | tests/rtl/tb_loiva_sequence.sv | Icarus, behavioural loop with the gated frame | eleven start-ups centred within 0.008 of fL, with a push of 0.05 rad a pulse and a hold 0.1 rad early that put the middle of the range 0.25 fL off zero detuning (0.001), and at periods 8 and 64 (0.000, −0.008); at a period of 64 a drift of 8 MHz/ms over 0.48 ms followed with no slip at −0.007 |
-| the same, with a model that fires every pulse | Icarus | six start-ups off centre (up to −0.392 of fL), so the centring comes from the gated frame |
+| the same, with a model that fires every pulse | Icarus | five start-ups more than 0.1 of fL off centre (up to −0.392), so the centring comes from the gated frame |
 | tests/rtl/tb_loiva_cosim.sv | Icarus | the forced wrapper gates on bit 0 every fourth clock, moves integrator bits 7:1 on gated decisions only, and walks the trim from the preset |
 
 The logic bench runs on the model in loiva/model.py, whose samplers do not yet skip a pulse when gate is high. On that model a gated decision equals a normal one, so the integrator holds the start code and the lock cases keep their residual: `signoff sim signoff/loiva.toml logic` gave 9 misses of 13 (residual_fl6_plus1 ended at 0.169 of fL with both lock edges found at +6.10 and −6.23 MHz), no unknown output in the reset test, and 122 CPU seconds. Those cases stay in as misses until the model gates.
