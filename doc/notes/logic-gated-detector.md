@@ -36,3 +36,5 @@ The logic bench runs on the model in loiva/model.py, whose samplers do not yet s
 To check the cases themselves, a copy of the tree whose model adds 2 pi df T to the centre front end's held phase while the sequence wrapper's gate bit is high (a change to loiva/model.py that is not part of this design) ran all 13 cases of tests/cases/logic_cases.toml: every case passed, the lock cases with |dw/wL| at most 0.005, hold_late_both_loops at 0.001 with the trim at −23 against 5 at the pulse centre, and the `bringup` bench passed both cases on it.
 
 With the planted fault tests/faults/logic-centre-edge-on-samp.patch, CENTRE takes a change of samp for a lock edge, and the bench's range check fails residual_fl6_plus1 on its lower edge at −0.06 MHz against a lock range of 6 MHz, on the model as it stands.
+
+Synthesis with yosys (read_slang) gives 444 flip-flops in loiva_logic and 631 in loiva_control, with no latch. The stock flow (`make flow` on 2 cores, 577 CPU seconds) routed loiva_control with 5,451 cells and no DRC, antenna or routing violation, and the `flow` bench gave 0.334 ns of slack at the slow corner and 0.165 ns at the fast one.
