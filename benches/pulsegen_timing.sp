@@ -24,7 +24,10 @@ vrstn rstn 0 pwl(0 0 1n 0 1.05n {vdd})
 vinj inj_en 0 {vdd}
 vsamp samp_en 0 {vdd}
 
-vgate gate 0 0
+* gate from the logic through its buffer, high for one clk62 cycle from the clk62 edge after the first
+* sampling pulse, so the pulse before the second sampling pulse is skipped
+vgate gate_source 0 pwl(0 0 13.8n 0 13.83n {vdd} 29.8n {vdd} 29.83n 0)
+xgatebuffer gate gate_source vdd 0 sg13g2_buf_1
 xpulsegen ref rstn inj_en gate samp_en pulse pulse_b trkc trkq dclk clk62 vdd 0 loiva_pulsegen
 
 * injector and samplers on a locked tank
@@ -45,6 +48,7 @@ xwtrkc trkc 0 cparasitic c=5f
 xwtrkq trkq 0 cparasitic c=5f
 xwdclk dclk 0 cparasitic c=5f
 xwclk62 clk62 0 cparasitic c=10f
+xwgate gate 0 cparasitic c=5f
 
 .control
 set num_threads=1
@@ -105,6 +109,40 @@ if (clk_after < 0) | (clk_later < 0)
   let failed = failed + 1
 end
 
+* the skipped pulse and the gated sampling pulse after it
+let skip_from = dclk_next - 4.6n
+let skip_to = dclk_next - 3n
+let before_from = skip_from - 4n
+let gated_from = dclk_next - 600p
+let fire_fall = -1
+let skip_peak = -1
+let skip_pulse_b_low = 99
+let trkc_before = -1
+let trkq_before = -1
+let trkc_skip = -1
+let trkq_skip = -1
+let gated_rise = -1
+let gated_fall = -1
+let trkc_gated = -1
+let trkq_gated = -1
+meas tran skip_peak max v(pulse) from=$&skip_from to=$&skip_to
+meas tran skip_pulse_b_low min v(pulse_b) from=$&skip_from to=$&skip_to
+meas tran trkc_before when v(trkc)=$&half fall=1 td=$&before_from
+meas tran trkq_before when v(trkq)=$&half fall=1 td=$&before_from
+meas tran trkc_skip when v(trkc)=$&half fall=1 td=$&skip_from
+meas tran trkq_skip when v(trkq)=$&half fall=1 td=$&skip_from
+meas tran fire_fall when v(xpulsegen.fire)=$&half fall=1 td=$&before_from
+meas tran gated_rise when v(pulse)=$&half rise=1 td=$&gated_from
+meas tran gated_fall when v(pulse)=$&half fall=1 td=$&gated_from
+meas tran trkc_gated when v(trkc)=$&half fall=1 td=$&gated_from
+meas tran trkq_gated when v(trkq)=$&half fall=1 td=$&gated_from
+if (skip_peak < 0) | (skip_pulse_b_low > 9) | (trkc_before < 0) | (trkq_before < 0) | (trkc_skip < 0)
+  let failed = failed + 1
+end
+if (trkq_skip < 0) | (fire_fall < 0) | (gated_rise < 0) | (gated_fall < 0) | (trkc_gated < 0) | (trkq_gated < 0)
+  let failed = failed + 1
+end
+
 * supply current over one sampling period
 let idd = 0
 let window_end = window + 16n
@@ -124,6 +162,15 @@ let hold_ns = (trkc_rise - trkc_fall)*1e9
 let sample_period_ns = (dclk_next - dclk_rise)*1e9
 let clk62_period_ns = (clk_later - clk_after)*1e9
 let clk62_after_dclk_ns = (clk_after - dclk_rise)*1e9
+let trkc_skip_shift_ps = (trkc_skip - trkc_before - 4n)*1e12
+let trkq_skip_shift_ps = (trkq_skip - trkq_before - 4n)*1e12
+let fire_lead_ns = (trkc_skip - fire_fall)*1e9
+let dclk_gated_shift_ps = (dclk_next - dclk_rise - 16n)*1e12
+let clk62_gated_shift_ps = (clk_later - clk_after - 16n)*1e12
+let gated_width_ps = (gated_fall - gated_rise)*1e12
+let gated_centre = (gated_rise + gated_fall)/2
+let gated_trkc_ps = (trkc_gated - gated_centre)*1e12
+let gated_trkq_ps = (trkq_gated - gated_centre)*1e12
 let supply_ua = -idd*1e6
 let power_uw = supply_ua*supply
 echo "failed_measures = $&failed"
@@ -142,6 +189,16 @@ echo "sample_period_ns = $&sample_period_ns"
 echo "clk62_period_ns = $&clk62_period_ns"
 echo "clk62_after_dclk_ns = $&clk62_after_dclk_ns"
 echo "power_uw = $&power_uw"
+echo "skip_pulse_peak_v = $&skip_peak"
+echo "skip_pulse_b_low_v = $&skip_pulse_b_low"
+echo "trkc_skip_shift_ps = $&trkc_skip_shift_ps"
+echo "trkq_skip_shift_ps = $&trkq_skip_shift_ps"
+echo "fire_lead_ns = $&fire_lead_ns"
+echo "dclk_gated_shift_ps = $&dclk_gated_shift_ps"
+echo "clk62_gated_shift_ps = $&clk62_gated_shift_ps"
+echo "gated_width_ps = $&gated_width_ps"
+echo "gated_trkc_ps = $&gated_trkc_ps"
+echo "gated_trkq_ps = $&gated_trkq_ps"
 .endc
 
 .end

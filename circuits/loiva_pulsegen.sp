@@ -17,9 +17,17 @@ xstopp stop_n refd vdd vdd sg13_lv_pmos w=39.6u l=0.13u ng=10 as=8.712p ad=7.524
 xstopn stop_n refd vss vss sg13_lv_nmos w=39.6u l=0.13u ng=10 as=8.712p ad=7.524p ps=51.92u pd=43.4u $ slower than the start inverter
 xstopload vss stop_n vss vss sg13_lv_nmos w=53u l=0.13u ng=13 as=10.68p ad=10.68p ps=62.32u pd=62.32u $ trims the width, 38 ps at typical
 xgatenb stop stop_n gate_stack vss sg13_lv_nmos w=44u l=0.13u ng=11 as=8.96p ad=8.96p ps=52.48u pd=52.48u $ holds stop low through the pulse
-xgatene gate_stack inj_en vss vss sg13_lv_nmos w=44u l=0.13u ng=11 as=8.96p ad=8.96p ps=52.48u pd=52.48u $ same as the stacked device
+xgatene gate_stack fire vss vss sg13_lv_nmos w=44u l=0.13u ng=11 as=8.96p ad=8.96p ps=52.48u pd=52.48u $ same as the stacked device
 xgatepb stop stop_n vdd vdd sg13_lv_pmos w=79.2u l=0.13u ng=20 as=16.24p ad=15.05p ps=95.32u pd=86.8u $ fast rise ends the pulse
-xgatepe stop inj_en vdd vdd sg13_lv_pmos w=79.2u l=0.13u ng=20 as=16.24p ad=15.05p ps=95.32u pd=86.8u $ inj_en low holds stop high
+xgatepe stop fire vdd vdd sg13_lv_pmos w=79.2u l=0.13u ng=20 as=16.24p ad=15.05p ps=95.32u pd=86.8u $ fire low holds stop high
+
+* pulse gate
+* gate skips the pulse in the counter state with q1 and q2 both low, the one before a sampling pulse.
+* The counter and gate settle on falling reference edges, so fire settles 2 ns before that pulse.
+xskip skip_n gate q1_n q2_n vdd vss sg13g2_nand3_1
+xfire fire_n skip_n inj_en vdd vss sg13g2_nand2_1
+xfirep fire fire_n vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ lifts the enable gates, about 250 fF, in under 0.3 ns
+xfiren fire fire_n vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as fast a fall as the PMOS gives a rise
 
 * injector driver
 xdrivepq drive_stack stop vdd vdd sg13_lv_pmos w=184.8u l=0.13u ng=46 as=36.32p ad=35.11p ps=210.9u pd=202.3u $ series pair lifts the switch and the dummy inverter, about 260 fF
