@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from loiva import lock  # noqa: E402
-from loiva.measure import frequency  # noqa: E402
+from loiva.measure import crossings, frequency  # noqa: E402
 
 BAND_GUESS = 8
 BAND_STEP = 50e6
@@ -25,6 +25,8 @@ ENDS = (-40.0, 125.0)
 LAST_EDGE = 0.45e-9
 QUIET_MARGIN = 0.015
 DETECTOR_CODES = 2
+LOCK_PULSES = 6
+GATE_DELAY = 0.3e-9
 
 
 def environment():
@@ -119,6 +121,9 @@ def measure_map(deck, folder, vdd, temp, pulses, tally):
     skew, skew_volts = lock.hold_skew(theta_mid, centre_fit, tank)
 
     omega = 2 * np.pi / period
+    sources = lock.FIRST_SOURCE + tref * np.arange(pulses)
+    lag = float(np.mean(edges.mean(axis=1) - sources))
+    quiet_rises = crossings(reference["time"], reference_vd, 0.0, "rise")
     table = folder / f"map_{tag}.csv"
     rows = ["theta_rad,g_rad,centre_held_v,quad_held_v"]
     rows += [f"{a:.6f},{b:.6f},{c:.6f},{d:.6f}" for a, b, c, d in zip(theta, g, centre, quad)]
@@ -129,7 +134,80 @@ def measure_map(deck, folder, vdd, temp, pulses, tally):
                 zero_ps=-theta_mid / omega * 1e12, centre_ps=centre_fit[1] / omega * 1e12,
                 quad_ps=quad_fit[1] / omega * 1e12, skew_ps=skew / omega * 1e12, skew_mv=skew_volts * 1e3,
                 quad_delay_ps=(quad_fit[1] - centre_fit[1]) / omega * 1e12, gain=centre_fit[0] / tank,
-                width_ps=float(np.mean(widths)), points=len(theta), centre_fit=centre_fit, quad_fit=quad_fit)
+                width_ps=float(np.mean(widths)), points=len(theta), centre_fit=centre_fit, quad_fit=quad_fit,
+                lag=lag, quiet_rises=quiet_rises, quiet_time=reference["time"], quiet_vd=reference_vd)
+
+
+def lock_runs(deck, folder, vdd, result, detuning, tally):
+    """Centre held voltages and the envelope in lock at one detuning (Hz), with and without gating.
+
+    detuning is the quiet tank's over the gated frame. The first pulse lands at the map's lock point, found
+    on the quiet deck's zero crossings. In the gated run the logic raises gate one reference period and a
+    half after the first sampling pulse, plus its own delay, and holds it for one clk62 cycle, so the pulse
+    before the second sampling pulse is skipped. The run without gating starts the same way, so the gated
+    step is read at one pulse of two runs that share their start, against the phase that the skipped pulse
+    would have taken, in MHz of detuning. In settled lock that equals the free-running detuning, and it
+    stays right where the bench's lock is still settling. Held voltages are tank-referred.
+    """
+    # The quiet tank drifts as its tail settles, so the reference is set by its frequency over the gated frame.
+    guess = lock.HARMONIC / (result["f_tank"] - detuning)
+    frame = lock.FIRST_SOURCE + result["lag"] + (LOCK_PULSES - 3) * guess
+    f_frame = frequency(result["quiet_time"], result["quiet_vd"], frame, frame + 2 * guess)
+    tref = lock.HARMONIC / (f_frame - detuning)
+    nominal = result["f_tank"] - lock.HARMONIC / tref
+    theta = lock.lock_point(result["coefficients"], nominal) % (2 * np.pi)
+    centres = result["quiet_rises"] + theta / (2 * np.pi) * result["period"]
+    first = centres[centres >= lock.FIRST_SOURCE + result["lag"]]
+    if len(first) == 0:
+        sys.exit(f"lock: the quiet deck at {result['temp']:+.0f} C has no lock phase after the first pulse")
+    start = float(first[0]) - result["lag"]
+    skipped = LOCK_PULSES - 1
+    rise = start + (skipped - 3 + 0.5) * tref + GATE_DELAY
+    stop = start + result["lag"] + (LOCK_PULSES - 1) * tref + LAST_EDGE
+
+    held, edges, tanks = {}, {}, {}
+    for kind, gate in (("gated", (rise, rise + 4 * tref)), ("normal", None)):
+        label = f"{kind}_{result['temp']:+.0f}_{detuning / 1e6:+.2f}"
+        run = simulate(folder, label, deck.lines(label, result["temp"], result["band"], VTUNE, tref, stop,
+                                                 pulsed=True, start=start, gate=gate), tally)
+        time = run["time"]
+        found = lock.pulse_edges(time, run["v(pulse)"], vdd / 2, start)
+        spacing = np.round(np.diff(found[:, 0]) / tref, 2)
+        expected = [1.0] * (LOCK_PULSES - 1)
+        if gate is not None:
+            expected[skipped - 2:skipped] = [2.0]
+        if len(spacing) != len(expected) or np.any(np.abs(spacing - expected) > 0.1):
+            sys.exit(f"lock: {label} fired pulses {list(spacing)} periods apart, not {expected}")
+        held[kind] = -lock.read_held(time, run["v(xsamp.hold_p)"], run["v(xsamp.hold_n)"], found) / result["gain"]
+        edges[kind] = found
+        tanks[kind] = (time, run["v(outp)"] - run["v(outn)"])
+        if gate is None:
+            before, after = lock.envelope_step(*tanks[kind], found[skipped - 1:skipped])
+
+    quiet = frequency(result["quiet_time"], result["quiet_vd"], edges["gated"][-2].mean(), edges["gated"][-1].mean())
+    taken = lock.skipped_phase(*tanks["normal"], *tanks["gated"], edges["normal"][-1, 0])
+    return dict(nominal=nominal, free=quiet - lock.HARMONIC / tref, detuning=taken / (2 * np.pi * tref),
+                normal=held["normal"][-1], gated=held["gated"][-1], before=before[0], after=after[0],
+                am=lock.envelope_change_pct(before, after)[0])
+
+
+def gating(deck, folder, vdd, result, tally):
+    """Gated less normal centre held voltage at the detector's detunings either side of zero, its slope and zero."""
+    runs = [lock_runs(deck, folder, vdd, result, side * DETECTOR_CODES * lock.CODE_STEP, tally) for side in (-1, 1)]
+    slope, zero = lock.gate_step([run["detuning"] for run in runs], [run["normal"] for run in runs],
+                                 [run["gated"] for run in runs])
+    return dict(temp=result["temp"], runs=runs, slope=slope, zero=zero)
+
+
+def report_gating(gate):
+    tag = f"{gate['temp']:+.0f}C"
+    for run in gate["runs"]:
+        print(f"gate at {tag}, {run['detuning'] / 1e6:+.3f} MHz taken by the skipped pulse (free-running "
+              f"{run['free'] / 1e6:+.3f} over the frame, {run['nominal'] / 1e6:+.2f} at the start): normal "
+              f"{run['normal'] * 1e3:+.2f} mV, gated {run['gated'] * 1e3:+.2f} mV, gated - normal "
+              f"{(run['gated'] - run['normal']) * 1e3:+.2f} mV (tank-referred), envelope {run['before'] * 1e3:.1f} to "
+              f"{run['after'] * 1e3:.1f} mV across a pulse ({run['am']:+.2f} %)")
+    print(f"gate at {tag}: {gate['slope'] * 1e9:+.3f} mV/MHz, zero at {gate['zero'] / 1e6:+.3f} MHz")
 
 
 def report(result, main):
@@ -140,8 +218,11 @@ def report(result, main):
     print("map coefficients (rad): " + ", ".join(f"{name} {value:+.4f}"
                                                  for name, value in zip(names, result["coefficients"])))
     if main:
-        print(f"range_up_mhz = {result['up'] / 1e6:.3f}")
-        print(f"range_down_mhz = {result['down'] / 1e6:.3f}")
+        up, down = lock.gated_lock_range(result["coefficients"])
+        print(f"range_up_ungated_mhz = {result['up'] / 1e6:.3f}")
+        print(f"range_down_ungated_mhz = {result['down'] / 1e6:.3f}")
+        print(f"range_up_mhz = {up / 1e6:.3f}")
+        print(f"range_down_mhz = {down / 1e6:.3f}")
         print(f"push_rad = {result['push']:.4f}")
         print(f"map_amplitude_rad = {np.hypot(*result['coefficients'][1:3]):.4f}")
         print(f"zero_ps = {result['zero_ps']:.2f}")
@@ -199,6 +280,23 @@ def main():
             results.append(measure_map(deck, folder, vdd, end, END_PULSES, tally))
     for index, result in enumerate(results):
         report(result, index == 0)
+
+    # gated detector at the corner and both ends
+    gates = []
+    for result in results:
+        try:
+            gates.append(gating(deck, folder, vdd, result, tally))
+        except ValueError as error:
+            sys.exit(f"lock: gated runs at {result['temp']:+.0f} C: {error}")
+    for gate in gates:
+        report_gating(gate)
+    gate_by_temp = {round(gate["temp"]): gate for gate in gates}
+    print(f"gate_mv_per_mhz = {gates[0]['slope'] * 1e9:.3f}")
+    for end, name in zip(ENDS, ("cold", "hot")):
+        print(f"gate_mv_per_mhz_{name} = {gate_by_temp[round(end)]['slope'] * 1e9:.3f}")
+        print(f"gate_zero_mhz_{name} = {gate_by_temp[round(end)]['zero'] / 1e6:.3f}")
+    print(f"gate_zero_mhz = {lock.largest([gate['zero'] for gate in gates]) / 1e6:.3f}")
+    print(f"am_pct = {lock.largest([run['am'] for gate in gates for run in gate['runs']]):.2f}")
 
     by_temp = {round(result["temp"]): result for result in results}
     cold, hot = by_temp[round(ENDS[0])], by_temp[round(ENDS[1])]

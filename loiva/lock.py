@@ -1,4 +1,4 @@
-"""Injection-lock measurements: per-pulse phase map, lock range and hold instants"""
+"""Injection-lock measurements: per-pulse phase map, lock range, hold instants and pulse gating"""
 
 import re
 import subprocess
@@ -21,6 +21,7 @@ MAX_STEP = 1 / (F_NOMINAL * STEPS_PER_CYCLE)
 HARMONICS = 3
 GRID = 3600
 FIRST_PULSE = 3.0e-9
+FIRST_SOURCE = FIRST_PULSE - 0.2e-9
 RESET_RELEASE = 0.5e-9
 HOLD_READ = 70e-12
 WALK = 17 / 12
@@ -28,6 +29,12 @@ KICK = 5e-3
 # The plan's tuning DAC code step near 6.0 GHz: about 190 MHz over 255 codes.
 CODE_STEP = 0.75e6
 SAMPLERS = ("xsamp", "xquad")
+GATE_PERIOD = 16
+GATE_FRAMES = 200
+GATE_GRID = 2000
+GATE_SETTLED = 1e-6
+ENVELOPE_CYCLES = 2
+ENVELOPE_GUARD = 20e-12
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|can't find|could not find",
                    re.M)
 
@@ -394,6 +401,121 @@ def largest(values):
     return float(values[np.argmax(np.abs(values))])
 
 
+# pulse gating
+
+def gated_lock_range(coefficients, period=GATE_PERIOD, frames=GATE_FRAMES, f_ref=F_REF):
+    """Lock range each way (Hz) with one pulse in period skipped, from the per-pulse map.
+
+    The tank starts at its lock point without gating and runs frames gated frames, in which every
+    pulse but the last gives theta_next = theta + dw T - g(theta) and the skipped one theta + dw T.
+    A detuning holds lock where the phase after each frame settles and never strays half a cycle of
+    the map from where it started. Returns (up, down).
+    """
+    coefficients = _checked_map(coefficients)
+    if int(period) != period or period < 2 or int(frames) != frames or frames < 2:
+        raise ValueError("the gate period and the frame count must be whole numbers of at least 2")
+    low, high, _ = lock_branch(coefficients)
+    branch = np.linspace(low, high, GRID + 1)
+    # The branch ends where g turns, so its last step can round either way.
+    steps = np.maximum.accumulate(evaluate(coefficients, branch))
+    ranges = []
+    for side in (1, -1):
+        edge = steps[-1] if side > 0 else steps[0]
+        if side * edge <= 0:
+            raise ValueError("the map does not hold lock on both sides of zero detuning")
+        detunings = np.linspace(0, edge, GATE_GRID + 1)[1:-1]
+        start = np.interp(detunings, steps, branch)
+        theta = start.copy()
+        strayed = np.zeros(len(theta), dtype=bool)
+        previous = theta
+        for _ in range(int(frames)):
+            previous = theta
+            for _ in range(int(period) - 1):
+                theta = theta + detunings - evaluate(coefficients, theta)
+            theta = theta + detunings
+            strayed |= np.abs(theta - start) > np.pi / 2
+        holds = ~strayed & (np.abs(theta - previous) < GATE_SETTLED)
+        if not holds[0]:
+            raise ValueError("the gated map does not hold lock at the smallest detuning")
+        lost = np.flatnonzero(~holds)
+        last = lost[0] - 1 if len(lost) else len(holds) - 1
+        ranges.append(abs(float(detunings[last])) * f_ref / (2 * np.pi))
+    return ranges[0], ranges[1]
+
+
+def gate_step(detunings, normal, gated):
+    """Slope (V/Hz) and zero (Hz) of the gated less the normal held voltage against detuning.
+
+    A least-squares line through (detuning, gated - normal); the zero is where that line crosses zero.
+    """
+    detunings, normal, gated = (np.asarray(values, dtype=float) for values in (detunings, normal, gated))
+    if detunings.ndim != 1 or normal.shape != detunings.shape or gated.shape != detunings.shape:
+        raise ValueError("detunings and held voltages must be equal-length vectors")
+    if not (np.all(np.isfinite(detunings)) and np.all(np.isfinite(normal)) and np.all(np.isfinite(gated))):
+        raise ValueError("non-finite detuning or held voltage")
+    if len(np.unique(detunings)) < 2:
+        raise ValueError("the gated step needs at least two different detunings")
+    slope, intercept = np.polyfit(detunings, gated - normal, 1)
+    if slope == 0:
+        raise ValueError("the gated step does not change with detuning")
+    return float(slope), float(-intercept / slope)
+
+
+def skipped_phase(normal_time, normal_vd, gated_time, gated_vd, instant):
+    """Phase (rad) that the skipped pulse would have taken, from two runs that share their start.
+
+    The gated run skipped one pulse that the normal run fired, so just before the next pulse the gated
+    tank leads by g of that pulse. Each tank's last rising zero crossing before instant (s) gives it; in
+    settled lock g is 2 pi dw T of the free-running detuning dw.
+    """
+    normal_time, normal_vd = _trace(normal_time, normal_vd, "normal tank")
+    gated_time, gated_vd = _trace(gated_time, gated_vd, "gated tank")
+    normal = crossings(normal_time, normal_vd, 0.0, "rise")
+    gated = crossings(gated_time, gated_vd, 0.0, "rise")
+    if len(normal) < 3 or not np.isfinite(instant):
+        raise ValueError("the normal tank has too few zero crossings, or the instant is not finite")
+    period = float(np.median(np.diff(normal)))
+    normal, gated = normal[normal < instant], gated[gated < instant]
+    if len(normal) == 0 or len(gated) == 0 or instant - normal[-1] > 1.5 * period:
+        raise ValueError(f"a tank has no zero crossing just before {instant:.4e} s")
+    lead = normal[-1] - gated[-1]
+    lead -= period * np.round(lead / period)
+    return float(2 * np.pi * lead / period)
+
+
+def envelope_step(time, vd, edges, cycles=ENVELOPE_CYCLES, guard=ENVELOPE_GUARD):
+    """Tank envelope (V) just before and just after each pulse.
+
+    Each envelope is half the swing of vd over cycles tank periods, ending guard before the pulse's
+    rise or starting guard after its fall. Returns (before, after), one value a pulse.
+    """
+    time, vd = _trace(time, vd, "tank")
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 2 or edges.shape[1] != 2 or len(edges) == 0 or not np.all(np.isfinite(edges)):
+        raise ValueError("need the (rise, fall) edges of at least one pulse")
+    if np.any(edges[:, 1] <= edges[:, 0]):
+        raise ValueError("pulse edges out of order")
+    rises = crossings(time, vd, 0.0, "rise")
+    if len(rises) < 3:
+        raise ValueError("the tank has too few zero crossings for its period")
+    span = cycles * float(np.median(np.diff(rises)))
+    before, after = [], []
+    for rise, fall in edges:
+        before.append(amplitude(time, vd, rise - guard - span, rise - guard, parts=1))
+        after.append(amplitude(time, vd, fall + guard, fall + guard + span, parts=1))
+    return np.array(before), np.array(after)
+
+
+def envelope_change_pct(before, after):
+    """Change of the envelope across each pulse in percent of the envelope before it, signed."""
+    before, after = np.asarray(before, dtype=float), np.asarray(after, dtype=float)
+    if before.ndim != 1 or after.shape != before.shape or len(before) == 0:
+        raise ValueError("envelopes before and after must be equal-length vectors")
+    if not (np.all(np.isfinite(before)) and np.all(np.isfinite(after))) or np.any(before <= 0):
+        raise ValueError("envelopes must be finite, the one before each pulse positive")
+    return 100 * (after - before) / before
+
+
 def reference_period(f_tank, walk=WALK):
     """Reference period (s) that walks the pulses through the tank phase by walk x pi a pulse.
 
@@ -465,11 +587,21 @@ class MapDeck:
         body = self.lines(title, temp, band, vtune, 4e-9, 1e-9, pulsed=False).split("\n.control\n")[0]
         return body + "\n.control\nset num_threads=1\nop\nprint all\nrusage time\n.endc\n.end\n"
 
-    def lines(self, title, temp, band, vtune, tref, stop, pulsed, held=None):
+    def lines(self, title, temp, band, vtune, tref, stop, pulsed, held=None, start=None, gate=None):
         """Deck text; a quiet deck given held (name -> V, as operating_point prints them) has the
-        samplers' input stages in place of the whole samplers."""
+        samplers' input stages in place of the whole samplers.
+
+        start (s) moves the reference's first rising edge from its usual place. A pulsed deck given
+        gate, the (rise, fall) times (s) of the logic's gate output, drives the pulse generator's gate
+        through the logic's buffer, as loiva_top does; otherwise gate is tied low.
+        """
         if pulsed and held is not None:
             raise ValueError("the pulsed deck keeps its whole samplers")
+        if gate is not None and not (pulsed and 0 < gate[0] < gate[1]):
+            raise ValueError("gate needs a pulsed deck and a rise before its fall")
+        first = FIRST_SOURCE if start is None else float(start)
+        if not first > RESET_RELEASE:
+            raise ValueError("the reference must start after the reset's release")
         bits = band_bits(band)
         lines = [f"* Loiva lock {title}", f'.include "{self.header}"', f'.include "{self.netlist}"']
         if temp is not None:
@@ -501,7 +633,7 @@ class MapDeck:
             f"cckn ckn 0 {BUFFER_LOAD}",
             "",
             "* reference through 50 ohm and the SoC driver, on a supply of its own",
-            f"vref ref_source 0 pulse(0 {{vdd}} {FIRST_PULSE - 0.2e-9:.6e} 30p 30p {tref / 2 - 30e-12:.6e} "
+            f"vref ref_source 0 pulse(0 {{vdd}} {first:.6e} 30p 30p {tref / 2 - 30e-12:.6e} "
             f"{tref:.6e})",
             "rref ref_source ref_in 50",
             "vdd_soc vdd_soc 0 {vdd}",
@@ -512,9 +644,9 @@ class MapDeck:
         nets |= {f"band{bit}_b" for bit in range(4)}
         if pulsed:
             # The reset is released before the first pulse; the kit's flip-flops need it held that long.
-            connect = {"ref": "ref", "rstn": "rstn", "inj_en": "enable", "gate": "0", "samp_en": "enable", "pulse": "pulse",
-                       "pulse_b": "pulse_b", "trkc": "trkc", "trkq": "trkq", "dclk": "dclk", "clk62": "clk62",
-                       "vdd": "vdd", "vss": "0"}
+            connect = {"ref": "ref", "rstn": "rstn", "inj_en": "enable", "gate": "0" if gate is None else "gate_b",
+                       "samp_en": "enable", "pulse": "pulse", "pulse_b": "pulse_b", "trkc": "trkc", "trkq": "trkq",
+                       "dclk": "dclk", "clk62": "clk62", "vdd": "vdd", "vss": "0"}
             injector = {"outp": "outp", "outn": "outn", "pulse": "pulse", "pulse_b": "pulse_b", "vss": "0"}
             lines += [
                 "* pulse generator, injector and both samplers",
@@ -527,6 +659,16 @@ class MapDeck:
                 "xlogic clk62_b clk62 vdd 0 sg13g2_inv_1",
             ]
             nets |= {"pulse", "pulse_b", "trkc", "trkq", "dclk", "clk62"}
+            if gate is not None:
+                rise, fall = gate
+                lines += [
+                    "",
+                    "* the logic's gate output through its buffer",
+                    f"vgate gate 0 pwl(0 0 {rise:.6e} 0 {rise + 30e-12:.6e} {{vdd}} {fall:.6e} {{vdd}} "
+                    f"{fall + 30e-12:.6e} 0)",
+                    "xb_gate gate_b gate vdd 0 sg13g2_buf_1",
+                ]
+                nets.add("gate_b")
         else:
             injector = {"outp": "outp", "outn": "outn", "pulse": "0", "pulse_b": "vdd", "vss": "0"}
             lines += [

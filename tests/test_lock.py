@@ -158,6 +158,9 @@ xlatch q drain_p drain_n vdd vss sg13g2_nand2_1
 .subckt loiva_inj outp outn pulse pulse_b vss
 xswitch outp pulse outn vss sg13_lv_nmos w=130u l=0.13u
 .ends loiva_inj
+.subckt loiva_pulsegen ref rstn inj_en gate samp_en pulse pulse_b trkc trkq dclk clk62 vdd vss
+xstart pulse ref vdd vss sg13g2_inv_1
+.ends loiva_pulsegen
 """
 
 
@@ -335,3 +338,155 @@ def test_largest_of_nothing_fails():
         lock.largest([])
     with pytest.raises(ValueError):
         lock.largest([0.1, np.nan])
+
+
+# pulse gating
+
+def test_gated_range_of_a_pure_map():
+    ungated = lock.lock_range([0.0, 0.2, 0.0])[0]
+    up, down = lock.gated_lock_range([0.0, 0.2, 0.0])
+    print(f"gated range {up / 1e6:.3f} / {down / 1e6:.3f} MHz against {ungated / 1e6:.3f} ungated")
+    assert up == pytest.approx(down, rel=1e-3)
+    assert 0.92 * ungated < up < 15 / 16 * ungated
+
+
+@pytest.mark.parametrize("offset", [0.05, -0.05])
+def test_gated_range_with_a_push_in_both_orders(offset):
+    ungated_up, ungated_down, _, _ = lock.lock_range([offset, 0.2, 0.0])
+    up, down = lock.gated_lock_range([offset, 0.2, 0.0])
+    assert (up > down) == (offset > 0)
+    assert 0.9 * ungated_up < up < 15 / 16 * ungated_up
+    assert 0.9 * ungated_down < down < 15 / 16 * ungated_down
+
+
+def test_gated_range_shrinks_with_a_shorter_gate_period():
+    sixteen = lock.gated_lock_range([0.0, 0.2, 0.0], period=16)[0]
+    eight = lock.gated_lock_range([0.0, 0.2, 0.0], period=8)[0]
+    ungated = lock.lock_range([0.0, 0.2, 0.0])[0]
+    assert eight < 7 / 8 * ungated < sixteen
+
+
+def test_gated_range_of_a_garbled_map_fails():
+    with pytest.raises(ValueError):
+        lock.gated_lock_range([0.0, 0.2])
+    with pytest.raises(ValueError):
+        lock.gated_lock_range([0.0, np.nan, 0.0])
+    with pytest.raises(ValueError):
+        lock.gated_lock_range([0.0, 0.2, 0.0], period=1)
+
+
+@pytest.mark.parametrize("slope, zero", [(12e-9, 0.2e6), (-12e-9, -0.4e6), (6e-9, 0.2e6)])
+def test_gate_step_known_line(slope, zero):
+    detunings = np.array([-1.5e6, 1.5e6])
+    normal = np.array([0.031, -0.027])
+    gated = normal + slope * (detunings - zero)
+    found_slope, found_zero = lock.gate_step(detunings, normal, gated)
+    assert found_slope == pytest.approx(slope, rel=1e-9)
+    assert found_zero == pytest.approx(zero, abs=1.0)
+
+
+def test_gate_step_least_squares_over_three_detunings():
+    detunings = np.array([-1.5e6, 0.0, 1.5e6])
+    gated = 10e-9 * (detunings - 0.1e6) + np.array([0.0, 1e-4, 0.0])
+    slope, zero = lock.gate_step(detunings, np.zeros(3), gated)
+    assert slope == pytest.approx(10e-9, rel=1e-6)
+    assert zero == pytest.approx(0.1e6 - (1e-4 / 3) / 10e-9, rel=1e-6)
+
+
+def test_gate_step_of_missing_or_garbled_input_fails():
+    with pytest.raises(ValueError):
+        lock.gate_step([1.5e6], [0.0], [0.01])
+    with pytest.raises(ValueError):
+        lock.gate_step([1.5e6, 1.5e6], [0.0, 0.0], [0.01, 0.02])
+    with pytest.raises(ValueError):
+        lock.gate_step([-1.5e6, 1.5e6], [0.0, np.nan], [0.01, 0.02])
+    with pytest.raises(ValueError):
+        lock.gate_step([-1.5e6, 1.5e6], [0.0], [0.01, 0.02])
+    with pytest.raises(ValueError):
+        lock.gate_step([-1.5e6, 1.5e6], [0.0, 0.0], [0.01, 0.01])
+
+
+def enveloped(steps, first=1.0e-9, before=0.43):
+    """A tank at F_TANK whose envelope changes by each of steps (V) at a pulse every T_REF and holds between."""
+    time = np.arange(0, first + (len(steps) + 0.5) * T_REF, STEP)
+    centres = first + np.arange(len(steps)) * T_REF
+    envelope = np.full_like(time, before)
+    for centre, step in zip(centres, steps):
+        envelope[time >= centre] += step
+    edges = np.column_stack([centres - 20e-12, centres + 20e-12])
+    return time, envelope * np.sin(2 * np.pi * F_TANK * time), edges
+
+
+@pytest.mark.parametrize("step", [0.033, -0.021])
+def test_envelope_step_rise_and_fall(step):
+    time, vd, edges = enveloped([step, 0.0, -step])
+    before, after = lock.envelope_step(time, vd, edges)
+    assert before == pytest.approx([0.43, 0.43 + step, 0.43 + step], abs=1e-4)
+    assert after == pytest.approx([0.43 + step, 0.43 + step, 0.43], abs=1e-4)
+    change = lock.envelope_change_pct(before, after)
+    assert change[0] == pytest.approx(100 * step / 0.43, abs=0.05)
+    assert change[1] == pytest.approx(0.0, abs=0.05)
+    assert change[2] == pytest.approx(-100 * step / (0.43 + step), abs=0.05)
+
+
+def test_envelope_step_of_missing_or_garbled_input_fails():
+    time, vd, edges = enveloped([0.03])
+    with pytest.raises(ValueError):
+        lock.envelope_step(time, vd, np.zeros((0, 2)))
+    with pytest.raises(ValueError):
+        lock.envelope_step(time, vd, edges[:, ::-1])
+    with pytest.raises(ValueError):
+        lock.envelope_step(time, vd, edges + 10 * T_REF)
+    with pytest.raises(ValueError):
+        lock.envelope_step(time, np.where(time > 2e-9, np.nan, vd), edges)
+    with pytest.raises(ValueError):
+        lock.envelope_change_pct([0.43, 0.0], [0.45, 0.01])
+    with pytest.raises(ValueError):
+        lock.envelope_change_pct([0.43], [0.45, 0.46])
+
+
+@pytest.mark.parametrize("values, expected", [([0.2, -0.25], -0.25), ([-0.25, 0.2], -0.25),
+                                              ([7.7, -2.0, 3.1], 7.7), ([-2.0, 3.1, 7.7], 7.7)])
+def test_largest_gate_figure_in_both_orders(values, expected):
+    assert lock.largest(values) == pytest.approx(expected)
+
+
+def test_gated_deck_drives_gate_through_the_logic_buffer(tmp_path):
+    deck = small_deck(tmp_path)
+    text = deck.lines("gated", 27, 4, 0.25, 4.1e-9, 40e-9, pulsed=True, start=2.9e-9, gate=(30e-9, 46.4e-9))
+    assert "xb_gate gate_b gate vdd 0 sg13g2_buf_1" in text
+    assert "vgate gate 0 pwl(0 0 3.000000e-08 0 3.003000e-08 {vdd} 4.640000e-08 {vdd} 4.643000e-08 0)" in text
+    assert "pulse(0 {vdd} 2.900000e-09 30p" in text
+    plain = deck.lines("pulsed", 27, 4, 0.25, 4.1e-9, 40e-9, pulsed=True)
+    assert "vgate" not in plain and "xb_gate" not in plain
+    with pytest.raises(ValueError):
+        deck.lines("quiet", 27, 4, 0.25, 4.1e-9, 40e-9, pulsed=False, gate=(30e-9, 46.4e-9))
+    with pytest.raises(ValueError):
+        deck.lines("gated", 27, 4, 0.25, 4.1e-9, 40e-9, pulsed=True, gate=(46.4e-9, 30e-9))
+    with pytest.raises(ValueError):
+        deck.lines("gated", 27, 4, 0.25, 4.1e-9, 40e-9, pulsed=True, start=0.2e-9)
+
+
+@pytest.mark.parametrize("taken", [0.04, -0.016])
+def test_skipped_phase_known_lead(taken):
+    time = np.arange(0, 10e-9, STEP)
+    normal = 0.43 * np.sin(2 * np.pi * F_TANK * time)
+    gated = 0.41 * np.sin(2 * np.pi * F_TANK * time + np.where(time > 5e-9, taken, 0.0))
+    found = lock.skipped_phase(time, normal, time, gated, 8.05e-9)
+    assert found == pytest.approx(taken, abs=2e-4)
+    assert lock.skipped_phase(time, normal, time, gated, 4.05e-9) == pytest.approx(0.0, abs=2e-4)
+
+
+def test_skipped_phase_of_missing_or_garbled_input_fails():
+    time = np.arange(0, 10e-9, STEP)
+    normal = np.sin(2 * np.pi * F_TANK * time)
+    with pytest.raises(ValueError):
+        lock.skipped_phase(time, normal, time, normal, 0.05e-9)
+    with pytest.raises(ValueError):
+        lock.skipped_phase(time, normal, time, np.zeros_like(time), 8e-9)
+    with pytest.raises(ValueError):
+        lock.skipped_phase(time, normal, time[:-1], normal, 8e-9)
+    with pytest.raises(ValueError):
+        lock.skipped_phase(time, np.where(time > 3e-9, np.nan, normal), time, normal, 8e-9)
+    with pytest.raises(ValueError):
+        lock.skipped_phase(time, normal, time, normal, np.nan)
