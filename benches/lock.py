@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# Injection lock: per-pulse map, lock range and hold instants
+# Injection lock: per-pulse map, lock range, hold instants and the gated detector
 
 import os
 import sys
