@@ -12,7 +12,7 @@ The stop gate's enable devices (xgatene, 44 µm NMOS, and xgatepe, 79 µm PMOS) 
 | xfire | sg13g2_nand2_1 of skip_n and inj_en | kit cell |
 | xfirep, xfiren | inverter that drives fire onto about 250 fF of enable gates | 8 µm PMOS, 4 µm NMOS |
 
-The counter and gate both change on falling reference edges, so fire has 2 ns to settle before the pulse. At tt fire falls 0.35 ns after the counter's edge, with a fall of 127 ps and a rise of 168 ps from 20 to 80 %, and stop stays above 1.11 V through the skipped pulse (hand run of the timing deck with these measures added). Every other node of the cell, trkc, trkq, dclk and clk62 included, runs as before.
+The counter and gate both change on falling reference edges, so fire has 2 ns to settle before the pulse. At tt fire falls 0.68 ns after the reference source's falling edge and 1.65 ns before the skipped pulse, with a fall of 127 ps and a rise of 168 ps from 20 to 80 %, and stop stays above 1.11 V through the skipped pulse (hand run of the timing deck with these measures added). Every other node of the cell, trkc, trkq, dclk and clk62 included, runs as before.
 
 ## Timing bench
 
