@@ -64,13 +64,18 @@ Lock bench, extracted core, own runs of commit 1fa9f9f.
 | tt, 27 °C | 8.68 mV/MHz | −0.240 MHz | 428.6 to 459.4 mV, +7.18 % |
 | tt, −40 °C | 11.03 mV/MHz | −0.243 MHz | 492.6 to 528.4 mV, +7.27 % |
 | tt, 125 °C | 6.93 mV/MHz | −0.191 MHz | 335.7 to 355.2 mV, +5.81 % |
+| ss, 125 °C | 6.69 mV/MHz | −0.217 MHz | |
+| ss, −40 °C | 12.50 mV/MHz | −0.210 MHz | |
 
 | Corner | range_up_mhz, range_down_mhz (gated) | ungated | gate_zero_mhz | am_pct | CPU |
 |---|---|---|---|---|---|
 | tt | 10.908, 8.423 | 11.869, 9.091 | −0.243 | +7.27 | 2,132 s |
+| ss | 4.712, 6.185 | 5.042, 6.626 | −0.217 | +8.68 | 1,506 s |
 
-The zero lies within 0.25 MHz of zero detuning at tt, where the middle of the lock range lies 1.39 MHz above it. The envelope still rises by about 7 % at each pulse, against the 2 % that the project holds am_pct to. This is the injector's drive, which this change leaves as it is.
+The ss corner sits at 125 °C, so its bench visits two temperatures. Its per-run lines were not kept, so the ss rows give the printed figures alone.
+
+The zero lies within 0.25 MHz of zero detuning at tt and ss, where the middle of the lock range lies 1.39 MHz above it at tt and 0.79 MHz below it at ss. The envelope still rises by about 7 % at each pulse, against the 2 % that the project holds am_pct to. This is the injector's drive, which this change leaves as it is.
 
 ## CPU
 
-The gated decks add twelve runs of about 14,300 time points to each corner. At tt the bench took 553 CPU seconds before this change (own run of bfca904) and 2,132 s after it, of which the twelve gated decks took 1,402 s. Both runs shared the machine with other work, and the pulsed map deck at 27 °C ran 169 s in the first and 226 s in the second. A slope needs two detunings at each temperature, and each needs its pair (lock-gated-settling.md).
+The gated decks add twelve runs of about 14,300 time points to each corner. At tt the bench took 553 CPU seconds before this change (own run of bfca904) and 2,132 s after it, of which the twelve gated decks took 1,402 s. At ss, with two temperatures and eight gated decks, it took 1,506 s, against 492 s in the CPU record (doc/cpu_time.md). Both runs shared the machine with other work, and the pulsed map deck at 27 °C ran 169 s in the first and 226 s in the second. A slope needs two detunings at each temperature, and each needs its pair (lock-gated-settling.md).
