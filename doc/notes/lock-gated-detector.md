@@ -66,16 +66,19 @@ Lock bench, extracted core, own runs of commit 1fa9f9f.
 | tt, 125 °C | 6.93 mV/MHz | −0.191 MHz | 335.7 to 355.2 mV, +5.81 % |
 | ss, 125 °C | 6.69 mV/MHz | −0.217 MHz | |
 | ss, −40 °C | 12.50 mV/MHz | −0.210 MHz | |
+| ff, −40 °C | 8.08 mV/MHz | −0.032 MHz | 525.8 to 548.5 mV, +4.31 % |
+| ff, 125 °C | 8.97 mV/MHz | −0.099 MHz | 356.4 to 363.4 mV, +1.98 % |
 
 | Corner | range_up_mhz, range_down_mhz (gated) | ungated | gate_zero_mhz | am_pct | CPU |
 |---|---|---|---|---|---|
 | tt | 10.908, 8.423 | 11.869, 9.091 | −0.243 | +7.27 | 2,132 s |
 | ss | 4.712, 6.185 | 5.042, 6.626 | −0.217 | +8.68 | 1,506 s |
+| ff | 20.252, 10.668 | 24.880, 12.054 | −0.099 | +4.31 | 1,286 s |
 
-The ss corner sits at 125 °C, so its bench visits two temperatures. Its per-run lines were not kept, so the ss rows give the printed figures alone.
+The ss corner sits at 125 °C and the ff corner at −40 °C, so their benches visit two temperatures. The per-run lines of the ss run were not kept, so the ss rows give the printed figures alone. Each envelope is the one of the two runs whose change is larger.
 
-The zero lies within 0.25 MHz of zero detuning at tt and ss, where the middle of the lock range lies 1.39 MHz above it at tt and 0.79 MHz below it at ss. The envelope still rises by about 7 % at each pulse, against the 2 % that the project holds am_pct to. This is the injector's drive, which this change leaves as it is.
+The zero lies within 0.25 MHz of zero detuning at every corner, where the middle of the lock range lies 1.39 MHz above it at tt, 0.79 MHz below it at ss and 6.41 MHz above it at ff. The gated range is 92 to 93 % of the range without gating at tt and ss, and 81 to 89 % at ff, whose lopsided map loses more at the skipped pulse near its upper edge. The envelope still rises by 4 to 9 % at each pulse, against the 2 % that the project holds am_pct to. This is the injector's drive, which this change leaves as it is.
 
 ## CPU
 
-The gated decks add twelve runs of about 14,300 time points to each corner. At tt the bench took 553 CPU seconds before this change (own run of bfca904) and 2,132 s after it, of which the twelve gated decks took 1,402 s. At ss, with two temperatures and eight gated decks, it took 1,506 s, against 492 s in the CPU record (doc/cpu_time.md). Both runs shared the machine with other work, and the pulsed map deck at 27 °C ran 169 s in the first and 226 s in the second. A slope needs two detunings at each temperature, and each needs its pair (lock-gated-settling.md).
+The gated decks add four runs of about 14,300 time points for each temperature that a corner visits, twelve at tt and eight at ss and ff. At tt the bench took 553 CPU seconds before this change (own run of bfca904) and 2,132 s after it, of which the twelve gated decks took 1,402 s. At ss and ff it took 1,506 and 1,286 s, against 492 and 484 s in the CPU record (doc/cpu_time.md). Both runs shared the machine with other work, and the pulsed map deck at 27 °C ran 169 s in the first and 226 s in the second. A slope needs two detunings at each temperature, and each needs its pair (lock-gated-settling.md).
