@@ -77,7 +77,7 @@ Lock bench, extracted core, own runs of commit 1fa9f9f.
 
 The ss corner sits at 125 °C and the ff corner at −40 °C, so their benches visit two temperatures. The per-run lines of the ss run were not kept, so the ss rows give the printed figures alone. Each envelope is the one of the two runs whose change is larger.
 
-The zero lies within 0.25 MHz of zero detuning at every corner, where the middle of the lock range lies 1.39 MHz above it at tt, 0.79 MHz below it at ss and 6.41 MHz above it at ff. The gated range is 92 to 93 % of the range without gating at tt and ss, and 81 to 89 % at ff, whose lopsided map loses more at the skipped pulse near its upper edge. The envelope still rises by 4 to 9 % at each pulse, against the 2 % that the project holds am_pct to. This is the injector's drive, which this change leaves as it is.
+The zero lies within 0.25 MHz of zero detuning at every corner, where the middle of the lock range lies 1.39 MHz above it at tt, 0.79 MHz below it at ss and 6.41 MHz above it at ff. The gated range is 92 to 94 % of the range without gating at tt and ss, and 81 to 89 % at ff, whose lopsided map loses more at the skipped pulse near its upper edge. The envelope still rises by 4 to 9 % at each pulse, against the 2 % that the project holds am_pct to. This is the injector's drive, which this change leaves as it is.
 
 ## CPU
 
