@@ -28,15 +28,9 @@ xdrivehold pulse refn vss vss sg13_lv_nmos w=40u l=0.13u ng=10 as=8.8p ad=7.6p p
 xdrivenq pulse stop vss vss sg13_lv_nmos w=66u l=0.13u ng=16 as=13.78p ad=12.54p ps=80.93u pd=72.08u $ fast fall ends the pulse
 
 * complementary drive of the injector's dummies
-* pulse_b must fall as the pulse rises, so that the dummies' channels take the charge that the switch's
-* channel gives back. The inverter alone lets it fall 18 ps late, so a NAND of refd and the inverted
-* stop starts the fall from the reference edge and lets go once the pulse has ended.
+* pulse_b must never lead the pulse, so it is the pulse inverted rather than a gate of the earlier edges.
 xcompp pulse_b pulse vdd vdd sg13_lv_pmos w=56u l=0.13u ng=14 as=11.84p ad=10.64p ps=69.92u pd=61.32u $ lifts the two dummy gates, about 90 fF
-xcompn pulse_b pulse vss vss sg13_lv_nmos w=56u l=0.13u ng=14 as=11.84p ad=10.64p ps=69.92u pd=61.32u $ holds pulse_b low to the end of the pulse
-xcompr pulse_b refd comp_stack vss sg13_lv_nmos w=48u l=0.13u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u $ with its stacked partner, against the inverter's pull-up, pulse_b falls through half the supply within 1 ps of the pulse's rise at typical
-xcomps comp_stack stop_b vss vss sg13_lv_nmos w=64u l=0.13u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u $ lets go one stage after stop rises
-xstopbp stop_b stop vdd vdd sg13_lv_pmos w=12u l=0.13u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u $ small, since stop also ends the pulse; its 24 um of gate widen the pulse by 2 ps
-xstopbn stop_b stop vss vss sg13_lv_nmos w=12u l=0.13u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u $ as its partner
+xcompn pulse_b pulse vss vss sg13_lv_nmos w=56u l=0.13u ng=14 as=11.84p ad=10.64p ps=69.92u pd=61.32u $ pulse_b falls 17 ps after pulse rises
 
 * centre tap
 xcentrep centre_n refd vdd vdd sg13_lv_pmos w=35.2u l=0.13u ng=9 as=7.275p ad=7.275p ps=42.83u pd=42.83u $ as the start inverter
