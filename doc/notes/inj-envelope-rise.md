@@ -34,11 +34,11 @@ The sizes were set in a faster deck in which the tank is two ideal sine sources 
 
 | Corner | Envelope change, inverter alone | Envelope change, e166f40 | AM, e166f40 | Lag, e166f40 |
 |---|---|---|---|---|
-| tt, band 6 | +5.61 % | +1.08 % | −47.1 dBc | −0.6 ps |
-| ss, band 3 | not run | −0.58 % (−0.86 % at the last pulse) | −61.9 dBc | −1.7 ps |
-| ff, band 9 | not run | −1.26 % | −65.0 dBc | +1.2 ps |
+| tt, band 6 | +5.61 % (−41.3 dBc, lag +17.7 ps) | +1.08 % | −47.1 dBc | −0.6 ps |
+| ss, band 3 | +5.63 % (−41.0 dBc, lag +24.1 ps) | −0.58 % (−0.86 % at the last pulse) | −61.9 dBc | −1.7 ps |
+| ff, band 9 | +3.36 % (−47.1 dBc, lag +13.1 ps) | −1.26 % | −65.0 dBc | +1.2 ps |
 
-At ss the pulse is 52.2 ps wide and the tank was still pulling in over the last 16 pulses (its phase at the pulse moved 8.5 degrees), so the change is given at the last pulse too. At ss and ff the envelope falls a little at each pulse with e166f40, which is the energy that the switch takes.
+At ss the pulse is 50.1 ps wide with the inverter alone and 52.2 ps with e166f40, and with e166f40 the tank was still pulling in over the last 16 pulses (its phase at the pulse moved 8.5 degrees), so the change is given at the last pulse too. At ss and ff the envelope falls a little at each pulse with e166f40, which is the energy that the switch takes.
 
 ## Lock range with the complement on time
 
