@@ -1,6 +1,6 @@
 # Tank envelope rise after each pulse
 
-What failed: on the extracted core at lock, each injection pulse raised the tank's differential envelope by about 6 % at typical, and the envelope then decayed back over about 1 ns. Read from the tank, that is an AM sideband of −41 dBc at 250 MHz, against −71.7 dBc with the injector off and the samplers working. The switch's gate is a triangle that peaks near 0.89 V, so it has only about 0.1 V of overdrive, and a switch of that kind should take energy from the tank rather than add it.
+What failed: on the extracted core at lock, each injection pulse raised the tank's differential envelope by about 6 % at typical, and the envelope then decayed back over about 1 ns. The sixth design review (W4) read 8 % (426 to 459 mV) with another window, and this note's own reading is described below. Read from the tank, that is an AM sideband of −41 dBc at 250 MHz, against −71.7 dBc with the injector off and the samplers working. The switch's gate is a triangle that peaks near 0.89 V, so it has only about 0.1 V of overdrive, and a switch of that kind should take energy from the tank rather than add it.
 
 Cause: the dummies' complement was late. pulse_b was the pulse inverted and fell through half the supply 17.7 ps after the pulse rose, near the pulse's peak. The switch alone, with its real drive, adds energy at every pulse (+4.4 % with the dummies removed), most likely through its channel charge, which returns to the two tank nodes unequally while the tank voltage is not zero. The dummies cancel that only when their channels form and vanish with the switch's. Driven late, they add to it instead.
 
@@ -28,7 +28,7 @@ With the dummies removed, their 45 fF a side are gone, so the deck picks band 8 
 
 The copy of the switch's driver (a second series pair on start_n and stop driving the inverter) did not make pulse_b earlier, since it waits for start_n as the pulse does. Taking the inverter's load off the pulse node raised the pulse to 1.05 V and widened it by 15 ps, so the envelope fell because the switch took more energy, not because of the dummies. At 60 µm the copy barely turned the dummies off. A NAND on stop_n ends before the pulse rises and loads the delay line, which sets the pulse width. A PMOS pull-down on start_n loads start_n and slows the pulse instead.
 
-The sizes were set in a faster deck in which the tank is two ideal sine sources (as in the pulse generator timing bench), where the inverter alone gave a lag of +17.7 ps on the fall and +21.5 ps on the rise, as the full deck did. Cutting the driver to make room for a NAND in place of the inverter kept pulse_b on time but moved the centre hold 4 to 7 ps against the pulse centre, so the pulse node and its driver were left as they were.
+The sizes were set in a faster deck in which the tank is two ideal sine sources (as in the pulse generator timing bench), where the inverter alone gave a lag of +17.7 ps on the fall and +21.5 ps on the rise, as the full deck did. Cutting the driver to make room for a NAND in place of the inverter (four sizings in the faster deck) moved the centre hold 4 to 7 ps against the pulse centre, so the pulse node and its driver were left as they were.
 
 ## Corners
 
@@ -54,7 +54,7 @@ The lock bench was run with e166f40, at tt with `signoff sim signoff/loiva.toml 
 | hold_skew | 140.0 mV | 255.9 mV | 132.4 mV | 243.5 mV |
 | detector_wrong | 1 | 1 | 0 | 0 |
 
-So the late dummies' charge gave a large part of the phase step of each pulse, most of all at ss, where the switch's gate reaches only 0.86 V and the switch barely conducts. With the dummies on time only the switch's conductance pulls the phase, and the map's amplitude at ss was 0.052 rad. The lock bench at ff was not run.
+This suggests that the late dummies' charge gave a large part of the phase step of each pulse, most of all at ss, where the switch's gate reaches only 0.86 V and the switch barely conducts. With the dummies on time only the switch's conductance pulls the phase, and the map's amplitude at ss was 0.052 rad. The lock bench at ff was not run.
 
 ## What it would take
 
