@@ -1,6 +1,6 @@
 # Tank envelope rise after each pulse
 
-What failed: on the extracted core at lock, each injection pulse raised the tank's differential envelope by about 6 % at typical, and the envelope then decayed back over about 1 ns. The sixth design review (W4) read 8 % (426 to 459 mV) with another window, and this note's own reading is described below. Read from the tank, that is an AM sideband of −41 dBc at 250 MHz, against −71.7 dBc with the injector off and the samplers working. The switch's gate is a triangle that peaks near 0.89 V, so it has only about 0.1 V of overdrive, and a switch of that kind should take energy from the tank rather than add it.
+What failed: on the extracted core at lock, each injection pulse raised the tank's differential envelope by about 6 % at typical, and the envelope then decayed back over about 1 ns. The design review (W4) read 8 % (426 to 459 mV) with another window, and this note's own reading is described below. Read from the tank, that is an AM sideband of −41 dBc at 250 MHz, against −71.7 dBc with the injector off and the samplers working. The switch's gate is a triangle that peaks near 0.89 V, so it has only about 0.1 V of overdrive, and a switch of that kind should take energy from the tank rather than add it.
 
 Cause: the dummies' complement was late. pulse_b was the pulse inverted and fell through half the supply 17.7 ps after the pulse rose, near the pulse's peak. The switch alone, with its real drive, adds energy at every pulse (+4.4 % with the dummies removed), most likely through its channel charge, which returns to the two tank nodes unequally while the tank voltage is not zero. The dummies cancel that only when their channels form and vanish with the switch's. Driven late, they add to it instead.
 
@@ -58,4 +58,4 @@ This suggests that the late dummies' charge gave a large part of the phase step 
 
 ## What it would take
 
-The complement's timing is the cause of the rise, and e166f40 shows that a timed complement removes it. It can go back in once the switch's conductance gives the lock range on its own, which needs more overdrive than the present triangle of about 0.1 V. Narrow full-swing pulses do that: in ideal-gate decks of the sixth design review (W4), pulses of 24 and 14 ps at the present lock range took 2 % and 0.9 % of the tank's energy a pulse, against 6 % for the present width. A wider switch at the present drive was not tried. The rise of pulse_b in e166f40 still followed the pulse's fall by about 30 ps in the faster deck at typical, since the inverted stop comes one stage after stop. With an ideal fall and the old rise, the envelope rose 1.58 %, so the rise is worth about half a percent.
+The complement's timing is the cause of the rise, and e166f40 shows that a timed complement removes it. It can go back in once the switch's conductance gives the lock range on its own, which needs more overdrive than the present triangle of about 0.1 V. Narrow full-swing pulses do that: in the ideal-gate decks of the design review (W4), pulses of 24 and 14 ps at the present lock range took 2 % and 0.9 % of the tank's energy a pulse, against 6 % for the present width. A wider switch at the present drive was not tried. The rise of pulse_b in e166f40 still followed the pulse's fall by about 30 ps in the faster deck at typical, since the inverted stop comes one stage after stop. With an ideal fall and the old rise, the envelope rose 1.58 %, so the rise is worth about half a percent.
