@@ -1,6 +1,7 @@
 """Waveform measurements"""
 
 import numpy as np
+from scipy import special
 from scipy.interpolate import CubicSpline
 
 POINTS_PER_CYCLE = 64
@@ -315,6 +316,78 @@ def wander_pp_s(t, phase, start, stop, f0, window=100e-6, least=20):
         trend = np.polyval(np.polyfit(t[inside] - low, phase[inside], 1), t[inside] - low)
         worst = max(worst, float(np.ptp(phase[inside] - trend)))
     return worst / (2 * np.pi * f0)
+
+
+def crossing_phase(t, v, f0, start, stop):
+    """Zero-crossing times (s) of v in [start, stop] and the carrier phase (rad) at each, against f0.
+
+    v = A sin(2 pi f0 t + phi) crosses zero where 2 pi f0 t + phi is a whole number of pi, so phi at the k-th
+    crossing is k pi - 2 pi f0 t_k, counted from the first crossing. A crossing spacing that is not near half a
+    cycle (a glitch or a lost crossing) would put the count off by one, so it fails.
+    """
+    t, v = _trace(t, v)
+    f0 = _positive(f0, "f0")
+    start, stop = _check_window(t, start, stop)
+    times = crossings(t, v)
+    times = times[(times >= start) & (times <= stop)]
+    if len(times) < 2:
+        raise ValueError(f"{len(times)} zero crossings between {start!r} and {stop!r} s, at least 2 needed")
+    spacing = np.diff(times) * 2 * f0
+    if np.any((spacing < 0.5) | (spacing > 1.5)):
+        raise ValueError("zero crossings of v are not spaced about half a cycle of f0 apart")
+    phase = np.pi * np.arange(len(times)) - 2 * np.pi * f0 * (times - times[0])
+    return times, phase
+
+
+def detuning_hz(t, v, centres, f0, start, stop, least=4):
+    """Free-running detuning (Hz) of v from f0 between pulses, averaged over the pulses.
+
+    In each interval from centre + start to centre + stop (s) the carrier phase of the zero crossings is fitted
+    against time, and its slope over 2 pi is the detuning there. A tank faster than f0 gives a positive value.
+    An interval with fewer than least crossings fails.
+    """
+    centres = _centres(centres)
+    start = _finite(start, "start")
+    stop = _finite(stop, "stop")
+    if not stop > start:
+        raise ValueError("the interval must end after it starts")
+    slopes = []
+    for centre in centres:
+        times, phase = crossing_phase(t, v, f0, centre + start, centre + stop)
+        if len(times) < least:
+            raise ValueError(f"{len(times)} zero crossings in the interval after {centre!r}, {least} needed")
+        slopes.append(np.polyfit(times - times[0], phase, 1)[0])
+    return float(np.mean(slopes) / (2 * np.pi))
+
+
+def pm_sideband_dbc(t, v, start, offset, fref=250e6, cycles=12, n_harmonic=24):
+    """Phase-only sideband (dBc) at offset (Hz) from the carrier, from the zero crossings of v.
+
+    The carrier phase at the crossings over exactly `cycles` reference periods from start (s) is put on a
+    uniform grid, and its Fourier component at offset gives the peak phase deviation beta there. A carrier
+    phase-modulated by beta has sidebands of J1(beta) / J0(beta) each, and amplitude modulation leaves the
+    crossings where they are, so it does not show.
+    """
+    t, v = _trace(t, v)
+    fref = _positive(fref, "fref")
+    cycles = _count(cycles, "cycles", 1)
+    n_harmonic = _count(n_harmonic, "n_harmonic", 2)
+    exact = _positive(offset, "offset") * cycles / fref
+    points = 2 * cycles * n_harmonic
+    if abs(exact - round(exact)) > 1e-6 or round(exact) >= points // 2:
+        raise ValueError(f"offset {offset!r} Hz is not a whole bin of {fref / cycles!r} Hz below the crossing rate")
+    f0 = n_harmonic * fref
+    span = cycles / fref
+    start, stop = _check_window(t, start, float(start) + span)
+    margin = 1 / f0
+    times, phase = crossing_phase(t, v, f0, max(t[0], start - margin), min(t[-1], stop + margin))
+    grid = start + np.arange(points) * (span / points)
+    if times[0] > grid[0] or times[-1] < grid[-1]:
+        raise ValueError("the zero crossings do not cover the window")
+    uniform = np.interp(grid, times, phase)
+    beta = 2 * np.abs(np.fft.rfft(uniform - np.mean(uniform))[int(round(exact))]) / points
+    ratio = special.jv(1, beta) / special.jv(0, beta)
+    return float(20.0 * np.log10(max(ratio, np.finfo(float).tiny)))
 
 
 def _resample(t, v, start, span, cycles):

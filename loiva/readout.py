@@ -9,6 +9,8 @@ F_TARGET = HARMONIC * F_REF
 T_REF = 1 / F_REF
 T_CARRIER = 1 / F_TARGET
 PHASE_INTERVAL = (1e-9, 3e-9)
+# The tank's ringing after a pulse has died to e^-2 by 1 ns, and the next pulse's edge comes 0.5 ns after 3.5 ns.
+DETUNING_INTERVAL = (1e-9, 3.5e-9)
 SIDEBANDS = (("62", F_REF / 4), ("125", F_REF / 2), ("187", 3 * F_REF / 4))
 DECISION_PERIOD = 4
 
@@ -71,6 +73,11 @@ def relock(times, phases, floor):
     return dict(tau=tau, settled=float((settled + 90.0) % 180.0 - 90.0), changes=len(changes))
 
 
+def output(result):
+    """ckp - ckn, the buffer's full-swing output."""
+    return result["v(ckp)"] - result["v(ckn)"]
+
+
 def read_loop(result, decks, vdd, entry, cycles, predicted_held=None):
     """Figures of the read cycles after the entry; a run that is not locked gives no phase or spur figure.
 
@@ -101,10 +108,15 @@ def read_loop(result, decks, vdd, entry, cycles, predicted_held=None):
         figures["phase_mean_deg"] = float(np.mean(np.unwrap(phases, period=180.0)))
         offsets = [offset for _, offset in SIDEBANDS] + [F_REF]
         sidebands = measure.sidebands_dbc(time, vdiff, window[0], offsets, F_REF, cycles, HARMONIC)
-        figures["spur_dbc"] = sidebands[-1]
+        figures["spur_dbc"] = measure.sidebands_dbc(time, output(result), window[0], [F_REF], F_REF, cycles,
+                                                    HARMONIC)[0]
+        figures["tank_spur_dbc"] = sidebands[-1]
+        figures["tank_pm_spur_dbc"] = measure.pm_sideband_dbc(time, vdiff, window[0], F_REF, F_REF, cycles,
+                                                              HARMONIC)
         figures["subharmonic_dbc"] = max(sidebands[:-1])
         for (name, _), value in zip(SIDEBANDS, sidebands[:-1]):
             figures[f"sideband_{name}_dbc"] = value
+    figures["detuning_mhz"] = measure.detuning_hz(time, vdiff, read, F_TARGET, *DETUNING_INTERVAL) / 1e6
     figures["power_mw"] = measure.power_mw(time, [result["i(vdd)"]], vdd, *window)
     figures["ckp_duty_pct"] = measure.duty_cycle_pct(time, result["v(ckp)"], level, *window)
 

@@ -8,15 +8,18 @@ from scipy.special import jv
 
 from loiva.measure import (
     amplitude,
+    crossing_phase,
     crossings,
     cycle_count,
     decay_time_constant,
+    detuning_hz,
     duty_cycle_pct,
     frequency,
     interval_phase_deg,
     largest_error,
     phase_deg,
     phase_pp_deg,
+    pm_sideband_dbc,
     power_mw,
     pulse_centres,
     sidebands_dbc,
@@ -415,6 +418,97 @@ def test_sidebands_refuse(say):
     with pytest.raises(ValueError, match="not at the carrier"):
         sidebands_dbc(t, v, 2.1e-9, [62.5e6], n_harmonic=12)
     say("sidebands refuse an offset off the bins, 10 cycles at 62.5 MHz, no offset, a short trace, no carrier")
+
+
+# detuning between pulses
+
+
+def sawtooth(detuning, pulses=14, period=4e-9, first=1e-9):
+    """A carrier at F0 whose phase rises at 2 pi detuning between pulses and steps back over 40 ps at each."""
+    t = jittered_time(first + pulses * period, 1 / F0 / 100, seed=7)
+    centres = first + np.arange(pulses) * period
+    phase = 2 * np.pi * detuning * (t - first)
+    for centre in centres:
+        phase -= 2 * np.pi * detuning * period * np.clip((t - centre + 20e-12) / 40e-12, 0.0, 1.0)
+    return t, np.sin(2 * np.pi * F0 * t + phase + 0.4), centres
+
+
+def test_crossing_phase(say):
+    t = jittered_time(3e-9, 1 / F0 / 100, seed=8)
+    times, phase = crossing_phase(t, np.sin(2 * np.pi * (F0 + 5e6) * t), F0, 0.5e-9, 2.5e-9)
+    assert np.polyfit(times, phase, 1)[0] == pytest.approx(2 * np.pi * 5e6, rel=1e-3)
+    assert phase[0] == 0.0 and len(times) == 24
+    held = np.where(np.abs(t - 1.5e-9) < 0.6 / F0, 0.5, np.sin(2 * np.pi * F0 * t))
+    with pytest.raises(ValueError, match="half a cycle"):
+        crossing_phase(t, held, F0, 0.5e-9, 2.5e-9)
+    with pytest.raises(ValueError, match="at least 2"):
+        crossing_phase(t, np.sin(2 * np.pi * F0 * t), F0, 0.5e-9, 0.55e-9)
+    say("carrier phase rising 2 pi x 5 MHz a second; a lost cycle and a window of one crossing refused")
+
+
+@pytest.mark.parametrize("detuning", [3.8e6, -3.8e6, 1.9e6, -0.3e6])
+def test_detuning_sawtooth(say, detuning):
+    t, v, centres = sawtooth(detuning)
+    measured = detuning_hz(t, v, centres[:12], F0, 1e-9, 3.5e-9)
+    assert measured == pytest.approx(detuning, rel=0.005)
+    say(f"sawtooth of {detuning / 1e6:+.1f} MHz between pulses read as {measured / 1e6:+.4f} MHz")
+
+
+def test_detuning_refuse(say):
+    t, v, centres = sawtooth(1e6)
+    with pytest.raises(ValueError, match="4 needed"):
+        detuning_hz(t, v, centres[:12], F0, 1e-9, 1.2e-9)
+    with pytest.raises(ValueError, match="end after"):
+        detuning_hz(t, v, centres[:12], F0, 3e-9, 1e-9)
+    with pytest.raises(ValueError, match="leaves the data"):
+        detuning_hz(t, v, centres, F0, 1e-9, 5e-9)
+    with pytest.raises(ValueError):
+        detuning_hz(t, np.where(t > 20e-9, np.nan, v), centres[:12], F0, 1e-9, 3.5e-9)
+    say("detuning refuses a short interval, a reversed one, one past the data and a garbled trace")
+
+
+# phase-only sideband
+
+
+@pytest.mark.parametrize("index", [0.1, 0.02])
+def test_pm_sideband_known(say, index):
+    t = jittered_time(60e-9, 1 / F0 / 150, seed=9)
+    v = np.cos(2 * np.pi * F0 * t + index * np.sin(2 * np.pi * FREF * t + 0.8))
+    expected = 20 * np.log10(jv(1, index) / jv(0, index))
+    measured = pm_sideband_dbc(t, v, 5.1e-9, FREF)
+    assert measured == pytest.approx(expected, abs=0.02)
+    say(f"phase modulation of {index:g} rad at 250 MHz: {measured:.3f} dBc, Bessel ratio {expected:.3f}")
+
+
+def test_pm_sideband_sawtooth(say):
+    for detuning in (3.8e6, -1.9e6):
+        t, v, centres = sawtooth(detuning)
+        measured = pm_sideband_dbc(t, v, centres[1] + 0.04e-9, FREF)
+        assert measured == pytest.approx(20 * np.log10(abs(detuning) / FREF), abs=0.1)
+        say(f"sawtooth of {detuning / 1e6:+.1f} MHz: phase-only sideband {measured:.2f} dBc")
+
+
+def test_pm_sideband_amplitude_only(say):
+    t = jittered_time(60e-9, 1 / F0 / 150, seed=10)
+    v = (1 + 0.1 * np.cos(2 * np.pi * FREF * t + 0.3)) * np.cos(2 * np.pi * F0 * t)
+    spectrum = sidebands_dbc(t, v, 5.1e-9, [FREF])[0]
+    measured = pm_sideband_dbc(t, v, 5.1e-9, FREF)
+    assert spectrum == pytest.approx(20 * np.log10(0.05), abs=0.02)
+    assert measured < spectrum - 60
+    say(f"10 % amplitude modulation: spectrum sideband {spectrum:.2f} dBc, phase-only {measured:.1f} dBc")
+
+
+def test_pm_sideband_refuse(say):
+    t, v, centres = sawtooth(1e6)
+    with pytest.raises(ValueError, match="whole bin"):
+        pm_sideband_dbc(t, v, 1.1e-9, 100e6)
+    with pytest.raises(ValueError, match="leaves the data"):
+        pm_sideband_dbc(t, v, 20e-9, FREF)
+    with pytest.raises(ValueError, match="half a cycle"):
+        pm_sideband_dbc(t, np.where(np.abs(t - 20e-9) < 0.6 / F0, 0.5, v), 1.1e-9, FREF)
+    with pytest.raises(ValueError, match="whole number"):
+        pm_sideband_dbc(t, v, 1.1e-9, FREF, cycles=0)
+    say("phase-only sideband refuses an offset off the bins, a short trace, a lost crossing and no cycles")
 
 
 # cycle count

@@ -13,6 +13,7 @@ VDD = 1.2
 STEP = 1e-12
 WIDTH = 35e-12
 FIRST = 1e-9
+F_REF = 250e6
 
 
 @pytest.fixture
@@ -28,20 +29,28 @@ DECKS = SimpleNamespace(pulse="xtop.pulse", centre_clock="xtop.dclk", hold=["xto
                         differential=lambda result: readout.differential(result, "outp", "outn"))
 
 
-def run(pulses, phase_of, extra=None):
+def run(pulses, phase_of, extra=None, detuning=0.0, depth=0.0):
     """A tank at 24 x fref whose phase (deg, positive when its crossing comes after the pulse centre) is
-    phase_of(n) between pulse n and pulse n + 1, moving over 40 ps at each pulse."""
+    phase_of(n) between pulse n and pulse n + 1, moving over 40 ps at each pulse.
+
+    A detuning (Hz) adds a sawtooth: the carrier phase rises at 2 pi detuning between pulses and each pulse
+    takes one period's rise back. depth adds amplitude modulation at fref to the tank, which the buffer's
+    limiting output (ckp, ckn) does not carry.
+    """
     time = np.arange(0.0, FIRST + pulses * PERIOD + 0.2e-9, STEP)
     centres = FIRST + np.arange(pulses) * PERIOD
-    phase = np.full_like(time, phase_of(0))
+    phase = np.full_like(time, phase_of(0)) - 360.0 * detuning * (time - FIRST)
     for index, centre in enumerate(centres[1:], start=1):
         ramp = np.clip((time - centre + 20e-12) / 40e-12, 0.0, 1.0)
-        phase += ramp * (phase_of(index) - phase_of(index - 1))
-    vdiff = 0.6 * np.sin(2 * np.pi * F_CARRIER * time - np.radians(phase))
+        phase += ramp * (phase_of(index) - phase_of(index - 1) + 360.0 * detuning * PERIOD)
+    carrier = np.sin(2 * np.pi * F_CARRIER * time - np.radians(phase))
+    vdiff = 0.6 * (1 + depth * np.cos(2 * np.pi * F_REF * time)) * carrier
     pulse = np.zeros_like(time)
     for centre in centres:
         pulse[np.abs(time - centre) < WIDTH / 2] = VDD
-    result = {"time": time, "v(xtop.outp)": vdiff / 2, "v(xtop.outn)": -vdiff / 2, "v(xtop.pulse)": pulse}
+    limited = VDD / 2 * np.tanh(carrier / 0.3)
+    result = {"time": time, "v(xtop.outp)": vdiff / 2, "v(xtop.outn)": -vdiff / 2, "v(xtop.pulse)": pulse,
+              "v(ckp)": VDD / 2 + limited, "v(ckn)": VDD / 2 - limited}
     result.update(extra(time, centres) if extra else {})
     return result
 
@@ -148,7 +157,6 @@ def loop_waves(samp_level, quad_level, held_mv):
         for clock in clocks:
             dclk[(time >= clock) & (time < clock + 1e-9)] = VDD
         waves = {"v(xtop.dclk)": dclk, "i(vdd)": np.full_like(time, -10e-3),
-                 "v(ckp)": np.where(np.sin(2 * np.pi * F_CARRIER * time) > 0, VDD, 0.0),
                  "v(samp)": np.full_like(time, samp_level), "v(quad)": np.full_like(time, quad_level),
                  "v(xtop.xsamp.hold_p)": np.full_like(time, 0.5 + held_mv / 2e3),
                  "v(xtop.xsamp.hold_n)": np.full_like(time, 0.5 - held_mv / 2e3)}
@@ -170,6 +178,8 @@ def test_read_loop(say):
     assert figures["power_mw"] == pytest.approx(12.0, rel=1e-6)
     assert figures["ckp_duty_pct"] == pytest.approx(50.0, abs=0.1)
     assert figures["spur_dbc"] < -100 and figures["subharmonic_dbc"] < -100
+    assert figures["tank_spur_dbc"] < -100 and figures["tank_pm_spur_dbc"] < -100
+    assert figures["detuning_mhz"] == pytest.approx(0.0, abs=1e-3)
     assert (figures["decisions"], figures["decisions_up"], figures["decisions_down"]) == (3, 0, 3)
     assert figures["held_mean_mv"] == pytest.approx(-25.0, abs=1e-6)
     assert figures["held_error_mv"] == pytest.approx(5.0, abs=1e-6)
@@ -189,3 +199,46 @@ def test_read_loop(say):
         readout.read_loop(run(10, lambda index: 3.0, loop_waves(VDD, 0.0, -25.0)), DECKS, VDD, 2, 12)
     say("12 locked cycles: 288 counts, 12 mW, three decisions down, held 5 mV off; "
         "decisions up, a slip and a short run caught")
+
+
+@pytest.mark.parametrize("detuning", [3.8e6, -3.8e6, 1.9e6])
+def test_read_loop_detuning(say, detuning):
+    result = run(15, lambda index: 3.0, loop_waves(VDD, 0.0, -25.0), detuning=detuning)
+    figures, failures = readout.read_loop(result, DECKS, VDD, 2, 12)
+    assert failures == []
+    assert figures["detuning_mhz"] == pytest.approx(detuning / 1e6, rel=0.01)
+    sawtooth = 20 * np.log10(abs(detuning) / F_REF)
+    assert figures["tank_pm_spur_dbc"] == pytest.approx(sawtooth, abs=0.1)
+    assert figures["tank_spur_dbc"] == pytest.approx(sawtooth, abs=0.3)
+    assert figures["spur_dbc"] == pytest.approx(sawtooth, abs=0.3)
+    say(f"sawtooth of {detuning / 1e6:+.1f} MHz: detuning {figures['detuning_mhz']:+.3f} MHz, output "
+        f"{figures['spur_dbc']:.2f}, tank {figures['tank_spur_dbc']:.2f}, phase-only {figures['tank_pm_spur_dbc']:.2f} "
+        f"dBc against {sawtooth:.2f}")
+
+
+def test_read_loop_amplitude_only(say):
+    depth = 0.04
+    result = run(15, lambda index: 3.0, loop_waves(VDD, 0.0, -25.0), depth=depth)
+    figures, failures = readout.read_loop(result, DECKS, VDD, 2, 12)
+    assert failures == []
+    assert figures["tank_spur_dbc"] == pytest.approx(20 * np.log10(depth / 2), abs=0.05)
+    assert figures["tank_pm_spur_dbc"] < -80 and figures["spur_dbc"] < -80
+    assert abs(figures["detuning_mhz"]) < 0.01
+
+    # amplitude and phase together: the output and the phase-only reading keep the phase's share alone
+    result = run(15, lambda index: 3.0, loop_waves(VDD, 0.0, -25.0), detuning=1.0e6, depth=depth)
+    figures, failures = readout.read_loop(result, DECKS, VDD, 2, 12)
+    sawtooth = 20 * np.log10(1.0e6 / F_REF)
+    assert figures["tank_pm_spur_dbc"] == pytest.approx(sawtooth, abs=0.1)
+    assert figures["spur_dbc"] == pytest.approx(sawtooth, abs=0.3)
+    assert figures["tank_spur_dbc"] > sawtooth + 10
+    say(f"4 % amplitude modulation: tank {figures['tank_spur_dbc']:.2f} dBc, output {figures['spur_dbc']:.2f} and "
+        f"phase-only {figures['tank_pm_spur_dbc']:.2f} dBc for a 1 MHz sawtooth under it")
+
+
+def test_read_loop_missing_output(say):
+    result = run(15, lambda index: 3.0, loop_waves(VDD, 0.0, -25.0))
+    del result["v(ckn)"]
+    with pytest.raises(KeyError):
+        readout.read_loop(result, DECKS, VDD, 2, 12)
+    say("a run without ckn refused")
