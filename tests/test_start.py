@@ -56,13 +56,78 @@ def test_centre_code(say):
     say("the code at the middle of a lopsided range, either way round")
 
 
-def test_recentred_code(say):
+@pytest.mark.parametrize("slope, cases", [
+    (0.2, [(1.1, 95, 0.1), (-1.1, 106, 0.1), (0.04, 100, 0.04), (-0.04, 101, 0.16)]),
+    (-0.2, [(1.1, 106, -0.1), (-1.1, 95, -0.1), (0.04, 101, -0.16), (-0.04, 100, -0.04)]),
+])
+def test_zero_code(say, slope, cases):
+    parameters = linear(mhz_per_code=slope)
+    # The read sits at code + 1/2, so the zero lies detuning / slope codes below that, and the start is the
+    # whole code nearest the zero, read half an LSB above it.
+    for detuning, code, expected in cases:
+        assert start.zero_code(parameters, 8, 100, detuning * 1e6, 27.0) == pytest.approx(
+            (code, slope * 1e6, expected * 1e6))
+    with pytest.raises(ValueError, match="outside the DAC"):
+        start.zero_code(parameters, 8, 100, 60e6, 27.0)
+    with pytest.raises(ValueError, match="no code step"):
+        start.zero_code(parameters, 8, 100, float("nan"), 27.0)
+    say(f"at {slope:+.1f} MHz a code, readings of +-1.1 and +-0.04 MHz at 100 + 1/2 move the code to "
+        f"{', '.join(str(code) for _, code, _ in cases)}; a zero off the DAC and a garbled reading refused")
+
+
+class SawtoothDecks:
+    """Whole-deck runs whose tank runs detuning(code) between pulses, pulled back at each pulse."""
+
+    def __init__(self, detuning):
+        self.detuning = detuning
+        self.env = SimpleNamespace(vdd=1.2)
+        self.pulse = "xtop.pulse"
+        self.runs = []
+
+    def differential(self, result):
+        return result["v(xtop.outp)"] - result["v(xtop.outn)"]
+
+    def operating_point(self, begin):
+        return {}
+
+    def tank(self, begin, op):
+        return {}
+
+    def pulse_delay(self, begin, op):
+        return 0.3e-9
+
+    def whole(self, label, begin, op, tank, delay, pulses):
+        self.runs.append((label, begin.code, pulses))
+        detuning = self.detuning(begin.code)
+        period = 1 / model.F_REF
+        time = np.arange(0.0, 0.6e-9 + (pulses + 0.2) * period, 1 / F_CARRIER / 100)
+        centres = 0.6e-9 + np.arange(pulses + 1) * period
+        phase = 2 * np.pi * detuning * time
+        for centre in centres:
+            phase -= 2 * np.pi * detuning * period * np.clip((time - centre + 20e-12) / 40e-12, 0.0, 1.0)
+        vdiff = 0.5 * np.sin(2 * np.pi * F_CARRIER * time + phase)
+        pulse = np.where(np.min(np.abs(time[:, None] - centres[None, :]), axis=1) < 17e-12, 1.2, 0.0)
+        return dict(result={"time": time, "v(xtop.outp)": vdiff / 2, "v(xtop.outn)": -vdiff / 2,
+                            "v(xtop.pulse)": pulse})
+
+
+def test_zero_on_deck(say):
     parameters = linear()
-    # the whole deck runs 1 MHz fast, so the code moves 5 down to keep the model's detuning
-    assert start.recentred_code(parameters, 8, 100, 1e6, 27.0, True) == 95
-    assert start.recentred_code(parameters, 8, 100, -1e6, 27.0, True) == 105
-    assert start.recentred_code(parameters, 8, 100, 0.0, 27.0, False) == 100
-    say("a fast whole deck moves the code down, a slow one up")
+    # the deck's zero lies at code 95.3 and its slope is 10 % above the table's 0.2 MHz a code
+    decks = SawtoothDecks(lambda code: (code + 0.5 - 95.3) * 0.22e6)
+    begin = start.Start(8, 100, 0, 0.0, "model", half=True)
+    found, placed, expected = start.zero_on_deck(decks, parameters, 27.0, begin, start.place(decks, begin))
+    assert found.code == 95 and found.half
+    assert expected == pytest.approx(0.2 * 0.22e6, rel=1e-3)
+    assert [code for _, code, _ in decks.runs] == [100, 95]
+    assert all(pulses == start.DETUNING_SKIP + start.DETUNING_READ for _, _, pulses in decks.runs)
+    say(f"a deck whose zero lies at 95.3 found at 95 + 1/2 in two short runs, {expected / 1e6:+.3f} MHz expected")
+
+    # a deck that keeps moving is left at the last move after the runs allowed
+    decks = SawtoothDecks(lambda code: (code + 0.5 - 80.0) * 0.6e6)
+    found, _, _ = start.zero_on_deck(decks, parameters, 27.0, begin, start.place(decks, begin))
+    assert len(decks.runs) == start.DETUNING_PROBES and found.code != decks.runs[-1][1]
+    say(f"a deck three times steeper than the table stops after {len(decks.runs)} runs at code {found.code}")
 
 
 # quiet instant
