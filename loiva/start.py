@@ -20,7 +20,7 @@ PROBE_SKIP = 2
 PROBE_READ = 1
 DETUNING_SKIP = 2
 DETUNING_READ = 2
-DETUNING_PROBES = 2
+DETUNING_PROBES = 3
 
 
 @dataclass
@@ -278,18 +278,23 @@ def zero_on_deck(decks, parameters, temperature, start, placed):
     """The start moved to the code where the whole deck in lock has its own zero free-running detuning.
 
     Each short run reads the deck's detuning between pulses at code + 1/2 (detuning_probe), and the code moves
-    by it over the model's table's local code step (zero_code). The search stops when the code stays, or after
-    DETUNING_PROBES runs, when the last move is taken unread. Returns the start, its placement and the
-    detuning expected at it (Hz).
+    by it over the model's table's local code step (zero_code). The search stops when the code stays, when it
+    returns to a code already read, which is then taken with its own reading, or after DETUNING_PROBES runs,
+    when the last move is taken unread. Returns the start, its placement and the detuning expected at it (Hz).
     """
+    readings = {}
     for attempt in range(DETUNING_PROBES):
         detuning, periods = detuning_probe(decks, start, placed, f"detuning{attempt}")
+        readings[start.code] = (detuning, placed)
         code, step, expected = zero_code(parameters, start.band, start.code, detuning, temperature)
         print(f"detuning probe {attempt}: " + ", ".join(f"{value / 1e6:+.3f}" for value in periods)
               + f" MHz between pulses at code {start.label()}, injector on; at {step / 1e6:.3f} MHz a code, "
               f"code {start.code} moves to {code}, expected {expected / 1e6:+.3f} MHz", flush=True)
         if code == start.code:
             return start, placed, expected
+        if code in readings:
+            detuning, placed = readings[code]
+            return replace(start, code=code), placed, detuning
         start = replace(start, code=code)
         placed = place(decks, start)
     return start, placed, expected

@@ -123,11 +123,25 @@ def test_zero_on_deck(say):
     assert all(pulses == start.DETUNING_SKIP + start.DETUNING_READ for _, _, pulses in decks.runs)
     say(f"a deck whose zero lies at 95.3 found at 95 + 1/2 in two short runs, {expected / 1e6:+.3f} MHz expected")
 
-    # a deck that keeps moving is left at the last move after the runs allowed
-    decks = SawtoothDecks(lambda code: (code + 0.5 - 80.0) * 0.6e6)
+    # a zero near code + 1/2 that the table's step misjudges: the search returns to a code already read
+    decks = SawtoothDecks(lambda code: (code + 0.5 - 95.643) * 0.35e6)
+    begin = start.Start(8, 96, 0, 0.0, "model", half=True)
+    found, _, expected = start.zero_on_deck(decks, parameters, 27.0, begin, start.place(decks, begin))
+    assert [code for _, code, _ in decks.runs] == [96, 95]
+    assert found.code == 96 and expected == pytest.approx((96.5 - 95.643) * 0.35e6, rel=1e-3)
+    say(f"a deck 1.75 times steeper than the table returns to 96 + 1/2 and keeps its reading, "
+        f"{expected / 1e6:+.3f} MHz")
+
+    # a deck that keeps moving is left at the last move after the runs allowed, and one that leaves the DAC fails
+    decks = SawtoothDecks(lambda code: (code + 0.5 - 80.0) * 0.5e6)
+    begin = start.Start(8, 100, 0, 0.0, "model", half=True)
     found, _, _ = start.zero_on_deck(decks, parameters, 27.0, begin, start.place(decks, begin))
-    assert len(decks.runs) == start.DETUNING_PROBES and found.code != decks.runs[-1][1]
-    say(f"a deck three times steeper than the table stops after {len(decks.runs)} runs at code {found.code}")
+    assert [code for _, code, _ in decks.runs] == [100, 49, 126] and found.code == 10
+    decks = SawtoothDecks(lambda code: (code + 0.5 - 80.0) * 0.6e6)
+    with pytest.raises(ValueError, match="outside the DAC"):
+        start.zero_on_deck(decks, parameters, 27.0, begin, start.place(decks, begin))
+    say(f"a deck 2.5 times steeper than the table stops after {start.DETUNING_PROBES} runs at code {found.code}, "
+        "one 3 times steeper leaves the DAC and fails")
 
 
 # quiet instant
