@@ -15,7 +15,9 @@ from loiva import corner, readout, top  # noqa: E402
 from loiva.start import Start, detune, model_hold, model_settle, place, recentre, zero_on_deck  # noqa: E402
 from loiva.whole import DeckError, Decks  # noqa: E402
 
-READ_CYCLES = 12
+# The logic skips one pulse in GATE_PERIOD (16 at reset), so 16 read cycles hold exactly one gated frame and
+# the spur is read over a whole period of the gating pattern.
+READ_CYCLES = 16
 ENTRY_PULSES = 2
 STEP_DEG = 30.0
 # Two time constants leave e^-2 of the step, 4 degrees of 30, which the relock fit still resolves.
@@ -105,7 +107,9 @@ def main():
 
     # The read cycles sit half an LSB above the whole deck's own zero detuning, not the model's table's. The
     # probe with the injector off gives the table offset and a first code; short runs in lock then read the
-    # deck's detuning between pulses and move the code by it over the table's local code step.
+    # deck's detuning between pulses and move the code by it over the table's local code step. The trim starts
+    # where the logic's threshold loop rests on the deck's own normal held voltage, since the loop moves a
+    # sixteenth of a code a decision and could not get there within the run.
     offset = None
     expected = None
     try:
@@ -116,9 +120,10 @@ def main():
                 start = moved
                 print(f"start: band {start.band}, code {start.label()} (injector-off zero)", flush=True)
                 placed = place(decks, start)
-            start, placed, expected = zero_on_deck(decks, parameters, env.temperature, start, placed)
+            start, placed, expected, held = zero_on_deck(decks, parameters, env.temperature, start, placed)
             print(f"start: band {start.band}, code {start.label()}, the whole deck's zero detuning in lock + 1/2, "
-                  f"expected {expected / 1e6:+.3f} MHz", flush=True)
+                  f"expected {expected / 1e6:+.3f} MHz; trim {start.trim}, where the threshold loop rests for the "
+                  f"deck's normal held voltage of {held * 1e3:+.2f} mV", flush=True)
     except (DeckError, RuntimeError, ValueError) as error:
         sys.exit(f"loop: the start cannot be placed ({error})")
     op, tank, delay = placed
@@ -143,7 +148,7 @@ def main():
         print(f"start: band {start.band}, code {start.label()}, trim {start.trim}, phase {start.phase_deg:.2f} deg",
               flush=True)
 
-    # the whole deck: 12 read cycles after a short entry, or the relock from a 30 degree step at its first pulse
+    # the whole deck: 16 read cycles after a short entry, or the relock from a 30 degree step at its first pulse
     failures = []
     if arguments.mode == "loop":
         try:

@@ -19,7 +19,7 @@ PREDICTION_FLOOR = 1.0
 PROBE_SKIP = 2
 PROBE_READ = 1
 DETUNING_SKIP = 2
-DETUNING_READ = 2
+DETUNING_READ = 4
 DETUNING_PROBES = 3
 
 
@@ -255,10 +255,14 @@ def recentre(decks, parameters, temperature, start, placed):
 
 
 def detuning_probe(decks, start, placed, label):
-    """Free-running detuning (Hz) of the whole deck in lock at the start, from the tank phase between pulses.
+    """Free-running detuning (Hz) of the whole deck in lock at the start, from the tank phase between pulses,
+    and the centre sampler's held voltage in a normal frame.
 
     The deck runs with injection on from the start's placement for DETUNING_SKIP pulses, which the restart
-    needs, and is read over the DETUNING_READ periods after them. Returns the mean and each period's value.
+    needs, and is read over the DETUNING_READ periods after them. They make a whole sampler frame, since the
+    period after each sampling pulse runs about 0.2 MHz slower than the other three. The held voltage is read at
+    the last centre decision of the run. Returns the mean detuning, each period's value and the held voltage
+    (hold_p - hold_n, V).
     """
     op, tank, delay = placed
     run = decks.whole(label, start, op, tank, delay, DETUNING_SKIP + DETUNING_READ)
@@ -271,30 +275,47 @@ def detuning_probe(decks, start, placed, label):
     read = centres[DETUNING_SKIP:DETUNING_SKIP + DETUNING_READ]
     periods = [measure.detuning_hz(time, vdiff, [centre], readout.F_TARGET, *readout.DETUNING_INTERVAL)
                for centre in read]
-    return float(np.mean(periods)), periods
+    clocks = measure.crossings(time, result[f"v({decks.centre_clock})"], decks.env.vdd / 2, "rise")
+    clocks = clocks[clocks > read[0]]
+    if not len(clocks) or not decks.hold:
+        raise ValueError("the detuning probe holds no centre decision after its restart")
+    held = float(measure.values_at(time, result[f"v({decks.hold[0]})"], clocks[-1:])[0]
+                 - measure.values_at(time, result[f"v({decks.hold[1]})"], clocks[-1:])[0])
+    return float(np.mean(periods)), periods, held
+
+
+def threshold_trim(parameters, held):
+    """The trim code at which the threshold loop rests for a normal frame's held voltage (hold_p - hold_n, V):
+    the highest code whose decision is still 1, as the in-lock search ends."""
+    step = parameters.samplers.trim_step
+    return int(np.clip(np.ceil(held / step) - 1, model.TRIM_LOW, model.TRIM_LOW + 2 ** model.TRIM_BITS - 1))
 
 
 def zero_on_deck(decks, parameters, temperature, start, placed):
-    """The start moved to the code where the whole deck in lock has its own zero free-running detuning.
+    """The start moved to the code where the whole deck in lock has its own zero free-running detuning, with the
+    trim at which the threshold loop rests there.
 
     Each short run reads the deck's detuning between pulses at code + 1/2 (detuning_probe), and the code moves
     by it over the model's table's local code step (zero_code). The search stops when the code stays, when it
     returns to a code already read, which is then taken with its own reading, or after DETUNING_PROBES runs,
-    when the last move is taken unread. Returns the start, its placement and the detuning expected at it (Hz).
+    when the last move is taken unread with the last run's held voltage. Returns the start, its placement,
+    the detuning expected at it (Hz) and the held voltage that sets its trim (V).
     """
     readings = {}
     for attempt in range(DETUNING_PROBES):
-        detuning, periods = detuning_probe(decks, start, placed, f"detuning{attempt}")
-        readings[start.code] = (detuning, placed)
+        detuning, periods, held = detuning_probe(decks, start, placed, f"detuning{attempt}")
+        readings[start.code] = (detuning, placed, held)
         code, step, expected = zero_code(parameters, start.band, start.code, detuning, temperature)
         print(f"detuning probe {attempt}: " + ", ".join(f"{value / 1e6:+.3f}" for value in periods)
-              + f" MHz between pulses at code {start.label()}, injector on; at {step / 1e6:.3f} MHz a code, "
-              f"code {start.code} moves to {code}, expected {expected / 1e6:+.3f} MHz", flush=True)
+              + f" MHz between pulses at code {start.label()}, injector on, held {held * 1e3:+.2f} mV; at "
+              f"{step / 1e6:.3f} MHz a code, code {start.code} moves to {code}, expected {expected / 1e6:+.3f} MHz",
+              flush=True)
         if code == start.code:
-            return start, placed, expected
+            break
         if code in readings:
-            detuning, placed = readings[code]
-            return replace(start, code=code), placed, detuning
+            expected, placed, held = readings[code]
+            start = replace(start, code=code)
+            break
         start = replace(start, code=code)
         placed = place(decks, start)
-    return start, placed, expected
+    return replace(start, trim=threshold_trim(parameters, held)), placed, expected, held
