@@ -115,12 +115,18 @@ def main():
     try:
         placed = place(decks, start)
         if settled is not None and not arguments.start:
-            moved, offset, _ = recentre(decks, parameters, env.temperature, start, placed)
+            moved, offset, expected = recentre(decks, parameters, env.temperature, start, placed)
             if moved.code != start.code:
                 start = moved
                 print(f"start: band {start.band}, code {start.label()} (injector-off zero)", flush=True)
                 placed = place(decks, start)
-            start, placed, expected, held = zero_on_deck(decks, parameters, env.temperature, start, placed)
+
+            def phase_at(detuning):
+                return model_hold(parameters, env.folder, env.temperature, start, detuning, STEP_DEG,
+                                  readout.PHASE_INTERVAL, env.cpu, "model_probe").phase_deg
+
+            start, placed, expected, held = zero_on_deck(decks, parameters, env.temperature, start, placed,
+                                                         expected, phase_at)
             print(f"start: band {start.band}, code {start.label()}, the whole deck's zero detuning in lock + 1/2, "
                   f"expected {expected / 1e6:+.3f} MHz; trim {start.trim}, where the threshold loop rests for the "
                   f"deck's normal held voltage of {held * 1e3:+.2f} mV", flush=True)

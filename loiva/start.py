@@ -184,7 +184,7 @@ def transistor_phase(theta):
     return (-np.degrees(theta) + 180.0) % 360.0 - 180.0
 
 
-def model_hold(parameters, folder, temperature, start, detuning, step_deg, interval, cpu=None):
+def model_hold(parameters, folder, temperature, start, detuning, step_deg, interval, cpu=None, label="model_step"):
     """The model held at a free-running detuning (Hz) half an LSB above a code, then the reference stepped.
 
     The model runs at the code of start's band whose detuning half an LSB up lies nearest, with the rest added
@@ -205,9 +205,9 @@ def model_hold(parameters, folder, temperature, start, detuning, step_deg, inter
                           temperature=[(0.0, temperature)], sample=MODEL_SAMPLE, max_step=MODEL_SAMPLE,
                           frequency_offset=[(0.0, offset)], start_phase=np.radians(-start.phase_deg),
                           reference_phase=[(0.0, 0.0), (step_time, 0.0), (step_time + 1e-12, -np.radians(step_deg))])
-    held = model.run(parameters, hold, folder, "model_step")
+    held = model.run(parameters, hold, folder, label)
     if cpu is not None:
-        cpu["model_step"] = held.seconds
+        cpu[label] = held.seconds
     theta = held.at("v(phase)", step_time - interval[1])
     predicted = transistor_held(parameters, held.at("v(held_centre)", step_time - interval[1]), temperature)
     margin = predicted - parameters.samplers.trim_step * start.trim
@@ -234,7 +234,7 @@ def recentre(decks, parameters, temperature, start, placed):
     The model's table comes from the tank decks with the front ends toggling at the reference rate and the
     injector off, so the probe runs the whole deck in that state, at the start code and placement, and
     reads it over whole reference periods once the restart has died away. Returns the moved start, the
-    offset (Hz) and the probe's frequency over each reference period.
+    offset (Hz) and the detuning that the deck with the injector off is expected to have there (Hz).
     """
     run = decks.probe(start, *placed, PROBE_SKIP + PROBE_READ)
     result = run["result"]
@@ -251,7 +251,7 @@ def recentre(decks, parameters, temperature, start, placed):
           f"{offset / 1e6:+.3f} MHz from the model's table; at {step / 1e6:.3f} MHz a code, code {start.code} "
           f"moves to {code}, where the deck with the injector off lies {expected / 1e6:+.3f} MHz from 24 x fref",
           flush=True)
-    return replace(start, code=code), offset, periods
+    return replace(start, code=code), offset, expected
 
 
 def detuning_probe(decks, start, placed, label):
@@ -291,18 +291,20 @@ def threshold_trim(parameters, held):
     return int(np.clip(np.ceil(held / step) - 1, model.TRIM_LOW, model.TRIM_LOW + 2 ** model.TRIM_BITS - 1))
 
 
-def zero_on_deck(decks, parameters, temperature, start, placed):
+def zero_on_deck(decks, parameters, temperature, start, placed, expected, phase_at):
     """The start moved to the code where the whole deck in lock has its own zero free-running detuning, with the
     trim at which the threshold loop rests there.
 
-    Each short run reads the deck's detuning between pulses at code + 1/2 (detuning_probe), and the code moves
-    by it over the model's table's local code step (zero_code). The search stops when the code stays, when it
+    Each short run starts at the phase that phase_at gives for the detuning expected at its code (the first
+    one's is expected), reads the deck's detuning between pulses at code + 1/2 (detuning_probe), and the code
+    moves by it over the model's table's local code step (zero_code). The search stops when the code stays, when it
     returns to a code already read, which is then taken with its own reading, or after DETUNING_PROBES runs,
     when the last move is taken unread with the last run's held voltage. Returns the start, its placement,
     the detuning expected at it (Hz) and the held voltage that sets its trim (V).
     """
     readings = {}
     for attempt in range(DETUNING_PROBES):
+        start = replace(start, phase_deg=phase_at(expected))
         detuning, periods, held = detuning_probe(decks, start, placed, f"detuning{attempt}")
         readings[start.code] = (detuning, placed, held)
         code, step, expected = zero_code(parameters, start.band, start.code, detuning, temperature)

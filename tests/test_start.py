@@ -125,8 +125,18 @@ def test_zero_on_deck(say):
     # the deck's zero lies at code 95.3 and its slope is 10 % above the table's 0.2 MHz a code
     decks = SawtoothDecks(lambda code: (code + 0.5 - 95.3) * 0.22e6)
     begin = start.Start(8, 100, 0, 0.0, "model", half=True)
-    found, placed, expected, held = start.zero_on_deck(decks, parameters, 27.0, begin, start.place(decks, begin))
+    asked = []
+
+    def phase_at(detuning):
+        asked.append(detuning)
+        return 10.0 + detuning / 1e6
+
+    found, placed, expected, held = start.zero_on_deck(decks, parameters, 27.0, begin, start.place(decks, begin),
+                                                       1.0e6, phase_at)
     assert found.code == 95 and found.half
+    # each run starts at the phase for the detuning expected at its code
+    assert asked == pytest.approx([1.0e6, (100.5 - 95.3) * 0.22e6 - 5 * 0.2e6], abs=1e3)
+    assert found.phase_deg == pytest.approx(10.0 + asked[-1] / 1e6)
     assert expected == pytest.approx(0.2 * 0.22e6, rel=1e-3)
     assert [code for _, code, _ in decks.runs] == [100, 95]
     assert all(pulses == start.DETUNING_SKIP + start.DETUNING_READ for _, _, pulses in decks.runs)
@@ -144,7 +154,7 @@ def test_zero_on_deck(say):
     # a zero near code + 1/2 that the table's step misjudges: the search returns to a code already read
     decks = SawtoothDecks(lambda code: (code + 0.5 - 95.643) * 0.35e6)
     begin = start.Start(8, 96, 0, 0.0, "model", half=True)
-    found, _, expected, held = start.zero_on_deck(decks, parameters, 27.0, begin, start.place(decks, begin))
+    found, _, expected, held = start.zero_on_deck(decks, parameters, 27.0, begin, start.place(decks, begin), 0.0, lambda detuning: 0.0)
     assert [code for _, code, _ in decks.runs] == [96, 95]
     assert found.code == 96 and expected == pytest.approx((96.5 - 95.643) * 0.35e6, rel=1e-3)
     assert held == pytest.approx(0.111, abs=1e-9) and found.trim == 55
@@ -154,13 +164,13 @@ def test_zero_on_deck(say):
     # a deck that keeps moving is left at the last move after the runs allowed, and one that leaves the DAC fails
     decks = SawtoothDecks(lambda code: (code + 0.5 - 80.0) * 0.5e6)
     begin = start.Start(8, 100, 0, 0.0, "model", half=True)
-    found, _, _, held = start.zero_on_deck(decks, parameters, 27.0, begin, start.place(decks, begin))
+    found, _, _, held = start.zero_on_deck(decks, parameters, 27.0, begin, start.place(decks, begin), 0.0, lambda detuning: 0.0)
     assert [code for _, code, _ in decks.runs] == [100, 49, 126] and found.code == 10
     # the last run's held voltage, clipped to the trim's range
     assert held == pytest.approx(0.411, abs=1e-9) and found.trim == 63
     decks = SawtoothDecks(lambda code: (code + 0.5 - 80.0) * 0.6e6)
     with pytest.raises(ValueError, match="outside the DAC"):
-        start.zero_on_deck(decks, parameters, 27.0, begin, start.place(decks, begin))
+        start.zero_on_deck(decks, parameters, 27.0, begin, start.place(decks, begin), 0.0, lambda detuning: 0.0)
     say(f"a deck 2.5 times steeper than the table stops after {start.DETUNING_PROBES} runs at code {found.code}, "
         "one 3 times steeper leaves the DAC and fails")
 
