@@ -19,7 +19,7 @@ PREDICTION_FLOOR = 1.0
 PROBE_SKIP = 2
 PROBE_READ = 1
 DETUNING_SKIP = 2
-DETUNING_READ = 4
+DETUNING_READ = 8
 DETUNING_PROBES = 3
 
 
@@ -259,9 +259,10 @@ def detuning_probe(decks, start, placed, label):
     and the centre sampler's held voltage in a normal frame.
 
     The deck runs with injection on from the start's placement for DETUNING_SKIP pulses, which the restart
-    needs, and is read over the DETUNING_READ periods after them. They make a whole sampler frame, since the
+    needs, and is read over the DETUNING_READ periods after them. They make two whole sampler frames, since the
     period after each sampling pulse runs about 0.2 MHz slower than the other three. The held voltage is read at
-    the last centre decision of the run. Returns the mean detuning, each period's value and the held voltage
+    the last centre decision of the run, the second after the restart, since at the first it still lies 2 to 4 mV
+    from its settled value at tt. Returns the mean detuning, each period's value and the held voltage
     (hold_p - hold_n, V).
     """
     op, tank, delay = placed
