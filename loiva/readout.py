@@ -9,7 +9,7 @@ F_TARGET = HARMONIC * F_REF
 T_REF = 1 / F_REF
 T_CARRIER = 1 / F_TARGET
 PHASE_INTERVAL = (1e-9, 3e-9)
-# The tank's ringing after a pulse has died to e^-2 by 1 ns, and the next pulse's edge comes 0.5 ns after 3.5 ns.
+# From 1 ns, when the tank's ringing after a pulse has died to e^-2, to half a nanosecond before the next pulse
 DETUNING_INTERVAL = (1e-9, 3.5e-9)
 SIDEBANDS = (("62", F_REF / 4), ("125", F_REF / 2), ("187", 3 * F_REF / 4))
 DECISION_PERIOD = 4
