@@ -1,7 +1,7 @@
 # Loiva build and checks
 
 RTL := rtl/loiva_logic.sv rtl/loiva_sequencer.sv rtl/loiva_edge_counter.sv rtl/loiva_trim_search.sv \
-       rtl/loiva_lock_detect.sv rtl/loiva_track.sv rtl/loiva_trim_loop.sv rtl/loiva_sigma_delta.sv
+       rtl/loiva_lock_detect.sv rtl/loiva_track.sv rtl/loiva_sigma_delta.sv
 COSIM := build/cosim/loiva_cosim.so build/cosim/loiva_cosim_sequence.so
 
 .PHONY: deps cosim model loop test test-rtl clean layout layout-plot extract crossings flow

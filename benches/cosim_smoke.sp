@@ -22,9 +22,9 @@ vtrack track_en 0 pwl(0 0 50n 0 50.1n {vdd})
 vsamp samp 0 pwl(0 {vdd} 226n {vdd} 226.2n 0 418n 0 418.2n {vdd} 610n {vdd} 610.2n 0)
 vquad quad 0 pwl(0 0 226n 0 226.2n {vdd} 610n {vdd} 610.2n 0)
 
-* presets: band 10, dac 90, trim 69, enables 11111 so that gating runs, no half code
+* presets: band 10, dac 90, trim 69, enables 10111, no half code
 ain [ clk rstn samp quad track_en vdd vss vdd vss vss vdd vss vdd vdd vss vdd vss vdd vss vss vss
-+ vdd vss vdd vdd vdd vdd vdd vdd vss ]
++ vdd vss vdd vdd vss vdd vdd vdd vss ]
 + [ d_clk d_rstn d_samp d_quad d_track_en d_preset_band3 d_preset_band2 d_preset_band1
 + d_preset_band0 d_preset_dac7 d_preset_dac6 d_preset_dac5 d_preset_dac4 d_preset_dac3 d_preset_dac2
 + d_preset_dac1 d_preset_dac0 d_preset_trim6 d_preset_trim5 d_preset_trim4 d_preset_trim3
@@ -41,16 +41,16 @@ alogic [ d_clk d_rstn d_samp d_quad d_track_en d_preset_band3 d_preset_band2 d_p
 + d_preset_en0 d_preset_half ]
 + [ d_band3 d_band2 d_band1 d_band0 d_dac7 d_dac6 d_dac5 d_dac4 d_dac3 d_dac2 d_dac1 d_dac0 d_trim6
 + d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_tspc_en d_samp_en d_inj_en d_osc_en d_bias_en
-+ d_integ7 d_integ6 d_integ5 d_integ4 d_integ3 d_integ2 d_integ1 d_gate ] logic_model
++ d_integ7 d_integ6 d_integ5 d_integ4 d_integ3 d_integ2 d_integ1 d_integ0 ] logic_model
 .model logic_model d_cosim simulation="../build/cosim/loiva_cosim.so" delay=100p $ about a kit flip-flop clock to Q
 
 * outputs
 aout [ d_band3 d_band2 d_band1 d_band0 d_dac7 d_dac6 d_dac5 d_dac4 d_dac3 d_dac2 d_dac1 d_dac0
 + d_trim6 d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_tspc_en d_samp_en d_inj_en d_osc_en
-+ d_bias_en d_integ7 d_integ6 d_integ5 d_integ4 d_integ3 d_integ2 d_integ1 d_gate ]
++ d_bias_en d_integ7 d_integ6 d_integ5 d_integ4 d_integ3 d_integ2 d_integ1 d_integ0 ]
 + [ a_band3 a_band2 a_band1 a_band0 a_dac7 a_dac6 a_dac5 a_dac4 a_dac3 a_dac2 a_dac1 a_dac0 a_trim6
 + a_trim5 a_trim4 a_trim3 a_trim2 a_trim1 a_trim0 a_tspc_en a_samp_en a_inj_en a_osc_en a_bias_en
-+ a_integ7 a_integ6 a_integ5 a_integ4 a_integ3 a_integ2 a_integ1 a_gate ] to_analog
++ a_integ7 a_integ6 a_integ5 a_integ4 a_integ3 a_integ2 a_integ1 a_integ0 ] to_analog
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=20p t_fall=20p
 * kit buffers on every output
 xb_band3 band3 a_band3 vdd vss sg13g2_buf_1
@@ -84,7 +84,7 @@ xb_integ4 integ4 a_integ4 vdd vss sg13g2_buf_1
 xb_integ3 integ3 a_integ3 vdd vss sg13g2_buf_1
 xb_integ2 integ2 a_integ2 vdd vss sg13g2_buf_1
 xb_integ1 integ1 a_integ1 vdd vss sg13g2_buf_1
-xb_gate gate a_gate vdd vss sg13g2_buf_1
+xb_integ0 integ0 a_integ0 vdd vss sg13g2_buf_1
 c_band3 band3 0 2f $ about one kit inverter input
 c_band2 band2 0 2f $ about one kit inverter input
 c_band1 band1 0 2f $ about one kit inverter input
@@ -116,7 +116,7 @@ c_integ4 integ4 0 2f $ about one kit inverter input
 c_integ3 integ3 0 2f $ about one kit inverter input
 c_integ2 integ2 0 2f $ about one kit inverter input
 c_integ1 integ1 0 2f $ about one kit inverter input
-c_gate gate 0 2f $ about one kit inverter input
+c_integ0 integ0 0 2f $ about one kit inverter input
 
 .control
 set num_threads=1
@@ -132,10 +132,9 @@ let vth = 0.6
 let dac_code =
 + (v(dac7) gt vth)*128 + (v(dac6) gt vth)*64 + (v(dac5) gt vth)*32 + (v(dac4) gt vth)*16 +
 + (v(dac3) gt vth)*8 + (v(dac2) gt vth)*4 + (v(dac1) gt vth)*2 + (v(dac0) gt vth)*1
-* integrator bits 7:1, so in units of two fraction steps
 let integ_low =
-+ (v(integ7) gt vth)*64 + (v(integ6) gt vth)*32 + (v(integ5) gt vth)*16 + (v(integ4) gt vth)*8 +
-+ (v(integ3) gt vth)*4 + (v(integ2) gt vth)*2 + (v(integ1) gt vth)*1
++ (v(integ7) gt vth)*128 + (v(integ6) gt vth)*64 + (v(integ5) gt vth)*32 + (v(integ4) gt vth)*16 +
++ (v(integ3) gt vth)*8 + (v(integ2) gt vth)*4 + (v(integ1) gt vth)*2 + (v(integ0) gt vth)*1
 let band_code =
 + (v(band3) gt vth)*8 + (v(band2) gt vth)*4 + (v(band1) gt vth)*2 + (v(band0) gt vth)*1
 let trim_code =
@@ -153,7 +152,7 @@ let outputs_high_op = (v(band3)[0] gt vth) + (v(band2)[0] gt vth) + (v(band1)[0]
 + (v(tspc_en)[0] gt vth) + (v(samp_en)[0] gt vth) + (v(inj_en)[0] gt vth) + (v(osc_en)[0] gt vth) +
 + (v(bias_en)[0] gt vth) + (v(integ7)[0] gt vth) + (v(integ6)[0] gt vth) + (v(integ5)[0] gt vth) +
 + (v(integ4)[0] gt vth) + (v(integ3)[0] gt vth) + (v(integ2)[0] gt vth) + (v(integ1)[0] gt vth) +
-+ (v(gate)[0] gt vth)
++ (v(integ0)[0] gt vth)
 let dac_before_clock = dac_code[5]
 let band_read = band_code[5]
 let trim_read = trim_code[5]
@@ -164,17 +163,12 @@ echo "dac_before_clock = $&dac_before_clock"
 echo "band_read = $&band_read"
 echo "trim_read = $&trim_read"
 echo "enables_read = $&enables_read"
-* One reading a clock, 12 ns after each rising edge. The integrator moves by 4 fraction steps
-* (2 of integ_low) on the edge after a gated decision, which the edge before registered while
-* gate was high, and stays put on every other edge.
+* one reading a clock, 12 ns after each rising edge
 let down_10 = 0
 let down_01 = 0
 let up_11 = 0
 let up_00 = 0
 let step_errors = 0
-let gates = 0
-let gate_spacing_errors = 0
-let last_gate = -1
 let dac_low = 255
 let dac_high = 0
 let k = 1
@@ -182,28 +176,17 @@ while k < 52
   let now = 22 + 16*k
   let before = now - 16
   let edge_prev = now - 28
-  let gate_now = v(gate)[now] gt vth
-  if gate_now
-    let gates = gates + 1
-    if last_gate ge 0
-      if k - last_gate ne 4
-        let gate_spacing_errors = gate_spacing_errors + 1
-      end
-    end
-    let last_gate = k
-  end
   let delta = integ_low[now] - integ_low[before]
-  if delta gt 63
-    let delta = delta - 128
+  if delta gt 127
+    let delta = delta - 256
   end
-  if delta lt -64
-    let delta = delta + 128
+  if delta lt -128
+    let delta = delta + 256
   end
-  let gated_prev = v(gate)[now - 32] gt vth
   let e_prev = (v(samp)[edge_prev] gt vth) ne (v(quad)[edge_prev] gt vth)
   let expected = 0
-  if gated_prev
-    let expected = 2 - 4*e_prev
+  if now - 12 gt 50
+    let expected = 1 - 2*e_prev
   end
   if delta ne expected
     let step_errors = step_errors + 1
@@ -211,19 +194,17 @@ while k < 52
   if expected ne 0
     let sq = 2*(v(samp)[edge_prev] gt vth) + (v(quad)[edge_prev] gt vth)
     if sq eq 2
-      let down_10 = down_10 + (delta eq -2)
+      let down_10 = down_10 + (delta eq -1)
     end
     if sq eq 1
-      let down_01 = down_01 + (delta eq -2)
+      let down_01 = down_01 + (delta eq -1)
     end
     if sq eq 3
-      let up_11 = up_11 + (delta eq 2)
+      let up_11 = up_11 + (delta eq 1)
     end
     if sq eq 0
-      let up_00 = up_00 + (delta eq 2)
+      let up_00 = up_00 + (delta eq 1)
     end
-  end
-  if now - 12 gt 50
     if dac_code[now] lt dac_low
       let dac_low = dac_code[now]
     end
@@ -233,8 +214,6 @@ while k < 52
   end
   let k = k + 1
 end
-echo "gates = $&gates"
-echo "gate_spacing_errors = $&gate_spacing_errors"
 echo "steps_down_samp1_quad0 = $&down_10"
 echo "steps_down_samp0_quad1 = $&down_01"
 echo "steps_up_samp1_quad1 = $&up_11"

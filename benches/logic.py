@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 CASES = ROOT / "tests" / "cases" / "logic_cases.toml"
 RESET_BENCH = ROOT / "tests" / "rtl" / "tb_loiva_reset.sv"
 SOURCES = ["loiva_logic.sv", "loiva_sequencer.sv", "loiva_edge_counter.sv", "loiva_trim_search.sv",
-           "loiva_lock_detect.sv", "loiva_track.sv", "loiva_trim_loop.sv", "loiva_sigma_delta.sv"]
+           "loiva_lock_detect.sv", "loiva_track.sv", "loiva_sigma_delta.sv"]
 RESET_SOURCES = ["loiva_control.sv", "loiva_apb.sv", *SOURCES]
 WRAPPER = "loiva_cosim_sequence"
 CLOCK = 16e-9
@@ -25,10 +25,6 @@ MAX_STEP = 4e-9
 PERIOD_MAP_POINTS = 24
 CENTRING_LIMIT = 0.1
 RESIDUAL_TOLERANCE_MHZ = 1.0
-# A sweep stops at the first code whose detuning slips within its dwell: no more than a code
-# inside the lock range, and within two codes outside it.
-EDGE_INSIDE_CODES = 1.0
-EDGE_OUTSIDE_CODES = 2.0
 LOL_WITHIN = 2e-6
 END_HOLD_CYCLES = 1024
 STATES = {name: index for index, name in enumerate(("idle", "bias", "trim", "band", "inject", "centre", "track",
@@ -100,9 +96,9 @@ def parameters(model, fit, values, builds):
     span = values["vtune_span_v"]
     vtune = np.linspace(0.0, span, 11)
     per_volt = values["code_step_mhz"] * 255 / span
-    start = builds.get(values["start"], {})
-    if start.get("SkipSearch"):
+    if values["start"] == "preset":
         # place the target so that the start band and code leave exactly the case's residual
+        start = builds["preset"]
         zero = 24 * values["reference_hz"] / 1e6 + values["residual_mhz"] + start["StartBand"] * values["band_step_mhz"] \
             - start["StartCode"] * values["code_step_mhz"]
         shift = 0.0
@@ -116,9 +112,7 @@ def parameters(model, fit, values, builds):
     amplitude = values["amplitude_v"]
     offset = values["centre_offset_mv"] * 1e-3
     quad = np.radians(values["quad_phase_deg"])
-    # the bring-up cases hold at the pulse centre and give no hold phase
-    hold = np.radians(values.get("hold_phase_deg", 0.0))
-    samplers = model.Samplers(amplitude=(amplitude, amplitude), centre_phase=(hold, hold), quad_phase=(quad, quad),
+    samplers = model.Samplers(amplitude=(amplitude, amplitude), centre_phase=(0.0, 0.0), quad_phase=(quad, quad),
                               centre_offset=(offset, offset), quad_offset=(0.0, 0.0),
                               trim_step=values["trim_step_mv"] * 1e-3)
     period = 1.0 / values["reference_hz"]
@@ -164,32 +158,11 @@ class Run:
                 order.append(int(value))
         return order
 
-    def return_time(self):
-        """Where CENTRE returns to the start code from the lower lock edge: its last upward code jump of
-        two or more."""
+    def midpoint_time(self):
+        """Where CENTRE moves to the midpoint: its last upward code jump of two or more."""
         centre = self.state == STATES["centre"]
         jumps = np.flatnonzero(centre[1:] & centre[:-1] & (np.diff(self.code) >= 2))
         return None if len(jumps) == 0 else float(self.time[jumps[-1] + 1])
-
-    def sweep_edges(self):
-        """Free-running detuning (MHz) at the two codes where CENTRE's first sweep found the lock edges: the
-        last sample before the code falls back to the start code from the upper edge, and the last before it
-        rises back from the lower edge. None where a jump is missing."""
-        centre = self.state == STATES["centre"]
-        first = np.flatnonzero(centre)
-        if len(first) == 0:
-            return None, None
-        ends = np.flatnonzero(~centre[first[0]:])
-        span = slice(first[0], first[0] + (ends[0] if len(ends) else len(centre) - first[0]))
-        code = self.code[span]
-        detune = self.waves["v(detune)"][span]
-        falls = np.flatnonzero(np.diff(code) <= -2)
-        if len(falls) == 0:
-            return None, None
-        upper = float(detune[falls[0]])
-        rises = np.flatnonzero(np.diff(code[falls[0] + 1:]) >= 2)
-        lower = None if len(rises) == 0 else float(detune[falls[0] + 1 + rises[0]])
-        return upper, lower
 
     def settled(self, stop):
         """Centring and lock over the settled span that ends at stop."""
@@ -217,20 +190,6 @@ def residual_reached(run, problems):
     return residual
 
 
-def edges_found(run, problems):
-    """CENTRE's range check: each edge of the first sweep lies at the model's lock edge."""
-    values = run.values
-    upper, lower = run.sweep_edges()
-    step = values["code_step_mhz"]
-    limit = values["lock_range_mhz"]
-    for name, edge in (("upper", upper), ("lower", None if lower is None else -lower)):
-        if edge is None:
-            problems.append(f"no {name} lock edge in CENTRE")
-        elif not limit - EDGE_INSIDE_CODES * step <= edge <= limit + EDGE_OUTSIDE_CODES * step:
-            problems.append(f"{name} edge at {edge:+.2f} MHz from 24 x fref, the lock range is {limit:.1f} MHz")
-    return upper, lower
-
-
 def centred(run, stop, problems):
     tracking, locked, ratio, trim, quad = run.settled(stop)
     if not tracking:
@@ -246,12 +205,11 @@ def centred(run, stop, problems):
 
 def check_lock(run, problems):
     residual = residual_reached(run, problems)
-    upper, lower = edges_found(run, problems)
     ratio, trim, quad = centred(run, float(run.time[-1]), problems)
     if run.level("lol")[-1] or run.level("fail")[-1]:
         problems.append("lol or fail set")
-    return {"residual_mhz": residual, "upper_edge_mhz": upper, "lower_edge_mhz": lower, "dw_wl": ratio,
-            "trim": trim, "quad": quad, "band": int(run.band[-1]), "code": int(run.code[-1])}
+    return {"residual_mhz": residual, "dw_wl": ratio, "trim": trim, "quad": quad,
+            "band": int(run.band[-1]), "code": int(run.code[-1])}
 
 
 def check_relock(run, problems):
@@ -331,10 +289,10 @@ def stimulus_for(model, values, library, reference_runs):
         reference = reference_runs.get(values["reference_case"])
         if reference is None:
             raise BenchError(f"reference case {values['reference_case']} did not run")
-        back = reference.return_time()
-        if back is None:
-            raise BenchError("no return to the start code found in the reference case")
-        when = back + values["phase_delay_us"] * 1e-6
+        middle = reference.midpoint_time()
+        if middle is None:
+            raise BenchError("no midpoint found in the reference case")
+        when = middle + values["phase_delay_us"] * 1e-6
         phase = [(0.0, 0.0), (when, 0.0), (when + 1e-9, values["phase_step_rad"])]
     return model.Stimulus(stop=stop, logic=model.Sequence(library=library, lol_clear=clears), max_step=MAX_STEP,
                           sample=SAMPLE, temperature=[(0.0, values["temperature_c"])], reference_phase=phase,

@@ -12,12 +12,10 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from loiva import corner, readout, top  # noqa: E402
-from loiva.start import Start, detune, model_hold, model_settle, place, recentre, zero_on_deck  # noqa: E402
+from loiva.start import Start, model_settle, recentre  # noqa: E402
 from loiva.whole import DeckError, Decks  # noqa: E402
 
-# The logic skips one pulse in GATE_PERIOD (16 at reset), so 16 read cycles hold exactly one gated frame and
-# the spur is read over a whole period of the gating pattern.
-READ_CYCLES = 16
+READ_CYCLES = 12
 ENTRY_PULSES = 2
 STEP_DEG = 30.0
 # Two time constants leave e^-2 of the step, 4 degrees of 30, which the relock fit still resolves.
@@ -65,6 +63,11 @@ def step_samples(tau):
     return max(STEP_SAMPLES_LEAST, int(np.ceil(STEP_SPAN * tau / readout.T_REF)) + 1)
 
 
+def start_decks(decks, start):
+    op = decks.operating_point(start)
+    return op, decks.tank(start, op), decks.pulse_delay(start, op)
+
+
 def main():
     parser = argparse.ArgumentParser(description="Closed loop on transistors, started in lock")
     parser.add_argument("mode", choices=("loop", "step"))
@@ -90,71 +93,40 @@ def main():
 
     # settled start: in-lock trim, tracking settled, the integrator half an LSB above the settled code
     start = None
-    settled = None
     if arguments.start:
         band, code, trim, phase = arguments.start
         start = Start(int(band), int(code), int(trim), phase, "given", half=True)
     if parameters is not None:
         try:
-            settled = model_settle(parameters, env.folder, env.temperature, env.cpu)
+            modelled = model_settle(parameters, env.folder, env.temperature, STEP_DEG, readout.PHASE_INTERVAL, env.cpu)
         except (RuntimeError, ValueError) as error:
             sys.exit(f"loop: model settle failed ({error})")
-        start = start or settled
+        print(f"model: settled band {modelled.band} code {modelled.code}, trim {modelled.trim}, phase "
+              f"{modelled.phase_deg:.2f} deg, held {modelled.held * 1e3:.2f} mV at code + 1/2, step time constant "
+              f"{modelled.tau * 1e9:.3f} ns", flush=True)
+        start = start or modelled
+        start.held, start.tau, start.relock = modelled.held, modelled.tau, modelled.relock
     if start is None:
         sys.exit("loop: no settled state, since the model is not fitted at this corner yet")
     print(f"start: band {start.band}, code {start.label()}, trim {start.trim}, phase {start.phase_deg:.2f} deg, "
           f"from the {start.source} state", flush=True)
 
-    # The read cycles sit half an LSB above the whole deck's own zero detuning, not the model's table's. The
-    # probe with the injector off gives the table offset and a first code; short runs in lock then read the
-    # deck's detuning between pulses and move the code by it over the table's local code step. The trim starts
-    # where the logic's threshold loop rests on the deck's own normal held voltage, since the loop moves a
-    # sixteenth of a code a decision and could not get there within the run.
-    offset = None
-    expected = None
+    # tank deck state, pulse delay, and the start moved by the whole deck's offset from the model's table
     try:
-        placed = place(decks, start)
-        if settled is not None and not arguments.start:
-            moved, offset, expected = recentre(decks, parameters, env.temperature, start, placed)
+        op, tank, delay = start_decks(decks, start)
+        offset = None
+        if parameters is not None and not arguments.start:
+            moved, offset, _ = recentre(decks, parameters, env.temperature, start, op, tank, delay)
             if moved.code != start.code:
                 start = moved
-                print(f"start: band {start.band}, code {start.label()} (injector-off zero)", flush=True)
-                placed = place(decks, start)
-
-            def phase_at(detuning):
-                return model_hold(parameters, env.folder, env.temperature, start, detuning, STEP_DEG,
-                                  readout.PHASE_INTERVAL, env.cpu, "model_probe").phase_deg
-
-            start, placed, expected, held = zero_on_deck(decks, parameters, env.temperature, start, placed,
-                                                         expected, phase_at)
-            print(f"start: band {start.band}, code {start.label()}, the whole deck's zero detuning in lock + 1/2, "
-                  f"expected {expected / 1e6:+.3f} MHz; trim {start.trim}, where the threshold loop rests for the "
-                  f"deck's normal held voltage of {held * 1e3:+.2f} mV", flush=True)
+                print(f"start: band {start.band}, code {start.label()} (recentred)", flush=True)
+                op, tank, delay = start_decks(decks, start)
     except (DeckError, RuntimeError, ValueError) as error:
         sys.exit(f"loop: the start cannot be placed ({error})")
-    op, tank, delay = placed
     print(f"tank deck: {tank['free'] / 1e6:.3f} MHz free-running, {tank['swing']:.3f} V swing, "
           f"{tank['drift'] / 1e6:.3f} MHz drift over its window; pulse delay {delay * 1e12:.1f} ps", flush=True)
 
-    # the model held at the detuning of the read cycles, for the held voltage, the start phase and the step
-    if parameters is not None:
-        held_start = start if start.source == "model" else settled
-        if expected is None:
-            expected = detune(parameters, held_start.band, held_start.code, env.temperature, True)
-        try:
-            modelled = model_hold(parameters, env.folder, env.temperature, held_start, expected, STEP_DEG,
-                                  readout.PHASE_INTERVAL, env.cpu)
-        except (RuntimeError, ValueError) as error:
-            sys.exit(f"loop: model hold failed ({error})")
-        print(f"model: phase {modelled.phase_deg:.2f} deg, held {modelled.held * 1e3:.2f} mV, step time constant "
-              f"{modelled.tau * 1e9:.3f} ns", flush=True)
-        if start.source == "model":
-            start.phase_deg = modelled.phase_deg
-        start.held, start.tau, start.relock = modelled.held, modelled.tau, modelled.relock
-        print(f"start: band {start.band}, code {start.label()}, trim {start.trim}, phase {start.phase_deg:.2f} deg",
-              flush=True)
-
-    # the whole deck: 16 read cycles after a short entry, or the relock from a 30 degree step at its first pulse
+    # the whole deck: 12 read cycles after a short entry, or the relock from a 30 degree step at its first pulse
     failures = []
     if arguments.mode == "loop":
         try:
@@ -199,8 +171,6 @@ def main():
     # figures
     if offset is not None:
         figures["table_offset_mhz"] = offset / 1e6
-    if expected is not None:
-        figures["expected_detuning_mhz"] = expected / 1e6
     figures["start_code"] = start.code
     figures["start_trim"] = start.trim
     figures["tank_free_mhz"] = tank["free"] / 1e6

@@ -139,6 +139,7 @@ def ramp(env, parameters, start, end, label):
     shift, (band, code), toward = worst_shift(parameters, start, end)
     print(f"{label}: tank shifted {shift / 1e6:.2f} MHz, band search expected to keep band {band} code {code}", flush=True)
     up, down = parameters.lock_range()
+    middle = (up - down) / 2
     half = (up + down) / 2
 
     # The ramp starts where lock first rises, through a latch on the logic's lock output.
@@ -162,9 +163,8 @@ def ramp(env, parameters, start, end, label):
     print(f"{label}: locked at {began * 1e6:.1f} us in band {waves['v(band)'][first]:.0f} code {waves['v(code)'][first]:.1f}"
           f" trim {waves['v(trim)'][first]:.0f}", flush=True)
 
-    # The gated decisions drive the free-running detuning to zero, where sin theta_ss is zero.
     detune = waves["v(detune)"][inside] * 1e6
-    centring = np.abs(detune) / half
+    centring = np.abs(detune - middle) / half
     slipped = max(slips(waves["v(phase)"][inside], waves["v(phase)"][first]), rises(waves["v(lol)"][inside]))
     figures = {"detune_max": float(centring.max()), "slips": slipped,
                "code_start": float(waves["v(code)"][first]), "code_end": float(waves["v(code)"][inside][-1])}
@@ -184,13 +184,13 @@ def ramp(env, parameters, start, end, label):
 
 
 def loss_of_lock(env, parameters, temperature, sign, label):
-    """Cold start at a temperature, then, once locked at zero detuning, a tank step to 20 % past the lock range;
-    time to the flag."""
+    """Cold start at a temperature, then, once locked, a tank step to 20 % past the lock range; time to the flag."""
     up, down = parameters.lock_range()
+    middle = (up - down) / 2
     target = PAST_RANGE * (up if sign > 0 else -down)
     stimulus = model.Stimulus(stop=RAMP_STOP, logic=model.Sequence(), max_step=MAX_STEP, sample=SAMPLE,
                               temperature=[(0.0, temperature)], start_phase=np.pi / 3,
-                              kick=(SETTLE, target), stop_after_lock=SETTLE + LOSS_WAIT)
+                              kick=(SETTLE, target - middle), stop_after_lock=SETTLE + LOSS_WAIT)
     result = run(env, parameters, stimulus, label)
     waves = result.waves
     time = waves["time"]
@@ -200,7 +200,7 @@ def loss_of_lock(env, parameters, temperature, sign, label):
     locked = time[np.argmax(waves["v(ramp_on)"] > 0.5)]
     step = locked + SETTLE
     before_step = int(np.searchsorted(time, step)) - 1
-    reached = float((waves["v(detune)"][before_step] * 1e6 + target) / (up if sign > 0 else down))
+    reached = float((waves["v(detune)"][before_step] * 1e6 + target - middle) / (up if sign > 0 else down))
     flagged = (time > step) & (waves["v(lol)"] > 0.5)
     before = window(result, locked, step)
     if np.any(waves["v(lol)"][before] > 0.5):
@@ -550,7 +550,7 @@ def main():
                              (TEMPERATURE_ENDS[1], TEMPERATURE_ENDS[0], "falling")):
         ramps[name] = ramp(env, parameters, start, end, f"ramp_{name}")
         found = ramps[name]
-        print(f"ramp_{name}: code {found['code_start']:.1f} to {found['code_end']:.1f}, largest |dw| / wL "
+        print(f"ramp_{name}: code {found['code_start']:.1f} to {found['code_end']:.1f}, largest |dw - middle| / wL "
               f"{found['detune_max']:.3f}, {found['slips']} slips", flush=True)
         for index, spur in enumerate(found["spur"]):
             print(f"spur_{name}_ms{index + 1}_dbc = {spur:.1f}")

@@ -13,7 +13,6 @@ extern "C" {
 #define LOIVA_CONTROL           0x00u
 #define LOIVA_FORCE             0x02u
 #define LOIVA_FORCE_TRIM        0x04u
-#define LOIVA_GATE              0x06u
 #define LOIVA_BIAS_CYCLES       0x08u
 #define LOIVA_TRIM_SAMPLES      0x0au
 #define LOIVA_SETTLE_CYCLES     0x0cu

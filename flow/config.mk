@@ -8,7 +8,7 @@ LOIVA_ROOT := $(abspath $(FLOW_DIR)/..)
 FLOW_TOP := loiva_control
 
 LOGIC_SOURCES := loiva_logic loiva_sequencer loiva_edge_counter loiva_trim_search loiva_lock_detect \
-                 loiva_track loiva_trim_loop loiva_sigma_delta
+                 loiva_track loiva_sigma_delta
 TOP_SOURCES.loiva_logic   := $(LOGIC_SOURCES)
 TOP_SOURCES.loiva_control := loiva_control loiva_apb $(LOGIC_SOURCES)
 

@@ -22,17 +22,13 @@ def wrap(words, first, width=12):
 
 
 def cosim_lines(band, dac, trim, enables, half=False, clock="clk62", reset="rstn", samp="samp", quad="quad",
-                track="track_en", gate="logic_gate", ground="0", library=LIBRARY):
+                track="track_en", ground="0", library=LIBRARY):
     """Bridges and the d_cosim instance of the logic; the first node of a vector is its top bit.
 
     band, dac and trim are the preset codes (trim in two's complement), enables maps each enable to 0 or 1.
     half presets the integrator's fraction at one half, so that the sigma-delta dithers the DAC between dac and
     dac + 1 from the second clock edge on.
-    The outputs land on the top level's inputs band0.., dac0.., trim0.. and the enables, on integ1..7 for
-    observation (integ0 is held low), and the pulse gate on the node gate. The default gate node is an
-    observation net, so a deck that holds the top level's gate input with a source of its own keeps it; pass
-    gate="gate" to let the logic skip pulses. While tracking runs with injection and sampling on, trim comes from
-    the logic's threshold loop, started at the preset.
+    The outputs land on the top level's inputs band0.., dac0.., trim0.., the enables, and integ0..7 for observation.
     """
     library = Path(library)
     if not library.is_file():
@@ -49,17 +45,14 @@ def cosim_lines(band, dac, trim, enables, half=False, clock="clk62", reset="rstn
     analog_in = [clock, reset, samp, quad, track] + ["vdd" if bit else ground for bit in presets]
     digital_in = ["d_clk", "d_rstn", "d_samp", "d_quad", "d_track"] + [f"d_preset{index}" for index in range(len(presets))]
     names = [f"band{bit}" for bit in reversed(range(4))] + [f"dac{bit}" for bit in reversed(range(8))] \
-        + [f"trim{bit}" for bit in reversed(range(7))] + list(ENABLES) + [f"integ{bit}" for bit in reversed(range(1, 8))]
-    digital_out = [f"d_{name}" for name in names] + ["d_gate"]
-    nodes = names + [gate]
+        + [f"trim{bit}" for bit in reversed(range(7))] + list(ENABLES) + [f"integ{bit}" for bit in reversed(range(8))]
+    digital_out = [f"d_{name}" for name in names]
 
     lines = ["* logic in d_cosim, inputs through one threshold since the shim drops unknown levels"]
     lines += wrap(["[", *analog_in, "]", "[", *digital_in, "]", "logic_in"], "alogic_in")
     lines.append(".model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p")
     lines += wrap(["[", *digital_in, "]", "[", *digital_out, "]", "logic"], "alogic")
     lines.append(f'.model logic d_cosim simulation="{library}" delay=100p')
-    lines += wrap(["[", *digital_out, "]", "[", *nodes, "]", "logic_out"], "alogic_out")
+    lines += wrap(["[", *digital_out, "]", "[", *names, "]", "logic_out"], "alogic_out")
     lines.append(".model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=20p t_fall=20p")
-    lines.append("* integrator bit 0, low in the preset wrapper, so that integ0..7 still read as one byte")
-    lines.append(f"vlogic_integ0 integ0 {ground} 0")
     return lines

@@ -77,30 +77,6 @@ def pulse_centres(t, pulse, level, start, stop):
     return (rises[inside] + ends[inside]) / 2
 
 
-def pulse_grid(centres, period, tolerance=0.01):
-    """Every pulse instant (s) of a train on a grid of period, with the skipped ones filled in.
-
-    A gap of two periods between found centres is one skipped pulse, placed halfway. Any other spacing
-    (more than tolerance of a period off) fails. Returns the grid and a flag for each skipped instant.
-    """
-    centres = _centres(centres)
-    period = _positive(period, "period")
-    if len(centres) < 2:
-        raise ValueError("a pulse grid needs at least two pulses")
-    grid = [centres[0]]
-    skipped = [False]
-    for early, late in zip(centres[:-1], centres[1:]):
-        periods = (late - early) / period
-        if abs(periods - 2) <= tolerance:
-            grid.append((early + late) / 2)
-            skipped.append(True)
-        elif abs(periods - 1) > tolerance:
-            raise ValueError(f"pulses at {early!r} and {late!r} s are {periods:.3f} periods apart")
-        grid.append(late)
-        skipped.append(False)
-    return np.array(grid), np.array(skipped)
-
-
 def phase_deg(t, vdiff, centres, f0):
     """Oscillator phase (degrees, in [-90, 90)) against each pulse centre.
 

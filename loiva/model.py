@@ -20,8 +20,6 @@ F_REF = 250e6
 HARMONIC = 24
 DIVIDER = 96
 KEY_PITCH = 10.0
-SAMPLING_INSTANT = 2e-9
-DECISION_DELAY = 20e-12
 BAD_LOG = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|"
                      r"can't find|could not find|doAnalyses: TRAN")
 
@@ -171,9 +169,7 @@ def in_lock_trim(parameters, theta, temperature):
 class Preset:
     """Preset wrapper (rtl/loiva_cosim.sv): fixed band, code, trim and enables, tracking from track_start.
 
-    While tracking runs, one frame in GATE_PERIOD / 4 is gated and steps the integrator, and the trim follows
-    the threshold loop from the preset trim. half starts the integrator half a code above dac, so that the
-    sigma-delta dithers between dac and dac + 1.
+    half starts the integrator half a code above dac, so that the sigma-delta dithers between dac and dac + 1.
     """
 
     band: int
@@ -272,11 +268,11 @@ def logic_lines(logic):
         inputs = ["d_clk62", "d_rstn", "d_samp", "d_quad", "d_track"] + _bits(logic.band, 4) + _bits(logic.dac, 8) \
             + _bits(logic.trim & 0x7F, 7) + ["hi" if logic.enables[name] else "lo" for name in order] \
             + ["hi" if logic.half else "lo"]
-        outputs = [f"d_{name}" for name in codes] + [f"d_integ{bit}" for bit in range(7, 0, -1)] + ["d_gate"]
+        outputs = [f"d_{name}" for name in codes] + [f"d_integ{bit}" for bit in reversed(range(8))]
     elif isinstance(logic, Sequence):
         inputs = ["d_clk62", "d_rstn", "d_samp", "d_quad", "d_div62", "d_lol_clear"]
         outputs = [f"d_{name}" for name in codes] + ["d_lock", "d_lol", "d_fail", "d_state2", "d_state1",
-                                                     "d_state0", "d_gate", "d_lol_cause"]
+                                                     "d_state0", "d_steady", "d_lol_cause"]
     else:
         raise TypeError("logic must be a Preset or a Sequence")
     lines = _wrap(["[", *inputs, "]", "[", *outputs, "]", "logic"], "alogic")
@@ -302,28 +298,15 @@ def deck_text(parameters, stimulus, label, saves):
     lines = [f"* Loiva model {label}", ""]
 
     # clocks
-    # A d_osc rises where t / period + init_phase / 360 reaches 1 - duty_cycle and falls where it reaches a whole
-    # number, so clk62 rises 8 ns into each 16 ns cycle and the sampling instant lies 2 ns into it.
     lines += [
-        "* clk62, which rises 6 ns after each sampling instant and 10 ns before the next",
+        "* clk62 and the comparator clock, which rises at its falling edge",
         "vzero zero 0 0",
         "aclk62 zero d_clk62 clock62",
         f".model clock62 d_osc(cntl_array=[-1 1] freq_array=[{fref / 4:.9g} {fref / 4:.9g}] duty_cycle=0.5",
         "+ init_phase=0 rise_delay=1e-12 fall_delay=1e-12)",
-        "* the reference period that ends at each sampling instant, whose pulse a gated frame skips",
-        "aprior zero d_prior prior",
-        f".model prior d_osc(cntl_array=[-1 1] freq_array=[{fref / 4:.9g} {fref / 4:.9g}] duty_cycle=0.25",
-        f"+ init_phase={360 * (1 - SAMPLING_INSTANT * fref / 4):.9g} rise_delay=1e-12 fall_delay=1e-12)",
-        "* comparator clock just after the sampling instant, once the comparators have read it",
-        "adclk d_prior d_dclk_free late",
-        f".model late d_inverter(rise_delay={DECISION_DELAY:.9g} fall_delay={DECISION_DELAY:.9g})",
-        "* A comparator reads the analog solution of the last time point, and an XSPICE event alone sets none,",
-        "* so a level that changes once at every sampling instant, while sampling runs, puts a time point there.",
-        "asampling zero d_sampling_free sampling",
-        f".model sampling d_osc(cntl_array=[-1 1] freq_array=[{fref / 8:.9g} {fref / 8:.9g}] duty_cycle=0.5",
-        f"+ init_phase={360 * (1 - SAMPLING_INSTANT * fref / 8):.9g} rise_delay=1e-12 fall_delay=1e-12)",
-        "asampling_enable [d_sampling_free d_samp_en] d_sampling both",
-        "asampling_level [d_sampling] [sampling] edge_level",
+        "adclk zero d_dclk_free clockd",
+        f".model clockd d_osc(cntl_array=[-1 1] freq_array=[{fref / 4:.9g} {fref / 4:.9g}] duty_cycle=0.5",
+        "+ init_phase=180 rise_delay=1e-12 fall_delay=1e-12)",
         "",
         "* digital constants and reset",
         "ahi hi high",
@@ -441,14 +424,10 @@ def deck_text(parameters, stimulus, label, saves):
         "* Adler phase, with the reference phase as a stimulus",
         f"vreference reference 0 pwl({_pwl(s.reference_phase)})",
         "binject inject 0 v = v(inj_en)*v(osc_en)",
-        "* A gated frame skips the pulse of the reference period that ends at its sampling instant.",
-        "askip [d_prior d_gate] d_skip both",
-        "askip_level [d_skip] [skip] edge_level",
-        ".model edge_level dac_bridge out_low=0 out_high=1 out_undef=0 t_rise=1p t_fall=1p",
         "* The phase is held until the logic's first outputs have reached the tank, 0.5 ns into the run.",
         "vrelease release 0 pwl(0 0 0.5n 0 0.51n 1)",
         "bdetune_run detune_run 0 v = v(detune)*v(release)",
-        "nadler detune_run reference inject skip phase frequency adler",
+        "nadler detune_run reference inject phase frequency adler",
     ]
     lines += _wrap(adler.split(), f".model adler loiva_adler start={s.start_phase:.9g}", 6)
     lines.append("")
@@ -468,11 +447,11 @@ def deck_text(parameters, stimulus, label, saves):
         f"bdecide_quad decide_quad 0 v = v(held_quad) + {ends(samplers.quad_offset)}",
         "acompare [decide_centre decide_quad] [d_centre d_quad_now] comparator",
         ".model comparator adc_bridge in_low=0 in_high=0 rise_delay=1e-12 fall_delay=1e-12",
-        "aclock_enable [d_dclk_free d_samp_en] d_dclk both",
-        ".model both d_and(rise_delay=1e-12 fall_delay=1e-12)",
+        "aclock_gate [d_dclk_free d_samp_en] d_dclk gate",
+        ".model gate d_and(rise_delay=1e-12 fall_delay=1e-12)",
         "alatch_centre d_centre d_dclk lo lo d_samp d_samp_n latch",
         "alatch_quad d_quad_now d_dclk lo lo d_quad d_quad_n latch",
-        ".model latch d_dff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12)",
+        ".model latch d_dff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12)",
         "",
     ]
     if sequence:
@@ -485,7 +464,7 @@ def deck_text(parameters, stimulus, label, saves):
             f".model divider d_osc(cntl_array=[-1000 1000] freq_array=[{(target_mhz - 1000) * 1e6 / DIVIDER:.9g}"
             f" {(target_mhz + 1000) * 1e6 / DIVIDER:.9g}]",
             "+ duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12)",
-            "adivider_enable [d_div62_free d_tspc_en] d_div62 both",
+            "adivider_gate [d_div62_free d_tspc_en] d_div62 gate",
             "",
         ]
     if stimulus.decisions:
@@ -531,10 +510,9 @@ def _measured(lines):
     return re.findall(r"\b[vi]\([\w.#]+\)", " ".join(lines))
 
 
-# The trim follows the threshold loop in both wrappers, so every run keeps it.
 SAVES = ["v(phase)", "v(detune)", "v(frequency)", "v(vtune)", "v(code)", "v(temperature)", "v(held_centre)",
-         "v(trim)"]
-SEQUENCE_SAVES = ["v(band)", "v(state)", "v(lock)", "v(lol)", "v(fail)"]
+]
+SEQUENCE_SAVES = ["v(band)", "v(trim)", "v(state)", "v(lock)", "v(lol)", "v(fail)"]
 TRIGGER_SAVES = ["v(ramp_on)", "v(since)"]
 
 

@@ -9,7 +9,7 @@ F_TARGET = HARMONIC * F_REF
 T_REF = 1 / F_REF
 T_CARRIER = 1 / F_TARGET
 PHASE_INTERVAL = (1e-9, 3e-9)
-# From 1 ns, when the tank's ringing after a pulse has died to e^-2, to half a nanosecond before the next pulse
+# The tank's ringing after a pulse has died to e^-2 by 1 ns, and the next pulse's edge comes 0.5 ns after 3.5 ns.
 DETUNING_INTERVAL = (1e-9, 3.5e-9)
 SIDEBANDS = (("62", F_REF / 4), ("125", F_REF / 2), ("187", 3 * F_REF / 4))
 DECISION_PERIOD = 4
@@ -87,10 +87,9 @@ def read_loop(result, decks, vdd, entry, cycles, predicted_held=None):
     time = result["time"]
     vdiff = decks.differential(result)
     level = vdd / 2
-    found = measure.pulse_centres(time, result[f"v({decks.pulse})"], level, 0.0, time[-1])
-    centres, skipped = measure.pulse_grid(found, T_REF)
+    centres = measure.pulse_centres(time, result[f"v({decks.pulse})"], level, 0.0, time[-1])
     if len(centres) < entry + cycles + 1:
-        raise ValueError(f"{len(centres)} pulse instants in the run, {entry + cycles + 1} needed")
+        raise ValueError(f"{len(centres)} pulses in the run, {entry + cycles + 1} needed")
     read = centres[entry:entry + cycles]
     window = (centres[entry] + T_CARRIER / 4, centres[entry + cycles] + T_CARRIER / 4)
     figures = {}
@@ -127,44 +126,26 @@ def read_loop(result, decks, vdd, entry, cycles, predicted_held=None):
     if len(clocks) != cycles // DECISION_PERIOD:
         failures.append(f"{len(clocks)} centre sampler decisions in the read cycles, not {cycles // DECISION_PERIOD}")
     if len(clocks):
-        # A decision is gated when the pulse before its sampling pulse was skipped. Gated decisions step the
-        # tracking code; normal ones step the centre sampler's threshold loop.
         samp, quad, error = decisions(time, result["v(samp)"], result["v(quad)"], clocks, level)
-        sampling = np.searchsorted(centres, clocks) - 1
-        if np.any(sampling < 1):
-            raise ValueError("a decision has no pulse instant before its sampling pulse")
-        gated = skipped[sampling - 1]
-        for index, moment in enumerate(clocks):
-            step = ("code " + ("down" if error[index] else "up")) if gated[index] else \
-                ("threshold " + ("up" if samp[index] else "down"))
-            print(f"decision {index}: {moment * 1e9:.3f} ns, {'gated' if gated[index] else 'normal'}, "
-                  f"samp {int(samp[index])} quad {int(quad[index])}, {step}", flush=True)
+        for index, (moment, high) in enumerate(zip(clocks, error)):
+            print(f"decision {index}: {moment * 1e9:.3f} ns, samp {int(samp[index])} quad {int(quad[index])}, "
+                  f"{'down' if high else 'up'}", flush=True)
         if decks.hold:
             held = (measure.values_at(time, result[f"v({decks.hold[0]})"], clocks)
                     - measure.values_at(time, result[f"v({decks.hold[1]})"], clocks))
             for index, value in enumerate(held):
                 print(f"decision {index}: held {value * 1e3:+.2f} mV", flush=True)
-            # The model predicts a normal frame's held voltage, so only normal decisions are compared.
-            if np.any(~gated):
-                figures["held_mean_mv"] = float(np.mean(held[~gated])) * 1e3
-                if predicted_held is not None:
-                    figures["held_error_mv"] = measure.largest_error(
-                        held[~gated], np.full(np.count_nonzero(~gated), predicted_held)) * 1e3
-            if np.any(gated):
-                figures["gated_held_mv"] = float(np.mean(held[gated])) * 1e3
+            figures["held_mean_mv"] = float(np.mean(held)) * 1e3
+            if predicted_held is not None:
+                figures["held_error_mv"] = measure.largest_error(held, np.full(len(held), predicted_held)) * 1e3
         figures["decisions"] = len(clocks)
-        figures["gated_decisions"] = int(np.count_nonzero(gated))
-        figures["decisions_up"] = int(np.count_nonzero(gated & ~error))
-        figures["decisions_down"] = int(np.count_nonzero(gated & error))
-    if figures.get("gated_decisions", 0) == 0:
-        failures.append("the read cycles hold no gated decision")
+        figures["decisions_up"] = int(np.count_nonzero(~error))
+        figures["decisions_down"] = int(np.count_nonzero(error))
 
     # logic
     figures["track_move_counts"] = counts_moved(word_at(result, "integ", 8, window[0], 0.5),
                                                 word_at(result, "integ", 8, window[1], 0.5))
     figures["dac_code_end"] = word_at(result, "dac", 8, window[1], vdd / 2)
-    for name, moment in (("start", window[0]), ("end", window[1])):
-        figures[f"trim_{name}"] = counts_moved(0, word_at(result, "trim", 7, moment, vdd / 2), 7)
     return figures, failures
 
 
@@ -176,12 +157,9 @@ def read_step(result, decks, vdd, samples, floor):
     """
     time = result["time"]
     vdiff = decks.differential(result)
-    found = measure.pulse_centres(time, result[f"v({decks.pulse})"], vdd / 2, 0.0, time[-1])
-    centres, skipped = measure.pulse_grid(found, T_REF)
+    centres = measure.pulse_centres(time, result[f"v({decks.pulse})"], vdd / 2, 0.0, time[-1])
     if len(centres) < samples + 1:
         raise ValueError(f"{len(centres)} pulses in the step run, {samples + 1} expected")
-    if np.any(skipped[:samples + 1]):
-        raise ValueError("a gated frame falls inside the step's read, which the model's relock does not have")
     centres = centres[:samples + 1]
     count = measure.cycle_count(time, vdiff, [centres[0] + T_CARRIER / 4, centres[-1] + T_CARRIER / 4])
     if count != samples * HARMONIC:

@@ -26,7 +26,6 @@ TANK_DROP = ("loiva_pulsegen", "loiva_div12", "loiva_div4", "loiva_div2", "loiva
 PULSE_KEEP = ("loiva_pulsegen", "loiva_inj", "loiva_sampler", top.WIRE_LOAD)
 HOLD_NODES = ("hold_p", "hold_n")
 OBSERVED_BITS = 8
-LOGIC_DRIVEN = [f"dac{bit}" for bit in range(8)] + [f"trim{bit}" for bit in range(7)] + ["gate"]
 
 
 class DeckError(RuntimeError):
@@ -398,13 +397,12 @@ class Decks:
             values[outer] = values.pop(inner)
         # The MIM's series node sits 55 mOhm from its top plate, so it follows the plate.
         values = {node: value for node, value in values.items() if not node.endswith(".1")}
-        # The logic's bridges drive the DAC, trim and gate lines, and they hold their outputs low in the
-        # operating point.
-        for node in LOGIC_DRIVEN:
-            values.pop(node, None)
+        # The logic's bridges drive the DAC lines, and they hold their outputs low in the operating point.
+        for bit in range(8):
+            values.pop(f"dac{bit}", None)
         saves = [f"v(xtop.{self.tank_p})", f"v(xtop.{self.tank_n})", f"v({self.pulse})", "i(vdd)", "v(samp)",
                  "v(quad)", "v(clk62)", "v(ckp)", "v(ckn)", f"v({self.centre_clock})", "v(track_en)"]
-        saves += [f"v(integ{bit})" for bit in range(OBSERVED_BITS)] + [f"v({node})" for node in LOGIC_DRIVEN]
+        saves += [f"v(integ{bit})" for bit in range(OBSERVED_BITS)] + [f"v(dac{bit})" for bit in range(8)]
         saves += [f"v({node})" for node in self.hold or []]
         lines = [f"* Loiva whole top level {label}, band {start.band} code {start.code}"
                  f"{' + 1/2' if start.half else ''} trim {start.trim}"]
@@ -433,19 +431,16 @@ class Decks:
 
 
 def logic(start, enables=ENABLES, library=None):
-    """The logic in d_cosim driving the DAC, the centre sampler's trim and the pulse gate; band and enables held
-    by the bench at the same presets.
+    """The logic in d_cosim driving the DAC; band, trim and enables held by the bench at the same presets.
 
     d_cosim holds its outputs low until its first evaluation, about 0.1 ns into the run. The band and
     enable lines would carry that glitch into the bank and the tail and throw the tank off its start
     phase, so the logic's copies of those presets go to observation nets. The preset wrapper passes
-    them through unchanged. With start.half the wrapper dithers the DAC between code and code + 1. The trim
-    starts at the preset and follows the threshold loop while the logic gates pulses.
+    them through unchanged. With start.half the wrapper dithers the DAC between code and code + 1.
     """
     extra = {} if library is None else dict(library=library)
-    lines = cosim_lines(band=start.band, dac=start.code, trim=start.trim, enables=enables, half=start.half,
-                        gate="gate", **extra)
-    held = [f"band{bit}" for bit in range(4)] + list(enables)
+    lines = cosim_lines(band=start.band, dac=start.code, trim=start.trim, enables=enables, half=start.half, **extra)
+    held = [f"band{bit}" for bit in range(4)] + [f"trim{bit}" for bit in range(7)] + list(enables)
     output = False
     for index, line in enumerate(lines):
         if line.startswith("alogic_out"):
@@ -454,5 +449,5 @@ def logic(start, enables=ENABLES, library=None):
             output = False
         if output:
             lines[index] = " ".join(f"logic_{word}" if word in held else word for word in line.split())
-    sources = [line for line in logic_levels(start, enables) if line.split()[1] in held]
+    sources = [line for line in logic_levels(start, enables) if not line.split()[1].startswith("dac")]
     return lines + ["", "* presets that the logic passes through", *sources]

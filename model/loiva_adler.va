@@ -3,9 +3,9 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
-module loiva_adler(detune, reference, inject, gate, phase, frequency);
-    inout detune, reference, inject, gate, phase, frequency;
-    electrical detune, reference, inject, gate, phase, frequency;
+module loiva_adler(detune, reference, inject, phase, frequency);
+    inout detune, reference, inject, phase, frequency;
+    electrical detune, reference, inject, phase, frequency;
     electrical excess;
 
     // pull p(theta) in rad/ns and rate factor r(theta), both pi-periodic
@@ -33,14 +33,13 @@ module loiva_adler(detune, reference, inject, gate, phase, frequency);
     parameter real rate_c10 = 0.0;
     parameter real start = 0.0;
 
-    real theta, omega, enable, pulled, pull, rate, speed;
+    real theta, omega, enable, pull, rate, speed;
 
     analog begin
         // detune and frequency in MHz from 24 x fref, phases in radians of the tank, time in ns
         omega = 2.0e-3 * `M_PI * V(detune);
         theta = V(excess) - V(reference);
         enable = V(inject);
-        pulled = enable * (1.0 - V(gate));
         pull = pull_c0
             + pull_s2 * sin(2.0 * theta) + pull_c2 * cos(2.0 * theta)
             + pull_s4 * sin(4.0 * theta) + pull_c4 * cos(4.0 * theta)
@@ -56,8 +55,7 @@ module loiva_adler(detune, reference, inject, gate, phase, frequency);
 
         // The rate factor scales the whole phase velocity, so the lock points stay where the pull
         // balances the detuning while the settling per reference period follows the pulses.
-        // A gated reference period fires no pulse, so the tank free-runs at its detuning and keeps its phase.
-        speed = (1.0 - pulled + pulled * rate) * (omega - pulled * pull);
+        speed = (1.0 - enable + enable * rate) * (omega - enable * pull);
 
         // Without injection the phase has no meaning, and a free-running phase would grow without
         // bound and lose the solver's relative tolerance, so it relaxes to its start value instead.

@@ -23,7 +23,6 @@ module loiva_apb (
     output logic [7:0]  preset_dac,
     output logic [6:0]  preset_trim,
     output logic [4:0]  preset_en,
-    output logic [1:0]  gate_period,
 
     // lengths
     output logic [15:0] bias_cycles,
@@ -58,7 +57,6 @@ module loiva_apb (
     localparam logic [5:0] Control         = 6'h00;
     localparam logic [5:0] Force           = 6'h02;
     localparam logic [5:0] ForceTrim       = 6'h04;
-    localparam logic [5:0] Gate            = 6'h06;
     localparam logic [5:0] BiasCycles      = 6'h08;
     localparam logic [5:0] TrimSamples     = 6'h0a;
     localparam logic [5:0] SettleCycles    = 6'h0c;
@@ -99,7 +97,7 @@ module loiva_apb (
 
     always_comb begin
         case (paddr)
-            Control, Force, ForceTrim, Gate, BiasCycles, TrimSamples, SettleCycles, CountWindow, Tolerance,
+            Control, Force, ForceTrim, BiasCycles, TrimSamples, SettleCycles, CountWindow, Tolerance,
             InjectCycles, StepCycles, CentreLimitLow, CentreLimitHigh, LockWindow, LockBalance, EndHold,
             Status, Band, IntegInteger, IntegFraction, Trim, CountLow, CountHigh, SearchError:
                 mapped = 1'b1;
@@ -122,7 +120,6 @@ module loiva_apb (
             preset_band    <= '0;
             preset_dac     <= 8'd128;
             preset_trim    <= '0;
-            gate_period    <= 2'd1;
             bias_cycles    <= 16'd256;
             trim_samples   <= 8'd64;
             settle_cycles  <= 12'd32;
@@ -149,7 +146,6 @@ module loiva_apb (
                     preset_band <= pwdata[11:8];
                 end
                 ForceTrim:       preset_trim          <= pwdata[6:0];
-                Gate:            gate_period          <= pwdata[1:0];
                 BiasCycles:      bias_cycles          <= pwdata;
                 TrimSamples:     trim_samples         <= pwdata[7:0];
                 SettleCycles:    settle_cycles        <= pwdata[11:0];
@@ -200,7 +196,6 @@ module loiva_apb (
             Control:         read_data = {3'd0, preset_en, 5'd0, track_en, skip_search, run};
             Force:           read_data = {4'd0, preset_band, preset_dac};
             ForceTrim:       read_data = {9'd0, preset_trim};
-            Gate:            read_data = {14'd0, gate_period};
             BiasCycles:      read_data = bias_cycles;
             TrimSamples:     read_data = {8'd0, trim_samples};
             SettleCycles:    read_data = {4'd0, settle_cycles};

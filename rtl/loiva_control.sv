@@ -25,7 +25,6 @@ module loiva_control (
     output logic        inj_en,
     output logic        samp_en,
     output logic        tspc_en,
-    output logic        gate,
     output logic        lock,
     output logic        lol,
 
@@ -44,7 +43,6 @@ module loiva_control (
     logic [7:0]  preset_dac;
     logic [6:0]  preset_trim;
     logic [4:0]  preset_en;
-    logic [1:0]  gate_period;
     logic [15:0] bias_cycles;
     logic [7:0]  trim_samples;
     logic [11:0] settle_cycles;
@@ -82,7 +80,6 @@ module loiva_control (
         .preset_dac     (preset_dac),
         .preset_trim    (preset_trim),
         .preset_en      (preset_en),
-        .gate_period    (gate_period),
         .bias_cycles    (bias_cycles),
         .trim_samples   (trim_samples),
         .settle_cycles  (settle_cycles),
@@ -132,7 +129,6 @@ module loiva_control (
         .lock_windows   (lock_windows),
         .lock_balance   (lock_balance),
         .end_hold       (end_hold),
-        .gate_period    (gate_period),
         .track_en       (track_en),
         .preset_band    (preset_band),
         .preset_dac     (preset_dac),
@@ -146,7 +142,6 @@ module loiva_control (
         .inj_en         (inj_en),
         .samp_en        (samp_en),
         .tspc_en        (tspc_en),
-        .gate           (gate),
         .integ          (integ),
         .state          (state),
         .lock           (lock),

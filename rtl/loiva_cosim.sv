@@ -2,8 +2,8 @@
 
 // One vector each way, since the ngspice Verilator shim would otherwise list
 // the ports in its own order. The shim shifts an int, so a vector holds at
-// most 32 bits, and only bits 7:1 of the integrator fit beside the codes and
-// the gate. In the d_cosim instance the first node is the most significant bit.
+// most 32 bits, and only the low byte of the integrator fits beside the codes.
+// In the d_cosim instance the first node is the most significant bit.
 //
 // inputs   bits   outputs  bits
 // clk      29     band     31:28
@@ -14,27 +14,17 @@
 // band     24:21  inj_en   10
 // dac      20:13  osc_en   9
 // trim     12:6   bias_en  8
-// enables  5:1    integ    7:1 (bits 7:1 of the integrator)
-// half     0      gate     0
+// enables  5:1    integ    7:0 (bits 7:0 of the integrator)
+// half     0
 //
 // The shim fills the vector from its top bit and leaves bits with no node at
 // zero, so an instance with the 29 nodes of the wrapper before half runs with
 // half low.
-//
-// Integrator bit 0 gives way to gate: the preset loads a zero fraction and
-// every update moves the integrator by GATE_PERIOD/4 fraction LSBs, at least
-// 2, so bit 0 stays low here. The trim comes from the threshold loop, started
-// at the preset trim, while tracking runs with injection and sampling on.
 
-module loiva_cosim #(
-    parameter int GatePeriod = 16    // 8, 16, 32 or 64 reference pulses
-) (
+module loiva_cosim (
     input  logic [29:0] inputs,
     output logic [31:0] outputs
 );
-
-    localparam logic [1:0] PeriodCode = (GatePeriod >= 64) ? 2'd3 : (GatePeriod >= 32) ? 2'd2
-                                      : (GatePeriod >= 16) ? 2'd1 : 2'd0;
 
     logic        clk;
     logic        rstn;
@@ -82,7 +72,6 @@ module loiva_cosim #(
         .lock_windows   (5'd0),
         .lock_balance   (8'd0),
         .end_hold       (12'd0),
-        .gate_period    (PeriodCode),
         .track_en       (inputs[25]),
         .preset_band    (inputs[24:21]),
         .preset_dac     (inputs[20:13]),
@@ -96,7 +85,6 @@ module loiva_cosim #(
         .inj_en         (outputs[10]),
         .osc_en         (outputs[9]),
         .bias_en        (outputs[8]),
-        .gate           (outputs[0]),
         .integ          (integ),
         .state          (state),
         .lock           (lock),
@@ -131,10 +119,10 @@ module loiva_cosim #(
     end
 
     assign outputs[27:20] = (half && primed[1]) ? half_code : logic_dac;
-    assign outputs[7:1]   = integ[7:1];
+    assign outputs[7:0]   = integ[7:0];
 
     // outputs without a d_cosim bit
     logic unused;
-    assign unused = ^{integ[18:8], integ[0], state, lock, lol, lol_cause, steady, fail, fail_cause, count, search_error};
+    assign unused = ^{integ[18:8], state, lock, lol, lol_cause, steady, fail, fail_cause, count, search_error};
 
 endmodule

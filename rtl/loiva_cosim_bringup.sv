@@ -4,7 +4,6 @@
 // master makes the transfers that the C routine (firmware/bringup.c) asks for through
 // bringup_bus, one at a time: setup, access, then an idle edge that returns the response and
 // takes the next request. lol_clear is not used, since the routine clears lol by reading STATUS.
-// gate takes output bit 1 in place of steady, as in loiva_cosim_sequence.
 
 module loiva_cosim_bringup (
     input  logic [5:0]  inputs,
@@ -31,7 +30,6 @@ module loiva_cosim_bringup (
     logic [1:0]  phase;
     logic [31:0] cycle;
     logic [31:0] response;
-    logic        steady;
 
     assign clk  = inputs[5];
     assign rstn = inputs[4];
@@ -103,16 +101,15 @@ module loiva_cosim_bringup (
         .inj_en    (outputs[10]),
         .osc_en    (outputs[9]),
         .bias_en   (outputs[8]),
-        .gate      (outputs[1]),
         .lock      (outputs[7]),
         .lol       (outputs[6]),
         .fail      (outputs[5]),
         .state     (outputs[4:2]),
-        .steady    (steady),
+        .steady    (outputs[1]),
         .lol_cause (outputs[0])
     );
 
     logic unused;
-    assign unused = inputs[0] ^ steady;
+    assign unused = inputs[0];
 
 endmodule

@@ -4,25 +4,6 @@
 // list is the top bit below. The lengths are parameters, so a bench that
 // needs short states builds its own library with -G overrides; SkipSearch
 // starts CENTRE from StartBand and StartCode after the trim.
-//
-// outputs  bits
-// band     31:28
-// dac      27:20
-// trim     19:13
-// tspc_en  12
-// samp_en  11
-// inj_en   10
-// osc_en   9
-// bias_en  8
-// lock     7
-// lol      6
-// fail     5
-// state    4:2
-// gate     1
-// lol_cause 0
-//
-// gate takes the bit that carried steady, the observation a deck needs least,
-// since lock and state already show how far the sequencer has come.
 
 module loiva_cosim_sequence #(
     parameter int BiasCycles    = 256,
@@ -40,18 +21,13 @@ module loiva_cosim_sequence #(
     parameter int EndHold       = 1024,
     parameter int SkipSearch    = 0,
     parameter int StartBand     = 0,
-    parameter int StartCode     = 128,
-    parameter int GatePeriod    = 16     // 8, 16, 32 or 64 reference pulses
+    parameter int StartCode     = 128
 ) (
     input  logic [5:0]  inputs,
     output logic [31:0] outputs
 );
 
-    localparam logic [1:0] PeriodCode = (GatePeriod >= 64) ? 2'd3 : (GatePeriod >= 32) ? 2'd2
-                                      : (GatePeriod >= 16) ? 2'd1 : 2'd0;
-
     logic [18:0] integ;
-    logic        steady;
     logic [2:0]  fail_cause;
     logic [17:0] count;
     logic [17:0] search_error;
@@ -78,7 +54,6 @@ module loiva_cosim_sequence #(
         .lock_windows   (5'(LockWindows)),
         .lock_balance   (8'(LockBalance)),
         .end_hold       (12'(EndHold)),
-        .gate_period    (PeriodCode),
         .track_en       (1'b0),
         .preset_band    (4'(StartBand)),
         .preset_dac     (8'(StartCode)),
@@ -92,13 +67,12 @@ module loiva_cosim_sequence #(
         .inj_en         (outputs[10]),
         .osc_en         (outputs[9]),
         .bias_en        (outputs[8]),
-        .gate           (outputs[1]),
         .integ          (integ),
         .state          (outputs[4:2]),
         .lock           (outputs[7]),
         .lol            (outputs[6]),
         .lol_cause      (outputs[0]),
-        .steady         (steady),
+        .steady         (outputs[1]),
         .fail           (outputs[5]),
         .fail_cause     (fail_cause),
         .count          (count),
@@ -107,6 +81,6 @@ module loiva_cosim_sequence #(
 
     // the integrator reaches the deck through dac alone, and the register block's inputs stay inside
     logic unused;
-    assign unused = ^{integ, steady, fail_cause, count, search_error};
+    assign unused = ^{integ, fail_cause, count, search_error};
 
 endmodule

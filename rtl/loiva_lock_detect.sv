@@ -4,7 +4,6 @@ module loiva_lock_detect (
     input  logic        clk,
     input  logic        rstn,
     input  logic        enable,
-    input  logic        judge,       // a decision that counts in the windows
     input  logic        error,
     input  logic        quad,
     input  logic        at_end,
@@ -49,7 +48,7 @@ module loiva_lock_detect (
         end
     end
 
-    // Windows of judged decisions, while a slip counts at any decision
+    // windows of samples
     always_ff @(posedge clk or negedge rstn) begin
         if (!rstn) begin
             active            <= 1'b0;
@@ -74,9 +73,7 @@ module loiva_lock_detect (
                 steady_windows    <= '0;
                 lock_windows_seen <= '0;
             end
-            if (!judge) begin
-                window_slip <= window_slip || slip;
-            end else if (sample_count + 8'd1 >= lock_samples) begin
+            if (sample_count + 8'd1 >= lock_samples) begin
                 sample_count <= '0;
                 ones         <= '0;
                 window_slip  <= 1'b0;

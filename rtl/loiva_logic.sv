@@ -24,7 +24,6 @@ module loiva_logic (
     input  logic [4:0]  lock_windows,
     input  logic [7:0]  lock_balance,
     input  logic [11:0] end_hold,
-    input  logic [1:0]  gate_period, // GATE_PERIOD = 8 << gate_period reference pulses
 
     // forced codes, used while run is low, and the start of a skipped search
     input  logic        track_en,
@@ -41,7 +40,6 @@ module loiva_logic (
     output logic        inj_en,
     output logic        samp_en,
     output logic        tspc_en,
-    output logic        gate,        // skip the pulse before the next sampling pulse
     output logic [18:0] integ,
     output logic [2:0]  state,
     output logic        lock,
@@ -56,18 +54,11 @@ module loiva_logic (
 
     logic        samp_q;
     logic        quad_q;
-    logic        gated;
     logic        error;
-    logic        judge;
     logic [7:0]  dither_code;
     logic        tracking;
-    logic        gating;
-    logic [3:0]  frame;
-    logic [3:0]  frame_last;
-    logic [6:0]  step;
     logic [7:0]  load_code;
-    logic [6:0]  start_trim;
-    logic [6:0]  follow_trim;
+    logic        load_half;
     logic        count_start;
     logic        count_busy;
     logic        count_done;
@@ -83,51 +74,25 @@ module loiva_logic (
     logic        detector_lock;
     logic        at_end;
     logic        sequence_track;
-    logic        sequence_follow;
-    logic        sequence_gear;
     logic [3:0]  sequence_band;
     logic [7:0]  sequence_code;
+    logic        sequence_half;
     logic [4:0]  sequence_enables;
     logic [1:0]  primed;
 
-    // sampler decisions, each flagged with its frame's gate
+    // sampler decisions
     always_ff @(posedge clk or negedge rstn) begin
         if (!rstn) begin
             samp_q <= 1'b0;
             quad_q <= 1'b0;
-            gated  <= 1'b0;
         end else begin
             samp_q <= samp;
             quad_q <= quad;
-            gated  <= gate;
         end
     end
 
-    // In a gated frame this is the sign of the free-running detuning at either lock point.
+    // Sign of the detuning at either lock point.
     assign error = samp_q ^ quad_q;
-
-    // gate schedule
-    // The first frame of a gating run is gated, then every GATE_PERIOD/4 frames. The gate is high
-    // for one clk62 cycle, so the pulse 6 ns after its rising edge is skipped and the decision that
-    // the next edge registers is a gated one.
-    assign gating     = (run ? sequence_follow : tracking) && inj_en && samp_en;
-    assign frame_last = 4'((5'd2 << gate_period) - 5'd1);
-
-    always_ff @(posedge clk or negedge rstn) begin
-        if (!rstn) begin
-            frame <= '0;
-            gate  <= 1'b0;
-        end else if (!gating) begin
-            frame <= '0;
-            gate  <= 1'b0;
-        end else begin
-            frame <= (frame >= frame_last) ? '0 : frame + 4'd1;
-            gate  <= frame == '0;
-        end
-    end
-
-    // The detectors judge gated decisions while gating runs, and every decision otherwise.
-    assign judge = gating ? gated : 1'b1;
 
     loiva_sequencer sequencer (
         .clk            (clk),
@@ -146,8 +111,6 @@ module loiva_logic (
         .inject_cycles  (inject_cycles),
         .step_cycles    (step_cycles),
         .centre_limit   (centre_limit),
-        .gated          (gated && gating),
-        .error          (error),
         .count_start    (count_start),
         .count_done     (count_done),
         .count_value    (count_value),
@@ -161,10 +124,9 @@ module loiva_logic (
         .state          (state),
         .band           (sequence_band),
         .code           (sequence_code),
+        .half           (sequence_half),
         .enables        (sequence_enables),
         .track          (sequence_track),
-        .follow         (sequence_follow),
-        .gear           (sequence_gear),
         .fail           (fail),
         .lol            (lol),
         .lol_cause      (lol_cause),
@@ -200,7 +162,6 @@ module loiva_logic (
         .clk          (clk),
         .rstn         (rstn),
         .enable       (detect),
-        .judge        (judge),
         .error        (error),
         .quad         (quad_q),
         .at_end       (at_end),
@@ -222,23 +183,19 @@ module loiva_logic (
     end
 
     // tracking from the sequencer, or from track_en with forced codes
-    assign tracking  = (run ? sequence_follow : track_en) && primed[1];
+    assign tracking  = (run ? sequence_track : track_en) && primed[1];
     assign load_code = run ? sequence_code : preset_dac;
-    assign at_end    = sequence_follow && (integ[18:11] == 8'd0 || integ[18:11] == 8'd255);
+    assign load_half = run && sequence_half;
+    assign at_end    = sequence_track && (integ[18:11] == 8'd0 || integ[18:11] == 8'd255);
     assign lock      = detector_lock && sequence_track;
-
-    // One update every GATE_PERIOD/4 frames, so the step grows with the period and the slew stays
-    // at 0.022 MHz/us at every period. The acquisition gear in CENTRE is four times that.
-    assign step = sequence_gear ? 7'(5'd8 << gate_period) : 7'(5'd2 << gate_period);
 
     loiva_track track (
         .clk        (clk),
         .rstn       (rstn),
         .track_en   (tracking),
-        .update     (gated && gating),
         .error      (error),
-        .step       (step),
         .preset_dac (load_code),
+        .preset_half (load_half),
         .integ      (integ)
     );
 
@@ -249,23 +206,10 @@ module loiva_logic (
         .code  (dither_code)
     );
 
-    // threshold loop on normal frames, from the searched or the forced trim
-    assign start_trim = run ? search_trim : preset_trim;
-
-    loiva_trim_loop trim_loop (
-        .clk    (clk),
-        .rstn   (rstn),
-        .enable (gating),
-        .decide (!gated),
-        .samp   (samp_q),
-        .start  (start_trim),
-        .trim   (follow_trim)
-    );
-
     // Combinational so that forced codes are right before the first clock edge.
-    assign dac  = tracking ? dither_code : load_code;
+    assign dac  = (tracking || load_half) ? dither_code : load_code;
     assign band = run ? sequence_band : preset_band;
-    assign trim = gating ? follow_trim : start_trim;
+    assign trim = run ? search_trim : preset_trim;
     assign {tspc_en, samp_en, inj_en, osc_en, bias_en} = run ? sequence_enables : preset_en;
 
     assign count = count_value;

@@ -8,8 +8,6 @@ module loiva_sequencer (
     input  logic [3:0]  skip_band,
     input  logic [7:0]  skip_code,
     input  logic        quad,
-    input  logic        gated,       // a gated decision, error its sign
-    input  logic        error,
     input  logic        lol_clear,
 
     // lengths and limits, in clk62 cycles or divider counts
@@ -41,10 +39,9 @@ module loiva_sequencer (
     output logic [2:0]  state,
     output logic [3:0]  band,
     output logic [7:0]  code,
+    output logic        half,        // half a code above code, dithered
     output logic [4:0]  enables,     // {tspc, samp, inj, osc, bias}
     output logic        track,
-    output logic        follow,      // integrator and trim loop on gated and normal decisions
-    output logic        gear,        // acquisition step of the integrator
     output logic        fail,
     output logic        lol,
     output logic        lol_cause,   // 1: DAC end, 0: slip
@@ -69,9 +66,8 @@ module loiva_sequencer (
     // centre phases
     localparam logic [2:0] CentreSettle = 3'd0;
     localparam logic [2:0] CentreSweep  = 3'd1;
-    localparam logic [2:0] CentreReturn = 3'd2;
-    localparam logic [2:0] CentreTrim   = 3'd3;
-    localparam logic [2:0] CentreZero   = 3'd4;
+    localparam logic [2:0] CentreMiddle = 3'd4;
+    localparam logic [2:0] CentreTrim   = 3'd5;
 
     // fail causes
     localparam logic [2:0] FailBand   = 3'd1;
@@ -94,15 +90,17 @@ module loiva_sequencer (
     logic [2:0]  centre_phase;
     logic        centre_down;
     logic [7:0]  start_code;
+    logic [7:0]  upper_code;
     logic [19:0] centre_count;
     logic        quad_reference;
-    logic        zero_started;
-    logic        zero_sign;
 
     logic signed [18:0] difference;
     logic [17:0]        magnitude;
     logic [3:0]         bank_kept;
     logic [7:0]         code_kept;
+    logic [8:0]         middle_sum;
+    logic [7:0]         middle_code;
+    logic               middle_half;
     logic               code_at_end;
     logic [7:0]         code_next;
     logic               better;
@@ -115,6 +113,8 @@ module loiva_sequencer (
     // A higher band lowers the frequency and a higher code raises it.
     assign bank_kept   = difference[18] ? (band & ~band_bit) : band;
     assign code_kept   = (difference > 0) ? (code & ~code_bit) : code;
+    assign middle_sum  = {1'b0, upper_code} + {1'b0, code};
+    assign middle_code = 8'(middle_sum >> 1);
     assign code_at_end = centre_down ? code == 8'd0 : code == 8'd255;
     assign code_next   = centre_down ? code - 8'd1 : code + 8'd1;
     assign better      = magnitude < best_error;
@@ -123,10 +123,12 @@ module loiva_sequencer (
     assign fail         = state == Fail;
     assign search_error = best_error;
     assign track  = state == Track;
-    assign gear   = state == Centre && centre_phase == CentreZero;
-    assign follow = track || gear;
-    assign detect = track || (state == Centre && (centre_phase == CentreReturn || centre_phase == CentreTrim
-                                                  || centre_phase == CentreZero));
+    assign detect = (state == Track)
+                 || (state == Centre && (centre_phase == CentreMiddle || centre_phase == CentreTrim));
+
+    // The midpoint can fall between two codes, so the DAC dithers from the midpoint on.
+    assign half = middle_half && state == Centre
+               && (centre_phase == CentreMiddle || centre_phase == CentreTrim);
 
     always_ff @(posedge clk or negedge rstn) begin
         if (!rstn) begin
@@ -146,10 +148,10 @@ module loiva_sequencer (
             centre_phase   <= CentreSettle;
             centre_down    <= 1'b0;
             start_code     <= '0;
+            upper_code     <= '0;
             centre_count   <= '0;
             quad_reference <= 1'b0;
-            zero_started   <= 1'b0;
-            zero_sign      <= 1'b0;
+            middle_half    <= 1'b0;
             band           <= '0;
             code           <= 8'd128;
             enables        <= '0;
@@ -317,7 +319,7 @@ module loiva_sequencer (
                         end
                     end
 
-                    // lock edges by quad flips, outward from the start code, then zero detuning
+                    // lock edges by quad flips, outward from the start code
                     Centre: begin
                         centre_count <= centre_count + 20'd1;
                         if (centre_count >= centre_limit) begin
@@ -342,11 +344,13 @@ module loiva_sequencer (
                                 CentreSweep: begin
                                     if (quad != quad_reference) begin
                                         if (centre_down) begin
-                                            centre_phase <= CentreReturn;
-                                            code         <= start_code;
+                                            centre_phase <= CentreMiddle;
+                                            code         <= middle_code;
+                                            middle_half  <= middle_sum[0];
                                         end else begin
                                             centre_phase <= CentreSettle;
                                             centre_down  <= 1'b1;
+                                            upper_code   <= code;
                                             code         <= start_code;
                                             timer        <= {4'd0, step_cycles};
                                         end
@@ -364,37 +368,22 @@ module loiva_sequencer (
                                     end
                                 end
 
-                                // Both edges found: lock again at the start code and trim there, which starts the
-                                // threshold loop at the normal frames' held voltage.
-                                CentreReturn: begin
+                                // wait for lock at the midpoint, then trim there
+                                CentreMiddle: begin
                                     if (steady) begin
                                         centre_phase <= CentreTrim;
                                         trim_start   <= 1'b1;
                                     end
                                 end
 
-                                CentreTrim: begin
+                                default: begin
                                     if (trim_done) begin
                                         if (trim_end_code) begin
                                             state      <= Fail;
                                             fail_cause <= FailTrim;
                                         end else begin
-                                            centre_phase <= CentreZero;
-                                            zero_started <= 1'b0;
+                                            state <= Track;
                                         end
-                                    end
-                                end
-
-                                // zero detuning by gated decisions, in the acquisition gear until the
-                                // first change of sign
-                                default: begin
-                                    if (end_held) begin
-                                        state      <= Fail;
-                                        fail_cause <= FailDacEnd;
-                                    end else if (gated) begin
-                                        zero_started <= 1'b1;
-                                        zero_sign    <= error;
-                                        if (zero_started && error != zero_sign) state <= Track;
                                     end
                                 end
 

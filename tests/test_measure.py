@@ -22,7 +22,6 @@ from loiva.measure import (
     pm_sideband_dbc,
     power_mw,
     pulse_centres,
-    pulse_grid,
     sidebands_dbc,
     spur_dbc,
     values_at,
@@ -419,25 +418,6 @@ def test_sidebands_refuse(say):
     with pytest.raises(ValueError, match="not at the carrier"):
         sidebands_dbc(t, v, 2.1e-9, [62.5e6], n_harmonic=12)
     say("sidebands refuse an offset off the bins, 10 cycles at 62.5 MHz, no offset, a short trace, no carrier")
-
-
-# pulse grid
-
-
-def test_pulse_grid(say):
-    centres = 1e-9 + 4e-9 * np.array([0, 1, 2, 4, 5, 6, 8]) + 1e-13
-    grid, skipped = pulse_grid(centres, 4e-9)
-    assert grid == pytest.approx(1e-9 + 4e-9 * np.arange(9) + 1e-13)
-    assert list(np.flatnonzero(skipped)) == [3, 7]
-    grid, skipped = pulse_grid(centres[:3], 4e-9)
-    assert len(grid) == 3 and not skipped.any()
-    with pytest.raises(ValueError, match="1.500 periods"):
-        pulse_grid([1e-9, 5e-9, 11e-9], 4e-9)
-    with pytest.raises(ValueError, match="3.000 periods"):
-        pulse_grid([1e-9, 13e-9], 4e-9)
-    with pytest.raises(ValueError, match="at least two"):
-        pulse_grid([1e-9], 4e-9)
-    say("two skipped pulses filled in; a pulse off the grid, two skipped in a row and a single pulse refused")
 
 
 # detuning between pulses

@@ -123,7 +123,7 @@ def test_in_lock_trim_matches_the_deck_decision(tmp_path):
     for code in (trim, trim + 1):
         stimulus = model.Stimulus(stop=100e-9, logic=model.Preset(band=8, dac=128, trim=code), max_step=0.1e-9,
                                   sample=0.1e-9, decisions=True)
-        result = model.run(found, stimulus, tmp_path, f"trim_{code + 64}", saves=model.SAVES + ["v(samp)"])
+        result = model.run(found, stimulus, tmp_path, f"trim_{code + 64}", saves=model.SAVES + ["v(samp)", "v(trim)"])
         assert result.at("v(trim)", 90e-9) == code
         assert abs(result.at("v(phase)", 90e-9)) < 1e-3
         decided[code] = result.at("v(samp)", 90e-9)
@@ -281,77 +281,3 @@ def test_measured_samplers_decide_as_the_front_ends():
     # At the middle of the range the centre holds 5 - 19.97 mV, so its comparator sees +14.97 mV, positive up to
     # trim 7.
     assert model.in_lock_trim(found, 0.2, 27.0) == 7
-
-
-# gated frame
-CLK62_RISE = 8e-9
-CLK62_PERIOD = 16e-9
-GATED_FRAMES = 4
-TRACK_START = 20e-9
-
-
-def gated(tmp_path, detune_hz, trim=0, max_step=16e-9):
-    """A run in lock with tracking on, so that the logic gates one frame in four."""
-    print(f"running gated frames at {detune_hz / 1e6:g} MHz from trim {trim}")
-    found = parameters(detune_hz)
-    stimulus = model.Stimulus(stop=200e-9, logic=model.Preset(band=8, dac=128, trim=trim, track_start=TRACK_START),
-                              max_step=max_step, sample=0.01e-9, decisions=True,
-                              start_phase=found.adler.pulse_map.lock_point(2 * np.pi * detune_hz))
-    label = f"gated_{detune_hz / 1e6:+g}_{trim + 64}_{max_step * 1e12:.0f}".replace("+", "p").replace("-", "m")
-    return model.run(found, stimulus, tmp_path, label, saves=model.SAVES + ["v(skip)", "v(samp)"])
-
-
-def skipped(result):
-    """(start, end) of each skipped period as the waves show it, and the clk62 edge that raised the gate."""
-    time = result.waves["time"]
-    high = result.waves["v(skip)"] > 0.5
-    starts = time[1:][high[1:] & ~high[:-1]]
-    ends = time[1:][~high[1:] & high[:-1]]
-    assert len(starts) == len(ends) and len(starts) >= 2, "the logic gated fewer than two frames"
-    edges = CLK62_RISE + np.round((starts - CLK62_RISE - 6e-9) / CLK62_PERIOD) * CLK62_PERIOD
-    return list(zip(starts, ends, edges))
-
-
-def test_gate_skips_the_period_before_the_sampling_instant(tmp_path):
-    periods = skipped(gated(tmp_path, 2e6, max_step=0.05e-9))
-    for start, end, edge in periods:
-        # 6 ns after a clk62 edge, up to the sampling instant 10 ns after it
-        assert start - edge == pytest.approx(6e-9, abs=30e-12)
-        assert end - edge == pytest.approx(10e-9, abs=30e-12)
-    assert np.diff([edge for _, _, edge in periods]) == pytest.approx(GATED_FRAMES * CLK62_PERIOD, abs=1e-12)
-
-
-@pytest.mark.parametrize("detune_hz", [2e6, -2e6, 4e6])
-def test_gated_period_moves_the_phase_by_the_detuning(tmp_path, detune_hz):
-    result = gated(tmp_path, detune_hz)
-    *_, edge = skipped(result)[0]
-    start, end = edge + 6e-9, edge + 10e-9
-    before = result.at("v(phase)", start)
-    assert result.at("v(phase)", end) - before == pytest.approx(2 * np.pi * detune_hz * PERIOD, rel=0.01)
-    # in lock at the same phase before the gated frame and between gated frames
-    assert result.at("v(phase)", start - 2e-9) == pytest.approx(before, abs=5e-4)
-    assert result.at("v(phase)", start + (GATED_FRAMES - 0.5) * CLK62_PERIOD) == pytest.approx(before, abs=1e-3)
-
-
-def test_gated_period_at_a_fine_step_agrees(tmp_path):
-    for max_step in (16e-9, 0.05e-9):
-        result = gated(tmp_path, 2e6, max_step=max_step)
-        for *_, edge in skipped(result):
-            moved = result.at("v(phase)", edge + 10e-9) - result.at("v(phase)", edge + 6e-9)
-            assert moved == pytest.approx(2 * np.pi * 2e6 * PERIOD, rel=1e-3)
-
-
-@pytest.mark.parametrize("detune_hz,trim,normal,gated_decision", [(2e6, -30, 1.0, 0.0), (-2e6, 30, 0.0, 1.0)])
-def test_centre_sampler_decides_on_the_gated_phase(tmp_path, detune_hz, trim, normal, gated_decision):
-    # 0.4 sin(theta) holds +-50.5 mV at the lock point and +-70.4 mV after the gated period, either side of the
-    # 60 mV threshold of trim -30 or 30, which the threshold loop moves by at most a code here.
-    result = gated(tmp_path, detune_hz, trim)
-    tracking = result.waves["time"] > TRACK_START
-    assert np.all(np.abs(result.waves["v(trim)"][tracking] - trim) <= 1)
-    frames = [edge for *_, edge in skipped(result) if edge + 10e-9 + CLK62_PERIOD + 5e-9 < result.waves["time"][-1]]
-    assert len(frames) >= 2
-    for edge in frames:
-        end = edge + 10e-9
-        assert abs(result.at("v(held_centre)", end)) == pytest.approx(0.4 * np.sin(0.1266 + 0.0503), abs=1e-3)
-        decided = [result.at("v(samp)", end + offset) for offset in (-CLK62_PERIOD + 5e-9, 5e-9, CLK62_PERIOD + 5e-9)]
-        assert decided == [normal, gated_decision, normal]

@@ -29,13 +29,13 @@ DECKS = SimpleNamespace(pulse="xtop.pulse", centre_clock="xtop.dclk", hold=["xto
                         differential=lambda result: readout.differential(result, "outp", "outn"))
 
 
-def run(pulses, phase_of, extra=None, detuning=0.0, depth=0.0, skip=()):
+def run(pulses, phase_of, extra=None, detuning=0.0, depth=0.0):
     """A tank at 24 x fref whose phase (deg, positive when its crossing comes after the pulse centre) is
     phase_of(n) between pulse n and pulse n + 1, moving over 40 ps at each pulse.
 
     A detuning (Hz) adds a sawtooth: the carrier phase rises at 2 pi detuning between pulses and each pulse
     takes one period's rise back. depth adds amplitude modulation at fref to the tank, which the buffer's
-    limiting output (ckp, ckn) does not carry. The pulses numbered in skip are not fired.
+    limiting output (ckp, ckn) does not carry.
     """
     time = np.arange(0.0, FIRST + pulses * PERIOD + 0.2e-9, STEP)
     centres = FIRST + np.arange(pulses) * PERIOD
@@ -46,9 +46,8 @@ def run(pulses, phase_of, extra=None, detuning=0.0, depth=0.0, skip=()):
     carrier = np.sin(2 * np.pi * F_CARRIER * time - np.radians(phase))
     vdiff = 0.6 * (1 + depth * np.cos(2 * np.pi * F_REF * time)) * carrier
     pulse = np.zeros_like(time)
-    for index, centre in enumerate(centres):
-        if index not in skip:
-            pulse[np.abs(time - centre) < WIDTH / 2] = VDD
+    for centre in centres:
+        pulse[np.abs(time - centre) < WIDTH / 2] = VDD
     limited = VDD / 2 * np.tanh(carrier / 0.3)
     result = {"time": time, "v(xtop.outp)": vdiff / 2, "v(xtop.outn)": -vdiff / 2, "v(xtop.pulse)": pulse,
               "v(ckp)": VDD / 2 + limited, "v(ckn)": VDD / 2 - limited}
@@ -147,49 +146,33 @@ def test_read_step(say):
     slipped = run(samples + 1, lambda index: phase_of(index) + (180.0 if index >= 3 else 0.0))
     with pytest.raises(ValueError, match="slipped"):
         readout.read_step(slipped, DECKS, VDD, samples, 0.5)
-    # a gated frame inside the read
-    with pytest.raises(ValueError, match="gated frame"):
-        readout.read_step(run(samples + 1, phase_of, skip=(3,)), DECKS, VDD, samples, 0.5)
-    say(f"transistor relock of {tau * 1e9:.0f} ns read from the run's own phases; too few pulses, a slip and a "
-        "gated frame refused")
+    say(f"transistor relock of {tau * 1e9:.0f} ns read from the run's own phases; too few pulses and a slip refused")
 
 
 # loop figures
-# 16 read cycles after an entry of 2, the pulse before pulse 14 skipped, so the fourth decision is gated
-PULSES = 19
-READ = 16
-SKIP = (13,)
-
-
-def loop_waves(samp_level, quad_level, held_mv, gated_samp=None, gated_mv=None):
-    """Decisions 1.5 ns after every fourth pulse from pulse 2; the one after pulse 14 may differ in samp and
-    held voltage."""
+def loop_waves(samp_level, quad_level, held_mv):
     def extra(time, centres):
         clocks = centres[2::4] + 1.5e-9
         dclk = np.zeros_like(time)
         for clock in clocks:
             dclk[(time >= clock) & (time < clock + 1e-9)] = VDD
-        gated = (time >= centres[14]) & (time < centres[14] + 4e-9)
-        samp = np.where(gated, samp_level if gated_samp is None else gated_samp, samp_level)
-        held = np.where(gated, held_mv if gated_mv is None else gated_mv, held_mv)
         waves = {"v(xtop.dclk)": dclk, "i(vdd)": np.full_like(time, -10e-3),
-                 "v(samp)": samp, "v(quad)": np.full_like(time, quad_level),
-                 "v(xtop.xsamp.hold_p)": 0.5 + held / 2e3, "v(xtop.xsamp.hold_n)": 0.5 - held / 2e3}
+                 "v(samp)": np.full_like(time, samp_level), "v(quad)": np.full_like(time, quad_level),
+                 "v(xtop.xsamp.hold_p)": np.full_like(time, 0.5 + held_mv / 2e3),
+                 "v(xtop.xsamp.hold_n)": np.full_like(time, 0.5 - held_mv / 2e3)}
         integ = np.where(time < 30e-9, 250, 3)
         waves |= {f"v(integ{bit})": ((integ >> bit) & 1).astype(float) for bit in range(8)}
         waves |= {f"v(dac{bit})": np.full_like(time, VDD * ((140 >> bit) & 1)) for bit in range(8)}
-        trim = np.where(time < 40e-9, 29, -3 & 0x7F)
-        waves |= {f"v(trim{bit})": VDD * ((trim >> bit) & 1).astype(float) for bit in range(7)}
         return waves
 
     return extra
 
 
 def test_read_loop(say):
-    result = run(PULSES, lambda index: 3.0, loop_waves(VDD, 0.0, -25.0, gated_mv=-60.0), skip=SKIP)
-    figures, failures = readout.read_loop(result, DECKS, VDD, 2, READ, predicted_held=-20e-3)
+    result = run(15, lambda index: 3.0, loop_waves(VDD, 0.0, -25.0))
+    figures, failures = readout.read_loop(result, DECKS, VDD, 2, 12, predicted_held=-20e-3)
     assert failures == []
-    assert figures["count"] == 384
+    assert figures["count"] == 288
     assert figures["phase_pp_deg"] == pytest.approx(0.0, abs=0.01)
     assert figures["phase_mean_deg"] == pytest.approx(3.0, abs=0.01)
     assert figures["power_mw"] == pytest.approx(12.0, rel=1e-6)
@@ -197,43 +180,31 @@ def test_read_loop(say):
     assert figures["spur_dbc"] < -100 and figures["subharmonic_dbc"] < -100
     assert figures["tank_spur_dbc"] < -100 and figures["tank_pm_spur_dbc"] < -100
     assert figures["detuning_mhz"] == pytest.approx(0.0, abs=1e-3)
-    assert (figures["decisions"], figures["gated_decisions"]) == (4, 1)
-    assert (figures["decisions_up"], figures["decisions_down"]) == (0, 1)
-    # the gated frame's held voltage stays out of the model's comparison
+    assert (figures["decisions"], figures["decisions_up"], figures["decisions_down"]) == (3, 0, 3)
     assert figures["held_mean_mv"] == pytest.approx(-25.0, abs=1e-6)
     assert figures["held_error_mv"] == pytest.approx(5.0, abs=1e-6)
-    assert figures["gated_held_mv"] == pytest.approx(-60.0, abs=1e-6)
     assert figures["track_move_counts"] == 9
     assert figures["dac_code_end"] == 140
-    assert (figures["trim_start"], figures["trim_end"]) == (29, -3)
-    say("16 locked cycles with one gated frame: 384 counts, 12 mW, the gated decision down, normal frames "
-        "held 5 mV off the model and the gated one apart")
 
-    # only the gated decision steps the code: up there counts, up in the normal frames does not
-    figures, _ = readout.read_loop(run(PULSES, lambda index: 3.0, loop_waves(VDD, 0.0, -25.0, gated_samp=0.0),
-                                       skip=SKIP), DECKS, VDD, 2, READ)
-    assert (figures["decisions_up"], figures["decisions_down"]) == (1, 0) and "held_error_mv" not in figures
-    figures, _ = readout.read_loop(run(PULSES, lambda index: 3.0, loop_waves(0.0, 0.0, -25.0, gated_samp=VDD),
-                                       skip=SKIP), DECKS, VDD, 2, READ)
-    assert (figures["decisions_up"], figures["decisions_down"]) == (0, 1)
+    # both samplers low: e = 0 steps up at every decision
+    figures, failures = readout.read_loop(run(15, lambda index: 3.0, loop_waves(0.0, 0.0, -25.0)), DECKS, VDD, 2, 12)
+    assert figures["decisions_up"] == 3 and "held_error_mv" not in figures
 
-    # no gated frame in the read, a slip, and a short run
-    figures, failures = readout.read_loop(run(PULSES, lambda index: 3.0, loop_waves(VDD, 0.0, -25.0)), DECKS, VDD,
-                                          2, READ)
-    assert figures["gated_decisions"] == 0 and "the read cycles hold no gated decision" in failures
-    slipped = run(PULSES, lambda index: 3.0 + (180.0 if index >= 8 else 0.0), loop_waves(VDD, 0.0, -25.0), skip=SKIP)
-    figures, failures = readout.read_loop(slipped, DECKS, VDD, 2, READ)
+    # a slip: no phase or spur figure, and a failure
+    slipped = run(15, lambda index: 3.0 + (180.0 if index >= 8 else 0.0), loop_waves(VDD, 0.0, -25.0))
+    figures, failures = readout.read_loop(slipped, DECKS, VDD, 2, 12)
     assert "spur_dbc" not in figures and "phase_pp_deg" not in figures
     assert any("oscillator cycles" in failure for failure in failures)
-    with pytest.raises(ValueError, match="pulse instants in the run"):
-        readout.read_loop(run(16, lambda index: 3.0, loop_waves(VDD, 0.0, -25.0), skip=SKIP), DECKS, VDD, 2, READ)
-    say("a gated decision up caught, normal decisions up not counted; no gated frame, a slip and a short run caught")
+    with pytest.raises(ValueError, match="pulses in the run"):
+        readout.read_loop(run(10, lambda index: 3.0, loop_waves(VDD, 0.0, -25.0)), DECKS, VDD, 2, 12)
+    say("12 locked cycles: 288 counts, 12 mW, three decisions down, held 5 mV off; "
+        "decisions up, a slip and a short run caught")
 
 
 @pytest.mark.parametrize("detuning", [3.8e6, -3.8e6, 1.9e6])
 def test_read_loop_detuning(say, detuning):
-    result = run(PULSES, lambda index: 3.0, loop_waves(VDD, 0.0, -25.0), detuning=detuning, skip=SKIP)
-    figures, failures = readout.read_loop(result, DECKS, VDD, 2, READ)
+    result = run(15, lambda index: 3.0, loop_waves(VDD, 0.0, -25.0), detuning=detuning)
+    figures, failures = readout.read_loop(result, DECKS, VDD, 2, 12)
     assert failures == []
     assert figures["detuning_mhz"] == pytest.approx(detuning / 1e6, rel=0.01)
     sawtooth = 20 * np.log10(abs(detuning) / F_REF)
@@ -247,16 +218,16 @@ def test_read_loop_detuning(say, detuning):
 
 def test_read_loop_amplitude_only(say):
     depth = 0.04
-    result = run(PULSES, lambda index: 3.0, loop_waves(VDD, 0.0, -25.0), depth=depth, skip=SKIP)
-    figures, failures = readout.read_loop(result, DECKS, VDD, 2, READ)
+    result = run(15, lambda index: 3.0, loop_waves(VDD, 0.0, -25.0), depth=depth)
+    figures, failures = readout.read_loop(result, DECKS, VDD, 2, 12)
     assert failures == []
     assert figures["tank_spur_dbc"] == pytest.approx(20 * np.log10(depth / 2), abs=0.05)
     assert figures["tank_pm_spur_dbc"] < -80 and figures["spur_dbc"] < -80
     assert abs(figures["detuning_mhz"]) < 0.01
 
     # amplitude and phase together: the output and the phase-only reading keep the phase's share alone
-    result = run(PULSES, lambda index: 3.0, loop_waves(VDD, 0.0, -25.0), detuning=1.0e6, depth=depth, skip=SKIP)
-    figures, failures = readout.read_loop(result, DECKS, VDD, 2, READ)
+    result = run(15, lambda index: 3.0, loop_waves(VDD, 0.0, -25.0), detuning=1.0e6, depth=depth)
+    figures, failures = readout.read_loop(result, DECKS, VDD, 2, 12)
     sawtooth = 20 * np.log10(1.0e6 / F_REF)
     assert figures["tank_pm_spur_dbc"] == pytest.approx(sawtooth, abs=0.1)
     assert figures["spur_dbc"] == pytest.approx(sawtooth, abs=0.3)
@@ -266,8 +237,8 @@ def test_read_loop_amplitude_only(say):
 
 
 def test_read_loop_missing_output(say):
-    result = run(PULSES, lambda index: 3.0, loop_waves(VDD, 0.0, -25.0), skip=SKIP)
+    result = run(15, lambda index: 3.0, loop_waves(VDD, 0.0, -25.0))
     del result["v(ckn)"]
     with pytest.raises(KeyError):
-        readout.read_loop(result, DECKS, VDD, 2, READ)
+        readout.read_loop(result, DECKS, VDD, 2, 12)
     say("a run without ckn refused")

@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
 BENCHES = ROOT / "tests" / "rtl"
 SOURCES = ["loiva_logic.sv", "loiva_sequencer.sv", "loiva_edge_counter.sv", "loiva_trim_search.sv",
-           "loiva_lock_detect.sv", "loiva_track.sv", "loiva_trim_loop.sv", "loiva_sigma_delta.sv"]
+           "loiva_lock_detect.sv", "loiva_track.sv", "loiva_sigma_delta.sv"]
 CONTROL = ["loiva_control.sv", "loiva_apb.sv", *SOURCES]
 UNIT_BENCHES = {
     "tb_loiva_logic": SOURCES,
@@ -69,40 +69,10 @@ def test_bench_passes(bench, tmp_path):
 
 
 def test_start_up_on_behavioural_loop(tmp_path):
-    # About a minute: eleven start-ups on a discrete-time loop in SystemVerilog that models the gated frame.
+    # About two minutes: eight start-ups on a discrete-time loop in SystemVerilog.
     code, output = run_bench("tb_loiva_sequence", RTL, tmp_path, SOURCES, ["model_oscillator.sv"])
     assert code == 0, output
     assert "PASS tb_loiva_sequence" in output
-
-
-def test_start_up_needs_the_gated_frame(tmp_path):
-    # About a minute: the same start-ups with a model that fires every pulse, so that a gated
-    # decision carries no detuning. The loop must then miss its centring.
-    bench = tmp_path / "bench"
-    bench.mkdir()
-    text = (BENCHES / "model_oscillator.sv").read_text()
-    old = "skipped = pulses % 4 == 2 && gate;"
-    assert text.count(old) == 1
-    (bench / "model_oscillator.sv").write_text(text.replace(old, "skipped = 1'b0 && gate;"))
-    image = tmp_path / "sequence.vvp"
-    result = subprocess.run([tool("iverilog"), "-g2012", "-Wall", "-Wno-timescale", "-s", "tb_loiva_sequence", "-o",
-                             str(image), str(BENCHES / "tb_loiva_sequence.sv"), str(bench / "model_oscillator.sv")]
-                            + [str(RTL / name) for name in SOURCES], capture_output=True, text=True)
-    assert result.returncode == 0, result.stdout + result.stderr
-    result = subprocess.run([tool("vvp"), "-n", str(image)], capture_output=True, text=True, timeout=900)
-    output = result.stdout + result.stderr
-    misses = re.findall(r"^FAIL \w+: dw/wL", output, re.M)
-    print(f"  ungated model: {len(misses)} start-ups off centre")
-    assert result.returncode != 0 and "PASS" not in output
-    assert len(misses) >= 3
-
-
-def test_unscaled_step_misses_the_drift(tmp_path):
-    # About a minute: one fraction LSB a gated decision slews a sixteenth as fast at a period of 64.
-    folder = mutant(tmp_path, "loiva_logic.sv", ": 7'(5'd2 << gate_period);", ": 7'd1;")
-    code, output = run_bench("tb_loiva_sequence", folder, tmp_path, SOURCES, ["model_oscillator.sv"])
-    assert code != 0 and "PASS" not in output
-    assert re.search(r"^FAIL drift at period 64", output, re.M)
 
 
 def test_reset_leaves_no_unknown_output(tmp_path):
@@ -123,7 +93,7 @@ def test_reset_test_sees_a_missing_reset(tmp_path):
 
 
 def test_swapped_direction_fails(tmp_path):
-    folder = mutant(tmp_path, "loiva_track.sv", "end else if (update && error) begin", "end else if (update && !error) begin")
+    folder = mutant(tmp_path, "loiva_track.sv", "end else if (error) begin", "end else if (!error) begin")
     code, output = run_bench("tb_loiva_logic", folder, tmp_path, SOURCES)
     assert code != 0
     assert "PASS" not in output
@@ -169,9 +139,9 @@ def test_yosys_synthesis():
     latches = re.findall(r"^\s+(\d+)\s+\$_DLATCH\w*", stat, re.M)
     print(f"  yosys: {flops} flip-flops")
     assert not latches, "latches inferred"
-    # sequencer 149 (3 of them the fail cause), edge counter 145, trim search 47, detectors 44,
-    # integrator 19, sigma-delta 19, trim loop 11, gate schedule 5, decisions and gate flag 3, load delay 2
-    assert flops == 444
+    # sequencer 155 (3 of them the fail cause), edge counter 145, trim search 47, detectors 44,
+    # integrator 19, sigma-delta 19, decisions 2, load delay 2
+    assert flops == 433
 
 
 def test_cosim_wrapper_lint():
@@ -203,13 +173,11 @@ def test_cosim_smoke(tmp_path):
         "dac_before_clock": 90,
         "band_read": 10,
         "trim_read": 69,
-        "enables_read": 31,
-        "gates": 13,
-        "gate_spacing_errors": 0,
-        "steps_down_samp1_quad0": 3,
-        "steps_down_samp0_quad1": 3,
-        "steps_up_samp1_quad1": 3,
-        "steps_up_samp0_quad0": 3,
+        "enables_read": 23,
+        "steps_down_samp1_quad0": 12,
+        "steps_down_samp0_quad1": 12,
+        "steps_up_samp1_quad1": 12,
+        "steps_up_samp0_quad0": 13,
         "step_errors": 0,
         "dac_low": 89,
         "dac_high": 90,
@@ -234,16 +202,6 @@ def instance_nodes(lines, name):
     return found[1].split()
 
 
-def wrapper_outputs():
-    """Width of the preset wrapper's output vector and the bit that carries gate."""
-    text = (RTL / "loiva_cosim.sv").read_text()
-    found = re.search(r"output\s+logic\s+\[(\d+):0\]\s+outputs", text)
-    assert found, "no output vector in loiva_cosim.sv"
-    gate = re.search(r"\.gate\s+\(outputs\[(\d+)\]\)", text)
-    assert gate, "gate is not on an output bit of loiva_cosim.sv"
-    return int(found[1]) + 1, int(gate[1])
-
-
 def test_cosim_lines_put_half_in_the_last_bit(tmp_path):
     from loiva.logic import ENABLES, cosim_lines
 
@@ -257,27 +215,6 @@ def test_cosim_lines_put_half_in_the_last_bit(tmp_path):
         assert nodes[5:17] == ["vdd", "0", "0", "0", "0", "vdd", "vdd", "0", "0", "vdd", "0", "0"]
     with pytest.raises(ValueError):
         cosim_lines(8, 100, -3, enables, half="yes", library=library)
-
-
-def test_cosim_lines_put_gate_in_the_last_output_bit(tmp_path):
-    from loiva.logic import ENABLES, cosim_lines
-
-    library = tmp_path / "loiva_cosim.so"
-    library.write_text("")
-    enables = {name: 1 for name in ENABLES}
-    width, gate_bit = wrapper_outputs()
-    for gate in ("gate", "logic_gate"):
-        lines = cosim_lines(8, 100, -3, enables, gate=gate, library=library)
-        outputs = instance_nodes(lines, "alogic_out")
-        assert len(outputs) == width == 32
-        # the first node is the top bit
-        assert outputs[width - 1 - gate_bit] == "d_gate" and gate_bit == 0
-        assert outputs[-8:-1] == [f"d_integ{bit}" for bit in range(7, 0, -1)]
-        text = " ".join(lines)
-        nodes = text.split("alogic_out")[1].split("]")[1].split()
-        assert nodes[-1] == gate and "integ0" not in nodes
-        assert "vlogic_integ0 integ0 0 0" in lines
-    print(f"  cosim_lines: {width} outputs, gate on bit {gate_bit}, integ0 held low")
 
 
 def test_model_preset_puts_half_in_the_last_bit(tmp_path):
@@ -326,5 +263,5 @@ def test_control_synthesis():
     latches = re.findall(r"^\s+(\d+)\s+\$_DLATCH\w*", stat, re.M)
     print(f"  yosys: {flops} flip-flops")
     assert not latches, "latches inferred"
-    # logic 444, control, lengths and gate period 174, held fraction and count 13
-    assert flops == 631
+    # logic 433, control and lengths 172, held fraction and count 13
+    assert flops == 618

@@ -140,23 +140,18 @@ def test_logic_keeps_presets_on_the_bench(tmp_path, say):
     start = Start(band=2, code=77, trim=1, phase_deg=0.0, source="given", half=True)
     lines = whole.logic(start, library=library)
     text = "\n".join(lines)
-    assert "logic_band0" in text and "logic_inj_en" in text
+    assert "logic_band0" in text and "logic_inj_en" in text and "logic_trim6" in text
     assert "logic_dac" not in text and " dac0" in text
-    # the logic drives the trim and the top level's gate input
-    assert "logic_trim" not in text and " trim6" in text
-    outputs = text.split("alogic_out")[1].split("logic_out")[0].split()
-    assert outputs[-2:] == ["gate", "]"]
     sources = lines[lines.index("* presets that the logic passes through") + 1:]
-    assert sorted(line.split()[1] for line in sources) == sorted([f"band{bit}" for bit in range(4)]
-                                                                 + list(whole.ENABLES))
-    assert not any("vlogic_gate" in line or "vlogic_trim" in line for line in lines)
+    assert all(not line.split()[1].startswith("dac") for line in sources)
+    assert len(sources) == 4 + 7 + 5 + 1
+    assert "vlogic_gate gate 0 {0}" in sources
     # half the code: the preset wrapper's last input is high
     inputs = text.split("alogic_in")[1].split("]")[0]
     assert inputs.split()[-1] == "vdd"
     with pytest.raises(FileNotFoundError):
         whole.logic(start, library=tmp_path / "none.so")
-    say("the logic drives the DAC, the trim and the gate; band and enables stay on bench sources; half passed; "
-        "no library refused")
+    say("the logic drives the DAC alone, band, trim and enables stay on bench sources; half passed; no library refused")
 
 
 # the real top level

@@ -1,7 +1,7 @@
 # Logic bench cases on the behavioural model
 # The loop below is synthetic: a linear tank and a sine pull chosen for the cases, not fitted to a corner.
 
-# Sequencer builds. Each counts the divider over 1536 clk62 cycles (3.9 MHz a count, residual
+# Sequencer builds. Both count the divider over 1536 clk62 cycles (3.9 MHz a count, residual
 # 0 counts, FAIL past 1 count) in place of 6144, so that a band search takes 0.34 ms of model time.
 # "preset" skips the search and starts CENTRE from band 8, code 128, which gives an exact residual.
 [build.search]
@@ -17,25 +17,6 @@ SkipSearch = 1
 StartBand = 8
 StartCode = 128
 
-# the preset start at the shortest and the longest gate period (16 in the others)
-[build.period8]
-CountWindow = 1536
-BandTolerance = 0
-FailTolerance = 1
-SkipSearch = 1
-StartBand = 8
-StartCode = 128
-GatePeriod = 8
-
-[build.period64]
-CountWindow = 1536
-BandTolerance = 0
-FailTolerance = 1
-SkipSearch = 1
-StartBand = 8
-StartCode = 128
-GatePeriod = 64
-
 [model]
 band_zero_mhz = 6030.0       # band 0 at code 0
 band_step_mhz = 65.0
@@ -47,7 +28,6 @@ lock_range_mhz = 8.0
 residual_mhz = 0.0           # free-running detuning where CENTRE starts
 amplitude_v = 0.4
 quad_phase_deg = 90.0
-hold_phase_deg = 0.0         # centre hold after the pulse centre
 centre_offset_mv = 10.0
 trim_step_mv = 2.0
 temperature_c = 27.0
@@ -62,7 +42,7 @@ expect = "lock"
 start = "preset"
 lock_range_mhz = 6.0
 residual_mhz = 1.0
-stop_us = 220.0
+stop_us = 140.0
 
 [[case]]
 name = "residual_fl6_minus2"
@@ -70,7 +50,7 @@ expect = "lock"
 start = "preset"
 lock_range_mhz = 6.0
 residual_mhz = -2.0
-stop_us = 220.0
+stop_us = 140.0
 
 [[case]]
 name = "residual_fl14_plus2"
@@ -78,7 +58,7 @@ expect = "lock"
 start = "preset"
 lock_range_mhz = 14.0
 residual_mhz = 2.0
-stop_us = 280.0
+stop_us = 190.0
 
 [[case]]
 name = "residual_fl14_minus1"
@@ -86,16 +66,16 @@ expect = "lock"
 start = "preset"
 lock_range_mhz = 14.0
 residual_mhz = -1.0
-stop_us = 280.0
+stop_us = 190.0
 
 # the whole chain from reset: trim, band search, CENTRE and TRACK
 [[case]]
 name = "search_to_lock"
 expect = "lock"
 lock_range_mhz = 8.0
-stop_us = 600.0
+stop_us = 520.0
 
-# The reference phase moves half a tank cycle while CENTRE waits at the start code of the first case.
+# The reference phase moves half a tank cycle while CENTRE waits at the midpoint of the first case.
 [[case]]
 name = "other_lock_point"
 expect = "other_point"
@@ -105,36 +85,7 @@ lock_range_mhz = 6.0
 residual_mhz = 1.0
 phase_step_rad = 3.14159265
 phase_delay_us = 3.0
-stop_us = 250.0
-
-# Both loops at once: the centre front end holds 8 degrees late, so the normal frames' held voltage at
-# zero detuning is about 56 mV, which the threshold loop follows from the in-lock trim, while gated
-# decisions drive the integrator from a residual of +2 MHz to zero detuning.
-[[case]]
-name = "hold_late_both_loops"
-expect = "lock"
-start = "preset"
-lock_range_mhz = 8.0
-residual_mhz = 2.0
-hold_phase_deg = 8.0
-stop_us = 260.0
-
-# One gated frame in 2 and in 16 decision frames
-[[case]]
-name = "gate_period_8"
-expect = "lock"
-start = "period8"
-lock_range_mhz = 6.0
-residual_mhz = 1.0
-stop_us = 200.0
-
-[[case]]
-name = "gate_period_64"
-expect = "lock"
-start = "period64"
-lock_range_mhz = 14.0
-residual_mhz = -1.5
-stop_us = 480.0
+stop_us = 170.0
 
 # A detuning step of 1.5 fL after lock slips at once; the band is searched again and the loop relocks.
 [[case]]
@@ -143,10 +94,10 @@ expect = "relock"
 start = "preset"
 lock_range_mhz = 8.0
 residual_mhz = 1.5
-step_us = 230.0
+step_us = 150.0
 step_mhz = 12.0
-clear_us = 840.0
-stop_us = 860.0
+clear_us = 660.0
+stop_us = 680.0
 
 # A full search finds one band reaching the target near the top of its DAC span; the tank then
 # drifts down within the integrator's slew, so the integrator meets code 255 while still locked.
@@ -156,10 +107,10 @@ expect = "dac_end"
 lock_range_mhz = 4.0
 band_step_mhz = 250.0
 band_zero_mhz = 7818.96      # band 8 reaches 6000 MHz at code 248
-ramp_start_us = 540.0
+ramp_start_us = 460.0
 ramp_us = 600.0
 ramp_mhz = -9.0
-stop_us = 980.0
+stop_us = 900.0
 
 # The same band with a wide lock range: the upward sweep meets code 255 before any slip.
 [[case]]

@@ -11,7 +11,6 @@ module model_oscillator (
     input  logic       inj_en,
     input  logic       samp_en,
     input  logic       tspc_en,
-    input  logic       gate,
     output logic       clk62,
     output logic       samp,
     output logic       quad,
@@ -32,8 +31,6 @@ module model_oscillator (
     real amplitude_v    = 0.4;
     real trim_step_v    = 0.002;
     real pole_s         = 160.0e-9;
-    real push_rad       = 0.0;       // phase that each pulse adds, which moves the range off zero detuning
-    real hold_skew_rad  = 0.0;       // centre hold against the phase-response zero
 
     // state
     real    phase = 0.0;             // tank phase against 24 x fref at the pulse, radians
@@ -42,7 +39,6 @@ module model_oscillator (
     real    detuning_hz = 0.0;
     real    now_s = 0.0;
     longint pulses = 0;
-    longint gated_frames = 0;
     int     slips = 0;
     logic   quad_previous = 1'b0;
 
@@ -64,15 +60,11 @@ module model_oscillator (
         quad  = 1'b0;
     end
 
-    // One reference pulse a step. The centre front end holds the tank ahead of the pulse, so a
-    // normal frame holds psi_pre, and a gated frame, whose previous pulse was skipped,
-    // holds psi_pre + 2 pi df T.
+    // one reference pulse a step
     initial begin
         real period_ns;
         real held;
         real gain;
-        bit  sampling;
-        bit  skipped;
         #1;
         forever begin
             period_ns = 1.0e9 / fref_hz;
@@ -81,27 +73,20 @@ module model_oscillator (
             frequency_hz = tank_hz(band, code_filtered) + (tspc_en ? 0.0 : tspc_step_hz) + drift_hz_per_s * now_s;
             detuning_hz = frequency_hz - 24.0 * fref_hz;
             phase = wrap(phase + 2.0 * Pi * detuning_hz * period_ns * 1.0e-9);
-            sampling = pulses % 4 == 3;
-            skipped = pulses % 4 == 2 && gate;
+            if (osc_en && inj_en) begin
+                gain = 2.0 * Pi * lock_range_hz * period_ns * 1.0e-9;
+                phase = wrap(phase - gain * $sin(2.0 * phase));
+            end
+            pulses++;
 
             // decisions at every fourth pulse, read at the next clk62 rising edge
-            if (sampling) begin
+            if (pulses % 4 == 0) begin
                 held = offset_v - trim_step_v * real'($signed(trim));
-                if (osc_en) held -= amplitude_v * $sin(phase - hold_skew_rad);
+                if (osc_en) held -= amplitude_v * $sin(phase);
                 samp = samp_en && held > 0.0;
                 quad = samp_en && osc_en && $cos(phase) > 0.0;
                 if (quad != quad_previous && osc_en && inj_en) slips++;
                 quad_previous = quad;
-            end
-            if (skipped) gated_frames++;
-
-            if (osc_en && inj_en && !skipped) begin
-                gain = 2.0 * Pi * lock_range_hz * period_ns * 1.0e-9;
-                phase = wrap(phase - gain * $sin(2.0 * phase) - push_rad);
-            end
-            pulses++;
-
-            if (sampling) begin
                 #(period_ns / 2.0) clk62 = 1'b1;
                 #(period_ns / 2.0);
             end else if (pulses % 4 == 2) begin

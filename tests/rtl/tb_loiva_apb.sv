@@ -19,7 +19,6 @@ module tb_loiva_apb;
     logic [7:0]  preset_dac;
     logic [6:0]  preset_trim;
     logic [4:0]  preset_en;
-    logic [1:0]  gate_period;
     logic [15:0] bias_cycles, count_window;
     logic [7:0]  trim_samples, band_tolerance, fail_tolerance, lock_samples, lock_balance;
     logic [11:0] settle_cycles, inject_cycles, step_cycles, end_hold;
@@ -45,18 +44,18 @@ module tb_loiva_apb;
     int failures = 0;
     int clears = 0;
 
-    // writable registers in address order: CONTROL, FORCE, FORCE_TRIM, GATE, BIAS_CYCLES, TRIM_SAMPLES,
+    // writable registers in address order: CONTROL, FORCE, FORCE_TRIM, BIAS_CYCLES, TRIM_SAMPLES,
     // SETTLE_CYCLES, COUNT_WINDOW, TOLERANCE, INJECT_CYCLES, STEP_CYCLES, CENTRE_LIMIT_LOW,
     // CENTRE_LIMIT_HIGH, LOCK_WINDOW, LOCK_BALANCE, END_HOLD
-    localparam int Writable = 16;
-    logic [5:0]  writable[Writable] = '{6'h00, 6'h02, 6'h04, 6'h06, 6'h08, 6'h0a, 6'h0c, 6'h0e, 6'h10, 6'h12,
-                                       6'h14, 6'h16, 6'h18, 6'h1a, 6'h1c, 6'h1e};
-    logic [15:0] reset_value[Writable] = '{16'h0000, 16'h0080, 16'h0000, 16'h0001, 16'd256, 16'd64, 16'd32,
-                                         16'd6144, 16'h0402, 16'd64, 16'd128, 16'h0000, 16'h0001, 16'h1040,
-                                         16'd16, 16'd1024};
-    logic [15:0] field_mask[Writable] = '{16'h1f07, 16'h0fff, 16'h007f, 16'h0003, 16'hffff, 16'h00ff, 16'h0fff,
-                                        16'hffff, 16'hffff, 16'h0fff, 16'h0fff, 16'hffff, 16'h000f, 16'h1fff,
-                                        16'h00ff, 16'h0fff};
+    localparam int Writable = 15;
+    logic [5:0]  writable[Writable] = '{6'h00, 6'h02, 6'h04, 6'h08, 6'h0a, 6'h0c, 6'h0e, 6'h10, 6'h12, 6'h14,
+                                       6'h16, 6'h18, 6'h1a, 6'h1c, 6'h1e};
+    logic [15:0] reset_value[Writable] = '{16'h0000, 16'h0080, 16'h0000, 16'd256, 16'd64, 16'd32, 16'd6144,
+                                         16'h0402, 16'd64, 16'd128, 16'h0000, 16'h0001, 16'h1040, 16'd16,
+                                         16'd1024};
+    logic [15:0] field_mask[Writable] = '{16'h1f07, 16'h0fff, 16'h007f, 16'hffff, 16'h00ff, 16'h0fff, 16'hffff,
+                                        16'hffff, 16'h0fff, 16'h0fff, 16'hffff, 16'h000f, 16'h1fff, 16'h00ff,
+                                        16'h0fff};
 
     localparam int ReadOnly = 8;
     logic [5:0] read_only[ReadOnly] = '{6'h20, 6'h22, 6'h24, 6'h26, 6'h28, 6'h2a, 6'h2c, 6'h2e};
@@ -141,7 +140,6 @@ module tb_loiva_apb;
         foreach (writable[index]) expect_read(writable[index], reset_value[index], "reset value");
         check(!run && !skip_search && !track_en && preset_en == '0, "control not cleared by reset");
         check(preset_band == 4'd0 && preset_dac == 8'd128 && preset_trim == 7'd0, "forced codes at reset");
-        check(gate_period == 2'd1, "GATE_PERIOD 16 at reset");
         check(bias_cycles == 16'd256 && trim_samples == 8'd64 && settle_cycles == 12'd32, "trim lengths at reset");
         check(count_window == 16'd6144 && band_tolerance == 8'd2 && fail_tolerance == 8'd4, "band lengths at reset");
         check(inject_cycles == 12'd64 && step_cycles == 12'd128 && centre_limit == 20'd65536, "centre lengths at reset");
@@ -169,10 +167,6 @@ module tb_loiva_apb;
         check(preset_dac == 8'h5a && preset_band == 4'hc, "FORCE fields");
         write_register(6'h04, 16'h0041, 1'b0);
         check(preset_trim == 7'h41, "FORCE_TRIM");
-        write_register(6'h06, 16'h0002, 1'b0);
-        check(gate_period == 2'd2, "GATE.PERIOD 32");
-        write_register(6'h06, 16'hfffc, 1'b0);
-        check(gate_period == 2'd0, "GATE.PERIOD 8, upper bits ignored");
         write_register(6'h08, 16'hbeef, 1'b0);
         check(bias_cycles == 16'hbeef, "BIAS_CYCLES");
         write_register(6'h0a, 16'h00a7, 1'b0);

@@ -108,51 +108,6 @@ module tb_loiva_cosim;
         check(outputs[19:13] == trim, "trim");
         check(outputs[12:8] == enables, "enables");
 
-        // Gating with injection and sampling on: gate on bit 0 every fourth clock, the integrator's
-        // bits 7:1 stepping 4 fraction LSBs down on each gated decision of samp 1 quad 0, and the
-        // trim loop rising from the preset on the normal decisions.
-        begin
-            int gates = 0;
-            int first_gate = -1;
-            int spacing_errors = 0;
-            int last_gate = -1;
-            int moves = 0;
-            logic [6:0] integ_seen;
-            enables = 5'b11111;
-            samp = 1'b1;
-            quad = 1'b0;
-            half = 1'b0;
-            track_en = 1'b1;
-            #1 rstn = 1'b0;
-            #3 rstn = 1'b1;
-            check(outputs[19:13] == trim, "trim before the first edge");
-            check(outputs[0] == 1'b0, "gate low in reset");
-            integ_seen = outputs[7:1];
-            for (int i = 0; i < 64; i++) begin
-                tick();
-                if (outputs[0]) begin
-                    gates++;
-                    if (first_gate < 0) first_gate = i;
-                    if (last_gate >= 0 && i - last_gate != 4) spacing_errors++;
-                    last_gate = i;
-                end
-                if (outputs[7:1] != integ_seen) begin
-                    moves++;
-                    check(7'(integ_seen - outputs[7:1]) == 7'd2,
-                          $sformatf("integ bits 7:1 %0d -> %0d", integ_seen, outputs[7:1]));
-                end
-                integ_seen = outputs[7:1];
-            end
-            $display("gating: %0d gates from clock %0d, %0d integrator moves, trim %0d from %0d", gates,
-                     first_gate, moves, $signed(outputs[19:13]), $signed(trim));
-            check(first_gate == 2, $sformatf("first gate on clock %0d, 2 expected", first_gate));
-            check(gates == 16 && spacing_errors == 0, $sformatf("%0d gates, %0d spacing errors", gates, spacing_errors));
-            // the last gated decision moves the integrator after the run
-            check(moves == 15, $sformatf("%0d integrator moves for 16 gates", moves));
-            // 46 normal ones from half a code above the preset: 54/16 of a code up
-            check($signed(outputs[19:13]) == $signed(trim) + 3, $sformatf("trim %0d", $signed(outputs[19:13])));
-        end
-
         if (failures == 0) $display("PASS tb_loiva_cosim");
         else $fatal(1, "FAIL tb_loiva_cosim: %0d checks", failures);
         $finish;

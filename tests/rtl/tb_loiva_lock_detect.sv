@@ -7,7 +7,6 @@ module tb_loiva_lock_detect;
     logic        clk = 1'b0;
     logic        rstn = 1'b1;
     logic        enable = 1'b0;
-    logic        judge = 1'b1;
     logic        error = 1'b0;
     logic        quad = 1'b0;
     logic        at_end = 1'b0;
@@ -21,8 +20,6 @@ module tb_loiva_lock_detect;
     int ones_per_window = 32;
     int position = 0;
     int slips_seen = 0;
-    int judge_every = 1;
-    int judged = 0;
 
     loiva_lock_detect dut (.*);
 
@@ -33,18 +30,10 @@ module tb_loiva_lock_detect;
         end
     endtask
 
-    // Error pattern with a set number of ones in every 64 samples; with judge_every above one, only
-    // every judge_every-th decision is judged, judged ones alternate and the others are all ones.
+    // error pattern with a set number of ones in every 64 samples
     always @(posedge clk) begin
         #1;
-        if (judge_every > 1) begin
-            judge = (position % judge_every) == 0;
-            error = judge ? judged[0] : 1'b1;
-            judged += judge;
-        end else begin
-            judge = 1'b1;
-            error = (position % 64) < ones_per_window;
-        end
+        error = (position % 64) < ones_per_window;
         position++;
     end
 
@@ -125,21 +114,6 @@ module tb_loiva_lock_detect;
         enable = 1'b1;
         ticks(3);
         check(slips_seen == 1, "a quad change while disabled is not a slip");
-
-        // Judged decisions alone fill the windows and set the balance; a slip counts on any decision.
-        judge_every = 4;
-        time_to_lock(32, 6000, cycles);
-        check(cycles >= 4 * 16 * 64 - 4 && cycles <= 4 * 16 * 64 + 8,
-              $sformatf("every fourth decision judged: lock after %0d cycles", cycles));
-        $display("every fourth decision judged: lock after %0d cycles", cycles);
-        // the next edge's decision is not judged
-        wait (!judge);
-        #1 quad = !quad;
-        tick();
-        check(!lock && slips_seen == 2, $sformatf("slip on an unjudged decision: lock %0d, %0d slips", lock,
-                                                  slips_seen));
-        judge_every = 1;
-        $display("slip on an unjudged decision: lock dropped");
 
         // DAC end held
         at_end = 1'b1;

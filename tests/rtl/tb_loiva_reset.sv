@@ -16,18 +16,17 @@ module tb_loiva_reset;
     logic [3:0]  band;
     logic [7:0]  dac;
     logic [6:0]  trim;
-    logic        bias_en, osc_en, inj_en, samp_en, tspc_en, gate;
+    logic        bias_en, osc_en, inj_en, samp_en, tspc_en;
     logic [2:0]  state;
     logic        lock, lol, lol_cause, steady, fail;
 
-    localparam int Outputs = 19;
+    localparam int Outputs = 18;
     localparam int Seed = 20261220;
 
     // register addresses
     localparam logic [5:0] Control         = 6'h00;
     localparam logic [5:0] Force           = 6'h02;
     localparam logic [5:0] ForceTrim       = 6'h04;
-    localparam logic [5:0] Gate            = 6'h06;
     localparam logic [5:0] BiasCycles      = 6'h08;
     localparam logic [5:0] TrimSamples     = 6'h0a;
     localparam logic [5:0] SettleCycles    = 6'h0c;
@@ -43,7 +42,7 @@ module tb_loiva_reset;
 
     string names[Outputs] = '{"band", "dac", "trim", "enables", "state", "lock", "lol", "lol_cause", "steady",
                               "fail", "prdata", "pready", "pslverr", "integ", "fail_cause", "count",
-                              "search_error", "lol_clear", "gate"};
+                              "search_error", "lol_clear"};
     bit    unknown[Outputs];
     int    checks = 0;
     int    reads = 0;
@@ -64,7 +63,7 @@ module tb_loiva_reset;
         values = '{19'(band), 19'(dac), 19'(trim), 19'({tspc_en, samp_en, inj_en, osc_en, bias_en}), 19'(state),
                    19'(lock), 19'(lol), 19'(lol_cause), 19'(steady), 19'(fail), 19'(prdata), 19'(pready),
                    19'(pslverr), dut.logic_core.integ, 19'(dut.logic_core.fail_cause), 19'(dut.logic_core.count),
-                   19'(dut.logic_core.search_error), 19'(dut.lol_clear), 19'(gate)};
+                   19'(dut.logic_core.search_error), 19'(dut.lol_clear)};
         checks++;
         for (int index = 0; index < Outputs; index++) begin
             if ($isunknown(values[index]) && !unknown[index]) begin
@@ -118,7 +117,6 @@ module tb_loiva_reset;
     task automatic random_registers(input bit short, input bit run_level);
         write_register(Force, 16'($urandom(seed)));
         write_register(ForceTrim, 16'($urandom(seed)));
-        write_register(Gate, 16'($urandom(seed)));
         if (short) begin
             write_register(BiasCycles, 16'($urandom(seed) % 8));
             write_register(TrimSamples, 16'($urandom(seed) % 16));

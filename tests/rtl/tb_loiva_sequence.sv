@@ -11,12 +11,11 @@ module tb_loiva_sequence;
 
     logic        rstn = 1'b1;
     logic        lol_clear = 1'b0;
-    logic [1:0]  gate_period = 2'd1;
     logic        clk62, samp, quad, div62;
     logic [3:0]  band;
     logic [7:0]  dac;
     logic [6:0]  trim;
-    logic        bias_en, osc_en, inj_en, samp_en, tspc_en, gate;
+    logic        bias_en, osc_en, inj_en, samp_en, tspc_en;
     logic [18:0] integ;
     logic [2:0]  state;
     logic        lock, lol, lol_cause, steady, fail;
@@ -45,7 +44,6 @@ module tb_loiva_sequence;
         .lock_windows   (5'd16),
         .lock_balance   (8'd16),
         .end_hold       (12'd1024),
-        .gate_period    (gate_period),
         .track_en       (1'b0),
         .preset_band    (4'd0),
         .preset_dac     (8'd0),
@@ -59,7 +57,6 @@ module tb_loiva_sequence;
         .inj_en         (inj_en),
         .samp_en        (samp_en),
         .tspc_en        (tspc_en),
-        .gate           (gate),
         .integ          (integ),
         .state          (state),
         .lock           (lock),
@@ -124,7 +121,7 @@ module tb_loiva_sequence;
         restart(phase);
         wait_state(Track, 400000, cycles);
         check(state == Track, $sformatf("%s: state %0d after %0d cycles", name, state, cycles));
-        wait_lock(80000, cycles);
+        wait_lock(20000, cycles);
         check(lock, $sformatf("%s: no lock %0d cycles into TRACK", name, cycles));
         centring(4096, ratio);
         check(ratio < 0.1 && ratio > -0.1, $sformatf("%s: dw/wL %0.3f", name, ratio));
@@ -149,45 +146,10 @@ module tb_loiva_sequence;
         start_up("fl14_plus2", 14.0e6, 2.0e6, 0.3, locked, quad_level);
         start_up("fl14_minus1", 14.0e6, -1.0e6, 0.3, locked, quad_level);
 
-        // A push of 0.05 rad a pulse at fL = 8 MHz puts the middle of the lock range 2 MHz
-        // (0.25 fL) above zero detuning, and a hold 0.1 rad early puts the normal frames' held
-        // zero 0.1 fL off it. Gated decisions find zero detuning all the same.
-        model.push_rad = 0.05;
-        model.hold_skew_rad = 0.1;
-        start_up("push_and_skew", 8.0e6, 1.0e6, 0.3, locked, quad_level);
-        model.push_rad = 0.0;
-        model.hold_skew_rad = 0.0;
-
-        // the shortest and the longest gate period
-        gate_period = 2'd0;
-        start_up("period8", 6.0e6, 1.0e6, 0.3, locked, quad_level);
-        gate_period = 2'd3;
-        start_up("period64", 6.0e6, -2.0e6, 0.3, locked, quad_level);
-        check(model.gated_frames > 0, "no gated frame in the model");
-
-        // At the longest period, a drift of 8 MHz/ms (the 165 C ramp's worst, about 5.5 MHz/ms,
-        // with margin) is followed without a slip.
-        begin
-            int slips_before;
-            slips_before = model.slips;
-            model.now_s = 0.0;
-            model.drift_hz_per_s = -8.0e9;
-            repeat (30000) @(posedge clk62);
-            centring(4096, ratio);
-            check(lock && state == Track && model.slips == slips_before,
-                  $sformatf("drift at period 64: lock %0d state %0d, %0d slips", lock, state,
-                            model.slips - slips_before));
-            check(ratio < 0.1 && ratio > -0.1, $sformatf("drift at period 64: dw/wL %0.3f", ratio));
-            $display("drift 8 MHz/ms at period 64: dw/wL %0.3f, dac %0d, %0d slips", ratio, dac,
-                     model.slips - slips_before);
-            model.drift_hz_per_s = 0.0;
-        end
-        gate_period = 2'd1;
-
-        // the other lock point, set where CENTRE returns to the start code
+        // the other lock point, set where CENTRE moves to the midpoint
         fork
             begin
-                wait (state == Centre && dut.sequencer.centre_phase == 3'd2);
+                wait (state == Centre && dut.sequencer.centre_phase == 3'd4);
                 model.phase = first_quad ? 3.14159 + 0.2 : 0.2;
             end
         join_none

@@ -19,7 +19,6 @@ Reserved bits read as zero and ignore writes.
 | 0x00 | CONTROL | RW | 0x0000 | start, search skip, tracking enable and forced enables |
 | 0x02 | FORCE | RW | 0x0080 | forced band and DAC code |
 | 0x04 | FORCE_TRIM | RW | 0x0000 | forced trim code |
-| 0x06 | GATE | RW | 0x0001 | gate period |
 | 0x08 | BIAS_CYCLES | RW | 256 | BIAS length |
 | 0x0A | TRIM_SAMPLES | RW | 64 | samples in each majority of the trim search |
 | 0x0C | SETTLE_CYCLES | RW | 32 | wait after each band, code or trim change |
@@ -41,7 +40,7 @@ Reserved bits read as zero and ignore writes.
 | 0x2C | COUNT_HIGH | RO | 0x0000 | last band-search count, bits 17:16 |
 | 0x2E | SEARCH_ERROR | RO | 0xFFFF after a search starts | least band-search error |
 
-Every length is a count of clk62 cycles, except TRIM_SAMPLES and END_HOLD, which count sampler decisions (one a clk62 cycle), LOCK_WINDOW, which counts the decisions that the lock detector judges, and the tolerances, which count div62 edges. While gating runs (CENTRE's zero search and TRACK) the lock detector judges gated decisions only, so a lock window lasts GATE_PERIOD/4 times as many clk62 cycles. The reset lengths are those of the architecture, which the sequencer wrapper rtl/loiva_cosim_sequence.sv also takes as its defaults. The logic bench shortens COUNT_WINDOW to 1536 and the tolerances to 0 and 1 for its model runs. The lengths are read while the sequencer runs, so change them only while CONTROL.RUN is low.
+Every length is a count of clk62 cycles, except TRIM_SAMPLES, LOCK_WINDOW and END_HOLD, which count sampler decisions (one a clk62 cycle), and the tolerances, which count div62 edges. The reset lengths are those of the architecture, which the sequencer wrapper rtl/loiva_cosim_sequence.sv also takes as its defaults. The logic bench shortens COUNT_WINDOW to 1536 and the tolerances to 0 and 1 for its model runs. The lengths are read while the sequencer runs, so change them only while CONTROL.RUN is low.
 
 ## Fields
 
@@ -53,8 +52,7 @@ Every length is a count of clk62 cycles, except TRIM_SAMPLES and END_HOLD, which
 | CONTROL | 12:8 | ENABLES | RW | 0 | forced enables while RUN is low: bias (8), osc (9), inj (10), samp (11), tspc (12) |
 | FORCE | 7:0 | DAC | RW | 128 | forced DAC code, and the start code of a skipped search |
 | FORCE | 11:8 | BAND | RW | 0 | forced band, and the start band of a skipped search |
-| FORCE_TRIM | 6:0 | TRIM | RW | 0 | forced trim code, two's complement, and the start of the threshold loop while CONTROL.TRACK gates |
-| GATE | 1:0 | PERIOD | RW | 1 | GATE_PERIOD, one gated frame every GATE_PERIOD reference pulses: 0 for 8, 1 for 16, 2 for 32, 3 for 64 |
+| FORCE_TRIM | 6:0 | TRIM | RW | 0 | forced trim code, two's complement |
 | BIAS_CYCLES | 15:0 | CYCLES | RW | 256 | |
 | TRIM_SAMPLES | 7:0 | SAMPLES | RW | 64 | |
 | SETTLE_CYCLES | 11:0 | CYCLES | RW | 32 | |
@@ -65,9 +63,9 @@ Every length is a count of clk62 cycles, except TRIM_SAMPLES and END_HOLD, which
 | STEP_CYCLES | 11:0 | CYCLES | RW | 128 | |
 | CENTRE_LIMIT_LOW | 15:0 | CYCLES | RW | 0 | limit 65536 at reset |
 | CENTRE_LIMIT_HIGH | 3:0 | CYCLES | RW | 1 | |
-| LOCK_WINDOW | 7:0 | SAMPLES | RW | 64 | judged decisions in each lock window |
+| LOCK_WINDOW | 7:0 | SAMPLES | RW | 64 | samples in each lock window |
 | LOCK_WINDOW | 12:8 | WINDOWS | RW | 16 | windows with no quad flip before lock |
-| LOCK_BALANCE | 7:0 | BALANCE | RW | 16 | largest imbalance of e over the judged decisions of a window |
+| LOCK_BALANCE | 7:0 | BALANCE | RW | 16 | largest imbalance of e in a window |
 | END_HOLD | 11:0 | SAMPLES | RW | 1024 | |
 | STATUS | 2:0 | STATE | RO | 0 | 0 idle, 1 BIAS, 2 TRIM, 3 BAND, 4 INJECT, 5 CENTRE, 6 TRACK, 7 FAIL |
 | STATUS | 4 | LOCK | RO | 0 | lock in TRACK |
@@ -75,27 +73,16 @@ Every length is a count of clk62 cycles, except TRIM_SAMPLES and END_HOLD, which
 | STATUS | 8 | LOL | RC | 0 | sticky loss of lock |
 | STATUS | 9 | LOL_CAUSE | RO | 0 | cause of the last loss of lock: 1 a DAC end, 0 a slip |
 | STATUS | 11 | FAIL | RO | 0 | sequencer in FAIL |
-| STATUS | 14:12 | FAIL_CAUSE | RO | 0 | 0 none, 1 band search, 2 CENTRE cycle limit, 3 DAC end in CENTRE (in the edge sweep or held END_HOLD decisions in the zero search), 4 in-lock trim on an end code |
+| STATUS | 14:12 | FAIL_CAUSE | RO | 0 | 0 none, 1 band search, 2 CENTRE cycle limit, 3 DAC end in CENTRE, 4 trim on an end code |
 | BAND | 3:0 | BAND | RO | 0 | band on the bank |
 | INTEG_INT | 7:0 | INTEGER | RO | 0 | integer part; the read holds the fraction for INTEG_FRAC |
 | INTEG_FRAC | 10:0 | FRACTION | RO | 0 | fraction held by the last INTEG_INT read, in 1/2048 of a code |
-| TRIM | 6:0 | TRIM | RO | 0 | trim code on the sampler, two's complement, from the threshold loop while gating runs |
+| TRIM | 6:0 | TRIM | RO | 0 | trim code on the sampler, two's complement |
 | COUNT_LOW | 15:0 | COUNT | RO | 0 | div62 edges in the last window; the read holds bits 17:16 for COUNT_HIGH |
 | COUNT_HIGH | 1:0 | COUNT | RO | 0 | bits 17:16 held by the last COUNT_LOW read |
 | SEARCH_ERROR | 15:0 | ERROR | RO | 0xFFFF | least \|count − window\| of the current or last band search, 0xFFFF when larger or before a count |
 
-LOL is set by the sequencer on a slip or a DAC end in TRACK and stays set until a read of STATUS returns it. The clear takes effect on the clock edge that ends the read, and a loss of lock on that same edge is kept, so no event is lost. FAIL_CAUSE returns to 0 when RUN is cleared. The integrator moves on every gated decision, so you must read INTEG_INT before INTEG_FRAC, and COUNT_LOW before COUNT_HIGH, to get one value from the pair.
-
-## Gated detector
-
-While gating runs, the logic raises its gate output for one clk62 cycle in every GATE_PERIOD/4 decision frames, the first frame of a gating run included. The pulse generator then skips the injection pulse before the next sampling pulse, so the centre front end holds psi_pre + 2 pi df T in place of psi_pre, and the decision that the logic registers on the following clk62 edge is flagged as gated. Gating runs while inj_en and samp_en are high and the sequencer is in CENTRE's zero search or in TRACK, or, with RUN low, while CONTROL.TRACK is set.
-
-| Decision | Moves | Step |
-|---|---|---|
-| normal | the threshold loop: TRIM toward the centre sampler's decision | 1/16 of a trim code a decision |
-| gated | the integrator: e = samp XOR quad high steps the code down | GATE_PERIOD/4 fraction LSBs, four times that in the zero search |
-
-The step grows with the period, so the integrator slews at 0.022 MHz/µs (at 0.73 MHz a code) at every period, four times the worst drift of the 165 °C ramp, as one fraction LSB a frame did before. The tracking bandwidth was not measured. A bang-bang loop of the same slew is expected near the former loop's estimate of 50 kHz, under the 100 kHz limit. Write GATE only while CONTROL.RUN and CONTROL.TRACK are low.
+LOL is set by the sequencer on a slip or a DAC end in TRACK and stays set until a read of STATUS returns it. The clear takes effect on the clock edge that ends the read, and a loss of lock on that same edge is kept, so no event is lost. FAIL_CAUSE returns to 0 when RUN is cleared. The integrator moves by one fraction step every clock, so you must read INTEG_INT before INTEG_FRAC, and COUNT_LOW before COUNT_HIGH, to get one value from the pair.
 
 ## Bring-up
 

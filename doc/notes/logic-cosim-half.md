@@ -6,4 +6,4 @@ Fix (logic): rtl/loiva_cosim.sv takes a half bit. With it, the wrapper adds half
 
 tests/rtl/tb_loiva_cosim.sv (Icarus, logic): with the preset code 90 and half, 256 clocks alternate between 90 and 91 at every clock, with a sum of 23168 (a mean of 90.5) while holding and while tracking on alternating decisions; without half the code stays 90. A wrapper that ignores half, or adds a quarter, fails it. The model deck with half (tests/test_model.py) gives a mean code of 128.5 from a preset of 128.
 
-Status: since 7ddf6b8 the sequencer loads no half code, and loiva_logic's integrator has no half input. A half input of loiva_logic would put the half into the logic's own integrator and drop the wrapper's second sigma-delta.
+Status: a preset_half input of loiva_logic (load_half = run ? sequence_half : preset_half) would put the half into the logic's own integrator and drop the wrapper's second sigma-delta.

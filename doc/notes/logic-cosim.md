@@ -1,6 +1,6 @@
 # Logic in d_cosim
 
-The loop and model decks run the logic as a Verilator library inside ngspice's d_cosim code model. Two wrappers exist. rtl/loiva_cosim.sv holds the logic at forced codes (band, DAC code, trim and enables from its inputs, tracking and gating from track_en, the trim then from the threshold loop started at the forced trim), which the closed loop on transistors uses. rtl/loiva_cosim_sequence.sv lets the sequencer run from reset, which the model decks use. `make cosim` builds them from rtl/ into build/cosim/loiva_cosim.so and build/cosim/loiva_cosim_sequence.so with ngspice's own vlnggen script, and benches/cosim_smoke.sp checks the first against kit cells.
+The loop and model decks run the logic as a Verilator library inside ngspice's d_cosim code model. Two wrappers exist. rtl/loiva_cosim.sv holds the logic at forced codes (band, DAC code, trim and enables from its inputs, tracking from track_en), which the closed loop on transistors uses. rtl/loiva_cosim_sequence.sv lets the sequencer run from reset, which the model decks use. `make cosim` builds them from rtl/ into build/cosim/loiva_cosim.so and build/cosim/loiva_cosim_sequence.so with ngspice's own vlnggen script, and benches/cosim_smoke.sp checks the first against kit cells.
 
 ## Instance
 
@@ -9,10 +9,10 @@ d_cosim opens its library relative to the working directory, so a deck in benche
 ```
 .model logic_model d_cosim simulation="../build/cosim/loiva_cosim.so" delay=100p
 alogic [ clk rstn samp quad track_en band3 band2 band1 band0 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0
-+ trim6 trim5 trim4 trim3 trim2 trim1 trim0 en4 en3 en2 en1 en0 half ]
++ trim6 trim5 trim4 trim3 trim2 trim1 trim0 en4 en3 en2 en1 en0 ]
 + [ band3 band2 band1 band0 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 trim6 trim5 trim4 trim3 trim2
 + trim1 trim0 tspc_en samp_en inj_en osc_en bias_en integ7 integ6 integ5 integ4 integ3 integ2
-+ integ1 gate ] logic_model
++ integ1 integ0 ] logic_model
 ```
 
 The input nodes name the digital side of adc_bridges (the presets) and the output nodes the digital side of dac_bridges, with whatever prefix the deck uses. The first node of each list is the most significant bit of the vector.
@@ -21,18 +21,15 @@ The input nodes name the digital side of adc_bridges (the presets) and the outpu
 
 | Input vector | Bits | Output vector | Bits |
 |---|---|---|---|
-| clk | 29 | band | 31:28 |
-| rstn | 28 | dac | 27:20 |
-| samp | 27 | trim | 19:13 |
-| quad | 26 | tspc_en | 12 |
-| track_en | 25 | samp_en | 11 |
-| preset_band | 24:21 | inj_en | 10 |
-| preset_dac | 20:13 | osc_en | 9 |
-| preset_trim | 12:6 | bias_en | 8 |
-| preset_en, {tspc, samp, inj, osc, bias} | 5:1 | integ, bits 7:1 | 7:1 |
-| half | 0 | gate | 0 |
-
-Since 7ddf6b8 gate takes output bit 0, which carried integrator bit 0. The forced wrapper loads the preset with a zero fraction and moves the integrator by GATE_PERIOD/4 fraction LSBs, at least 2, so that bit stays low there. loiva/logic.py's cosim_lines holds the node integ0 low, so a deck still reads integ0..7 as one byte, and puts gate on an observation net unless it is told to drive the top level's gate input. The wrapper's parameter GatePeriod (16) sets the period.
+| clk | 28 | band | 31:28 |
+| rstn | 27 | dac | 27:20 |
+| samp | 26 | trim | 19:13 |
+| quad | 25 | tspc_en | 12 |
+| track_en | 24 | samp_en | 11 |
+| preset_band | 23:20 | inj_en | 10 |
+| preset_dac | 19:12 | osc_en | 9 |
+| preset_trim | 11:5 | bias_en | 8 |
+| preset_en, {tspc, samp, inj, osc, bias} | 4:0 | integ, bits 7:0 | 7:0 |
 
 ## Sequencer wrapper
 
@@ -46,7 +43,7 @@ The sequencer wrapper has a 6-bit input vector and a 32-bit output vector. Its s
 | quad | 2 | tspc_en, samp_en, inj_en, osc_en, bias_en | 12:8 |
 | div62 | 1 | lock, lol, fail | 7:5 |
 | lol_clear | 0 | state | 4:2 |
-| | | gate, lol_cause | 1:0 |
+| | | steady, lol_cause | 1:0 |
 
 The state codes are 0 idle, 1 BIAS, 2 TRIM, 3 BAND, 4 INJECT, 5 CENTRE, 6 TRACK and 7 FAIL. lol_cause is 1 when a DAC end raised loss of lock and 0 for a slip.
 
@@ -63,9 +60,6 @@ The state codes are 0 idle, 1 BIAS, 2 TRIM, 3 BAND, 4 INJECT, 5 CENTRE, 6 TRACK 
 | LockSamples, LockWindows, LockBalance | 64, 16, 16 | lock detector |
 | EndHold | 1024 | samples at a DAC end before loss of lock |
 | SkipSearch, StartBand, StartCode | 0, 0, 128 | start CENTRE from this band and code after TRIM, without BAND |
-| GatePeriod | 16 | reference pulses in a gate period: 8, 16, 32 or 64 |
-
-Since 7ddf6b8 bit 1 carries gate in place of steady, in this wrapper and in rtl/loiva_cosim_bringup.sv.
 
 ## Bridges
 
@@ -93,7 +87,7 @@ What failed: a 40-bit output vector with bits 39 and 0 set came out in ngspice w
 
 Cause: ngspice's verilator_shim.cpp tests and sets bits with `1 << i` on an int, so bits above 31 alias.
 
-Fix: both vectors stay at or below 32 bits. The 19-bit integrator does not fit beside the 24 code and enable bits, so only its low byte leaves the wrapper, and since 7ddf6b8 only bits 7:1 of it beside gate. The integrator moves by at most 16 fraction LSBs a clock, so readings one clock apart unwrap without doubt into the correction and its sign. The whole integrator is checked in the Icarus benches.
+Fix: both vectors stay at or below 32 bits. The 19-bit integrator does not fit beside the 24 code and enable bits, so only its low byte leaves the wrapper. The integrator moves by one step a clock, so readings one clock apart differ by one and the low byte unwraps without doubt into the correction and its sign. The whole integrator is checked in the Icarus benches.
 
 ## Other limits of the shim
 

@@ -34,17 +34,3 @@ With the model fitted at the corner's temperature alone (benches/model.py measur
 | in all | 760 s, 12.7 min (target 14) | 525 s, 8.8 min (target 12) |
 
 The whole-deck runs ran at 84 and 87 time points a second. In a loaded CI run at 51 points a second the loop's whole-deck run would take about 670 s and, with the rest as here, the loop bench about 1,020 s, over its target again.
-
-## The zero-detuning runs and the gated read
-
-The loop bench now adds the zero-detuning runs in lock (one to three, each two entry pulses and two sampler frames, with a placement of its own when the code moves) and reads 16 reference cycles in place of 12, so that one gated frame falls in the read. Every run below is the loop bench at tt with the extracted core, on a machine running four to six other ngspice processes.
-
-| CPU at tt | bfca904 (sign-off) | ef13b1a (sign-off) | 329436d (by hand) |
-|---|---|---|---|
-| model fit, settle and holds (model_cpu_s) | 195 s | 284 s | 291 s |
-| operating points, tank, pulse, probe and zero-detuning decks (setup_cpu_s) | 100 s, 32,382 points | 313 s, 47,372 points | 406 s, 57,070 points |
-| whole-deck run (cpu_s) | 353 s, 34,242 points | 622 s, 43,908 points | 536 s, 43,898 points |
-| in all | 648 s, 10.8 min | 1,219 s, 20.3 min | 1,233 s, 20.5 min |
-| wall time | 12 min 4 s | 22 min 5 s | |
-
-ef13b1a's zero-detuning run covered one sampler frame and 329436d's two, each at the code that the probe with the injector off gave. At ss ec635d7 needed two zero-detuning runs and took 1,318 s (249, 495 and 574 s). The bench is over its 14-minute target at every corner. The model fit is the same as before, and its CPU moved with the machine's load alone.
