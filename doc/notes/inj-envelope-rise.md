@@ -58,4 +58,4 @@ This suggests that the late dummies' charge gave a large part of the phase step 
 
 ## What it would take
 
-The complement's timing is the cause of the rise, and e166f40 shows that a timed complement removes it. It can go back in once the switch's conductance gives the lock range on its own, which needs more overdrive than the present triangle of about 0.1 V. Narrow full-swing pulses do that: in the ideal-gate decks of the design review (W4), pulses of 24 and 14 ps at the present lock range took 2 % and 0.9 % of the tank's energy a pulse, against 6 % for the present width. A wider switch at the present drive was not tried. The rise of pulse_b in e166f40 still followed the pulse's fall by about 30 ps in the faster deck at typical, since the inverted stop comes one stage after stop. With an ideal fall and the old rise, the envelope rose 1.58 %, so the rise is worth about half a percent.
+The complement's timing is the cause of the rise, and e166f40 shows that a timed complement removes it. It can go back in once the switch's conductance gives the lock range on its own, which needs more overdrive than the present triangle of about 0.1 V. Narrow full-swing pulses do that: in the ideal-gate decks of the design review (W4), pulses of 24 and 14 ps at the present lock range took 2 % and 0.9 % of the tank's energy a pulse, against 6 % for the present width. A wider switch at the present drive does not do it: with e166f40, a 260 µm switch and 64 µm dummies at ss, the gate's peak fell to 0.74 V, the tank reached only 5.842 GHz in band 0, the lock bench's map (run in a private configuration) did not hold lock at zero detuning, and the envelope deck did not lock in 28 pulses. The rise of pulse_b in e166f40 still followed the pulse's fall by about 30 ps in the faster deck at typical, since the inverted stop comes one stage after stop. With an ideal fall and the old rise, the envelope rose 1.58 %, so the rise is worth about half a percent.
