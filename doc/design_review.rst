@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work, by reading and arithmetic, and a second reading added C1 to C3. The first closed loop on transistors was then reviewed (S1 to S7), and so was the plan's revision after it (T1 to T5). The loop at every corner was reviewed next (U1 to U5), and the revision that answered it (V1 to V5). Each row gives the failing case, its severity, the fix, and the test or run that covers it. A row whose cover is not built yet says so.
+The plan was reviewed against the specification before design work, by reading and arithmetic, and a second reading added C1 to C3. The first closed loop on transistors was then reviewed (S1 to S7), and so was the plan's revision after it (T1 to T5). The loop at every corner was reviewed next (U1 to U5), and the revision that answered it (V1 to V5). The loop's read cycles and the detector's target were reviewed last (W1 to W4). Each row gives the failing case, its severity, the fix, and the test or run that covers it. A row whose cover is not built yet says so.
 
 .. list-table::
    :header-rows: 1
@@ -177,3 +177,23 @@ The plan was reviewed against the specification before design work, by reading a
      - serious
      - An end's hold instant enters the model only when two fits of its map agree on the zero within 0.5 ps, and the bench prints the spread.
      - Not built yet. ``lock`` and the model's tests will cover it. Hand runs at tt on the four-slice injector put the zero of 13-pulse end maps within 0.13 ps of the bench's 7-pulse fits at both ends (doc/notes/lock-hold-drift-trimmed.md); the bench does not print the spread yet.
+   * - W1
+     - The detector targets the middle of a lopsided lock range, not zero detuning. At ff the range is +25.15 / −12.07 MHz, so its middle lies 6.5 MHz from 24 × fref, and the sawtooth of that detuning alone is about −31.7 dBc.
+     - serious
+     - Pulse gating. One pulse in GATE_PERIOD is skipped before a decision, so the gated frame's held voltage against the normal frames' gives the sign of the free-running detuning with the same front end at the same instant, and a threshold loop on normal frames tracks the normal frames' held voltage.
+     - The pulse generator skips the pulse on its gate input, and ``lock`` reads the gated step against detuning at the corner and both temperature ends (row gate_zero, within 0.25 MHz at every corner). The logic, the model and the loop with the gated detector were built and run (commits 7ddf6b8 to f4202fd, 0eb347b to 8c540df and 3f3084c to eb6abd9 on main) and kept aside by 2d170a8, since at ff the in-lock trim cannot reach the normal frames' held voltage at the zero-detuning lock point (doc/notes/gated-detector-kept-aside.md). In the design: the logic does not gate yet.
+   * - W2
+     - The transistor run reads its spur where the model put it. At tt the read cycles sit 3.8 MHz from 24 × fref, since the whole deck lies 5.2 MHz off the model's table and the model settles at the middle of its range.
+     - serious
+     - Read at the code where the transistor deck's own zero detuning lies, found by short whole-deck runs in lock.
+     - ``loop`` prints the read's detuning from the tank phase's slope between pulses (row read_detuning). The search by short runs was built and run with the gated detector and kept aside with it, since the ungated decisions step the code up at zero detuning. In the design: the read stays at the model's start.
+   * - W3
+     - The spur is read on the tank, whose AM the buffer strips. At tt the tank's sideband is −34.0 dBc and ckp − ckn's −37.3 dBc.
+     - serious
+     - The spur row reads ckp − ckn. The tank's spectrum and phase-only sidebands are printed beside it.
+     - ``loop`` (rows spur and tank_pm_spur). At ss the buffer's own output turned out to carry a sideband far above the tank's (doc/notes/loop-spur-output.md).
+   * - W4
+     - Each pulse raises the tank envelope by about 8 % at tt.
+     - moderate
+     - The dummies' complement on time with the pulse.
+     - ``lock`` (row am). The cause was found (the dummies' late complement), but a complement on time cut the lock range at ss to +0.69 / −3.26 MHz, so it was taken out again (doc/notes/inj-envelope-rise.md). Not met.
