@@ -49,4 +49,6 @@ Cross-coupled inverter pairs between the two sides of the chain were tried as a 
 | d | first 0.5 / 0.75 µm, third 0.6 / 0.9 µm | -11.6 dBc | 0.00 to 1.14 V | no change |
 | e | third inverter outputs 1.2 / 1.8 µm | -14.3 dBc | 0.01 to 1.12 V | offset 0.485 to 0.581 V, little change |
 
+A faster recentring at the fourth inverter was tried too (attempt f: its feedback resistors at 5 kohm in place of 15 kohm). On the deck at ss the sideband only moved to -16.2 dBc, the crossing level still ran from 0.02 to 1.10 V and the phase from -0.29 to +0.34 rad. The larger load of the feedback on the stage also cost swing, and the buf bench at ss then read 88.9 % against its 90 % row, so it was not kept.
+
 The fix should instead stop the step where it starts. Tails on the two gain stages would hold their common mode as the tailed pair does, at the cost of the headroom that sets the ss swing, and a common-mode feedback at the fourth inverter's input would remove the offset that the self-bias now removes slowly. Neither was simulated.
