@@ -103,7 +103,7 @@ def main():
             sys.exit(f"loop: model settle failed ({error})")
         print(f"model: settled band {modelled.band} code {modelled.code}, trim {modelled.trim}, phase "
               f"{modelled.phase_deg:.2f} deg, held {modelled.held * 1e3:.2f} mV at code + 1/2, step time constant "
-              f"{modelled.tau * 1e9:.3f} ns", flush=True)
+              f"{'not read' if modelled.tau is None else f'{modelled.tau * 1e9:.3f} ns'}", flush=True)
         start = start or modelled
         start.held, start.tau, start.relock = modelled.held, modelled.tau, modelled.relock
     if start is None:
@@ -153,7 +153,7 @@ def main():
                        settled_phase_deg=step["settled"], samples=step["count"], fitted_changes=step["changes"])
 
         # the model's relock over the same pulses, read the same way
-        if start.relock is None:
+        if start.relock is None or start.tau is None:
             failures.append("the model's side of the step is not available")
         else:
             times, phases = start.relock

@@ -180,7 +180,13 @@ def model_settle(parameters, folder, temperature, step_deg, interval, cpu=None):
     samples = step_time + np.arange(0, MODEL_STEP_READ / readout.T_REF - 1) * readout.T_REF + sum(interval) / 2
     phases = np.degrees(np.array([held.at("v(phase)", moment) for moment in samples]))
     errors = phases - np.degrees(theta)
-    tau = measure.decay_time_constant(samples, errors, max(PREDICTION_FLOOR, abs(errors[0]) * np.exp(-3)))
+    # The loop needs only the settled state, so a relock that does not shrink at every pulse leaves no time
+    # constant here, and the step bench reports it.
+    try:
+        tau = measure.decay_time_constant(samples, errors, max(PREDICTION_FLOOR, abs(errors[0]) * np.exp(-3)))
+    except ValueError as error:
+        print(f"model: no step time constant ({error})", flush=True)
+        tau = None
     # Both lock points stay apart: the other one inverts samp, and the in-lock trim suits this one alone.
     phase = (-np.degrees(theta) + 180.0) % 360.0 - 180.0
     # the transistors' sign of phase: a zero crossing after the pulse centre is positive

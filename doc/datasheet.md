@@ -1,6 +1,6 @@
 # Loiva datasheet
 
-Loiva multiplies a 250 MHz reference by 24 to give a 6.0 GHz differential CMOS clock. You feed it the reference, a 20 µA bias current and a 1.2 V supply, and it locks an LC oscillator to the 24th harmonic by injecting a narrow pulse at every reference edge. The tracking loop keeps the oscillator in the middle of its lock range, so the injection corner stays at its widest over temperature.
+Loiva multiplies a 250 MHz reference by 24 to give a 6.0 GHz differential CMOS clock. You feed it the reference, a 20 µA bias current and a 1.2 V supply, and it locks an LC oscillator to the 24th harmonic by injecting a narrow pulse at every reference edge. The tracking loop keeps the oscillator in the middle of its lock range. The pulse generator can also skip the pulse before a sampling pulse (its gate input), which a pulse-gated detector of the free-running detuning uses; the logic does not drive that input yet, so it is held low.
 
 Every figure here names the bench that made it and its source. Extracted core means the drawn oscillator core and bank (layout/loiva_core.py), extracted by Magic through the sign-off command with each multi-finger transistor joined into one device (layout/merge_fingers.py), with the coil, varactor, DAC and the tank's loads as schematics; every bench whose deck holds the oscillator core (osc, lock, model, loop, step, budget, buf and the drawn core's cover bench) simulates it. Schematic means transistor-level SPICE with junction areas and estimated wire loads for the wiring that is not drawn. A model figure comes from the behavioural loop (model/, loiva/model.py) fitted to short transistor decks of the extracted core at the same corner. Jitter and phase noise are estimates from simulated sensitivities (the ISF from charge kicks) and device noise (.noise at the cycle's bias points), and never come from a noisy simulation. The sign-off command's tables say "on the schematic" for every row whose deck holds any schematic cell.
 
@@ -19,6 +19,7 @@ The figures come from a clean-clone run of `make test` on commit 48448c3, which 
 | dac[7:0] | in (logic) | tuning DAC code, a higher code raises the frequency |
 | trim[6:0] | in (logic) | centre sampler offset trim, two's complement |
 | bias_en, osc_en, inj_en, samp_en, tspc_en | in (logic) | block enables |
+| gate | in (logic) | while high, the pulse one reference period before a sampling pulse is not fired; the front ends' clocks and clk62 run on. Held low, since the logic does not drive it yet |
 | samp, quad | out (logic) | centre and quadrature sampler decisions |
 | div62 | out (logic) | oscillator / 96 for band search |
 | vdd, vss | supply | 1.2 V ± 5 % |
@@ -169,7 +170,7 @@ clk and div62 are asynchronous clock groups, so the Gray-coded count that crosse
 |---|---|---|---|
 | coil, osc, bank | 1.0 nH pi model with Q 10, NMOS cross-coupled pair with a 2.0 mA PMOS tail, 4-bit MIM bank at 0.65 of the first cut's step with two 9.4 µm fixed MIMs placed on the extracted core, each switch gate behind its own 100 kΩ rhigh and MIM | 16 bands from 5.60 to 6.37 GHz at tt on the extracted core, 39 to 46 MHz a band step near 6.0 GHz | `osc`, `cover` |
 | var, vdac | inversion-mode varactors of 21 µm sections on a tap at one third of vtune, whose lower leg is mostly rsil, 8-bit current-steering DAC with a pole near 1 MHz | largest code step 0.75 MHz at tt, smaller placement side 25.8 MHz against a half step of 23.1 MHz in the worst band at tt | `osc`, `vdac` |
-| pulsegen, inj | delay line and NOR driver, pulse node held from refn between pulses, 130 µm NMOS injector with complementary dummy channels | lock range +12.00 / −9.12 MHz at tt, +5.05 / −6.60 MHz at ss, +25.15 / −12.07 MHz at ff | `lock`, `pulsegen_timing.sp` |
+| pulsegen, inj | delay line and NOR driver, pulse node held from refn between pulses, a gate that skips the pulse before a sampling pulse (kit NAND gates on the divide-by-four counter's state and an 8 µm inverter onto the stop stage's enables), 130 µm NMOS injector with complementary dummy channels | lock range +12.00 / −9.12 MHz at tt, +5.05 / −6.60 MHz at ss, +25.15 / −12.07 MHz at ff | `lock`, `pulsegen_timing.sp` |
 | sampler | track-and-hold front end, AC-coupled onto a 0.29 V bias, with a dummy switch for a constant tank load, StrongARM with PMOS input and an SR latch, 7-bit trim | hold 6.2 ps before the phase-response zero at tt (the loop's model fit), 13 fF a side on the tank | `sampler`, `sampler_timing`, `lock` |
 | div2, div12, div4 | CML divide-by-two, TSPC divide-by-12 and divide-by-4 | 96 oscillator periods a div62 period at both frequency ends at every corner | `osc` |
 | buf | tailed NMOS input pair, two self-biased gain stages, AC-coupled inverter chain | full swing and 47.7 to 49.0 % duty at ss into 100 fF a side, 8.3 mW at tt | `buf` |
