@@ -1,27 +1,23 @@
 # CPU time of the benches
 
-Each ngspice run is one thread with trapezoidal integration and one maximum time step for every transient of a bench. The figures below are the CPU seconds that each bench reported from its own runs (rusage), from a clean-clone run of `make test` on commit 48448c3 on an 8-core machine, with every bench of the three corners sharing the cores. That run took 48 minutes of wall time: about 4 minutes to build the logic's libraries, the model, the drawn core and its extraction and the logic's routed layout (the stock flow alone 225 s of wall time), 2 minutes of pytest (383 tests), 1.5 minutes for the drawn core's configuration, 27.5 minutes for the whole design's benches and 12.8 minutes for its planted faults. The target is the plan's budget at the loaded CI rate of 51 time points a second for the whole top level.
+Each ngspice run is one thread with trapezoidal integration and one maximum time step for every transient of a bench. The figures below are the CPU seconds that each bench reported from its own runs (rusage), from a clean-clone run of `make test` on commit 214b717 on an 8-core machine, with every bench of the three corners sharing the cores. That run took 50 minutes of wall time: about 4 minutes to build the logic's libraries, the model, the drawn core and its extraction and the logic's routed layout, 2 minutes of pytest (420 tests), about 1.5 minutes for the drawn core's configuration, 30.5 minutes for the whole design's benches and 12.5 minutes for its planted faults. The target is the plan's budget at the loaded CI rate of 51 time points a second for the whole top level.
 
 | Bench | Target a corner | tt | ss | ff | Over target |
 |---|---|---|---|---|---|
-| osc | 6 min | 475 s | 404 s | 439 s | yes, 1.1 to 1.3 times |
-| lock | 8 min | 666 s | 492 s | 484 s | yes at tt, 1.4 times; about the target at ss and ff |
-| model (fit and runs) | 8 min | 361 s | 340 s | 338 s | no |
-| loop, model fit and settle | | 228 s | | | |
-| loop, tank deck and probe | | 110 s | | | |
-| loop, whole deck | | 389 s | 369 s | 406 s | |
-| loop in all | 14 min | about 727 s | | | no |
-| step in all (fit, tank deck, whole deck) | 12 min | about 524 s | stopped, no figure | about 560 s | no |
-| budget | 8 min | 499 s | 496 s | 501 s | yes, about 1.04 times |
-| cover (drawn core, extracted) | | 70 s | 70 s | 73 s | |
-| vdac (20 samples at tt) | 7.5 min with sampler | 181 s in all | | | no |
-| logic, bringup | | 61 s, 34 s | | | |
-| flow (stock OpenROAD flow, in make) | | 375 s on 2 threads | | | |
-| faults: model bench with the varactor fault | | 390 s | 370 s | 360 s | |
+| osc | 6 min | 412 s | 347 s | 378 s | yes at tt, 1.1 times |
+| lock | 8 min | 1,627 s | 1,156 s | 1,092 s | yes, 2.3 to 3.4 times |
+| model (fit and runs) | 8 min | 355 s | 338 s | 336 s | no |
+| loop: model fit and settle, tank deck and probe, whole deck | 14 min | 196 + 96 + 412 = 704 s | 193 + 95 + 372 = 660 s | 211 + 118 + 427 = 756 s | no |
+| step: model fit and settle, tank deck and probe, whole deck | 12 min | 222 + 112 + 146 = 480 s | stopped, no figure | 231 + 107 + 200 = 538 s | no |
+| budget | 8 min | 482 s | 499 s | 488 s | yes, about 1.03 times |
+| cover (drawn core, extracted) | | 68 s | 65 s | 66 s | |
+| vdac (20 samples at tt) | 7.5 min with sampler | 158 s in all | | | no |
+| logic, bringup | | 65 s, 26 s | | | |
+| faults: model bench with the varactor fault | | 400 s | 343 s | 378 s | |
 | sampler (20 samples at tt), sampler_timing, buf, pulling | 10 min | deck benches that print no CPU figure; under 2 minutes each in earlier runs | | | not measured here |
 
-The loop rows of ss and ff give only the whole deck's CPU; their fit and tank-deck parts were not added up. The step bench at ss stopped before it printed its CPU, because its relock did not shrink at every pulse. The cover bench fell from about 220 s to about 70 s a corner when the extracted core's fingers were merged (layout/merge_fingers.py), since Magic had written each finger as a device. The lock bench's pulsed decks need about 107,000 to 148,000 time points. The budget bench spends about 120 s on the pulse generator's sensitivity (doc/notes/budget-pulse-cpu.md).
+The lock bench grew from 666, 492 and 484 s (the run of 48448c3) when it began to read the gated detector: four transient runs at each temperature, a gated and a fired run at −1.5 and +1.5 MHz of detuning, about 14,300 time points each, since the gated step's slope and zero at each temperature need two detunings, and each needs its own fired run to cancel the lock's settling (doc/notes/lock-gated-settling.md). The step bench at ss stops at the model's start, because the model's relock there does not shrink at every pulse, so it gives no time constant.
 
-Added up, the benches, the flow and the faults took about 190 CPU minutes for the three corners (the loop's fit at ss and ff and the deck benches estimated), against the plan's 200 for the benches alone. The planted fault on the varactor reruns the model bench at every corner (about 19 CPU minutes). On 8 cores this is 48 minutes of wall time, inside CI's 120. A 2-core machine would need about 95 minutes for the benches and faults and about 6 more for the builds and tests, about 100 minutes in all: inside CI's 120, with little margin for a slower machine.
+Added up, the benches and the faults took about 222 CPU minutes for the three corners (the deck benches estimated), against the plan's 200 for the benches alone; the lock bench alone is 65 minutes of it. On 8 cores this is 50 minutes of wall time, inside CI's 120. A 2-core machine would need about 111 minutes for the benches and faults and about 6 more for the builds and tests, about 117 minutes in all: at CI's limit, so the lock bench's gated runs are the first place to save CPU.
 
-A later clean-clone run of `bash .ci/run` on commit 24689d9, whose design is that of 48448c3 (the strength trim kept aside), printed the same figures in 61 minutes of wall time on 8 cores; its CPU read 1.1 to 1.5 times the table's (lock 973, 717 and 708 s at tt, ss and ff; budget 599, 595 and 596 s) because hand runs shared the machine. The strength trim in eighths that is kept aside (doc/notes/strength-trim-kept-aside.md) took 1,674, 869 and 1,294 s in the lock bench, in a loaded run on the main tree, about 2 to 2.7 times this table's, mostly for its replaying quiet reference: with it the benches would take about 227 CPU minutes against the plan's 200, about 120 minutes on a 2-core machine with the builds and tests, which is CI's whole time.
+The gated detector that is kept aside (doc/notes/gated-detector-kept-aside.md) would add about 940 s a corner to the model bench and about 500 s a corner to the loop bench, which puts it past CI's time on 2 cores.
