@@ -31,6 +31,9 @@ TSPC_WINDOW = 2e-9
 TSPC_SETTLE = 0.5e-9
 DIVIDER_MARGIN = 0.8e-9
 TOGGLE_CODE = 128
+HOT_TEMP = 125.0
+HOT_SUPPLIES = (1.14, 1.20, 1.26)
+HOT_CODE = 128
 BIT_DRIVER_CODE = 128
 IDLE_STOP = 36e-9
 TOGGLE_START = 4.2e-9
@@ -190,9 +193,9 @@ def band_chains(sweep, bands, codes):
     return found
 
 
-def transfer_at(env, deck, temp, codes=None):
+def transfer_at(env, deck, temp, codes=None, suffix=""):
     """vtune at every code, or at the given codes with the others left unknown."""
-    label = f"transfer_t{label_of(temp)}"
+    label = f"transfer_t{label_of(temp)}{suffix}"
     print(f"running {label}", flush=True)
     log, seconds = tank.run(env.folder, label, deck.transfer(label, temp, codes=codes))
     found = tank.parse_transfer(log, codes)
@@ -201,6 +204,28 @@ def transfer_at(env, deck, temp, codes=None):
     transfer = np.full(tank.CODES, np.nan)
     transfer[list(codes)] = found
     return transfer, seconds
+
+
+def divider_run(sweep, case, start_from, f_tank, label, tail=0.0):
+    """One run of the divider chain from a settled state, with the TSPC stages enabled over a counting window and
+    off again for tail (s) after it. Returns the waveforms, the window's ends and the chain's periods and counts."""
+    print(f"running {label}", flush=True)
+    # div2 starts from its balanced operating point, which no band search meets, so the TSPC stages wait
+    # for it to divide cleanly; at ss in band 15 that took 26 oscillator periods. div12 then holds whatever
+    # state its dynamic nodes drifted to, and its first edge after the enable can take up to a div250
+    # period, so the stages run that long and two output half periods more.
+    rise = DIVIDER_RUN_IN / f_tank
+    fall = rise + (DIVIDER_FIRST + tank.DIVIDE) / f_tank + DIVIDER_MARGIN
+    result = sweep.transient(label, case, start_from, fall + tail,
+                             saves=("outp", "outn", "div3g", "div250", "div62"), tspc_rise=rise, tspc_fall=fall)
+    periods, counts = tank.chain_counts(result["time"], result["v(outp)"] - result["v(outn)"], result["v(div250)"],
+                                        result["v(div62)"], sweep.deck.vdd / 2, rise, fall)
+    return result, rise, fall, periods, counts
+
+
+def chain_line(periods, counts):
+    return (f"div250 periods {', '.join(f'{period:.2f}' for period in periods) or 'none'}, "
+            f"div250 rises a div62 half period {', '.join(map(str, counts)) or 'none'}")
 
 
 def up_chains(sweep, table, bands, codes):
@@ -279,6 +304,7 @@ def main():
 
     # placement: codes 0, 128 and 255 at both temperature ends in the bands that reach the target range
     placed = {}
+    at_temp = {corner_temp: sweep}
     for temp in TEMPERATURE_ENDS:
         if temp == corner_temp:
             placed[temp] = {band: {code: table[(band, code)] for code in tank.PLACEMENT_CODES} for band in reaching}
@@ -289,6 +315,7 @@ def main():
         found = band_chains(other, reaching, tank.PLACEMENT_CODES)
         placed[temp] = {band: {code: found[(band, code)] for code in tank.PLACEMENT_CODES} for band in reaching}
         sweeps.append(other)
+        at_temp[temp] = other
     sides, worst_placed = tank.span_margins(
         {band: {temp: placed[temp][band] for temp in TEMPERATURE_ENDS} for band in reaching}, step)
 
@@ -298,31 +325,40 @@ def main():
     checked = 0
     div_errors = 0
     for band, code in ((BANDS - 1, low_code), (0, high_code)):
-        off = divided.case(band, code, 0)
-        label = f"tspc_b{band}_c{code}"
-        print(f"running {label}", flush=True)
-        # div2 starts from its balanced operating point, which no band search meets, so the TSPC stages wait
-        # for it to divide cleanly; at ss in band 15 that took 26 oscillator periods. div12 then holds whatever
-        # state its dynamic nodes drifted to, and its first edge after the enable can take up to a div250
-        # period, so the stages run that long and two output half periods more.
-        # The loads' coupling nodes settle meanwhile, so the step is read where the stages turn off again.
-        rise = DIVIDER_RUN_IN / table[(band, code)]
-        fall = rise + (DIVIDER_FIRST + tank.DIVIDE) / table[(band, code)] + DIVIDER_MARGIN
-        stop = fall + TSPC_SETTLE + TSPC_WINDOW
-        result = divided.transient(label, off, sweep.states[sweep.case(band, code)], stop,
-                                   saves=("outp", "outn", "div3g", "div250", "div62"), tspc_rise=rise,
-                                   tspc_fall=fall)
+        # The loads' coupling nodes settle while the stages run, so the step is read where they turn off again.
+        result, rise, fall, periods, counts = divider_run(
+            divided, divided.case(band, code, 0), sweep.states[sweep.case(band, code)], table[(band, code)],
+            f"tspc_b{band}_c{code}", TSPC_SETTLE + TSPC_WINDOW)
         frequency_on = tank.tank_frequency(result, fall - TSPC_WINDOW, fall)[0]
         # The deck prints its stop time rounded, so the window ends at the last point.
         frequency_off = tank.tank_frequency(result, fall + TSPC_SETTLE, result["time"][-1])[0]
-        periods, counts = tank.chain_counts(result["time"], result["v(outp)"] - result["v(outn)"],
-                                            result["v(div250)"], result["v(div62)"], env.vdd / 2, rise, fall)
         print(f"band {band} code {code}: TSPC on {frequency_on / 1e6:.2f} MHz, off {frequency_off / 1e6:.2f} MHz, "
-              f"div250 periods {', '.join(f'{period:.2f}' for period in periods) or 'none'}, "
-              f"div250 rises a div62 half period {', '.join(map(str, counts)) or 'none'}", flush=True)
+              f"{chain_line(periods, counts)}", flush=True)
         tspc_steps.append(frequency_on - frequency_off)
         div_errors += tank.divider_errors(periods, counts)
         checked += len(periods) + len(counts)
+
+    # divider near 6.0 GHz at 125 C over the supply range, in the band nearest it at mid-code
+    hot_from = at_temp[HOT_TEMP]
+    hot_band = min(reaching, key=lambda band: abs(placed[HOT_TEMP][band][HOT_CODE] - tank.F_NOMINAL))
+    hot_errors = 0
+    hot_sweeps = []
+    for vdd in HOT_SUPPLIES:
+        name = f"hot_v{vdd * 1e3:.0f}"
+        hot_deck = tank.Deck(env.header, env.netlist, vdd, reduced=True)
+        transfer, seconds = transfer_at(env, hot_deck, HOT_TEMP, tank.PLACEMENT_CODES, f"_v{vdd * 1e3:.0f}")
+        cpu += seconds
+        hot = Sweep(env, hot_deck, HOT_TEMP, transfer, name=name)
+        hot.settle(hot.case(hot_band, HOT_CODE), start_from=hot_from.states[hot_from.case(hot_band, HOT_CODE)])
+        counted = Sweep(env, hot_deck, HOT_TEMP, transfer, tspc=True, name=f"{name}_tspc")
+        _, _, _, periods, counts = divider_run(counted, counted.case(hot_band, HOT_CODE, 0), hot.last,
+                                               placed[HOT_TEMP][hot_band][HOT_CODE],
+                                               f"{name}_tspc_b{hot_band}_c{HOT_CODE}")
+        errors = tank.divider_errors(periods, counts)
+        print(f"{vdd:.2f} V, {HOT_TEMP:g} C, band {hot_band} code {HOT_CODE}: {chain_line(periods, counts)}, "
+              f"{errors} errors", flush=True)
+        hot_errors += errors
+        hot_sweeps += [hot, counted]
 
     # sampler front ends toggling against idle, near 6.0 GHz
     # The loads' coupling nodes settle over several nanoseconds after a restart from another case, so the tank
@@ -370,6 +406,8 @@ def main():
     print(f"span_band = {worst_placed}")
     print(f"span_half_step_mhz = {tank.step_to_next(step, worst_placed) / 2e6:.2f}")
     print(f"div_errors = {div_errors}")
+    print(f"div_hot_errors = {hot_errors}")
+    print(f"div_hot_band = {hot_band}")
     print(f"code_step_mhz = {code_steps[worst_band][0] / 1e6:.4f}")
     print(f"code_step_band = {worst_band}")
     print(f"code_step_code = {code_steps[worst_band][1]}")
@@ -425,10 +463,10 @@ def main():
                 writer.writerow([band, code, f"{transfers[corner_temp][code] * 1e3:.3f}", f"{frequency / 1e6:.3f}"])
 
     # run statistics
-    for each in [sweep, *sweeps[1:], divided]:
-        cpu += each.cpu
-    print(f"runs = {sum(each.runs for each in [*sweeps, divided])}")
-    print(f"time_points = {sum(each.points for each in [*sweeps, divided])}")
+    runs = [*sweeps, divided, *hot_sweeps]
+    cpu += sum(each.cpu for each in runs)
+    print(f"runs = {sum(each.runs for each in runs)}")
+    print(f"time_points = {sum(each.points for each in runs)}")
     print(f"cpu_s = {cpu:.0f}")
 
 

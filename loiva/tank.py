@@ -18,6 +18,7 @@ MAX_STEP = 1 / (F_NOMINAL * STEPS_PER_CYCLE)
 CODES = 256
 PLACEMENT_CODES = (0, 128, 255)
 DIVIDE = 96
+RATE_TOLERANCE = 0.05
 BUFFER_LOAD = "100f"
 TUNE_RESISTANCE = 100
 TUNE_CAPACITANCE = "20p"
@@ -377,13 +378,17 @@ class Deck:
             lines += [self.stage(name)[0] for name in dict.fromkeys(reduced.values())]
         return lines
 
+    def supply(self):
+        """The deck's own supply, which overrides the corner's in the header."""
+        return f".param vdd={self.vdd:g}"
+
     def parameters(self, band, vtune, tspc_en=0):
         values = {f"band{bit}": level * self.vdd for bit, level in enumerate(band_bits(band))}
         values |= {"vtune": vtune, "tspc_en": tspc_en * self.vdd, "trk": SAMPLER_TRACK * self.vdd}
         return values
 
     def lines(self, title, temp, tspc, toggle=None):
-        head = [f"* Loiva tank {title}", f'.include "{self.header}"', f'.include "{self.netlist}"']
+        head = [f"* Loiva tank {title}", f'.include "{self.header}"', f'.include "{self.netlist}"', self.supply()]
         if temp is not None:
             head.append(f".temp {temp:g}")
         if tspc:
@@ -394,7 +399,8 @@ class Deck:
     def transfer(self, title, temp, load=True, codes=None):
         """Deck that prints the tuning DAC's output at every code, or at the given codes, with the varactor on a
         quiet tank as its load."""
-        lines = [f"* Loiva tuning DAC {title}", f'.include "{self.header}"', f'.include "{self.netlist}"']
+        lines = [f"* Loiva tuning DAC {title}", f'.include "{self.header}"', f'.include "{self.netlist}"',
+                 self.supply()]
         if temp is not None:
             lines.append(f".temp {temp:g}")
         lines += [
@@ -654,8 +660,17 @@ def chain_counts(time, fast, middle, slow, level, start, stop):
 def divider_errors(periods, counts, ratio=DIVIDE, last_stage=4):
     """Periods before the last stage that are not ratio / last_stage input cycles within half a cycle, and
     intervals between output edges that do not hold last_stage / 2 of them; fewer than two of either count as
-    one error each."""
-    errors = sum(1 for period in periods if abs(period - ratio / last_stage) > 0.5)
+    one error each. Where every period is within half a cycle, a mean period off by more than RATE_TOLERANCE
+    cycles is one error.
+
+    A chain that divides holds its mean period within about a hundredth of a cycle, since its edges keep
+    their delay from the input's. One whose first stage slips now and then can keep every single period within
+    half a cycle while its mean is off by a tenth of one.
+    """
+    target = ratio / last_stage
+    errors = sum(1 for period in periods if abs(period - target) > 0.5)
+    if len(periods) >= 2 and errors == 0:
+        errors += abs(float(np.mean(periods)) - target) > RATE_TOLERANCE
     errors += sum(1 for count in counts if count != last_stage // 2)
     errors += (len(periods) < 2) + (len(counts) < 2)
     return errors

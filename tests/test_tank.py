@@ -203,6 +203,14 @@ def test_divider_flags_a_wrong_ratio_in_either_stage_and_order():
     assert tank.divider_errors([24.4, 23.6], [2, 2]) == 0
 
 
+def test_divider_flags_a_mean_period_off_by_a_fraction_of_a_cycle():
+    slipping = [24.16, 24.12, 24.18, 24.12]
+    assert tank.divider_errors(slipping, [2, 2]) == 1
+    assert tank.divider_errors(slipping[::-1], [2, 2]) == 1
+    assert tank.divider_errors([23.88, 23.84, 23.9, 23.86], [2, 2]) == 1
+    assert tank.divider_errors([24.02, 23.98, 24.01, 23.99], [2, 2]) == 0
+
+
 def test_divider_skips_the_reset_period_and_counts_too_few():
     periods, counts = tank.chain_counts(*chain(short_first=True), 0.6, 1e-9, 40e-9)
     assert tank.divider_errors(periods, counts) == 0
