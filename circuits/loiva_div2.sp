@@ -21,13 +21,16 @@ xrcp vdd ckp vss rppd w=1u l=6u ; 1.6 kohm, clock common mode near 0.95 V leaves
 xrcn vdd ckn vss rppd w=1u l=6u ; as xrcp
 
 * master latch
+* The hold pairs are twice the track pairs, so that the two latches free-run
+* at 2.7 to 3.3 GHz at every corner, half the tank's range, where the
+* smallest clock divides. Narrower hold pairs lose their gain at 125 C.
 xta ta vbn vss vss sg13_lv_nmos l=0.5u w=30u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u ; 15 units, 300 uA
 xca1 sa ckp ta vss sg13_lv_nmos l=0.13u w=3.5u ng=2 as=1.19p ad=0.665p ps=8.36u pd=4.26u ; steers the full tail with 0.3 V of clock
 xca2 ha ckn ta vss sg13_lv_nmos l=0.13u w=3.5u ng=2 as=1.19p ad=0.665p ps=8.36u pd=4.26u ; as xca1
 xda1 an qn sa vss sg13_lv_nmos l=0.13u w=3u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u ; track pair
 xda2 ap qp sa vss sg13_lv_nmos l=0.13u w=3u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u ; track pair
-xha1 an ap ha vss sg13_lv_nmos l=0.13u w=4u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; wider than the track pair for hold gain at ss
-xha2 ap an ha vss sg13_lv_nmos l=0.13u w=4u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; as xha1
+xha1 an ap ha vss sg13_lv_nmos l=0.13u w=6u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; hold pair
+xha2 ap an ha vss sg13_lv_nmos l=0.13u w=6u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; as xha1
 xrap vdd ap vss rppd w=1u l=7u ; 1.9 kohm, 0.55 V full swing at 300 uA
 * xran is 1 % longer than xrap so that a start from the exactly balanced
 * operating point breaks at once; ngspice has no noise to do it.
@@ -39,8 +42,8 @@ xcb1 sb ckn tb vss sg13_lv_nmos l=0.13u w=3.5u ng=2 as=1.19p ad=0.665p ps=8.36u 
 xcb2 hb ckp tb vss sg13_lv_nmos l=0.13u w=3.5u ng=2 as=1.19p ad=0.665p ps=8.36u pd=4.26u ; as xca1
 xdb1 qn ap sb vss sg13_lv_nmos l=0.13u w=3u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u ; track pair
 xdb2 qp an sb vss sg13_lv_nmos l=0.13u w=3u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u ; track pair
-xhb1 qn qp hb vss sg13_lv_nmos l=0.13u w=4u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; as xha1
-xhb2 qp qn hb vss sg13_lv_nmos l=0.13u w=4u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; as xha1
+xhb1 qn qp hb vss sg13_lv_nmos l=0.13u w=6u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; as xha1
+xhb2 qp qn hb vss sg13_lv_nmos l=0.13u w=6u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; as xha1
 xrqp vdd qp vss rppd w=1u l=7u ; as xrap
 xrqn vdd qn vss rppd w=1u l=7u ; as xrap
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work, by reading and arithmetic, and a second reading added C1 to C3. The first closed loop on transistors was then reviewed (S1 to S7), and so was the plan's revision after it (T1 to T5). The loop at every corner was reviewed next (U1 to U5), and the revision that answered it (V1 to V5). The loop's read cycles and the detector's target were reviewed last (W1 to W4). Each row gives the failing case, its severity, the fix, and the test or run that covers it. A row whose cover is not built yet says so.
+The plan was reviewed against the specification before design work, by reading and arithmetic, and a second reading added C1 to C3. The first closed loop on transistors was then reviewed (S1 to S7), and so was the plan's revision after it (T1 to T5). The loop at every corner was reviewed next (U1 to U5), and the revision that answered it (V1 to V5). The loop's read cycles and the detector's target were reviewed next (W1 to W4), and a divider fault at 125 °C added X1. Each row gives the failing case, its severity, the fix, and the test or run that covers it. A row whose cover is not built yet says so.
 
 .. list-table::
    :header-rows: 1
@@ -197,3 +197,8 @@ The plan was reviewed against the specification before design work, by reading a
      - moderate
      - The dummies' complement on time with the pulse.
      - ``lock`` (row am). The cause was found (the dummies' late complement), but a complement on time cut the lock range at ss to +0.69 / −3.26 MHz, so it was taken out again (doc/notes/inj-envelope-rise.md). Not met.
+   * - X1
+     - div2 stops dividing near 6.0 GHz at ff, 125 °C, at every supply: its latches lose hold gain and no longer free-run.
+     - serious
+     - Hold pairs of 6 µm, twice the track pairs.
+     - ``osc`` row divider_hot.
