@@ -14,9 +14,12 @@ HOLD_OHMS = 1e3
 INPUT = re.compile(r"^(inp|inn|in|en|iref|ref|rstn|clk|trk|a|b|c|d|reset_b|vdd|vss|vbn|vbp|[dbt]\d+|\w+_en)$")
 FAILURE = re.compile(
     r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|can't find|could not find|"
-    r"singular matrix|no such vector",
+    r"no such vector",
     re.M,
 )
+SINGULAR = re.compile(r"singular matrix")
+STEPPING_START = re.compile(r"^\s*Note: Starting (dynamic gmin|true gmin|source) stepping", re.I)
+STEPPING_DONE = re.compile(r"^\s*Note: (Dynamic gmin|True gmin|Source) stepping completed", re.I)
 
 
 class Element:
@@ -108,6 +111,27 @@ def _element(line):
     return Element(name, plain[1:3], name[0], line)
 
 
+def failures(log):
+    """Lines of an ngspice log that mark a failed run.
+
+    A singular matrix inside a gmin or source stepping that completes is a step that ngspice went on from to a
+    converged solution, so it is no failure; one anywhere else, or in a stepping that never completes, is.
+    """
+    bad = []
+    stepping = None
+    for line in log.splitlines():
+        if STEPPING_START.search(line):
+            bad += stepping or []
+            stepping = []
+        elif STEPPING_DONE.search(line):
+            stepping = None
+        elif FAILURE.search(line):
+            bad.append(line)
+        elif SINGULAR.search(line):
+            (bad if stepping is None else stepping).append(line)
+    return bad + (stepping or [])
+
+
 def run(folder, label, text):
     """Run one deck with ngspice in folder; returns its log. Any error raises."""
     folder = Path(folder)
@@ -117,10 +141,9 @@ def run(folder, label, text):
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{label}.log").write_text(log)
-    bad = FAILURE.findall(log)
+    bad = failures(log)
     if done.returncode != 0 or bad:
-        lines = [line for line in log.splitlines() if FAILURE.search(line)]
-        raise RuntimeError(f"ngspice failed in {label}: {lines[:3] or done.returncode}")
+        raise RuntimeError(f"ngspice failed in {label}: {bad[:3] or done.returncode}")
     return log
 
 

@@ -135,3 +135,21 @@ def test_run_failure(tmp_path, say):
     with pytest.raises(RuntimeError, match="ngspice failed"):
         top.run(tmp_path, "broken", "* broken deck\nr1 a 0\n.end\n")
     say("a deck that ngspice rejects raises")
+
+
+def test_singular_matrix_inside_a_completed_stepping_is_no_failure(say):
+    stepped = ("Note: Starting dynamic gmin stepping\n"
+               "Warning: singular matrix:  check nodes n.xtop.xdiv4.xa2n.nsg13_lv_nmos#GP and vdd#branch\n\n"
+               "Note: Dynamic gmin stepping completed\n")
+    assert top.failures(stepped) == []
+    assert top.failures("Warning: singular matrix:  check nodes a and b\n") != []
+    unfinished = ("Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check nodes a and b\n"
+                  "Warning: Dynamic gmin stepping failed\n")
+    assert len(top.failures(unfinished)) == 1
+    retried = ("Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check nodes a and b\n"
+               "Note: Starting source stepping\nNote: Source stepping completed\n")
+    assert len(top.failures(retried)) == 1
+    assert len(top.failures(stepped + "Error: no such vector v(x)\n")) == 1
+    assert len(top.failures(stepped + "Warning: singular matrix:  check nodes c and d\n")) == 1
+    say("a singular matrix that a completed stepping overcame passes; one outside it, in a stepping that fails "
+        "or before another stepping, fails")
