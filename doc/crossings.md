@@ -4,9 +4,9 @@
 
 The locked corners move process, supply, temperature and the passives together. The crossings below take them apart, within the specification's ranges (1.14 to 1.26 V, -40 to 125 C), and run each block's shortest bench once at each of them: osc (tank, bank, varactor, tuning DAC range, divider), lock (pulse generator, injector, samplers' hold), sampler_timing (the sampler), buf (output buffer) and the drawn core's cover bench. The crossings are not part of CI. You run them with `make crossings`, which writes this page. Each row is judged against the limit of its [[spec]] row, as signoff printed it in the run's spec/table.md.
 
-The runs started on commit d08986cfc8d874430a2accabb89b1b314b8fa4c3 and ended on 5087c63342c1d588eb4caa256450580011201609.
-At the start, the sources that the benches read had these changes against it: ` M benches/logic.py`, `?? benches/bringup.py`, `?? benches/flow.py`.
-At the end, these sources differed from the start commit: `benches/bringup.py`, `benches/budget.py`, `benches/flow.py`, `benches/logic.py`.
+The runs started on commit f91a27bba7ce1437a961df91fb84cf0278513740 and ended on f91a27bba7ce1437a961df91fb84cf0278513740.
+At the start, the sources that the benches read were clean.
+At the end, none of them differed from the start commit.
 
 ## ss_cold
 
@@ -21,24 +21,27 @@ ss transistors, 1.14 V, -40 C, passives res wcs, cap wcs, hbt wcs.
 | osc | divider | at most 0 |  |  | not measured |
 | osc | code_step | at most 1 |  | MHz | not measured |
 | osc | tspc_step | at least -2, at most 2 |  | MHz | not measured |
+| osc | divider_hot | at most 0 |  |  | not measured |
 | osc | bit_driver | at least -1, at most 1 |  | MHz | not measured |
 | osc | frontend_sideband | at most -50 |  | dBc | not measured |
 | osc | frontend_shift | at least -0.2, at most 0.2 |  | MHz | not measured |
-| lock | lock_up | at least 4 | 6.485 | MHz | met on the schematic |
-| lock | lock_down | at least 4 | 6.601 | MHz | met on the schematic |
+| lock | lock_up | at least 4 | 6.033 | MHz | met on the schematic |
+| lock | lock_down | at least 4 | 6.16 | MHz | met on the schematic |
 | lock | detector_wrong | at most 0 | 0 |  | met on the schematic |
-| lock | quad_delay | at least 25, at most 58 | 54.42 | ps | met on the schematic |
-| lock | hold_drift | at most 1 | 0.21 | ps | met on the schematic |
-| lock | hold_skew | at most 90 | 127.8 | mV | missed on the schematic |
+| lock | gate_zero | at least -0.3, at most 0.3 | -0.219 | MHz | met on the schematic |
+| lock | am | at least -2, at most 2 | 8.66 | % | missed on the schematic |
+| lock | quad_delay | at least 25, at most 58 | 54.41 | ps | met on the schematic |
+| lock | hold_drift | at most 1 | 0.16 | ps | met on the schematic |
+| lock | hold_skew | at most 90 | 126.3 | mV | missed on the schematic |
 | sampler_timing | sampler_rc | at most 1 | 4.3136 | ps | missed on the schematic |
 | sampler_timing | sampler_decision | at most 900 | 883.94 | ps | met on the schematic |
 | sampler_timing | sampler_trim_down | at least 100 | 124.63 | mV | met on the schematic |
 | sampler_timing | sampler_trim_up | at least 100 | 124.63 | mV | met on the schematic |
 | sampler_timing | sampler_trim_step | at most 2.5 | 1.9627 | mV | met on the schematic |
-| buf | buf_swing | at least 90 | 99.493 | % | met on the schematic |
-| buf | buf_duty_low | at least 47 | 49.717 | % | met on the schematic |
-| buf | buf_duty_high | at most 53 | 51.274 | % | met on the schematic |
-| cover | band_cover | at least 0 | 105.91 | MHz | met |
+| buf | buf_swing | at least 90 | 99.485 | % | met on the schematic |
+| buf | buf_duty_low | at least 47 | 49.725 | % | met on the schematic |
+| buf | buf_duty_high | at most 53 | 51.284 | % | met on the schematic |
+| cover | band_cover | at least 0 | 105.9 | MHz | met |
 | cover | band_overlap | at least 1 | 74.34 | MHz | met |
 
 The osc bench stopped at ss_cold: the command of bench osc exited with 1: osc: tspc_op0: ngspice failed: ['DC solution failed -', 'Warning: source stepping failed', 'Error: Transient op failed, timestep too small']; see build/run_cross_osc_ss_cold/spec/osc/ss_cold/command.log
@@ -52,28 +55,31 @@ ff transistors, 1.14 V, 125 C, passives res bcs, cap bcs, hbt bcs.
 | osc | band_low | at most 5.85 | 5.7291 | GHz | met on the schematic |
 | osc | band_high | at least 6.15 | 6.4607 | GHz | met on the schematic |
 | osc | band_overlap | at least 1 | 101.33 | MHz | met on the schematic |
-| osc | dac_span | at least 0 | 1.62 | MHz | met on the schematic |
-| osc | divider | at most 0 | 5 |  | missed on the schematic |
+| osc | dac_span | at least 0 | 1.63 | MHz | met on the schematic |
+| osc | divider | at most 0 | 0 |  | met on the schematic |
 | osc | code_step | at most 1 | 0.7436 | MHz | met on the schematic |
-| osc | tspc_step | at least -2, at most 2 | -0.002 | MHz | met on the schematic |
+| osc | tspc_step | at least -2, at most 2 | -0.003 | MHz | met on the schematic |
+| osc | divider_hot | at most 0 | 0 |  | met on the schematic |
 | osc | bit_driver | at least -1, at most 1 | -0 | MHz | met on the schematic |
-| osc | frontend_sideband | at most -50 | -56.19 | dBc | met on the schematic |
-| osc | frontend_shift | at least -0.2, at most 0.2 | 0.8054 | MHz | missed on the schematic |
-| lock | lock_up | at least 4 | 22.719 | MHz | met on the schematic |
-| lock | lock_down | at least 4 | 12.127 | MHz | met on the schematic |
+| osc | frontend_sideband | at most -50 | -56.18 | dBc | met on the schematic |
+| osc | frontend_shift | at least -0.2, at most 0.2 | 0.8053 | MHz | missed on the schematic |
+| lock | lock_up | at least 4 | 19.305 | MHz | met on the schematic |
+| lock | lock_down | at least 4 | 11.04 | MHz | met on the schematic |
 | lock | detector_wrong | at most 0 | 0 |  | met on the schematic |
-| lock | quad_delay | at least 25, at most 58 | 37.22 | ps | met on the schematic |
-| lock | hold_drift | at most 1 | 0.82 | ps | met on the schematic |
-| lock | hold_skew | at most 90 | 102.5 | mV | missed on the schematic |
+| lock | gate_zero | at least -0.3, at most 0.3 | -0.104 | MHz | met on the schematic |
+| lock | am | at least -2, at most 2 | 5.57 | % | missed on the schematic |
+| lock | quad_delay | at least 25, at most 58 | 37.18 | ps | met on the schematic |
+| lock | hold_drift | at most 1 | 0.87 | ps | met on the schematic |
+| lock | hold_skew | at most 90 | 101.6 | mV | missed on the schematic |
 | sampler_timing | sampler_rc | at most 1 | 5.7096 | ps | missed on the schematic |
 | sampler_timing | sampler_decision | at most 900 | 548.93 | ps | met on the schematic |
 | sampler_timing | sampler_trim_down | at least 100 | 149.99 | mV | met on the schematic |
 | sampler_timing | sampler_trim_up | at least 100 | 149.99 | mV | met on the schematic |
 | sampler_timing | sampler_trim_step | at most 2.5 | 2.362 | mV | met on the schematic |
 | buf | buf_swing | at least 90 | 100 | % | met on the schematic |
-| buf | buf_duty_low | at least 47 | 49.227 | % | met on the schematic |
+| buf | buf_duty_low | at least 47 | 49.226 | % | met on the schematic |
 | buf | buf_duty_high | at most 53 | 49.227 | % | met on the schematic |
-| cover | band_cover | at least 0 | 120.91 | MHz | met |
+| cover | band_cover | at least 0 | 120.92 | MHz | met |
 | cover | band_overlap | at least 1 | 101.75 | MHz | met |
 
 ## ss_bcs
@@ -86,18 +92,21 @@ ss transistors, 1.14 V, 125 C, passives res bcs, cap bcs, hbt bcs.
 | osc | band_high | at least 6.15 | 6.5191 | GHz | met on the schematic |
 | osc | band_overlap | at least 1 | 84.22 | MHz | met on the schematic |
 | osc | dac_span | at least 0 | -16.3 | MHz | missed on the schematic |
-| osc | divider | at most 0 | 2 |  | missed on the schematic |
+| osc | divider | at most 0 | 0 |  | met on the schematic |
 | osc | code_step | at most 1 | 0.707 | MHz | met on the schematic |
-| osc | tspc_step | at least -2, at most 2 | 0.002 | MHz | met on the schematic |
+| osc | tspc_step | at least -2, at most 2 | 0.001 | MHz | met on the schematic |
+| osc | divider_hot | at most 0 | 0 |  | met on the schematic |
 | osc | bit_driver | at least -1, at most 1 | -0 | MHz | met on the schematic |
-| osc | frontend_sideband | at most -50 | -52.96 | dBc | met on the schematic |
+| osc | frontend_sideband | at most -50 | -52.98 | dBc | met on the schematic |
 | osc | frontend_shift | at least -0.2, at most 0.2 | 0.9006 | MHz | missed on the schematic |
-| lock | lock_up | at least 4 | 5.932 | MHz | met on the schematic |
-| lock | lock_down | at least 4 | 5.782 | MHz | met on the schematic |
+| lock | lock_up | at least 4 | 5.544 | MHz | met on the schematic |
+| lock | lock_down | at least 4 | 5.43 | MHz | met on the schematic |
 | lock | detector_wrong | at most 0 | 0 |  | met on the schematic |
+| lock | gate_zero | at least -0.3, at most 0.3 | -0.224 | MHz | met on the schematic |
+| lock | am | at least -2, at most 2 | 9.03 | % | missed on the schematic |
 | lock | quad_delay | at least 25, at most 58 | 54.4 | ps | met on the schematic |
-| lock | hold_drift | at most 1 | 0.06 | ps | met on the schematic |
-| lock | hold_skew | at most 90 | 117.4 | mV | missed on the schematic |
+| lock | hold_drift | at most 1 | 0.01 | ps | met on the schematic |
+| lock | hold_skew | at most 90 | 115.7 | mV | missed on the schematic |
 | sampler_timing | sampler_rc | at most 1 | 5.63 | ps | missed on the schematic |
 | sampler_timing | sampler_decision | at most 900 | 817.71 | ps | met on the schematic |
 | sampler_timing | sampler_trim_down | at least 100 | 133.21 | mV | met on the schematic |
@@ -119,49 +128,54 @@ ff transistors, 1.26 V, -40 C, passives res wcs, cap wcs, hbt wcs.
 |---|---|---|---|---|---|
 | osc | band_low | at most 5.85 | 5.4217 | GHz | met on the schematic |
 | osc | band_high | at least 6.15 | 6.2027 | GHz | met on the schematic |
-| osc | band_overlap | at least 1 | 89.65 | MHz | met on the schematic |
+| osc | band_overlap | at least 1 | 89.64 | MHz | met on the schematic |
 | osc | dac_span | at least 0 | 25.91 | MHz | met on the schematic |
 | osc | divider | at most 0 | 0 |  | met on the schematic |
 | osc | code_step | at most 1 | 0.765 | MHz | met on the schematic |
 | osc | tspc_step | at least -2, at most 2 | 0.246 | MHz | met on the schematic |
+| osc | divider_hot | at most 0 | 0 |  | met on the schematic |
 | osc | bit_driver | at least -1, at most 1 | -0 | MHz | met on the schematic |
 | osc | frontend_sideband | at most -50 | -56.88 | dBc | met on the schematic |
-| osc | frontend_shift | at least -0.2, at most 0.2 | 0.6816 | MHz | missed on the schematic |
-| lock | lock_up | at least 4 | 24.838 | MHz | met on the schematic |
-| lock | lock_down | at least 4 | 12.053 | MHz | met on the schematic |
+| osc | frontend_shift | at least -0.2, at most 0.2 | 0.6817 | MHz | missed on the schematic |
+| lock | lock_up | at least 4 | 9.323 | MHz | met on the schematic |
+| lock | lock_down | at least 4 | 10.87 | MHz | met on the schematic |
 | lock | detector_wrong | at most 0 | 0 |  | met on the schematic |
-| lock | quad_delay | at least 25, at most 58 | 37.28 | ps | met on the schematic |
-| lock | hold_drift | at most 1 | 6.68 | ps | missed on the schematic |
-| lock | hold_skew | at most 90 | 129.5 | mV | missed on the schematic |
+| lock | gate_zero | at least -0.3, at most 0.3 | -0.151 | MHz | met on the schematic |
+| lock | am | at least -2, at most 2 | 4.37 | % | missed on the schematic |
+| lock | quad_delay | at least 25, at most 58 | 37.21 | ps | met on the schematic |
+| lock | hold_drift | at most 1 | 4.25 | ps | missed on the schematic |
+| lock | hold_skew | at most 90 | 102 | mV | missed on the schematic |
 | sampler_timing | sampler_rc | at most 1 | 3.9213 | ps | missed on the schematic |
 | sampler_timing | sampler_decision | at most 900 | 430.29 | ps | met on the schematic |
 | sampler_timing | sampler_trim_down | at least 100 | 149.99 | mV | met on the schematic |
 | sampler_timing | sampler_trim_up | at least 100 | 149.99 | mV | met on the schematic |
 | sampler_timing | sampler_trim_step | at most 2.5 | 2.362 | mV | met on the schematic |
 | buf | buf_swing | at least 90 | 100 | % | met on the schematic |
-| buf | buf_duty_low | at least 47 | 49.575 | % | met on the schematic |
-| buf | buf_duty_high | at most 53 | 49.644 | % | met on the schematic |
-| cover | band_cover | at least 0 | 42.21 | MHz | met |
-| cover | band_overlap | at least 1 | 89.64 | MHz | met |
+| buf | buf_duty_low | at least 47 | 49.576 | % | met on the schematic |
+| buf | buf_duty_high | at most 53 | 49.645 | % | met on the schematic |
+| cover | band_cover | at least 0 | 42.2 | MHz | met |
+| cover | band_overlap | at least 1 | 89.65 | MHz | met |
 
 ## Misses and stops
 
-- osc at ss_cold, band_low, band_high, band_overlap, dac_span, divider, code_step, tspc_step, bit_driver, frontend_sideband, frontend_shift not measured: the command of bench osc exited with 1: osc: tspc_op0: ngspice failed: ['DC solution failed -', 'Warning: source stepping failed', 'Error: Transient op failed, timestep too small']; see build/run_cross_osc_ss_cold/spec/osc/ss_cold/command.log
-- lock at ss_cold, hold_skew: 127.8 mV (at most 90) at ss_cold; 2 values from 87.3 to 127.8, 1 outside
+- osc at ss_cold, band_low, band_high, band_overlap, dac_span, divider, code_step, tspc_step, divider_hot, bit_driver, frontend_sideband, frontend_shift not measured: the command of bench osc exited with 1: osc: tspc_op0: ngspice failed: ['DC solution failed -', 'Warning: source stepping failed', 'Error: Transient op failed, timestep too small']; see build/run_cross_osc_ss_cold/spec/osc/ss_cold/command.log
+- lock at ss_cold, am: 8.66 % (at least -2, at most 2) at ss_cold
+- lock at ss_cold, hold_skew: 126.3 mV (at most 90) at ss_cold; 2 values from 86.8 to 126.3, 1 outside
 - sampler_timing at ss_cold, sampler_rc: 4.31357 ps (at most 1) at ss_cold
-- osc at ff_hot_low, divider: 5 (at most 0) at ff_hot_low
-- osc at ff_hot_low, frontend_shift: 0.8054 MHz (at least -0.2, at most 0.2) at ff_hot_low
-- lock at ff_hot_low, hold_skew: 102.5 mV (at most 90) at ff_hot_low; 2 values from 57 to 102.5, 1 outside
+- osc at ff_hot_low, frontend_shift: 0.8053 MHz (at least -0.2, at most 0.2) at ff_hot_low
+- lock at ff_hot_low, am: 5.57 % (at least -2, at most 2) at ff_hot_low
+- lock at ff_hot_low, hold_skew: 101.6 mV (at most 90) at ff_hot_low; 2 values from 55.9 to 101.6, 1 outside
 - sampler_timing at ff_hot_low, sampler_rc: 5.70958 ps (at most 1) at ff_hot_low
 - osc at ss_bcs, dac_span: -16.3 MHz (at least 0) at ss_bcs
-- osc at ss_bcs, divider: 2 (at most 0) at ss_bcs
 - osc at ss_bcs, frontend_shift: 0.9006 MHz (at least -0.2, at most 0.2) at ss_bcs
-- lock at ss_bcs, hold_skew: 117.4 mV (at most 90) at ss_bcs; 2 values from 77.8 to 117.4, 1 outside
+- lock at ss_bcs, am: 9.03 % (at least -2, at most 2) at ss_bcs
+- lock at ss_bcs, hold_skew: 115.7 mV (at most 90) at ss_bcs; 2 values from 77.3 to 115.7, 1 outside
 - sampler_timing at ss_bcs, sampler_rc: 5.62998 ps (at most 1) at ss_bcs
 - buf at ss_bcs, buf_swing, buf_duty_low, buf_duty_high not measured: the command of bench buf exited with 1: buf: the tank runs at 6.323 GHz, more than 5 % from 6.0 GHz; check BANDS; see build/run_cross_buf_ss_bcs/spec/buf/ss_bcs/command.log
-- osc at ff_wcs, frontend_shift: 0.6816 MHz (at least -0.2, at most 0.2) at ff_wcs
-- lock at ff_wcs, hold_drift: 6.68 ps (at most 1) at ff_wcs
-- lock at ff_wcs, hold_skew: 129.5 mV (at most 90) at ff_wcs; 2 values from 71.6 to 129.5, 1 outside
+- osc at ff_wcs, frontend_shift: 0.6817 MHz (at least -0.2, at most 0.2) at ff_wcs
+- lock at ff_wcs, am: 4.37 % (at least -2, at most 2) at ff_wcs
+- lock at ff_wcs, hold_drift: 4.25 ps (at most 1) at ff_wcs
+- lock at ff_wcs, hold_skew: 102 mV (at most 90) at ff_wcs; 2 values from 77.8 to 102, 1 outside
 - sampler_timing at ff_wcs, sampler_rc: 3.92132 ps (at most 1) at ff_wcs
 
 What was seen at the misses is in [crossings-buf](notes/crossings-buf.md), [crossings-lock](notes/crossings-lock.md), [crossings-osc](notes/crossings-osc.md).

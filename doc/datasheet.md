@@ -80,6 +80,7 @@ These rows come from the design review and gate like the specification's.
 |---|---|---|---|---|---|---|
 | code_step | ≤ 1.0 MHz | 0.75 | 0.87 | 0.61 | `osc` | extracted core |
 | tspc_step | within ±2 MHz | +0.02 | +0.02 | −0.01 | `osc` | extracted core |
+| divider_hot, near 6.0 GHz at 125 °C and 1.14, 1.20 and 1.26 V | 0 errors | 0 (band 6) | 0 (band 3) | 0 (band 9) | `osc` | extracted core |
 | bit_driver | within ±1 MHz | −0.000 | −0.000 | −0.000 | `osc` | extracted core |
 | frontend_sideband | ≤ −50 dBc | −55.0 | −50.7 | −58.5 | `osc` | extracted core |
 | frontend_shift | within ±0.2 MHz | +0.75, not met | +1.10, not met | +0.65, not met | `osc` | extracted core |
@@ -109,13 +110,12 @@ The drawn core moved three rows of the loop against the schematic tank of commit
 
 ## Crossings
 
-doc/crossings.md records the block benches (osc, lock, sampler_timing, buf and the drawn core's cover bench) run once at the four crossings of the specification's ranges that the locked corners leave out: ss at −40 °C and 1.14 V, ff at 125 °C and 1.14 V, and ss and ff transistors with the other extreme of the passives (`make crossings`, outside CI, on commit d08986c). The drawn core's coverage holds at every crossing. What does not hold there, with the figures in doc/crossings.md and its notes:
+doc/crossings.md records the block benches (osc, lock, sampler_timing, buf and the drawn core's cover bench) run once at the four crossings of the specification's ranges that the locked corners leave out: ss at −40 °C and 1.14 V, ff at 125 °C and 1.14 V, and ss and ff transistors with the other extreme of the passives (`make crossings`, outside CI, on commit f91a27b). The drawn core's coverage holds at every crossing. The band-search divider counts 96 oscillator periods a div62 period at ff, 125 °C, 1.14 V and with ss transistors and bcs passives at 125 °C, in band 15 at code 0, band 0 at code 255 and the band nearest 6.0 GHz at code 128 at 1.14, 1.20 and 1.26 V (divider and divider_hot 0 at both). What does not hold at the crossings, with the figures in doc/crossings.md and its notes:
 
 - the osc bench stops at ss, −40 °C at its first TSPC operating point (no DC solution), so the oscillator rows are not measured there;
-- the band-search divider miscounts in band 15 at code 0 at ff, 125 °C, 1.14 V (5 errors) and with ss transistors and bcs passives (2 errors);
 - dac_span is −16.3 MHz with ss transistors and bcs passives;
 - the buf bench picks its bank code by process alone and cannot serve ss transistors with bcs passives;
-- hold_skew misses at every crossing, and sampler_rc and frontend_shift miss as at the corners.
+- am and hold_skew miss at every crossing, hold_drift misses with ff transistors and wcs passives (4.25 ps), and sampler_rc and frontend_shift miss as at the corners.
 
 None of these is mended yet.
 
@@ -176,7 +176,7 @@ clk and div62 are asynchronous clock groups, so the Gray-coded count that crosse
 | var, vdac | inversion-mode varactors of 21 µm sections on a tap at one third of vtune, whose lower leg is mostly rsil, 8-bit current-steering DAC with a pole near 1 MHz | largest code step 0.75 MHz at tt, smaller placement side 25.8 MHz against a half step of 23.1 MHz in the worst band at tt | `osc`, `vdac` |
 | pulsegen, inj | delay line and NOR driver, pulse node held from refn between pulses, a gate that skips the pulse before a sampling pulse (kit NAND gates on the divide-by-four counter's state and an 8 µm inverter onto the stop stage's enables), 130 µm NMOS injector with complementary dummy channels | lock range with one pulse in 16 skipped +10.91 / −8.42 MHz at tt, +4.71 / −6.19 MHz at ss, +20.25 / −10.67 MHz at ff; the envelope rises 4 to 9 % at each pulse | `lock`, `pulsegen_timing.sp` |
 | sampler | track-and-hold front end, AC-coupled onto a 0.29 V bias, with a dummy switch for a constant tank load, StrongARM with PMOS input and an SR latch, 7-bit trim | hold 6.2 ps before the phase-response zero at tt (the loop's model fit), 13 fF a side on the tank | `sampler`, `sampler_timing`, `lock` |
-| div2, div12, div4 | CML divide-by-two, TSPC divide-by-12 and divide-by-4 | 96 oscillator periods a div62 period at both frequency ends at every corner | `osc` |
+| div2, div12, div4 | CML divide-by-two whose hold pairs are twice its track pairs, so that its latches free-run at 2.7 to 3.3 GHz at every corner, TSPC divide-by-12 and divide-by-4 | 96 oscillator periods a div62 period at both frequency ends at every corner, and near 6.0 GHz at 125 °C at 1.14, 1.20 and 1.26 V | `osc` |
 | buf | tailed NMOS input pair, two self-biased gain stages, AC-coupled inverter chain | full swing and 47.7 to 49.0 % duty at ss into 100 fF a side, 8.3 mW at tt | `buf` |
 | logic | APB3 register block (rtl/loiva_apb.sv) and control logic (rtl/loiva_logic.sv) under rtl/loiva_control.sv: sequencer (BIAS, TRIM, BAND, INJECT, CENTRE, TRACK, FAIL), lock detector, sticky loss of lock, integrator and sigma-delta; d_cosim wrappers for the preset start, the sequence and the bring-up bus | 10 logic-bench model cases and 2 bring-up cases passed; 5,053 cells routed | `logic`, `bringup`, `flow` |
 
@@ -201,4 +201,4 @@ The buffer draws 3.3 mW more than the plan allowed, because full swing at ss int
 - held_error and table_offset miss at every corner on the extracted core; at tt they were met on the schematic tank (9.1 mV, +1.07 MHz), and the cause is not found.
 - The model's step agrees at tt (16.8 %) and not at ff (41.4 %), and at ss the model's own relock does not shrink at every pulse, so the step bench gives no time constant.
 - The front ends' coupling nodes move with the tank amplitude, so frontend_shift misses, and the track switch's RC misses sampler_rc.
-- The crossings leave the osc bench without a DC solution at ss, −40 °C, divider miscounts at 125 °C with bcs passives, and dac_span short with ss transistors and bcs passives (doc/crossings.md).
+- The crossings leave the osc bench without a DC solution at ss, −40 °C, and dac_span short with ss transistors and bcs passives (doc/crossings.md).

@@ -21,7 +21,9 @@ Cause: not found. Whether the circuit has no operating point there or ngspice fa
 
 What was seen: in band 15 at code 0 the band-search divider miscounted at both hot crossings with fast passives. At ff_hot_low (5725.69 MHz with the TSPC stages on) the div250 periods were 23.08 to 23.11 oscillator periods where 24 are expected. At ss_bcs (5777.77 MHz) div250 gave no period in the window at all. In both, band 0 at code 255 (6454 and 6514 MHz) counted 23.98 to 24.02. The tank swing in band 15 at 125 C was 290 mV (ff_hot_low) and 274 mV (ss_bcs), larger than the 229 mV at which the locked ss corner (wcs passives) counts correctly, so the small-swing divide-by-3 of div-slow-low-band.md does not explain it. The shared condition of both misses is 125 C with bcs passives.
 
-Cause: not found.
+Cause: div2's latches lost their hold gain at 125 C and no longer free-ran, so a small clock left them balanced or toggling at their own rate (div-hot-hold-gain.md). At ss_bcs the divide-by-two did not divide near 6.0 GHz either, so band search could not work there.
+
+After the fix (hold pairs of 6 um, commit f91a27b), make crossings on that commit counted 96 oscillator periods a div62 period at both crossings: at ss_bcs in band 15 at code 0 (5777.71 MHz), band 0 at code 255 (6513.50 MHz) and band 10 at code 128 at 125 C and 1.14, 1.20 and 1.26 V, at ff_hot_low in band 15 at code 0, band 0 at code 255 and band 9 at code 128 at the three supplies, every div250 period 23.98 to 24.02 oscillator periods (divider and divider_hot 0 at both).
 
 ## ss_bcs: DAC span
 
