@@ -4,7 +4,7 @@ Loiva multiplies a 250 MHz reference by 24 to give a 6.0 GHz differential CMOS c
 
 Every figure here names the bench that made it and its source. Extracted core means the drawn oscillator core and bank (layout/loiva_core.py), extracted by Magic through the sign-off command with each multi-finger transistor joined into one device (layout/merge_fingers.py), with the coil, varactor, DAC and the tank's loads as schematics; every bench whose deck holds the oscillator core (osc, lock, model, loop, step, budget, buf and the drawn core's cover bench) simulates it. Schematic means transistor-level SPICE with junction areas and estimated wire loads for the wiring that is not drawn. A model figure comes from the behavioural loop (model/, loiva/model.py) fitted to short transistor decks of the extracted core at the same corner. Jitter and phase noise are estimates from simulated sensitivities (the ISF from charge kicks) and device noise (.noise at the cycle's bias points), and never come from a noisy simulation. The sign-off command's tables say "on the schematic" for every row whose deck holds any schematic cell.
 
-The figures come from a clean-clone run of `make test` on commit 214b717, which ran every bench at every corner and ended SIGNOFF PASS on the drawn core's configuration and SIGNOFF OPEN on the whole design's, with every failing row on the pending list.
+The figures come from a clean-clone run of `make test` on commit 861a3ae, which ran every bench at every corner and ended SIGNOFF PASS on the drawn core's configuration and SIGNOFF OPEN on the whole design's, with every failing row on the pending list.
 
 ## Ports
 
@@ -47,19 +47,19 @@ doc/registers.md gives every register, its fields, reset values and access. firm
 | band_overlap (drawn core) | ≥ 1 MHz | 92.9 | 96.8 | 83.0 | `cover` | extracted core |
 | dac_span | ≥ 0 MHz | 2.65 | 1.21 | 1.08 | `osc` | extracted core |
 | divider | 0 errors | 0 | 0 | 0 | `osc` | extracted core |
-| lock_up, one pulse in 16 skipped | ≥ 4 MHz | 10.91 | 4.71 | 20.25 | `lock` | extracted core |
-| lock_down, one pulse in 16 skipped | ≥ 4 MHz | 8.42 | 6.19 | 10.67 | `lock` | extracted core |
+| lock_up, one pulse in 16 skipped | ≥ 4 MHz | 10.90 | 4.71 | 20.26 | `lock` | extracted core |
+| lock_down, one pulse in 16 skipped | ≥ 4 MHz | 8.43 | 6.18 | 10.66 | `lock` | extracted core |
 | sampler_offset | ≤ 30 mV | 25.7 (worst of 20) | | | `sampler` | schematic, mismatch at tt |
 | sampler_trimmed | ≤ 3 mV | 1.75 (worst of 20) | | | `sampler` | schematic, mismatch at tt |
 | dac_dnl | ≤ 0.5 LSB | 0.21 (worst of 20) | | | `vdac` | schematic, mismatch at tt |
-| lock_typical, lock_corners | ≤ 20 deg pp | 2.21 | 2.48 | 2.02 | `loop` | extracted core |
+| lock_typical, lock_corners | ≤ 20 deg pp | 2.24 | 2.60 | 2.04 | `loop` | extracted core |
 | spur, on ckp − ckn | ≤ −40 dBc (stretch −45) | −39.1, not met | −12.4, not met | −30.9, not met | `loop` | extracted core |
 | power | ≤ 30 mW at tt | 14.3 | 10.6 | 16.9 | `loop` | extracted core |
 | jitter, 10 kHz to 100 MHz | ≤ 1.5 ps (stretch 1.0) | 0.160 | 0.169 | 0.152 | `budget` | estimate on the extracted core |
-| drift_centre | ≤ 0.3 | 0.019 | 0.064 | 0.015 | `model` | model |
+| drift_centre | ≤ 0.3 | 0.019 | 0.028 | 0.016 | `model` | model |
 | drift_slips | 0 | 0 | 0 | 0 | `model` | model |
-| loss_of_lock | ≤ 2 µs | 0.2 | 0.1 | 0.2 | `model` | model |
-| model_agreement | ≤ 20 % | 16.8 | no figure, not met | 41.4, not met | `step` | model and extracted core |
+| loss_of_lock | ≤ 2 µs | 0.1 | 0.2 | 0.2 | `model` | model |
+| model_agreement | ≤ 20 % | 16.9 | no figure, not met | 41.2, not met | `step` | model and extracted core |
 | pulling_beat | 79.6 to 80.4 kHz | 80.00 | | | `pulling` | synthetic |
 | pulling_comb | 9.44 to 9.64 dB | 9.54 | | | `pulling` | synthetic |
 | logic_bench | 0 failures | 0 | | | `logic` | RTL and model |
@@ -70,7 +70,7 @@ doc/registers.md gives every register, its fields, reset values and access. firm
 
 The matching rows are judged over 20 fixed-seed mismatch samples at the typical corner only, as the limits define them. At ss the step bench's relock does not shrink at every pulse, so it gives no time constant.
 
-The closed loop on transistors is split as the specification allows. The `loop` bench fits the model at the corner's temperature: the tank table from a cut of loiva_top with its own band-bit drivers, the per-pulse map, and both front ends' hold instants measured in the same pulsed runs. It settles the model from codes 2 LSB off centre with a 60 degree phase error and ends with the in-lock trim search on the model's centre sampler. It measures the whole deck's free-running frequency at the start code, with the front ends toggling and the injector off, after the restart transient (table_offset), and moves the code by that offset. The whole transistor deck then starts in lock at the model's lock point, with that trim, and with the integrator half an LSB above the settled code, so the sigma-delta dithers between the code and the one above. It reads 12 reference cycles at 100 time steps a 6 GHz cycle after an entry of two pulses. A run whose oscillator count is not 288 has slipped and gives no phase or spur figure. Every corner counted 288 cycles, and every decision stepped the code down. The spur is the 250 MHz sideband of ckp − ckn, the buffer's output into 100 fF a side. Beside it the bench prints the tank's spectrum sideband (−34.8, −36.5 and −30.3 dBc at tt, ss and ff), the tank's phase-only sideband from its zero crossings, and the read's free-running detuning from the tank phase's slope between pulses (+2.99, +2.24 and +7.04 MHz), which is where the model's start at the middle of its lock range puts the read. The `step` bench starts the same way with the reference advanced 30 degrees from its first pulse and compares the relock's time constant on transistors and on the model over the same pulses.
+The closed loop on transistors is split as the specification allows. The `loop` bench fits the model at the corner's temperature: the tank table from a cut of loiva_top with its own band-bit drivers, the per-pulse map, and both front ends' hold instants measured in the same pulsed runs. It settles the model from codes 2 LSB off centre with a 60 degree phase error and ends with the in-lock trim search on the model's centre sampler. It measures the whole deck's free-running frequency at the start code, with the front ends toggling and the injector off, after the restart transient (table_offset), and moves the code by that offset. The whole transistor deck then starts in lock at the model's lock point, with that trim, and with the integrator half an LSB above the settled code, so the sigma-delta dithers between the code and the one above. It reads 12 reference cycles at 100 time steps a 6 GHz cycle after an entry of two pulses. A run whose oscillator count is not 288 has slipped and gives no phase or spur figure. Every corner counted 288 cycles, and every decision stepped the code down. The spur is the 250 MHz sideband of ckp − ckn, the buffer's output into 100 fF a side. Beside it the bench prints the tank's spectrum sideband (−34.8, −36.5 and −30.3 dBc at tt, ss and ff), the tank's phase-only sideband from its zero crossings, and the read's free-running detuning from the tank phase's slope between pulses (+2.96, +2.26 and +7.01 MHz), which is where the model's start at the middle of its lock range puts the read. The `step` bench starts the same way with the reference advanced 30 degrees from its first pulse and compares the relock's time constant on transistors and on the model over the same pulses.
 
 ## Rows of the project's own
 
@@ -82,29 +82,29 @@ These rows come from the design review and gate like the specification's.
 | tspc_step | within ±2 MHz | +0.02 | +0.02 | −0.01 | `osc` | extracted core |
 | divider_hot, near 6.0 GHz at 125 °C and 1.14, 1.20 and 1.26 V | 0 errors | 0 (band 6) | 0 (band 3) | 0 (band 9) | `osc` | extracted core |
 | bit_driver | within ±1 MHz | −0.000 | −0.000 | −0.000 | `osc` | extracted core |
-| frontend_sideband | ≤ −50 dBc | −55.0 | −50.7 | −58.5 | `osc` | extracted core |
-| frontend_shift | within ±0.2 MHz | +0.75, not met | +1.10, not met | +0.65, not met | `osc` | extracted core |
-| quad_delay | 25 to 58 ps | 41.6 to 45.4 | 50.2 to 54.5 | 36.0 to 41.7 | `lock` | extracted core |
-| hold_drift | ≤ 1 ps | 4.78, not met | 0.36 | 3.48, not met | `lock` | extracted core |
-| hold_skew | ≤ 90 mV | 142.1 at −40 °C, not met | 130.9 at −40 °C, not met | 87.8 | `lock` | extracted core |
+| frontend_sideband | ≤ −50 dBc | −55.0 | −50.7 | −57.6 | `osc` | extracted core |
+| frontend_shift | within ±0.2 MHz | +0.75, not met | +1.10, not met | +0.68, not met | `osc` | extracted core |
+| quad_delay | 25 to 58 ps | 41.6 to 45.4 | 50.2 to 54.5 | 36.0 to 43.0 | `lock` | extracted core |
+| hold_drift | ≤ 1 ps | 4.73, not met | 0.36 | 6.18, not met | `lock` | extracted core |
+| hold_skew | ≤ 90 mV | 141.8 at −40 °C, not met | 130.9 at −40 °C, not met | 53.9 | `lock` | extracted core |
 | detector_wrong | 0 | 1, not met | 0 | 1, not met | `lock` | extracted core |
-| gate_zero | within ±0.3 MHz | −0.243 | −0.217 | −0.099 | `lock` | extracted core |
-| am | within ±2 % | +7.27, not met | +8.68, not met | +4.31, not met | `lock` | extracted core |
-| dither (tracking, deterministic) | ≤ 0.3 ps pp | 0.195 | 0.243 | 0.204 | `model` | model |
+| gate_zero | within ±0.3 MHz | −0.244 | −0.217 | −0.092 | `lock` | extracted core |
+| am | within ±2 % | +7.28, not met | +8.68, not met | +4.32, not met | `lock` | extracted core |
+| dither (tracking, deterministic) | ≤ 0.3 ps pp | 0.201 | 0.219 | 0.211 | `model` | model |
 | sampler_rc | ≤ 1 ps | 4.4, not met | 6.5, not met | 3.5, not met | `sampler_timing` | schematic |
 | sampler_decision | ≤ 900 ps | 592 | 838 | 419 | `sampler_timing` | schematic |
 | sampler_trim_down, sampler_trim_up | ≥ 100 mV | ±150 | ±129 | ±153 | `sampler_timing` | schematic |
 | sampler_trim_step | ≤ 2.5 mV | 2.36 | 2.03 | 2.41 | `sampler_timing` | schematic |
 | buf_swing | ≥ 90 % | 100 | 92.4 | 100 | `buf` | extracted core |
 | buf_duty_low, buf_duty_high | 47 to 53 % | 48.7 | 47.7 to 49.0 | 49.4 | `buf` | extracted core |
-| held_error | ≤ 10 mV | 28.7, not met | 46.0, not met | 47.4, not met | `loop` | extracted core and model |
-| subharmonic | ≤ −40 dBc | −55.2 | −55.4 | −58.4 | `loop` | extracted core |
+| held_error | ≤ 10 mV | 28.4, not met | 45.5, not met | 47.0, not met | `loop` | extracted core and model |
+| subharmonic | ≤ −40 dBc | −55.1 | −54.8 | −58.3 | `loop` | extracted core |
 | decision_sign | 0 decisions up | 0 of 3 | 0 of 3 | 0 of 3 | `loop` | extracted core |
-| table_offset | within ±2 MHz | +5.13, not met | +2.59, not met | +5.22, not met | `loop` | extracted core and model |
-| read_detuning | within ±0.5 MHz | +2.99, not met | +2.24, not met | +7.04, not met | `loop` | extracted core |
+| table_offset | within ±2 MHz | +5.12, not met | +2.61, not met | +5.20, not met | `loop` | extracted core and model |
+| read_detuning | within ±0.5 MHz | +2.96, not met | +2.26, not met | +7.01, not met | `loop` | extracted core |
 | tank_pm_spur | ≤ −45 dBc | −38.4, not met | −41.2, not met | −31.1, not met | `loop` | extracted core |
 
-The lock bench also prints, with no row yet, the push at the middle of the lock range (0.035, −0.020 and 0.161 rad at tt, ss and ff), the detector's zero at the temperature ends in units of the half lock range (at most 0.268, 0.137 and 0.132), the lock range without gating (+11.87 / −9.09, +5.04 / −6.63 and +24.88 / −12.05 MHz) and the gated step's slope (8.7, 6.7 and 8.1 mV a MHz, tank-referred, at the corner's temperature). gate_zero is the detuning at which the centre front end's held voltage in a frame after a skipped pulse equals that of a frame after a fired one, from paired runs at ±1.5 MHz at the corner and both temperature ends (doc/notes/lock-gated-detector.md). am is the tank envelope's change across a pulse in lock. The tracking dither is the model's worst peak-to-peak phase wander over 100 µs in TRACK along both drift ramps, each window's straight-line drift taken off, sampled every 100 ns; it is deterministic and is kept apart from the random jitter estimate. Every unmet row stands in signoff/pending with its cause, and the design notes in doc/notes/ record the attempts.
+The lock bench also prints, with no row yet, the push at the middle of the lock range (0.035, −0.020 and 0.161 rad at tt, ss and ff), the detector's zero at the temperature ends in units of the half lock range (at most 0.267, 0.137 and 0.303), the lock range without gating (+11.87 / −9.09, +5.04 / −6.63 and +24.88 / −12.04 MHz) and the gated step's slope (8.7, 6.7 and 8.1 mV a MHz, tank-referred, at the corner's temperature). gate_zero is the detuning at which the centre front end's held voltage in a frame after a skipped pulse equals that of a frame after a fired one, from paired runs at ±1.5 MHz at the corner and both temperature ends (doc/notes/lock-gated-detector.md). am is the tank envelope's change across a pulse in lock. The tracking dither is the model's worst peak-to-peak phase wander over 100 µs in TRACK along both drift ramps, each window's straight-line drift taken off, sampled every 100 ns; it is deterministic and is kept apart from the random jitter estimate. Every unmet row stands in signoff/pending with its cause, and the design notes in doc/notes/ record the attempts.
 
 The drawn core moved three rows of the loop against the schematic tank of commit 7e494bb: held_error went from 9.1 to 32.3 mV and table_offset from +1.07 to +5.17 MHz at tt, and the push from 0.008 to 0.036 rad; their causes are not yet found. The pulse generator's gate (commit 1d9c974) narrowed the pulse by 0.25 ps and moved both holds 0.13 ps later at tt, since the stop stage's enables now hang on their own 8 µm inverter, which moved the loop's figures a little against the run of 48448c3.
 
@@ -132,7 +132,7 @@ The `budget` bench takes the impulse sensitivity function from 32 charge kicks i
 | pulse generator and injector driver, followed | 12 | 19 | 7 |
 | total | 160 | 169 | 152 |
 
-The tracking dither (0.19 to 0.24 ps peak to peak on the model) is not in these figures, and the pulse generator's flicker noise is left out. doc/phase_noise.png shows the phase noise by source at ss, the corner with the most jitter, made by benches/budget_plot.py from that run's results.
+The tracking dither (0.20 to 0.22 ps peak to peak on the model) is not in these figures, and the pulse generator's flicker noise is left out. doc/phase_noise.png shows the phase noise by source at ss, the corner with the most jitter, made by benches/budget_plot.py from that run's results.
 
 ## Layout
 
@@ -174,7 +174,7 @@ clk and div62 are asynchronous clock groups, so the Gray-coded count that crosse
 |---|---|---|---|
 | coil, osc, bank | 1.0 nH pi model with Q 10, NMOS cross-coupled pair with a 2.0 mA PMOS tail, 4-bit MIM bank at 0.65 of the first cut's step with two 9.4 µm fixed MIMs placed on the extracted core, each switch gate behind its own 100 kΩ rhigh and MIM | 16 bands from 5.60 to 6.37 GHz at tt on the extracted core, 39 to 46 MHz a band step near 6.0 GHz | `osc`, `cover` |
 | var, vdac | inversion-mode varactors of 21 µm sections on a tap at one third of vtune, whose lower leg is mostly rsil, 8-bit current-steering DAC with a pole near 1 MHz | largest code step 0.75 MHz at tt, smaller placement side 25.8 MHz against a half step of 23.1 MHz in the worst band at tt | `osc`, `vdac` |
-| pulsegen, inj | delay line and NOR driver, pulse node held from refn between pulses, a gate that skips the pulse before a sampling pulse (kit NAND gates on the divide-by-four counter's state and an 8 µm inverter onto the stop stage's enables), 130 µm NMOS injector with complementary dummy channels | lock range with one pulse in 16 skipped +10.91 / −8.42 MHz at tt, +4.71 / −6.19 MHz at ss, +20.25 / −10.67 MHz at ff; the envelope rises 4 to 9 % at each pulse | `lock`, `pulsegen_timing.sp` |
+| pulsegen, inj | delay line and NOR driver, pulse node held from refn between pulses, a gate that skips the pulse before a sampling pulse (kit NAND gates on the divide-by-four counter's state and an 8 µm inverter onto the stop stage's enables), 130 µm NMOS injector with complementary dummy channels | lock range with one pulse in 16 skipped +10.90 / −8.43 MHz at tt, +4.71 / −6.18 MHz at ss, +20.26 / −10.66 MHz at ff; the envelope rises 4 to 9 % at each pulse | `lock`, `pulsegen_timing.sp` |
 | sampler | track-and-hold front end, AC-coupled onto a 0.29 V bias, with a dummy switch for a constant tank load, StrongARM with PMOS input and an SR latch, 7-bit trim | hold 6.2 ps before the phase-response zero at tt (the loop's model fit), 13 fF a side on the tank | `sampler`, `sampler_timing`, `lock` |
 | div2, div12, div4 | CML divide-by-two whose hold pairs are twice its track pairs, so that its latches free-run at 2.7 to 3.3 GHz at every corner, TSPC divide-by-12 and divide-by-4 | 96 oscillator periods a div62 period at both frequency ends at every corner, and near 6.0 GHz at 125 °C at 1.14, 1.20 and 1.26 V | `osc` |
 | buf | tailed NMOS input pair, two self-biased gain stages, AC-coupled inverter chain | full swing and 47.7 to 49.0 % duty at ss into 100 fF a side, 8.3 mW at tt | `buf` |
@@ -193,12 +193,12 @@ The buffer draws 3.3 mW more than the plan allowed, because full swing at ss int
 
 ## Open items
 
-- The spur misses at every corner on ckp − ckn (−39.1, −12.4 and −30.9 dBc). The loop holds the middle of the lock range, which lies 2.2 to 7.0 MHz from 24 × fref in these runs, so the sawtooth of that detuning sets the spur at tt and ff. At ss the buffer makes it: each pulse's common-mode step passes the untailed gain stages into the inverter chain, which does not limit at ss, and the fourth inverter's self-bias takes about 2 ns to recentre, so ckp and ckn switch apart (doc/notes/buf-pulse-sideband.md, six attempts, none kept).
+- The spur misses at every corner on ckp − ckn (−39.1, −12.4 and −30.9 dBc). The loop holds the middle of the lock range, which lies 2.3 to 7.0 MHz from 24 × fref in these runs, so the sawtooth of that detuning sets the spur at tt and ff. At ss the buffer makes it: each pulse's common-mode step passes the untailed gain stages into the inverter chain, which does not limit at ss, and the fourth inverter's self-bias takes about 2 ns to recentre, so ckp and ckn switch apart (doc/notes/buf-pulse-sideband.md, six attempts, none kept).
 - A pulse-gated detector holds zero detuning in place of the middle of the range. The pulse generator's gate and the lock bench's gated reading are in the design, and gate_zero is met at every corner. The logic, the model and the loop that use it were built and run (commits 7ddf6b8 to f4202fd, 0eb347b to 8c540df and 3f3084c to eb6abd9 on main) and kept aside by 2d170a8, since at ff the centre sampler's trim cannot reach the normal frames' held voltage at the lock point of zero detuning with the injection at full strength, and the tracking dither read 0.359 ps at tt (doc/notes/gated-detector-kept-aside.md). At zero detuning the loop read −65.9 dBc on ckp − ckn at tt.
 - The injection strength is not trimmed. An injector in slices of 1, 1, 2 and 4 eighths with the sequencer's strength trim was built and run on every bench (commits 53225cb, 690f51a, 299e123 and d38038a on main, kept aside by 3f40c43; doc/notes/strength-trim-kept-aside.md), and decision_sign then missed at ss. Earlier cuts, four equal slices (acb2ad1, reverted by e35b698) and a thermometer trim (07460c2, reverted by ddb64cc), left lock_down 3.99 MHz at ff and a model that did not lock at two slices.
 - The tank envelope rises 4 to 9 % at each pulse (row am), because the dummies' complement falls 13 to 24 ps after the pulse rises. A complement on time cut the rise to about 1 % but also the lock range at ss to +0.69 / −3.26 MHz, so it was taken out (e166f40, c6fb87e; doc/notes/inj-envelope-rise.md).
 - The centre front end holds 4 to 8 ps before the phase-response zero at tt and ss, and the zero moves over temperature (with the switch's strength, 5.3 ps at tt on the four-slice cut; doc/notes/lock-hold-drift-trimmed.md), so hold_drift, hold_skew and detector_wrong miss. The hold's time trim is not built.
 - held_error and table_offset miss at every corner on the extracted core; at tt they were met on the schematic tank (9.1 mV, +1.07 MHz), and the cause is not found.
-- The model's step agrees at tt (16.8 %) and not at ff (41.4 %), and at ss the model's own relock does not shrink at every pulse, so the step bench gives no time constant.
+- The model's step agrees at tt (16.9 %) and not at ff (41.2 %), and at ss the model's own relock does not shrink at every pulse, so the step bench gives no time constant.
 - The front ends' coupling nodes move with the tank amplitude, so frontend_shift misses, and the track switch's RC misses sampler_rc.
 - The crossings leave the osc bench without a DC solution at ss, −40 °C, and dac_span short with ss transistors and bcs passives (doc/crossings.md).
