@@ -208,7 +208,7 @@ def transfer_at(env, deck, temp, codes=None, suffix=""):
 
 def divider_run(sweep, case, start_from, f_tank, label, tail=0.0):
     """One run of the divider chain from a settled state, with the TSPC stages enabled over a counting window and
-    off again for tail (s) after it. Returns the waveforms, the window's ends and the chain's periods and counts."""
+    off again for tail (s) after it. Returns the waveforms, the window's end and the chain's periods and counts."""
     print(f"running {label}", flush=True)
     # div2 starts from its balanced operating point, which no band search meets, so the TSPC stages wait
     # for it to divide cleanly; at ss in band 15 that took 26 oscillator periods. div12 then holds whatever
@@ -220,7 +220,7 @@ def divider_run(sweep, case, start_from, f_tank, label, tail=0.0):
                              saves=("outp", "outn", "div3g", "div250", "div62"), tspc_rise=rise, tspc_fall=fall)
     periods, counts = tank.chain_counts(result["time"], result["v(outp)"] - result["v(outn)"], result["v(div250)"],
                                         result["v(div62)"], sweep.deck.vdd / 2, rise, fall)
-    return result, rise, fall, periods, counts
+    return result, fall, periods, counts
 
 
 def chain_line(periods, counts):
@@ -326,7 +326,7 @@ def main():
     div_errors = 0
     for band, code in ((BANDS - 1, low_code), (0, high_code)):
         # The loads' coupling nodes settle while the stages run, so the step is read where they turn off again.
-        result, rise, fall, periods, counts = divider_run(
+        result, fall, periods, counts = divider_run(
             divided, divided.case(band, code, 0), sweep.states[sweep.case(band, code)], table[(band, code)],
             f"tspc_b{band}_c{code}", TSPC_SETTLE + TSPC_WINDOW)
         frequency_on = tank.tank_frequency(result, fall - TSPC_WINDOW, fall)[0]
@@ -351,9 +351,9 @@ def main():
         hot = Sweep(env, hot_deck, HOT_TEMP, transfer, name=name)
         hot.settle(hot.case(hot_band, HOT_CODE), start_from=hot_from.states[hot_from.case(hot_band, HOT_CODE)])
         counted = Sweep(env, hot_deck, HOT_TEMP, transfer, tspc=True, name=f"{name}_tspc")
-        _, _, _, periods, counts = divider_run(counted, counted.case(hot_band, HOT_CODE, 0), hot.last,
-                                               placed[HOT_TEMP][hot_band][HOT_CODE],
-                                               f"{name}_tspc_b{hot_band}_c{HOT_CODE}")
+        _, _, periods, counts = divider_run(counted, counted.case(hot_band, HOT_CODE, 0), hot.last,
+                                            placed[HOT_TEMP][hot_band][HOT_CODE],
+                                            f"{name}_tspc_b{hot_band}_c{HOT_CODE}")
         errors = tank.divider_errors(periods, counts)
         print(f"{vdd:.2f} V, {HOT_TEMP:g} C, band {hot_band} code {HOT_CODE}: {chain_line(periods, counts)}, "
               f"{errors} errors", flush=True)
