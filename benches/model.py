@@ -38,7 +38,6 @@ PULSES = 14
 QUIET_PERIODS = 3
 ENABLE_EDGE = 50e-12
 VDAC_POLE = 1e6
-HELD_SHARE = 0.5
 TRIM_STEP = 2e-3
 # Each front end's instance and the sign that takes its held voltage to the frame of outp - outn: the centre
 # front end reads outn - outp, as wired in loiva_top.
@@ -291,7 +290,7 @@ def pulsed_deck(deck, sweep, case, label, period, stop, injected, first_edge=FIR
     return "\n".join(lines) + "\n"
 
 
-def per_pulse(env, deck, sweep, band, code, free):
+def per_pulse(env, deck, sweep, band, code, free, prefix="model"):
     """Per-pulse map from pulsed runs of the tank with the pulse generator and injector. Each run's reference walks
     the tank's phase over the half cycle, and further runs fill the gaps that the first one leaves
     (loiva/fit.py cover).
@@ -305,7 +304,7 @@ def per_pulse(env, deck, sweep, band, code, free):
 
     # a short quiet run for the first walk's period, the front ends toggling
     period = (model.HARMONIC - fit.GOLDEN_SHARE / 2) / free
-    label = "model_unpulsed"
+    label = f"{prefix}_unpulsed"
     stop = FIRST_EDGE + 2.2 * period
     log, seconds = tank.run(env.folder, label, pulsed_deck(deck, sweep, case, label, period, stop, False))
     env.cpu += seconds
@@ -322,7 +321,7 @@ def per_pulse(env, deck, sweep, band, code, free):
             first = runs[0]
             lead = 2 * np.pi * first["toggling"] * QUIET_PERIODS * (period - first["period"])
             delay = np.mod(start - first["theta"][0] - lead, np.pi) / (2 * np.pi * first["toggling"])
-        label = f"model_pulses{len(runs) + 1}"
+        label = f"{prefix}_pulses{len(runs) + 1}"
         print(f"running {label}", flush=True)
         edge = FIRST_EDGE + delay
         inject_from = edge + (QUIET_PERIODS - 0.25) * period
@@ -350,9 +349,10 @@ def per_pulse(env, deck, sweep, band, code, free):
               f"({estimate / 1e6:.3f} MHz in the short run)", flush=True)
         return theta, correction
 
-    theta, correction, walks = fit.cover(pulsed, report=lambda line: print(f"model: {line}", flush=True))
-    print(f"map_walks = {walks}")
-    print(f"quiet_mhz = {runs[0]['toggling'] / 1e6:.3f}")
+    theta, correction, walks = fit.cover(pulsed, report=lambda line: print(f"{prefix}: {line}", flush=True))
+    if prefix == "model":
+        print(f"map_walks = {walks}")
+        print(f"quiet_mhz = {runs[0]['toggling'] / 1e6:.3f}")
     held = {name: np.concatenate([run["held"][name] for run in runs]) for name in FRONT_ENDS}
     if any(len(values) != len(theta) for values in held.values()):
         raise ValueError("the held voltages do not pair with the map's pulses")
@@ -386,6 +386,7 @@ def hold_instants(theta, held, middle, frequency):
     amplitude, phase = centre.sine_at(middle)
     phase = float(np.angle(np.exp(1j * phase)))
     return dict(
+        middle=middle,
         first=first,
         first_residuals=first_residuals,
         centre_fit=centre,
@@ -405,12 +406,67 @@ def hold_instants(theta, held, middle, frequency):
 
 
 def measured_samplers(holds):
-    """Samplers that hold where the front ends were measured to (hold_instants). The model's held voltages are in
-    the frame of outp - outn, and the centre comparator reads outn - outp, so the centre's held offset enters its
-    decision with the opposite sign."""
-    return model.Samplers(amplitude=holds["amplitude"], centre_phase=holds["centre_phase"],
-                          quad_phase=holds["quad_phase"], centre_offset=-holds["centre_offset"],
-                          quad_offset=holds["quad_offset"], trim_step=TRIM_STEP)
+    """Samplers that hold where the front ends were measured to (hold_instants), holds being those figures at each
+    temperature (C); one temperature serves the whole range. The model's held voltages are in the frame of
+    outp - outn, and the centre comparator reads outn - outp, so the centre's held offset enters its decision with
+    the opposite sign."""
+    temperatures = sorted(holds)
+    if not temperatures:
+        raise ValueError("no hold instants measured")
+    found = [holds[temperature] for temperature in temperatures]
+    if len(temperatures) == 1:
+        temperatures, found = list(TEMPERATURE_ENDS), found * 2
+    return model.Samplers(amplitude=[each["amplitude"] for each in found],
+                          centre_phase=[each["centre_phase"] for each in found],
+                          quad_phase=[each["quad_phase"] for each in found],
+                          centre_offset=[-each["centre_offset"] for each in found],
+                          quad_offset=[each["quad_offset"] for each in found],
+                          trim_step=TRIM_STEP, temperatures=temperatures)
+
+
+def report_holds(holds, swing, suffix=""):
+    """The hold figures of one temperature, suffix naming it."""
+    centre = holds["centre_fit"]
+    amplitudes = [np.hypot(*centre.coefficients[1 + 2 * index:3 + 2 * index]) for index in range(len(centre.harmonics))]
+    print(f"model{suffix}: centre front end's held voltage in the frame of outp - outn: offset {centre.offset * 1e3:+.2f} mV, "
+          + ", ".join(f"harmonic {k} {amplitude * 1e3:.1f} mV" for k, amplitude in zip(centre.harmonics, amplitudes))
+          + f", fit residual {centre.residual * 1e3:.2f} mV rms (schematic, tank deck)", flush=True)
+    for name, (amplitude, phase, offset) in holds["first"].items():
+        print(f"model{suffix}: {name} front end's first harmonic {amplitude * 1e3:.1f} mV sin(theta {np.degrees(phase):+.2f} deg) "
+              f"{offset * 1e3:+.2f} mV, fit residual {holds['first_residuals'][name] * 1e3:.2f} mV rms", flush=True)
+    print(f"model{suffix}: the centre holds as {holds['amplitude'] * 1e3:.1f} mV sin(theta {np.degrees(holds['centre_phase']):+.2f} deg)"
+          f" at the middle of the range, {np.degrees(holds['middle']):.2f} deg", flush=True)
+    print(f"model_hold_centre_ps{suffix} = {holds['centre_s'] * 1e12:.2f}")
+    print(f"model_hold_quad_ps{suffix} = {holds['quad_s'] * 1e12:.2f}")
+    print(f"model_hold_zero_ps{suffix} = {holds['zero_s'] * 1e12:.2f}")
+    print(f"model_hold_skew_ps{suffix} = {holds['skew_s'] * 1e12:.2f}")
+    print(f"model_hold_skew_mv{suffix} = {holds['skew_v'] * 1e3:.1f}")
+    print(f"model_hold_gain{suffix} = {holds['amplitude'] / swing:.3f}")
+    print(f"model_hold_centre_offset_mv{suffix} = {holds['centre_offset'] * 1e3:.2f}")
+    print(f"model_hold_quad_offset_mv{suffix} = {holds['quad_offset'] * 1e3:.2f}")
+    print(f"model_hold_residual_mv{suffix} = {centre.residual * 1e3:.2f}")
+    print(f"model_hold_first_harmonic_centre_ps{suffix} = {holds['first_centre_s'] * 1e12:.2f}")
+    print(f"model_hold_first_harmonic_skew_mv{suffix} = {holds['first_skew_v'] * 1e3:.1f}")
+
+
+def end_holds(env, deck, temp, sweep, readings):
+    """Hold instants at a temperature end, from a per-pulse run in the case nearest 24 x fref that the end's table ran,
+    at the middle of the lock range of that end's own map."""
+    target = model.HARMONIC * model.F_REF
+    band, code = min((case for case in readings if case[1] in CURVE_CODES), key=lambda case: abs(readings[case] - target))
+    free = readings[(band, code)]
+    suffix = f"_t{osc.label_of(temp)}"
+    print(f"model{suffix}: per-pulse case band {band} code {code}, {free / 1e6:.2f} MHz idle in the simulator's frame",
+          flush=True)
+    theta, correction, swing, toggling, held = per_pulse(env, deck, sweep, int(band), code, free, prefix=f"model{suffix}")
+    pulse_map = fit.fit_map(theta, correction, 1 / model.F_REF)
+    middle = pulse_map.lock_point((pulse_map.range_up() - pulse_map.range_down()) / 2)
+    print(f"model{suffix}: per-pulse map from {len(theta)} pulses, {swing * 1e3:.0f} mV of tank swing, lock range "
+          f"+{pulse_map.range_up() / (2e6 * np.pi):.2f} / -{pulse_map.range_down() / (2e6 * np.pi):.2f} MHz, lock point "
+          f"at its middle {np.degrees(middle):.1f} deg", flush=True)
+    holds = hold_instants(theta, held, middle, toggling)
+    report_holds(holds, swing, suffix)
+    return holds
 
 
 def measured(env, corner_only=False, reduced=True):
@@ -462,7 +518,8 @@ def measured(env, corner_only=False, reduced=True):
     print(f"case_table_mhz = {table[band, index] / 1e6:.3f}")
     print(f"case_idle_mhz = {free / 1e6:.3f}")
     theta, correction, swing, toggling, held = per_pulse(env, deck, sweep, int(band), code, free)
-    env.cpu += sum(each.cpu for each in sweeps.values())
+    cpu_counted = sum(each.cpu for each in sweeps.values())
+    env.cpu += cpu_counted
 
     # The front ends toggle in every state after bias, so their shift of the tank joins the table.
     shift = toggling - free
@@ -478,39 +535,17 @@ def measured(env, corner_only=False, reduced=True):
           flush=True)
     print("map coefficients (rad): " + ", ".join(f"{value:+.4f}" for value in pulse_map.coefficients), flush=True)
 
-    # hold instants of both front ends at the corner's temperature
-    holds = hold_instants(theta, held, middle, toggling)
-    centre = holds["centre_fit"]
-    amplitudes = [np.hypot(*centre.coefficients[1 + 2 * index:3 + 2 * index]) for index in range(len(centre.harmonics))]
-    print(f"model: centre front end's held voltage in the frame of outp - outn: offset {centre.offset * 1e3:+.2f} mV, "
-          + ", ".join(f"harmonic {k} {amplitude * 1e3:.1f} mV" for k, amplitude in zip(centre.harmonics, amplitudes))
-          + f", fit residual {centre.residual * 1e3:.2f} mV rms (schematic, tank deck)", flush=True)
-    for name, (amplitude, phase, offset) in holds["first"].items():
-        print(f"model: {name} front end's first harmonic {amplitude * 1e3:.1f} mV sin(theta {np.degrees(phase):+.2f} deg) "
-              f"{offset * 1e3:+.2f} mV, fit residual {holds['first_residuals'][name] * 1e3:.2f} mV rms", flush=True)
-    print(f"model: the centre holds as {holds['amplitude'] * 1e3:.1f} mV sin(theta {np.degrees(holds['centre_phase']):+.2f} deg)"
-          f" at the middle of the range, {np.degrees(middle):.2f} deg", flush=True)
-    print(f"model_hold_centre_ps = {holds['centre_s'] * 1e12:.2f}")
-    print(f"model_hold_quad_ps = {holds['quad_s'] * 1e12:.2f}")
-    print(f"model_hold_zero_ps = {holds['zero_s'] * 1e12:.2f}")
-    print(f"model_hold_skew_ps = {holds['skew_s'] * 1e12:.2f}")
-    print(f"model_hold_skew_mv = {holds['skew_v'] * 1e3:.1f}")
-    print(f"model_hold_gain = {holds['amplitude'] / swing:.3f}")
-    print(f"model_hold_centre_offset_mv = {holds['centre_offset'] * 1e3:.2f}")
-    print(f"model_hold_quad_offset_mv = {holds['quad_offset'] * 1e3:.2f}")
-    print(f"model_hold_residual_mv = {centre.residual * 1e3:.2f}")
-    print(f"model_hold_first_harmonic_centre_ps = {holds['first_centre_s'] * 1e12:.2f}")
-    print(f"model_hold_first_harmonic_skew_mv = {holds['first_skew_v'] * 1e3:.1f}")
-
-    if corner_only:
-        print("model: the samplers take the measured hold instants", flush=True)
-        samplers = measured_samplers(holds)
-    else:
-        # The drift ramps run on holds at the phase-response zero and the quad a quarter cycle later, with the
-        # held swing the front end's share of the tank's, until hold instants are measured at both ends.
-        print("model: the samplers hold at the phase-response zero, not at the measured instants", flush=True)
-        samplers = model.Samplers(amplitude=HELD_SHARE * swing, centre_phase=-middle, quad_phase=np.pi / 2 - middle,
-                                  trim_step=TRIM_STEP)
+    # hold instants of both front ends at the corner's temperature, and for the drift ramps at both ends
+    holds = {env.temp: hold_instants(theta, held, middle, toggling)}
+    report_holds(holds[env.temp], swing)
+    if not corner_only:
+        for temp in TEMPERATURE_ENDS:
+            if temp != env.temp:
+                holds[temp] = end_holds(env, deck, temp, sweeps[temp], readings[temp])
+        env.cpu += sum(each.cpu for each in sweeps.values()) - cpu_counted
+    print("model: the samplers take the measured hold instants at " + ", ".join(f"{temp:g}" for temp in sorted(holds))
+          + " C", flush=True)
+    samplers = measured_samplers(holds)
     return model.Parameters(tank=tank_model, vdac=vdac, samplers=samplers, adler=adler, label=env.corner)
 
 
@@ -531,7 +566,8 @@ def main():
     print(f"model: lock range +{up / 1e6:.2f} / -{down / 1e6:.2f} MHz, pull fit residual "
           f"{parameters.adler.pulse_map.residual * 1e3:.2f} mrad, rate fit residual {parameters.adler.residual * 1e3:.2f} mrad",
           flush=True)
-    parameters.samplers.centre_offset = (UNTRIMMED_OFFSET, UNTRIMMED_OFFSET)
+    samplers = parameters.samplers
+    samplers.centre_offset = tuple(value + UNTRIMMED_OFFSET for value in samplers.centre_offset)
 
     # loss of lock each way at the corner's temperature, after a cold start
     losses = {}

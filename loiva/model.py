@@ -77,31 +77,52 @@ class Vdac:
 
 @dataclass
 class Samplers:
-    """Held voltages A sin(theta + phase) + offset at the two hold instants, at two temperatures.
+    """Held voltages A sin(theta + phase) + offset at the two hold instants, over a grid of temperatures.
 
     phase is how far after the pulse centre each front end holds (rad of the tank). The centre sampler
     reads outn - outp, as wired in loiva_top, and a positive trim raises its threshold by trim_step a code.
-    Offsets are referred to the comparator input.
+    Offsets are referred to the comparator input. Each value has one entry a temperature (C, rising), and
+    between and beyond them it runs linearly, as the deck's pwl does.
     """
 
-    amplitude: tuple = (0.4, 0.4)
-    centre_phase: tuple = (0.0, 0.0)
-    quad_phase: tuple = (1.57, 1.57)
-    centre_offset: tuple = (0.0, 0.0)
-    quad_offset: tuple = (0.0, 0.0)
+    amplitude: tuple = 0.4
+    centre_phase: tuple = 0.0
+    quad_phase: tuple = 1.57
+    centre_offset: tuple = 0.0
+    quad_offset: tuple = 0.0
     trim_step: float = 2e-3
     startup: float = 5e-9
+    temperatures: tuple = (-40.0, 125.0)
+
+    FIELDS = ("amplitude", "centre_phase", "quad_phase", "centre_offset", "quad_offset")
 
     def __post_init__(self):
-        for name in ("amplitude", "centre_phase", "quad_phase", "centre_offset", "quad_offset"):
+        self.temperatures = tuple(float(item) for item in np.atleast_1d(self.temperatures))
+        if len(self.temperatures) < 2 or not np.all(np.isfinite(self.temperatures)) \
+                or np.any(np.diff(self.temperatures) <= 0):
+            raise ValueError(f"sampler temperatures must be two or more finite rising values, got {self.temperatures}")
+        for name in self.FIELDS:
             value = getattr(self, name)
-            if np.isscalar(value):
-                value = (float(value), float(value))
-            if len(value) != 2 or not np.all(np.isfinite(value)):
-                raise ValueError(f"samplers.{name} needs a finite value at each temperature end")
+            if np.ndim(value) == 0:
+                value = (float(value),) * len(self.temperatures)
+            if len(value) != len(self.temperatures) or not np.all(np.isfinite(value)):
+                raise ValueError(f"samplers.{name} needs a finite value at each of {len(self.temperatures)} temperatures")
             setattr(self, name, tuple(float(item) for item in value))
         if not self.trim_step > 0:
             raise ValueError("the trim step must be positive")
+
+    def at(self, name, temperature):
+        """One value at a temperature, linear between grid points and along the end segments beyond them."""
+        grid = np.asarray(self.temperatures)
+        values = np.asarray(getattr(self, name))
+        index = int(np.clip(np.searchsorted(grid, temperature) - 1, 0, len(grid) - 2))
+        share = (temperature - grid[index]) / (grid[index + 1] - grid[index])
+        return float(values[index] + share * (values[index + 1] - values[index]))
+
+    def expression(self, name):
+        """The same value in a B-source, over v(temperature)."""
+        pairs = ", ".join(f"{temperature:g}, {value:.9g}" for temperature, value in zip(self.temperatures, getattr(self, name)))
+        return f"pwl(v(temperature), {pairs})"
 
 
 @dataclass
@@ -135,20 +156,14 @@ TRIM_LOW = -64
 TRIM_BITS = 7
 
 
-def _between(pair, share):
-    return pair[0] + share * (pair[1] - pair[0])
-
-
 def centre_decision(parameters, theta, temperature, trim):
     """The centre sampler's decision, as bdecide_centre makes it with the tank running: 1 where
     -A sin(theta + centre_phase) + centre_offset - trim_step trim > 0, so a positive trim raises its threshold."""
     if not (np.isfinite(theta) and np.isfinite(temperature)):
         raise ValueError(f"theta {theta} and temperature {temperature} must be finite")
     samplers = parameters.samplers
-    low, high = parameters.tank.temperatures
-    share = (temperature - low) / (high - low)
-    held = _between(samplers.amplitude, share) * np.sin(theta + _between(samplers.centre_phase, share))
-    return bool(-held + _between(samplers.centre_offset, share) - samplers.trim_step * trim > 0)
+    held = samplers.at("amplitude", temperature) * np.sin(theta + samplers.at("centre_phase", temperature))
+    return bool(-held + samplers.at("centre_offset", temperature) - samplers.trim_step * trim > 0)
 
 
 def in_lock_trim(parameters, theta, temperature):
@@ -433,18 +448,16 @@ def deck_text(parameters, stimulus, label, saves):
     lines.append("")
 
     # samplers
-    def ends(pair):
-        return f"({pair[0]:.9g} + v(share)*{pair[1] - pair[0]:.9g})"
-
+    ends = {name: samplers.expression(name) for name in Samplers.FIELDS}
     lines += [
         "* tank amplitude, held voltages and comparators",
         "bdrive drive 0 v = v(osc_en)*v(bias_en)",
         f"ramplitude drive amplitude {1e3:g}",
         f"camplitude amplitude 0 {samplers.startup / 1e3:.6g}",
-        f"bheld_centre held_centre 0 v = v(amplitude)*{ends(samplers.amplitude)}*sin(v(phase) + {ends(samplers.centre_phase)})",
-        f"bheld_quad held_quad 0 v = v(amplitude)*{ends(samplers.amplitude)}*sin(v(phase) + {ends(samplers.quad_phase)})",
-        f"bdecide_centre decide_centre 0 v = -v(held_centre) + {ends(samplers.centre_offset)} - {samplers.trim_step:.9g}*v(trim)",
-        f"bdecide_quad decide_quad 0 v = v(held_quad) + {ends(samplers.quad_offset)}",
+        f"bheld_centre held_centre 0 v = v(amplitude)*{ends['amplitude']}*sin(v(phase) + {ends['centre_phase']})",
+        f"bheld_quad held_quad 0 v = v(amplitude)*{ends['amplitude']}*sin(v(phase) + {ends['quad_phase']})",
+        f"bdecide_centre decide_centre 0 v = -v(held_centre) + {ends['centre_offset']} - {samplers.trim_step:.9g}*v(trim)",
+        f"bdecide_quad decide_quad 0 v = v(held_quad) + {ends['quad_offset']}",
         "acompare [decide_centre decide_quad] [d_centre d_quad_now] comparator",
         ".model comparator adc_bridge in_low=0 in_high=0 rise_delay=1e-12 fall_delay=1e-12",
         "aclock_gate [d_dclk_free d_samp_en] d_dclk gate",
@@ -588,9 +601,10 @@ def load_case(path):
                 amplitude=tuple(samplers["amplitude_v"]),
                 centre_phase=tuple(np.radians(samplers["centre_phase_deg"])),
                 quad_phase=tuple(np.radians(samplers["quad_phase_deg"])),
-                centre_offset=tuple(np.asarray(samplers.get("centre_offset_mv", [0.0, 0.0])) * 1e-3),
-                quad_offset=tuple(np.asarray(samplers.get("quad_offset_mv", [0.0, 0.0])) * 1e-3),
-                trim_step=samplers["trim_step_mv"] * 1e-3),
+                centre_offset=np.asarray(samplers.get("centre_offset_mv", 0.0)) * 1e-3,
+                quad_offset=np.asarray(samplers.get("quad_offset_mv", 0.0)) * 1e-3,
+                trim_step=samplers["trim_step_mv"] * 1e-3,
+                temperatures=tuple(samplers.get("temperatures_c", tank["temperatures"]))),
             adler=fit.fit_model(pulse_map),
             reference=data.get("reference_hz", F_REF),
             label=data.get("label", path.stem),

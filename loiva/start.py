@@ -93,10 +93,7 @@ def transistor_held(parameters, held_centre, temperature):
     The model's held_centre is in the frame of outp - outn without the offset, and its centre comparator
     decides on -held_centre + centre_offset - trim_step trim, so the first two terms are the held voltage.
     """
-    low, high = parameters.tank.temperatures
-    share = (temperature - low) / (high - low)
-    offsets = parameters.samplers.centre_offset
-    return -held_centre + offsets[0] + share * (offsets[1] - offsets[0])
+    return -held_centre + parameters.samplers.at("centre_offset", temperature)
 
 
 def centre_code(parameters, temperature):

@@ -271,7 +271,8 @@ def test_measured_samplers_decide_as_the_front_ends():
     module = bench()
     holds = synthetic_holds()
     found = parameters(0.0)
-    found.samplers = module.measured_samplers(holds)
+    found.samplers = module.measured_samplers({27.0: holds})
+    assert found.samplers.temperatures == (-40.0, 125.0)
     theta = np.linspace(-1.0, 1.0, 9)
     samplers = found.samplers
     modelled = samplers.amplitude[0] * np.sin(theta + samplers.centre_phase[0])
@@ -281,3 +282,48 @@ def test_measured_samplers_decide_as_the_front_ends():
     # At the middle of the range the centre holds 5 - 19.97 mV, so its comparator sees +14.97 mV, positive up to
     # trim 7.
     assert model.in_lock_trim(found, 0.2, 27.0) == 7
+
+
+def test_measured_samplers_follow_each_temperature_in_either_order():
+    module = bench()
+    cold, warm, hot = synthetic_holds(-0.30), synthetic_holds(-0.20, offset=1e-3), synthetic_holds(-0.05, offset=-3e-3)
+    for order in ((-40.0, cold), (27.0, warm), (125.0, hot)), ((125.0, hot), (-40.0, cold), (27.0, warm)):
+        samplers = module.measured_samplers(dict(order))
+        assert samplers.temperatures == (-40.0, 27.0, 125.0)
+        assert samplers.at("centre_phase", -40.0) == pytest.approx(cold["centre_phase"])
+        assert samplers.at("centre_phase", 27.0) == pytest.approx(warm["centre_phase"])
+        assert samplers.at("centre_phase", 125.0) == pytest.approx(hot["centre_phase"])
+        # half way between 27 and 125 C, and the comparator's sign on the offsets
+        assert samplers.at("centre_phase", 76.0) == pytest.approx((warm["centre_phase"] + hot["centre_phase"]) / 2)
+        assert samplers.at("centre_offset", 27.0) == pytest.approx(-1e-3)
+        assert samplers.at("centre_offset", 125.0) == pytest.approx(3e-3)
+    with pytest.raises(ValueError):
+        module.measured_samplers({})
+
+
+def test_samplers_grid_runs_as_the_deck_pwl(tmp_path):
+    samplers = model.Samplers(amplitude=(0.3, 0.2, 0.4), temperatures=(-40.0, 27.0, 125.0))
+    assert samplers.at("amplitude", 27.0) == pytest.approx(0.2)
+    assert samplers.at("amplitude", 76.0) == pytest.approx(0.3)
+    # beyond the ends along the end segments, as ngspice's pwl
+    assert samplers.at("amplitude", -60.0) == pytest.approx(0.3 + 20 * 0.1 / 67)
+    deck = tmp_path / "pwl.sp"
+    deck.write_text("\n".join(["pwl of the sampler grid", "vtemperature temperature 0 0",
+                               f"bvalue value 0 v = {samplers.expression('amplitude')}", ".control",
+                               "foreach t -60 -40 0 27 76 125 150", "alter vtemperature $t", "op", "print v(value)",
+                               "end", ".endc", ".end", ""]))
+    import subprocess
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True)
+    values = [float(line.split("=")[1]) for line in done.stdout.splitlines() if line.startswith("v(value)")]
+    assert values == pytest.approx([samplers.at("amplitude", t) for t in (-60, -40, 0, 27, 76, 125, 150)])
+
+
+def test_samplers_refuse_a_grid_that_does_not_fit():
+    with pytest.raises(ValueError):
+        model.Samplers(amplitude=(0.3, 0.2, 0.4))
+    with pytest.raises(ValueError):
+        model.Samplers(temperatures=(125.0, -40.0))
+    with pytest.raises(ValueError):
+        model.Samplers(amplitude=(0.3,), temperatures=(27.0,))
+    with pytest.raises(ValueError):
+        model.Samplers(amplitude=(0.3, float("nan")))
