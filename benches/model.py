@@ -17,7 +17,9 @@ import osc  # noqa: E402
 from loiva import fit, lock, measure, model, tank, waves  # noqa: E402
 
 TEMPERATURE_ENDS = (-40.0, 125.0)
-MAX_STEP = 16e-9
+# half the logic's clock: d_cosim cannot step back, and a step that ngspice rejects after the logic has run on
+# leaves the logic out of step with the deck (doc/notes/model-cosim-step.md)
+MAX_STEP = 8e-9
 SAMPLE = 100e-9
 RAMP = 10e-3
 RAMP_STOP = 12.2e-3
@@ -405,20 +407,29 @@ def hold_instants(theta, held, middle, frequency):
     )
 
 
-def measured_samplers(holds):
+def measured_samplers(holds, middle=None):
     """Samplers that hold where the front ends were measured to (hold_instants), holds being those figures at each
     temperature (C); one temperature serves the whole range. The model's held voltages are in the frame of
     outp - outn, and the centre comparator reads outn - outp, so the centre's held offset enters its decision with
-    the opposite sign."""
+    the opposite sign.
+
+    The model runs one per-pulse map, the corner's, whose lock point in the middle of the range is middle (rad),
+    while each temperature's held curve was measured against its own map. Each curve is moved by the difference of
+    the two middles, so that at the model's middle it holds what that temperature holds at its own: the held
+    voltage and slope where the loop decides, which set how far the trimmed loop sits from the middle.
+    """
     temperatures = sorted(holds)
     if not temperatures:
         raise ValueError("no hold instants measured")
     found = [holds[temperature] for temperature in temperatures]
+    moves = [0.0 if middle is None else each["middle"] - middle for each in found]
+    if not np.all(np.isfinite(moves)):
+        raise ValueError(f"no finite lock point to place the held curves on ({middle})")
     if len(temperatures) == 1:
-        temperatures, found = list(TEMPERATURE_ENDS), found * 2
+        temperatures, found, moves = list(TEMPERATURE_ENDS), found * 2, moves * 2
     return model.Samplers(amplitude=[each["amplitude"] for each in found],
-                          centre_phase=[each["centre_phase"] for each in found],
-                          quad_phase=[each["quad_phase"] for each in found],
+                          centre_phase=[each["centre_phase"] + move for each, move in zip(found, moves)],
+                          quad_phase=[each["quad_phase"] + move for each, move in zip(found, moves)],
                           centre_offset=[-each["centre_offset"] for each in found],
                           quad_offset=[each["quad_offset"] for each in found],
                           trim_step=TRIM_STEP, temperatures=temperatures)
@@ -545,7 +556,7 @@ def measured(env, corner_only=False, reduced=True):
         env.cpu += sum(each.cpu for each in sweeps.values()) - cpu_counted
     print("model: the samplers take the measured hold instants at " + ", ".join(f"{temp:g}" for temp in sorted(holds))
           + " C", flush=True)
-    samplers = measured_samplers(holds)
+    samplers = measured_samplers(holds, middle)
     return model.Parameters(tank=tank_model, vdac=vdac, samplers=samplers, adler=adler, label=env.corner)
 
 

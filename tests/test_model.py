@@ -327,3 +327,18 @@ def test_samplers_refuse_a_grid_that_does_not_fit():
         model.Samplers(amplitude=(0.3,), temperatures=(27.0,))
     with pytest.raises(ValueError):
         model.Samplers(amplitude=(0.3, float("nan")))
+
+
+def test_measured_samplers_place_each_curve_at_the_corner_middle():
+    module = bench()
+    cold = synthetic_holds(centre_phase=-0.30, middle=0.35)
+    hot = synthetic_holds(centre_phase=-0.05, middle=0.10)
+    for middle in (0.2, -0.1):
+        samplers = module.measured_samplers({-40.0: cold, 125.0: hot}, middle)
+        for temperature, holds in ((-40.0, cold), (125.0, hot)):
+            held = samplers.at("amplitude", temperature) * np.sin(middle + samplers.at("centre_phase", temperature))
+            assert held == pytest.approx(holds["skew_v"])
+            assert samplers.at("quad_phase", temperature) - samplers.at("centre_phase", temperature) == \
+                pytest.approx(holds["quad_phase"] - holds["centre_phase"])
+    with pytest.raises(ValueError):
+        module.measured_samplers({-40.0: cold}, float("nan"))
