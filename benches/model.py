@@ -154,7 +154,10 @@ def ramp(env, parameters, start, end, label):
     time = waves["time"]
     ramping = waves["v(ramp_on)"] > 0.5
     if not ramping.any():
-        sys.exit(f"model: {label} never locked, so the ramp never started")
+        print(f"{label}: never locked, so the ramp never started; at the end of the run the sequencer is in state "
+              f"{waves['v(state)'][-1]:.0f} with fail {waves['v(fail)'][-1]:.0f}, band {waves['v(band)'][-1]:.0f}, "
+              f"code {waves['v(code)'][-1]:.1f}, trim {waves['v(trim)'][-1]:.0f}", flush=True)
+        return None
     began = time[np.argmax(ramping)]
     done = began + RAMP
     if done > time[-1]:
@@ -460,16 +463,20 @@ def report_holds(holds, swing, suffix=""):
     print(f"model_hold_first_harmonic_skew_mv{suffix} = {holds['first_skew_v'] * 1e3:.1f}")
 
 
-def end_holds(env, deck, temp, sweep, readings):
-    """Hold instants at a temperature end, from a per-pulse run in the case nearest 24 x fref that the end's table ran,
-    at the middle of the lock range of that end's own map."""
-    target = model.HARMONIC * model.F_REF
-    band, code = min((case for case in readings if case[1] in CURVE_CODES), key=lambda case: abs(readings[case] - target))
+def end_holds(env, deck, temp, sweep, readings, start):
+    """Hold instants at a temperature end, from a per-pulse run at start, the band and code where the drift ramp
+    from that end starts and finds its trim, at the curve code nearest it, at the middle of the lock range of that
+    end's own map. A band that the end's table did not run over the curve codes is run first."""
+    band = int(start[0])
+    if not all((band, code) in readings for code in CURVE_CODES):
+        readings.update({case: float(simulator_frame(value))
+                         for case, value in osc.band_chains(sweep, [band], CURVE_CODES).items()})
+    code = min(CURVE_CODES, key=lambda code: abs(code - start[1]))
     free = readings[(band, code)]
     suffix = f"_t{osc.label_of(temp)}"
     print(f"model{suffix}: per-pulse case band {band} code {code}, {free / 1e6:.2f} MHz idle in the simulator's frame",
           flush=True)
-    theta, correction, swing, toggling, held = per_pulse(env, deck, sweep, int(band), code, free, prefix=f"model{suffix}")
+    theta, correction, swing, toggling, held = per_pulse(env, deck, sweep, band, code, free, prefix=f"model{suffix}")
     pulse_map = fit.fit_map(theta, correction, 1 / model.F_REF)
     middle = pulse_map.lock_point((pulse_map.range_up() - pulse_map.range_down()) / 2)
     print(f"model{suffix}: per-pulse map from {len(theta)} pulses, {swing * 1e3:.0f} mV of tank swing, lock range "
@@ -550,9 +557,13 @@ def measured(env, corner_only=False, reduced=True):
     holds = {env.temp: hold_instants(theta, held, middle, toggling)}
     report_holds(holds[env.temp], swing)
     if not corner_only:
-        for temp in TEMPERATURE_ENDS:
-            if temp != env.temp:
-                holds[temp] = end_holds(env, deck, temp, sweeps[temp], readings[temp])
+        # At an end other than the corner's, the front ends are run where the ramp from that end starts, since the
+        # trim is found there.
+        provisional = model.Parameters(tank=tank_model, vdac=vdac, samplers=model.Samplers(), adler=adler)
+        for start, end in (TEMPERATURE_ENDS, TEMPERATURE_ENDS[::-1]):
+            if start != env.temp:
+                _, placed, _ = worst_shift(provisional, start, end)
+                holds[start] = end_holds(env, deck, start, sweeps[start], readings[start], placed)
         env.cpu += sum(each.cpu for each in sweeps.values()) - cpu_counted
     print("model: the samplers take the measured hold instants at " + ", ".join(f"{temp:g}" for temp in sorted(holds))
           + " C", flush=True)
@@ -597,6 +608,8 @@ def main():
                              (TEMPERATURE_ENDS[1], TEMPERATURE_ENDS[0], "falling")):
         ramps[name] = ramp(env, parameters, start, end, f"ramp_{name}")
         found = ramps[name]
+        if found is None:
+            continue
         print(f"ramp_{name}: code {found['code_start']:.1f} to {found['code_end']:.1f}, largest |dw - middle| / wL "
               f"{found['detune_max']:.3f}, {found['slips']} slips", flush=True)
         for index, spur in enumerate(found["spur"]):
@@ -608,12 +621,18 @@ def main():
     print(f"lock_down_mhz = {down / 1e6:.3f}")
     if losses["up"]["lock_us"] is not None:
         print(f"cold_start_us = {losses['up']['lock_us']:.1f}")
-    print(f"drift_detune_max = {max(found['detune_max'] for found in ramps.values()):.4f}")
-    print(f"drift_slips = {sum(found['slips'] for found in ramps.values())}")
-    print(f"drift_spur_max_dbc = {max(max(found['spur']) for found in ramps.values()):.1f}")
-    print("model: tracking dither is deterministic, the worst 100 us of phase wander in TRACK along both ramps, "
-          "sampled every 100 ns, apart from the random jitter estimate", flush=True)
-    print(f"dither_pp_ps = {max(found['wander_s'] for found in ramps.values()) * 1e12:.4f}")
+    missing = [name for name, found in ramps.items() if found is None]
+    if missing:
+        # A ramp that never started has no drift, slips or dither to give, and the other ramp alone is not the row.
+        print(f"model: no drift, slip, spur or dither figure, since the {' and '.join(missing)} ramp never locked",
+              flush=True)
+    else:
+        print(f"drift_detune_max = {max(found['detune_max'] for found in ramps.values()):.4f}")
+        print(f"drift_slips = {sum(found['slips'] for found in ramps.values())}")
+        print(f"drift_spur_max_dbc = {max(max(found['spur']) for found in ramps.values()):.1f}")
+        print("model: tracking dither is deterministic, the worst 100 us of phase wander in TRACK along both ramps, "
+              "sampled every 100 ns, apart from the random jitter estimate", flush=True)
+        print(f"dither_pp_ps = {max(found['wander_s'] for found in ramps.values()) * 1e12:.4f}")
     delays = [found["delay_us"] for found in losses.values()]
     if any(delay is None for delay in delays):
         print(f"model: no loss-of-lock flag within {LOSS_WAIT * 1e6:.0f} us of a step", flush=True)

@@ -28,4 +28,4 @@ The model bench at tt with this change (run model) and without it (run model_bef
 
 ## Status
 
-The end temperatures' hold instants are not in the model yet: the corner fit runs at the corner's temperature only, and the full fit keeps its holds at the zero until the drift rows take the measured ones.
+The model bench's drift ramps now take the measured held curves too, at −40 °C, the corner and 125 °C (model-drift-measured-holds.md).
