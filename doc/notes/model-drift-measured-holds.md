@@ -24,8 +24,8 @@ All `signoff sim signoff/loiva.toml model --corner C -j 1`, extracted core, one 
 | same | ss | −67.9 / −67.2 (corner) mV | 0.029 | 0.218 ps |
 | same | ff | −11.8 (corner) / −28.6 mV | 0.052 | 0.201 ps |
 | 901d538 with −40 °C forced into band 8 (code nearest 24 x fref) | tt | −85.6 / −68.1 / −68.3 mV | 0.070 | 0.208 ps |
-| afbb9ab's ends at the band only, code nearest 24 x fref | ss | −133.6 (band 5, code 255) / −67.2 mV | the rising ramp never locked | |
-| afbb9ab, where the ramp starts | tt | −72.9 (band 8, code 192) / −68.1 / −65.6 (band 6, code 64) mV | 0.029 | 0.198 ps |
+| 901d538 with the ends in the start band, code nearest 24 x fref (not committed) | ss | −133.6 (band 5, code 255) / −67.2 mV | the rising ramp never locked | |
+| afbb9ab, where the ramp starts (clean-clone run of 7c2069e: the same figures) | tt | −72.9 (band 8, code 192) / −68.1 / −65.6 (band 6, code 64) mV | 0.029 | 0.198 ps |
 | same | ss | −183.6 (band 5, code 192) / −67.2 mV | the rising ramp never locked (trim −64, sequencer in FAIL); the falling ramp read 0.174 | |
 | same | ff | −11.8 (corner) / −10.3 (band 6, code 128) mV | 0.015 | 0.195 ps |
 
