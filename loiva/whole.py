@@ -42,21 +42,26 @@ def logic_levels(start, enables=ENABLES):
     return [f"vlogic_{name} {name} 0 {{{'vdd' if level else 0}}}" for name, level in levels.items()]
 
 
-def reference_source(edges):
-    """PWL reference with 30 ps edges, low before the first rising edge; edges are rising-edge start times."""
-    if any(later - earlier < T_REF / 2 + RISE for earlier, later in zip(edges, edges[1:])):
+def reference_source(edges, period=T_REF):
+    """PWL reference with 30 ps edges, low before the first rising edge and high for half a period after each;
+    edges are rising-edge start times."""
+    if not period > 2 * RISE:
+        raise ValueError(f"reference period {period} too short for its edges")
+    if any(later - earlier < period / 2 + RISE for earlier, later in zip(edges, edges[1:])):
         raise ValueError("reference edges closer than half a period")
     points = [(0.0, 0)]
     for edge in edges:
-        points += [(edge, 0), (edge + RISE, 1), (edge + T_REF / 2, 1), (edge + T_REF / 2 + RISE, 0)]
+        points += [(edge, 0), (edge + RISE, 1), (edge + period / 2, 1), (edge + period / 2 + RISE, 0)]
     text = " ".join(f"{time:.9e} {'{vdd}' if high else 0}" for time, high in points)
     return f"vref ref_source 0 pwl({text})"
 
 
-def bench_lines(env, cell, ports, edges, reset, track, logic):
-    """Supplies, reference, reset, tracking enable and the top level with its output loads."""
+def bench_lines(env, cell, ports, edges, reset, track, logic, temperature=None, period=T_REF):
+    """Supplies, reference, reset, tracking enable and the top level with its output loads; a temperature (C)
+    other than the header's follows its include."""
     return [
         f'.include "{env.header}"',
+        *([] if temperature is None else [f".temp {temperature:g}"]),
         f'.include "{env.netlist}"',
         cell,
         "",
@@ -65,7 +70,7 @@ def bench_lines(env, cell, ports, edges, reset, track, logic):
         "iref vdd iref 20u",
         "",
         "* reference through 50 ohm and the SoC driver, on a supply of its own",
-        reference_source(edges),
+        reference_source(edges, period),
         "rref ref_source ref_in 50",
         "vdd_soc vdd_soc 0 {vdd}",
         "xref_driver ref ref_in vdd_soc 0 sg13g2_buf_2",
@@ -193,8 +198,11 @@ def half_point(low, high, nodes):
 
 
 class Decks:
-    def __init__(self, env, top_path=top.TOP):
+    """The top level's decks at one temperature, the header's where temperature is None."""
+
+    def __init__(self, env, top_path=top.TOP, temperature=None):
         self.env = env
+        self.temperature = temperature
         self.top_path = Path(top_path)
         self.netlist = top.Netlist(self.top_path)
         self.top_ports = [("0" if port == "vss" else port) for port in self.netlist.ports] + ["loiva_top"]
@@ -272,7 +280,7 @@ class Decks:
     def static_point(self, start, label, enables):
         lines = [f"* Loiva top level operating point, band {start.band} code {start.code}"]
         lines += bench_lines(self.env, f'.include "{self.top_path}"', self.top_ports, [1.0], 1.0, 1.0,
-                             logic_levels(start, enables))
+                             logic_levels(start, enables), self.temperature)
         lines += [".option itl1=1000", ".control", "set num_threads=1", "op", "print all", ".endc", ".end"]
         log = self.simulate(label, "\n".join(lines) + "\n", transient=False)
         try:
@@ -298,7 +306,8 @@ class Decks:
                 values[name] = value + {plus: TANK_KICK, minus: -TANK_KICK}.get(name, 0.0)
         label = "tank"
         lines = [f"* Loiva tank deck, band {start.band} code {start.code}"]
-        lines += bench_lines(self.env, part.text, part.instance(), [1.0], 1.0, 1.0, logic_levels(start))
+        lines += bench_lines(self.env, part.text, part.instance(), [1.0], 1.0, 1.0, logic_levels(start),
+                             self.temperature)
         lines += part.holds(op, sources)
         lines += ["", "* operating point, tank kicked apart", *initial_lines(values), ""]
         lines += control(TANK_STOP, [], label, start=TANK_STOP - TANK_WINDOW, raw=True)
@@ -337,7 +346,8 @@ class Decks:
         whole deck, which starts from the tank deck's state, would keep that error for the DAC's 130 ns pole.
         """
         lines = [f"* Loiva {label}, band {start.band} code {start.code}"]
-        lines += bench_lines(self.env, part.text, part.instance(), [1.0], 1.0, 1.0, logic_levels(start))
+        lines += bench_lines(self.env, part.text, part.instance(), [1.0], 1.0, 1.0, logic_levels(start),
+                             self.temperature)
         lines += part.stiff_holds(op)
         lines += [".option itl1=1000", ".control", "set num_threads=1", "op", "print all", ".endc", ".end"]
         log = self.simulate(label, "\n".join(lines) + "\n", transient=False)
@@ -359,7 +369,7 @@ class Decks:
         saves = [f"v({self.pulse})", "v(ref)"]
         lines = [f"* Loiva pulse generator deck, band {start.band} code {start.code}"]
         lines += bench_lines(self.env, part.text, part.instance(), edges, first + RESET_AFTER, 1.0,
-                             logic_levels(start))
+                             logic_levels(start), self.temperature)
         lines += part.holds(op)
         lines += ["", "* operating point", *initial_lines(values), ""]
         lines += control(first + PULSE_STOP, saves, label)
@@ -375,20 +385,21 @@ class Decks:
         return centres[0] - first
 
     def whole(self, label, start, op, tank, delay, stop_pulses, step_deg=0.0, earliest=EARLIEST_CENTRE,
-              enables=ENABLES):
+              enables=ENABLES, period=T_REF, tracking=True):
         """The whole top level with the logic in d_cosim, started from the tank deck's state.
 
         The first pulse centre lands where the tank's zero crossing sits start.phase_deg later, and every
-        reference edge comes step_deg of a 6 GHz cycle later than that. The run ends a quarter carrier
-        cycle after pulse stop_pulses.
+        reference edge comes step_deg of a 6 GHz cycle later than that, one reference period (s) apart. The
+        run ends a quarter carrier cycle after pulse stop_pulses. Without tracking the integrator holds the
+        preset code for the whole run.
         """
         first = first_edge(tank["crossing"], start.phase_deg, delay, earliest)
-        edges = [first + step_deg / 360 / F_TARGET + index * T_REF for index in range(stop_pulses + 1)]
+        edges = [first + step_deg / 360 / F_TARGET + index * period for index in range(stop_pulses + 1)]
         centres = [edge + delay for edge in edges]
         stop = centres[stop_pulses] + T_CARRIER / 4 + 50e-12
         reset = first + RESET_AFTER
         # The preset logic loads its code at the first two clk62 edges after reset and tracks from the third.
-        track = reset
+        track = reset if tracking else 1.0
         values = {node: value for node, value in node_values(op).items()}
         values.update(tank["state"])
         # A forced operating point shorts each winding. Holding its tank end at the inner end's voltage and
@@ -407,7 +418,7 @@ class Decks:
         lines = [f"* Loiva whole top level {label}, band {start.band} code {start.code}"
                  f"{' + 1/2' if start.half else ''} trim {start.trim}"]
         lines += bench_lines(self.env, f'.include "{self.top_path}"', self.top_ports, edges, reset, track,
-                             logic(start, enables))
+                             logic(start, enables), self.temperature, period)
         lines += ["", "* tank deck state at its quiet instant, the rest at the operating point",
                   *initial_lines(values), ""]
         lines += control(stop, saves, label)
