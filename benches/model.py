@@ -2,8 +2,10 @@
 # Behavioural loop bench
 
 import argparse
+import dataclasses
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -14,7 +16,10 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import osc  # noqa: E402
-from loiva import fit, lock, measure, model, tank, waves  # noqa: E402
+from loiva import fit, lock, measure, model, tank, top, waves  # noqa: E402
+from loiva.readout import T_CARRIER  # noqa: E402
+from loiva.start import PROBE_READ, PROBE_SKIP, Start, transistor_held  # noqa: E402
+from loiva.whole import DeckError, Decks  # noqa: E402
 
 TEMPERATURE_ENDS = (-40.0, 125.0)
 # half the logic's clock: d_cosim cannot step back, and a step that ngspice rejects after the logic has run on
@@ -41,6 +46,15 @@ QUIET_PERIODS = 3
 ENABLE_EDGE = 50e-12
 VDAC_POLE = 1e6
 TRIM_STEP = 2e-3
+# The band-search placement's held curves and locked runs at the typical corner alone, where the drift
+# rows' held curves are checked against the whole top level on transistors.
+SEARCH_CORNERS = ("tt",)
+# Locked whole-top runs: pulses, the last pulses read, and the largest spread of their held voltages
+LOCKED_PULSES = 16
+LOCKED_READ = 4
+LOCKED_SPREAD = 1.5e-3
+LOCKED_THREADS = 3
+OFFSETS = (("plus", UNTRIMMED_OFFSET), ("minus", -UNTRIMMED_OFFSET))
 # Each front end's instance and the sign that takes its held voltage to the frame of outp - outn: the centre
 # front end reads outn - outp, as wired in loiva_top.
 FRONT_ENDS = {"centre": ("xsamp", -1.0), "quad": ("xquad", 1.0)}
@@ -68,6 +82,31 @@ class Environment:
         self.cpu = 0.0
 
 
+class Share:
+    """One thread's view of the environment, with CPU seconds of its own."""
+
+    def __init__(self, env):
+        self.__dict__.update(vars(env))
+        self.cpu = 0.0
+
+
+class TopEnvironment:
+    """A run folder of its own for the whole top level's decks at one temperature, and their CPU seconds."""
+
+    def __init__(self, env, name):
+        self.header, self.netlist, self.vdd = env.header, env.netlist, env.vdd
+        self.folder = env.folder / name
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.cpu = {}
+        self.points = {}
+
+    def simulate(self, label, text, transient=True):
+        log = top.run(self.folder, label, text)
+        if transient:
+            self.cpu[label], self.points[label] = top.statistics(log, label)
+        return log
+
+
 def run(env, parameters, stimulus, label):
     try:
         result = model.run(parameters, stimulus, env.folder, label)
@@ -89,6 +128,27 @@ def candidates(parameters, temperature, shift):
         if abs(detune[code]) <= BAND_TOLERANCE:
             found.append((abs(code - MIDDLE_CODE), band, code))
     return sorted(found)
+
+
+def band_search_placement(parameters, temperature):
+    """Band and code that band search keeps at a temperature with no tank shift."""
+    found = candidates(parameters, temperature, 0.0)
+    if not found:
+        raise ValueError(f"no band reaches 24 x fref at {temperature:g} C")
+    return found[0][1], found[0][2]
+
+
+def curve_code(code):
+    """The curve code nearest a code."""
+    if not 0 <= code <= 255:
+        raise ValueError(f"code {code} is outside the DAC")
+    return min(CURVE_CODES, key=lambda each: abs(each - code))
+
+
+def with_offset(parameters, samplers, offset):
+    """The parameters with samplers whose centre front end carries offset (V) more of untrimmed offset."""
+    moved = dataclasses.replace(samplers, centre_offset=tuple(value + offset for value in samplers.centre_offset))
+    return dataclasses.replace(parameters, samplers=moved)
 
 
 def worst_shift(parameters, start, end):
@@ -135,9 +195,17 @@ def rises(level):
     return int(np.count_nonzero(high[1:] & ~high[:-1]))
 
 
-def ramp(env, parameters, start, end, label):
-    """Cold start at one temperature end, then the 165 C ramp from lock, with the code placed worst."""
-    shift, (band, code), toward = worst_shift(parameters, start, end)
+def ramp(env, parameters, start, end, label, placement="worst"):
+    """Cold start at one temperature end, then the 165 C ramp from lock, with the code placed worst by a tank shift
+    or, with placement "search", where band search places it with no tank shift. A ramp that never locks
+    returns None."""
+    if placement == "worst":
+        shift, (band, code), _ = worst_shift(parameters, start, end)
+    elif placement == "search":
+        shift = 0.0
+        band, code = band_search_placement(parameters, start)
+    else:
+        raise ValueError(f"no placement {placement}")
     print(f"{label}: tank shifted {shift / 1e6:.2f} MHz, band search expected to keep band {band} code {code}", flush=True)
     up, down = parameters.lock_range()
     middle = (up - down) / 2
@@ -463,35 +531,144 @@ def report_holds(holds, swing, suffix=""):
     print(f"model_hold_first_harmonic_skew_mv{suffix} = {holds['first_skew_v'] * 1e3:.1f}")
 
 
-def end_holds(env, deck, temp, sweep, readings, start):
-    """Hold instants at a temperature end, from a per-pulse run at start, the band and code where the drift ramp
-    from that end starts and finds its trim, at the curve code nearest it, at the middle of the lock range of that
-    end's own map. A band that the end's table did not run over the curve codes is run first."""
-    band = int(start[0])
+def placed_case(env, deck, temp, sweep, readings, placed, name):
+    """Per-pulse map and hold instants at a temperature, from a per-pulse run at placed (band, code), at the curve
+    code nearest it, the held curve read at the middle of the lock range of that run's own map. A band that the
+    temperature's readings did not run over the curve codes is run first. name labels the runs and figures."""
+    band = int(placed[0])
     if not all((band, code) in readings for code in CURVE_CODES):
         readings.update({case: float(simulator_frame(value))
                          for case, value in osc.band_chains(sweep, [band], CURVE_CODES).items()})
-    code = min(CURVE_CODES, key=lambda code: abs(code - start[1]))
+    code = curve_code(placed[1])
     free = readings[(band, code)]
-    suffix = f"_t{osc.label_of(temp)}"
-    print(f"model{suffix}: per-pulse case band {band} code {code}, {free / 1e6:.2f} MHz idle in the simulator's frame",
+    print(f"{name}: per-pulse case band {band} code {code}, {free / 1e6:.2f} MHz idle in the simulator's frame",
           flush=True)
-    theta, correction, swing, toggling, held = per_pulse(env, deck, sweep, band, code, free, prefix=f"model{suffix}")
+    theta, correction, swing, toggling, held = per_pulse(env, deck, sweep, band, code, free, prefix=name)
     pulse_map = fit.fit_map(theta, correction, 1 / model.F_REF)
     middle = pulse_map.lock_point((pulse_map.range_up() - pulse_map.range_down()) / 2)
-    print(f"model{suffix}: per-pulse map from {len(theta)} pulses, {swing * 1e3:.0f} mV of tank swing, lock range "
+    print(f"{name}: per-pulse map from {len(theta)} pulses, {swing * 1e3:.0f} mV of tank swing, lock range "
           f"+{pulse_map.range_up() / (2e6 * np.pi):.2f} / -{pulse_map.range_down() / (2e6 * np.pi):.2f} MHz, lock point "
           f"at its middle {np.degrees(middle):.1f} deg", flush=True)
     holds = hold_instants(theta, held, middle, toggling)
-    report_holds(holds, swing, suffix)
-    return holds
+    report_holds(holds, swing, name[len("model"):])
+    return dict(band=band, code=code, map=pulse_map, holds=holds)
 
 
-def measured(env, corner_only=False, reduced=True):
+# Locked whole-top runs
+def start_phase_deg(theta):
+    """The whole deck's start phase (deg, a zero crossing after the pulse centre positive) at the model's theta
+    (rad, counted from a rising zero crossing to the pulse centre)."""
+    if not np.isfinite(theta):
+        raise ValueError(f"no lock point to start from ({theta})")
+    return float((-np.degrees(theta) + 180.0) % 360.0 - 180.0)
+
+
+def locked_reference(free, middle):
+    """Reference frequency (Hz) that sets the free-running detuning free - 24 x fref at middle (Hz)."""
+    if not (np.isfinite(free) and free > 0 and np.isfinite(middle)):
+        raise ValueError(f"no free-running frequency ({free}) or middle of the range ({middle})")
+    return (free - middle) / model.HARMONIC
+
+
+def settled_held(time, plus, minus, edges, count=LOCKED_READ, spread=LOCKED_SPREAD):
+    """The held voltage plus - minus at each of the last count pulses, read as the lock bench reads it, their
+    mean, their spread, and whether the spread stays within spread (V)."""
+    if len(edges) < count or count < 2:
+        raise ValueError(f"{len(edges)} pulses, {max(count, 2)} needed for a settled held voltage")
+    held = lock.read_held(time, plus, minus, np.asarray(edges)[-count:])
+    if not np.all(np.isfinite(held)):
+        raise ValueError("a held voltage that is not finite")
+    found = float(np.ptp(held))
+    return dict(held=held, mean=float(np.mean(held)), spread=found, settled=found <= spread)
+
+
+def model_held(parameters, middle, temperature):
+    """The model's centre held voltage in lock at the lock point middle (rad), as hold_p - hold_n of the centre
+    sampler."""
+    samplers = parameters.samplers
+    held = samplers.at("amplitude", temperature) * np.sin(middle + samplers.at("centre_phase", temperature))
+    return transistor_held(parameters, held, temperature)
+
+
+def largest_difference(locked, modelled):
+    """The largest |locked - modelled| over the temperatures, each a dict by temperature."""
+    if not locked or set(locked) != set(modelled):
+        raise ValueError(f"locked runs at {sorted(locked)} C and model figures at {sorted(modelled)} C do not pair")
+    differences = [abs(locked[temp] - modelled[temp]) for temp in locked]
+    if not np.all(np.isfinite(differences)):
+        raise ValueError("a held voltage that is not finite")
+    return float(max(differences))
+
+
+def locked_run(env, temp, case, pulses=LOCKED_PULSES):
+    """The whole top level on transistors at a temperature, locked at the middle of the lock range of case's map,
+    at case's band and code, gate low, trim 0 and tracking off.
+
+    The probe gives the whole deck's own free-running frequency, the reference is set so that its detuning from
+    24 x fref is the map's middle of the range, and the run starts at the map's lock point there. The centre
+    sampler's held voltage, hold_p - hold_n, is read at the last pulses.
+    """
+    suffix = f"_t{osc.label_of(temp)}"
+    name = f"locked{suffix}"
+    top_env = TopEnvironment(env, name)
+    pulse_map = case["map"]
+    up, down = pulse_map.range_up() / (2 * np.pi), pulse_map.range_down() / (2 * np.pi)
+    middle = (up - down) / 2
+    theta = pulse_map.lock_point(2 * np.pi * middle)
+    start = Start(case["band"], case["code"], 0, start_phase_deg(np.nan if theta is None else theta), "map")
+    try:
+        decks = Decks(top_env, top.TOP, temperature=temp)
+        if decks.hold is None:
+            raise DeckError("the centre sampler has no hold nodes to read")
+        print(f"{name}: operating point, tank deck and pulse delay at band {start.band} code {start.code}", flush=True)
+        op = decks.operating_point(start)
+        tank_state = decks.tank(start, op)
+        delay = decks.pulse_delay(start, op)
+        probe = decks.probe(start, op, tank_state, delay, PROBE_SKIP + PROBE_READ)
+        vdiff = decks.differential(probe["result"])
+        free = measure.frequency(probe["result"]["time"], vdiff, probe["edges"][PROBE_SKIP],
+                                 probe["edges"][PROBE_SKIP + PROBE_READ])
+        reference = locked_reference(free, middle)
+        print(f"{name}: whole deck free-running at {free / 1e6:.3f} MHz, front ends toggling, injector off; lock range "
+              f"+{up / 1e6:.2f} / -{down / 1e6:.2f} MHz, reference {reference / 1e6:.4f} MHz for {middle / 1e6:+.3f} MHz "
+              f"of detuning, start at {start.phase_deg:.2f} deg", flush=True)
+        whole_run = decks.whole("locked", start, op, tank_state, delay, pulses, period=1 / reference, tracking=False)
+    except (DeckError, RuntimeError) as error:
+        sys.exit(f"model: {name}: {error}")
+    result = whole_run["result"]
+    time = result["time"]
+    vdiff = decks.differential(result)
+    try:
+        edges = lock.pulse_edges(time, result[f"v({decks.pulse})"], env.vdd / 2, start=whole_run["edges"][0])
+        if len(edges) != pulses + 1:
+            raise ValueError(f"{len(edges)} pulses in the run, {pulses + 1} expected")
+        centres = edges.mean(axis=1)
+        count = measure.cycle_count(time, vdiff, [centres[-LOCKED_READ] + T_CARRIER / 4, centres[-1] + T_CARRIER / 4])
+        code = sum(int(result[f"v(dac{bit})"][-1] > env.vdd / 2) << bit for bit in range(8))
+        held = settled_held(time, result[f"v({decks.hold[0]})"], result[f"v({decks.hold[1]})"], edges)
+    except (KeyError, ValueError) as error:
+        sys.exit(f"model: {name}: the run cannot be read ({error})")
+    print(f"{name}: centre held " + ", ".join(f"{value * 1e3:+.2f}" for value in held["held"])
+          + f" mV as hold_p - hold_n at the last {LOCKED_READ} pulses, {count:g} cycles over their "
+          f"{LOCKED_READ - 1} periods, DAC code {code} at the end", flush=True)
+    failures = []
+    if count != (LOCKED_READ - 1) * model.HARMONIC:
+        failures.append(f"{count:g} oscillator cycles in {LOCKED_READ - 1} reference periods, so the run is not locked")
+    if code != start.code:
+        failures.append(f"the DAC code moved from {start.code} to {code}")
+    if not held["settled"]:
+        failures.append(f"the held voltage spreads {held['spread'] * 1e3:.2f} mV over the last {LOCKED_READ} pulses, "
+                        f"more than {LOCKED_SPREAD * 1e3:g} mV, so it has not settled")
+    return dict(temp=temp, up=up, down=down, middle=middle, free=free, reference=reference, held=held,
+                failures=failures, cpu=sum(top_env.cpu.values()), points=sum(top_env.points.values()))
+
+
+def measured(env, corner_only=False, reduced=True, found=None):
     """Model parameters from short decks of the blocks at this corner.
 
     corner_only fits the tank at the corner's temperature alone, with no temperature slope, for benches that
     settle at that temperature and run no drift ramp. reduced puts the tank loads in as their input stages.
+    found, a dict, receives the band-search placement's samplers at the corners that run it (band_search).
     """
     deck = tank.Deck(env.header, env.netlist, env.vdd, reduced=reduced)
     temps = [env.temp] if corner_only else sorted({env.temp, *TEMPERATURE_ENDS})
@@ -556,6 +733,8 @@ def measured(env, corner_only=False, reduced=True):
     # hold instants of both front ends at the corner's temperature, and for the drift ramps at both ends
     holds = {env.temp: hold_instants(theta, held, middle, toggling)}
     report_holds(holds[env.temp], swing)
+    cases = {(env.temp, int(band), code): dict(band=int(band), code=code, map=pulse_map, holds=holds[env.temp])}
+    readings.setdefault(env.temp, {})[(int(band), code)] = free
     if not corner_only:
         # At an end other than the corner's, the front ends are run where the ramp from that end starts, since the
         # trim is found there.
@@ -563,12 +742,102 @@ def measured(env, corner_only=False, reduced=True):
         for start, end in (TEMPERATURE_ENDS, TEMPERATURE_ENDS[::-1]):
             if start != env.temp:
                 _, placed, _ = worst_shift(provisional, start, end)
-                holds[start] = end_holds(env, deck, start, sweeps[start], readings[start], placed)
+                case = placed_case(env, deck, start, sweeps[start], readings[start], placed,
+                                   f"model_t{osc.label_of(start)}")
+                cases[(start, case["band"], case["code"])] = case
+                holds[start] = case["holds"]
+        if found is not None and env.corner in SEARCH_CORNERS:
+            found.update(band_search(env, deck, provisional, sweeps, readings, cases, middle))
         env.cpu += sum(each.cpu for each in sweeps.values()) - cpu_counted
     print("model: the samplers take the measured hold instants at " + ", ".join(f"{temp:g}" for temp in sorted(holds))
           + " C", flush=True)
     samplers = measured_samplers(holds, middle)
     return model.Parameters(tank=tank_model, vdac=vdac, samplers=samplers, adler=adler, label=env.corner)
+
+
+def band_search(env, deck, parameters, sweeps, readings, cases, middle):
+    """Held curves where band search places the code with no tank shift at the rising ramp's start, the samplers
+    that take them, and the locked whole-top runs at the same band and code, at -40 C, the corner and 125 C.
+
+    A case that the corner or an end has already run at the same band, code and temperature is reused. The three
+    temperatures run at once, one thread each, every ngspice run on one thread. Returns the samplers, placed on
+    the corner's map at its middle of the range (rad), and the locked runs' figures.
+    """
+    placed = band_search_placement(parameters, TEMPERATURE_ENDS[0])
+    band, code = placed[0], curve_code(placed[1])
+    temps = sorted({*TEMPERATURE_ENDS, env.temp})
+    print(f"model_search: band search keeps band {placed[0]} code {placed[1]} at {TEMPERATURE_ENDS[0]:g} C with no "
+          f"tank shift; per-pulse cases at band {band} code {code} and locked runs there at "
+          + ", ".join(f"{temp:g}" for temp in temps) + " C", flush=True)
+
+    def at(temp):
+        share = Share(env)
+        before = sweeps[temp].cpu
+        case = cases.get((temp, band, code))
+        name = f"model_search_t{osc.label_of(temp)}"
+        if case is None:
+            case = placed_case(share, deck, temp, sweeps[temp], readings.setdefault(temp, {}), (band, code), name)
+        else:
+            print(f"{name}: the per-pulse case at band {band} code {code} is the one already run at {temp:g} C",
+                  flush=True)
+        search_cpu = share.cpu + sweeps[temp].cpu - before
+        return case, locked_run(share, temp, case), share.cpu, search_cpu
+
+    with ThreadPoolExecutor(max_workers=LOCKED_THREADS) as pool:
+        done = dict(zip(temps, pool.map(at, temps)))
+    search_cpu = sum(each[3] for each in done.values())
+    locked_cpu = sum(each[1]["cpu"] for each in done.values())
+    env.cpu += sum(each[2] + each[1]["cpu"] for each in done.values())
+
+    # samplers on the band-search curves, and the model's held voltage against the locked runs
+    samplers = measured_samplers({temp: case["holds"] for temp, (case, *_) in done.items()}, middle)
+    placed_parameters = dataclasses.replace(parameters, samplers=samplers)
+    modelled = {temp: model_held(placed_parameters, middle, temp) for temp in temps}
+    failures = []
+    for temp in temps:
+        locked = done[temp][1]
+        suffix = f"_t{osc.label_of(temp)}"
+        print(f"locked_range_up_mhz{suffix} = {locked['up'] / 1e6:.3f}")
+        print(f"locked_range_down_mhz{suffix} = {locked['down'] / 1e6:.3f}")
+        print(f"locked_middle_mhz{suffix} = {locked['middle'] / 1e6:.3f}")
+        print(f"locked_free_mhz{suffix} = {locked['free'] / 1e6:.3f}")
+        print(f"locked_reference_mhz{suffix} = {locked['reference'] / 1e6:.5f}")
+        print(f"model_held_mv{suffix} = {modelled[temp] * 1e3:.2f}")
+        print(f"locked_spread_mv{suffix} = {locked['held']['spread'] * 1e3:.2f}")
+        for failure in locked["failures"]:
+            failures.append(f"at {temp:g} C {failure}")
+        if not locked["failures"]:
+            print(f"locked_held_mv{suffix} = {locked['held']['mean'] * 1e3:.2f}")
+            print(f"held_difference_mv{suffix} = {(locked['held']['mean'] - modelled[temp]) * 1e3:+.2f}")
+    print(f"search_cpu_s = {search_cpu:.1f}")
+    print(f"locked_cpu_s = {locked_cpu:.1f}")
+    print(f"locked_points = {sum(each[1]['points'] for each in done.values())}")
+    if failures:
+        for failure in failures:
+            print(f"model: locked run {failure}", flush=True)
+        print("model: no held_locked figure, since a locked run failed", flush=True)
+    else:
+        held = largest_difference({temp: done[temp][1]["held"]["mean"] for temp in temps}, modelled)
+        print(f"held_locked_mv = {held * 1e3:.2f}")
+    return dict(samplers=samplers, band=band, code=code)
+
+
+def ramp_plan(corner, samplers, search_samplers):
+    """The drift ramps to run: (name, placement, start, end, offset, samplers), each ramp from each temperature
+    end placed worst with both signs of the untrimmed offset, and at the corners that run the band-search
+    placement the rising ramp placed there on its own samplers."""
+    plan = []
+    directions = ((TEMPERATURE_ENDS[0], TEMPERATURE_ENDS[1], "rising"), (TEMPERATURE_ENDS[1], TEMPERATURE_ENDS[0], "falling"))
+    for sign, offset in OFFSETS:
+        for start, end, direction in directions:
+            plan.append((f"{direction}_worst_{sign}", "worst", start, end, offset, samplers))
+    if corner in SEARCH_CORNERS:
+        if search_samplers is None:
+            raise ValueError(f"no band-search samplers at {corner}")
+        start, end, direction = directions[0]
+        for sign, offset in OFFSETS:
+            plan.append((f"{direction}_search_{sign}", "search", start, end, offset, search_samplers))
+    return plan
 
 
 def main():
@@ -578,23 +847,27 @@ def main():
     env = Environment(arguments.case)
 
     # parameters at this corner
+    search = {}
     if arguments.case:
         print(f"model: parameters from {arguments.case}, not from this corner's block benches", flush=True)
         parameters = model.load_case(arguments.case)
+        if env.corner in SEARCH_CORNERS:
+            print("model: the band-search ramps take the parameter set's samplers, and no locked run is made",
+                  flush=True)
+            search["samplers"] = parameters.samplers
     else:
-        parameters = measured(env)
+        parameters = measured(env, found=search)
     fit_cpu = env.cpu
     up, down = parameters.lock_range()
     print(f"model: lock range +{up / 1e6:.2f} / -{down / 1e6:.2f} MHz, pull fit residual "
           f"{parameters.adler.pulse_map.residual * 1e3:.2f} mrad, rate fit residual {parameters.adler.residual * 1e3:.2f} mrad",
           flush=True)
-    samplers = parameters.samplers
-    samplers.centre_offset = tuple(value + UNTRIMMED_OFFSET for value in samplers.centre_offset)
+    offset = with_offset(parameters, parameters.samplers, UNTRIMMED_OFFSET)
 
     # loss of lock each way at the corner's temperature, after a cold start
     losses = {}
     for sign, name in ((1, "up"), (-1, "down")):
-        losses[name] = loss_of_lock(env, parameters, env.temp, sign, f"loss_{name}")
+        losses[name] = loss_of_lock(env, offset, env.temp, sign, f"loss_{name}")
         found = losses[name]
         if found["lock_us"] is None:
             continue
@@ -602,18 +875,28 @@ def main():
         print(f"loss_{name}: locked at {found['lock_us']:.1f} us in band {found['band']:.0f} code {found['code']:.1f} "
               f"trim {found['trim']:.0f}; stepped to {found['reached']:.2f} of the range; flag after {flag}", flush=True)
 
-    # drift ramps from each temperature end
+    # drift ramps from each temperature end, with either sign of the untrimmed offset
     ramps = {}
-    for start, end, name in ((TEMPERATURE_ENDS[0], TEMPERATURE_ENDS[1], "rising"),
-                             (TEMPERATURE_ENDS[1], TEMPERATURE_ENDS[0], "falling")):
-        ramps[name] = ramp(env, parameters, start, end, f"ramp_{name}")
+    ramp_cpu = env.cpu
+    try:
+        plan = ramp_plan(env.corner, parameters.samplers, search.get("samplers"))
+    except ValueError as error:
+        sys.exit(f"model: {error}")
+    for name, placement, start, end, untrimmed, samplers in plan:
+        print(f"ramp_{name}: {placement} placement, {start:g} to {end:g} C, {untrimmed * 1e3:+.0f} mV of untrimmed "
+              "offset", flush=True)
+        ramps[name] = ramp(env, with_offset(parameters, samplers, untrimmed), start, end, f"ramp_{name}", placement)
         found = ramps[name]
         if found is None:
             continue
         print(f"ramp_{name}: code {found['code_start']:.1f} to {found['code_end']:.1f}, largest |dw - middle| / wL "
               f"{found['detune_max']:.3f}, {found['slips']} slips", flush=True)
+        print(f"drift_detune_max_{name} = {found['detune_max']:.4f}")
+        print(f"drift_slips_{name} = {found['slips']}")
+        print(f"dither_pp_ps_{name} = {found['wander_s'] * 1e12:.4f}")
         for index, spur in enumerate(found["spur"]):
             print(f"spur_{name}_ms{index + 1}_dbc = {spur:.1f}")
+    ramp_cpu = env.cpu - ramp_cpu
 
     # figures, all from the model
     print("model: every figure below comes from the behavioural model fitted at this corner", flush=True)
@@ -622,16 +905,17 @@ def main():
     if losses["up"]["lock_us"] is not None:
         print(f"cold_start_us = {losses['up']['lock_us']:.1f}")
     missing = [name for name, found in ramps.items() if found is None]
+    print(f"drift_failures = {len(missing)}")
     if missing:
-        # A ramp that never started has no drift, slips or dither to give, and the other ramp alone is not the row.
-        print(f"model: no drift, slip, spur or dither figure, since the {' and '.join(missing)} ramp never locked",
-              flush=True)
+        # A ramp that never started has no drift, slips or dither to give, and the other ramps alone are not the row.
+        print(f"model: no drift, slip, spur or dither figure, since the {', '.join(missing)} ramp"
+              f"{'s' if len(missing) > 1 else ''} never locked", flush=True)
     else:
         print(f"drift_detune_max = {max(found['detune_max'] for found in ramps.values()):.4f}")
         print(f"drift_slips = {sum(found['slips'] for found in ramps.values())}")
         print(f"drift_spur_max_dbc = {max(max(found['spur']) for found in ramps.values()):.1f}")
-        print("model: tracking dither is deterministic, the worst 100 us of phase wander in TRACK along both ramps, "
-              "sampled every 100 ns, apart from the random jitter estimate", flush=True)
+        print(f"model: tracking dither is deterministic, the worst 100 us of phase wander in TRACK along all "
+              f"{len(ramps)} ramps, sampled every 100 ns, apart from the random jitter estimate", flush=True)
         print(f"dither_pp_ps = {max(found['wander_s'] for found in ramps.values()) * 1e12:.4f}")
     delays = [found["delay_us"] for found in losses.values()]
     if any(delay is None for delay in delays):
@@ -640,6 +924,7 @@ def main():
     else:
         print(f"lol_us = {max(delays):.3f}")
     print(f"fit_cpu_s = {fit_cpu:.1f}")
+    print(f"ramp_cpu_s = {ramp_cpu:.1f}")
     print(f"model_cpu_s = {env.cpu:.1f}")
 
 

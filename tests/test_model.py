@@ -1,5 +1,7 @@
 """Tests of the behavioural model deck"""
 
+import dataclasses
+
 import numpy as np
 import pytest
 
@@ -342,3 +344,157 @@ def test_measured_samplers_place_each_curve_at_the_corner_middle():
                 pytest.approx(holds["quad_phase"] - holds["centre_phase"])
     with pytest.raises(ValueError):
         module.measured_samplers({-40.0: cold}, float("nan"))
+
+
+# band-search placement
+def test_band_search_placement_is_the_first_candidate():
+    module = bench()
+    parameters = model.load_case("tests/cases/model_tt.toml")
+    for temperature in (-40.0, 125.0):
+        found = module.candidates(parameters, temperature, 0.0)
+        assert module.band_search_placement(parameters, temperature) == tuple(found[0][1:])
+    # a tank moved far from every band leaves band search nothing
+    far = dataclasses.replace(parameters, reference=parameters.reference * 1.5)
+    with pytest.raises(ValueError):
+        module.band_search_placement(far, -40.0)
+
+
+def test_curve_code_is_the_nearest_either_way():
+    module = bench()
+    assert module.curve_code(95) == 64
+    assert module.curve_code(97) == 128
+    assert module.curve_code(170) == 192
+    assert module.curve_code(150) == 128
+    assert module.curve_code(240) == 255
+    for code in (-1, 256):
+        with pytest.raises(ValueError):
+            module.curve_code(code)
+
+
+def test_untrimmed_offset_of_either_sign_moves_the_trim():
+    module = bench()
+    found = skewed(19e-3)
+    samplers = found.samplers
+    assert model.in_lock_trim(found, 0.0, 27.0) == -10
+    # 30 mV more at the comparator input needs 15 codes more of trim, and 30 mV less 15 codes less
+    assert model.in_lock_trim(module.with_offset(found, samplers, 30e-3), 0.0, 27.0) == 5
+    assert model.in_lock_trim(module.with_offset(found, samplers, -30e-3), 0.0, 27.0) == -25
+    # the parameters given are left alone
+    assert found.samplers.centre_offset == (0.0, 0.0)
+    assert model.in_lock_trim(found, 0.0, 27.0) == -10
+
+
+def test_ramp_plan_runs_both_offsets_and_the_search_placement_at_tt():
+    module = bench()
+    worst, search = model.Samplers(), model.Samplers(amplitude=0.3)
+    plan = module.ramp_plan("tt", worst, search)
+    names = [entry[0] for entry in plan]
+    assert names == ["rising_worst_plus", "falling_worst_plus", "rising_worst_minus", "falling_worst_minus",
+                     "rising_search_plus", "rising_search_minus"]
+    offsets = {entry[0]: entry[4] for entry in plan}
+    assert offsets["rising_worst_plus"] == pytest.approx(30e-3)
+    assert offsets["falling_worst_minus"] == pytest.approx(-30e-3)
+    assert offsets["rising_search_minus"] == pytest.approx(-30e-3)
+    for name, placement, start, end, _, samplers in plan:
+        assert placement == name.split("_")[1]
+        assert (start, end) == ((-40.0, 125.0) if name.startswith("rising") else (125.0, -40.0))
+        assert samplers is (search if placement == "search" else worst)
+    assert [entry[0] for entry in module.ramp_plan("ss", worst, None)] == names[:4]
+    with pytest.raises(ValueError):
+        module.ramp_plan("tt", worst, None)
+
+
+# locked whole-top runs
+def test_start_phase_turns_the_model_sign_and_wraps():
+    module = bench()
+    assert module.start_phase_deg(0.2) == pytest.approx(-np.degrees(0.2))
+    assert module.start_phase_deg(-0.2) == pytest.approx(np.degrees(0.2))
+    assert module.start_phase_deg(-3.3) == pytest.approx(np.degrees(3.3) - 360.0)
+    with pytest.raises(ValueError):
+        module.start_phase_deg(float("nan"))
+
+
+def test_locked_reference_puts_the_detuning_at_the_middle():
+    module = bench()
+    # 6002 MHz free-running with the middle of the range 0.9 MHz above 24 x fref
+    reference = module.locked_reference(6002e6, 0.9e6)
+    assert reference == pytest.approx(6001.1e6 / 24)
+    assert 6002e6 - 24 * reference == pytest.approx(0.9e6)
+    assert 6002e6 - 24 * module.locked_reference(6002e6, -0.9e6) == pytest.approx(-0.9e6)
+    for free, middle in ((float("nan"), 0.9e6), (0.0, 0.9e6), (6002e6, None), (6002e6, float("inf"))):
+        with pytest.raises((ValueError, TypeError)):
+            module.locked_reference(free, middle)
+
+
+def held_trace(levels):
+    """Hold nodes that step to each of levels (V, plus - minus) 40 ps after each of the pulses."""
+    time = np.linspace(0.0, 4e-9 * (len(levels) + 1), 40001)
+    centres = 2e-9 + 4e-9 * np.arange(len(levels))
+    edges = np.stack([centres - 15e-12, centres + 15e-12], axis=1)
+    difference = np.zeros_like(time)
+    for centre, level in zip(centres, levels):
+        difference[time >= centre + 40e-12] = level
+    return time, 0.5 + difference / 2, 0.5 - difference / 2, edges
+
+
+def test_settled_held_reads_the_last_pulses():
+    module = bench()
+    time, plus, minus, edges = held_trace([0.05, 0.08, 0.1, 0.1002, 0.1008, 0.1004, 0.1010])
+    found = module.settled_held(time, plus, minus, edges, count=4, spread=1.5e-3)
+    assert found["held"] == pytest.approx([0.1002, 0.1008, 0.1004, 0.1010])
+    assert found["mean"] == pytest.approx(0.1006)
+    assert found["spread"] == pytest.approx(0.8e-3)
+    assert found["settled"]
+    # five pulses spread 1 mV, inside 1.5 mV and outside 0.9 mV; six take in one that still moves
+    found = module.settled_held(time, plus, minus, edges, count=5, spread=1.5e-3)
+    assert found["spread"] == pytest.approx(1.0e-3) and found["settled"]
+    assert not module.settled_held(time, plus, minus, edges, count=5, spread=0.9e-3)["settled"]
+    found = module.settled_held(time, plus, minus, edges, count=6, spread=1.5e-3)
+    assert found["spread"] == pytest.approx(21.0e-3) and not found["settled"]
+    # the other sign reads the other sign
+    found = module.settled_held(time, minus, plus, edges, count=4, spread=1.5e-3)
+    assert found["mean"] == pytest.approx(-0.1006)
+
+
+def test_settled_held_refuses_too_few_pulses_or_a_short_trace():
+    module = bench()
+    time, plus, minus, edges = held_trace([0.1, 0.1, 0.1])
+    with pytest.raises(ValueError):
+        module.settled_held(time, plus, minus, edges, count=4)
+    with pytest.raises(ValueError):
+        module.settled_held(time, plus, minus, edges, count=1)
+    with pytest.raises(ValueError):
+        module.settled_held(time, plus, minus, edges + 20e-9, count=3)
+    broken = plus.copy()
+    broken[-2000:] = np.nan
+    with pytest.raises(ValueError):
+        module.settled_held(time, broken, minus, edges, count=3)
+
+
+def test_model_held_is_the_transistor_frame():
+    module = bench()
+    holds = synthetic_holds(centre_phase=-0.3, middle=0.2, offset=5e-3)
+    found = parameters(0.0)
+    found.samplers = module.measured_samplers({-40.0: holds, 125.0: synthetic_holds(-0.1, 0.2, -2e-3)}, 0.1)
+    # at the model's middle the centre holds what it holds at its own, 5 - 19.97 mV in outp - outn, and hold_p -
+    # hold_n reads it with the other sign
+    assert module.model_held(found, 0.1, -40.0) == pytest.approx(-(5e-3 + 0.2 * np.sin(-0.1)))
+    assert module.model_held(found, 0.1, 125.0) == pytest.approx(-(-2e-3 + 0.2 * np.sin(0.1)))
+    assert module.model_held(found, 0.1, 42.5) == pytest.approx(
+        (module.model_held(found, 0.1, -40.0) + module.model_held(found, 0.1, 125.0)) / 2)
+
+
+def test_largest_difference_picks_the_worst_either_order():
+    module = bench()
+    locked = {-40.0: 0.1106, 27.0: 0.0935, 125.0: 0.0645}
+    modelled = {-40.0: 0.0729, 27.0: 0.0981, 125.0: 0.0656}
+    assert module.largest_difference(locked, modelled) == pytest.approx(0.0377)
+    assert module.largest_difference(modelled, locked) == pytest.approx(0.0377)
+    assert module.largest_difference({27.0: 0.09, 125.0: 0.05}, {27.0: 0.08, 125.0: 0.07}) == pytest.approx(0.02)
+    assert module.largest_difference({27.0: 0.08, 125.0: 0.07}, {27.0: 0.09, 125.0: 0.05}) == pytest.approx(0.02)
+    with pytest.raises(ValueError):
+        module.largest_difference({27.0: 0.09}, {125.0: 0.09})
+    with pytest.raises(ValueError):
+        module.largest_difference({}, {})
+    with pytest.raises(ValueError):
+        module.largest_difference({27.0: float("nan")}, {27.0: 0.09})
