@@ -49,9 +49,11 @@ TRIM_STEP = 2e-3
 # The band-search placement's held curves and locked runs at the typical corner alone, where the drift
 # rows' held curves are checked against the whole top level on transistors.
 SEARCH_CORNERS = ("tt",)
-# Locked whole-top runs: pulses, the last pulses read, and the largest spread of their held voltages
-LOCKED_PULSES = 16
-LOCKED_READ = 4
+# Locked whole-top runs: pulses, the last pulses read, and the largest spread of their held voltages. The held
+# voltage creeps toward its settled value with a time constant near 100 ns at -40 C, tracking off, so the run
+# is long and the read spans two comparator clocks.
+LOCKED_PULSES = 44
+LOCKED_READ = 8
 LOCKED_SPREAD = 1.5e-3
 LOCKED_THREADS = 3
 OFFSETS = (("plus", UNTRIMMED_OFFSET), ("minus", -UNTRIMMED_OFFSET))
@@ -648,9 +650,10 @@ def locked_run(env, temp, case, pulses=LOCKED_PULSES):
         held = settled_held(time, result[f"v({decks.hold[0]})"], result[f"v({decks.hold[1]})"], edges)
     except (KeyError, ValueError) as error:
         sys.exit(f"model: {name}: the run cannot be read ({error})")
-    print(f"{name}: centre held " + ", ".join(f"{value * 1e3:+.2f}" for value in held["held"])
-          + f" mV as hold_p - hold_n at the last {LOCKED_READ} pulses, {count:g} cycles over their "
-          f"{LOCKED_READ - 1} periods, DAC code {code} at the end", flush=True)
+    every = lock.read_held(time, result[f"v({decks.hold[0]})"], result[f"v({decks.hold[1]})"], edges)
+    print(f"{name}: centre held " + ", ".join(f"{value * 1e3:+.2f}" for value in every)
+          + f" mV as hold_p - hold_n at every pulse, {count:g} cycles over the last {LOCKED_READ - 1} periods, "
+          f"DAC code {code} at the end", flush=True)
     failures = []
     if count != (LOCKED_READ - 1) * model.HARMONIC:
         failures.append(f"{count:g} oscillator cycles in {LOCKED_READ - 1} reference periods, so the run is not locked")
