@@ -49,9 +49,9 @@ TRIM_STEP = 2e-3
 # The band-search placement's held curves and locked runs at the typical corner alone, where the drift
 # rows' held curves are checked against the whole top level on transistors.
 SEARCH_CORNERS = ("tt",)
-# Locked whole-top runs: pulses, the last pulses read, and the largest spread of their held voltages. The held
-# voltage creeps toward its settled value with a time constant near 100 ns at -40 C, tracking off, so the run
-# is long and the read spans two comparator clocks.
+# Locked whole-top runs: pulses, the last pulses read, and the largest spread of their held voltages. With
+# tracking off the held voltage still creeps after 40 pulses at tt, by about 0.25 mV a pulse at -40 C and
+# 0.1 mV at 27 C, and it steps once every comparator clock, so the read spans two of them.
 LOCKED_PULSES = 44
 LOCKED_READ = 8
 LOCKED_SPREAD = 1.5e-3
