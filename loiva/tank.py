@@ -1,9 +1,10 @@
 """Tank decks and tank measurements"""
 
 import math
+import os
 import re
-import resource
 import subprocess
+import tempfile
 from pathlib import Path
 
 import numpy as np
@@ -513,19 +514,25 @@ def failures(log):
 
 
 def run(folder, label, text):
-    """Run a deck in folder; returns its log and the CPU seconds of ngspice. Any ngspice error raises."""
+    """Run a deck in folder; returns its log and the CPU seconds of ngspice. Any ngspice error raises.
+
+    The CPU seconds are this run's own, read when it is reaped, so runs on other threads add nothing to them.
+    """
     folder = Path(folder)
     path = folder / f"{label}.sp"
     path.write_text(text)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = done.stdout + done.stderr
+    with tempfile.TemporaryFile("w+") as out, tempfile.TemporaryFile("w+") as err:
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=err)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        out.seek(0)
+        err.seek(0)
+        log = out.read() + err.read()
     (folder / f"{label}.log").write_text(log)
     bad = failures(log)
-    if done.returncode != 0 or bad:
-        raise SimulationError(f"{label}: ngspice failed: {bad[:3] or done.returncode}")
-    return log, (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    if process.returncode != 0 or bad:
+        raise SimulationError(f"{label}: ngspice failed: {bad[:3] or process.returncode}")
+    return log, usage.ru_utime + usage.ru_stime
 
 
 def parse_operating_points(log, count):
