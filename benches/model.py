@@ -16,10 +16,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import osc  # noqa: E402
-from loiva import fit, lock, measure, model, tank, top, waves  # noqa: E402
-from loiva.readout import T_CARRIER  # noqa: E402
-from loiva.start import PROBE_READ, PROBE_SKIP, Start, transistor_held  # noqa: E402
-from loiva.whole import DeckError, Decks  # noqa: E402
+from loiva import fit, lock, measure, model, tank, waves  # noqa: E402
 
 TEMPERATURE_ENDS = (-40.0, 125.0)
 # half the logic's clock: d_cosim cannot step back, and a step that ngspice rejects after the logic has run on
@@ -46,16 +43,10 @@ QUIET_PERIODS = 3
 ENABLE_EDGE = 50e-12
 VDAC_POLE = 1e6
 TRIM_STEP = 2e-3
-# The band-search placement's held curves and locked runs at the typical corner alone, where the drift
-# rows' held curves are checked against the whole top level on transistors.
+# The band-search placement's held curves at the typical corner alone, where the locked bench checks the
+# drift rows' held curves against the whole top level on transistors.
 SEARCH_CORNERS = ("tt",)
-# Locked whole-top runs: pulses, the last pulses read, and the largest spread of their held voltages. With
-# tracking off the held voltage still creeps after 40 pulses at tt, by about 0.25 mV a pulse at -40 C and
-# 0.1 mV at 27 C, and it steps once every comparator clock, so the read spans two of them.
-LOCKED_PULSES = 44
-LOCKED_READ = 8
-LOCKED_SPREAD = 1.5e-3
-LOCKED_THREADS = 3
+SEARCH_THREADS = 3
 OFFSETS = (("plus", UNTRIMMED_OFFSET), ("minus", -UNTRIMMED_OFFSET))
 # Each front end's instance and the sign that takes its held voltage to the frame of outp - outn: the centre
 # front end reads outn - outp, as wired in loiva_top.
@@ -64,7 +55,7 @@ FRONT_ENDS = {"centre": ("xsamp", -1.0), "quad": ("xquad", 1.0)}
 
 # Environment
 class Environment:
-    def __init__(self, case=None):
+    def __init__(self, case=None, bench="model"):
         self.case = case
         try:
             self.folder = Path(os.environ["SIGNOFF_DIR"])
@@ -75,11 +66,11 @@ class Environment:
                 self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
                 self.vdd = float(os.environ["SIGNOFF_VDD"])
         except (KeyError, ValueError) as error:
-            sys.exit(f"model: signoff environment incomplete ({error})")
+            sys.exit(f"{bench}: signoff environment incomplete ({error})")
         if case is None:
             for path in (self.header, self.netlist):
                 if not path.is_file():
-                    sys.exit(f"model: missing {path}")
+                    sys.exit(f"{bench}: missing {path}")
         self.folder.mkdir(parents=True, exist_ok=True)
         self.cpu = 0.0
 
@@ -90,23 +81,6 @@ class Share:
     def __init__(self, env):
         self.__dict__.update(vars(env))
         self.cpu = 0.0
-
-
-class TopEnvironment:
-    """A run folder of its own for the whole top level's decks at one temperature, and their CPU seconds."""
-
-    def __init__(self, env, name):
-        self.header, self.netlist, self.vdd = env.header, env.netlist, env.vdd
-        self.folder = env.folder / name
-        self.folder.mkdir(parents=True, exist_ok=True)
-        self.cpu = {}
-        self.points = {}
-
-    def simulate(self, label, text, transient=True):
-        log = top.run(self.folder, label, text)
-        if transient:
-            self.cpu[label], self.points[label] = top.statistics(log, label)
-        return log
 
 
 def run(env, parameters, stimulus, label):
@@ -556,122 +530,13 @@ def placed_case(env, deck, temp, sweep, readings, placed, name):
     return dict(band=band, code=code, map=pulse_map, holds=holds)
 
 
-# Locked whole-top runs
-def start_phase_deg(theta):
-    """The whole deck's start phase (deg, a zero crossing after the pulse centre positive) at the model's theta
-    (rad, counted from a rising zero crossing to the pulse centre)."""
-    if not np.isfinite(theta):
-        raise ValueError(f"no lock point to start from ({theta})")
-    return float((-np.degrees(theta) + 180.0) % 360.0 - 180.0)
-
-
-def locked_reference(free, middle):
-    """Reference frequency (Hz) that sets the free-running detuning free - 24 x fref at middle (Hz)."""
-    if not (np.isfinite(free) and free > 0 and np.isfinite(middle)):
-        raise ValueError(f"no free-running frequency ({free}) or middle of the range ({middle})")
-    return (free - middle) / model.HARMONIC
-
-
-def settled_held(time, plus, minus, edges, count=LOCKED_READ, spread=LOCKED_SPREAD):
-    """The held voltage plus - minus at each of the last count pulses, read as the lock bench reads it, their
-    mean, their spread, and whether the spread stays within spread (V)."""
-    if len(edges) < count or count < 2:
-        raise ValueError(f"{len(edges)} pulses, {max(count, 2)} needed for a settled held voltage")
-    held = lock.read_held(time, plus, minus, np.asarray(edges)[-count:])
-    if not np.all(np.isfinite(held)):
-        raise ValueError("a held voltage that is not finite")
-    found = float(np.ptp(held))
-    return dict(held=held, mean=float(np.mean(held)), spread=found, settled=found <= spread)
-
-
-def model_held(parameters, middle, temperature):
-    """The model's centre held voltage in lock at the lock point middle (rad), as hold_p - hold_n of the centre
-    sampler."""
-    samplers = parameters.samplers
-    held = samplers.at("amplitude", temperature) * np.sin(middle + samplers.at("centre_phase", temperature))
-    return transistor_held(parameters, held, temperature)
-
-
-def largest_difference(locked, modelled):
-    """The largest |locked - modelled| over the temperatures, each a dict by temperature."""
-    if not locked or set(locked) != set(modelled):
-        raise ValueError(f"locked runs at {sorted(locked)} C and model figures at {sorted(modelled)} C do not pair")
-    differences = [abs(locked[temp] - modelled[temp]) for temp in locked]
-    if not np.all(np.isfinite(differences)):
-        raise ValueError("a held voltage that is not finite")
-    return float(max(differences))
-
-
-def locked_run(env, temp, case, pulses=LOCKED_PULSES):
-    """The whole top level on transistors at a temperature, locked at the middle of the lock range of case's map,
-    at case's band and code, gate low, trim 0 and tracking off.
-
-    The probe gives the whole deck's own free-running frequency, the reference is set so that its detuning from
-    24 x fref is the map's middle of the range, and the run starts at the map's lock point there. The centre
-    sampler's held voltage, hold_p - hold_n, is read at the last pulses.
-    """
-    suffix = f"_t{osc.label_of(temp)}"
-    name = f"locked{suffix}"
-    top_env = TopEnvironment(env, name)
-    pulse_map = case["map"]
-    up, down = pulse_map.range_up() / (2 * np.pi), pulse_map.range_down() / (2 * np.pi)
-    middle = (up - down) / 2
-    theta = pulse_map.lock_point(2 * np.pi * middle)
-    start = Start(case["band"], case["code"], 0, start_phase_deg(np.nan if theta is None else theta), "map")
-    try:
-        decks = Decks(top_env, top.TOP, temperature=temp)
-        if decks.hold is None:
-            raise DeckError("the centre sampler has no hold nodes to read")
-        print(f"{name}: operating point, tank deck and pulse delay at band {start.band} code {start.code}", flush=True)
-        op = decks.operating_point(start)
-        tank_state = decks.tank(start, op)
-        delay = decks.pulse_delay(start, op)
-        probe = decks.probe(start, op, tank_state, delay, PROBE_SKIP + PROBE_READ)
-        vdiff = decks.differential(probe["result"])
-        free = measure.frequency(probe["result"]["time"], vdiff, probe["edges"][PROBE_SKIP],
-                                 probe["edges"][PROBE_SKIP + PROBE_READ])
-        reference = locked_reference(free, middle)
-        print(f"{name}: whole deck free-running at {free / 1e6:.3f} MHz, front ends toggling, injector off; lock range "
-              f"+{up / 1e6:.2f} / -{down / 1e6:.2f} MHz, reference {reference / 1e6:.4f} MHz for {middle / 1e6:+.3f} MHz "
-              f"of detuning, start at {start.phase_deg:.2f} deg", flush=True)
-        whole_run = decks.whole("locked", start, op, tank_state, delay, pulses, period=1 / reference, tracking=False)
-    except (DeckError, RuntimeError) as error:
-        sys.exit(f"model: {name}: {error}")
-    result = whole_run["result"]
-    time = result["time"]
-    vdiff = decks.differential(result)
-    try:
-        edges = lock.pulse_edges(time, result[f"v({decks.pulse})"], env.vdd / 2, start=whole_run["edges"][0])
-        if len(edges) != pulses + 1:
-            raise ValueError(f"{len(edges)} pulses in the run, {pulses + 1} expected")
-        centres = edges.mean(axis=1)
-        count = measure.cycle_count(time, vdiff, [centres[-LOCKED_READ] + T_CARRIER / 4, centres[-1] + T_CARRIER / 4])
-        code = sum(int(result[f"v(dac{bit})"][-1] > env.vdd / 2) << bit for bit in range(8))
-        held = settled_held(time, result[f"v({decks.hold[0]})"], result[f"v({decks.hold[1]})"], edges)
-    except (KeyError, ValueError) as error:
-        sys.exit(f"model: {name}: the run cannot be read ({error})")
-    every = lock.read_held(time, result[f"v({decks.hold[0]})"], result[f"v({decks.hold[1]})"], edges)
-    print(f"{name}: centre held " + ", ".join(f"{value * 1e3:+.2f}" for value in every)
-          + f" mV as hold_p - hold_n at every pulse, {count:g} cycles over the last {LOCKED_READ - 1} periods, "
-          f"DAC code {code} at the end", flush=True)
-    failures = []
-    if count != (LOCKED_READ - 1) * model.HARMONIC:
-        failures.append(f"{count:g} oscillator cycles in {LOCKED_READ - 1} reference periods, so the run is not locked")
-    if code != start.code:
-        failures.append(f"the DAC code moved from {start.code} to {code}")
-    if not held["settled"]:
-        failures.append(f"the held voltage spreads {held['spread'] * 1e3:.2f} mV over the last {LOCKED_READ} pulses, "
-                        f"more than {LOCKED_SPREAD * 1e3:g} mV, so it has not settled")
-    return dict(temp=temp, up=up, down=down, middle=middle, free=free, reference=reference, held=held,
-                failures=failures, cpu=sum(top_env.cpu.values()), points=sum(top_env.points.values()))
-
-
-def measured(env, corner_only=False, reduced=True, found=None):
+def measured(env, corner_only=False, reduced=True, found=None, ends=True):
     """Model parameters from short decks of the blocks at this corner.
 
     corner_only fits the tank at the corner's temperature alone, with no temperature slope, for benches that
-    settle at that temperature and run no drift ramp. reduced puts the tank loads in as their input stages.
-    found, a dict, receives the band-search placement's samplers at the corners that run it (band_search).
+    settle at that temperature and run no drift ramp. reduced puts the tank loads in as their input stages. found, a dict, receives the band-search placement's
+    cases and samplers (band_search). ends=False leaves out the ends' worst placements, which the drift ramps
+    alone use.
     """
     deck = tank.Deck(env.header, env.netlist, env.vdd, reduced=reduced)
     temps = [env.temp] if corner_only else sorted({env.temp, *TEMPERATURE_ENDS})
@@ -742,14 +607,14 @@ def measured(env, corner_only=False, reduced=True, found=None):
         # At an end other than the corner's, the front ends are run where the ramp from that end starts, since the
         # trim is found there.
         provisional = model.Parameters(tank=tank_model, vdac=vdac, samplers=model.Samplers(), adler=adler)
-        for start, end in (TEMPERATURE_ENDS, TEMPERATURE_ENDS[::-1]):
+        for start, end in (TEMPERATURE_ENDS, TEMPERATURE_ENDS[::-1]) if ends else ():
             if start != env.temp:
                 _, placed, _ = worst_shift(provisional, start, end)
                 case = placed_case(env, deck, start, sweeps[start], readings[start], placed,
                                    f"model_t{osc.label_of(start)}")
                 cases[(start, case["band"], case["code"])] = case
                 holds[start] = case["holds"]
-        if found is not None and env.corner in SEARCH_CORNERS:
+        if found is not None:
             found.update(band_search(env, deck, provisional, sweeps, readings, cases, middle))
         env.cpu += sum(each.cpu for each in sweeps.values()) - cpu_counted
     print("model: the samplers take the measured hold instants at " + ", ".join(f"{temp:g}" for temp in sorted(holds))
@@ -759,19 +624,19 @@ def measured(env, corner_only=False, reduced=True, found=None):
 
 
 def band_search(env, deck, parameters, sweeps, readings, cases, middle):
-    """Held curves where band search places the code with no tank shift at the rising ramp's start, the samplers
-    that take them, and the locked whole-top runs at the same band and code, at -40 C, the corner and 125 C.
+    """Held curves where band search places the code with no tank shift at the rising ramp's start, at -40 C, the
+    corner and 125 C, and the samplers that take them.
 
     A case that the corner or an end has already run at the same band, code and temperature is reused. The three
-    temperatures run at once, one thread each, every ngspice run on one thread. Returns the samplers, placed on
-    the corner's map at its middle of the range (rad), and the locked runs' figures.
+    temperatures run at once, one thread each, every ngspice run on one thread. Returns the band, the curve code,
+    the case at each temperature, the corner's middle of the range (rad) and the samplers placed on it.
     """
     placed = band_search_placement(parameters, TEMPERATURE_ENDS[0])
     band, code = placed[0], curve_code(placed[1])
     temps = sorted({*TEMPERATURE_ENDS, env.temp})
     print(f"model_search: band search keeps band {placed[0]} code {placed[1]} at {TEMPERATURE_ENDS[0]:g} C with no "
-          f"tank shift; per-pulse cases at band {band} code {code} and locked runs there at "
-          + ", ".join(f"{temp:g}" for temp in temps) + " C", flush=True)
+          f"tank shift; per-pulse cases at band {band} code {code} at " + ", ".join(f"{temp:g}" for temp in temps)
+          + " C", flush=True)
 
     def at(temp):
         share = Share(env)
@@ -783,46 +648,15 @@ def band_search(env, deck, parameters, sweeps, readings, cases, middle):
         else:
             print(f"{name}: the per-pulse case at band {band} code {code} is the one already run at {temp:g} C",
                   flush=True)
-        search_cpu = share.cpu + sweeps[temp].cpu - before
-        return case, locked_run(share, temp, case), share.cpu, search_cpu
+        return case, share.cpu, share.cpu + sweeps[temp].cpu - before
 
-    with ThreadPoolExecutor(max_workers=LOCKED_THREADS) as pool:
+    with ThreadPoolExecutor(max_workers=SEARCH_THREADS) as pool:
         done = dict(zip(temps, pool.map(at, temps)))
-    search_cpu = sum(each[3] for each in done.values())
-    locked_cpu = sum(each[1]["cpu"] for each in done.values())
-    env.cpu += sum(each[2] + each[1]["cpu"] for each in done.values())
-
-    # samplers on the band-search curves, and the model's held voltage against the locked runs
-    samplers = measured_samplers({temp: case["holds"] for temp, (case, *_) in done.items()}, middle)
-    placed_parameters = dataclasses.replace(parameters, samplers=samplers)
-    modelled = {temp: model_held(placed_parameters, middle, temp) for temp in temps}
-    failures = []
-    for temp in temps:
-        locked = done[temp][1]
-        suffix = f"_t{osc.label_of(temp)}"
-        print(f"locked_range_up_mhz{suffix} = {locked['up'] / 1e6:.3f}")
-        print(f"locked_range_down_mhz{suffix} = {locked['down'] / 1e6:.3f}")
-        print(f"locked_middle_mhz{suffix} = {locked['middle'] / 1e6:.3f}")
-        print(f"locked_free_mhz{suffix} = {locked['free'] / 1e6:.3f}")
-        print(f"locked_reference_mhz{suffix} = {locked['reference'] / 1e6:.5f}")
-        print(f"model_held_mv{suffix} = {modelled[temp] * 1e3:.2f}")
-        print(f"locked_spread_mv{suffix} = {locked['held']['spread'] * 1e3:.2f}")
-        for failure in locked["failures"]:
-            failures.append(f"at {temp:g} C {failure}")
-        if not locked["failures"]:
-            print(f"locked_held_mv{suffix} = {locked['held']['mean'] * 1e3:.2f}")
-            print(f"held_difference_mv{suffix} = {(locked['held']['mean'] - modelled[temp]) * 1e3:+.2f}")
-    print(f"search_cpu_s = {search_cpu:.1f}")
-    print(f"locked_cpu_s = {locked_cpu:.1f}")
-    print(f"locked_points = {sum(each[1]['points'] for each in done.values())}")
-    if failures:
-        for failure in failures:
-            print(f"model: locked run {failure}", flush=True)
-        print("model: no held_locked figure, since a locked run failed", flush=True)
-    else:
-        held = largest_difference({temp: done[temp][1]["held"]["mean"] for temp in temps}, modelled)
-        print(f"held_locked_mv = {held * 1e3:.2f}")
-    return dict(samplers=samplers, band=band, code=code)
+    env.cpu += sum(each[1] for each in done.values())
+    print(f"search_cpu_s = {sum(each[2] for each in done.values()):.1f}")
+    found = {temp: case for temp, (case, *_) in done.items()}
+    samplers = measured_samplers({temp: case["holds"] for temp, case in found.items()}, middle)
+    return dict(samplers=samplers, band=band, code=code, cases=found, middle=middle)
 
 
 def ramp_plan(corner, samplers, search_samplers):
@@ -855,11 +689,10 @@ def main():
         print(f"model: parameters from {arguments.case}, not from this corner's block benches", flush=True)
         parameters = model.load_case(arguments.case)
         if env.corner in SEARCH_CORNERS:
-            print("model: the band-search ramps take the parameter set's samplers, and no locked run is made",
-                  flush=True)
+            print("model: the band-search ramps take the parameter set's samplers", flush=True)
             search["samplers"] = parameters.samplers
     else:
-        parameters = measured(env, found=search)
+        parameters = measured(env, found=search if env.corner in SEARCH_CORNERS else None)
     fit_cpu = env.cpu
     up, down = parameters.lock_range()
     print(f"model: lock range +{up / 1e6:.2f} / -{down / 1e6:.2f} MHz, pull fit residual "
