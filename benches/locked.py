@@ -66,15 +66,13 @@ def settled_held(time, plus, minus, edges, count=LOCKED_READ, spread=LOCKED_SPRE
     if len(edges) < count or count < 2:
         raise ValueError(f"{len(edges)} pulses, {max(count, 2)} needed for a settled held voltage")
     held = lock.read_held(time, plus, minus, np.asarray(edges)[-count:])
-    if not np.all(np.isfinite(held)):
-        raise ValueError("a held voltage that is not finite")
-    found = float(np.ptp(held))
-    return dict(held=held, mean=float(np.mean(held)), spread=found, settled=found <= spread)
+    return model_bench.settled_tail(held, count, spread)
 
 
 def model_held(parameters, middle, temperature):
     """The model's centre held voltage in lock at the lock point middle (rad), as hold_p - hold_n of the centre
-    sampler."""
+    sampler. With the samplers of the band-search placement, placed on the corner's middle, this is what the
+    locked tank deck held at each temperature's own middle of the range."""
     samplers = parameters.samplers
     held = samplers.at("amplitude", temperature) * np.sin(middle + samplers.at("centre_phase", temperature))
     return transistor_held(parameters, held, temperature)

@@ -47,6 +47,12 @@ TRIM_STEP = 2e-3
 # drift rows' held curves against the whole top level on transistors.
 SEARCH_CORNERS = ("tt",)
 SEARCH_THREADS = 3
+# Locked tank decks: pulses after the quiet periods, the last pulses read, and the largest spread of the centre
+# front end's held voltage over them. From an arbitrary phase the held voltage settles within about 18 pulses
+# to a spread under 0.6 mV at tt, and each run here starts at its map's lock point.
+TANK_LOCKED_PULSES = 24
+TANK_LOCKED_READ = 6
+TANK_LOCKED_SPREAD = 1e-3
 OFFSETS = (("plus", UNTRIMMED_OFFSET), ("minus", -UNTRIMMED_OFFSET))
 # Each front end's instance and the sign that takes its held voltage to the frame of outp - outn: the centre
 # front end reads outn - outp, as wired in loiva_top.
@@ -365,11 +371,7 @@ def per_pulse(env, deck, sweep, band, code, free, prefix="model"):
     def pulsed(start, rotation):
         """One pulsed run; start, the first pulse's phase, is set by delaying the reference from the first run's."""
         period = (model.HARMONIC - rotation / 2) / estimate
-        delay = 0.0
-        if start is not None:
-            first = runs[0]
-            lead = 2 * np.pi * first["toggling"] * QUIET_PERIODS * (period - first["period"])
-            delay = np.mod(start - first["theta"][0] - lead, np.pi) / (2 * np.pi * first["toggling"])
+        delay = 0.0 if start is None else reference_delay(start, anchor_of(runs[0]), period, np.pi)
         label = f"{prefix}_pulses{len(runs) + 1}"
         print(f"running {label}", flush=True)
         edge = FIRST_EDGE + delay
@@ -405,7 +407,28 @@ def per_pulse(env, deck, sweep, band, code, free, prefix="model"):
     held = {name: np.concatenate([run["held"][name] for run in runs]) for name in FRONT_ENDS}
     if any(len(values) != len(theta) for values in held.values()):
         raise ValueError("the held voltages do not pair with the map's pulses")
-    return theta, correction, runs[0]["swing"], runs[0]["toggling"], held
+    return theta, correction, runs[0]["swing"], runs[0]["toggling"], held, anchor_of(runs[0])
+
+
+def anchor_of(run):
+    """The first walk's first phase (rad), reference period (s) and quiet tank frequency (Hz), which place the
+    first pulse of a later run on the same deck."""
+    return dict(theta=float(run["theta"][0]), period=run["period"], toggling=run["toggling"])
+
+
+def reference_delay(start, anchor, period, cycle=2 * np.pi):
+    """Delay (s) of the reference's first edge after FIRST_EDGE that puts the first pulse of a run at period (s)
+    at the tank phase start (rad), modulo cycle, on the deck of anchor (anchor_of).
+
+    The tank phase at the first pulse grows with the delay, and with QUIET_PERIODS times the change of period
+    from the first walk's. A cycle of pi serves the map, which repeats every half cycle; the held voltages do not.
+    """
+    values = (start, anchor["theta"], anchor["period"], anchor["toggling"], period, cycle)
+    if not (np.all(np.isfinite(values)) and anchor["toggling"] > 0 and period > 0 and cycle > 0):
+        raise ValueError(f"no reference delay from a phase of {start}, a period of {period} and {anchor}")
+    omega = 2 * np.pi * anchor["toggling"]
+    lead = omega * QUIET_PERIODS * (period - anchor["period"])
+    return float(np.mod(start - anchor["theta"] - lead, cycle) / omega)
 
 
 def held_at(result, name, edges):
@@ -509,8 +532,9 @@ def report_holds(holds, swing, suffix=""):
 
 def placed_case(env, deck, temp, sweep, readings, placed, name):
     """Per-pulse map and hold instants at a temperature, from a per-pulse run at placed (band, code), at the curve
-    code nearest it, the held curve read at the middle of the lock range of that run's own map. A band that the
-    temperature's readings did not run over the curve codes is run first. name labels the runs and figures."""
+    code nearest it, the held curve read at the middle of the lock range of that run's own map and its value
+    there taken from a locked tank deck (held_at_lock). A band that the temperature's readings did not run over
+    the curve codes is run first. name labels the runs and figures."""
     band = int(placed[0])
     if not all((band, code) in readings for code in CURVE_CODES):
         readings.update({case: float(simulator_frame(value))
@@ -519,7 +543,7 @@ def placed_case(env, deck, temp, sweep, readings, placed, name):
     free = readings[(band, code)]
     print(f"{name}: per-pulse case band {band} code {code}, {free / 1e6:.2f} MHz idle in the simulator's frame",
           flush=True)
-    theta, correction, swing, toggling, held = per_pulse(env, deck, sweep, band, code, free, prefix=name)
+    theta, correction, swing, toggling, held, anchor = per_pulse(env, deck, sweep, band, code, free, prefix=name)
     pulse_map = fit.fit_map(theta, correction, 1 / model.F_REF)
     middle = pulse_map.lock_point((pulse_map.range_up() - pulse_map.range_down()) / 2)
     print(f"{name}: per-pulse map from {len(theta)} pulses, {swing * 1e3:.0f} mV of tank swing, lock range "
@@ -527,14 +551,114 @@ def placed_case(env, deck, temp, sweep, readings, placed, name):
           f"at its middle {np.degrees(middle):.1f} deg", flush=True)
     holds = hold_instants(theta, held, middle, toggling)
     report_holds(holds, swing, name[len("model"):])
+    holds = held_at_lock(env, deck, sweep, band, code, pulse_map, toggling, anchor, holds, name)
     return dict(band=band, code=code, map=pulse_map, holds=holds)
+
+
+# Locked tank decks
+def settled_tail(values, count, spread):
+    """The last count of values, their mean and spread, and whether the spread stays within spread."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or count < 2 or len(values) < count:
+        raise ValueError(f"{np.size(values)} held voltages, {max(count, 2)} needed for a settled one")
+    tail = values[-count:]
+    if not np.all(np.isfinite(tail)):
+        raise ValueError("a held voltage that is not finite")
+    found = float(np.ptp(tail))
+    return dict(held=tail, mean=float(np.mean(tail)), spread=found, settled=found <= spread)
+
+
+def with_locked_held(holds, locked):
+    """The hold figures (hold_instants) with the centre's offset set so that its curve holds locked (V, outp -
+    outn) at the middle of the range. The odd part and its slope stay the walk's, and the walk's own value there
+    is kept as walk_held."""
+    if locked is None or not np.isfinite(locked):
+        raise ValueError(f"no locked held voltage ({locked})")
+    walk = holds["centre_offset"] + holds["skew_v"]
+    return {**holds, "centre_offset": float(locked - holds["skew_v"]), "walk_held": float(walk),
+            "locked_held": float(locked)}
+
+
+def locked_tank(env, deck, sweep, band, code, pulse_map, toggling, anchor, name):
+    """The centre front end's held voltage (held_at) in a tank deck locked at the middle of the lock range of
+    pulse_map, from the walks' deck at band and code.
+
+    The reference period sets the quiet tank's detuning from 24 x fref to the map's middle of the range, and the
+    first pulse lands at the map's lock point there (anchor, from the first walk). A run whose quad front end
+    holds a negative voltage at its last pulse has locked at the other lock point, a half cycle away, and runs
+    once more with the reference half a tank cycle later. A second run there, or a held voltage that has not
+    settled, stops the bench.
+    """
+    up, down = pulse_map.range_up() / (2 * np.pi), pulse_map.range_down() / (2 * np.pi)
+    middle = (up - down) / 2
+    theta = pulse_map.lock_point(2 * np.pi * middle)
+    if theta is None:
+        sys.exit(f"model: {name}: the map has no lock point at {middle / 1e6:+.3f} MHz")
+    period = model.HARMONIC / (toggling - middle)
+    delay = reference_delay(theta, anchor, period)
+    case = sweep.case(band, code)
+    sweep.prepare([case])
+    cpu = 0.0
+    for attempt in range(2):
+        label = f"{name}_locked{attempt + 1}"
+        edge = FIRST_EDGE + delay + attempt * 0.5 / toggling
+        inject_from = edge + (QUIET_PERIODS - 0.25) * period
+        stop = edge + (QUIET_PERIODS + TANK_LOCKED_PULSES) * period + 0.3e-9
+        print(f"running {label}: {TANK_LOCKED_PULSES} pulses at {middle / 1e6:+.3f} MHz of detuning, first pulse at "
+              f"{np.degrees(theta) + 180 * attempt:.1f} deg", flush=True)
+        text = pulsed_deck(deck, sweep, case, label, period, stop, True, edge, inject_from, holds=True)
+        try:
+            log, seconds = tank.run(env.folder, label, text)
+            result = waves.read_wrdata(env.folder / f"{label}.txt")
+            edges = lock.pulse_edges(result["time"], result["v(pulse)"], env.vdd / 2, start=inject_from)
+            if len(edges) < TANK_LOCKED_PULSES:
+                raise ValueError(f"{len(edges)} pulses after the injector's enable, {TANK_LOCKED_PULSES} expected")
+            centre = held_at(result, "centre", edges[:TANK_LOCKED_PULSES])
+            quad = held_at(result, "quad", edges[:TANK_LOCKED_PULSES])
+        except (tank.SimulationError, ValueError, KeyError) as error:
+            sys.exit(f"model: {label}: {error}")
+        env.cpu += seconds
+        cpu += seconds
+        print(f"{label}: {seconds:.0f} s, centre held " + " ".join(f"{value * 1e3:.1f}" for value in centre)
+              + f" mV at each pulse, quad {quad[-1] * 1e3:+.1f} mV at the last", flush=True)
+        if quad[-1] > 0:
+            break
+        print(f"{label}: quad holds a negative voltage, so the run locked at the other lock point", flush=True)
+    else:
+        sys.exit(f"model: {name}: both locked tank decks locked at the other lock point, a half cycle from the map's")
+    found = settled_tail(centre, TANK_LOCKED_READ, TANK_LOCKED_SPREAD)
+    if not found["settled"]:
+        sys.exit(f"model: {name}: the locked tank deck's centre held voltage spreads {found['spread'] * 1e3:.2f} mV "
+                 f"over its last {TANK_LOCKED_READ} pulses, more than {TANK_LOCKED_SPREAD * 1e3:g} mV")
+    return dict(found, runs=attempt + 1, cpu=cpu, middle=middle, reference=1 / period)
+
+
+def held_at_lock(env, deck, sweep, band, code, pulse_map, toggling, anchor, holds, name):
+    """The hold figures with the centre's curve meeting the locked tank deck's held voltage at the middle of the
+    range, and the figures of that deck; name labels the runs and figures."""
+    locked = locked_tank(env, deck, sweep, band, code, pulse_map, toggling, anchor, name)
+    found = with_locked_held(holds, locked["mean"])
+    suffix = name[len("model"):]
+    print(f"{name}: the centre front end holds {found['walk_held'] * 1e3:+.2f} mV at the middle of the range on the "
+          f"walks' curve and {found['locked_held'] * 1e3:+.2f} mV in lock, so its curve's offset moves to "
+          f"{found['centre_offset'] * 1e3:+.2f} mV", flush=True)
+    print(f"walk_held_mv{suffix} = {found['walk_held'] * 1e3:.2f}")
+    print(f"tank_locked_held_mv{suffix} = {found['locked_held'] * 1e3:.2f}")
+    print(f"tank_locked_difference_mv{suffix} = {(found['locked_held'] - found['walk_held']) * 1e3:+.2f}")
+    print(f"tank_locked_spread_mv{suffix} = {locked['spread'] * 1e3:.3f}")
+    print(f"tank_locked_pulses{suffix} = {TANK_LOCKED_PULSES}")
+    print(f"tank_locked_runs{suffix} = {locked['runs']}")
+    print(f"tank_locked_cpu_s{suffix} = {locked['cpu']:.1f}")
+    return found
 
 
 def measured(env, corner_only=False, reduced=True, found=None, ends=True):
     """Model parameters from short decks of the blocks at this corner.
 
-    corner_only fits the tank at the corner's temperature alone, with no temperature slope, for benches that
-    settle at that temperature and run no drift ramp. reduced puts the tank loads in as their input stages. found, a dict, receives the band-search placement's
+    corner_only fits the tank at the corner's temperature alone, with no temperature slope, and takes the
+    centre's held curve from the walks alone, for benches that settle at that temperature and run no drift
+    ramp. Otherwise each held curve takes its value at the lock point from a locked tank deck (held_at_lock).
+    reduced puts the tank loads in as their input stages. found, a dict, receives the band-search placement's
     cases and samplers (band_search). ends=False leaves out the ends' worst placements, which the drift ramps
     alone use.
     """
@@ -580,7 +704,7 @@ def measured(env, corner_only=False, reduced=True, found=None, ends=True):
     print(f"case_code = {code}")
     print(f"case_table_mhz = {table[band, index] / 1e6:.3f}")
     print(f"case_idle_mhz = {free / 1e6:.3f}")
-    theta, correction, swing, toggling, held = per_pulse(env, deck, sweep, int(band), code, free)
+    theta, correction, swing, toggling, held, anchor = per_pulse(env, deck, sweep, int(band), code, free)
     cpu_counted = sum(each.cpu for each in sweeps.values())
     env.cpu += cpu_counted
 
@@ -601,6 +725,9 @@ def measured(env, corner_only=False, reduced=True, found=None, ends=True):
     # hold instants of both front ends at the corner's temperature, and for the drift ramps at both ends
     holds = {env.temp: hold_instants(theta, held, middle, toggling)}
     report_holds(holds[env.temp], swing)
+    if not corner_only:
+        holds[env.temp] = held_at_lock(env, deck, sweep, int(band), code, pulse_map, toggling, anchor,
+                                       holds[env.temp], "model")
     cases = {(env.temp, int(band), code): dict(band=int(band), code=code, map=pulse_map, holds=holds[env.temp])}
     readings.setdefault(env.temp, {})[(int(band), code)] = free
     if not corner_only:

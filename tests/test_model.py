@@ -403,3 +403,105 @@ def test_ramp_plan_runs_both_offsets_and_the_search_placement_at_tt():
     with pytest.raises(ValueError):
         module.ramp_plan("tt", worst, None)
 
+
+# locked tank decks
+ANCHOR = dict(theta=1.0, period=4e-9, toggling=6e9)
+OMEGA = 2 * np.pi * 6e9
+
+
+def test_reference_delay_places_the_first_pulse():
+    module = bench()
+    # half a radian later at the same period is half a radian of the tank later
+    assert module.reference_delay(1.5, ANCHOR, 4e-9) == pytest.approx(0.5 / OMEGA)
+    # half a radian earlier waits for the next cycle, or the next half cycle for the map
+    assert module.reference_delay(0.5, ANCHOR, 4e-9) == pytest.approx((2 * np.pi - 0.5) / OMEGA)
+    assert module.reference_delay(0.5, ANCHOR, 4e-9, np.pi) == pytest.approx((np.pi - 0.5) / OMEGA)
+    # a period 1 ps longer brings the first pulse 3 ps later through the quiet periods
+    lead = OMEGA * 3 * 1e-12
+    assert module.reference_delay(1.5, ANCHOR, 4.001e-9) == pytest.approx((0.5 - lead) / OMEGA)
+    assert module.reference_delay(1.5, ANCHOR, 3.999e-9) == pytest.approx((0.5 + lead) / OMEGA)
+
+
+def test_reference_delay_refuses_a_missing_input():
+    module = bench()
+    for start, anchor, period in ((float("nan"), ANCHOR, 4e-9), (1.5, ANCHOR, 0.0), (1.5, ANCHOR, float("inf")),
+                                  (1.5, dict(ANCHOR, toggling=0.0), 4e-9),
+                                  (1.5, dict(ANCHOR, theta=float("nan")), 4e-9)):
+        with pytest.raises(ValueError):
+            module.reference_delay(start, anchor, period)
+    with pytest.raises(KeyError):
+        module.reference_delay(1.5, dict(theta=1.0, period=4e-9), 4e-9)
+    with pytest.raises(TypeError):
+        module.reference_delay(None, ANCHOR, 4e-9)
+
+
+def test_settled_tail_reads_the_last_values():
+    module = bench()
+    values = [-0.02, -0.09, -0.1, -0.1002, -0.1008, -0.1004, -0.1010]
+    found = module.settled_tail(values, 4, 1e-3)
+    assert found["held"] == pytest.approx([-0.1002, -0.1008, -0.1004, -0.1010])
+    assert found["mean"] == pytest.approx(-0.1006)
+    assert found["spread"] == pytest.approx(0.8e-3)
+    assert found["settled"]
+    # five values spread 1 mV, within 1.05 mV and not within 0.95 mV; six take in one still moving
+    assert module.settled_tail(values, 5, 1.05e-3)["settled"]
+    assert not module.settled_tail(values, 5, 0.95e-3)["settled"]
+    found = module.settled_tail(values, 6, 1e-3)
+    assert found["spread"] == pytest.approx(11.0e-3) and not found["settled"]
+    # the spread does not depend on which end is the larger
+    assert module.settled_tail([0.1, 0.1005], 2, 1e-3)["spread"] == pytest.approx(0.5e-3)
+    assert module.settled_tail([0.1005, 0.1], 2, 1e-3)["spread"] == pytest.approx(0.5e-3)
+
+
+def test_settled_tail_refuses_too_few_or_broken_values():
+    module = bench()
+    with pytest.raises(ValueError):
+        module.settled_tail([0.1, 0.1, 0.1], 4, 1e-3)
+    with pytest.raises(ValueError):
+        module.settled_tail([0.1, 0.1, 0.1], 1, 1e-3)
+    with pytest.raises(ValueError):
+        module.settled_tail([0.1, 0.1, float("nan")], 3, 1e-3)
+    with pytest.raises(ValueError):
+        module.settled_tail([[0.1, 0.1], [0.1, 0.1]], 2, 1e-3)
+    with pytest.raises(ValueError):
+        module.settled_tail(["0.1", "garbled", "0.1"], 2, 1e-3)
+
+
+def test_locked_held_moves_the_offset_alone():
+    module = bench()
+    holds = synthetic_holds(centre_phase=-0.3, middle=0.2, offset=5e-3)
+    # the walk holds 5 mV + 0.2 sin(-0.1) = -14.97 mV at the middle; the locked deck -40 mV
+    walk = 5e-3 + 0.2 * np.sin(-0.1)
+    found = module.with_locked_held(holds, -40e-3)
+    assert found["walk_held"] == pytest.approx(walk)
+    assert found["locked_held"] == pytest.approx(-40e-3)
+    assert found["centre_offset"] == pytest.approx(-40e-3 - 0.2 * np.sin(-0.1))
+    assert found["centre_offset"] + found["skew_v"] == pytest.approx(-40e-3)
+    for name in ("amplitude", "centre_phase", "quad_phase", "quad_offset", "skew_v", "middle"):
+        assert found[name] == holds[name]
+    # the walk's figures are left alone, and a locked value above the walk's moves the offset up
+    assert holds["centre_offset"] == pytest.approx(5e-3)
+    assert module.with_locked_held(holds, 10e-3)["centre_offset"] == pytest.approx(10e-3 - 0.2 * np.sin(-0.1))
+    for locked in (None, float("nan"), float("inf")):
+        with pytest.raises((ValueError, TypeError)):
+            module.with_locked_held(holds, locked)
+
+
+def test_samplers_hold_the_locked_value_at_the_corner_middle():
+    module = bench()
+    cold = module.with_locked_held(synthetic_holds(centre_phase=-0.30, middle=0.35), -106e-3)
+    hot = module.with_locked_held(synthetic_holds(centre_phase=-0.05, middle=0.10, offset=-2e-3), -77e-3)
+    found = parameters(0.0)
+    for middle in (0.2, -0.1):
+        found.samplers = module.measured_samplers({-40.0: cold, 125.0: hot}, middle)
+        for temperature, locked in ((-40.0, -106e-3), (125.0, -77e-3)):
+            samplers = found.samplers
+            held = samplers.at("amplitude", temperature) * np.sin(middle + samplers.at("centre_phase", temperature))
+            # the comparator takes the held offset with the other sign
+            assert held - samplers.at("centre_offset", temperature) == pytest.approx(locked)
+    # At -40 C the comparator sees +106 mV, positive up to trim 52; on the walk's own +14.99 mV (5 mV + 0.2 sin
+    # 0.05) it sees -14.99 mV, positive from trim -8.
+    found.samplers = module.measured_samplers({-40.0: cold, 125.0: hot}, 0.2)
+    assert model.in_lock_trim(found, 0.2, -40.0) == 52
+    found.samplers = module.measured_samplers({-40.0: synthetic_holds(-0.30, 0.35), 125.0: hot}, 0.2)
+    assert model.in_lock_trim(found, 0.2, -40.0) == -8
