@@ -422,6 +422,18 @@ def test_reference_delay_places_the_first_pulse():
     assert module.reference_delay(1.5, ANCHOR, 3.999e-9) == pytest.approx((0.5 + lead) / OMEGA)
 
 
+def test_anchor_is_the_first_walk_first_pulse():
+    module = bench()
+    run = dict(theta=np.array([2.5, 0.3, 1.1]), period=3.99e-9, toggling=6.01e9, swing=0.4)
+    assert module.anchor_of(run) == dict(theta=2.5, period=3.99e-9, toggling=6.01e9)
+    # the anchor places the first walk's own first pulse with no delay
+    assert module.reference_delay(2.5, module.anchor_of(run), 3.99e-9) == pytest.approx(0.0)
+    with pytest.raises(KeyError):
+        module.anchor_of(dict(theta=np.array([2.5]), period=3.99e-9))
+    with pytest.raises(IndexError):
+        module.anchor_of(dict(theta=np.array([]), period=3.99e-9, toggling=6.01e9))
+
+
 def test_reference_delay_refuses_a_missing_input():
     module = bench()
     for start, anchor, period in ((float("nan"), ANCHOR, 4e-9), (1.5, ANCHOR, 0.0), (1.5, ANCHOR, float("inf")),
@@ -485,6 +497,8 @@ def test_locked_held_moves_the_offset_alone():
     for locked in (None, float("nan"), float("inf")):
         with pytest.raises((ValueError, TypeError)):
             module.with_locked_held(holds, locked)
+    with pytest.raises(KeyError):
+        module.with_locked_held({name: value for name, value in holds.items() if name != "skew_v"}, -40e-3)
 
 
 def test_samplers_hold_the_locked_value_at_the_corner_middle():
