@@ -881,7 +881,12 @@ def main():
               f"{len(ramps)} ramps, sampled every 100 ns, apart from the random jitter estimate", flush=True)
         print(f"dither_pp_ps = {max(found['wander_s'] for found in ramps.values()) * 1e12:.4f}")
     delays = [found["delay_us"] for found in losses.values()]
-    if any(delay is None for delay in delays):
+    unlocked = [name for name, found in losses.items() if found["lock_us"] is None]
+    if unlocked:
+        # A step that was never made has no flag to wait for.
+        print(f"model: no lol figure, since the cold start before the {' and '.join(unlocked)} step never locked",
+              flush=True)
+    elif any(delay is None for delay in delays):
         print(f"model: no loss-of-lock flag within {LOSS_WAIT * 1e6:.0f} us of a step", flush=True)
         print(f"lol_us = {LOSS_WAIT * 1e6:.1f}")
     else:
