@@ -48,9 +48,10 @@ TRIM_STEP = 2e-3
 SEARCH_CORNERS = ("tt",)
 SEARCH_THREADS = 3
 # Locked tank decks: pulses after the quiet periods, the last pulses read, and the largest spread of the centre
-# front end's held voltage over them. From an arbitrary phase the held voltage settles within about 18 pulses
-# to a spread under 0.6 mV at tt, and each run here starts at its map's lock point.
-TANK_LOCKED_PULSES = 24
+# front end's held voltage over them. Started at its map's lock point, a run at tt settles within a few pulses,
+# but at ss, -40 C, in band 5 at code 192, 7.7 MHz from 24 x fref, the held voltage still moved 0.2 mV a pulse
+# after 24 pulses, 2.8 mV over the last 6.
+TANK_LOCKED_PULSES = 32
 TANK_LOCKED_READ = 6
 TANK_LOCKED_SPREAD = 1e-3
 OFFSETS = (("plus", UNTRIMMED_OFFSET), ("minus", -UNTRIMMED_OFFSET))
