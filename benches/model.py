@@ -46,7 +46,6 @@ TRIM_STEP = 2e-3
 # The band-search placement's held curves at the typical corner alone, where the locked bench checks the
 # drift rows' held curves against the whole top level on transistors.
 SEARCH_CORNERS = ("tt",)
-SEARCH_THREADS = 3
 # Locked tank decks: pulses after the quiet periods, the last pulses read, and the largest spread of the centre
 # front end's held voltage over them. Started at its map's lock point, a run at tt settles within a few pulses,
 # but at ss, -40 C, in band 5 at code 192, 7.7 MHz from 24 x fref, the held voltage still moved 0.2 mV a pulse
@@ -55,6 +54,8 @@ TANK_LOCKED_PULSES = 32
 TANK_LOCKED_READ = 6
 TANK_LOCKED_SPREAD = 1e-3
 OFFSETS = (("plus", UNTRIMMED_OFFSET), ("minus", -UNTRIMMED_OFFSET))
+# model runs at once, one thread each
+MODEL_THREADS = 4
 # Each front end's instance and the sign that takes its held voltage to the frame of outp - outn: the centre
 # front end reads outn - outp, as wired in loiva_top.
 FRONT_ENDS = {"centre": ("xsamp", -1.0), "quad": ("xquad", 1.0)}
@@ -674,8 +675,12 @@ def measured(env, corner_only=False, reduced=True, found=None, ends=True):
     tables = {}
     sweeps = {}
     readings = {}
-    for temp in [env.temp] if corner_only else TEMPERATURE_ENDS:
-        tables[temp], sweeps[temp], readings[temp] = tank_table(env, deck, temp, transfers[temp])
+    table_temps = [env.temp] if corner_only else list(TEMPERATURE_ENDS)
+    with ThreadPoolExecutor(max_workers=len(table_temps)) as pool:
+        built = dict(zip(table_temps, pool.map(lambda temp: tank_table(Share(env), deck, temp, transfers[temp]),
+                                               table_temps)))
+    for temp, (table, sweep, reading) in built.items():
+        tables[temp], sweeps[temp], readings[temp] = table, sweep, reading
     if corner_only:
         table = tables[env.temp]
         tank_model = model.Tank(vtune_axis, table, table.copy(), TEMPERATURE_ENDS)
@@ -735,15 +740,29 @@ def measured(env, corner_only=False, reduced=True, found=None, ends=True):
         # At an end other than the corner's, the front ends are run where the ramp from that end starts, since the
         # trim is found there.
         provisional = model.Parameters(tank=tank_model, vdac=vdac, samplers=model.Samplers(), adler=adler)
+        plan = {temp: [] for temp in sorted({env.temp, *TEMPERATURE_ENDS})}
         for start, end in (TEMPERATURE_ENDS, TEMPERATURE_ENDS[::-1]) if ends else ():
             if start != env.temp:
                 _, placed, _ = worst_shift(provisional, start, end)
-                case = placed_case(env, deck, start, sweeps[start], readings[start], placed,
-                                   f"model_t{osc.label_of(start)}")
-                cases[(start, case["band"], case["code"])] = case
-                holds[start] = case["holds"]
+                plan[start].append((placed, f"model_t{osc.label_of(start)}"))
+        search = None
         if found is not None:
-            found.update(band_search(env, deck, provisional, sweeps, readings, cases, middle))
+            placed = band_search_placement(provisional, TEMPERATURE_ENDS[0])
+            search = (placed[0], curve_code(placed[1]))
+            print(f"model_search: band search keeps band {placed[0]} code {placed[1]} at {TEMPERATURE_ENDS[0]:g} C with "
+                  f"no tank shift; per-pulse cases at band {search[0]} code {search[1]} at "
+                  + ", ".join(f"{temp:g}" for temp in plan) + " C", flush=True)
+            for temp in plan:
+                plan[temp].append((search, f"model_search_t{osc.label_of(temp)}"))
+        run_cases(env, deck, sweeps, readings, cases, plan)
+        for start, end in (TEMPERATURE_ENDS, TEMPERATURE_ENDS[::-1]) if ends else ():
+            if start != env.temp:
+                placed = plan[start][0][0]
+                holds[start] = cases[(start, int(placed[0]), curve_code(placed[1]))]["holds"]
+        if found is not None:
+            at = {temp: cases[(temp, *search)] for temp in plan}
+            samplers = measured_samplers({temp: case["holds"] for temp, case in at.items()}, middle)
+            found.update(dict(samplers=samplers, band=search[0], code=search[1], cases=at, middle=middle))
         env.cpu += sum(each.cpu for each in sweeps.values()) - cpu_counted
     print("model: the samplers take the measured hold instants at " + ", ".join(f"{temp:g}" for temp in sorted(holds))
           + " C", flush=True)
@@ -751,40 +770,43 @@ def measured(env, corner_only=False, reduced=True, found=None, ends=True):
     return model.Parameters(tank=tank_model, vdac=vdac, samplers=samplers, adler=adler, label=env.corner)
 
 
-def band_search(env, deck, parameters, sweeps, readings, cases, middle):
-    """Held curves where band search places the code with no tank shift at the rising ramp's start, at -40 C, the
-    corner and 125 C, and the samplers that take them.
-
-    A case that the corner or an end has already run at the same band, code and temperature is reused. The three
-    temperatures run at once, one thread each, every ngspice run on one thread. Returns the band, the curve code,
-    the case at each temperature, the corner's middle of the range (rad) and the samplers placed on it.
-    """
-    placed = band_search_placement(parameters, TEMPERATURE_ENDS[0])
-    band, code = placed[0], curve_code(placed[1])
-    temps = sorted({*TEMPERATURE_ENDS, env.temp})
-    print(f"model_search: band search keeps band {placed[0]} code {placed[1]} at {TEMPERATURE_ENDS[0]:g} C with no "
-          f"tank shift; per-pulse cases at band {band} code {code} at " + ", ".join(f"{temp:g}" for temp in temps)
-          + " C", flush=True)
+def run_cases(env, deck, sweeps, readings, cases, plan):
+    """Per-pulse cases (placed_case) at each temperature of plan, {temp: [((band, code), name), ...]}, into cases,
+    keyed (temp, band, curve code). A case already in cases is reused. Each temperature's cases run in order on
+    its own sweep, and the temperatures at once, one thread each, every ngspice run on one thread."""
 
     def at(temp):
         share = Share(env)
-        before = sweeps[temp].cpu
-        case = cases.get((temp, band, code))
-        name = f"model_search_t{osc.label_of(temp)}"
-        if case is None:
-            case = placed_case(share, deck, temp, sweeps[temp], readings.setdefault(temp, {}), (band, code), name)
-        else:
-            print(f"{name}: the per-pulse case at band {band} code {code} is the one already run at {temp:g} C",
-                  flush=True)
-        return case, share.cpu, share.cpu + sweeps[temp].cpu - before
+        for placed, name in plan[temp]:
+            key = (temp, int(placed[0]), curve_code(placed[1]))
+            if key in cases:
+                print(f"{name}: the per-pulse case at band {key[1]} code {key[2]} is the one already run at {temp:g} C",
+                      flush=True)
+                continue
+            cases[key] = placed_case(share, deck, temp, sweeps[temp], readings.setdefault(temp, {}), placed, name)
+        return share.cpu
 
-    with ThreadPoolExecutor(max_workers=SEARCH_THREADS) as pool:
-        done = dict(zip(temps, pool.map(at, temps)))
-    env.cpu += sum(each[1] for each in done.values())
-    print(f"search_cpu_s = {sum(each[2] for each in done.values()):.1f}")
-    found = {temp: case for temp, (case, *_) in done.items()}
-    samplers = measured_samplers({temp: case["holds"] for temp, case in found.items()}, middle)
-    return dict(samplers=samplers, band=band, code=code, cases=found, middle=middle)
+    temps = [temp for temp in plan if plan[temp]]
+    if not temps:
+        return
+    before = sum(sweeps[temp].cpu for temp in temps)
+    with ThreadPoolExecutor(max_workers=len(temps)) as pool:
+        spent = sum(pool.map(at, temps))
+    env.cpu += spent
+    print(f"cases_cpu_s = {spent + sum(sweeps[temp].cpu for temp in temps) - before:.1f}")
+
+
+def loss_delay(losses):
+    """The slowest loss-of-lock flag (us) over the steps whose cold start locked, named up_* and down_* for the
+    two directions; None where such a step raised no flag. Each direction needs one step that locked."""
+    for direction in ("up", "down"):
+        runs = [found for name, found in losses.items() if name.split("_")[0] == direction]
+        if not any(found["lock_us"] is not None for found in runs):
+            raise ValueError(f"no {direction} step's cold start locked")
+    delays = [found["delay_us"] for found in losses.values() if found["lock_us"] is not None]
+    if any(delay is None for delay in delays):
+        return None
+    return max(delays)
 
 
 def ramp_plan(corner, samplers, search_samplers):
@@ -826,31 +848,50 @@ def main():
     print(f"model: lock range +{up / 1e6:.2f} / -{down / 1e6:.2f} MHz, pull fit residual "
           f"{parameters.adler.pulse_map.residual * 1e3:.2f} mrad, rate fit residual {parameters.adler.residual * 1e3:.2f} mrad",
           flush=True)
-    offset = with_offset(parameters, parameters.samplers, UNTRIMMED_OFFSET)
 
-    # loss of lock each way at the corner's temperature, after a cold start
-    losses = {}
-    for sign, name in ((1, "up"), (-1, "down")):
-        losses[name] = loss_of_lock(env, offset, env.temp, sign, f"loss_{name}")
-        found = losses[name]
+    # loss of lock each way at the corner's temperature after a cold start, and the drift ramps from each
+    # temperature end, each with either sign of the untrimmed offset, several runs at once
+    try:
+        plan = ramp_plan(env.corner, parameters.samplers, search.get("samplers"))
+    except ValueError as error:
+        sys.exit(f"model: {error}")
+    steps = [(f"{name}_{sign}", direction, untrimmed) for sign, untrimmed in OFFSETS
+             for name, direction in (("up", 1), ("down", -1))]
+
+    def loss_task(step):
+        share = Share(env)
+        name, direction, untrimmed = step
+        found = loss_of_lock(share, with_offset(parameters, parameters.samplers, untrimmed), env.temp, direction,
+                             f"loss_{name}")
+        return found, share.cpu
+
+    def ramp_task(entry):
+        share = Share(env)
+        name, placement, start, end, untrimmed, samplers = entry
+        print(f"ramp_{name}: {placement} placement, {start:g} to {end:g} C, {untrimmed * 1e3:+.0f} mV of untrimmed "
+              "offset", flush=True)
+        found = ramp(share, with_offset(parameters, samplers, untrimmed), start, end, f"ramp_{name}", placement)
+        return found, share.cpu
+
+    with ThreadPoolExecutor(max_workers=MODEL_THREADS) as pool:
+        loss_futures = pool.map(loss_task, steps)
+        ramp_futures = pool.map(ramp_task, plan)
+        loss_runs = list(loss_futures)
+        ramp_runs = list(ramp_futures)
+    losses = {name: found for (name, *_), (found, _) in zip(steps, loss_runs)}
+    env.cpu += sum(cpu for _, cpu in loss_runs)
+    ramp_cpu = sum(cpu for _, cpu in ramp_runs)
+    env.cpu += ramp_cpu
+
+    for name, found in losses.items():
         if found["lock_us"] is None:
             continue
         flag = "none" if found["delay_us"] is None else f"{found['delay_us']:.3f} us"
         print(f"loss_{name}: locked at {found['lock_us']:.1f} us in band {found['band']:.0f} code {found['code']:.1f} "
               f"trim {found['trim']:.0f}; stepped to {found['reached']:.2f} of the range; flag after {flag}", flush=True)
-
-    # drift ramps from each temperature end, with either sign of the untrimmed offset
     ramps = {}
-    ramp_cpu = env.cpu
-    try:
-        plan = ramp_plan(env.corner, parameters.samplers, search.get("samplers"))
-    except ValueError as error:
-        sys.exit(f"model: {error}")
-    for name, placement, start, end, untrimmed, samplers in plan:
-        print(f"ramp_{name}: {placement} placement, {start:g} to {end:g} C, {untrimmed * 1e3:+.0f} mV of untrimmed "
-              "offset", flush=True)
-        ramps[name] = ramp(env, with_offset(parameters, samplers, untrimmed), start, end, f"ramp_{name}", placement)
-        found = ramps[name]
+    for (name, *_), (found, _) in zip(plan, ramp_runs):
+        ramps[name] = found
         if found is None:
             continue
         print(f"ramp_{name}: code {found['code_start']:.1f} to {found['code_end']:.1f}, largest |dw - middle| / wL "
@@ -860,14 +901,14 @@ def main():
         print(f"dither_pp_ps_{name} = {found['wander_s'] * 1e12:.4f}")
         for index, spur in enumerate(found["spur"]):
             print(f"spur_{name}_ms{index + 1}_dbc = {spur:.1f}")
-    ramp_cpu = env.cpu - ramp_cpu
 
     # figures, all from the model
     print("model: every figure below comes from the behavioural model fitted at this corner", flush=True)
     print(f"lock_up_mhz = {up / 1e6:.3f}")
     print(f"lock_down_mhz = {down / 1e6:.3f}")
-    if losses["up"]["lock_us"] is not None:
-        print(f"cold_start_us = {losses['up']['lock_us']:.1f}")
+    started = [found for name, found in losses.items() if name.startswith("up_") and found["lock_us"] is not None]
+    if started:
+        print(f"cold_start_us = {started[0]['lock_us']:.1f}")
     missing = [name for name, found in ramps.items() if found is None]
     print(f"drift_failures = {len(missing)}")
     if missing:
@@ -881,17 +922,20 @@ def main():
         print(f"model: tracking dither is deterministic, the worst 100 us of phase wander in TRACK along all "
               f"{len(ramps)} ramps, sampled every 100 ns, apart from the random jitter estimate", flush=True)
         print(f"dither_pp_ps = {max(found['wander_s'] for found in ramps.values()) * 1e12:.4f}")
-    delays = [found["delay_us"] for found in losses.values()]
-    unlocked = [name for name, found in losses.items() if found["lock_us"] is None]
-    if unlocked:
-        # A step that was never made has no flag to wait for.
-        print(f"model: no lol figure, since the cold start before the {' and '.join(unlocked)} step never locked",
-              flush=True)
-    elif any(delay is None for delay in delays):
-        print(f"model: no loss-of-lock flag within {LOSS_WAIT * 1e6:.0f} us of a step", flush=True)
-        print(f"lol_us = {LOSS_WAIT * 1e6:.1f}")
+    try:
+        delay = loss_delay(losses)
+    except ValueError as error:
+        print(f"model: no lol figure, since {error}", flush=True)
     else:
-        print(f"lol_us = {max(delays):.3f}")
+        unlocked = [name for name, found in losses.items() if found["lock_us"] is None]
+        if unlocked:
+            print(f"model: the cold start before the {', '.join(unlocked)} step never locked, so lol_us comes from "
+                  "the other offset's step each way", flush=True)
+        if delay is None:
+            print(f"model: no loss-of-lock flag within {LOSS_WAIT * 1e6:.0f} us of a step", flush=True)
+            print(f"lol_us = {LOSS_WAIT * 1e6:.1f}")
+        else:
+            print(f"lol_us = {delay:.3f}")
     print(f"fit_cpu_s = {fit_cpu:.1f}")
     print(f"ramp_cpu_s = {ramp_cpu:.1f}")
     print(f"model_cpu_s = {env.cpu:.1f}")

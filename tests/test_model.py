@@ -404,6 +404,37 @@ def test_ramp_plan_runs_both_offsets_and_the_search_placement_at_tt():
         module.ramp_plan("tt", worst, None)
 
 
+def loss(lock_us, delay_us):
+    return {"lock_us": lock_us, "delay_us": delay_us}
+
+
+def test_loss_delay_is_the_slowest_flag_either_order():
+    module = bench()
+    steps = {"up_plus": loss(1400.0, 0.2), "down_plus": loss(1400.0, 0.5), "up_minus": loss(1400.0, 0.3),
+             "down_minus": loss(1400.0, 0.1)}
+    assert module.loss_delay(steps) == pytest.approx(0.5)
+    assert module.loss_delay(dict(reversed(list(steps.items())))) == pytest.approx(0.5)
+
+
+def test_loss_delay_skips_a_step_that_never_locked():
+    module = bench()
+    steps = {"up_plus": loss(None, None), "down_plus": loss(None, None), "up_minus": loss(1400.0, 0.2),
+             "down_minus": loss(1400.0, 0.4)}
+    assert module.loss_delay(steps) == pytest.approx(0.4)
+    # a locked step with no flag is no delay at all
+    steps["down_minus"] = loss(1400.0, None)
+    assert module.loss_delay(steps) is None
+
+
+def test_loss_delay_needs_a_locked_step_each_way():
+    module = bench()
+    with pytest.raises(ValueError):
+        module.loss_delay({"up_plus": loss(1400.0, 0.2), "down_plus": loss(None, None), "up_minus": loss(1400.0, 0.2),
+                           "down_minus": loss(None, None)})
+    with pytest.raises(ValueError):
+        module.loss_delay({})
+
+
 # locked tank decks
 ANCHOR = dict(theta=1.0, period=4e-9, toggling=6e9)
 OMEGA = 2 * np.pi * 6e9
