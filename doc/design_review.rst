@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work, by reading and arithmetic, and a second reading added C1 to C3. The first closed loop on transistors was then reviewed (S1 to S7), and so was the plan's revision after it (T1 to T5). The loop at every corner was reviewed next (U1 to U5), and the revision that answered it (V1 to V5). The loop's read cycles and the detector's target were reviewed next (W1 to W4), and a divider fault at 125 °C added X1, and the model's detector X2. Each row gives the failing case, its severity, the fix, and the test or run that covers it. A row whose cover is not built yet says so.
+The plan was reviewed against the specification before design work, by reading and arithmetic, and a second reading added C1 to C3. The first closed loop on transistors was then reviewed (S1 to S7), and so was the plan's revision after it (T1 to T5). The loop at every corner was reviewed next (U1 to U5), and the revision that answered it (V1 to V5). The loop's read cycles and the detector's target were reviewed next (W1 to W4), and a divider fault at 125 °C added X1, and the model's detector X2 and X3. Each row gives the failing case, its severity, the fix, and the test or run that covers it. A row whose cover is not built yet says so.
 
 .. list-table::
    :header-rows: 1
@@ -207,3 +207,8 @@ The plan was reviewed against the specification before design work, by reading a
      - serious
      - The ramps read held curves measured at −40 °C, the corner and 125 °C.
      - ``model`` row drift_centre; at ss, −40 °C, the trim falls short (doc/notes/model-drift-measured-holds.md).
+   * - X3
+     - Walk-fitted held curves hid a hold skew that runs the trim off its end at tt.
+     - serious
+     - Held values from locked tank decks; three hold timings tried, none meets tt and ss.
+     - ``model`` drift_failures, ``locked`` held_locked. Not met.

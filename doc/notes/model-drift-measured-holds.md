@@ -39,6 +39,6 @@ At ss, −40 °C, in band 5 where the worst placement starts the rising ramp, th
 
 ## Status
 
-drift_centre, drift_slips and dither have no figure at ss and stand in signoff/pending, and so does the varactor fault, whose row now fails without it. The hold that follows the zero (or the time trim of design review V2) is not built.
+The held voltages in the tables above are the walks' curves at the middle of the range. The model now takes each curve's value there from a tank deck locked at the middle (model-locked-held.md), which holds up to 42 mV more (2 mV less at ff, −40 °C), and with it the trim runs off its end at tt and ss (drift-centre-hold-attempts.md). drift_centre, drift_slips, dither, drift_failures and the varactor fault stand in signoff/pending.
 
-CPU: the three per-pulse runs at tt took 149 to 178 s each and the ramps at 8 ns about 62 s each, so the bench took 784 s at tt (329 s in the clean-clone run of 861a3ae), 600 s at ff, and the varactor fault reruns it at every corner.
+CPU: the three per-pulse runs at tt took 149 to 178 s each and the ramps at 8 ns about 62 s each, so the bench took 784 s at tt in the run of afbb9ab (329 s in the clean-clone run of 861a3ae).
