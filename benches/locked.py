@@ -88,27 +88,18 @@ def largest_difference(locked, modelled):
     return float(max(differences))
 
 
-def locked_run(env, temp, case, pulses=LOCKED_PULSES):
-    """The whole top level on transistors at a temperature, locked at the middle of the lock range of case's map,
-    at case's band and code, gate low, trim 0 and tracking off.
-
-    The probe gives the whole deck's own free-running frequency, the reference is set so that its detuning from
-    24 x fref is the map's middle of the range, and the run starts at the map's lock point there. The centre
-    sampler's held voltage, hold_p - hold_n, is read at the last pulses.
-    """
-    suffix = f"_t{osc.label_of(temp)}"
-    name = f"locked{suffix}"
+def locked_setup(env, temp, band, code):
+    """The whole top level's operating point, tank deck state, pulse delay and free-running frequency (probe:
+    injector off, front ends toggling) at a temperature, band and code, gate low and trim 0. None of them needs
+    the per-pulse map, so they run while the map's cases do."""
+    name = f"locked_t{osc.label_of(temp)}"
     top_env = TopEnvironment(env, name)
-    pulse_map = case["map"]
-    up, down = pulse_map.range_up() / (2 * np.pi), pulse_map.range_down() / (2 * np.pi)
-    middle = (up - down) / 2
-    theta = pulse_map.lock_point(2 * np.pi * middle)
-    start = Start(case["band"], case["code"], 0, start_phase_deg(np.nan if theta is None else theta), "map")
+    start = Start(band, code, 0, 0.0, "placement")
     try:
         decks = Decks(top_env, top.TOP, temperature=temp)
         if decks.hold is None:
             raise DeckError("the centre sampler has no hold nodes to read")
-        print(f"{name}: operating point, tank deck and pulse delay at band {start.band} code {start.code}", flush=True)
+        print(f"{name}: operating point, tank deck and pulse delay at band {band} code {code}", flush=True)
         op = decks.operating_point(start)
         tank_state = decks.tank(start, op)
         delay = decks.pulse_delay(start, op)
@@ -116,23 +107,44 @@ def locked_run(env, temp, case, pulses=LOCKED_PULSES):
         vdiff = decks.differential(probe["result"])
         free = measure.frequency(probe["result"]["time"], vdiff, probe["edges"][PROBE_SKIP],
                                  probe["edges"][PROBE_SKIP + PROBE_READ])
+    except (DeckError, RuntimeError, ValueError) as error:
+        sys.exit(f"locked: {name}: {error}")
+    return dict(name=name, env=top_env, decks=decks, op=op, tank=tank_state, delay=delay, free=free)
+
+
+def locked_run(setup, case, vdd, pulses=LOCKED_PULSES):
+    """The whole top level on transistors from setup (locked_setup), locked at the middle of the lock range of
+    case's map, at case's band and code, tracking off.
+
+    The reference is set so that the whole deck's detuning from 24 x fref is the map's middle of the range, and
+    the run starts at the map's lock point there. The centre sampler's held voltage, hold_p - hold_n, is read at
+    the last pulses.
+    """
+    name, top_env, decks, free = setup["name"], setup["env"], setup["decks"], setup["free"]
+    pulse_map = case["map"]
+    up, down = pulse_map.range_up() / (2 * np.pi), pulse_map.range_down() / (2 * np.pi)
+    middle = (up - down) / 2
+    theta = pulse_map.lock_point(2 * np.pi * middle)
+    start = Start(case["band"], case["code"], 0, start_phase_deg(np.nan if theta is None else theta), "map")
+    try:
         reference = locked_reference(free, middle)
         print(f"{name}: whole deck free-running at {free / 1e6:.3f} MHz, front ends toggling, injector off; lock range "
               f"+{up / 1e6:.2f} / -{down / 1e6:.2f} MHz, reference {reference / 1e6:.4f} MHz for {middle / 1e6:+.3f} MHz "
               f"of detuning, start at {start.phase_deg:.2f} deg", flush=True)
-        whole_run = decks.whole("locked", start, op, tank_state, delay, pulses, period=1 / reference, tracking=False)
-    except (DeckError, RuntimeError) as error:
+        whole_run = decks.whole("locked", start, setup["op"], setup["tank"], setup["delay"], pulses,
+                                period=1 / reference, tracking=False)
+    except (DeckError, RuntimeError, ValueError) as error:
         sys.exit(f"locked: {name}: {error}")
     result = whole_run["result"]
     time = result["time"]
     vdiff = decks.differential(result)
     try:
-        edges = lock.pulse_edges(time, result[f"v({decks.pulse})"], env.vdd / 2, start=whole_run["edges"][0])
+        edges = lock.pulse_edges(time, result[f"v({decks.pulse})"], vdd / 2, start=whole_run["edges"][0])
         if len(edges) != pulses + 1:
             raise ValueError(f"{len(edges)} pulses in the run, {pulses + 1} expected")
         centres = edges.mean(axis=1)
         count = measure.cycle_count(time, vdiff, [centres[-LOCKED_READ] + T_CARRIER / 4, centres[-1] + T_CARRIER / 4])
-        code = sum(int(result[f"v(dac{bit})"][-1] > env.vdd / 2) << bit for bit in range(8))
+        code = sum(int(result[f"v(dac{bit})"][-1] > vdd / 2) << bit for bit in range(8))
         held = settled_held(time, result[f"v({decks.hold[0]})"], result[f"v({decks.hold[1]})"], edges)
     except (KeyError, ValueError) as error:
         sys.exit(f"locked: {name}: the run cannot be read ({error})")
@@ -158,22 +170,31 @@ def main():
     # the model bench's fit and band-search placement
     print("locked: the model's fit as the model bench makes it, without the ends' worst placements, which only the "
           "drift ramps use", flush=True)
+    # The whole-top setup at the band-search placement runs beside the map's cases there, one thread a
+    # temperature.
     search = {}
-    parameters = model_bench.measured(env, found=search, ends=False)
-    fit_cpu = env.cpu
-    temps = sorted(search["cases"])
-    placed = dataclasses.replace(parameters, samplers=search["samplers"])
-    modelled = {temp: model_held(placed, search["middle"], temp) for temp in temps}
+    pool = ThreadPoolExecutor(max_workers=LOCKED_THREADS)
+    setups = {}
 
-    # the three whole-top runs at once, one thread each
-    print(f"locked: whole-top runs at band {search['band']} code {search['code']} at "
-          + ", ".join(f"{temp:g}" for temp in temps) + " C", flush=True)
+    def placed(band, code):
+        for temp in sorted({env.temp, *model_bench.TEMPERATURE_ENDS}):
+            setups[temp] = pool.submit(locked_setup, model_bench.Share(env), temp, band, code)
 
-    def at(temp):
-        return locked_run(model_bench.Share(env), temp, search["cases"][temp])
+    with pool:
+        parameters = model_bench.measured(env, found=search, ends=False, on_placement=placed)
+        fit_cpu = env.cpu
+        temps = sorted(search["cases"])
+        if sorted(setups) != temps:
+            sys.exit(f"locked: whole-top setups at {sorted(setups)} C and map cases at {temps} C do not pair")
+        placed_parameters = dataclasses.replace(parameters, samplers=search["samplers"])
+        modelled = {temp: model_held(placed_parameters, search["middle"], temp) for temp in temps}
 
-    with ThreadPoolExecutor(max_workers=LOCKED_THREADS) as pool:
-        done = dict(zip(temps, pool.map(at, temps)))
+        # the three whole-top runs at once
+        print(f"locked: whole-top runs at band {search['band']} code {search['code']} at "
+              + ", ".join(f"{temp:g}" for temp in temps) + " C", flush=True)
+        runs = {temp: pool.submit(lambda temp: locked_run(setups[temp].result(), search["cases"][temp], env.vdd), temp)
+                for temp in temps}
+        done = {temp: future.result() for temp, future in runs.items()}
     locked_cpu = sum(found["cpu"] for found in done.values())
     env.cpu += locked_cpu
 

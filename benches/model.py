@@ -654,15 +654,16 @@ def held_at_lock(env, deck, sweep, band, code, pulse_map, toggling, anchor, hold
     return found
 
 
-def measured(env, corner_only=False, reduced=True, found=None, ends=True):
+def measured(env, corner_only=False, reduced=True, found=None, ends=True, on_placement=None):
     """Model parameters from short decks of the blocks at this corner.
 
     corner_only fits the tank at the corner's temperature alone, with no temperature slope, and takes the
     centre's held curve from the walks alone, for benches that settle at that temperature and run no drift
     ramp. Otherwise each held curve takes its value at the lock point from a locked tank deck (held_at_lock).
     reduced puts the tank loads in as their input stages. found, a dict, receives the band-search placement's
-    cases and samplers (band_search). ends=False leaves out the ends' worst placements, which the drift ramps
-    alone use.
+    cases and samplers (run_cases). ends=False leaves out the ends' worst placements, which the drift ramps
+    alone use. on_placement, a function, is called with the band-search placement's band and curve code as soon as it
+    is known, before its per-pulse cases run.
     """
     deck = tank.Deck(env.header, env.netlist, env.vdd, reduced=reduced)
     temps = [env.temp] if corner_only else sorted({env.temp, *TEMPERATURE_ENDS})
@@ -754,6 +755,8 @@ def measured(env, corner_only=False, reduced=True, found=None, ends=True):
                   + ", ".join(f"{temp:g}" for temp in plan) + " C", flush=True)
             for temp in plan:
                 plan[temp].append((search, f"model_search_t{osc.label_of(temp)}"))
+            if on_placement is not None:
+                on_placement(*search)
         run_cases(env, deck, sweeps, readings, cases, plan)
         for start, end in (TEMPERATURE_ENDS, TEMPERATURE_ENDS[::-1]) if ends else ():
             if start != env.temp:
