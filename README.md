@@ -16,7 +16,7 @@ Loiva is a 6.0 GHz injection-locked LC clock multiplier for the transmit clock o
 
 ## Results
 
-Every figure below names the bench that made it and its source. They come from a clean-clone run of `make test` on commit 7c2069e, which ended SIGNOFF PASS on the drawn core's configuration and SIGNOFF OPEN on the whole design's. Extracted core means the drawn oscillator core and bank, extracted with each multi-finger transistor as one device, with the rest of the tank as schematics; every bench whose deck holds the oscillator core simulates it. Schematic means transistor-level SPICE with junction areas and estimated wire loads for what is not drawn. Model means the behavioural loop fitted to short transistor decks at the same corner. doc/datasheet.md gives every row, the ports and registers, the blocks, the noise, the layout, the logic's flow, the crossings and the power.
+Every figure below names the bench that made it and its source. They come from a clean-clone run of `make test` on commit 9329bd2, which ended SIGNOFF PASS on the drawn core's configuration and SIGNOFF OPEN on the whole design's. Extracted core means the drawn oscillator core and bank, extracted with each multi-finger transistor as one device, with the rest of the tank as schematics; every bench whose deck holds the oscillator core simulates it. Schematic means transistor-level SPICE with junction areas and estimated wire loads for what is not drawn. Model means the behavioural loop fitted to short transistor decks at the same corner. doc/datasheet.md gives every row, the ports and registers, the blocks, the noise, the layout, the logic's flow, the crossings and the power.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -31,15 +31,18 @@ Every figure below names the bench that made it and its source. They come from a
 | spur, on ckp − ckn | ≤ −40 dBc | −39.1 | −12.4 | −30.9 | extracted core, `loop` |
 | power | ≤ 30 mW at tt | 14.3 | 10.6 | 16.9 | extracted core, `loop` |
 | jitter | ≤ 1.5 ps | 0.160 | 0.169 | 0.152 | estimate on the extracted core, `budget` |
-| drift_centre, drift_slips | ≤ 0.3, 0 | 0.029, 0 | no figure: the rising ramp never locks | 0.015, 0 | model, `model` |
+| drift_centre, drift_slips | ≤ 0.3, 0 | not met: with +30 mV of untrimmed offset the sequencer fails on the trim's end code (0.265, 0 with −30 mV) | not met: with −30 mV the sequencer fails on the trim's end code (0.700, 0 with +30 mV) | 0.056, 0 | model, `model` |
+| drift_failures | 0 | 2, not met | 1, not met | 0 | model, `model` |
+| dither | ≤ 0.3 ps pp | no figure, not met | no figure, not met | 0.203 | model, `model` |
 | loss_of_lock | ≤ 2 µs | 0.2 | 0.2 | 0.2 | model, `model` |
+| held_locked | ≤ 5 mV at tt | no figure: the whole-top runs at −40 °C and 27 °C do not settle (9.7 mV at 125 °C) | | | model and extracted core, `locked` |
 | model_agreement | ≤ 20 % | 16.9 | no figure | 41.2 | model and extracted core, `step` |
 | pulling beat, comb step | 79.6 to 80.4 kHz, 9.44 to 9.64 dB | 80.00, 9.54 | | | synthetic, `pulling` |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | | | RTL, `logic` |
 | bringup | 0 failures | 0 | | | C routine on the model, `bringup` |
 | flow_violations, slack_slow, slack_fast | 0, ≥ 0, ≥ 0 ns | 0, 0.360, 0.161 | | | routed logic, `flow` |
 
-The drawn core is DRC-clean and LVS-matched, and the whole design's benches run on its extraction. Its coverage, the DAC's resolution and span, the band-search divider's count (also near 6.0 GHz at 125 °C over the supply range) and the lock range are met at every corner, the lock range with one pulse in 16 skipped as a gated detector skips it, and the sampler's matching at typical. The loop on transistors holds its phase within 2.6 degrees peak to peak at every corner, and every sampler decision steps the code down from half an LSB above the settled code. The model's drift ramps read both front ends' held curves measured at −40 °C, the corner and 125 °C. On them the drift rows and the tracking dither (0.198 and 0.195 ps peak to peak) are met at tt and ff, and at ss the rising ramp's cold start at −40 °C never locks: in band 5, where the worst placement starts it, the centre front end holds −183.6 mV at the middle of the lock range, past the trim's reach, so the trim search ends on its end code and the sequencer fails (doc/notes/model-drift-measured-holds.md). The jitter estimate is 0.15 to 0.17 ps. The logic with its register port routes through the kit's stock flow with no violation and positive slack at both corners, and the C bring-up routine locks the model and reports the failure of band search with the reference 4 % off.
+The drawn core is DRC-clean and LVS-matched, and the whole design's benches run on its extraction. Its coverage, the DAC's resolution and span, the band-search divider's count (also near 6.0 GHz at 125 °C over the supply range) and the lock range are met at every corner, the lock range with one pulse in 16 skipped as a gated detector skips it, and the sampler's matching at typical. The loop on transistors holds its phase within 2.6 degrees peak to peak at every corner, and every sampler decision steps the code down from half an LSB above the settled code. The model's drift ramps read both front ends' held curves measured at −40 °C, the corner and 125 °C, each with its value at the middle of the lock range taken from a tank deck locked there. On them drift_centre is not met at tt or ss. At tt the centre front end holds −94.4 mV at the middle of the range (−107.1 mV at −40 °C where band search places the code), so with +30 mV of untrimmed offset the in-lock trim ends on its end code and the sequencer fails, and with −30 mV the rising ramp reads 0.265. At ss, −40 °C, in band 5 it holds −207.8 mV and the sequencer fails the same way with −30 mV. At ff the drift rows and the tracking dither (0.203 ps peak to peak) are met. The centre front end holds about 9 ps before the zero of its locked held voltage at tt, and three changes of the hold's timing each met tt or ss but never both (doc/notes/drift-centre-hold-attempts.md). The whole top level locked at the middle of the range does not settle within 44 pulses at −40 °C and 27 °C, so held_locked has no figure (doc/notes/model-locked-held.md). The jitter estimate is 0.15 to 0.17 ps. The logic with its register port routes through the kit's stock flow with no violation and positive slack at both corners, and the C bring-up routine locks the model and reports the failure of band search with the reference 4 % off.
 
 The spur is read where the transmitter takes the clock, on ckp − ckn, and misses at every corner. The loop still holds the middle of the lock range, 2.3 to 7.0 MHz from 24 × fref in these runs, so the sawtooth of that detuning sets the spur at tt and ff, and at ss the buffer itself turns each pulse's common-mode step into a skew between ckp and ckn (doc/notes/buf-pulse-sideband.md). The pulse generator can skip the pulse before a sampling pulse, and the lock bench shows that the gated frame's held voltage equals the normal frames' within 0.25 MHz of zero detuning at every corner, so a gated detector can hold zero detuning. The logic, the model and the loop that use it were built and kept aside (doc/notes/gated-detector-kept-aside.md), since at ff the sampler's trim cannot reach the normal frames' held voltage at zero detuning with the injection at full strength. Every open row stands in signoff/pending with its figure and cause.
 

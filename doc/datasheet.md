@@ -4,7 +4,7 @@ Loiva multiplies a 250 MHz reference by 24 to give a 6.0 GHz differential CMOS c
 
 Every figure here names the bench that made it and its source. Extracted core means the drawn oscillator core and bank (layout/loiva_core.py), extracted by Magic through the sign-off command with each multi-finger transistor joined into one device (layout/merge_fingers.py), with the coil, varactor, DAC and the tank's loads as schematics; every bench whose deck holds the oscillator core (osc, lock, model, loop, step, budget, buf and the drawn core's cover bench) simulates it. Schematic means transistor-level SPICE with junction areas and estimated wire loads for the wiring that is not drawn. A model figure comes from the behavioural loop (model/, loiva/model.py) fitted to short transistor decks of the extracted core at the same corner. Jitter and phase noise are estimates from simulated sensitivities (the ISF from charge kicks) and device noise (.noise at the cycle's bias points), and never come from a noisy simulation. The sign-off command's tables say "on the schematic" for every row whose deck holds any schematic cell.
 
-The figures come from a clean-clone run of `make test` on commit 7c2069e, which ran every bench at every corner and ended SIGNOFF PASS on the drawn core's configuration and SIGNOFF OPEN on the whole design's, with every failing row on the pending list.
+The figures come from a clean-clone run of `make test` on commit 9329bd2, which ran every bench at every corner and ended SIGNOFF PASS on the drawn core's configuration and SIGNOFF OPEN on the whole design's, with every failing row on the pending list.
 
 ## Ports
 
@@ -56,8 +56,9 @@ doc/registers.md gives every register, its fields, reset values and access. firm
 | spur, on ckp − ckn | ≤ −40 dBc (stretch −45) | −39.1, not met | −12.4, not met | −30.9, not met | `loop` | extracted core |
 | power | ≤ 30 mW at tt | 14.3 | 10.6 | 16.9 | `loop` | extracted core |
 | jitter, 10 kHz to 100 MHz | ≤ 1.5 ps (stretch 1.0) | 0.160 | 0.169 | 0.152 | `budget` | estimate on the extracted core |
-| drift_centre | ≤ 0.3 | 0.029 | no figure, not met | 0.015 | `model` | model |
-| drift_slips | 0 | 0 | no figure, not met | 0 | `model` | model |
+| drift_centre | ≤ 0.3 | no figure, not met: with +30 mV of offset the sequencer fails on the trim's end code (0.265 with −30 mV) | no figure, not met: with −30 mV the sequencer fails on the trim's end code (0.700 with +30 mV) | 0.056 | `model` | model |
+| drift_failures | 0 | 2, not met | 1, not met | 0 | `model` | model |
+| drift_slips | 0 | no figure, not met | no figure, not met | 0 | `model` | model |
 | loss_of_lock | ≤ 2 µs | 0.2 | 0.2 | 0.2 | `model` | model |
 | model_agreement | ≤ 20 % | 16.9 | no figure, not met | 41.2, not met | `step` | model and extracted core |
 | pulling_beat | 79.6 to 80.4 kHz | 80.00 | | | `pulling` | synthetic |
@@ -90,7 +91,8 @@ These rows come from the design review and gate like the specification's.
 | detector_wrong | 0 | 1, not met | 0 | 1, not met | `lock` | extracted core |
 | gate_zero | within ±0.3 MHz | −0.244 | −0.217 | −0.092 | `lock` | extracted core |
 | am | within ±2 % | +7.28, not met | +8.68, not met | +4.32, not met | `lock` | extracted core |
-| dither (tracking, deterministic) | ≤ 0.3 ps pp | 0.198 | no figure, not met | 0.195 | `model` | model |
+| dither (tracking, deterministic) | ≤ 0.3 ps pp | no figure, not met | no figure, not met | 0.203 | `model` | model |
+| held_locked | ≤ 5 mV at tt | no figure, not met: the −40 °C and 27 °C runs do not settle; 9.7 mV at 125 °C | | | `locked` | model and extracted core |
 | sampler_rc | ≤ 1 ps | 4.4, not met | 6.5, not met | 3.5, not met | `sampler_timing` | schematic |
 | sampler_decision | ≤ 900 ps | 592 | 838 | 419 | `sampler_timing` | schematic |
 | sampler_trim_down, sampler_trim_up | ≥ 100 mV | ±150 | ±129 | ±153 | `sampler_timing` | schematic |
@@ -104,7 +106,7 @@ These rows come from the design review and gate like the specification's.
 | read_detuning | within ±0.5 MHz | +2.96, not met | +2.26, not met | +7.01, not met | `loop` | extracted core |
 | tank_pm_spur | ≤ −45 dBc | −38.4, not met | −41.2, not met | −31.1, not met | `loop` | extracted core |
 
-The lock bench also prints, with no row yet, the push at the middle of the lock range (0.035, −0.020 and 0.161 rad at tt, ss and ff), the detector's zero at the temperature ends in units of the half lock range (at most 0.267, 0.137 and 0.303), the lock range without gating (+11.87 / −9.09, +5.04 / −6.63 and +24.88 / −12.04 MHz) and the gated step's slope (8.7, 6.7 and 8.1 mV a MHz, tank-referred, at the corner's temperature). gate_zero is the detuning at which the centre front end's held voltage in a frame after a skipped pulse equals that of a frame after a fired one, from paired runs at ±1.5 MHz at the corner and both temperature ends (doc/notes/lock-gated-detector.md). am is the tank envelope's change across a pulse in lock. The tracking dither is the model's worst peak-to-peak phase wander over 100 µs in TRACK along both drift ramps, each window's straight-line drift taken off, sampled every 100 ns; it is deterministic and is kept apart from the random jitter estimate. The drift ramps (drift_centre, drift_slips) start from a cold start at one temperature end, with the code placed as far toward the drift as band search allows and a 30 mV untrimmed comparator offset, and run 165 °C in 10 ms. Their samplers hold as each front end was measured to hold in per-pulse runs at −40 °C, the corner and 125 °C (first and third harmonics of the held voltage against the tank phase), each curve placed on the corner's map at its own middle of the lock range; at an end other than the corner's the front ends are run where the ramp from that end starts, since the trim is found there. Every unmet row stands in signoff/pending with its cause, and the design notes in doc/notes/ record the attempts.
+The lock bench also prints, with no row yet, the push at the middle of the lock range (0.035, −0.020 and 0.161 rad at tt, ss and ff), the detector's zero at the temperature ends in units of the half lock range (at most 0.267, 0.137 and 0.303), the lock range without gating (+11.87 / −9.09, +5.04 / −6.63 and +24.88 / −12.04 MHz) and the gated step's slope (8.7, 6.7 and 8.1 mV a MHz, tank-referred, at the corner's temperature). gate_zero is the detuning at which the centre front end's held voltage in a frame after a skipped pulse equals that of a frame after a fired one, from paired runs at ±1.5 MHz at the corner and both temperature ends (doc/notes/lock-gated-detector.md). am is the tank envelope's change across a pulse in lock. The tracking dither is the model's worst peak-to-peak phase wander over 100 µs in TRACK along every drift ramp, each window's straight-line drift taken off, sampled every 100 ns; it is deterministic and is kept apart from the random jitter estimate. The drift ramps (drift_centre, drift_slips) start from a cold start at one temperature end and run 165 °C in 10 ms, each with +30 mV and with −30 mV of untrimmed comparator offset. Each ramp starts with the code placed as far toward the drift as band search allows, and at tt the rising ramp also starts where band search places the code with no tank shift. drift_failures counts the ramps whose sequencer never reaches TRACK, such as a cold start whose in-lock trim ends on its end code. The samplers hold as each front end was measured in per-pulse runs at −40 °C, the corner and 125 °C (first and third harmonics of the held voltage against the tank phase, placed on the corner's map at each curve's own middle of the lock range), and each curve's value at the middle comes from a tank deck locked there, which holds up to 42 mV more than the per-pulse runs' fit (doc/notes/model-locked-held.md). The loss-of-lock steps run with either sign of the offset, and lol_us is the slowest flag of the steps whose cold start locked. The `locked` bench runs the whole top level on transistors at tt, locked at the middle of the range where band search places the code, at −40, 27 and 125 °C, against the model's held values there (row held_locked). Every unmet row stands in signoff/pending with its cause, and the design notes in doc/notes/ record the attempts.
 
 The drawn core moved three rows of the loop against the schematic tank of commit 7e494bb: held_error went from 9.1 to 32.3 mV and table_offset from +1.07 to +5.17 MHz at tt, and the push from 0.008 to 0.036 rad; their causes are not yet found. The pulse generator's gate (commit 1d9c974) narrowed the pulse by 0.25 ps and moved both holds 0.13 ps later at tt, since the stop stage's enables now hang on their own 8 µm inverter, which moved the loop's figures a little against the run of 48448c3.
 
@@ -132,7 +134,7 @@ The `budget` bench takes the impulse sensitivity function from 32 charge kicks i
 | pulse generator and injector driver, followed | 12 | 19 | 7 |
 | total | 160 | 169 | 152 |
 
-The tracking dither (0.198 and 0.195 ps peak to peak on the model at tt and ff) is not in these figures, and the pulse generator's flicker noise is left out. doc/phase_noise.png shows the phase noise by source at ss, the corner with the most jitter, made by benches/budget_plot.py from that run's results.
+The tracking dither (0.203 ps peak to peak on the model at ff, no figure at tt and ss) is not in these figures, and the pulse generator's flicker noise is left out. doc/phase_noise.png shows the phase noise by source at ss, the corner with the most jitter, made by benches/budget_plot.py from that run's results.
 
 ## Layout
 
@@ -197,7 +199,7 @@ The buffer draws 3.3 mW more than the plan allowed, because full swing at ss int
 - A pulse-gated detector holds zero detuning in place of the middle of the range. The pulse generator's gate and the lock bench's gated reading are in the design, and gate_zero is met at every corner. The logic, the model and the loop that use it were built and run (commits 7ddf6b8 to f4202fd, 0eb347b to 8c540df and 3f3084c to eb6abd9 on main) and kept aside by 2d170a8, since at ff the centre sampler's trim cannot reach the normal frames' held voltage at the lock point of zero detuning with the injection at full strength, and the tracking dither read 0.359 ps at tt (doc/notes/gated-detector-kept-aside.md). At zero detuning the loop read −65.9 dBc on ckp − ckn at tt.
 - The injection strength is not trimmed. An injector in slices of 1, 1, 2 and 4 eighths with the sequencer's strength trim was built and run on every bench (commits 53225cb, 690f51a, 299e123 and d38038a on main, kept aside by 3f40c43; doc/notes/strength-trim-kept-aside.md), and decision_sign then missed at ss. Earlier cuts, four equal slices (acb2ad1, reverted by e35b698) and a thermometer trim (07460c2, reverted by ddb64cc), left lock_down 3.99 MHz at ff and a model that did not lock at two slices.
 - The tank envelope rises 4 to 9 % at each pulse (row am), because the dummies' complement falls 13 to 24 ps after the pulse rises. A complement on time cut the rise to about 1 % but also the lock range at ss to +0.69 / −3.26 MHz, so it was taken out (e166f40, c6fb87e; doc/notes/inj-envelope-rise.md).
-- At ss the model's rising drift ramp never locks, so drift_centre, drift_slips and dither have no figure there and the varactor fault cannot be judged. The ramps read the front ends' held curves measured at −40 °C, the corner and 125 °C, each run where the ramp from that end starts. At ss, −40 °C, in band 5 at code 192 the map spans +15.93 / −0.44 MHz, and at the middle of its range the centre front end holds −183.6 mV, against the trim's ±128 mV and the 30 mV untrimmed offset, so the trim search ends on −64 and the sequencer fails. The falling ramp at ss reads 0.174 (doc/notes/model-drift-measured-holds.md). The hold that follows the phase-response zero is not built.
+- At tt and ss a drift ramp's cold start never reaches TRACK, so drift_centre, drift_slips and dither have no figure there and the varactor fault cannot be judged. Each held curve's value at the middle of the lock range comes from a tank deck locked there. At tt the centre front end holds −94.4 mV at the corner and −107.1 mV at −40 °C where band search places the code, and at ss, −40 °C, in band 5 at code 192 it holds −207.8 mV. With the 30 mV untrimmed offset of one sign that passes the trim's ±128 mV, so the trim search ends on its end code and the sequencer fails; with the other sign the tt ramps read up to 0.265 and the ss rising ramp 0.700, where the ss ramps' dither reads 19.7 to 24.4 ps, whose cause is not found. Three changes of the centre hold's timing each met tt or ss but not both (doc/notes/drift-centre-hold-attempts.md).
 - The centre front end holds 4 to 8 ps before the phase-response zero at tt and ss, and the zero moves over temperature (with the switch's strength, 5.3 ps at tt on the four-slice cut; doc/notes/lock-hold-drift-trimmed.md), so hold_drift, hold_skew and detector_wrong miss. The hold's time trim is not built.
 - held_error and table_offset miss at every corner on the extracted core; at tt they were met on the schematic tank (9.1 mV, +1.07 MHz), and the cause is not found.
 - The model's step agrees at tt (16.9 %) and not at ff (41.2 %), and at ss the model's own relock does not shrink at every pulse, so the step bench gives no time constant.
