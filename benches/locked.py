@@ -16,7 +16,7 @@ import model as model_bench  # noqa: E402
 import osc  # noqa: E402
 from loiva import lock, measure, model, top  # noqa: E402
 from loiva.readout import T_CARRIER  # noqa: E402
-from loiva.start import PROBE_READ, PROBE_SKIP, Start, transistor_held  # noqa: E402
+from loiva.start import PROBE_READ, PROBE_SKIP, Start, start_phase_deg, transistor_held  # noqa: E402
 from loiva.whole import DeckError, Decks  # noqa: E402
 
 # Locked whole-top runs: pulses, the last pulses read, and the largest spread of their held voltages. With
@@ -28,7 +28,7 @@ LOCKED_SPREAD = 1.5e-3
 LOCKED_THREADS = 3
 
 
-class TopEnvironment:
+class TopEnvironment(top.Runs):
     """A run folder of its own for the whole top level's decks at one temperature, and their CPU seconds."""
 
     def __init__(self, env, name):
@@ -37,20 +37,6 @@ class TopEnvironment:
         self.folder.mkdir(parents=True, exist_ok=True)
         self.cpu = {}
         self.points = {}
-
-    def simulate(self, label, text, transient=True):
-        log = top.run(self.folder, label, text)
-        if transient:
-            self.cpu[label], self.points[label] = top.statistics(log, label)
-        return log
-
-
-def start_phase_deg(theta):
-    """The whole deck's start phase (deg, a zero crossing after the pulse centre positive) at the model's theta
-    (rad, counted from a rising zero crossing to the pulse centre)."""
-    if not np.isfinite(theta):
-        raise ValueError(f"no lock point to start from ({theta})")
-    return float((-np.degrees(theta) + 180.0) % 360.0 - 180.0)
 
 
 def locked_reference(free, middle):
@@ -109,7 +95,7 @@ def locked_setup(env, temp, band, code):
                                  probe["edges"][PROBE_SKIP + PROBE_READ])
     except (DeckError, RuntimeError, ValueError) as error:
         sys.exit(f"locked: {name}: {error}")
-    return dict(name=name, env=top_env, decks=decks, op=op, tank=tank_state, delay=delay, free=free)
+    return dict(name=name, temp=temp, env=top_env, decks=decks, op=op, tank=tank_state, delay=delay, free=free)
 
 
 def locked_run(setup, case, vdd, pulses=LOCKED_PULSES):
@@ -120,7 +106,7 @@ def locked_run(setup, case, vdd, pulses=LOCKED_PULSES):
     the run starts at the map's lock point there. The centre sampler's held voltage, hold_p - hold_n, is read at
     the last pulses.
     """
-    name, top_env, decks, free = setup["name"], setup["env"], setup["decks"], setup["free"]
+    name, temp, top_env, decks, free = setup["name"], setup["temp"], setup["env"], setup["decks"], setup["free"]
     pulse_map = case["map"]
     up, down = pulse_map.range_up() / (2 * np.pi), pulse_map.range_down() / (2 * np.pi)
     middle = (up - down) / 2
@@ -165,35 +151,40 @@ def locked_run(setup, case, vdd, pulses=LOCKED_PULSES):
 
 
 def main():
+    model_bench.whole_lines()
     env = model_bench.Environment(bench="locked")
 
     # the model bench's fit and band-search placement
     print("locked: the model's fit as the model bench makes it, without the ends' worst placements, which only the "
           "drift ramps use", flush=True)
-    # The whole-top setup at the band-search placement runs beside the map's cases there, one thread a
-    # temperature.
+    # The whole-top setup at the band-search placement runs beside the map's cases there, and each whole-top run
+    # starts as soon as its temperature's map is fitted, beside the locked tank decks, one thread a temperature.
     search = {}
-    pool = ThreadPoolExecutor(max_workers=LOCKED_THREADS)
     setups = {}
+    runs = {}
+    pool = ThreadPoolExecutor(max_workers=2 * LOCKED_THREADS)
 
     def placed(band, code):
+        search["placed"] = (band, code)
         for temp in sorted({env.temp, *model_bench.TEMPERATURE_ENDS}):
             setups[temp] = pool.submit(locked_setup, model_bench.Share(env), temp, band, code)
 
+    def mapped(key, case):
+        temp, band, code = key
+        if search.get("placed") != (band, code) or temp not in setups or temp in runs:
+            return
+        print(f"locked: whole-top run at band {band} code {code} at {temp:g} C", flush=True)
+        runs[temp] = pool.submit(lambda: locked_run(setups[temp].result(), case, env.vdd))
+
     with pool:
-        parameters = model_bench.measured(env, found=search, ends=False, on_placement=placed)
+        parameters = model_bench.measured(env, found=search, ends=False, on_placement=placed, on_map=mapped)
         fit_cpu = env.cpu
         temps = sorted(search["cases"])
-        if sorted(setups) != temps:
-            sys.exit(f"locked: whole-top setups at {sorted(setups)} C and map cases at {temps} C do not pair")
+        if sorted(setups) != temps or sorted(runs) != temps:
+            sys.exit(f"locked: whole-top setups at {sorted(setups)} C, runs at {sorted(runs)} C and map cases at "
+                     f"{temps} C do not pair")
         placed_parameters = dataclasses.replace(parameters, samplers=search["samplers"])
         modelled = {temp: model_held(placed_parameters, search["middle"], temp) for temp in temps}
-
-        # the three whole-top runs at once
-        print(f"locked: whole-top runs at band {search['band']} code {search['code']} at "
-              + ", ".join(f"{temp:g}" for temp in temps) + " C", flush=True)
-        runs = {temp: pool.submit(lambda temp: locked_run(setups[temp].result(), search["cases"][temp], env.vdd), temp)
-                for temp in temps}
         done = {temp: future.result() for temp, future in runs.items()}
     locked_cpu = sum(found["cpu"] for found in done.values())
     env.cpu += locked_cpu

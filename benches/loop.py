@@ -25,7 +25,7 @@ STEP_SAMPLES_DEFAULT = 8
 STEP_FLOOR = 0.5
 
 
-class Environment:
+class Environment(top.Runs):
     def __init__(self):
         try:
             self.header = Path(os.environ["SIGNOFF_HEADER"])
@@ -41,12 +41,6 @@ class Environment:
                 sys.exit(f"loop: missing {path}")
         self.cpu = {}
         self.points = {}
-
-    def simulate(self, label, text, transient=True):
-        log = top.run(self.folder, label, text)
-        if transient:
-            self.cpu[label], self.points[label] = top.statistics(log, label)
-        return log
 
 
 def corner_parameters(env):

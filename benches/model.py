@@ -5,6 +5,7 @@ import argparse
 import dataclasses
 import os
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -55,7 +56,7 @@ TANK_LOCKED_READ = 6
 TANK_LOCKED_SPREAD = 1e-3
 OFFSETS = (("plus", UNTRIMMED_OFFSET), ("minus", -UNTRIMMED_OFFSET))
 # model runs at once, one thread each
-MODEL_THREADS = 4
+MODEL_THREADS = 6
 # Each front end's instance and the sign that takes its held voltage to the frame of outp - outn: the centre
 # front end reads outn - outp, as wired in loiva_top.
 FRONT_ENDS = {"centre": ("xsamp", -1.0), "quad": ("xquad", 1.0)}
@@ -89,6 +90,33 @@ class Share:
     def __init__(self, env):
         self.__dict__.update(vars(env))
         self.cpu = 0.0
+
+
+class Lines:
+    """Standard output that writes whole lines at once, so that the lines that several threads print never mix."""
+
+    def __init__(self, stream):
+        self.stream = stream
+        self.guard = threading.Lock()
+        self.pending = threading.local()
+
+    def write(self, text):
+        *lines, rest = (getattr(self.pending, "text", "") + text).split("\n")
+        self.pending.text = rest
+        if lines:
+            with self.guard:
+                self.stream.write("".join(line + "\n" for line in lines))
+        return len(text)
+
+    def flush(self):
+        with self.guard:
+            self.stream.flush()
+
+
+def whole_lines():
+    """Standard output as Lines, once."""
+    if not isinstance(sys.stdout, Lines):
+        sys.stdout = Lines(sys.stdout)
 
 
 def run(env, parameters, stimulus, label):
@@ -532,11 +560,9 @@ def report_holds(holds, swing, suffix=""):
     print(f"model_hold_first_harmonic_skew_mv{suffix} = {holds['first_skew_v'] * 1e3:.1f}")
 
 
-def placed_case(env, deck, temp, sweep, readings, placed, name):
-    """Per-pulse map and hold instants at a temperature, from a per-pulse run at placed (band, code), at the curve
-    code nearest it, the held curve read at the middle of the lock range of that run's own map and its value
-    there taken from a locked tank deck (held_at_lock). A band that the temperature's readings did not run over
-    the curve codes is run first. name labels the runs and figures."""
+def case_free(sweep, readings, placed, name):
+    """Band, curve code and idle frequency of a per-pulse case at placed (band, code), at the curve code nearest
+    it. A band that the temperature's readings did not run over the curve codes is run first, on the sweep."""
     band = int(placed[0])
     if not all((band, code) in readings for code in CURVE_CODES):
         readings.update({case: float(simulator_frame(value))
@@ -545,16 +571,26 @@ def placed_case(env, deck, temp, sweep, readings, placed, name):
     free = readings[(band, code)]
     print(f"{name}: per-pulse case band {band} code {code}, {free / 1e6:.2f} MHz idle in the simulator's frame",
           flush=True)
+    return band, code, free
+
+
+def walked_case(env, deck, sweep, band, code, free, name, on_map=None):
+    """Per-pulse map and hold instants from a per-pulse run at band and code, the held curve read at the middle of
+    the lock range of that run's own map and its value there taken from a locked tank deck (held_at_lock). name
+    labels the runs and figures; on_map, a function, is called with the case's band, code and map before its
+    locked tank deck runs. The sweep is only read, so the cases of one temperature run at once."""
     theta, correction, swing, toggling, held, anchor = per_pulse(env, deck, sweep, band, code, free, prefix=name)
     pulse_map = fit.fit_map(theta, correction, 1 / model.F_REF)
     middle = pulse_map.lock_point((pulse_map.range_up() - pulse_map.range_down()) / 2)
     print(f"{name}: per-pulse map from {len(theta)} pulses, {swing * 1e3:.0f} mV of tank swing, lock range "
           f"+{pulse_map.range_up() / (2e6 * np.pi):.2f} / -{pulse_map.range_down() / (2e6 * np.pi):.2f} MHz, lock point "
           f"at its middle {np.degrees(middle):.1f} deg", flush=True)
+    if on_map is not None:
+        on_map(dict(band=band, code=code, map=pulse_map))
     holds = hold_instants(theta, held, middle, toggling)
     report_holds(holds, swing, name[len("model"):])
-    holds = held_at_lock(env, deck, sweep, band, code, pulse_map, toggling, anchor, holds, name)
-    return dict(band=band, code=code, map=pulse_map, holds=holds)
+    plan = locked_plan(deck, sweep, band, code, pulse_map, toggling, anchor, name)
+    return dict(band=band, code=code, map=pulse_map, holds=held_at_lock(env, plan, holds))
 
 
 # Locked tank decks
@@ -581,15 +617,13 @@ def with_locked_held(holds, locked):
             "locked_held": float(locked)}
 
 
-def locked_tank(env, deck, sweep, band, code, pulse_map, toggling, anchor, name):
-    """The centre front end's held voltage (held_at) in a tank deck locked at the middle of the lock range of
-    pulse_map, from the walks' deck at band and code.
+def locked_plan(deck, sweep, band, code, pulse_map, toggling, anchor, name):
+    """The decks of a tank deck locked at the middle of the lock range of pulse_map, from the walks' deck at band
+    and code, written at once from the sweep's state, so that they run the same on any thread.
 
     The reference period sets the quiet tank's detuning from 24 x fref to the map's middle of the range, and the
-    first pulse lands at the map's lock point there (anchor, from the first walk). A run whose quad front end
-    holds a negative voltage at its last pulse has locked at the other lock point, a half cycle away, and runs
-    once more with the reference half a tank cycle later. A second run there, or a held voltage that has not
-    settled, stops the bench.
+    first pulse lands at the map's lock point there (anchor, from the first walk). The second deck has the
+    reference half a tank cycle later, for a run that locked at the other lock point.
     """
     up, down = pulse_map.range_up() / (2 * np.pi), pulse_map.range_down() / (2 * np.pi)
     middle = (up - down) / 2
@@ -600,19 +634,31 @@ def locked_tank(env, deck, sweep, band, code, pulse_map, toggling, anchor, name)
     delay = reference_delay(theta, anchor, period)
     case = sweep.case(band, code)
     sweep.prepare([case])
-    cpu = 0.0
+    runs = []
     for attempt in range(2):
         label = f"{name}_locked{attempt + 1}"
         edge = FIRST_EDGE + delay + attempt * 0.5 / toggling
         inject_from = edge + (QUIET_PERIODS - 0.25) * period
         stop = edge + (QUIET_PERIODS + TANK_LOCKED_PULSES) * period + 0.3e-9
-        print(f"running {label}: {TANK_LOCKED_PULSES} pulses at {middle / 1e6:+.3f} MHz of detuning, first pulse at "
-              f"{np.degrees(theta) + 180 * attempt:.1f} deg", flush=True)
         text = pulsed_deck(deck, sweep, case, label, period, stop, True, edge, inject_from, holds=True)
+        runs.append(dict(label=label, text=text, inject_from=inject_from, phase=np.degrees(theta) + 180 * attempt))
+    return dict(name=name, middle=middle, period=period, runs=runs)
+
+
+def locked_tank(env, plan):
+    """The centre front end's held voltage (held_at) in the tank deck of plan (locked_plan). A run whose quad front
+    end holds a negative voltage at its last pulse has locked at the other lock point, a half cycle away, and the
+    second deck runs. A second run there, or a held voltage that has not settled, stops the bench."""
+    name, middle = plan["name"], plan["middle"]
+    cpu = 0.0
+    for attempt, deck_run in enumerate(plan["runs"]):
+        label = deck_run["label"]
+        print(f"running {label}: {TANK_LOCKED_PULSES} pulses at {middle / 1e6:+.3f} MHz of detuning, first pulse at "
+              f"{deck_run['phase']:.1f} deg", flush=True)
         try:
-            log, seconds = tank.run(env.folder, label, text)
+            log, seconds = tank.run(env.folder, label, deck_run["text"])
             result = waves.read_wrdata(env.folder / f"{label}.txt")
-            edges = lock.pulse_edges(result["time"], result["v(pulse)"], env.vdd / 2, start=inject_from)
+            edges = lock.pulse_edges(result["time"], result["v(pulse)"], env.vdd / 2, start=deck_run["inject_from"])
             if len(edges) < TANK_LOCKED_PULSES:
                 raise ValueError(f"{len(edges)} pulses after the injector's enable, {TANK_LOCKED_PULSES} expected")
             centre = held_at(result, "centre", edges[:TANK_LOCKED_PULSES])
@@ -632,13 +678,14 @@ def locked_tank(env, deck, sweep, band, code, pulse_map, toggling, anchor, name)
     if not found["settled"]:
         sys.exit(f"model: {name}: the locked tank deck's centre held voltage spreads {found['spread'] * 1e3:.2f} mV "
                  f"over its last {TANK_LOCKED_READ} pulses, more than {TANK_LOCKED_SPREAD * 1e3:g} mV")
-    return dict(found, runs=attempt + 1, cpu=cpu, middle=middle, reference=1 / period)
+    return dict(found, runs=attempt + 1, cpu=cpu, middle=middle, reference=1 / plan["period"])
 
 
-def held_at_lock(env, deck, sweep, band, code, pulse_map, toggling, anchor, holds, name):
-    """The hold figures with the centre's curve meeting the locked tank deck's held voltage at the middle of the
-    range, and the figures of that deck; name labels the runs and figures."""
-    locked = locked_tank(env, deck, sweep, band, code, pulse_map, toggling, anchor, name)
+def held_at_lock(env, plan, holds):
+    """The hold figures with the centre's curve meeting the held voltage of the locked tank deck of plan
+    (locked_plan) at the middle of the range, and the figures of that deck, labelled by the plan's name."""
+    name = plan["name"]
+    locked = locked_tank(env, plan)
     found = with_locked_held(holds, locked["mean"])
     suffix = name[len("model"):]
     print(f"{name}: the centre front end holds {found['walk_held'] * 1e3:+.2f} mV at the middle of the range on the "
@@ -654,7 +701,7 @@ def held_at_lock(env, deck, sweep, band, code, pulse_map, toggling, anchor, hold
     return found
 
 
-def measured(env, corner_only=False, reduced=True, found=None, ends=True, on_placement=None):
+def measured(env, corner_only=False, reduced=True, found=None, ends=True, on_placement=None, on_map=None):
     """Model parameters from short decks of the blocks at this corner.
 
     corner_only fits the tank at the corner's temperature alone, with no temperature slope, and takes the
@@ -663,7 +710,7 @@ def measured(env, corner_only=False, reduced=True, found=None, ends=True, on_pla
     reduced puts the tank loads in as their input stages. found, a dict, receives the band-search placement's
     cases and samplers (run_cases). ends=False leaves out the ends' worst placements, which the drift ramps
     alone use. on_placement, a function, is called with the band-search placement's band and curve code as soon as it
-    is known, before its per-pulse cases run.
+    is known, before its per-pulse cases run; on_map with each per-pulse case's key and map (run_cases).
     """
     deck = tank.Deck(env.header, env.netlist, env.vdd, reduced=reduced)
     temps = [env.temp] if corner_only else sorted({env.temp, *TEMPERATURE_ENDS})
@@ -732,12 +779,15 @@ def measured(env, corner_only=False, reduced=True, found=None, ends=True, on_pla
     # hold instants of both front ends at the corner's temperature, and for the drift ramps at both ends
     holds = {env.temp: hold_instants(theta, held, middle, toggling)}
     report_holds(holds[env.temp], swing)
-    if not corner_only:
-        holds[env.temp] = held_at_lock(env, deck, sweep, int(band), code, pulse_map, toggling, anchor,
-                                       holds[env.temp], "model")
-    cases = {(env.temp, int(band), code): dict(band=int(band), code=code, map=pulse_map, holds=holds[env.temp])}
+    corner_key = (env.temp, int(band), code)
+    cases = {corner_key: dict(band=int(band), code=code, map=pulse_map, holds=holds[env.temp])}
     readings.setdefault(env.temp, {})[(int(band), code)] = free
     if not corner_only:
+        # the corner's locked tank deck, beside the other temperatures' cases
+        corner_plan = locked_plan(deck, sweep, int(band), code, pulse_map, toggling, anchor, "model")
+        corner_share = Share(env)
+        corner_pool = ThreadPoolExecutor(max_workers=1)
+        corner_locked = corner_pool.submit(held_at_lock, corner_share, corner_plan, holds[env.temp])
         # At an end other than the corner's, the front ends are run where the ramp from that end starts, since the
         # trim is found there.
         provisional = model.Parameters(tank=tank_model, vdac=vdac, samplers=model.Samplers(), adler=adler)
@@ -757,7 +807,11 @@ def measured(env, corner_only=False, reduced=True, found=None, ends=True, on_pla
                 plan[temp].append((search, f"model_search_t{osc.label_of(temp)}"))
             if on_placement is not None:
                 on_placement(*search)
-        run_cases(env, deck, sweeps, readings, cases, plan)
+        with corner_pool:
+            run_cases(env, deck, sweeps, readings, cases, plan, on_map)
+            holds[env.temp] = corner_locked.result()
+        env.cpu += corner_share.cpu
+        cases[corner_key]["holds"] = holds[env.temp]
         for start, end in (TEMPERATURE_ENDS, TEMPERATURE_ENDS[::-1]) if ends else ():
             if start != env.temp:
                 placed = plan[start][0][0]
@@ -773,28 +827,49 @@ def measured(env, corner_only=False, reduced=True, found=None, ends=True, on_pla
     return model.Parameters(tank=tank_model, vdac=vdac, samplers=samplers, adler=adler, label=env.corner)
 
 
-def run_cases(env, deck, sweeps, readings, cases, plan):
-    """Per-pulse cases (placed_case) at each temperature of plan, {temp: [((band, code), name), ...]}, into cases,
-    keyed (temp, band, curve code). A case already in cases is reused. Each temperature's cases run in order on
-    its own sweep, and the temperatures at once, one thread each, every ngspice run on one thread."""
+def run_cases(env, deck, sweeps, readings, cases, plan, on_map=None):
+    """Per-pulse cases (walked_case) at each temperature of plan, {temp: [((band, code), name), ...]}, into cases,
+    keyed (temp, band, curve code). A case already in cases is reused. First each temperature's bands not yet run
+    over the curve codes run in order on its own sweep, the temperatures at once; then every new case runs at
+    once, one thread each, every ngspice run on one thread. on_map, a function, is called with each case's key
+    and a dict of its band, code and map: at once for a case already in cases, and for a new one as soon as its
+    map is fitted."""
+    if on_map is not None:
+        for key, case in list(cases.items()):
+            on_map(key, case)
 
-    def at(temp):
-        share = Share(env)
+    def placed_at(temp):
+        new = []
         for placed, name in plan[temp]:
             key = (temp, int(placed[0]), curve_code(placed[1]))
-            if key in cases:
+            if key in cases or key in [entry[0] for entry in new]:
                 print(f"{name}: the per-pulse case at band {key[1]} code {key[2]} is the one already run at {temp:g} C",
                       flush=True)
                 continue
-            cases[key] = placed_case(share, deck, temp, sweeps[temp], readings.setdefault(temp, {}), placed, name)
-        return share.cpu
+            band, code, free = case_free(sweeps[temp], readings.setdefault(temp, {}), placed, name)
+            sweeps[temp].prepare([sweeps[temp].case(band, code)])
+            new.append((key, band, code, free, name))
+        return new
+
+    def walk(entry):
+        key, band, code, free, name = entry
+        share = Share(env)
+        mapped = None if on_map is None else (lambda case: on_map(key, case))
+        return walked_case(share, deck, sweeps[key[0]], band, code, free, name, mapped), share.cpu
 
     temps = [temp for temp in plan if plan[temp]]
     if not temps:
         return
     before = sum(sweeps[temp].cpu for temp in temps)
     with ThreadPoolExecutor(max_workers=len(temps)) as pool:
-        spent = sum(pool.map(at, temps))
+        new = [entry for entries in pool.map(placed_at, temps) for entry in entries]
+    spent = 0.0
+    if new:
+        with ThreadPoolExecutor(max_workers=len(new)) as pool:
+            walked = list(pool.map(walk, new))
+        for (key, *_), (case, _) in zip(new, walked):
+            cases[key] = case
+        spent = sum(cpu for _, cpu in walked)
     env.cpu += spent
     print(f"cases_cpu_s = {spent + sum(sweeps[temp].cpu for temp in temps) - before:.1f}")
 
@@ -834,6 +909,7 @@ def main():
     parser = argparse.ArgumentParser(description="behavioural loop bench")
     parser.add_argument("--case", help="a parameter set (tests/cases/model_*.toml) in place of the block benches")
     arguments = parser.parse_args()
+    whole_lines()
     env = Environment(arguments.case)
 
     # parameters at this corner

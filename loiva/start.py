@@ -86,6 +86,14 @@ def detune(parameters, band, code, temperature, half=False):
     return parameters.tank.frequency(band, vtune, temperature) - model.HARMONIC * parameters.reference
 
 
+def start_phase_deg(theta):
+    """The whole deck's start phase (deg, a zero crossing after the pulse centre positive) at the model's theta
+    (rad, counted from a rising zero crossing to the pulse centre)."""
+    if not np.isfinite(theta):
+        raise ValueError(f"no lock point to start from ({theta})")
+    return float((-np.degrees(theta) + 180.0) % 360.0 - 180.0)
+
+
 def transistor_held(parameters, held_centre, temperature):
     """The model's centre held voltage as the transistor deck reads it: hold_p - hold_n of the centre sampler,
     whose input is outn - outp, with the front end's held offset.
@@ -185,7 +193,7 @@ def model_settle(parameters, folder, temperature, step_deg, interval, cpu=None):
         print(f"model: no step time constant ({error})", flush=True)
         tau = None
     # Both lock points stay apart: the other one inverts samp, and the in-lock trim suits this one alone.
-    phase = (-np.degrees(theta) + 180.0) % 360.0 - 180.0
+    phase = start_phase_deg(theta)
     # the transistors' sign of phase: a zero crossing after the pulse centre is positive
     relock = (samples - step_time, (-phases + 90.0) % 180.0 - 90.0)
     return Start(band, code, trim, phase, "model", half=True, held=predicted, tau=tau, relock=relock)

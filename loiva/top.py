@@ -147,6 +147,17 @@ def run(folder, label, text):
     return log
 
 
+class Runs:
+    """Whole-top decks run in self.folder, with each transient's CPU seconds and time points in self.cpu and
+    self.points, by label."""
+
+    def simulate(self, label, text, transient=True):
+        log = run(self.folder, label, text)
+        if transient:
+            self.cpu[label], self.points[label] = statistics(log, label)
+        return log
+
+
 def statistics(log, label):
     """CPU seconds and accepted time points of a transient."""
     seconds = re.search(r"Total analysis time \(seconds\) = (\S+)", log)

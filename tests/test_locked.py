@@ -119,15 +119,6 @@ def locked_bench():
 
 
 # locked whole-top runs
-def test_start_phase_turns_the_model_sign_and_wraps():
-    module = locked_bench()
-    assert module.start_phase_deg(0.2) == pytest.approx(-np.degrees(0.2))
-    assert module.start_phase_deg(-0.2) == pytest.approx(np.degrees(0.2))
-    assert module.start_phase_deg(-3.3) == pytest.approx(np.degrees(3.3) - 360.0)
-    with pytest.raises(ValueError):
-        module.start_phase_deg(float("nan"))
-
-
 def test_locked_reference_puts_the_detuning_at_the_middle():
     module = locked_bench()
     # 6002 MHz free-running with the middle of the range 0.9 MHz above 24 x fref

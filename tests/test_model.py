@@ -550,3 +550,30 @@ def test_samplers_hold_the_locked_value_at_the_corner_middle():
     assert model.in_lock_trim(found, 0.2, -40.0) == 52
     found.samplers = module.measured_samplers({-40.0: synthetic_holds(-0.30, 0.35), 125.0: hot}, 0.2)
     assert model.in_lock_trim(found, 0.2, -40.0) == -8
+
+
+def test_output_lines_from_threads_stay_whole():
+    import io
+    import threading
+
+    module = bench()
+    stream = io.StringIO()
+    lines = module.Lines(stream)
+    start = threading.Barrier(2)
+
+    def write(name):
+        start.wait()
+        for index in range(200):
+            lines.write(f"{name}_{index} = ")
+            lines.write(f"{index}\n")
+
+    threads = [threading.Thread(target=write, args=(name,)) for name in ("a", "b")]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    lines.write("tail")
+    written = stream.getvalue().splitlines()
+    assert len(written) == 400
+    assert all(line.split(" = ")[0].split("_")[1] == line.split(" = ")[1] for line in written)
+    assert "tail" not in stream.getvalue()

@@ -99,3 +99,12 @@ def test_transistor_held(say):
     with pytest.raises(TypeError):
         start.transistor_held(parameters, None, 27.0)
     say("the model's held voltage turned to the centre sampler's outn - outp, its offset taken at the temperature")
+
+
+def test_start_phase_turns_the_model_sign_and_wraps(say):
+    assert start.start_phase_deg(0.2) == pytest.approx(-np.degrees(0.2))
+    assert start.start_phase_deg(-0.2) == pytest.approx(np.degrees(0.2))
+    assert start.start_phase_deg(-3.3) == pytest.approx(np.degrees(3.3) - 360.0)
+    with pytest.raises(ValueError):
+        start.start_phase_deg(float("nan"))
+    say("start phase: the model's sign turned, wrapped into a half turn either way; no lock point refused")
