@@ -89,6 +89,9 @@ crossings: deps layout extract
 	sh crossings/run.sh
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# the whole design's configuration runs the flow bench on the routed logic; the others need no flow
+FLOW_CONFIGS := signoff/loiva.toml
+EARLY_CONFIGS := $(filter-out $(FLOW_CONFIGS),$(CONFIGS))
 
 deps:
 	python3 -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest
@@ -96,10 +99,17 @@ deps:
 loop: deps cosim model
 	signoff sim signoff/loiva.toml loop --corner tt
 
-# every configuration runs whole; the pending list is printed last
-test: deps cosim model layout extract flow
-	python3 -m pytest -v tests
-	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+# every configuration runs whole; the pending list is printed last. The logic's routed layout builds while
+# pytest and the configurations that need no flow run.
+test: deps cosim model layout extract
+	mkdir -p build
+	$(MAKE) --no-print-directory flow > build/flow.log 2>&1 & flow=$$!; \
+	status=0; \
+	python3 -m pytest -v tests || status=1; \
+	for config in $(EARLY_CONFIGS); do [ $$status -ne 0 ] || signoff run $$config || status=1; done; \
+	wait $$flow || { tail -n 40 build/flow.log; echo "flow: the routed logic failed (build/flow.log)"; status=1; }; \
+	exit $$status
+	for config in $(FLOW_CONFIGS); do signoff run $$config || exit 1; done
 	@echo "signoff/pending:"
 	@cat signoff/pending
 

@@ -4,6 +4,7 @@
 import os
 import sys
 import time as clock
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -273,21 +274,23 @@ def main():
     tally = []
     began = clock.process_time()
 
-    # map at the corner, then the temperature ends the corner does not sit at
-    results = [measure_map(deck, folder, vdd, temp, MAP_PULSES, tally)]
-    for end in ENDS:
-        if abs(end - temp) > 1:
-            results.append(measure_map(deck, folder, vdd, end, END_PULSES, tally))
-    for index, result in enumerate(results):
-        report(result, index == 0)
+    # map and gated detector at the corner and at the temperature ends the corner does not sit at, the
+    # temperatures at once, one thread each, every ngspice run on one thread
+    runs = [(temp, MAP_PULSES)] + [(end, END_PULSES) for end in ENDS if abs(end - temp) > 1]
 
-    # gated detector at the corner and both ends
-    gates = []
-    for result in results:
+    def at(run):
+        result = measure_map(deck, folder, vdd, *run, tally)
         try:
-            gates.append(gating(deck, folder, vdd, result, tally))
+            return result, gating(deck, folder, vdd, result, tally)
         except ValueError as error:
             sys.exit(f"lock: gated runs at {result['temp']:+.0f} C: {error}")
+
+    with ThreadPoolExecutor(max_workers=len(runs)) as pool:
+        done = list(pool.map(at, runs))
+    results = [result for result, _ in done]
+    gates = [gate for _, gate in done]
+    for index, result in enumerate(results):
+        report(result, index == 0)
     for gate in gates:
         report_gating(gate)
     gate_by_temp = {round(gate["temp"]): gate for gate in gates}

@@ -56,7 +56,7 @@ TANK_LOCKED_READ = 6
 TANK_LOCKED_SPREAD = 1e-3
 OFFSETS = (("plus", UNTRIMMED_OFFSET), ("minus", -UNTRIMMED_OFFSET))
 # model runs at once, one thread each
-MODEL_THREADS = 6
+MODEL_THREADS = 10
 # Each front end's instance and the sign that takes its held voltage to the frame of outp - outn: the centre
 # front end reads outn - outp, as wired in loiva_top.
 FRONT_ENDS = {"centre": ("xsamp", -1.0), "quad": ("xquad", 1.0)}
