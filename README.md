@@ -16,7 +16,7 @@ Loiva is a 6.0 GHz injection-locked LC clock multiplier for the transmit clock o
 
 ## Results
 
-Every figure below names the bench that made it and its source. They come from a clean-clone run of `make test` on commit 9329bd2, which ended SIGNOFF PASS on the drawn core's configuration and SIGNOFF OPEN on the whole design's. Extracted core means the drawn oscillator core and bank, extracted with each multi-finger transistor as one device, with the rest of the tank as schematics; every bench whose deck holds the oscillator core simulates it. Schematic means transistor-level SPICE with junction areas and estimated wire loads for what is not drawn. Model means the behavioural loop fitted to short transistor decks at the same corner. doc/datasheet.md gives every row, the ports and registers, the blocks, the noise, the layout, the logic's flow, the crossings and the power.
+Every figure below names the bench that made it and its source. They come from a clean-clone run of `make test` on commit ada1a48, which ended SIGNOFF PASS on the drawn core's configuration and SIGNOFF OPEN on the whole design's. Extracted core means the drawn oscillator core and bank, extracted with each multi-finger transistor as one device, with the rest of the tank as schematics; every bench whose deck holds the oscillator core simulates it. Schematic means transistor-level SPICE with junction areas and estimated wire loads for what is not drawn. Model means the behavioural loop fitted to short transistor decks at the same corner. doc/datasheet.md gives every row, the ports and registers, the blocks, the noise, the layout, the logic's flow, the crossings and the power.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -35,7 +35,7 @@ Every figure below names the bench that made it and its source. They come from a
 | drift_failures | 0 | 2, not met | 1, not met | 0 | model, `model` |
 | dither | ≤ 0.3 ps pp | no figure, not met | no figure, not met | 0.203 | model, `model` |
 | loss_of_lock | ≤ 2 µs | 0.2 | 0.2 | 0.2 | model, `model` |
-| held_locked | ≤ 5 mV at tt | no figure: the whole-top runs at −40 °C and 27 °C do not settle (9.7 mV at 125 °C) | | | model and extracted core, `locked` |
+| held_locked | ≤ 5 mV at tt | no figure: the whole-top runs at −40 °C and 27 °C do not settle (9.9 mV at 125 °C) | | | model and extracted core, `locked` |
 | model_agreement | ≤ 20 % | 16.9 | no figure | 41.2 | model and extracted core, `step` |
 | pulling beat, comb step | 79.6 to 80.4 kHz, 9.44 to 9.64 dB | 80.00, 9.54 | | | synthetic, `pulling` |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | | | RTL, `logic` |
@@ -55,7 +55,7 @@ Two commands do all the set-up on a fresh machine and run the work.
 | Command | What it does | Time |
 |---|---|---|
 | `make loop` | builds the logic for d_cosim and the model, and runs the `loop` bench at the typical corner | about 17 minutes on one core |
-| `make test` | what CI runs: installs the Python packages, builds the logic, the model, the drawn core and its extraction, and the logic's routed layout from source, runs pytest and `signoff run` on each configuration in signoff/, and prints signoff/pending | about 60 minutes on 8 cores (doc/cpu_time.md) |
+| `make test` | what CI runs: installs the Python packages, builds the logic, the model, the drawn core and its extraction, and the logic's routed layout from source, runs pytest and `signoff run` on each configuration in signoff/, and prints signoff/pending | about 100 minutes on 8 cores, of CI's 120 (doc/cpu_time.md) |
 
 Other targets: `make layout` draws the core, `make extract` extracts it with Magic through `signoff extract` and joins each transistor's fingers (layout/merge_fingers.py), `make layout-plot` draws doc/layout.png, `make flow` runs the logic through the kit's stock OpenROAD flow (doc/flow.md), and `make crossings` runs the block benches at the crossings of the specification's ranges and writes doc/crossings.md (outside CI, about an hour on 3 cores).
 

@@ -4,7 +4,7 @@ Loiva multiplies a 250 MHz reference by 24 to give a 6.0 GHz differential CMOS c
 
 Every figure here names the bench that made it and its source. Extracted core means the drawn oscillator core and bank (layout/loiva_core.py), extracted by Magic through the sign-off command with each multi-finger transistor joined into one device (layout/merge_fingers.py), with the coil, varactor, DAC and the tank's loads as schematics; every bench whose deck holds the oscillator core (osc, lock, model, loop, step, budget, buf and the drawn core's cover bench) simulates it. Schematic means transistor-level SPICE with junction areas and estimated wire loads for the wiring that is not drawn. A model figure comes from the behavioural loop (model/, loiva/model.py) fitted to short transistor decks of the extracted core at the same corner. Jitter and phase noise are estimates from simulated sensitivities (the ISF from charge kicks) and device noise (.noise at the cycle's bias points), and never come from a noisy simulation. The sign-off command's tables say "on the schematic" for every row whose deck holds any schematic cell.
 
-The figures come from a clean-clone run of `make test` on commit 9329bd2, which ran every bench at every corner and ended SIGNOFF PASS on the drawn core's configuration and SIGNOFF OPEN on the whole design's, with every failing row on the pending list.
+The figures come from a clean-clone run of `make test` on commit ada1a48, which ran every bench at every corner and ended SIGNOFF PASS on the drawn core's configuration and SIGNOFF OPEN on the whole design's, with every failing row on the pending list.
 
 ## Ports
 
@@ -92,7 +92,7 @@ These rows come from the design review and gate like the specification's.
 | gate_zero | within ±0.3 MHz | −0.244 | −0.217 | −0.092 | `lock` | extracted core |
 | am | within ±2 % | +7.28, not met | +8.68, not met | +4.32, not met | `lock` | extracted core |
 | dither (tracking, deterministic) | ≤ 0.3 ps pp | no figure, not met | no figure, not met | 0.203 | `model` | model |
-| held_locked | ≤ 5 mV at tt | no figure, not met: the −40 °C and 27 °C runs do not settle; 9.7 mV at 125 °C | | | `locked` | model and extracted core |
+| held_locked | ≤ 5 mV at tt | no figure, not met: the −40 °C and 27 °C runs do not settle; 9.9 mV at 125 °C | | | `locked` | model and extracted core |
 | sampler_rc | ≤ 1 ps | 4.4, not met | 6.5, not met | 3.5, not met | `sampler_timing` | schematic |
 | sampler_decision | ≤ 900 ps | 592 | 838 | 419 | `sampler_timing` | schematic |
 | sampler_trim_down, sampler_trim_up | ≥ 100 mV | ±150 | ±129 | ±153 | `sampler_timing` | schematic |

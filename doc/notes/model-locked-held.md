@@ -8,4 +8,4 @@ Fix: benches/model.py keeps the walk's curve shape and slope and moves its offse
 
 ## Locked whole-top runs
 
-benches/locked.py compares those values with the whole loiva_top on transistors at tt (extracted core, gate low, trim 0, tracking held off), locked at the same detunings, 44 pulses read over the last 8. At 125 °C the whole top holds 67.40 mV against the model's 77.17 mV. At −40 °C and 27 °C it does not settle: the held voltage still climbs about 0.25 mV a pulse at −40 °C after 176 ns, and the tank phase creeps 2.4 degrees over 100 ns at a constant amplitude, so held_locked has no figure. The per-pulse map at −40 °C did not repeat between runs started from different sweep states (+12.99 / −6.39 MHz and +11.21 / −8.11 MHz at the same band and code), which moves its middle by 1.7 MHz. Neither the creep nor the 10 mV at 125 °C is explained. The three whole-top runs take about 4,500 CPU seconds.
+benches/locked.py compares those values with the whole loiva_top on transistors at tt (extracted core, gate low, trim 0, tracking held off), locked at the same detunings, 44 pulses read over the last 8. At 125 °C the whole top holds 67.22 mV against the model's 77.14 mV (clean-clone runs of f36b4ca and ada1a48; 67.40 mV in that of 9329bd2, whose whole-top probe started at the map's lock point rather than at phase 0, so it read the free-running frequency 14 kHz higher). At −40 °C and 27 °C it does not settle: the held voltage still climbs about 0.25 mV a pulse at −40 °C after 176 ns, and the tank phase creeps 2.4 degrees over 100 ns at a constant amplitude, so held_locked has no figure. The per-pulse map at −40 °C did not repeat between runs started from different sweep states (+12.99 / −6.39 MHz and +11.21 / −8.11 MHz at the same band and code), which moves its middle by 1.7 MHz. Neither the creep nor the 10 mV at 125 °C is explained. The three whole-top runs take about 4,500 CPU seconds.
